@@ -1,0 +1,3 @@
+# graze-span
+
+__version__ = "0.1.0"

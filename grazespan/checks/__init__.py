@@ -1,0 +1,1 @@
+# graze-span checks

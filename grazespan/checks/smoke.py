@@ -1,0 +1,36 @@
+# PSP load check
+
+import subprocess
+import tempfile
+from pathlib import Path
+
+from ..kit import Kit, subckt_ports
+
+
+def load_psp():
+    """Run one SG13G2 operating point; the inverter must invert, so PSP must have loaded."""
+    kit = Kit("sg13g2")
+    corner = next(name for name, corner in kit.corners.items() if corner.process == "tt")
+    vdd = kit.corner(corner).vdd
+    netlist = kit.netlist("sg13g2_inv_4")
+    ports = subckt_ports(netlist.read_text(), "sg13g2_inv_4")
+    levels = {"A": vdd, "VDD": vdd, "VSS": 0.0}
+    lines = ["* PSP load check", *kit.model_lines(corner), f'.include "{netlist}"',
+             "xdut " + " ".join(port.lower() for port in ports) + " sg13g2_inv_4"]
+    lines += [f"v{port.lower()} {port.lower()} 0 {levels[port]}" for port in ports if port in levels]
+    lines += [".control", "op", "print v(y)", "quit", ".endc", ".end"]
+    with tempfile.TemporaryDirectory(prefix="graze-psp-") as folder:
+        Path(folder, ".spiceinit").write_text(kit.spiceinit())
+        Path(folder, "psp.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "psp.sp"], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    for bad in ("couldn't be loaded", "Unknown model type", "Error"):
+        if bad in text:
+            raise RuntimeError(f"PSP did not load: {bad!r} in the ngspice log")
+    values = [line.split("=")[1] for line in result.stdout.splitlines() if line.strip().startswith("v(y)")]
+    if result.returncode != 0 or not values:
+        raise RuntimeError("the PSP check printed no output voltage")
+    output = float(values[0])
+    if output > 0.05 * vdd:
+        raise RuntimeError(f"sg13g2_inv_4 with A high gives {output:.4f} V: PSP is not working")
+    return f"graze: PSP loaded, sg13g2_inv_4 at {corner} gives Y = {output:.4g} V with A = {vdd} V"

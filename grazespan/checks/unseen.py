@@ -1,0 +1,115 @@
+# Unseen table points
+
+import math
+import random
+import tomllib
+import zlib
+
+from .. import __version__, arcs as arclib
+from ..kit import Kit, root
+from ..liberty import read_tables
+from ..ngspice import Point, run
+from ..sweep import Cell, is_on_axis, load_probe, run_folder, settle_rule, slowest, tidy, write_json
+from ..table import interpolate
+
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def bounds(section="unseen_points"):
+    with open(root() / "spec" / "accuracy.toml", "rb") as handle:
+        spec = tomllib.load(handle)
+    if section not in spec:
+        raise KeyError(f"spec/accuracy.toml has no [{section}]")
+    return spec[section]
+
+
+def error_ratio(table_value, simulated, percent, seconds):
+    """Error over the allowed error: the percentage or the absolute bound, whichever is larger."""
+    allowed = max(percent / 100.0 * abs(simulated), seconds)
+    return abs(table_value - simulated) / allowed
+
+
+def draw(slews, loads, label, count):
+    """Off-grid (slew, load) pairs, log-uniform inside the table, from a seed fixed by the label."""
+    generator = random.Random(zlib.crc32(label.encode()))
+    points = []
+    while len(points) < count:
+        slew = tidy(slews[0] * (slews[-1] / slews[0]) ** generator.random())
+        load = tidy(loads[0] * (loads[-1] / loads[0]) ** generator.random())
+        if is_on_axis(slew, slews) or is_on_axis(load, loads):
+            continue
+        points.append((slew, load))
+    return points
+
+
+def check(kit_name, corner, cell_name, lib_file=None):
+    """Simulate unseen points of every arc and edge and compare them with the written tables."""
+    spec = bounds()
+    percent, seconds = spec["percent"], spec["ps"] * 1e-12
+    count = int(spec["points_per_arc_edge_corner"])
+    kit = Kit(kit_name)
+    cell = Cell(kit, corner, cell_name)
+    lib_file = lib_file or root() / "build" / "lib" / kit_name / corner / f"{cell_name}.lib"
+    tables = read_tables(lib_file)
+    settle = settle_rule(load_probe(kit_name, cell_name))
+
+    plan, points = [], []
+    for arc in cell.arcs:
+        when = arc.when if arclib.is_split(cell.arcs, arc) else None
+        for out_edge in ("rise", "fall"):
+            delay_name, slew_name = TABLES[out_edge]
+            key = (cell_name, arc.related, arc.output, arc.sense, when)
+            if key + (delay_name,) not in tables or key + (slew_name,) not in tables:
+                raise KeyError(f"{lib_file} lacks the {out_edge} tables of {arc.related}-{arc.output} ({arc.sense})")
+            index_1, index_2, _ = tables[key + (delay_name,)]
+            label = f"{kit_name}/{corner}/{cell_name}/{arc.related}-{arc.output}/{arc.sense}/{out_edge}"
+            in_edge = arclib.input_edge(arc.sense, out_edge)
+            for slew, load in draw(index_1, index_2, label, count):
+                idents = []
+                for state in arc.states:
+                    ident = f"u{len(points)}"
+                    points.append(Point(ident, "arc", arc.related, arc.output, in_edge, slew, load, arc.sense,
+                                        dict(state), settle(load, slew)))
+                    idents.append(ident)
+                plan.append((key, out_edge, slew, load, idents, label))
+
+    results = run(Cell.bench(cell, corner), points, run_folder(kit_name, corner, cell_name, "unseen"),
+                  f"{cell_name} unseen points at {corner}")
+
+    worst = {"ratio": 0.0}
+    rows = []
+    for key, out_edge, slew, load, idents, label in plan:
+        delay, transition, _ = slowest([(*results[ident], ident) for ident in idents])
+        for name, simulated in zip(TABLES[out_edge], (delay, transition)):
+            index_1, index_2, values = tables[key + (name,)]
+            value = interpolate(index_1, index_2, values, slew, load)
+            ratio = error_ratio(value, simulated, percent, seconds)
+            row = {"arc": label, "table": name, "slew": slew, "load": load, "table_s": value,
+                   "simulated_s": simulated, "error_pct": 100 * (value - simulated) / abs(simulated),
+                   "error_ps": (value - simulated) * 1e12, "ratio": ratio}
+            rows.append(row)
+            if ratio > worst["ratio"]:
+                worst = row
+    status = "pass" if worst["ratio"] <= 1.0 else "fail"
+    data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": status, "worst": worst,
+            "points": len(plan), "bound": {"percent": percent, "ps": spec["ps"]}, "rows": rows,
+            "library": str(lib_file.relative_to(root()) if lib_file.is_absolute() else lib_file),
+            "generator": f"graze unseen {kit_name} {corner} {cell_name}, graze-span {__version__}"}
+    write_json(result_path(kit_name, corner, cell_name), data)
+    print(f"graze: unseen {kit_name} {corner} {cell_name}: {status}, worst {describe(worst)}", flush=True)
+    return data
+
+
+def describe(worst):
+    if "table" not in worst:
+        return "none"
+    return (f"{worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps) in {worst['table']} of {worst['arc']} "
+            f"at {worst['slew'] * 1e12:.4g} ps, {worst['load'] * 1e15:.4g} fF")
+
+
+def result_path(kit_name, corner, cell_name):
+    return root() / "build" / "checks" / "unseen" / kit_name / corner / f"{cell_name}.json"
+
+
+def log_distance(value, axis):
+    return min(abs(math.log(value / point)) for point in axis)

@@ -1,0 +1,291 @@
+# Process kits
+
+import glob
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import libparse
+
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def root():
+    return Path(os.environ.get("GRAZE_ROOT", os.getcwd())).resolve()
+
+
+def expand(text):
+    text = text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return os.path.expandvars(text)
+
+
+def kit_names():
+    return sorted(path.stem for path in (root() / "kits").glob("*.toml"))
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    lower_fall: float
+    upper_rise: float
+    upper_fall: float
+    derate: float
+    attributes: dict
+
+    def slew_span(self, edge):
+        """Share of the swing between the slew thresholds of an output edge."""
+        if edge == "rise":
+            return (self.upper_rise - self.lower_rise) / 100.0
+        return (self.upper_fall - self.lower_fall) / 100.0
+
+
+def read_thresholds(header):
+    """Read the threshold attributes from a Liberty header text."""
+    library = libparse.parse(header).find("library")
+    if library is None:
+        raise KitError("the Liberty header has no library group")
+    values = {}
+    for key in THRESHOLD_KEYS:
+        if key not in library.attrs:
+            raise KitError(f"the Liberty header lacks {key}")
+        text = library.attrs[key]
+        try:
+            value = float(text)
+        except ValueError:
+            raise KitError(f"the Liberty header's {key} is not a number: {text!r}") from None
+        limit = (0.0, 10.0) if key == "slew_derate_from_library" else (0.0, 100.0)
+        if not limit[0] < value <= limit[1]:
+            raise KitError(f"the Liberty header's {key} is out of range: {value}")
+        values[key] = value
+    return Thresholds(
+        values["input_threshold_pct_rise"], values["input_threshold_pct_fall"],
+        values["output_threshold_pct_rise"], values["output_threshold_pct_fall"],
+        values["slew_lower_threshold_pct_rise"], values["slew_lower_threshold_pct_fall"],
+        values["slew_upper_threshold_pct_rise"], values["slew_upper_threshold_pct_fall"],
+        values["slew_derate_from_library"], values)
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str | None
+
+
+@dataclass
+class CellView:
+    name: str
+    area: str
+    pins: list
+    pg_pins: list
+    footprint: str | None
+
+
+class Kit:
+    def __init__(self, name):
+        if name not in kit_names():
+            known = ", ".join(kit_names()) or "none"
+            raise KitError(f"no kit named {name!r} on this machine (kits: {known})")
+        self.name = name
+        with open(root() / "kits" / f"{name}.toml", "rb") as handle:
+            self.config = tomllib.load(handle)
+        limits_path = root() / "signoff" / f"{name}.limits.toml"
+        with open(limits_path, "rb") as handle:
+            limits = tomllib.load(handle)
+        self.corners = {
+            entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            for entry in limits["corner"]}
+        self.cells = list(limits["library"]["cells"])
+        self._headers = {}
+        self._shipped = None
+
+    # corners
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise KitError(f"kit {self.name} has no corner {name!r}")
+        return self.corners[name]
+
+    def shipped_corners(self):
+        """Map each shipped Liberty corner to its process, voltage and temperature."""
+        if self._shipped is None:
+            pattern = expand(self.config["liberty_corners"])
+            prefix, suffix = pattern.split("*")
+            self._shipped = {}
+            for path in sorted(glob.glob(pattern)):
+                label = path[len(prefix):len(path) - len(suffix)]
+                if not re.fullmatch(r"[a-z]+_[0-9a-zA-Z]+_[0-9a-zA-Z]+", label):
+                    continue
+                library = libparse.parse(self.header(path)).find("library")
+                self._shipped[label] = (label.split("_")[0], float(library.attrs["nom_voltage"]),
+                                        float(library.attrs["nom_temperature"]), path)
+        return self._shipped
+
+    def nearest_liberty(self, corner_name):
+        """The shipped Liberty of the same corner, else the nearest one of the same process."""
+        corner = self.corner(corner_name)
+        shipped = self.shipped_corners()
+        if corner_name in shipped:
+            return shipped[corner_name][3]
+        process = self.config["liberty_process"][corner.process]
+        same = [(abs(vdd - corner.vdd) / corner.vdd + abs(temp - corner.temp) / 100.0, label)
+                for label, (proc, vdd, temp, _) in shipped.items() if proc == process]
+        if not same:
+            raise KitError(f"kit {self.name} ships no Liberty of process {process}")
+        return shipped[min(same)[1]][3]
+
+    def header(self, path):
+        if path not in self._headers:
+            self._headers[path] = libparse.header_text(path)
+        return self._headers[path]
+
+    def thresholds(self, corner_name):
+        path = self.nearest_liberty(corner_name)
+        try:
+            return read_thresholds(self.header(path))
+        except KitError as error:
+            raise KitError(f"{path}: {error}") from None
+
+    # cells
+
+    def cell_view(self, cell, corner_name):
+        path = self.nearest_liberty(corner_name)
+        group = libparse.parse(libparse.cell_text(path, cell)).find("cell")
+        pins = [Pin(pin.args[0], pin.attrs.get("direction", ""), pin.attrs.get("function"))
+                for pin in group.all("pin")]
+        pg_pins = [(pg.args[0], pg.attrs.get("pg_type", "")) for pg in group.all("pg_pin")]
+        return CellView(cell, group.attrs["area"], pins, pg_pins, group.attrs.get("cell_footprint"))
+
+    def netlist(self, cell):
+        """Write build/netlists/KIT/CELL.sp from the characterised source and return its path."""
+        if cell not in self.cells:
+            raise KitError(f"{cell} is not a cell of kit {self.name}")
+        target = root() / "build" / "netlists" / self.name / f"{cell}.sp"
+        if target.exists():
+            return target
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if self.config["netlist"] == "extract":
+            source = root() / self.config["extracted"].format(cell=cell)
+            if not source.exists():
+                command = ["signoff", "extract", self.config["signoff_config"], cell]
+                result = subprocess.run(command, cwd=root(), capture_output=True, text=True)
+                if result.returncode != 0 or not source.exists():
+                    raise KitError(f"{' '.join(command)} failed: {result.stdout}{result.stderr}")
+            text = source.read_text()
+        else:
+            text = subckt_text(expand(self.config["netlist"]), cell)
+        temporary = target.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text if text.endswith("\n") else text + "\n")
+        shutil.move(temporary, target)
+        return target
+
+    # simulation set-up
+
+    def model_lines(self, corner_name):
+        corner = self.corner(corner_name)
+        models = expand(self.config["models"])
+        return [f".lib {models} {section}" for section in self.config["sections"][corner.process]]
+
+    def spiceinit(self):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += list(self.config["spiceinit"])
+        for path in self.config["osdi"]:
+            resolved = expand(path)
+            if not os.path.isfile(resolved):
+                raise KitError(f"OSDI model {resolved} is missing")
+            lines.append(f"osdi {resolved}")
+        return "\n".join(lines) + "\n"
+
+    def supply_value(self, pin, vdd):
+        if pin in self.config["power_pins"]:
+            return vdd
+        if pin in self.config["ground_pins"]:
+            return 0.0
+        return None
+
+
+def subckt_text(path, cell):
+    """Cut one .subckt block out of a SPICE library, joining continuation lines."""
+    lines = []
+    inside = False
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            if re.match(r"\s*\.subckt\s+%s\s" % re.escape(cell), line, re.I):
+                inside = True
+            if inside:
+                lines.append(line.rstrip("\n"))
+                if re.match(r"\s*\.ends", line, re.I):
+                    break
+    if not lines or not re.match(r"\s*\.ends", lines[-1], re.I):
+        raise KitError(f"no complete .subckt {cell} in {path}")
+    return "\n".join(lines) + "\n"
+
+
+def subckt_ports(text, cell):
+    """Return the port order of a .subckt, reading continuation lines."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\s*\.subckt\s+%s\s+([^\n]*)" % re.escape(cell), joined, re.I | re.M)
+    if not match:
+        raise KitError(f"no .subckt {cell}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def devices(text):
+    """List the MOS devices of a flat netlist as (name, drain, gate, source, model, width in um)."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() not in "XM" or len(words) < 6:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if "w" not in params:
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        width = _length_um(params["w"])
+        fingers = params.get("m", "1")
+        found.append((words[0], nodes[0], nodes[1], nodes[2], nodes[4], width * float(fingers)))
+    return found
+
+
+def _length_um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise KitError(f"unreadable device width {text!r}")
+    value = float(match.group(1))
+    unit = match.group(2)[:1].lower()
+    if not unit:
+        # sky130 netlists give widths in um (the models set scale=1e-6)
+        return value if value > 1e-3 else value * 1e6
+    return value * scale[unit]

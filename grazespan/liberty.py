@@ -1,0 +1,190 @@
+# Liberty writer and merge
+
+import os
+from pathlib import Path
+
+from . import __version__, libparse
+from .kit import THRESHOLD_KEYS, Kit, root
+
+TIME_SCALE = 1e9
+CAP_SCALE = 1e12
+TEMPLATE_MARK = "  lu_table_template"
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index_text(values, scale):
+    return ", ".join(number(value * scale) for value in values)
+
+
+def lib_path(kit, corner, cell, top="build"):
+    base = root() / ("build/lib" if top == "build" else "lib")
+    return base / kit / corner / f"{cell}.lib"
+
+
+def header(kit, corner_name, library_name, command):
+    corner = kit.corner(corner_name)
+    thresholds = kit.thresholds(corner_name)
+    lines = [
+        f"/* {library_name}: written by `{command}`, graze-span {__version__}, from its own ngspice runs */",
+        f'library ("{library_name}") {{',
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";',
+        "  capacitive_load_unit (1, pf);",
+    ]
+    for key in THRESHOLD_KEYS:
+        lines.append(f"  {key} : {number(thresholds.attributes[key])};")
+    lines += [
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f'  operating_conditions ("{corner_name}") {{',
+        "    process : 1;",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f'  default_operating_conditions : "{corner_name}";',
+    ]
+    for pin in kit.config["power_pins"] + kit.config["ground_pins"]:
+        lines.append(f'  voltage_map ("{pin}", {number(kit.supply_value(pin, corner.vdd))});')
+    return lines
+
+
+def table_lines(name, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}  "{", ".join(number(value * TIME_SCALE) for value in row)}"' for row in values)
+    return [
+        f'{pad}{name} ("{template}") {{',
+        f'{pad}  index_1 ("{index_text(slews, TIME_SCALE)}");',
+        f'{pad}  index_2 ("{index_text(loads, CAP_SCALE)}");',
+        f"{pad}  values ( \\",
+        rows + " \\",
+        f"{pad}  );",
+        f"{pad}}}",
+    ]
+
+
+def cell_lines(kit, sweep, view):
+    """Template and cell group of one characterised cell."""
+    cell = sweep["cell"]
+    template = f"{cell}_delay"
+    slews, loads = sweep["slews"], sweep["loads"]
+    lines = [
+        f'  lu_table_template ("{template}") {{',
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{index_text(slews, TIME_SCALE)}");',
+        f'    index_2 ("{index_text(loads, CAP_SCALE)}");',
+        "  }",
+        f'  cell ("{cell}") {{',
+        f"    area : {view.area};",
+    ]
+    if view.footprint:
+        lines.append(f'    cell_footprint : "{view.footprint}";')
+    power = [name for name, kind in view.pg_pins if kind == "primary_power"]
+    ground = [name for name, kind in view.pg_pins if kind == "primary_ground"]
+    for name, kind in view.pg_pins:
+        lines += [f'    pg_pin ("{name}") {{', f"      pg_type : {kind};", f'      voltage_name : "{name}";', "    }"]
+    related = []
+    if power and ground:
+        related = [f'      related_power_pin : "{power[0]}";', f'      related_ground_pin : "{ground[0]}";']
+    for pin in view.pins:
+        if pin.direction != "input":
+            continue
+        capacitance = sweep["capacitance"].get(pin.name)
+        if capacitance is None:
+            raise ValueError(f"{cell}: input {pin.name} has no measured capacitance")
+        mean = (capacitance["rise"] + capacitance["fall"]) / 2
+        lines += [f'    pin ("{pin.name}") {{', "      direction : input;",
+                  f"      capacitance : {number(mean * CAP_SCALE)};",
+                  f"      rise_capacitance : {number(capacitance['rise'] * CAP_SCALE)};",
+                  f"      fall_capacitance : {number(capacitance['fall'] * CAP_SCALE)};"] + related + ["    }"]
+    for pin in view.pins:
+        if pin.direction != "output":
+            continue
+        lines += [f'    pin ("{pin.name}") {{', "      direction : output;", f'      function : "{pin.function}";']
+        lines += related
+        for arc in sweep["arcs"]:
+            if arc["output"] != pin.name:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
+                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+            if arc["when"]:
+                lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table_lines(name, template, slews, loads, arc["tables"][name], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_cell(kit_name, corner, cell, sweep, path=None):
+    if sweep["status"] != "complete":
+        raise ValueError(f"{cell} at {corner} is not complete: {sweep['reason']}")
+    kit = Kit(kit_name)
+    view = kit.cell_view(cell, corner)
+    command = f"graze liberty {kit_name} {corner} {cell}"
+    text = "\n".join(header(kit, corner, f"grazespan_{cell}_{corner}", command)
+                     + cell_lines(kit, sweep, view) + ["}"]) + "\n"
+    path = Path(path) if path else lib_path(kit_name, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".lib.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return path
+
+
+def merge(kit_name, corner, sources, target):
+    """Join per-cell libraries of one corner into one library with a single header."""
+    sources = sorted(Path(source) for source in sources)
+    if not sources:
+        raise ValueError(f"no installed cell library for {kit_name} {corner}")
+    kit = Kit(kit_name)
+    bodies = []
+    for source in sources:
+        text = source.read_text()
+        libparse.parse(text)
+        start = text.find(TEMPLATE_MARK)
+        end = text.rstrip().rfind("}")
+        if start < 0 or end < start:
+            raise ValueError(f"{source} is not a graze-span cell library")
+        head = text[:start].splitlines()[2:]
+        if head != header(kit, corner, "x", "x")[2:]:
+            raise ValueError(f"{source} has another header than {kit_name} {corner} gives")
+        bodies.append(text[start:end].rstrip("\n"))
+    command = f"graze merge {kit_name} {corner}"
+    text = "\n".join(header(kit, corner, f"grazespan_{kit_name}_{corner}", command)) + "\n"
+    text += "\n".join(bodies) + "\n}\n"
+    libparse.parse(text)
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def read_tables(path):
+    """The delay and slew tables of a cell library, keyed by (related, output, sense, when, table)."""
+    library = libparse.read_library(path)
+    tables = {}
+    for cell in library.all("cell"):
+        for pin in cell.all("pin"):
+            for timing in pin.all("timing"):
+                key_base = (cell.args[0], timing.attrs["related_pin"], pin.args[0],
+                            timing.attrs.get("timing_sense"), timing.attrs.get("when"))
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    group = timing.find(name)
+                    if group is None:
+                        continue
+                    index_1 = libparse.numbers(group.complex["index_1"][0][0])
+                    index_2 = libparse.numbers(group.complex["index_2"][0][0])
+                    rows = [libparse.numbers(row) for row in group.complex["values"][0]]
+                    tables[key_base + (name,)] = (
+                        [value / TIME_SCALE for value in index_1], [value / CAP_SCALE for value in index_2],
+                        [[value / TIME_SCALE for value in row] for row in rows])
+    return tables

@@ -1,0 +1,289 @@
+# ngspice decks, runs and measurements
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .kit import root, subckt_ports
+
+RAMP_START = 20e-12
+SETTLE_SHARE = 0.02
+TIME_STEPS = 400
+# read end levels just inside the window: the last time point can fall short of tstop by rounding
+END_SHARE = 0.999
+
+
+class NgspiceError(RuntimeError):
+    def __init__(self, message, deck=None, log=None):
+        where = f" (deck {deck}, log {log})" if deck else ""
+        super().__init__(message + where)
+        self.deck = deck
+        self.log = log
+
+
+class Rerun(Exception):
+    """A point whose output did not settle inside its window."""
+
+
+def template(name):
+    return Template((root() / "decks" / name).read_text())
+
+
+def spice_number(value):
+    return f"{value:.6e}"
+
+
+@dataclass
+class Point:
+    """One transient run: every input's level or ramp, one switching pin, one load."""
+    ident: str
+    kind: str
+    pin: str
+    output: str
+    input_edge: str
+    slew: float
+    load: float
+    sense: str = "negative_unate"
+    state: dict = field(default_factory=dict)
+    settle: float = 1e-9
+    doublings: int = 0
+
+    def ramp(self, thresholds):
+        span = thresholds.slew_span(self.input_edge)
+        return self.slew * thresholds.derate / span
+
+    def window(self, thresholds):
+        return RAMP_START + self.ramp(thresholds) + self.settle * (2 ** self.doublings)
+
+
+def pwl(levels):
+    text = " ".join(f"{spice_number(time)} {spice_number(volts)}" for time, volts in levels)
+    return f"[ {text} ]"
+
+
+def input_levels(point, pin, vdd, thresholds):
+    if pin == point.pin:
+        start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+        ramp = point.ramp(thresholds)
+        return [(0.0, start), (RAMP_START, start), (RAMP_START + ramp, end), (1.0, end)]
+    level = vdd if point.state.get(pin, False) else 0.0
+    return [(0.0, level), (1.0, level)]
+
+
+def source_name(pin):
+    return f"vin_{pin.lower()}"
+
+
+def load_name(pin):
+    return f"cload_{pin.lower()}"
+
+
+class Bench:
+    """The frame of one cell at one corner, and the point blocks run in it."""
+
+    def __init__(self, kit, corner_name, cell, inputs, outputs, netlist=None):
+        self.kit = kit
+        self.corner = kit.corner(corner_name)
+        self.corner_name = corner_name
+        self.cell = cell
+        self.inputs = inputs
+        self.outputs = outputs
+        self.thresholds = kit.thresholds(corner_name)
+        self.netlist = Path(netlist) if netlist else kit.netlist(cell)
+
+    def frame(self, blocks, title):
+        vdd = self.corner.vdd
+        text = self.netlist.read_text()
+        ports = subckt_ports(text, self.cell)
+        supplies, sources = [], []
+        for port in ports:
+            level = self.kit.supply_value(port, vdd)
+            if port in self.inputs:
+                sources.append(f"{source_name(port)} {port.lower()} 0 pwl(0 0 1 0)")
+            elif port in self.outputs:
+                continue
+            elif level is not None:
+                supplies.append(f"vsupply_{port.lower()} {port.lower()} 0 {level}")
+            else:
+                raise NgspiceError(f"{self.cell}: port {port} is neither a signal nor a supply of kit {self.kit.name}")
+        loads = [f"{load_name(pin)} {pin.lower()} 0 1e-15" for pin in self.outputs]
+        return template("cell.sp").substitute(
+            title=title,
+            models="\n".join(self.kit.model_lines(self.corner_name)),
+            temp=f"{self.corner.temp:g}",
+            netlist=str(self.netlist),
+            instance="xdut " + " ".join(port.lower() for port in ports) + f" {self.cell}",
+            supplies="\n".join(supplies),
+            sources="\n".join(sources),
+            loads="\n".join(loads),
+            abstol=spice_number(vdd * 1e-9),
+            points="\n".join(blocks))
+
+    def alters(self, point):
+        vdd = self.corner.vdd
+        lines = [f"alter @{source_name(pin)}[pwl] = {pwl(input_levels(point, pin, vdd, self.thresholds))}"
+                 for pin in self.inputs]
+        lines.append(f"alter {load_name(point.output)} = {spice_number(point.load)}")
+        return "\n".join(lines)
+
+    def block(self, point, max_step=None):
+        vdd = self.corner.vdd
+        thresholds = self.thresholds
+        stop = point.window(thresholds)
+        step = stop / TIME_STEPS if max_step is None else max_step
+        if point.kind == "pincap":
+            return template("pincap_point.sp").substitute(
+                point=point.ident, alters=self.alters(point), tstep=spice_number(step),
+                tstop=spice_number(stop), t_end=spice_number(stop * END_SHARE), source=source_name(point.pin),
+                input=point.pin.lower(), output=point.output.lower())
+        out_edge = point_output_edge(point)
+        in_pct = thresholds.input_rise if point.input_edge == "rise" else thresholds.input_fall
+        mid_pct = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
+        if out_edge == "rise":
+            first, second = thresholds.lower_rise, thresholds.upper_rise
+        else:
+            first, second = thresholds.upper_fall, thresholds.lower_fall
+        return template("arc_point.sp").substitute(
+            point=point.ident, alters=self.alters(point), tstep=spice_number(step),
+            tstop=spice_number(stop), t_end=spice_number(stop * END_SHARE), input=point.pin.lower(),
+            output=point.output.lower(), v_in=spice_number(vdd * in_pct / 100), input_edge=point.input_edge,
+            v_mid=spice_number(vdd * mid_pct / 100), output_edge=out_edge,
+            v_first=spice_number(vdd * first / 100), v_second=spice_number(vdd * second / 100))
+
+
+def point_output_edge(point):
+    if point.sense == "positive_unate":
+        return point.input_edge
+    return "fall" if point.input_edge == "rise" else "rise"
+
+
+ARC_MEASURES = ("t_in", "t_mid", "t_first", "t_second", "v_end")
+PINCAP_MEASURES = ("q_in", "v_in_end", "v_end")
+_MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
+_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$")
+
+
+def parse_measures(text, expected):
+    """Read the measure lines of each point; a garbled line or a missing measure fails."""
+    points = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("@@ point "):
+            current = line.split(maxsplit=2)[2].strip()
+            if current in points:
+                raise NgspiceError(f"point {current} is printed twice (line {number})")
+            points[current] = {}
+            continue
+        if current is None:
+            continue
+        failed = _FAILED.match(line)
+        if failed:
+            points[current][failed.group(1)] = None
+            continue
+        stripped = line.strip()
+        name = stripped.split("=")[0].strip() if "=" in stripped else stripped.split(" ")[0]
+        if name not in expected:
+            continue
+        match = _MEASURE.match(stripped)
+        if not match:
+            raise NgspiceError(f"unparsed measure line {number}: {line!r}")
+        try:
+            points[current][match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise NgspiceError(f"unparsed measure value on line {number}: {line!r}") from None
+    for ident, values in points.items():
+        missing = [name for name in expected if name not in values]
+        if missing:
+            raise NgspiceError(f"point {ident} lacks the measures {', '.join(missing)}")
+    return points
+
+
+def arc_values(measures, point, thresholds, vdd):
+    """Delay and slew of one arc point, in seconds; Rerun when the output has not settled."""
+    stop = point.window(thresholds)
+    out_edge = point_output_edge(point)
+    target = vdd if out_edge == "rise" else 0.0
+    for name in ("t_in", "t_mid", "t_first", "t_second"):
+        value = measures.get(name)
+        if value is None or value > stop:
+            raise Rerun(f"point {point.ident}: {name} has no crossing inside the {stop:.3e} s window")
+    if abs(measures["v_end"] - target) > SETTLE_SHARE * vdd:
+        raise Rerun(f"point {point.ident}: output ends at {measures['v_end']:.4f} V, not settled")
+    if not measures["t_first"] <= measures["t_mid"] <= measures["t_second"]:
+        raise NgspiceError(f"point {point.ident}: output crossings are out of order")
+    delay = measures["t_mid"] - measures["t_in"]
+    slew = (measures["t_second"] - measures["t_first"]) / thresholds.derate
+    return delay, slew
+
+
+def pincap_value(measures, point, vdd):
+    """Pin capacitance (F) from the charge drawn over the swing; Rerun when not settled."""
+    if measures.get("q_in") is None:
+        raise NgspiceError(f"point {point.ident}: the charge was not measured")
+    target = vdd if point.input_edge == "rise" else 0.0
+    if abs(measures["v_in_end"] - target) > SETTLE_SHARE * vdd:
+        raise NgspiceError(f"point {point.ident}: input ends at {measures['v_in_end']:.4f} V")
+    charge = -measures["q_in"] if point.input_edge == "rise" else measures["q_in"]
+    if charge <= 0:
+        raise NgspiceError(f"point {point.ident}: charge {measures['q_in']:.3e} C has the wrong sign")
+    return charge / vdd
+
+
+def run(bench, points, folder, title, max_step=None):
+    """Run the points in one ngspice process, re-running unsettled points with doubled windows."""
+    folder = Path(folder)
+    results = {}
+    pending = list(points)
+    for attempt in range(3):
+        if not pending:
+            break
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(bench.kit.spiceinit())
+        deck = folder / "deck.sp"
+        log = folder / "deck.log"
+        deck.write_text(bench.frame([bench.block(point, max_step) for point in pending], title))
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log.write_text(process.stdout + "\n--- stderr\n" + process.stderr)
+        check_log(process, deck, log)
+        expected = {"arc": ARC_MEASURES, "pincap": PINCAP_MEASURES}
+        kinds = {point.kind for point in pending}
+        measures = parse_measures(process.stdout, set().union(*(expected[kind] for kind in kinds)))
+        retry = []
+        for point in pending:
+            if point.ident not in measures:
+                raise NgspiceError(f"point {point.ident} printed nothing", deck, log)
+            values = measures[point.ident]
+            missing = [name for name in expected[point.kind] if name not in values]
+            if missing:
+                raise NgspiceError(f"point {point.ident} lacks {', '.join(missing)}", deck, log)
+            try:
+                if point.kind == "arc":
+                    results[point.ident] = arc_values(values, point, bench.thresholds, bench.corner.vdd)
+                else:
+                    results[point.ident] = pincap_value(values, point, bench.corner.vdd)
+            except Rerun as reason:
+                if attempt == 2:
+                    raise NgspiceError(f"{reason} after two doublings", deck, log) from None
+                point.doublings += 1
+                retry.append(point)
+            except NgspiceError as error:
+                raise NgspiceError(str(error), deck, log) from None
+        pending = retry
+    shutil.rmtree(folder)
+    return results
+
+
+def check_log(process, deck, log):
+    text = process.stdout + process.stderr
+    if process.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {process.returncode}", deck, log)
+    for pattern in ("Timestep too small", "simulation(s) aborted", "Error: ", "could not find a valid modelname",
+                    "Unknown model type", "no such vector", "Fatal", "singular matrix"):
+        for line in text.splitlines():
+            if pattern in line and "Error: measure" not in line:
+                raise NgspiceError(f"ngspice: {line.strip()}", deck, log)

@@ -1,0 +1,10 @@
+# sky130 driver tables
+
+Each cell was swept in ngspice at every corner below and written as NLDM Liberty. The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates 20 off-grid points per arc, edge and corner and compares them with the written table, against the specification's bound of 5% or 2 ps, whichever is larger. The kit median error is the `reference` figure of `signoff run signoff/sky130.toml` (signoff 1.6c, verdict OPEN). Both runs were made on 2026-12-22 with graze-span 0.1.0 and ngspice-45 : Circuit level simulation program.
+
+| corner | cells installed | worst unseen-point error | where | kit median error |
+|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__inv_1 | -2.58% (-7.05 ps) | cell_rise, sky130_fd_sc_hd__clkbuf_4/A-X/positive_unate/rise, 898.7 ps, 1.983 fF | 6.83% (extracted) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | -3.08% (-4.38 ps) | cell_rise, sky130_fd_sc_hd__clkbuf_4/A-X/positive_unate/rise, 1194 ps, 1.718 fF | 7.48% (extracted) |
+
+Corners and cells not listed are not built yet; signoff/pending names each one with its reason.
