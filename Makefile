@@ -21,7 +21,7 @@ kit = $(word 1,$(subst /, ,$(1)))
 corner = $(word 2,$(subst /, ,$(1)))
 cell = $(word 3,$(subst /, ,$(1)))
 
-.PHONY: lib install-lib merge reports signoff sample test unit bench clean
+.PHONY: lib install-lib merge reports signoff sample test unit clean
 .DELETE_ON_ERROR:
 
 lib:
@@ -43,15 +43,12 @@ reports:
 	$(GRAZE) report sky130 sg13g2
 
 sample:
-	$(MAKE) -j$(JOBS) $(foreach job,$(SAMPLE),build/checks/unseen/$(job).json)
+	$(MAKE) -j$(JOBS) $(foreach job,$(SAMPLE),build/fit/$(job).json)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 test: sample unit
-
-bench:
-	$(GRAZE) bench sky130 sg13g2
 
 clean:
 	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists

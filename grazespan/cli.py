@@ -2,10 +2,7 @@
 
 import argparse
 import json
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 from . import __version__
 from .kit import Kit, KitError, root
@@ -97,11 +94,6 @@ def command_report(args):
     print(f"graze: wrote {write_drivers(args.kits).relative_to(root())}", flush=True)
 
 
-def command_bench(args):
-    from .bench import benchmark
-    benchmark(args.kits)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="graze", description="graze-span driver characterisation")
     parser.add_argument("--version", action="version", version=f"graze-span {__version__}")
@@ -126,7 +118,6 @@ def main(argv=None):
     add("gates", command_gates)
     add("psp", command_psp)
     add("report", command_report, kits={"nargs": "+"})
-    add("bench", command_bench, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The table below holds each finding of the design review, and each case of the second review that held for the plan, with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - An RC playback of the fitted buf_8 is about 30% fast, because an RC stage crosses 50% at ln 2 RC.
+     - high
+     - Not built yet (playback). The rule is in graze:part:playback.
+     - nothing yet
+   * - 2
+     - Eq. 2.14 with Rsw W in ohm um gives a negative radicand.
+     - high
+     - The fit writes Rsw in ohm and Rsw W apart; lmax is not built yet.
+     - reports/drivers.md; graze:part:lmax
+   * - 3
+     - ABC cannot map a design to the three driver cells of either kit.
+     - high
+     - Mapping cells are in the cell lists; inv_1 is built, nand2_1 and the mapping check are not yet.
+     - graze:part:mapping
+   * - 4
+     - An Eq. 2.4 histogram over all slews measures a slew term that Eq. 2.4 leaves out.
+     - medium
+     - The histogram is taken at the reference slew only.
+     - reports/drivers.md
+   * - 5
+     - Paths timed with the 50-section SPEF never exercise the gated pi form.
+     - medium
+     - Not built yet (wires, paths).
+     - graze:part:paths
+   * - 6
+     - The delay fit puts a buffer's first stage into Rsw Cout, so lmax is negative or short.
+     - high
+     - Not built yet (edge fit, lmax). The fitted clkbuf_4 Cout of 56 fF to 114 fF shows the effect.
+     - graze:part:edge_fit
+   * - 7
+     - The CI rebuild compared the committed file with itself.
+     - high
+     - The writer writes build/lib; install-lib copies into lib/; the header names the command and version only.
+     - [[rebuilt]] in both signoff configurations
+   * - 8
+     - The near-threshold sky130 supply grid aborts the scaling run.
+     - high
+     - Not built yet (scaling).
+     - graze:part:scaling
+   * - 9
+     - The kit's SG13G2 .spiceinit loads OSDI through $PDK, which is sky130A here.
+     - medium
+     - Each run folder gets its own .spiceinit with absolute OSDI paths from kits/sg13g2.toml.
+     - `graze psp` at the start of .ci/run
+   * - 10
+     - A missed nand3_1 leaves a library that cannot compute a comparator.
+     - medium
+     - Not built yet (mapping).
+     - graze:part:mapping
+   * - 11
+     - Faults caught at every corner needed the whole kit rebuilt.
+     - high
+     - Not built yet (faults); each fault will rebuild one cell at one corner.
+     - graze:fault rows
+   * - 12
+     - The budget covered only the bare grid.
+     - medium
+     - Not built yet (benchmark). A probe saw 0.02 s a point and 3.8 s a sky130 model load.
+     - graze:part:benchmark
+   * - 13
+     - One process per scaling point is mostly model loading.
+     - medium
+     - Not built yet (scaling). Sweeps already loop over points inside one process a step.
+     - graze:part:scaling
+   * - 14
+     - Magic's extresist crashes on a bare wire.
+     - high
+     - Not built yet (wires).
+     - graze:part:wires
+   * - S1
+     - One SPEF a net for all corners lets a path be timed with another corner's wire resistance.
+     - high
+     - Not built yet (wires). The rule (per-corner SPEF, R checked hot and cold) is in graze:part:wires.
+     - graze:part:wires
+   * - S2
+     - CI ran no mapping, playback or lmax, so a broken merge or swapped Rsw could land.
+     - high
+     - Not built yet; each pending row says it must run in `make test`.
+     - graze:part:mapping, playback, lmax
+   * - S3
+     - A merged library built from build/lib would hold rejected cells.
+     - high
+     - `make merge` joins only installed files in lib/, and `make install-lib` removes a left-out cell's old file. The path gate's candidate library is not built yet.
+     - `make merge`; graze:part:paths
+   * - S4
+     - A fault's damaged table never reaches lib/, which signoff reads.
+     - high
+     - Not built yet (faults). The rule is in graze:fault:kelvin and graze:fault:buf8_pmos_length.
+     - graze:fault rows
+   * - S5
+     - A ramp into Rsw/ln 2 reads up to 44% slow for an exact fit.
+     - high
+     - Not built yet (playback). The rule (a near-ideal step) is in graze:part:playback.
+     - graze:part:playback
