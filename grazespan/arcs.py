@@ -137,12 +137,8 @@ class Arc:
             terms.append("&".join(pin if value else f"!{pin}" for pin, value in sorted(state.items())))
         return terms[0] if len(terms) == 1 else " | ".join(f"({term})" for term in terms)
 
-    @property
-    def label(self):
-        return f"{self.related}-{self.output}" + ("" if self.sense != "split" else "")
 
-
-def derive(function_text, output, inputs, split_all=False):
+def derive(function_text, output, inputs):
     """Derive the timing arcs of one output from its function and the cell's input pins."""
     tree = parse_function(function_text)
     unknown = pins_of(tree) - set(inputs)

@@ -329,9 +329,5 @@ def load_sweep(kit_name, corner, cell_name):
     return json.loads(path.read_text())
 
 
-def log_spaced(low, high, fraction):
-    return low * (high / low) ** fraction
-
-
 def is_on_axis(value, axis, share=0.02):
     return any(abs(math.log(value / point)) < share for point in axis)

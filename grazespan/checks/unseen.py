@@ -1,6 +1,5 @@
 # Unseen table points
 
-import math
 import random
 import tomllib
 import zlib
@@ -109,7 +108,3 @@ def describe(worst):
 
 def result_path(kit_name, corner, cell_name):
     return root() / "build" / "checks" / "unseen" / kit_name / corner / f"{cell_name}.json"
-
-
-def log_distance(value, axis):
-    return min(abs(math.log(value / point)) for point in axis)
