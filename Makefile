@@ -1,7 +1,7 @@
 # graze-span jobs
 
 VENV ?= .venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON ?= $(VENV)/bin/python
 GRAZE ?= $(PYTHON) -m grazespan.cli
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
@@ -21,17 +21,23 @@ kit = $(word 1,$(subst /, ,$(1)))
 corner = $(word 2,$(subst /, ,$(1)))
 cell = $(word 3,$(subst /, ,$(1)))
 
-.PHONY: lib install-lib merge reports signoff sample test unit clean
+# files that shape a kit's results; a code change needs `make clean`
+DECKS := $(wildcard decks/*.sp)
+shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
+
+.PHONY: lib install-lib merge reports signoff sample test unit clean env FORCE
 .DELETE_ON_ERROR:
 
-lib:
-	$(MAKE) -j$(JOBS) $(foreach job,$(ALL),build/fit/$(job).json)
+# run every cell and corner, then list what was left out; the status says whether a run failed
+lib: env
+	$(MAKE) -k -j$(JOBS) $(foreach job,$(ALL),build/fit/$(job).json); status=$$?; \
+	$(GRAZE) misses $(ALL) || status=1; exit $$status
 
-install-lib: $(foreach job,$(ALL),build/checks/unseen/$(job).json)
+install-lib: env $(foreach job,$(ALL),build/fit/$(job).json)
 	$(foreach job,$(ALL),$(GRAZE) install $(call kit,$(job)) $(call corner,$(job)) $(call cell,$(job)) &&) true
-	$(GRAZE) misses
+	$(GRAZE) misses $(ALL)
 
-merge:
+merge: env
 	$(GRAZE) merge sky130 $(SKY130_CORNERS)
 	$(GRAZE) merge sg13g2 $(SG13G2_CORNERS)
 
@@ -39,34 +45,47 @@ signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
 
-reports:
+reports: env
 	$(GRAZE) report sky130 sg13g2
 
-sample:
-	$(MAKE) -j$(JOBS) $(foreach job,$(SAMPLE),build/fit/$(job).json)
+sample: env
+	$(MAKE) -k -j$(JOBS) $(foreach job,$(SAMPLE),build/fit/$(job).json); status=$$?; \
+	$(GRAZE) failures $(SAMPLE) || status=1; exit $$status
 
-unit:
+unit: env
 	$(PYTHON) -m pytest -v tests
 
 test: sample unit
 
 clean:
-	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists
+	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps
+
+# stop before any simulation when the project's Python is missing or incomplete
+env:
+	@test -x $(PYTHON) || { echo "make: $(PYTHON) is missing; set up the project with" \
+	  "'python3 -m venv $(VENV) && $(VENV)/bin/pip install -e .'"; exit 1; }
+	@$(PYTHON) -m grazespan.cli env
+
+# kit stamps: always checked, rewritten only when a kit file or PDK_ROOT changes
+build/stamps/sky130.stamp: FORCE | env
+	$(GRAZE) stamp sky130 $(SKY130_CELLS)
+build/stamps/sg13g2.stamp: FORCE | env
+	$(GRAZE) stamp sg13g2 $(SG13G2_CELLS)
 
 # per-cell rules: probe once a cell, then sweep, Liberty, unseen points and fit a corner
 define probe_rule
-build/sweeps/$(1)/probe/$(2).json:
+build/sweeps/$(1)/probe/$(2).json: $(call shaping,$(1))
 	$(GRAZE) probe $(1) $(2)
 endef
 
 define cell_rules
-build/sweeps/$(1)/$(2)/$(3).json: build/sweeps/$(1)/probe/$(3).json
+build/sweeps/$(1)/$(2)/$(3).json: build/sweeps/$(1)/probe/$(3).json $(call shaping,$(1))
 	$(GRAZE) sweep $(1) $(2) $(3)
-build/lib/$(1)/$(2)/$(3).lib: build/sweeps/$(1)/$(2)/$(3).json
+build/lib/$(1)/$(2)/$(3).lib: build/sweeps/$(1)/$(2)/$(3).json $(call shaping,$(1))
 	$(GRAZE) liberty $(1) $(2) $(3)
-build/checks/unseen/$(1)/$(2)/$(3).json: build/lib/$(1)/$(2)/$(3).lib
+build/checks/unseen/$(1)/$(2)/$(3).json: build/lib/$(1)/$(2)/$(3).lib $(call shaping,$(1))
 	$(GRAZE) unseen $(1) $(2) $(3)
-build/fit/$(1)/$(2)/$(3).json: build/checks/unseen/$(1)/$(2)/$(3).json
+build/fit/$(1)/$(2)/$(3).json: build/checks/unseen/$(1)/$(2)/$(3).json $(call shaping,$(1))
 	$(GRAZE) fit $(1) $(2) $(3)
 endef
 

@@ -1,3 +1,4 @@
+* Arc point $point: 50% delay and output slew
 echo @@ point $point
 $alters
 tran $tstep $tstop

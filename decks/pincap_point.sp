@@ -1,3 +1,4 @@
+* Pin capacitance point $point: charge drawn from the input source over the swing
 echo @@ point $point
 $alters
 tran $tstep $tstop

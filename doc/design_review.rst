@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, and each case of the second review that held for the plan, with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, and each finding of the review of the amended plan (T1 to T5), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,28 @@ The table below holds each finding of the design review, and each case of the se
      - high
      - Not built yet (playback). The rule (a near-ideal step) is in graze:part:playback.
      - graze:part:playback
+   * - T1
+     - A slope through the origin puts the end fringe into the per-unit C, so a 10 um met4 net's pi totals read 5.3% below its extraction, and the metal 2 fault had no catch in the wire step.
+     - high
+     - Not built yet (wires). The rule (c L + C0 with C0/2 at each end, hand figures from the tech files) belongs to the wire part.
+     - graze:part:wires, graze:fault:metal2_pf
+   * - T2
+     - A playback reproduces a swapped pull-up and pull-down fit, so the 1% check cannot catch the swap.
+     - high
+     - Not built yet (playback).
+     - graze:part:playback
+   * - T3
+     - SPEF reads and the scaling cross-check linked to libraries that do not exist when they run.
+     - high
+     - Not built yet (wires, scaling).
+     - graze:part:wires, graze:part:scaling
+   * - T4
+     - A 1 ps playback step that starts at the target time adds 0.5 ps.
+     - medium
+     - Not built yet (playback). The rule (the step centred on the target time) is in graze:part:playback.
+     - graze:part:playback
+   * - T5
+     - A garbled shipped Liberty header changes no Make prerequisite, so `make lib` stays up to date.
+     - medium
+     - Every characterisation target depends on build/stamps/KIT.stamp, which holds the hash of every kit file read and the resolved PDK_ROOT and is rewritten only when one changes, and on kits/KIT.toml, decks/*.sp, spec/accuracy.toml and signoff/KIT.limits.toml.
+     - tests/test_make.py (test_changed_kit_file_rebuilds)

@@ -1,12 +1,15 @@
 # graze command
 
 import argparse
-import json
+import importlib.util
+import shutil
 import sys
 
 from . import __version__
 from .kit import Kit, KitError, root
 from .ngspice import NgspiceError
+
+RUNTIME_MODULES = ("numpy", "scipy", "lmfit")
 
 
 def command_probe(args):
@@ -17,7 +20,7 @@ def command_probe(args):
 def command_sweep(args):
     from .sweep import characterise
     data = characterise(args.kit, args.corner, args.cell)
-    if data["status"] != "complete":
+    if data["status"] not in ("complete", "failed"):
         print(f"graze: {args.cell} at {args.corner} left out: {data['reason']}", flush=True)
 
 
@@ -34,25 +37,13 @@ def command_liberty(args):
 
 
 def command_unseen(args):
-    from .checks.unseen import check, result_path
-    from .liberty import lib_path
-    from .sweep import load_sweep, write_json
-    data = load_sweep(args.kit, args.corner, args.cell)
-    if data["status"] != "complete":
-        write_json(result_path(args.kit, args.corner, args.cell),
-                   {"status": "not_run", "reason": data["reason"], "worst": {"ratio": None}})
-        return
-    check(args.kit, args.corner, args.cell, lib_path(args.kit, args.corner, args.cell))
+    from .checks.unseen import check_cell
+    check_cell(args.kit, args.corner, args.cell)
 
 
 def command_fit(args):
-    from .checks.unseen import result_path
-    from .fit import fit_cell
-    unseen = json.loads(result_path(args.kit, args.corner, args.cell).read_text())
-    if unseen["status"] != "pass":
-        print(f"graze: no fit for {args.cell} at {args.corner}: its tables are not installed", flush=True)
-        return
-    fit_cell(args.kit, args.corner, args.cell)
+    from .fit import fit_or_record
+    fit_or_record(args.kit, args.corner, args.cell)
 
 
 def command_install(args):
@@ -60,17 +51,60 @@ def command_install(args):
     install(args.kit, args.corner, args.cell)
 
 
+def jobs_of(args):
+    """KIT/CORNER/CELL arguments as tuples, each naming a kit, corner and cell that exist."""
+    from .checks.install import built_jobs
+    if not args.jobs:
+        return built_jobs()
+    jobs = []
+    for text in args.jobs:
+        parts = text.split("/")
+        if len(parts) != 3:
+            raise KitError(f"{text!r} is not KIT/CORNER/CELL")
+        kit = Kit(parts[0])
+        kit.corner(parts[1])
+        if parts[2] not in kit.cells:
+            raise KitError(f"{parts[2]} is not a cell of kit {kit.name}")
+        jobs.append(tuple(parts))
+    return jobs
+
+
+def print_failures(failed):
+    for kit, corner, cell, reason in failed:
+        print(f"graze: FAILED {kit} {corner} {cell}: {reason}", flush=True)
+    if failed:
+        print(f"graze: {len(failed)} of the cell and corner runs failed; signoff/pending lists them", flush=True)
+    return 1 if failed else 0
+
+
 def command_misses(args):
     from .checks.install import write_pending
-    write_pending()
+    return print_failures(write_pending(jobs_of(args)))
+
+
+def command_failures(args):
+    from .checks.install import judge, pending_rows
+    rows = pending_rows()
+    failed = []
+    for kit, corner, cell in jobs_of(args):
+        decision = judge(kit, corner, cell, rows)
+        if decision.failed:
+            failed.append((kit, corner, cell, decision.reason))
+    return print_failures(failed)
 
 
 def command_merge(args):
     from .liberty import merge
     kit = Kit(args.kit)
-    for corner in args.corners or kit.corners:
-        sources = sorted((root() / "lib" / args.kit / corner).glob("*.lib"))
+    corners = args.corners or list(kit.corners)
+    for corner in corners:
+        kit.corner(corner)
+    for corner in corners:
+        folder = root() / "lib" / args.kit / corner
+        sources = sorted(folder.glob("*.lib"))
         if not sources:
+            print(f"graze: nothing merged for {args.kit} {corner}: no installed cell in "
+                  f"{folder.relative_to(root())}/", flush=True)
             continue
         target = merge(args.kit, corner, sources, root() / "build" / "lib" / args.kit / f"{corner}.lib")
         print(f"graze: merged {len(sources)} cells into {target.relative_to(root())}", flush=True)
@@ -79,7 +113,25 @@ def command_merge(args):
 def command_gates(args):
     from .checks.pending import check_file
     rows = check_file(root() / "signoff" / "pending")
-    print(f"graze: {len(rows)} pending rows, none names an accuracy gate", flush=True)
+    print(f"graze: {len(rows)} pending rows name kits, checks, cells and corners that exist, "
+          "and none names an accuracy gate", flush=True)
+
+
+def command_env(args):
+    missing = [name for name in RUNTIME_MODULES if importlib.util.find_spec(name) is None]
+    if missing:
+        raise KitError(f"{sys.executable} lacks {', '.join(missing)}: set up the project's environment with "
+                       "'python3 -m venv .venv && .venv/bin/pip install -e .' and run make with it")
+    if shutil.which("ngspice") is None:
+        raise KitError("ngspice is not on the path")
+    from .ngspice import ngspice_version
+    print(f"graze: environment ready, Python {sys.version.split()[0]} at {sys.executable}, {ngspice_version()}",
+          flush=True)
+
+
+def command_stamp(args):
+    from .stamp import write_stamp
+    write_stamp(args.kit, args.cells)
 
 
 def command_psp(args):
@@ -113,19 +165,21 @@ def main(argv=None):
     add("unseen", command_unseen, "kit", "corner", "cell")
     add("fit", command_fit, "kit", "corner", "cell")
     add("install", command_install, "kit", "corner", "cell")
-    add("misses", command_misses)
+    add("misses", command_misses, jobs={"nargs": "*"})
+    add("failures", command_failures, jobs={"nargs": "*"})
     add("merge", command_merge, "kit", corners={"nargs": "*"})
     add("gates", command_gates)
     add("psp", command_psp)
+    add("env", command_env)
+    add("stamp", command_stamp, "kit", cells={"nargs": "*"})
     add("report", command_report, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:
-        args.handler(args)
+        return args.handler(args) or 0
     except (KitError, NgspiceError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"graze: error: {error}", file=sys.stderr, flush=True)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

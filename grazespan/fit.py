@@ -5,9 +5,9 @@ import json
 import lmfit
 import numpy
 
-from . import __version__, arcs as arclib
-from .kit import Kit, devices, root
-from .ngspice import Point, run
+from . import arcs as arclib
+from .kit import Kit, devices, recorded_thresholds, root
+from .ngspice import NgspiceError, Point, run, run_record
 from .sweep import Cell, load_sweep, load_probe, run_folder, settle_rule, slowest, write_json
 from .table import interpolate
 
@@ -66,6 +66,29 @@ def stage_width(netlist_text, output, edge):
     return width
 
 
+def fit_or_record(kit_name, corner, cell_name):
+    """Fit a cell whose tables passed the unseen-point check, and record why not otherwise."""
+    from .checks.unseen import result_path
+    base = {"kit": kit_name, "corner": corner, "cell": cell_name,
+            "run": run_record(f"graze fit {kit_name} {corner} {cell_name}")}
+    unseen = json.loads(result_path(kit_name, corner, cell_name).read_text())
+    if unseen["status"] != "pass":
+        print(f"graze: no fit for {cell_name} at {corner}: its tables did not pass the unseen-point check",
+              flush=True)
+        data = {**base, "status": "not_run", "reason": "its tables did not pass the unseen-point check"}
+    else:
+        try:
+            return fit_cell(kit_name, corner, cell_name)
+        except NgspiceError as error:
+            print(f"graze: fit {kit_name} {corner} {cell_name} failed: {error}", flush=True)
+            data = {**base, **error.record()}
+        except FitError as error:
+            print(f"graze: fit {kit_name} {corner} {cell_name} failed: {error}", flush=True)
+            data = {**base, "status": "failed", "reason": f"the fit failed: {error}", "deck": None, "log": None}
+    write_json(fit_path(kit_name, corner, cell_name), data)
+    return data
+
+
 def fit_cell(kit_name, corner, cell_name):
     """Fit every arc and edge at its reference slew over the sweep's loads."""
     kit = Kit(kit_name)
@@ -98,7 +121,9 @@ def fit_cell(kit_name, corner, cell_name):
                 idents.append(group)
             plan.append((arc, out_edge, cin, slew_ref, fit_loads, idents))
 
-    results = run(cell.bench(corner), points, run_folder(kit_name, corner, cell_name, "fit"),
+    print(f"graze: fit {kit_name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
+    bench = cell.bench(corner, recorded_thresholds(sweep))
+    results = run(bench, points, run_folder(kit_name, corner, cell_name, "fit"),
                   f"{cell_name} switching-resistance fit at {corner}")
 
     fits = []
@@ -117,8 +142,8 @@ def fit_cell(kit_name, corner, cell_name):
             "width_um": width, "rsw_width_ohm_um": rsw * width,
             "two_point_rsw_ohm": (d2 - d1) / (c2 - c1), "two_point_loads_f": [c1, c2],
             "loads_f": fit_loads[:count], "delays_s": delays[:count], "errors_pct": errors})
-    data = {"kit": kit_name, "corner": corner, "cell": cell_name, "fits": fits,
-            "generator": f"graze fit {kit_name} {corner} {cell_name}, graze-span {__version__}"}
+    data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": "complete", "fits": fits,
+            "run": run_record(f"graze fit {kit_name} {corner} {cell_name}")}
     write_json(fit_path(kit_name, corner, cell_name), data)
     print(f"graze: fit {kit_name} {corner} {cell_name}: " + ", ".join(
         f"{fit['arc']} {fit['edge']} Rsw {fit['rsw_ohm']:.0f} ohm Cout {fit['cout_f'] * 1e15:.2f} fF" for fit in fits),

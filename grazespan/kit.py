@@ -1,6 +1,7 @@
 # Process kits
 
 import glob
+import hashlib
 import os
 import re
 import shutil
@@ -22,6 +23,12 @@ THRESHOLD_KEYS = (
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 )
+
+KIT_KEYS = {
+    "name", "signoff_config", "liberty_corners", "liberty_process", "models", "sections", "osdi", "spiceinit",
+    "netlist", "extracted", "power_pins", "ground_pins", "metal_layers",
+}
+OPTIONAL_KIT_KEYS = {"extracted"}
 
 
 class KitError(RuntimeError):
@@ -61,6 +68,7 @@ class Thresholds:
     upper_fall: float
     derate: float
     attributes: dict
+    source: str = ""
 
     def slew_span(self, edge):
         """Share of the swing between the slew thresholds of an output edge."""
@@ -68,20 +76,20 @@ class Thresholds:
             return (self.upper_rise - self.lower_rise) / 100.0
         return (self.upper_fall - self.lower_fall) / 100.0
 
+    def record(self):
+        return {"source": self.source, "attributes": dict(self.attributes)}
 
-def read_thresholds(header):
-    """Read the threshold attributes from a Liberty header text."""
-    library = libparse.parse(header).find("library")
-    if library is None:
-        raise KitError("the Liberty header has no library group")
+
+def thresholds_from(attributes, source=""):
+    """Check and convert the threshold attributes; a missing or garbled one fails."""
     values = {}
     for key in THRESHOLD_KEYS:
-        if key not in library.attrs:
+        if key not in attributes:
             raise KitError(f"the Liberty header lacks {key}")
-        text = library.attrs[key]
+        text = attributes[key]
         try:
             value = float(text)
-        except ValueError:
+        except (TypeError, ValueError):
             raise KitError(f"the Liberty header's {key} is not a number: {text!r}") from None
         limit = (0.0, 10.0) if key == "slew_derate_from_library" else (0.0, 100.0)
         if not limit[0] < value <= limit[1]:
@@ -92,7 +100,27 @@ def read_thresholds(header):
         values["output_threshold_pct_rise"], values["output_threshold_pct_fall"],
         values["slew_lower_threshold_pct_rise"], values["slew_lower_threshold_pct_fall"],
         values["slew_upper_threshold_pct_rise"], values["slew_upper_threshold_pct_fall"],
-        values["slew_derate_from_library"], values)
+        values["slew_derate_from_library"], values, source)
+
+
+def read_thresholds(header, source=""):
+    """Read the threshold attributes from a Liberty header text."""
+    library = libparse.parse(header, source or None).find("library")
+    if library is None:
+        raise KitError("the Liberty header has no library group")
+    return thresholds_from(library.attrs, source)
+
+
+def recorded_thresholds(data):
+    """The thresholds that a sweep simulated with, from its results."""
+    record = data.get("thresholds")
+    if not isinstance(record, dict) or "attributes" not in record:
+        raise KitError(f"the sweep results of {data.get('cell')} at {data.get('corner')} hold no thresholds: "
+                       "run `make clean` and sweep again")
+    try:
+        return thresholds_from(record["attributes"], record.get("source", ""))
+    except KitError as error:
+        raise KitError(f"the thresholds recorded for {data.get('cell')} at {data.get('corner')}: {error}") from None
 
 
 @dataclass
@@ -117,8 +145,13 @@ class Kit:
             known = ", ".join(kit_names()) or "none"
             raise KitError(f"no kit named {name!r} on this machine (kits: {known})")
         self.name = name
-        with open(root() / "kits" / f"{name}.toml", "rb") as handle:
+        path = root() / "kits" / f"{name}.toml"
+        with open(path, "rb") as handle:
             self.config = tomllib.load(handle)
+        unknown = sorted(set(self.config) - KIT_KEYS)
+        missing = sorted(KIT_KEYS - OPTIONAL_KIT_KEYS - set(self.config))
+        if unknown or missing:
+            raise KitError(f"{path}: unknown keys {unknown}, missing keys {missing}")
         limits_path = root() / "signoff" / f"{name}.limits.toml"
         with open(limits_path, "rb") as handle:
             limits = tomllib.load(handle)
@@ -141,14 +174,28 @@ class Kit:
         if self._shipped is None:
             pattern = expand(self.config["liberty_corners"])
             prefix, suffix = pattern.split("*")
-            self._shipped = {}
-            for path in sorted(glob.glob(pattern)):
+            paths = sorted(glob.glob(pattern))
+            if not paths:
+                raise KitError(f"no shipped Liberty matches {pattern} (PDK_ROOT={expand('$PDK_ROOT')})")
+            shipped = {}
+            for path in paths:
                 label = path[len(prefix):len(path) - len(suffix)]
                 if not re.fullmatch(r"[a-z]+_[0-9a-zA-Z]+_[0-9a-zA-Z]+", label):
                     continue
-                library = libparse.parse(self.header(path)).find("library")
-                self._shipped[label] = (label.split("_")[0], float(library.attrs["nom_voltage"]),
-                                        float(library.attrs["nom_temperature"]), path)
+                library = libparse.parse(self.header(path), source=path).find("library")
+                if library is None:
+                    raise KitError(f"{path} has no library group")
+                values = []
+                for key in ("nom_voltage", "nom_temperature"):
+                    if key not in library.attrs:
+                        raise KitError(f"{path}: the Liberty header lacks {key}")
+                    try:
+                        values.append(float(library.attrs[key]))
+                    except ValueError:
+                        raise KitError(f"{path}: the Liberty header's {key} is not a number: "
+                                       f"{library.attrs[key]!r}") from None
+                shipped[label] = (label.split("_")[0], values[0], values[1], path)
+            self._shipped = shipped
         return self._shipped
 
     def nearest_liberty(self, corner_name):
@@ -161,7 +208,10 @@ class Kit:
         same = [(abs(vdd - corner.vdd) / corner.vdd + abs(temp - corner.temp) / 100.0, label)
                 for label, (proc, vdd, temp, _) in shipped.items() if proc == process]
         if not same:
-            raise KitError(f"kit {self.name} ships no Liberty of process {process}")
+            pattern = expand(self.config["liberty_corners"])
+            found = ", ".join(shipped) or "no corner named PROCESS_A_B"
+            raise KitError(f"kit {self.name} ships no Liberty of process {process}: {pattern} gives {found} "
+                           f"(PDK_ROOT={expand('$PDK_ROOT')})")
         return shipped[min(same)[1]][3]
 
     def header(self, path):
@@ -172,7 +222,7 @@ class Kit:
     def thresholds(self, corner_name):
         path = self.nearest_liberty(corner_name)
         try:
-            return read_thresholds(self.header(path))
+            return read_thresholds(self.header(path), path)
         except KitError as error:
             raise KitError(f"{path}: {error}") from None
 
@@ -180,33 +230,52 @@ class Kit:
 
     def cell_view(self, cell, corner_name):
         path = self.nearest_liberty(corner_name)
-        group = libparse.parse(libparse.cell_text(path, cell)).find("cell")
+        text, line = libparse.cell_span(path, cell)
+        group = libparse.parse(text, source=path, line=line).find("cell")
+        if "area" not in group.attrs:
+            raise KitError(f"{path}, line {line}: cell {cell} has no area")
         pins = [Pin(pin.args[0], pin.attrs.get("direction", ""), pin.attrs.get("function"))
                 for pin in group.all("pin")]
         pg_pins = [(pg.args[0], pg.attrs.get("pg_type", "")) for pg in group.all("pg_pin")]
         return CellView(cell, group.attrs["area"], pins, pg_pins, group.attrs.get("cell_footprint"))
 
-    def netlist(self, cell):
-        """Write build/netlists/KIT/CELL.sp from the characterised source and return its path."""
+    def netlist_source(self, cell):
+        """The file that the characterised netlist of a cell is cut from, extracted first where needed."""
         if cell not in self.cells:
             raise KitError(f"{cell} is not a cell of kit {self.name}")
-        target = root() / "build" / "netlists" / self.name / f"{cell}.sp"
-        if target.exists():
-            return target
-        target.parent.mkdir(parents=True, exist_ok=True)
+        if self.config["netlist"] != "extract":
+            return Path(expand(self.config["netlist"]))
+        source = root() / self.config["extracted"].format(cell=cell)
+        if not source.exists():
+            command = ["signoff", "extract", self.config["signoff_config"], cell]
+            print(f"graze: extracting {cell} with `{' '.join(command)}`", flush=True)
+            result = subprocess.run(command, cwd=root(), capture_output=True, text=True)
+            if result.returncode != 0 or not source.exists():
+                raise KitError(f"{' '.join(command)} failed: {result.stdout}{result.stderr}")
+        return source
+
+    def netlist(self, cell):
+        """Write build/netlists/KIT/CELL.sp from the characterised source and return its path."""
+        source = self.netlist_source(cell)
         if self.config["netlist"] == "extract":
-            source = root() / self.config["extracted"].format(cell=cell)
-            if not source.exists():
-                command = ["signoff", "extract", self.config["signoff_config"], cell]
-                result = subprocess.run(command, cwd=root(), capture_output=True, text=True)
-                if result.returncode != 0 or not source.exists():
-                    raise KitError(f"{' '.join(command)} failed: {result.stdout}{result.stderr}")
             text = source.read_text()
         else:
-            text = subckt_text(expand(self.config["netlist"]), cell)
+            text = subckt_text(str(source), cell)
+        text = text if text.endswith("\n") else text + "\n"
+        digest = hashlib.sha256(text.encode()).hexdigest()
+
+        # keep the copy while its source is unchanged, because a fault's build damages the copy on purpose
+        target = root() / "build" / "netlists" / self.name / f"{cell}.sp"
+        mark = target.with_suffix(".sp.source")
+        if target.exists() and mark.exists() and mark.read_text().strip() == digest:
+            return target
+
+        # write the copy and its source's hash
+        target.parent.mkdir(parents=True, exist_ok=True)
         temporary = target.with_suffix(f".{os.getpid()}.tmp")
-        temporary.write_text(text if text.endswith("\n") else text + "\n")
+        temporary.write_text(text)
         shutil.move(temporary, target)
+        mark.write_text(digest + "\n")
         return target
 
     # simulation set-up
@@ -214,6 +283,8 @@ class Kit:
     def model_lines(self, corner_name):
         corner = self.corner(corner_name)
         models = expand(self.config["models"])
+        if not os.path.isfile(models):
+            raise KitError(f"model file {models} of kit {self.name} is missing (PDK_ROOT={expand('$PDK_ROOT')})")
         return [f".lib {models} {section}" for section in self.config["sections"][corner.process]]
 
     def spiceinit(self):

@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from . import __version__, libparse
-from .kit import THRESHOLD_KEYS, Kit, root
+from .kit import THRESHOLD_KEYS, Kit, recorded_thresholds, root, thresholds_from
 
 TIME_SCALE = 1e9
 CAP_SCALE = 1e12
@@ -24,9 +24,8 @@ def lib_path(kit, corner, cell, top="build"):
     return base / kit / corner / f"{cell}.lib"
 
 
-def header(kit, corner_name, library_name, command):
+def header(kit, corner_name, library_name, command, thresholds):
     corner = kit.corner(corner_name)
-    thresholds = kit.thresholds(corner_name)
     lines = [
         f"/* {library_name}: written by `{command}`, graze-span {__version__}, from its own ngspice runs */",
         f'library ("{library_name}") {{',
@@ -130,7 +129,8 @@ def write_cell(kit_name, corner, cell, sweep, path=None):
     kit = Kit(kit_name)
     view = kit.cell_view(cell, corner)
     command = f"graze liberty {kit_name} {corner} {cell}"
-    text = "\n".join(header(kit, corner, f"grazespan_{cell}_{corner}", command)
+    thresholds = recorded_thresholds(sweep)
+    text = "\n".join(header(kit, corner, f"grazespan_{cell}_{corner}", command, thresholds)
                      + cell_lines(kit, sweep, view) + ["}"]) + "\n"
     path = Path(path) if path else lib_path(kit_name, corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -147,21 +147,26 @@ def merge(kit_name, corner, sources, target):
         raise ValueError(f"no installed cell library for {kit_name} {corner}")
     kit = Kit(kit_name)
     bodies = []
+    thresholds = None
     for source in sources:
         text = source.read_text()
-        libparse.parse(text)
+        library = libparse.parse(text, source=source).find("library")
         start = text.find(TEMPLATE_MARK)
         end = text.rstrip().rfind("}")
-        if start < 0 or end < start:
+        if library is None or start < 0 or end < start:
             raise ValueError(f"{source} is not a graze-span cell library")
+
+        # take the thresholds of the first file, and hold every other header to them
+        if thresholds is None:
+            thresholds = thresholds_from(library.attrs, str(source))
         head = text[:start].splitlines()[2:]
-        if head != header(kit, corner, "x", "x")[2:]:
-            raise ValueError(f"{source} has another header than {kit_name} {corner} gives")
+        if head != header(kit, corner, "x", "x", thresholds)[2:]:
+            raise ValueError(f"{source} has another header than {sources[0]} at {kit_name} {corner}")
         bodies.append(text[start:end].rstrip("\n"))
     command = f"graze merge {kit_name} {corner}"
-    text = "\n".join(header(kit, corner, f"grazespan_{kit_name}_{corner}", command)) + "\n"
+    text = "\n".join(header(kit, corner, f"grazespan_{kit_name}_{corner}", command, thresholds)) + "\n"
     text += "\n".join(bodies) + "\n}\n"
-    libparse.parse(text)
+    libparse.parse(text, source=target)
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

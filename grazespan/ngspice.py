@@ -1,5 +1,8 @@
 # ngspice decks, runs and measurements
 
+import datetime
+import functools
+import os
 import re
 import shutil
 import subprocess
@@ -7,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from . import __version__
 from .kit import root, subckt_ports
 
 RAMP_START = 20e-12
@@ -18,14 +22,44 @@ END_SHARE = 0.999
 
 class NgspiceError(RuntimeError):
     def __init__(self, message, deck=None, log=None):
-        where = f" (deck {deck}, log {log})" if deck else ""
+        self.message = message
+        self.deck = _relative(deck) if deck else None
+        self.log = _relative(log) if log else None
+        where = f" (deck {self.deck}, log {self.log})" if deck else ""
         super().__init__(message + where)
-        self.deck = deck
-        self.log = log
+
+    def record(self):
+        """The fields that a result file holds for a failed run."""
+        return {"status": "failed", "reason": self.message, "deck": self.deck, "log": self.log}
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(root())) if path.is_relative_to(root()) else str(path)
 
 
 class Rerun(Exception):
     """A point whose output did not settle inside its window."""
+
+
+@functools.cache
+def ngspice_version():
+    """The version line that ngspice prints, such as ngspice-45."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise NgspiceError("ngspice is not on the path") from None
+    for line in result.stdout.splitlines():
+        match = re.search(r"\b(ngspice-\S+)", line)
+        if match:
+            return match.group(1)
+    raise NgspiceError("ngspice -v printed no version")
+
+
+def run_record(command):
+    """What made a result: the command, its date (UTC) and the tool versions."""
+    return {"command": command, "date": datetime.datetime.now(datetime.timezone.utc).date().isoformat(),
+            "graze_span": __version__, "ngspice": ngspice_version()}
 
 
 def template(name):
@@ -84,14 +118,14 @@ def load_name(pin):
 class Bench:
     """The frame of one cell at one corner, and the point blocks run in it."""
 
-    def __init__(self, kit, corner_name, cell, inputs, outputs, netlist=None):
+    def __init__(self, kit, corner_name, cell, inputs, outputs, netlist=None, thresholds=None):
         self.kit = kit
         self.corner = kit.corner(corner_name)
         self.corner_name = corner_name
         self.cell = cell
         self.inputs = inputs
         self.outputs = outputs
-        self.thresholds = kit.thresholds(corner_name)
+        self.thresholds = thresholds or kit.thresholds(corner_name)
         self.netlist = Path(netlist) if netlist else kit.netlist(cell)
 
     def frame(self, blocks, title):
@@ -160,6 +194,8 @@ def point_output_edge(point):
     return "fall" if point.input_edge == "rise" else "rise"
 
 
+LOG_ERRORS = ("Timestep too small", "simulation(s) aborted", "Error: ", "ERROR", "could not find a valid modelname",
+              "Unknown model type", "no such vector", "Fatal", "singular matrix")
 ARC_MEASURES = ("t_in", "t_mid", "t_first", "t_second", "v_end")
 PINCAP_MEASURES = ("q_in", "v_in_end", "v_end")
 _MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
@@ -240,6 +276,10 @@ def run(bench, points, folder, title, max_step=None):
     for attempt in range(3):
         if not pending:
             break
+        if attempt:
+            print(f"graze: {title}: re-running {len(pending)} unsettled points with doubled windows", flush=True)
+
+        # write the run folder and its deck
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -247,12 +287,16 @@ def run(bench, points, folder, title, max_step=None):
         deck = folder / "deck.sp"
         log = folder / "deck.log"
         deck.write_text(bench.frame([bench.block(point, max_step) for point in pending], title))
+
+        # run ngspice and read its measures
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log.write_text(process.stdout + "\n--- stderr\n" + process.stderr)
         check_log(process, deck, log)
         expected = {"arc": ARC_MEASURES, "pincap": PINCAP_MEASURES}
         kinds = {point.kind for point in pending}
         measures = parse_measures(process.stdout, set().union(*(expected[kind] for kind in kinds)))
+
+        # convert each point, or queue it again with a doubled window
         retry = []
         for point in pending:
             if point.ident not in measures:
@@ -274,16 +318,18 @@ def run(bench, points, folder, title, max_step=None):
             except NgspiceError as error:
                 raise NgspiceError(str(error), deck, log) from None
         pending = retry
-    shutil.rmtree(folder)
+    if not os.environ.get("GRAZE_KEEP_RUNS"):
+        shutil.rmtree(folder)
     return results
 
 
 def check_log(process, deck, log):
+    """Fail on the first error line of the log, or on a non-zero exit status."""
     text = process.stdout + process.stderr
+    for line in text.splitlines():
+        if "Error: measure" in line:
+            continue
+        if any(pattern in line for pattern in LOG_ERRORS):
+            raise NgspiceError(f"ngspice: {line.strip()}", deck, log)
     if process.returncode != 0:
         raise NgspiceError(f"ngspice exited with {process.returncode}", deck, log)
-    for pattern in ("Timestep too small", "simulation(s) aborted", "Error: ", "could not find a valid modelname",
-                    "Unknown model type", "no such vector", "Fatal", "singular matrix"):
-        for line in text.splitlines():
-            if pattern in line and "Error: measure" not in line:
-                raise NgspiceError(f"ngspice: {line.strip()}", deck, log)

@@ -2,32 +2,75 @@
 
 import datetime
 import json
-import subprocess
 
-from . import __version__
 from .kit import Kit, root
 from .checks.unseen import bounds, result_path
 
 HISTOGRAM_EDGES = (0, 2, 5, 10, 20, 50, float("inf"))
+RUN_FIELDS = ("date", "graze_span", "ngspice")
 
 
-def today():
-    return datetime.date.today().isoformat()
+class ReportError(ValueError):
+    pass
 
 
-def ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *")
-    raise RuntimeError("ngspice printed no version")
+def read_json(path):
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise ReportError(f"{path} does not hold a JSON object")
+    return data
+
+
+def recorded_run(path, data):
+    """The record of the run that wrote a result file, with every field the report names."""
+    run = data.get("run")
+    if not isinstance(run, dict):
+        raise ReportError(f"{path} has no run record: rerun the command that writes it")
+
+    # check each field the report names
+    for key in RUN_FIELDS:
+        value = run.get(key)
+        if not isinstance(value, str) or not value.strip():
+            raise ReportError(f"{path}: the run record lacks {key}")
+    try:
+        valid = datetime.date.fromisoformat(run["date"]).isoformat() == run["date"]
+    except ValueError:
+        valid = False
+    if not valid:
+        raise ReportError(f"{path}: the run date {run['date']!r} is not a date in the form YYYY-MM-DD")
+    return run
+
+
+def listing(values):
+    values = sorted(set(values))
+    if len(values) == 1:
+        return values[0]
+    return ", ".join(values[:-1]) + " and " + values[-1]
+
+
+def provenance(runs):
+    """When the runs were made and with which tools: one date or the first and last, and every version."""
+    dates = sorted({run["date"] for run in runs})
+    when = f"on {dates[0]}" if len(dates) == 1 else f"between {dates[0]} and {dates[-1]}"
+    return (f"{when} (graze-span {listing(run['graze_span'] for run in runs)}, "
+            f"{listing(run['ngspice'] for run in runs)})")
 
 
 def signoff_report(kit_name):
     path = root() / "build" / "signoff" / kit_name / "report.json"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/{kit_name}.toml` first")
-    return json.loads(path.read_text())
+    report = read_json(path)
+    for key in ("version", "verdict", "figures"):
+        if key not in report:
+            raise ReportError(f"{path} lacks {key}")
+
+    # Date the signoff run by its report.json, because signoff records no date and rewrites the file every run.
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return report, stamp.date().isoformat()
 
 
 def installed(kit_name, corner):
@@ -43,22 +86,10 @@ def kit_median(report, corner):
 
 def write_kit_report(kit_name):
     kit = Kit(kit_name)
-    report = signoff_report(kit_name)
+    report, signoff_date = signoff_report(kit_name)
     spec = bounds()
-    lines = [
-        f"# {kit_name} driver tables",
-        "",
-        f"Each cell was swept in ngspice at every corner below and written as NLDM Liberty. "
-        f"The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates "
-        f"{int(spec['points_per_arc_edge_corner'])} off-grid points per arc, edge and corner and compares them with "
-        f"the written table, against the specification's bound of {spec['percent']:g}% or {spec['ps']:g} ps, "
-        f"whichever is larger. The kit median error is the `reference` figure of "
-        f"`signoff run signoff/{kit_name}.toml` (signoff {report['version']}, verdict {report['verdict']}). "
-        f"Both runs were made on {today()} with graze-span {__version__} and {ngspice_version()}.",
-        "",
-        "| corner | cells installed | worst unseen-point error | where | kit median error |",
-        "|---|---|---|---|---|",
-    ]
+    # find the worst unseen point of each corner
+    rows, runs = [], []
     for corner in kit.corners:
         cells = installed(kit_name, corner)
         if not cells:
@@ -68,7 +99,8 @@ def write_kit_report(kit_name):
             path = result_path(kit_name, corner, cell)
             if not path.exists():
                 raise FileNotFoundError(f"{path} is missing: the unseen-point check has not run")
-            data = json.loads(path.read_text())
+            data = read_json(path)
+            runs.append(recorded_run(path, data))
             if worst is None or data["worst"]["ratio"] > worst["ratio"]:
                 worst = data["worst"]
         median, figure = kit_median(report, corner)
@@ -76,8 +108,28 @@ def write_kit_report(kit_name):
             raise KeyError(f"the signoff report of {kit_name} has no kit median figure for {corner}")
         where = (f"{worst['table']}, {worst['arc'].split('/', 2)[2]}, {worst['slew'] * 1e12:.4g} ps, "
                  f"{worst['load'] * 1e15:.4g} fF")
-        lines.append(f"| {corner} | {', '.join(cells)} | {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps) "
-                     f"| {where} | {median:.2f}% ({figure.split('_')[-2]}) |")
+        rows.append(f"| {corner} | {', '.join(cells)} | {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps) "
+                    f"| {where} | {median:.2f}% ({figure.split('_')[-2]}) |")
+    # refuse an empty report
+    if not runs:
+        raise ReportError(f"no cell of {kit_name} is installed under {root() / 'lib' / kit_name}")
+
+    lines = [
+        f"# {kit_name} driver tables",
+        "",
+        f"Each cell was swept in ngspice at every corner below and written as NLDM Liberty. "
+        f"The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates "
+        f"{int(spec['points_per_arc_edge_corner'])} off-grid points per arc, edge and corner and compares them with "
+        f"the written table, against the specification's bound of {spec['percent']:g}% or {spec['ps']:g} ps, "
+        f"whichever is larger. The kit median error is the `reference` figure of "
+        f"`signoff run signoff/{kit_name}.toml`. The unseen-point runs were made {provenance(runs)}. "
+        f"The signoff run used signoff {report['version']} and gave the verdict {report['verdict']}, and its "
+        f"report.json is dated {signoff_date} (UTC).",
+        "",
+        "| corner | cells installed | worst unseen-point error | where | kit median error |",
+        "|---|---|---|---|---|",
+        *rows,
+    ]
     lines += ["", "Corners and cells not listed are not built yet; signoff/pending names each one with its reason.", ""]
     path = root() / "reports" / f"{kit_name}.md"
     path.parent.mkdir(exist_ok=True)
@@ -102,6 +154,29 @@ def bin_label(index):
 
 
 def write_drivers(kit_names):
+    # read the fit of every installed cell
+    rows, runs, errors = [], [], {}
+    for kit_name in kit_names:
+        kit = Kit(kit_name)
+        for corner in kit.corners:
+            for cell in installed(kit_name, corner):
+                path = root() / "build" / "fit" / kit_name / corner / f"{cell}.json"
+                if not path.exists():
+                    raise FileNotFoundError(f"{path} is missing: the fit has not run")
+                data = read_json(path)
+                runs.append(recorded_run(path, data))
+                for fit in data["fits"]:
+                    errors.setdefault((kit_name, corner), []).extend(fit["errors_pct"])
+                    worst = max(fit["errors_pct"], key=abs)
+                    rows.append(
+                        f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['edge']} "
+                        f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
+                        f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
+                        f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% |")
+    # refuse an empty report
+    if not runs:
+        raise ReportError(f"no cell of {', '.join(kit_names)} is installed, so there is no fit to report")
+
     lines = [
         "# Switching-resistance fit",
         "",
@@ -112,31 +187,14 @@ def write_drivers(kit_names):
         "pull-down (fall) devices in the characterised netlist. The two-point Rsw is a second simulation: the delay "
         "difference between loads of FO 4 and FO 16, over their capacitance difference.",
         "",
-        f"Made by `graze fit` in `make lib` and `graze report` on {today()}, graze-span {__version__}, "
-        f"{ngspice_version()}. The fit is not a gate. The played-back driver model and the edge fit are not built yet "
-        "(signoff/pending).",
+        f"The fits were made by `graze fit` (part of `make lib`) {provenance(runs)}. The fit is not a gate. The "
+        "played-back driver model and the edge fit are not built yet (signoff/pending).",
         "",
         "| kit | corner | cell | arc | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) "
         "| two-point Rsw (ohm) | worst Eq. 2.4 error |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        *rows,
     ]
-    errors = {}
-    for kit_name in kit_names:
-        kit = Kit(kit_name)
-        for corner in kit.corners:
-            for cell in installed(kit_name, corner):
-                path = root() / "build" / "fit" / kit_name / corner / f"{cell}.json"
-                if not path.exists():
-                    raise FileNotFoundError(f"{path} is missing: the fit has not run")
-                data = json.loads(path.read_text())
-                for fit in data["fits"]:
-                    errors.setdefault((kit_name, corner), []).extend(fit["errors_pct"])
-                    worst = max(fit["errors_pct"], key=abs)
-                    lines.append(
-                        f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['edge']} "
-                        f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
-                        f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
-                        f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% |")
     lines += [
         "",
         "## Eq. 2.4 error at the reference slew",

@@ -5,9 +5,9 @@ import math
 import os
 from pathlib import Path
 
-from . import __version__, arcs as arclib
+from . import arcs as arclib
 from .kit import Kit, root
-from .ngspice import Bench, NgspiceError, Point, run
+from .ngspice import Bench, NgspiceError, Point, run, run_record
 
 SLEW_RANGE = (5e-12, 1.5e-9)
 LOAD_START = 0.5e-15
@@ -80,8 +80,8 @@ class Cell:
         if not self.arcs:
             raise NgspiceError(f"{name}: no timing arc found")
 
-    def bench(self, corner):
-        return Bench(self.kit, corner, self.name, self.inputs, self.outputs)
+    def bench(self, corner, thresholds=None):
+        return Bench(self.kit, corner, self.name, self.inputs, self.outputs, thresholds=thresholds)
 
     def points(self, slews, loads, settle, prefix, edges=("rise", "fall")):
         """Points for every arc, sensitising state, input edge, slew and load."""
@@ -98,9 +98,23 @@ class Cell:
 
 
 def probe(kit_name, cell_name):
-    """Find the largest useful load at the slow corner and the window sizing terms."""
+    """Find the largest useful load at the slow corner, or record why the probe failed."""
     kit = Kit(kit_name)
     slow = next(name for name, corner in kit.corners.items() if corner.process == "ss")
+    base = {"kit": kit_name, "cell": cell_name, "corner": slow,
+            "run": run_record(f"graze probe {kit_name} {cell_name}")}
+    print(f"graze: probing {cell_name} at {slow} for its largest useful load", flush=True)
+    try:
+        data = {**base, **_probe(kit, slow, cell_name)}
+    except NgspiceError as error:
+        print(f"graze: probe of {cell_name} failed: {error}", flush=True)
+        data = {**base, **error.record()}
+    write_json(probe_path(kit_name, cell_name), data)
+    return data
+
+
+def _probe(kit, slow, cell_name):
+    kit_name = kit.name
     cell = Cell(kit, slow, cell_name)
     bench = cell.bench(slow)
     arc = cell.arcs[0]
@@ -130,10 +144,7 @@ def probe(kit_name, cell_name):
     reached = max(results[point.ident][1] for point in points)
     worst = max(terms[edge]["slew_slope"] for edge in terms)
     largest = largest + (SLEW_RANGE[1] - reached) / worst
-    data = {"kit": kit_name, "cell": cell_name, "corner": slow, "largest_load": tidy(largest),
-            "terms": terms, "generator": f"graze probe {kit_name} {cell_name}, graze-span {__version__}"}
-    write_json(probe_path(kit_name, cell_name), data)
-    return data
+    return {"status": "complete", "largest_load": tidy(largest), "terms": terms}
 
 
 def settle_rule(probe_data):
@@ -263,16 +274,36 @@ def centre_misses(grid, slews, loads):
 
 
 def characterise(kit_name, corner, cell_name):
-    """Sweep one cell at one corner and write its results when complete."""
+    """Sweep one cell at one corner and write its results, or why it failed, when done."""
     kit = Kit(kit_name)
-    kit.corner(corner)
+    corner_data = kit.corner(corner)
+    base = {"kit": kit_name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd, "temp": corner_data.temp,
+            "process": corner_data.process, "run": run_record(f"graze sweep {kit_name} {corner} {cell_name}")}
+    probe_data = load_probe(kit_name, cell_name)
+    if probe_data["status"] != "complete":
+        data = {**base, "status": "failed", "reason": f"the load probe at {probe_data['corner']} failed: "
+                f"{probe_data['reason']}", "deck": probe_data["deck"], "log": probe_data["log"]}
+    else:
+        try:
+            data = {**base, **_sweep(kit, corner, cell_name, probe_data)}
+        except NgspiceError as error:
+            print(f"graze: {kit_name} {corner} {cell_name} failed: {error}", flush=True)
+            data = {**base, **error.record()}
+    write_json(sweep_path(kit_name, corner, cell_name), data)
+    return data
+
+
+def _sweep(kit, corner, cell_name, probe_data):
+    kit_name = kit.name
     cell = Cell(kit, corner, cell_name)
     bench = cell.bench(corner)
-    probe_data = load_probe(kit_name, cell_name)
     settle = settle_rule(probe_data)
     slews, loads = indexes(probe_data)
     folder = run_folder(kit_name, corner, cell_name, "sweep")
 
+    # measure pin capacitance, then sweep the first grid
+    print(f"graze: {kit_name} {corner} {cell_name}: pin capacitance and a {len(slews)}x{len(loads)} grid "
+          f"of {len(cell.arcs)} arcs", flush=True)
     capacitance = pin_capacitance(cell, corner, bench, loads[0], settle, folder / "pincap")
     grid = Grid(cell, bench, settle, folder)
     grid.simulate(slews, loads)
@@ -310,16 +341,9 @@ def characterise(kit_name, corner, cell_name):
             entry["slowest_state"][out_edge] = chosen
         arcs.append(entry)
 
-    corner_data = kit.corner(corner)
-    data = {
-        "kit": kit_name, "corner": corner, "cell": cell_name, "status": status, "reason": reason,
-        "generator": f"graze sweep {kit_name} {corner} {cell_name}, graze-span {__version__}",
-        "vdd": corner_data.vdd, "temp": corner_data.temp, "process": corner_data.process,
-        "slews": slews, "loads": loads, "capacitance": capacitance, "arcs": arcs,
-        "refinement": history, "runs": grid.runs, "points": len(grid.values),
-    }
-    write_json(sweep_path(kit_name, corner, cell_name), data)
-    return data
+    return {"status": status, "reason": reason, "thresholds": bench.thresholds.record(),
+            "slews": slews, "loads": loads, "capacitance": capacitance, "arcs": arcs,
+            "refinement": history, "runs": grid.runs, "points": len(grid.values)}
 
 
 def load_sweep(kit_name, corner, cell_name):

@@ -38,3 +38,15 @@ def test_nearest_shipped_corner():
 def test_nokit_is_refused():
     with pytest.raises(KitError, match="no kit named 'nokit'"):
         Kit("nokit")
+
+
+def test_unknown_kit_key_fails(project, monkeypatch):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    kit_file = project / "kits" / "sg13g2.toml"
+    text = kit_file.read_text()
+    kit_file.write_text('liberty = "$PDK_ROOT/unused_{corner}.lib"\n' + text)
+    with pytest.raises(KitError, match="unknown keys \\['liberty'\\]"):
+        Kit("sg13g2")
+    kit_file.write_text(text.replace('models = ', 'model = '))
+    with pytest.raises(KitError, match="missing keys \\['models'\\]"):
+        Kit("sg13g2")

@@ -24,7 +24,7 @@ def test_unseen_bound_edges():
 
 def test_pending_gate_rows(tmp_path):
     rows = parse("sky130:liberty:tt_m55C_1v80/present  not built\nsky130:arcs:x  missed\n")
-    assert [key for key, _ in gate_rows(rows)] == ["sky130:arcs:x"]
+    assert [row.key for row in gate_rows(rows)] == ["sky130:arcs:x"]
     path = tmp_path / "pending"
     path.write_text("graze:unseen:sky130  worst 6%\n")
     with pytest.raises(PendingError, match="accuracy gate"):

@@ -3,29 +3,37 @@
 import json
 import os
 import shutil
+from dataclasses import dataclass
 
 from ..kit import root
-from ..sweep import load_sweep, write_json
-from .pending import parse
+from ..sweep import sweep_path, write_json
+from .pending import BLOCK_END, BLOCK_START, parse, read, validate
 from .unseen import describe, result_path
 
-BLOCK_START = "# cells left out by `make install-lib`, with their measured errors (rewritten by `graze misses`)"
-BLOCK_END = "# end of the cells left out"
+LISTED = "listed in signoff/pending"
+
+
+@dataclass
+class Decision:
+    installed: bool
+    reason: str = ""
+    failed: bool = False
 
 
 def record_path(kit, corner, cell):
     return root() / "build" / "checks" / "install" / kit / corner / f"{cell}.json"
 
 
-LISTED = "listed in signoff/pending"
+def fit_result_path(kit, corner, cell):
+    return root() / "build" / "fit" / kit / corner / f"{cell}.json"
 
 
 def listed_out(kit, corner, cell, rows):
-    """The reason a pending row leaves this cell or its corner out, or None."""
+    """The reason a pending row outside the left-out block leaves this cell or its corner out, or None."""
     keys = {f"{kit}:liberty:{cell}/{corner}/present", f"{kit}:liberty:{corner}/present"}
-    for key, reason in rows:
-        if key in keys:
-            return reason
+    for row in rows:
+        if not row.left_out and row.key in keys:
+            return row.reason
     return None
 
 
@@ -33,64 +41,107 @@ def pending_rows():
     pending = root() / "signoff" / "pending"
     if not pending.exists():
         raise FileNotFoundError(f"{pending} is missing")
-    text = pending.read_text()
-    if BLOCK_START in text:
-        head, rest = text.split(BLOCK_START, 1)
-        text = head + (rest.split(BLOCK_END, 1)[1] if BLOCK_END in rest else "")
-    return parse(text)
+    return read(pending)
 
 
-def decide(sweep, unseen, listed=None):
-    """Whether a built cell library may be installed, and why not."""
+def _load(path):
+    return json.loads(path.read_text()) if path.exists() else None
+
+
+def _failure(step, record):
+    where = f" (deck {record['deck']}, log {record['log']})" if record.get("deck") else ""
+    return Decision(False, f"failed in {step}: {record['reason']}{where}", True)
+
+
+def decide(sweep, unseen, fit, listed=None):
+    """Whether a built cell library may be installed, why not, and whether a run failed."""
     if listed:
-        return False, f"{LISTED}: {listed}"
+        return Decision(False, f"{LISTED}: {listed}")
+
+    # sweep
+    if sweep is None:
+        return Decision(False, "no sweep result: the sweep stopped before it wrote one", True)
+    if sweep.get("status") == "failed":
+        return _failure("the sweep", sweep)
     if sweep.get("status") != "complete":
-        return False, f"grid refinement: {sweep.get('reason', 'no complete sweep')}"
+        return Decision(False, f"grid refinement: {sweep.get('reason', 'no complete sweep')}")
+
+    # unseen points
+    if unseen is None:
+        return Decision(False, "no unseen-point result: the check stopped before it wrote one", True)
+    if unseen.get("status") == "failed":
+        return _failure("the unseen-point check", unseen)
+    if unseen.get("status") == "fail":
+        return Decision(False, f"unseen points: worst {describe(unseen['worst'])}")
     if unseen.get("status") != "pass":
-        if unseen.get("status") == "fail":
-            return False, f"unseen points: worst {describe(unseen['worst'])}"
-        return False, f"unseen points not run: {unseen.get('reason', 'no result')}"
-    return True, ""
+        return Decision(False, f"unseen points not run: {unseen.get('reason', 'no result')}", True)
+
+    # switching-resistance fit
+    if fit is None:
+        return Decision(False, "no fit result: the fit stopped before it wrote one", True)
+    if fit.get("status") != "complete":
+        return _failure("the switching-resistance fit", fit)
+    return Decision(True)
+
+
+def judge(kit, corner, cell, rows):
+    """The decision for one cell and corner from its results in build/."""
+    return decide(_load(sweep_path(kit, corner, cell)), _load(result_path(kit, corner, cell)),
+                  _load(fit_result_path(kit, corner, cell)), listed_out(kit, corner, cell, rows))
 
 
 def install(kit, corner, cell):
-    sweep = load_sweep(kit, corner, cell)
-    unseen_file = result_path(kit, corner, cell)
-    if not unseen_file.exists():
-        raise FileNotFoundError(f"{unseen_file} is missing: run the unseen-point check first")
-    unseen = json.loads(unseen_file.read_text())
+    rows = pending_rows()
+    decision = judge(kit, corner, cell, rows)
     built = root() / "build" / "lib" / kit / corner / f"{cell}.lib"
     target = root() / "lib" / kit / corner / f"{cell}.lib"
-    installed, reason = decide(sweep, unseen, listed_out(kit, corner, cell, pending_rows()))
-    if installed:
+    if decision.installed:
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(built, target)
         print(f"graze: installed {target.relative_to(root())}", flush=True)
     else:
         if target.exists():
             target.unlink()
-        print(f"graze: left out {cell} at {corner}: {reason}", flush=True)
+        print(f"graze: left out {cell} at {corner}: {decision.reason}", flush=True)
     write_json(record_path(kit, corner, cell), {"kit": kit, "corner": corner, "cell": cell,
-                                                "installed": installed, "reason": reason})
+                                                "installed": decision.installed, "reason": decision.reason})
+    return decision
 
 
-def write_pending():
-    """Rewrite the block of left-out cells in signoff/pending from the install records."""
-    rows = []
-    for path in sorted((root() / "build" / "checks" / "install").glob("*/*/*.json")):
-        record = json.loads(path.read_text())
-        if not record["installed"] and not record["reason"].startswith(LISTED):
-            rows.append(f"{record['kit']}:liberty:{record['cell']}/{record['corner']}/present"
-                        f"  left out, {record['reason']}")
+def built_jobs():
+    """Every (kit, corner, cell) with a sweep result in build/."""
+    return [(path.parent.parent.name, path.parent.name, path.stem)
+            for path in sorted((root() / "build" / "sweeps").glob("*/*/*.json")) if path.parent.name != "probe"]
+
+
+def write_pending(jobs):
+    """Rewrite the block of left-out cells in signoff/pending; return the jobs that failed in simulation."""
     pending = root() / "signoff" / "pending"
-    text = pending.read_text() if pending.exists() else ""
+    if not pending.exists():
+        raise FileNotFoundError(f"{pending} is missing")
+    text = pending.read_text()
+
+    # read every row first, so a garbled file is left as it is
+    rows = validate(parse(text, str(pending)), source=str(pending))
+
+    # decide each job
+    block_rows, failed = [], []
+    for kit, corner, cell in jobs:
+        decision = judge(kit, corner, cell, rows)
+        if decision.failed:
+            failed.append((kit, corner, cell, decision.reason))
+        if not decision.installed and not decision.reason.startswith(LISTED):
+            block_rows.append(f"{kit}:liberty:{cell}/{corner}/present  left out, {decision.reason}")
+
+    # replace the block
     if BLOCK_START in text:
         head, rest = text.split(BLOCK_START, 1)
-        tail = rest.split(BLOCK_END, 1)[1] if BLOCK_END in rest else ""
+        tail = rest.split(BLOCK_END, 1)[1]
     else:
         head, tail = text, "\n"
-    block = "\n".join([BLOCK_START] + rows + [BLOCK_END])
+    block = "\n".join([BLOCK_START] + block_rows + [BLOCK_END])
     temporary = pending.with_suffix(".tmp")
     temporary.write_text(head.rstrip("\n") + "\n\n" + block + tail)
     os.replace(temporary, pending)
-    print(f"graze: {len(rows)} left-out rows in signoff/pending", flush=True)
+    print(f"graze: {len(block_rows)} left-out rows in signoff/pending", flush=True)
+    return failed

@@ -1,42 +1,136 @@
 # Pending rows
 
+import fnmatch
 import re
+from dataclasses import dataclass
+
+from ..kit import Kit, kit_names
 
 # checks whose bound is an accuracy gate of the specification; none may stand in pending
 GATES = {"arcs", "reference", "unseen", "nets", "paths", "inversion"}
 
-_KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[a-z_]+(?::\S+)?$")
+# signoff's checks of a models configuration, and the project's own keys
+SIGNOFF_CHECKS = {"lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"}
+PROJECT = "graze"
+PROJECT_CHECKS = {"part", "fault"}
+
+BLOCK_START = "# cells left out of lib/, with their measured errors or failures (rewritten by `graze misses`)"
+BLOCK_END = "# end of the cells left out"
+
+_KEY = re.compile(r"^[A-Za-z0-9_*?.-]+:[a-z_]+(?::\S+)?$")
+_WORD = re.compile(r"^[a-z]+$")
 
 
 class PendingError(ValueError):
     pass
 
 
-def parse(text):
-    """Read pending rows as (key, reason); a garbled row fails."""
+@dataclass
+class Row:
+    key: str
+    reason: str
+    line: int
+    left_out: bool = False
+
+    @property
+    def parts(self):
+        name, check, *item = self.key.split(":", 2)
+        return name, check, item[0] if item else None
+
+
+def parse(text, source="signoff/pending"):
+    """Read pending rows with their line numbers; a garbled row or block fails."""
     rows = []
+    opened = None
+    closed = False
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
+
+        # left-out block markers
+        if stripped == BLOCK_START:
+            if opened is not None or closed:
+                raise PendingError(f"{source} line {number}: a second left-out block starts")
+            opened = number
+            continue
+        if stripped == BLOCK_END:
+            if opened is None:
+                raise PendingError(f"{source} line {number}: the left-out block ends before it starts")
+            opened, closed = None, True
+            continue
         if not stripped or stripped.startswith("#"):
             continue
+
+        # key and reason
         parts = stripped.split(None, 1)
         if len(parts) < 2 or not parts[1].strip():
-            raise PendingError(f"pending line {number} has no reason: {line!r}")
+            raise PendingError(f"{source} line {number} has no reason: {line!r}")
         if not _KEY.match(parts[0]):
-            raise PendingError(f"pending line {number} has no NAME:CHECK key: {line!r}")
-        rows.append((parts[0], parts[1].strip()))
+            raise PendingError(f"{source} line {number} has no NAME:CHECK key: {line!r}")
+        rows.append(Row(parts[0], parts[1].strip(), number, opened is not None))
+    if opened is not None:
+        raise PendingError(f"{source} line {opened}: the left-out block is not closed")
+    return rows
+
+
+def known_names():
+    """Each kit's locked cells and corners."""
+    known = {}
+    for name in kit_names():
+        kit = Kit(name)
+        known[name] = (set(kit.cells), set(kit.corners))
+    return known
+
+
+def _matches(pattern, names):
+    return any(fnmatch.fnmatchcase(name, pattern) for name in names)
+
+
+def validate(rows, known=None, source="signoff/pending"):
+    """Check that every key names a kit, check, cell and corner that exist."""
+    known = known_names() if known is None else known
+    for row in rows:
+        name, check, item = row.parts
+        where = f"{source} line {row.line}"
+
+        # the project's own rows
+        if name == PROJECT:
+            if check not in PROJECT_CHECKS or not item or not re.fullmatch(r"[a-z0-9_]+", item):
+                raise PendingError(f"{where}: {row.key} is not graze:{'|'.join(sorted(PROJECT_CHECKS))}:WORD "
+                                   f"(unknown check {check!r} or item)")
+            continue
+
+        # kit, check and item
+        kits = [kit for kit in known if fnmatch.fnmatchcase(kit, name)]
+        if not kits:
+            raise PendingError(f"{where}: {row.key} names no kit ({name!r}; kits: {', '.join(sorted(known))})")
+        if check not in SIGNOFF_CHECKS | GATES:
+            raise PendingError(f"{where}: {row.key} names no check of signoff or of the project ({check!r})")
+        for segment in (item or "").split("/") if item else []:
+            if segment == "*" or _WORD.match(segment):
+                continue
+            if not any(_matches(segment, known[kit][0] | known[kit][1]) for kit in kits):
+                raise PendingError(f"{where}: {row.key} names no cell or corner of {', '.join(kits)} "
+                                   f"in the locked lists ({segment!r})")
     return rows
 
 
 def gate_rows(rows):
-    return [(key, reason) for key, reason in rows if key.split(":")[1] in GATES]
+    return [row for row in rows if row.parts[1] in GATES]
+
+
+def read(path):
+    """Parse and validate a pending file."""
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read()
+    return validate(parse(text, str(path)), source=str(path))
 
 
 def check_file(path):
+    """Fail on a row that names an accuracy gate, then on a row that names what does not exist."""
     with open(path, encoding="utf-8") as handle:
-        rows = parse(handle.read())
+        rows = parse(handle.read(), str(path))
     named = gate_rows(rows)
     if named:
-        listed = "; ".join(key for key, _ in named)
+        listed = "; ".join(f"{row.key} (line {row.line})" for row in named)
         raise PendingError(f"signoff/pending names an accuracy gate: {listed}")
-    return rows
+    return validate(rows, source=str(path))

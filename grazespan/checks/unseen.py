@@ -4,11 +4,11 @@ import random
 import tomllib
 import zlib
 
-from .. import __version__, arcs as arclib
-from ..kit import Kit, root
+from .. import arcs as arclib
+from ..kit import Kit, recorded_thresholds, root
 from ..liberty import read_tables
-from ..ngspice import Point, run
-from ..sweep import Cell, is_on_axis, load_probe, run_folder, settle_rule, slowest, tidy, write_json
+from ..ngspice import NgspiceError, Point, run, run_record
+from ..sweep import Cell, is_on_axis, load_probe, load_sweep, run_folder, settle_rule, slowest, tidy, write_json
 from ..table import interpolate
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -41,7 +41,25 @@ def draw(slews, loads, label, count):
     return points
 
 
-def check(kit_name, corner, cell_name, lib_file=None):
+def check_cell(kit_name, corner, cell_name):
+    """Run the check on a complete sweep, and record a sweep that is not complete or a failed run."""
+    sweep = load_sweep(kit_name, corner, cell_name)
+    base = {"kit": kit_name, "corner": corner, "cell": cell_name,
+            "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
+    if sweep["status"] != "complete":
+        print(f"graze: no unseen-point check for {cell_name} at {corner}: the sweep is not complete", flush=True)
+        data = {**base, "status": "not_run", "reason": f"the sweep is not complete: {sweep['reason']}"}
+    else:
+        try:
+            return check(kit_name, corner, cell_name, sweep)
+        except NgspiceError as error:
+            print(f"graze: unseen {kit_name} {corner} {cell_name} failed: {error}", flush=True)
+            data = {**base, **error.record()}
+    write_json(result_path(kit_name, corner, cell_name), data)
+    return data
+
+
+def check(kit_name, corner, cell_name, sweep, lib_file=None):
     """Simulate unseen points of every arc and edge and compare them with the written tables."""
     spec = bounds()
     percent, seconds = spec["percent"], spec["ps"] * 1e-12
@@ -72,7 +90,9 @@ def check(kit_name, corner, cell_name, lib_file=None):
                     idents.append(ident)
                 plan.append((key, out_edge, slew, load, idents, label))
 
-    results = run(Cell.bench(cell, corner), points, run_folder(kit_name, corner, cell_name, "unseen"),
+    bench = cell.bench(corner, recorded_thresholds(sweep))
+    print(f"graze: unseen {kit_name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
+    results = run(bench, points, run_folder(kit_name, corner, cell_name, "unseen"),
                   f"{cell_name} unseen points at {corner}")
 
     worst = {"ratio": 0.0}
@@ -93,7 +113,7 @@ def check(kit_name, corner, cell_name, lib_file=None):
     data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": status, "worst": worst,
             "points": len(plan), "bound": {"percent": percent, "ps": spec["ps"]}, "rows": rows,
             "library": str(lib_file.relative_to(root()) if lib_file.is_absolute() else lib_file),
-            "generator": f"graze unseen {kit_name} {corner} {cell_name}, graze-span {__version__}"}
+            "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
     write_json(result_path(kit_name, corner, cell_name), data)
     print(f"graze: unseen {kit_name} {corner} {cell_name}: {status}, worst {describe(worst)}", flush=True)
     return data

@@ -4,25 +4,54 @@ graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 4
 
 ## Set-up
 
-You need ngspice 45, OpenSTA (`sta`), Yosys, Magic, make, Python 3.11 and the kits in `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the machine's sign-off command, which judges every Liberty file written here. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
+You need ngspice 45, OpenSTA (`sta`), Yosys, Magic, make, Python 3.11 and the kits in `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the machine's sign-off command, which judges every Liberty file written here.
 
-On a fresh machine, these two commands run the main job on the embedded default (the kit corners of issue 2) and pass the tests:
+On a fresh machine, the first command installs the package and characterises the built cells at the kit corners (the corners that the kits ship Liberty for), and the second passes the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -e . && make lib
     make test
 
-The Python dependencies are numpy, scipy, lmfit and pytest.
+The Python dependencies are numpy, scipy, lmfit and pytest. The Makefile runs `.venv/bin/python`, and it stops before the first simulation, with the command above, when that Python or one of its packages is missing. The install also puts the `graze` command in .venv/bin; each job below is a `graze` command that you can run alone (`.venv/bin/graze --help`).
 
 ## Jobs
 
-| target | does |
-|---|---|
-| `make lib` | probes, sweeps, writes build/lib/KIT/CORNER/CELL.lib, runs the unseen-point check and the fit, one worker a core |
-| `make install-lib` | copies each passing file into lib/KIT/CORNER/, removes a left-out cell's old file, and lists misses in signoff/pending |
-| `make merge` | joins the installed cells of each corner into build/lib/KIT/CORNER.lib |
-| `make signoff` | `signoff run` on signoff/sky130.toml and signoff/sg13g2.toml |
-| `make reports` | writes reports/sky130.md, reports/sg13g2.md and reports/drivers.md from the last runs |
-| `make test` | re-characterises the CI sample into build/lib, then runs the unit tests |
+Run the jobs in this order. Set `JOBS` to the number of cells run at once (default: one a core, as in `make lib JOBS=2`).
+
+| target | reads | writes |
+|---|---|---|
+| `make lib` | kits/, decks/, the kits' files | build/sweeps, build/lib/KIT/CORNER/CELL.lib, build/checks/unseen, build/fit, and the left-out block of signoff/pending |
+| `make install-lib` | the results in build/ | lib/KIT/CORNER/CELL.lib for each cell that passed, and signoff/pending |
+| `make merge` | lib/ | build/lib/KIT/CORNER.lib |
+| `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
+| `make reports` | lib/, build/checks/unseen, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, reports/drivers.md |
+| `make test` | kits/, decks/, lib/ | the CI sample (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C) in build/, then the unit tests |
+| `make clean` | | removes the results in build/ |
+
+Only `make install-lib` writes lib/, which is committed, and a cell enters it only when its sweep is complete, its tables pass the unseen-point check and its fit was made. `make install-lib` also removes a left-out cell's old file.
+
+`make signoff` runs `signoff run` on signoff/sky130.toml and signoff/sg13g2.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending with its reason, so the library is usable but not signed off.
+
+## Rebuilding
+
+Every step depends on kits/KIT.toml, decks/*.sp, spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
+
+The steps do not depend on the Python code. After a code change, run `make clean` and then `make lib`. `make clean` keeps build/extracted (the netlists from `signoff extract`), build/signoff, the virtual environment and everything committed (lib/, reports/).
+
+## Failures
+
+A cell and corner that fails does not stop the others. `make lib` finishes every other cell and corner, writes the failed one into the left-out block of signoff/pending with its reason and the deck and log that it left in build/runs, prints it as `FAILED`, and ends with a non-zero status. A failure is an ngspice error, a failed pin-capacitance measure, or an arc point whose measure still fails, or whose output has still not settled, after two doublings of its window. No value is ever written for a failed point. Set `GRAZE_KEEP_RUNS=1` to keep the run folders of passing steps too.
+
+A cell that is measured but misses a bound is left out, not failed. It stands in the same block with its measured error.
+
+## Method
+
+Thresholds are read from the header of the kit's Liberty for the nearest shipped corner, once, at the sweep. They are recorded with the sweep's results, and the Liberty writer, the unseen-point check and the fit use that record. The input is a straight ramp whose 20% to 80% time is the slew index. Delay runs from the input's 50% crossing to the output's 50% crossing, and slew is the output's 20% to 80% time over the derate. The load is a capacitor. Pin capacitance is the charge drawn from the input source over the swing, on both edges, with the table's smallest load.
+
+One cell at one corner runs in its own folder under build/runs, single-threaded, looping over points inside `.control`, so the device models load once per ngspice process. A sweep runs one process for the pin capacitance, one for the first grid, and one for each pass of the refinement (the grid centres, then the points that a split adds). An arc point whose measure fails (its crossing lies past the window's end) or whose output has not settled is run again with a doubled window, in a new process that holds only such points, at most twice.
+
+The indexes start at 8 geometric points, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output slew reaches 1.5 ns at the slow corner. The centre of every grid cell is then simulated, and an interval whose bilinear centre misses 4% or 1.5 ps is split, for at most three rounds.
+
+A table is installed only when 20 off-grid points per arc, edge and corner, drawn from a fixed seed, lie within the bound of spec/accuracy.toml (5% or 2 ps, whichever is larger) of direct runs.
 
 ## Cells and corners built
 
@@ -33,16 +62,6 @@ The Python dependencies are numpy, scipy, lmfit and pytest.
 
 sky130 ss_100C_1v60 and inv_1 at ff_n40C_1v95 miss the kit-table median of the specification (10% for extracted netlists), so they are left out. signoff/pending gives the measured errors. Everything else that is not built yet stands there too.
 
-## Method
-
-Thresholds are read from the header of the kit's Liberty for the nearest shipped corner. The input is a straight ramp whose 20% to 80% time is the slew index. Delay runs from the input's 50% crossing to the output's 50% crossing, and slew is the output's 20% to 80% time over the derate. The load is a capacitor. Pin capacitance is the charge drawn from the input source over the swing, on both edges, with the table's smallest load.
-
-Each step of one cell at one corner runs one ngspice process in its own folder under build/runs, single-threaded, looping over points inside `.control`. A point whose output has not settled is re-run with a doubled window, at most twice. A failed measure, an ngspice error or a third miss stops the cell and leaves the deck and log in build/runs.
-
-The indexes start at 8 geometric points, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output slew reaches 1.5 ns at the slow corner. The centre of every grid cell is then simulated, and an interval whose bilinear centre misses 4% or 1.5 ps is split, for at most three rounds.
-
-A table is installed only when 20 off-grid points per arc, edge and corner, drawn from a fixed seed, lie within the bound of spec/accuracy.toml (5% or 2 ps, whichever is larger) of direct runs.
-
 ## Results
 
-reports/sky130.md and reports/sg13g2.md give the worst unseen-point error and the kit median error per corner. reports/drivers.md gives Rsw, Cin and Cout per arc and edge and the Eq. 2.4 error histogram. Each report names the runs that made it.
+reports/sky130.md and reports/sg13g2.md give the worst unseen-point error and the kit median error per corner. reports/drivers.md gives Rsw, Cin and Cout per arc and edge and the Eq. 2.4 error histogram. Each report names the runs that made it, with their dates and tool versions.

@@ -2,7 +2,7 @@
 
 The 50% delay of every installed arc, edge and corner was simulated at its reference slew (the cell's own output slew at fanout 4) over the table's loads, and fitted with lmfit as tau = Rsw (Cout + FO Cin), Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4. Cin is the measured pin capacitance, and FO Cin is the load capacitor. Rsw W uses the width of the output stage's pull-up (rise) or pull-down (fall) devices in the characterised netlist. The two-point Rsw is a second simulation: the delay difference between loads of FO 4 and FO 16, over their capacitance difference.
 
-Made by `graze fit` in `make lib` and `graze report` on 2026-12-22, graze-span 0.1.0, ngspice-45 : Circuit level simulation program. The fit is not a gate. The played-back driver model and the edge fit are not built yet (signoff/pending).
+The fits were made by `graze fit` (part of `make lib`) on 2026-12-22 (graze-span 0.1.0, ngspice-45). The fit is not a gate. The played-back driver model and the edge fit are not built yet (signoff/pending).
 
 | kit | corner | cell | arc | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sg13g2 driver tables
 
-Each cell was swept in ngspice at every corner below and written as NLDM Liberty. The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates 20 off-grid points per arc, edge and corner and compares them with the written table, against the specification's bound of 5% or 2 ps, whichever is larger. The kit median error is the `reference` figure of `signoff run signoff/sg13g2.toml` (signoff 1.6c, verdict OPEN). Both runs were made on 2026-12-22 with graze-span 0.1.0 and ngspice-45 : Circuit level simulation program.
+Each cell was swept in ngspice at every corner below and written as NLDM Liberty. The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates 20 off-grid points per arc, edge and corner and compares them with the written table, against the specification's bound of 5% or 2 ps, whichever is larger. The kit median error is the `reference` figure of `signoff run signoff/sg13g2.toml`. The unseen-point runs were made on 2026-12-22 (graze-span 0.1.0, ngspice-45). The signoff run used signoff 1.6c and gave the verdict OPEN, and its report.json is dated 2026-12-22 (UTC).
 
 | corner | cells installed | worst unseen-point error | where | kit median error |
 |---|---|---|---|---|
