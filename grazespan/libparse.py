@@ -198,7 +198,8 @@ def read_library(path):
     except UnicodeDecodeError as error:
         line = 1 + data.count(b"\n", 0, error.start)
         raise LibertyError(f"{path}, line {line}: not UTF-8: {error.reason}") from None
-    # the newlines that open() in text mode gives
+
+    # normalise line ends as text mode would
     text = text.replace("\r\n", "\n").replace("\r", "\n")
     root = parse(text, source=path)
     library = root.find("library")

@@ -110,6 +110,7 @@ def write_kit_report(kit_name):
                  f"{worst['load'] * 1e15:.4g} fF")
         rows.append(f"| {corner} | {', '.join(cells)} | {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps) "
                     f"| {where} | {median:.2f}% ({figure.split('_')[-2]}) |")
+
     # refuse an empty report
     if not runs:
         raise ReportError(f"no cell of {kit_name} is installed under {root() / 'lib' / kit_name}")
@@ -173,6 +174,7 @@ def write_drivers(kit_names):
                         f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
                         f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
                         f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% |")
+
     # refuse an empty report
     if not runs:
         raise ReportError(f"no cell of {', '.join(kit_names)} is installed, so there is no fit to report")

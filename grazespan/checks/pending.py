@@ -105,7 +105,7 @@ def validate(rows, known=None, source="signoff/pending"):
             raise PendingError(f"{where}: {row.key} names no kit ({name!r}; kits: {', '.join(sorted(known))})")
         if check not in SIGNOFF_CHECKS | GATES:
             raise PendingError(f"{where}: {row.key} names no check of signoff or of the project ({check!r})")
-        for segment in (item or "").split("/") if item else []:
+        for segment in item.split("/") if item else []:
             if segment == "*" or _WORD.match(segment):
                 continue
             if not any(_matches(segment, known[kit][0] | known[kit][1]) for kit in kits):
