@@ -25,7 +25,7 @@ cell = $(word 3,$(subst /, ,$(1)))
 DECKS := $(wildcard decks/*.sp)
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
-.PHONY: lib install-lib merge reports signoff sample test unit clean env FORCE
+.PHONY: lib install-lib merge reports signoff sample test unit bench clean env FORCE
 .DELETE_ON_ERROR:
 
 # run every cell and corner, then list what was left out; the status says whether a run failed
@@ -56,6 +56,10 @@ unit: env
 	$(PYTHON) -m pytest -v tests
 
 test: sample unit
+
+# CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
+bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)
+	$(GRAZE) bench $(SAMPLE)
 
 clean:
 	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps

@@ -70,8 +70,8 @@ The table below holds each finding of the design review, each case of the second
    * - 12
      - The budget covered only the bare grid.
      - medium
-     - Not built yet (benchmark). A probe saw 0.02 s a point and 3.8 s a sky130 model load.
-     - graze:part:benchmark
+     - The per-kit budgets stand in the design. `make bench` measures the point and model-load figures on the CI sample (reports/bench.md): 0.013 to 0.026 s a point, inside 0.05 s; the sky130 model load of 4.1 to 4.4 s is over its 4 s budget and stays open. The whole-library budgets are not benchmarked.
+     - tests/test_bench.py; `make bench`; graze:part:sky130_model_load
    * - 13
      - One process per scaling point is mostly model loading.
      - medium

@@ -146,6 +146,23 @@ def command_report(args):
     print(f"graze: wrote {write_drivers(args.kits).relative_to(root())}", flush=True)
 
 
+def command_bench(args):
+    from .bench import bench, judge, report
+    results, problems = [], []
+    for text in args.jobs:
+        kit, corner, cell = jobs_of(argparse.Namespace(jobs=[text]))[0]
+        result = bench(kit, corner, cell)
+        print(f"graze: {kit} {cell}: model load {result['model_load']:.3f} s, {result['per_point']:.4f} s a point "
+              f"over {result['points']} points", flush=True)
+        results.append(result)
+        problems += judge(kit, result).values()
+    command = "graze bench " + " ".join(args.jobs)
+    print(f"graze: wrote {report(results, command).relative_to(root())}", flush=True)
+    for line in problems:
+        print(f"graze: {line}", flush=True)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="graze", description="graze-span driver characterisation")
     parser.add_argument("--version", action="version", version=f"graze-span {__version__}")
@@ -173,6 +190,7 @@ def main(argv=None):
     add("env", command_env)
     add("stamp", command_stamp, "kit", cells={"nargs": "*"})
     add("report", command_report, kits={"nargs": "+"})
+    add("bench", command_bench, jobs={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:

@@ -25,6 +25,7 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
 | `make reports` | lib/, build/checks/unseen, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, reports/drivers.md |
 | `make test` | kits/, decks/, lib/ | the CI sample (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C) in build/, then the unit tests |
+| `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
 Only `make install-lib` writes lib/, which is committed, and a cell enters it only when its sweep is complete, its tables pass the unseen-point check and its fit was made. `make install-lib` also removes a left-out cell's old file.
@@ -61,6 +62,18 @@ A table is installed only when 20 off-grid points per arc, edge and corner, draw
 | sg13g2 | sg13g2_inv_4 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C |
 
 sky130 ss_100C_1v60 and inv_1 at ff_n40C_1v95 miss the kit-table median of the specification (10% for extracted netlists), so they are left out. signoff/pending gives the measured errors. Everything else that is not built yet stands there too.
+
+## Benchmark
+
+`make bench` is a benchmark, not a test, and `make test` does not run it. For each cell of the CI sample it runs, three times, an ngspice process that only loads the deck and one that runs the cell's first 8 by 8 table grid at the default time step. It reports the median CPU seconds (user plus system, from the operating system) of a model load and of a table point beside the design's budgets:
+
+| figure | budget |
+|---|---|
+| table point, after the models load | 0.05 s |
+| model load, sky130 | 4 s |
+| model load, SG13G2 | 0.2 s |
+
+As a second opinion, ngspice's own `rusage time` (the transient analyses alone) must come to between 0.6 and 1.2 of the point figure. The command ends with a non-zero status when a figure is over its budget or the second opinion disagrees. The figures depend on the machine; reports/bench.md names the processor and the run.
 
 ## Results
 
