@@ -7,12 +7,14 @@ JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
 SKY130_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-SKY130_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1
+SKY130_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 \
+  sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 SG13G2_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-SG13G2_CELLS := sg13g2_inv_4
+SG13G2_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_nand2_1
 
 # the fixed CI sample that [[rebuilt]] compares with lib/
-SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sg13g2/typ_1p20V_25C/sg13g2_inv_4
+SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sky130/tt_025C_1v80/sky130_fd_sc_hd__mux2_1 \
+  sg13g2/typ_1p20V_25C/sg13g2_inv_4 sg13g2/typ_1p20V_25C/sg13g2_buf_8
 
 jobs = $(foreach corner,$(2),$(foreach cell,$(3),$(1)/$(corner)/$(cell)))
 ALL := $(call jobs,sky130,$(SKY130_CORNERS),$(SKY130_CELLS)) $(call jobs,sg13g2,$(SG13G2_CORNERS),$(SG13G2_CELLS))
@@ -25,7 +27,7 @@ cell = $(word 3,$(subst /, ,$(1)))
 DECKS := $(wildcard decks/*.sp)
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
-.PHONY: lib install-lib merge reports signoff sample test unit bench clean env FORCE
+.PHONY: lib install-lib merge mapping reports signoff sample test unit bench fault-cell clean env FORCE
 .DELETE_ON_ERROR:
 
 # run every cell and corner, then list what was left out; the status says whether a run failed
@@ -41,6 +43,12 @@ merge: env
 	$(GRAZE) merge sky130 $(SKY130_CORNERS)
 	$(GRAZE) merge sg13g2 $(SG13G2_CORNERS)
 
+# map the comparator to every released library and every candidate (lib/ overlaid with rebuilt cells)
+mapping: merge
+	$(GRAZE) merge --candidate sky130 $(SKY130_CORNERS)
+	$(GRAZE) merge --candidate sg13g2 $(SG13G2_CORNERS)
+	$(GRAZE) map $$(ls build/lib/sky130/*.lib build/lib/sg13g2/*.lib build/lib/candidate/*/*.lib)
+
 signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
@@ -55,11 +63,20 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample unit
+test: sample unit mapping
 
 # CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)
 	$(GRAZE) bench $(SAMPLE)
+
+# a planted fault's build: re-characterise FAULT_JOB (KIT/CORNER/CELL) and write it straight into lib/,
+# past the install gate, so that signoff's arcs check reads the damaged tables
+fault-cell: env
+	test -f build/sweeps/$(call kit,$(FAULT_JOB))/probe/$(call cell,$(FAULT_JOB)).json || \
+	  $(GRAZE) probe $(call kit,$(FAULT_JOB)) $(call cell,$(FAULT_JOB))
+	$(GRAZE) sweep $(subst /, ,$(FAULT_JOB))
+	$(GRAZE) liberty $(subst /, ,$(FAULT_JOB))
+	cp build/lib/$(FAULT_JOB).lib lib/$(FAULT_JOB).lib
 
 clean:
 	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, and each finding of the review of the amended plan (T1 to T5), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H3), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The table below holds each finding of the design review, each case of the second
    * - 3
      - ABC cannot map a design to the three driver cells of either kit.
      - high
-     - Mapping cells are in the cell lists; inv_1 is built, nand2_1 and the mapping check are not yet.
-     - graze:part:mapping
+     - The mapping cells are characterised and gated like the others. `make mapping` maps a 4-bit comparator to every merged library and proves it equivalent in Yosys.
+     - tests/test_mapping.py; `make mapping` in `make test`
    * - 4
      - An Eq. 2.4 histogram over all slews measures a slew term that Eq. 2.4 leaves out.
      - medium
@@ -60,13 +60,13 @@ The table below holds each finding of the design review, each case of the second
    * - 10
      - A missed nand3_1 leaves a library that cannot compute a comparator.
      - medium
-     - Not built yet (mapping).
-     - graze:part:mapping
+     - The check reads the library's cell functions first and refuses, by name, a library without an inverter, a buffer and a two-input gate, before ABC can stop on it.
+     - tests/test_mapping.py (no_inverter.lib and the other cases)
    * - 11
      - Faults caught at every corner needed the whole kit rebuilt.
      - high
-     - Not built yet (faults); each fault will rebuild one cell at one corner.
-     - graze:fault rows
+     - Each fault's build re-characterises one cell at one corner (`make fault-cell`). The kelvin and buf_8 faults took 12 s together in `signoff run signoff/sg13g2.toml` on 2026-12-22. The wire faults are not built yet.
+     - [[fault]] entries in signoff/sg13g2.toml; graze:fault:metal2_pf, graze:fault:m1_m4_swap
    * - 12
      - The budget covered only the bare grid.
      - medium
@@ -90,8 +90,8 @@ The table below holds each finding of the design review, each case of the second
    * - S2
      - CI ran no mapping, playback or lmax, so a broken merge or swapped Rsw could land.
      - high
-     - Not built yet; each pending row says it must run in `make test`.
-     - graze:part:mapping, playback, lmax
+     - `make test` runs `make mapping` on every released and candidate library. Playback and lmax are not built yet, and their pending rows say that they must run in `make test`.
+     - `make mapping`; graze:part:playback, graze:part:lmax
    * - S3
      - A merged library built from build/lib would hold rejected cells.
      - high
@@ -100,8 +100,8 @@ The table below holds each finding of the design review, each case of the second
    * - S4
      - A fault's damaged table never reaches lib/, which signoff reads.
      - high
-     - Not built yet (faults). The rule is in graze:fault:kelvin and graze:fault:buf8_pmos_length.
-     - graze:fault rows
+     - `make fault-cell` re-characterises the fault's one cell and copies it straight into lib/ of signoff's copy. The kelvin and buf_8 faults fail arcs on a value (30.8% and 24.5% slow in the run of 2026-12-22).
+     - [[fault]] entries in signoff/sg13g2.toml
    * - S5
      - A ramp into Rsw/ln 2 reads up to 44% slow for an exact fit.
      - high
@@ -132,3 +132,18 @@ The table below holds each finding of the design review, each case of the second
      - medium
      - Every characterisation target depends on build/stamps/KIT.stamp, which holds the hash of every kit file read and the resolved PDK_ROOT and is rewritten only when one changes, and on kits/KIT.toml, decks/*.sp, spec/accuracy.toml and signoff/KIT.limits.toml.
      - tests/test_make.py (test_changed_kit_file_rebuilds)
+   * - H1
+     - Two side states of mux2_1 A0 switch within 0.2 ps of each other but differ in output slew by 10 ps, so a slew table that follows the slower state jumps where their delays cross, and refinement at tt_025C_1v80 never converged.
+     - high
+     - Each table keeps its own worst over the side states: the largest delay, and the largest transition.
+     - tests/test_arcs.py (test_slowest_state_where_two_states_cross); tests/test_pick.py
+   * - H2
+     - The receiver capacitance taken at the slow corner (sg13g2_inv_4, 11.9 fF) is below the fast corner's 13.5 fF, so nand3_1's load index stopped 1.6 fF short of the largest test net and its receiver.
+     - medium
+     - The probe of a path driver measures the receiver at every corner of the kit and takes the largest.
+     - tests/test_indexes.py
+   * - H3
+     - ABC 1.01 in Yosys 0.69 refuses a library of two cell classes (an inverter and a NAND) and crashes without a buffer.
+     - medium
+     - The mapping check requires an inverter, a buffer and a two-input gate, and names what is missing.
+     - tests/test_mapping.py (the inv_1 and nand2_1 case is kept as a listed miss)

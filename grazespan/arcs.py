@@ -35,6 +35,8 @@ def parse_function(text):
 
     def take():
         nonlocal index
+        if index >= len(tokens):
+            raise FunctionError(f"function {text!r} ends early")
         index += 1
         return tokens[index - 1]
 
@@ -130,12 +132,27 @@ class Arc:
     @property
     def when(self):
         """The Liberty condition that allows exactly this arc's side states, or None."""
-        if not self.states or not self.states[0]:
+        states = reduce_states(self.states)
+        if not states or not states[0]:
             return None
-        terms = []
-        for state in self.states:
-            terms.append("&".join(pin if value else f"!{pin}" for pin, value in sorted(state.items())))
+        terms = ["&".join(pin if value else f"!{pin}" for pin, value in sorted(state.items())) for state in states]
         return terms[0] if len(terms) == 1 else " | ".join(f"({term})" for term in terms)
+
+
+def reduce_states(states):
+    """Drop each side pin that the states allow at both levels alike (A0 of mux2 S=0 gives !S)."""
+    states = [dict(state) for state in states]
+    for pin in sorted({pin for state in states for pin in state}):
+        keys = {tuple(sorted(state.items())) for state in states}
+        flipped = {tuple(sorted({**state, pin: not state[pin]}.items())) for state in states}
+        if keys == flipped:
+            reduced = []
+            for state in states:
+                rest = {name: value for name, value in state.items() if name != pin}
+                if rest not in reduced:
+                    reduced.append(rest)
+            states = reduced
+    return states
 
 
 def derive(function_text, output, inputs):
@@ -165,10 +182,6 @@ def derive(function_text, output, inputs):
         elif negative:
             arcs.append(Arc(pin, output, "negative_unate", negative))
     return arcs
-
-
-def is_split(arcs, arc):
-    return sum(1 for other in arcs if other.related == arc.related and other.output == arc.output) > 1
 
 
 def output_edge(sense, input_edge):

@@ -102,12 +102,22 @@ def command_merge(args):
     for corner in corners:
         folder = root() / "lib" / args.kit / corner
         sources = sorted(folder.glob("*.lib"))
+        merged = root() / "build" / "lib" / ("candidate" if args.candidate else "")
+        target = merged / args.kit / f"{corner}.lib"
         if not sources:
+            target.unlink(missing_ok=True)
             print(f"graze: nothing merged for {args.kit} {corner}: no installed cell in "
                   f"{folder.relative_to(root())}/", flush=True)
             continue
-        target = merge(args.kit, corner, sources, root() / "build" / "lib" / args.kit / f"{corner}.lib")
-        print(f"graze: merged {len(sources)} cells into {target.relative_to(root())}", flush=True)
+
+        # overlay the installed cells with this run's rebuilt ones for the candidate library
+        if args.candidate:
+            rebuilt = root() / "build" / "lib" / args.kit / corner
+            sources = [rebuilt / source.name if (rebuilt / source.name).exists() else source for source in sources]
+        merge(args.kit, corner, sources, target)
+        overlaid = sum(1 for source in sources if not source.is_relative_to(root() / "lib"))
+        print(f"graze: merged {len(sources)} cells into {target.relative_to(root())}"
+              + (f", {overlaid} of them rebuilt" if args.candidate else ""), flush=True)
 
 
 def command_gates(args):
@@ -163,6 +173,11 @@ def command_bench(args):
     return 1 if problems else 0
 
 
+def command_map(args):
+    from .checks.mapping import map_libraries
+    return map_libraries(args.libraries)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="graze", description="graze-span driver characterisation")
     parser.add_argument("--version", action="version", version=f"graze-span {__version__}")
@@ -184,13 +199,14 @@ def main(argv=None):
     add("install", command_install, "kit", "corner", "cell")
     add("misses", command_misses, jobs={"nargs": "*"})
     add("failures", command_failures, jobs={"nargs": "*"})
-    add("merge", command_merge, "kit", corners={"nargs": "*"})
+    add("merge", command_merge, "kit", corners={"nargs": "*"}, **{"--candidate": {"action": "store_true"}})
     add("gates", command_gates)
     add("psp", command_psp)
     add("env", command_env)
     add("stamp", command_stamp, "kit", cells={"nargs": "*"})
     add("report", command_report, kits={"nargs": "+"})
     add("bench", command_bench, jobs={"nargs": "+"})
+    add("map", command_map, libraries={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:

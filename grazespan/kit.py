@@ -26,7 +26,8 @@ THRESHOLD_KEYS = (
 
 KIT_KEYS = {
     "name", "signoff_config", "liberty_corners", "liberty_process", "models", "sections", "osdi", "spiceinit",
-    "netlist", "extracted", "power_pins", "ground_pins", "metal_layers",
+    "netlist", "extracted", "power_pins", "ground_pins", "metal_layers", "path_drivers", "path_receiver",
+    "path_net_farads",
 }
 OPTIONAL_KIT_KEYS = {"extracted"}
 
@@ -159,6 +160,9 @@ class Kit:
             entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
             for entry in limits["corner"]}
         self.cells = list(limits["library"]["cells"])
+        for cell in [*self.config["path_drivers"], self.config["path_receiver"]]:
+            if cell not in self.cells:
+                raise KitError(f"{path}: path cell {cell} is not in the cell list of {limits_path}")
         self._headers = {}
         self._shipped = None
 

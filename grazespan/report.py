@@ -131,7 +131,8 @@ def write_kit_report(kit_name):
         "|---|---|---|---|---|",
         *rows,
     ]
-    lines += ["", "Corners and cells not listed are not built yet; signoff/pending names each one with its reason.", ""]
+    lines += ["", "Corners and cells not listed are not installed. signoff/pending names each one with its reason: "
+              "not built yet, or left out with its measured error.", ""]
     path = root() / "reports" / f"{kit_name}.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
@@ -170,7 +171,7 @@ def write_drivers(kit_names):
                     errors.setdefault((kit_name, corner), []).extend(fit["errors_pct"])
                     worst = max(fit["errors_pct"], key=abs)
                     rows.append(
-                        f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['edge']} "
+                        f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['sense']} | {fit['edge']} "
                         f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
                         f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
                         f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% |")
@@ -192,9 +193,9 @@ def write_drivers(kit_names):
         f"The fits were made by `graze fit` (part of `make lib`) {provenance(runs)}. The fit is not a gate. The "
         "played-back driver model and the edge fit are not built yet (signoff/pending).",
         "",
-        "| kit | corner | cell | arc | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) "
-        "| two-point Rsw (ohm) | worst Eq. 2.4 error |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) "
+        "| Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         *rows,
     ]
     lines += [

@@ -17,6 +17,7 @@ SPLIT_SECONDS = 1.5e-12
 SPLIT_ROUNDS = 3
 PROBE_SLEW = 100e-12
 PROBE_LOADS = (10e-15, 50e-15)
+RECEIVER_SETTLE = 2e-9
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
@@ -31,14 +32,19 @@ def tidy(value):
 
 
 def slowest(candidates):
-    """Pick the (delay, slew, state) with the largest delay; ties keep the first."""
+    """The largest delay with its state, and the largest transition of any state; ties keep the first.
+
+    Each table takes its own worst, because two side states can switch within a picosecond of each other
+    yet differ in output slew by 10% (mux2_1 A0 with A1 low or high), so the slew of the slower state
+    would jump where their delays cross and no grid could follow it.
+    """
     if not candidates:
         raise ValueError("no side state to choose from")
     best = candidates[0]
     for candidate in candidates[1:]:
         if candidate[0] > best[0]:
             best = candidate
-    return best
+    return best[0], max(candidate[1] for candidate in candidates), best[2]
 
 
 def sweep_path(kit, corner, cell):
@@ -143,8 +149,31 @@ def _probe(kit, slow, cell_name):
     points, results = measure([largest])
     reached = max(results[point.ident][1] for point in points)
     worst = max(terms[edge]["slew_slope"] for edge in terms)
-    largest = largest + (SLEW_RANGE[1] - reached) / worst
-    return {"status": "complete", "largest_load": tidy(largest), "terms": terms}
+    useful = largest + (SLEW_RANGE[1] - reached) / worst
+    found = {"status": "complete", "useful_load": tidy(useful), "largest_load": tidy(useful), "terms": terms}
+
+    # reach the largest test net and its receiver on a path driver
+    if cell_name in kit.config["path_drivers"]:
+        receiver = kit.config["path_receiver"]
+        folder = run_folder(kit.name, "probe", cell_name, "receiver")
+        path_load = kit.config["path_net_farads"] + receiver_capacitance(kit, receiver, folder)
+        found["path_load"] = tidy(path_load)
+        found["largest_load"] = tidy(max(useful, path_load))
+    return found
+
+
+def receiver_capacitance(kit, cell_name, folder):
+    """The largest pin capacitance of a receiver cell, over its pins, both edges and every corner.
+
+    The slow corner alone is not enough: sg13g2_inv_4 reads 11.9 fF there and 13.5 fF at fast_1p32V_m40C.
+    """
+    largest = 0.0
+    for corner in kit.corners:
+        cell = Cell(kit, corner, cell_name)
+        capacitance = pin_capacitance(cell, corner, cell.bench(corner), LOAD_START,
+                                      lambda load, slew: RECEIVER_SETTLE, folder / corner)
+        largest = max(largest, *(value for pin in capacitance.values() for value in pin.values()))
+    return largest
 
 
 def settle_rule(probe_data):
@@ -331,7 +360,7 @@ def _sweep(kit, corner, cell_name, probe_data):
     arcs = []
     for arc_index, arc in enumerate(cell.arcs):
         entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
-                 "when": arc.when if arclib.is_split(cell.arcs, arc) else None,
+                 "when": arc.when,
                  "states": arc.states, "tables": {}, "slowest_state": {}}
         for out_edge in ("rise", "fall"):
             delays, transitions, chosen = grid.table(arc_index, out_edge, slews, loads)

@@ -9,8 +9,8 @@ from grazespan.sweep import slowest
 
 def test_slowest_state_either_order():
     early, late = (10e-12, 5e-12, "A=0"), (12e-12, 4e-12, "A=1")
-    assert slowest([early, late])[2] == "A=1"
-    assert slowest([late, early])[2] == "A=1"
+    assert slowest([early, late]) == (12e-12, 5e-12, "A=1")
+    assert slowest([late, early]) == (12e-12, 5e-12, "A=1")
 
 
 def test_unseen_bound_edges():

@@ -25,8 +25,8 @@ SIGNOFF_LOCAL_DATE = "2002-03-05"
 
 WORST = {"arc": f"{KIT}/{CORNER}/{CELLS[0]}/A-X/positive_unate/rise", "table": "cell_rise", "slew": 8.987e-10,
          "load": 1.983e-15, "error_pct": -2.58, "error_ps": -7.05, "ratio": 0.52}
-FIT = {"arc": "A-X", "edge": "rise", "reference_slew_s": 4.34e-11, "cin_f": 2.31e-15, "rsw_ohm": 1866.0,
-       "cout_f": 5.596e-14, "rsw_width_ohm_um": 7463.0, "two_point_rsw_ohm": 2005.0,
+FIT = {"arc": "A-X", "sense": "positive_unate", "edge": "rise", "reference_slew_s": 4.34e-11, "cin_f": 2.31e-15,
+       "rsw_ohm": 1866.0, "cout_f": 5.596e-14, "rsw_width_ohm_um": 7463.0, "two_point_rsw_ohm": 2005.0,
        "errors_pct": [6.1, -2.0, 0.5]}
 
 
@@ -142,7 +142,7 @@ def test_drivers_names_fit_runs(project):
     assert "1999-09-09" not in text
     for date in todays_dates():
         assert date not in text
-    assert f"| {KIT} | {CORNER} | {CELLS[0]} | A-X | rise |" in text
+    assert f"| {KIT} | {CORNER} | {CELLS[0]} | A-X | positive_unate | rise |" in text
 
 
 @pytest.mark.parametrize("writer", [kit_report, drivers_report])

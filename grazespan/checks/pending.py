@@ -13,6 +13,8 @@ GATES = {"arcs", "reference", "unseen", "nets", "paths", "inversion"}
 SIGNOFF_CHECKS = {"lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"}
 PROJECT = "graze"
 PROJECT_CHECKS = {"part", "fault"}
+# a merged library that the comparator cannot be mapped to: graze:mapping:KIT/CORNER
+PROJECT_MAPPING = "mapping"
 
 BLOCK_START = "# cells left out of lib/, with their measured errors or failures (rewritten by `graze misses`)"
 BLOCK_END = "# end of the cells left out"
@@ -93,6 +95,12 @@ def validate(rows, known=None, source="signoff/pending"):
         where = f"{source} line {row.line}"
 
         # the project's own rows
+        if name == PROJECT and check == PROJECT_MAPPING:
+            kit, _, corner = (item or "").partition("/")
+            if kit not in known or corner not in known[kit][1]:
+                raise PendingError(f"{where}: {row.key} is not graze:mapping:KIT/CORNER of a kit and corner "
+                                   "that exist")
+            continue
         if name == PROJECT:
             if check not in PROJECT_CHECKS or not item or not re.fullmatch(r"[a-z0-9_]+", item):
                 raise PendingError(f"{where}: {row.key} is not graze:{'|'.join(sorted(PROJECT_CHECKS))}:WORD "

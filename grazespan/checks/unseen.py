@@ -72,10 +72,9 @@ def check(kit_name, corner, cell_name, sweep, lib_file=None):
 
     plan, points = [], []
     for arc in cell.arcs:
-        when = arc.when if arclib.is_split(cell.arcs, arc) else None
         for out_edge in ("rise", "fall"):
             delay_name, slew_name = TABLES[out_edge]
-            key = (cell_name, arc.related, arc.output, arc.sense, when)
+            key = (cell_name, arc.related, arc.output, arc.sense, arc.when)
             if key + (delay_name,) not in tables or key + (slew_name,) not in tables:
                 raise KeyError(f"{lib_file} lacks the {out_edge} tables of {arc.related}-{arc.output} ({arc.sense})")
             index_1, index_2, _ = tables[key + (delay_name,)]

@@ -24,7 +24,8 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make merge` | lib/ | build/lib/KIT/CORNER.lib |
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
 | `make reports` | lib/, build/checks/unseen, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, reports/drivers.md |
-| `make test` | kits/, decks/, lib/ | the CI sample (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C) in build/, then the unit tests |
+| `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 and sg13g2_buf_8 at typ_1p20V_25C), the unit tests, then `make mapping` |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
@@ -48,6 +49,8 @@ A cell that is measured but misses a bound is left out, not failed. It stands in
 
 Thresholds are read from the header of the kit's Liberty for the nearest shipped corner, once, at the sweep. They are recorded with the sweep's results, and the Liberty writer, the unseen-point check and the fit use that record. The input is a straight ramp whose 20% to 80% time is the slew index. Delay runs from the input's 50% crossing to the output's 50% crossing, and slew is the output's 20% to 80% time over the derate. The load is a capacitor. Pin capacitance is the charge drawn from the input source over the swing, on both edges, with the table's smallest load.
 
+Every arc comes from the output's `function` in the kit's Liberty. For each input, every state of the other inputs that lets it switch the output is simulated. At each table point the delay table keeps the largest delay of those states and the transition table the largest transition, each on its own, because two states can switch within a picosecond of each other and still differ in output slew by 10%. The arc's `when` names exactly those states. An input that the function sees both ways (the select pin of mux2_1) gets a positive-unate and a negative-unate arc, each with its own `when`. The cells that drive the timed test paths (kits/KIT.toml, `path_drivers`) have their load index extended to the largest test net (`path_net_farads`, 150 fF) plus the receiver's input capacitance, which the probe measures on the receiver cell at the slow corner.
+
 One cell at one corner runs in its own folder under build/runs, single-threaded, looping over points inside `.control`, so the device models load once per ngspice process. A sweep runs one process for the pin capacitance, one for the first grid, and one for each pass of the refinement (the grid centres, then the points that a split adds). An arc point whose measure fails (its crossing lies past the window's end) or whose output has not settled is run again with a doubled window, in a new process that holds only such points, at most twice.
 
 The indexes start at 8 geometric points, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output slew reaches 1.5 ns at the slow corner. The centre of every grid cell is then simulated, and an interval whose bilinear centre misses 4% or 1.5 ps is split, for at most three rounds.
@@ -56,12 +59,14 @@ A table is installed only when 20 off-grid points per arc, edge and corner, draw
 
 ## Cells and corners built
 
-| kit | cells | corners installed |
+| kit | corner | cells installed |
 |---|---|---|
-| sky130 | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__inv_1 | tt_025C_1v80 (both), ff_n40C_1v95 (clkbuf_4) |
-| sg13g2 | sg13g2_inv_4 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C |
+| sky130 | tt_025C_1v80 | clkbuf_4, a21oi_2, mux2_1, inv_1, nand2_1 |
+| sky130 | ss_100C_1v60 | mux2_1, nand2_1 |
+| sky130 | ff_n40C_1v95 | clkbuf_4 |
+| sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C | inv_4, buf_8, nand3_1, nand2_1 |
 
-sky130 ss_100C_1v60 and inv_1 at ff_n40C_1v95 miss the kit-table median of the specification (10% for extracted netlists), so they are left out. signoff/pending gives the measured errors. Everything else that is not built yet stands there too.
+Every cell is characterised at every kit corner, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%), because the combined models differ from the ones the kit's tables were made with. The cell furthest from the kit is left out first until the corner passes. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
 
 ## Benchmark
 
@@ -74,6 +79,19 @@ sky130 ss_100C_1v60 and inv_1 at ff_n40C_1v95 miss the kit-table median of the s
 | model load, SG13G2 | 0.2 s |
 
 As a second opinion, ngspice's own `rusage time` (the transient analyses alone) must come to between 0.6 and 1.2 of the point figure. The command ends with a non-zero status when a figure is over its budget or the second opinion disagrees. The figures depend on the machine; reports/bench.md names the processor and the run.
+
+## Mapping
+
+`make mapping` maps a 4-bit comparator (yosys/comparator4.v) with `abc -liberty` to each merged library, and proves the mapped netlist equivalent to its source in Yosys. It runs on every released library (build/lib/KIT/CORNER.lib, merged from lib/) and every candidate (build/lib/candidate/KIT/CORNER.lib, the installed cells with this run's rebuilt ones in their place). A library must hold an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, because ABC 1.01 in Yosys 0.69 stops on a library without them (two cell classes are refused, and a library without a buffer crashes ABC's mapper). Such a library is refused before Yosys runs. Any "Cannot find", assertion or ERROR line in the log, an internal gate left in the netlist, or an equivalence that is not proven fails the check.
+
+## Planted faults
+
+signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cell`, which re-characterises one cell at one corner and copies it straight into lib/ of signoff's copy, past the install gate, so that the `arcs` check reads the damaged tables.
+
+| fault | planted by | caught by |
+|---|---|---|
+| temperature in kelvin where ngspice expects celsius | tests/faults/kelvin.patch (the deck renderer) | arcs, sg13g2_inv_4 fall delay at typ_1p20V_25C |
+| sg13g2_buf_8 output PMOS length doubled | tests/faults/buf8_pmos_length.py (the netlist copy in build/netlists) | arcs, sg13g2_buf_8 rise delay at typ_1p20V_25C |
 
 ## Results
 

@@ -4,8 +4,8 @@ Each cell was swept in ngspice at every corner below and written as NLDM Liberty
 
 | corner | cells installed | worst unseen-point error | where | kit median error |
 |---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_4 | +2.47% (+18.49 ps) | rise_transition, sg13g2_inv_4/A-Y/negative_unate/rise, 822.4 ps, 723 fF | 7.64% (plain) |
-| slow_1p08V_125C | sg13g2_inv_4 | -1.81% (-4.04 ps) | cell_fall, sg13g2_inv_4/A-Y/negative_unate/fall, 434.1 ps, 49.13 fF | 6.35% (plain) |
-| fast_1p32V_m40C | sg13g2_inv_4 | -2.19% (-11.22 ps) | cell_fall, sg13g2_inv_4/A-Y/negative_unate/fall, 835.1 ps, 476.3 fF | 7.86% (plain) |
+| typ_1p20V_25C | sg13g2_buf_8, sg13g2_inv_4, sg13g2_nand2_1, sg13g2_nand3_1 | +3.58% (+1.92 ps) | rise_transition, sg13g2_nand3_1/A-Y/negative_unate/rise, 84.66 ps, 8.904 fF | 5.62% (plain) |
+| slow_1p08V_125C | sg13g2_buf_8, sg13g2_inv_4, sg13g2_nand2_1, sg13g2_nand3_1 | +3.65% (+1.64 ps) | rise_transition, sg13g2_nand2_1/A-Y/negative_unate/rise, 78.16 ps, 4.081 fF | 4.65% (plain) |
+| fast_1p32V_m40C | sg13g2_buf_8, sg13g2_inv_4, sg13g2_nand2_1, sg13g2_nand3_1 | -2.46% (-4.03 ps) | cell_fall, sg13g2_buf_8/A-X/positive_unate/fall, 902.4 ps, 30.07 fF | 6.05% (plain) |
 
-Corners and cells not listed are not built yet; signoff/pending names each one with its reason.
+Corners and cells not listed are not installed. signoff/pending names each one with its reason: not built yet, or left out with its measured error.

@@ -4,7 +4,8 @@ Each cell was swept in ngspice at every corner below and written as NLDM Liberty
 
 | corner | cells installed | worst unseen-point error | where | kit median error |
 |---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__inv_1 | -2.58% (-7.05 ps) | cell_rise, sky130_fd_sc_hd__clkbuf_4/A-X/positive_unate/rise, 898.7 ps, 1.983 fF | 6.83% (extracted) |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__nand2_1 | -2.81% (-7.44 ps) | cell_rise, sky130_fd_sc_hd__mux2_1/S-X/positive_unate/rise, 1073 ps, 1.245 fF | 6.63% (extracted) |
+| ss_100C_1v60 | sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__nand2_1 | +4.75% (+3.61 ps) | fall_transition, sky130_fd_sc_hd__mux2_1/A1-X/positive_unate/fall, 874.1 ps, 0.7267 fF | 9.41% (extracted) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | -3.08% (-4.38 ps) | cell_rise, sky130_fd_sc_hd__clkbuf_4/A-X/positive_unate/rise, 1194 ps, 1.718 fF | 7.48% (extracted) |
 
-Corners and cells not listed are not built yet; signoff/pending names each one with its reason.
+Corners and cells not listed are not installed. signoff/pending names each one with its reason: not built yet, or left out with its measured error.
