@@ -24,7 +24,7 @@ corner = $(word 2,$(subst /, ,$(1)))
 cell = $(word 3,$(subst /, ,$(1)))
 
 # files that shape a kit's results; a code change needs `make clean`
-DECKS := $(wildcard decks/*.sp)
+DECKS := decks/cell.sp decks/arc_point.sp decks/pincap_point.sp
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
 .PHONY: lib install-lib merge mapping reports signoff sample test unit bench fault-cell clean env FORCE

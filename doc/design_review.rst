@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H3), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H4), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The table below holds each finding of the design review, each case of the second
    * - 12
      - The budget covered only the bare grid.
      - medium
-     - The per-kit budgets stand in the design. `make bench` measures the point and model-load figures on the CI sample (reports/bench.md): 0.013 to 0.026 s a point, inside 0.05 s; the sky130 model load of 4.1 to 4.4 s is over its 4 s budget and stays open. The whole-library budgets are not benchmarked.
+     - The per-kit budgets stand in the design. `make bench` measures the point and model-load figures on the CI sample (reports/bench.md): 0.013 to 0.033 s a point, inside 0.05 s; the sky130 model load of 3.8 to 5.8 s is over its 4 s budget and stays open. The whole-library budgets are not benchmarked.
      - tests/test_bench.py; `make bench`; graze:part:sky130_model_load
    * - 13
      - One process per scaling point is mostly model loading.
@@ -105,7 +105,7 @@ The table below holds each finding of the design review, each case of the second
    * - S5
      - A ramp into Rsw/ln 2 reads up to 44% slow for an exact fit.
      - high
-     - Not built yet (playback). The rule (a near-ideal step) is in graze:part:playback.
+     - Not built yet (playback). The rule (a near-ideal step) is in graze:part:playback. An ngspice run of the case here (a 50 ps ramp into Rsw/ln 2 with Rsw C of 20 ps) crossed 50% 26.1 ps after the input's 50% point, and a 1 ps step centred there gave 20.0 ps.
      - graze:part:playback
    * - T1
      - A slope through the origin puts the end fringe into the per-unit C, so a 10 um met4 net's pi totals read 5.3% below its extraction, and the metal 2 fault had no catch in the wire step.
@@ -147,3 +147,8 @@ The table below holds each finding of the design review, each case of the second
      - medium
      - The mapping check requires an inverter, a buffer and a two-input gate, and names what is missing.
      - tests/test_mapping.py (the inv_1 and nand2_1 case is kept as a listed miss)
+   * - H4
+     - ngspice keeps every point's plot, so later points slow down: the 768 points of mux2_1 took 0.064 s each, of which ngspice's own analysis time was 0.030 s, and the benchmark's second opinion failed.
+     - medium
+     - Each point block ends with `destroy all`. The same run then took 0.029 s a point.
+     - `make bench` (reports/bench.md)

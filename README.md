@@ -35,7 +35,7 @@ Only `make install-lib` writes lib/, which is committed, and a cell enters it on
 
 ## Rebuilding
 
-Every step depends on kits/KIT.toml, decks/*.sp, spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
+Every step depends on kits/KIT.toml, the characterisation decks (decks/cell.sp, arc_point.sp and pincap_point.sp), spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
 
 The steps do not depend on the Python code. After a code change, run `make clean` and then `make lib`. `make clean` keeps build/extracted (the netlists from `signoff extract`), build/signoff, the virtual environment and everything committed (lib/, reports/).
 
