@@ -6,18 +6,30 @@ GRAZE ?= $(PYTHON) -m grazespan.cli
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-SKY130_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+SKY130_KIT_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+SKY130_CORNERS := $(SKY130_KIT_CORNERS) \
+  tt_m55C_1v80 tt_m40C_1v80 tt_027C_1v80 tt_125C_1v80 tt_150C_1v80 \
+  tt_m55C_1v62 tt_m40C_1v62 tt_027C_1v62 tt_125C_1v62 tt_150C_1v62
 SKY130_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2_1 \
   sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
-SG13G2_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+SG13G2_KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+SG13G2_CORNERS := $(SG13G2_KIT_CORNERS) \
+  typ_1p20V_m55C typ_1p20V_m40C typ_1p20V_27C typ_1p20V_125C typ_1p20V_150C \
+  typ_1p08V_m55C typ_1p08V_m40C typ_1p08V_27C typ_1p08V_125C typ_1p08V_150C
 SG13G2_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_nand2_1
 
 # the fixed CI sample that [[rebuilt]] compares with lib/
 SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sky130/tt_025C_1v80/sky130_fd_sc_hd__mux2_1 \
-  sg13g2/typ_1p20V_25C/sg13g2_inv_4 sg13g2/typ_1p20V_25C/sg13g2_buf_8
+  sky130/tt_150C_1v62/sky130_fd_sc_hd__clkbuf_4 \
+  sg13g2/typ_1p20V_25C/sg13g2_inv_4 sg13g2/typ_1p20V_25C/sg13g2_buf_8 sg13g2/typ_1p08V_m55C/sg13g2_inv_4
+
+# one cell a kit whose fitted driver `make test` plays back
+PLAYBACK_SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sg13g2/typ_1p20V_25C/sg13g2_inv_4
 
 jobs = $(foreach corner,$(2),$(foreach cell,$(3),$(1)/$(corner)/$(cell)))
 ALL := $(call jobs,sky130,$(SKY130_CORNERS),$(SKY130_CELLS)) $(call jobs,sg13g2,$(SG13G2_CORNERS),$(SG13G2_CELLS))
+KIT_JOBS := $(call jobs,sky130,$(SKY130_KIT_CORNERS),$(SKY130_CELLS)) \
+  $(call jobs,sg13g2,$(SG13G2_KIT_CORNERS),$(SG13G2_CELLS))
 
 kit = $(word 1,$(subst /, ,$(1)))
 corner = $(word 2,$(subst /, ,$(1)))
@@ -27,7 +39,8 @@ cell = $(word 3,$(subst /, ,$(1)))
 DECKS := decks/cell.sp decks/arc_point.sp decks/pincap_point.sp
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
-.PHONY: lib install-lib merge mapping reports signoff sample test unit bench fault-cell clean env FORCE
+.PHONY: lib install-lib merge mapping playback playback-sample reports signoff sample test unit bench fault-cell \
+  clean env FORCE
 .DELETE_ON_ERROR:
 
 # run every cell and corner, then list what was left out; the status says whether a run failed
@@ -49,6 +62,14 @@ mapping: merge
 	$(GRAZE) merge --candidate sg13g2 $(SG13G2_CORNERS)
 	$(GRAZE) map $$(ls build/lib/sky130/*.lib build/lib/sg13g2/*.lib build/lib/candidate/*/*.lib)
 
+# play back the fitted driver of every installed cell at the kit corners
+playback: env
+	status=0; for job in $(KIT_JOBS); do test -f lib/$$job.lib || continue; \
+	  $(GRAZE) playback $$(echo $$job | tr / ' ') || status=1; done; exit $$status
+
+playback-sample: env
+	$(foreach job,$(PLAYBACK_SAMPLE),$(GRAZE) playback $(subst /, ,$(job)) &&) true
+
 signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
@@ -63,7 +84,7 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample unit mapping
+test: sample unit mapping playback-sample
 
 # CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)

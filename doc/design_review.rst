@@ -15,8 +15,8 @@ The table below holds each finding of the design review, each case of the second
    * - 1
      - An RC playback of the fitted buf_8 is about 30% fast, because an RC stage crosses 50% at ln 2 RC.
      - high
-     - Not built yet (playback). The rule is in graze:part:playback.
-     - nothing yet
+     - The playback drives Rsw/ln 2 from a 1 ps step centred Rsw Cout after the input's 50% crossing, and must equal Rsw (Cout + C) within 1%.
+     - tests/test_playback.py; `make playback`
    * - 2
      - Eq. 2.14 with Rsw W in ohm um gives a negative radicand.
      - high
@@ -90,8 +90,8 @@ The table below holds each finding of the design review, each case of the second
    * - S2
      - CI ran no mapping, playback or lmax, so a broken merge or swapped Rsw could land.
      - high
-     - `make test` runs `make mapping` on every released and candidate library. Playback and lmax are not built yet, and their pending rows say that they must run in `make test`.
-     - `make mapping`; graze:part:playback, graze:part:lmax
+     - `make test` runs `make mapping` on every released and candidate library and plays back clkbuf_4 and inv_4. lmax is not built yet, and its pending row says that it must run in `make test`.
+     - `make mapping`; `make playback-sample`; graze:part:lmax
    * - S3
      - A merged library built from build/lib would hold rejected cells.
      - high
@@ -105,8 +105,8 @@ The table below holds each finding of the design review, each case of the second
    * - S5
      - A ramp into Rsw/ln 2 reads up to 44% slow for an exact fit.
      - high
-     - Not built yet (playback). The rule (a near-ideal step) is in graze:part:playback. An ngspice run of the case here (a 50 ps ramp into Rsw/ln 2 with Rsw C of 20 ps) crossed 50% 26.1 ps after the input's 50% point, and a 1 ps step centred there gave 20.0 ps.
-     - graze:part:playback
+     - The playback uses a 1 ps step. An ngspice run of the case here (a 50 ps ramp into Rsw/ln 2 with Rsw C of 20 ps) crossed 50% 26.1 ps after the input's 50% point, and a 1 ps step centred there gave 20.0 ps.
+     - tests/test_playback.py
    * - T1
      - A slope through the origin puts the end fringe into the per-unit C, so a 10 um met4 net's pi totals read 5.3% below its extraction, and the metal 2 fault had no catch in the wire step.
      - high
@@ -115,8 +115,8 @@ The table below holds each finding of the design review, each case of the second
    * - T2
      - A playback reproduces a swapped pull-up and pull-down fit, so the 1% check cannot catch the swap.
      - high
-     - Not built yet (playback).
-     - graze:part:playback
+     - The playback is compared with the transistor delay at fanout 4 and 16 and fails past 20%, set from the measured residuals (worst 6.3%). A swap of inv_1's edges reads 57% and 128%.
+     - tests/test_playback.py (the swapped inv_1 case)
    * - T3
      - SPEF reads and the scaling cross-check linked to libraries that do not exist when they run.
      - high
@@ -125,8 +125,8 @@ The table below holds each finding of the design review, each case of the second
    * - T4
      - A 1 ps playback step that starts at the target time adds 0.5 ps.
      - medium
-     - Not built yet (playback). The rule (the step centred on the target time) is in graze:part:playback.
-     - graze:part:playback
+     - The step's midpoint is placed on the target time, and the deck checks that its 50% crossing lands there within one time step.
+     - tests/test_playback.py
    * - T5
      - A garbled shipped Liberty header changes no Make prerequisite, so `make lib` stays up to date.
      - medium

@@ -11,7 +11,8 @@ import subprocess
 from pathlib import Path
 
 from .kit import Kit, root
-from .ngspice import ARC_MEASURES, NgspiceError, Rerun, arc_values, check_log, parse_measures, run_record
+from .ngspice import (ARC_MEASURES, NgspiceError, Rerun, arc_values, check_log, parse_measures, prepare_run,
+                      run_record)
 from .sweep import Cell, indexes, load_probe, settle_rule
 
 # budgets of the design (architecture, section Budgets), in CPU seconds
@@ -26,14 +27,7 @@ _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 
 def cpu_run(folder, deck_text, spiceinit):
     """Run one deck in ngspice; return its CPU seconds (user and system) and its output."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit)
-    deck = folder / "deck.sp"
-    log = folder / "deck.log"
-    deck.write_text(deck_text)
+    deck, log = prepare_run(folder, spiceinit, deck_text)
     try:
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,

@@ -9,7 +9,7 @@ from . import __version__
 from .kit import Kit, KitError, root
 from .ngspice import NgspiceError
 
-RUNTIME_MODULES = ("numpy", "scipy", "lmfit")
+RUNTIME_MODULES = ("numpy", "scipy", "lmfit", "matplotlib")
 
 
 def command_probe(args):
@@ -44,6 +44,11 @@ def command_unseen(args):
 def command_fit(args):
     from .fit import fit_or_record
     fit_or_record(args.kit, args.corner, args.cell)
+
+
+def command_playback(args):
+    from .playback import play_back
+    return 0 if play_back(args.kit, args.corner, args.cell)["status"] == "pass" else 1
 
 
 def command_install(args):
@@ -150,9 +155,10 @@ def command_psp(args):
 
 
 def command_report(args):
-    from .report import write_kit_report, write_drivers
+    from .report import write_drivers, write_kit_report, write_trend_plot
     for kit in args.kits:
         print(f"graze: wrote {write_kit_report(kit).relative_to(root())}", flush=True)
+        print(f"graze: wrote {write_trend_plot(kit).relative_to(root())}", flush=True)
     print(f"graze: wrote {write_drivers(args.kits).relative_to(root())}", flush=True)
 
 
@@ -196,6 +202,7 @@ def main(argv=None):
     add("liberty", command_liberty, "kit", "corner", "cell")
     add("unseen", command_unseen, "kit", "corner", "cell")
     add("fit", command_fit, "kit", "corner", "cell")
+    add("playback", command_playback, "kit", "corner", "cell")
     add("install", command_install, "kit", "corner", "cell")
     add("misses", command_misses, jobs={"nargs": "*"})
     add("failures", command_failures, jobs={"nargs": "*"})

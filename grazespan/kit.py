@@ -27,7 +27,7 @@ THRESHOLD_KEYS = (
 KIT_KEYS = {
     "name", "signoff_config", "liberty_corners", "liberty_process", "models", "sections", "osdi", "spiceinit",
     "netlist", "extracted", "power_pins", "ground_pins", "metal_layers", "path_drivers", "path_receiver",
-    "path_net_farads",
+    "path_net_farads", "qualified_celsius",
 }
 OPTIONAL_KIT_KEYS = {"extracted"}
 
@@ -300,6 +300,23 @@ class Kit:
                 raise KitError(f"OSDI model {resolved} is missing")
             lines.append(f"osdi {resolved}")
         return "\n".join(lines) + "\n"
+
+    def kit_corners(self):
+        """The corners of the list at which the kit ships Liberty."""
+        return [name for name in self.corners if name in self.shipped_corners()]
+
+    def extrapolated(self, corner_name):
+        """True where the corner's temperature lies outside the range the device models are qualified for."""
+        low, high = self.config["qualified_celsius"]
+        return not low <= self.corner(corner_name).temp <= high
+
+    def extrapolation_note(self, corner_name):
+        """The Liberty comment that flags a model extrapolation, or None."""
+        if not self.extrapolated(corner_name):
+            return None
+        low, high = self.config["qualified_celsius"]
+        return (f"/* model extrapolation: {corner_name} lies at {self.corner(corner_name).temp:g} C, outside the "
+                f"{low:g} C to {high:g} C over which the kit's device models are qualified */")
 
     def supply_value(self, pin, vdd):
         if pin in self.config["power_pins"]:

@@ -29,6 +29,11 @@ def header(kit, corner_name, library_name, command, thresholds):
     lines = [
         f"/* {library_name}: written by `{command}`, graze-span {__version__}, from its own ngspice runs */",
         f'library ("{library_name}") {{',
+    ]
+    note = kit.extrapolation_note(corner_name)
+    if note:
+        lines.append(f"  {note}")
+    lines += [
         "  delay_model : table_lookup;",
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
@@ -52,6 +57,20 @@ def header(kit, corner_name, library_name, command, thresholds):
     for pin in kit.config["power_pins"] + kit.config["ground_pins"]:
         lines.append(f'  voltage_map ("{pin}", {number(kit.supply_value(pin, corner.vdd))});')
     return lines
+
+
+def check_extrapolation_flag(path, kit, corner_name):
+    """Fail unless the file's header flags a model extrapolation exactly where its corner needs one."""
+    text = libparse.header_text(path)
+    note = kit.extrapolation_note(corner_name)
+    flagged = "model extrapolation" in text
+    if note and note not in text:
+        raise ValueError(f"{path}: {corner_name} lies outside the models' qualified range, but the header "
+                         "lacks the model-extrapolation comment")
+    if not note and flagged:
+        raise ValueError(f"{path}: {corner_name} lies inside the models' qualified range, but the header "
+                         "flags a model extrapolation")
+    return bool(note)
 
 
 def table_lines(name, template, slews, loads, values, indent):

@@ -268,6 +268,18 @@ def pincap_value(measures, point, vdd):
     return charge / vdd
 
 
+def prepare_run(folder, spiceinit, deck_text):
+    """Empty a run folder and write its .spiceinit and deck; return the deck and log paths."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    return deck, folder / "deck.log"
+
+
 def run(bench, points, folder, title, max_step=None):
     """Run the points in one ngspice process, re-running unsettled points with doubled windows."""
     folder = Path(folder)
@@ -280,13 +292,8 @@ def run(bench, points, folder, title, max_step=None):
             print(f"graze: {title}: re-running {len(pending)} unsettled points with doubled windows", flush=True)
 
         # write the run folder and its deck
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text(bench.kit.spiceinit())
-        deck = folder / "deck.sp"
-        log = folder / "deck.log"
-        deck.write_text(bench.frame([bench.block(point, max_step) for point in pending], title))
+        deck, log = prepare_run(folder, bench.kit.spiceinit(),
+                               bench.frame([bench.block(point, max_step) for point in pending], title))
 
         # run ngspice and read its measures
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -1,62 +1,13 @@
 # Reports
 
 import datetime
-import json
 
 from .kit import Kit, root
+from .playback import playback_table
+from .records import ReportError, provenance, read_json, recorded_run
 from .checks.unseen import bounds, result_path
 
 HISTOGRAM_EDGES = (0, 2, 5, 10, 20, 50, float("inf"))
-RUN_FIELDS = ("date", "graze_span", "ngspice")
-
-
-class ReportError(ValueError):
-    pass
-
-
-def read_json(path):
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise ReportError(f"{path} does not hold a JSON object")
-    return data
-
-
-def recorded_run(path, data):
-    """The record of the run that wrote a result file, with every field the report names."""
-    run = data.get("run")
-    if not isinstance(run, dict):
-        raise ReportError(f"{path} has no run record: rerun the command that writes it")
-
-    # check each field the report names
-    for key in RUN_FIELDS:
-        value = run.get(key)
-        if not isinstance(value, str) or not value.strip():
-            raise ReportError(f"{path}: the run record lacks {key}")
-    try:
-        valid = datetime.date.fromisoformat(run["date"]).isoformat() == run["date"]
-    except ValueError:
-        valid = False
-    if not valid:
-        raise ReportError(f"{path}: the run date {run['date']!r} is not a date in the form YYYY-MM-DD")
-    return run
-
-
-def listing(values):
-    values = sorted(set(values))
-    if len(values) == 1:
-        return values[0]
-    return ", ".join(values[:-1]) + " and " + values[-1]
-
-
-def provenance(runs):
-    """When the runs were made and with which tools: one date or the first and last, and every version."""
-    dates = sorted({run["date"] for run in runs})
-    when = f"on {dates[0]}" if len(dates) == 1 else f"between {dates[0]} and {dates[-1]}"
-    return (f"{when} (graze-span {listing(run['graze_span'] for run in runs)}, "
-            f"{listing(run['ngspice'] for run in runs)})")
 
 
 def signoff_report(kit_name):
@@ -103,13 +54,19 @@ def write_kit_report(kit_name):
             runs.append(recorded_run(path, data))
             if worst is None or data["worst"]["ratio"] > worst["ratio"]:
                 worst = data["worst"]
+        # judge the kit median only where the kit ships tables
         median, figure = kit_median(report, corner)
-        if median is None:
-            raise KeyError(f"the signoff report of {kit_name} has no kit median figure for {corner}")
+        if corner in kit.shipped_corners():
+            if median is None:
+                raise KeyError(f"the signoff report of {kit_name} has no kit median figure for {corner}")
+            judged = f"{median:.2f}% ({figure.split('_')[-2]})"
+        else:
+            judged = "no kit tables"
         where = (f"{worst['table']}, {worst['arc'].split('/', 2)[2]}, {worst['slew'] * 1e12:.4g} ps, "
                  f"{worst['load'] * 1e15:.4g} fF")
-        rows.append(f"| {corner} | {', '.join(cells)} | {worst['error_pct']:+.2f}% ({worst['error_ps']:+.2f} ps) "
-                    f"| {where} | {median:.2f}% ({figure.split('_')[-2]}) |")
+        flag = "yes" if kit.extrapolated(corner) else "no"
+        rows.append(f"| {corner} | {flag} | {', '.join(cells)} | {worst['error_pct']:+.2f}% "
+                    f"({worst['error_ps']:+.2f} ps) | {where} | {judged} |")
 
     # refuse an empty report
     if not runs:
@@ -127,8 +84,13 @@ def write_kit_report(kit_name):
         f"The signoff run used signoff {report['version']} and gave the verdict {report['verdict']}, and its "
         f"report.json is dated {signoff_date} (UTC).",
         "",
-        "| corner | cells installed | worst unseen-point error | where | kit median error |",
-        "|---|---|---|---|---|",
+        f"The kit ships Liberty only at its own corners, so signoff's `reference` check cannot judge the "
+        f"mission corners, and their kit median column says so. The device models are qualified from "
+        f"{kit.config['qualified_celsius'][0]:g} C to {kit.config['qualified_celsius'][1]:g} C, so a corner outside "
+        f"that range is a model extrapolation, and its Liberty header says so.",
+        "",
+        "| corner | model extrapolation | cells installed | worst unseen-point error | where | kit median error |",
+        "|---|---|---|---|---|---|",
         *rows,
     ]
     lines += ["", "Corners and cells not listed are not installed. signoff/pending names each one with its reason: "
@@ -170,6 +132,8 @@ def write_drivers(kit_names):
                 for fit in data["fits"]:
                     errors.setdefault((kit_name, corner), []).extend(fit["errors_pct"])
                     worst = max(fit["errors_pct"], key=abs)
+                    if corner not in kit.kit_corners():
+                        continue
                     rows.append(
                         f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['sense']} | {fit['edge']} "
                         f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
@@ -187,11 +151,14 @@ def write_drivers(kit_names):
         "output slew at fanout 4) over the table's loads, and fitted with lmfit as tau = Rsw (Cout + FO Cin), "
         "Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4. Cin is the measured pin "
         "capacitance, and FO Cin is the load capacitor. Rsw W uses the width of the output stage's pull-up (rise) or "
-        "pull-down (fall) devices in the characterised netlist. The two-point Rsw is a second simulation: the delay "
+        "pull-down (fall) devices that conduct in the arc's side state, in the characterised netlist: parallel "
+        "devices add, a series stack counts as 1/(sum of 1/W), and where an arc has several side states the "
+        "weakest is taken. The two-point Rsw is a second simulation: the delay "
         "difference between loads of FO 4 and FO 16, over their capacitance difference.",
         "",
         f"The fits were made by `graze fit` (part of `make lib`) {provenance(runs)}. The fit is not a gate. The "
-        "played-back driver model and the edge fit are not built yet (signoff/pending).",
+        "table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit "
+        "is not built yet (signoff/pending).",
         "",
         "| kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) "
         "| Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error |",
@@ -206,17 +173,83 @@ def write_drivers(kit_names):
         "(Section 2.4.2). The counts below are the estimate's error against ngspice over all loads of the table at "
         "the reference slew, for every installed arc and edge of the kit and corner.",
         "",
-        "| kit | corner | " + " | ".join(bin_label(index) for index in range(len(HISTOGRAM_EDGES) - 1))
-        + " | within 10% |",
-        "|---|---|" + "---|" * (len(HISTOGRAM_EDGES) - 1) + "---|",
+        "| kit | corner | model extrapolation | "
+        + " | ".join(bin_label(index) for index in range(len(HISTOGRAM_EDGES) - 1)) + " | within 10% |",
+        "|---|---|---|" + "---|" * (len(HISTOGRAM_EDGES) - 1) + "---|",
     ]
     for (kit_name, corner), values in errors.items():
         counts = histogram(values)
         within = sum(1 for value in values if abs(value) < 10)
-        lines.append(f"| {kit_name} | {corner} | " + " | ".join(str(count) for count in counts)
+        flag = "yes" if Kit(kit_name).extrapolated(corner) else "no"
+        lines.append(f"| {kit_name} | {corner} | {flag} | " + " | ".join(str(count) for count in counts)
                      + f" | {within} of {len(values)} |")
-    lines.append("")
+    lines += ["", *playback_table(kit_names), ""]
     path = root() / "reports" / "drivers.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
+    return path
+
+
+def trend_points(kit_name):
+    """FO 4 delays at the reference slew of each installed cell's first arc, at the typical-process corners."""
+    kit = Kit(kit_name)
+    points = {}
+    for corner_name, corner in kit.corners.items():
+        if corner.process != "tt":
+            continue
+        for cell in installed(kit_name, corner_name):
+            path = root() / "build" / "fit" / kit_name / corner_name / f"{cell}.json"
+            if not path.exists():
+                raise FileNotFoundError(f"{path} is missing: the fit has not run")
+            data = read_json(path)
+            fits = data.get("fits") or []
+            first = f"{fits[0]['arc']}/{fits[0]['sense']}" if fits else None
+            for fit in fits:
+                if f"{fit['arc']}/{fit['sense']}" != first:
+                    continue
+                if "two_point_delays_s" not in fit:
+                    raise ReportError(f"{path}: the fit lacks two_point_delays_s: rerun `graze fit`")
+                key = (cell, fit["arc"], fit["edge"])
+                points.setdefault(key, []).append(
+                    (corner.vdd, corner.temp, fit["two_point_delays_s"][0], kit.extrapolated(corner_name)))
+    if not points:
+        raise ReportError(f"no fit of {kit_name} at a typical-process corner to plot")
+    return points
+
+
+def write_trend_plot(kit_name):
+    """reports/KIT_trend.png: delay at fanout 4 against temperature, one line a supply, per cell and edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    points = trend_points(kit_name)
+    cells = sorted({cell for cell, _, _ in points})
+    figure, axes = pyplot.subplots(len(cells), 2, figsize=(9, 2.4 * len(cells)), squeeze=False)
+    for row, cell in enumerate(cells):
+        for column, edge in enumerate(("rise", "fall")):
+            axis = axes[row][column]
+            for (name, arc, which), values in sorted(points.items()):
+                if name != cell or which != edge:
+                    continue
+
+                # draw one line a supply, hollow where the models extrapolate
+                for vdd in sorted({value[0] for value in values}, reverse=True):
+                    line = sorted((temp, delay, flag) for supply, temp, delay, flag in values if supply == vdd)
+                    drawn = axis.plot([temp for temp, _, _ in line], [delay * 1e12 for _, delay, _ in line],
+                                      label=f"{vdd:g} V")[0]
+                    for temp, delay, flag in line:
+                        axis.plot(temp, delay * 1e12, "o", color=drawn.get_color(),
+                                  markerfacecolor="white" if flag else drawn.get_color())
+                axis.set_title(f"{cell} {arc} cell_{edge}", fontsize=8)
+            axis.set_xlabel("temperature (C)", fontsize=8)
+            axis.set_ylabel("delay at FO 4 (ps)", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.legend(fontsize=7)
+    figure.suptitle(f"{kit_name}: delay at fanout 4 and the reference slew (hollow: model extrapolation)",
+                    fontsize=9)
+    figure.tight_layout()
+    path = root() / "reports" / f"{kit_name}_trend.png"
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)
     return path

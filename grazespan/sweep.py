@@ -307,7 +307,8 @@ def characterise(kit_name, corner, cell_name):
     kit = Kit(kit_name)
     corner_data = kit.corner(corner)
     base = {"kit": kit_name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd, "temp": corner_data.temp,
-            "process": corner_data.process, "run": run_record(f"graze sweep {kit_name} {corner} {cell_name}")}
+            "process": corner_data.process, "extrapolated": kit.extrapolated(corner),
+            "run": run_record(f"graze sweep {kit_name} {corner} {cell_name}")}
     probe_data = load_probe(kit_name, cell_name)
     if probe_data["status"] != "complete":
         data = {**base, "status": "failed", "reason": f"the load probe at {probe_data['corner']} failed: "

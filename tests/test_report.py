@@ -40,6 +40,10 @@ def write(path, data):
     return path
 
 
+def playback_path(project, cell):
+    return project / "build" / "checks" / "playback" / KIT / CORNER / f"{cell}.json"
+
+
 def unseen_path(project, cell):
     return project / "build" / "checks" / "unseen" / KIT / CORNER / f"{cell}.json"
 
@@ -59,6 +63,10 @@ def add_cell(project, cell, unseen_run=None, fit_run=None):
         fit["run"] = fit_run
     write(unseen_path(project, cell), unseen)
     write(fit_path(project, cell), fit)
+    point = {"arc": "A-X", "sense": "positive_unate", "edge": "rise", "fanout": 1.0, "load_f": 2.31e-15,
+             "fitted_s": 1.1e-10, "played_back_s": 1.1e-10, "error_pct": 0.0, "pass": True}
+    write(playback_path(project, cell), {"status": "pass", "points": [point], "transistor": [],
+                                         "run": fit_run or record()})
 
 
 def signoff_path(project):
@@ -129,7 +137,7 @@ def test_kit_report_names_its_runs(project, eastern_clock):
 
     for date in todays_dates():
         assert date not in text
-    assert f"| {CORNER} | {CELLS[0]} | -2.58% (-7.05 ps) |" in text
+    assert f"| {CORNER} | no | {CELLS[0]} | -2.58% (-7.05 ps) |" in text
 
 
 def test_drivers_names_fit_runs(project):

@@ -45,6 +45,7 @@ def check_cell(kit_name, corner, cell_name):
     """Run the check on a complete sweep, and record a sweep that is not complete or a failed run."""
     sweep = load_sweep(kit_name, corner, cell_name)
     base = {"kit": kit_name, "corner": corner, "cell": cell_name,
+            "extrapolated": Kit(kit_name).extrapolated(corner),
             "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
     if sweep["status"] != "complete":
         print(f"graze: no unseen-point check for {cell_name} at {corner}: the sweep is not complete", flush=True)
@@ -112,6 +113,7 @@ def check(kit_name, corner, cell_name, sweep, lib_file=None):
     data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": status, "worst": worst,
             "points": len(plan), "bound": {"percent": percent, "ps": spec["ps"]}, "rows": rows,
             "library": str(lib_file.relative_to(root()) if lib_file.is_absolute() else lib_file),
+            "extrapolated": Kit(kit_name).extrapolated(corner),
             "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
     write_json(result_path(kit_name, corner, cell_name), data)
     print(f"graze: unseen {kit_name} {corner} {cell_name}: {status}, worst {describe(worst)}", flush=True)

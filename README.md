@@ -6,12 +6,12 @@ graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 4
 
 You need ngspice 45, OpenSTA (`sta`), Yosys, Magic, make, Python 3.11 and the kits in `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the machine's sign-off command, which judges every Liberty file written here.
 
-On a fresh machine, the first command installs the package and characterises the built cells at the kit corners (the corners that the kits ship Liberty for), and the second passes the tests:
+On a fresh machine, the first command installs the package and characterises every cell at all 13 corners of its kit (the three kit corners that the kits ship Liberty for, and the ten mission corners from -55 C to 150 C at the nominal and the sagging supply), and the second passes the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -e . && make lib
     make test
 
-The Python dependencies are numpy, scipy, lmfit and pytest. The Makefile runs `.venv/bin/python`, and it stops before the first simulation, with the command above, when that Python or one of its packages is missing. The install also puts the `graze` command in .venv/bin; each job below is a `graze` command that you can run alone (`.venv/bin/graze --help`).
+The Python dependencies are numpy, scipy, lmfit, matplotlib (for the trend plots in reports/) and pytest. The Makefile runs `.venv/bin/python`, and it stops before the first simulation, with the command above, when that Python or one of its packages is missing. The install also puts the `graze` command in .venv/bin; each job below is a `graze` command that you can run alone (`.venv/bin/graze --help`).
 
 ## Jobs
 
@@ -23,9 +23,10 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make install-lib` | the results in build/ | lib/KIT/CORNER/CELL.lib for each cell that passed, and signoff/pending |
 | `make merge` | lib/ | build/lib/KIT/CORNER.lib |
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
-| `make reports` | lib/, build/checks/unseen, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, reports/drivers.md |
+| `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
+| `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
-| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 and sg13g2_buf_8 at typ_1p20V_25C), the unit tests, then `make mapping` |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), the unit tests, `make mapping`, and the playback of clkbuf_4 and inv_4 at their typical kit corner |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
@@ -61,12 +62,29 @@ A table is installed only when 20 off-grid points per arc, edge and corner, draw
 
 | kit | corner | cells installed |
 |---|---|---|
-| sky130 | tt_025C_1v80 | clkbuf_4, a21oi_2, mux2_1, inv_1, nand2_1 |
+| sky130 | tt_025C_1v80 and the ten mission corners | clkbuf_4, a21oi_2, mux2_1, inv_1, nand2_1 |
 | sky130 | ss_100C_1v60 | mux2_1, nand2_1 |
 | sky130 | ff_n40C_1v95 | clkbuf_4 |
-| sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C | inv_4, buf_8, nand3_1, nand2_1 |
+| sg13g2 | all 13 corners | inv_4, buf_8, nand3_1, nand2_1 |
 
-Every cell is characterised at every kit corner, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%), because the combined models differ from the ones the kit's tables were made with. The cell furthest from the kit is left out first until the corner passes. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
+Every cell is characterised at every corner of its kit, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%), because the combined models differ from the ones the kit's tables were made with. The cell furthest from the kit is left out first until the corner passes. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
+
+## Mission corners
+
+Every cell is characterised at the ten mission corners of its kit exactly as at the kit corners, and its tables go through the same unseen-point check before they are installed. The thresholds come from the kit's Liberty of the nearest shipped corner of the same process. The kit ships no tables at these corners, so signoff's `reference` check cannot judge them, but `liberty`, `logic` and `arcs` do. The device models are qualified from -40 C to 125 C (kits/KIT.toml, `qualified_celsius`). Every output made at -55 C or 150 C says that it is a model extrapolation: a comment in the header of the per-cell and the merged Liberty, `"extrapolated": true` in its JSON results, and a column in every report table that lists corners.
+
+The load index and the settling window come from the probe at the kit's slow corner. tests/test_windows.py runs the largest load and the slowest slew of the sample cells at the slowest mission corners of each kit (sky130 tt_m55C_1v62 and tt_150C_1v62, SG13G2 typ_1p08V_150C and typ_1p08V_m55C), and each settled in its first window.
+
+## Playback
+
+`make playback` plays back the fitted driver of every installed cell at the kit corners in ngspice. The played-back circuit is a 1 ps step into a resistor of Rsw/ln 2 and the load, with the step centred Rsw Cout after the input's 50% crossing, so an exact fit plays back exactly. Each arc and edge is played back at fanout 1, 4 and 16 of its own Cin.
+
+| comparison | bound | reason |
+|---|---|---|
+| played back against Rsw (Cout + C) | 1% | the playback of an exact fit must reproduce it |
+| played back against the transistor delay at fanout 4 and 16 | 20% | over every built arc the model lay 0.1% to 6.3% below the transistors (median 1.3%), while a swapped pull-up and pull-down of inv_1 reads 57% and 128% and a factor of 2 reads 50% or 100% |
+
+The second comparison catches a wrong model, because a playback reproduces a swapped fit exactly. It is a sanity bound and not the Eq. 2.4 accuracy, which reports/drivers.md gives for every arc. It does not catch a swap between edges whose Rsw differ by less than about 20%.
 
 ## Benchmark
 
@@ -95,4 +113,11 @@ signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cel
 
 ## Results
 
-reports/sky130.md and reports/sg13g2.md give the worst unseen-point error and the kit median error per corner. reports/drivers.md gives Rsw, Cin and Cout per arc and edge and the Eq. 2.4 error histogram. Each report names the runs that made it, with their dates and tool versions.
+| report | contents |
+|---|---|
+| reports/sky130.md, reports/sg13g2.md | per corner: the cells installed, the worst unseen-point error and where, the kit median error, and whether the corner is a model extrapolation |
+| reports/sky130_trend.png, reports/sg13g2_trend.png | the FO 4 delay at the reference slew of each cell's first arc against temperature, one line a supply, hollow where the models extrapolate |
+| reports/drivers.md | Rsw, Cin, Cout and Rsw W per arc and edge at the kit corners, the Eq. 2.4 error histogram of every corner, and the playback table |
+| reports/bench.md | the CPU benchmark |
+
+Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`.
