@@ -23,6 +23,13 @@ SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sky130/tt_025C_1v80/sky1
   sky130/tt_150C_1v62/sky130_fd_sc_hd__clkbuf_4 \
   sg13g2/typ_1p20V_25C/sg13g2_inv_4 sg13g2/typ_1p20V_25C/sg13g2_buf_8 sg13g2/typ_1p08V_m55C/sg13g2_inv_4
 
+# the typical kit corner of each kit, whose fit gives the scaling study its reference slew
+SKY130_TYPICAL := tt_025C_1v80
+SG13G2_TYPICAL := typ_1p20V_25C
+# one cell a kit whose inversion supply `make test` checks
+SCALING_SAMPLE := sky130/sky130_fd_sc_hd__clkbuf_4 sg13g2/sg13g2_inv_4
+SCALING := $(foreach cell,$(SKY130_CELLS),sky130/$(cell)) $(foreach cell,$(SG13G2_CELLS),sg13g2/$(cell))
+
 # one cell a kit whose fitted driver `make test` plays back
 PLAYBACK_SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sg13g2/typ_1p20V_25C/sg13g2_inv_4
 
@@ -39,8 +46,8 @@ cell = $(word 3,$(subst /, ,$(1)))
 DECKS := decks/cell.sp decks/arc_point.sp decks/pincap_point.sp
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
-.PHONY: lib install-lib merge mapping playback playback-sample reports signoff sample test unit bench fault-cell \
-  clean env FORCE
+.PHONY: lib install-lib merge mapping playback playback-sample scaling scaling-sample inversion reports signoff sample \
+  test unit bench fault-cell clean env FORCE
 .DELETE_ON_ERROR:
 
 # run every cell and corner, then list what was left out; the status says whether a run failed
@@ -70,6 +77,18 @@ playback: env
 playback-sample: env
 	$(foreach job,$(PLAYBACK_SAMPLE),$(GRAZE) playback $(subst /, ,$(job)) &&) true
 
+# supply and temperature scaling with the inversion gate, one process a cell, then reports/inversion.md
+scaling: env
+	$(MAKE) -k -j$(JOBS) $(foreach job,$(SCALING),build/scaling/$(job).json); status=$$?; \
+	$(GRAZE) scaled $(SCALING) || status=1; exit $$status
+
+inversion: env
+	$(GRAZE) inversion sky130 sg13g2
+
+scaling-sample: env
+	$(MAKE) $(foreach job,$(SCALING_SAMPLE),build/scaling/$(job).json)
+	$(GRAZE) scaled $(SCALING_SAMPLE)
+
 signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
@@ -84,7 +103,7 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample unit mapping playback-sample
+test: sample unit mapping playback-sample scaling-sample
 
 # CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)
@@ -100,7 +119,7 @@ fault-cell: env
 	cp build/lib/$(FAULT_JOB).lib lib/$(FAULT_JOB).lib
 
 clean:
-	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps
+	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps build/scaling
 
 # stop before any simulation when the project's Python is missing or incomplete
 env:
@@ -131,6 +150,14 @@ build/fit/$(1)/$(2)/$(3).json: build/checks/unseen/$(1)/$(2)/$(3).json $(call sh
 	$(GRAZE) fit $(1) $(2) $(3)
 endef
 
+# scaling rules: a cell's study needs its fit at the typical kit corner
+define scaling_rule
+build/scaling/$(1)/$(3).json: build/fit/$(1)/$(2)/$(3).json $(call shaping,$(1))
+	$(GRAZE) scale $(1) $(3)
+endef
+
 $(foreach cell,$(SKY130_CELLS),$(eval $(call probe_rule,sky130,$(cell))))
 $(foreach cell,$(SG13G2_CELLS),$(eval $(call probe_rule,sg13g2,$(cell))))
 $(foreach job,$(ALL),$(eval $(call cell_rules,$(call kit,$(job)),$(call corner,$(job)),$(call cell,$(job)))))
+$(foreach cell,$(SKY130_CELLS),$(eval $(call scaling_rule,sky130,$(SKY130_TYPICAL),$(cell))))
+$(foreach cell,$(SG13G2_CELLS),$(eval $(call scaling_rule,sg13g2,$(SG13G2_TYPICAL),$(cell))))

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H4), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H5), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The table below holds each finding of the design review, each case of the second
    * - 8
      - The near-threshold sky130 supply grid aborts the scaling run.
      - high
-     - Not built yet (scaling).
-     - graze:part:scaling
+     - Each window is sized from the delay at the supply above and may double up to eight times, and a point that does not switch is a result that ends the descent. Every sky130 cell switched down to 0.60 V at every temperature in the run of 2026-12-22.
+     - tests/test_scale.py (test_no_switch_stops_the_descent_and_is_no_delay); `make scaling`
    * - 9
      - The kit's SG13G2 .spiceinit loads OSDI through $PDK, which is sky130A here.
      - medium
@@ -75,8 +75,8 @@ The table below holds each finding of the design review, each case of the second
    * - 13
      - One process per scaling point is mostly model loading.
      - medium
-     - Not built yet (scaling). Sweeps already loop over points inside one process a step.
-     - graze:part:scaling
+     - `graze scale` feeds one ngspice process a cell through a pipe, so the models load once. The nine cells took 56 s on 8 jobs.
+     - `make scaling`
    * - 14
      - Magic's extresist crashes on a bare wire.
      - high
@@ -120,8 +120,8 @@ The table below holds each finding of the design review, each case of the second
    * - T3
      - SPEF reads and the scaling cross-check linked to libraries that do not exist when they run.
      - high
-     - Not built yet (wires, scaling).
-     - graze:part:wires, graze:part:scaling
+     - The scaling cross-check reads the installed 27 C mission corner tables, which now exist. The SPEF reads are not built yet (wires).
+     - tests/test_scale.py (test_nominal_27C_agrees_with_the_installed_table); graze:part:wires
    * - T4
      - A 1 ps playback step that starts at the target time adds 0.5 ps.
      - medium
@@ -152,3 +152,8 @@ The table below holds each finding of the design review, each case of the second
      - medium
      - Each point block ends with `destroy all`. The same run then took 0.029 s a point.
      - `make bench` (reports/bench.md)
+   * - H5
+     - The bisection drove each off-grid supply with the input slew of the grid point above it, so its TC did not follow the grid's. a21oi_2 and nand2_1 missed the 20 mV gate by 22 to 23 mV.
+     - high
+     - The bisection interpolates the input slew linearly between the neighbouring grid points, as the grid's rule would give it. The worst difference is now 2.1 mV.
+     - `make scaling` (reports/inversion.md)

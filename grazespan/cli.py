@@ -184,6 +184,31 @@ def command_map(args):
     return map_libraries(args.libraries)
 
 
+def command_scale(args):
+    from .scale import scale
+    scale(args.kit, args.cell)
+
+
+def command_scaled(args):
+    from .scale import scaling_problems
+    problems = []
+    for text in args.jobs:
+        parts = text.split("/")
+        if len(parts) != 2:
+            raise KitError(f"{text!r} is not KIT/CELL")
+        problems += scaling_problems(*parts)
+    for line in problems:
+        print(f"graze: FAILED {line}", flush=True)
+    print(f"graze: {len(args.jobs)} scaling results read, {len(problems)} problems", flush=True)
+    return 1 if problems else 0
+
+
+def command_inversion(args):
+    from .scale import write_inversion_reports
+    for path in write_inversion_reports(args.kits):
+        print(f"graze: wrote {path.relative_to(root())}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="graze", description="graze-span driver characterisation")
     parser.add_argument("--version", action="version", version=f"graze-span {__version__}")
@@ -214,6 +239,9 @@ def main(argv=None):
     add("report", command_report, kits={"nargs": "+"})
     add("bench", command_bench, jobs={"nargs": "+"})
     add("map", command_map, libraries={"nargs": "+"})
+    add("scale", command_scale, "kit", "cell")
+    add("scaled", command_scaled, jobs={"nargs": "+"})
+    add("inversion", command_inversion, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:

@@ -79,3 +79,13 @@ def test_unclosed_block_fails():
         parse(GOOD + BLOCK_START + "\n")
     with pytest.raises(PendingError, match="line 6"):
         parse(GOOD + BLOCK_END + "\n")
+
+
+def test_scaling_rows_name_a_kit_and_its_cell():
+    print("pending: KIT:scaling:CELL rows")
+    rows = validate(parse("sky130:scaling:sky130_fd_sc_hd__inv_1  misses by 25 mV\n"))
+    assert rows[0].parts == ("sky130", "scaling", "sky130_fd_sc_hd__inv_1")
+    for text in ("sky130:scaling:sg13g2_inv_4  another kit's cell\n", "sky130:scaling  no cell\n",
+                 "nokit:scaling:sky130_fd_sc_hd__inv_1  no kit\n"):
+        with pytest.raises(PendingError):
+            validate(parse(text))

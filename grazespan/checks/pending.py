@@ -15,6 +15,8 @@ PROJECT = "graze"
 PROJECT_CHECKS = {"part", "fault"}
 # a merged library that the comparator cannot be mapped to: graze:mapping:KIT/CORNER
 PROJECT_MAPPING = "mapping"
+# a cell whose inversion figure misses its gate: KIT:scaling:CELL
+KIT_SCALING = "scaling"
 
 BLOCK_START = "# cells left out of lib/, with their measured errors or failures (rewritten by `graze misses`)"
 BLOCK_END = "# end of the cells left out"
@@ -111,6 +113,10 @@ def validate(rows, known=None, source="signoff/pending"):
         kits = [kit for kit in known if fnmatch.fnmatchcase(kit, name)]
         if not kits:
             raise PendingError(f"{where}: {row.key} names no kit ({name!r}; kits: {', '.join(sorted(known))})")
+        if check == KIT_SCALING:
+            if len(kits) != 1 or item not in known[kits[0]][0]:
+                raise PendingError(f"{where}: {row.key} is not KIT:scaling:CELL of a kit and one of its cells")
+            continue
         if check not in SIGNOFF_CHECKS | GATES:
             raise PendingError(f"{where}: {row.key} names no check of signoff or of the project ({check!r})")
         for segment in item.split("/") if item else []:

@@ -1,0 +1,557 @@
+# Temperature inversion tests
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from grazespan.checks.inversion import STEPS, GateError, bound_mv, gate, pending_line
+from grazespan.inversion import (FIGURE, ScalingError, analyse, check_result, crossing, find_brackets, load_result,
+                                 pattern_of, read_result, slowest_arc, write_plot, write_report)
+from grazespan.records import ReportError
+
+CASES = Path(__file__).parent / "cases"
+INV_1 = CASES / "scaling_sky130_inv_1.json"
+NAND2_1 = CASES / "scaling_sky130_nand2_1.json"
+INV_4 = CASES / "scaling_sg13g2_inv_4.json"
+PS = 1e-12
+
+
+def case(path):
+    return json.loads(path.read_text())
+
+
+def curve_of(supplies, values):
+    return [(vdd, value * PS) for vdd, value in zip(supplies, values)]
+
+
+def piecewise(knots):
+    """A TC function, linear between (supply, TC) knots."""
+    knots = sorted(knots)
+    supplies = [vdd for vdd, _ in knots]
+    values = [value for _, value in knots]
+    return lambda vdd: float(numpy.interp(vdd, supplies, values))
+
+
+def bracket_of(high_vdd, high_tc, low_vdd, low_tc):
+    return {"high_vdd": high_vdd, "high_tc_s_per_k": high_tc, "low_vdd": low_vdd, "low_tc_s_per_k": low_tc,
+            "zero": False, "inversion_vdd": crossing(high_vdd, high_tc, low_vdd, low_tc)}
+
+
+def figure(result, name):
+    return next(item for item in result["figures"] if item["name"] == name)
+
+
+# TC interpolation
+
+@pytest.mark.parametrize("values, expected", [
+    ((0.31, 0.17, 0.06, -0.09), 0.88),
+    ((-0.31, -0.17, -0.06, 0.09), 0.88),
+    ((0.12, -0.36, -0.51, -0.74), 0.9875),
+])
+def test_crossing_off_the_grid(values, expected):
+    supplies = (1.0, 0.95, 0.9, 0.85)
+    brackets = find_brackets(curve_of(supplies, values))
+    print(f"TC {values} ps/K: inversion at {[round(item['inversion_vdd'], 5) for item in brackets]} V")
+    assert len(brackets) == 1
+    assert brackets[0]["inversion_vdd"] == pytest.approx(expected, abs=1e-9)
+    assert brackets[0]["inversion_vdd"] not in supplies
+    assert brackets[0]["low_vdd"] < brackets[0]["inversion_vdd"] < brackets[0]["high_vdd"]
+
+
+def test_crossing_in_the_last_interval_of_a_case():
+    result = analyse(read_result(INV_1))
+    cell = figure(result, FIGURE)
+    (high, high_tc), (low, low_tc) = cell["curve"][-2:]
+    expected = high + high_tc * (low - high) / (high_tc - low_tc)
+    print(f"inv_1 figure: TC {high_tc / PS:+.4f} ps/K at {high} V, {low_tc / PS:+.4f} ps/K at {low} V, "
+          f"inversion at {cell['brackets'][0]['inversion_vdd']:.4f} V")
+    assert len({value for _, value in cell["curve"]}) == len(cell["curve"])
+    assert [(item["high_vdd"], item["low_vdd"]) for item in cell["brackets"]] == [(high, low)]
+    assert cell["brackets"][0]["inversion_vdd"] == pytest.approx(expected, abs=1e-12)
+    assert low < expected < high
+
+
+def test_crossing_refuses_equal_tc():
+    with pytest.raises(ValueError, match="no zero"):
+        crossing(0.9, 1e-13, 0.85, 1e-13)
+
+
+# Brackets
+
+@pytest.mark.parametrize("label, values, pairs, pattern, sign", [
+    ("negative to positive going down", (-0.42, -0.21, 0.08, 0.33), [(0.95, 0.9)], "one_inversion", None),
+    ("positive to negative going down", (0.42, 0.21, -0.08, -0.33), [(0.95, 0.9)], "one_inversion", None),
+    ("positive throughout", (0.42, 0.21, 0.08, 0.33), [], "one_sign", "positive"),
+    ("negative throughout", (-0.42, -0.21, -0.08, -0.33), [], "one_sign", "negative"),
+    ("two sign changes", (0.42, -0.21, -0.08, 0.33), [(1.0, 0.95), (0.9, 0.85)], "several_inversions", None),
+    ("two sign changes, other way", (-0.42, 0.21, 0.08, -0.33), [(1.0, 0.95), (0.9, 0.85)],
+     "several_inversions", None),
+])
+def test_brackets(label, values, pairs, pattern, sign):
+    curve = curve_of((1.0, 0.95, 0.9, 0.85), values)
+    brackets = find_brackets(curve)
+    print(f"{label}: brackets {[(item['high_vdd'], item['low_vdd']) for item in brackets]}")
+    assert [(item["high_vdd"], item["low_vdd"]) for item in brackets] == pairs
+    assert pattern_of(curve, brackets) == (pattern, sign)
+    for item in brackets:
+        assert item["high_tc_s_per_k"] * item["low_tc_s_per_k"] < 0
+
+
+@pytest.mark.parametrize("values, zero", [
+    ((0.42, 0.21, 0.0, -0.33), 0.9),
+    ((-0.42, 0.0, 0.21, 0.33), 0.95),
+    ((0.42, 0.21, 0.08, 0.0), 0.85),
+])
+def test_zero_on_the_grid_is_one_inversion(values, zero):
+    brackets = find_brackets(curve_of((1.0, 0.95, 0.9, 0.85), values))
+    print(f"TC {values} ps/K: brackets {[(item['high_vdd'], item['low_vdd']) for item in brackets]}")
+    assert len(brackets) == 1
+    assert brackets[0]["zero"] and brackets[0]["inversion_vdd"] == zero
+    assert brackets[0]["high_vdd"] == brackets[0]["low_vdd"] == zero
+
+
+def test_two_sign_changes_in_a_case():
+    result = analyse(read_result(NAND2_1))
+    cell = figure(result, FIGURE)
+    print(f"nand2_1 figure: inversions at {[round(item['inversion_vdd'], 4) for item in cell['brackets']]} V")
+    assert cell["pattern"] == "several_inversions"
+    assert [(item["high_vdd"], item["low_vdd"]) for item in cell["brackets"]] == [(0.95, 0.9), (0.75, 0.7)]
+
+
+def test_one_sign_in_a_case():
+    cell = figure(analyse(read_result(INV_4)), FIGURE)
+    print(f"inv_4 figure: {cell['pattern']}, {cell['sign']}")
+    assert (cell["pattern"], cell["sign"], cell["brackets"]) == ("one_sign", "positive", [])
+
+
+# No-switch points
+
+def test_no_switch_gives_no_tc():
+    data = read_result(INV_1)
+    rise = next(entry for entry in data["arcs"] if entry["edge"] == "rise")
+    statuses = {(point["temp"], point["vdd"]): point["status"] for point in rise["points"]}
+    assert statuses[-40.0, 0.6] == "no_switch" and statuses[125.0, 0.6] == "switch"
+    result = analyse(data)
+    curve = figure(result, "A-Y/negative_unate/rise")["curve"]
+    fall = figure(result, "A-Y/negative_unate/fall")["curve"]
+    print(f"rise TC at {[vdd for vdd, _ in curve]} V, fall TC at {[vdd for vdd, _ in fall]} V")
+    assert 0.6 not in [vdd for vdd, _ in curve]
+    assert 0.6 in [vdd for vdd, _ in fall]
+    assert 0.6 not in [vdd for vdd, _ in figure(result, FIGURE)["curve"]]
+    assert figure(result, FIGURE)["lowest_switching_v"][-40.0] == 0.65
+
+
+def test_tc_is_the_delay_difference_over_165_kelvin():
+    data = read_result(INV_1)
+    fall = next(entry for entry in data["arcs"] if entry["edge"] == "fall")
+    delay = {(point["temp"], point["vdd"]): point.get("delay_s") for point in fall["points"]}
+    curve = dict(figure(analyse(data), "A-Y/negative_unate/fall")["curve"])
+    print(f"fall TC at 0.8 V: {curve[0.8] / PS:+.4f} ps/K")
+    assert curve[0.8] == pytest.approx((delay[125.0, 0.8] - delay[-40.0, 0.8]) / 165.0, rel=1e-12)
+
+
+# Missing or garbled results
+
+def test_missing_result_fails():
+    print("loading the scaling result of nokit")
+    with pytest.raises(ScalingError, match="missing"):
+        load_result("nokit", "sky130_fd_sc_hd__inv_1")
+    with pytest.raises(ScalingError, match="missing"):
+        read_result(CASES / "scaling_nokit_inv_1.json")
+
+
+def test_garbled_json_fails():
+    print(f"reading {CASES / 'scaling_garbled.json'}")
+    with pytest.raises(ReportError, match="not valid JSON"):
+        read_result(CASES / "scaling_garbled.json")
+
+
+def test_delay_with_no_switch_fails():
+    print(f"reading {CASES / 'scaling_delay_no_switch.json'}")
+    with pytest.raises(ScalingError, match="no_switch yet has a delay"):
+        read_result(CASES / "scaling_delay_no_switch.json")
+
+
+def _drop_run(data):
+    del data["run"]
+
+
+def _drop_arcs(data):
+    data["arcs"] = []
+
+
+def _point_below_stop(data):
+    rise = data["arcs"][0]
+    rise["points"].append({"temp": -40.0, "vdd": 0.55, "status": "switch", "delay_s": 1e-9, "slew_s": 1e-9})
+
+
+def _point_after_no_switch(data):
+    data["supplies"].append(0.55)
+    rise = data["arcs"][0]
+    rise["points"].append({"temp": -40.0, "vdd": 0.55, "status": "switch", "delay_s": 1e-9, "slew_s": 1e-9})
+
+
+def _gap(data):
+    rise = data["arcs"][0]
+    rise["points"] = [point for point in rise["points"] if (point["temp"], point["vdd"]) != (27.0, 0.8)]
+
+
+def _twice(data):
+    data["arcs"][0]["points"].append(dict(data["arcs"][0]["points"][0]))
+
+
+def _odd_status(data):
+    data["arcs"][0]["points"][0]["status"] = "switched"
+
+
+def _string_delay(data):
+    data["arcs"][0]["points"][0]["delay_s"] = "3.3e-11"
+
+
+def _no_cold(data):
+    data["temperatures"].remove(-40.0)
+
+
+def _rising_supplies(data):
+    data["supplies"].reverse()
+
+
+def _no_slew_rule(data):
+    del data["reference"]["slew_rule"]
+
+
+def _odd_edge(data):
+    data["arcs"][0]["edge"] = "up"
+
+
+def _failed_without_reason(data):
+    data["status"] = "failed"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_drop_run, "run record"),
+    (_drop_arcs, "no arcs"),
+    (_point_below_stop, "off the grid"),
+    (_point_after_no_switch, "below a no-switch point"),
+    (_gap, "unbroken descent"),
+    (_twice, "appears twice"),
+    (_odd_status, "neither switch nor no_switch"),
+    (_string_delay, "lacks a delay"),
+    (_no_cold, "lack -40 C"),
+    (_rising_supplies, "do not fall"),
+    (_no_slew_rule, "slew rule"),
+    (_odd_edge, "has edge"),
+    (_failed_without_reason, "no reason"),
+])
+def test_garbled_result_fails(spoil, message):
+    data = case(INV_1)
+    spoil(data)
+    print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
+    with pytest.raises(ReportError, match=message):
+        check_result(data, "spoilt case")
+
+
+def test_failed_run_is_a_result():
+    data = {"kit": "sky130", "cell": "sky130_fd_sc_hd__inv_1", "status": "failed", "reason": "ngspice ended",
+            "deck": None, "log": "build/runs/sky130/scaling/sky130_fd_sc_hd__inv_1/run.log"}
+    result = analyse(data)
+    print(f"failed run: {result['status']}, {result['reason']}")
+    assert result["status"] == "failed" and result["figures"] == []
+
+
+# Slowest arc
+
+def two_arcs(first, second, top=1.0):
+    """A two-arc result whose arcs have the given rise and fall delays at the top supply and 27 C."""
+    supplies, temperatures = [top, top - 0.05], [-55.0, -40.0, 27.0, 125.0, 150.0]
+    arcs = []
+    for label, (rise, fall) in (("A-Y", first), ("B-Y", second)):
+        for edge, delay in (("rise", rise), ("fall", fall)):
+            points = [{"temp": temp, "vdd": vdd, "status": "switch", "delay_s": delay * (1 + 0.001 * temp) / vdd,
+                       "slew_s": 2 * delay} for temp in temperatures for vdd in supplies]
+            arcs.append({"arc": label, "sense": "negative_unate", "edge": edge, "points": points})
+    return {"kit": "sky130", "cell": "sky130_fd_sc_hd__nand2_1", "status": "complete",
+            "run": {"command": "synthetic", "date": "2001-02-03", "graze_span": "0.0.7", "ngspice": "ngspice-41"},
+            "extrapolated_celsius": [-55.0, 150.0], "reference": {"slew_rule": "synthetic", "load_f": 1e-14,
+                                                                   "slews_s": {}},
+            "temperatures": temperatures, "supplies": supplies, "arcs": arcs}
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((40e-12, 30e-12), (36e-12, 30e-12), "A-Y"),
+    ((36e-12, 30e-12), (40e-12, 30e-12), "B-Y"),
+    ((30e-12, 41e-12), (40e-12, 30e-12), "A-Y"),
+    ((40e-12, 30e-12), (30e-12, 41e-12), "B-Y"),
+    ((40e-12, 30e-12), (30e-12, 40e-12), "A-Y"),
+])
+def test_slowest_arc(first, second, expected):
+    data = two_arcs(first, second)
+    chosen = slowest_arc(check_result(data))
+    print(f"A-Y {first}, B-Y {second}: slowest {chosen['arc']}")
+    assert chosen["arc"] == expected
+    assert figure(analyse(data), FIGURE)["keys"] == [f"{expected}/negative_unate/{edge}" for edge in ("rise", "fall")]
+
+
+def test_slowest_arc_of_a_case():
+    data = read_result(NAND2_1)
+    chosen = slowest_arc(data)
+    print(f"nand2_1: slowest {chosen['arc']} at {chosen['mean_delay_s'] / PS:.2f} ps")
+    assert chosen["arc"] == "B-Y"
+    data["arcs"] = data["arcs"][2:] + data["arcs"][:2]
+    assert slowest_arc(data)["arc"] == "B-Y"
+
+
+def test_slowest_arc_must_switch_at_the_top():
+    data = two_arcs((40e-12, 30e-12), (36e-12, 30e-12))
+    fall = data["arcs"][1]
+    fall["points"] = [point for point in fall["points"] if point["temp"] != 27.0]
+    fall["points"].append({"temp": 27.0, "vdd": 1.0, "status": "no_switch"})
+    print("A-Y fall does not switch at the top supply and 27 C")
+    with pytest.raises(ScalingError, match="does not switch"):
+        slowest_arc(check_result(data))
+
+
+# Inversion gate
+
+@pytest.fixture
+def bound():
+    value = bound_mv()
+    # The constructed cases below need the bound well inside the 25 mV halves of a 50 mV bracket.
+    assert value < 23.0, "the gate cases assume a bound under 23 mV"
+    return value
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(-0.5, "pass"), (0.5, "midpoint")])
+def test_gate_grid_interpolation_at_the_bound(bound, offset_mv, expected):
+    # Interpolating between +1 and -1 gives 0.825 V, so the true zero sits the bound plus an offset below it.
+    zero = 0.825 - (bound + offset_mv) / 1000
+    tc_at = piecewise([(0.80, -1 * PS), (zero, 0.0), (0.85, 1 * PS)])
+    record = gate(bracket_of(0.85, 1 * PS, 0.80, -1 * PS), tc_at)
+    print(f"true zero {zero:.4f} V: interpolated {record['grid_interpolated_v']:.4f} V, bisected "
+          f"{record['bisected_v']:.5f} V, {record['grid_difference_mv']:+.2f} mV, {record['result']}, "
+          f"midpoint added {record['midpoint_added']}")
+    assert record["steps"] == STEPS
+    assert record["bisected_v"] == pytest.approx(zero, abs=0.2e-3)
+    assert abs(record["grid_difference_mv"]) == pytest.approx(bound + offset_mv, abs=0.2)
+    if expected == "pass":
+        assert record["result"] == "pass" and not record["midpoint_added"]
+    else:
+        assert record["midpoint_added"] and record["midpoint_v"] == 0.825
+
+
+@pytest.mark.parametrize("half", ["lower", "upper"])
+@pytest.mark.parametrize("offset_mv, expected", [(-0.5, "pass"), (0.5, "miss")])
+def test_gate_midpoint_interpolation_at_the_bound(bound, offset_mv, expected, half):
+    # Set the midpoint's TC so that interpolation between the midpoint and the bracket end beside the true zero
+    # lands the bound plus an offset from that zero, while the grid interpolation at 0.825 V misses by more.
+    high, middle, low = 0.85, 0.825, 0.80
+    if half == "lower":
+        zero = low + 0.001
+        target = zero + (bound + offset_mv) / 1000
+        middle_tc = (middle - target) * -1 * PS / (middle - target - (middle - low))
+    else:
+        zero = high - 0.001
+        target = zero - (bound + offset_mv) / 1000
+        middle_tc = (1 - (middle - high) / (target - high)) * PS
+    tc_at = piecewise([(low, -1 * PS), (zero, 0.0), (middle, middle_tc), (high, 1 * PS)])
+    record = gate(bracket_of(high, 1 * PS, low, -1 * PS), tc_at)
+    print(f"true zero {zero:.3f} V, {half} half: grid {record['grid_difference_mv']:+.2f} mV, after the midpoint "
+          f"{record['interpolated_v']:.4f} V, {record['difference_mv']:+.2f} mV, {record['result']}")
+    assert record["midpoint_added"] and record["midpoint_tc_s_per_k"] == pytest.approx(middle_tc)
+    assert abs(record["grid_difference_mv"]) > bound
+    assert record["interpolated_v"] == pytest.approx(target, abs=1e-9)
+    assert abs(record["difference_mv"]) == pytest.approx(bound + offset_mv, abs=0.2)
+    assert record["result"] == expected
+    if expected == "miss":
+        line = pending_line("sky130", "sky130_fd_sc_hd__inv_1", record)
+        print(line)
+        assert line.startswith("sky130:scaling:sky130_fd_sc_hd__inv_1  ")
+        assert f"{abs(record['difference_mv']):.1f} mV off" in line
+
+
+def test_gate_bisects_a_curved_tc():
+    zero = 0.8137
+    calls = []
+
+    def tc_at(vdd):
+        calls.append(vdd)
+        return 2e-13 * (vdd - zero) * (1 + 40 * (vdd - 0.78) ** 2)
+
+    record = gate(bracket_of(0.85, tc_at(0.85), 0.80, tc_at(0.80)), tc_at)
+    print(f"curved TC: bisected {record['bisected_v']:.5f} V against {zero} V in {record['steps']} steps")
+    assert len(calls) == 2 + STEPS and record["steps"] == STEPS
+    assert record["bisected_v"] == pytest.approx(zero, abs=0.05 / 2 ** (STEPS + 1))
+    assert record["result"] == "pass"
+
+
+def test_gate_zero_on_the_grid():
+    bracket = find_brackets(curve_of((0.9, 0.85, 0.8), (0.2, 0.0, -0.3)))[0]
+
+    def tc_at(vdd):
+        raise AssertionError("a zero on the grid needs no simulation")
+
+    record = gate(bracket, tc_at)
+    print(f"zero at {bracket['inversion_vdd']} V: {record['result']} in {record['steps']} steps")
+    assert (record["result"], record["steps"], record["bisected_v"]) == ("pass", 0, 0.85)
+
+
+def _raises(vdd):
+    raise RuntimeError("ngspice ended before it answered")
+
+
+def _raises_later():
+    calls = []
+
+    def tc_at(vdd):
+        calls.append(vdd)
+        if len(calls) > 3:
+            raise RuntimeError("no switch in the bisection")
+        return (vdd - 0.82) * PS
+    return tc_at
+
+
+@pytest.mark.parametrize("label, tc_at", [
+    ("raises", _raises),
+    ("raises on the fourth step", _raises_later()),
+    ("returns None", lambda vdd: None),
+    ("returns text", lambda vdd: "1e-13"),
+    ("returns NaN", lambda vdd: math.nan),
+    ("returns True", lambda vdd: True),
+])
+def test_gate_fails_without_a_number(label, tc_at):
+    record = gate(bracket_of(0.85, 1 * PS, 0.80, -1 * PS), tc_at)
+    print(f"tc_at {label}: {record['result']}, {record['reason']}")
+    assert record["result"] == "fail"
+    assert record["reason"] and record["bisected_v"] is None and record["difference_mv"] is None
+    assert pending_line("sky130", "sky130_fd_sc_hd__inv_1", record).startswith(
+        "sky130:scaling:sky130_fd_sc_hd__inv_1  inversion gate failed: ")
+
+
+def test_gate_refuses_a_bracket_without_a_sign_change():
+    print("a bracket with TC positive at both ends")
+    with pytest.raises(ValueError, match="does not change sign"):
+        gate(bracket_of(0.85, 2 * PS, 0.80, 1 * PS), lambda vdd: 1.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("[inversion\nmillivolts = 20.0\n", "not valid TOML"),
+    ("[paths]\npercent = 10.0\n", "no positive"),
+    ("[inversion]\nmillivolts = \"20\"\n", "no positive"),
+    ("[inversion]\nmillivolts = 0.0\n", "no positive"),
+])
+def test_gate_bound_from_a_bad_spec_fails(tmp_path, text, message):
+    path = tmp_path / "accuracy.toml"
+    if text is not None:
+        path.write_text(text)
+    print(f"spec {text!r}: expecting {message!r}")
+    with pytest.raises(GateError, match=message):
+        gate(bracket_of(0.85, 1 * PS, 0.80, -1 * PS), lambda vdd: (vdd - 0.82) * PS, spec_path=path)
+
+
+def test_gate_bound_is_read_from_the_spec(tmp_path):
+    path = tmp_path / "accuracy.toml"
+    path.write_text("[inversion]\nmillivolts = 5.0\n")
+    tc_at = piecewise([(0.80, -1 * PS), (0.815, 0.0), (0.85, 1 * PS)])
+    tight = gate(bracket_of(0.85, 1 * PS, 0.80, -1 * PS), tc_at, spec_path=path)
+    project = gate(bracket_of(0.85, 1 * PS, 0.80, -1 * PS), tc_at)
+    print(f"grid interpolation {tight['grid_difference_mv']:+.2f} mV: midpoint added under {tight['bound_mv']:g} mV "
+          f"{tight['midpoint_added']}, under {project['bound_mv']:g} mV {project['midpoint_added']}")
+    assert tight["bound_mv"] == 5.0 and project["bound_mv"] == bound_mv()
+    assert tight["midpoint_added"] and not project["midpoint_added"]
+
+
+# Report and plot
+
+def linear_gates(results):
+    """Gate records of every bracket, with tc_at linear along each figure's own curve."""
+    gates = {}
+    for data in results:
+        result = analyse(data)
+        records = []
+        for item in result["figures"]:
+            supplies = [vdd for vdd, _ in reversed(item["curve"])]
+            values = [tc for _, tc in reversed(item["curve"])]
+            for bracket in item["brackets"]:
+                record = gate(bracket, lambda vdd: float(numpy.interp(vdd, supplies, values)))
+                records.append({"figure": item["name"], **record})
+        gates[data["kit"], data["cell"]] = records
+    return gates
+
+
+def failed_result():
+    folder = "build/runs/sky130/scaling/sky130_fd_sc_hd__clkbuf_4"
+    return {"kit": "sky130", "cell": "sky130_fd_sc_hd__clkbuf_4", "status": "failed",
+            "reason": "point s12 printed nothing", "deck": f"{folder}/commands.sp", "log": f"{folder}/run.log"}
+
+
+def test_report_and_plot(tmp_path):
+    results = [read_result(INV_1), read_result(NAND2_1), read_result(INV_4), failed_result()]
+    gates = linear_gates(results[:3])
+
+    # leave one bracket without a gate
+    gates["sky130", "sky130_fd_sc_hd__nand2_1"] = [record for record in gates["sky130", "sky130_fd_sc_hd__nand2_1"]
+                                                   if record["figure"] != "A-Y/negative_unate/rise"]
+    path = write_report(["sky130", "sg13g2"], results, gates, tmp_path / "inversion.md")
+    text = path.read_text()
+    print(text)
+    sky130 = text.split("## sky130")[1].split("## sg13g2")[0]
+    sg13g2 = text.split("## sg13g2")[1]
+    assert "between 2001-02-03 and 2001-02-05 (graze-span 0.0.7 and 0.1.0, ngspice-41 and ngspice-45)" in sky130
+    assert "on 2001-02-04 (graze-span 0.1.0, ngspice-45)" in sg13g2
+    assert "Synthetic case: every point is driven at the reference slew." in text
+    assert "-55 C (extrapolated) | -40 C | 27 C | 125 C | 150 C (extrapolated) |" in sky130
+    assert "TC is positive from 1.200 V to 0.950 V" in sg13g2
+    assert "(TC changes sign 2 times)" in sky130
+    assert "not run" in sky130
+    assert "scaling run failed: point s12 printed nothing" in sky130
+    assert re.search(r"\b[Yy]ou\b", text)
+    rows = [line for line in sky130.splitlines() if line.startswith("| sky130_fd_sc_hd__inv_1 ")]
+    assert len(rows) == 3
+    assert rows[-1].split(" | ")[2] == "mean of rise and fall"
+    assert rows[-1].split(" | ")[7] == "pass"
+    assert rows[-1].endswith("| 0.650 V | 0.650 V | 0.600 V | 0.600 V | 0.600 V |")
+
+    for kit_name in ("sky130", "sg13g2"):
+        plot = write_plot(kit_name, results, gates, tmp_path / f"{kit_name}_inversion.png")
+        print(f"wrote {plot.name}, {plot.stat().st_size} bytes")
+        assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_report_takes_gates_from_the_result(tmp_path):
+    data = read_result(INV_1)
+    data["gates"] = linear_gates([data])["sky130", data["cell"]]
+    text = write_report(["sky130"], [data], None, tmp_path / "inversion.md").read_text()
+    print(text.splitlines()[-2])
+    assert "not run" not in text
+
+
+def test_report_without_a_kit_fails(tmp_path):
+    print("a report of two kits with results of one")
+    with pytest.raises(ReportError, match="no scaling result of sg13g2"):
+        write_report(["sky130", "sg13g2"], [read_result(INV_1)], {}, tmp_path / "inversion.md")
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"figure": FIGURE, "result": "pass"}, "lacks its figure, bracket or result"),
+    ({"figure": FIGURE, "result": "passed", "bracket": {"high_vdd": 0.7, "low_vdd": 0.65}},
+     "lacks its figure, bracket or result"),
+    ({"figure": FIGURE, "result": "pass", "bracket": {"high_vdd": 0.7, "low_vdd": 0.65}, "bisected_v": None,
+      "difference_mv": 0.0}, "without its bisected supply"),
+])
+def test_report_with_a_garbled_gate_fails(tmp_path, record, message):
+    data = read_result(INV_1)
+    print(f"gate record {record}")
+    with pytest.raises(ReportError, match=message):
+        write_report(["sky130"], [data], {("sky130", data["cell"]): [record]}, tmp_path / "inversion.md")
+
+
+def test_report_of_a_kit_whose_runs_failed(tmp_path):
+    text = write_report(["sky130"], [failed_result()], None, tmp_path / "inversion.md").read_text()
+    print(text.split("## sky130")[1])
+    assert "The failed sky130 runs hold no run record." in text
+    assert "| sky130_fd_sc_hd__clkbuf_4 | scaling run failed: point s12 printed nothing" in text

@@ -23,10 +23,12 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make install-lib` | the results in build/ | lib/KIT/CORNER/CELL.lib for each cell that passed, and signoff/pending |
 | `make merge` | lib/ | build/lib/KIT/CORNER.lib |
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
+| `make scaling` | build/fit at the typical kit corner | build/scaling/KIT/CELL.json, one study a cell with its inversion gates |
+| `make inversion` | build/scaling | reports/inversion.md, reports/sky130_inversion.png, reports/sg13g2_inversion.png |
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
-| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), the unit tests, `make mapping`, and the playback of clkbuf_4 and inv_4 at their typical kit corner |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), the unit tests, `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, and their scaling study with its inversion gate |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
@@ -85,6 +87,12 @@ The load index and the settling window come from the probe at the kit's slow cor
 | played back against the transistor delay at fanout 4 and 16 | 20% | over every built arc the model lay 0.1% to 6.3% below the transistors (median 1.3%), while a swapped pull-up and pull-down of inv_1 reads 57% and 128% and a factor of 2 reads 50% or 100% |
 
 The second comparison catches a wrong model, because a playback reproduces a swapped fit exactly. It is a sanity bound and not the Eq. 2.4 accuracy, which reports/drivers.md gives for every arc. It does not catch a swap between edges whose Rsw differ by less than about 20%.
+
+## Scaling and temperature inversion
+
+`make scaling` runs `graze scale KIT CELL` for every cell: one ngspice process a cell, fed through a pipe so the device models load once, steps the supply from nominal down in 50 mV steps (sky130 1.80 V to 0.60 V, SG13G2 1.20 V to 0.45 V) at -55, -40, 27, 125 and 150 C. Every arc and edge runs at its reference slew (from the fit at the typical kit corner) into a fanout 4 load of the cell's largest input. The input slew follows the cell's own output slew: it is the reference slew times the arc's mean output slew at the supply above over that at nominal. Each window is sized from the delay at the supply above and may double up to eight times. A point whose output does not reach 10% and 90% of the rail is recorded as no switch, and the descent stops at that temperature.
+
+TC(V) = (d(125 C, V) - d(-40 C, V)) / 165 K. The inversion supply of each arc and edge, and of the cell (the mean of rise and fall of its slowest arc), is interpolated linearly between the two grid supplies where TC changes sign. The inversion gate bisects every such bracket in ngspice for 8 steps, with the input slew interpolated between the neighbouring grid points, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
 
 ## Benchmark
 
