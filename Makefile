@@ -103,7 +103,7 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample unit mapping playback-sample scaling-sample
+test: sample mapping playback-sample scaling-sample unit
 
 # CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)

@@ -28,7 +28,7 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
-| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), the unit tests, `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, and their scaling study with its inversion gate |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, then the unit tests |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
