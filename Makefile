@@ -30,6 +30,12 @@ SG13G2_TYPICAL := typ_1p20V_25C
 SCALING_SAMPLE := sky130/sky130_fd_sc_hd__clkbuf_4 sg13g2/sg13g2_inv_4
 SCALING := $(foreach cell,$(SKY130_CELLS),sky130/$(cell)) $(foreach cell,$(SG13G2_CELLS),sg13g2/$(cell))
 
+# test wires that `make test` checks: metal 1, 2 and 4 at 100 and 1000 um, both widths
+wire_nets = $(foreach layer,$(1),$(foreach width,1 2,$(foreach length,100 1000,$(layer)_w$(width)_$(length)um)))
+WIRE_SAMPLE_sky130 := $(call wire_nets,met1 met2 met4)
+WIRE_SAMPLE_sg13g2 := $(call wire_nets,Metal1 Metal2 Metal4)
+WIRE_KITS ?= sky130 sg13g2
+
 # one cell a kit whose fitted driver `make test` plays back
 PLAYBACK_SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sg13g2/typ_1p20V_25C/sg13g2_inv_4
 
@@ -46,8 +52,10 @@ cell = $(word 3,$(subst /, ,$(1)))
 DECKS := decks/cell.sp decks/arc_point.sp decks/pincap_point.sp
 shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) build/stamps/$(1).stamp
 
-.PHONY: lib install-lib merge mapping playback playback-sample scaling scaling-sample inversion reports signoff sample \
-  test unit bench fault-cell clean env FORCE
+
+.PHONY: lib install-lib merge mapping playback playback-sample scaling scaling-sample inversion wires wires-sample \
+  wires-build-sample wires-check-sample \
+  reports signoff sample test unit bench fault-cell clean env FORCE
 .DELETE_ON_ERROR:
 
 # run every cell and corner, then list what was left out; the status says whether a run failed
@@ -89,6 +97,25 @@ scaling-sample: env
 	$(MAKE) $(foreach job,$(SCALING_SAMPLE),build/scaling/$(job).json)
 	$(GRAZE) scaled $(SCALING_SAMPLE)
 
+# test wires: per-unit R and C, SPEF of every net at every corner, the wire check, then reports/wires.md
+wires: merge
+	$(GRAZE) wires-perunit sky130
+	$(GRAZE) wires-perunit sg13g2
+	$(GRAZE) spef sky130
+	$(GRAZE) spef sg13g2
+	status=0; $(GRAZE) wires-check sky130 || status=1; $(GRAZE) wires-check sg13g2 || status=1; \
+	$(GRAZE) wires-report sky130 sg13g2 || status=1; exit $$status
+
+# the sample nets alone: build them, then check them (a fault's build and command run these apart)
+wires-sample: wires-build-sample
+	$(MAKE) wires-check-sample
+
+wires-build-sample: merge
+	$(foreach kit,$(WIRE_KITS),$(GRAZE) wires-perunit $(kit) && $(GRAZE) spef $(kit) $(WIRE_SAMPLE_$(kit)) &&) true
+
+wires-check-sample: env
+	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) wires-check $(kit) $(WIRE_SAMPLE_$(kit)) || status=1;) exit $$status
+
 signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
@@ -103,7 +130,7 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample mapping playback-sample scaling-sample unit
+test: sample mapping playback-sample scaling-sample wires-sample unit
 
 # CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)
@@ -119,7 +146,8 @@ fault-cell: env
 	cp build/lib/$(FAULT_JOB).lib lib/$(FAULT_JOB).lib
 
 clean:
-	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps build/scaling
+	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps build/scaling \
+	  build/wires build/spef
 
 # stop before any simulation when the project's Python is missing or incomplete
 env:

@@ -35,7 +35,7 @@ The table below holds each finding of the design review, each case of the second
    * - 5
      - Paths timed with the 50-section SPEF never exercise the gated pi form.
      - medium
-     - Not built yet (wires, paths).
+     - The pi SPEF is written for every net at every corner. The paths that read it are not built yet.
      - graze:part:paths
    * - 6
      - The delay fit puts a buffer's first stage into Rsw Cout, so lmax is negative or short.
@@ -80,13 +80,13 @@ The table below holds each finding of the design review, each case of the second
    * - 14
      - Magic's extresist crashes on a bare wire.
      - high
-     - Not built yet (wires).
-     - graze:part:wires
+     - magic/wires.tcl uses `extract do resistance` and reads the node resistance from the .ext file. extresist is never called.
+     - tests/test_extract.py; `make wires`
    * - S1
      - One SPEF a net for all corners lets a path be timed with another corner's wire resistance.
      - high
-     - Not built yet (wires). The rule (per-corner SPEF, R checked hot and cold) is in graze:part:wires.
-     - graze:part:wires
+     - SPEF is written per corner (build/spef/KIT/CORNER/), and the wire check holds its total R to the temperature-corrected extraction at the hottest and coldest corner within 1%.
+     - tests/test_spef.py; `make wires`
    * - S2
      - CI ran no mapping, playback or lmax, so a broken merge or swapped Rsw could land.
      - high
@@ -110,8 +110,8 @@ The table below holds each finding of the design review, each case of the second
    * - T1
      - A slope through the origin puts the end fringe into the per-unit C, so a 10 um met4 net's pi totals read 5.3% below its extraction, and the metal 2 fault had no catch in the wire step.
      - high
-     - Not built yet (wires). The rule (c L + C0 with C0/2 at each end, hand figures from the tech files) belongs to the wire part.
-     - graze:part:wires, graze:fault:metal2_pf
+     - sky130 totals are fitted as c L + C0 and r L + R0, with C0/2 at each end of the SPEF. Every layer and width is compared with its hand figure from the tech file, and the metal 2 fault fails that comparison on both kits.
+     - tests/test_extract.py, tests/test_techlef.py, tests/test_wire_check.py; the metal2_pf [[fault]] entries
    * - T2
      - A playback reproduces a swapped pull-up and pull-down fit, so the 1% check cannot catch the swap.
      - high
@@ -120,8 +120,8 @@ The table below holds each finding of the design review, each case of the second
    * - T3
      - SPEF reads and the scaling cross-check linked to libraries that do not exist when they run.
      - high
-     - The scaling cross-check reads the installed 27 C mission corner tables, which now exist. The SPEF reads are not built yet (wires).
-     - tests/test_scale.py (test_nominal_27C_agrees_with_the_installed_table); graze:part:wires
+     - The scaling cross-check reads the installed 27 C mission corner tables, which now exist. Each SPEF read links to the corner's merged library where it holds the driver and receiver, else to the kit's typical kit corner library.
+     - tests/test_scale.py (test_nominal_27C_agrees_with_the_installed_table); tests/test_spef.py
    * - T4
      - A 1 ps playback step that starts at the target time adds 0.5 ps.
      - medium

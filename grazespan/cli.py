@@ -209,6 +209,37 @@ def command_inversion(args):
         print(f"graze: wrote {path.relative_to(root())}", flush=True)
 
 
+def command_spef(args):
+    from .spef import write_kit
+    write_kit(args.kit, args.nets)
+
+
+def command_wires_check(args):
+    from .checks.wires import check
+    problems = check(args.kit, args.nets)
+    for line in problems:
+        print(f"graze: FAILED {line}", flush=True)
+    print(f"graze: wire check of {args.kit}: {len(problems)} problems", flush=True)
+    return 1 if problems else 0
+
+
+def command_wires_perunit(args):
+    # sky130 wires are drawn and extracted in Magic, SG13G2 wires come from the technology LEF
+    if args.kit == "sg13g2":
+        from .techlef import print_table, write_perunit_lef
+        target, data = write_perunit_lef(args.kit)
+        print_table(data)
+        print(f"graze: wrote {target.relative_to(root())}", flush=True)
+        return
+    from .extract import write_perunit
+    write_perunit(args.kit)
+
+
+def command_wires_report(args):
+    from .report import write_wires
+    print(f"graze: wrote {write_wires(args.kits).relative_to(root())}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="graze", description="graze-span driver characterisation")
     parser.add_argument("--version", action="version", version=f"graze-span {__version__}")
@@ -242,6 +273,10 @@ def main(argv=None):
     add("scale", command_scale, "kit", "cell")
     add("scaled", command_scaled, jobs={"nargs": "+"})
     add("inversion", command_inversion, kits={"nargs": "+"})
+    add("wires-perunit", command_wires_perunit, "kit")
+    add("spef", command_spef, "kit", nets={"nargs": "*"})
+    add("wires-check", command_wires_check, "kit", nets={"nargs": "*"})
+    add("wires-report", command_wires_report, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:

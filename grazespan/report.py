@@ -253,3 +253,65 @@ def write_trend_plot(kit_name):
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
     return path
+
+
+def shown_source(path):
+    """A file read, relative to the project or under $PDK_ROOT."""
+    from .kit import expand
+    text = str(path)
+    pdk = expand("$PDK_ROOT")
+    if text.startswith(str(root()) + "/"):
+        return text[len(str(root())) + 1:]
+    return "$PDK_ROOT" + text[len(pdk):] if text.startswith(pdk + "/") else text
+
+
+def write_wires(kit_names):
+    """reports/wires.md: per-unit R and C of every layer and width, with the files they come from."""
+    from .wires import load_perunit, resistance_at
+
+    lines = ["# Test wires", "",
+             "Each test net is one straight wire between two ports. sky130 wires are drawn by magic/wires.tcl and "
+             "extracted in Magic with `extract do resistance`, and their totals are fitted over the lengths 10 to "
+             "1000 um as r L + R0 and c L + C0, so the end fringe stays out of the per-unit figure. The 35, 350 and "
+             "750 um nets are extracted but never fitted. SG13G2 wires come from the kit's technology LEF "
+             "(RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE). The SPEF of every net "
+             "at every corner is in build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze "
+             "wires-check` compares each figure with its hand figure from the tech file and the SPEF totals with the "
+             "extraction at the hottest and coldest corner.", ""]
+    for kit_name in kit_names:
+        kit = Kit(kit_name)
+        data = load_perunit(kit_name)
+        run = recorded_run(root() / "build" / "wires" / kit_name / "perunit.json", data)
+        temps = sorted(corner.temp for corner in kit.corners.values())
+        cold, hot = temps[0], temps[-1]
+        reference = data["reference_celsius"]
+        lines += [f"## {kit_name}", "",
+                  f"Made by `{run['command']}` {provenance([run])}. Files read: "
+                  + ", ".join(shown_source(path) for path in data["sources"]) + ".", ""]
+        if kit_name == "sg13g2":
+            lines += ["The kit gives no temperature coefficient for SG13G2 metals, so SG13G2 wire R is held at its "
+                      "nominal value at every corner. The sheet resistance of the kit's ITF file is shown beside the "
+                      "LEF's, and the LEF's is used.", ""]
+        else:
+            lines += [f"R at a corner uses tc1 and tc2 of the metal's resistor model, referred to the extraction "
+                      f"temperature of {reference:g} C.", ""]
+        head = (f"| layer | width (um) | R (ohm/um) at {reference:g} C | R at {cold:g} C | R at {hot:g} C "
+                "| C (fF/um) | hand C | C0 (fF) | fit residual (%) |")
+        if kit_name == "sg13g2":
+            head += " LEF / ITF sheet (ohm/sq) |"
+        lines += [head, "|---" * (head.count("|") - 1) + "|"]
+        for layer in data["layers"]:
+            per_um = layer["r_ohm_per_um"]
+            residual = layer["fit_residual_pct"]
+            row = (f"| {layer['layer']} | {layer['width_um']:g} | {per_um:.4f} "
+                   f"| {resistance_at(layer, per_um, cold, reference):.4f} "
+                   f"| {resistance_at(layer, per_um, hot, reference):.4f} | {layer['c_f_per_um'] * 1e15:.4f} "
+                   f"| {layer['hand']['arithmetic']} | {layer['c0_f'] * 1e15:.4f} "
+                   f"| {'none' if residual is None else f'{residual:.2g}'} |")
+            if kit_name == "sg13g2":
+                row += f" {layer['rpersq_ohm']:g} / {layer.get('itf_rpsq_ohm')} |"
+            lines.append(row)
+        lines.append("")
+    path = root() / "reports" / "wires.md"
+    path.write_text("\n".join(lines))
+    return path

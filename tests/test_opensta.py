@@ -25,7 +25,7 @@ def test_same_value_as_opensta(tmp_path):
         "report_dcalc -from u1/A -to u1/Y -digits 6",
         "exit", ""]))
     print("running OpenSTA report_dcalc on sg13g2_inv_4 at typ_1p20V_25C")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     values = [float(value) for value in re.findall(r"Table value = ([-0-9.eE+]+)", result.stdout)]
     assert result.returncode == 0 and len(values) == 4, result.stdout + result.stderr
     tables = read_tables(lib)

@@ -1,0 +1,421 @@
+# SPEF of the test nets
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import __version__, libparse
+from .kit import Kit, KitError, root
+from .wires import load_perunit, resistance_at
+
+SECTIONS = 50
+TOTAL_BOUND = 0.01
+DRIVER_PINS = ("A", "X")
+RECEIVER_PINS = ("A", "Y")
+TYPICAL_CORNERS = {"sky130": "tt_025C_1v80", "sg13g2": "typ_1p20V_25C"}
+C_UNITS = {"FF": 1e-15, "PF": 1e-12}
+R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
+
+
+class SpefError(ValueError):
+    pass
+
+
+# per-unit data
+
+def layer_of(data, net):
+    found = [layer for layer in data["layers"]
+             if layer["layer"] == net["layer"] and math.isclose(layer["width_um"], net["width_um"], rel_tol=1e-6)]
+    if len(found) != 1:
+        raise SpefError(f"{data['kit']}: net {net['name']} matches {len(found)} layer records "
+                        f"({net['layer']} at {net['width_um']} um)")
+    return found[0]
+
+
+def checked_perunit(kit_name, data=None):
+    data = load_perunit(kit_name) if data is None else data
+    if data.get("status") != "complete":
+        raise SpefError(f"the per-unit figures of {kit_name} are not complete (status {data.get('status')!r})")
+    if data.get("kit") != kit_name:
+        raise SpefError(f"the per-unit figures name kit {data.get('kit')!r}, not {kit_name}")
+    return data
+
+
+def pick_nets(data, names=None):
+    nets = {net["name"]: net for net in data["nets"]}
+    if not names:
+        return list(nets.values())
+    unknown = [name for name in names if name not in nets]
+    if unknown:
+        raise SpefError(f"no net {', '.join(unknown)} in the per-unit figures of {data['kit']}")
+    return [nets[name] for name in names]
+
+
+def model_totals(data, net, celsius):
+    """R and C of a net from the per-unit values, R at the given temperature."""
+    layer = layer_of(data, net)
+    length = net["length_um"]
+    r = resistance_at(layer, layer["r_ohm_per_um"] * length + layer["r0_ohm"], celsius, data["reference_celsius"])
+    c = layer["c_f_per_um"] * length + layer["c0_f"]
+    return r, c
+
+
+def reference_totals(data, net, celsius):
+    """The net's own totals (extraction or tech file), R corrected to the given temperature."""
+    layer = layer_of(data, net)
+    return resistance_at(layer, net["r_ohm"], celsius, data["reference_celsius"]), net["c_f"]
+
+
+# sections
+
+def sections(r_wire, r_end, c_wire, c_end, count):
+    """Series resistors and node capacitors of a ladder with the end terms half at each end."""
+    resistors = [r_wire / count] * count
+    resistors[0] += r_end / 2
+    resistors[-1] += r_end / 2
+    capacitors = [0.0] * (count + 1)
+    for index in range(count):
+        capacitors[index] += c_wire / count / 2
+        capacitors[index + 1] += c_wire / count / 2
+    capacitors[0] += c_end / 2
+    capacitors[-1] += c_end / 2
+    if min(resistors) <= 0 or min(capacitors) < 0:
+        raise SpefError(f"a ladder of {count} sections has a resistor or capacitor below zero "
+                        f"(r {r_wire:g} + {r_end:g} ohm, c {c_wire:g} + {c_end:g} F)")
+    return resistors, capacitors
+
+
+def net_sections(data, net, celsius, count):
+    layer = layer_of(data, net)
+    length = net["length_um"]
+    scale = resistance_at(layer, 1.0, celsius, data["reference_celsius"])
+    return sections(layer["r_ohm_per_um"] * length * scale, layer["r0_ohm"] * scale,
+                    layer["c_f_per_um"] * length, layer["c0_f"], count)
+
+
+# writing
+
+def cells_of(kit):
+    return kit.config["path_drivers"][0], kit.config["path_receiver"]
+
+
+def driver_pin(net_name):
+    return f"drv_{net_name}:{DRIVER_PINS[1]}"
+
+
+def receiver_pin(net_name):
+    return f"rcv_{net_name}:{RECEIVER_PINS[0]}"
+
+
+def spef_text(net_name, driver, receiver, resistors, capacitors):
+    nodes = [driver_pin(net_name)] + [f"{net_name}:{index}" for index in range(1, len(resistors))]
+    nodes.append(receiver_pin(net_name))
+    lines = [
+        '*SPEF "IEEE 1481-1998"', f'*DESIGN "{net_name}"', '*DATE ""', '*VENDOR "graze-span"',
+        '*PROGRAM "graze spef"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
+        "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+        "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+        f"*D_NET {net_name} {sum(capacitors) * 1e15:.9g}", "", "*CONN",
+        f"*I {nodes[0]} O *D {driver}", f"*I {nodes[-1]} I *D {receiver}", "", "*CAP"]
+    lines += [f"{index} {node} {value * 1e15:.9g}" for index, (node, value) in enumerate(zip(nodes, capacitors), 1)]
+    lines += ["", "*RES"]
+    lines += [f"{index} {nodes[index - 1]} {nodes[index]} {value:.9g}" for index, value in enumerate(resistors, 1)]
+    lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def spef_folder(kit_name, corner_name):
+    return root() / "build" / "spef" / kit_name / corner_name
+
+
+def spef_paths(kit_name, corner_name, net_name):
+    folder = spef_folder(kit_name, corner_name)
+    return folder / f"{net_name}.spef", folder / f"{net_name}.pi.spef"
+
+
+def write_net(kit, data, net, corner_name):
+    celsius = kit.corner(corner_name).temp
+    driver, receiver = cells_of(kit)
+    written = []
+    for path, count in zip(spef_paths(kit.name, corner_name, net["name"]), (SECTIONS, 2)):
+        resistors, capacitors = net_sections(data, net, celsius, count)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(spef_text(net["name"], driver, receiver, resistors, capacitors))
+        written.append(path)
+    return written
+
+
+def write_kit(kit_name, names=None, corners=None, data=None):
+    """Write both SPEF forms of the nets at every corner; returns the number of files a corner."""
+    kit = Kit(kit_name)
+    data = checked_perunit(kit_name, data)
+    nets = pick_nets(data, names)
+    counts = {}
+    for corner_name in corners or kit.corners:
+        counts[corner_name] = sum(len(write_net(kit, data, net, corner_name)) for net in nets)
+        print(f"graze: wrote {counts[corner_name]} SPEF files of {len(nets)} nets in "
+              f"{spef_folder(kit_name, corner_name).relative_to(root())}/", flush=True)
+    return counts
+
+
+# reading
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpefError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise SpefError(f"{where}: {text} is not a finite value of zero or more")
+    return value
+
+
+def _unit(words, table, where):
+    if len(words) != 3 or words[2].upper() not in table:
+        raise SpefError(f"{where}: unreadable unit line {' '.join(words)!r}")
+    return _number(words[1], where) * table[words[2].upper()]
+
+
+def read_spef(path):
+    """Read the nets of a SPEF: series R from driver to receiver, total C and Elmore delay, in SI units.
+
+    Fails on a missing header unit or section, a broken or branched resistor chain, a node without
+    capacitance, a total that disagrees with its own sections, or any unreadable line.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SpefError(f"{path} is missing")
+    units, nets, net, section = {}, {}, None, None
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}, line {number}"
+        words = raw.split("//", 1)[0].split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+
+        # header
+        if net is None and keyword in ("*C_UNIT", "*R_UNIT"):
+            units[keyword] = _unit(words, C_UNITS if keyword == "*C_UNIT" else R_UNITS, where)
+            continue
+        if net is None and keyword != "*D_NET":
+            if not keyword.startswith("*"):
+                raise SpefError(f"{where}: unexpected line {raw.strip()!r} in the header")
+            continue
+
+        # net sections
+        if keyword == "*D_NET":
+            if net is not None:
+                raise SpefError(f"{where}: *D_NET {net['name']} has no *END")
+            if len(words) != 3 or set(units) != {"*C_UNIT", "*R_UNIT"}:
+                raise SpefError(f"{where}: *D_NET needs a name, a total and the C and R units above it")
+            net = {"name": words[1], "declared": _number(words[2], where) * units["*C_UNIT"], "line": number,
+                   "ports": [], "caps": {}, "res": [], "sections": set()}
+            section = None
+        elif keyword in ("*CONN", "*CAP", "*RES"):
+            if keyword in net["sections"]:
+                raise SpefError(f"{where}: {keyword} appears twice in net {net['name']}")
+            net["sections"].add(keyword)
+            section = keyword
+        elif keyword == "*END":
+            nets[net["name"]] = _finish(net, path)
+            net, section = None, None
+        elif section == "*CONN" and keyword in ("*I", "*P"):
+            if len(words) < 3 or words[2].upper() not in ("I", "O", "B"):
+                raise SpefError(f"{where}: unreadable connection {raw.strip()!r}")
+            net["ports"].append((words[1], words[2].upper()))
+        elif section == "*CAP" and len(words) == 3:
+            if words[1] in net["caps"]:
+                raise SpefError(f"{where}: node {words[1]} has a second capacitor")
+            net["caps"][words[1]] = _number(words[2], where) * units["*C_UNIT"]
+        elif section == "*RES" and len(words) == 4:
+            net["res"].append((words[1], words[2], _number(words[3], where) * units["*R_UNIT"]))
+        else:
+            raise SpefError(f"{where}: unreadable line {raw.strip()!r}")
+    if net is not None:
+        raise SpefError(f"{path}: *D_NET {net['name']} has no *END")
+    if not nets:
+        raise SpefError(f"{path} holds no *D_NET")
+    return nets
+
+
+def _finish(net, path):
+    where = f"{path}, net {net['name']} (line {net['line']})"
+    missing = [name for name in ("*CONN", "*CAP", "*RES") if name not in net["sections"]]
+    if missing:
+        raise SpefError(f"{where}: no {', '.join(missing)} section")
+    drivers = [node for node, direction in net["ports"] if direction == "O"]
+    receivers = [node for node, direction in net["ports"] if direction == "I"]
+    if len(drivers) != 1 or len(receivers) != 1 or len(net["ports"]) != 2:
+        raise SpefError(f"{where}: expected one driver and one receiver, found {net['ports']}")
+
+    # walk the resistor chain from the driver to the receiver
+    links = {}
+    for first, second, value in net["res"]:
+        links.setdefault(first, []).append((second, value))
+        links.setdefault(second, []).append((first, value))
+    branched = [node for node, ends in links.items() if len(ends) > 2]
+    if branched:
+        raise SpefError(f"{where}: the resistor chain branches at {branched[0]}")
+    chain, steps, previous = [drivers[0]], [], None
+    while chain[-1] != receivers[0]:
+        ahead = [(node, value) for node, value in links.get(chain[-1], []) if node != previous]
+        if not ahead:
+            raise SpefError(f"{where}: the resistor chain stops at {chain[-1]}, short of {receivers[0]}")
+        previous = chain[-1]
+        chain.append(ahead[0][0])
+        steps.append(ahead[0][1])
+        if len(chain) > len(net["res"]) + 1:
+            raise SpefError(f"{where}: the resistor chain loops")
+    if len(steps) != len(net["res"]):
+        raise SpefError(f"{where}: {len(net['res']) - len(steps)} resistors lie off the chain")
+
+    # every node of the chain carries exactly its own capacitor
+    bare = [node for node in chain if node not in net["caps"]]
+    stray = [node for node in net["caps"] if node not in chain]
+    if bare or stray:
+        raise SpefError(f"{where}: nodes without capacitance {bare[:3]}, capacitors off the chain {stray[:3]}")
+    total_c = sum(net["caps"].values())
+    if not math.isclose(total_c, net["declared"], rel_tol=1e-6, abs_tol=1e-21):
+        raise SpefError(f"{where}: the capacitors sum to {total_c * 1e15:.6g} fF, "
+                        f"the *D_NET line gives {net['declared'] * 1e15:.6g} fF")
+
+    # Elmore delay at the receiver: each resistor times the capacitance beyond it
+    downstream = [net["caps"][node] for node in chain]
+    elmore = sum(value * sum(downstream[index + 1:]) for index, value in enumerate(steps))
+    return {"name": net["name"], "driver": drivers[0], "receiver": receivers[0], "r_ohm": sum(steps),
+            "c_f": total_c, "elmore_s": elmore, "sections": len(steps)}
+
+
+# total check
+
+def total_problems(path, net_name, r_ohm, c_f, bound=TOTAL_BOUND):
+    """Compare a SPEF's totals with reference totals; every miss or unreadable file is a problem line."""
+    try:
+        nets = read_spef(path)
+    except SpefError as error:
+        return [str(error)]
+    if net_name not in nets:
+        return [f"{path}: no *D_NET {net_name}"]
+    found = nets[net_name]
+    problems = []
+    for label, value, reference, scale, unit in (("R", found["r_ohm"], r_ohm, 1.0, "ohm"),
+                                                 ("C", found["c_f"], c_f, 1e15, "fF")):
+        error = value / reference - 1.0 if reference > 0 else math.inf
+        if abs(error) > bound:
+            problems.append(f"{path.name}: total {label} {value * scale:.5g} {unit} against the reference "
+                            f"{reference * scale:.5g} {unit}, {error * 100:+.2f}% (bound {bound * 100:g}%)")
+    return problems
+
+
+def extreme_corners(kit):
+    """The corners at the highest and the lowest temperature of the kit."""
+    temps = [corner.temp for corner in kit.corners.values()]
+    return [name for name, corner in kit.corners.items() if corner.temp in (max(temps), min(temps))]
+
+
+def check_totals(kit_name, names=None, data=None):
+    kit = Kit(kit_name)
+    data = checked_perunit(kit_name, data)
+    problems = []
+    for corner_name in extreme_corners(kit):
+        celsius = kit.corner(corner_name).temp
+        for net in pick_nets(data, names):
+            r_ohm, c_f = reference_totals(data, net, celsius)
+            for path in spef_paths(kit_name, corner_name, net["name"]):
+                problems += [f"{kit_name} {corner_name} {net['name']}: {line}"
+                             for line in total_problems(path, net["name"], r_ohm, c_f)]
+        print(f"graze: {kit_name} {corner_name} ({celsius:g} C): SPEF totals of {len(pick_nets(data, names))} nets "
+              "checked", flush=True)
+    return problems
+
+
+# OpenSTA read
+
+def holds_cells(path, cells):
+    if not path.exists():
+        return False
+    for cell in cells:
+        try:
+            libparse.cell_span(path, cell)
+        except libparse.LibertyError:
+            return False
+    return True
+
+
+def liberty_for(kit, corner_name):
+    """The corner's merged library where it holds the driver and receiver, else the typical corner's."""
+    cells = cells_of(kit)
+    for name in (corner_name, TYPICAL_CORNERS[kit.name]):
+        path = root() / "build" / "lib" / kit.name / f"{name}.lib"
+        if holds_cells(path, cells):
+            return path
+    raise KitError(f"neither build/lib/{kit.name}/{corner_name}.lib nor the typical "
+                   f"build/lib/{kit.name}/{TYPICAL_CORNERS[kit.name]}.lib holds {' and '.join(cells)}: "
+                   f"run `graze merge {kit.name}` first")
+
+
+def netlist_text(kit, net_names):
+    driver, receiver = cells_of(kit)
+    outputs = [f"y_{name}" for name in net_names]
+    lines = [f"module wires (a, {', '.join(outputs)});", "  input a;", f"  output {', '.join(outputs)};",
+             f"  wire {', '.join(net_names)};"]
+    for name, output in zip(net_names, outputs):
+        lines.append(f"  {driver} drv_{name} (.{DRIVER_PINS[0]}(a), .{DRIVER_PINS[1]}({name}));")
+        lines.append(f"  {receiver} rcv_{name} (.{RECEIVER_PINS[0]}({name}), .{RECEIVER_PINS[1]}({output}));")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def read_problems(log_text, net_names, files):
+    problems = [f"OpenSTA: {line.strip()}" for line in log_text.splitlines()
+                if re.match(r"\s*(error|warning)\b", line, re.I)]
+    if f"read_spef: done {files} files" not in log_text:
+        problems.append(f"OpenSTA did not finish reading the {files} SPEF files")
+    unannotated = set(re.findall(r"^\s+drv_(\S+)/", log_text, re.M))
+    problems += [f"OpenSTA left net {name} unannotated" for name in net_names if name in unannotated]
+    return problems
+
+
+def read_corner(kit_name, corner_name, names=None, data=None):
+    """Read every SPEF of the nets at one corner in one OpenSTA process; returns problem lines."""
+    kit = Kit(kit_name)
+    data = checked_perunit(kit_name, data)
+    net_names = [net["name"] for net in pick_nets(data, names)]
+    folder = spef_folder(kit_name, corner_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty = liberty_for(kit, corner_name)
+
+    # list the files, failing on any that is missing
+    rows, problems = [], []
+    for name in net_names:
+        for form, path in zip(("ladder", "pi"), spef_paths(kit_name, corner_name, name)):
+            if not path.exists():
+                problems.append(f"{path.relative_to(root())} is missing: run `graze spef {kit_name}` first")
+            rows.append(f"{form} {path}")
+    if problems:
+        return problems
+    netlist = folder / "wires.v"
+    netlist.write_text(netlist_text(kit, net_names))
+    listing = folder / "spef_files.txt"
+    listing.write_text("\n".join(rows) + "\n")
+
+    # run OpenSTA with the script's inputs in its environment
+    log = folder / "read_spef.log"
+    script = root() / "sta" / "read_spef.tcl"
+    if not script.exists():
+        return [f"{script} is missing"]
+    environment = dict(os.environ, GRAZE_LIBERTY=str(liberty), GRAZE_NETLIST=str(netlist),
+                       GRAZE_TOP="wires", GRAZE_SPEF_LIST=str(listing))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        return ["sta is not on the path"]
+    log.write_text(result.stdout + result.stderr)
+    problems = read_problems(result.stdout + result.stderr, net_names, len(rows))
+    if result.returncode != 0:
+        problems.append(f"sta exited with {result.returncode}")
+    print(f"graze: {kit_name} {corner_name}: OpenSTA read {len(rows)} SPEF files against "
+          f"{liberty.relative_to(root())}, {len(problems)} problems, log {log.relative_to(root())}", flush=True)
+    return problems

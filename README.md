@@ -25,10 +25,11 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
 | `make scaling` | build/fit at the typical kit corner | build/scaling/KIT/CELL.json, one study a cell with its inversion gates |
 | `make inversion` | build/scaling | reports/inversion.md, reports/sky130_inversion.png, reports/sg13g2_inversion.png |
+| `make wires` | the kits' tech files and lib/ | build/wires, build/spef and reports/wires.md |
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
-| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, then the unit tests |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, the sample wires, then the unit tests |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
@@ -94,6 +95,19 @@ The second comparison catches a wrong model, because a playback reproduces a swa
 
 TC(V) = (d(125 C, V) - d(-40 C, V)) / 165 K. The inversion supply of each arc and edge, and of the cell (the mean of rise and fall of its slowest arc), is interpolated linearly between the two grid supplies where TC changes sign. The inversion gate bisects every such bracket in ngspice for 8 steps, with the input slew interpolated between the neighbouring grid points, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
 
+## Test wires
+
+`make wires` builds the test wires of both kits and checks them. sky130 wires are drawn by magic/wires.tcl (one straight wire a net on met1 to met4, at the minimum width and twice it, 10 to 1000 um long, plus 35, 350 and 750 um nets that no fit uses) and extracted in Magic with `extract do resistance`. The totals are fitted as r L + R0 and c L + C0, so the end fringe C0 stays out of the per-unit figure and goes into the SPEF as C0/2 at each end. R at a corner follows tc1 and tc2 of the metal's resistor model in libs.tech/combined. SG13G2 wires come from the kit's technology LEF, and their R is held at its nominal value at every corner because the kit gives no temperature coefficient for its metals.
+
+| command | writes |
+|---|---|
+| `graze wires-perunit KIT` | build/wires/KIT/perunit.json (per-unit R and C, the nets' totals, the hand figures and the files read) |
+| `graze spef KIT [NET...]` | build/spef/KIT/CORNER/NET.spef (50 sections) and NET.pi.spef at every corner |
+| `graze wires-check KIT [NET...]` | nothing; it fails on any problem |
+| `graze wires-report KIT...` | reports/wires.md |
+
+The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130, temperature-corrected) or the LEF figures (SG13G2) within 1% at the hottest and coldest corner, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
+
 ## Benchmark
 
 `make bench` is a benchmark, not a test, and `make test` does not run it. For each cell of the CI sample it runs, three times, an ngspice process that only loads the deck and one that runs the cell's first 8 by 8 table grid at the default time step. It reports the median CPU seconds (user plus system, from the operating system) of a model load and of a table point beside the design's budgets:
@@ -126,6 +140,8 @@ signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cel
 | reports/sky130.md, reports/sg13g2.md | per corner: the cells installed, the worst unseen-point error and where, the kit median error, and whether the corner is a model extrapolation |
 | reports/sky130_trend.png, reports/sg13g2_trend.png | the FO 4 delay at the reference slew of each cell's first arc against temperature, one line a supply, hollow where the models extrapolate |
 | reports/drivers.md | Rsw, Cin, Cout and Rsw W per arc and edge at the kit corners, the Eq. 2.4 error histogram of every corner, and the playback table |
+| reports/inversion.md, reports/KIT_inversion.png | the inversion supply of every arc, edge and cell with its bracket and bisection, and the lowest supply that switches at each temperature |
+| reports/wires.md | per-unit R and C of every layer and width at 25 C and at the coldest and hottest corner, with the files read |
 | reports/bench.md | the CPU benchmark |
 
-Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`.
+Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`. `make inversion` and `make wires` write their own reports.
