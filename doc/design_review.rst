@@ -40,8 +40,8 @@ The table below holds each finding of the design review, each case of the second
    * - 6
      - The delay fit puts a buffer's first stage into Rsw Cout, so lmax is negative or short.
      - high
-     - Not built yet (edge fit, lmax). The fitted clkbuf_4 Cout of 56 fF to 114 fF shows the effect.
-     - graze:part:edge_fit
+     - The edge fit gives Redge and Cpar from the output transition, apart from the delay fit. At tt_025C_1v80 clkbuf_4 reads Cpar 7.2 fF (rise) and 13.1 fF (fall) against a delay-fit Cout of 56 fF and 99 fF. lmax, which uses it, is not built yet.
+     - tests/test_fit.py; reports/drivers.md; graze:part:lmax
    * - 7
      - The CI rebuild compared the committed file with itself.
      - high

@@ -1,6 +1,7 @@
 # Switching-resistance fit, Eq. 2.4
 
 import json
+import math
 import re
 
 import lmfit
@@ -42,6 +43,17 @@ def fit_line(loads, delays):
     if not result.success:
         raise FitError(f"lmfit did not converge: {result.message}")
     return result.params["rsw"].value, result.params["cout"].value
+
+
+def edge_factor(thresholds, edge):
+    """Liberty transition over the time constant of a single-pole edge: ln 4 for 20% to 80% with no derate."""
+    if edge == "rise":
+        low, high = thresholds.lower_rise / 100, thresholds.upper_rise / 100
+        span = math.log((1 - low) / (1 - high))
+    else:
+        low, high = thresholds.lower_fall / 100, thresholds.upper_fall / 100
+        span = math.log(high / low)
+    return span / thresholds.derate
 
 
 def reference_slew(index_1, index_2, transitions, load):
@@ -312,9 +324,15 @@ def fit_cell(kit_name, corner, cell_name):
 
     fits = []
     for arc, out_edge, cin, slew_ref, fit_loads, idents, width in plan:
-        delays = [slowest([(*results[ident], ident) for ident in group])[0] for group in idents]
+        picked = [slowest([(*results[ident], ident) for ident in group]) for group in idents]
+        delays = [pick[0] for pick in picked]
         count = len(loads)
         rsw, cout = fit_line(fit_loads[:count], delays[:count])
+
+        # fit the output edge as a single pole, factor times Redge (Cpar + C)
+        factor = edge_factor(bench.thresholds, out_edge)
+        transitions = [pick[1] for pick in picked]
+        redge, cpar = fit_line(fit_loads[:count], [value / factor for value in transitions[:count]])
         estimate = [switching_model(load, rsw, cout) for load in fit_loads[:count]]
         errors = [100 * (value - delay) / delay for value, delay in zip(estimate, delays[:count])]
         (c1, c2), (d1, d2) = fit_loads[count:], delays[count:]
@@ -325,6 +343,8 @@ def fit_cell(kit_name, corner, cell_name):
             "width_um": width, "rsw_width_ohm_um": rsw * width,
             "two_point_rsw_ohm": (d2 - d1) / (c2 - c1), "two_point_loads_f": [c1, c2],
             "two_point_delays_s": [d1, d2],
+            "redge_ohm": redge, "cpar_f": cpar, "edge_factor": factor, "transitions_s": transitions[:count],
+            "two_point_redge_ohm": (transitions[count + 1] - transitions[count]) / (c2 - c1) / factor,
             "loads_f": fit_loads[:count], "delays_s": delays[:count], "errors_pct": errors})
     data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": "complete", "fits": fits,
             "extrapolated": Kit(kit_name).extrapolated(corner),

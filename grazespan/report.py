@@ -138,7 +138,8 @@ def write_drivers(kit_names):
                         f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['sense']} | {fit['edge']} "
                         f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
                         f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
-                        f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% |")
+                        f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% | {fit['redge_ohm']:.0f} "
+                        f"| {fit['cpar_f'] * 1e15:.2f} | {fit['two_point_redge_ohm']:.0f} |")
 
     # refuse an empty report
     if not runs:
@@ -158,11 +159,14 @@ def write_drivers(kit_names):
         "",
         f"The fits were made by `graze fit` (part of `make lib`) {provenance(runs)}. The fit is not a gate. The "
         "table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit "
-        "is not built yet (signoff/pending).",
+        "gives Redge and Cpar from the output transition at the same reference slew and loads, fitted as "
+        "k Redge (Cpar + C), where k is the time-constant share between the library's slew thresholds over its "
+        "derate (ln 4 for 20% to 80%). The two-point Redge is its second simulation at FO 4 and FO 16.",
         "",
         "| kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) "
-        "| Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error | Redge (ohm) | Cpar (fF) "
+        "| two-point Redge (ohm) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         *rows,
     ]
     lines += [

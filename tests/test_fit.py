@@ -1,7 +1,9 @@
 # Switching-resistance fit tests
 
 import json
+import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -44,6 +46,8 @@ def test_two_point_second_opinion(kit_name, corner, cell):
     for fit in data["fits"]:
         # the local slope between FO 4 and FO 16 must match the fitted Rsw well inside a factor of 2
         assert fit["two_point_rsw_ohm"] == pytest.approx(fit["rsw_ohm"], rel=0.3), fit
+        # so must the edge slope against the fitted Redge
+        assert fit["two_point_redge_ohm"] == pytest.approx(fit["redge_ohm"], rel=0.3), fit
 
 
 class StubKit:
@@ -64,20 +68,22 @@ class StubCell:
         self.arcs = [Arc("B1", "Y", "negative_unate", states)]
 
     def bench(self, corner, thresholds):
-        return None
+        return SimpleNamespace(thresholds=SimpleNamespace(lower_rise=20.0, upper_rise=80.0, lower_fall=20.0,
+                                                          upper_fall=80.0, derate=1.0))
 
 
 # made-up drive per side state of the a21oi_stage.spice B1 arc, ohm
 DRIVES = {(False, False): 4000.0, (False, True): 5000.0, (True, False): 6000.0}
 COUT = 2e-15
 CIN = 1e-15
+CPAR = 3e-15
 
 
 def simulate(bench, points, folder, title):
     results = {}
     for point in points:
         rsw = DRIVES[(point.state["A1"], point.state["A2"])]
-        results[point.ident] = (rsw * (COUT + point.load), 1e-11)
+        results[point.ident] = (rsw * (COUT + point.load), math.log(4) * rsw / 2 * (CPAR + point.load))
     return results
 
 
@@ -117,5 +123,19 @@ def test_fit_record(states, monkeypatch, tmp_path):
         assert record["two_point_loads_f"] == pytest.approx([4 * CIN, 16 * CIN])
         assert record["two_point_delays_s"] == pytest.approx([weak * (COUT + 4 * CIN), weak * (COUT + 16 * CIN)])
         assert record["two_point_rsw_ohm"] == pytest.approx(weak)
+        assert record["edge_factor"] == pytest.approx(math.log(4))
+        assert record["redge_ohm"] == pytest.approx(weak / 2, rel=1e-6)
+        assert record["cpar_f"] == pytest.approx(CPAR, rel=1e-6)
+        assert record["two_point_redge_ohm"] == pytest.approx(weak / 2)
         assert record["width_um"] == pytest.approx(widths[record["edge"]], rel=1e-9)
         assert record["rsw_width_ohm_um"] == pytest.approx(record["rsw_ohm"] * widths[record["edge"]], rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_factor_by_hand(edge):
+    print(f"fit: single-pole edge factor of a {edge} edge")
+    plain = SimpleNamespace(lower_rise=20.0, upper_rise=80.0, lower_fall=20.0, upper_fall=80.0, derate=1.0)
+    assert fit.edge_factor(plain, edge) == pytest.approx(1.386294, rel=1e-6)
+    # 10% to 90% is ln 9 = 2.197 time constants, and a derate of 0.5 doubles the Liberty figure
+    wide = SimpleNamespace(lower_rise=10.0, upper_rise=90.0, lower_fall=10.0, upper_fall=90.0, derate=0.5)
+    assert fit.edge_factor(wide, edge) == pytest.approx(2 * 2.197225, rel=1e-6)

@@ -27,6 +27,7 @@ WORST = {"arc": f"{KIT}/{CORNER}/{CELLS[0]}/A-X/positive_unate/rise", "table": "
          "load": 1.983e-15, "error_pct": -2.58, "error_ps": -7.05, "ratio": 0.52}
 FIT = {"arc": "A-X", "sense": "positive_unate", "edge": "rise", "reference_slew_s": 4.34e-11, "cin_f": 2.31e-15,
        "rsw_ohm": 1866.0, "cout_f": 5.596e-14, "rsw_width_ohm_um": 7463.0, "two_point_rsw_ohm": 2005.0,
+       "redge_ohm": 1500.0, "cpar_f": 6e-14, "two_point_redge_ohm": 1510.0,
        "errors_pct": [6.1, -2.0, 0.5]}
 
 

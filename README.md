@@ -1,6 +1,6 @@
 # graze-span
 
-graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 45 and writes NLDM Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the netlist and device models that `signoff` simulates: the Magic extraction from `signoff extract` with libs.tech/combined for sky130, and the kit's plain SPICE with the PSP OSDI models for SG13G2. It also fits the switching-resistance model of Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4.
+graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 45 and writes NLDM Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the netlist and device models that `signoff` simulates: the Magic extraction from `signoff extract` with libs.tech/combined for sky130, and the kit's plain SPICE with the PSP OSDI models for SG13G2. It also fits the switching-resistance model of Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4, to the delay, and the same single-pole form to the output edge (Redge and Cpar, for buffer spacing).
 
 ## Set-up
 

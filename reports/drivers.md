@@ -2,88 +2,88 @@
 
 The 50% delay of every installed arc, edge and corner was simulated at its reference slew (the cell's own output slew at fanout 4) over the table's loads, and fitted with lmfit as tau = Rsw (Cout + FO Cin), Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4. Cin is the measured pin capacitance, and FO Cin is the load capacitor. Rsw W uses the width of the output stage's pull-up (rise) or pull-down (fall) devices that conduct in the arc's side state, in the characterised netlist: parallel devices add, a series stack counts as 1/(sum of 1/W), and where an arc has several side states the weakest is taken. The two-point Rsw is a second simulation: the delay difference between loads of FO 4 and FO 16, over their capacitance difference.
 
-The fits were made by `graze fit` (part of `make lib`) on 2026-12-22 (graze-span 0.1.0, ngspice-45). The fit is not a gate. The table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit is not built yet (signoff/pending).
+The fits were made by `graze fit` (part of `make lib`) on 2026-12-22 (graze-span 0.1.0, ngspice-45). The fit is not a gate. The table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit gives Redge and Cpar from the output transition at the same reference slew and loads, fitted as k Redge (Cpar + C), where k is the time-constant share between the library's slew thresholds over its derate (ln 4 for 20% to 80%). The two-point Redge is its second simulation at FO 4 and FO 16.
 
-| kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 231.5 | 4.666 | 7651 | 19.36 | 7651 | 7627 | +3.7% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 89.8 | 4.666 | 2729 | 19.59 | 1774 | 2711 | +6.7% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 263.4 | 5.044 | 7619 | 24.20 | 7619 | 7598 | +2.0% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 94.4 | 5.044 | 2734 | 20.52 | 1777 | 2710 | +5.9% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 255.3 | 4.821 | 7635 | 20.41 | 7635 | 7606 | +3.9% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 52.6 | 4.821 | 1637 | 16.31 | 2128 | 1612 | +14.1% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 43.4 | 2.310 | 1866 | 55.96 | 7463 | 2005 | +6.1% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 39.0 | 2.310 | 1336 | 99.13 | 2244 | 1658 | +8.2% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 117.9 | 2.423 | 7427 | 9.26 | 7427 | 7406 | +8.5% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 47.8 | 2.423 | 3239 | 7.81 | 2105 | 3219 | +12.5% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 97.7 | 1.801 | 7469 | 16.98 | 7469 | 7487 | +3.5% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 87.0 | 1.801 | 4041 | 73.60 | 2627 | 4699 | -6.6% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 113.1 | 2.187 | 7468 | 18.01 | 7468 | 7450 | +3.2% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 95.7 | 2.187 | 4042 | 76.18 | 2627 | 4415 | -6.4% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 191.3 | 4.114 | 7458 | 20.76 | 7458 | 7394 | +2.7% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 119.6 | 4.114 | 4041 | 83.15 | 2626 | 3738 | -6.0% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 191.0 | 4.114 | 7452 | 34.50 | 7452 | 7389 | +1.5% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 119.6 | 4.114 | 4042 | 80.85 | 2627 | 3738 | -6.1% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 123.8 | 2.483 | 7438 | 10.09 | 7438 | 7423 | +7.2% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 87.6 | 2.483 | 5410 | 8.15 | 1758 | 5370 | +12.5% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 128.5 | 2.412 | 7400 | 11.88 | 7400 | 7399 | +2.8% |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 84.3 | 2.412 | 5393 | 8.34 | 1753 | 5375 | +6.8% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 138.3 | 1.754 | 10381 | 21.47 | 10381 | 10467 | +5.0% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 137.4 | 1.754 | 6128 | 86.44 | 3983 | 7340 | +6.8% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 159.0 | 2.140 | 10380 | 22.68 | 10380 | 10374 | +4.6% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 151.1 | 2.140 | 6128 | 89.51 | 3983 | 6872 | +6.6% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 260.0 | 4.019 | 10344 | 26.62 | 10344 | 10241 | +3.2% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 184.8 | 4.019 | 6129 | 97.69 | 3984 | 5775 | +6.0% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 260.0 | 4.019 | 10341 | 41.53 | 10341 | 10233 | +2.1% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 184.9 | 4.019 | 6129 | 96.54 | 3984 | 5775 | +6.1% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 169.0 | 2.432 | 10265 | 10.80 | 10265 | 10263 | +5.1% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 141.6 | 2.432 | 8934 | 8.82 | 2904 | 8899 | +8.5% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 175.0 | 2.360 | 10233 | 12.51 | 10233 | 10242 | +1.9% |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 137.1 | 2.360 | 8915 | 9.06 | 2897 | 8902 | +4.6% |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 35.8 | 2.341 | 1667 | 43.01 | 6668 | 1739 | +5.4% |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 31.7 | 2.341 | 931 | 113.78 | 1564 | 1224 | +9.5% |
-| sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 28.7 | 9.688 | 347 | 147.58 | 3106 | 358 | +6.0% |
-| sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | fall | 26.6 | 9.688 | 279 | 212.20 | 1651 | 304 | +8.5% |
-| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | A-Y | negative_unate | rise | 56.6 | 12.658 | 695 | 41.11 | 3114 | 692 | +30.2% |
-| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | A-Y | negative_unate | fall | 41.9 | 12.658 | 552 | 42.52 | 1634 | 550 | +22.1% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 71.9 | 3.749 | 2787 | 14.58 | 3122 | 2770 | +14.0% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 97.6 | 3.749 | 4102 | 13.18 | 1518 | 4085 | +11.8% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 74.7 | 3.646 | 2778 | 16.91 | 3112 | 2771 | +7.5% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 94.3 | 3.646 | 4089 | 14.36 | 1513 | 4087 | +5.8% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 75.5 | 3.749 | 2783 | 16.22 | 3117 | 2769 | +10.2% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 149.9 | 3.749 | 5989 | 13.56 | 1477 | 5970 | +8.9% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 78.3 | 3.648 | 2777 | 18.53 | 3111 | 2772 | +5.8% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 144.9 | 3.648 | 5980 | 15.08 | 1475 | 5978 | +5.2% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 82.1 | 3.633 | 2784 | 20.19 | 3119 | 2787 | +4.9% |
-| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 143.7 | 3.633 | 5970 | 15.69 | 1473 | 5975 | +3.2% |
-| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | A-X | positive_unate | rise | 42.8 | 9.114 | 543 | 148.77 | 4865 | 560 | +5.7% |
-| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | A-X | positive_unate | fall | 40.9 | 9.114 | 465 | 196.06 | 2752 | 501 | +7.8% |
-| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | A-Y | negative_unate | rise | 82.3 | 11.894 | 1087 | 41.09 | 4870 | 1084 | +24.4% |
-| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | A-Y | negative_unate | fall | 64.9 | 11.894 | 922 | 41.11 | 2729 | 920 | +18.9% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 105.6 | 3.557 | 4352 | 14.80 | 4874 | 4339 | +11.0% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 153.6 | 3.557 | 6800 | 13.13 | 2516 | 6788 | +10.1% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 108.9 | 3.447 | 4344 | 16.87 | 4865 | 4343 | +5.7% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 148.2 | 3.447 | 6784 | 14.51 | 2510 | 6787 | +4.6% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 110.9 | 3.557 | 4348 | 16.38 | 4870 | 4337 | +7.3% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 237.4 | 3.557 | 9921 | 13.55 | 2447 | 9908 | +7.2% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 114.2 | 3.450 | 4344 | 18.46 | 4865 | 4344 | +4.0% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 229.4 | 3.450 | 9909 | 15.29 | 2444 | 9914 | +4.0% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 119.1 | 3.431 | 4357 | 19.98 | 4880 | 4370 | +3.6% |
-| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 227.3 | 3.431 | 9897 | 16.02 | 2441 | 9912 | +2.4% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_buf_8 | A-X | positive_unate | rise | 19.9 | 10.304 | 221 | 157.73 | 1976 | 229 | +7.0% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_buf_8 | A-X | positive_unate | fall | 18.6 | 10.304 | 186 | 209.06 | 1102 | 202 | +8.9% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | A-Y | negative_unate | rise | 39.4 | 13.481 | 442 | 40.91 | 1981 | 439 | +36.8% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | A-Y | negative_unate | fall | 30.7 | 13.481 | 369 | 42.94 | 1093 | 367 | +27.1% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 48.4 | 3.955 | 1771 | 14.39 | 1984 | 1757 | +19.3% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 72.1 | 3.955 | 2815 | 13.16 | 1041 | 2800 | +15.9% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 50.4 | 3.861 | 1765 | 16.79 | 1977 | 1757 | +10.6% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 69.7 | 3.861 | 2808 | 13.79 | 1039 | 2803 | +8.9% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 50.4 | 3.955 | 1773 | 15.63 | 1986 | 1758 | +12.3% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 111.3 | 3.955 | 4146 | 13.26 | 1023 | 4119 | +10.2% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 52.4 | 3.862 | 1768 | 18.08 | 1980 | 1758 | +7.2% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 108.1 | 3.862 | 4144 | 14.34 | 1022 | 4130 | +6.9% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 55.0 | 3.850 | 1772 | 19.74 | 1985 | 1768 | +6.0% |
-| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 107.0 | 3.850 | 4134 | 14.67 | 1020 | 4129 | +4.3% |
+| kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error | Redge (ohm) | Cpar (fF) | two-point Redge (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 231.5 | 4.666 | 7651 | 19.36 | 7651 | 7627 | +3.7% | 7432 | 4.34 | 7486 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 89.8 | 4.666 | 2729 | 19.59 | 1774 | 2711 | +6.7% | 2546 | 7.38 | 2576 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 263.4 | 5.044 | 7619 | 24.20 | 7619 | 7598 | +2.0% | 7445 | 5.80 | 7495 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 94.4 | 5.044 | 2734 | 20.52 | 1777 | 2710 | +5.9% | 2560 | 6.81 | 2576 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 255.3 | 4.821 | 7635 | 20.41 | 7635 | 7606 | +3.9% | 7382 | 6.70 | 7486 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 52.6 | 4.821 | 1637 | 16.31 | 2128 | 1612 | +14.1% | 1491 | 7.59 | 1517 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 43.4 | 2.310 | 1866 | 55.96 | 7463 | 2005 | +6.1% | 1879 | 7.16 | 1784 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 39.0 | 2.310 | 1336 | 99.13 | 2244 | 1658 | +8.2% | 1198 | 13.10 | 1126 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 117.9 | 2.423 | 7427 | 9.26 | 7427 | 7406 | +8.5% | 7471 | 2.29 | 7552 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 47.8 | 2.423 | 3239 | 7.81 | 2105 | 3219 | +12.5% | 3011 | 2.29 | 3041 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 97.7 | 1.801 | 7469 | 16.98 | 7469 | 7487 | +3.5% | 7497 | 2.37 | 7421 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 87.0 | 1.801 | 4041 | 73.60 | 2627 | 4699 | -6.6% | 2967 | 12.24 | 3048 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 113.1 | 2.187 | 7468 | 18.01 | 7468 | 7450 | +3.2% | 7496 | 2.38 | 7465 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 95.7 | 2.187 | 4042 | 76.18 | 2627 | 4415 | -6.4% | 2973 | 12.28 | 2960 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 191.3 | 4.114 | 7458 | 20.76 | 7458 | 7394 | +2.7% | 7509 | 2.24 | 7554 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 119.6 | 4.114 | 4041 | 83.15 | 2626 | 3738 | -6.0% | 2912 | 11.79 | 2806 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 191.0 | 4.114 | 7452 | 34.50 | 7452 | 7389 | +1.5% | 7516 | 2.17 | 7555 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 119.6 | 4.114 | 4042 | 80.85 | 2627 | 3738 | -6.1% | 2912 | 11.81 | 2805 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 123.8 | 2.483 | 7438 | 10.09 | 7438 | 7423 | +7.2% | 7466 | 2.65 | 7555 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 87.6 | 2.483 | 5410 | 8.15 | 1758 | 5370 | +12.5% | 5082 | 2.95 | 5132 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 128.5 | 2.412 | 7400 | 11.88 | 7400 | 7399 | +2.8% | 7498 | 3.18 | 7565 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 84.3 | 2.412 | 5393 | 8.34 | 1753 | 5375 | +6.8% | 5120 | 2.45 | 5144 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 138.3 | 1.754 | 10381 | 21.47 | 10381 | 10467 | +5.0% | 10208 | 2.85 | 10002 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 137.4 | 1.754 | 6128 | 86.44 | 3983 | 7340 | +6.8% | 4539 | 13.50 | 4754 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 159.0 | 2.140 | 10380 | 22.68 | 10380 | 10374 | +4.6% | 10208 | 2.85 | 10087 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 151.1 | 2.140 | 6128 | 89.51 | 3983 | 6872 | +6.6% | 4550 | 13.56 | 4601 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 260.0 | 4.019 | 10344 | 26.62 | 10344 | 10241 | +3.2% | 10250 | 2.52 | 10300 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 184.8 | 4.019 | 6129 | 97.69 | 3984 | 5775 | +6.0% | 4472 | 12.51 | 4320 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 260.0 | 4.019 | 10341 | 41.53 | 10341 | 10233 | +2.1% | 10248 | 2.53 | 10298 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 184.9 | 4.019 | 6129 | 96.54 | 3984 | 5775 | +6.1% | 4472 | 12.52 | 4319 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 169.0 | 2.432 | 10265 | 10.80 | 10265 | 10263 | +5.1% | 10236 | 2.61 | 10333 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 141.6 | 2.432 | 8934 | 8.82 | 2904 | 8899 | +8.5% | 8467 | 2.85 | 8538 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 175.0 | 2.360 | 10233 | 12.51 | 10233 | 10242 | +1.9% | 10279 | 3.07 | 10347 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 137.1 | 2.360 | 8915 | 9.06 | 2897 | 8902 | +4.6% | 8515 | 2.42 | 8545 |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 35.8 | 2.341 | 1667 | 43.01 | 6668 | 1739 | +5.4% | 1689 | 5.86 | 1619 |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 31.7 | 2.341 | 931 | 113.78 | 1564 | 1224 | +9.5% | 817 | 16.91 | 757 |
+| sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 28.7 | 9.688 | 347 | 147.58 | 3106 | 358 | +6.0% | 359 | 19.70 | 352 |
+| sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | fall | 26.6 | 9.688 | 279 | 212.20 | 1651 | 304 | +8.5% | 266 | 32.15 | 255 |
+| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | A-Y | negative_unate | rise | 56.6 | 12.658 | 695 | 41.11 | 3114 | 692 | +30.2% | 714 | 10.15 | 718 |
+| sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | A-Y | negative_unate | fall | 41.9 | 12.658 | 552 | 42.52 | 1634 | 550 | +22.1% | 532 | 8.80 | 535 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 71.9 | 3.749 | 2787 | 14.58 | 3122 | 2770 | +14.0% | 2840 | 4.15 | 2873 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 97.6 | 3.749 | 4102 | 13.18 | 1518 | 4085 | +11.8% | 3853 | 4.02 | 3892 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 74.7 | 3.646 | 2778 | 16.91 | 3112 | 2771 | +7.5% | 2851 | 4.95 | 2876 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 94.3 | 3.646 | 4089 | 14.36 | 1513 | 4087 | +5.8% | 3880 | 3.25 | 3901 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 75.5 | 3.749 | 2783 | 16.22 | 3117 | 2769 | +10.2% | 2842 | 4.97 | 2873 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 149.9 | 3.749 | 5989 | 13.56 | 1477 | 5970 | +8.9% | 5596 | 5.06 | 5642 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 78.3 | 3.648 | 2777 | 18.53 | 3111 | 2772 | +5.8% | 2852 | 5.76 | 2877 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 144.9 | 3.648 | 5980 | 15.08 | 1475 | 5978 | +5.2% | 5630 | 4.41 | 5658 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 82.1 | 3.633 | 2784 | 20.19 | 3119 | 2787 | +4.9% | 2859 | 6.55 | 2881 |
+| sg13g2 | typ_1p20V_25C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 143.7 | 3.633 | 5970 | 15.69 | 1473 | 5975 | +3.2% | 5649 | 4.04 | 5666 |
+| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | A-X | positive_unate | rise | 42.8 | 9.114 | 543 | 148.77 | 4865 | 560 | +5.7% | 555 | 19.90 | 544 |
+| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | A-X | positive_unate | fall | 40.9 | 9.114 | 465 | 196.06 | 2752 | 501 | +7.8% | 442 | 29.58 | 425 |
+| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | A-Y | negative_unate | rise | 82.3 | 11.894 | 1087 | 41.09 | 4870 | 1084 | +24.4% | 1106 | 9.40 | 1112 |
+| sg13g2 | slow_1p08V_125C | sg13g2_inv_4 | A-Y | negative_unate | fall | 64.9 | 11.894 | 922 | 41.11 | 2729 | 920 | +18.9% | 883 | 8.31 | 888 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 105.6 | 3.557 | 4352 | 14.80 | 4874 | 4339 | +11.0% | 4404 | 3.85 | 4448 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 153.6 | 3.557 | 6800 | 13.13 | 2516 | 6788 | +10.1% | 6365 | 3.85 | 6422 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 108.9 | 3.447 | 4344 | 16.87 | 4865 | 4343 | +5.7% | 4421 | 4.55 | 4455 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 148.2 | 3.447 | 6784 | 14.51 | 2510 | 6787 | +4.6% | 6406 | 3.15 | 6435 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 110.9 | 3.557 | 4348 | 16.38 | 4870 | 4337 | +7.3% | 4404 | 4.77 | 4449 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 237.4 | 3.557 | 9921 | 13.55 | 2447 | 9908 | +7.2% | 9223 | 5.02 | 9296 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 114.2 | 3.450 | 4344 | 18.46 | 4865 | 4344 | +4.0% | 4422 | 5.45 | 4457 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 229.4 | 3.450 | 9909 | 15.29 | 2444 | 9914 | +4.0% | 9279 | 4.37 | 9324 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 119.1 | 3.431 | 4357 | 19.98 | 4880 | 4370 | +3.6% | 4433 | 6.17 | 4463 |
+| sg13g2 | slow_1p08V_125C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 227.3 | 3.431 | 9897 | 16.02 | 2441 | 9912 | +2.4% | 9307 | 4.05 | 9334 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_buf_8 | A-X | positive_unate | rise | 19.9 | 10.304 | 221 | 157.73 | 1976 | 229 | +7.0% | 230 | 21.89 | 224 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_buf_8 | A-X | positive_unate | fall | 18.6 | 10.304 | 186 | 209.06 | 1102 | 202 | +8.9% | 182 | 31.39 | 175 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | A-Y | negative_unate | rise | 39.4 | 13.481 | 442 | 40.91 | 1981 | 439 | +36.8% | 457 | 11.78 | 459 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_inv_4 | A-Y | negative_unate | fall | 30.7 | 13.481 | 369 | 42.94 | 1093 | 367 | +27.1% | 364 | 10.17 | 366 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | A-Y | negative_unate | rise | 48.4 | 3.955 | 1771 | 14.39 | 1984 | 1757 | +19.3% | 1818 | 4.37 | 1837 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | A-Y | negative_unate | fall | 72.1 | 3.955 | 2815 | 13.16 | 1041 | 2800 | +15.9% | 2696 | 4.25 | 2720 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | B-Y | negative_unate | rise | 50.4 | 3.861 | 1765 | 16.79 | 1977 | 1757 | +10.6% | 1823 | 5.37 | 1837 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand2_1 | B-Y | negative_unate | fall | 69.7 | 3.861 | 2808 | 13.79 | 1039 | 2803 | +8.9% | 2715 | 3.47 | 2727 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | A-Y | negative_unate | rise | 50.4 | 3.955 | 1773 | 15.63 | 1986 | 1758 | +12.3% | 1814 | 5.46 | 1839 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | A-Y | negative_unate | fall | 111.3 | 3.955 | 4146 | 13.26 | 1023 | 4119 | +10.2% | 3934 | 5.51 | 3968 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | B-Y | negative_unate | rise | 52.4 | 3.862 | 1768 | 18.08 | 1980 | 1758 | +7.2% | 1819 | 6.40 | 1839 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | B-Y | negative_unate | fall | 108.1 | 3.862 | 4144 | 14.34 | 1022 | 4130 | +6.9% | 3957 | 4.84 | 3980 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | C-Y | negative_unate | rise | 55.0 | 3.850 | 1772 | 19.74 | 1985 | 1768 | +6.0% | 1824 | 7.32 | 1841 |
+| sg13g2 | fast_1p32V_m40C | sg13g2_nand3_1 | C-Y | negative_unate | fall | 107.0 | 3.850 | 4134 | 14.67 | 1020 | 4129 | +4.3% | 3976 | 4.32 | 3988 |
 
 ## Eq. 2.4 error at the reference slew
 

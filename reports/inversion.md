@@ -8,7 +8,7 @@ Each cell also has one figure, the mean of the rise and fall delay of its slowes
 
 Every bracket is bisected in ngspice for at most 8 steps. The interpolated supply passes when it lies within 20 mV of the bisected one (spec/accuracy.toml). Where it misses, the bracket's midpoint is added to the grid and the supply is interpolated again between the new neighbours. A cell figure that still misses is listed in signoff/pending as KIT:scaling:CELL with its measured error, so check that list before you rely on the cell's inversion supply.
 
-The input slew at each point follows the rule recorded in the results. The input slew at each supply and temperature is the reference slew times the ratio of the arc's own output slew (mean of rise and fall) at the supply above to that at the highest supply, so each stage is driven by an edge like its own.
+The input slew at each point follows the rule recorded in the results. The input slew at each supply and temperature is the reference slew times the ratio of the arc's own output slew (mean of rise and fall) at the supply above to that at the highest supply, so each stage is driven by an edge like its own. Between grid supplies, where the bisection runs, it is interpolated linearly in the supply between the two neighbouring grid points.
 
 The device models are not qualified at -55 C and 150 C, so every figure at those temperatures is a model extrapolation, and their columns are marked as such.
 
