@@ -154,25 +154,6 @@ def test_patch_says_it_is_a_test_bug():
     assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
 
 
-def test_sg13g2_clean_copy_passes(project):
-    print("running the sg13g2 wire flow on a clean project copy")
-    prepare(project, "sg13g2", ["typ_1p20V_25C"])
-    code, output = sg13g2_run(project)
-    assert code == 0, output
-
-
-def test_metal2_fault_caught_on_sg13g2(project):
-    print("running the sg13g2 wire flow on a project copy with the metal 2 fault applied")
-    prepare(project, "sg13g2", ["typ_1p20V_25C"])
-    apply_fault(project)
-    code, output = sg13g2_run(project)
-    assert code == 1, output
-    failed = [line for line in output.splitlines() if line.startswith("graze: FAILED")]
-    hand = [line for line in failed if "per-unit" in line]
-    assert hand and all("Metal2" in line and "per-unit C" in line for line in hand), failed
-    assert "error:" not in output and "Traceback" not in output and "OpenSTA" not in "".join(failed), output
-
-
 def sky130_run(project):
     """Extract the nets with Magic and write the SPEF, which must succeed, then run the wire check."""
     shutil.copytree(PROJECT / "magic", project / "magic")
@@ -184,20 +165,36 @@ def sky130_run(project):
     return code, extracted + output
 
 
-def test_sky130_clean_copy_passes(project):
-    print("extracting the sky130 nets on a clean project copy and running the wire check")
-    prepare(project, "sky130", ["tt_025C_1v80"])
-    code, output = sky130_run(project)
+def metal2_failures(output, layer):
+    """The failure lines of a faulted run, which must name the metal 2 per-unit C and nothing else broke."""
+    failed = [line for line in output.splitlines() if line.startswith("graze: FAILED")]
+    assert "error:" not in output and "Traceback" not in output and "OpenSTA" not in "".join(failed), output
+    hand = [line for line in failed if "per-unit" in line]
+    assert hand and all(layer in line and "per-unit C" in line for line in hand), failed
+    return hand
+
+
+RUNS = {"sg13g2": (sg13g2_run, "typ_1p20V_25C", "Metal2"), "sky130": (sky130_run, "tt_025C_1v80", "met2")}
+
+
+@pytest.mark.parametrize("kit_name", sorted(RUNS))
+def test_clean_copy_passes(project, kit_name):
+    run, corner, _ = RUNS[kit_name]
+    print(f"running the {kit_name} wire flow on a clean project copy")
+    prepare(project, kit_name, [corner])
+    code, output = run(project)
     assert code == 0, output
 
 
-def test_metal2_fault_caught_on_sky130(project):
-    print("extracting the sky130 nets on a project copy with the metal 2 fault applied")
-    prepare(project, "sky130", ["tt_025C_1v80"])
+@pytest.mark.parametrize("kit_name", sorted(RUNS))
+def test_metal2_fault_caught(project, kit_name):
+    run, corner, layer = RUNS[kit_name]
+    print(f"running the {kit_name} wire flow on a project copy with the metal 2 fault applied")
+    prepare(project, kit_name, [corner])
     apply_fault(project)
-    code, output = sky130_run(project)
+    code, output = run(project)
     assert code == 1, output
-    failed = [line for line in output.splitlines() if line.startswith("graze: FAILED")]
-    hand = [line for line in failed if "per-unit" in line]
-    assert len(hand) == 2 and all("met2" in line and "per-unit C" in line for line in hand), failed
-    assert "error:" not in output and "Traceback" not in output and "OpenSTA" not in "".join(failed), output
+    hand = metal2_failures(output, layer)
+    # sky130 has two metal 2 widths, each failing its C
+    if kit_name == "sky130":
+        assert len(hand) == 2, hand
