@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), and the faults found here while building (H1 to H5), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The table below holds each finding of the design review, each case of the second
    * - 12
      - The budget covered only the bare grid.
      - medium
-     - The per-kit budgets stand in the design. `make bench` measures the point and model-load figures on the CI sample (reports/bench.md): 0.013 to 0.033 s a point, inside 0.05 s; the sky130 model load of 3.8 to 5.8 s is over its 4 s budget and stays open. The whole-library budgets are not benchmarked.
+     - The per-kit budgets stand in the design. `make bench` measures the point and model-load figures on the CI sample (reports/bench.md): 0.012 to 0.031 s a point, inside 0.05 s; the sky130 model load, first 3.8 to 5.8 s, reads 0.24 to 0.29 s since M1, inside its 0.5 s budget. The whole-library budgets are not benchmarked.
      - tests/test_bench.py; `make bench`; graze:part:sky130_model_load
    * - 13
      - One process per scaling point is mostly model loading.
@@ -157,3 +157,53 @@ The table below holds each finding of the design review, each case of the second
      - high
      - The bisection interpolates the input slew linearly between the neighbouring grid points, as the grid's rule would give it. The worst difference is now 2.1 mV.
      - `make scaling` (reports/inversion.md)
+   * - M1
+     - A `.lib` line on the combined sky130 library reads the includes of all 19 sections, so a model load cost 3.8 to 5.8 s of CPU, over the 4 s budget.
+     - medium
+     - The decks read one-section copies (tt, ss, ff) written under build/models from the kit's file and listed in the kit stamp. A load now reads 0.24 to 0.29 s against a budget of 0.5 s (`make bench` on 2026-12-22), and a whole `make lib` gave every committed Liberty file byte for byte.
+     - tests/test_kit.py (section copy tests, one point through the copy and the whole library); `make bench` (reports/bench.md)
+   * - M2
+     - With TERM unset and TMPDIR in the run folder, `graze map` hung every time (yosys in a pipe read, yosys-abc in a select, both at 0% CPU).
+     - high
+     - ABC runs as its own process on a script file with BLIF in and out, and `synth` runs with -noabc because its own abc step uses the same coprocess (H7). The cells used on the comparator are unchanged on every library. Every ngspice, Yosys, yosys-abc, OpenSTA and Magic run has a time-out that fails its step and names its log.
+     - tests/test_mapping.py (the mapping in that environment, which timed out at 120 s on the earlier code); tests/test_tools.py
+   * - M3
+     - SG13G2 wire R was held at nominal at every corner, so a 1000 um Metal2 net read 515 ohm at 150 C instead of 737 ohm.
+     - high
+     - Each layer's TC1 from the SG13G2 Process Specification, Section 2.13, pages 14 and 15, is recorded in kits/sg13g2.toml and applied at every corner, referred to 27 C (Section 1.2, page 6). sky130 R is referred to its resistor model's tref (30 C), and SG13G2 wire ends carry C0 = 2 EDGECAPACITANCE W.
+     - tests/test_wire_temperature.py (every figure against the installed document, the Metal2 hand figures at 150 C and -55 C); `make wires` (reports/wires.md)
+   * - M4
+     - A TC that is negative over the whole grid was reported as "none" and "no inversion to bisect".
+     - medium
+     - It is reported as inverted at every supply of the grid, and the grid continues above nominal to the kit's highest supply (sky130 1.95 V, SG13G2 1.32 V) wherever an arc's TC is negative at nominal.
+     - tests/test_inversion.py; `make scaling` (reports/inversion.md)
+   * - M5
+     - The input slew followed the cell's output slew at the supply above, which moved the inversion supply by about 20 mV, the whole gate. The fix of H5 (a slew interpolated between grid points in the bisection) followed the same rule.
+     - high
+     - Each point is driven by the cell's own output slew at the same supply and temperature, settled to 1% in at most four repeats, in the grid and in the bisection alike. A second column gives the inversion supply with the reference slew fixed (sg13g2_inv_4 fall 1.102 V fixed, 1.090 V settled). All nine cells pass the 20 mV gate, the worst by 2.2 mV.
+     - tests/test_scale.py; `make scaling` (reports/inversion.md)
+   * - U4
+     - An inverting arc's settled slew was taken from the same output edge, so sky130 a21oi_2 A1 (231.5 ps rise, 89.8 ps fall at 1.80 V) would be driven 2.6 times too slowly.
+     - high
+     - The rise-output point takes the settled fall slew and the fall-output point the settled rise slew, and both edges settle together. Buffers take the same edge.
+     - tests/test_scale.py (unequal rise and fall slews in both orders)
+   * - R1
+     - `graze spef` refused any net outside the fixed list, so you could not time a route of your own.
+     - low
+     - `graze net KIT LAYER WIDTH LENGTH` writes both SPEF forms of a straight net at every corner from the per-unit values, and refuses an unknown layer, a width under the layer's minimum and a length that is zero, negative or not a number.
+     - tests/test_spef.py (OpenSTA reads one with no warning, and each refused input)
+   * - R2
+     - signoff/pending and the README gave the cause of the sky130 ss and ff left-outs as models that differ from the kit's, and tests/test_worked_examples.py said that every input came from the chapter.
+     - low
+     - The pending rows and the README give the measured errors of inv_1 against the kit and the sa and sb run. The test names its two inferred inputs and its computed ratio.
+     - signoff/pending; README.md (Cells and corners built); tests/test_worked_examples.py
+   * - H6
+     - pytest.approx keeps an absolute tolerance of 1e-12 even when a relative one is given, so of 41 such comparisons in the tests, those in femtofarads passed on any value, a factor of 2 included, and those in picoseconds on any value within 1 ps.
+     - high
+     - Every such comparison now passes abs=0, and tests/conftest.py refuses pytest.approx on a value below 1e-9 without an explicit abs.
+     - tests/test_approx_guard.py
+   * - H7
+     - With ABC moved to its own process after `abc -liberty`, the mapping still hung, in `synth` itself, whose own abc step runs the same coprocess. Leaving that step out changed the mapped cells (sky130 tt: 34 cells with a mux2_1 instead of 36).
+     - high
+     - `synth -noabc`, then ABC maps in two stages on its own, first to Yosys's internal gates and then to the library, each with the default script of the `abc` pass. The cells are then the same as before on every library.
+     - tests/test_mapping.py (cell counts per library)

@@ -1,46 +1,89 @@
 # CPU benchmark of ngspice runs
-#
-# A benchmark, not a test: it reports CPU seconds per model load and per table point
-# against the design's budgets, and is never part of `make test`.
 
 import os
 import re
 import shutil
 import statistics
 import subprocess
+import threading
 from pathlib import Path
 
 from .kit import Kit, root
+from .tools import timeout_of
 from .ngspice import (ARC_MEASURES, NgspiceError, Rerun, arc_values, check_log, parse_measures, prepare_run,
                       run_record)
 from .sweep import Cell, indexes, load_probe, settle_rule
 
 # budgets of the design (architecture, section Budgets), in CPU seconds
 POINT_BUDGET = 0.05
-LOAD_BUDGETS = {"sky130": 4.0, "sg13g2": 0.2}
+LOAD_BUDGETS = {"sky130": 0.5, "sg13g2": 0.2}
 REPEATS = 3
 # ngspice's own analysis time over the measured CPU a point: it leaves out the alters and
-# measures, and the model load's spread between runs moves the difference; a factor of 2 falls outside
+# measures, so it reads a little low; a factor of 2 falls outside
 SECOND_OPINION = (0.6, 1.2)
 _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+
+# Read the ngspice process's own CPU from /proc while it runs: `shell` starts sh, so the script climbs
+# its parents to ngspice. ngspice expands $ in its own commands, so the $ stays inside this file.
+CPU_SCRIPT = """pid=$$
+while [ "$pid" -gt 1 ]; do
+  [ "$(cat /proc/$pid/comm)" = ngspice ] && break
+  pid=$(cut -d' ' -f4 /proc/$pid/stat)
+done
+cat /proc/$pid/stat > "$1"
+"""
+CPU_FILES = ("cpu_loaded.txt", "cpu_done.txt")
 
 
 def cpu_run(folder, deck_text, spiceinit):
     """Run one deck in ngspice; return its CPU seconds (user and system) and its output."""
     deck, log = prepare_run(folder, spiceinit, deck_text)
+    (Path(folder) / "cpu.sh").write_text(CPU_SCRIPT)
+    limit = timeout_of("ngspice")
     try:
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                        stderr=subprocess.STDOUT, text=True)
+
+            # wait for the child itself, so its own resource use is read; a timer ends a hung run
+            expired = threading.Event()
+            timer = threading.Timer(limit, lambda: (expired.set(), process.kill()))
+            timer.start()
             _, status, usage = os.wait4(process.pid, 0)
+            timer.cancel()
             process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not on the path") from None
+    if expired.is_set():
+        raise NgspiceError(f"ngspice ran past its time-out of {limit:g} s", deck, log)
     text = log.read_text()
     check_log(subprocess.CompletedProcess(process.args, process.returncode, text, ""), deck, log)
     return usage.ru_utime + usage.ru_stime, text
 
 
+def check_readings(loaded, done, process, folder):
+    """The in-process readings must rise and stay within the CPU that the operating system gave the process."""
+    tick = 1.0 / os.sysconf("SC_CLK_TCK")
+    if not 0 <= loaded < done <= process + tick:
+        raise NgspiceError(f"CPU read inside ngspice {loaded:.3f} s and {done:.3f} s, against {process:.3f} s for "
+                           "the whole process: the readings are not of this process", folder / "deck.sp",
+                           folder / "deck.log")
+
+
+def stat_seconds(path):
+    """User plus system CPU seconds of a process from a copy of its /proc stat line."""
+    path = Path(path)
+    if not path.exists():
+        raise NgspiceError(f"{path} is missing: ngspice did not record its CPU")
+    text = path.read_text()
+    if ")" not in text:
+        raise NgspiceError(f"{path}: unparsed stat line {text[:80]!r}")
+    fields = text.rsplit(")", 1)[1].split()
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except (IndexError, ValueError):
+        raise NgspiceError(f"{path}: unparsed stat line {text[:80]!r}") from None
+    return ticks / os.sysconf("SC_CLK_TCK")
 def analysis_seconds(text):
     """The last 'Total analysis time' that `rusage time` printed; missing or garbled fails."""
     found = None
@@ -58,15 +101,15 @@ def analysis_seconds(text):
     return found
 
 
-def figures(load_runs, point_runs, analysis_runs, points):
-    """Model load and point CPU from repeated runs: medians, and the point's share by difference."""
-    if points < 1 or not load_runs or not point_runs or not analysis_runs:
-        raise ValueError("a benchmark needs at least one run of each kind and one point")
-    load = statistics.median(load_runs)
-    total = statistics.median(point_runs)
-    per_point = (total - load) / points
-    if per_point <= 0:
-        raise ValueError(f"the point runs took {total:.3f} s, no more than the model load alone ({load:.3f} s)")
+def figures(loaded_runs, done_runs, analysis_runs, points):
+    """Model load and point CPU from repeated runs, each read inside one process: medians."""
+    if points < 1 or not loaded_runs or len(done_runs) != len(loaded_runs) or len(analysis_runs) != len(loaded_runs):
+        raise ValueError("a benchmark needs at least one run, each with its three readings, and one point")
+    spans = [done - loaded for loaded, done in zip(loaded_runs, done_runs)]
+    if min(spans) <= 0:
+        raise ValueError(f"a run read {min(spans):.3f} s of CPU over its points: the readings are out of order")
+    load = statistics.median(loaded_runs)
+    per_point = statistics.median(spans) / points
     analysis = statistics.median(analysis_runs) / points
     return {"model_load": load, "per_point": per_point, "analysis_per_point": analysis,
             "analysis_share": analysis / per_point}
@@ -90,7 +133,7 @@ def judge(kit_name, result):
 
 
 def bench(kit_name, corner, cell_name, repeats=REPEATS):
-    """Time the model load and the first table grid of one cell at one corner."""
+    """Time the model load and the first table grid of one cell at one corner, both in each process."""
     kit = Kit(kit_name)
     probe_data = load_probe(kit_name, cell_name)
     if probe_data["status"] != "complete":
@@ -100,28 +143,31 @@ def bench(kit_name, corner, cell_name, repeats=REPEATS):
     slews, loads = indexes(probe_data)
     points = cell.points(slews, loads, settle_rule(probe_data), "b")
     folder = root() / "build" / "runs" / "bench" / kit_name
-    spiceinit = kit.spiceinit()
 
-    # write the two decks: models only, and every point of the first grid
-    blocks = [bench_frame.block(point) for point in points]
-    empty = bench_frame.frame([], f"{cell_name} at {corner}: model load only")
-    full = bench_frame.frame(blocks + ["rusage time"], f"{cell_name} at {corner}: {len(points)} table points")
+    # read the CPU once the models are in and once every point has run
+    loaded, done = CPU_FILES
+    blocks = [f"shell sh cpu.sh {loaded}", *(bench_frame.block(point) for point in points),
+              f"shell sh cpu.sh {done}", "rusage time"]
+    deck = bench_frame.frame(blocks, f"{cell_name} at {corner}: {len(points)} table points")
 
-    # run each deck in turn, a fixed number of times
-    load_runs, point_runs, analysis_runs = [], [], []
+    # run the deck a fixed number of times
+    loaded_runs, done_runs, analysis_runs, process_runs = [], [], [], []
     for repeat in range(repeats):
         print(f"graze: bench {kit_name} {cell_name} at {corner}: run {repeat + 1} of {repeats}", flush=True)
-        seconds, _ = cpu_run(folder / "load", empty, spiceinit)
-        load_runs.append(seconds)
-        seconds, text = cpu_run(folder / "points", full, spiceinit)
-        point_runs.append(seconds)
+        seconds, text = cpu_run(folder, deck, kit.spiceinit())
+        check_points(text, points, bench_frame, folder)
+        readings = [stat_seconds(folder / name) for name in (loaded, done)]
+        check_readings(*readings, seconds, folder)
+        loaded_runs.append(readings[0])
+        done_runs.append(readings[1])
         analysis_runs.append(analysis_seconds(text))
-        check_points(text, points, bench_frame, folder / "points")
+        process_runs.append(seconds)
     if not os.environ.get("GRAZE_KEEP_RUNS"):
         shutil.rmtree(folder)
-    result = figures(load_runs, point_runs, analysis_runs, len(points))
+    result = figures(loaded_runs, done_runs, analysis_runs, len(points))
     return {"kit": kit_name, "corner": corner, "cell": cell_name, "points": len(points), "repeats": repeats,
-            "load_runs": load_runs, "point_runs": point_runs, "analysis_runs": analysis_runs, **result}
+            "loaded_runs": loaded_runs, "done_runs": done_runs, "analysis_runs": analysis_runs,
+            "process_runs": process_runs, **result}
 
 
 def check_points(text, points, bench_frame, folder):
@@ -154,10 +200,12 @@ def report(results, command):
              f"Made by `{command}` on {record['date']} with graze-span {record['graze_span']} and "
              f"{record['ngspice']}, on {machine()}. Each figure is the median of {results[0]['repeats']} runs; "
              "CPU seconds are user plus system time of the ngspice process, read from the operating system.", "",
-             "You read it as follows: the model load is a process that reads the deck and quits; the point figure "
-             "is the CPU of a process that runs the cell's first 8 by 8 table grid, less the model load, over "
-             "its points. Each point runs at the default time step in its first window. ngspice's own "
-             "`rusage time` (the transient analyses alone) is the second opinion on the point figure.", "",
+             "You read it as follows: each run is one ngspice process that loads the deck and runs the cell's "
+             "first 8 by 8 table grid at the default time step, each point in its first window. The process "
+             "reads its own CPU from the operating system twice, once the models are in and once every point "
+             "has run, so the model load and the point figure come from the same process. The point figure is "
+             "the CPU between the two readings over the points. ngspice's own `rusage time` (the transient "
+             "analyses alone) is the second opinion on the point figure.", "",
              "| kit | cell | corner | points | model load (s) | budget (s) | per point (s) | budget (s) "
              "| ngspice analysis per point (s) | share | result |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

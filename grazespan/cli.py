@@ -8,6 +8,7 @@ import sys
 from . import __version__
 from .kit import Kit, KitError, root
 from .ngspice import NgspiceError
+from .tools import ToolError
 
 RUNTIME_MODULES = ("numpy", "scipy", "lmfit", "matplotlib")
 
@@ -214,6 +215,18 @@ def command_spef(args):
     write_kit(args.kit, args.nets)
 
 
+def command_net(args):
+    from .spef import write_custom
+    net, layer, rows = write_custom(args.kit, args.layer, args.width, args.length)
+    print(f"graze: {args.kit} {net['name']}: {net['layer']} {net['width_um']:g} um wide, {net['length_um']:g} um "
+          f"long, {layer['r_ohm_per_um']:.5g} ohm/um and {layer['c_f_per_um'] * 1e15:.5g} fF/um with "
+          f"R0 {layer['r0_ohm']:.4g} ohm and C0 {layer['c0_f'] * 1e15:.4g} fF, R referred to "
+          f"{layer['reference_celsius']:g} C", flush=True)
+    for corner, celsius, r_ohm, c_f, paths in rows:
+        print(f"graze: {corner} ({celsius:g} C): R {r_ohm:.5g} ohm, C {c_f * 1e15:.5g} fF: "
+              f"{' and '.join(str(path.relative_to(root())) for path in paths)}", flush=True)
+
+
 def command_wires_check(args):
     from .checks.wires import check
     problems = check(args.kit, args.nets)
@@ -275,13 +288,14 @@ def main(argv=None):
     add("inversion", command_inversion, kits={"nargs": "+"})
     add("wires-perunit", command_wires_perunit, "kit")
     add("spef", command_spef, "kit", nets={"nargs": "*"})
+    add("net", command_net, "kit", "layer", "width", "length")
     add("wires-check", command_wires_check, "kit", nets={"nargs": "*"})
     add("wires-report", command_wires_report, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
     try:
         return args.handler(args) or 0
-    except (KitError, NgspiceError, ValueError, KeyError, FileNotFoundError) as error:
+    except (KitError, NgspiceError, ToolError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"graze: error: {error}", file=sys.stderr, flush=True)
         return 1
 

@@ -4,12 +4,12 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
+from . import tools
 from .kit import Kit, KitError, expand, root
 from .ngspice import run_record
 from .wires import per_unit_capacitance, perunit_path
@@ -17,9 +17,11 @@ from .wires import per_unit_capacitance, perunit_path
 FITTED_LENGTHS = (10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)
 UNSEEN_LENGTHS = (35.0, 350.0, 750.0)
 ROW_PITCH_UM = 20.0
-# The kit's metal resistor models state tref = 30 C, but Magic's sheet
-# resistances carry no temperature, and every wire step refers R to 25 C.
-REFERENCE_CELSIUS = 25.0
+# Magic's sheet resistances carry no temperature. The extracted R is taken to
+# hold at the tref of the metal's resistor model in models_resistors.spice
+# (30 C for met1 to met4), because that is the temperature at which the
+# model's sheet resistance holds, and tc1 and tc2 are referred to it. Magic's
+# met1 sheet (125 mohm/sq) is the model's (0.124 ohm/sq) to 0.8%.
 
 MAGICRC = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 TECH = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
@@ -334,6 +336,7 @@ def hand_figures(layer, width_um, figures, source):
 # Temperature coefficients of the metal resistors
 
 def metal_tcs(path, layers):
+    """tc1, tc2 and tref of each metal's resistor model; a missing or garbled one fails naming the file."""
     path = Path(path)
     if not path.exists():
         raise ExtractError(f"resistor models {path} are missing")
@@ -355,6 +358,15 @@ def metal_tcs(path, layers):
             if found.group(1) not in params:
                 raise ExtractError(f"{path}: .param {found.group(1)} of {model} is missing")
             coefficients[key] = number(params[found.group(1)], f"{key} of {model}", path)
+
+        # the model states its own reference temperature as a number
+        found = re.findall(r"\btref\s*=\s*(\S+)", lines[0])
+        if len(found) != 1:
+            raise ExtractError(f"{path}: .model {model} gives {len(found)} tref values, expected one")
+        tref = number(found[0], f"tref of {model}", path)
+        if not -100 < tref < 200:
+            raise ExtractError(f"{path}: tref {found[0]} of {model} is not a temperature in C")
+        coefficients["tref"] = tref
         result[layer] = coefficients
     return result
 
@@ -382,8 +394,6 @@ def plan_nets(figures):
 
 
 def run_magic(folder, nets, magicrc, script):
-    if shutil.which("magic") is None:
-        raise ExtractError("magic is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -391,14 +401,17 @@ def run_magic(folder, nets, magicrc, script):
              for net in nets]
     (folder / "nets.txt").write_text("\n".join(lines) + "\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
+    log = folder / "magic.log"
     print(f"graze: {' '.join(command)} in {folder}", flush=True)
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "magic.log").write_text(result.stdout + result.stderr)
+    try:
+        result = tools.run(command, log, cwd=folder)
+    except tools.ToolError as error:
+        raise ExtractError(str(error)) from None
     if result.returncode != 0:
-        raise ExtractError(f"magic exited with {result.returncode}, see {folder / 'magic.log'}")
+        raise ExtractError(f"magic exited with {result.returncode}, see {log}")
     ext = folder / "wires.ext"
     if not ext.exists():
-        raise ExtractError(f"magic wrote no {ext}, see {folder / 'magic.log'}")
+        raise ExtractError(f"magic wrote no {ext}, see {log}")
     return ext
 
 
@@ -421,7 +434,7 @@ def write_perunit(kit_name):
     for layer in layers:
         print(f"graze: {layer} minimum width {figures[layer]['width_um']:g} um, "
               f"sheet {figures[layer]['sheet_mohm']:g} mohm/sq, "
-              f"tc1 {tcs[layer]['tc1']:g}, tc2 {tcs[layer]['tc2']:g}", flush=True)
+              f"tc1 {tcs[layer]['tc1']:g}, tc2 {tcs[layer]['tc2']:g}, tref {tcs[layer]['tref']:g} C", flush=True)
 
     # Draw and extract every net
     nets = plan_nets(figures)
@@ -463,7 +476,10 @@ def write_perunit(kit_name):
                 "layer": layer, "width_um": width,
                 "r_ohm_per_um": r_slope, "c_f_per_um": per_unit_capacitance(layer, c_slope_af, "aF"),
                 "r0_ohm": r0, "c0_f": c0_af * 1e-18,
-                "tc1": tcs[layer]["tc1"], "tc2": tcs[layer]["tc2"],
+                "tc1": tcs[layer]["tc1"], "tc2": tcs[layer]["tc2"], "reference_celsius": tcs[layer]["tref"],
+                "reference_source": (f"tref of .model sky130_fd_pr__res_generic_m{metal_number(layer)} in "
+                                     f"{models}, where the model's sheet resistance holds; Magic's sheet "
+                                     f"resistances state no temperature"),
                 # Keep the worse of the R and C fits in the one residual field
                 "fit_residual_pct": max(r_residual, c_residual),
                 "source": str(ext.path), "hand": hand,
@@ -476,7 +492,6 @@ def write_perunit(kit_name):
     data = {
         "kit": kit.name, "status": "complete", "run": run_record(f"graze wires-perunit {kit.name}"),
         "sources": [str(path) for path in (ext.path, tech, models, magicrc, script)],
-        "reference_celsius": REFERENCE_CELSIUS,
         "layers": records,
         "nets": [{key: net[key] for key in ("name", "layer", "width_um", "length_um", "fitted", "r_ohm", "c_f")}
                  for net in nets],

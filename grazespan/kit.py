@@ -27,9 +27,9 @@ THRESHOLD_KEYS = (
 KIT_KEYS = {
     "name", "signoff_config", "liberty_corners", "liberty_process", "models", "sections", "osdi", "spiceinit",
     "netlist", "extracted", "power_pins", "ground_pins", "metal_layers", "path_drivers", "path_receiver",
-    "path_net_farads", "qualified_celsius",
+    "path_net_farads", "qualified_celsius", "section_copies", "metal_tc",
 }
-OPTIONAL_KIT_KEYS = {"extracted"}
+OPTIONAL_KIT_KEYS = {"extracted", "section_copies", "metal_tc"}
 
 
 class KitError(RuntimeError):
@@ -284,12 +284,38 @@ class Kit:
 
     # simulation set-up
 
+    def models_file(self):
+        models = Path(expand(self.config["models"]))
+        if not models.is_file():
+            raise KitError(f"model file {models} of kit {self.name} is missing (PDK_ROOT={expand('$PDK_ROOT')})")
+        return models
+
     def model_lines(self, corner_name):
         corner = self.corner(corner_name)
-        models = expand(self.config["models"])
-        if not os.path.isfile(models):
-            raise KitError(f"model file {models} of kit {self.name} is missing (PDK_ROOT={expand('$PDK_ROOT')})")
-        return [f".lib {models} {section}" for section in self.config["sections"][corner.process]]
+        sections = self.config["sections"][corner.process]
+        if self.config.get("section_copies"):
+            return [f".lib {self.section_copy(section)} {section}" for section in sections]
+        return [f".lib {self.models_file()} {section}" for section in sections]
+
+    def section_copy(self, section):
+        """build/models/KIT/SECTION.lib.spice: one section of the kit's model library, rewritten when it differs."""
+        text = section_text(self.models_file(), section)
+        target = root() / "build" / "models" / self.name / f"{section}.lib.spice"
+        if target.exists() and target.read_text() == text:
+            return target
+        target.parent.mkdir(parents=True, exist_ok=True)
+        temporary = target.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        os.replace(temporary, target)
+        return target
+
+    def section_copies(self):
+        """Every one-section copy that the kit's corners use, written where needed."""
+        if not self.config.get("section_copies"):
+            return []
+        sections = sorted({section for corner in self.corners.values()
+                           for section in self.config["sections"][corner.process]})
+        return [self.section_copy(section) for section in sections]
 
     def spiceinit(self):
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -341,6 +367,43 @@ def subckt_text(path, cell):
     if not lines or not re.match(r"\s*\.ends", lines[-1], re.I):
         raise KitError(f"no complete .subckt {cell} in {path}")
     return "\n".join(lines) + "\n"
+
+
+def section_text(path, section):
+    """One .lib section of a SPICE model library as a library of its own, with absolute include paths.
+
+    ngspice reads the include files of every section of a .lib file before it uses the one asked for,
+    so a deck that names one section of the kit's library still parses all of them.
+    """
+    path = Path(path)
+    lines, inside, closed = [], False, False
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".lib" and len(words) == 2 and words[1] == section:
+                inside = True
+            elif inside and keyword == ".endl":
+                lines.append(line.rstrip("\n"))
+                closed = True
+                break
+            if not inside:
+                continue
+
+            # point each include at the kit's own file
+            if keyword in (".include", ".inc") or (keyword == ".lib" and len(words) == 3):
+                if len(words) < 2:
+                    raise KitError(f"{path}, line {number}: {keyword} names no file")
+                reference = words[1].strip("\"'")
+                resolved = reference if os.path.isabs(reference) else str(path.parent / reference)
+                if not os.path.isfile(resolved):
+                    raise KitError(f"{path}, line {number}: {resolved} is missing")
+                line = " ".join([words[0], resolved, *words[2:]])
+            lines.append(line.rstrip("\n"))
+    if not closed:
+        raise KitError(f"{path} has no complete section {section!r}")
+    header = [f"* One section ({section}) of {path}, written by graze-span with absolute include paths", ""]
+    return "\n".join(header + lines) + "\n"
 
 
 def subckt_ports(text, cell):

@@ -5,12 +5,11 @@ import functools
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import __version__
+from . import __version__, tools
 from .kit import root, subckt_ports
 
 RAMP_START = 20e-12
@@ -25,7 +24,7 @@ class NgspiceError(RuntimeError):
         self.message = message
         self.deck = _relative(deck) if deck else None
         self.log = _relative(log) if log else None
-        where = f" (deck {self.deck}, log {self.log})" if deck else ""
+        where = f" (deck {self.deck}, log {self.log})" if deck else f" (log {self.log})" if log else ""
         super().__init__(message + where)
 
     def record(self):
@@ -44,16 +43,21 @@ class Rerun(Exception):
 
 @functools.cache
 def ngspice_version():
-    """The version line that ngspice prints, such as ngspice-45."""
+    """The version line that ngspice prints, such as ngspice-45.
+
+    The log of `ngspice -v`, one a process, is kept only when no version comes of it.
+    """
+    log = root() / "build" / "runs" / "ngspice-version" / f"{os.getpid()}.log"
     try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise NgspiceError("ngspice is not on the path") from None
+        result = tools.run(["ngspice", "-v"], log)
+    except tools.ToolError as error:
+        raise NgspiceError(error.message, log=error.log) from None
     for line in result.stdout.splitlines():
         match = re.search(r"\b(ngspice-\S+)", line)
         if match:
+            log.unlink(missing_ok=True)
             return match.group(1)
-    raise NgspiceError("ngspice -v printed no version")
+    raise NgspiceError("ngspice -v printed no version", log=log)
 
 
 def run_record(command):
@@ -296,8 +300,7 @@ def run(bench, points, folder, title, max_step=None):
                                bench.frame([bench.block(point, max_step) for point in pending], title))
 
         # run ngspice and read its measures
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log.write_text(process.stdout + "\n--- stderr\n" + process.stderr)
+        process = run_ngspice(deck, log)
         check_log(process, deck, log)
         expected = {"arc": ARC_MEASURES, "pincap": PINCAP_MEASURES}
         kinds = {point.kind for point in pending}
@@ -328,6 +331,18 @@ def run(bench, points, folder, title, max_step=None):
     if not os.environ.get("GRAZE_KEEP_RUNS"):
         shutil.rmtree(folder)
     return results
+
+
+def run_ngspice(deck, log):
+    """Run one deck in batch mode in its folder, with ngspice's time-out; the log holds stdout, then stderr.
+
+    A missing ngspice or a time-out fails the run as an NgspiceError that names the deck and the log.
+    """
+    deck = Path(deck)
+    try:
+        return tools.run(["ngspice", "-b", deck.name], log, cwd=deck.parent)
+    except tools.ToolError as error:
+        raise NgspiceError(error.message, deck, log) from None
 
 
 def check_log(process, deck, log):

@@ -4,14 +4,13 @@ import math
 import os
 import shutil
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .fit import TWO_POINT_FANOUTS, fit_path
 from .kit import Kit, KitError, root
-from .ngspice import (END_SHARE, NgspiceError, check_log, parse_measures, prepare_run, pwl, run_record, spice_number,
-                      template)
+from .ngspice import (END_SHARE, NgspiceError, check_log, parse_measures, prepare_run, pwl, run_ngspice, run_record,
+                      spice_number, template)
 from .records import ReportError, provenance, read_json, recorded_run
 from .sweep import run_folder, write_json
 
@@ -167,13 +166,8 @@ def simulate(points, folder, title):
     blocks = "\n".join(point.block() for point in points)
     deck, log = prepare_run(folder, SPICEINIT, template("playback.sp").substitute(title=title, points=blocks))
 
-    # run ngspice
-    try:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        log.write_text("ngspice is not on the path\n")
-        raise NgspiceError("ngspice is not on the path", deck, log) from None
-    log.write_text(process.stdout + "\n--- stderr\n" + process.stderr)
+    # run ngspice with its time-out
+    process = run_ngspice(deck, log)
     check_log(process, deck, log)
     try:
         measures = parse_measures(process.stdout, set(MEASURES))

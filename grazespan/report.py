@@ -278,42 +278,60 @@ def write_wires(kit_names):
              "extracted in Magic with `extract do resistance`, and their totals are fitted over the lengths 10 to "
              "1000 um as r L + R0 and c L + C0, so the end fringe stays out of the per-unit figure. The 35, 350 and "
              "750 um nets are extracted but never fitted. SG13G2 wires come from the kit's technology LEF "
-             "(RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE). The SPEF of every net "
-             "at every corner is in build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze "
-             "wires-check` compares each figure with its hand figure from the tech file and the SPEF totals with the "
-             "extraction at the hottest and coldest corner.", ""]
+             "(RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE, and C0 = 2 x "
+             "EDGECAPACITANCE x W for the two ends). C0 goes into both SPEF forms as C0/2 at each end. R at a "
+             "corner is R(T) = R(Tref) (1 + tc1 (T - Tref) + tc2 (T - Tref)^2), with each kit's coefficients "
+             "referred to the temperature at which they are stated. The SPEF of every net at every corner is in "
+             "build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze wires-check` compares each "
+             "figure with its hand figure from the tech file and the SPEF totals with the extraction at the "
+             "hottest and coldest corner. `graze net KIT LAYER WIDTH LENGTH` writes both forms of any straight "
+             "net at every corner from these per-unit figures.", ""]
     for kit_name in kit_names:
         kit = Kit(kit_name)
         data = load_perunit(kit_name)
         run = recorded_run(root() / "build" / "wires" / kit_name / "perunit.json", data)
         temps = sorted(corner.temp for corner in kit.corners.values())
         cold, hot = temps[0], temps[-1]
-        reference = data["reference_celsius"]
         lines += [f"## {kit_name}", "",
                   f"Made by `{run['command']}` {provenance([run])}. Files read: "
                   + ", ".join(shown_source(path) for path in data["sources"]) + ".", ""]
+        first = data["layers"][0]
         if kit_name == "sg13g2":
-            lines += ["The kit gives no temperature coefficient for SG13G2 metals, so SG13G2 wire R is held at its "
-                      "nominal value at every corner. The sheet resistance of the kit's ITF file is shown beside the "
-                      "LEF's, and the LEF's is used.", ""]
+            document = data["tc_document"]
+            pages = sorted({layer["tc_page"] for layer in data["layers"]})
+            lines += [f"R at a corner uses the first-order temperature coefficient of each metal's sheet resistance "
+                      f"from {document['title']} {document['revision']} ({shown_source(document['document'])}), "
+                      f"Section {document['section']}, page{'s' if len(pages) > 1 else ''} "
+                      f"{' and '.join(str(page) for page in pages)}, referred to the {first['reference_celsius']:g} C "
+                      f"at which the document's figures are measured ({first['reference_source']}). The document "
+                      f"gives no second-order coefficient for the metals, so tc2 is 0. kits/sg13g2.toml records "
+                      f"each figure with its page, and tests/test_wire_temperature.py holds them to the installed "
+                      f"document. The sheet resistance of the kit's ITF file is shown beside the LEF's, and the "
+                      f"LEF's is used.", ""]
         else:
-            lines += [f"R at a corner uses tc1 and tc2 of the metal's resistor model, referred to the extraction "
-                      f"temperature of {reference:g} C.", ""]
-        head = (f"| layer | width (um) | R (ohm/um) at {reference:g} C | R at {cold:g} C | R at {hot:g} C "
-                "| C (fF/um) | hand C | C0 (fF) | fit residual (%) |")
+            models = [path for path in data["sources"] if path.endswith("models_resistors.spice")]
+            trefs = sorted({layer["reference_celsius"] for layer in data["layers"]})
+            lines += [f"R at a corner uses tc1 and tc2 of the metal's resistor model (sky130_fd_pr__res_generic_mN in "
+                      f"{', '.join(shown_source(path) for path in models)}), referred to that model's own tref "
+                      f"({' and '.join(f'{tref:g}' for tref in trefs)} C), because that is the temperature at which "
+                      f"the model's sheet resistance holds. Magic's sheet resistances state no temperature, so the "
+                      f"extracted R is taken to hold at tref.", ""]
+        head = ("| layer | width (um) | Tref (C) | tc1 (ppm/K) | R (ohm/um) at Tref | "
+                f"R at {cold:g} C | R at {hot:g} C | C (fF/um) | hand C | C0 (fF) | fit residual (%) |")
         if kit_name == "sg13g2":
-            head += " LEF / ITF sheet (ohm/sq) |"
+            head += " hand C0 | LEF / ITF sheet (ohm/sq) |"
         lines += [head, "|---" * (head.count("|") - 1) + "|"]
         for layer in data["layers"]:
             per_um = layer["r_ohm_per_um"]
             residual = layer["fit_residual_pct"]
-            row = (f"| {layer['layer']} | {layer['width_um']:g} | {per_um:.4f} "
-                   f"| {resistance_at(layer, per_um, cold, reference):.4f} "
-                   f"| {resistance_at(layer, per_um, hot, reference):.4f} | {layer['c_f_per_um'] * 1e15:.4f} "
+            row = (f"| {layer['layer']} | {layer['width_um']:g} | {layer['reference_celsius']:g} "
+                   f"| {layer['tc1'] * 1e6:.5g} | {per_um:.4f} "
+                   f"| {resistance_at(layer, per_um, cold):.4f} "
+                   f"| {resistance_at(layer, per_um, hot):.4f} | {layer['c_f_per_um'] * 1e15:.4f} "
                    f"| {layer['hand']['arithmetic']} | {layer['c0_f'] * 1e15:.4f} "
                    f"| {'none' if residual is None else f'{residual:.2g}'} |")
             if kit_name == "sg13g2":
-                row += f" {layer['rpersq_ohm']:g} / {layer.get('itf_rpsq_ohm')} |"
+                row += f" {layer['hand']['c0_arithmetic']} | {layer['rpersq_ohm']:g} / {layer.get('itf_rpsq_ohm')} |"
             lines.append(row)
         lines.append("")
     path = root() / "reports" / "wires.md"

@@ -3,12 +3,12 @@
 import math
 import os
 import re
-import subprocess
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import __version__, libparse
+from . import __version__, libparse, tools
 from .kit import Kit, KitError, root
-from .wires import load_perunit, resistance_at
+from .wires import layer_at_width, layer_names, load_perunit, resistance_at
 
 SECTIONS = 50
 TOTAL_BOUND = 0.01
@@ -57,7 +57,7 @@ def model_totals(data, net, celsius):
     """R and C of a net from the per-unit values, R at the given temperature."""
     layer = layer_of(data, net)
     length = net["length_um"]
-    r = resistance_at(layer, layer["r_ohm_per_um"] * length + layer["r0_ohm"], celsius, data["reference_celsius"])
+    r = resistance_at(layer, layer["r_ohm_per_um"] * length + layer["r0_ohm"], celsius)
     c = layer["c_f_per_um"] * length + layer["c0_f"]
     return r, c
 
@@ -65,7 +65,7 @@ def model_totals(data, net, celsius):
 def reference_totals(data, net, celsius):
     """The net's own totals (extraction or tech file), R corrected to the given temperature."""
     layer = layer_of(data, net)
-    return resistance_at(layer, net["r_ohm"], celsius, data["reference_celsius"]), net["c_f"]
+    return resistance_at(layer, net["r_ohm"], celsius), net["c_f"]
 
 
 # sections
@@ -87,10 +87,10 @@ def sections(r_wire, r_end, c_wire, c_end, count):
     return resistors, capacitors
 
 
-def net_sections(data, net, celsius, count):
-    layer = layer_of(data, net)
+def net_sections(layer, net, celsius, count):
+    """The ladder of a net from its layer's per-unit record, R at the given temperature."""
     length = net["length_um"]
-    scale = resistance_at(layer, 1.0, celsius, data["reference_celsius"])
+    scale = resistance_at(layer, 1.0, celsius)
     return sections(layer["r_ohm_per_um"] * length * scale, layer["r0_ohm"] * scale,
                     layer["c_f_per_um"] * length, layer["c0_f"], count)
 
@@ -135,12 +135,14 @@ def spef_paths(kit_name, corner_name, net_name):
     return folder / f"{net_name}.spef", folder / f"{net_name}.pi.spef"
 
 
-def write_net(kit, data, net, corner_name):
+def write_net(kit, data, net, corner_name, layer=None):
+    """Both SPEF forms of a net at a corner, from its layer's record in the data or the record given."""
     celsius = kit.corner(corner_name).temp
     driver, receiver = cells_of(kit)
+    layer = layer_of(data, net) if layer is None else layer
     written = []
     for path, count in zip(spef_paths(kit.name, corner_name, net["name"]), (SECTIONS, 2)):
-        resistors, capacitors = net_sections(data, net, celsius, count)
+        resistors, capacitors = net_sections(layer, net, celsius, count)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(spef_text(net["name"], driver, receiver, resistors, capacitors))
         written.append(path)
@@ -158,6 +160,69 @@ def write_kit(kit_name, names=None, corners=None, data=None):
         print(f"graze: wrote {counts[corner_name]} SPEF files of {len(nets)} nets in "
               f"{spef_folder(kit_name, corner_name).relative_to(root())}/", flush=True)
     return counts
+
+
+# any straight net
+
+def decimal_of(text, what):
+    """A finite decimal from the command line, or a one-line error naming the argument."""
+    try:
+        value = Decimal(str(text).strip())
+    except InvalidOperation:
+        raise SpefError(f"{what} {text!r} is not a number") from None
+    if not value.is_finite() or not math.isfinite(float(value)):
+        raise SpefError(f"{what} {text!r} is not a finite number")
+    return value
+
+
+def plain(value):
+    """A decimal written without exponent or trailing zeros, with p for the point, for a net name."""
+    text = format(value.normalize(), "f")
+    return text.replace(".", "p")
+
+
+def custom_net(data, layer_name, width_text, length_text):
+    """The net and its layer record for a straight net of any width and length on a layer.
+
+    A width equal to one of the layer's recorded widths gives the name of the fixed nets,
+    LAYER_wMULTIPLE_LENGTHum, so a fixed net gets its own name and content. Any other width gives
+    LAYER_wWIDTHum_LENGTHum with p for the decimal point, which no fixed net can carry.
+    """
+    names = layer_names(data)
+    if layer_name not in names:
+        raise SpefError(f"{data['kit']} has no layer {layer_name!r}; its layers are {', '.join(names)}")
+    width = decimal_of(width_text, "width")
+    length = decimal_of(length_text, "length")
+    records = sorted((record for record in data["layers"] if record["layer"] == layer_name),
+                     key=lambda record: record["width_um"])
+    minimum = records[0]["width_um"]
+    if float(width) < minimum * (1 - 1e-9):
+        raise SpefError(f"width {width_text} um is below {layer_name}'s minimum width of {minimum:g} um")
+    if length <= 0:
+        raise SpefError(f"length {length_text} um is not above zero")
+
+    layer = layer_at_width(data, layer_name, float(width))
+    multiples = [index for index, record in enumerate(records, 1) if record is layer]
+    if multiples:
+        name = f"{layer_name}_w{multiples[0]}_{plain(length)}um"
+    else:
+        name = f"{layer_name}_w{plain(width)}um_{plain(length)}um"
+    net = {"name": name, "layer": layer_name, "width_um": layer["width_um"], "length_um": float(length)}
+    return net, layer
+
+
+def write_custom(kit_name, layer_name, width_text, length_text, data=None):
+    """Both SPEF forms of one straight net at every corner of the kit; returns the net and its rows."""
+    kit = Kit(kit_name)
+    data = checked_perunit(kit_name, data)
+    net, layer = custom_net(data, layer_name, width_text, length_text)
+    rows = []
+    for corner_name, corner in kit.corners.items():
+        paths = write_net(kit, data, net, corner_name, layer)
+        r_ohm = resistance_at(layer, layer["r_ohm_per_um"] * net["length_um"] + layer["r0_ohm"], corner.temp)
+        c_f = layer["c_f_per_um"] * net["length_um"] + layer["c0_f"]
+        rows.append((corner_name, corner.temp, r_ohm, c_f, paths))
+    return net, layer, rows
 
 
 # reading
@@ -379,9 +444,13 @@ def read_problems(log_text, net_names, files):
 
 def read_corner(kit_name, corner_name, names=None, data=None):
     """Read every SPEF of the nets at one corner in one OpenSTA process; returns problem lines."""
-    kit = Kit(kit_name)
     data = checked_perunit(kit_name, data)
-    net_names = [net["name"] for net in pick_nets(data, names)]
+    return read_nets(kit_name, corner_name, [net["name"] for net in pick_nets(data, names)])
+
+
+def read_nets(kit_name, corner_name, net_names):
+    """Read both SPEF forms of the named nets at one corner in one OpenSTA process; returns problem lines."""
+    kit = Kit(kit_name)
     folder = spef_folder(kit_name, corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     liberty = liberty_for(kit, corner_name)
@@ -408,11 +477,9 @@ def read_corner(kit_name, corner_name, names=None, data=None):
     environment = dict(os.environ, GRAZE_LIBERTY=str(liberty), GRAZE_NETLIST=str(netlist),
                        GRAZE_TOP="wires", GRAZE_SPEF_LIST=str(listing))
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        return ["sta is not on the path"]
-    log.write_text(result.stdout + result.stderr)
+        result = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], log, env=environment)
+    except tools.ToolError as error:
+        return [str(error)]
     problems = read_problems(result.stdout + result.stderr, net_names, len(rows))
     if result.returncode != 0:
         problems.append(f"sta exited with {result.returncode}")

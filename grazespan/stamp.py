@@ -51,6 +51,7 @@ def stamp_lines(kit, cells):
     for _process, _vdd, _temp, path in kit.shipped_corners().values():
         files[Path(path)] = True
     files.update(model_files(expand(kit.config["models"])))
+    files.update({path: True for path in kit.section_copies()})
     for path in kit.config["osdi"]:
         files[Path(expand(path))] = os.path.isfile(expand(path))
 

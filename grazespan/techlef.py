@@ -13,12 +13,12 @@ LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 ITF_FOLDER = "$PDK_ROOT/ihp-sg13g2/libs.tech"
 FITTED_LENGTHS = (10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)
 UNSEEN_LENGTHS = (35.0, 350.0, 750.0)
-REFERENCE_CELSIUS = 25.0
-REFERENCE_SOURCE = ("the technology LEF states no temperature, so its figures are taken as nominal "
-                    "at 25 C, the temperature of the kit's typical corner")
-TC_SOURCE = "none: the kit gives no TC for SG13G2 metals"
-END_SOURCE = "none: the LEF gives no end fringe, so r0 and c0 are 0"
+END_SOURCE = ("the LEF's EDGECAPACITANCE along each end's width: c0 = 2 x EDGECAPACITANCE x W, "
+              "half at each end; r0 is 0")
 NUMBER = re.compile(r"[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?")
+TC_KEYS = {"document", "title", "revision", "section", "reference_celsius", "reference_section", "reference_page",
+           "condition", "condition_section", "condition_page"}
+LAYER_TC_KEYS = {"parameter", "tc1_ppm_per_k", "page"}
 
 
 class LefError(KitError):
@@ -156,6 +156,11 @@ def per_unit(layer, width_um):
     return r, c
 
 
+def end_capacitance(layer, width_um):
+    """C0 in F: EDGECAPACITANCE along the width of each of the wire's two ends."""
+    return wires.per_unit_capacitance(layer.name, 2 * layer.edge_pf * width_um, "pF")
+
+
 # hand figures
 
 def hand_figure(path, name, width_factor, source=None):
@@ -185,9 +190,12 @@ def hand_figure(path, name, width_factor, source=None):
     r = figures["rpersq"] / width
     c_pf = figures["cpersqdist"] * width + 2 * figures["edge"]
     c_ff = c_pf * 1000
+    c0_pf = 2 * figures["edge"] * width
     return {"r_ohm_per_um": float(r), "c_f_per_um": float(c_pf * Decimal("1e-12")),
             "arithmetic": f"{written['cpersqdist']} x {width} + 2 x {written['edge']} pF/um = {c_ff:.4g} fF/um",
             "r_arithmetic": f"{written['rpersq']} / {width} = {r:.4g} ohm/um",
+            "c0_f": float(c0_pf * Decimal("1e-12")),
+            "c0_arithmetic": f"2 x {written['edge']} x {width} pF = {c0_pf * 1000:.4g} fF",
             "source": str(source or path)}
 
 
@@ -217,6 +225,153 @@ def read_itf_sheets(path, names):
     return sheets
 
 
+# temperature coefficients from the kit's process specification
+
+def metal_tc(kit):
+    """tc1, tc2 and the reference temperature of each metal, from the kit's [metal_tc] record.
+
+    The figures sit in kits/KIT.toml with the document's title, section and page, because the
+    document is a PDF; document_problems holds each of them to the installed document's text.
+    """
+    where = f"kits/{kit.name}.toml"
+    record = kit.config.get("metal_tc")
+    if not isinstance(record, dict):
+        raise KitError(f"{where} has no [metal_tc] record of the metals' temperature coefficients")
+    names = list(kit.config["metal_layers"])
+    unknown = sorted(set(record) - TC_KEYS - set(names))
+    missing = sorted(TC_KEYS - set(record)) + [name for name in names if name not in record]
+    if unknown or missing:
+        raise KitError(f"{where} [metal_tc]: unknown keys {unknown}, missing keys {missing}")
+    reference = record["reference_celsius"]
+    if isinstance(reference, bool) or not isinstance(reference, (int, float)) or not -100 < reference < 200:
+        raise KitError(f"{where} [metal_tc]: reference_celsius {reference!r} is not a temperature in C")
+    document = f"{record['title']} {record['revision']}"
+    result = {}
+    for name in names:
+        layer = record[name]
+        if not isinstance(layer, dict) or set(layer) != LAYER_TC_KEYS:
+            raise KitError(f"{where} [metal_tc.{name}] needs exactly {', '.join(sorted(LAYER_TC_KEYS))}")
+        ppm = layer["tc1_ppm_per_k"]
+        if isinstance(ppm, bool) or not isinstance(ppm, (int, float)) or not 0 < ppm < 10000:
+            raise KitError(f"{where} [metal_tc.{name}]: tc1_ppm_per_k {ppm!r} is not a coefficient in ppm/K")
+        result[name] = {
+            "tc1": ppm / 1e6, "tc2": 0.0, "reference_celsius": float(reference), "tc_page": layer["page"],
+            "tc_source": (f"{document}, Section {record['section']}, page {layer['page']}: {layer['parameter']} "
+                          f"{ppm:g} ppm/K; the document gives no second-order coefficient for the metals"),
+            "reference_source": (f"{document}, Section {record['reference_section']}, page "
+                                 f"{record['reference_page']}: measured at T0 = {reference:g} C; the LEF states "
+                                 f"no temperature, so its RPERSQ is taken to hold at T0"),
+        }
+    return result
+
+
+def tc_document(kit):
+    return Path(expand(kit.config["metal_tc"]["document"]))
+
+
+def _packed(text):
+    return re.sub(r"\s+", "", text)
+
+
+def document_problems(kit, path=None):
+    """Hold every figure of the kit's [metal_tc] record to the document's text; returns (problems, evidence).
+
+    Each coefficient must stand on its recorded page (by the page's own "Page N of M" footer) in the
+    row of its layer's sheet resistance, with its parameter name, ppm/K, the recorded value and the
+    measurement condition, inside the recorded section (by the document's outline). The reference
+    temperature and the condition's formula are held the same way. A missing or unreadable document
+    raises PdfError.
+    """
+    from . import pdftext
+    record = kit.config["metal_tc"]
+    metal_tc(kit)
+    path = Path(path) if path is not None else tc_document(kit)
+    pages, outline = pdftext.read(path)
+    problems, evidence = [], []
+    document = f"{record['title']} {record['revision']}"
+
+    # place every outline heading in the text, so any place can be given its section
+    offsets, total = [], 0
+    for page in pages:
+        offsets.append(total)
+        total += len(page.packed)
+    headings = []
+    for title, number in outline:
+        found = pages[number - 1].packed.find(_packed(title)) if title and number else -1
+        if found < 0:
+            problems.append(f"{path}: outline heading {title!r} is not on its page {number}")
+        else:
+            headings.append((offsets[number - 1] + found, title))
+    headings.sort()
+
+    def section_at(number, offset):
+        place = offsets[number - 1] + offset
+        before = [title for start, title in headings if start <= place]
+        return before[-1] if before else None
+
+    def on_page(number, pattern, what, section):
+        """The match of a pattern on a recorded page, whose header, footer and section must agree."""
+        if not isinstance(number, int) or not 1 <= number <= len(pages):
+            problems.append(f"{what}: page {number!r} is not a page of {path} ({len(pages)} pages)")
+            return None
+        text = pages[number - 1].packed
+        if _packed(document) not in text:
+            problems.append(f"{what}: page {number} of {path} does not carry the header {document!r}")
+        if f"Page{number}of{len(pages)}" not in text:
+            problems.append(f"{what}: page {number} of {path} is not printed as Page {number} of {len(pages)}")
+        matches = list(re.finditer(pattern, text))
+        if len(matches) != 1:
+            problems.append(f"{what}: {len(matches)} matches on page {number} of {path}, expected one")
+            return None
+        found = section_at(number, matches[0].start())
+        if _packed(found or "") != _packed(section):
+            problems.append(f"{what}: on page {number} it stands in section {found!r}, not {section!r}")
+        return matches[0]
+
+    # each layer's first-order coefficient, in its layer's row
+    condition = re.escape(record["condition"].split()[0])
+    for name in kit.config["metal_layers"]:
+        layer = record[name]
+        what = f"{name} {layer['parameter']}"
+        name_pattern = "".join(re.escape(character) for character in layer["parameter"])
+        pattern = (rf"{re.escape(name)}SheetResistance(?:TemperatureCoefficient)?{name_pattern}ppm/K"
+                   rf"(\d+(?:\.\d+)?){condition}")
+        match = on_page(layer["page"], pattern, what, record["section"])
+        if match is None:
+            continue
+        value = float(match.group(1))
+        if value != layer["tc1_ppm_per_k"]:
+            problems.append(f"{what}: the document gives {value:g} ppm/K, kits/{kit.name}.toml {layer['tc1_ppm_per_k']}")
+        evidence.append(f"{what} = {value:g} ppm/K, {document}, Section {record['section']}, page {layer['page']}")
+        everywhere = sum(page.packed.count(layer["parameter"]) for page in pages)
+        if everywhere != 1:
+            problems.append(f"{what}: the parameter name stands {everywhere} times in {path}, expected once")
+
+    # no second-order coefficient for the metals anywhere
+    second = [page.number for page in pages if re.search(r"TC2RS(MET|TM)", page.packed)]
+    if second:
+        problems.append(f"{path} gives a second-order metal coefficient on pages {second}, which graze leaves at 0")
+
+    # the temperature the figures are measured at
+    match = on_page(record["reference_page"], r"T0=(\d+(?:\.\d+)?)°C\((\d+)K\)", "reference temperature",
+                    record["reference_section"])
+    if match is not None:
+        if float(match.group(1)) != record["reference_celsius"]:
+            problems.append(f"reference temperature: the document gives {match.group(1)} C, "
+                            f"kits/{kit.name}.toml {record['reference_celsius']}")
+        evidence.append(f"T0 = {match.group(1)} C ({match.group(2)} K), {document}, Section "
+                        f"{record['reference_section']}, page {record['reference_page']}")
+
+    # the condition that defines the coefficients
+    formula = re.escape("R(T)=R(T0)*[1+TC1*(T-T0)+TC2*(T")
+    match = on_page(record["condition_page"], re.escape(_packed(record["condition"])) + r".*?" + formula,
+                    "measurement condition", record["condition_section"])
+    if match is not None:
+        evidence.append(f"{record['condition']}: R(T) = R(T0) [1 + TC1 (T - T0) + TC2 (T - T0)^2], "
+                        f"page {record['condition_page']}")
+    return problems, evidence
+
+
 # perunit.json
 
 def net_name(layer, multiple, length):
@@ -228,6 +383,7 @@ def perunit_from_lef(kit_name):
     if kit.name != "sg13g2":
         raise KitError(f"kit {kit.name} has no technology LEF reader here: the LEF path serves sg13g2 only")
     names = list(kit.config["metal_layers"])
+    tcs = metal_tc(kit)
     lef = lef_path()
     metals = read_metals(lef, names)
     itf = itf_path()
@@ -239,21 +395,24 @@ def perunit_from_lef(kit_name):
         for multiple in (1, 2):
             width = metal.width_um * multiple
             r, c = per_unit(metal, width)
+            c0 = end_capacitance(metal, width)
             layers.append({
                 "layer": metal.name, "width_um": round(width, 6), "r_ohm_per_um": r, "c_f_per_um": c,
-                "r0_ohm": 0.0, "c0_f": 0.0, "end_source": END_SOURCE,
-                "tc1": 0.0, "tc2": 0.0, "tc_source": TC_SOURCE, "fit_residual_pct": None, "source": str(lef),
+                "r0_ohm": 0.0, "c0_f": c0, "end_source": END_SOURCE, **tcs[metal.name],
+                "fit_residual_pct": None, "source": str(lef),
                 "rpersq_ohm": metal.rpersq_ohm, "itf_rpsq_ohm": sheets.get(metal.name), "itf_source": itf_note,
                 "hand": hand_figure(lef, metal.name, multiple)})
             for length in FITTED_LENGTHS + UNSEEN_LENGTHS:
                 nets.append({"name": net_name(metal.name, multiple, length), "layer": metal.name,
                              "width_um": round(width, 6), "length_um": length,
-                             "fitted": length in FITTED_LENGTHS, "r_ohm": r * length, "c_f": c * length})
+                             "fitted": length in FITTED_LENGTHS, "r_ohm": r * length, "c_f": c * length + c0})
 
     from .ngspice import run_record
     sources = [str(lef)] + ([str(itf)] if itf else [])
+    record = kit.config["metal_tc"]
     return {"kit": kit.name, "status": "complete", "run": run_record(f"graze wires-perunit {kit.name}"),
-            "sources": sources, "reference_celsius": REFERENCE_CELSIUS, "reference_source": REFERENCE_SOURCE,
+            "sources": sources,
+            "tc_document": {key: record[key] for key in ("document", "title", "revision", "section")},
             "layers": layers, "nets": nets}
 
 
@@ -274,5 +433,9 @@ def print_table(data):
         print(f"graze: {layer['layer']} {layer['width_um']:.2f} um: {layer['r_ohm_per_um']:.4g} ohm/um, "
               f"{layer['c_f_per_um'] * 1e15:.4g} fF/um (hand {layer['hand']['arithmetic']}), "
               f"RPERSQ {layer['rpersq_ohm']:g}, ITF RPSQ {itf if itf is not None else 'none'} ohm/sq", flush=True)
-    print(f"graze: r0 = c0 = 0 ({END_SOURCE}); tc1 = tc2 = 0 ({TC_SOURCE}); "
-          f"reference {data['reference_celsius']:g} C ({data['reference_source']})", flush=True)
+    first = data["layers"][0]
+    print(f"graze: c0 is {END_SOURCE}", flush=True)
+    for layer in {layer["layer"]: layer for layer in data["layers"]}.values():
+        print(f"graze: {layer['layer']}: tc1 {layer['tc1'] * 1e6:g} ppm/K, tc2 {layer['tc2']:g}, referred to "
+              f"{layer['reference_celsius']:g} C ({layer['tc_source']})", flush=True)
+    print(f"graze: reference: {first['reference_source']}", flush=True)

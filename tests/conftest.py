@@ -1,5 +1,6 @@
 # Test set-up
 
+import numbers
 import os
 import shutil
 from pathlib import Path
@@ -22,3 +23,27 @@ def copy_project(target):
 @pytest.fixture
 def project(tmp_path):
     return copy_project(tmp_path / "project")
+
+
+# refuse pytest.approx on values in seconds or farads without an explicit abs: its default absolute
+# tolerance of 1e-12 passes any two values of a femtofarad or a picosecond scale
+_approx = pytest.approx
+
+
+def _flat(value):
+    if isinstance(value, numbers.Number):
+        return [value]
+    if isinstance(value, dict):
+        return [item for entry in value.values() for item in _flat(entry)]
+    if isinstance(value, (list, tuple)):
+        return [item for entry in value for item in _flat(entry)]
+    return []
+
+
+def approx(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None and any(value != 0 and -1e-9 < value < 1e-9 for value in _flat(expected)):
+        raise ValueError(f"pytest.approx({expected!r}) needs abs= (abs=0 with rel=) on values this small")
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = approx

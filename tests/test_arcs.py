@@ -99,5 +99,5 @@ def test_slowest_state_where_two_states_cross(order):
     table, transitions, chosen = grid.table(0, "fall", slews, loads)
     picked = [[states[index]["A1"] for index in row] for row in chosen]
     assert picked == [[False, True], [False, True]]
-    assert table[0] == pytest.approx([13e-12, 35e-12])
-    assert transitions[1] == pytest.approx([3 * 12e-12, 3 * 36e-12])
+    assert table[0] == pytest.approx([13e-12, 35e-12], rel=1e-6, abs=0)
+    assert transitions[1] == pytest.approx([3 * 12e-12, 3 * 36e-12], rel=1e-6, abs=0)

@@ -22,20 +22,73 @@ def result(load, point, share=0.9):
 
 
 def test_figures_against_hand_calculation():
-    print("bench: medians 2.0 s and 6.0 s over 100 points give 0.04 s a point")
-    found = bench.figures([1.0, 3.0, 2.0], [7.0, 5.0, 6.0], [3.0, 3.6, 3.4], 100)
-    assert found["model_load"] == pytest.approx(2.0)
+    print("bench: loads read at 0.2 s and spans of 4.0 s over 100 points give 0.04 s a point")
+    found = bench.figures([0.2, 0.3, 0.1], [4.2, 5.3, 3.1], [3.0, 3.6, 3.4], 100)
+    assert found["model_load"] == pytest.approx(0.2)
     assert found["per_point"] == pytest.approx(0.04)
     assert found["analysis_per_point"] == pytest.approx(0.034)
     assert found["analysis_share"] == pytest.approx(0.85)
 
 
-@pytest.mark.parametrize("loads,points,analysis,count", [
-    ([], [5.0], [1.0], 10), ([1.0], [], [1.0], 10), ([1.0], [5.0], [], 10), ([1.0], [5.0], [1.0], 0),
-    ([5.0], [5.0], [1.0], 10), ([6.0], [5.0], [1.0], 10)])
-def test_figures_refuse_empty_or_inverted_runs(loads, points, analysis, count):
+@pytest.mark.parametrize("loads,done,analysis,count", [
+    ([], [], [], 10), ([1.0], [], [1.0], 10), ([1.0], [5.0], [], 10), ([1.0], [5.0], [1.0], 0),
+    ([5.0], [5.0], [1.0], 10), ([6.0], [5.0], [1.0], 10), ([1.0, 6.0], [5.0, 5.0], [1.0, 1.0], 10)])
+def test_figures_refuse_empty_or_inverted_runs(loads, done, analysis, count):
     with pytest.raises(ValueError):
-        bench.figures(loads, points, analysis, count)
+        bench.figures(loads, done, analysis, count)
+
+
+@pytest.mark.parametrize("loaded,done,process,ok", [
+    (0.2, 3.0, 3.1, True), (0.2, 3.0, 2.995, True), (0.2, 3.0, 2.9, False), (3.0, 0.2, 3.1, False),
+    (0.2, 0.2, 3.1, False)])
+def test_readings_must_rise_within_the_process(tmp_path, loaded, done, process, ok):
+    print(f"bench: readings {loaded} s and {done} s inside a process of {process} s")
+    if ok:
+        bench.check_readings(loaded, done, process, tmp_path)
+    else:
+        with pytest.raises(NgspiceError, match="not of this process"):
+            bench.check_readings(loaded, done, process, tmp_path)
+
+
+def test_stat_line_gives_user_plus_system(tmp_path):
+    tick = os.sysconf("SC_CLK_TCK")
+    path = tmp_path / "stat.txt"
+    path.write_text(f"4242 (ngspice) R 1 2 3 4 5 6 7 8 9 10 {3 * tick} {tick} 0 0 20 0 1 0\n")
+    assert bench.stat_seconds(path) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text", ["", "4242 (ngspice) R 1 2\n", "4242 (ngspice) R 1 2 3 4 5 6 7 8 9 10 x 1\n",
+                                  "no bracket here\n"])
+def test_stat_line_garbled_fails(tmp_path, text):
+    path = tmp_path / "stat.txt"
+    path.write_text(text)
+    with pytest.raises(NgspiceError):
+        bench.stat_seconds(path)
+
+
+def test_stat_line_missing_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="missing"):
+        bench.stat_seconds(tmp_path / "stat.txt")
+
+
+def test_readings_inside_ngspice_against_the_process(tmp_path):
+    print("bench: a small deck reads its own CPU twice inside ngspice")
+    deck = ("* readings\nr1 a 0 1k\nc1 a 0 1p\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.control\n"
+            "shell sh cpu.sh cpu_loaded.txt\ntran 1p 2u\nshell sh cpu.sh cpu_done.txt\nquit\n.endc\n.end\n")
+    seconds, _ = bench.cpu_run(tmp_path / "run", deck, "set num_threads=1\n")
+    loaded = bench.stat_seconds(tmp_path / "run" / "cpu_loaded.txt")
+    done = bench.stat_seconds(tmp_path / "run" / "cpu_done.txt")
+    bench.check_readings(loaded, done, seconds, tmp_path)
+    assert done > 0.5 * seconds
+
+
+def test_ngspice_time_out_fails(tmp_path, monkeypatch):
+    print("bench: a run past its time-out fails and names its log")
+    monkeypatch.setenv("GRAZE_PATIENCE", "0.0002")
+    deck = "* long\nr1 a 0 1k\nc1 a 0 1p\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.control\ntran 1p 100u\nquit\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="time-out") as caught:
+        bench.cpu_run(tmp_path / "run", deck, "set num_threads=1\n")
+    assert caught.value.log
 
 
 @pytest.mark.parametrize("kit,budget", sorted(bench.LOAD_BUDGETS.items()))

@@ -79,16 +79,16 @@ def test_fit_limits():
 
 
 def test_temperature_correction_met1():
-    print("extract: met1 resistance at 150 C and -55 C", flush=True)
+    print("extract: met1 resistance at 150 C and -55 C, referred to the model's tref", flush=True)
     tcs = metal_tcs(expand(RESISTOR_MODELS), ["met1"])["met1"]
-    assert tcs == {"tc1": 3.179e-3, "tc2": 3.094e-7}
-    record = {"layer": "met1", **tcs}
+    assert tcs == {"tc1": 3.179e-3, "tc2": 3.094e-7, "tref": 30.0}
+    record = {"layer": "met1", "tc1": tcs["tc1"], "tc2": tcs["tc2"], "reference_celsius": tcs["tref"]}
 
-    # 100 x (1 + 3.179e-3 x 125 + 3.094e-7 x 125^2) = 100 x (1 + 0.397375 + 0.004834) = 140.221 ohm
-    assert resistance_at(record, 100.0, 150.0) == pytest.approx(140.221, rel=1e-3)
+    # 100 x (1 + 3.179e-3 x 120 + 3.094e-7 x 120^2) = 100 x (1 + 0.38148 + 0.0044554) = 138.5935 ohm
+    assert resistance_at(record, 100.0, 150.0) == pytest.approx(138.5935, rel=1e-6)
 
-    # 100 x (1 - 3.179e-3 x 80 + 3.094e-7 x 80^2) = 100 x (1 - 0.25432 + 0.00198) = 74.766 ohm
-    assert resistance_at(record, 100.0, -55.0) == pytest.approx(74.766, rel=1e-3)
+    # 100 x (1 - 3.179e-3 x 85 + 3.094e-7 x 85^2) = 100 x (1 - 0.270215 + 0.0022354) = 73.2020 ohm
+    assert resistance_at(record, 100.0, -55.0) == pytest.approx(73.2020, rel=1e-5)
 
 
 def test_temperature_correction_needs_tc():
@@ -104,7 +104,7 @@ def test_hand_figure_met2():
     assert figures["width_um"] == 0.14
     hand = hand_figures("met2", figures["width_um"], figures, tech)
     assert hand["arithmetic"] == "17.5 x 0.14 + 2 x 37.76 = 78.0 aF/um"
-    assert hand["c_f_per_um"] == pytest.approx(78.0e-18, rel=1e-3)
+    assert hand["c_f_per_um"] * 1e18 == pytest.approx(78.0, rel=1e-3)
     assert hand["r_ohm_per_um"] == pytest.approx(0.125 / 0.14, rel=1e-9)
 
 

@@ -20,7 +20,7 @@ def test_recovers_line():
     delays = [2000.0 * (30e-15 + load) for load in loads]
     rsw, cout = fit_line(loads, delays)
     assert rsw == pytest.approx(2000.0, rel=1e-3)
-    assert cout == pytest.approx(30e-15, rel=1e-3)
+    assert cout == pytest.approx(30e-15, rel=1e-3, abs=0)
 
 
 def test_refuses_two_loads():
@@ -32,7 +32,7 @@ def test_reference_slew_is_fixed_point():
     slews, loads = [0.01e-9, 1e-9], [1e-15, 100e-15]
     transitions = [[0.02e-9, 0.5e-9], [0.04e-9, 0.6e-9]]
     slew = reference_slew(slews, loads, transitions, 1e-15)
-    assert slew == pytest.approx(0.02e-9 + 0.02 * (slew - 0.01e-9) / 0.99, rel=1e-4)
+    assert slew == pytest.approx(0.02e-9 + 0.02 * (slew - 0.01e-9) / 0.99, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("kit_name, corner, cell", [
@@ -120,12 +120,12 @@ def test_fit_record(states, monkeypatch, tmp_path):
         assert set(record) >= {"arc", "sense", "edge", "stage", "cin_f", "reference_slew_s", "rsw_ohm", "cout_f",
                                "width_um", "rsw_width_ohm_um", "two_point_rsw_ohm", "two_point_loads_f",
                                "two_point_delays_s", "loads_f", "delays_s", "errors_pct"}
-        assert record["two_point_loads_f"] == pytest.approx([4 * CIN, 16 * CIN])
-        assert record["two_point_delays_s"] == pytest.approx([weak * (COUT + 4 * CIN), weak * (COUT + 16 * CIN)])
+        assert record["two_point_loads_f"] == pytest.approx([4 * CIN, 16 * CIN], rel=1e-6, abs=0)
+        assert record["two_point_delays_s"] == pytest.approx([weak * (COUT + 4 * CIN), weak * (COUT + 16 * CIN)], rel=1e-6, abs=0)
         assert record["two_point_rsw_ohm"] == pytest.approx(weak)
         assert record["edge_factor"] == pytest.approx(math.log(4))
         assert record["redge_ohm"] == pytest.approx(weak / 2, rel=1e-6)
-        assert record["cpar_f"] == pytest.approx(CPAR, rel=1e-6)
+        assert record["cpar_f"] == pytest.approx(CPAR, rel=1e-6, abs=0)
         assert record["two_point_redge_ohm"] == pytest.approx(weak / 2)
         assert record["width_um"] == pytest.approx(widths[record["edge"]], rel=1e-9)
         assert record["rsw_width_ohm_um"] == pytest.approx(record["rsw_ohm"] * widths[record["edge"]], rel=1e-9)

@@ -9,8 +9,9 @@ import numpy
 import pytest
 
 from grazespan.checks.inversion import STEPS, GateError, bound_mv, gate, pending_line
-from grazespan.inversion import (FIGURE, ScalingError, analyse, check_result, crossing, find_brackets, load_result,
-                                 pattern_of, read_result, slowest_arc, write_plot, write_report)
+from grazespan.inversion import (FIGURE, ScalingError, analyse, change_per_100k, check_result, crossing, find_brackets,
+                                 kit_pair, kit_table_delay, load_result, pattern_of, read_result, slowest_arc,
+                                 write_plot, write_report)
 from grazespan.records import ReportError
 
 CASES = Path(__file__).parent / "cases"
@@ -151,7 +152,7 @@ def test_tc_is_the_delay_difference_over_165_kelvin():
     delay = {(point["temp"], point["vdd"]): point.get("delay_s") for point in fall["points"]}
     curve = dict(figure(analyse(data), "A-Y/negative_unate/fall")["curve"])
     print(f"fall TC at 0.8 V: {curve[0.8] / PS:+.4f} ps/K")
-    assert curve[0.8] == pytest.approx((delay[125.0, 0.8] - delay[-40.0, 0.8]) / 165.0, rel=1e-12)
+    assert curve[0.8] == pytest.approx((delay[125.0, 0.8] - delay[-40.0, 0.8]) / 165.0, rel=1e-12, abs=0)
 
 
 # Missing or garbled results
@@ -192,7 +193,8 @@ def _point_below_stop(data):
 def _point_after_no_switch(data):
     data["supplies"].append(0.55)
     rise = data["arcs"][0]
-    rise["points"].append({"temp": -40.0, "vdd": 0.55, "status": "switch", "delay_s": 1e-9, "slew_s": 1e-9})
+    rise["points"].append({"temp": -40.0, "vdd": 0.55, "status": "switch", "delay_s": 1e-9, "slew_s": 1e-9,
+                           "input_slew_s": 1e-9, "repeats": 1})
 
 
 def _gap(data):
@@ -265,20 +267,38 @@ def test_failed_run_is_a_result():
 
 # Slowest arc
 
-def two_arcs(first, second, top=1.0):
-    """A two-arc result whose arcs have the given rise and fall delays at the top supply and 27 C."""
-    supplies, temperatures = [top, top - 0.05], [-55.0, -40.0, 27.0, 125.0, 150.0]
-    arcs = []
-    for label, (rise, fall) in (("A-Y", first), ("B-Y", second)):
-        for edge, delay in (("rise", rise), ("fall", fall)):
-            points = [{"temp": temp, "vdd": vdd, "status": "switch", "delay_s": delay * (1 + 0.001 * temp) / vdd,
-                       "slew_s": 2 * delay} for temp in temperatures for vdd in supplies]
-            arcs.append({"arc": label, "sense": "negative_unate", "edge": edge, "points": points})
+TEMPERATURES = [-55.0, -40.0, 27.0, 125.0, 150.0]
+
+
+def synthetic(delay, supplies, labels=("A-Y",), fixed=None, nominal=None, highest=None, extended=False):
+    """A complete result whose settled delays are delay(label, edge, temp, vdd), and fixed-slew ones fixed(...)."""
+    fixed = fixed or delay
+    grids = {}
+    for name, source in (("arcs", delay), ("fixed", fixed)):
+        grids[name] = []
+        for label in labels:
+            for edge in ("rise", "fall"):
+                points = [{"temp": temp, "vdd": vdd, "status": "switch", "delay_s": source(label, edge, temp, vdd),
+                           "slew_s": 50e-12, "input_slew_s": 50e-12, "repeats": 1}
+                          for temp in TEMPERATURES for vdd in supplies]
+                grids[name].append({"arc": label, "sense": "negative_unate", "edge": edge, "points": points})
+    nominal = supplies[0] if nominal is None else nominal
     return {"kit": "sky130", "cell": "sky130_fd_sc_hd__nand2_1", "status": "complete",
             "run": {"command": "synthetic", "date": "2001-02-03", "graze_span": "0.0.7", "ngspice": "ngspice-41"},
-            "extrapolated_celsius": [-55.0, 150.0], "reference": {"slew_rule": "synthetic", "load_f": 1e-14,
-                                                                   "slews_s": {}},
-            "temperatures": temperatures, "supplies": supplies, "arcs": arcs}
+            "extrapolated_celsius": [-55.0, 150.0],
+            "reference": {"slew_rule": "synthetic", "fixed_rule": "synthetic", "load_f": 1e-14, "slews_s": {},
+                          "repeats": 4},
+            "temperatures": TEMPERATURES, "supplies": list(supplies), "nominal_v": nominal,
+            "highest_v": supplies[0] if highest is None else highest, "extended": extended,
+            "kit_comparison": {"status": "not_shipped", "reason": "the synthetic kit ships one typical table"},
+            "cost": {"total_cpu_s": 1.0}, **grids}
+
+
+def two_arcs(first, second, top=1.0):
+    """A two-arc result whose arcs have the given rise and fall delays at the top supply and 27 C."""
+    delays = {"A-Y": dict(zip(("rise", "fall"), first)), "B-Y": dict(zip(("rise", "fall"), second))}
+    return synthetic(lambda label, edge, temp, vdd: delays[label][edge] * (1 + 0.001 * temp) / vdd,
+                     [top, top - 0.05], ("A-Y", "B-Y"))
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -305,12 +325,12 @@ def test_slowest_arc_of_a_case():
     assert slowest_arc(data)["arc"] == "B-Y"
 
 
-def test_slowest_arc_must_switch_at_the_top():
+def test_slowest_arc_must_switch_at_nominal():
     data = two_arcs((40e-12, 30e-12), (36e-12, 30e-12))
     fall = data["arcs"][1]
     fall["points"] = [point for point in fall["points"] if point["temp"] != 27.0]
-    fall["points"].append({"temp": 27.0, "vdd": 1.0, "status": "no_switch"})
-    print("A-Y fall does not switch at the top supply and 27 C")
+    fall["points"].append({"temp": 27.0, "vdd": 1.0, "status": "no_switch", "input_slew_s": 50e-12, "repeats": 0})
+    print("A-Y fall does not switch at the nominal supply and 27 C")
     with pytest.raises(ScalingError, match="does not switch"):
         slowest_arc(check_result(data))
 
@@ -361,7 +381,7 @@ def test_gate_midpoint_interpolation_at_the_bound(bound, offset_mv, expected, ha
     record = gate(bracket_of(high, 1 * PS, low, -1 * PS), tc_at)
     print(f"true zero {zero:.3f} V, {half} half: grid {record['grid_difference_mv']:+.2f} mV, after the midpoint "
           f"{record['interpolated_v']:.4f} V, {record['difference_mv']:+.2f} mV, {record['result']}")
-    assert record["midpoint_added"] and record["midpoint_tc_s_per_k"] == pytest.approx(middle_tc)
+    assert record["midpoint_added"] and record["midpoint_tc_s_per_k"] == pytest.approx(middle_tc, rel=1e-6, abs=0)
     assert abs(record["grid_difference_mv"]) > bound
     assert record["interpolated_v"] == pytest.approx(target, abs=1e-9)
     assert abs(record["difference_mv"]) == pytest.approx(bound + offset_mv, abs=0.2)
@@ -510,7 +530,8 @@ def test_report_and_plot(tmp_path):
     assert "not run" in sky130
     assert "scaling run failed: point s12 printed nothing" in sky130
     assert re.search(r"\b[Yy]ou\b", text)
-    rows = [line for line in sky130.splitlines() if line.startswith("| sky130_fd_sc_hd__inv_1 ")]
+    table = sky130.split("### ")[0]
+    rows = [line for line in table.splitlines() if line.startswith("| sky130_fd_sc_hd__inv_1 ")]
     assert len(rows) == 3
     assert rows[-1].split(" | ")[2] == "mean of rise and fall"
     assert rows[-1].split(" | ")[7] == "pass"
@@ -555,3 +576,202 @@ def test_report_of_a_kit_whose_runs_failed(tmp_path):
     print(text.split("## sky130")[1])
     assert "The failed sky130 runs hold no run record." in text
     assert "| sky130_fd_sc_hd__clkbuf_4 | scaling run failed: point s12 printed nothing" in text
+
+
+# Whole-grid signs and the fixed-slew column
+
+def tc_sign(sign):
+    """Delays whose TC has the given sign at every supply."""
+    return lambda label, edge, temp, vdd: 40e-12 / vdd * (1 + sign * 0.002 * (temp - 27.0))
+
+
+@pytest.mark.parametrize("sign, extended, expected", [
+    (-1, True, "inverted at every supply of the grid, TC is negative from 1.950 V to 1.600 V, so the inversion "
+               "supply lies above 1.950 V (the kit's highest supply)"),
+    (-1, False, "inverted at every supply of the grid, TC is negative from 1.800 V to 1.600 V, so the inversion "
+                "supply lies above 1.800 V (the kit's highest supply)"),
+    (1, False, "no inversion on the grid, TC is positive from 1.800 V to 1.600 V"),
+])
+def test_one_sign_over_the_grid(tmp_path, sign, extended, expected):
+    supplies = [1.95, 1.9, 1.85, 1.8, 1.75, 1.7, 1.65, 1.6] if extended else [1.8, 1.75, 1.7, 1.65, 1.6]
+    data = synthetic(tc_sign(sign), supplies, nominal=1.8, highest=1.95 if extended else 1.8, extended=extended)
+    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__nand2_1 | A-Y")]
+    print(rows[0])
+    assert len(rows) == 3
+    for row in rows:
+        columns = row.split(" | ")
+        assert columns[3] == expected
+        assert columns[7] == "no bracket to bisect"
+        assert columns[8] == ("inverted over the grid" if sign < 0 else "none on the grid")
+    assert "no inversion to bisect" not in text
+
+
+def test_fixed_slew_column_has_its_own_inversion(tmp_path):
+    supplies = [1.0, 0.95, 0.9, 0.85, 0.8]
+
+    def settled(label, edge, temp, vdd):
+        return 40e-12 / vdd * (1 + 0.002 * (vdd - 0.88) * (temp - 27.0))
+
+    def fixed(label, edge, temp, vdd):
+        return 40e-12 / vdd * (1 + 0.002 * (vdd - 0.93) * (temp - 27.0))
+
+    data = synthetic(settled, supplies, fixed=fixed)
+    result = analyse(data)
+    cell = figure(result, FIGURE)
+    settled_vdd, fixed_vdd = cell["brackets"][0]["inversion_vdd"], cell["fixed"]["brackets"][0]["inversion_vdd"]
+    print(f"settled {settled_vdd:.4f} V, fixed {fixed_vdd:.4f} V")
+    assert cell["brackets"][0]["inversion_vdd"] == pytest.approx(0.88, abs=0.002)
+    assert cell["fixed"]["brackets"][0]["inversion_vdd"] == pytest.approx(0.93, abs=0.002)
+    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| ") and "mean of rise and fall" in line)
+    columns = row.split(" | ")
+    print(row)
+    assert columns[8] == f"{cell['fixed']['brackets'][0]['inversion_vdd']:.3f} V"
+    shift = (cell["brackets"][0]["inversion_vdd"] - cell["fixed"]["brackets"][0]["inversion_vdd"]) * 1000
+    assert columns[9] == f"{shift:+.1f}" and shift < -40
+
+
+def _drop_fixed(data):
+    del data["fixed"]
+
+
+def _fixed_lacks_an_edge(data):
+    data["fixed"] = data["fixed"][:1]
+
+
+def _no_repeats(data):
+    del data["arcs"][0]["points"][0]["repeats"]
+
+
+def _too_many_repeats(data):
+    data["arcs"][0]["points"][0]["repeats"] = 5
+
+
+def _no_input_slew(data):
+    del data["fixed"][0]["points"][0]["input_slew_s"]
+
+
+def _no_comparison(data):
+    del data["kit_comparison"]
+
+
+def _comparison_lacks_a_row(data):
+    data["kit_comparison"]["rows"] = data["kit_comparison"]["rows"][:1]
+
+
+def _comparison_garbled(data):
+    data["kit_comparison"]["rows"][0]["kit"][1]["delay_s"] = "61"
+
+
+def _no_cost(data):
+    del data["cost"]
+
+
+def _top_not_nominal(data):
+    data["nominal_v"] = 0.95
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_drop_fixed, "no fixed-slew grid"),
+    (_fixed_lacks_an_edge, "the fixed-slew grid holds"),
+    (_no_repeats, "repeats None"),
+    (_too_many_repeats, "repeats 5"),
+    (_no_input_slew, "no input slew"),
+    (_no_comparison, "kit comparison is missing"),
+    (_comparison_lacks_a_row, "not every arc and edge"),
+    (_comparison_garbled, "lacks a slew, load or delay"),
+    (_no_cost, "CPU time"),
+    (_top_not_nominal, "not at 0.95 V"),
+])
+def test_garbled_new_fields_fail(spoil, message):
+    data = case(INV_1)
+    spoil(data)
+    print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
+    with pytest.raises(ReportError, match=message):
+        check_result(data, "spoilt case")
+
+
+# Kit tables
+
+KIT_LIB = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    from grazespan.kit import Kit
+    return Kit("sky130")
+
+
+def test_kit_table_by_hand(sky130):
+    # sky130_fd_sc_hd__inv_1 A to Y cell_rise at tt_025C_1v80, rows 3 and 4 (slew), columns 3 and 4 (load), in ns
+    slews, loads = (0.0531329, 0.1224740), (0.0035653300, 0.0095206200)
+    corner = {(0, 0): 0.0566328, (0, 1): 0.0903158, (1, 0): 0.0847049, (1, 1): 0.1211221}
+    slew, load = 0.08, 0.006
+    u = (slew - slews[0]) / (slews[1] - slews[0])
+    v = (load - loads[0]) / (loads[1] - loads[0])
+    hand = ((1 - u) * (1 - v) * corner[0, 0] + (1 - u) * v * corner[0, 1] + u * (1 - v) * corner[1, 0]
+            + u * v * corner[1, 1]) * 1e-9
+    found = kit_table_delay(KIT_LIB, "sky130_fd_sc_hd__inv_1", "A-Y", "negative_unate", "rise", slew * 1e-9,
+                            load * 1e-12, sky130.thresholds("tt_025C_1v80"))
+    print(f"kit inv_1 cell_rise at 80 ps and 6 fF: {found['delay_s'] * 1e12:.4f} ps, by hand {hand * 1e12:.4f} ps")
+    assert found["delay_s"] == pytest.approx(hand, rel=1e-6, abs=0)
+    assert found["kit_slew_index_s"] == pytest.approx(80e-12, rel=1e-9, abs=0)
+
+
+def test_kit_table_with_its_own_slew_definition(sky130):
+    # A 120 ps slew (20% to 80%) is a 200 ps ramp, whose 10% to 90% time of 160 ps over a derate of 0.5 is an
+    # index of 320 ps. At 6 fF, halfway between the loads: (31 + 0.68 * 24 + 57 + 0.68 * 26) / 2 = 61.0 ps.
+    found = kit_table_delay(CASES / "kit_table_derate.lib", "derate_inv", "A-Y", "negative_unate", "rise", 120e-12,
+                            6e-15, sky130.thresholds("tt_025C_1v80"))
+    print(f"kit_table_derate: index {found['kit_slew_index_s'] * 1e12:.2f} ps, delay {found['delay_s'] * 1e12:.3f} ps")
+    assert found["kit_slew_index_s"] == pytest.approx(320e-12, rel=1e-9, abs=0)
+    assert found["delay_s"] == pytest.approx(61.0e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("path, cell, label, sense, edge, message", [
+    (CASES / "kit_table_derate.lib", "derate_inv", "A-Y", "negative_unate", "fall", "no cell_fall table"),
+    (CASES / "kit_table_derate.lib", "derate_inv", "A-Y", "positive_unate", "rise", "0 timing groups"),
+    (CASES / "kit_table_derate.lib", "derate_nand", "A-Y", "negative_unate", "rise", "not in"),
+    (CASES / "kit_table_missing.lib", "derate_inv", "A-Y", "negative_unate", "rise", "No such file"),
+    (CASES / "header_garbled.lib", "derate_inv", "A-Y", "negative_unate", "rise", "unbalanced"),
+])
+def test_missing_kit_table_fails(sky130, path, cell, label, sense, edge, message):
+    print(f"{path.name} {cell} {label} {sense} {edge}: expecting {message!r}")
+    with pytest.raises(ScalingError, match=message):
+        kit_table_delay(path, cell, label, sense, edge, 100e-12, 5e-15, sky130.thresholds("tt_025C_1v80"))
+
+
+def test_kit_pairs(sky130):
+    from grazespan.kit import Kit
+    pair = kit_pair(sky130)
+    other = kit_pair(Kit("sg13g2"))
+    print(f"sky130: {pair['status']} {pair.get('temperatures')}; sg13g2: {other['status']}, {other.get('reason')}")
+    assert pair["status"] == "compared" and pair["temperatures"] == [25.0, 100.0] and pair["vdd"] == 1.8
+    assert [Path(path).name for path in pair["files"]] == ["sky130_fd_sc_hd__tt_025C_1v80.lib",
+                                                           "sky130_fd_sc_hd__tt_100C_1v80.lib"]
+    assert other["status"] == "not_shipped" and "25 C only" in other["reason"]
+
+
+def test_change_per_100k_by_hand():
+    # 100 ps at 25 C to 106 ps at 100 C is 6% over 75 K, so 8% per 100 K; the other order is -5.66% per 100 K
+    rising = change_per_100k([100e-12, 106e-12], [25.0, 100.0])
+    falling = change_per_100k([106e-12, 100e-12], [25.0, 100.0])
+    print(f"{rising:.4f} and {falling:.4f} %/100 K")
+    assert change_per_100k([100e-12, 106e-12], [25.0, 100.0]) == pytest.approx(8.0)
+    assert change_per_100k([106e-12, 100e-12], [25.0, 100.0]) == pytest.approx(-6 / 106 * 100 * 100 / 75)
+
+
+def test_kit_comparison_in_the_report(tmp_path):
+    data = read_result(INV_1)
+    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    section = text.split("### Delay change from 25 C to 100 C against the kit")[1]
+    row = next(line for line in section.splitlines()
+               if line.startswith("| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise"))
+    print(row)
+    entry = data["kit_comparison"]["rows"][0]
+    ours = (entry["project_delay_s"][1] / entry["project_delay_s"][0] - 1) * 100 * 100 / 75
+    theirs = (entry["kit"][1]["delay_s"] / entry["kit"][0]["delay_s"] - 1) * 100 * 100 / 75
+    columns = row.strip("| ").split(" | ")
+    assert columns[7] == f"{ours:+.2f}" and columns[10] == f"{theirs:+.2f}"
+    assert columns[11] == f"{ours - theirs:+.2f}"

@@ -1,10 +1,12 @@
 # Kit and threshold tests
 
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from grazespan.kit import Kit, KitError, read_thresholds
+from grazespan.kit import Kit, KitError, read_thresholds, section_text
+from grazespan.stamp import stamp_lines
 
 CASES = Path(__file__).parent / "cases"
 
@@ -50,3 +52,75 @@ def test_unknown_kit_key_fails(project, monkeypatch):
     kit_file.write_text(text.replace('models = ', 'model = '))
     with pytest.raises(KitError, match="missing keys \\['models'\\]"):
         Kit("sg13g2")
+
+
+# one-section copies of a model library
+
+MODELS = CASES / "models" / "two_sections.lib.spice"
+
+
+def test_section_copy_holds_one_section_with_absolute_includes():
+    print("kit: the tt copy of a two-section library holds tt alone")
+    text = section_text(MODELS, "tt")
+    assert ".lib tt" in text and ".endl tt" in text
+    assert "params_ss" not in text and ".lib ss" not in text
+    assert f".include {MODELS.parent / 'continuous' / 'params_tt.spice'}" in text
+    assert f".lib {MODELS.parent / 'continuous' / 'shared.lib.spice'} nom" in text
+
+
+def test_section_copy_of_a_missing_section_fails():
+    with pytest.raises(KitError, match="no complete section 'ff'"):
+        section_text(MODELS, "ff")
+
+
+def test_section_copy_with_a_missing_include_fails(tmp_path):
+    library = tmp_path / "broken.lib.spice"
+    library.write_text(".lib tt\n.include continuous/absent.spice\n.endl tt\n")
+    with pytest.raises(KitError, match="line 2: .*absent.spice is missing"):
+        section_text(library, "tt")
+
+
+def test_section_copy_without_its_end_fails(tmp_path):
+    library = tmp_path / "cut.lib.spice"
+    library.write_text(".lib tt\n.param corner_factor=1\n")
+    with pytest.raises(KitError, match="no complete section 'tt'"):
+        section_text(library, "tt")
+
+
+def test_sky130_decks_read_the_copy_and_the_stamp_covers_it(project, monkeypatch):
+    print("kit: sky130 decks name build/models/sky130/tt.lib.spice, which the stamp lists")
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    kit = Kit("sky130")
+    copy = project / "build" / "models" / "sky130" / "tt.lib.spice"
+    assert kit.model_lines("tt_025C_1v80") == [f".lib {copy} tt"]
+    text = copy.read_text()
+    assert text.count(".lib ") == 1 and "models_fet.spice" in text
+    assert str(copy.relative_to(project)) in "\n".join(stamp_lines(kit, []))
+
+    # a copy damaged by hand is rewritten from the kit's file
+    copy.write_text("* damaged\n")
+    kit.model_lines("tt_025C_1v80")
+    assert copy.read_text() == text
+
+
+def test_section_copy_loads_bit_identical_to_the_kit_library(tmp_path):
+    print("kit: one inverter point through the copy and through the kit's whole library")
+    kit = Kit("sky130")
+    copy = kit.section_copy("tt")
+    results = []
+    for models in (f".lib {copy} tt", f".lib {kit.models_file()} tt"):
+        deck = ["* copy against library", models,
+                "xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                "xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                "vdd vdd 0 1.8", "vin in 0 pulse(0 1.8 10p 20p 20p 200p 400p)", "cl out 0 5f",
+                ".control", "tran 0.5p 300p", "meas tran tfall when v(out)=0.9 fall=1",
+                "print tfall", "quit", ".endc", ".end"]
+        folder = tmp_path / f"run{len(results)}"
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(kit.spiceinit())
+        (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        found = [line for line in process.stdout.splitlines() if line.strip().startswith("tfall")]
+        assert process.returncode == 0 and found, process.stdout[-2000:] + process.stderr[-2000:]
+        results.append(found[0])
+    assert results[0] == results[1]

@@ -2,6 +2,9 @@
 
 import os
 import shutil
+import signal
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -31,13 +34,23 @@ def cut_shipped(target, cells):
     return target
 
 
-def stub_path(tmp_path, monkeypatch, mode):
-    """Put the stand-in yosys first on PATH."""
+def stub_path(tmp_path, monkeypatch, mode, tool="yosys", stub="yosys_stub.sh"):
+    """Put a stand-in tool first on PATH."""
     folder = tmp_path / "bin"
     folder.mkdir()
-    shutil.copy(CASES / "yosys_stub.sh", folder / "yosys")
+    shutil.copy(CASES / stub, folder / tool)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setenv("YOSYS_STUB", mode)
+    monkeypatch.setenv("YOSYS_ABC_STUB", mode)
+
+
+def only_on_path(tmp_path, monkeypatch, *names):
+    """A PATH that holds the named tools and nothing else."""
+    folder = tmp_path / "only"
+    folder.mkdir()
+    for name in names:
+        (folder / name).symlink_to(shutil.which(name))
+    monkeypatch.setenv("PATH", str(folder))
 
 
 # Libraries refused before Yosys runs
@@ -96,9 +109,52 @@ def test_yosys_missing_fails(tmp_path, monkeypatch):
 def test_yosys_exit_status_fails(tmp_path, monkeypatch):
     print("mapping with a stand-in yosys that exits with status 2")
     stub_path(tmp_path, monkeypatch, "exit")
-    with pytest.raises(MappingError, match="test_gates.lib: yosys exited with status 2: no ERROR line"):
+    with pytest.raises(MappingError, match="test_gates.lib: yosys exited with status 2 on synth.ys: no ERROR line"):
         check_mapping(CASES / "test_gates.lib", tmp_path / "run")
-    assert "yosys stub: -s map.ys" in (tmp_path / "run" / "yosys.log").read_text()
+    assert "yosys stub: -s synth.ys" in (tmp_path / "run" / "synth.log").read_text()
+
+
+def test_yosys_abc_missing_fails(tmp_path, monkeypatch):
+    print("mapping with yosys on the path but not yosys-abc")
+    only_on_path(tmp_path, monkeypatch, "yosys")
+    with pytest.raises(MappingError, match="yosys-abc is not on the path, so .*test_gates.lib was not mapped "
+                                           r"\(see .*abc.log\)"):
+        check_mapping(CASES / "test_gates.lib", tmp_path / "run")
+    assert "yosys-abc is not on the path" in (tmp_path / "run" / "abc.log").read_text()
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("error", r"yosys-abc exited with status 0: \*\* cmd error: aborting 'source abc.script'"),
+    ("empty", "yosys-abc wrote no mapped netlist mapped.blif"),
+    ("silent", "yosys-abc wrote no mapped netlist mapped.blif"),
+])
+def test_yosys_abc_failure_fails(tmp_path, monkeypatch, mode, message):
+    print(f"mapping with a stand-in yosys-abc that exits with status 0 ({mode})")
+    stub_path(tmp_path, monkeypatch, mode, "yosys-abc", "yosys_abc_stub.sh")
+    with pytest.raises(MappingError, match=message) as error:
+        check_mapping(CASES / "test_gates.lib", tmp_path / "run")
+    print(f"refused: {error.value}")
+    assert "abc.log" in str(error.value)
+    assert "yosys-abc stub: -s -F abc.script" in (tmp_path / "run" / "abc.log").read_text()
+    assert not (tmp_path / "run" / "prove.log").exists()
+
+
+@pytest.mark.parametrize("tool", ["yosys", "yosys-abc"])
+def test_tool_time_out_fails_the_mapping(tmp_path, monkeypatch, tool):
+    print(f"mapping with a {tool} that sleeps past a time-out cut to a fraction of a second")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    stub = folder / tool
+    stub.write_text("#!/bin/sh\nsleep 30\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("GRAZE_PATIENCE", "0.001")
+    log = tmp_path / "run" / ("synth.log" if tool == "yosys" else "abc.log")
+    with pytest.raises(MappingError, match=f"{tool} ran past its time-out of .* s, so .*test_gates.lib was not "
+                                           f"mapped \\(see {log}\\)") as error:
+        check_mapping(CASES / "test_gates.lib", tmp_path / "run")
+    print(f"refused: {error.value}")
+    assert "stopped after its time-out" in log.read_text()
 
 
 @pytest.mark.parametrize("line", [
@@ -110,6 +166,26 @@ def test_yosys_exit_status_fails(tmp_path, monkeypatch):
 def test_log_problem_lines_are_found(line):
     print(f"scanning a log holding {line!r}")
     assert mapping.log_problems(f"3. Executing ABC pass\n{line}\nequiv_status -assert\n") == [line]
+
+
+@pytest.mark.parametrize("line", [
+    "** cmd error: unknown command '&nfx'",
+    'Cannot open input file "missing.blif". ',
+    "Error: The network is not combinational.",
+    "yosys-abc: src/map/mio/mioUtils.c:1: Mio_Func: Assertion `0' failed.",
+])
+def test_abc_problem_lines_are_found(line):
+    print(f"scanning an ABC log holding {line!r}")
+    assert mapping.abc_problems(f"abc - > &nf\n{line}\nabc - > &put\n") == [line.strip()]
+
+
+def test_clean_abc_log_has_no_problem():
+    print("scanning an ABC log whose echoed commands and library path hold the words error and failed")
+    library = Path("/tmp/test_error_failed0/cut.lib")
+    text = (f'abc - > read_lib -w "{library}"\nParsing finished successfully.\n'
+            f'Library "cut" from "{library}" has 3 cells (0 skipped).\nabc - > read_blif error.blif\n'
+            'Warning: The network is combinational (run "fraig" or "fraig_sweep").\n')
+    assert mapping.abc_problems(text, library) == []
 
 
 def test_clean_log_has_no_problem():
@@ -139,8 +215,27 @@ def test_test_gates_map_and_prove(tmp_path):
     print(f"mapped: {mapping.describe(result.cells)}")
     assert result.verdict == "equivalent"
     assert set(result.cells) <= {"test_inv", "test_buf", "test_nand2"}
-    for name in ("map.ys", "yosys.log", "stat.json", "mapped.v"):
+    for name in mapping.OUTPUTS:
         assert (tmp_path / "run" / name).is_file(), name
+    assert "yosys-abc" not in (tmp_path / "run" / "synth.log").read_text()
+
+
+# the cells that `abc -liberty` gave inside Yosys 0.69, before ABC ran in its own process
+ABC_LIBERTY_CELLS = [
+    pytest.param(None, {"test_inv": 21, "test_nand2": 22}, id="test_gates"),
+    pytest.param(("inv_1", "buf_1", "nand2_1"), {PREFIX + "inv_1": 21, PREFIX + "nand2_1": 22},
+                 id="inv_1+buf_1+nand2_1"),
+    pytest.param(("clkbuf_4", "a21oi_2", "mux2_1", "inv_1", "nand2_1"),
+                 {PREFIX + "a21oi_2": 3, PREFIX + "inv_1": 16, PREFIX + "nand2_1": 17}, id="five_sky130_cells"),
+]
+
+
+@pytest.mark.parametrize("cells, expected", ABC_LIBERTY_CELLS)
+def test_mapping_keeps_the_cells_of_abc_liberty(tmp_path, cells, expected):
+    library = cut_shipped(tmp_path / "cut.lib", cells) if cells else CASES / "test_gates.lib"
+    result = check_mapping(library, tmp_path / "run")
+    print(f"mapped: {mapping.describe(result.cells)}, abc -liberty gave {mapping.describe(expected)}")
+    assert result.cells == expected
 
 
 def test_wrong_gold_fails_equivalence(tmp_path):
@@ -195,6 +290,39 @@ def test_merged_library_maps(tmp_path, folder):
     assert result.verdict == "equivalent"
 
 
+# A mapping that cannot hang
+
+def sky130_tt(target):
+    """Merge the installed cells of lib/sky130/tt_025C_1v80 into target."""
+    folder = root() / "lib" / "sky130" / "tt_025C_1v80"
+    return merge("sky130", "tt_025C_1v80", sorted(folder.glob("*.lib")), target)
+
+
+def test_mapping_without_term_and_with_tmpdir_in_the_run_folder_finishes(project):
+    # Yosys 0.69's coprocess protocol with yosys-abc hung every time here, with both asleep at 0% CPU
+    shutil.copytree(root() / "yosys", project / "yosys")
+    library = sky130_tt(project / "build" / "lib" / "sky130" / "tt_025C_1v80.lib")
+    scratch = project / "build" / "runs" / "mapping" / "sky130" / "tt_025C_1v80" / "tmp"
+    scratch.mkdir(parents=True)
+    environment = {"PATH": os.environ["PATH"], "TMPDIR": str(scratch)}
+    command = [sys.executable, "-m", "grazespan.cli", "map", str(library), str(CASES / "test_gates.lib")]
+    print(f"running {' '.join(command)} with only {environment}, as under env -i")
+
+    # a hang fails this test after two minutes, with the tools it started ended
+    process = subprocess.Popen(command, cwd=project, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=120)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+        pytest.fail(f"graze map hung without TERM and with TMPDIR in the run folder:\n{output}")
+    print(output, end="")
+    assert process.returncode == 0
+    assert "tt_025C_1v80.lib: equivalent, " in output and "test_gates.lib: equivalent, " in output
+    assert "graze: 2 of 2 libraries" in output
+
+
 # Command
 
 def test_command_maps_each_library_and_fails_on_any(project, monkeypatch, capsys):
@@ -209,7 +337,8 @@ def test_command_maps_each_library_and_fails_on_any(project, monkeypatch, capsys
     assert "test_gates.lib: equivalent, " in output
     assert "graze: FAILED: " in output and "no_inverter.lib has no inverter" in output
     assert "graze: 1 of 2 libraries" in output
-    assert (project / "build" / "runs" / "mapping" / "test_gates" / "yosys.log").is_file()
+    for name in ("synth.log", "abc.log", "prove.log"):
+        assert (project / "build" / "runs" / "mapping" / "test_gates" / name).is_file(), name
 
 
 def listed(project, monkeypatch, name, key):

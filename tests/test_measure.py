@@ -27,8 +27,8 @@ def point():
 def test_good_output():
     measures = parse_measures(output(), NAMES)["a0"]
     delay, slew = arc_values(measures, point(), THRESHOLDS, 1.2)
-    assert delay == pytest.approx(4.465486e-11 - 2.8335e-11)
-    assert slew == pytest.approx(6.0e-11 - 3.971514e-11)
+    assert delay == pytest.approx(4.465486e-11 - 2.8335e-11, rel=1e-6, abs=0)
+    assert slew == pytest.approx(6.0e-11 - 3.971514e-11, rel=1e-6, abs=0)
 
 
 def test_garbled_line_fails():

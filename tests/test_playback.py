@@ -62,7 +62,7 @@ def test_exact_fit_plays_back(tmp_path):
     print(f"exact fit at fanout {first['fanout']:g}: Eq. 2.4 {first['fitted_s'] * 1e12:.3f} ps, played back "
           f"{first['played_back_s'] * 1e12:.3f} ps ({first['error_pct']:+.4f}%)")
     assert first["fanout"] == 1.0
-    assert first["fitted_s"] == pytest.approx(30.47e-12, rel=1e-3)
+    assert first["fitted_s"] == pytest.approx(30.47e-12, rel=1e-3, abs=0)
     assert within(first["played_back_s"], first["fitted_s"], PLAYBACK_PERCENT)
     assert data["status"] == "pass"
     assert not (tmp_path / "run").exists()
@@ -121,7 +121,7 @@ def test_swapped_edges_fail(tmp_path):
     ("sky130_fd_sc_hd__inv_1 rise, fanout 1", 7427.0, 9.26e-15, 2.42e-15, 86.74736e-12),
 ])
 def test_second_opinion(tmp_path, label, rsw, cout, load, by_hand):
-    assert rsw * (cout + load) == pytest.approx(by_hand, rel=1e-9)
+    assert rsw * (cout + load) == pytest.approx(by_hand, rel=1e-9, abs=0)
     point = PlaybackPoint("p0", "A-Y", "negative_unate", "rise", 1.0, load, rsw, cout)
     played = simulate([point], tmp_path / "run", label)["p0"]
     print(f"{label}: by hand {by_hand * 1e12:.3f} ps, played back {played * 1e12:.3f} ps")

@@ -224,5 +224,6 @@ def test_runs_no_tool(project, monkeypatch):
 
     add_cell(project, CELLS[0], record(), record())
     monkeypatch.setattr(subprocess, "run", refuse)
+    monkeypatch.setattr(subprocess, "Popen", refuse)
     kit_report(project)
     drivers_report(project)

@@ -17,7 +17,7 @@ def test_pin_capacitance_of_hand_capacitor(tmp_path):
     print("simulating a 10 fF capacitor on the pin-capacitance bench")
     results = run(bench, points, tmp_path / "run", "hand capacitor")
     for value in results.values():
-        assert value == pytest.approx(10e-15, rel=0.005)
+        assert value == pytest.approx(10e-15, rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("kit_name, corner, cell", [

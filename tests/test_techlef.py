@@ -26,6 +26,11 @@ HAND = [
 ]
 
 
+# first-order temperature coefficients (SG13G2 Process Specification, Section 2.13) and EDGECAPACITANCE in fF/um
+TC1 = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6}
+C0_EDGE_FF_PER_UM = {"Metal1": 0.0316, "Metal2": 0.0447, "Metal3": 0.0448, "Metal4": 0.0450}
+
+
 def hand_ids():
     return [f"{layer}_{width:.2f}um" for layer, width, *_ in HAND]
 
@@ -165,18 +170,21 @@ def test_command_writes_perunit(project, monkeypatch):
 
     assert data["kit"] == "sg13g2" and data["status"] == "complete"
     assert data["sources"][0] == str(techlef.lef_path())
-    assert data["reference_celsius"] == 25.0
+    assert data["tc_document"]["title"] == "SG13G2 Process Specification"
     assert [(record["layer"], record["width_um"]) for record in data["layers"]] == [row[:2] for row in HAND]
-    for record, (_, _, _, r_hand, c_sum, c_hand) in zip(data["layers"], HAND):
-        assert record["tc1"] == record["tc2"] == record["r0_ohm"] == record["c0_f"] == 0.0
-        assert record["tc_source"] == "none: the kit gives no TC for SG13G2 metals"
+    for record, (layer, width, _, r_hand, c_sum, c_hand) in zip(data["layers"], HAND):
+        assert record["r0_ohm"] == record["tc2"] == 0.0
+        assert record["tc1"] == TC1[layer] and record["reference_celsius"] == 27.0
+        assert record["tc_source"].startswith("SG13G2 Process Specification Rev. 1.2, Section 2.13 ")
+        assert record["c0_f"] * 1e15 == pytest.approx(C0_EDGE_FF_PER_UM[layer] * 2 * width, rel=1e-9)
         assert record["fit_residual_pct"] is None
         assert record["r_ohm_per_um"] == pytest.approx(r_hand, rel=1e-3)
         assert record["c_f_per_um"] * 1e15 == pytest.approx(c_hand, rel=1e-3)
         assert record["hand"]["c_f_per_um"] * 1e15 == pytest.approx(c_hand, rel=1e-3)
         assert float(record["hand"]["arithmetic"].split("=")[1].split()[0]) == pytest.approx(c_hand, rel=1e-3)
+        assert record["hand"]["c0_f"] * 1e15 == pytest.approx(record["c0_f"] * 1e15, rel=1e-12)
 
-    # check every net's name, flag and totals
+    # check every net's name, flag and totals, with the end term in C
     nets = {net["name"]: net for net in data["nets"]}
     assert len(nets) == 8 * 10
     for record in data["layers"]:
@@ -185,4 +193,31 @@ def test_command_writes_perunit(project, monkeypatch):
             net = nets[f"{record['layer']}_w{multiple}_{length}um"]
             assert net["fitted"] == (length not in (35, 350, 750))
             assert net["r_ohm"] == pytest.approx(record["r_ohm_per_um"] * length)
-            assert net["c_f"] == pytest.approx(record["c_f_per_um"] * length)
+            assert net["c_f"] * 1e15 == pytest.approx((record["c_f_per_um"] * length + record["c0_f"]) * 1e15)
+
+
+# wire ends
+
+def test_metal2_net_ends_by_hand(project, monkeypatch):
+    """A 100 um Metal2 net at 0.2 um: the LEF's EDGECAPACITANCE runs along the wire's sides and its ends."""
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    assert cli.main(["wires-perunit", "sg13g2"]) == 0
+    data = json.loads((project / "build" / "wires" / "sg13g2" / "perunit.json").read_text())
+    net = next(net for net in data["nets"] if net["name"] == "Metal2_w1_100um")
+    layer = next(layer for layer in data["layers"] if layer["layer"] == "Metal2" and layer["width_um"] == 0.2)
+
+    # area 1.81e-5 x 0.2 x 100 = 3.62e-4 pF, sides 4.47e-5 x 2 x 100 = 8.94e-3 pF,
+    # ends 4.47e-5 x 2 x 0.2 = 1.788e-5 pF: 9.31988e-3 pF = 9.31988 fF, of which C0 = 0.01788 fF
+    print(f"Metal2_w1_100um: C {net['c_f'] * 1e15:.6g} fF, C0 {layer['c0_f'] * 1e15:.6g} fF "
+          f"({layer['hand']['c0_arithmetic']})", flush=True)
+    assert layer["hand"]["c0_arithmetic"] == "2 x 4.47E-05 x 0.20 pF = 0.01788 fF"
+    assert layer["c0_f"] * 1e15 == pytest.approx(0.01788, rel=1e-9)
+    assert net["c_f"] * 1e15 == pytest.approx(9.31988, rel=1e-9)
+
+    # the pi form at the typical corner: C/4 + C0/2 at each end, C/2 in the middle
+    # 9.302 / 4 + 0.00894 = 2.33444 fF at each end, 4.651 fF in the middle
+    from grazespan import spef
+    resistors, capacitors = spef.net_sections(layer, net, 27.0, 2)
+    print(f"pi form: {[round(value * 1e15, 6) for value in capacitors]} fF, {resistors} ohm", flush=True)
+    assert [value * 1e15 for value in capacitors] == pytest.approx([2.33444, 4.651, 2.33444], rel=1e-9)
+    assert resistors == pytest.approx([25.75, 25.75], rel=1e-9)

@@ -2,19 +2,45 @@
 
 import itertools
 import json
-import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import libparse
+from .. import libparse, tools
 from ..arcs import FunctionError, evaluate, parse_function, pins_of
 from ..kit import root
 
 TOP = "comparator4"
-SCRIPT, LOG, STAT, NETLIST = "map.ys", "yosys.log", "stat.json", "mapped.v"
+# the three runs of a mapping and what each writes: Yosys synthesises, ABC maps in its own process, Yosys proves
+SYNTH_SCRIPT, SYNTH_LOG, GOLD, INPUT = "synth.ys", "synth.log", "gold.il", "input.blif"
+ABC_SCRIPT, ABC_LOG, GATES, GENERIC, MAPPED = "abc.script", "abc.log", "gates.genlib", "generic.blif", "mapped.blif"
+SCRIPT, LOG, STAT, NETLIST = "prove.ys", "prove.log", "stat.json", "mapped.v"
+OUTPUTS = (SYNTH_SCRIPT, SYNTH_LOG, GOLD, INPUT, ABC_SCRIPT, ABC_LOG, GATES, GENERIC, MAPPED, SCRIPT, LOG, STAT,
+           NETLIST)
 PROVEN = "Equivalence successfully proven!"
+
+# Any `abc` pass of Yosys 0.69 runs yosys-abc as a coprocess over pipes, which can deadlock, so `synth` runs with
+# -noabc and ABC runs on its own on a script file in two stages, as Yosys ran it: first to Yosys's internal gates
+# (the `abc` step of `synth`, with the gate library that Yosys writes for it), then to the library (`abc -liberty`,
+# which reads the library as `read_lib -w`). Both stages use the default script of the `abc` pass without -D or
+# -constr (`yosys -h abc`), so the same cells come out.
+ABC_MAPPING = ("strash", "&get -n", "&fraig -x", "&put", "scorr", "dc2", "dretime", "strash", "&get -n", "&dch -f",
+               "&nf", "&put")
+# the gate library of the `abc` step of `synth` (the default -g set), as Yosys 0.69 writes it for ABC
+GATE_LIBRARY = """\
+GATE ZERO    1 Y=CONST0;
+GATE ONE     1 Y=CONST1;
+GATE BUF    1 Y=A;                  PIN * NONINV  1 999 1 0 1 0
+GATE NOT    2 Y=!A;                 PIN * INV     1 999 1 0 1 0
+GATE AND    4 Y=A*B;                PIN * NONINV  1 999 1 0 1 0
+GATE NAND   4 Y=!(A*B);             PIN * INV     1 999 1 0 1 0
+GATE OR     4 Y=A+B;                PIN * NONINV  1 999 1 0 1 0
+GATE NOR    4 Y=!(A+B);             PIN * INV     1 999 1 0 1 0
+GATE XOR    5 Y=(A*!B)+(!A*B);      PIN * UNKNOWN 1 999 1 0 1 0
+GATE XNOR   5 Y=(A*B)+(!A*!B);      PIN * UNKNOWN 1 999 1 0 1 0
+GATE ANDNOT 4 Y=A*!B;               PIN * UNKNOWN 1 999 1 0 1 0
+GATE ORNOT  4 Y=A+!B;               PIN * UNKNOWN 1 999 1 0 1 0
+GATE MUX    4 Y=(A*B)+(S*B)+(!S*A); PIN * UNKNOWN 1 999 1 0 1 0
+"""
 
 # ABC 1.01 in Yosys 0.69 rejects a library with fewer than three cell classes, crashes in &nf without a
 # buffer, and aborts without a two-input AND-type gate
@@ -95,22 +121,38 @@ def quoted(path):
     return '"' + str(Path(path).resolve()) + '"'
 
 
-def script_lines(library, design, gold):
+def synth_lines(design, gold):
+    """Yosys synthesises the gold and the design, and writes the gold as RTLIL and the design as BLIF for ABC."""
     lines = []
     if gold != design:
         lines += ["# synthesise the gold from its own source", f"read_verilog {quoted(gold)}",
-                  f"synth -flatten -top {TOP}", "design -save gold", "design -reset", ""]
-    lines += ["# map the design to the library", f"read_verilog {quoted(design)}", f"synth -flatten -top {TOP}"]
+                  f"synth -flatten -noabc -top {TOP}", f"write_rtlil {GOLD}", "design -reset", ""]
+    lines += ["# synthesise the design to Yosys's internal gates, leaving ABC to its own process",
+              f"read_verilog {quoted(design)}", f"synth -flatten -noabc -top {TOP}"]
     if gold == design:
-        lines.append("design -save gold")
-    lines += [f"abc -liberty {quoted(library)}", "opt_clean -purge", f"tee -q -o {STAT} stat -json",
-              f"write_verilog -noattr {NETLIST}", ""]
-    lines += ["# replace each cell by its Liberty function", f"read_liberty {quoted(library)}",
-              f"hierarchy -top {TOP}", "flatten", "design -save gate", ""]
-    lines += ["# prove the gate netlist against the gold", "design -reset", f"design -copy-from gold -as gold {TOP}",
-              f"design -copy-from gate -as gate {TOP}", "equiv_make gold gate equiv", "hierarchy -top equiv",
-              "equiv_simple", "equiv_induct", "equiv_status -assert"]
+        lines.append(f"write_rtlil {GOLD}")
+    lines.append(f"write_blif {INPUT}")
     return lines
+
+
+def abc_lines(library):
+    """ABC maps the BLIF to Yosys's gates and then to the library, as `synth` and `abc -liberty` did in Yosys."""
+    return ["# the abc step of synth, to Yosys's internal gates", f"read_library {GATES}", f"read_blif {INPUT}",
+            *ABC_MAPPING, "unmap", f"write_blif {GENERIC}",
+            "# abc -liberty, to the cells of the library", f"read_lib -w {quoted(library)}", f"read_blif {GENERIC}",
+            *ABC_MAPPING, f"write_blif {MAPPED}"]
+
+
+def prove_lines(library):
+    """Yosys reads the mapped netlist back, counts its cells and proves it against the gold."""
+    return ["# read the gold and the mapped netlist", f"read_rtlil {GOLD}", "design -save gold", "design -reset",
+            f"read_blif -wideports {MAPPED}", "opt_clean -purge", f"tee -q -o {STAT} stat -json",
+            f"write_verilog -noattr {NETLIST}", "",
+            "# replace each cell by its Liberty function; a cell that the library lacks fails here",
+            f"read_liberty {quoted(library)}", f"hierarchy -check -top {TOP}", "flatten", "design -save gate", "",
+            "# prove the gate netlist against the gold", "design -reset", f"design -copy-from gold -as gold {TOP}",
+            f"design -copy-from gate -as gate {TOP}", "equiv_make gold gate equiv", "hierarchy -top equiv",
+            "equiv_simple", "equiv_induct", "equiv_status -assert"]
 
 
 def log_problems(text):
@@ -118,6 +160,27 @@ def log_problems(text):
     problems = []
     for line in text.splitlines():
         if "Cannot find" in line or "Assert" in line or "assertion" in line or "ERROR" in line:
+            problems.append(line.strip())
+    return problems
+
+
+# ABC 1.01 exits with status 0 after a failed command, so its log is read: "** cmd error: aborting ...",
+# "Cannot open input file ...", "Error: ...", and assertion failures
+ABC_PROBLEMS = ("error", "cannot", "assert", "failed", "segmentation", "abort")
+ABC_ECHO = "abc - >"
+
+
+def abc_problems(text, library=None):
+    """Lines of a yosys-abc log that fail the check.
+
+    The commands that -F echoes are left out, and so is the library's path, which a line names as read.
+    """
+    problems = []
+    for line in text.splitlines():
+        if line.startswith(ABC_ECHO):
+            continue
+        words = line.replace(str(Path(library).resolve()), "") if library else line
+        if any(word in words.lower() for word in ABC_PROBLEMS):
             problems.append(line.strip())
     return problems
 
@@ -137,26 +200,51 @@ def mapped_cells(stat, library, log):
     return cells
 
 
-def run_yosys(folder, library, log):
-    executable = shutil.which("yosys")
-    if executable is None:
-        raise MappingError(f"yosys is not on the path, so {library} was not mapped")
+def run_tool(command, folder, log, library):
+    """Run one tool in the run folder with its time-out; a missing tool or a time-out fails the mapping."""
+    try:
+        result = tools.run(command, log, cwd=folder)
+    except tools.ToolError as error:
+        where = f" (see {error.log})" if error.log else ""
+        raise MappingError(f"{error.message}, so {library} was not mapped{where}") from None
+    return result.returncode, result.stdout + result.stderr
 
-    # Give Yosys its own TMPDIR in the run folder. Its abc pass caches a converted copy of the library under
-    # TMPDIR, keyed by path and modification time only, so a library rewritten in the same second could
-    # otherwise be read from a stale copy.
-    scratch = folder / "tmp"
-    shutil.rmtree(scratch, ignore_errors=True)
-    scratch.mkdir()
-    environment = {**os.environ, "TMPDIR": str(scratch)}
 
-    with open(log, "w") as handle:
-        return subprocess.run([executable, "-s", SCRIPT], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment).returncode
+def run_yosys(folder, script, log, library, gold):
+    """Run a Yosys script and return its log; unproven cells, an exit status or a problem line fail it."""
+    code, text = run_tool(["yosys", "-s", script], folder, log, library)
+    problems = log_problems(text)
+    unproven = [line for line in problems if "unproven" in line]
+    if unproven:
+        raise MappingError(f"{library}: equivalence with {gold} is not proven: {unproven[0]} (see {log})")
+    if code != 0 or problems:
+        detail = problems[0] if problems else "no ERROR line in the log"
+        raise MappingError(f"{library}: yosys exited with status {code} on {script}: {detail} (see {log})")
+    return text
+
+
+def run_abc(folder, log, library):
+    """Run ABC on its script file, as its own process; an error line or a missing netlist fails it."""
+    code, text = run_tool(["yosys-abc", "-s", "-F", ABC_SCRIPT], folder, log, library)
+    problems = abc_problems(text, library)
+    if code != 0 or problems:
+        detail = problems[0] if problems else "no error line in the log"
+        raise MappingError(f"{library}: yosys-abc exited with status {code}: {detail} (see {log})")
+    netlist = folder / MAPPED
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise MappingError(f"{library}: yosys-abc wrote no mapped netlist {MAPPED} (see {log})")
+
+
+def written(folder, names, library, log):
+    """Fail unless a run wrote each named file with something in it."""
+    for name in names:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise MappingError(f"{library}: {name} was not written (see {log})")
 
 
 def check_mapping(library, folder, design=None, gold=None):
-    """Map the design to the library with Yosys and prove the netlist equivalent to the gold source."""
+    """Map the design to the library with Yosys and ABC and prove the netlist equivalent to the gold source."""
     library = Path(library)
     design = Path(design) if design else design_path()
     gold = Path(gold) if gold else design
@@ -165,22 +253,22 @@ def check_mapping(library, folder, design=None, gold=None):
             raise MappingError(f"{source} is missing, so {library} was not mapped")
     check_library(library)
 
-    # clear the outputs of an earlier run
+    # clear the outputs of an earlier run and write the three scripts
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (SCRIPT, LOG, STAT, NETLIST):
+    for name in OUTPUTS:
         (folder / name).unlink(missing_ok=True)
-    (folder / SCRIPT).write_text("\n".join(script_lines(library, design, gold)) + "\n")
-    log = folder / LOG
+    (folder / SYNTH_SCRIPT).write_text("\n".join(synth_lines(design, gold)) + "\n")
+    (folder / GATES).write_text(GATE_LIBRARY)
+    (folder / ABC_SCRIPT).write_text("\n".join(abc_lines(library)) + "\n")
+    (folder / SCRIPT).write_text("\n".join(prove_lines(library)) + "\n")
 
-    code = run_yosys(folder, library, log)
-    text = log.read_text(errors="replace")
-    problems = log_problems(text)
-    if any("unproven" in line for line in problems):
-        raise MappingError(f"{library}: equivalence with {gold} is not proven: {problems[0]} (see {log})")
-    if code != 0 or problems:
-        detail = problems[0] if problems else "no ERROR line in the log"
-        raise MappingError(f"{library}: yosys exited with status {code}: {detail} (see {log})")
+    # synthesise, map in ABC's own process, and read the mapped netlist back for the proof
+    run_yosys(folder, SYNTH_SCRIPT, folder / SYNTH_LOG, library, gold)
+    written(folder, (GOLD, INPUT), library, folder / SYNTH_LOG)
+    run_abc(folder, folder / ABC_LOG, library)
+    log = folder / LOG
+    text = run_yosys(folder, SCRIPT, log, library, gold)
 
     try:
         stat = json.loads((folder / STAT).read_text())

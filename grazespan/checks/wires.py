@@ -73,7 +73,7 @@ def arithmetic_value(text):
 
 def ratio_line(kit_name, layer, quantity, value, hand, bound):
     ratio = value / hand if hand > 0 else math.inf
-    unit, scale = ("fF/um", 1e15) if quantity == "C" else ("ohm/um", 1.0)
+    unit, scale = {"C": ("fF/um", 1e15), "C0": ("fF", 1e15)}.get(quantity, ("ohm/um", 1.0))
     text = (f"{kit_name} {layer['layer']} {layer['width_um']:g} um: per-unit {quantity} {value * scale:.5g} {unit}, "
             f"hand {hand * scale:.5g} {unit}, ratio {ratio:.4f}")
     return text, abs(ratio - 1.0) <= bound
@@ -102,12 +102,16 @@ def hand_problems(kit_name, data):
             problems.append(f"{kit_name} {layer['layer']} {layer['width_um']:g} um: recorded hand C "
                             f"{hand['c_f_per_um'] * 1e15:.5g} fF/um differs from its arithmetic {hand['arithmetic']!r}")
 
-        # compare both figures with their bounds
-        for quantity, key in (("C", "c_f_per_um"), ("R", "r_ohm_per_um")):
-            text, good = ratio_line(kit_name, layer, quantity, layer[key], worked[quantity], bounds[quantity])
-            print(f"graze: {text} ({'pass' if good else 'FAILED'}, bound {bounds[quantity] * 100:g}%)", flush=True)
+        # compare the figures with their bounds, and the end term where the hand figure works it out
+        quantities = [("C", "c_f_per_um", "C"), ("R", "r_ohm_per_um", "R")]
+        if "c0_f" in hand:
+            worked["C0"] = hand["c0_f"]
+            quantities.append(("C0", "c0_f", "C"))
+        for quantity, key, bound in quantities:
+            text, good = ratio_line(kit_name, layer, quantity, layer[key], worked[quantity], bounds[bound])
+            print(f"graze: {text} ({'pass' if good else 'FAILED'}, bound {bounds[bound] * 100:g}%)", flush=True)
             if not good:
-                problems.append(f"{text}, outside {bounds[quantity] * 100:g}%")
+                problems.append(f"{text}, outside {bounds[bound] * 100:g}%")
     return problems
 
 

@@ -1,0 +1,2 @@
+* made-up ss parameters
+.param vth_shift=0.05

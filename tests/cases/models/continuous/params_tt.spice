@@ -1,0 +1,2 @@
+* made-up tt parameters
+.param vth_shift=0

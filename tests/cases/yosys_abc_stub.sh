@@ -1,0 +1,13 @@
+#!/bin/sh
+# Stand-in yosys-abc, which like ABC 1.01 exits with status 0 after a failed command
+
+echo "yosys-abc stub: $*"
+case "$YOSYS_ABC_STUB" in
+  # a failed command, as ABC reports it
+  error) echo "abc - > read_blif input.blif"; echo "** cmd error: aborting 'source abc.script'" ;;
+  # an empty mapped netlist
+  empty) : > mapped.blif ;;
+  # no mapped netlist and no error line
+  *) ;;
+esac
+exit 0

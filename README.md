@@ -28,7 +28,7 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make wires` | the kits' tech files and lib/ | build/wires, build/spef and reports/wires.md |
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
-| `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and a Yosys run of each in build/runs/mapping |
+| `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and the Yosys and ABC runs of each in build/runs/mapping |
 | `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, the sample wires, then the unit tests |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
@@ -39,11 +39,13 @@ Only `make install-lib` writes lib/, which is committed, and a cell enters it on
 
 ## Rebuilding
 
-Every step depends on kits/KIT.toml, the characterisation decks (decks/cell.sp, arc_point.sp and pincap_point.sp), spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
+Every step depends on kits/KIT.toml, the characterisation decks (decks/cell.sp, arc_point.sp and pincap_point.sp), spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the one-section copies of the sky130 model library in build/models, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
 
 The steps do not depend on the Python code. After a code change, run `make clean` and then `make lib`. `make clean` keeps build/extracted (the netlists from `signoff extract`), build/signoff, the virtual environment and everything committed (lib/, reports/).
 
 ## Failures
+
+Every run of ngspice, Yosys, yosys-abc, OpenSTA and Magic has a time-out (grazespan/tools.py: 30 minutes for an ngspice process, 10 for Yosys, ABC and Magic, 5 for OpenSTA). A run past it is stopped and fails its step with the name of its log, as any other failure does. On a slow machine, set `GRAZE_PATIENCE` to multiply every time-out.
 
 A cell and corner that fails does not stop the others. `make lib` finishes every other cell and corner, writes the failed one into the left-out block of signoff/pending with its reason and the deck and log that it left in build/runs, prints it as `FAILED`, and ends with a non-zero status. A failure is an ngspice error, a failed pin-capacitance measure, or an arc point whose measure still fails, or whose output has still not settled, after two doublings of its window. No value is ever written for a failed point. Set `GRAZE_KEEP_RUNS=1` to keep the run folders of passing steps too.
 
@@ -55,7 +57,7 @@ Thresholds are read from the header of the kit's Liberty for the nearest shipped
 
 Every arc comes from the output's `function` in the kit's Liberty. For each input, every state of the other inputs that lets it switch the output is simulated. At each table point the delay table keeps the largest delay of those states and the transition table the largest transition, each on its own, because two states can switch within a picosecond of each other and still differ in output slew by 10%. The arc's `when` names exactly those states. An input that the function sees both ways (the select pin of mux2_1) gets a positive-unate and a negative-unate arc, each with its own `when`. The cells that drive the timed test paths (kits/KIT.toml, `path_drivers`) have their load index extended to the largest test net (`path_net_farads`, 150 fF) plus the receiver's input capacitance, which the probe measures on the receiver cell at the slow corner.
 
-One cell at one corner runs in its own folder under build/runs, single-threaded, looping over points inside `.control`, so the device models load once per ngspice process. A sweep runs one process for the pin capacitance, one for the first grid, and one for each pass of the refinement (the grid centres, then the points that a split adds). An arc point whose measure fails (its crossing lies past the window's end) or whose output has not settled is run again with a doubled window, in a new process that holds only such points, at most twice.
+One cell at one corner runs in its own folder under build/runs, single-threaded, looping over points inside `.control`, so the device models load once per ngspice process. ngspice reads the include files of every section of a `.lib` file before it uses the one asked for, so the sky130 decks read one-section copies of libs.tech/combined/sky130.lib.spice (tt, ss and ff), which `graze stamp` writes under build/models/sky130 with absolute include paths (kits/sky130.toml, `section_copies`). A model load then takes 0.24 to 0.29 s of CPU instead of 3.8 to 5.8 s (`make bench`, reports/bench.md). A full `make lib` on 2026-12-22 with the copies gave every committed file in lib/ byte for byte, and tests/test_kit.py runs one inverter point through the copy and through the kit's whole library and requires the same delay. A sweep runs one process for the pin capacitance, one for the first grid, and one for each pass of the refinement (the grid centres, then the points that a split adds). An arc point whose measure fails (its crossing lies past the window's end) or whose output has not settled is run again with a doubled window, in a new process that holds only such points, at most twice.
 
 The indexes start at 8 geometric points, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output slew reaches 1.5 ns at the slow corner. The centre of every grid cell is then simulated, and an interval whose bilinear centre misses 4% or 1.5 ps is split, for at most three rounds.
 
@@ -70,7 +72,15 @@ A table is installed only when 20 off-grid points per arc, edge and corner, draw
 | sky130 | ff_n40C_1v95 | clkbuf_4 |
 | sg13g2 | all 13 corners | inv_4, buf_8, nand3_1, nand2_1 |
 
-Every cell is characterised at every corner of its kit, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%), because the combined models differ from the ones the kit's tables were made with. The cell furthest from the kit is left out first until the corner passes. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
+Every cell is characterised at every corner of its kit, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%). The cell furthest from the kit is left out first until the corner passes. The measured cause, on inv_1 against the kit's tables (signoff's reference entries, 2026-12-22):
+
+| corner | cell_rise (pull-up) against the kit | cell_fall (pull-down) against the kit | inv_1 median error | with sa = sb = ad/w |
+|---|---|---|---|---|
+| tt_025C_1v80 | +17% to +60%, median +26% | -171% to +1%, median -4% | 9.5% | 7.0% |
+| ss_100C_1v60 | +11% to +71%, median +18% | -61% to -15%, median -21% | 18.3% | 5.0% |
+| ff_n40C_1v95 | +18% to +55%, median +29% | median +10% | 24.8% | 16.4% |
+
+The Magic extraction that the project characterises gives each transistor its diffusion areas and perimeters but no diffusion lengths (sa, sb, sd), so the BSIM4 stress terms of the sky130 models stay at their reference values. The last column is one run of inv_1 with sa = sb = ad/w added to both transistors and nothing else changed. At ff the pull-up stays slow: models_fet.spice of libs.tech/combined comments out the mobility and saturation-velocity multipliers of pfet_01v8_hvt (`mulu0` and `mulvsat`), so the +7% and +20% that the ff parameter file sets for them (and the -7% and -20% of ss) never reach the model. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
 
 ## Mission corners
 
@@ -91,38 +101,41 @@ The second comparison catches a wrong model, because a playback reproduces a swa
 
 ## Scaling and temperature inversion
 
-`make scaling` runs `graze scale KIT CELL` for every cell: one ngspice process a cell, fed through a pipe so the device models load once, steps the supply from nominal down in 50 mV steps (sky130 1.80 V to 0.60 V, SG13G2 1.20 V to 0.45 V) at -55, -40, 27, 125 and 150 C. Every arc and edge runs at its reference slew (from the fit at the typical kit corner) into a fanout 4 load of the cell's largest input. The input slew follows the cell's own output slew: it is the reference slew times the arc's mean output slew at the supply above over that at nominal. Each window is sized from the delay at the supply above and may double up to eight times. A point whose output does not reach 10% and 90% of the rail is recorded as no switch, and the descent stops at that temperature.
+`make scaling` runs `graze scale KIT CELL` for every cell, in one ngspice process a cell fed through a pipe, so the device models load once. The supply steps down from nominal in 50 mV steps (sky130 1.80 V to 0.60 V, SG13G2 1.20 V to 0.45 V) at -55, -40, 27, 125 and 150 C, into a fanout 4 load of the cell's largest input. Each point's input slew is the cell's own output slew at the same supply and temperature, as in a chain of such cells. On an inverting arc the rise-output point is driven by the settled fall slew and the fall-output point by the settled rise slew. Both edges are repeated until every input slew changes by less than 1%, at most four times, and a point that has not settled fails the cell. Each window is sized from the delay at the supply above and may double up to eight times. A point whose output does not reach 10% and 90% of the rail is recorded as no switch, and the descent stops at that temperature. Where any arc's TC is negative at nominal, the grid continues up to the kit's highest supply (sky130 1.95 V, SG13G2 1.32 V).
 
-TC(V) = (d(125 C, V) - d(-40 C, V)) / 165 K. The inversion supply of each arc and edge, and of the cell (the mean of rise and fall of its slowest arc), is interpolated linearly between the two grid supplies where TC changes sign. The inversion gate bisects every such bracket in ngspice for 8 steps, with the input slew interpolated between the neighbouring grid points, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
+TC(V) = (d(125 C, V) - d(-40 C, V)) / 165 K. The inversion supply of each arc and edge, and of the cell (the mean of rise and fall of its slowest arc), is interpolated linearly between the two grid supplies where TC changes sign. A TC that is negative over the whole grid means that the arc is inverted at every supply of the grid, and the report says that its inversion supply lies above the highest supply. A TC that is positive over the whole grid is reported as no inversion on the grid.
+
+The inversion gate bisects every bracket in ngspice for 8 steps, settling the slews at each supply it tries, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. The same grid is also run with each arc's reference slew fixed, and reports/inversion.md gives that inversion supply beside the settled one, so you can see how much the slew rule contributes (it is not gated). For sky130 the report also sets the project's delay change from 25 C to 100 C at 1.80 V beside the change between the kit's tt_025C_1v80 and tt_100C_1v80 tables, per arc and edge at the reference slew and fanout 4, as a comparison and not a gate. The kit ships no SG13G2 typical tables at a second temperature, so SG13G2 has no such comparison. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
 
 ## Test wires
 
-`make wires` builds the test wires of both kits and checks them. sky130 wires are drawn by magic/wires.tcl (one straight wire a net on met1 to met4, at the minimum width and twice it, 10 to 1000 um long, plus 35, 350 and 750 um nets that no fit uses) and extracted in Magic with `extract do resistance`. The totals are fitted as r L + R0 and c L + C0, so the end fringe C0 stays out of the per-unit figure and goes into the SPEF as C0/2 at each end. R at a corner follows tc1 and tc2 of the metal's resistor model in libs.tech/combined. SG13G2 wires come from the kit's technology LEF, and their R is held at its nominal value at every corner because the kit gives no temperature coefficient for its metals.
+`make wires` builds the test wires of both kits and checks them. sky130 wires are drawn by magic/wires.tcl (one straight wire a net on met1 to met4, at the minimum width and twice it, 10 to 1000 um long, plus 35, 350 and 750 um nets that no fit uses) and extracted in Magic with `extract do resistance`. The totals are fitted as r L + R0 and c L + C0, so the end fringe C0 stays out of the per-unit figure and goes into the SPEF as C0/2 at each end. R at a corner is R(Tref) (1 + tc1 (T - Tref) + tc2 (T - Tref)^2). For sky130, tc1 and tc2 are those of the metal's resistor model in libs.tech/combined (models_resistors.spice), referred to that model's own tref (30 C), because that is the temperature at which the model's sheet resistance holds. Magic's sheet resistances state no temperature, so the extracted R is taken to hold at tref. SG13G2 wires come from the kit's technology LEF. Their R follows the first-order coefficients of the kit's process specification (SG13G2 Process Specification, Rev. 1.2, Section 2.13, pages 14 and 15: 3400 ppm/K for Metal1 and 3500 ppm/K for Metal2 to Metal4, with no second-order term), referred to the 27 C at which the document's figures are measured (Section 1.2, page 6). kits/sg13g2.toml records each figure with its page, and tests/test_wire_temperature.py holds them to the installed document. The LEF's EDGECAPACITANCE also runs along the two wire ends, as C0 = 2 EDGECAPACITANCE W, which goes into the SPEF as C0/2 at each end as on sky130. Note that the LEF's sheet resistances (RPERSQ) equal the maximum sheet resistances of that document's Section 2.13, not its targets, so SG13G2 wire R is a worst case.
 
 | command | writes |
 |---|---|
 | `graze wires-perunit KIT` | build/wires/KIT/perunit.json (per-unit R and C, the nets' totals, the hand figures and the files read) |
 | `graze spef KIT [NET...]` | build/spef/KIT/CORNER/NET.spef (50 sections) and NET.pi.spef at every corner |
+| `graze net KIT LAYER WIDTH LENGTH` | both SPEF forms of one straight net of your own at every corner, from build/wires/KIT/perunit.json, named as the fixed net (LAYER_wN_Lum) at the layer's minimum width or twice it, else LAYER_wWIDTHum_LENGTHum with p for the decimal point (Metal2_w0p3um_150um) |
 | `graze wires-check KIT [NET...]` | nothing; it fails on any problem |
 | `graze wires-report KIT...` | reports/wires.md |
 
-The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130, temperature-corrected) or the LEF figures (SG13G2) within 1% at the hottest and coldest corner, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
+The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130) or the LEF figures (SG13G2), both temperature-corrected, within 1% at the hottest and coldest corner, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
 
 ## Benchmark
 
-`make bench` is a benchmark, not a test, and `make test` does not run it. For each cell of the CI sample it runs, three times, an ngspice process that only loads the deck and one that runs the cell's first 8 by 8 table grid at the default time step. It reports the median CPU seconds (user plus system, from the operating system) of a model load and of a table point beside the design's budgets:
+`make bench` is a benchmark, not a test, and `make test` does not run it. For each cell of the CI sample it runs, three times, an ngspice process that loads the deck and runs the cell's first 8 by 8 table grid at the default time step. The process reads its own CPU seconds (user plus system, from /proc) twice, once the models are in and once every point has run, so the load and the point figure come from the same process and a slow load cannot move the point figure. Both readings must lie within the CPU that the operating system gives for the whole process. It reports the medians beside the design's budgets:
 
 | figure | budget |
 |---|---|
 | table point, after the models load | 0.05 s |
-| model load, sky130 | 4 s |
+| model load, sky130 (one-section copy) | 0.5 s |
 | model load, SG13G2 | 0.2 s |
 
 As a second opinion, ngspice's own `rusage time` (the transient analyses alone) must come to between 0.6 and 1.2 of the point figure. The command ends with a non-zero status when a figure is over its budget or the second opinion disagrees. The figures depend on the machine; reports/bench.md names the processor and the run.
 
 ## Mapping
 
-`make mapping` maps a 4-bit comparator (yosys/comparator4.v) with `abc -liberty` to each merged library, and proves the mapped netlist equivalent to its source in Yosys. It runs on every released library (build/lib/KIT/CORNER.lib, merged from lib/) and every candidate (build/lib/candidate/KIT/CORNER.lib, the installed cells with this run's rebuilt ones in their place). A library must hold an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, because ABC 1.01 in Yosys 0.69 stops on a library without them (two cell classes are refused, and a library without a buffer crashes ABC's mapper). Such a library is refused before Yosys runs. Any "Cannot find", assertion or ERROR line in the log, an internal gate left in the netlist, or an equivalence that is not proven fails the check.
+`make mapping` maps a 4-bit comparator (yosys/comparator4.v) to each merged library and proves the mapped netlist equivalent to its source in Yosys. Yosys synthesises the design (`synth -noabc`) and writes it as BLIF. ABC then runs as its own process on a script file (`yosys-abc -s -F abc.script`), in the two stages that Yosys's `synth` and `abc -liberty` run with their default scripts: first to Yosys's internal gates, then to the library. Yosys reads the mapped BLIF back for the proof. ABC never runs as Yosys's coprocess, because that pipe deadlocked here with TERM unset and TMPDIR in the run folder (yosys in a pipe read and yosys-abc in a select, both at 0% CPU); tests/test_mapping.py maps in exactly that environment. The cells used are the same as with `abc -liberty` on every library of lib/ (sky130: 3 a21oi_2, 16 inv_1 and 17 nand2_1; SG13G2: 16 inv_4, 12 nand2_1 and 7 nand3_1). It runs on every released library (build/lib/KIT/CORNER.lib, merged from lib/) and every candidate (build/lib/candidate/KIT/CORNER.lib, the installed cells with this run's rebuilt ones in their place). A library must hold an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, because ABC 1.01 in Yosys 0.69 stops on a library without them (two cell classes are refused, and a library without a buffer crashes ABC's mapper). Such a library is refused before Yosys runs. Any "Cannot find", assertion or ERROR line in a Yosys log, an error line in the ABC log (ABC exits with status 0 after a failed command), a missing mapped netlist, an internal gate left in the netlist, or an equivalence that is not proven fails the check.
 
 ## Planted faults
 
@@ -140,8 +153,8 @@ signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cel
 | reports/sky130.md, reports/sg13g2.md | per corner: the cells installed, the worst unseen-point error and where, the kit median error, and whether the corner is a model extrapolation |
 | reports/sky130_trend.png, reports/sg13g2_trend.png | the FO 4 delay at the reference slew of each cell's first arc against temperature, one line a supply, hollow where the models extrapolate |
 | reports/drivers.md | Rsw, Cin, Cout and Rsw W per arc and edge at the kit corners, the Eq. 2.4 error histogram of every corner, and the playback table |
-| reports/inversion.md, reports/KIT_inversion.png | the inversion supply of every arc, edge and cell with its bracket and bisection, and the lowest supply that switches at each temperature |
-| reports/wires.md | per-unit R and C of every layer and width at 25 C and at the coldest and hottest corner, with the files read |
+| reports/inversion.md, reports/KIT_inversion.png | the inversion supply of every arc, edge and cell with its bracket and bisection, beside the one with the reference slew fixed, the lowest supply that switches at each temperature, the sky130 comparison with the kit's 25 C and 100 C tables, and the CPU of each study |
+| reports/wires.md | per-unit R and C of every layer and width at each layer's reference temperature (sky130 30 C, SG13G2 27 C) and at the coldest and hottest corner, with each layer's tc1 and the files read |
 | reports/bench.md | the CPU benchmark |
 
 Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`. `make inversion` and `make wires` write their own reports.
