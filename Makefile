@@ -6,6 +6,17 @@ GRAZE ?= $(PYTHON) -m grazespan.cli
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
+# The graze processes of one make run, sub-makes included, share the run lock of build/ through the top
+# make's pid, so a second make in the same checkout stops at its first step and names the run that holds it.
+ifndef GRAZE_RUN_PID
+GRAZE_RUN_PID := $(shell echo $$PPID)
+endif
+export GRAZE_RUN_PID
+
+# make runs a recipe line that holds $(MAKE) even under -n, -q or -t, so such a line leaves out
+# the graze command that follows the sub-make, to write nothing
+NOT_RUN = $(strip $(foreach flag,n q t,$(findstring $(flag),$(firstword -$(MAKEFLAGS)))))
+
 SKY130_KIT_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SKY130_CORNERS := $(SKY130_KIT_CORNERS) \
   tt_m55C_1v80 tt_m40C_1v80 tt_027C_1v80 tt_125C_1v80 tt_150C_1v80 \
@@ -17,6 +28,7 @@ SG13G2_CORNERS := $(SG13G2_KIT_CORNERS) \
   typ_1p20V_m55C typ_1p20V_m40C typ_1p20V_27C typ_1p20V_125C typ_1p20V_150C \
   typ_1p08V_m55C typ_1p08V_m40C typ_1p08V_27C typ_1p08V_125C typ_1p08V_150C
 SG13G2_CELLS := sg13g2_inv_4 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_nand2_1
+KITS := sky130 sg13g2
 
 # the fixed CI sample that [[rebuilt]] compares with lib/
 SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sky130/tt_025C_1v80/sky130_fd_sc_hd__mux2_1 \
@@ -44,6 +56,16 @@ ALL := $(call jobs,sky130,$(SKY130_CORNERS),$(SKY130_CELLS)) $(call jobs,sg13g2,
 KIT_JOBS := $(call jobs,sky130,$(SKY130_KIT_CORNERS),$(SKY130_CELLS)) \
   $(call jobs,sg13g2,$(SG13G2_KIT_CORNERS),$(SG13G2_CELLS))
 
+# what `graze report` reads: the unseen check and fit of every installed cell, the playback of those at the
+# kit corners, and signoff's report of each kit
+INSTALLED = $(patsubst lib/%.lib,%,$(wildcard $(foreach kit,$(KITS),lib/$(kit)/*/*.lib)))
+comma := ,
+missing = $(filter-out $(wildcard $(1)),$(1))
+missing_files = $(if $(word 2,$(1)),$(words $(1)) files that are missing$(comma) such as $(firstword $(1)),$(1)$(comma) \
+  which is missing)
+report_inputs = $(if $(call missing,$(1)),echo "make: the reports read $(call missing_files,$(call missing,$(1))): \
+  run 'make $(2)' first"; status=1;)
+
 kit = $(word 1,$(subst /, ,$(1)))
 corner = $(word 2,$(subst /, ,$(1)))
 cell = $(word 3,$(subst /, ,$(1)))
@@ -61,7 +83,7 @@ shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) bu
 # run every cell and corner, then list what was left out; the status says whether a run failed
 lib: env
 	$(MAKE) -k -j$(JOBS) $(foreach job,$(ALL),build/fit/$(job).json); status=$$?; \
-	$(GRAZE) misses $(ALL) || status=1; exit $$status
+	$(if $(NOT_RUN),,$(GRAZE) misses $(ALL) || status=1;) exit $$status
 
 install-lib: env $(foreach job,$(ALL),build/fit/$(job).json)
 	$(foreach job,$(ALL),$(GRAZE) install $(call kit,$(job)) $(call corner,$(job)) $(call cell,$(job)) &&) true
@@ -88,7 +110,7 @@ playback-sample: env
 # supply and temperature scaling with the inversion gate, one process a cell, then reports/inversion.md
 scaling: env
 	$(MAKE) -k -j$(JOBS) $(foreach job,$(SCALING),build/scaling/$(job).json); status=$$?; \
-	$(GRAZE) scaled $(SCALING) || status=1; exit $$status
+	$(if $(NOT_RUN),,$(GRAZE) scaled $(SCALING) || status=1;) exit $$status
 
 inversion: env
 	$(GRAZE) inversion sky130 sg13g2
@@ -97,14 +119,15 @@ scaling-sample: env
 	$(MAKE) $(foreach job,$(SCALING_SAMPLE),build/scaling/$(job).json)
 	$(GRAZE) scaled $(SCALING_SAMPLE)
 
-# test wires: per-unit R and C, SPEF of every net at every corner, the wire check, then reports/wires.md
+WIRES_LEFT_OUT = $(if $(filter-out $(WIRE_KITS),$(KITS)),make: reports/wires.md is left as it is \
+  because WIRE_KITS leaves out $(filter-out $(WIRE_KITS),$(KITS)))
+
+# test wires of each kit in WIRE_KITS: per-unit R and C, SPEF of every net at every corner and the wire check;
+# reports/wires.md covers every kit, so only a run of every kit rewrites it
 wires: merge
-	$(GRAZE) wires-perunit sky130
-	$(GRAZE) wires-perunit sg13g2
-	$(GRAZE) spef sky130
-	$(GRAZE) spef sg13g2
-	status=0; $(GRAZE) wires-check sky130 || status=1; $(GRAZE) wires-check sg13g2 || status=1; \
-	$(GRAZE) wires-report sky130 sg13g2 || status=1; exit $$status
+	$(foreach kit,$(WIRE_KITS),$(GRAZE) wires-perunit $(kit) && $(GRAZE) spef $(kit) &&) true
+	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) wires-check $(kit) || status=1;) \
+	$(if $(WIRES_LEFT_OUT),echo "$(WIRES_LEFT_OUT)";,$(GRAZE) wires-report $(KITS) || status=1;) exit $$status
 
 # the sample nets alone: build them, then check them (a fault's build and command run these apart)
 wires-sample: wires-build-sample
@@ -120,12 +143,18 @@ signoff:
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
 
+# stop with the target to run when a file that the reports read is missing, such as after `make test`
 reports: env
-	$(GRAZE) report sky130 sg13g2
+	@status=0; \
+	$(call report_inputs,$(foreach job,$(INSTALLED),build/checks/unseen/$(job).json build/fit/$(job).json),lib) \
+	$(call report_inputs,$(foreach job,$(filter $(KIT_JOBS),$(INSTALLED)),build/checks/playback/$(job).json),playback) \
+	$(call report_inputs,$(foreach kit,$(KITS),build/signoff/$(kit)/report.json),signoff) \
+	exit $$status
+	$(GRAZE) report $(KITS)
 
 sample: env
 	$(MAKE) -k -j$(JOBS) $(foreach job,$(SAMPLE),build/fit/$(job).json); status=$$?; \
-	$(GRAZE) failures $(SAMPLE) || status=1; exit $$status
+	$(if $(NOT_RUN),,$(GRAZE) failures $(SAMPLE) || status=1;) exit $$status
 
 unit: env
 	$(PYTHON) -m pytest -v tests
@@ -147,7 +176,7 @@ fault-cell: env
 
 clean:
 	rm -rf build/sweeps build/lib build/checks build/fit build/runs build/netlists build/stamps build/scaling \
-	  build/wires build/spef
+	  build/wires build/spef build/failed build/models
 
 # stop before any simulation when the project's Python is missing or incomplete
 env:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The table below holds each finding of the design review, each case of the second
    * - S1
      - One SPEF a net for all corners lets a path be timed with another corner's wire resistance.
      - high
-     - SPEF is written per corner (build/spef/KIT/CORNER/), and the wire check holds its total R to the temperature-corrected extraction at the hottest and coldest corner within 1%.
+     - SPEF is written per corner (build/spef/KIT/CORNER/), and the wire check holds its total R and C to the temperature-corrected extraction at every corner within 1%.
      - tests/test_spef.py; `make wires`
    * - S2
      - CI ran no mapping, playback or lmax, so a broken merge or swapped Rsw could land.
@@ -207,3 +207,58 @@ The table below holds each finding of the design review, each case of the second
      - high
      - `synth -noabc`, then ABC maps in two stages on its own, first to Yosys's internal gates and then to the library, each with the default script of the `abc` pass. The cells are then the same as before on every library.
      - tests/test_mapping.py (cell counts per library)
+   * - E1
+     - `make -n lib` rewrote the committed signoff/pending (110 FAILED rows), because make runs a recipe line that holds `$(MAKE)` even in a dry run.
+     - high
+     - The graze command after each sub-make is dropped under -n, -q and -t. Every phony target is dry-run in a project copy and must change no file.
+     - tests/test_make.py (test_dry_run_writes_nothing)
+   * - E2
+     - A killed ngspice was kept as a failed result, so the next make neither simulated again nor exited non-zero.
+     - high
+     - A failed step writes no target and records its failure under build/failed/; the next make runs it again and `graze misses` prints it as FAILED. The scaling study does the same.
+     - tests/test_make.py (test_killed_ngspice_is_run_again, with an ngspice that sends itself SIGTERM); tests/test_failures.py; tests/test_scale.py (test_failed_study_is_run_again_by_make)
+   * - E3
+     - `graze scaled` trusted stored gates: a record marked pass at 500 mV off passed, deleting every gate record passed, and a delay of -1 ns was accepted.
+     - high
+     - The check and the report replay each bisection from its recorded points, derive the brackets from the grid, read the bound from spec/accuracy.toml and refuse impossible values.
+     - tests/test_scale.py and tests/test_inversion.py (the three cases, by name)
+   * - E4
+     - `graze wires-check` compared SPEF totals only at the hottest and coldest corners, so every C times 10 at tt_025C_1v80 passed.
+     - high
+     - Both SPEF forms are checked at every corner.
+     - tests/test_spef.py (test_tenfold_capacitance_at_any_corner_fails); tests/test_wire_check.py
+   * - E5
+     - A garbled net length in perunit.json was refused without its net or value, and `graze wires-check` then passed on the old SPEF.
+     - medium
+     - perunit.json is validated on load and on write, naming the file, net, key and value. Each SPEF records the SHA-256 of the per-unit file it came from, and the check refuses a mismatch.
+     - tests/test_wire_check.py (test_garbled_net_length_is_named, test_spef_older_than_its_figures_fails); tests/test_perunit.py
+   * - E6
+     - `graze merge` accepted `capacitance : banana`, because it compared headers only.
+     - medium
+     - Merge reads every cell of every source completely (numbers, indexes, table sizes, closing braces, a cell defined twice) and fails naming the file and line.
+     - tests/test_errors.py (test_merge_reads_every_cell); tests/test_libvalues.py
+   * - E7
+     - A TOML syntax error in kits/KIT.toml, `vdd = "1.8V"` in a limits file, a truncated fit read by `graze scale` and a reversed `qualified_celsius` gave errors that named no file or key, and merge named one file twice as differing from itself.
+     - medium
+     - Each names the file, the key and the value (or line and column). A reversed range is refused when the kit loads, and merge names the differing header line of the one file.
+     - tests/test_kit.py; tests/test_errors.py (test_scale_names_a_truncated_fit, test_merge_of_one_cell_with_another_header_names_its_line)
+   * - E8
+     - A read-only build/ ended in a traceback, and two makes at once in one checkout broke one of them.
+     - medium
+     - An unwritable path ends the command with one line naming it. Every graze command holds build/lock for its make run, and a second run stops at once naming the holder's pid.
+     - tests/test_lock.py; tests/test_make.py (test_second_make_is_refused)
+   * - E9
+     - `make wires` could not be limited to one kit.
+     - low
+     - It honours WIRE_KITS, and reports/wires.md is rewritten only when both kits are built.
+     - tests/test_make.py (test_wires_of_one_kit)
+   * - E10
+     - `make reports` right after `make test` failed until `make signoff` had run.
+     - low
+     - It checks every file it reads first and names the target to run.
+     - tests/test_make.py (test_reports_name_the_target_to_run)
+   * - E11
+     - .ci/run checked only some tools and no kit folder or tool version.
+     - medium
+     - .ci/setup installs make and python3-venv from the distribution when missing, requires ngspice-45, and checks every tool and kit folder that the project reads, naming what is missing.
+     - tests/test_setup.py

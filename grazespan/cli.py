@@ -5,12 +5,17 @@ import importlib.util
 import shutil
 import sys
 
-from . import __version__
-from .kit import Kit, KitError, root
+from . import __version__, lock
+from .kit import Kit, KitError, kit_names, root
+from .lock import LockError
 from .ngspice import NgspiceError
 from .tools import ToolError
 
 RUNTIME_MODULES = ("numpy", "scipy", "lmfit", "matplotlib")
+
+# commands that run without the lock of build/: gates reads signoff/pending alone, and merge, which writes
+# nothing when no cell is installed, runs under `make merge`, whose env step already holds the lock
+UNLOCKED = {"gates", "merge"}
 
 
 def command_probe(args):
@@ -21,20 +26,25 @@ def command_probe(args):
 def command_sweep(args):
     from .sweep import characterise
     data = characterise(args.kit, args.corner, args.cell)
-    if data["status"] not in ("complete", "failed"):
+    if data["status"] != "complete":
         print(f"graze: {args.cell} at {args.corner} left out: {data['reason']}", flush=True)
 
 
 def command_liberty(args):
     from .liberty import lib_path, write_cell
-    from .sweep import load_sweep
-    data = load_sweep(args.kit, args.corner, args.cell)
+    from .sweep import load_sweep, step
     target = lib_path(args.kit, args.corner, args.cell)
-    if data["status"] != "complete":
-        target.unlink(missing_ok=True)
-        print(f"graze: no Liberty for {args.cell} at {args.corner}: {data['reason']}", flush=True)
-        return
-    print(f"graze: wrote {write_cell(args.kit, args.corner, args.cell, data).relative_to(root())}", flush=True)
+    command = f"graze liberty {args.kit} {args.corner} {args.cell}"
+    with step(target, command, kit=args.kit, corner=args.corner, cell=args.cell):
+        data = load_sweep(args.kit, args.corner, args.cell)
+
+        # write no Liberty for a sweep left out on its grid, which is a result and not a failure
+        if data["status"] != "complete":
+            target.unlink(missing_ok=True)
+            print(f"graze: no Liberty for {args.cell} at {args.corner}: {data['reason']}", flush=True)
+            return
+        written = write_cell(args.kit, args.corner, args.cell, data)
+    print(f"graze: wrote {written.relative_to(root())}", flush=True)
 
 
 def command_unseen(args):
@@ -54,7 +64,7 @@ def command_playback(args):
 
 def command_install(args):
     from .checks.install import install
-    install(args.kit, args.corner, args.cell)
+    return 1 if install(args.kit, args.corner, args.cell).failed else 0
 
 
 def jobs_of(args):
@@ -187,20 +197,25 @@ def command_map(args):
 
 def command_scale(args):
     from .scale import scale
-    scale(args.kit, args.cell)
+    return 0 if scale(args.kit, args.cell)["status"] == "complete" else 1
 
 
 def command_scaled(args):
     from .scale import scaling_problems
-    problems = []
+    jobs = []
     for text in args.jobs:
         parts = text.split("/")
         if len(parts) != 2:
             raise KitError(f"{text!r} is not KIT/CELL")
-        problems += scaling_problems(*parts)
+        if parts[1] not in Kit(parts[0]).cells:
+            raise KitError(f"{parts[1]} is not a cell of kit {parts[0]}")
+        jobs.append(parts)
+    problems = []
+    for kit, cell in jobs:
+        problems += scaling_problems(kit, cell)
     for line in problems:
-        print(f"graze: FAILED {line}", flush=True)
-    print(f"graze: {len(args.jobs)} scaling results read, {len(problems)} problems", flush=True)
+        print(f"graze: {line}", flush=True)
+    print(f"graze: {len(jobs)} scaling studies read, {len(problems)} problems", flush=True)
     return 1 if problems else 0
 
 
@@ -293,11 +308,31 @@ def main(argv=None):
     add("wires-report", command_wires_report, kits={"nargs": "+"})
 
     args = parser.parse_args(argv)
+    held = None
     try:
+        # refuse an unknown kit before anything is written
+        if getattr(args, "kit", None) is not None and args.kit not in kit_names():
+            Kit(args.kit)
+        if args.command not in UNLOCKED:
+            held = lock.take()
         return args.handler(args) or 0
-    except (KitError, NgspiceError, ToolError, ValueError, KeyError, FileNotFoundError) as error:
+    except (KitError, LockError, NgspiceError, ToolError, ValueError, KeyError) as error:
         print(f"graze: error: {error}", file=sys.stderr, flush=True)
         return 1
+    except OSError as error:
+        print(f"graze: error: {describe_os_error(error)}", file=sys.stderr, flush=True)
+        return 1
+    finally:
+        if held is not None:
+            lock.release(held)
+
+
+def describe_os_error(error):
+    """One line for a file that could not be read or written, naming its path."""
+    if error.filename is None:
+        return str(error)
+    paths = " and ".join(str(name) for name in (error.filename, error.filename2) if name is not None)
+    return f"{paths}: {error.strerror or error}"
 
 
 if __name__ == "__main__":

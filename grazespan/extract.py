@@ -1,6 +1,5 @@
 # sky130 wire extraction
 
-import json
 import math
 import re
 import shutil
@@ -12,7 +11,7 @@ import numpy
 from . import tools
 from .kit import Kit, KitError, expand, root
 from .ngspice import run_record
-from .wires import per_unit_capacitance, perunit_path
+from .wires import per_unit_capacitance, write_perunit as write_figures
 
 FITTED_LENGTHS = (10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0)
 UNSEEN_LENGTHS = (35.0, 350.0, 750.0)
@@ -496,10 +495,6 @@ def write_perunit(kit_name):
         "nets": [{key: net[key] for key in ("name", "layer", "width_um", "length_um", "fitted", "r_ohm", "c_f")}
                  for net in nets],
     }
-    target = perunit_path(kit.name)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_suffix(".json.partial")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    partial.replace(target)
+    target = write_figures(kit.name, data)
     print(f"graze: wrote {target.relative_to(root())}", flush=True)
     return data

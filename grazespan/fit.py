@@ -1,6 +1,5 @@
 # Switching-resistance fit, Eq. 2.4
 
-import json
 import math
 import re
 
@@ -9,8 +8,9 @@ import numpy
 
 from . import arcs as arclib
 from .kit import Kit, KitError, devices, recorded_thresholds, root
-from .ngspice import NgspiceError, Point, run, run_record
-from .sweep import Cell, load_sweep, load_probe, run_folder, settle_rule, slowest, write_json
+from .ngspice import Point, run, run_record
+from .records import read_json
+from .sweep import Cell, load_sweep, load_probe, run_folder, settle_rule, slowest, step, write_json
 from .table import interpolate
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -261,26 +261,24 @@ def arc_width(netlist_text, arc, edge, power, ground):
 
 
 def fit_or_record(kit_name, corner, cell_name):
-    """Fit a cell whose tables passed the unseen-point check, and record why not otherwise."""
+    """Fit a cell whose tables passed the unseen-point check, and record why not otherwise.
+
+    A cell left out by the check gets a record that says so, which is a result; a fit that fails leaves
+    no record at its target but its failure record.
+    """
     from .checks.unseen import result_path
-    base = {"kit": kit_name, "corner": corner, "cell": cell_name,
-            "extrapolated": Kit(kit_name).extrapolated(corner),
-            "run": run_record(f"graze fit {kit_name} {corner} {cell_name}")}
-    unseen = json.loads(result_path(kit_name, corner, cell_name).read_text())
-    if unseen["status"] != "pass":
+    command = f"graze fit {kit_name} {corner} {cell_name}"
+    target = fit_path(kit_name, corner, cell_name)
+    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
+        unseen = read_json(result_path(kit_name, corner, cell_name))
+        if unseen.get("status") == "pass":
+            return fit_cell(kit_name, corner, cell_name)
         print(f"graze: no fit for {cell_name} at {corner}: its tables did not pass the unseen-point check",
               flush=True)
-        data = {**base, "status": "not_run", "reason": "its tables did not pass the unseen-point check"}
-    else:
-        try:
-            return fit_cell(kit_name, corner, cell_name)
-        except NgspiceError as error:
-            print(f"graze: fit {kit_name} {corner} {cell_name} failed: {error}", flush=True)
-            data = {**base, **error.record()}
-        except FitError as error:
-            print(f"graze: fit {kit_name} {corner} {cell_name} failed: {error}", flush=True)
-            data = {**base, "status": "failed", "reason": f"the fit failed: {error}", "deck": None, "log": None}
-    write_json(fit_path(kit_name, corner, cell_name), data)
+        data = {"kit": kit_name, "corner": corner, "cell": cell_name,
+                "extrapolated": Kit(kit_name).extrapolated(corner), "run": run_record(command),
+                "status": "not_run", "reason": "its tables did not pass the unseen-point check"}
+        write_json(target, data)
     return data
 
 
@@ -361,4 +359,4 @@ def fit_path(kit_name, corner, cell_name):
 
 
 def load_fit(kit_name, corner, cell_name):
-    return json.loads(fit_path(kit_name, corner, cell_name).read_text())
+    return read_json(fit_path(kit_name, corner, cell_name))

@@ -1,12 +1,15 @@
 # Temperature inversion
 
+import functools
 import math
+import os
 import re
 from pathlib import Path
 
 from . import libparse
-from .kit import KitError, read_thresholds, root
-from .records import ReportError, provenance, read_json, recorded_run
+from .arcs import input_edge
+from .kit import Kit, KitError, read_thresholds, root
+from .records import ReportError, failure_path, provenance, read_failure, read_json, recorded_run
 from .table import interpolate
 
 COLD = -40.0
@@ -14,6 +17,7 @@ HOT = 125.0
 ROOM = 27.0
 SPAN_K = HOT - COLD
 EDGES = ("rise", "fall")
+SENSES = ("positive_unate", "negative_unate")
 FIGURE = "cell"
 # design budget of the scaling studies of both kits, in CPU seconds; a report figure, not a gate
 BUDGET_CPU_S = 600.0
@@ -34,11 +38,21 @@ def result_path(kit_name, cell_name):
 
 
 def read_result(path):
-    """A scaling result from its file, checked; a missing or garbled file fails."""
+    """A complete scaling result from its file, checked; a missing or garbled file fails."""
+    path = Path(path)
     if not path.exists():
         raise ScalingError(f"{path} is missing: run `graze scale` for the cell first")
     data = read_json(path)
     check_result(data, path)
+    if data["status"] != "complete":
+        raise ScalingError(f"{path} holds a study with status {data['status']!r}, but a failed study leaves no "
+                           "result file: run `graze scale` for the cell again")
+    return data
+
+
+def _same_cell(data, path, kit_name, cell_name):
+    if (data["kit"], data["cell"]) != (kit_name, cell_name):
+        raise ScalingError(f"{path} holds {data['kit']} {data['cell']}, not {kit_name} {cell_name}")
     return data
 
 
@@ -46,17 +60,70 @@ def load_result(kit_name, cell_name):
     path = result_path(kit_name, cell_name)
     if not path.exists():
         raise ScalingError(f"{path} is missing: run `graze scale {kit_name} {cell_name}` first")
-    data = read_result(path)
-    if (data["kit"], data["cell"]) != (kit_name, cell_name):
-        raise ScalingError(f"{path} holds {data['kit']} {data['cell']}, not {kit_name} {cell_name}")
-    return data
+    return _same_cell(read_result(path), path, kit_name, cell_name)
+
+
+def load_failure(kit_name, cell_name):
+    """The failure record of a cell's study, checked, or None."""
+    target = result_path(kit_name, cell_name)
+    record = read_failure(target)
+    if record is None:
+        return None
+    source = failure_path(target)
+    check_result(record, source)
+    if record["status"] != "failed":
+        raise ScalingError(f"{source}: a failure record with status {record['status']!r}")
+    return _same_cell(record, source, kit_name, cell_name)
+
+
+def load_study(kit_name, cell_name):
+    """A cell's study: its result, else its failure record, else a record with status not_run."""
+    path = result_path(kit_name, cell_name)
+    failure = load_failure(kit_name, cell_name)
+    if path.exists() and failure is not None:
+        raise ScalingError(f"{path} and the failure record {failure_path(path)} both exist, so the study's outcome "
+                           f"is unknown: run `graze scale {kit_name} {cell_name}` again")
+    if path.exists():
+        return load_result(kit_name, cell_name)
+    if failure is not None:
+        return failure
+    return {"kit": kit_name, "cell": cell_name, "status": "not_run"}
 
 
 def load_results(kit_name):
-    paths = sorted((root() / "build" / "scaling" / kit_name).glob("*.json"))
-    if not paths:
-        raise ScalingError(f"no scaling result of {kit_name} under build/scaling/{kit_name}")
-    return [read_result(path) for path in paths]
+    """The study of every cell of the kit: a result, a failure record or not_run."""
+    return [load_study(kit_name, cell_name) for cell_name in Kit(kit_name).cells]
+
+
+@functools.cache
+def _ramp_factors(project, pdk_root, kit_name):
+    kit = Kit(kit_name)
+    typical = next(name for name in kit.kit_corners() if kit.corner(name).process == "tt")
+    thresholds = kit.thresholds(typical)
+    return {edge: thresholds.derate / thresholds.slew_span(edge) for edge in EDGES}
+
+
+def ramp_factors(kit_name, source="scaling result"):
+    """Input ramp over input slew, by input edge, under the thresholds of the typical kit corner that the study
+    ran with."""
+    try:
+        return _ramp_factors(root(), os.environ.get("PDK_ROOT"), kit_name)
+    except (KitError, libparse.LibertyError, OSError) as error:
+        raise ScalingError(f"{source}: the thresholds of kit {kit_name} cannot be read, so its delays cannot be "
+                           f"checked: {error}") from None
+
+
+def delay_floor(kit_name, sense, edge, source="scaling result"):
+    """The least delay that a point of this output edge can have at an input slew: minus its whole input ramp."""
+    factor = ramp_factors(kit_name, source)[input_edge(sense, edge)]
+    return lambda input_slew: -input_slew * factor
+
+
+def check_delay(delay, floor, where):
+    if not is_number(delay):
+        raise ScalingError(f"{where}: delay_s = {delay!r} is not a finite number")
+    if delay < floor:
+        raise ScalingError(f"{where}: delay_s = {delay!r} lies below minus the input ramp ({floor!r} s)")
 
 
 def key_of(entry):
@@ -100,6 +167,10 @@ def check_result(data, source="scaling result"):
             raise ScalingError(f"{source}: the temperatures lack {temp:g} C")
     if any(lower >= upper for upper, lower in zip(supplies, supplies[1:])):
         raise ScalingError(f"{source}: the supplies do not fall from the highest")
+    if supplies[-1] <= 0:
+        raise ScalingError(f"{source}: the lowest supply {supplies[-1]:g} V is not above 0 V")
+    if temperatures != sorted(temperatures) or temperatures[0] < -273.15:
+        raise ScalingError(f"{source}: the temperatures {temperatures} do not rise from above absolute zero")
     _check_supplies(data, supplies, source)
     extrapolated = data.get("extrapolated_celsius")
     if not isinstance(extrapolated, list) or not all(is_number(temp) and temp in temperatures
@@ -129,10 +200,13 @@ def check_result(data, source="scaling result"):
             key = key_of(entry)
             if entry["edge"] not in EDGES:
                 raise ScalingError(f"{source}: {key} has edge {entry['edge']!r}")
+            if entry["sense"] not in SENSES:
+                raise ScalingError(f"{source}: {key} has sense {entry['sense']!r}, neither of {', '.join(SENSES)}")
             if key in seen:
                 raise ScalingError(f"{source}: {key} appears twice in {name}")
             seen.add(key)
-            _check_points(entry.get("points"), temperatures, supplies, f"{source}: {name} {key}",
+            floor = delay_floor(data["kit"], entry["sense"], entry["edge"], source)
+            _check_points(entry.get("points"), temperatures, supplies, f"{source}: {name} {key}", floor,
                           repeats if settled else None)
         keys[name] = seen
     if keys["arcs"] != keys["fixed"]:
@@ -163,7 +237,7 @@ def _check_supplies(data, supplies, source):
         raise ScalingError(f"{source}: the grid starts at {supplies[0]:g} V, not at {top:g} V")
 
 
-def _check_points(points, temperatures, supplies, where, repeats=None):
+def _check_points(points, temperatures, supplies, where, floor, repeats=None):
     if not isinstance(points, list):
         raise ScalingError(f"{where} has no list of points")
     index = {value: position for position, value in enumerate(supplies)}
@@ -172,16 +246,19 @@ def _check_points(points, temperatures, supplies, where, repeats=None):
         if not isinstance(point, dict) or point.get("temp") not in found or point.get("vdd") not in index:
             raise ScalingError(f"{where}: a point lies off the grid: {point!r}")
         at = f"{where} at {point['temp']:g} C, {point['vdd']:g} V"
+        if not is_number(point.get("input_slew_s")) or point["input_slew_s"] <= 0:
+            raise ScalingError(f"{at}: input_slew_s = {point.get('input_slew_s')!r} is not a positive slew")
         if point.get("status") == "switch":
             if not is_number(point.get("delay_s")) or not is_number(point.get("slew_s")):
                 raise ScalingError(f"{at}: a switching point lacks a delay or slew")
+            check_delay(point["delay_s"], floor(point["input_slew_s"]), at)
+            if point["slew_s"] <= 0:
+                raise ScalingError(f"{at}: slew_s = {point['slew_s']!r} is not a positive slew")
         elif point.get("status") == "no_switch":
             if "delay_s" in point or "slew_s" in point:
                 raise ScalingError(f"{at}: the point is no_switch yet has a delay or slew")
         else:
             raise ScalingError(f"{at}: status {point.get('status')!r} is neither switch nor no_switch")
-        if not is_number(point.get("input_slew_s")) or point["input_slew_s"] <= 0:
-            raise ScalingError(f"{at}: the point has no input slew")
         if repeats is not None:
             count = point.get("repeats")
             if not isinstance(count, int) or isinstance(count, bool) or not 0 <= count <= repeats:
@@ -231,12 +308,21 @@ def _check_comparison(comparison, keys, source):
 
 
 def _check_cost(cost, source):
-    if not isinstance(cost, dict) or not is_number(cost.get("total_cpu_s")):
+    if not isinstance(cost, dict) or not is_number(cost.get("total_cpu_s")) or cost["total_cpu_s"] < 0:
         raise ScalingError(f"{source} does not record its CPU time")
     for name, item in cost.items():
-        if isinstance(item, dict) and not (is_number(item.get("ngspice_cpu_s"))
-                                           and isinstance(item.get("simulations"), int)):
+        if isinstance(item, dict) and not (is_number(item.get("ngspice_cpu_s")) and item["ngspice_cpu_s"] >= 0
+                                           and isinstance(item.get("simulations"), int)
+                                           and not isinstance(item["simulations"], bool) and item["simulations"] >= 0):
             raise ScalingError(f"{source}: the cost of {name} lacks its CPU time or simulation count")
+        if not isinstance(item, dict) and not (is_number(item) and item >= 0):
+            raise ScalingError(f"{source}: the cost {name} = {item!r} is not a CPU time")
+
+
+def mean_tc(delays, keys):
+    """TC (s/K) of the mean delay of the (arc, sense, edge) keys, from {temp: {key: delay}} at -40 C and 125 C."""
+    means = {temp: sum(delays[temp][tuple(key)] for key in keys) / len(keys) for temp in (COLD, HOT)}
+    return (means[HOT] - means[COLD]) / SPAN_K
 
 
 def crossing(high_vdd, high_tc, low_vdd, low_tc):
@@ -392,8 +478,6 @@ def kit_table_delay(path, cell, label, sense, edge, slew_s, load_f, thresholds):
     slew_s is the project's input slew under its own thresholds, and is turned into the kit's slew index
     through the slew thresholds and derate of both, for the straight ramp that the project drives.
     """
-    from .arcs import input_edge
-
     related, output = label.split("-")
     try:
         header = libparse.header_text(path)
@@ -466,40 +550,35 @@ def _listing(values):
     return values[0] if len(values) == 1 else ", ".join(values[:-1]) + " and " + values[-1]
 
 
-def _gate_records(result, gates):
-    """Gate records of one cell: from the gates given, else from the result file."""
-    key = (result["kit"], result["cell"])
-    records = gates.get(key) if gates and key in gates else result.get("gates", [])
-    if not isinstance(records, list):
-        raise ReportError(f"the gates of {key[0]} {key[1]} are not a list of records")
-    for record in records:
-        bracket = record.get("bracket") if isinstance(record, dict) else None
-        if not isinstance(bracket, dict) or not isinstance(record.get("figure"), str) \
-                or record.get("result") not in ("pass", "miss", "fail") \
-                or not all(is_number(bracket.get(name)) for name in ("high_vdd", "low_vdd")):
-            raise ReportError(f"a gate record of {key[0]} {key[1]} lacks its figure, bracket or result: {record!r}")
-        if record["result"] != "fail" and not all(is_number(record.get(name)) for name in ("bisected_v",
-                                                                                           "difference_mv")):
-            raise ReportError(f"a gate record of {key[0]} {key[1]} gives {record['result']} without its bisected "
-                              f"supply and difference: {record!r}")
+def _rechecked(results):
+    """The gate records of every complete result, recomputed; any problem with a stored gate fails the report."""
+    from .checks.inversion import GateError, recheck
+    records, problems = {}, []
+    for result in results:
+        if result.get("status") != "complete":
+            continue
+        try:
+            found, lines = recheck(result)
+        except GateError as error:
+            raise ReportError(str(error)) from None
+        records[result["kit"], result["cell"]] = found
+        problems += [f"{result['kit']} {result['cell']}: {line}" for line in lines]
+    if problems:
+        raise ReportError("the stored inversion gates cannot be reported:\n" + "\n".join(problems))
     return records
 
 
 def _gate_for(records, name, bracket):
     found = [record for record in records if record["figure"] == name
-             and math.isclose(record["bracket"]["high_vdd"], bracket["high_vdd"], abs_tol=1e-6)
-             and math.isclose(record["bracket"]["low_vdd"], bracket["low_vdd"], abs_tol=1e-6)]
-    if len(found) > 1:
+             and record["bracket"]["high_vdd"] == bracket["high_vdd"]
+             and record["bracket"]["low_vdd"] == bracket["low_vdd"]]
+    if len(found) != 1:
         raise ReportError(f"{name} has {len(found)} gate records for the bracket at {bracket['low_vdd']:g} V")
-    return found[0] if found else None
+    return found[0]
 
 
 def _gate_cells(record):
-    """Bisected supply, difference and result of one gate record, for the table."""
-    if record is None:
-        return "not run", "", "not run"
-    if record["result"] == "fail":
-        return "", "", f"fail: {str(record.get('reason') or 'no reason given').replace('|', '/')}"
+    """Bisected supply, difference and result of one recomputed gate, for the table."""
     added = ", midpoint added" if record.get("midpoint_added") else ""
     difference = record["difference_mv"]
     verdict = "pass" if record["result"] == "pass" else f"miss, {abs(difference):.1f} mV off"
@@ -647,16 +726,19 @@ def _step_mv(result):
     return (result["nominal_v"] - supplies[supplies.index(result["nominal_v"]) + 1]) * 1000
 
 
-def write_report(kit_names, results, gates=None, path=None):
+def write_report(kit_names, results, path=None):
     """reports/inversion.md: the inversion supply and gate of every arc, edge and cell figure, a table per kit.
 
-    gates maps (kit, cell) to gate records, each with its figure name and bracket. A cell that is not
-    in gates takes the records in its own result file, and a bracket without a record reads "not run".
+    results are studies as load_study gives them. Each gate is recomputed from its record in the result,
+    and a missing, impossible or contradicted record fails the report.
     """
     from .checks.inversion import STEPS, bound_mv
 
     path = Path(path) if path else root() / "reports" / "inversion.md"
-    analysed = [analyse(result, f"{result.get('kit')} {result.get('cell')}") for result in results]
+    analysed = [result if result.get("status") == "not_run" else analyse(result, f"{result.get('kit')} "
+                                                                                  f"{result.get('cell')}")
+                for result in results]
+    gates = _rechecked(results)
     unknown = sorted({result["kit"] for result in analysed} - set(kit_names))
     if unknown:
         raise ReportError(f"results of {', '.join(unknown)} were given, but the report covers {', '.join(kit_names)}")
@@ -701,7 +783,9 @@ def write_report(kit_names, results, gates=None, path=None):
         f"the bisected one (spec/accuracy.toml). Where it misses, the bracket's midpoint is added to the grid and "
         f"the supply is interpolated again between the new neighbours. A cell figure that still misses is listed "
         f"in signoff/pending as KIT:scaling:CELL with its measured error, so check that list before you rely on "
-        f"the cell's inversion supply.",
+        f"the cell's inversion supply. The bisected supply, the difference and the verdict in the tables are "
+        f"recomputed from the bisection points that each result records, against the bound that "
+        f"spec/accuracy.toml gives when the report is written.",
         "",
     ]
     if len(rules) == 1:
@@ -747,14 +831,20 @@ def write_report(kit_names, results, gates=None, path=None):
                 or [COLD, ROOM, HOT]
             flagged = extrapolated
         runs = [recorded_run(f"{kit_name} {result['cell']}", result) for result in mine
-                if result["status"] == "complete" or result["run"] is not None]
-        lines += [f"The {kit_name} results were made {provenance(runs)}." if runs
-                  else f"The failed {kit_name} runs hold no run record.", ""]
+                if result["status"] == "complete" or result.get("run") is not None]
         failed = [result for result in mine if result["status"] == "failed"]
+        idle = [result for result in mine if result["status"] == "not_run"]
+        if runs:
+            lines += [f"The {kit_name} results were made {provenance(runs)}.", ""]
+        elif failed:
+            lines += [f"The failed {kit_name} runs hold no run record.", ""]
         if failed:
             lines += [f"The scaling run failed for {_listing([result['cell'] for result in failed])}, so "
                       f"{'it has' if len(failed) == 1 else 'they have'} no inversion figure. The table gives the "
                       f"reason and the log.", ""]
+        if idle:
+            lines += [f"The scaling study of {_listing([result['cell'] for result in idle])} has not been run, so "
+                      f"{'it has' if len(idle) == 1 else 'they have'} no inversion figure.", ""]
         heads = [f"{temp:g} C (extrapolated)" if temp in flagged else f"{temp:g} C" for temp in temperatures]
         lines += ["| cell | arc | edge | inversion supply | bracket | bisected supply | difference (mV) | gate | "
                   "inversion supply, reference slew fixed | shift (mV) | most repeats | " + " | ".join(heads) + " |",
@@ -766,7 +856,12 @@ def write_report(kit_names, results, gates=None, path=None):
                 lines.append("| " + " | ".join([result["cell"], f"scaling run failed: {reason}{where}"]
                                                + [""] * (9 + len(heads))) + " |")
                 continue
-            records = _gate_records(result_of(results, result), gates)
+            if result["status"] == "not_run":
+                command = f"graze scale {kit_name} {result['cell']}"
+                lines.append("| " + " | ".join([result["cell"], f"not run: run `{command}`"]
+                                               + [""] * (9 + len(heads))) + " |")
+                continue
+            records = gates[result["kit"], result["cell"]]
             for figure in result["figures"]:
                 if figure["name"] == FIGURE:
                     slowest = result["slowest"]
@@ -787,12 +882,7 @@ def write_report(kit_names, results, gates=None, path=None):
     return path
 
 
-def result_of(results, analysed):
-    return next(result for result in results
-                if (result["kit"], result["cell"]) == (analysed["kit"], analysed["cell"]))
-
-
-def write_plot(kit_name, results, gates=None, path=None):
+def write_plot(kit_name, results, path=None):
     """A PNG of each cell's slowest arc: delay against supply per temperature, and TC with its inversions."""
     import matplotlib
     matplotlib.use("Agg")
@@ -800,7 +890,8 @@ def write_plot(kit_name, results, gates=None, path=None):
 
     path = Path(path) if path else root() / "reports" / f"{kit_name}_inversion.png"
     analysed = [analyse(result, f"{result.get('kit')} {result.get('cell')}") for result in results
-                if result.get("kit") == kit_name]
+                if result.get("kit") == kit_name and result.get("status") != "not_run"]
+    gates = _rechecked([result for result in results if result.get("kit") == kit_name])
     cells = sorted((result for result in analysed if result["status"] == "complete"), key=lambda item: item["cell"])
     if not cells:
         raise ReportError(f"no complete scaling result of {kit_name} to plot")
@@ -833,11 +924,11 @@ def write_plot(kit_name, results, gates=None, path=None):
         axis.plot([vdd for vdd, _ in fixed], [tc * 1e12 for _, tc in fixed], ":", color="grey",
                   label="reference slew fixed")
         axis.legend(fontsize=7)
-        records = _gate_records(result_of(results, result), gates)
+        records = gates[result["kit"], result["cell"]]
         for bracket in curve["brackets"]:
             axis.plot(bracket["inversion_vdd"], 0.0, "x", color="red", markersize=9)
             record = _gate_for(records, FIGURE, bracket)
-            if record is not None and record["bisected_v"] is not None:
+            if record["bisected_v"] is not None:
                 axis.plot(record["bisected_v"], 0.0, "o", color="black", markerfacecolor="none", markersize=9)
             axis.annotate(f"{bracket['inversion_vdd']:.3f} V", (bracket["inversion_vdd"], 0.0), fontsize=7,
                           textcoords="offset points", xytext=(4, 6))

@@ -2,6 +2,8 @@
 
 import glob
 import hashlib
+import json
+import math
 import os
 import re
 import shutil
@@ -147,19 +149,25 @@ class Kit:
             raise KitError(f"no kit named {name!r} on this machine (kits: {known})")
         self.name = name
         path = root() / "kits" / f"{name}.toml"
-        with open(path, "rb") as handle:
-            self.config = tomllib.load(handle)
+        self.config = read_toml(path)
         unknown = sorted(set(self.config) - KIT_KEYS)
         missing = sorted(KIT_KEYS - OPTIONAL_KIT_KEYS - set(self.config))
         if unknown or missing:
             raise KitError(f"{path}: unknown keys {unknown}, missing keys {missing}")
+        qualified_range(self.config, path)
         limits_path = root() / "signoff" / f"{name}.limits.toml"
-        with open(limits_path, "rb") as handle:
-            limits = tomllib.load(handle)
-        self.corners = {
-            entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            for entry in limits["corner"]}
-        self.cells = list(limits["library"]["cells"])
+        limits = read_toml(limits_path)
+        self.corners = read_corners(limits, limits_path)
+
+        # check that the kit file covers each corner's process
+        for corner in self.corners.values():
+            for key in ("sections", "liberty_process"):
+                table = self.config[key]
+                if not isinstance(table, dict) or corner.process not in table:
+                    raise KitError(f"{limits_path}: corner {corner.name}: process = {shown(corner.process)} has no "
+                                   f"entry in [{key}] of {path}")
+        self.cells = read_cells(limits, limits_path)
+
         for cell in [*self.config["path_drivers"], self.config["path_receiver"]]:
             if cell not in self.cells:
                 raise KitError(f"{path}: path cell {cell} is not in the cell list of {limits_path}")
@@ -331,16 +339,20 @@ class Kit:
         """The corners of the list at which the kit ships Liberty."""
         return [name for name in self.corners if name in self.shipped_corners()]
 
+    def qualified(self):
+        """The lowest and highest temperature (C) at which the kit's device models are qualified."""
+        return qualified_range(self.config, root() / "kits" / f"{self.name}.toml")
+
     def extrapolated(self, corner_name):
         """True where the corner's temperature lies outside the range the device models are qualified for."""
-        low, high = self.config["qualified_celsius"]
+        low, high = self.qualified()
         return not low <= self.corner(corner_name).temp <= high
 
     def extrapolation_note(self, corner_name):
         """The Liberty comment that flags a model extrapolation, or None."""
         if not self.extrapolated(corner_name):
             return None
-        low, high = self.config["qualified_celsius"]
+        low, high = self.qualified()
         return (f"/* model extrapolation: {corner_name} lies at {self.corner(corner_name).temp:g} C, outside the "
                 f"{low:g} C to {high:g} C over which the kit's device models are qualified */")
 
@@ -350,6 +362,86 @@ class Kit:
         if pin in self.config["ground_pins"]:
             return 0.0
         return None
+
+
+def shown(value):
+    """A value as an error message quotes it."""
+    return json.dumps(value, default=str)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_toml(path):
+    """A TOML file's table; a missing file or a syntax error fails naming the file, line and column."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise KitError(f"{path} is missing") from None
+    except OSError as error:
+        raise KitError(f"{path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise KitError(f"{path} is not UTF-8 text: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        # quote the line that tomllib names, so that the key and value show in the message
+        message = f"{path}: {error}"
+        found = re.search(r"at line (\d+)", str(error))
+        lines = Path(path).read_text(errors="replace").splitlines()
+        if found and 0 < int(found.group(1)) <= len(lines):
+            message += f": {lines[int(found.group(1)) - 1].strip()!r}"
+        raise KitError(message) from None
+
+
+def qualified_range(config, path):
+    """The lowest and highest temperature (C) at which the kit's device models are qualified."""
+    value = config.get("qualified_celsius")
+    if not (isinstance(value, list) and len(value) == 2 and all(is_number(item) for item in value)):
+        raise KitError(f"{path}: qualified_celsius = {shown(value)} is not a list of two temperatures in C")
+    low, high = value
+    if low >= high:
+        raise KitError(f"{path}: qualified_celsius = {shown(value)} does not rise from the lowest to the highest "
+                       "temperature")
+    return float(low), float(high)
+
+
+def read_corners(limits, path):
+    """The [[corner]] entries of a limits file, each with its name, process, supply (V) and temperature (C)."""
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise KitError(f"{path} has no [[corner]] entries")
+    corners = {}
+    for position, entry in enumerate(entries, 1):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name:
+            raise KitError(f"{path}: [[corner]] {position} has no name")
+        if name in corners:
+            raise KitError(f"{path}: corner {name} appears twice")
+
+        # check each field of the corner
+        where = f"{path}: corner {name}"
+        if not isinstance(entry.get("process"), str) or not entry["process"]:
+            raise KitError(f"{where}: process = {shown(entry.get('process'))} is not a process name")
+        for key in ("vdd", "temp"):
+            if key not in entry:
+                raise KitError(f"{where} has no {key}")
+            if not is_number(entry[key]):
+                raise KitError(f"{where}: {key} = {shown(entry[key])} is not a number")
+        if entry["vdd"] <= 0:
+            raise KitError(f"{where}: vdd = {shown(entry['vdd'])} is not a supply above 0 V")
+        if entry["temp"] < -273.15:
+            raise KitError(f"{where}: temp = {shown(entry['temp'])} lies below absolute zero")
+        corners[name] = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    return corners
+
+
+def read_cells(limits, path):
+    library = limits.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise KitError(f"{path}: [library] cells = {shown(cells)} is not a list of cell names")
+    return list(cells)
 
 
 def subckt_text(path, cell):

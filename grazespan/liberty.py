@@ -159,6 +159,31 @@ def write_cell(kit_name, corner, cell, sweep, path=None):
     return path
 
 
+def check_layout(text, source):
+    """Fail at the line of a group whose closing brace is not indented as its opening line.
+
+    The writer indents every closing brace as the line that opened its group, so a group left open in a
+    cell library is named at its own line. The parser alone would notice it only at the library's end,
+    or never where a stray brace further on balances the count.
+    """
+    lines = text.splitlines()
+    open_lines = []
+    for brace, number in libparse.braces(text, source):
+        indent = len(lines[number - 1]) - len(lines[number - 1].lstrip())
+        if brace == "{":
+            open_lines.append((number, indent))
+            continue
+        if not open_lines:
+            raise libparse.LibertyError(f"{source}, line {number}: a closing brace without a group")
+        opened, opened_indent = open_lines.pop()
+        if indent != opened_indent:
+            raise libparse.LibertyError(f"{source}, line {opened}: {lines[opened - 1].strip()!r} is not closed "
+                                        f"where its indentation ends (the brace of line {number})")
+    if open_lines:
+        opened = open_lines[-1][0]
+        raise libparse.LibertyError(f"{source}, line {opened}: {lines[opened - 1].strip()!r} is not closed")
+
+
 def merge(kit_name, corner, sources, target):
     """Join per-cell libraries of one corner into one library with a single header."""
     sources = sorted(Path(source) for source in sources)
@@ -167,25 +192,42 @@ def merge(kit_name, corner, sources, target):
     kit = Kit(kit_name)
     bodies = []
     thresholds = None
+    owners = {}
     for source in sources:
         text = source.read_text()
-        library = libparse.parse(text, source=source).find("library")
+        check_layout(text, source)
+        tree = libparse.parse(text, source=source)
+        libparse.check_values(tree, text, source=source)
+        library = tree.find("library")
         start = text.find(TEMPLATE_MARK)
         end = text.rstrip().rfind("}")
-        if library is None or start < 0 or end < start:
+        if library is None or start < 0 or end < start or not library.all("cell"):
             raise ValueError(f"{source} is not a graze-span cell library")
+
+        # refuse a cell that two sources define
+        for cell in library.all("cell"):
+            name = cell.args[0] if cell.args else ""
+            if name in owners:
+                raise ValueError(f"{source}: cell {name} is also defined in {owners[name]}")
+            owners[name] = source
 
         # take the thresholds of the first file, and hold every other header to them
         if thresholds is None:
             thresholds = thresholds_from(library.attrs, str(source))
         head = text[:start].splitlines()[2:]
-        if head != header(kit, corner, "x", "x", thresholds)[2:]:
-            raise ValueError(f"{source} has another header than {sources[0]} at {kit_name} {corner}")
+        expected = header(kit, corner, "x", "x", thresholds)[2:]
+        if head != expected:
+            line, found, wanted = next(((number, got, want) for number, (got, want)
+                                        in enumerate(zip(head + [""] * len(expected), expected + [""] * len(head)), 3)
+                                        if got != want))
+            raise ValueError(f"{source}, line {line}: the header reads {found.strip()!r} where the merged header "
+                             f"(kit {kit_name} at {corner}, thresholds of {sources[0].name}) reads {wanted.strip()!r}")
         bodies.append(text[start:end].rstrip("\n"))
     command = f"graze merge {kit_name} {corner}"
     text = "\n".join(header(kit, corner, f"grazespan_{kit_name}_{corner}", command, thresholds)) + "\n"
     text += "\n".join(bodies) + "\n}\n"
-    libparse.parse(text, source=target)
+    check_layout(text, target)
+    libparse.check_values(libparse.parse(text, source=target), text, source=target)
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

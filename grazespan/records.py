@@ -1,7 +1,9 @@
-# Run records of result files
+# Result files and their run records
 
 import datetime
 import json
+import os
+from pathlib import Path
 
 RUN_FIELDS = ("date", "graze_span", "ngspice")
 
@@ -11,13 +13,29 @@ class ReportError(ValueError):
 
 
 def read_json(path):
+    """A result file's JSON object; a missing, unreadable or garbled file fails naming its path."""
+    path = Path(path)
     try:
         data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except FileNotFoundError:
+        raise ReportError(f"{path} is missing") from None
+    except OSError as error:
+        raise ReportError(f"{path} cannot be read: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ReportError(f"{path} is not valid JSON: {error}") from None
     if not isinstance(data, dict):
         raise ReportError(f"{path} does not hold a JSON object")
     return data
+
+
+def write_json(path, data):
+    """Write a result file through a partial file beside it, so that a reader never sees half of one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    partial.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(partial, path)
+    return path
 
 
 def recorded_run(path, data):
@@ -53,3 +71,31 @@ def provenance(runs):
     when = f"on {dates[0]}" if len(dates) == 1 else f"between {dates[0]} and {dates[-1]}"
     return (f"{when} (graze-span {listing(run['graze_span'] for run in runs)}, "
             f"{listing(run['ngspice'] for run in runs)})")
+
+
+# failure records
+
+def failure_path(target):
+    """build/failed/... for a step's target under build/: where its failure is recorded instead."""
+    from .kit import root
+    target = Path(target).resolve()
+    build = root() / "build"
+    if not target.is_relative_to(build):
+        raise ValueError(f"{target} is not under {build}")
+    return build / "failed" / target.relative_to(build)
+
+
+def write_failure(target, record):
+    """Record a failed step beside build/ and remove its target, so that the next make runs the step again."""
+    Path(target).unlink(missing_ok=True)
+    return write_json(failure_path(target), record)
+
+
+def clear_failure(target):
+    failure_path(target).unlink(missing_ok=True)
+
+
+def read_failure(target):
+    """The failure record of a step's target, or None."""
+    path = failure_path(target)
+    return read_json(path) if path.exists() else None

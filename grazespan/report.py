@@ -283,8 +283,8 @@ def write_wires(kit_names):
              "corner is R(T) = R(Tref) (1 + tc1 (T - Tref) + tc2 (T - Tref)^2), with each kit's coefficients "
              "referred to the temperature at which they are stated. The SPEF of every net at every corner is in "
              "build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze wires-check` compares each "
-             "figure with its hand figure from the tech file and the SPEF totals with the extraction at the "
-             "hottest and coldest corner. `graze net KIT LAYER WIDTH LENGTH` writes both forms of any straight "
+             "figure with its hand figure from the tech file and the SPEF totals with the extraction at "
+             "every corner of the kit. `graze net KIT LAYER WIDTH LENGTH` writes both forms of any straight "
              "net at every corner from these per-unit figures.", ""]
     for kit_name in kit_names:
         kit = Kit(kit_name)

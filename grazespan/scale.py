@@ -9,13 +9,15 @@ from pathlib import Path
 
 from . import arcs as arclib
 from . import tools
-from .fit import load_fit
-from .inversion import COLD, EDGES, HOT, SPAN_K, ScalingError, kit_pair, kit_table_delay, result_path
+from .fit import fit_path, load_fit
+from .inversion import (COLD, EDGES, HOT, SPAN_K, ScalingError, is_number, kit_pair, kit_table_delay, mean_tc,
+                        result_path)
 from .kit import Kit, KitError, root, subckt_ports
 from .ngspice import (ARC_MEASURES, TIME_STEPS, END_SHARE, NgspiceError, Point, check_log, input_levels, load_name,
                       parse_measures, point_output_edge, prepare_run, pwl, run_record, source_name, spice_number,
                       template)
-from .sweep import Cell, load_probe, settle_rule, slowest, write_json
+from .records import ReportError, clear_failure, write_failure, write_json
+from .sweep import Cell, load_probe, settle_rule, slowest
 
 TEMPERATURES = (-55.0, -40.0, 27.0, 125.0, 150.0)
 STEP_VOLTS = 0.05
@@ -142,18 +144,15 @@ class Scaler:
         self.typical = next(name for name in self.kit.kit_corners() if self.kit.corner(name).process == "tt")
         self.nominal = self.kit.corner(self.typical).vdd
         self.highest = max(self.kit.corner(name).vdd for name in self.kit.kit_corners())
+
+        # reference slew of every arc and edge, and a fanout 4 load of the cell's largest input
+        self.slews, largest = reference_of(load_fit(kit_name, self.typical, cell_name),
+                                           fit_path(kit_name, self.typical, cell_name))
+        self.load = FANOUT * largest
         self.cell = Cell(self.kit, self.typical, cell_name)
         self.bench = self.cell.bench(self.typical)
         self.thresholds = self.bench.thresholds
         self.settle = settle_rule(load_probe(kit_name, cell_name))
-
-        # reference slew of every arc and edge, and a fanout 4 load of the cell's largest input
-        fit = load_fit(kit_name, self.typical, cell_name)
-        if fit.get("status") != "complete":
-            raise NgspiceError(f"{cell_name} has no complete fit at {self.typical}, so it has no reference slew")
-        self.slews = {(entry["arc"], entry["sense"], entry["edge"]): entry["reference_slew_s"]
-                      for entry in fit["fits"]}
-        self.load = FANOUT * max(entry["cin_f"] for entry in fit["fits"])
         self.supplies = grid_supplies(self.nominal, LOWEST_VOLTS[kit_name])
         self.above = supplies_above(self.nominal, self.highest)
         ports = subckt_ports(self.bench.netlist.read_text(), cell_name)
@@ -382,7 +381,7 @@ class Scaler:
                 arcs.append((label, arc))
         delays = {}
         for temp in (COLD, HOT):
-            found = {}
+            found = delays[temp] = {}
             for label, arc in arcs:
                 start, last = {}, {}
                 for edge in EDGES:
@@ -398,8 +397,7 @@ class Scaler:
                                        "delays_s": {edge: result[edge][0] for edge in EDGES}})
                 for edge in EDGES:
                     found[label, arc.sense, edge] = result[edge][0]
-            delays[temp] = sum(found[tuple(key)] for key in keys) / len(keys)
-        return (delays[HOT] - delays[COLD]) / SPAN_K
+        return mean_tc(delays, keys)
 
     def kit_points(self, pair):
         """Delay of every arc and edge at its reference slew and the load, at the kit's two typical temperatures."""
@@ -415,6 +413,28 @@ class Scaler:
                 for edge in EDGES:
                     delays.setdefault((label, arc.sense, edge), []).append(found[edge][0])
         return delays
+
+
+def reference_of(fit, path):
+    """Reference slew of every arc and edge, and the largest Cin, from a complete fit."""
+    if fit.get("status") != "complete":
+        raise ScalingError(f"{path}: status = {fit.get('status')!r}, so the cell has no reference slew "
+                           f"({fit.get('reason') or 'no reason given'})")
+    entries = fit.get("fits")
+    if not isinstance(entries, list) or not entries:
+        raise ScalingError(f"{path}: fits = {entries!r} is not a list of arcs and edges")
+    slews, inputs = {}, []
+    for entry in entries:
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(name), str)
+                                                  for name in ("arc", "sense", "edge")):
+            raise ScalingError(f"{path}: a fit lacks its arc, sense or edge: {entry!r}")
+        where = f"{path}: {entry['arc']} ({entry['sense']}) {entry['edge']}"
+        for name in ("reference_slew_s", "cin_f"):
+            if not is_number(entry.get(name)) or entry[name] <= 0:
+                raise ScalingError(f"{where}: {name} = {entry.get(name)!r} is not a positive number")
+        slews[entry["arc"], entry["sense"], entry["edge"]] = entry["reference_slew_s"]
+        inputs.append(entry["cin_f"])
+    return slews, max(inputs)
 
 
 def python_cpu():
@@ -470,16 +490,25 @@ def entries(grid):
 
 
 def scale(kit_name, cell_name):
-    """Run the grid of one cell and its inversion gates, and write the result, or why it failed."""
-    from .checks.inversion import gate
+    """Run the grid of one cell and its inversion gates, and write the result.
+
+    A study that fails writes no result, only its failure record under build/failed, so that the next
+    make runs it again.
+    """
+    from .checks.inversion import GateError, gate
     from .inversion import analyse
 
     command = f"graze scale {kit_name} {cell_name}"
-    data = {"kit": kit_name, "cell": cell_name, "run": run_record(command)}
-    scaler = Scaler(kit_name, cell_name)
+    target = result_path(kit_name, cell_name)
+    data = {"kit": kit_name, "cell": cell_name, "run": None}
+    scaler = None
     folder = root() / "build" / "runs" / kit_name / "scaling" / cell_name
     cost = {}
+    failure = None
     try:
+        data["run"] = run_record(command)
+        scaler = Scaler(kit_name, cell_name)
+
         # read the kit's tables first, so a missing one fails before any simulation
         pair = kit_pair(scaler.kit)
         kit_rows = []
@@ -511,10 +540,10 @@ def scale(kit_name, cell_name):
             project = stage("kit_points", lambda: scaler.kit_points(pair))
             for row in kit_rows:
                 row["project_delay_s"] = project[row["arc"], row["sense"], row["edge"]]
+        low, high = scaler.kit.qualified()
         data.update({
             "status": "complete",
-            "extrapolated_celsius": [temp for temp in TEMPERATURES if scaler.kit.config["qualified_celsius"][0] > temp
-                                     or temp > scaler.kit.config["qualified_celsius"][1]],
+            "extrapolated_celsius": [temp for temp in TEMPERATURES if not low <= temp <= high],
             "reference": {"slew_rule": SLEW_RULE, "fixed_rule": FIXED_RULE, "load_f": scaler.load,
                           "settle_share": SLEW_SHARE, "repeats": REPEATS,
                           "slews_s": {"/".join(key): value for key, value in scaler.slews.items()}},
@@ -538,40 +567,91 @@ def scale(kit_name, cell_name):
             return gates
 
         data["gates"] = stage("bisection", bisect_all)
-    except (NgspiceError, ScalingError, KitError) as error:
-        print(f"graze: scale {kit_name} {cell_name} failed: {error}", flush=True)
-        data.update(error.record() if isinstance(error, NgspiceError)
-                    else {"status": "failed", "reason": str(error), "deck": None, "log": None})
+
+        # A bisection point that could not be simulated fails the study, because its gate has no figure.
+        failed = [record for record in data["gates"] if record["result"] == "fail"]
+        if failed:
+            raise ScalingError("; ".join(
+                f"the bisection of {record['figure']} between {record['bracket']['low_vdd']:g} V and "
+                f"{record['bracket']['high_vdd']:g} V failed: {record['reason']}" for record in failed))
+    except (NgspiceError, ScalingError, KitError, ReportError, GateError, tools.ToolError) as error:
+        failure = error
+    except Exception as error:
+        # record an unexpected error as well, so that no older result stands for this run, then raise it
+        record_failure(target, data, error, scaler)
+        raise
     finally:
-        if scaler.session:
+        if scaler and scaler.session:
             if scaler.session.process.poll() is None:
                 python = python_cpu()
                 cost.update(python_cpu_s=python, total_cpu_s=scaler.session.cpu_seconds() + python)
             scaler.session.close()
-    write_json(result_path(kit_name, cell_name), data)
-    print(f"graze: wrote {result_path(kit_name, cell_name).relative_to(root())}", flush=True)
+    if failure is not None:
+        return record_failure(target, data, failure, scaler)
+    write_json(target, data)
+    clear_failure(target)
+    print(f"graze: wrote {target.relative_to(root())}", flush=True)
     return data
 
 
+def record_failure(target, data, error, scaler):
+    """Write why a study failed under build/failed and remove its result."""
+    if isinstance(error, NgspiceError):
+        fields = error.record()
+    else:
+        reason = str(error) if isinstance(error, (KitError, ReportError, ValueError)) \
+            else f"{type(error).__name__}: {error}"
+        log = Path(scaler.session.log).resolve() if scaler and scaler.session and scaler.session.log else None
+        if log is not None and log.is_relative_to(root()):
+            log = log.relative_to(root())
+        fields = {"status": "failed", "reason": reason, "deck": None, "log": str(log) if log else None}
+    record = {"kit": data["kit"], "cell": data["cell"], "run": data.get("run"), **fields}
+    path = write_failure(target, record)
+    where = f" (log {record['log']})" if record["log"] else ""
+    print(f"graze: scale {data['kit']} {data['cell']} failed: {record['reason']}{where}", flush=True)
+    print(f"graze: wrote {path.relative_to(root())}, and no result", flush=True)
+    return record
+
+
 def scaling_problems(kit_name, cell_name):
-    """Why a cell's scaling result fails: a failed run, a gate miss that signoff/pending does not list,
-    or a listed row under which nothing misses any longer."""
+    """Why a cell's scaling study fails, each line headed FAILED or NOT RUN.
+
+    The study fails when it failed to run, when its result is garbled, when a stored gate disagrees with
+    its recomputation, or when a recomputed gate misses and signoff/pending does not list the cell. A
+    listed cell whose gates all pass fails too, because its row must go.
+    """
+    from .checks.inversion import GateError, recheck
     from .checks.pending import read
-    from .inversion import load_result
-    data = load_result(kit_name, cell_name)
+    from .inversion import load_study
+
     key = f"{kit_name}:scaling:{cell_name}"
+    try:
+        data = load_study(kit_name, cell_name)
+        if data["status"] == "not_run":
+            return [f"NOT RUN {key}: neither {result_path(kit_name, cell_name).relative_to(root())} nor a failure "
+                    f"record exists: run `graze scale {kit_name} {cell_name}`"]
+        if data["status"] == "failed":
+            where = ", ".join(f"{name} {data[name]}" for name in ("deck", "log") if data.get(name))
+            return [f"FAILED {key}: the study failed: {data['reason']}" + (f" ({where})" if where else "")]
+        records, problems = recheck(data)
+    except (ReportError, GateError) as error:
+        return [f"FAILED {key}: {error}"]
+    if problems:
+        return [f"FAILED {key}: {problem}" for problem in problems]
+
+    # hold the recomputed misses to signoff/pending
     listed = key in {row.key for row in read(root() / "signoff" / "pending")}
-    if data["status"] != "complete":
-        return [f"{key}: the scaling run failed: {data.get('reason')} (deck {data.get('deck')}, log {data.get('log')})"]
-    missed = [record for record in data.get("gates", []) if record["result"] != "pass"]
+    missed = [record for record in records if record["result"] != "pass"]
     if missed and listed:
         for record in missed:
-            print(f"graze: listed in signoff/pending ({key}): {record['figure']} {record['result']}", flush=True)
+            print(f"graze: listed in signoff/pending ({key}): {record['figure']} missed by "
+                  f"{abs(record['difference_mv']):.1f} mV", flush=True)
         return []
     if listed:
-        return [f"{key}: every inversion gate passes, so its signoff/pending row must go"]
-    return [f"{key}: the inversion gate of {record['figure']} gave {record['result']} "
-            f"({record.get('difference_mv')} mV, {record.get('reason') or 'no reason given'})" for record in missed]
+        return [f"FAILED {key}: every inversion gate passes, so its signoff/pending row must go"]
+    return [f"FAILED {key}: the inversion supply of {record['figure']} is {record['difference_mv']:+.1f} mV off the "
+            f"bisected {record['bisected_v']:.4f} V, beyond the bound of {record['bound_mv']:g} mV"
+            for record in missed]
 
 
 def write_inversion_reports(kit_names):

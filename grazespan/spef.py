@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__, libparse, tools
 from .kit import Kit, KitError, root
-from .wires import layer_at_width, layer_names, load_perunit, resistance_at
+from .wires import check_perunit, layer_at_width, layer_names, load_perunit, resistance_at
 
 SECTIONS = 50
 TOTAL_BOUND = 0.01
@@ -17,6 +17,7 @@ RECEIVER_PINS = ("A", "Y")
 TYPICAL_CORNERS = {"sky130": "tt_025C_1v80", "sg13g2": "typ_1p20V_25C"}
 C_UNITS = {"FF": 1e-15, "PF": 1e-12}
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
+SOURCE_LINE = re.compile(r"// per-unit figures (.+) sha256 ([0-9a-f]{64})")
 
 
 class SpefError(ValueError):
@@ -35,7 +36,10 @@ def layer_of(data, net):
 
 
 def checked_perunit(kit_name, data=None):
-    data = load_perunit(kit_name) if data is None else data
+    if data is None:
+        data = load_perunit(kit_name)
+    else:
+        check_perunit(data, data.get("file", {}).get("path", f"the per-unit figures of {kit_name}"))
     if data.get("status") != "complete":
         raise SpefError(f"the per-unit figures of {kit_name} are not complete (status {data.get('status')!r})")
     if data.get("kit") != kit_name:
@@ -109,12 +113,15 @@ def receiver_pin(net_name):
     return f"rcv_{net_name}:{RECEIVER_PINS[0]}"
 
 
-def spef_text(net_name, driver, receiver, resistors, capacitors):
+def spef_text(net_name, driver, receiver, resistors, capacitors, source=None):
     nodes = [driver_pin(net_name)] + [f"{net_name}:{index}" for index in range(1, len(resistors))]
     nodes.append(receiver_pin(net_name))
     lines = [
         '*SPEF "IEEE 1481-1998"', f'*DESIGN "{net_name}"', '*DATE ""', '*VENDOR "graze-span"',
-        '*PROGRAM "graze spef"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"',
+        '*PROGRAM "graze spef"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "PIN_CAP NONE"']
+    if source:
+        lines.append(source_line(source))
+    lines += [
         "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
         "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
         f"*D_NET {net_name} {sum(capacitors) * 1e15:.9g}", "", "*CONN",
@@ -124,6 +131,15 @@ def spef_text(net_name, driver, receiver, resistors, capacitors):
     lines += [f"{index} {nodes[index - 1]} {nodes[index]} {value:.9g}" for index, value in enumerate(resistors, 1)]
     lines += ["*END", ""]
     return "\n".join(lines)
+
+
+def shown_path(source):
+    path = Path(source["path"])
+    return path.relative_to(root()) if path.is_relative_to(root()) else path
+
+
+def source_line(source):
+    return f"// per-unit figures {shown_path(source)} sha256 {source['sha256']}"
 
 
 def spef_folder(kit_name, corner_name):
@@ -140,11 +156,14 @@ def write_net(kit, data, net, corner_name, layer=None):
     celsius = kit.corner(corner_name).temp
     driver, receiver = cells_of(kit)
     layer = layer_of(data, net) if layer is None else layer
+    if "file" not in data:
+        raise SpefError(f"{data['kit']}: per-unit figures that name no file cannot be written as SPEF, because "
+                        f"the wire check holds every SPEF to the file it was written from")
     written = []
     for path, count in zip(spef_paths(kit.name, corner_name, net["name"]), (SECTIONS, 2)):
         resistors, capacitors = net_sections(layer, net, celsius, count)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(spef_text(net["name"], driver, receiver, resistors, capacitors))
+        path.write_text(spef_text(net["name"], driver, receiver, resistors, capacitors, data["file"]))
         written.append(path)
     return written
 
@@ -374,23 +393,40 @@ def total_problems(path, net_name, r_ohm, c_f, bound=TOTAL_BOUND):
     return problems
 
 
-def extreme_corners(kit):
-    """The corners at the highest and the lowest temperature of the kit."""
-    temps = [corner.temp for corner in kit.corners.values()]
-    return [name for name, corner in kit.corners.items() if corner.temp in (max(temps), min(temps))]
+def source_problems(path, data):
+    """A problem line unless the SPEF names the per-unit file of the data and its SHA-256 as they stand."""
+    path = Path(path)
+    if not path.exists():
+        return [f"{path} is missing"]
+    header = []
+    for raw in path.read_text().splitlines():
+        if raw.split()[:1] == ["*D_NET"]:
+            break
+        header.append(raw.strip())
+    found = [SOURCE_LINE.fullmatch(line) for line in header if line.startswith("// per-unit figures")]
+    rerun = f"run `graze spef {data['kit']}` again"
+    if len(found) != 1 or None in found:
+        return [f"{path.name} names no per-unit figures it was written from, or more than one: {rerun}"]
+    if "file" not in data:
+        return [f"{path.name}: the per-unit figures it is checked against name no file"]
+    if found[0].group(0) != source_line(data["file"]):
+        return [f"{path.name} was written from {found[0].group(1)} with sha256 {found[0].group(2)[:12]}, but "
+                f"{shown_path(data['file'])} now has sha256 {data['file']['sha256'][:12]}: {rerun}"]
+    return []
 
 
 def check_totals(kit_name, names=None, data=None):
+    """Hold both SPEF forms of every net at every corner to the per-unit file and to the net's own totals."""
     kit = Kit(kit_name)
     data = checked_perunit(kit_name, data)
     problems = []
-    for corner_name in extreme_corners(kit):
+    for corner_name in kit.corners:
         celsius = kit.corner(corner_name).temp
         for net in pick_nets(data, names):
             r_ohm, c_f = reference_totals(data, net, celsius)
             for path in spef_paths(kit_name, corner_name, net["name"]):
-                problems += [f"{kit_name} {corner_name} {net['name']}: {line}"
-                             for line in total_problems(path, net["name"], r_ohm, c_f)]
+                lines = source_problems(path, data) or total_problems(path, net["name"], r_ohm, c_f)
+                problems += [f"{kit_name} {corner_name} {net['name']}: {line}" for line in lines]
         print(f"graze: {kit_name} {corner_name} ({celsius:g} C): SPEF totals of {len(pick_nets(data, names))} nets "
               "checked", flush=True)
     return problems

@@ -1,13 +1,14 @@
 # Driver sweeps
 
-import json
+import contextlib
+import datetime
 import math
-import os
-from pathlib import Path
 
 from . import arcs as arclib
+from . import records
 from .kit import Kit, root
 from .ngspice import Bench, NgspiceError, Point, run, run_record
+from .records import read_json, write_json
 
 SLEW_RANGE = (5e-12, 1.5e-9)
 LOAD_START = 0.5e-15
@@ -59,12 +60,28 @@ def run_folder(kit, corner, cell, step):
     return root() / "build" / "runs" / kit / corner / cell / step
 
 
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    os.replace(temporary, path)
+def failure_fields(error):
+    """What a failure record holds of an error: its reason, and the deck and log of a failed tool run."""
+    if isinstance(error, NgspiceError):
+        return error.record()
+    reason = str(error) or type(error).__name__
+    return {"status": "failed", "reason": reason, "deck": None, "log": getattr(error, "log", None)}
+
+
+@contextlib.contextmanager
+def step(target, command, **names):
+    """Run one make-driven step that writes target.
+
+    A step that fails leaves no target and writes its failure record instead, so make sees it fail and the
+    next make runs it again; a step that ends normally clears any earlier record.
+    """
+    try:
+        yield
+    except Exception as error:
+        records.write_failure(target, {**names, "command": command, **failure_fields(error),
+                                       "date": datetime.datetime.now(datetime.timezone.utc).date().isoformat()})
+        raise
+    records.clear_failure(target)
 
 
 class Cell:
@@ -104,18 +121,15 @@ class Cell:
 
 
 def probe(kit_name, cell_name):
-    """Find the largest useful load at the slow corner, or record why the probe failed."""
-    kit = Kit(kit_name)
-    slow = next(name for name, corner in kit.corners.items() if corner.process == "ss")
-    base = {"kit": kit_name, "cell": cell_name, "corner": slow,
-            "run": run_record(f"graze probe {kit_name} {cell_name}")}
-    print(f"graze: probing {cell_name} at {slow} for its largest useful load", flush=True)
-    try:
+    """Find the largest useful load at the slow corner and write it; a failed probe leaves its record."""
+    command = f"graze probe {kit_name} {cell_name}"
+    with step(probe_path(kit_name, cell_name), command, kit=kit_name, cell=cell_name):
+        kit = Kit(kit_name)
+        slow = next(name for name, corner in kit.corners.items() if corner.process == "ss")
+        base = {"kit": kit_name, "cell": cell_name, "corner": slow, "run": run_record(command)}
+        print(f"graze: probing {cell_name} at {slow} for its largest useful load", flush=True)
         data = {**base, **_probe(kit, slow, cell_name)}
-    except NgspiceError as error:
-        print(f"graze: probe of {cell_name} failed: {error}", flush=True)
-        data = {**base, **error.record()}
-    write_json(probe_path(kit_name, cell_name), data)
+        write_json(probe_path(kit_name, cell_name), data)
     return data
 
 
@@ -188,10 +202,19 @@ def settle_rule(probe_data):
 
 
 def load_probe(kit_name, cell_name):
+    """The load probe of a cell; a missing, failed or garbled one fails naming its file."""
     path = probe_path(kit_name, cell_name)
     if not path.exists():
+        failure = records.read_failure(path)
+        if failure:
+            raise NgspiceError(f"the load probe of {cell_name} failed: {failure.get('reason')}",
+                               failure.get("deck"), failure.get("log"))
         raise NgspiceError(f"{path} is missing: run `graze probe {kit_name} {cell_name}` first")
-    return json.loads(path.read_text())
+    data = read_json(path)
+    if data.get("status") != "complete":
+        raise NgspiceError(f"{path} holds no complete probe (status {data.get('status')!r}): "
+                           f"run `graze probe {kit_name} {cell_name}` again")
+    return data
 
 
 def indexes(probe_data):
@@ -303,23 +326,18 @@ def centre_misses(grid, slews, loads):
 
 
 def characterise(kit_name, corner, cell_name):
-    """Sweep one cell at one corner and write its results, or why it failed, when done."""
-    kit = Kit(kit_name)
-    corner_data = kit.corner(corner)
-    base = {"kit": kit_name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd, "temp": corner_data.temp,
-            "process": corner_data.process, "extrapolated": kit.extrapolated(corner),
-            "run": run_record(f"graze sweep {kit_name} {corner} {cell_name}")}
-    probe_data = load_probe(kit_name, cell_name)
-    if probe_data["status"] != "complete":
-        data = {**base, "status": "failed", "reason": f"the load probe at {probe_data['corner']} failed: "
-                f"{probe_data['reason']}", "deck": probe_data["deck"], "log": probe_data["log"]}
-    else:
-        try:
-            data = {**base, **_sweep(kit, corner, cell_name, probe_data)}
-        except NgspiceError as error:
-            print(f"graze: {kit_name} {corner} {cell_name} failed: {error}", flush=True)
-            data = {**base, **error.record()}
-    write_json(sweep_path(kit_name, corner, cell_name), data)
+    """Sweep one cell at one corner and write its results; a failed sweep leaves its record instead."""
+    command = f"graze sweep {kit_name} {corner} {cell_name}"
+    target = sweep_path(kit_name, corner, cell_name)
+    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
+        kit = Kit(kit_name)
+        corner_data = kit.corner(corner)
+        base = {"kit": kit_name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd,
+                "temp": corner_data.temp, "process": corner_data.process, "extrapolated": kit.extrapolated(corner),
+                "run": run_record(command)}
+        probe_data = load_probe(kit_name, cell_name)
+        data = {**base, **_sweep(kit, corner, cell_name, probe_data)}
+        write_json(target, data)
     return data
 
 
@@ -377,10 +395,7 @@ def _sweep(kit, corner, cell_name, probe_data):
 
 
 def load_sweep(kit_name, corner, cell_name):
-    path = sweep_path(kit_name, corner, cell_name)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing")
-    return json.loads(path.read_text())
+    return read_json(sweep_path(kit_name, corner, cell_name))
 
 
 def is_on_axis(value, axis, share=0.02):

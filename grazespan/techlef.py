@@ -1,6 +1,5 @@
 # SG13G2 wires from the technology LEF
 
-import json
 import re
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
@@ -418,10 +417,7 @@ def perunit_from_lef(kit_name):
 
 def write_perunit_lef(kit_name):
     data = perunit_from_lef(kit_name)
-    target = wires.perunit_path(kit_name)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(data, indent=2) + "\n")
-    return target, data
+    return wires.write_perunit(kit_name, data), data
 
 
 def print_table(data):

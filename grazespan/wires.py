@@ -1,6 +1,10 @@
 # Wire per-unit figures
 
+import hashlib
 import json
+import math
+import os
+import re
 
 from .kit import root
 
@@ -18,11 +22,121 @@ def perunit_path(kit_name):
     return root() / "build" / "wires" / kit_name / "perunit.json"
 
 
+class PerUnitError(ValueError):
+    pass
+
+
 def load_perunit(kit_name):
+    """The kit's per-unit figures, held to their form, with the file's path and SHA-256 under "file"."""
     path = perunit_path(kit_name)
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: run `make wires` first")
-    return json.loads(path.read_text())
+    content = path.read_bytes()
+    try:
+        data = json.loads(content)
+    except json.JSONDecodeError as error:
+        raise PerUnitError(f"{path}, line {error.lineno}: not JSON: {error.msg}") from None
+    except UnicodeDecodeError as error:
+        raise PerUnitError(f"{path}: not UTF-8: {error.reason}") from None
+    check_perunit(data, path)
+    data["file"] = {"path": str(path), "sha256": hashlib.sha256(content).hexdigest()}
+    return data
+
+
+def write_perunit(kit_name, data):
+    """Write a kit's per-unit figures after holding them to their form, replacing the old file at once."""
+    target = perunit_path(kit_name)
+    check_perunit(data, target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".json.partial")
+    partial.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
+    os.replace(partial, target)
+    return target
+
+
+# form of perunit.json
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# Magic gives R as sheet x L / W exactly, so a fitted R0 lands within round-off of zero on either
+# side (-2.8e-14 ohm on met1 here). Anything further below zero is not a fit of that form.
+R0_FLOOR_OHM = -1e-9
+LAYER_FIGURES = {"width_um": "positive", "r_ohm_per_um": "positive", "c_f_per_um": "positive",
+                 "r0_ohm": "end", "c0_f": "end", "tc1": "positive", "tc2": "finite", "reference_celsius": "celsius"}
+NET_FIGURES = {"width_um": "positive", "length_um": "positive", "r_ohm": "positive", "c_f": "positive"}
+
+
+def figure_fault(key, value, rule):
+    """Why a figure breaks its rule, or None."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return "is not a number"
+    if not math.isfinite(value):
+        return "is not finite"
+    if rule == "positive" and value <= 0:
+        return "is not above zero"
+    if rule == "end" and value < (R0_FLOOR_OHM if key == "r0_ohm" else 0.0):
+        return "lies below zero"
+    if rule == "celsius" and not -100 < value < 200:
+        return "is not a temperature in C between -100 and 200"
+    return None
+
+
+def record_fault(where, record, figures):
+    """The first figure of a record that is missing or breaks its rule, as a message, or None."""
+    for key, rule in figures.items():
+        if key not in record:
+            return f"{where}: no {key}"
+        fault = figure_fault(key, record[key], rule)
+        if fault:
+            return f"{where}: {key} {record[key]!r} {fault}"
+    return None
+
+
+def check_perunit(data, path):
+    """Fail on the first field of per-unit figures that the SPEF writer or the wire check cannot use.
+
+    Every message names the file, the net or layer, the key and the value.
+    """
+    if not isinstance(data, dict):
+        raise PerUnitError(f"{path} holds no per-unit record")
+    for key in ("layers", "nets"):
+        if not isinstance(data.get(key), list) or not data[key]:
+            raise PerUnitError(f"{path}: {key} is missing or empty")
+
+    # layers, named by their layer and width
+    widths = {}
+    for index, layer in enumerate(data["layers"]):
+        name = layer.get("layer") if isinstance(layer, dict) else None
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise PerUnitError(f"{path}: layer record {index}: layer {name!r} is not a layer name")
+        where = f"{path}: layer {name}"
+        if figure_fault("width_um", layer.get("width_um"), "positive") is None:
+            where += f" at {layer['width_um']:g} um"
+        fault = record_fault(where, layer, LAYER_FIGURES)
+        if fault:
+            raise PerUnitError(fault)
+        if any(math.isclose(width, layer["width_um"], rel_tol=1e-6) for width in widths.get(name, [])):
+            raise PerUnitError(f"{where}: a second record at this width")
+        widths.setdefault(name, []).append(layer["width_um"])
+
+    # nets, each on exactly one of those layers and widths
+    names = set()
+    for index, net in enumerate(data["nets"]):
+        name = net.get("name") if isinstance(net, dict) else None
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise PerUnitError(f"{path}: net record {index}: name {name!r} is not a net name")
+        if name in names:
+            raise PerUnitError(f"{path}: net {name}: a second record of this net")
+        names.add(name)
+        where = f"{path}: net {name}"
+        fault = record_fault(where, net, NET_FIGURES)
+        if fault:
+            raise PerUnitError(fault)
+        layer = net.get("layer")
+        recorded = widths.get(layer, []) if isinstance(layer, str) else []
+        matches = [width for width in recorded if math.isclose(width, net["width_um"], rel_tol=1e-6)]
+        if len(matches) != 1:
+            raise PerUnitError(f"{where}: layer {layer!r} at width_um {net['width_um']!r} matches "
+                               f"{len(matches)} layer records")
 
 
 def resistance_at(layer_record, r_ohm, celsius):

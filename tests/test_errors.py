@@ -1,9 +1,11 @@
 # Error messages that name their cause
 
+import re
 import shutil
 from pathlib import Path
 
 import pytest
+from conftest import PROJECT
 
 from grazespan import cli, libparse, liberty
 from grazespan.kit import Kit, KitError, root
@@ -135,3 +137,153 @@ def test_merge_without_installed_cell_says_so(tmp_path, monkeypatch, capsys):
     assert "nothing merged for sky130 tt_025C_1v80" in captured.out, captured.out
     assert "no installed cell in lib/sky130/tt_025C_1v80/" in captured.out, captured.out
     assert not (tmp_path / "build").exists()
+
+
+# graze merge reads every cell of every source
+
+INSTALLED = Path(__file__).resolve().parents[1] / "lib" / "sky130" / "tt_025C_1v80"
+MERGED_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+
+
+def first_line(text, pattern):
+    """The line number of the first match of a pattern, which must match."""
+    match = re.search(pattern, text, re.M)
+    assert match, pattern
+    return 1 + text.count("\n", 0, match.start())
+
+
+def substituted(pattern, replacement):
+    """A change of the first match of a pattern, returning the text and the line of the match."""
+    def change(text):
+        line = first_line(text, pattern)
+        return re.sub(pattern, replacement, text, count=1, flags=re.M), line
+    return change
+
+
+def pin_a_left_open(text, stray=""):
+    """Drop the brace that closes input pin A, and add a stray one at the end if asked."""
+    lines = text.split("\n")
+    opened = lines.index('    pin ("A") {')
+    closing = next(index for index in range(opened + 1, len(lines)) if lines[index] == "    }")
+    del lines[closing]
+    return "\n".join(lines) + stray, opened + 1
+
+
+def dropped_row(text):
+    """Drop the second row of the first table, which is then one row short."""
+    lines = text.split("\n")
+    values = next(index for index, line in enumerate(lines) if line.strip() == "values ( \\")
+    del lines[values + 2]
+    return "\n".join(lines), values + 1
+
+
+GARBLES = {
+    "word for capacitance": (substituted(r"^(      capacitance : )[^;]+;", r"\1banana;"),
+                             "capacitance 'banana' is not a number"),
+    "area with two points": (substituted(r"^(    area : )[^;]+;", r"\g<1>3.75.36;"), "area '3.75.36' is not a number"),
+    "nan for a rise capacitance": (substituted(r"^(      rise_capacitance : )[^;]+;", r"\1nan;"),
+                                   "rise_capacitance 'nan' is not a number"),
+    "word in a template index": (substituted(r'^(    index_1 \("0.005, )0.01129', r"\g<1>0.0l129"),
+                                 "index_1 ['0.005, 0.0l129, "),
+    "table index out of order": (substituted(r'^(          index_2 \(")(0.0005), (0.0007855)', r"\1\3, \2"),
+                                 "index_2 '0.0007855, 0.0005, "),
+    "row one number short": (substituted(r'^(          "[^"]*), [^,"]+(" *, *\\)$', r"\1\2"),
+                             "cell_rise values row has 14 numbers, its indexes need 15"),
+    "word in a row": (substituted(r'^(          "[^,"]*), [^,"]+', r"\1, fast"), "cell_rise values row '"),
+    "row missing": (dropped_row, "cell_rise values has 9 rows, its indexes need 10"),
+    "word for a supply": (substituted(r'^(  voltage_map \("VPWR", )[^)]+\);', r"\1high);"),
+                          "voltage_map ('VPWR', 'high') has no number at argument 2"),
+    "pin left open": (pin_a_left_open, "'pin (\"A\") {' is not closed where its indentation ends"),
+    "pin left open, stray brace at the end": (lambda text: pin_a_left_open(text, "}\n"),
+                                              "'pin (\"A\") {' is not closed where its indentation ends"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_merge_reads_every_cell(tmp_path, garble):
+    change, says = GARBLES[garble]
+    print(f"merging two installed sky130 cells, one with a {garble}")
+    sources = [tmp_path / f"{cell}.lib" for cell in MERGED_CELLS]
+    for source in sources:
+        shutil.copy(INSTALLED / source.name, source)
+    text, line = change(sources[0].read_text())
+    sources[0].write_text(text)
+    target = tmp_path / "merged.lib"
+    with pytest.raises(LibertyError) as error:
+        liberty.merge("sky130", "tt_025C_1v80", sources, target)
+    assert str(error.value).startswith(f"{sources[0]}, line {line}: {says}"), str(error.value)
+    assert not target.exists()
+
+
+def test_merge_of_clean_cells_passes(tmp_path):
+    print("merging two installed sky130 cells as they are")
+    sources = [tmp_path / f"{cell}.lib" for cell in MERGED_CELLS]
+    for source in sources:
+        shutil.copy(INSTALLED / source.name, source)
+    target = liberty.merge("sky130", "tt_025C_1v80", sources, tmp_path / "merged.lib")
+    text = target.read_text()
+    libparse.check_values(libparse.parse(text, source=target), text, source=target)
+    assert sorted(cell.args[0] for cell in libparse.read_library(target).all("cell")) == list(MERGED_CELLS)
+
+
+def test_merge_refuses_a_cell_twice(tmp_path):
+    print("merging inv_1 with a copy of itself under another file name")
+    sources = [tmp_path / "a.lib", tmp_path / "b.lib"]
+    for source in sources:
+        shutil.copy(INSTALLED / f"{MERGED_CELLS[0]}.lib", source)
+    with pytest.raises(ValueError, match=f"^{sources[1]}: cell {MERGED_CELLS[0]} is also defined in {sources[0]}$"):
+        liberty.merge("sky130", "tt_025C_1v80", sources, tmp_path / "merged.lib")
+
+
+def test_merge_refuses_a_stray_brace(tmp_path):
+    print("merging inv_1 with one closing brace too many at its end")
+    source = tmp_path / f"{MERGED_CELLS[0]}.lib"
+    text = (INSTALLED / source.name).read_text()
+    source.write_text(text + "}\n")
+    with pytest.raises(LibertyError, match=f"^{source}, line {text.count(chr(10)) + 1}: a closing brace without"):
+        liberty.merge("sky130", "tt_025C_1v80", [source], tmp_path / "merged.lib")
+
+
+# a reversed qualified range and a truncated fit
+
+def test_merge_with_a_reversed_qualified_range_names_the_kit_file(project, monkeypatch, capsys):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    installed = project / "lib" / "sky130" / "tt_025C_1v80"
+    installed.mkdir(parents=True)
+    shutil.copy(PROJECT / "lib" / "sky130" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib", installed)
+    kit_file = project / "kits" / "sky130.toml"
+    kit_file.write_text(kit_file.read_text().replace("qualified_celsius = [-40.0, 125.0]",
+                                                     "qualified_celsius = [125.0, -40.0]"))
+    assert cli.main(["merge", "sky130", "tt_025C_1v80"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{kit_file}: qualified_celsius = [125.0, -40.0] does not rise" in error
+    assert "another header" not in error
+    assert not (project / "build" / "lib" / "sky130" / "tt_025C_1v80.lib").exists()
+
+
+def test_scale_names_a_truncated_fit(project, monkeypatch, capsys):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    fit = project / "build" / "fit" / "sg13g2" / "typ_1p20V_25C" / "sg13g2_inv_4.json"
+    fit.parent.mkdir(parents=True)
+    fit.write_text((PROJECT / "tests" / "cases" / "fit_sg13g2_inv_4_typ_1p20V_25C.json").read_text()[:300])
+    assert cli.main(["scale", "sg13g2", "sg13g2_inv_4"]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert f"{fit} is not valid JSON" in output
+    failure = project / "build" / "failed" / "scaling" / "sg13g2" / "sg13g2_inv_4.json"
+    assert f"{fit} is not valid JSON" in failure.read_text()
+    assert not (project / "build" / "scaling" / "sg13g2" / "sg13g2_inv_4.json").exists()
+
+
+def test_merge_of_one_cell_with_another_header_names_its_line(tmp_path):
+    print("merge: one installed cell whose header names another temperature")
+    source = tmp_path / "sky130_fd_sc_hd__inv_1.lib"
+    text = (PROJECT / "lib" / "sky130" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib").read_text()
+    assert "nom_temperature : 25" in text
+    source.write_text(text.replace("nom_temperature : 25", "nom_temperature : 26", 1))
+    with pytest.raises(ValueError) as error:
+        liberty.merge("sky130", "tt_025C_1v80", [source], tmp_path / "merged.lib")
+    message = str(error.value)
+    assert message.startswith(f"{source}, line ") and "nom_temperature : 26" in message, message
+    assert message.count(str(source)) == 1, message

@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy
 import pytest
 
-from grazespan.checks.inversion import STEPS, GateError, bound_mv, gate, pending_line
+from grazespan.checks.inversion import STEPS, STORED, GateError, bound_mv, gate, pending_line, recheck
 from grazespan.inversion import (FIGURE, ScalingError, analyse, change_per_100k, check_result, crossing, find_brackets,
                                  kit_pair, kit_table_delay, load_result, pattern_of, read_result, slowest_arc,
                                  write_plot, write_report)
 from grazespan.records import ReportError
+
+from cases.scaling_cases import gated
 
 CASES = Path(__file__).parent / "cases"
 INV_1 = CASES / "scaling_sky130_inv_1.json"
@@ -487,22 +489,6 @@ def test_gate_bound_is_read_from_the_spec(tmp_path):
 
 # Report and plot
 
-def linear_gates(results):
-    """Gate records of every bracket, with tc_at linear along each figure's own curve."""
-    gates = {}
-    for data in results:
-        result = analyse(data)
-        records = []
-        for item in result["figures"]:
-            supplies = [vdd for vdd, _ in reversed(item["curve"])]
-            values = [tc for _, tc in reversed(item["curve"])]
-            for bracket in item["brackets"]:
-                record = gate(bracket, lambda vdd: float(numpy.interp(vdd, supplies, values)))
-                records.append({"figure": item["name"], **record})
-        gates[data["kit"], data["cell"]] = records
-    return gates
-
-
 def failed_result():
     folder = "build/runs/sky130/scaling/sky130_fd_sc_hd__clkbuf_4"
     return {"kit": "sky130", "cell": "sky130_fd_sc_hd__clkbuf_4", "status": "failed",
@@ -511,12 +497,7 @@ def failed_result():
 
 def test_report_and_plot(tmp_path):
     results = [read_result(INV_1), read_result(NAND2_1), read_result(INV_4), failed_result()]
-    gates = linear_gates(results[:3])
-
-    # leave one bracket without a gate
-    gates["sky130", "sky130_fd_sc_hd__nand2_1"] = [record for record in gates["sky130", "sky130_fd_sc_hd__nand2_1"]
-                                                   if record["figure"] != "A-Y/negative_unate/rise"]
-    path = write_report(["sky130", "sg13g2"], results, gates, tmp_path / "inversion.md")
+    path = write_report(["sky130", "sg13g2"], results, tmp_path / "inversion.md")
     text = path.read_text()
     print(text)
     sky130 = text.split("## sky130")[1].split("## sg13g2")[0]
@@ -527,7 +508,7 @@ def test_report_and_plot(tmp_path):
     assert "-55 C (extrapolated) | -40 C | 27 C | 125 C | 150 C (extrapolated) |" in sky130
     assert "TC is positive from 1.200 V to 0.950 V" in sg13g2
     assert "(TC changes sign 2 times)" in sky130
-    assert "not run" in sky130
+    assert "not run" not in sky130
     assert "scaling run failed: point s12 printed nothing" in sky130
     assert re.search(r"\b[Yy]ou\b", text)
     table = sky130.split("### ")[0]
@@ -538,44 +519,322 @@ def test_report_and_plot(tmp_path):
     assert rows[-1].endswith("| 0.650 V | 0.650 V | 0.600 V | 0.600 V | 0.600 V |")
 
     for kit_name in ("sky130", "sg13g2"):
-        plot = write_plot(kit_name, results, gates, tmp_path / f"{kit_name}_inversion.png")
+        plot = write_plot(kit_name, results, tmp_path / f"{kit_name}_inversion.png")
         print(f"wrote {plot.name}, {plot.stat().st_size} bytes")
         assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-
-
-def test_report_takes_gates_from_the_result(tmp_path):
-    data = read_result(INV_1)
-    data["gates"] = linear_gates([data])["sky130", data["cell"]]
-    text = write_report(["sky130"], [data], None, tmp_path / "inversion.md").read_text()
-    print(text.splitlines()[-2])
-    assert "not run" not in text
 
 
 def test_report_without_a_kit_fails(tmp_path):
     print("a report of two kits with results of one")
     with pytest.raises(ReportError, match="no scaling result of sg13g2"):
-        write_report(["sky130", "sg13g2"], [read_result(INV_1)], {}, tmp_path / "inversion.md")
-
-
-@pytest.mark.parametrize("record, message", [
-    ({"figure": FIGURE, "result": "pass"}, "lacks its figure, bracket or result"),
-    ({"figure": FIGURE, "result": "passed", "bracket": {"high_vdd": 0.7, "low_vdd": 0.65}},
-     "lacks its figure, bracket or result"),
-    ({"figure": FIGURE, "result": "pass", "bracket": {"high_vdd": 0.7, "low_vdd": 0.65}, "bisected_v": None,
-      "difference_mv": 0.0}, "without its bisected supply"),
-])
-def test_report_with_a_garbled_gate_fails(tmp_path, record, message):
-    data = read_result(INV_1)
-    print(f"gate record {record}")
-    with pytest.raises(ReportError, match=message):
-        write_report(["sky130"], [data], {("sky130", data["cell"]): [record]}, tmp_path / "inversion.md")
+        write_report(["sky130", "sg13g2"], [read_result(INV_1)], tmp_path / "inversion.md")
 
 
 def test_report_of_a_kit_whose_runs_failed(tmp_path):
-    text = write_report(["sky130"], [failed_result()], None, tmp_path / "inversion.md").read_text()
+    text = write_report(["sky130"], [failed_result()], tmp_path / "inversion.md").read_text()
     print(text.split("## sky130")[1])
     assert "The failed sky130 runs hold no run record." in text
     assert "| sky130_fd_sc_hd__clkbuf_4 | scaling run failed: point s12 printed nothing" in text
+
+
+def test_report_names_a_study_that_was_not_run(tmp_path):
+    idle = {"kit": "sky130", "cell": "sky130_fd_sc_hd__a21oi_2", "status": "not_run"}
+    text = write_report(["sky130"], [read_result(INV_1), idle], tmp_path / "inversion.md").read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__a21oi_2 |"))
+    print(row)
+    assert "not run: run `graze scale sky130 sky130_fd_sc_hd__a21oi_2`" in row
+    assert "The scaling study of sky130_fd_sc_hd__a21oi_2 has not been run" in text
+
+
+# Stored gates, recomputed
+
+def record_of(data, name):
+    return next(record for record in data["gates"] if record["figure"] == name)
+
+
+def test_stored_gates_of_the_cases_recompute():
+    for path in (INV_1, NAND2_1, INV_4):
+        data = read_result(path)
+        records, problems = recheck(data)
+        print(f"{path.name}: {len(records)} gates recomputed, problems {problems}")
+        assert problems == []
+        assert len(records) == len(data["gates"])
+
+
+@pytest.mark.parametrize("kit_name, cell_name", [("sky130", "sky130_fd_sc_hd__clkbuf_4"), ("sg13g2", "sg13g2_inv_4")])
+def test_stored_gates_of_the_sample_studies_recompute_exactly(kit_name, cell_name):
+    data = load_result(kit_name, cell_name)
+    records, problems = recheck(data)
+    assert problems == []
+    for record in records:
+        stored = next(item for item in data["gates"] if item["figure"] == record["figure"]
+                      and item["bracket"]["high_vdd"] == record["bracket"]["high_vdd"])
+        print(f"{cell_name} {record['figure']}: bisected {record['bisected_v']:.5f} V, "
+              f"{record['difference_mv']:+.3f} mV, {record['result']}")
+        assert {name: stored[name] for name in STORED} == {name: record[name] for name in STORED}
+
+
+def test_recomputed_difference_by_hand():
+    # The bisection sees the grid's TC line moved 6 mV up in supply, so every bisected supply lies 6 mV
+    # above the interpolated one, less than half the last bisection interval (50 mV / 2**9) either way.
+    data = gated(read_result(INV_1), shape=lambda vdd, line: line(vdd - 0.006))
+    records, problems = recheck(data)
+    assert problems == [] and len(records) == 3
+    for record in records:
+        hand = record["bracket"]["inversion_vdd"] + 0.006
+        print(f"{record['figure']}: bisected {record['bisected_v']:.5f} V, by hand {hand:.5f} V, "
+              f"difference {record['difference_mv']:+.3f} mV")
+        assert abs(record["bisected_v"] - hand) <= 0.05 / 2 ** 9
+        assert abs(record["difference_mv"] + 6.0) <= 0.1
+        assert record["result"] == "pass" and not record["midpoint_added"]
+
+
+def test_recheck_takes_the_bound_from_the_spec(tmp_path):
+    # The records were judged against 50 mV, so the cell figure's 30 mV miss of the grid interpolation was
+    # stored as a pass without the midpoint. The other brackets' zeros move past their ends and stay in bound.
+    loose = tmp_path / "accuracy.toml"
+    loose.write_text("[inversion]\nmillivolts = 50.0\n")
+    data = gated(read_result(INV_1), shape=lambda vdd, line: line(vdd - 0.030), spec_path=loose)
+    stored = record_of(data, FIGURE)
+    print(f"stored: {stored['result']} at {stored['difference_mv']:+.1f} mV, bound {stored['bound_mv']:g} mV")
+    assert stored["result"] == "pass" and stored["bound_mv"] == 50.0 and not stored["midpoint_added"]
+    records, problems = recheck(data)
+    print("\n".join(problems))
+    assert len(problems) == 1 and problems[0].startswith("gate record 3 (cell, 0.65 V to 0.7 V)")
+    assert "the bound of 20 mV" in problems[0]
+    assert "midpoint_added = False stored, True recomputed" in problems[0]
+    records, problems = recheck(data, spec_path=loose)
+    assert problems == []
+
+
+def _pass_500_mv_off(data):
+    record = record_of(data, FIGURE)
+    record.update(difference_mv=500.0, result="pass")
+
+
+def _grid_difference(data):
+    record_of(data, FIGURE)["grid_difference_mv"] += 1.0
+
+
+def _bisected_outside(data):
+    record_of(data, FIGURE)["bisected_v"] += 0.5
+
+
+def _bisected_inside(data):
+    record = record_of(data, FIGURE)
+    record["bisected_v"] += 0.005
+    record["difference_mv"] -= 5.0
+    record["grid_difference_mv"] -= 5.0
+
+
+def _interpolated(data):
+    record_of(data, FIGURE)["interpolated_v"] += 0.001
+
+
+def _marked_miss(data):
+    record_of(data, FIGURE)["result"] = "miss"
+
+
+def _every_gate_deleted(data):
+    data["gates"] = []
+
+
+def _one_gate_deleted(data):
+    data["gates"] = [record for record in data["gates"] if record["figure"] != FIGURE]
+
+
+def _no_gates(data):
+    del data["gates"]
+
+
+def _gate_twice(data):
+    data["gates"].append(json.loads(json.dumps(record_of(data, FIGURE))))
+
+
+def _stray_figure(data):
+    record_of(data, FIGURE)["figure"] = "B-Y/negative_unate/rise"
+
+
+def _bracket_off_the_grid(data):
+    record_of(data, FIGURE)["bracket"]["high_vdd"] = 5.0
+
+
+def _bracket_tc(data):
+    record_of(data, FIGURE)["bracket"]["high_tc_s_per_k"] *= 2
+
+
+def _no_interpolated(data):
+    del record_of(data, FIGURE)["interpolated_v"]
+
+
+def _nine_steps(data):
+    record_of(data, FIGURE)["steps"] = 9
+
+
+def _failed_bisection(data):
+    record_of(data, FIGURE).update(result="fail", reason="ngspice gave no answer within its time-out")
+
+
+def _negative_delay(data):
+    record_of(data, FIGURE)["points"][0]["delays_s"]["rise"] = -1e-9
+
+
+def _infinite_delay(data):
+    record_of(data, FIGURE)["points"][0]["delays_s"]["fall"] = math.inf
+
+
+def _negative_input_slew(data):
+    record_of(data, FIGURE)["points"][0]["input_slews_s"]["rise"] = -4e-11
+
+
+def _room_temperature(data):
+    record_of(data, FIGURE)["points"][1]["temp"] = 27.0
+
+
+def _point_outside(data):
+    record_of(data, FIGURE)["points"][0]["vdd"] = 0.9
+
+
+def _point_repeats(data):
+    record_of(data, FIGURE)["points"][0]["repeats"] = 9
+
+
+def _points_cut(data):
+    del record_of(data, FIGURE)["points"][-2:]
+
+
+def _points_beyond(data):
+    points = record_of(data, FIGURE)["points"]
+    points += [{**point, "vdd": 0.651} for point in json.loads(json.dumps(points[-2:]))]
+
+
+def _point_not_midpoint(data):
+    for point in record_of(data, FIGURE)["points"][:2]:
+        point["vdd"] += 0.001
+
+
+def _point_stray_arc(data):
+    record_of(data, FIGURE)["points"][0]["arc"] = "B-Y"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_pass_500_mv_off, r"difference_mv = 500.0 stored, -?0\.\d+ recomputed"),
+    (_grid_difference, r"grid_difference_mv = .* stored"),
+    (_bisected_outside, r"bisected_v = 1\.1\d* V lies outside its bracket, 0.65 V to 0.7 V"),
+    (_bisected_inside, r"bisected_v = 0\.67\d* stored, 0\.66\d* recomputed"),
+    (_interpolated, r"interpolated_v = .* stored"),
+    (_marked_miss, "result = 'miss' stored, 'pass' recomputed"),
+    (_every_gate_deleted, "no gate record for cell between 0.65 V and 0.7 V"),
+    (_one_gate_deleted, "no gate record for cell between 0.65 V and 0.7 V"),
+    (_no_gates, "holds no list of gate records"),
+    (_gate_twice, "a second record for the same bracket"),
+    (_stray_figure, "curve of B-Y/negative_unate/rise has no such bracket"),
+    (_bracket_off_the_grid, "high_vdd = 5.0 lies outside the grid, 0.6 V to 1 V"),
+    (_bracket_tc, "high_tc_s_per_k = .* disagrees with .* from the grid"),
+    (_no_interpolated, "the record lacks interpolated_v"),
+    (_nine_steps, "steps = 9 is not a count from 0 to 8"),
+    (_failed_bisection, "the bisection failed: ngspice gave no answer"),
+    (_negative_delay, r"bisection point 1, rise: delay_s = -1e-09 lies below minus the input ramp"),
+    (_infinite_delay, "delay_s = inf is not a finite number"),
+    (_negative_input_slew, "input_slews_s rise = -4e-11 is not a positive slew"),
+    (_room_temperature, "temp = 27.0 is not a temperature of the bisection"),
+    (_point_outside, "vdd = 0.9 lies outside the bracket"),
+    (_point_repeats, "repeats = 9 is not a count from 0 to 4"),
+    (_points_cut, "holds 7 bisection supplies, but the bisection needs the TC at"),
+    (_points_beyond, "1 recorded bisection supplies lie beyond the bisection's end"),
+    (_point_not_midpoint, "is not the midpoint 0.675 V"),
+    (_point_stray_arc, "arc B-Y .* is not an arc of cell"),
+])
+def test_spoilt_gate_fails(spoil, message):
+    data = read_result(INV_1)
+    spoil(data)
+    records, problems = recheck(data)
+    print(f"{spoil.__name__.strip('_')}: {problems}")
+    assert any(re.search(message, problem) for problem in problems), problems
+
+
+@pytest.mark.parametrize("spoil", [_pass_500_mv_off, _every_gate_deleted, _negative_delay])
+def test_report_refuses_a_spoilt_gate(tmp_path, spoil):
+    data = read_result(INV_1)
+    spoil(data)
+    print(f"{spoil.__name__.strip('_')}: writing the report")
+    with pytest.raises(ReportError, match="the stored inversion gates cannot be reported"):
+        write_report(["sky130"], [data], tmp_path / "inversion.md")
+    with pytest.raises(ReportError, match="the stored inversion gates cannot be reported"):
+        write_plot("sky130", [data], tmp_path / "sky130_inversion.png")
+    assert not (tmp_path / "inversion.md").exists()
+
+
+# Impossible grid values
+
+def _grid_delay_below_ramp(data):
+    data["arcs"][0]["points"][0]["delay_s"] = -1e-9
+
+
+def _grid_delay_nan(data):
+    data["arcs"][0]["points"][0]["delay_s"] = math.nan
+
+
+def _grid_slew_negative(data):
+    data["arcs"][0]["points"][0]["slew_s"] = -1e-11
+
+
+def _grid_slew_zero(data):
+    data["fixed"][1]["points"][3]["slew_s"] = 0.0
+
+
+def _grid_supply_zero(data):
+    data["supplies"][-1] = 0.0
+    for grid in ("arcs", "fixed"):
+        for entry in data[grid]:
+            for point in entry["points"]:
+                if point["vdd"] == 0.6:
+                    point["vdd"] = 0.0
+
+
+def _grid_odd_sense(data):
+    for grid in ("arcs", "fixed"):
+        data[grid][0]["sense"] = "non_unate"
+
+
+def _grid_cost_negative(data):
+    data["cost"]["bisection"]["ngspice_cpu_s"] = -1.0
+
+
+def _grid_cold_below_zero_kelvin(data):
+    data["temperatures"][0] = -300.0
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_grid_delay_below_ramp, "delay_s = -1e-09 lies below minus the input ramp"),
+    (_grid_delay_nan, "lacks a delay or slew"),
+    (_grid_slew_negative, "slew_s = -1e-11 is not a positive slew"),
+    (_grid_slew_zero, "slew_s = 0.0 is not a positive slew"),
+    (_grid_supply_zero, "the lowest supply 0 V is not above 0 V"),
+    (_grid_odd_sense, "has sense 'non_unate'"),
+    (_grid_cost_negative, "the cost of bisection lacks its CPU time"),
+    (_grid_cold_below_zero_kelvin, "do not rise from above absolute zero"),
+])
+def test_impossible_grid_value_fails(spoil, message):
+    data = case(INV_1)
+    spoil(data)
+    print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
+    with pytest.raises(ReportError, match=message):
+        check_result(data, "spoilt case")
+
+
+@pytest.mark.parametrize("share, passes", [(1 - 1e-9, True), (1 + 1e-9, False)])
+def test_delay_floor_is_the_whole_input_ramp(share, passes):
+    # sky130's thresholds run the slew from 20% to 80% with no derate, so the ramp is the slew over 0.6
+    data = case(INV_1)
+    point = data["arcs"][0]["points"][0]
+    point["delay_s"] = -point["input_slew_s"] / 0.6 * share
+    print(f"delay {point['delay_s']:.6e} s at an input slew of {point['input_slew_s']:.3e} s")
+    if passes:
+        check_result(data, "case")
+    else:
+        with pytest.raises(ReportError, match="lies below minus the input ramp"):
+            check_result(data, "case")
 
 
 # Whole-grid signs and the fixed-slew column
@@ -595,7 +854,7 @@ def tc_sign(sign):
 def test_one_sign_over_the_grid(tmp_path, sign, extended, expected):
     supplies = [1.95, 1.9, 1.85, 1.8, 1.75, 1.7, 1.65, 1.6] if extended else [1.8, 1.75, 1.7, 1.65, 1.6]
     data = synthetic(tc_sign(sign), supplies, nominal=1.8, highest=1.95 if extended else 1.8, extended=extended)
-    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    text = write_report(["sky130"], [gated(data)], tmp_path / "inversion.md").read_text()
     rows = [line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__nand2_1 | A-Y")]
     print(rows[0])
     assert len(rows) == 3
@@ -623,7 +882,7 @@ def test_fixed_slew_column_has_its_own_inversion(tmp_path):
     print(f"settled {settled_vdd:.4f} V, fixed {fixed_vdd:.4f} V")
     assert cell["brackets"][0]["inversion_vdd"] == pytest.approx(0.88, abs=0.002)
     assert cell["fixed"]["brackets"][0]["inversion_vdd"] == pytest.approx(0.93, abs=0.002)
-    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    text = write_report(["sky130"], [gated(data)], tmp_path / "inversion.md").read_text()
     row = next(line for line in text.splitlines() if line.startswith("| ") and "mean of rise and fall" in line)
     columns = row.split(" | ")
     print(row)
@@ -677,7 +936,7 @@ def _top_not_nominal(data):
     (_fixed_lacks_an_edge, "the fixed-slew grid holds"),
     (_no_repeats, "repeats None"),
     (_too_many_repeats, "repeats 5"),
-    (_no_input_slew, "no input slew"),
+    (_no_input_slew, "input_slew_s = None is not a positive slew"),
     (_no_comparison, "kit comparison is missing"),
     (_comparison_lacks_a_row, "not every arc and edge"),
     (_comparison_garbled, "lacks a slew, load or delay"),
@@ -764,7 +1023,7 @@ def test_change_per_100k_by_hand():
 
 def test_kit_comparison_in_the_report(tmp_path):
     data = read_result(INV_1)
-    text = write_report(["sky130"], [data], {}, tmp_path / "inversion.md").read_text()
+    text = write_report(["sky130"], [data], tmp_path / "inversion.md").read_text()
     section = text.split("### Delay change from 25 C to 100 C against the kit")[1]
     row = next(line for line in section.splitlines()
                if line.startswith("| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise"))

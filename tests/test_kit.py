@@ -124,3 +124,85 @@ def test_section_copy_loads_bit_identical_to_the_kit_library(tmp_path):
         assert process.returncode == 0 and found, process.stdout[-2000:] + process.stderr[-2000:]
         results.append(found[0])
     assert results[0] == results[1]
+
+
+# errors in the kit and limits files name the file, the key and the value
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_kit_file_syntax_error_names_file_line_and_text(project, monkeypatch):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    path = edited(project / "kits" / "sg13g2.toml", "path_net_farads = 150e-15", "path_net_farads = 150 fF")
+    with pytest.raises(KitError) as error:
+        Kit("sg13g2")
+    message = str(error.value)
+    print(f"kit: {message}")
+    line = path.read_text().splitlines().index("path_net_farads = 150 fF") + 1
+    assert message.startswith(f"{path}: ") and f"(at line {line}, column " in message
+    assert message.endswith(": 'path_net_farads = 150 fF'")
+
+
+def test_limits_file_syntax_error_names_file_line_and_text(project, monkeypatch):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    path = edited(project / "signoff" / "sg13g2.limits.toml", 'name = "typ_1p20V_25C"', 'name = typ_1p20V_25C')
+    with pytest.raises(KitError) as error:
+        Kit("sg13g2")
+    print(f"kit: {error.value}")
+    assert str(error.value).startswith(f"{path}: ") and "(at line 14, column " in str(error.value)
+    assert str(error.value).endswith(": 'name = typ_1p20V_25C'")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 1.2", 'vdd = "1.2V"', 'corner typ_1p20V_25C: vdd = "1.2V" is not a number'),
+    ("temp = 25", 'temp = "25C"', 'corner typ_1p20V_25C: temp = "25C" is not a number'),
+    ("vdd = 1.2", "vdd = true", "corner typ_1p20V_25C: vdd = true is not a number"),
+    ("vdd = 1.2", "vdd = nan", "corner typ_1p20V_25C: vdd = NaN is not a number"),
+    ("vdd = 1.2", "vdd = 0.0", "corner typ_1p20V_25C: vdd = 0.0 is not a supply above 0 V"),
+    ("vdd = 1.2\n", "", "corner typ_1p20V_25C has no vdd"),
+    ('process = "tt"', 'process = "typical"', 'corner typ_1p20V_25C: process = "typical" has no entry in [sections]'),
+    ('name = "typ_1p20V_25C"', 'name = "slow_1p08V_125C"', "corner slow_1p08V_125C appears twice"),
+])
+def test_garbled_limits_corner_names_file_corner_key_and_value(project, monkeypatch, old, new, message):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    path = edited(project / "signoff" / "sg13g2.limits.toml", old, new)
+    with pytest.raises(KitError) as error:
+        Kit("sg13g2")
+    print(f"kit: {error.value}")
+    assert str(error.value).startswith(f"{path}: ") and message in str(error.value)
+
+
+def test_a_supply_just_above_zero_is_read(project, monkeypatch):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    edited(project / "signoff" / "sg13g2.limits.toml", "vdd = 1.2", "vdd = 1e-6")
+    assert Kit("sg13g2").corner("typ_1p20V_25C").vdd == 1e-6
+
+
+@pytest.mark.parametrize("value, message", [
+    ("[125.0, -40.0]", "does not rise from the lowest to the highest temperature"),
+    ("[25.0, 25.0]", "does not rise from the lowest to the highest temperature"),
+    ('["-40", 125]', "is not a list of two temperatures in C"),
+    ("[-40.0]", "is not a list of two temperatures in C"),
+    ("[-40.0, 125.0, 150.0]", "is not a list of two temperatures in C"),
+])
+def test_garbled_qualified_range_fails_at_load(project, monkeypatch, value, message):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    path = edited(project / "kits" / "sg13g2.toml", "qualified_celsius = [-40.0, 125.0]",
+                  f"qualified_celsius = {value}")
+    with pytest.raises(KitError) as error:
+        Kit("sg13g2")
+    print(f"kit: {error.value}")
+    shown = value.replace(" ", "").replace(",", ", ")
+    assert str(error.value) == f"{path}: qualified_celsius = {shown} {message}"
+
+
+def test_a_qualified_range_just_wider_than_a_point_is_read(project, monkeypatch):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    edited(project / "kits" / "sg13g2.toml", "qualified_celsius = [-40.0, 125.0]", "qualified_celsius = [24.9, 25.0]")
+    kit = Kit("sg13g2")
+    assert kit.qualified() == (24.9, 25.0)
+    assert not kit.extrapolated("typ_1p20V_25C") and kit.extrapolated("typ_1p20V_27C")

@@ -8,7 +8,7 @@ import pytest
 
 from grazespan import scale
 from grazespan.arcs import input_edge
-from grazespan.inversion import analyse, check_result
+from grazespan.inversion import ScalingError, analyse, check_result
 from grazespan.kit import root
 from grazespan.liberty import read_tables
 from grazespan.ngspice import NgspiceError, point_output_edge
@@ -319,3 +319,295 @@ def test_nominal_27C_agrees_with_the_installed_table(kit_name, cell_name, corner
         print(f"scale: {cell_name} {entry['arc']} {entry['edge']} driven at {point['input_slew_s'] * 1e12:.2f} ps, "
               f"{corner} {driver_edge}_transition {slew * 1e12:.2f} ps ({error:+.2f}%)")
         assert abs(error) <= 2.0
+
+
+# Failed studies and stored results
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+INV_1_CASE = os.path.join(CASES, "scaling_sky130_inv_1.json")
+
+
+class FakeSession:
+    """A session that runs nothing and costs nothing."""
+
+    def __init__(self, log=None):
+        self.log = log
+        self.process = SimpleNamespace(poll=lambda: 0)
+
+    def cpu_seconds(self):
+        return 0.0
+
+    def close(self):
+        pass
+
+
+class Study(FakeScaler):
+    """A fake sg13g2_inv_4 for scale(): FakeScaler's points and no ngspice."""
+
+    def __init__(self, model):
+        super().__init__(model)
+        self.kit = SimpleNamespace(name="sg13g2", qualified=lambda: (-40.0, 125.0),
+                                   config={"qualified_celsius": [-40.0, 125.0]})
+        self.cell_name = "sg13g2_inv_4"
+
+    def start(self, folder):
+        self.session = FakeSession(root() / "build" / "runs" / "sg13g2" / "scaling" / "sg13g2_inv_4" / "deck.log")
+
+
+@pytest.fixture
+def study(project, monkeypatch):
+    """scale() in a project of its own, with Study in place of Scaler; set study.make to the Study to use."""
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    monkeypatch.setattr(scale, "TEMPERATURES", (-40.0, 27.0, 125.0))
+    monkeypatch.setattr(scale, "run_record", lambda command: {"command": command, "date": "2001-02-03",
+                                                               "graze_span": "0.1.0", "ngspice": "ngspice-45"})
+    monkeypatch.setattr(scale, "kit_pair", lambda kit: {"status": "not_shipped", "reason": "a fake kit"})
+    holder = SimpleNamespace(make=lambda: Study(inverted_below(1.12)))
+    monkeypatch.setattr(scale, "Scaler", lambda kit_name, cell_name: holder.make())
+    holder.target = project / "build" / "scaling" / "sg13g2" / "sg13g2_inv_4.json"
+    return holder
+
+
+def test_passing_study_writes_its_result_and_clears_an_old_failure(study, capsys):
+    from grazespan import cli, records
+    from grazespan.checks.inversion import recheck
+    from grazespan.inversion import load_result
+
+    records.write_failure(study.target, {"kit": "sg13g2", "cell": "sg13g2_inv_4", "status": "failed",
+                                         "reason": "an earlier run failed", "deck": None, "log": None})
+    assert cli.main(["scale", "sg13g2", "sg13g2_inv_4"]) == 0
+    data = load_result("sg13g2", "sg13g2_inv_4")
+    found, problems = recheck(data)
+    print(f"scale: {len(data['gates'])} gates written, recomputed {[record['result'] for record in found]}")
+    assert data["gates"] and problems == []
+    assert records.read_failure(study.target) is None
+    assert cli.main(["scaled", "sg13g2/sg13g2_inv_4"]) == 0
+    assert "1 scaling studies read, 0 problems" in capsys.readouterr().out
+
+
+def test_failed_study_leaves_only_its_failure_record(study, capsys):
+    from grazespan import cli, records
+
+    class Broken(Study):
+        def start(self, folder):
+            raise NgspiceError("ngspice ended before it took its commands", log=root() / "build" / "runs" / "x.log")
+
+    study.make = lambda: Broken(inverted_below(1.12))
+    study.target.parent.mkdir(parents=True)
+    study.target.write_text('{"status": "complete"}\n')
+    assert cli.main(["scale", "sg13g2", "sg13g2_inv_4"]) == 1
+    record = records.read_failure(study.target)
+    print(f"scale: failure record {record}")
+    assert not study.target.exists()
+    assert record["status"] == "failed" and record["reason"] == "ngspice ended before it took its commands"
+    assert record["log"] == "build/runs/x.log"
+    assert "graze: scale sg13g2 sg13g2_inv_4 failed: ngspice ended" in capsys.readouterr().out
+
+
+def test_a_bisection_that_cannot_simulate_fails_the_study(study):
+    from grazespan import records
+
+    class Stalled(Study):
+        def tc_at(self, vdd, keys, grid):
+            if len(self.bisection) >= 4:
+                raise NgspiceError("ngspice gave no answer within its time-out of 1 s")
+            return super().tc_at(vdd, keys, grid)
+
+    study.make = lambda: Stalled(inverted_below(1.12))
+    data = scale.scale("sg13g2", "sg13g2_inv_4")
+    print(f"scale: {data['reason']}")
+    assert data["status"] == "failed" and not study.target.exists()
+    assert "the bisection of A-Y/negative_unate/rise between 1.1 V and 1.15 V failed: TC at" in data["reason"]
+    assert "no answer within its time-out" in records.read_failure(study.target)["reason"]
+
+
+def test_an_unexpected_error_leaves_no_result(study):
+    from grazespan import records
+
+    class Faulty(Study):
+        def walk(self, *args, **kwargs):
+            raise KeyError("temp")
+
+    study.make = lambda: Faulty(inverted_below(1.12))
+    study.target.parent.mkdir(parents=True)
+    study.target.write_text('{"status": "complete"}\n')
+    with pytest.raises(KeyError):
+        scale.scale("sg13g2", "sg13g2_inv_4")
+    assert not study.target.exists()
+    assert records.read_failure(study.target)["reason"] == "KeyError: 'temp'"
+
+
+def test_scaled_names_failed_and_unrun_studies(project, monkeypatch, capsys):
+    from grazespan import cli, records
+
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    target = project / "build" / "scaling" / "sg13g2" / "sg13g2_inv_4.json"
+    records.write_failure(target, {"kit": "sg13g2", "cell": "sg13g2_inv_4", "status": "failed", "run": None,
+                                   "reason": "ngspice gave no answer", "deck": "build/runs/a.sp",
+                                   "log": "build/runs/a.log"})
+    assert cli.main(["scaled", "sg13g2/sg13g2_inv_4", "sg13g2/sg13g2_buf_8"]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert ("graze: FAILED sg13g2:scaling:sg13g2_inv_4: the study failed: ngspice gave no answer "
+            "(deck build/runs/a.sp, log build/runs/a.log)") in output
+    assert "graze: NOT RUN sg13g2:scaling:sg13g2_buf_8: neither build/scaling/sg13g2/sg13g2_buf_8.json" in output
+
+    # a result beside a failure record leaves the outcome unknown
+    target.parent.mkdir(parents=True)
+    target.write_text(open(INV_1_CASE).read())
+    assert cli.main(["scaled", "sg13g2/sg13g2_inv_4"]) == 1
+    assert "both exist" in capsys.readouterr().out
+
+
+def _pass_500_mv_off(data):
+    record = next(record for record in data["gates"] if record["figure"] == "cell")
+    record.update(difference_mv=500.0, result="pass")
+
+
+def _every_gate_deleted(data):
+    data["gates"] = []
+
+
+def _grid_delay_minus_1_ns(data):
+    data["arcs"][0]["points"][0]["delay_s"] = -1e-9
+
+
+def _bisection_delay_minus_1_ns(data):
+    data["gates"][0]["points"][0]["delays_s"]["rise"] = -1e-9
+
+
+def spoilt_project(project, monkeypatch, spoil):
+    monkeypatch.setenv("GRAZE_ROOT", str(project))
+    data = json.loads(open(INV_1_CASE).read())
+    if spoil:
+        spoil(data)
+    target = project / "build" / "scaling" / "sky130" / "sky130_fd_sc_hd__inv_1.json"
+    target.parent.mkdir(parents=True)
+    target.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("spoil, code, message", [
+    (None, 0, "1 scaling studies read, 0 problems"),
+    (_pass_500_mv_off, 1, "difference_mv = 500.0 stored"),
+    (_every_gate_deleted, 1, "no gate record for cell between 0.65 V and 0.7 V"),
+    (_grid_delay_minus_1_ns, 1, "delay_s = -1e-09 lies below minus the input ramp"),
+    (_bisection_delay_minus_1_ns, 1, "delay_s = -1e-09 lies below minus the input ramp"),
+])
+def test_scaled_recomputes_the_stored_gates(project, monkeypatch, capsys, spoil, code, message):
+    from grazespan import cli
+
+    spoilt_project(project, monkeypatch, spoil)
+    print(f"scale: graze scaled on the inv_1 case, {spoil.__name__.strip('_') if spoil else 'as written'}")
+    assert cli.main(["scaled", "sky130/sky130_fd_sc_hd__inv_1"]) == code
+    output = capsys.readouterr().out
+    print(output)
+    assert message in output
+
+
+@pytest.mark.parametrize("spoil", [None, _pass_500_mv_off, _every_gate_deleted, _grid_delay_minus_1_ns])
+def test_inversion_report_recomputes_the_stored_gates(project, monkeypatch, capsys, spoil):
+    from grazespan import cli
+
+    spoilt_project(project, monkeypatch, spoil)
+    code = cli.main(["inversion", "sky130"])
+    captured = capsys.readouterr()
+    report = project / "reports" / "inversion.md"
+    print(captured.err)
+    if spoil is None:
+        assert code == 0
+        assert "| sky130_fd_sc_hd__a21oi_2 | not run: run `graze scale sky130 sky130_fd_sc_hd__a21oi_2`" \
+            in report.read_text()
+        return
+    assert code == 1 and not report.exists()
+    assert "graze: error:" in captured.err
+
+
+def test_failed_study_is_run_again_by_make(project, tmp_path):
+    import subprocess
+    import sys
+
+    # The fake ngspice gives its version and then ends, so the study fails after its grid would have started.
+    for name in ("build/sweeps/sg13g2/probe/sg13g2_inv_4.json", "build/fit/sg13g2/typ_1p20V_25C/sg13g2_inv_4.json"):
+        (project / name).parent.mkdir(parents=True, exist_ok=True)
+        (project / name).write_text((root() / name).read_text())
+    path = fake_ngspice(tmp_path / "bin", 'if [ "$1" = "-v" ]; then echo "ngspice-45 : fake"; exit 0; fi\nexit 3\n')
+    environment = {**os.environ, "GRAZE_ROOT": str(project), "PATH": path}
+    target = "build/scaling/sg13g2/sg13g2_inv_4.json"
+    command = ["make", "--no-print-directory", target, "SKY130_CELLS=", "SG13G2_CELLS=sg13g2_inv_4",
+               f"PYTHON={sys.executable}", "-o", "build/fit/sg13g2/typ_1p20V_25C/sg13g2_inv_4.json"]
+    for attempt in (1, 2):
+        print(f"scale: make {target}, attempt {attempt}", flush=True)
+        result = subprocess.run(command, cwd=project, env=environment, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        print(output[-1500:])
+        assert result.returncode != 0
+        assert "grazespan.cli scale sg13g2 sg13g2_inv_4" in output
+        assert not (project / target).exists()
+        assert "ngspice ended" in (project / "build" / "failed" / target.split("/", 1)[1]).read_text()
+
+
+# Reference slews from the fit
+
+def fit_of(*inputs):
+    return {"status": "complete", "fits": [
+        {"arc": "A-Y", "sense": "negative_unate", "edge": edge, "reference_slew_s": 40 * PS, "cin_f": cin}
+        for edge, cin in zip(("rise", "fall"), inputs)]}
+
+
+@pytest.mark.parametrize("inputs", [(2.1e-15, 2.4e-15), (2.4e-15, 2.1e-15)])
+def test_reference_load_takes_the_largest_cin(inputs):
+    slews, largest = scale.reference_of(fit_of(*inputs), "fit.json")
+    print(f"scale: Cin {inputs} gives the largest {largest:.3e} F")
+    assert largest == 2.4e-15 and slews["A-Y", "negative_unate", "rise"] == 40 * PS
+
+
+def _fit_failed(fit):
+    fit.update(status="failed", reason="the fit did not converge")
+
+
+def _fit_no_cin(fit):
+    del fit["fits"][1]["cin_f"]
+
+
+def _fit_negative_slew(fit):
+    fit["fits"][0]["reference_slew_s"] = -4e-11
+
+
+def _fit_no_fits(fit):
+    del fit["fits"]
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_fit_failed, "fit.json: status = 'failed', so the cell has no reference slew \\(the fit did not converge\\)"),
+    (_fit_no_cin, "fit.json: A-Y \\(negative_unate\\) fall: cin_f = None is not a positive number"),
+    (_fit_negative_slew, "fit.json: A-Y \\(negative_unate\\) rise: reference_slew_s = -4e-11 is not a positive"),
+    (_fit_no_fits, "fit.json: fits = None is not a list"),
+])
+def test_garbled_fit_names_its_file_and_key(spoil, message):
+    fit = fit_of(2.1e-15, 2.4e-15)
+    spoil(fit)
+    with pytest.raises(ScalingError, match=message):
+        scale.reference_of(fit, "fit.json")
+
+
+def _spec_removed(project):
+    (project / "spec" / "accuracy.toml").unlink()
+    return "accuracy.toml is missing, so the inversion gate has no bound"
+
+
+def _result_truncated(project):
+    target = project / "build" / "scaling" / "sky130" / "sky130_fd_sc_hd__inv_1.json"
+    target.write_text(target.read_text()[:500])
+    return "sky130_fd_sc_hd__inv_1.json is not valid JSON"
+
+
+@pytest.mark.parametrize("spoil", [_spec_removed, _result_truncated])
+def test_scaled_fails_when_it_cannot_check(project, monkeypatch, capsys, spoil):
+    from grazespan import cli
+
+    spoilt_project(project, monkeypatch, None)
+    message = spoil(project)
+    assert cli.main(["scaled", "sky130/sky130_fd_sc_hd__inv_1"]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert "graze: FAILED sky130:scaling:sky130_fd_sc_hd__inv_1: " in output and message in output

@@ -1,5 +1,6 @@
 # SPEF writer, reader and totals
 
+import hashlib
 import json
 import re
 import shutil
@@ -135,10 +136,67 @@ def test_hot_corner_resistance_follows_tc(sky130):
         assert found["c_f"] * 1e15 == pytest.approx(9.54, rel=1e-8)
 
 
-def test_totals_pass_at_hot_and_cold_corners(sky130):
-    print("checking the SPEF totals of the made-up sky130 nets at the hottest and coldest corners")
+def test_totals_pass_at_every_corner(sky130):
+    print("checking the SPEF totals of the made-up sky130 nets at every corner")
     spef.write_kit("sky130")
     assert spef.check_totals("sky130") == []
+
+
+def scale_capacitance(path, factor):
+    """Multiply every capacitor of a SPEF and its *D_NET total by a factor, leaving every other line as it is."""
+    lines, section = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["*D_NET"]:
+            line = f"*D_NET {words[1]} {float(words[2]) * factor:.9g}"
+        elif words[:1] and words[0].startswith("*"):
+            section = words[0]
+        elif section == "*CAP" and len(words) == 3:
+            line = f"{words[0]} {words[1]} {float(words[2]) * factor:.9g}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("corner", list(spef.Kit("sky130").corners))
+def test_tenfold_capacitance_at_any_corner_fails(sky130, corner):
+    print(f"checking that every capacitance times 10 at {corner} alone fails the total check there")
+    spef.write_kit("sky130")
+    data = json.loads((CASES / "perunit_sky130.json").read_text())
+    for net in data["nets"]:
+        for path in spef.spef_paths("sky130", corner, net["name"]):
+            scale_capacitance(path, 10)
+    problems = spef.check_totals("sky130")
+    assert len(problems) == 2 * len(data["nets"]), problems
+    # each SPEF lay within 1% of its net's reference before, so it now reads 900% +- 10% above it
+    for line in problems:
+        found = re.search(r": total C .* against the reference .*, \+(\S+)% \(bound 1%\)$", line)
+        assert line.startswith(f"sky130 {corner} ") and found and 890 < float(found.group(1)) < 910, line
+
+
+def test_spef_names_its_per_unit_file(sky130):
+    print("reading the per-unit line that graze spef writes into the SPEF header")
+    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
+    digest = hashlib.sha256((sky130 / "build" / "wires" / "sky130" / "perunit.json").read_bytes()).hexdigest()
+    for path in spef.spef_paths("sky130", "tt_025C_1v80", NET):
+        header = path.read_text().split("*D_NET")[0].splitlines()
+        assert f"// per-unit figures build/wires/sky130/perunit.json sha256 {digest}" in header
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^// per-unit.*\n", "", text, flags=re.M), "names no per-unit figures"),
+    (lambda text: re.sub(r"^(// per-unit.*\n)", r"\1\1", text, flags=re.M), "or more than one"),
+    (lambda text: re.sub(r"sha256 [0-9a-f]{64}", "sha256 " + "0" * 64, text), "with sha256 000000000000, but"),
+    (lambda text: text.replace("build/wires/sky130/perunit.json", "build/wires/sg13g2/perunit.json"),
+     "written from build/wires/sg13g2/perunit.json"),
+])
+def test_spef_from_other_figures_fails(sky130, change, message):
+    print(f"checking that a SPEF whose per-unit line is changed fails ({message})")
+    spef.write_kit("sky130", [NET])
+    path = spef.spef_paths("sky130", "tt_125C_1v80", NET)[1]
+    path.write_text(change(path.read_text()))
+    problems = spef.check_totals("sky130", [NET])
+    assert len(problems) == 1 and problems[0].startswith(f"sky130 tt_125C_1v80 {NET}: {path.name} "), problems
+    assert message in problems[0] and "run `graze spef sky130` again" in problems[0], problems
 
 
 def test_stale_spef_fails_totals(sky130):

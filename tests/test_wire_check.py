@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from grazespan.checks import wires
+from test_spef import scale_capacitance
 
 CASES = Path(__file__).parent / "cases"
 PROJECT = Path(__file__).resolve().parents[1]
@@ -198,3 +199,87 @@ def test_metal2_fault_caught(project, kit_name):
     # sky130 has two metal 2 widths, each failing its C
     if kit_name == "sky130":
         assert len(hand) == 2, hand
+
+
+# every corner, and the per-unit file each SPEF was written from
+
+def failures(output):
+    return [line for line in output.splitlines() if line.startswith("graze: FAILED")]
+
+
+def test_tenfold_capacitance_at_typical_corner_fails(project):
+    print("running graze wires-check after every capacitance of the tt_025C_1v80 SPEF is multiplied by 10")
+    prepare(project, "sky130", ["tt_025C_1v80"])
+    data = sky130_case(project)
+    assert graze(project, "spef", "sky130")[0] == 0
+    folder = project / "build" / "spef" / "sky130" / "tt_025C_1v80"
+    for net in data["nets"]:
+        for name in (f"{net['name']}.spef", f"{net['name']}.pi.spef"):
+            scale_capacitance(folder / name, 10)
+    code, output = graze(project, "wires-check", "sky130")
+    assert code == 1, output
+    failed = failures(output)
+    assert len(failed) == 2 * len(data["nets"]), failed
+    assert all("FAILED sky130 tt_025C_1v80 " in line and ": total C " in line for line in failed), failed
+
+
+@pytest.mark.parametrize("value, says", [
+    ("1OO", "length_um '1OO' is not a number"),
+    (float("nan"), "length_um nan is not finite"),
+    (float("inf"), "length_um inf is not finite"),
+    (0, "length_um 0 is not above zero"),
+    (-100.0, "length_um -100.0 is not above zero"),
+    (None, "length_um None is not a number"),
+    ("missing", "no length_um"),
+])
+def test_garbled_net_length_is_named(project, value, says):
+    print(f"writing a net length of {value!r} into perunit.json after the SPEF, then graze spef and wires-check")
+    prepare(project, "sky130", ["tt_025C_1v80"])
+    sky130_case(project)
+    assert graze(project, "spef", "sky130")[0] == 0
+
+    def garble(data):
+        net = next(net for net in data["nets"] if net["name"] == "met1_w1_100um")
+        if value == "missing":
+            del net["length_um"]
+        else:
+            net["length_um"] = value
+
+    sky130_case(project, garble)
+    expected = f"{project / 'build' / 'wires' / 'sky130' / 'perunit.json'}: net met1_w1_100um: {says}"
+    for command in ("spef", "wires-check"):
+        code, output = graze(project, command, "sky130")
+        assert code == 1 and f"graze: error: {expected}\n" in output, output
+        assert "Traceback" not in output, output
+
+
+def test_spef_older_than_its_figures_fails(project):
+    print("restoring SPEF written before perunit.json changed, with newer time stamps, then graze wires-check")
+    prepare(project, "sky130", ["tt_025C_1v80"])
+    sky130_case(project)
+    assert graze(project, "spef", "sky130")[0] == 0
+    spef_folder = project / "build" / "spef"
+    shutil.copytree(spef_folder, project / "old_spef")
+
+    # raise met1's C by 0.4%, inside its hand bound, so only the SPEF's source can tell
+    def raise_met1(data):
+        for layer in data["layers"]:
+            if layer["layer"] == "met1":
+                layer["c_f_per_um"] *= 1.004
+
+    sky130_case(project, raise_met1)
+    assert graze(project, "spef", "sky130")[0] == 0
+    code, output = graze(project, "wires-check", "sky130")
+    assert code == 0, output
+
+    # a copy takes a new time stamp, so the old SPEF is newer than perunit.json and only its hash shows it
+    shutil.rmtree(spef_folder)
+    shutil.copytree(project / "old_spef", spef_folder, copy_function=shutil.copy)
+    perunit = project / "build" / "wires" / "sky130" / "perunit.json"
+    assert min(path.stat().st_mtime for path in spef_folder.rglob("*.spef")) >= perunit.stat().st_mtime
+    code, output = graze(project, "wires-check", "sky130")
+    assert code == 1, output
+    failed = failures(output)
+    assert len(failed) == 6 * 2 * 13, failed[:3]
+    assert all("was written from build/wires/sky130/perunit.json with sha256 " in line and
+               "run `graze spef sky130` again" in line for line in failed), failed[:3]

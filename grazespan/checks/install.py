@@ -1,12 +1,12 @@
 # Install gate
 
-import json
 import os
 import shutil
 from dataclasses import dataclass
 
 from ..kit import root
-from ..sweep import sweep_path, write_json
+from ..records import read_failure, read_json, write_json
+from ..sweep import probe_path, sweep_path
 from .pending import BLOCK_END, BLOCK_START, parse, read, validate
 from .unseen import describe, result_path
 
@@ -45,22 +45,48 @@ def pending_rows():
 
 
 def _load(path):
-    return json.loads(path.read_text()) if path.exists() else None
+    return read_json(path) if path.exists() else None
+
+
+def steps(kit, corner, cell):
+    """The make-driven steps of a cell and corner with their targets, in the order that make runs them."""
+    return [("the load probe", probe_path(kit, cell)),
+            ("the sweep", sweep_path(kit, corner, cell)),
+            ("the Liberty writer", root() / "build" / "lib" / kit / corner / f"{cell}.lib"),
+            ("the unseen-point check", result_path(kit, corner, cell)),
+            ("the switching-resistance fit", fit_result_path(kit, corner, cell))]
+
+
+def first_failure(kit, corner, cell):
+    """The earliest step of a cell and corner that holds a failure record, with the record, or None."""
+    for step, target in steps(kit, corner, cell):
+        record = read_failure(target)
+        if record is not None:
+            return step, record
+    return None
 
 
 def _failure(step, record):
-    where = f" (deck {record['deck']}, log {record['log']})" if record.get("deck") else ""
-    return Decision(False, f"failed in {step}: {record['reason']}{where}", True)
+    files = [f"{name} {record[name]}" for name in ("deck", "log") if record.get(name)]
+    where = f" ({', '.join(files)})" if files else ""
+    reason = " ".join(str(record.get("reason") or "no reason recorded").split())
+    return Decision(False, f"failed in {step}: {reason}{where}", True)
 
 
-def decide(sweep, unseen, fit, listed=None):
-    """Whether a built cell library may be installed, why not, and whether a run failed."""
+def decide(sweep, unseen, fit, listed=None, failure=None):
+    """Whether a built cell library may be installed, why not, and whether a run failed.
+
+    failure is the earliest failed step as (step, record); it outranks every result, because a failed
+    step removes its own target but not the older targets of the steps after it.
+    """
     if listed:
         return Decision(False, f"{LISTED}: {listed}")
+    if failure is not None:
+        return _failure(*failure)
 
     # sweep
     if sweep is None:
-        return Decision(False, "no sweep result: the sweep stopped before it wrote one", True)
+        return Decision(False, "not built: no sweep result and no failure record", True)
     if sweep.get("status") == "failed":
         return _failure("the sweep", sweep)
     if sweep.get("status") != "complete":
@@ -68,7 +94,7 @@ def decide(sweep, unseen, fit, listed=None):
 
     # unseen points
     if unseen is None:
-        return Decision(False, "no unseen-point result: the check stopped before it wrote one", True)
+        return Decision(False, "not built: no unseen-point result and no failure record", True)
     if unseen.get("status") == "failed":
         return _failure("the unseen-point check", unseen)
     if unseen.get("status") == "fail":
@@ -78,7 +104,7 @@ def decide(sweep, unseen, fit, listed=None):
 
     # switching-resistance fit
     if fit is None:
-        return Decision(False, "no fit result: the fit stopped before it wrote one", True)
+        return Decision(False, "not built: no fit result and no failure record", True)
     if fit.get("status") != "complete":
         return _failure("the switching-resistance fit", fit)
     return Decision(True)
@@ -87,7 +113,8 @@ def decide(sweep, unseen, fit, listed=None):
 def judge(kit, corner, cell, rows):
     """The decision for one cell and corner from its results in build/."""
     return decide(_load(sweep_path(kit, corner, cell)), _load(result_path(kit, corner, cell)),
-                  _load(fit_result_path(kit, corner, cell)), listed_out(kit, corner, cell, rows))
+                  _load(fit_result_path(kit, corner, cell)), listed_out(kit, corner, cell, rows),
+                  first_failure(kit, corner, cell))
 
 
 def install(kit, corner, cell):
@@ -109,9 +136,12 @@ def install(kit, corner, cell):
 
 
 def built_jobs():
-    """Every (kit, corner, cell) with a sweep result in build/."""
-    return [(path.parent.parent.name, path.parent.name, path.stem)
-            for path in sorted((root() / "build" / "sweeps").glob("*/*/*.json")) if path.parent.name != "probe"]
+    """Every (kit, corner, cell) with a sweep result or a failed sweep in build/."""
+    found = set()
+    for folder in (root() / "build" / "sweeps", root() / "build" / "failed" / "sweeps"):
+        found |= {(path.parent.parent.name, path.parent.name, path.stem)
+                  for path in folder.glob("*/*/*.json") if path.parent.name != "probe"}
+    return sorted(found)
 
 
 def write_pending(jobs):

@@ -7,8 +7,9 @@ import zlib
 from .. import arcs as arclib
 from ..kit import Kit, recorded_thresholds, root
 from ..liberty import read_tables
-from ..ngspice import NgspiceError, Point, run, run_record
-from ..sweep import Cell, is_on_axis, load_probe, load_sweep, run_folder, settle_rule, slowest, tidy, write_json
+from ..ngspice import Point, run, run_record
+from ..records import write_json
+from ..sweep import Cell, is_on_axis, load_probe, load_sweep, run_folder, settle_rule, slowest, step, tidy
 from ..table import interpolate
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -42,21 +43,20 @@ def draw(slews, loads, label, count):
 
 
 def check_cell(kit_name, corner, cell_name):
-    """Run the check on a complete sweep, and record a sweep that is not complete or a failed run."""
-    sweep = load_sweep(kit_name, corner, cell_name)
-    base = {"kit": kit_name, "corner": corner, "cell": cell_name,
-            "extrapolated": Kit(kit_name).extrapolated(corner),
-            "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
-    if sweep["status"] != "complete":
-        print(f"graze: no unseen-point check for {cell_name} at {corner}: the sweep is not complete", flush=True)
-        data = {**base, "status": "not_run", "reason": f"the sweep is not complete: {sweep['reason']}"}
-    else:
-        try:
+    """Run the check on a complete sweep, and record a sweep that is not complete; a failed run leaves its record."""
+    command = f"graze unseen {kit_name} {corner} {cell_name}"
+    target = result_path(kit_name, corner, cell_name)
+    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
+        sweep = load_sweep(kit_name, corner, cell_name)
+        if sweep["status"] == "complete":
             return check(kit_name, corner, cell_name, sweep)
-        except NgspiceError as error:
-            print(f"graze: unseen {kit_name} {corner} {cell_name} failed: {error}", flush=True)
-            data = {**base, **error.record()}
-    write_json(result_path(kit_name, corner, cell_name), data)
+
+        # record a sweep left out on its grid, which is a result and not a failure
+        print(f"graze: no unseen-point check for {cell_name} at {corner}: the sweep is not complete", flush=True)
+        data = {"kit": kit_name, "corner": corner, "cell": cell_name,
+                "extrapolated": Kit(kit_name).extrapolated(corner), "run": run_record(command),
+                "status": "not_run", "reason": f"the sweep is not complete: {sweep['reason']}"}
+        write_json(target, data)
     return data
 
 

@@ -4,6 +4,7 @@ import math
 import re
 
 from .. import spef
+from ..wires import figure_fault
 from ..kit import Kit, KitError
 
 # Bounds on per-unit figures against their hand figures, as fractions, far inside a factor of 2.
@@ -82,11 +83,23 @@ def ratio_line(kit_name, layer, quantity, value, hand, bound):
 def hand_problems(kit_name, data):
     """Every layer and width's per-unit C and R against its hand figure."""
     bounds = HAND_BOUNDS[kit_name]
+    source = data.get("file", {}).get("path", f"the per-unit figures of {kit_name}")
     problems = []
     for layer in data["layers"]:
         hand = layer.get("hand")
         if not isinstance(hand, dict):
             problems.append(f"{kit_name} {layer['layer']} {layer['width_um']:g} um: no hand figure")
+            continue
+
+        # report a hand figure that is missing or not a number above zero
+        faults = []
+        for key in ["r_ohm_per_um", "c_f_per_um"] + (["c0_f"] if "c0_f" in hand else []):
+            if key not in hand:
+                faults.append(f"no hand {key}")
+            elif fault := figure_fault(key, hand[key], "positive"):
+                faults.append(f"hand {key} {hand[key]!r} {fault}")
+        if faults:
+            problems.append(f"{source}: layer {layer['layer']} at {layer['width_um']:g} um: {faults[0]}")
             continue
 
         # Hold the recorded hand C to its written arithmetic, because the recorded figure may have passed
@@ -127,7 +140,8 @@ def check(kit_name, names=None):
           flush=True)
     problems = hand_problems(kit_name, data)
 
-    print(f"graze: {kit_name}: SPEF totals of {len(nets)} nets at the hottest and coldest corners", flush=True)
+    print(f"graze: {kit_name}: SPEF totals of {len(nets)} nets at {len(kit.corners)} corners, each SPEF held to "
+          "the per-unit file it was written from", flush=True)
     problems += spef.check_totals(kit_name, nets, data)
 
     print(f"graze: {kit_name}: OpenSTA reads of {len(nets)} nets at {len(kit.corners)} corners", flush=True)

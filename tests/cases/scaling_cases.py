@@ -3,12 +3,18 @@
 #
 # The settled points under "arcs" of each case are written by hand. This script writes every other field
 # from them (nominal and highest supply, repeats, missing input slews, the fixed-slew grid, the kit
-# comparison and the cost). Run it again after you edit a case's arcs:
+# comparison, the cost, and the gate records of the cases that a scaling run could have written). Run it
+# again after you edit a case's arcs:
 #
 #     .venv/bin/python tests/cases/scaling_cases.py
 
 import json
 from pathlib import Path
+
+import numpy
+
+from grazespan.checks.inversion import gate
+from grazespan.inversion import COLD, EDGES, HOT, SPAN_K, analyse, mean_tc
 
 FOLDER = Path(__file__).parent
 CASES = {
@@ -17,6 +23,9 @@ CASES = {
     "scaling_sg13g2_inv_4.json": "synthetic sg13g2 inv_4 scaling result whose TC keeps one sign",
     "scaling_delay_no_switch.json": "a no_switch point that also carries a delay",
 }
+# cases that a scaling run could have written, so they get gate records
+GATED = ("scaling_sky130_inv_1.json", "scaling_sky130_nand2_1.json", "scaling_sg13g2_inv_4.json")
+PS = 1e-12
 # fixed-slew delays carry an extra 1% per 98 K, so their inversion supply differs from the settled one
 FIXED_TC = 0.01 / 98.0
 KIT_TEMPERATURES = (25.0, 100.0)
@@ -81,12 +90,51 @@ def derive(data, about):
     return data
 
 
+def gated(data, shape=None, spec_path=None):
+    """The result with a gate record for every bracket, bisected as a scaling run does it.
+
+    Each bisection point holds delays whose TC is shape(vdd, line), where line(vdd) is the TC straight
+    between the figure's grid supplies; without a shape the TC is that line.
+    """
+    records = []
+    for item in analyse(data)["figures"]:
+        supplies = [vdd for vdd, _ in reversed(item["curve"])]
+        values = [tc for _, tc in reversed(item["curve"])]
+        keys = [tuple(key.split("/")) for key in item["keys"]]
+        for bracket in item["brackets"]:
+            points = []
+
+            def tc_at(vdd):
+                def line(supply):
+                    return float(numpy.interp(supply, supplies, values))
+
+                tc = shape(vdd, line) if shape else line(vdd)
+                delays = {COLD: {}, HOT: {}}
+                for temp in (COLD, HOT):
+                    for label, sense in dict.fromkeys(key[:2] for key in keys):
+                        found = {edge: 50 * PS + (tc * SPAN_K if temp == HOT else 0.0) for edge in EDGES}
+                        points.append({"arc": label, "sense": sense, "vdd": vdd, "temp": temp, "repeats": 1,
+                                       "input_slews_s": {edge: 40 * PS for edge in EDGES}, "delays_s": found})
+                        for edge in EDGES:
+                            delays[temp][label, sense, edge] = found[edge]
+                return mean_tc(delays, keys)
+
+            records.append({"figure": item["name"], **gate(bracket, tc_at, spec_path=spec_path), "points": points})
+    return {**data, "gates": records}
+
+
 def text_of(data):
     """JSON with one top-level field and one point a line, as the hand-written cases are laid out."""
     order = ["case", "kit", "cell", "status", "run", "extrapolated_celsius", "reference", "temperatures", "supplies",
-             "nominal_v", "highest_v", "extended", "kit_comparison", "cost", "arcs", "fixed"]
+             "nominal_v", "highest_v", "extended", "kit_comparison", "cost", "arcs", "fixed", "gates"]
     lines = []
     for name in order:
+        if name not in data:
+            continue
+        if name == "gates":
+            lines.append(f" {json.dumps(name)}: [\n" + ",\n".join(f"  {json.dumps(record)}" for record in data[name])
+                         + "\n ]")
+            continue
         if name not in ("arcs", "fixed"):
             lines.append(f" {json.dumps(name)}: {json.dumps(data[name])}")
             continue
@@ -103,6 +151,9 @@ def main():
     for name, about in CASES.items():
         path = FOLDER / name
         data = derive(json.loads(path.read_text()), about)
+        data.pop("gates", None)
+        if name in GATED:
+            data = gated(data)
         text = text_of(data)
         if json.loads(text) != data:
             raise SystemExit(f"{name}: the written text does not read back as the case")

@@ -4,7 +4,19 @@ graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 4
 
 ## Set-up
 
-You need ngspice 45, OpenSTA (`sta`), Yosys, Magic, make, Python 3.11 and the kits in `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the machine's sign-off command, which judges every Liberty file written here.
+You need the tools below and the kits in `$PDK_ROOT` (default /opt/pdk). .ci/setup, which CI runs first, installs what the distribution packages where it is missing and stops, naming what it found missing, on anything else.
+
+| tool | used for | how CI gets it |
+|---|---|---|
+| ngspice 45 | every simulation | checked on the path, and its version must be ngspice-45 |
+| OpenSTA (`sta`) | reading Liberty and SPEF | checked on the path |
+| Yosys and yosys-abc | mapping the comparator | checked on the path |
+| Magic | drawing and extracting the sky130 wires | checked on the path |
+| `signoff` | the machine's sign-off command, which judges every Liberty file written here; only a last line of SIGNOFF PASS is signed off | checked on the path |
+| patch | the planted faults that `signoff` applies | checked on the path |
+| make | job control | installed from the distribution (make) when missing |
+| Python 3.11 with venv | the package and its tests | installed from the distribution (python3-venv) when its venv module is missing |
+| sky130A and ihp-sg13g2 | models, cells, Liberty, tech files and the SG13G2 process specification | each folder that the project reads is checked under `$PDK_ROOT` |
 
 On a fresh machine, the first command installs the package and characterises every cell at all 13 corners of its kit (the three kit corners that the kits ship Liberty for, and the ten mission corners from -55 C to 150 C at the nominal and the sagging supply), and the second passes the tests:
 
@@ -25,7 +37,7 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
 | `make scaling` | build/fit at the typical kit corner | build/scaling/KIT/CELL.json, one study a cell with its inversion gates |
 | `make inversion` | build/scaling | reports/inversion.md, reports/sky130_inversion.png, reports/sg13g2_inversion.png |
-| `make wires` | the kits' tech files and lib/ | build/wires, build/spef and reports/wires.md |
+| `make wires` | the kits' tech files and lib/ | build/wires, build/spef and reports/wires.md (set `WIRE_KITS=sky130` for one kit; the report is then left as it is) |
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and the Yosys and ABC runs of each in build/runs/mapping |
@@ -41,15 +53,19 @@ Only `make install-lib` writes lib/, which is committed, and a cell enters it on
 
 Every step depends on kits/KIT.toml, the characterisation decks (decks/cell.sp, arc_point.sp and pincap_point.sp), spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the one-section copies of the sky130 model library in build/models, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
 
-The steps do not depend on the Python code. After a code change, run `make clean` and then `make lib`. `make clean` keeps build/extracted (the netlists from `signoff extract`), build/signoff, the virtual environment and everything committed (lib/, reports/).
+The steps do not depend on the Python code. After a code change, run `make clean` and then `make lib`. `make clean` also removes build/failed and build/models, and keeps build/extracted (the netlists from `signoff extract`), build/signoff, the virtual environment and everything committed (lib/, reports/).
 
 ## Failures
 
 Every run of ngspice, Yosys, yosys-abc, OpenSTA and Magic has a time-out (grazespan/tools.py: 30 minutes for an ngspice process, 10 for Yosys, ABC and Magic, 5 for OpenSTA). A run past it is stopped and fails its step with the name of its log, as any other failure does. On a slow machine, set `GRAZE_PATIENCE` to multiply every time-out.
 
-A cell and corner that fails does not stop the others. `make lib` finishes every other cell and corner, writes the failed one into the left-out block of signoff/pending with its reason and the deck and log that it left in build/runs, prints it as `FAILED`, and ends with a non-zero status. A failure is an ngspice error, a failed pin-capacitance measure, or an arc point whose measure still fails, or whose output has still not settled, after two doublings of its window. No value is ever written for a failed point. Set `GRAZE_KEEP_RUNS=1` to keep the run folders of passing steps too.
+A cell and corner that fails does not stop the others. `make lib` finishes every other cell and corner, writes the failed one into the left-out block of signoff/pending with its reason and the deck and log that it left in build/runs, prints it as `FAILED`, and ends with a non-zero status. A failure is an ngspice error (a killed ngspice included), a failed pin-capacitance measure, or an arc point whose measure still fails, or whose output has still not settled, after two doublings of its window. No value is ever written for a failed point. Set `GRAZE_KEEP_RUNS=1` to keep the run folders of passing steps too.
 
-A cell that is measured but misses a bound is left out, not failed. It stands in the same block with its measured error.
+A failure is never cached. A step that fails (probe, sweep, Liberty, unseen check, fit or scaling study) writes nothing at its target and removes an older one. It records the failure under build/failed/, at the path that its target has under build/, with its reason, deck and log, and exits with status 1, so the next `make` runs that step again. `graze misses`, `graze failures` and `graze scaled` print a cell with a failure record as `FAILED`, and one with neither a result nor a record as not built or not run. A cell that is measured but misses a bound is a result, not a failure. It is left out, is not simulated again, and stands in the same block with its measured error.
+
+Only one make runs in a checkout at a time. Every `graze` command holds build/lock for its make run, and the processes of one make share it (through `GRAZE_RUN_PID`, which the top make sets). A second make, or a `graze` command that you start by hand during a make, stops at once and names the pid and command of the run that holds the lock. A lock whose holder has ended is taken over. A file that cannot be written, such as one in a read-only build/, ends the command with one line, `graze: error:`, naming the path. `make -n TARGET` lists the steps and writes nothing, signoff/pending included.
+
+Errors in kits/KIT.toml and signoff/KIT.limits.toml name the file, the key and the value, or the line and column of a syntax error. A `qualified_celsius` range must rise from the lowest to the highest temperature.
 
 ## Method
 
@@ -105,7 +121,7 @@ The second comparison catches a wrong model, because a playback reproduces a swa
 
 TC(V) = (d(125 C, V) - d(-40 C, V)) / 165 K. The inversion supply of each arc and edge, and of the cell (the mean of rise and fall of its slowest arc), is interpolated linearly between the two grid supplies where TC changes sign. A TC that is negative over the whole grid means that the arc is inverted at every supply of the grid, and the report says that its inversion supply lies above the highest supply. A TC that is positive over the whole grid is reported as no inversion on the grid.
 
-The inversion gate bisects every bracket in ngspice for 8 steps, settling the slews at each supply it tries, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. The same grid is also run with each arc's reference slew fixed, and reports/inversion.md gives that inversion supply beside the settled one, so you can see how much the slew rule contributes (it is not gated). For sky130 the report also sets the project's delay change from 25 C to 100 C at 1.80 V beside the change between the kit's tt_025C_1v80 and tt_100C_1v80 tables, per arc and edge at the reference slew and fanout 4, as a comparison and not a gate. The kit ships no SG13G2 typical tables at a second temperature, so SG13G2 has no such comparison. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
+The inversion gate bisects every bracket in ngspice for 8 steps, settling the slews at each supply it tries, and the interpolated supply must lie within 20 mV of the bisected one. A cell that misses stands in signoff/pending as KIT:scaling:CELL. `graze scaled` and `graze inversion` never trust a stored gate. They replay each bisection from the points that the result records, derive every bracket from the grid's TC curve, and judge the interpolated supply against the bound in spec/accuracy.toml as it stands. A missing or extra gate record, an impossible value (such as a delay below minus the input ramp or a supply outside its bracket) or a stored figure that disagrees with the replay fails the check, and the report is then not written. The same grid is also run with each arc's reference slew fixed, and reports/inversion.md gives that inversion supply beside the settled one, so you can see how much the slew rule contributes (it is not gated). For sky130 the report also sets the project's delay change from 25 C to 100 C at 1.80 V beside the change between the kit's tt_025C_1v80 and tt_100C_1v80 tables, per arc and edge at the reference slew and fanout 4, as a comparison and not a gate. The kit ships no SG13G2 typical tables at a second temperature, so SG13G2 has no such comparison. `make inversion` writes reports/inversion.md and reports/KIT_inversion.png, and `make test` runs the study and its gate on clkbuf_4 and inv_4.
 
 ## Test wires
 
@@ -119,7 +135,9 @@ The inversion gate bisects every bracket in ngspice for 8 steps, settling the sl
 | `graze wires-check KIT [NET...]` | nothing; it fails on any problem |
 | `graze wires-report KIT...` | reports/wires.md |
 
-The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130) or the LEF figures (SG13G2), both temperature-corrected, within 1% at the hottest and coldest corner, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
+The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130) or the LEF figures (SG13G2), both temperature-corrected, within 1% at every corner of the kit, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
+
+Each SPEF names in a header comment the per-unit file it was written from and that file's SHA-256, and the check refuses a SPEF whose hash differs from the current build/wires/KIT/perunit.json, so run `graze spef KIT` again after every `graze wires-perunit KIT` (`make wires` does both). A hash is used rather than a time stamp, because a copied or restored SPEF takes a new time stamp. `graze spef`, `graze net` and `graze wires-check` refuse a perunit.json with a missing, non-numeric or non-finite figure, or with one out of range (widths, lengths, totals, per-unit R and C and tc1 above zero, the end terms not below zero beyond the fit's round-off, the reference temperature between -100 C and 200 C), and the error names the file, the net or layer, the key and the value.
 
 ## Benchmark
 
@@ -157,4 +175,4 @@ signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cel
 | reports/wires.md | per-unit R and C of every layer and width at each layer's reference temperature (sky130 30 C, SG13G2 27 C) and at the coldest and hottest corner, with each layer's tc1 and the files read |
 | reports/bench.md | the CPU benchmark |
 
-Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`. `make inversion` and `make wires` write their own reports.
+Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`. It first checks that every file it reads is there, and where one is missing (as after `make test`) it names the target to run first. `make inversion` and `make wires` write their own reports.

@@ -8,7 +8,7 @@ Where any arc of a cell has a negative TC at the nominal supply, its grid contin
 
 Each cell also has one figure, the mean of the rise and fall delay of its slowest arc, which is the arc with the largest mean of rise and fall delay at the nominal supply and 27 C. Use the figure when you need one inversion supply per cell. In its row the lowest supplies are those at which every arc and edge of the cell switched.
 
-Every bracket is bisected in ngspice for at most 8 steps, with the input slews settled at each supply that the bisection tries. The interpolated supply passes when it lies within 20 mV of the bisected one (spec/accuracy.toml). Where it misses, the bracket's midpoint is added to the grid and the supply is interpolated again between the new neighbours. A cell figure that still misses is listed in signoff/pending as KIT:scaling:CELL with its measured error, so check that list before you rely on the cell's inversion supply.
+Every bracket is bisected in ngspice for at most 8 steps, with the input slews settled at each supply that the bisection tries. The interpolated supply passes when it lies within 20 mV of the bisected one (spec/accuracy.toml). Where it misses, the bracket's midpoint is added to the grid and the supply is interpolated again between the new neighbours. A cell figure that still misses is listed in signoff/pending as KIT:scaling:CELL with its measured error, so check that list before you rely on the cell's inversion supply. The bisected supply, the difference and the verdict in the tables are recomputed from the bisection points that each result records, against the bound that spec/accuracy.toml gives when the report is written.
 
 The input slews follow the rule recorded in the results. The input slew of each point is the cell's own output slew at the same supply and temperature, as in a chain of such cells. Each input edge comes from the output edge that drives it, so on an inverting arc the rise-output point takes the fall output slew and the fall-output point the rise output slew. Both edges of an arc are simulated and their input slews set from the output slews until every input slew changes by less than 1%, with at most 4 repeats after the first run. The bisection settles its own points the same way. The most repeats column gives the largest number of repeats that any point of the row needed.
 
