@@ -161,7 +161,7 @@ unit: env
 
 test: sample mapping playback-sample scaling-sample wires-sample unit
 
-# CPU benchmark of the sample's cells against the design's budgets; not part of `make test`
+# CPU benchmark of the sample's cells against their budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)
 	$(GRAZE) bench $(SAMPLE)
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), the findings of a read of the package's structure (O1 to O6), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,33 @@ The table below holds each finding of the design review, each case of the second
      - medium
      - .ci/setup installs make and python3-venv from the distribution when missing, requires ngspice-45, and checks every tool and kit folder that the project reads, naming what is missing.
      - tests/test_setup.py
+   * - O1
+     - Kits were passed around as name strings and rebuilt from them, so one `graze scale` built its Kit twice and one `graze scaled` built the sky130 Kit three times.
+     - low
+     - Each `graze` command builds every kit it names once and passes Kit and Cell objects down. An unknown kit is refused before anything is written.
+     - tests/test_command_kits.py; tests/test_structure.py (test_only_the_command_builds_a_kit)
+   * - O2
+     - `Scaler.block` was a near-copy of ngspice's `Bench.block` that differed only in the supply and temperature.
+     - low
+     - `Bench.block` takes an optional supply and temperature, and the scaling study sends its blocks. The rendered decks are byte-identical to the earlier ones.
+     - tests/test_render.py (against tests/cases/rendered_points.sp, with its generator)
+   * - O3
+     - Result files had three writers and bare `json.loads` in four places, so a garbled file could end in a traceback that named no path.
+     - medium
+     - records.write_json (through a partial file) and records.read_json serve every result file. The lock record, which is rewritten under its own flock, is the one named exception.
+     - tests/test_structure.py (test_result_files_go_through_records)
+   * - O4
+     - grazespan/inversion.py and grazespan/checks/inversion.py imported each other, and number checks, unit tables and reads of spec/accuracy.toml stood in several modules.
+     - low
+     - The inversion report has its own module, so the package has no import circle. grazespan/units.py holds the one `is_number` and the one unit table, and grazespan/spec.py is the one reader of spec/accuracy.toml.
+     - tests/test_structure.py (no circle, one is_number, one unit table, one reader of the limits)
+   * - O5
+     - `graze probe`, `signoff extract` and the Magic extraction of the wires printed nothing while they ran.
+     - low
+     - Each prints a line when it starts and one when it ends. A failed `signoff extract` names its log.
+     - tests/test_progress.py
+   * - O6
+     - Some files opened with a summary rather than a title, some comments sent the reader to the design, and the wire report did not address you.
+     - low
+     - Every source file opens with its title, such comments are reworded, and the reports address you.
+     - tests/test_words.py

@@ -8,13 +8,13 @@ import subprocess
 import threading
 from pathlib import Path
 
-from .kit import Kit, root
+from .kit import root
 from .tools import timeout_of
 from .ngspice import (ARC_MEASURES, NgspiceError, Rerun, arc_values, check_log, parse_measures, prepare_run,
                       run_record)
 from .sweep import Cell, indexes, load_probe, settle_rule
 
-# budgets of the design (architecture, section Budgets), in CPU seconds
+# CPU budgets of a table point and of each kit's model load, in seconds
 POINT_BUDGET = 0.05
 LOAD_BUDGETS = {"sky130": 0.5, "sg13g2": 0.2}
 REPEATS = 3
@@ -132,17 +132,16 @@ def judge(kit_name, result):
     return problems
 
 
-def bench(kit_name, corner, cell_name, repeats=REPEATS):
+def bench(kit, corner, cell_name, repeats=REPEATS):
     """Time the model load and the first table grid of one cell at one corner, both in each process."""
-    kit = Kit(kit_name)
-    probe_data = load_probe(kit_name, cell_name)
+    probe_data = load_probe(kit, cell_name)
     if probe_data["status"] != "complete":
         raise NgspiceError(f"the load probe of {cell_name} failed: {probe_data['reason']}")
     cell = Cell(kit, corner, cell_name)
     bench_frame = cell.bench(corner)
     slews, loads = indexes(probe_data)
     points = cell.points(slews, loads, settle_rule(probe_data), "b")
-    folder = root() / "build" / "runs" / "bench" / kit_name
+    folder = root() / "build" / "runs" / "bench" / kit.name
 
     # read the CPU once the models are in and once every point has run
     loaded, done = CPU_FILES
@@ -153,7 +152,7 @@ def bench(kit_name, corner, cell_name, repeats=REPEATS):
     # run the deck a fixed number of times
     loaded_runs, done_runs, analysis_runs, process_runs = [], [], [], []
     for repeat in range(repeats):
-        print(f"graze: bench {kit_name} {cell_name} at {corner}: run {repeat + 1} of {repeats}", flush=True)
+        print(f"graze: bench {kit.name} {cell_name} at {corner}: run {repeat + 1} of {repeats}", flush=True)
         seconds, text = cpu_run(folder, deck, kit.spiceinit())
         check_points(text, points, bench_frame, folder)
         readings = [stat_seconds(folder / name) for name in (loaded, done)]
@@ -165,7 +164,7 @@ def bench(kit_name, corner, cell_name, repeats=REPEATS):
     if not os.environ.get("GRAZE_KEEP_RUNS"):
         shutil.rmtree(folder)
     result = figures(loaded_runs, done_runs, analysis_runs, len(points))
-    return {"kit": kit_name, "corner": corner, "cell": cell_name, "points": len(points), "repeats": repeats,
+    return {"kit": kit.name, "corner": corner, "cell": cell_name, "points": len(points), "repeats": repeats,
             "loaded_runs": loaded_runs, "done_runs": done_runs, "analysis_runs": analysis_runs,
             "process_runs": process_runs, **result}
 

@@ -18,6 +18,17 @@ RUNTIME_MODULES = ("numpy", "scipy", "lmfit", "matplotlib")
 UNLOCKED = {"gates", "merge"}
 
 
+class Kits(dict):
+    """The kits of one command by name, each read once when first asked for."""
+
+    def __missing__(self, name):
+        kit = self[name] = Kit(name)
+        return kit
+
+    def every(self):
+        return [self[name] for name in kit_names()]
+
+
 def command_probe(args):
     from .sweep import probe
     probe(args.kit, args.cell)
@@ -34,8 +45,8 @@ def command_liberty(args):
     from .liberty import lib_path, write_cell
     from .sweep import load_sweep, step
     target = lib_path(args.kit, args.corner, args.cell)
-    command = f"graze liberty {args.kit} {args.corner} {args.cell}"
-    with step(target, command, kit=args.kit, corner=args.corner, cell=args.cell):
+    command = f"graze liberty {args.kit.name} {args.corner} {args.cell}"
+    with step(target, command, kit=args.kit.name, corner=args.corner, cell=args.cell):
         data = load_sweep(args.kit, args.corner, args.cell)
 
         # write no Liberty for a sweep left out on its grid, which is a result and not a failure
@@ -64,30 +75,30 @@ def command_playback(args):
 
 def command_install(args):
     from .checks.install import install
-    return 1 if install(args.kit, args.corner, args.cell).failed else 0
+    return 1 if install(args.kit, args.corner, args.cell, args.known.every()).failed else 0
 
 
-def jobs_of(args):
-    """KIT/CORNER/CELL arguments as tuples, each naming a kit, corner and cell that exist."""
+def jobs_of(texts, known):
+    """KIT/CORNER/CELL arguments as (kit, corner, cell) that exist, or every job built in build/ when none is given."""
     from .checks.install import built_jobs
-    if not args.jobs:
-        return built_jobs()
+    if not texts:
+        return [(known[kit_name], corner, cell) for kit_name, corner, cell in built_jobs()]
     jobs = []
-    for text in args.jobs:
+    for text in texts:
         parts = text.split("/")
         if len(parts) != 3:
             raise KitError(f"{text!r} is not KIT/CORNER/CELL")
-        kit = Kit(parts[0])
+        kit = known[parts[0]]
         kit.corner(parts[1])
         if parts[2] not in kit.cells:
             raise KitError(f"{parts[2]} is not a cell of kit {kit.name}")
-        jobs.append(tuple(parts))
+        jobs.append((kit, parts[1], parts[2]))
     return jobs
 
 
 def print_failures(failed):
     for kit, corner, cell, reason in failed:
-        print(f"graze: FAILED {kit} {corner} {cell}: {reason}", flush=True)
+        print(f"graze: FAILED {kit.name} {corner} {cell}: {reason}", flush=True)
     if failed:
         print(f"graze: {len(failed)} of the cell and corner runs failed; signoff/pending lists them", flush=True)
     return 1 if failed else 0
@@ -95,14 +106,14 @@ def print_failures(failed):
 
 def command_misses(args):
     from .checks.install import write_pending
-    return print_failures(write_pending(jobs_of(args)))
+    return print_failures(write_pending(jobs_of(args.jobs, args.known), args.known.every()))
 
 
 def command_failures(args):
     from .checks.install import judge, pending_rows
-    rows = pending_rows()
+    rows = pending_rows(args.known.every())
     failed = []
-    for kit, corner, cell in jobs_of(args):
+    for kit, corner, cell in jobs_of(args.jobs, args.known):
         decision = judge(kit, corner, cell, rows)
         if decision.failed:
             failed.append((kit, corner, cell, decision.reason))
@@ -111,26 +122,26 @@ def command_failures(args):
 
 def command_merge(args):
     from .liberty import merge
-    kit = Kit(args.kit)
+    kit = args.kit
     corners = args.corners or list(kit.corners)
     for corner in corners:
         kit.corner(corner)
     for corner in corners:
-        folder = root() / "lib" / args.kit / corner
+        folder = root() / "lib" / kit.name / corner
         sources = sorted(folder.glob("*.lib"))
         merged = root() / "build" / "lib" / ("candidate" if args.candidate else "")
-        target = merged / args.kit / f"{corner}.lib"
+        target = merged / kit.name / f"{corner}.lib"
         if not sources:
             target.unlink(missing_ok=True)
-            print(f"graze: nothing merged for {args.kit} {corner}: no installed cell in "
+            print(f"graze: nothing merged for {kit.name} {corner}: no installed cell in "
                   f"{folder.relative_to(root())}/", flush=True)
             continue
 
         # overlay the installed cells with this run's rebuilt ones for the candidate library
         if args.candidate:
-            rebuilt = root() / "build" / "lib" / args.kit / corner
+            rebuilt = root() / "build" / "lib" / kit.name / corner
             sources = [rebuilt / source.name if (rebuilt / source.name).exists() else source for source in sources]
-        merge(args.kit, corner, sources, target)
+        merge(kit, corner, sources, target)
         overlaid = sum(1 for source in sources if not source.is_relative_to(root() / "lib"))
         print(f"graze: merged {len(sources)} cells into {target.relative_to(root())}"
               + (f", {overlaid} of them rebuilt" if args.candidate else ""), flush=True)
@@ -138,7 +149,7 @@ def command_merge(args):
 
 def command_gates(args):
     from .checks.pending import check_file
-    rows = check_file(root() / "signoff" / "pending")
+    rows = check_file(root() / "signoff" / "pending", args.known.every())
     print(f"graze: {len(rows)} pending rows name kits, checks, cells and corners that exist, "
           "and none names an accuracy gate", flush=True)
 
@@ -162,7 +173,7 @@ def command_stamp(args):
 
 def command_psp(args):
     from .checks.smoke import load_psp
-    print(load_psp(), flush=True)
+    print(load_psp(args.known["sg13g2"]), flush=True)
 
 
 def command_report(args):
@@ -176,13 +187,12 @@ def command_report(args):
 def command_bench(args):
     from .bench import bench, judge, report
     results, problems = [], []
-    for text in args.jobs:
-        kit, corner, cell = jobs_of(argparse.Namespace(jobs=[text]))[0]
+    for kit, corner, cell in jobs_of(args.jobs, args.known):
         result = bench(kit, corner, cell)
-        print(f"graze: {kit} {cell}: model load {result['model_load']:.3f} s, {result['per_point']:.4f} s a point "
+        print(f"graze: {kit.name} {cell}: model load {result['model_load']:.3f} s, {result['per_point']:.4f} s a point "
               f"over {result['points']} points", flush=True)
         results.append(result)
-        problems += judge(kit, result).values()
+        problems += judge(kit.name, result).values()
     command = "graze bench " + " ".join(args.jobs)
     print(f"graze: wrote {report(results, command).relative_to(root())}", flush=True)
     for line in problems:
@@ -192,7 +202,7 @@ def command_bench(args):
 
 def command_map(args):
     from .checks.mapping import map_libraries
-    return map_libraries(args.libraries)
+    return map_libraries(args.libraries, args.known.every())
 
 
 def command_scale(args):
@@ -207,12 +217,13 @@ def command_scaled(args):
         parts = text.split("/")
         if len(parts) != 2:
             raise KitError(f"{text!r} is not KIT/CELL")
-        if parts[1] not in Kit(parts[0]).cells:
-            raise KitError(f"{parts[1]} is not a cell of kit {parts[0]}")
-        jobs.append(parts)
+        kit = args.known[parts[0]]
+        if parts[1] not in kit.cells:
+            raise KitError(f"{parts[1]} is not a cell of kit {kit.name}")
+        jobs.append((kit, parts[1]))
     problems = []
     for kit, cell in jobs:
-        problems += scaling_problems(kit, cell)
+        problems += scaling_problems(kit, cell, args.known.every())
     for line in problems:
         print(f"graze: {line}", flush=True)
     print(f"graze: {len(jobs)} scaling studies read, {len(problems)} problems", flush=True)
@@ -220,7 +231,7 @@ def command_scaled(args):
 
 
 def command_inversion(args):
-    from .scale import write_inversion_reports
+    from .inversion_report import write_inversion_reports
     for path in write_inversion_reports(args.kits):
         print(f"graze: wrote {path.relative_to(root())}", flush=True)
 
@@ -233,7 +244,7 @@ def command_spef(args):
 def command_net(args):
     from .spef import write_custom
     net, layer, rows = write_custom(args.kit, args.layer, args.width, args.length)
-    print(f"graze: {args.kit} {net['name']}: {net['layer']} {net['width_um']:g} um wide, {net['length_um']:g} um "
+    print(f"graze: {args.kit.name} {net['name']}: {net['layer']} {net['width_um']:g} um wide, {net['length_um']:g} um "
           f"long, {layer['r_ohm_per_um']:.5g} ohm/um and {layer['c_f_per_um'] * 1e15:.5g} fF/um with "
           f"R0 {layer['r0_ohm']:.4g} ohm and C0 {layer['c0_f'] * 1e15:.4g} fF, R referred to "
           f"{layer['reference_celsius']:g} C", flush=True)
@@ -247,13 +258,13 @@ def command_wires_check(args):
     problems = check(args.kit, args.nets)
     for line in problems:
         print(f"graze: FAILED {line}", flush=True)
-    print(f"graze: wire check of {args.kit}: {len(problems)} problems", flush=True)
+    print(f"graze: wire check of {args.kit.name}: {len(problems)} problems", flush=True)
     return 1 if problems else 0
 
 
 def command_wires_perunit(args):
     # sky130 wires are drawn and extracted in Magic, SG13G2 wires come from the technology LEF
-    if args.kit == "sg13g2":
+    if args.kit.name == "sg13g2":
         from .techlef import print_table, write_perunit_lef
         target, data = write_perunit_lef(args.kit)
         print_table(data)
@@ -310,9 +321,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     held = None
     try:
-        # refuse an unknown kit before anything is written
-        if getattr(args, "kit", None) is not None and args.kit not in kit_names():
-            Kit(args.kit)
+        # read the named kits before anything is written, so an unknown kit is refused first
+        args.known = Kits()
+        if getattr(args, "kit", None) is not None:
+            args.kit = args.known[args.kit]
+        if getattr(args, "kits", None) is not None:
+            args.kits = [args.known[name] for name in args.kits]
         if args.command not in UNLOCKED:
             held = lock.take()
         return args.handler(args) or 0

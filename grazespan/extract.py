@@ -3,13 +3,14 @@
 import math
 import re
 import shutil
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
 from . import tools
-from .kit import Kit, KitError, expand, root
+from .kit import KitError, expand, root
 from .ngspice import run_record
 from .wires import per_unit_capacitance, write_perunit as write_figures
 
@@ -401,7 +402,8 @@ def run_magic(folder, nets, magicrc, script):
     (folder / "nets.txt").write_text("\n".join(lines) + "\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
     log = folder / "magic.log"
-    print(f"graze: {' '.join(command)} in {folder}", flush=True)
+    print(f"graze: extracting {len(nets)} test wires in Magic: {' '.join(command)} in {folder}", flush=True)
+    started = time.monotonic()
     try:
         result = tools.run(command, log, cwd=folder)
     except tools.ToolError as error:
@@ -411,11 +413,12 @@ def run_magic(folder, nets, magicrc, script):
     ext = folder / "wires.ext"
     if not ext.exists():
         raise ExtractError(f"magic wrote no {ext}, see {log}")
+    print(f"graze: extracted {len(nets)} test wires into {ext.name}, done in {time.monotonic() - started:.0f} s",
+          flush=True)
     return ext
 
 
-def write_perunit(kit_name):
-    kit = Kit(kit_name)
+def write_perunit(kit):
     if kit.name != "sky130":
         raise KitError(f"wire extraction with Magic is for sky130 only, not {kit.name}")
     magicrc = Path(expand(MAGICRC))
@@ -495,6 +498,6 @@ def write_perunit(kit_name):
         "nets": [{key: net[key] for key in ("name", "layer", "width_um", "length_um", "fitted", "r_ohm", "c_f")}
                  for net in nets],
     }
-    target = write_figures(kit.name, data)
+    target = write_figures(kit, data)
     print(f"graze: wrote {target.relative_to(root())}", flush=True)
     return data

@@ -7,10 +7,10 @@ import lmfit
 import numpy
 
 from . import arcs as arclib
-from .kit import Kit, KitError, devices, recorded_thresholds, root
+from .kit import KitError, devices, recorded_thresholds, root
 from .ngspice import Point, run, run_record
-from .records import read_json
-from .sweep import Cell, load_sweep, load_probe, run_folder, settle_rule, slowest, step, write_json
+from .records import read_json, write_json
+from .sweep import Cell, load_probe, load_sweep, run_folder, settle_rule, slowest, step
 from .table import interpolate
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -260,36 +260,35 @@ def arc_width(netlist_text, arc, edge, power, ground):
                for state in arc.states)
 
 
-def fit_or_record(kit_name, corner, cell_name):
+def fit_or_record(kit, corner, cell_name):
     """Fit a cell whose tables passed the unseen-point check, and record why not otherwise.
 
     A cell left out by the check gets a record that says so, which is a result; a fit that fails leaves
     no record at its target but its failure record.
     """
     from .checks.unseen import result_path
-    command = f"graze fit {kit_name} {corner} {cell_name}"
-    target = fit_path(kit_name, corner, cell_name)
-    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
-        unseen = read_json(result_path(kit_name, corner, cell_name))
+    command = f"graze fit {kit.name} {corner} {cell_name}"
+    target = fit_path(kit, corner, cell_name)
+    with step(target, command, kit=kit.name, corner=corner, cell=cell_name):
+        unseen = read_json(result_path(kit, corner, cell_name))
         if unseen.get("status") == "pass":
-            return fit_cell(kit_name, corner, cell_name)
+            return fit_cell(kit, corner, cell_name)
         print(f"graze: no fit for {cell_name} at {corner}: its tables did not pass the unseen-point check",
               flush=True)
-        data = {"kit": kit_name, "corner": corner, "cell": cell_name,
-                "extrapolated": Kit(kit_name).extrapolated(corner), "run": run_record(command),
+        data = {"kit": kit.name, "corner": corner, "cell": cell_name,
+                "extrapolated": kit.extrapolated(corner), "run": run_record(command),
                 "status": "not_run", "reason": "its tables did not pass the unseen-point check"}
         write_json(target, data)
     return data
 
 
-def fit_cell(kit_name, corner, cell_name):
+def fit_cell(kit, corner, cell_name):
     """Fit every arc and edge at its reference slew over the sweep's loads."""
-    kit = Kit(kit_name)
-    sweep = load_sweep(kit_name, corner, cell_name)
+    sweep = load_sweep(kit, corner, cell_name)
     if sweep["status"] != "complete":
         raise FitError(f"{cell_name} at {corner} has no complete sweep")
     cell = Cell(kit, corner, cell_name)
-    settle = settle_rule(load_probe(kit_name, cell_name))
+    settle = settle_rule(load_probe(kit, cell_name))
     netlist_text = kit.netlist(cell_name).read_text()
     slews, loads = sweep["slews"], sweep["loads"]
 
@@ -315,9 +314,9 @@ def fit_cell(kit_name, corner, cell_name):
             width = arc_width(netlist_text, arc, out_edge, kit.config["power_pins"], kit.config["ground_pins"])
             plan.append((arc, out_edge, cin, slew_ref, fit_loads, idents, width))
 
-    print(f"graze: fit {kit_name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
+    print(f"graze: fit {kit.name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
     bench = cell.bench(corner, recorded_thresholds(sweep))
-    results = run(bench, points, run_folder(kit_name, corner, cell_name, "fit"),
+    results = run(bench, points, run_folder(kit, corner, cell_name, "fit"),
                   f"{cell_name} switching-resistance fit at {corner}")
 
     fits = []
@@ -344,19 +343,19 @@ def fit_cell(kit_name, corner, cell_name):
             "redge_ohm": redge, "cpar_f": cpar, "edge_factor": factor, "transitions_s": transitions[:count],
             "two_point_redge_ohm": (transitions[count + 1] - transitions[count]) / (c2 - c1) / factor,
             "loads_f": fit_loads[:count], "delays_s": delays[:count], "errors_pct": errors})
-    data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": "complete", "fits": fits,
-            "extrapolated": Kit(kit_name).extrapolated(corner),
-            "run": run_record(f"graze fit {kit_name} {corner} {cell_name}")}
-    write_json(fit_path(kit_name, corner, cell_name), data)
-    print(f"graze: fit {kit_name} {corner} {cell_name}: " + ", ".join(
+    data = {"kit": kit.name, "corner": corner, "cell": cell_name, "status": "complete", "fits": fits,
+            "extrapolated": kit.extrapolated(corner),
+            "run": run_record(f"graze fit {kit.name} {corner} {cell_name}")}
+    write_json(fit_path(kit, corner, cell_name), data)
+    print(f"graze: fit {kit.name} {corner} {cell_name}: " + ", ".join(
         f"{fit['arc']} {fit['edge']} Rsw {fit['rsw_ohm']:.0f} ohm Cout {fit['cout_f'] * 1e15:.2f} fF" for fit in fits),
         flush=True)
     return data
 
 
-def fit_path(kit_name, corner, cell_name):
-    return root() / "build" / "fit" / kit_name / corner / f"{cell_name}.json"
+def fit_path(kit, corner, cell_name):
+    return root() / "build" / "fit" / kit.name / corner / f"{cell_name}.json"
 
 
-def load_fit(kit_name, corner, cell_name):
-    return read_json(fit_path(kit_name, corner, cell_name))
+def load_fit(kit, corner, cell_name):
+    return read_json(fit_path(kit, corner, cell_name))

@@ -3,16 +3,16 @@
 import glob
 import hashlib
 import json
-import math
 import os
 import re
 import shutil
-import subprocess
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libparse
+from . import libparse, tools
+from .units import PREFIXES, is_number
 
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise",
@@ -172,6 +172,7 @@ class Kit:
             if cell not in self.cells:
                 raise KitError(f"{path}: path cell {cell} is not in the cell list of {limits_path}")
         self._headers = {}
+        self._thresholds = {}
         self._shipped = None
 
     # corners
@@ -233,10 +234,12 @@ class Kit:
 
     def thresholds(self, corner_name):
         path = self.nearest_liberty(corner_name)
-        try:
-            return read_thresholds(self.header(path), path)
-        except KitError as error:
-            raise KitError(f"{path}: {error}") from None
+        if path not in self._thresholds:
+            try:
+                self._thresholds[path] = read_thresholds(self.header(path), path)
+            except KitError as error:
+                raise KitError(f"{path}: {error}") from None
+        return self._thresholds[path]
 
     # cells
 
@@ -260,10 +263,14 @@ class Kit:
         source = root() / self.config["extracted"].format(cell=cell)
         if not source.exists():
             command = ["signoff", "extract", self.config["signoff_config"], cell]
+            log = root() / "build" / "runs" / "extract" / self.name / f"{cell}.log"
             print(f"graze: extracting {cell} with `{' '.join(command)}`", flush=True)
-            result = subprocess.run(command, cwd=root(), capture_output=True, text=True)
+            started = time.monotonic()
+            result = tools.run(command, log, cwd=root())
             if result.returncode != 0 or not source.exists():
-                raise KitError(f"{' '.join(command)} failed: {result.stdout}{result.stderr}")
+                raise KitError(f"{' '.join(command)} failed (log {log}): {result.stdout}{result.stderr}")
+            print(f"graze: extracted {cell} into {self.config['extracted'].format(cell=cell)}, done in "
+                  f"{time.monotonic() - started:.0f} s", flush=True)
         return source
 
     def netlist(self, cell):
@@ -339,6 +346,13 @@ class Kit:
         """The corners of the list at which the kit ships Liberty."""
         return [name for name in self.corners if name in self.shipped_corners()]
 
+    def typical_corner(self):
+        """The first kit corner of the typical process."""
+        for name in self.kit_corners():
+            if self.corner(name).process == "tt":
+                return name
+        raise KitError(f"kit {self.name} ships no Liberty at a corner of process tt")
+
     def qualified(self):
         """The lowest and highest temperature (C) at which the kit's device models are qualified."""
         return qualified_range(self.config, root() / "kits" / f"{self.name}.toml")
@@ -369,10 +383,6 @@ def shown(value):
     return json.dumps(value, default=str)
 
 
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def read_toml(path):
     """A TOML file's table; a missing file or a syntax error fails naming the file, line and column."""
     try:
@@ -386,7 +396,7 @@ def read_toml(path):
         raise KitError(f"{path} is not UTF-8 text: {error}") from None
     except tomllib.TOMLDecodeError as error:
         # quote the line that tomllib names, so that the key and value show in the message
-        message = f"{path}: {error}"
+        message = f"{path}: not valid TOML: {error}"
         found = re.search(r"at line (\d+)", str(error))
         lines = Path(path).read_text(errors="replace").splitlines()
         if found and 0 < int(found.group(1)) <= len(lines):
@@ -526,7 +536,6 @@ def devices(text):
 
 
 def _length_um(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
     if not match:
         raise KitError(f"unreadable device width {text!r}")
@@ -535,4 +544,6 @@ def _length_um(text):
     if not unit:
         # sky130 netlists give widths in um (the models set scale=1e-6)
         return value if value > 1e-3 else value * 1e6
-    return value * scale[unit]
+    if unit not in "unpm":
+        raise KitError(f"unreadable device width {text!r}")
+    return value * (PREFIXES[unit] * 1e6)

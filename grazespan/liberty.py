@@ -4,10 +4,12 @@ import os
 from pathlib import Path
 
 from . import __version__, libparse
-from .kit import THRESHOLD_KEYS, Kit, recorded_thresholds, root, thresholds_from
+from .kit import THRESHOLD_KEYS, recorded_thresholds, root, thresholds_from
+from .units import factor
 
-TIME_SCALE = 1e9
-CAP_SCALE = 1e12
+# the header's time_unit (1ns) and capacitive_load_unit (1 pf), as whole multipliers from seconds and farads
+TIME_SCALE = round(1 / factor("ns", "s"))
+CAP_SCALE = round(1 / factor("pF", "F"))
 TEMPLATE_MARK = "  lu_table_template"
 
 
@@ -21,7 +23,7 @@ def index_text(values, scale):
 
 def lib_path(kit, corner, cell, top="build"):
     base = root() / ("build/lib" if top == "build" else "lib")
-    return base / kit / corner / f"{cell}.lib"
+    return base / kit.name / corner / f"{cell}.lib"
 
 
 def header(kit, corner_name, library_name, command, thresholds):
@@ -142,16 +144,15 @@ def cell_lines(kit, sweep, view):
     return lines
 
 
-def write_cell(kit_name, corner, cell, sweep, path=None):
+def write_cell(kit, corner, cell, sweep, path=None):
     if sweep["status"] != "complete":
         raise ValueError(f"{cell} at {corner} is not complete: {sweep['reason']}")
-    kit = Kit(kit_name)
     view = kit.cell_view(cell, corner)
-    command = f"graze liberty {kit_name} {corner} {cell}"
+    command = f"graze liberty {kit.name} {corner} {cell}"
     thresholds = recorded_thresholds(sweep)
     text = "\n".join(header(kit, corner, f"grazespan_{cell}_{corner}", command, thresholds)
                      + cell_lines(kit, sweep, view) + ["}"]) + "\n"
-    path = Path(path) if path else lib_path(kit_name, corner, cell)
+    path = Path(path) if path else lib_path(kit, corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".lib.tmp")
     temporary.write_text(text)
@@ -184,12 +185,11 @@ def check_layout(text, source):
         raise libparse.LibertyError(f"{source}, line {opened}: {lines[opened - 1].strip()!r} is not closed")
 
 
-def merge(kit_name, corner, sources, target):
+def merge(kit, corner, sources, target):
     """Join per-cell libraries of one corner into one library with a single header."""
     sources = sorted(Path(source) for source in sources)
     if not sources:
-        raise ValueError(f"no installed cell library for {kit_name} {corner}")
-    kit = Kit(kit_name)
+        raise ValueError(f"no installed cell library for {kit.name} {corner}")
     bodies = []
     thresholds = None
     owners = {}
@@ -221,10 +221,10 @@ def merge(kit_name, corner, sources, target):
                                         in enumerate(zip(head + [""] * len(expected), expected + [""] * len(head)), 3)
                                         if got != want))
             raise ValueError(f"{source}, line {line}: the header reads {found.strip()!r} where the merged header "
-                             f"(kit {kit_name} at {corner}, thresholds of {sources[0].name}) reads {wanted.strip()!r}")
+                             f"(kit {kit.name} at {corner}, thresholds of {sources[0].name}) reads {wanted.strip()!r}")
         bodies.append(text[start:end].rstrip("\n"))
-    command = f"graze merge {kit_name} {corner}"
-    text = "\n".join(header(kit, corner, f"grazespan_{kit_name}_{corner}", command, thresholds)) + "\n"
+    command = f"graze merge {kit.name} {corner}"
+    text = "\n".join(header(kit, corner, f"grazespan_{kit.name}_{corner}", command, thresholds)) + "\n"
     text += "\n".join(bodies) + "\n}\n"
     check_layout(text, target)
     libparse.check_values(libparse.parse(text, source=target), text, source=target)

@@ -132,10 +132,16 @@ class Bench:
         self.thresholds = thresholds or kit.thresholds(corner_name)
         self.netlist = Path(netlist) if netlist else kit.netlist(cell)
 
+    @functools.cached_property
+    def ports(self):
+        return subckt_ports(self.netlist.read_text(), self.cell)
+
+    def supply_ports(self):
+        return [port for port in self.ports if port not in self.inputs and port not in self.outputs]
+
     def frame(self, blocks, title):
         vdd = self.corner.vdd
-        text = self.netlist.read_text()
-        ports = subckt_ports(text, self.cell)
+        ports = self.ports
         supplies, sources = [], []
         for port in ports:
             level = self.kit.supply_value(port, vdd)
@@ -160,21 +166,28 @@ class Bench:
             abstol=spice_number(vdd * 1e-9),
             points="\n".join(blocks))
 
-    def alters(self, point):
-        vdd = self.corner.vdd
-        lines = [f"alter @{source_name(pin)}[pwl] = {pwl(input_levels(point, pin, vdd, self.thresholds))}"
-                 for pin in self.inputs]
+    def alters(self, point, vdd=None, temp=None):
+        """The alter lines of a point; a temperature or supply given is set ahead of the inputs."""
+        lines = [] if temp is None else [f"option temp={temp:g}"]
+        if vdd is not None:
+            lines += [f"alter vsupply_{port.lower()} dc = {spice_number(self.kit.supply_value(port, vdd))}"
+                      for port in self.supply_ports()]
+        level = self.corner.vdd if vdd is None else vdd
+        lines += [f"alter @{source_name(pin)}[pwl] = {pwl(input_levels(point, pin, level, self.thresholds))}"
+                  for pin in self.inputs]
         lines.append(f"alter {load_name(point.output)} = {spice_number(point.load)}")
         return "\n".join(lines)
 
-    def block(self, point, max_step=None):
-        vdd = self.corner.vdd
+    def block(self, point, max_step=None, vdd=None, temp=None):
+        """The commands of one point, at the corner's supply and temperature or at those given."""
+        level = self.corner.vdd if vdd is None else vdd
         thresholds = self.thresholds
         stop = point.window(thresholds)
         step = stop / TIME_STEPS if max_step is None else max_step
+        alters = self.alters(point, vdd, temp)
         if point.kind == "pincap":
             return template("pincap_point.sp").substitute(
-                point=point.ident, alters=self.alters(point), tstep=spice_number(step),
+                point=point.ident, alters=alters, tstep=spice_number(step),
                 tstop=spice_number(stop), t_end=spice_number(stop * END_SHARE), source=source_name(point.pin),
                 input=point.pin.lower(), output=point.output.lower())
         out_edge = point_output_edge(point)
@@ -185,11 +198,11 @@ class Bench:
         else:
             first, second = thresholds.upper_fall, thresholds.lower_fall
         return template("arc_point.sp").substitute(
-            point=point.ident, alters=self.alters(point), tstep=spice_number(step),
+            point=point.ident, alters=alters, tstep=spice_number(step),
             tstop=spice_number(stop), t_end=spice_number(stop * END_SHARE), input=point.pin.lower(),
-            output=point.output.lower(), v_in=spice_number(vdd * in_pct / 100), input_edge=point.input_edge,
-            v_mid=spice_number(vdd * mid_pct / 100), output_edge=out_edge,
-            v_first=spice_number(vdd * first / 100), v_second=spice_number(vdd * second / 100))
+            output=point.output.lower(), v_in=spice_number(level * in_pct / 100), input_edge=point.input_edge,
+            v_mid=spice_number(level * mid_pct / 100), output_edge=out_edge,
+            v_first=spice_number(level * first / 100), v_second=spice_number(level * second / 100))
 
 
 def point_output_edge(point):

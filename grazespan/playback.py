@@ -8,11 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .fit import TWO_POINT_FANOUTS, fit_path
-from .kit import Kit, KitError, root
+from .kit import KitError, root
 from .ngspice import (END_SHARE, NgspiceError, check_log, parse_measures, prepare_run, pwl, run_ngspice, run_record,
                       spice_number, template)
-from .records import ReportError, provenance, read_json, recorded_run
-from .sweep import run_folder, write_json
+from .records import ReportError, provenance, read_json, recorded_run, write_json
+from .sweep import run_folder
+from .units import is_number
 
 PLAYBACK_PERCENT = 1.0
 # The worst of the 156 FO 4 and FO 16 residuals of the installed fits is 6.3%, and a factor of 2 gives 50% or more
@@ -84,8 +85,8 @@ def worst(errors):
     return max(errors, key=abs)
 
 
-def result_path(kit_name, corner, cell_name):
-    return root() / "build" / "checks" / "playback" / kit_name / corner / f"{cell_name}.json"
+def result_path(kit, corner, cell_name):
+    return root() / "build" / "checks" / "playback" / kit.name / corner / f"{cell_name}.json"
 
 
 def shown(path):
@@ -93,26 +94,22 @@ def shown(path):
     return str(path.relative_to(root())) if path.is_relative_to(root()) else str(path)
 
 
-def read_record(path, kit_name, corner, cell_name):
+def read_record(path, kit, corner, cell_name):
     """Read a fit result, which must be a complete fit of this cell at this corner."""
     path = Path(path)
     if not path.exists():
-        raise PlaybackError(f"{shown(path)} is missing: run `graze fit {kit_name} {corner} {cell_name}` first")
+        raise PlaybackError(f"{shown(path)} is missing: run `graze fit {kit.name} {corner} {cell_name}` first")
     try:
         record = read_json(path)
     except ReportError as error:
         raise PlaybackError(f"{shown(path)} holds no fit record: {error}") from None
     names = (record.get("kit"), record.get("corner"), record.get("cell"))
-    if names != (kit_name, corner, cell_name):
-        raise PlaybackError(f"{shown(path)} names {'/'.join(map(str, names))}, not {kit_name}/{corner}/{cell_name}")
+    if names != (kit.name, corner, cell_name):
+        raise PlaybackError(f"{shown(path)} names {'/'.join(map(str, names))}, not {kit.name}/{corner}/{cell_name}")
     if record.get("status") != "complete":
         raise PlaybackError(f"{shown(path)} holds no complete fit (status {record.get('status')!r}: "
                             f"{record.get('reason', 'no reason given')})")
     return record
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def check_fit(fit, where):
@@ -239,39 +236,38 @@ def recorded(command):
         return {"command": command, "ngspice": None, "reason": error.message}
 
 
-def play_back(kit_name, corner, cell_name):
+def play_back(kit, corner, cell_name):
     """Play back the fit of one installed cell at one corner and write its result."""
-    kit = Kit(kit_name)
     kit.corner(corner)
     if cell_name not in kit.cells:
-        raise KitError(f"{cell_name} is not a cell of kit {kit_name}")
-    command = f"graze playback {kit_name} {corner} {cell_name}"
-    data = {"kit": kit_name, "corner": corner, "cell": cell_name,
+        raise KitError(f"{cell_name} is not a cell of kit {kit.name}")
+    command = f"graze playback {kit.name} {corner} {cell_name}"
+    data = {"kit": kit.name, "corner": corner, "cell": cell_name,
             "bounds": {"playback_pct": PLAYBACK_PERCENT, "transistor_pct": TRANSISTOR_PERCENT},
             "settings": {"reference_time_s": REFERENCE_TIME, "step_s": STEP_TIME, "max_step_s": MAX_STEP}}
     try:
-        library = root() / "lib" / kit_name / corner / f"{cell_name}.lib"
+        library = root() / "lib" / kit.name / corner / f"{cell_name}.lib"
         if not library.exists():
             raise PlaybackError(f"{cell_name} is not installed at {corner} ({shown(library)} is missing)")
-        path = fit_path(kit_name, corner, cell_name)
-        record = read_record(path, kit_name, corner, cell_name)
+        path = fit_path(kit, corner, cell_name)
+        record = read_record(path, kit, corner, cell_name)
         try:
             count = len(playback_points(record))
         except PlaybackError as error:
             raise PlaybackError(f"{shown(path)}, {error}") from None
-        print(f"graze: playback {kit_name} {corner} {cell_name}: simulating {count} points", flush=True)
-        data.update(check_record(record, run_folder(kit_name, corner, cell_name, "playback"),
+        print(f"graze: playback {kit.name} {corner} {cell_name}: simulating {count} points", flush=True)
+        data.update(check_record(record, run_folder(kit, corner, cell_name, "playback"),
                                  f"{cell_name} played-back driver model at {corner}"))
     except PlaybackError as error:
         data.update({"status": "failed", "reason": str(error)})
     except NgspiceError as error:
         data.update(error.record())
     data["run"] = recorded(command)
-    target = result_path(kit_name, corner, cell_name)
+    target = result_path(kit, corner, cell_name)
     write_json(target, data)
 
     # report
-    prefix = f"graze: playback {kit_name} {corner} {cell_name}"
+    prefix = f"graze: playback {kit.name} {corner} {cell_name}"
     if data["status"] == "failed":
         where = f" (deck {data['deck']}, log {data['log']})" if data.get("log") else ""
         print(f"{prefix}: FAILED, {data['reason']}{where}", flush=True)
@@ -292,16 +288,15 @@ def play_back(kit_name, corner, cell_name):
     return data
 
 
-def playback_table(kit_names):
+def playback_table(kits):
     """Markdown lines for reports/drivers.md: every played-back point of every installed cell at the kit corners."""
     rows, runs, errors = [], [], []
-    for kit_name in kit_names:
-        kit = Kit(kit_name)
+    for kit in kits:
         for corner in kit.kit_corners():
-            for cell in sorted(path.stem for path in (root() / "lib" / kit_name / corner).glob("*.lib")):
-                path = result_path(kit_name, corner, cell)
+            for cell in sorted(path.stem for path in (root() / "lib" / kit.name / corner).glob("*.lib")):
+                path = result_path(kit, corner, cell)
                 if not path.exists():
-                    raise FileNotFoundError(f"{shown(path)} is missing: run `graze playback {kit_name} {corner} "
+                    raise FileNotFoundError(f"{shown(path)} is missing: run `graze playback {kit.name} {corner} "
                                             f"{cell}`")
                 try:
                     data = read_json(path)
@@ -309,7 +304,7 @@ def playback_table(kit_names):
                     status = data["status"]
                 except (ReportError, KeyError) as error:
                     raise PlaybackError(f"{shown(path)} is garbled: {error}") from None
-                name = f"| {kit_name} | {corner} | {cell} "
+                name = f"| {kit.name} | {corner} | {cell} "
                 if status not in ("pass", "fail"):
                     rows.append(name + "| | | | | | | | | | | failed: " + str(data.get("reason")) + " |")
                     continue
@@ -327,7 +322,8 @@ def playback_table(kit_names):
                                 f"| {point['played_back_s'] * 1e12:.2f} | {point['error_pct']:+.3f}% "
                                 + transistor + f"| {'pass' if passed else 'fail'} |")
     if not rows:
-        raise PlaybackError(f"no cell of {', '.join(kit_names)} is installed, so there is no playback to report")
+        raise PlaybackError(f"no cell of {', '.join(kit.name for kit in kits)} is installed, so there is no playback "
+                            "to report")
 
     spread = (f" Over the {len(errors)} transistor comparisons the worst error is {worst(errors):+.1f}% and the "
               f"median magnitude is {statistics.median(abs(error) for error in errors):.1f}%." if errors else "")

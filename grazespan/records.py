@@ -1,6 +1,7 @@
 # Result files and their run records
 
 import datetime
+import hashlib
 import json
 import os
 from pathlib import Path
@@ -14,9 +15,15 @@ class ReportError(ValueError):
 
 def read_json(path):
     """A result file's JSON object; a missing, unreadable or garbled file fails naming its path."""
+    return read_json_digest(path)[0]
+
+
+def read_json_digest(path):
+    """A result file's JSON object and the SHA-256 of the bytes it was read from."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        content = path.read_bytes()
+        data = json.loads(content.decode())
     except FileNotFoundError:
         raise ReportError(f"{path} is missing") from None
     except OSError as error:
@@ -25,15 +32,16 @@ def read_json(path):
         raise ReportError(f"{path} is not valid JSON: {error}") from None
     if not isinstance(data, dict):
         raise ReportError(f"{path} does not hold a JSON object")
-    return data
+    return data, hashlib.sha256(content).hexdigest()
 
 
-def write_json(path, data):
+def write_json(path, data, sort_keys=True, allow_nan=True):
     """Write a result file through a partial file beside it, so that a reader never sees half of one."""
     path = Path(path)
+    text = json.dumps(data, indent=1, sort_keys=sort_keys, allow_nan=allow_nan) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
-    partial.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    partial.write_text(text)
     os.replace(partial, path)
     return path
 
@@ -58,11 +66,12 @@ def recorded_run(path, data):
     return run
 
 
-def listing(values):
-    values = sorted(set(values))
-    if len(values) == 1:
-        return values[0]
-    return ", ".join(values[:-1]) + " and " + values[-1]
+def listing(values, keep_order=False):
+    """Values in words, as A, B and C: sorted without repeats, or in the order given."""
+    values = list(values) if keep_order else sorted(set(values))
+    if not values:
+        return ""
+    return values[0] if len(values) == 1 else ", ".join(values[:-1]) + " and " + values[-1]
 
 
 def provenance(runs):

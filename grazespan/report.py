@@ -2,18 +2,20 @@
 
 import datetime
 
-from .kit import Kit, root
+from .fit import fit_path
+from .kit import root
 from .playback import playback_table
 from .records import ReportError, provenance, read_json, recorded_run
-from .checks.unseen import bounds, result_path
+from .checks.unseen import result_path
+from .spec import accuracy
 
 HISTOGRAM_EDGES = (0, 2, 5, 10, 20, 50, float("inf"))
 
 
-def signoff_report(kit_name):
-    path = root() / "build" / "signoff" / kit_name / "report.json"
+def signoff_report(kit):
+    path = root() / "build" / "signoff" / kit.name / "report.json"
     if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/{kit_name}.toml` first")
+        raise FileNotFoundError(f"{path} is missing: run `signoff run signoff/{kit.name}.toml` first")
     report = read_json(path)
     for key in ("version", "verdict", "figures"):
         if key not in report:
@@ -24,8 +26,8 @@ def signoff_report(kit_name):
     return report, stamp.date().isoformat()
 
 
-def installed(kit_name, corner):
-    return sorted(path.stem for path in (root() / "lib" / kit_name / corner).glob("*.lib"))
+def installed(kit, corner):
+    return sorted(path.stem for path in (root() / "lib" / kit.name / corner).glob("*.lib"))
 
 
 def kit_median(report, corner):
@@ -35,19 +37,18 @@ def kit_median(report, corner):
     return None, None
 
 
-def write_kit_report(kit_name):
-    kit = Kit(kit_name)
-    report, signoff_date = signoff_report(kit_name)
-    spec = bounds()
+def write_kit_report(kit):
+    report, signoff_date = signoff_report(kit)
+    spec = accuracy("unseen_points")
     # find the worst unseen point of each corner
     rows, runs = [], []
     for corner in kit.corners:
-        cells = installed(kit_name, corner)
+        cells = installed(kit, corner)
         if not cells:
             continue
         worst = None
         for cell in cells:
-            path = result_path(kit_name, corner, cell)
+            path = result_path(kit, corner, cell)
             if not path.exists():
                 raise FileNotFoundError(f"{path} is missing: the unseen-point check has not run")
             data = read_json(path)
@@ -58,7 +59,7 @@ def write_kit_report(kit_name):
         median, figure = kit_median(report, corner)
         if corner in kit.shipped_corners():
             if median is None:
-                raise KeyError(f"the signoff report of {kit_name} has no kit median figure for {corner}")
+                raise KeyError(f"the signoff report of {kit.name} has no kit median figure for {corner}")
             judged = f"{median:.2f}% ({figure.split('_')[-2]})"
         else:
             judged = "no kit tables"
@@ -70,17 +71,17 @@ def write_kit_report(kit_name):
 
     # refuse an empty report
     if not runs:
-        raise ReportError(f"no cell of {kit_name} is installed under {root() / 'lib' / kit_name}")
+        raise ReportError(f"no cell of {kit.name} is installed under {root() / 'lib' / kit.name}")
 
     lines = [
-        f"# {kit_name} driver tables",
+        f"# {kit.name} driver tables",
         "",
         f"Each cell was swept in ngspice at every corner below and written as NLDM Liberty. "
         f"The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates "
         f"{int(spec['points_per_arc_edge_corner'])} off-grid points per arc, edge and corner and compares them with "
         f"the written table, against the specification's bound of {spec['percent']:g}% or {spec['ps']:g} ps, "
         f"whichever is larger. The kit median error is the `reference` figure of "
-        f"`signoff run signoff/{kit_name}.toml`. The unseen-point runs were made {provenance(runs)}. "
+        f"`signoff run signoff/{kit.name}.toml`. The unseen-point runs were made {provenance(runs)}. "
         f"The signoff run used signoff {report['version']} and gave the verdict {report['verdict']}, and its "
         f"report.json is dated {signoff_date} (UTC).",
         "",
@@ -95,7 +96,7 @@ def write_kit_report(kit_name):
     ]
     lines += ["", "Corners and cells not listed are not installed. signoff/pending names each one with its reason: "
               "not built yet, or left out with its measured error.", ""]
-    path = root() / "reports" / f"{kit_name}.md"
+    path = root() / "reports" / f"{kit.name}.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     return path
@@ -117,25 +118,24 @@ def bin_label(index):
     return f"{low:g}% and up" if high == float("inf") else f"{low:g}% to {high:g}%"
 
 
-def write_drivers(kit_names):
+def write_drivers(kits):
     # read the fit of every installed cell
     rows, runs, errors = [], [], {}
-    for kit_name in kit_names:
-        kit = Kit(kit_name)
+    for kit in kits:
         for corner in kit.corners:
-            for cell in installed(kit_name, corner):
-                path = root() / "build" / "fit" / kit_name / corner / f"{cell}.json"
+            for cell in installed(kit, corner):
+                path = fit_path(kit, corner, cell)
                 if not path.exists():
                     raise FileNotFoundError(f"{path} is missing: the fit has not run")
                 data = read_json(path)
                 runs.append(recorded_run(path, data))
                 for fit in data["fits"]:
-                    errors.setdefault((kit_name, corner), []).extend(fit["errors_pct"])
+                    errors.setdefault((kit, corner), []).extend(fit["errors_pct"])
                     worst = max(fit["errors_pct"], key=abs)
                     if corner not in kit.kit_corners():
                         continue
                     rows.append(
-                        f"| {kit_name} | {corner} | {cell} | {fit['arc']} | {fit['sense']} | {fit['edge']} "
+                        f"| {kit.name} | {corner} | {cell} | {fit['arc']} | {fit['sense']} | {fit['edge']} "
                         f"| {fit['reference_slew_s'] * 1e12:.1f} | {fit['cin_f'] * 1e15:.3f} | {fit['rsw_ohm']:.0f} "
                         f"| {fit['cout_f'] * 1e15:.2f} | {fit['rsw_width_ohm_um']:.0f} "
                         f"| {fit['two_point_rsw_ohm']:.0f} | {worst:+.1f}% | {fit['redge_ohm']:.0f} "
@@ -143,7 +143,8 @@ def write_drivers(kit_names):
 
     # refuse an empty report
     if not runs:
-        raise ReportError(f"no cell of {', '.join(kit_names)} is installed, so there is no fit to report")
+        raise ReportError(f"no cell of {', '.join(kit.name for kit in kits)} is installed, so there is no fit to "
+                          "report")
 
     lines = [
         "# Switching-resistance fit",
@@ -181,28 +182,27 @@ def write_drivers(kit_names):
         + " | ".join(bin_label(index) for index in range(len(HISTOGRAM_EDGES) - 1)) + " | within 10% |",
         "|---|---|---|" + "---|" * (len(HISTOGRAM_EDGES) - 1) + "---|",
     ]
-    for (kit_name, corner), values in errors.items():
+    for (kit, corner), values in errors.items():
         counts = histogram(values)
         within = sum(1 for value in values if abs(value) < 10)
-        flag = "yes" if Kit(kit_name).extrapolated(corner) else "no"
-        lines.append(f"| {kit_name} | {corner} | {flag} | " + " | ".join(str(count) for count in counts)
+        flag = "yes" if kit.extrapolated(corner) else "no"
+        lines.append(f"| {kit.name} | {corner} | {flag} | " + " | ".join(str(count) for count in counts)
                      + f" | {within} of {len(values)} |")
-    lines += ["", *playback_table(kit_names), ""]
+    lines += ["", *playback_table(kits), ""]
     path = root() / "reports" / "drivers.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     return path
 
 
-def trend_points(kit_name):
+def trend_points(kit):
     """FO 4 delays at the reference slew of each installed cell's first arc, at the typical-process corners."""
-    kit = Kit(kit_name)
     points = {}
     for corner_name, corner in kit.corners.items():
         if corner.process != "tt":
             continue
-        for cell in installed(kit_name, corner_name):
-            path = root() / "build" / "fit" / kit_name / corner_name / f"{cell}.json"
+        for cell in installed(kit, corner_name):
+            path = fit_path(kit, corner_name, cell)
             if not path.exists():
                 raise FileNotFoundError(f"{path} is missing: the fit has not run")
             data = read_json(path)
@@ -217,17 +217,17 @@ def trend_points(kit_name):
                 points.setdefault(key, []).append(
                     (corner.vdd, corner.temp, fit["two_point_delays_s"][0], kit.extrapolated(corner_name)))
     if not points:
-        raise ReportError(f"no fit of {kit_name} at a typical-process corner to plot")
+        raise ReportError(f"no fit of {kit.name} at a typical-process corner to plot")
     return points
 
 
-def write_trend_plot(kit_name):
+def write_trend_plot(kit):
     """reports/KIT_trend.png: delay at fanout 4 against temperature, one line a supply, per cell and edge."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    points = trend_points(kit_name)
+    points = trend_points(kit)
     cells = sorted({cell for cell, _, _ in points})
     figure, axes = pyplot.subplots(len(cells), 2, figsize=(9, 2.4 * len(cells)), squeeze=False)
     for row, cell in enumerate(cells):
@@ -250,10 +250,10 @@ def write_trend_plot(kit_name):
             axis.set_ylabel("delay at FO 4 (ps)", fontsize=8)
             axis.tick_params(labelsize=7)
             axis.legend(fontsize=7)
-    figure.suptitle(f"{kit_name}: delay at fanout 4 and the reference slew (hollow: model extrapolation)",
+    figure.suptitle(f"{kit.name}: delay at fanout 4 and the reference slew (hollow: model extrapolation)",
                     fontsize=9)
     figure.tight_layout()
-    path = root() / "reports" / f"{kit_name}_trend.png"
+    path = root() / "reports" / f"{kit.name}_trend.png"
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
     return path
@@ -269,9 +269,9 @@ def shown_source(path):
     return "$PDK_ROOT" + text[len(pdk):] if text.startswith(pdk + "/") else text
 
 
-def write_wires(kit_names):
+def write_wires(kits):
     """reports/wires.md: per-unit R and C of every layer and width, with the files they come from."""
-    from .wires import load_perunit, resistance_at
+    from .wires import load_perunit, perunit_path, resistance_at
 
     lines = ["# Test wires", "",
              "Each test net is one straight wire between two ports. sky130 wires are drawn by magic/wires.tcl and "
@@ -284,19 +284,18 @@ def write_wires(kit_names):
              "referred to the temperature at which they are stated. The SPEF of every net at every corner is in "
              "build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze wires-check` compares each "
              "figure with its hand figure from the tech file and the SPEF totals with the extraction at "
-             "every corner of the kit. `graze net KIT LAYER WIDTH LENGTH` writes both forms of any straight "
-             "net at every corner from these per-unit figures.", ""]
-    for kit_name in kit_names:
-        kit = Kit(kit_name)
-        data = load_perunit(kit_name)
-        run = recorded_run(root() / "build" / "wires" / kit_name / "perunit.json", data)
+             "every corner of the kit. You can write both forms of a straight net of your own at every corner "
+             "from these per-unit figures with `graze net KIT LAYER WIDTH LENGTH`.", ""]
+    for kit in kits:
+        data = load_perunit(kit)
+        run = recorded_run(perunit_path(kit), data)
         temps = sorted(corner.temp for corner in kit.corners.values())
         cold, hot = temps[0], temps[-1]
-        lines += [f"## {kit_name}", "",
+        lines += [f"## {kit.name}", "",
                   f"Made by `{run['command']}` {provenance([run])}. Files read: "
                   + ", ".join(shown_source(path) for path in data["sources"]) + ".", ""]
         first = data["layers"][0]
-        if kit_name == "sg13g2":
+        if kit.name == "sg13g2":
             document = data["tc_document"]
             pages = sorted({layer["tc_page"] for layer in data["layers"]})
             lines += [f"R at a corner uses the first-order temperature coefficient of each metal's sheet resistance "
@@ -318,7 +317,7 @@ def write_wires(kit_names):
                       f"extracted R is taken to hold at tref.", ""]
         head = ("| layer | width (um) | Tref (C) | tc1 (ppm/K) | R (ohm/um) at Tref | "
                 f"R at {cold:g} C | R at {hot:g} C | C (fF/um) | hand C | C0 (fF) | fit residual (%) |")
-        if kit_name == "sg13g2":
+        if kit.name == "sg13g2":
             head += " hand C0 | LEF / ITF sheet (ohm/sq) |"
         lines += [head, "|---" * (head.count("|") - 1) + "|"]
         for layer in data["layers"]:
@@ -330,7 +329,7 @@ def write_wires(kit_names):
                    f"| {resistance_at(layer, per_um, hot):.4f} | {layer['c_f_per_um'] * 1e15:.4f} "
                    f"| {layer['hand']['arithmetic']} | {layer['c0_f'] * 1e15:.4f} "
                    f"| {'none' if residual is None else f'{residual:.2g}'} |")
-            if kit_name == "sg13g2":
+            if kit.name == "sg13g2":
                 row += f" {layer['hand']['c0_arithmetic']} | {layer['rpersq_ohm']:g} / {layer.get('itf_rpsq_ohm')} |"
             lines.append(row)
         lines.append("")

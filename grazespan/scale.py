@@ -9,19 +9,21 @@ from pathlib import Path
 
 from . import arcs as arclib
 from . import tools
+from .checks.inversion import GateError, gate, recheck
+from .checks.pending import read
 from .fit import fit_path, load_fit
-from .inversion import (COLD, EDGES, HOT, SPAN_K, ScalingError, is_number, kit_pair, kit_table_delay, mean_tc,
-                        result_path)
-from .kit import Kit, KitError, root, subckt_ports
-from .ngspice import (ARC_MEASURES, TIME_STEPS, END_SHARE, NgspiceError, Point, check_log, input_levels, load_name,
-                      parse_measures, point_output_edge, prepare_run, pwl, run_record, source_name, spice_number,
-                      template)
+from .inversion import (COLD, EDGES, HOT, ScalingError, analyse, kit_pair, kit_table_delay, load_study,
+                        mean_tc, result_path)
+from .kit import KitError, root
+from .ngspice import (ARC_MEASURES, NgspiceError, Point, check_log, parse_measures, point_output_edge, prepare_run,
+                      run_record)
 from .records import ReportError, clear_failure, write_failure, write_json
 from .sweep import Cell, load_probe, settle_rule, slowest
+from .units import is_number
 
 TEMPERATURES = (-55.0, -40.0, 27.0, 125.0, 150.0)
 STEP_VOLTS = 0.05
-# lowest supply of the grid, from the specification
+# lowest supply of each kit's grid
 LOWEST_VOLTS = {"sky130": 0.60, "sg13g2": 0.45}
 FANOUT = 4.0
 # a window may grow to eight times its first size, by doubling
@@ -138,25 +140,23 @@ class Session:
 class Scaler:
     """The cell's reference arcs on the supply and temperature grid."""
 
-    def __init__(self, kit_name, cell_name):
-        self.kit = Kit(kit_name)
+    def __init__(self, kit, cell_name):
+        self.kit = kit
         self.cell_name = cell_name
-        self.typical = next(name for name in self.kit.kit_corners() if self.kit.corner(name).process == "tt")
-        self.nominal = self.kit.corner(self.typical).vdd
-        self.highest = max(self.kit.corner(name).vdd for name in self.kit.kit_corners())
+        self.typical = kit.typical_corner()
+        self.nominal = kit.corner(self.typical).vdd
+        self.highest = max(kit.corner(name).vdd for name in kit.kit_corners())
 
         # reference slew of every arc and edge, and a fanout 4 load of the cell's largest input
-        self.slews, largest = reference_of(load_fit(kit_name, self.typical, cell_name),
-                                           fit_path(kit_name, self.typical, cell_name))
+        self.slews, largest = reference_of(load_fit(kit, self.typical, cell_name),
+                                           fit_path(kit, self.typical, cell_name))
         self.load = FANOUT * largest
-        self.cell = Cell(self.kit, self.typical, cell_name)
+        self.cell = Cell(kit, self.typical, cell_name)
         self.bench = self.cell.bench(self.typical)
         self.thresholds = self.bench.thresholds
-        self.settle = settle_rule(load_probe(kit_name, cell_name))
-        self.supplies = grid_supplies(self.nominal, LOWEST_VOLTS[kit_name])
+        self.settle = settle_rule(load_probe(kit, cell_name))
+        self.supplies = grid_supplies(self.nominal, LOWEST_VOLTS[kit.name])
         self.above = supplies_above(self.nominal, self.highest)
-        ports = subckt_ports(self.bench.netlist.read_text(), cell_name)
-        self.supply_ports = [port for port in ports if port not in self.cell.inputs + self.cell.outputs]
         self.session = None
         self.runs = 0
         self.transients = 0
@@ -173,29 +173,6 @@ class Scaler:
         frame = self.bench.frame([], f"{self.cell_name} supply and temperature scaling")
         self.session = Session(folder, self.kit.spiceinit(), frame)
 
-    def block(self, point, vdd, temp):
-        """The commands of one point at one supply and temperature."""
-        thresholds = self.thresholds
-        stop = point.window(thresholds)
-        out_edge = point_output_edge(point)
-        in_pct = thresholds.input_rise if point.input_edge == "rise" else thresholds.input_fall
-        mid_pct = thresholds.output_rise if out_edge == "rise" else thresholds.output_fall
-        first, second = ((thresholds.lower_rise, thresholds.upper_rise) if out_edge == "rise"
-                         else (thresholds.upper_fall, thresholds.lower_fall))
-        alters = [f"option temp={temp:g}"]
-        for port in self.supply_ports:
-            level = self.kit.supply_value(port, vdd)
-            alters.append(f"alter vsupply_{port.lower()} dc = {spice_number(level)}")
-        for pin in self.cell.inputs:
-            alters.append(f"alter @{source_name(pin)}[pwl] = {pwl(input_levels(point, pin, vdd, thresholds))}")
-        alters.append(f"alter {load_name(point.output)} = {spice_number(point.load)}")
-        return template("arc_point.sp").substitute(
-            point=point.ident, alters="\n".join(alters), tstep=spice_number(stop / TIME_STEPS),
-            tstop=spice_number(stop), t_end=spice_number(stop * END_SHARE), input=point.pin.lower(),
-            output=point.output.lower(), v_in=spice_number(vdd * in_pct / 100), input_edge=point.input_edge,
-            v_mid=spice_number(vdd * mid_pct / 100), output_edge=out_edge,
-            v_first=spice_number(vdd * first / 100), v_second=spice_number(vdd * second / 100))
-
     def simulate(self, point, vdd, temp):
         """Delay and slew of one point, growing its window up to eight times; None where it does not switch."""
         target = vdd if point_output_edge(point) == "rise" else 0.0
@@ -203,7 +180,7 @@ class Scaler:
         for growth in GROWTHS:
             point.settle = base * growth
             self.transients += 1
-            lines = self.session.send(self.block(point, vdd, temp))
+            lines = self.session.send(self.bench.block(point, vdd=vdd, temp=temp))
             values = parse_measures("\n".join(lines), set(ARC_MEASURES)).get(point.ident)
             if values is None:
                 raise NgspiceError(f"point {point.ident} printed nothing", self.session.commands, self.session.log)
@@ -489,28 +466,25 @@ def entries(grid):
             for (label, sense, edge), points in grid.items()]
 
 
-def scale(kit_name, cell_name):
+def scale(kit, cell_name):
     """Run the grid of one cell and its inversion gates, and write the result.
 
     A study that fails writes no result, only its failure record under build/failed, so that the next
     make runs it again.
     """
-    from .checks.inversion import GateError, gate
-    from .inversion import analyse
-
-    command = f"graze scale {kit_name} {cell_name}"
-    target = result_path(kit_name, cell_name)
-    data = {"kit": kit_name, "cell": cell_name, "run": None}
+    command = f"graze scale {kit.name} {cell_name}"
+    target = result_path(kit, cell_name)
+    data = {"kit": kit.name, "cell": cell_name, "run": None}
     scaler = None
-    folder = root() / "build" / "runs" / kit_name / "scaling" / cell_name
+    folder = root() / "build" / "runs" / kit.name / "scaling" / cell_name
     cost = {}
     failure = None
     try:
         data["run"] = run_record(command)
-        scaler = Scaler(kit_name, cell_name)
+        scaler = Scaler(kit, cell_name)
 
         # read the kit's tables first, so a missing one fails before any simulation
-        pair = kit_pair(scaler.kit)
+        pair = kit_pair(kit)
         kit_rows = []
         if pair["status"] == "compared":
             for label, arc in scaler.arcs():
@@ -540,7 +514,7 @@ def scale(kit_name, cell_name):
             project = stage("kit_points", lambda: scaler.kit_points(pair))
             for row in kit_rows:
                 row["project_delay_s"] = project[row["arc"], row["sense"], row["edge"]]
-        low, high = scaler.kit.qualified()
+        low, high = kit.qualified()
         data.update({
             "status": "complete",
             "extrapolated_celsius": [temp for temp in TEMPERATURES if not low <= temp <= high],
@@ -556,10 +530,10 @@ def scale(kit_name, cell_name):
         # bisect every bracket of every arc, edge and the cell figure
         def bisect_all():
             gates = []
-            for figure in analyse(data)["figures"]:
+            for figure in analyse(data, kit)["figures"]:
                 keys = [tuple(key.split("/")) for key in figure["keys"]]
                 for bracket in figure["brackets"]:
-                    print(f"graze: scale {kit_name} {cell_name}: bisecting {figure['name']} between "
+                    print(f"graze: scale {kit.name} {cell_name}: bisecting {figure['name']} between "
                           f"{bracket['low_vdd']:.2f} V and {bracket['high_vdd']:.2f} V", flush=True)
                     scaler.bisection = []
                     record = gate(bracket, lambda vdd: scaler.tc_at(vdd, keys, grid))
@@ -613,34 +587,30 @@ def record_failure(target, data, error, scaler):
     return record
 
 
-def scaling_problems(kit_name, cell_name):
+def scaling_problems(kit, cell_name, kits):
     """Why a cell's scaling study fails, each line headed FAILED or NOT RUN.
 
     The study fails when it failed to run, when its result is garbled, when a stored gate disagrees with
     its recomputation, or when a recomputed gate misses and signoff/pending does not list the cell. A
     listed cell whose gates all pass fails too, because its row must go.
     """
-    from .checks.inversion import GateError, recheck
-    from .checks.pending import read
-    from .inversion import load_study
-
-    key = f"{kit_name}:scaling:{cell_name}"
+    key = f"{kit.name}:scaling:{cell_name}"
     try:
-        data = load_study(kit_name, cell_name)
+        data = load_study(kit, cell_name)
         if data["status"] == "not_run":
-            return [f"NOT RUN {key}: neither {result_path(kit_name, cell_name).relative_to(root())} nor a failure "
-                    f"record exists: run `graze scale {kit_name} {cell_name}`"]
+            return [f"NOT RUN {key}: neither {result_path(kit, cell_name).relative_to(root())} nor a failure "
+                    f"record exists: run `graze scale {kit.name} {cell_name}`"]
         if data["status"] == "failed":
             where = ", ".join(f"{name} {data[name]}" for name in ("deck", "log") if data.get(name))
             return [f"FAILED {key}: the study failed: {data['reason']}" + (f" ({where})" if where else "")]
-        records, problems = recheck(data)
+        records, problems = recheck(data, kit)
     except (ReportError, GateError) as error:
         return [f"FAILED {key}: {error}"]
     if problems:
         return [f"FAILED {key}: {problem}" for problem in problems]
 
     # hold the recomputed misses to signoff/pending
-    listed = key in {row.key for row in read(root() / "signoff" / "pending")}
+    listed = key in {row.key for row in read(root() / "signoff" / "pending", kits)}
     missed = [record for record in records if record["result"] != "pass"]
     if missed and listed:
         for record in missed:
@@ -652,12 +622,3 @@ def scaling_problems(kit_name, cell_name):
     return [f"FAILED {key}: the inversion supply of {record['figure']} is {record['difference_mv']:+.1f} mV off the "
             f"bisected {record['bisected_v']:.4f} V, beyond the bound of {record['bound_mv']:g} mV"
             for record in missed]
-
-
-def write_inversion_reports(kit_names):
-    """reports/inversion.md and a PNG a kit from every scaling result."""
-    from .inversion import load_results, write_plot, write_report
-    results = [result for kit_name in kit_names for result in load_results(kit_name)]
-    paths = [write_report(kit_names, results)]
-    paths += [write_plot(kit_name, results) for kit_name in kit_names]
-    return paths

@@ -7,16 +7,16 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import __version__, libparse, tools
-from .kit import Kit, KitError, root
+from .kit import KitError, root
+from .units import factor
 from .wires import check_perunit, layer_at_width, layer_names, load_perunit, resistance_at
 
 SECTIONS = 50
 TOTAL_BOUND = 0.01
 DRIVER_PINS = ("A", "X")
 RECEIVER_PINS = ("A", "Y")
-TYPICAL_CORNERS = {"sky130": "tt_025C_1v80", "sg13g2": "typ_1p20V_25C"}
-C_UNITS = {"FF": 1e-15, "PF": 1e-12}
-R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
+# the unit names that a SPEF header may give, and their base units
+SPEF_UNITS = {"*C_UNIT": ("F", ("FF", "PF")), "*R_UNIT": ("ohm", ("OHM", "KOHM"))}
 SOURCE_LINE = re.compile(r"// per-unit figures (.+) sha256 ([0-9a-f]{64})")
 
 
@@ -35,15 +35,15 @@ def layer_of(data, net):
     return found[0]
 
 
-def checked_perunit(kit_name, data=None):
+def checked_perunit(kit, data=None):
     if data is None:
-        data = load_perunit(kit_name)
+        data = load_perunit(kit)
     else:
-        check_perunit(data, data.get("file", {}).get("path", f"the per-unit figures of {kit_name}"))
+        check_perunit(data, data.get("file", {}).get("path", f"the per-unit figures of {kit.name}"))
     if data.get("status") != "complete":
-        raise SpefError(f"the per-unit figures of {kit_name} are not complete (status {data.get('status')!r})")
-    if data.get("kit") != kit_name:
-        raise SpefError(f"the per-unit figures name kit {data.get('kit')!r}, not {kit_name}")
+        raise SpefError(f"the per-unit figures of {kit.name} are not complete (status {data.get('status')!r})")
+    if data.get("kit") != kit.name:
+        raise SpefError(f"the per-unit figures name kit {data.get('kit')!r}, not {kit.name}")
     return data
 
 
@@ -142,12 +142,12 @@ def source_line(source):
     return f"// per-unit figures {shown_path(source)} sha256 {source['sha256']}"
 
 
-def spef_folder(kit_name, corner_name):
-    return root() / "build" / "spef" / kit_name / corner_name
+def spef_folder(kit, corner_name):
+    return root() / "build" / "spef" / kit.name / corner_name
 
 
-def spef_paths(kit_name, corner_name, net_name):
-    folder = spef_folder(kit_name, corner_name)
+def spef_paths(kit, corner_name, net_name):
+    folder = spef_folder(kit, corner_name)
     return folder / f"{net_name}.spef", folder / f"{net_name}.pi.spef"
 
 
@@ -160,7 +160,7 @@ def write_net(kit, data, net, corner_name, layer=None):
         raise SpefError(f"{data['kit']}: per-unit figures that name no file cannot be written as SPEF, because "
                         f"the wire check holds every SPEF to the file it was written from")
     written = []
-    for path, count in zip(spef_paths(kit.name, corner_name, net["name"]), (SECTIONS, 2)):
+    for path, count in zip(spef_paths(kit, corner_name, net["name"]), (SECTIONS, 2)):
         resistors, capacitors = net_sections(layer, net, celsius, count)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(spef_text(net["name"], driver, receiver, resistors, capacitors, data["file"]))
@@ -168,16 +168,15 @@ def write_net(kit, data, net, corner_name, layer=None):
     return written
 
 
-def write_kit(kit_name, names=None, corners=None, data=None):
+def write_kit(kit, names=None, corners=None, data=None):
     """Write both SPEF forms of the nets at every corner; returns the number of files a corner."""
-    kit = Kit(kit_name)
-    data = checked_perunit(kit_name, data)
+    data = checked_perunit(kit, data)
     nets = pick_nets(data, names)
     counts = {}
     for corner_name in corners or kit.corners:
         counts[corner_name] = sum(len(write_net(kit, data, net, corner_name)) for net in nets)
         print(f"graze: wrote {counts[corner_name]} SPEF files of {len(nets)} nets in "
-              f"{spef_folder(kit_name, corner_name).relative_to(root())}/", flush=True)
+              f"{spef_folder(kit, corner_name).relative_to(root())}/", flush=True)
     return counts
 
 
@@ -230,10 +229,9 @@ def custom_net(data, layer_name, width_text, length_text):
     return net, layer
 
 
-def write_custom(kit_name, layer_name, width_text, length_text, data=None):
+def write_custom(kit, layer_name, width_text, length_text, data=None):
     """Both SPEF forms of one straight net at every corner of the kit; returns the net and its rows."""
-    kit = Kit(kit_name)
-    data = checked_perunit(kit_name, data)
+    data = checked_perunit(kit, data)
     net, layer = custom_net(data, layer_name, width_text, length_text)
     rows = []
     for corner_name, corner in kit.corners.items():
@@ -256,10 +254,11 @@ def _number(text, where):
     return value
 
 
-def _unit(words, table, where):
-    if len(words) != 3 or words[2].upper() not in table:
+def _unit(words, where):
+    base, names = SPEF_UNITS[words[0].upper()]
+    if len(words) != 3 or words[2].upper() not in names:
         raise SpefError(f"{where}: unreadable unit line {' '.join(words)!r}")
-    return _number(words[1], where) * table[words[2].upper()]
+    return _number(words[1], where) * factor(words[2], base, any_case=True)
 
 
 def read_spef(path):
@@ -280,8 +279,8 @@ def read_spef(path):
         keyword = words[0].upper()
 
         # header
-        if net is None and keyword in ("*C_UNIT", "*R_UNIT"):
-            units[keyword] = _unit(words, C_UNITS if keyword == "*C_UNIT" else R_UNITS, where)
+        if net is None and keyword in SPEF_UNITS:
+            units[keyword] = _unit(words, where)
             continue
         if net is None and keyword != "*D_NET":
             if not keyword.startswith("*"):
@@ -415,19 +414,18 @@ def source_problems(path, data):
     return []
 
 
-def check_totals(kit_name, names=None, data=None):
+def check_totals(kit, names=None, data=None):
     """Hold both SPEF forms of every net at every corner to the per-unit file and to the net's own totals."""
-    kit = Kit(kit_name)
-    data = checked_perunit(kit_name, data)
+    data = checked_perunit(kit, data)
     problems = []
     for corner_name in kit.corners:
         celsius = kit.corner(corner_name).temp
         for net in pick_nets(data, names):
             r_ohm, c_f = reference_totals(data, net, celsius)
-            for path in spef_paths(kit_name, corner_name, net["name"]):
+            for path in spef_paths(kit, corner_name, net["name"]):
                 lines = source_problems(path, data) or total_problems(path, net["name"], r_ohm, c_f)
-                problems += [f"{kit_name} {corner_name} {net['name']}: {line}" for line in lines]
-        print(f"graze: {kit_name} {corner_name} ({celsius:g} C): SPEF totals of {len(pick_nets(data, names))} nets "
+                problems += [f"{kit.name} {corner_name} {net['name']}: {line}" for line in lines]
+        print(f"graze: {kit.name} {corner_name} ({celsius:g} C): SPEF totals of {len(pick_nets(data, names))} nets "
               "checked", flush=True)
     return problems
 
@@ -448,12 +446,13 @@ def holds_cells(path, cells):
 def liberty_for(kit, corner_name):
     """The corner's merged library where it holds the driver and receiver, else the typical corner's."""
     cells = cells_of(kit)
-    for name in (corner_name, TYPICAL_CORNERS[kit.name]):
+    typical = kit.typical_corner()
+    for name in (corner_name, typical):
         path = root() / "build" / "lib" / kit.name / f"{name}.lib"
         if holds_cells(path, cells):
             return path
     raise KitError(f"neither build/lib/{kit.name}/{corner_name}.lib nor the typical "
-                   f"build/lib/{kit.name}/{TYPICAL_CORNERS[kit.name]}.lib holds {' and '.join(cells)}: "
+                   f"build/lib/{kit.name}/{typical}.lib holds {' and '.join(cells)}: "
                    f"run `graze merge {kit.name}` first")
 
 
@@ -478,25 +477,24 @@ def read_problems(log_text, net_names, files):
     return problems
 
 
-def read_corner(kit_name, corner_name, names=None, data=None):
+def read_corner(kit, corner_name, names=None, data=None):
     """Read every SPEF of the nets at one corner in one OpenSTA process; returns problem lines."""
-    data = checked_perunit(kit_name, data)
-    return read_nets(kit_name, corner_name, [net["name"] for net in pick_nets(data, names)])
+    data = checked_perunit(kit, data)
+    return read_nets(kit, corner_name, [net["name"] for net in pick_nets(data, names)])
 
 
-def read_nets(kit_name, corner_name, net_names):
+def read_nets(kit, corner_name, net_names):
     """Read both SPEF forms of the named nets at one corner in one OpenSTA process; returns problem lines."""
-    kit = Kit(kit_name)
-    folder = spef_folder(kit_name, corner_name)
+    folder = spef_folder(kit, corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     liberty = liberty_for(kit, corner_name)
 
     # list the files, failing on any that is missing
     rows, problems = [], []
     for name in net_names:
-        for form, path in zip(("ladder", "pi"), spef_paths(kit_name, corner_name, name)):
+        for form, path in zip(("ladder", "pi"), spef_paths(kit, corner_name, name)):
             if not path.exists():
-                problems.append(f"{path.relative_to(root())} is missing: run `graze spef {kit_name}` first")
+                problems.append(f"{path.relative_to(root())} is missing: run `graze spef {kit.name}` first")
             rows.append(f"{form} {path}")
     if problems:
         return problems
@@ -519,6 +517,6 @@ def read_nets(kit_name, corner_name, net_names):
     problems = read_problems(result.stdout + result.stderr, net_names, len(rows))
     if result.returncode != 0:
         problems.append(f"sta exited with {result.returncode}")
-    print(f"graze: {kit_name} {corner_name}: OpenSTA read {len(rows)} SPEF files against "
+    print(f"graze: {kit.name} {corner_name}: OpenSTA read {len(rows)} SPEF files against "
           f"{liberty.relative_to(root())}, {len(problems)} problems, log {log.relative_to(root())}", flush=True)
     return problems

@@ -5,7 +5,7 @@ import os
 import re
 from pathlib import Path
 
-from .kit import Kit, expand, root
+from .kit import expand, root
 
 _REFERENCE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.I)
 
@@ -67,24 +67,23 @@ def stamp_lines(kit, cells):
     return lines
 
 
-def stamp_path(kit_name):
-    return root() / "build" / "stamps" / f"{kit_name}.stamp"
+def stamp_path(kit):
+    return root() / "build" / "stamps" / f"{kit.name}.stamp"
 
 
-def write_stamp(kit_name, cells):
+def write_stamp(kit, cells):
     """Write build/stamps/KIT.stamp, touching it only when a kit file or PDK_ROOT has changed."""
-    kit = Kit(kit_name)
     for cell in cells:
         if cell not in kit.cells:
-            raise ValueError(f"{cell} is not a cell of kit {kit_name}")
+            raise ValueError(f"{cell} is not a cell of kit {kit.name}")
     text = "\n".join(stamp_lines(kit, cells)) + "\n"
-    path = stamp_path(kit_name)
+    path = stamp_path(kit)
     if path.exists() and path.read_text() == text:
-        print(f"graze: {kit_name} kit files unchanged ({len(text.splitlines()) - 1} files)", flush=True)
+        print(f"graze: {kit.name} kit files unchanged ({len(text.splitlines()) - 1} files)", flush=True)
         return False
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
     temporary.write_text(text)
     os.replace(temporary, path)
-    print(f"graze: {kit_name} kit files changed, wrote {path.relative_to(root())}", flush=True)
+    print(f"graze: {kit.name} kit files changed, wrote {path.relative_to(root())}", flush=True)
     return True

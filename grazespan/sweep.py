@@ -3,10 +3,11 @@
 import contextlib
 import datetime
 import math
+import time
 
 from . import arcs as arclib
 from . import records
-from .kit import Kit, root
+from .kit import root
 from .ngspice import Bench, NgspiceError, Point, run, run_record
 from .records import read_json, write_json
 
@@ -49,15 +50,15 @@ def slowest(candidates):
 
 
 def sweep_path(kit, corner, cell):
-    return root() / "build" / "sweeps" / kit / corner / f"{cell}.json"
+    return root() / "build" / "sweeps" / kit.name / corner / f"{cell}.json"
 
 
 def probe_path(kit, cell):
-    return root() / "build" / "sweeps" / kit / "probe" / f"{cell}.json"
+    return root() / "build" / "sweeps" / kit.name / "probe" / f"{cell}.json"
 
 
 def run_folder(kit, corner, cell, step):
-    return root() / "build" / "runs" / kit / corner / cell / step
+    return root() / "build" / "runs" / kit.name / corner / cell / step
 
 
 def failure_fields(error):
@@ -120,22 +121,24 @@ class Cell:
         return found
 
 
-def probe(kit_name, cell_name):
+def probe(kit, cell_name):
     """Find the largest useful load at the slow corner and write it; a failed probe leaves its record."""
-    command = f"graze probe {kit_name} {cell_name}"
-    with step(probe_path(kit_name, cell_name), command, kit=kit_name, cell=cell_name):
-        kit = Kit(kit_name)
+    command = f"graze probe {kit.name} {cell_name}"
+    target = probe_path(kit, cell_name)
+    with step(target, command, kit=kit.name, cell=cell_name):
         slow = next(name for name, corner in kit.corners.items() if corner.process == "ss")
-        base = {"kit": kit_name, "cell": cell_name, "corner": slow, "run": run_record(command)}
+        base = {"kit": kit.name, "cell": cell_name, "corner": slow, "run": run_record(command)}
         print(f"graze: probing {cell_name} at {slow} for its largest useful load", flush=True)
-        data = {**base, **_probe(kit, slow, cell_name)}
-        write_json(probe_path(kit_name, cell_name), data)
+        started = time.monotonic()
+        data = {**base, **_probe(Cell(kit, slow, cell_name), slow)}
+        write_json(target, data)
+        print(f"graze: probed {cell_name}: largest load {data['largest_load'] * 1e15:.4g} fF, done in "
+              f"{time.monotonic() - started:.0f} s", flush=True)
     return data
 
 
-def _probe(kit, slow, cell_name):
-    kit_name = kit.name
-    cell = Cell(kit, slow, cell_name)
+def _probe(cell, slow):
+    kit, cell_name = cell.kit, cell.name
     bench = cell.bench(slow)
     arc = cell.arcs[0]
 
@@ -146,7 +149,7 @@ def _probe(kit, slow, cell_name):
                 ident = f"p{len(points)}"
                 points.append(Point(ident, "arc", arc.related, arc.output, edge, PROBE_SLEW, load, arc.sense,
                                     dict(arc.states[0]), 10e-9))
-        results = run(bench, points, run_folder(kit_name, "probe", cell_name, "probe"), f"{cell_name} load probe")
+        results = run(bench, points, run_folder(kit, "probe", cell_name, "probe"), f"{cell_name} load probe")
         return points, results
 
     points, results = measure(PROBE_LOADS)
@@ -169,7 +172,7 @@ def _probe(kit, slow, cell_name):
     # reach the largest test net and its receiver on a path driver
     if cell_name in kit.config["path_drivers"]:
         receiver = kit.config["path_receiver"]
-        folder = run_folder(kit.name, "probe", cell_name, "receiver")
+        folder = run_folder(kit, "probe", cell_name, "receiver")
         path_load = kit.config["path_net_farads"] + receiver_capacitance(kit, receiver, folder)
         found["path_load"] = tidy(path_load)
         found["largest_load"] = tidy(max(useful, path_load))
@@ -201,19 +204,19 @@ def settle_rule(probe_data):
     return settle
 
 
-def load_probe(kit_name, cell_name):
+def load_probe(kit, cell_name):
     """The load probe of a cell; a missing, failed or garbled one fails naming its file."""
-    path = probe_path(kit_name, cell_name)
+    path = probe_path(kit, cell_name)
     if not path.exists():
         failure = records.read_failure(path)
         if failure:
             raise NgspiceError(f"the load probe of {cell_name} failed: {failure.get('reason')}",
                                failure.get("deck"), failure.get("log"))
-        raise NgspiceError(f"{path} is missing: run `graze probe {kit_name} {cell_name}` first")
+        raise NgspiceError(f"{path} is missing: run `graze probe {kit.name} {cell_name}` first")
     data = read_json(path)
     if data.get("status") != "complete":
         raise NgspiceError(f"{path} holds no complete probe (status {data.get('status')!r}): "
-                           f"run `graze probe {kit_name} {cell_name}` again")
+                           f"run `graze probe {kit.name} {cell_name}` again")
     return data
 
 
@@ -325,29 +328,27 @@ def centre_misses(grid, slews, loads):
     return misses, worst
 
 
-def characterise(kit_name, corner, cell_name):
+def characterise(kit, corner, cell_name):
     """Sweep one cell at one corner and write its results; a failed sweep leaves its record instead."""
-    command = f"graze sweep {kit_name} {corner} {cell_name}"
-    target = sweep_path(kit_name, corner, cell_name)
-    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
-        kit = Kit(kit_name)
+    command = f"graze sweep {kit.name} {corner} {cell_name}"
+    target = sweep_path(kit, corner, cell_name)
+    with step(target, command, kit=kit.name, corner=corner, cell=cell_name):
         corner_data = kit.corner(corner)
-        base = {"kit": kit_name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd,
+        base = {"kit": kit.name, "corner": corner, "cell": cell_name, "vdd": corner_data.vdd,
                 "temp": corner_data.temp, "process": corner_data.process, "extrapolated": kit.extrapolated(corner),
                 "run": run_record(command)}
-        probe_data = load_probe(kit_name, cell_name)
-        data = {**base, **_sweep(kit, corner, cell_name, probe_data)}
+        probe_data = load_probe(kit, cell_name)
+        data = {**base, **_sweep(Cell(kit, corner, cell_name), corner, probe_data)}
         write_json(target, data)
     return data
 
 
-def _sweep(kit, corner, cell_name, probe_data):
-    kit_name = kit.name
-    cell = Cell(kit, corner, cell_name)
+def _sweep(cell, corner, probe_data):
+    kit_name, cell_name = cell.kit.name, cell.name
     bench = cell.bench(corner)
     settle = settle_rule(probe_data)
     slews, loads = indexes(probe_data)
-    folder = run_folder(kit_name, corner, cell_name, "sweep")
+    folder = run_folder(cell.kit, corner, cell_name, "sweep")
 
     # measure pin capacitance, then sweep the first grid
     print(f"graze: {kit_name} {corner} {cell_name}: pin capacitance and a {len(slews)}x{len(loads)} grid "
@@ -394,8 +395,8 @@ def _sweep(kit, corner, cell_name, probe_data):
             "refinement": history, "runs": grid.runs, "points": len(grid.values)}
 
 
-def load_sweep(kit_name, corner, cell_name):
-    return read_json(sweep_path(kit_name, corner, cell_name))
+def load_sweep(kit, corner, cell_name):
+    return read_json(sweep_path(kit, corner, cell_name))
 
 
 def is_on_axis(value, axis, share=0.02):

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from .kit import Kit, KitError, expand, root
 from . import wires
+from .kit import KitError, expand
+from .units import is_number
 
 LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 ITF_FOLDER = "$PDK_ROOT/ihp-sg13g2/libs.tech"
@@ -242,7 +243,7 @@ def metal_tc(kit):
     if unknown or missing:
         raise KitError(f"{where} [metal_tc]: unknown keys {unknown}, missing keys {missing}")
     reference = record["reference_celsius"]
-    if isinstance(reference, bool) or not isinstance(reference, (int, float)) or not -100 < reference < 200:
+    if not is_number(reference) or not -100 < reference < 200:
         raise KitError(f"{where} [metal_tc]: reference_celsius {reference!r} is not a temperature in C")
     document = f"{record['title']} {record['revision']}"
     result = {}
@@ -251,7 +252,7 @@ def metal_tc(kit):
         if not isinstance(layer, dict) or set(layer) != LAYER_TC_KEYS:
             raise KitError(f"{where} [metal_tc.{name}] needs exactly {', '.join(sorted(LAYER_TC_KEYS))}")
         ppm = layer["tc1_ppm_per_k"]
-        if isinstance(ppm, bool) or not isinstance(ppm, (int, float)) or not 0 < ppm < 10000:
+        if not is_number(ppm) or not 0 < ppm < 10000:
             raise KitError(f"{where} [metal_tc.{name}]: tc1_ppm_per_k {ppm!r} is not a coefficient in ppm/K")
         result[name] = {
             "tc1": ppm / 1e6, "tc2": 0.0, "reference_celsius": float(reference), "tc_page": layer["page"],
@@ -377,8 +378,7 @@ def net_name(layer, multiple, length):
     return f"{layer}_w{multiple}_{length:g}um"
 
 
-def perunit_from_lef(kit_name):
-    kit = Kit(kit_name)
+def perunit_from_lef(kit):
     if kit.name != "sg13g2":
         raise KitError(f"kit {kit.name} has no technology LEF reader here: the LEF path serves sg13g2 only")
     names = list(kit.config["metal_layers"])
@@ -415,9 +415,9 @@ def perunit_from_lef(kit_name):
             "layers": layers, "nets": nets}
 
 
-def write_perunit_lef(kit_name):
-    data = perunit_from_lef(kit_name)
-    return wires.write_perunit(kit_name, data), data
+def write_perunit_lef(kit):
+    data = perunit_from_lef(kit)
+    return wires.write_perunit(kit, data), data
 
 
 def print_table(data):

@@ -1,57 +1,51 @@
 # Wire per-unit figures
 
-import hashlib
-import json
 import math
-import os
 import re
 
 from .kit import root
-
-UNITS = {"aF": 1e-18, "fF": 1e-15, "pF": 1e-12, "F": 1.0}
+from .records import ReportError, read_json_digest, write_json
+from .units import factor, is_number
 
 
 def per_unit_capacitance(layer, value, unit):
     """Capacitance per um of a layer in farads, from a figure in the given unit."""
-    if unit not in UNITS:
-        raise ValueError(f"{layer}: unknown capacitance unit {unit!r}")
-    return value * UNITS[unit]
+    try:
+        scale = factor(unit, "F")
+    except ValueError:
+        raise ValueError(f"{layer}: unknown capacitance unit {unit!r}") from None
+    return value * scale
 
 
-def perunit_path(kit_name):
-    return root() / "build" / "wires" / kit_name / "perunit.json"
+def perunit_path(kit):
+    return root() / "build" / "wires" / kit.name / "perunit.json"
 
 
 class PerUnitError(ValueError):
     pass
 
 
-def load_perunit(kit_name):
+def load_perunit(kit):
     """The kit's per-unit figures, held to their form, with the file's path and SHA-256 under "file"."""
-    path = perunit_path(kit_name)
+    path = perunit_path(kit)
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: run `make wires` first")
-    content = path.read_bytes()
     try:
-        data = json.loads(content)
-    except json.JSONDecodeError as error:
-        raise PerUnitError(f"{path}, line {error.lineno}: not JSON: {error.msg}") from None
-    except UnicodeDecodeError as error:
-        raise PerUnitError(f"{path}: not UTF-8: {error.reason}") from None
+        data, digest = read_json_digest(path)
+    except ReportError as error:
+        raise PerUnitError(str(error)) from None
     check_perunit(data, path)
-    data["file"] = {"path": str(path), "sha256": hashlib.sha256(content).hexdigest()}
+    data["file"] = {"path": str(path), "sha256": digest}
     return data
 
 
-def write_perunit(kit_name, data):
+def write_perunit(kit, data):
     """Write a kit's per-unit figures after holding them to their form, replacing the old file at once."""
-    target = perunit_path(kit_name)
+    target = perunit_path(kit)
     check_perunit(data, target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_suffix(".json.partial")
-    partial.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
-    os.replace(partial, target)
-    return target
+
+    # keep the written order of the keys, because every SPEF names the file's SHA-256
+    return write_json(target, data, sort_keys=False, allow_nan=False)
 
 
 # form of perunit.json
@@ -67,10 +61,8 @@ NET_FIGURES = {"width_um": "positive", "length_um": "positive", "r_ohm": "positi
 
 def figure_fault(key, value, rule):
     """Why a figure breaks its rule, or None."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        return "is not a number"
-    if not math.isfinite(value):
-        return "is not finite"
+    if not is_number(value):
+        return "is not finite" if isinstance(value, float) else "is not a number"
     if rule == "positive" and value <= 0:
         return "is not above zero"
     if rule == "end" and value < (R0_FLOOR_OHM if key == "r0_ohm" else 0.0):

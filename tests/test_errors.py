@@ -67,7 +67,7 @@ def test_merge_names_source_and_line(tmp_path):
     shutil.copy(CASES / "library_garbled.lib", source)
     target = tmp_path / "merged.lib"
     with pytest.raises(LibertyError) as error:
-        liberty.merge("sky130", "tt_025C_1v80", [source], target)
+        liberty.merge(Kit("sky130"), "tt_025C_1v80", [source], target)
     assert str(error.value).startswith(f"{source}, line 7: "), str(error.value)
     assert not target.exists()
 
@@ -210,7 +210,7 @@ def test_merge_reads_every_cell(tmp_path, garble):
     sources[0].write_text(text)
     target = tmp_path / "merged.lib"
     with pytest.raises(LibertyError) as error:
-        liberty.merge("sky130", "tt_025C_1v80", sources, target)
+        liberty.merge(Kit("sky130"), "tt_025C_1v80", sources, target)
     assert str(error.value).startswith(f"{sources[0]}, line {line}: {says}"), str(error.value)
     assert not target.exists()
 
@@ -220,7 +220,7 @@ def test_merge_of_clean_cells_passes(tmp_path):
     sources = [tmp_path / f"{cell}.lib" for cell in MERGED_CELLS]
     for source in sources:
         shutil.copy(INSTALLED / source.name, source)
-    target = liberty.merge("sky130", "tt_025C_1v80", sources, tmp_path / "merged.lib")
+    target = liberty.merge(Kit("sky130"), "tt_025C_1v80", sources, tmp_path / "merged.lib")
     text = target.read_text()
     libparse.check_values(libparse.parse(text, source=target), text, source=target)
     assert sorted(cell.args[0] for cell in libparse.read_library(target).all("cell")) == list(MERGED_CELLS)
@@ -232,7 +232,7 @@ def test_merge_refuses_a_cell_twice(tmp_path):
     for source in sources:
         shutil.copy(INSTALLED / f"{MERGED_CELLS[0]}.lib", source)
     with pytest.raises(ValueError, match=f"^{sources[1]}: cell {MERGED_CELLS[0]} is also defined in {sources[0]}$"):
-        liberty.merge("sky130", "tt_025C_1v80", sources, tmp_path / "merged.lib")
+        liberty.merge(Kit("sky130"), "tt_025C_1v80", sources, tmp_path / "merged.lib")
 
 
 def test_merge_refuses_a_stray_brace(tmp_path):
@@ -241,7 +241,7 @@ def test_merge_refuses_a_stray_brace(tmp_path):
     text = (INSTALLED / source.name).read_text()
     source.write_text(text + "}\n")
     with pytest.raises(LibertyError, match=f"^{source}, line {text.count(chr(10)) + 1}: a closing brace without"):
-        liberty.merge("sky130", "tt_025C_1v80", [source], tmp_path / "merged.lib")
+        liberty.merge(Kit("sky130"), "tt_025C_1v80", [source], tmp_path / "merged.lib")
 
 
 # a reversed qualified range and a truncated fit
@@ -283,7 +283,7 @@ def test_merge_of_one_cell_with_another_header_names_its_line(tmp_path):
     assert "nom_temperature : 25" in text
     source.write_text(text.replace("nom_temperature : 25", "nom_temperature : 26", 1))
     with pytest.raises(ValueError) as error:
-        liberty.merge("sky130", "tt_025C_1v80", [source], tmp_path / "merged.lib")
+        liberty.merge(Kit("sky130"), "tt_025C_1v80", [source], tmp_path / "merged.lib")
     message = str(error.value)
     assert message.startswith(f"{source}, line ") and "nom_temperature : 26" in message, message
     assert message.count(str(source)) == 1, message

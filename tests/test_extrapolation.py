@@ -33,8 +33,8 @@ def test_flag_at_minus_55_and_150_only(tmp_path, kit_name):
     kit = Kit(kit_name)
     for corner in FLAGGED[kit_name] + PLAIN[kit_name]:
         print(f"extrapolation: {kit_name} {corner}, per-cell and merged files")
-        cell = write_cell(kit_name, corner, CELLS[kit_name], sweep(kit_name, corner), tmp_path / corner / "cell.lib")
-        merged = merge(kit_name, corner, [cell], tmp_path / f"{corner}.lib")
+        cell = write_cell(kit, corner, CELLS[kit_name], sweep(kit_name, corner), tmp_path / corner / "cell.lib")
+        merged = merge(kit, corner, [cell], tmp_path / f"{corner}.lib")
         for path in (cell, merged):
             assert check_extrapolation_flag(path, kit, corner) is (corner in FLAGGED[kit_name])
 
@@ -48,7 +48,7 @@ def test_qualified_edges():
 def test_missing_flag_fails(tmp_path):
     print("extrapolation: a -55 C file whose flag was removed")
     kit = Kit("sg13g2")
-    path = write_cell("sg13g2", "typ_1p20V_m55C", "sg13g2_inv_4", sweep("sg13g2", "typ_1p20V_m55C"),
+    path = write_cell(Kit("sg13g2"), "typ_1p20V_m55C", "sg13g2_inv_4", sweep("sg13g2", "typ_1p20V_m55C"),
                       tmp_path / "cell.lib")
     text = path.read_text()
     path.write_text("\n".join(line for line in text.splitlines() if "model extrapolation" not in line) + "\n")
@@ -59,7 +59,7 @@ def test_missing_flag_fails(tmp_path):
 def test_flag_at_a_qualified_corner_fails(tmp_path):
     print("extrapolation: a -40 C file that carries the flag of -55 C")
     kit = Kit("sg13g2")
-    path = write_cell("sg13g2", "typ_1p20V_m55C", "sg13g2_inv_4", sweep("sg13g2", "typ_1p20V_m55C"),
+    path = write_cell(Kit("sg13g2"), "typ_1p20V_m55C", "sg13g2_inv_4", sweep("sg13g2", "typ_1p20V_m55C"),
                       tmp_path / "cell.lib")
     with pytest.raises(ValueError, match="flags a model extrapolation"):
         check_extrapolation_flag(path, kit, "typ_1p20V_m40C")

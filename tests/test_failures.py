@@ -6,6 +6,7 @@ import pytest
 
 from grazespan import cli, fit, records, sweep
 from grazespan.checks import unseen
+from grazespan.kit import Kit
 from grazespan.ngspice import NgspiceError
 
 JOB = ("sg13g2", "typ_1p20V_25C", "sg13g2_inv_4")
@@ -22,6 +23,10 @@ def write(path, data):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data))
     return path
+
+
+def with_kit(job):
+    return (Kit(job[0]), *job[1:])
 
 
 def killed(*args, **kwargs):
@@ -51,7 +56,7 @@ def assert_failed(target, capsys, reason="ngspice exited with -15"):
 # each step: a failure leaves no target and a record, a later success clears the record
 
 def test_probe(root, monkeypatch, capsys):
-    target = write(sweep.probe_path("sg13g2", "sg13g2_inv_4"), {"status": "complete", "old": True})
+    target = write(sweep.probe_path(Kit("sg13g2"), "sg13g2_inv_4"), {"status": "complete", "old": True})
     monkeypatch.setattr(sweep, "_probe", killed)
     assert cli.main(["probe", "sg13g2", "sg13g2_inv_4"]) == 1
     record = assert_failed(target, capsys)
@@ -61,15 +66,16 @@ def test_probe(root, monkeypatch, capsys):
     assert cli.main(["sweep", *JOB]) == 1
     assert "the load probe of sg13g2_inv_4 failed: ngspice exited with -15" in capsys.readouterr().err
 
-    monkeypatch.setattr(sweep, "_probe", lambda *args: {"status": "complete", "useful_load": 1e-13})
+    monkeypatch.setattr(sweep, "_probe", lambda *args: {"status": "complete", "useful_load": 1e-13,
+                                                              "largest_load": 1e-13})
     assert cli.main(["probe", "sg13g2", "sg13g2_inv_4"]) == 0
     assert json.loads(target.read_text())["status"] == "complete"
     assert records.read_failure(target) is None
 
 
 def test_sweep(root, monkeypatch, capsys):
-    write(sweep.probe_path("sg13g2", "sg13g2_inv_4"), {"status": "complete"})
-    target = write(sweep.sweep_path(*JOB), {"status": "complete", "old": True})
+    write(sweep.probe_path(Kit("sg13g2"), "sg13g2_inv_4"), {"status": "complete"})
+    target = write(sweep.sweep_path(*with_kit(JOB)), {"status": "complete", "old": True})
     monkeypatch.setattr(sweep, "_sweep", killed)
     assert cli.main(["sweep", *JOB]) == 1
     assert_failed(target, capsys)
@@ -83,10 +89,10 @@ def test_sweep(root, monkeypatch, capsys):
 
 
 def test_sweep_refuses_garbled_probe(root, capsys):
-    write(sweep.probe_path("sg13g2", "sg13g2_inv_4"), {"status": "complete"})
-    sweep.probe_path("sg13g2", "sg13g2_inv_4").write_text('{"status": "comp')
+    write(sweep.probe_path(Kit("sg13g2"), "sg13g2_inv_4"), {"status": "complete"})
+    sweep.probe_path(Kit("sg13g2"), "sg13g2_inv_4").write_text('{"status": "comp')
     assert cli.main(["sweep", *JOB]) == 1
-    assert_failed(sweep.sweep_path(*JOB), capsys, reason="is not valid JSON")
+    assert_failed(sweep.sweep_path(*with_kit(JOB)), capsys, reason="is not valid JSON")
 
 
 def test_liberty(root, capsys):
@@ -97,33 +103,33 @@ def test_liberty(root, capsys):
     # no sweep result fails; a garbled one too
     assert cli.main(["liberty", *JOB]) == 1
     assert_failed(target, capsys, reason="is missing")
-    write(sweep.sweep_path(*JOB), {}).write_text("{")
+    write(sweep.sweep_path(*with_kit(JOB)), {}).write_text("{")
     assert cli.main(["liberty", *JOB]) == 1
     assert_failed(target, capsys, reason="is not valid JSON")
 
     # a left-out sweep gets no Liberty, which is a result
-    write(sweep.sweep_path(*JOB), {"status": "refinement_failed", "reason": "3 centres miss"})
+    write(sweep.sweep_path(*with_kit(JOB)), {"status": "refinement_failed", "reason": "3 centres miss"})
     assert cli.main(["liberty", *JOB]) == 0
     assert not target.exists() and records.read_failure(target) is None
 
 
 def test_unseen(root, monkeypatch, capsys):
-    target = write(unseen.result_path(*JOB), {"status": "pass", "old": True})
-    write(sweep.sweep_path(*JOB), {"status": "complete"})
+    target = write(unseen.result_path(*with_kit(JOB)), {"status": "pass", "old": True})
+    write(sweep.sweep_path(*with_kit(JOB)), {"status": "complete"})
     monkeypatch.setattr(unseen, "check", killed)
     assert cli.main(["unseen", *JOB]) == 1
     assert_failed(target, capsys)
 
     # a left-out sweep is recorded as not run, which is a result
-    write(sweep.sweep_path(*JOB), {"status": "refinement_failed", "reason": "3 centres miss"})
+    write(sweep.sweep_path(*with_kit(JOB)), {"status": "refinement_failed", "reason": "3 centres miss"})
     assert cli.main(["unseen", *JOB]) == 0
     assert json.loads(target.read_text())["status"] == "not_run"
     assert records.read_failure(target) is None
 
 
 def test_fit(root, monkeypatch, capsys):
-    target = write(fit.fit_path(*JOB), {"status": "complete", "old": True})
-    write(unseen.result_path(*JOB), {"status": "pass"})
+    target = write(fit.fit_path(*with_kit(JOB)), {"status": "complete", "old": True})
+    write(unseen.result_path(*with_kit(JOB)), {"status": "pass"})
     monkeypatch.setattr(fit, "fit_cell", killed)
     assert cli.main(["fit", *JOB]) == 1
     assert_failed(target, capsys)
@@ -144,8 +150,8 @@ def test_fit(root, monkeypatch, capsys):
 
 
 def test_fit_of_left_out_tables_is_a_result(root, monkeypatch, capsys):
-    target = fit.fit_path(*JOB)
-    write(unseen.result_path(*JOB), {"status": "fail"})
+    target = fit.fit_path(*with_kit(JOB))
+    write(unseen.result_path(*with_kit(JOB)), {"status": "fail"})
     monkeypatch.setattr(fit, "fit_cell", killed)
     assert cli.main(["fit", *JOB]) == 0
     assert json.loads(target.read_text())["status"] == "not_run"

@@ -97,7 +97,6 @@ def test_fit_record(states, monkeypatch, tmp_path):
     sweep = {"status": "complete", "slews": [1e-11, 1e-9], "loads": loads,
              "arcs": [{"tables": {"rise_transition": transitions, "fall_transition": transitions}}],
              "capacitance": {"B1": {"rise": CIN, "fall": CIN}}}
-    monkeypatch.setattr(fit, "Kit", StubKit)
     monkeypatch.setattr(fit, "Cell", lambda kit, corner, name: StubCell(kit, corner, name, states))
     monkeypatch.setattr(fit, "load_sweep", lambda *args: sweep)
     monkeypatch.setattr(fit, "load_probe", lambda *args: {})
@@ -108,7 +107,7 @@ def test_fit_record(states, monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "run_record", lambda command: {"command": command})
     monkeypatch.setattr(fit, "fit_path", lambda *args: tmp_path / "fit.json")
     print(f"fitting the stubbed a21oi B1 arc in states {states}")
-    data = fit.fit_cell("nokit", "tt", "nokit_a21oi")
+    data = fit.fit_cell(StubKit("nokit"), "tt", "nokit_a21oi")
     assert json.loads((tmp_path / "fit.json").read_text()) == json.loads(json.dumps(data))
 
     # the slower state drives 6000 ohm, and its width is the smaller: rise 0.857 um, fall 1 um

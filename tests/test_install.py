@@ -9,6 +9,7 @@ from grazespan.checks import install
 from grazespan.checks.install import LISTED, decide
 from grazespan.checks.pending import check_file
 from grazespan.checks.unseen import result_path
+from grazespan.kit import Kit, kit_names
 from grazespan.sweep import probe_path, sweep_path
 
 FAILED = {"status": "failed", "reason": "ngspice exited with 1", "deck": "build/runs/x/deck.sp",
@@ -68,8 +69,16 @@ def fail(target, reason, deck=None, log=None):
     records.write_failure(target, {"status": "failed", "reason": reason, "deck": deck, "log": log})
 
 
+def every_kit():
+    return [Kit(name) for name in kit_names()]
+
+
+def with_kit(job):
+    return (Kit(job[0]), *job[1:])
+
+
 def judged(job):
-    return install.judge(*job, install.pending_rows())
+    return install.judge(*with_kit(job), install.pending_rows(every_kit()))
 
 
 def test_neither_target_nor_record_is_not_built(project, monkeypatch):
@@ -81,7 +90,7 @@ def test_neither_target_nor_record_is_not_built(project, monkeypatch):
 
 def test_probe_failure_fails_every_corner(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
-    fail(probe_path("sg13g2", "sg13g2_inv_4"), "ngspice exited with -15", "build/runs/p/deck.sp",
+    fail(probe_path(Kit("sg13g2"), "sg13g2_inv_4"), "ngspice exited with -15", "build/runs/p/deck.sp",
          "build/runs/p/deck.log")
     for job in (JOB, OTHER_CORNER):
         decision = judged(job)
@@ -98,13 +107,14 @@ def test_probe_failure_fails_every_corner(project, monkeypatch):
 ])
 def test_earliest_failed_step_is_reported(project, monkeypatch, failed_steps, reported):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
-    targets = {"sweep": sweep_path(*JOB), "liberty": project / "build" / "lib" / "sg13g2" / JOB[1] / f"{JOB[2]}.lib",
-               "fit": install.fit_result_path(*JOB)}
+    targets = {"sweep": sweep_path(*with_kit(JOB)),
+               "liberty": project / "build" / "lib" / "sg13g2" / JOB[1] / f"{JOB[2]}.lib",
+               "fit": install.fit_result_path(*with_kit(JOB))}
 
     # complete results of an earlier run stay behind the failure
-    write(sweep_path(*JOB), COMPLETE)
-    write(result_path(*JOB), PASS)
-    write(install.fit_result_path(*JOB), FIT)
+    write(sweep_path(*with_kit(JOB)), COMPLETE)
+    write(result_path(*with_kit(JOB)), PASS)
+    write(install.fit_result_path(*with_kit(JOB)), FIT)
     for step in failed_steps:
         fail(targets[step], f"{step} stopped")
     decision = judged(JOB)
@@ -114,8 +124,9 @@ def test_earliest_failed_step_is_reported(project, monkeypatch, failed_steps, re
 
 def test_misses_lists_failures_on_one_line(project, monkeypatch, capsys):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
-    fail(sweep_path(*JOB), "ngspice exited with -15\nsecond line", "build/runs/x/deck.sp", "build/runs/x/deck.log")
-    write(sweep_path(*OTHER_CORNER), {"status": "refinement_failed", "reason": "3 centres miss"})
+    fail(sweep_path(*with_kit(JOB)), "ngspice exited with -15\nsecond line", "build/runs/x/deck.sp",
+         "build/runs/x/deck.log")
+    write(sweep_path(*with_kit(OTHER_CORNER)), {"status": "refinement_failed", "reason": "3 centres miss"})
     print("jobs with a sweep result or a failed sweep:", install.built_jobs())
     assert install.built_jobs() == sorted([JOB, OTHER_CORNER])
 
@@ -130,7 +141,7 @@ def test_misses_lists_failures_on_one_line(project, monkeypatch, capsys):
         "sg13g2:liberty:sg13g2_inv_4/typ_1p20V_25C/present  left out, failed in the sweep: ngspice exited with -15 "
         "second line (deck build/runs/x/deck.sp, log build/runs/x/deck.log)",
     ]
-    check_file(project / "signoff" / "pending")
+    check_file(project / "signoff" / "pending", every_kit())
 
 
 def test_install_of_failed_cell_fails(project, monkeypatch):
@@ -138,6 +149,6 @@ def test_install_of_failed_cell_fails(project, monkeypatch):
     installed = project / "lib" / "sg13g2" / JOB[1] / f"{JOB[2]}.lib"
     installed.parent.mkdir(parents=True)
     installed.write_text("/* an earlier install */\n")
-    fail(sweep_path(*JOB), "ngspice exited with -15")
+    fail(sweep_path(*with_kit(JOB)), "ngspice exited with -15")
     assert cli.main(["install", *JOB]) == 1
     assert not installed.exists()

@@ -9,9 +9,10 @@ import numpy
 import pytest
 
 from grazespan.checks.inversion import STEPS, STORED, GateError, bound_mv, gate, pending_line, recheck
-from grazespan.inversion import (FIGURE, ScalingError, analyse, change_per_100k, check_result, crossing, find_brackets,
-                                 kit_pair, kit_table_delay, load_result, pattern_of, read_result, slowest_arc,
-                                 write_plot, write_report)
+from grazespan.inversion import (FIGURE, ScalingError, analyse, check_result, crossing, find_brackets, kit_pair,
+                                 kit_table_delay, load_result, pattern_of, read_result, slowest_arc)
+from grazespan.inversion_report import change_per_100k, write_plot, write_report
+from grazespan.kit import Kit
 from grazespan.records import ReportError
 
 from cases.scaling_cases import gated
@@ -21,6 +22,12 @@ INV_1 = CASES / "scaling_sky130_inv_1.json"
 NAND2_1 = CASES / "scaling_sky130_nand2_1.json"
 INV_4 = CASES / "scaling_sg13g2_inv_4.json"
 PS = 1e-12
+KITS = {name: Kit(name) for name in ("sky130", "sg13g2")}
+SKY130, SG13G2 = KITS["sky130"], KITS["sg13g2"]
+
+
+def kit_of(data):
+    return KITS[data["kit"]]
 
 
 def case(path):
@@ -66,7 +73,7 @@ def test_crossing_off_the_grid(values, expected):
 
 
 def test_crossing_in_the_last_interval_of_a_case():
-    result = analyse(read_result(INV_1))
+    result = analyse(read_result(INV_1, SKY130), SKY130)
     cell = figure(result, FIGURE)
     (high, high_tc), (low, low_tc) = cell["curve"][-2:]
     expected = high + high_tc * (low - high) / (high_tc - low_tc)
@@ -118,7 +125,7 @@ def test_zero_on_the_grid_is_one_inversion(values, zero):
 
 
 def test_two_sign_changes_in_a_case():
-    result = analyse(read_result(NAND2_1))
+    result = analyse(read_result(NAND2_1, SKY130), SKY130)
     cell = figure(result, FIGURE)
     print(f"nand2_1 figure: inversions at {[round(item['inversion_vdd'], 4) for item in cell['brackets']]} V")
     assert cell["pattern"] == "several_inversions"
@@ -126,7 +133,7 @@ def test_two_sign_changes_in_a_case():
 
 
 def test_one_sign_in_a_case():
-    cell = figure(analyse(read_result(INV_4)), FIGURE)
+    cell = figure(analyse(read_result(INV_4, SG13G2), SG13G2), FIGURE)
     print(f"inv_4 figure: {cell['pattern']}, {cell['sign']}")
     assert (cell["pattern"], cell["sign"], cell["brackets"]) == ("one_sign", "positive", [])
 
@@ -134,11 +141,11 @@ def test_one_sign_in_a_case():
 # No-switch points
 
 def test_no_switch_gives_no_tc():
-    data = read_result(INV_1)
+    data = read_result(INV_1, SKY130)
     rise = next(entry for entry in data["arcs"] if entry["edge"] == "rise")
     statuses = {(point["temp"], point["vdd"]): point["status"] for point in rise["points"]}
     assert statuses[-40.0, 0.6] == "no_switch" and statuses[125.0, 0.6] == "switch"
-    result = analyse(data)
+    result = analyse(data, kit_of(data))
     curve = figure(result, "A-Y/negative_unate/rise")["curve"]
     fall = figure(result, "A-Y/negative_unate/fall")["curve"]
     print(f"rise TC at {[vdd for vdd, _ in curve]} V, fall TC at {[vdd for vdd, _ in fall]} V")
@@ -149,10 +156,10 @@ def test_no_switch_gives_no_tc():
 
 
 def test_tc_is_the_delay_difference_over_165_kelvin():
-    data = read_result(INV_1)
+    data = read_result(INV_1, SKY130)
     fall = next(entry for entry in data["arcs"] if entry["edge"] == "fall")
     delay = {(point["temp"], point["vdd"]): point.get("delay_s") for point in fall["points"]}
-    curve = dict(figure(analyse(data), "A-Y/negative_unate/fall")["curve"])
+    curve = dict(figure(analyse(data, kit_of(data)), "A-Y/negative_unate/fall")["curve"])
     print(f"fall TC at 0.8 V: {curve[0.8] / PS:+.4f} ps/K")
     assert curve[0.8] == pytest.approx((delay[125.0, 0.8] - delay[-40.0, 0.8]) / 165.0, rel=1e-12, abs=0)
 
@@ -160,23 +167,23 @@ def test_tc_is_the_delay_difference_over_165_kelvin():
 # Missing or garbled results
 
 def test_missing_result_fails():
-    print("loading the scaling result of nokit")
+    print("loading the scaling result of nokit_inv_1, which has none")
     with pytest.raises(ScalingError, match="missing"):
-        load_result("nokit", "sky130_fd_sc_hd__inv_1")
+        load_result(SKY130, "nokit_inv_1")
     with pytest.raises(ScalingError, match="missing"):
-        read_result(CASES / "scaling_nokit_inv_1.json")
+        read_result(CASES / "scaling_nokit_inv_1.json", SKY130)
 
 
 def test_garbled_json_fails():
     print(f"reading {CASES / 'scaling_garbled.json'}")
     with pytest.raises(ReportError, match="not valid JSON"):
-        read_result(CASES / "scaling_garbled.json")
+        read_result(CASES / "scaling_garbled.json", SKY130)
 
 
 def test_delay_with_no_switch_fails():
     print(f"reading {CASES / 'scaling_delay_no_switch.json'}")
     with pytest.raises(ScalingError, match="no_switch yet has a delay"):
-        read_result(CASES / "scaling_delay_no_switch.json")
+        read_result(CASES / "scaling_delay_no_switch.json", SKY130)
 
 
 def _drop_run(data):
@@ -256,13 +263,13 @@ def test_garbled_result_fails(spoil, message):
     spoil(data)
     print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
     with pytest.raises(ReportError, match=message):
-        check_result(data, "spoilt case")
+        check_result(data, kit_of(data), "spoilt case")
 
 
 def test_failed_run_is_a_result():
     data = {"kit": "sky130", "cell": "sky130_fd_sc_hd__inv_1", "status": "failed", "reason": "ngspice ended",
             "deck": None, "log": "build/runs/sky130/scaling/sky130_fd_sc_hd__inv_1/run.log"}
-    result = analyse(data)
+    result = analyse(data, kit_of(data))
     print(f"failed run: {result['status']}, {result['reason']}")
     assert result["status"] == "failed" and result["figures"] == []
 
@@ -312,14 +319,15 @@ def two_arcs(first, second, top=1.0):
 ])
 def test_slowest_arc(first, second, expected):
     data = two_arcs(first, second)
-    chosen = slowest_arc(check_result(data))
+    chosen = slowest_arc(check_result(data, kit_of(data)))
     print(f"A-Y {first}, B-Y {second}: slowest {chosen['arc']}")
     assert chosen["arc"] == expected
-    assert figure(analyse(data), FIGURE)["keys"] == [f"{expected}/negative_unate/{edge}" for edge in ("rise", "fall")]
+    keys = figure(analyse(data, kit_of(data)), FIGURE)["keys"]
+    assert keys == [f"{expected}/negative_unate/{edge}" for edge in ("rise", "fall")]
 
 
 def test_slowest_arc_of_a_case():
-    data = read_result(NAND2_1)
+    data = read_result(NAND2_1, SKY130)
     chosen = slowest_arc(data)
     print(f"nand2_1: slowest {chosen['arc']} at {chosen['mean_delay_s'] / PS:.2f} ps")
     assert chosen["arc"] == "B-Y"
@@ -334,7 +342,7 @@ def test_slowest_arc_must_switch_at_nominal():
     fall["points"].append({"temp": 27.0, "vdd": 1.0, "status": "no_switch", "input_slew_s": 50e-12, "repeats": 0})
     print("A-Y fall does not switch at the nominal supply and 27 C")
     with pytest.raises(ScalingError, match="does not switch"):
-        slowest_arc(check_result(data))
+        slowest_arc(check_result(data, kit_of(data)))
 
 
 # Inversion gate
@@ -389,7 +397,7 @@ def test_gate_midpoint_interpolation_at_the_bound(bound, offset_mv, expected, ha
     assert abs(record["difference_mv"]) == pytest.approx(bound + offset_mv, abs=0.2)
     assert record["result"] == expected
     if expected == "miss":
-        line = pending_line("sky130", "sky130_fd_sc_hd__inv_1", record)
+        line = pending_line(SKY130, "sky130_fd_sc_hd__inv_1", record)
         print(line)
         assert line.startswith("sky130:scaling:sky130_fd_sc_hd__inv_1  ")
         assert f"{abs(record['difference_mv']):.1f} mV off" in line
@@ -449,7 +457,7 @@ def test_gate_fails_without_a_number(label, tc_at):
     print(f"tc_at {label}: {record['result']}, {record['reason']}")
     assert record["result"] == "fail"
     assert record["reason"] and record["bisected_v"] is None and record["difference_mv"] is None
-    assert pending_line("sky130", "sky130_fd_sc_hd__inv_1", record).startswith(
+    assert pending_line(SKY130, "sky130_fd_sc_hd__inv_1", record).startswith(
         "sky130:scaling:sky130_fd_sc_hd__inv_1  inversion gate failed: ")
 
 
@@ -496,8 +504,8 @@ def failed_result():
 
 
 def test_report_and_plot(tmp_path):
-    results = [read_result(INV_1), read_result(NAND2_1), read_result(INV_4), failed_result()]
-    path = write_report(["sky130", "sg13g2"], results, tmp_path / "inversion.md")
+    results = [read_result(INV_1, SKY130), read_result(NAND2_1, SKY130), read_result(INV_4, SG13G2), failed_result()]
+    path = write_report([SKY130, SG13G2], results, tmp_path / "inversion.md")
     text = path.read_text()
     print(text)
     sky130 = text.split("## sky130")[1].split("## sg13g2")[0]
@@ -519,7 +527,7 @@ def test_report_and_plot(tmp_path):
     assert rows[-1].endswith("| 0.650 V | 0.650 V | 0.600 V | 0.600 V | 0.600 V |")
 
     for kit_name in ("sky130", "sg13g2"):
-        plot = write_plot(kit_name, results, tmp_path / f"{kit_name}_inversion.png")
+        plot = write_plot(KITS[kit_name], results, tmp_path / f"{kit_name}_inversion.png")
         print(f"wrote {plot.name}, {plot.stat().st_size} bytes")
         assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
@@ -527,11 +535,11 @@ def test_report_and_plot(tmp_path):
 def test_report_without_a_kit_fails(tmp_path):
     print("a report of two kits with results of one")
     with pytest.raises(ReportError, match="no scaling result of sg13g2"):
-        write_report(["sky130", "sg13g2"], [read_result(INV_1)], tmp_path / "inversion.md")
+        write_report([SKY130, SG13G2], [read_result(INV_1, SKY130)], tmp_path / "inversion.md")
 
 
 def test_report_of_a_kit_whose_runs_failed(tmp_path):
-    text = write_report(["sky130"], [failed_result()], tmp_path / "inversion.md").read_text()
+    text = write_report([SKY130], [failed_result()], tmp_path / "inversion.md").read_text()
     print(text.split("## sky130")[1])
     assert "The failed sky130 runs hold no run record." in text
     assert "| sky130_fd_sc_hd__clkbuf_4 | scaling run failed: point s12 printed nothing" in text
@@ -539,7 +547,7 @@ def test_report_of_a_kit_whose_runs_failed(tmp_path):
 
 def test_report_names_a_study_that_was_not_run(tmp_path):
     idle = {"kit": "sky130", "cell": "sky130_fd_sc_hd__a21oi_2", "status": "not_run"}
-    text = write_report(["sky130"], [read_result(INV_1), idle], tmp_path / "inversion.md").read_text()
+    text = write_report([SKY130], [read_result(INV_1, SKY130), idle], tmp_path / "inversion.md").read_text()
     row = next(line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__a21oi_2 |"))
     print(row)
     assert "not run: run `graze scale sky130 sky130_fd_sc_hd__a21oi_2`" in row
@@ -554,8 +562,8 @@ def record_of(data, name):
 
 def test_stored_gates_of_the_cases_recompute():
     for path in (INV_1, NAND2_1, INV_4):
-        data = read_result(path)
-        records, problems = recheck(data)
+        data = read_result(path, SG13G2 if path == INV_4 else SKY130)
+        records, problems = recheck(data, kit_of(data))
         print(f"{path.name}: {len(records)} gates recomputed, problems {problems}")
         assert problems == []
         assert len(records) == len(data["gates"])
@@ -563,8 +571,8 @@ def test_stored_gates_of_the_cases_recompute():
 
 @pytest.mark.parametrize("kit_name, cell_name", [("sky130", "sky130_fd_sc_hd__clkbuf_4"), ("sg13g2", "sg13g2_inv_4")])
 def test_stored_gates_of_the_sample_studies_recompute_exactly(kit_name, cell_name):
-    data = load_result(kit_name, cell_name)
-    records, problems = recheck(data)
+    data = load_result(KITS[kit_name], cell_name)
+    records, problems = recheck(data, kit_of(data))
     assert problems == []
     for record in records:
         stored = next(item for item in data["gates"] if item["figure"] == record["figure"]
@@ -577,8 +585,8 @@ def test_stored_gates_of_the_sample_studies_recompute_exactly(kit_name, cell_nam
 def test_recomputed_difference_by_hand():
     # The bisection sees the grid's TC line moved 6 mV up in supply, so every bisected supply lies 6 mV
     # above the interpolated one, less than half the last bisection interval (50 mV / 2**9) either way.
-    data = gated(read_result(INV_1), shape=lambda vdd, line: line(vdd - 0.006))
-    records, problems = recheck(data)
+    data = gated(read_result(INV_1, SKY130), shape=lambda vdd, line: line(vdd - 0.006))
+    records, problems = recheck(data, kit_of(data))
     assert problems == [] and len(records) == 3
     for record in records:
         hand = record["bracket"]["inversion_vdd"] + 0.006
@@ -594,16 +602,16 @@ def test_recheck_takes_the_bound_from_the_spec(tmp_path):
     # stored as a pass without the midpoint. The other brackets' zeros move past their ends and stay in bound.
     loose = tmp_path / "accuracy.toml"
     loose.write_text("[inversion]\nmillivolts = 50.0\n")
-    data = gated(read_result(INV_1), shape=lambda vdd, line: line(vdd - 0.030), spec_path=loose)
+    data = gated(read_result(INV_1, SKY130), shape=lambda vdd, line: line(vdd - 0.030), spec_path=loose)
     stored = record_of(data, FIGURE)
     print(f"stored: {stored['result']} at {stored['difference_mv']:+.1f} mV, bound {stored['bound_mv']:g} mV")
     assert stored["result"] == "pass" and stored["bound_mv"] == 50.0 and not stored["midpoint_added"]
-    records, problems = recheck(data)
+    records, problems = recheck(data, kit_of(data))
     print("\n".join(problems))
     assert len(problems) == 1 and problems[0].startswith("gate record 3 (cell, 0.65 V to 0.7 V)")
     assert "the bound of 20 mV" in problems[0]
     assert "midpoint_added = False stored, True recomputed" in problems[0]
-    records, problems = recheck(data, spec_path=loose)
+    records, problems = recheck(data, kit_of(data), spec_path=loose)
     assert problems == []
 
 
@@ -746,22 +754,22 @@ def _point_stray_arc(data):
     (_point_stray_arc, "arc B-Y .* is not an arc of cell"),
 ])
 def test_spoilt_gate_fails(spoil, message):
-    data = read_result(INV_1)
+    data = read_result(INV_1, SKY130)
     spoil(data)
-    records, problems = recheck(data)
+    records, problems = recheck(data, kit_of(data))
     print(f"{spoil.__name__.strip('_')}: {problems}")
     assert any(re.search(message, problem) for problem in problems), problems
 
 
 @pytest.mark.parametrize("spoil", [_pass_500_mv_off, _every_gate_deleted, _negative_delay])
 def test_report_refuses_a_spoilt_gate(tmp_path, spoil):
-    data = read_result(INV_1)
+    data = read_result(INV_1, SKY130)
     spoil(data)
     print(f"{spoil.__name__.strip('_')}: writing the report")
     with pytest.raises(ReportError, match="the stored inversion gates cannot be reported"):
-        write_report(["sky130"], [data], tmp_path / "inversion.md")
+        write_report([SKY130], [data], tmp_path / "inversion.md")
     with pytest.raises(ReportError, match="the stored inversion gates cannot be reported"):
-        write_plot("sky130", [data], tmp_path / "sky130_inversion.png")
+        write_plot(SKY130, [data], tmp_path / "sky130_inversion.png")
     assert not (tmp_path / "inversion.md").exists()
 
 
@@ -820,7 +828,7 @@ def test_impossible_grid_value_fails(spoil, message):
     spoil(data)
     print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
     with pytest.raises(ReportError, match=message):
-        check_result(data, "spoilt case")
+        check_result(data, kit_of(data), "spoilt case")
 
 
 @pytest.mark.parametrize("share, passes", [(1 - 1e-9, True), (1 + 1e-9, False)])
@@ -831,10 +839,10 @@ def test_delay_floor_is_the_whole_input_ramp(share, passes):
     point["delay_s"] = -point["input_slew_s"] / 0.6 * share
     print(f"delay {point['delay_s']:.6e} s at an input slew of {point['input_slew_s']:.3e} s")
     if passes:
-        check_result(data, "case")
+        check_result(data, kit_of(data), "case")
     else:
         with pytest.raises(ReportError, match="lies below minus the input ramp"):
-            check_result(data, "case")
+            check_result(data, kit_of(data), "case")
 
 
 # Whole-grid signs and the fixed-slew column
@@ -854,7 +862,7 @@ def tc_sign(sign):
 def test_one_sign_over_the_grid(tmp_path, sign, extended, expected):
     supplies = [1.95, 1.9, 1.85, 1.8, 1.75, 1.7, 1.65, 1.6] if extended else [1.8, 1.75, 1.7, 1.65, 1.6]
     data = synthetic(tc_sign(sign), supplies, nominal=1.8, highest=1.95 if extended else 1.8, extended=extended)
-    text = write_report(["sky130"], [gated(data)], tmp_path / "inversion.md").read_text()
+    text = write_report([SKY130], [gated(data)], tmp_path / "inversion.md").read_text()
     rows = [line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__nand2_1 | A-Y")]
     print(rows[0])
     assert len(rows) == 3
@@ -876,13 +884,13 @@ def test_fixed_slew_column_has_its_own_inversion(tmp_path):
         return 40e-12 / vdd * (1 + 0.002 * (vdd - 0.93) * (temp - 27.0))
 
     data = synthetic(settled, supplies, fixed=fixed)
-    result = analyse(data)
+    result = analyse(data, kit_of(data))
     cell = figure(result, FIGURE)
     settled_vdd, fixed_vdd = cell["brackets"][0]["inversion_vdd"], cell["fixed"]["brackets"][0]["inversion_vdd"]
     print(f"settled {settled_vdd:.4f} V, fixed {fixed_vdd:.4f} V")
     assert cell["brackets"][0]["inversion_vdd"] == pytest.approx(0.88, abs=0.002)
     assert cell["fixed"]["brackets"][0]["inversion_vdd"] == pytest.approx(0.93, abs=0.002)
-    text = write_report(["sky130"], [gated(data)], tmp_path / "inversion.md").read_text()
+    text = write_report([SKY130], [gated(data)], tmp_path / "inversion.md").read_text()
     row = next(line for line in text.splitlines() if line.startswith("| ") and "mean of rise and fall" in line)
     columns = row.split(" | ")
     print(row)
@@ -948,7 +956,7 @@ def test_garbled_new_fields_fail(spoil, message):
     spoil(data)
     print(f"{spoil.__name__.strip('_')}: expecting {message!r}")
     with pytest.raises(ReportError, match=message):
-        check_result(data, "spoilt case")
+        check_result(data, kit_of(data), "spoilt case")
 
 
 # Kit tables
@@ -1022,8 +1030,8 @@ def test_change_per_100k_by_hand():
 
 
 def test_kit_comparison_in_the_report(tmp_path):
-    data = read_result(INV_1)
-    text = write_report(["sky130"], [data], tmp_path / "inversion.md").read_text()
+    data = read_result(INV_1, SKY130)
+    text = write_report([SKY130], [data], tmp_path / "inversion.md").read_text()
     section = text.split("### Delay change from 25 C to 100 C against the kit")[1]
     row = next(line for line in section.splitlines()
                if line.startswith("| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise"))

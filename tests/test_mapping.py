@@ -12,12 +12,13 @@ import pytest
 from grazespan import cli, libparse
 from grazespan.checks import mapping
 from grazespan.checks.mapping import MappingError, check_mapping
-from grazespan.kit import expand, root
+from grazespan.kit import Kit, expand, root
 from grazespan.liberty import merge
 
 CASES = Path(__file__).parent / "cases"
 SHIPPED = Path(expand("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"))
 PREFIX = "sky130_fd_sc_hd__"
+KITS = [Kit(name) for name in ("sky130", "sg13g2")]
 
 
 def lib_folders():
@@ -278,10 +279,10 @@ def test_merged_library_maps(tmp_path, folder):
     kit, corner = folder.parent.name, folder.name
     sources = sorted(folder.glob("*.lib"))
     print(f"merging {len(sources)} cells of {kit} {corner} and mapping comparator4 to them")
-    library = merge(kit, corner, sources, tmp_path / f"{corner}.lib")
+    library = merge(Kit(kit), corner, sources, tmp_path / f"{corner}.lib")
 
     # a library that signoff/pending lists as incomplete must still be refused for its cells
-    if f"graze:mapping:{kit}/{corner}" in mapping.listed_rows():
+    if f"graze:mapping:{kit}/{corner}" in mapping.listed_rows(KITS):
         with pytest.raises(mapping.IncompleteLibrary):
             check_mapping(library, tmp_path / "run")
         return
@@ -295,7 +296,7 @@ def test_merged_library_maps(tmp_path, folder):
 def sky130_tt(target):
     """Merge the installed cells of lib/sky130/tt_025C_1v80 into target."""
     folder = root() / "lib" / "sky130" / "tt_025C_1v80"
-    return merge("sky130", "tt_025C_1v80", sorted(folder.glob("*.lib")), target)
+    return merge(Kit("sky130"), "tt_025C_1v80", sorted(folder.glob("*.lib")), target)
 
 
 def test_mapping_without_term_and_with_tmpdir_in_the_run_folder_finishes(project):
@@ -382,4 +383,4 @@ def test_pending_mapping_row_of_no_corner_fails(project, monkeypatch):
     pending = project / "signoff" / "pending"
     pending.write_text(pending.read_text() + "graze:mapping:sky130/nocorner  not a corner\n")
     with pytest.raises(PendingError, match="graze:mapping:KIT/CORNER"):
-        read(pending)
+        read(pending, [Kit(name) for name in ("sky130", "sg13g2")])

@@ -4,7 +4,7 @@ import pytest
 
 from grazespan.checks import install
 from grazespan.checks.pending import BLOCK_END, BLOCK_START, PendingError, check_file, parse, validate
-from grazespan.kit import root
+from grazespan.kit import Kit, kit_names, root
 
 GOOD = """\
 # not built yet
@@ -15,19 +15,23 @@ graze:part:playback  not built yet
 """
 
 
+def every_kit():
+    return [Kit(name) for name in kit_names()]
+
+
 def with_pending(project, text):
     (project / "signoff" / "pending").write_text(text)
     return project / "signoff" / "pending"
 
 
 def test_good_rows_pass():
-    rows = validate(parse(GOOD))
+    rows = validate(parse(GOOD), every_kit())
     assert [row.line for row in rows] == [2, 3, 4, 5]
 
 
 def test_committed_pending_passes():
     print("reading the committed signoff/pending")
-    check_file(root() / "signoff" / "pending")
+    check_file(root() / "signoff" / "pending", every_kit())
 
 
 @pytest.mark.parametrize("key, word", [
@@ -42,7 +46,7 @@ def test_committed_pending_passes():
 def test_unknown_name_fails_with_line(key, word):
     text = GOOD + f"{key}  a reason\n"
     with pytest.raises(PendingError, match=rf"line 6\b.*{word}"):
-        validate(parse(text))
+        validate(parse(text), every_kit())
 
 
 def test_typo_stops_install(project, monkeypatch):
@@ -51,14 +55,14 @@ def test_typo_stops_install(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     print("installing with a pending key that names no corner")
     with pytest.raises(PendingError, match="line 6"):
-        install.install("sky130", "ff_n40C_1v95", "sky130_fd_sc_hd__inv_1")
+        install.install(Kit("sky130"), "ff_n40C_1v95", "sky130_fd_sc_hd__inv_1", every_kit())
     assert not (project / "lib").exists()
 
 
 def test_gates_fail_on_typo(project):
     path = with_pending(project, GOOD + "sky130:liberty:tt_025C_1v8/present  not built\n")
     with pytest.raises(PendingError, match="line 6"):
-        check_file(path)
+        check_file(path, every_kit())
 
 
 def test_garbled_block_row_fails_and_keeps_file(project, monkeypatch):
@@ -70,7 +74,7 @@ def test_garbled_block_row_fails_and_keeps_file(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     print("rewriting the left-out block over a garbled row")
     with pytest.raises(PendingError, match="line 8"):
-        install.write_pending([])
+        install.write_pending([], every_kit())
     assert path.read_text() == text
 
 
@@ -83,9 +87,9 @@ def test_unclosed_block_fails():
 
 def test_scaling_rows_name_a_kit_and_its_cell():
     print("pending: KIT:scaling:CELL rows")
-    rows = validate(parse("sky130:scaling:sky130_fd_sc_hd__inv_1  misses by 25 mV\n"))
+    rows = validate(parse("sky130:scaling:sky130_fd_sc_hd__inv_1  misses by 25 mV\n"), every_kit())
     assert rows[0].parts == ("sky130", "scaling", "sky130_fd_sc_hd__inv_1")
     for text in ("sky130:scaling:sg13g2_inv_4  another kit's cell\n", "sky130:scaling  no cell\n",
                  "nokit:scaling:sky130_fd_sc_hd__inv_1  no kit\n"):
         with pytest.raises(PendingError):
-            validate(parse(text))
+            validate(parse(text), every_kit())

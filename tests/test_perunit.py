@@ -9,6 +9,7 @@ import pytest
 
 from grazespan import wires
 from grazespan.checks import wires as wire_check
+from grazespan.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 SOURCE = "build/wires/sky130/perunit.json"
@@ -158,14 +159,14 @@ def test_loaded_figures_name_their_file(root):
     path = root / "build" / "wires" / "sky130" / "perunit.json"
     path.parent.mkdir(parents=True)
     path.write_text((CASES / "perunit_sky130.json").read_text())
-    data = wires.load_perunit("sky130")
+    data = wires.load_perunit(Kit("sky130"))
     assert data["file"] == {"path": str(path), "sha256": hashlib.sha256(path.read_bytes()).hexdigest()}
 
 
 @pytest.mark.parametrize("text, says", [
-    ('{"kit": "sky130",\n "layers": [\n', "line 3: not JSON: Expecting value"),
+    ('{"kit": "sky130",\n "layers": [\n', "is not valid JSON: Expecting value: line 3"),
     ('{"kit": "sky130"}\n', "layers is missing or empty"),
-    ("", "line 1: not JSON: Expecting value"),
+    ("", "is not valid JSON: Expecting value: line 1"),
 ])
 def test_garbled_file_refused(root, text, says):
     print(f"checking that a perunit.json of {text!r} is refused naming the file")
@@ -173,7 +174,7 @@ def test_garbled_file_refused(root, text, says):
     path.parent.mkdir(parents=True)
     path.write_text(text)
     with pytest.raises(wires.PerUnitError) as error:
-        wires.load_perunit("sky130")
+        wires.load_perunit(Kit("sky130"))
     assert str(error.value).startswith(f"{path}") and says in str(error.value), str(error.value)
 
 
@@ -183,20 +184,20 @@ def test_not_utf8_refused(root):
     path.parent.mkdir(parents=True)
     path.write_bytes(b'{"kit": "sky\xe9"}')
     with pytest.raises(wires.PerUnitError, match="perunit.json"):
-        wires.load_perunit("sky130")
+        wires.load_perunit(Kit("sky130"))
 
 
 def test_writer_refuses_and_keeps_the_old_file(root):
     print("writing figures with a NaN end term over a good perunit.json")
     good = case()
-    target = wires.write_perunit("sky130", good)
+    target = wires.write_perunit(Kit("sky130"), good)
     before = target.read_bytes()
     bad = case()
     layer_named(bad)["c0_f"] = NAN
     with pytest.raises(wires.PerUnitError, match=r"layer met2 at 0.14 um: c0_f nan is not finite"):
-        wires.write_perunit("sky130", bad)
+        wires.write_perunit(Kit("sky130"), bad)
     assert target.read_bytes() == before
-    assert not target.with_suffix(".json.partial").exists()
+    assert not list(target.parent.glob("*.partial"))
     assert json.loads(before) == good
 
 
@@ -214,5 +215,5 @@ def test_garbled_hand_figure_is_a_problem(key, value, says):
     data = case()
     data["file"] = {"path": SOURCE, "sha256": "0" * 64}
     garbled(layer_named(data)["hand"], key, value)
-    problems = wire_check.hand_problems("sky130", data)
+    problems = wire_check.hand_problems(Kit("sky130"), data)
     assert problems == [f"{SOURCE}: layer met2 at 0.14 um: {says}"], problems

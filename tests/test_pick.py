@@ -4,6 +4,7 @@ import pytest
 
 from grazespan.checks.pending import PendingError, check_file, gate_rows, parse
 from grazespan.checks.unseen import error_ratio
+from grazespan.kit import Kit, kit_names
 from grazespan.sweep import slowest
 
 
@@ -28,7 +29,7 @@ def test_pending_gate_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("graze:unseen:sky130  worst 6%\n")
     with pytest.raises(PendingError, match="accuracy gate"):
-        check_file(path)
+        check_file(path, [Kit(name) for name in kit_names()])
 
 
 def test_pending_garbled_row_fails():

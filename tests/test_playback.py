@@ -9,6 +9,7 @@ import pytest
 
 from grazespan import playback
 from grazespan.cli import main
+from grazespan.kit import Kit
 from grazespan.ngspice import NgspiceError
 from grazespan.playback import (PLAYBACK_PERCENT, TRANSISTOR_PERCENT, PlaybackError, PlaybackPoint, check_record,
                                 playback_table, read_record, simulate, within, worst)
@@ -185,7 +186,7 @@ def test_record_files_are_checked(tmp_path):
         if text is not None:
             path.write_text(text)
         with pytest.raises(PlaybackError, match=message) as caught:
-            read_record(path, kit_name, corner, cell)
+            read_record(path, Kit(kit_name), corner, cell)
         print(f"{label} record: refused, {caught.value}")
 
 
@@ -293,7 +294,7 @@ def test_table(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     install(project, *INV_1, record=case(*INV_1))
     assert main(["playback", *INV_1]) == 0
-    lines = playback_table(["sky130"])
+    lines = playback_table([Kit("sky130")])
     rows = [line for line in lines if line.startswith("| sky130 ")]
     print(f"table of {len(rows)} rows")
     assert len(rows) == 6
@@ -303,7 +304,7 @@ def test_table(project, monkeypatch):
     # refuse a table with an installed cell that was not played back
     install(project, "sky130", "tt_025C_1v80", "sky130_fd_sc_hd__nand2_1")
     with pytest.raises(FileNotFoundError, match="graze playback"):
-        playback_table(["sky130"])
+        playback_table([Kit("sky130")])
     print("an installed cell without a playback is refused")
 
 
@@ -311,7 +312,7 @@ def test_table_shows_failed_runs(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     install(project, *INV_1)
     assert main(["playback", *INV_1]) == 1
-    rows = [line for line in playback_table(["sky130"]) if line.startswith("| sky130 ")]
+    rows = [line for line in playback_table([Kit("sky130")]) if line.startswith("| sky130 ")]
     print(f"failed run in the table: {rows}")
     assert len(rows) == 1 and "failed:" in rows[0]
 
@@ -320,5 +321,5 @@ def test_table_refuses_no_installed_cell(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     shutil.rmtree(project / "lib", ignore_errors=True)
     with pytest.raises(PlaybackError, match="no cell"):
-        playback_table(["sky130"])
+        playback_table([Kit("sky130")])
     print("a table without installed cells is refused")

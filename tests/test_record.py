@@ -33,7 +33,7 @@ def sweep(derate):
 
 def test_liberty_takes_recorded_thresholds(tmp_path):
     assert Kit(KIT).thresholds(CORNER).derate == 1.0
-    path = write_cell(KIT, CORNER, CELL, sweep(0.5), tmp_path / "cell.lib")
+    path = write_cell(Kit(KIT), CORNER, CELL, sweep(0.5), tmp_path / "cell.lib")
     assert float(read_library(path).attrs["slew_derate_from_library"]) == 0.5
 
 
@@ -41,16 +41,16 @@ def test_sweep_without_record_fails(tmp_path):
     data = sweep(0.5)
     del data["thresholds"]
     with pytest.raises(KitError, match="hold no thresholds"):
-        write_cell(KIT, CORNER, CELL, data, tmp_path / "cell.lib")
+        write_cell(Kit(KIT), CORNER, CELL, data, tmp_path / "cell.lib")
     data = sweep("0.5x")
     with pytest.raises(KitError, match="not a number"):
-        write_cell(KIT, CORNER, CELL, data, tmp_path / "cell.lib")
+        write_cell(Kit(KIT), CORNER, CELL, data, tmp_path / "cell.lib")
 
 
 def test_unseen_check_simulates_with_record(project, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     data = sweep(0.5)
-    lib = write_cell(KIT, CORNER, CELL, data, project / "build" / "lib" / KIT / CORNER / f"{CELL}.lib")
+    lib = write_cell(Kit(KIT), CORNER, CELL, data, project / "build" / "lib" / KIT / CORNER / f"{CELL}.lib")
     probe = project / "build" / "sweeps" / KIT / "probe" / f"{CELL}.json"
     probe.parent.mkdir(parents=True)
     terms = {"slew_slope": 1e3, "slew_at_zero": 10e-12, "delay_slope": 1e3, "delay_at_zero": 10e-12}
@@ -65,5 +65,5 @@ def test_unseen_check_simulates_with_record(project, monkeypatch):
     print("starting the unseen-point check with ngspice replaced")
     monkeypatch.setattr(unseen, "run", capture)
     with pytest.raises(Stop):
-        unseen.check(KIT, CORNER, CELL, data, lib)
+        unseen.check(Kit(KIT), CORNER, CELL, data, lib)
     assert seen == [0.5]

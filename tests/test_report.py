@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from grazespan.kit import Kit
 from grazespan.report import write_drivers, write_kit_report
 
 SOURCE = Path(__file__).resolve().parents[1]
@@ -112,12 +113,12 @@ def todays_dates():
 
 def kit_report(project):
     print(f"writing reports/{KIT}.md")
-    return write_kit_report(KIT).read_text()
+    return write_kit_report(Kit(KIT)).read_text()
 
 
 def drivers_report(project):
     print("writing reports/drivers.md")
-    return write_drivers([KIT]).read_text()
+    return write_drivers([Kit(KIT)]).read_text()
 
 
 def test_kit_report_names_its_runs(project, eastern_clock):

@@ -9,7 +9,7 @@ import pytest
 from grazespan import scale
 from grazespan.arcs import input_edge
 from grazespan.inversion import ScalingError, analyse, check_result
-from grazespan.kit import root
+from grazespan.kit import Kit, root
 from grazespan.liberty import read_tables
 from grazespan.ngspice import NgspiceError, point_output_edge
 from grazespan.table import interpolate
@@ -175,7 +175,7 @@ def test_grid_continues_above_nominal_and_brackets_the_inversion(monkeypatch):
     stub = FakeScaler(inverted_below(1.28))
     grid, extended = stub.run_grid()
     data = result_of(stub, grid, extended)
-    figure = next(item for item in analyse(data)["figures"] if item["name"] == "A-Y/negative_unate/rise")
+    figure = next(item for item in analyse(data, Kit("sg13g2"))["figures"] if item["name"] == "A-Y/negative_unate/rise")
     pairs = [(item["high_vdd"], item["low_vdd"]) for item in figure["brackets"]]
     inversion = figure["brackets"][0]["inversion_vdd"]
     print(f"scale: supplies {data['supplies']}, brackets {pairs}, inversion {inversion:.4f} V")
@@ -189,7 +189,7 @@ def test_grid_inverted_up_to_the_highest_supply(monkeypatch):
     stub = FakeScaler(inverted_below(1.5))
     grid, extended = stub.run_grid()
     data = result_of(stub, grid, extended)
-    figure = next(item for item in analyse(data)["figures"] if item["name"] == "cell")
+    figure = next(item for item in analyse(data, Kit("sg13g2"))["figures"] if item["name"] == "cell")
     print(f"scale: top {data['supplies'][0]} V, pattern {figure['pattern']} {figure['sign']}")
     assert extended and data["supplies"][0] == 1.32
     assert (figure["pattern"], figure["sign"]) == ("one_sign", "negative")
@@ -210,7 +210,7 @@ def test_result_that_stops_at_nominal_despite_a_negative_tc_fails(monkeypatch):
     stub = FakeScaler(inverted_below(1.28))
     grid = stub.walk(stub.supplies, True)
     with pytest.raises(Exception, match="negative TC at the nominal supply"):
-        check_result(result_of(stub, grid, False), "fake")
+        check_result(result_of(stub, grid, False), Kit("sg13g2"), "fake")
 
 
 @pytest.mark.parametrize("nominal, highest, expected", [
@@ -289,7 +289,7 @@ def test_session_reads_its_answers(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("kit_name,cell_name,corner", SAMPLE)
 def test_nominal_27C_agrees_with_the_installed_table(kit_name, cell_name, corner):
-    path = scale.result_path(kit_name, cell_name)
+    path = scale.result_path(Kit(kit_name), cell_name)
     data = json.loads(path.read_text())
     assert data["status"] == "complete", data.get("reason")
     tables = read_tables(root() / "lib" / kit_name / corner / f"{cell_name}.lib")
@@ -376,8 +376,9 @@ def test_passing_study_writes_its_result_and_clears_an_old_failure(study, capsys
     records.write_failure(study.target, {"kit": "sg13g2", "cell": "sg13g2_inv_4", "status": "failed",
                                          "reason": "an earlier run failed", "deck": None, "log": None})
     assert cli.main(["scale", "sg13g2", "sg13g2_inv_4"]) == 0
-    data = load_result("sg13g2", "sg13g2_inv_4")
-    found, problems = recheck(data)
+    kit = Kit("sg13g2")
+    data = load_result(kit, "sg13g2_inv_4")
+    found, problems = recheck(data, kit)
     print(f"scale: {len(data['gates'])} gates written, recomputed {[record['result'] for record in found]}")
     assert data["gates"] and problems == []
     assert records.read_failure(study.target) is None
@@ -414,7 +415,7 @@ def test_a_bisection_that_cannot_simulate_fails_the_study(study):
             return super().tc_at(vdd, keys, grid)
 
     study.make = lambda: Stalled(inverted_below(1.12))
-    data = scale.scale("sg13g2", "sg13g2_inv_4")
+    data = scale.scale(Kit("sg13g2"), "sg13g2_inv_4")
     print(f"scale: {data['reason']}")
     assert data["status"] == "failed" and not study.target.exists()
     assert "the bisection of A-Y/negative_unate/rise between 1.1 V and 1.15 V failed: TC at" in data["reason"]
@@ -432,7 +433,7 @@ def test_an_unexpected_error_leaves_no_result(study):
     study.target.parent.mkdir(parents=True)
     study.target.write_text('{"status": "complete"}\n')
     with pytest.raises(KeyError):
-        scale.scale("sg13g2", "sg13g2_inv_4")
+        scale.scale(Kit("sg13g2"), "sg13g2_inv_4")
     assert not study.target.exists()
     assert records.read_failure(study.target)["reason"] == "KeyError: 'temp'"
 

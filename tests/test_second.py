@@ -27,7 +27,7 @@ def test_pin_capacitance_of_hand_capacitor(tmp_path):
 def test_default_step_against_1ps(kit_name, corner, cell, tmp_path):
     kit = Kit(kit_name)
     target = Cell(kit, corner, cell)
-    settle = settle_rule(load_probe(kit_name, cell))
+    settle = settle_rule(load_probe(kit, cell))
     arc = target.arcs[0]
     values = []
     for max_step in (None, 1e-12):

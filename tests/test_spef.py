@@ -10,6 +10,7 @@ import pytest
 
 from grazespan import spef
 from grazespan.cli import main
+from grazespan.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 PROJECT = Path(__file__).resolve().parents[1]
@@ -94,7 +95,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_both_forms_hold_the_per_unit_totals(sky130):
     print("writing the made-up sky130 nets at tt_025C_1v80 and reading their totals back")
-    spef.write_kit("sky130", corners=["tt_025C_1v80"])
+    spef.write_kit(Kit("sky130"), corners=["tt_025C_1v80"])
     data = json.loads((CASES / "perunit_sky130.json").read_text())
     layers = {layer["layer"]: layer for layer in data["layers"]}
     for net in data["nets"]:
@@ -102,7 +103,7 @@ def test_both_forms_hold_the_per_unit_totals(sky130):
         # 25 C against the case's tref of 30 C: 1 + 0.0032 x (-5) - 1e-7 x 25 = 0.9839975
         r_ohm = (layer["r_ohm_per_um"] * net["length_um"] + layer["r0_ohm"]) * 0.9839975
         c_ff = (layer["c_f_per_um"] * net["length_um"] + layer["c0_f"]) * 1e15
-        for path, sections in zip(spef.spef_paths("sky130", "tt_025C_1v80", net["name"]), (50, 2)):
+        for path, sections in zip(spef.spef_paths(Kit("sky130"), "tt_025C_1v80", net["name"]), (50, 2)):
             found = spef.read_spef(path)[net["name"]]
             assert found["sections"] == sections
             assert found["r_ohm"] == pytest.approx(r_ohm, rel=1e-8), path.name
@@ -111,7 +112,7 @@ def test_both_forms_hold_the_per_unit_totals(sky130):
 
 def test_pi_elmore_by_hand(sky130):
     print("comparing the pi SPEF's Elmore delay of met1_w1_100um with a hand calculation")
-    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_025C_1v80"])
 
     # R = 0.89 x 100 + 0.6 = 89.6 ohm at the case's tref of 30 C, and at 25 C
     # 89.6 x (1 + 0.0032 x (-5) - 1e-7 x 25) = 89.6 x 0.9839975 = 88.166176 ohm, each half 44.083088 ohm
@@ -119,18 +120,18 @@ def test_pi_elmore_by_hand(sky130):
     # driver 9.5/4 + 0.02 = 2.395 fF, middle 9.5/2 = 4.75 fF, receiver 2.395 fF
     # Elmore = 44.083088 x (4.75 + 2.395) + 44.083088 x 2.395 = 44.083088 x 9.54 = 420.5526595 ohm fF
     hand_ohm_ff = 420.5526595
-    path = spef.spef_paths("sky130", "tt_025C_1v80", NET)[1]
+    path = spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET)[1]
     assert spef.read_spef(path)[NET]["elmore_s"] * 1e15 == pytest.approx(hand_ohm_ff, rel=1e-9)
 
 
 def test_hot_corner_resistance_follows_tc(sky130):
     print("checking met1_w1_100um's R at tt_150C_1v62 against tc1 and tc2")
-    spef.write_kit("sky130", [NET], corners=["tt_150C_1v62"])
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_150C_1v62"])
 
     # referred to the case's tref of 30 C: 150 - 30 = 120 K: 1 + 0.0032 x 120 - 1e-7 x 120^2 = 1.38256,
     # so 89.6 ohm becomes 123.877 ohm
     expected = 89.6 * 1.38256
-    for path in spef.spef_paths("sky130", "tt_150C_1v62", NET):
+    for path in spef.spef_paths(Kit("sky130"), "tt_150C_1v62", NET):
         found = spef.read_spef(path)[NET]
         assert found["r_ohm"] == pytest.approx(expected, rel=1e-8)
         assert found["c_f"] * 1e15 == pytest.approx(9.54, rel=1e-8)
@@ -138,8 +139,8 @@ def test_hot_corner_resistance_follows_tc(sky130):
 
 def test_totals_pass_at_every_corner(sky130):
     print("checking the SPEF totals of the made-up sky130 nets at every corner")
-    spef.write_kit("sky130")
-    assert spef.check_totals("sky130") == []
+    spef.write_kit(Kit("sky130"))
+    assert spef.check_totals(Kit("sky130")) == []
 
 
 def scale_capacitance(path, factor):
@@ -157,15 +158,15 @@ def scale_capacitance(path, factor):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("corner", list(spef.Kit("sky130").corners))
+@pytest.mark.parametrize("corner", list(Kit("sky130").corners))
 def test_tenfold_capacitance_at_any_corner_fails(sky130, corner):
     print(f"checking that every capacitance times 10 at {corner} alone fails the total check there")
-    spef.write_kit("sky130")
+    spef.write_kit(Kit("sky130"))
     data = json.loads((CASES / "perunit_sky130.json").read_text())
     for net in data["nets"]:
-        for path in spef.spef_paths("sky130", corner, net["name"]):
+        for path in spef.spef_paths(Kit("sky130"), corner, net["name"]):
             scale_capacitance(path, 10)
-    problems = spef.check_totals("sky130")
+    problems = spef.check_totals(Kit("sky130"))
     assert len(problems) == 2 * len(data["nets"]), problems
     # each SPEF lay within 1% of its net's reference before, so it now reads 900% +- 10% above it
     for line in problems:
@@ -175,9 +176,9 @@ def test_tenfold_capacitance_at_any_corner_fails(sky130, corner):
 
 def test_spef_names_its_per_unit_file(sky130):
     print("reading the per-unit line that graze spef writes into the SPEF header")
-    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_025C_1v80"])
     digest = hashlib.sha256((sky130 / "build" / "wires" / "sky130" / "perunit.json").read_bytes()).hexdigest()
-    for path in spef.spef_paths("sky130", "tt_025C_1v80", NET):
+    for path in spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET):
         header = path.read_text().split("*D_NET")[0].splitlines()
         assert f"// per-unit figures build/wires/sky130/perunit.json sha256 {digest}" in header
 
@@ -191,21 +192,21 @@ def test_spef_names_its_per_unit_file(sky130):
 ])
 def test_spef_from_other_figures_fails(sky130, change, message):
     print(f"checking that a SPEF whose per-unit line is changed fails ({message})")
-    spef.write_kit("sky130", [NET])
-    path = spef.spef_paths("sky130", "tt_125C_1v80", NET)[1]
+    spef.write_kit(Kit("sky130"), [NET])
+    path = spef.spef_paths(Kit("sky130"), "tt_125C_1v80", NET)[1]
     path.write_text(change(path.read_text()))
-    problems = spef.check_totals("sky130", [NET])
+    problems = spef.check_totals(Kit("sky130"), [NET])
     assert len(problems) == 1 and problems[0].startswith(f"sky130 tt_125C_1v80 {NET}: {path.name} "), problems
     assert message in problems[0] and "run `graze spef sky130` again" in problems[0], problems
 
 
 def test_stale_spef_fails_totals(sky130):
     print("checking that a SPEF written at 25 C fails the total check at 150 C")
-    spef.write_kit("sky130", [NET])
-    hot = spef.spef_paths("sky130", "tt_150C_1v62", NET)
-    for path, old in zip(hot, spef.spef_paths("sky130", "tt_025C_1v80", NET)):
+    spef.write_kit(Kit("sky130"), [NET])
+    hot = spef.spef_paths(Kit("sky130"), "tt_150C_1v62", NET)
+    for path, old in zip(hot, spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET)):
         shutil.copy(old, path)
-    problems = spef.check_totals("sky130", [NET])
+    problems = spef.check_totals(Kit("sky130"), [NET])
     assert len(problems) == 2 and all("tt_150C_1v62" in line and "total R" in line for line in problems), problems
 
 
@@ -213,36 +214,36 @@ def test_stale_spef_fails_totals(sky130):
 
 def test_opensta_reads_every_file(sky130):
     print("reading the made-up sky130 nets' SPEF at ss_100C_1v60 in OpenSTA, linked to the typical library")
-    spef.write_kit("sky130", corners=["ss_100C_1v60"])
-    assert spef.read_corner("sky130", "ss_100C_1v60") == []
-    assert spef.liberty_for(spef.Kit("sky130"), "ss_100C_1v60").name == "tt_025C_1v80.lib"
+    spef.write_kit(Kit("sky130"), corners=["ss_100C_1v60"])
+    assert spef.read_corner(Kit("sky130"), "ss_100C_1v60") == []
+    assert spef.liberty_for(Kit("sky130"), "ss_100C_1v60").name == "tt_025C_1v80.lib"
     log = (sky130 / "build" / "spef" / "sky130" / "ss_100C_1v60" / "read_spef.log").read_text()
     assert "read_spef: done 12 files" in log
 
 
 def test_opensta_warning_fails(sky130):
     print("checking that an OpenSTA warning on a SPEF with a wrong pin fails the read")
-    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
-    path = spef.spef_paths("sky130", "tt_025C_1v80", NET)[1]
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_025C_1v80"])
+    path = spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET)[1]
     path.write_text(path.read_text().replace(f"rcv_{NET}:A", f"rcv_{NET}:Q"))
-    problems = spef.read_corner("sky130", "tt_025C_1v80", [NET])
+    problems = spef.read_corner(Kit("sky130"), "tt_025C_1v80", [NET])
     assert any(line.startswith("OpenSTA: Warning") for line in problems), problems
 
 
 def test_opensta_missing_file_fails(sky130):
     print("checking that a missing SPEF fails the OpenSTA read")
-    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
-    spef.spef_paths("sky130", "tt_025C_1v80", NET)[0].unlink()
-    problems = spef.read_corner("sky130", "tt_025C_1v80", [NET])
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_025C_1v80"])
+    spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET)[0].unlink()
+    problems = spef.read_corner(Kit("sky130"), "tt_025C_1v80", [NET])
     assert len(problems) == 1 and "missing" in problems[0]
 
 
 def test_opensta_error_fails(sky130):
     print("checking that an OpenSTA syntax error on a garbled SPEF fails the read")
-    spef.write_kit("sky130", [NET], corners=["tt_025C_1v80"])
-    path = spef.spef_paths("sky130", "tt_025C_1v80", NET)[0]
+    spef.write_kit(Kit("sky130"), [NET], corners=["tt_025C_1v80"])
+    path = spef.spef_paths(Kit("sky130"), "tt_025C_1v80", NET)[0]
     path.write_text(path.read_text().replace("*RES", "*RES 3.0", 1))
-    problems = spef.read_corner("sky130", "tt_025C_1v80", [NET])
+    problems = spef.read_corner(Kit("sky130"), "tt_025C_1v80", [NET])
     assert any(line.startswith("OpenSTA: Error") for line in problems), problems
     assert any("did not finish" in line for line in problems), problems
 
@@ -262,7 +263,7 @@ def sg13g2(project, monkeypatch):
 
 def test_metal2_at_any_width_by_hand(sg13g2):
     print("taking SG13G2 Metal2 to 0.3 um through its 0.2 and 0.4 um records")
-    data = spef.checked_perunit("sg13g2")
+    data = spef.checked_perunit(Kit("sg13g2"))
     layer = spef.layer_at_width(data, "Metal2", 0.3)
 
     # 0.103 / 0.3 = 0.343333 ohm/um; 1.81e-5 x 0.3 + 2 x 4.47e-5 = 9.483e-5 pF/um = 0.09483 fF/um;
@@ -279,27 +280,27 @@ def test_net_writes_both_forms_at_every_corner(sg13g2, capsys):
     assert main(["net", "sg13g2", "Metal2", "0.3", "150"]) == 0
     output = capsys.readouterr().out
     name = "Metal2_w0p3um_150um"
-    kit = spef.Kit("sg13g2")
+    kit = Kit("sg13g2")
 
     # R = 0.103 / 0.3 x 150 = 51.5 ohm at 27 C; C = 0.09483 x 150 + 0.02682 = 14.25132 fF
     for corner_name, corner in kit.corners.items():
         r_ohm = 51.5 * (1 + 3500e-6 * (corner.temp - 27))
         printed = re.search(rf"^graze: {corner_name} \({corner.temp:g} C\): R (\S+) ohm, C 14.251 fF: ", output, re.M)
         assert printed and float(printed.group(1)) == pytest.approx(r_ohm, rel=1e-4), output
-        for path, sections in zip(spef.spef_paths("sg13g2", corner_name, name), (50, 2)):
+        for path, sections in zip(spef.spef_paths(Kit("sg13g2"), corner_name, name), (50, 2)):
             found = spef.read_spef(path)[name]
             assert found["sections"] == sections
             assert found["r_ohm"] == pytest.approx(r_ohm, rel=1e-9)
             assert found["c_f"] * 1e15 == pytest.approx(14.25132, rel=1e-9)
     # 150 C: 51.5 x (1 + 3500e-6 x 123) = 51.5 x 1.4305 = 73.67075 ohm
-    hot = spef.read_spef(spef.spef_paths("sg13g2", "typ_1p20V_150C", name)[1])[name]
+    hot = spef.read_spef(spef.spef_paths(Kit("sg13g2"), "typ_1p20V_150C", name)[1])[name]
     assert hot["r_ohm"] == pytest.approx(73.67075, rel=1e-9)
 
 
 def test_opensta_reads_a_net_of_any_size(sg13g2):
     print("reading Metal3_w0p25um_42p5um at slow_1p08V_125C in OpenSTA, linked to the typical library")
     assert main(["net", "sg13g2", "Metal3", "0.25", "42.5"]) == 0
-    assert spef.read_nets("sg13g2", "slow_1p08V_125C", ["Metal3_w0p25um_42p5um"]) == []
+    assert spef.read_nets(Kit("sg13g2"), "slow_1p08V_125C", ["Metal3_w0p25um_42p5um"]) == []
     log = (sg13g2 / "build" / "spef" / "sg13g2" / "slow_1p08V_125C" / "read_spef.log").read_text()
     assert "read_spef: done 2 files" in log and "Warning" not in log
 
@@ -308,22 +309,22 @@ def test_opensta_reads_a_sky130_net_of_any_length(sky130):
     print("graze net sky130 met1 0.14 123.5, read by OpenSTA at tt_025C_1v80")
     assert main(["net", "sky130", "met1", "0.14", "123.5"]) == 0
     name = "met1_w1_123p5um"
-    assert spef.read_nets("sky130", "tt_025C_1v80", [name]) == []
+    assert spef.read_nets(Kit("sky130"), "tt_025C_1v80", [name]) == []
 
     # (0.89 x 123.5 + 0.6) x 0.9839975 = 110.515 x 0.9839975 = 108.746 ohm at 25 C, tref 30 C
-    found = spef.read_spef(spef.spef_paths("sky130", "tt_025C_1v80", name)[0])[name]
+    found = spef.read_spef(spef.spef_paths(Kit("sky130"), "tt_025C_1v80", name)[0])[name]
     assert found["r_ohm"] == pytest.approx(110.515 * 0.9839975, rel=1e-8)
 
 
 def test_fixed_net_keeps_its_name_and_content(sg13g2):
     print("graze net sg13g2 Metal2 0.2 1000 against graze spef sg13g2 Metal2_w1_1000um")
     assert main(["spef", "sg13g2", "Metal2_w1_1000um"]) == 0
-    fixed = [path.read_text() for path in spef.spef_paths("sg13g2", "typ_1p20V_150C", "Metal2_w1_1000um")]
+    fixed = [path.read_text() for path in spef.spef_paths(Kit("sg13g2"), "typ_1p20V_150C", "Metal2_w1_1000um")]
     assert main(["net", "sg13g2", "Metal2", "0.20", "1000.0"]) == 0
-    again = [path.read_text() for path in spef.spef_paths("sg13g2", "typ_1p20V_150C", "Metal2_w1_1000um")]
+    again = [path.read_text() for path in spef.spef_paths(Kit("sg13g2"), "typ_1p20V_150C", "Metal2_w1_1000um")]
     assert again == fixed
     assert main(["net", "sg13g2", "Metal2", "0.4", "35"]) == 0
-    assert spef.spef_paths("sg13g2", "typ_1p20V_150C", "Metal2_w2_35um")[0].exists()
+    assert spef.spef_paths(Kit("sg13g2"), "typ_1p20V_150C", "Metal2_w2_35um")[0].exists()
 
 
 @pytest.mark.parametrize("words, message", [
@@ -349,7 +350,7 @@ def test_net_refuses(sg13g2, capsys, words, message):
 def test_negative_infinite_length_is_refused(sg13g2):
     print("custom_net with length -inf, which argparse would take for an option")
     with pytest.raises(spef.SpefError, match="length '-inf' is not a finite number"):
-        spef.custom_net(spef.checked_perunit("sg13g2"), "Metal2", "0.2", "-inf")
+        spef.custom_net(spef.checked_perunit(Kit("sg13g2")), "Metal2", "0.2", "-inf")
 
 
 def test_net_without_per_unit_figures_fails(project, monkeypatch, capsys):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from grazespan import cli, techlef, wires
-from grazespan.kit import KitError
+from grazespan.kit import Kit, KitError
 from grazespan.techlef import LefError
 
 CASES = Path(__file__).parent / "cases"
@@ -149,7 +149,7 @@ def test_garbled_itf_fails():
 def test_nokit_is_refused(capsys):
     print("asking for kit nokit", flush=True)
     with pytest.raises(KitError, match="no kit named 'nokit'"):
-        techlef.perunit_from_lef("nokit")
+        Kit("nokit")
     assert cli.main(["wires-perunit", "nokit"]) == 1
     assert "no kit named 'nokit'" in capsys.readouterr().err
 
@@ -157,7 +157,7 @@ def test_nokit_is_refused(capsys):
 def test_sky130_is_refused():
     print("asking the LEF reader for sky130", flush=True)
     with pytest.raises(KitError, match="serves sg13g2 only"):
-        techlef.perunit_from_lef("sky130")
+        techlef.perunit_from_lef(Kit("sky130"))
 
 
 # perunit.json

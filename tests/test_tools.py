@@ -11,6 +11,7 @@ import pytest
 from grazespan import ngspice, tools
 from grazespan.checks import smoke
 from grazespan.cli import main
+from grazespan.kit import Kit
 from grazespan.ngspice import NgspiceError
 from grazespan.playback import PlaybackPoint, simulate
 from grazespan.tools import ToolError
@@ -242,6 +243,6 @@ def test_psp_check_time_out_fails(project, tmp_path, monkeypatch):
     monkeypatch.setenv("GRAZE_ROOT", str(project))
     sleeper(tmp_path, monkeypatch, "ngspice")
     with pytest.raises(NgspiceError, match="ngspice ran past its time-out .*log build/runs/psp/psp.log") as error:
-        smoke.load_psp()
+        smoke.load_psp(Kit("sg13g2"))
     print(f"refused: {error.value}")
     assert "stopped after its time-out" in (project / "build" / "runs" / "psp" / "psp.log").read_text()

@@ -2,7 +2,7 @@
 
 import pytest
 
-from grazespan.kit import Kit, root
+from grazespan.kit import Kit
 from grazespan.ngspice import Point, run
 from grazespan.sweep import SLEW_RANGE, Cell, indexes, load_probe, settle_rule
 
@@ -15,10 +15,11 @@ SLOWEST = [("sky130", "tt_m55C_1v62", "sky130_fd_sc_hd__clkbuf_4"),
 
 @pytest.mark.parametrize("kit_name,corner,cell_name", SLOWEST)
 def test_probe_window_serves_the_slowest_mission_corner(tmp_path, kit_name, corner, cell_name):
-    probe = load_probe(kit_name, cell_name)
+    kit = Kit(kit_name)
+    probe = load_probe(kit, cell_name)
     _, loads = indexes(probe)
     settle = settle_rule(probe)
-    cell = Cell(Kit(kit_name), corner, cell_name)
+    cell = Cell(kit, corner, cell_name)
     arc = cell.arcs[0]
 
     # run the largest load and the slowest slew on both input edges

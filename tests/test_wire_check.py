@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from grazespan.checks import wires
+from grazespan.kit import Kit
 from test_spef import scale_capacitance
 
 CASES = Path(__file__).parent / "cases"
@@ -65,7 +66,7 @@ def test_sky130_c_bound(project, ratio, fails):
     data = sky130_case(project)
     layer = met2(data)
     layer["c_f_per_um"] = layer["hand"]["c_f_per_um"] * ratio
-    problems = wires.hand_problems("sky130", data)
+    problems = wires.hand_problems(Kit("sky130"), data)
     assert bool(problems) == fails, problems
     assert all("met2" in line and "per-unit C" in line for line in problems)
 
@@ -76,7 +77,7 @@ def test_sky130_r_bound(ratio, fails):
     data = json.loads((CASES / "perunit_sky130.json").read_text())
     layer = met2(data)
     layer["r_ohm_per_um"] = layer["hand"]["r_ohm_per_um"] * ratio
-    problems = wires.hand_problems("sky130", data)
+    problems = wires.hand_problems(Kit("sky130"), data)
     assert bool(problems) == fails, problems
 
 
@@ -86,7 +87,7 @@ def test_sg13g2_c_bound(ratio, fails):
     layer = {"layer": "Metal2", "width_um": 0.2, "r_ohm_per_um": 0.515, "c_f_per_um": 0.09302e-15 * ratio,
              "hand": {"r_ohm_per_um": 0.515, "c_f_per_um": 0.09302e-15,
                       "arithmetic": "1.81E-05 x 0.20 + 2 x 4.47E-05 pF/um = 0.09302 fF/um"}}
-    problems = wires.hand_problems("sg13g2", {"layers": [layer]})
+    problems = wires.hand_problems(Kit("sg13g2"), {"layers": [layer]})
     assert bool(problems) == fails, problems
 
 
@@ -96,7 +97,7 @@ def test_garbled_hand_arithmetic_fails(arithmetic):
     print(f"checking that the hand arithmetic {arithmetic!r} fails")
     data = json.loads((CASES / "perunit_sky130.json").read_text())
     met2(data)["hand"]["arithmetic"] = arithmetic
-    problems = wires.hand_problems("sky130", data)
+    problems = wires.hand_problems(Kit("sky130"), data)
     assert len(problems) == 1 and "met2" in problems[0] and "arithmetic" in problems[0], problems
 
 
@@ -106,7 +107,7 @@ def test_hand_figure_sharing_the_error_still_fails():
     layer = met2(data)
     layer["c_f_per_um"] *= 1000
     layer["hand"]["c_f_per_um"] *= 1000
-    problems = wires.hand_problems("sky130", data)
+    problems = wires.hand_problems(Kit("sky130"), data)
     assert len(problems) == 2, problems
     assert "recorded hand C" in problems[0] and "per-unit C" in problems[1] and "ratio 1002" in problems[1]
 

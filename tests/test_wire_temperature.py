@@ -1,4 +1,4 @@
-# Wire resistance over temperature: SG13G2's coefficients from its process specification, sky130's tref
+# Wire resistance over temperature
 
 import copy
 import json
@@ -124,18 +124,18 @@ def sg13g2_perunit(project, monkeypatch):
 
 
 def test_metal2_at_150_and_minus_55_by_hand(sg13g2_perunit):
-    spef.write_kit("sg13g2", ["Metal2_w1_1000um"])
+    spef.write_kit(Kit("sg13g2"), ["Metal2_w1_1000um"])
 
     # RPERSQ 0.103 ohm/sq over 0.2 um = 0.515 ohm/um at 27 C, so 515 ohm over 1000 um
     # 150 C: 1 + 3500e-6 x (150 - 27) = 1 + 0.4305 = 1.4305, 515 x 1.4305 = 736.7075 ohm
     # -55 C: 1 + 3500e-6 x (-55 - 27) = 1 - 0.287 = 0.713, 515 x 0.713 = 367.195 ohm
     hand = {"typ_1p20V_150C": 736.7075, "typ_1p20V_m55C": 367.195, "typ_1p20V_27C": 515.0}
     for corner, r_ohm in hand.items():
-        for path in spef.spef_paths("sg13g2", corner, "Metal2_w1_1000um"):
+        for path in spef.spef_paths(Kit("sg13g2"), corner, "Metal2_w1_1000um"):
             found = spef.read_spef(path)["Metal2_w1_1000um"]
             print(f"{path.name} at {corner}: R {found['r_ohm']:.4f} ohm, hand {r_ohm} ohm", flush=True)
             assert found["r_ohm"] == pytest.approx(r_ohm, rel=1e-9)
-    assert spef.check_totals("sg13g2", ["Metal2_w1_1000um"]) == []
+    assert spef.check_totals(Kit("sg13g2"), ["Metal2_w1_1000um"]) == []
 
 
 # sky130: R referred to the resistor model's tref
@@ -182,8 +182,8 @@ def test_sky130_extraction_refers_to_tref_and_met1_by_hand(project, monkeypatch)
     # Magic: 125 mohm/sq x 1000 / 0.14 squares = 892.857 ohm; met1 tc1 3.179e-3, tc2 3.094e-7 from tref 30 C
     # 150 C: 1 + 3.179e-3 x 120 + 3.094e-7 x 120^2 = 1.38593536, 892.857 x 1.38593536 = 1237.442 ohm
     # 25 C:  1 - 3.179e-3 x 5 + 3.094e-7 x 25 = 0.98411235, 892.857 x 0.98411235 = 878.672 ohm
-    spef.write_kit("sky130", ["met1_w1_1000um"], corners=["tt_150C_1v80", "tt_025C_1v80"])
+    spef.write_kit(Kit("sky130"), ["met1_w1_1000um"], corners=["tt_150C_1v80", "tt_025C_1v80"])
     for corner, r_ohm in (("tt_150C_1v80", 1237.442), ("tt_025C_1v80", 878.672)):
-        found = spef.read_spef(spef.spef_paths("sky130", corner, "met1_w1_1000um")[1])["met1_w1_1000um"]
+        found = spef.read_spef(spef.spef_paths(Kit("sky130"), corner, "met1_w1_1000um")[1])["met1_w1_1000um"]
         print(f"met1_w1_1000um at {corner}: R {found['r_ohm']:.3f} ohm, hand {r_ohm} ohm", flush=True)
         assert found["r_ohm"] == pytest.approx(r_ohm, rel=2e-4)

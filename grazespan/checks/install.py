@@ -21,27 +21,27 @@ class Decision:
 
 
 def record_path(kit, corner, cell):
-    return root() / "build" / "checks" / "install" / kit / corner / f"{cell}.json"
+    return root() / "build" / "checks" / "install" / kit.name / corner / f"{cell}.json"
 
 
 def fit_result_path(kit, corner, cell):
-    return root() / "build" / "fit" / kit / corner / f"{cell}.json"
+    return root() / "build" / "fit" / kit.name / corner / f"{cell}.json"
 
 
 def listed_out(kit, corner, cell, rows):
     """The reason a pending row outside the left-out block leaves this cell or its corner out, or None."""
-    keys = {f"{kit}:liberty:{cell}/{corner}/present", f"{kit}:liberty:{corner}/present"}
+    keys = {f"{kit.name}:liberty:{cell}/{corner}/present", f"{kit.name}:liberty:{corner}/present"}
     for row in rows:
         if not row.left_out and row.key in keys:
             return row.reason
     return None
 
 
-def pending_rows():
+def pending_rows(kits):
     pending = root() / "signoff" / "pending"
     if not pending.exists():
         raise FileNotFoundError(f"{pending} is missing")
-    return read(pending)
+    return read(pending, kits)
 
 
 def _load(path):
@@ -52,7 +52,7 @@ def steps(kit, corner, cell):
     """The make-driven steps of a cell and corner with their targets, in the order that make runs them."""
     return [("the load probe", probe_path(kit, cell)),
             ("the sweep", sweep_path(kit, corner, cell)),
-            ("the Liberty writer", root() / "build" / "lib" / kit / corner / f"{cell}.lib"),
+            ("the Liberty writer", root() / "build" / "lib" / kit.name / corner / f"{cell}.lib"),
             ("the unseen-point check", result_path(kit, corner, cell)),
             ("the switching-resistance fit", fit_result_path(kit, corner, cell))]
 
@@ -117,11 +117,11 @@ def judge(kit, corner, cell, rows):
                   first_failure(kit, corner, cell))
 
 
-def install(kit, corner, cell):
-    rows = pending_rows()
+def install(kit, corner, cell, kits):
+    rows = pending_rows(kits)
     decision = judge(kit, corner, cell, rows)
-    built = root() / "build" / "lib" / kit / corner / f"{cell}.lib"
-    target = root() / "lib" / kit / corner / f"{cell}.lib"
+    built = root() / "build" / "lib" / kit.name / corner / f"{cell}.lib"
+    target = root() / "lib" / kit.name / corner / f"{cell}.lib"
     if decision.installed:
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(built, target)
@@ -130,13 +130,13 @@ def install(kit, corner, cell):
         if target.exists():
             target.unlink()
         print(f"graze: left out {cell} at {corner}: {decision.reason}", flush=True)
-    write_json(record_path(kit, corner, cell), {"kit": kit, "corner": corner, "cell": cell,
+    write_json(record_path(kit, corner, cell), {"kit": kit.name, "corner": corner, "cell": cell,
                                                 "installed": decision.installed, "reason": decision.reason})
     return decision
 
 
 def built_jobs():
-    """Every (kit, corner, cell) with a sweep result or a failed sweep in build/."""
+    """Every (kit name, corner, cell) with a sweep result or a failed sweep in build/."""
     found = set()
     for folder in (root() / "build" / "sweeps", root() / "build" / "failed" / "sweeps"):
         found |= {(path.parent.parent.name, path.parent.name, path.stem)
@@ -144,7 +144,7 @@ def built_jobs():
     return sorted(found)
 
 
-def write_pending(jobs):
+def write_pending(jobs, kits):
     """Rewrite the block of left-out cells in signoff/pending; return the jobs that failed in simulation."""
     pending = root() / "signoff" / "pending"
     if not pending.exists():
@@ -152,7 +152,7 @@ def write_pending(jobs):
     text = pending.read_text()
 
     # read every row first, so a garbled file is left as it is
-    rows = validate(parse(text, str(pending)), source=str(pending))
+    rows = validate(parse(text, str(pending)), kits, str(pending))
 
     # decide each job
     block_rows, failed = [], []
@@ -161,7 +161,7 @@ def write_pending(jobs):
         if decision.failed:
             failed.append((kit, corner, cell, decision.reason))
         if not decision.installed and not decision.reason.startswith(LISTED):
-            block_rows.append(f"{kit}:liberty:{cell}/{corner}/present  left out, {decision.reason}")
+            block_rows.append(f"{kit.name}:liberty:{cell}/{corner}/present  left out, {decision.reason}")
 
     # replace the block
     if BLOCK_START in text:

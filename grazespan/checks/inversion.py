@@ -1,11 +1,11 @@
 # Inversion gate
 
 import math
-import tomllib
 
-from ..inversion import (COLD, EDGES, HOT, ScalingError, analyse, check_delay, crossing, delay_floor,
-                         is_number, mean_tc)
-from ..kit import root
+from ..inversion import COLD, EDGES, HOT, ScalingError, analyse, check_delay, crossing, delay_floor, mean_tc
+from ..kit import KitError
+from ..spec import accuracy_path, limits
+from ..units import is_number
 
 STEPS = 8
 
@@ -16,15 +16,12 @@ class GateError(ValueError):
 
 def bound_mv(path=None):
     """The [inversion] bound of spec/accuracy.toml in millivolts; a missing or garbled entry fails."""
-    path = path or root() / "spec" / "accuracy.toml"
+    path = path or accuracy_path()
     try:
-        with open(path, "rb") as handle:
-            spec = tomllib.load(handle)
-    except FileNotFoundError:
-        raise GateError(f"{path} is missing, so the inversion gate has no bound") from None
-    except tomllib.TOMLDecodeError as error:
-        raise GateError(f"{path} is not valid TOML: {error}") from None
-    value = spec.get("inversion", {}).get("millivolts") if isinstance(spec.get("inversion"), dict) else None
+        section = limits(path).get("inversion")
+    except KitError as error:
+        raise GateError(f"{error}, so the inversion gate has no bound") from None
+    value = section.get("millivolts") if isinstance(section, dict) else None
     if not is_number(value) or value <= 0:
         raise GateError(f"{path} has no positive [inversion] millivolts")
     return float(value)
@@ -144,11 +141,11 @@ def judge(bracket, bisected, midpoint_tc, bound):
             "result": "pass" if abs(difference) <= bound else "miss"}
 
 
-def pending_line(kit_name, cell_name, record):
+def pending_line(kit, cell_name, record):
     """The signoff/pending row of a cell figure that missed or failed its gate."""
     if record["result"] == "pass":
         raise ValueError(f"{cell_name} passed its inversion gate, so it has no pending row")
-    key = f"{kit_name}:scaling:{cell_name}"
+    key = f"{kit.name}:scaling:{cell_name}"
     if record["result"] == "fail":
         reason = " ".join(str(record.get("reason") or "no reason given").split())
         return f"{key}  inversion gate failed: {reason}"
@@ -173,14 +170,14 @@ class RecordError(ValueError):
     pass
 
 
-def recheck(data, spec_path=None):
-    """Every inversion gate of a complete result, recomputed from its record, the grid and the specification's bound.
+def recheck(data, kit, spec_path=None):
+    """Every inversion gate of a complete result, recomputed from its record, the grid and today's bound.
 
     Returns the recomputed records, one a bracket of the grid's TC curves, and the problems found: a missing,
     stray or doubled record, a missing field, an impossible value, a failed bisection, or a stored figure that
     its recomputation contradicts.
     """
-    analysed = analyse(data)
+    analysed = analyse(data, kit)
     bound = bound_mv(spec_path)
     brackets = {(figure["name"], bracket["high_vdd"], bracket["low_vdd"]): (figure, bracket)
                 for figure in analysed["figures"] for bracket in figure["brackets"]}
@@ -197,7 +194,7 @@ def recheck(data, spec_path=None):
                 raise RecordError(f"{_where(record, position)}: a second record for the same bracket")
             seen.add(key)
             figure, bracket = brackets[key]
-            records[key] = _recompute(record, _where(record, position), figure, bracket, data, bound)
+            records[key] = _recompute(record, _where(record, position), figure, bracket, data, kit, bound)
         except RecordError as error:
             problems.append(str(error))
 
@@ -248,7 +245,7 @@ def _agrees(stored, computed, name):
     return math.isclose(stored, computed, rel_tol=AGREE_TC, abs_tol=0)
 
 
-def _recompute(record, where, figure, bracket, data, bound):
+def _recompute(record, where, figure, bracket, data, kit, bound):
     """One record's gate, recomputed; a record that contradicts its recomputation fails."""
 
     # hold the bracket to the grid
@@ -293,7 +290,7 @@ def _recompute(record, where, figure, bracket, data, bound):
             raise RecordError(f"{where}: TC is exactly zero at a grid supply, yet the record holds bisection points")
         fields = zero_fields(bracket)
     else:
-        tc_of, left = replay(record["points"], where, figure, bracket, data)
+        tc_of, left = replay(record["points"], where, figure, bracket, data, kit)
         bisected, midpoint_tc, taken = bisect(bracket, tc_of, STEPS)
         if left():
             raise RecordError(f"{where}: {left()} recorded bisection supplies lie beyond the bisection's end")
@@ -308,7 +305,7 @@ def _recompute(record, where, figure, bracket, data, bound):
     return {"figure": figure["name"], "bracket": dict(bracket), "bound_mv": bound, **fields}
 
 
-def replay(points, where, figure, bracket, data):
+def replay(points, where, figure, bracket, data, kit):
     """tc_of for bisect, from a record's bisection points in the order they were simulated, and a count of
     the supplies that the bisection has not asked for."""
     keys = [tuple(key.split("/")) for key in figure["keys"]]
@@ -317,7 +314,7 @@ def replay(points, where, figure, bracket, data):
     try:
         for label, sense in arcs:
             for edge in EDGES:
-                floors[label, sense, edge] = delay_floor(data["kit"], sense, edge, where)
+                floors[label, sense, edge] = delay_floor(kit, sense, edge, where)
     except ScalingError as error:
         raise RecordError(str(error)) from None
     repeats = data["reference"]["repeats"]

@@ -1,13 +1,14 @@
 # Yosys mapping check
 
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import libparse, tools
 from ..arcs import FunctionError, evaluate, parse_function, pins_of
 from ..kit import root
+from ..records import ReportError, read_json
+from .pending import read
 
 TOP = "comparator4"
 # the three runs of a mapping and what each writes: Yosys synthesises, ABC maps in its own process, Yosys proves
@@ -271,8 +272,8 @@ def check_mapping(library, folder, design=None, gold=None):
     text = run_yosys(folder, SCRIPT, log, library, gold)
 
     try:
-        stat = json.loads((folder / STAT).read_text())
-    except (OSError, ValueError) as error:
+        stat = read_json(folder / STAT)
+    except ReportError as error:
         raise MappingError(f"{library}: no readable stat report: {error} (see {log})") from None
     cells = mapped_cells(stat, library, log)
     if PROVEN not in text:
@@ -303,12 +304,11 @@ def pending_key(library):
     return f"graze:mapping:{'/'.join(parts)}" if len(parts) == 2 else None
 
 
-def listed_rows():
-    from .pending import read
-    return {row.key: row for row in read(root() / "signoff" / "pending")}
+def listed_rows(kits):
+    return {row.key: row for row in read(root() / "signoff" / "pending", kits)}
 
 
-def map_libraries(libraries):
+def map_libraries(libraries, kits):
     """Map to each library in its own run folder; 1 if any failed, else 0.
 
     A library refused for lacking cells passes only while signoff/pending lists it, and a listed library
@@ -318,7 +318,7 @@ def map_libraries(libraries):
     shared = sorted({folder.name for folder in folders if folders.count(folder) > 1})
     if shared:
         raise MappingError(f"two libraries would share the run folder of {', '.join(shared)}: rename one")
-    rows = listed_rows()
+    rows = listed_rows(kits)
     failed = 0
     for library, folder in zip(libraries, folders):
         key = pending_key(library)

@@ -4,9 +4,8 @@ import fnmatch
 import re
 from dataclasses import dataclass
 
-from ..kit import Kit, kit_names
 
-# checks whose bound is an accuracy gate of the specification; none may stand in pending
+# checks whose bound is an accuracy gate, which no pending row may name
 GATES = {"arcs", "reference", "unseen", "nets", "paths", "inversion"}
 
 # signoff's checks of a models configuration, and the project's own keys
@@ -76,22 +75,18 @@ def parse(text, source="signoff/pending"):
     return rows
 
 
-def known_names():
+def known_names(kits):
     """Each kit's locked cells and corners."""
-    known = {}
-    for name in kit_names():
-        kit = Kit(name)
-        known[name] = (set(kit.cells), set(kit.corners))
-    return known
+    return {kit.name: (set(kit.cells), set(kit.corners)) for kit in kits}
 
 
 def _matches(pattern, names):
     return any(fnmatch.fnmatchcase(name, pattern) for name in names)
 
 
-def validate(rows, known=None, source="signoff/pending"):
+def validate(rows, kits, source="signoff/pending"):
     """Check that every key names a kit, check, cell and corner that exist."""
-    known = known_names() if known is None else known
+    known = known_names(kits)
     for row in rows:
         name, check, item = row.parts
         where = f"{source} line {row.line}"
@@ -132,14 +127,14 @@ def gate_rows(rows):
     return [row for row in rows if row.parts[1] in GATES]
 
 
-def read(path):
-    """Parse and validate a pending file."""
+def read(path, kits):
+    """Parse and validate a pending file against every kit."""
     with open(path, encoding="utf-8") as handle:
         text = handle.read()
-    return validate(parse(text, str(path)), source=str(path))
+    return validate(parse(text, str(path)), kits, str(path))
 
 
-def check_file(path):
+def check_file(path, kits):
     """Fail on a row that names an accuracy gate, then on a row that names what does not exist."""
     with open(path, encoding="utf-8") as handle:
         rows = parse(handle.read(), str(path))
@@ -147,4 +142,4 @@ def check_file(path):
     if named:
         listed = "; ".join(f"{row.key} (line {row.line})" for row in named)
         raise PendingError(f"signoff/pending names an accuracy gate: {listed}")
-    return validate(rows, source=str(path))
+    return validate(rows, kits, str(path))

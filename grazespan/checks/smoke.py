@@ -2,7 +2,7 @@
 
 import shutil
 
-from ..kit import Kit, root, subckt_ports
+from ..kit import root, subckt_ports
 from ..ngspice import run_ngspice
 
 
@@ -10,9 +10,8 @@ def run_folder():
     return root() / "build" / "runs" / "psp"
 
 
-def load_psp():
+def load_psp(kit):
     """Run one SG13G2 operating point; the inverter must invert, so PSP must have loaded."""
-    kit = Kit("sg13g2")
     corner = next(name for name, corner in kit.corners.items() if corner.process == "tt")
     vdd = kit.corner(corner).vdd
     netlist = kit.netlist("sg13g2_inv_4")

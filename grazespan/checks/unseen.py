@@ -1,26 +1,18 @@
 # Unseen table points
 
 import random
-import tomllib
 import zlib
 
 from .. import arcs as arclib
-from ..kit import Kit, recorded_thresholds, root
+from ..kit import recorded_thresholds, root
 from ..liberty import read_tables
 from ..ngspice import Point, run, run_record
 from ..records import write_json
+from ..spec import accuracy
 from ..sweep import Cell, is_on_axis, load_probe, load_sweep, run_folder, settle_rule, slowest, step, tidy
 from ..table import interpolate
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-
-
-def bounds(section="unseen_points"):
-    with open(root() / "spec" / "accuracy.toml", "rb") as handle:
-        spec = tomllib.load(handle)
-    if section not in spec:
-        raise KeyError(f"spec/accuracy.toml has no [{section}]")
-    return spec[section]
 
 
 def error_ratio(table_value, simulated, percent, seconds):
@@ -42,34 +34,33 @@ def draw(slews, loads, label, count):
     return points
 
 
-def check_cell(kit_name, corner, cell_name):
+def check_cell(kit, corner, cell_name):
     """Run the check on a complete sweep, and record a sweep that is not complete; a failed run leaves its record."""
-    command = f"graze unseen {kit_name} {corner} {cell_name}"
-    target = result_path(kit_name, corner, cell_name)
-    with step(target, command, kit=kit_name, corner=corner, cell=cell_name):
-        sweep = load_sweep(kit_name, corner, cell_name)
+    command = f"graze unseen {kit.name} {corner} {cell_name}"
+    target = result_path(kit, corner, cell_name)
+    with step(target, command, kit=kit.name, corner=corner, cell=cell_name):
+        sweep = load_sweep(kit, corner, cell_name)
         if sweep["status"] == "complete":
-            return check(kit_name, corner, cell_name, sweep)
+            return check(kit, corner, cell_name, sweep)
 
         # record a sweep left out on its grid, which is a result and not a failure
         print(f"graze: no unseen-point check for {cell_name} at {corner}: the sweep is not complete", flush=True)
-        data = {"kit": kit_name, "corner": corner, "cell": cell_name,
-                "extrapolated": Kit(kit_name).extrapolated(corner), "run": run_record(command),
+        data = {"kit": kit.name, "corner": corner, "cell": cell_name,
+                "extrapolated": kit.extrapolated(corner), "run": run_record(command),
                 "status": "not_run", "reason": f"the sweep is not complete: {sweep['reason']}"}
         write_json(target, data)
     return data
 
 
-def check(kit_name, corner, cell_name, sweep, lib_file=None):
+def check(kit, corner, cell_name, sweep, lib_file=None):
     """Simulate unseen points of every arc and edge and compare them with the written tables."""
-    spec = bounds()
+    spec = accuracy("unseen_points")
     percent, seconds = spec["percent"], spec["ps"] * 1e-12
     count = int(spec["points_per_arc_edge_corner"])
-    kit = Kit(kit_name)
     cell = Cell(kit, corner, cell_name)
-    lib_file = lib_file or root() / "build" / "lib" / kit_name / corner / f"{cell_name}.lib"
+    lib_file = lib_file or root() / "build" / "lib" / kit.name / corner / f"{cell_name}.lib"
     tables = read_tables(lib_file)
-    settle = settle_rule(load_probe(kit_name, cell_name))
+    settle = settle_rule(load_probe(kit, cell_name))
 
     plan, points = [], []
     for arc in cell.arcs:
@@ -79,7 +70,7 @@ def check(kit_name, corner, cell_name, sweep, lib_file=None):
             if key + (delay_name,) not in tables or key + (slew_name,) not in tables:
                 raise KeyError(f"{lib_file} lacks the {out_edge} tables of {arc.related}-{arc.output} ({arc.sense})")
             index_1, index_2, _ = tables[key + (delay_name,)]
-            label = f"{kit_name}/{corner}/{cell_name}/{arc.related}-{arc.output}/{arc.sense}/{out_edge}"
+            label = f"{kit.name}/{corner}/{cell_name}/{arc.related}-{arc.output}/{arc.sense}/{out_edge}"
             in_edge = arclib.input_edge(arc.sense, out_edge)
             for slew, load in draw(index_1, index_2, label, count):
                 idents = []
@@ -91,8 +82,8 @@ def check(kit_name, corner, cell_name, sweep, lib_file=None):
                 plan.append((key, out_edge, slew, load, idents, label))
 
     bench = cell.bench(corner, recorded_thresholds(sweep))
-    print(f"graze: unseen {kit_name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
-    results = run(bench, points, run_folder(kit_name, corner, cell_name, "unseen"),
+    print(f"graze: unseen {kit.name} {corner} {cell_name}: simulating {len(points)} points", flush=True)
+    results = run(bench, points, run_folder(kit, corner, cell_name, "unseen"),
                   f"{cell_name} unseen points at {corner}")
 
     worst = {"ratio": 0.0}
@@ -110,13 +101,13 @@ def check(kit_name, corner, cell_name, sweep, lib_file=None):
             if ratio > worst["ratio"]:
                 worst = row
     status = "pass" if worst["ratio"] <= 1.0 else "fail"
-    data = {"kit": kit_name, "corner": corner, "cell": cell_name, "status": status, "worst": worst,
+    data = {"kit": kit.name, "corner": corner, "cell": cell_name, "status": status, "worst": worst,
             "points": len(plan), "bound": {"percent": percent, "ps": spec["ps"]}, "rows": rows,
             "library": str(lib_file.relative_to(root()) if lib_file.is_absolute() else lib_file),
-            "extrapolated": Kit(kit_name).extrapolated(corner),
-            "run": run_record(f"graze unseen {kit_name} {corner} {cell_name}")}
-    write_json(result_path(kit_name, corner, cell_name), data)
-    print(f"graze: unseen {kit_name} {corner} {cell_name}: {status}, worst {describe(worst)}", flush=True)
+            "extrapolated": kit.extrapolated(corner),
+            "run": run_record(f"graze unseen {kit.name} {corner} {cell_name}")}
+    write_json(result_path(kit, corner, cell_name), data)
+    print(f"graze: unseen {kit.name} {corner} {cell_name}: {status}, worst {describe(worst)}", flush=True)
     return data
 
 
@@ -127,5 +118,5 @@ def describe(worst):
             f"at {worst['slew'] * 1e12:.4g} ps, {worst['load'] * 1e15:.4g} fF")
 
 
-def result_path(kit_name, corner, cell_name):
-    return root() / "build" / "checks" / "unseen" / kit_name / corner / f"{cell_name}.json"
+def result_path(kit, corner, cell_name):
+    return root() / "build" / "checks" / "unseen" / kit.name / corner / f"{cell_name}.json"

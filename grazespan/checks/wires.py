@@ -5,7 +5,8 @@ import re
 
 from .. import spef
 from ..wires import figure_fault
-from ..kit import Kit, KitError
+from ..kit import KitError
+from ..units import factor
 
 # Bounds on per-unit figures against their hand figures, as fractions, far inside a factor of 2.
 # Magic extracts sky130 wires with the same area, perimeter and sheet figures that the hand figure
@@ -21,7 +22,6 @@ HAND_BOUNDS = {
 
 # stated results of hand arithmetic are rounded, to four figures at worst
 ARITHMETIC_BOUND = 0.005
-UNIT_FARADS = {"aF": 1e-18, "fF": 1e-15, "pF": 1e-12}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNSIGNED = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ARITHMETIC = re.compile(rf"^\s*(?P<expression>[-+x*/.\deE\s]+?)\s*(?:(?P<left>[afp]F)/um\s*)?="
@@ -63,8 +63,8 @@ def arithmetic_value(text):
     if match is None:
         raise ValueError(f"unreadable hand arithmetic {text!r}")
     worked = worked_sum(match.group("expression"), text)
-    right = UNIT_FARADS[match.group("right")]
-    left = UNIT_FARADS[match.group("left")] if match.group("left") else right
+    right = factor(match.group("right"), "F")
+    left = factor(match.group("left"), "F") if match.group("left") else right
     stated = float(match.group("result")) * right
     if not math.isclose(worked * left, stated, rel_tol=ARITHMETIC_BOUND):
         raise ValueError(f"hand arithmetic {text!r} works out to {worked * left / right:.5g} "
@@ -72,23 +72,23 @@ def arithmetic_value(text):
     return stated
 
 
-def ratio_line(kit_name, layer, quantity, value, hand, bound):
+def ratio_line(kit, layer, quantity, value, hand, bound):
     ratio = value / hand if hand > 0 else math.inf
     unit, scale = {"C": ("fF/um", 1e15), "C0": ("fF", 1e15)}.get(quantity, ("ohm/um", 1.0))
-    text = (f"{kit_name} {layer['layer']} {layer['width_um']:g} um: per-unit {quantity} {value * scale:.5g} {unit}, "
+    text = (f"{kit.name} {layer['layer']} {layer['width_um']:g} um: per-unit {quantity} {value * scale:.5g} {unit}, "
             f"hand {hand * scale:.5g} {unit}, ratio {ratio:.4f}")
     return text, abs(ratio - 1.0) <= bound
 
 
-def hand_problems(kit_name, data):
+def hand_problems(kit, data):
     """Every layer and width's per-unit C and R against its hand figure."""
-    bounds = HAND_BOUNDS[kit_name]
-    source = data.get("file", {}).get("path", f"the per-unit figures of {kit_name}")
+    bounds = HAND_BOUNDS[kit.name]
+    source = data.get("file", {}).get("path", f"the per-unit figures of {kit.name}")
     problems = []
     for layer in data["layers"]:
         hand = layer.get("hand")
         if not isinstance(hand, dict):
-            problems.append(f"{kit_name} {layer['layer']} {layer['width_um']:g} um: no hand figure")
+            problems.append(f"{kit.name} {layer['layer']} {layer['width_um']:g} um: no hand figure")
             continue
 
         # report a hand figure that is missing or not a number above zero
@@ -107,12 +107,12 @@ def hand_problems(kit_name, data):
         try:
             worked = {"C": arithmetic_value(hand.get("arithmetic")), "R": hand["r_ohm_per_um"]}
         except ValueError as error:
-            problems.append(f"{kit_name} {layer['layer']} {layer['width_um']:g} um: {error}")
+            problems.append(f"{kit.name} {layer['layer']} {layer['width_um']:g} um: {error}")
             continue
         if math.isclose(worked["C"], hand["c_f_per_um"], rel_tol=ARITHMETIC_BOUND):
             worked["C"] = hand["c_f_per_um"]
         else:
-            problems.append(f"{kit_name} {layer['layer']} {layer['width_um']:g} um: recorded hand C "
+            problems.append(f"{kit.name} {layer['layer']} {layer['width_um']:g} um: recorded hand C "
                             f"{hand['c_f_per_um'] * 1e15:.5g} fF/um differs from its arithmetic {hand['arithmetic']!r}")
 
         # compare the figures with their bounds, and the end term where the hand figure works it out
@@ -121,34 +121,33 @@ def hand_problems(kit_name, data):
             worked["C0"] = hand["c0_f"]
             quantities.append(("C0", "c0_f", "C"))
         for quantity, key, bound in quantities:
-            text, good = ratio_line(kit_name, layer, quantity, layer[key], worked[quantity], bounds[bound])
+            text, good = ratio_line(kit, layer, quantity, layer[key], worked[quantity], bounds[bound])
             print(f"graze: {text} ({'pass' if good else 'FAILED'}, bound {bounds[bound] * 100:g}%)", flush=True)
             if not good:
                 problems.append(f"{text}, outside {bounds[bound] * 100:g}%")
     return problems
 
 
-def check(kit_name, names=None):
+def check(kit, names=None):
     """Run the three wire checks on a kit's nets; returns every problem line."""
-    kit = Kit(kit_name)
-    if kit_name not in HAND_BOUNDS:
-        raise KitError(f"the wire check has no hand-figure bounds for kit {kit_name}")
-    data = spef.checked_perunit(kit_name)
+    if kit.name not in HAND_BOUNDS:
+        raise KitError(f"the wire check has no hand-figure bounds for kit {kit.name}")
+    data = spef.checked_perunit(kit)
     nets = [net["name"] for net in spef.pick_nets(data, names)]
 
-    print(f"graze: {kit_name}: per-unit figures of {len(data['layers'])} layers and widths against hand figures",
+    print(f"graze: {kit.name}: per-unit figures of {len(data['layers'])} layers and widths against hand figures",
           flush=True)
-    problems = hand_problems(kit_name, data)
+    problems = hand_problems(kit, data)
 
-    print(f"graze: {kit_name}: SPEF totals of {len(nets)} nets at {len(kit.corners)} corners, each SPEF held to "
+    print(f"graze: {kit.name}: SPEF totals of {len(nets)} nets at {len(kit.corners)} corners, each SPEF held to "
           "the per-unit file it was written from", flush=True)
-    problems += spef.check_totals(kit_name, nets, data)
+    problems += spef.check_totals(kit, nets, data)
 
-    print(f"graze: {kit_name}: OpenSTA reads of {len(nets)} nets at {len(kit.corners)} corners", flush=True)
+    print(f"graze: {kit.name}: OpenSTA reads of {len(nets)} nets at {len(kit.corners)} corners", flush=True)
     for corner_name in kit.corners:
         try:
-            problems += [f"{kit_name} {corner_name}: {line}"
-                         for line in spef.read_corner(kit_name, corner_name, nets, data)]
+            problems += [f"{kit.name} {corner_name}: {line}"
+                         for line in spef.read_corner(kit, corner_name, nets, data)]
         except KitError as error:
-            problems.append(f"{kit_name} {corner_name}: {error}")
+            problems.append(f"{kit.name} {corner_name}: {error}")
     return problems

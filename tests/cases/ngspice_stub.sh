@@ -1,7 +1,7 @@
 #!/bin/sh
-# Stand-in ngspice for Make tests: stops itself with SIGTERM on a deck whose title holds STUB_KILL,
-# after STUB_HOLD exists when that is set, and runs STUB_REAL on every other deck
+# Stand-in ngspice for Make tests
 
+# stop with SIGTERM on a deck whose title holds STUB_KILL, once STUB_HOLD exists when that is set
 if [ "$1" = "-b" ] && [ -n "$STUB_KILL" ] && head -n 1 "$2" | grep -q -- "$STUB_KILL"; then
   head -n 1 "$2" >> "$STUB_LOG"
   if [ -n "$STUB_HOLD" ]; then
@@ -9,4 +9,5 @@ if [ "$1" = "-b" ] && [ -n "$STUB_KILL" ] && head -n 1 "$2" | grep -q -- "$STUB_
   fi
   kill -TERM $$
 fi
+# run every other deck in the real ngspice
 exec "$STUB_REAL" "$@"

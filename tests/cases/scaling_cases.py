@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
 # Scaling result cases
-#
-# The settled points under "arcs" of each case are written by hand. This script writes every other field
-# from them (nominal and highest supply, repeats, missing input slews, the fixed-slew grid, the kit
-# comparison, the cost, and the gate records of the cases that a scaling run could have written). Run it
-# again after you edit a case's arcs:
-#
-#     .venv/bin/python tests/cases/scaling_cases.py
 
 import json
 from pathlib import Path
@@ -15,6 +8,7 @@ import numpy
 
 from grazespan.checks.inversion import gate
 from grazespan.inversion import COLD, EDGES, HOT, SPAN_K, analyse, mean_tc
+from grazespan.kit import Kit
 
 FOLDER = Path(__file__).parent
 CASES = {
@@ -97,7 +91,7 @@ def gated(data, shape=None, spec_path=None):
     between the figure's grid supplies; without a shape the TC is that line.
     """
     records = []
-    for item in analyse(data)["figures"]:
+    for item in analyse(data, Kit(data["kit"]))["figures"]:
         supplies = [vdd for vdd, _ in reversed(item["curve"])]
         values = [tc for _, tc in reversed(item["curve"])]
         keys = [tuple(key.split("/")) for key in item["keys"]]
@@ -148,6 +142,8 @@ def text_of(data):
 
 
 def main():
+    # keep the hand-written settled points under "arcs" and write every other field from them; run this
+    # again (.venv/bin/python tests/cases/scaling_cases.py) after you edit a case's arcs
     for name, about in CASES.items():
         path = FOLDER / name
         data = derive(json.loads(path.read_text()), about)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Stand-in yosys-abc, which like ABC 1.01 exits with status 0 after a failed command
+# Stand-in yosys-abc
 
 echo "yosys-abc stub: $*"
 case "$YOSYS_ABC_STUB" in
@@ -10,4 +10,6 @@ case "$YOSYS_ABC_STUB" in
   # no mapped netlist and no error line
   *) ;;
 esac
+
+# exit with status 0 whatever happened, as ABC 1.01 does after a failed command
 exit 0

@@ -1,5 +1,4 @@
-# Deliberate test bug for signoff's [[fault]] run: doubles the length of the output-stage PMOS of
-# sg13g2_buf_8 in the project's netlist copy (build/netlists), never in the kit. Never run it on the product.
+# Deliberate test bug: sg13g2_buf_8 output PMOS length doubled
 
 import re
 import sys
@@ -9,7 +8,8 @@ from grazespan.kit import Kit
 CELL = "sg13g2_buf_8"
 OUTPUT = "X"
 
-# write the copy, then lengthen every PMOS with a terminal on the output
+# Write the copy under build/netlists, then lengthen every PMOS with a terminal on the output. This runs
+# for signoff's [[fault]] build only, so it must never touch the kit or run on the product.
 path = Kit("sg13g2").netlist(CELL)
 lines = path.read_text().splitlines()
 changed = 0

@@ -1,6 +1,6 @@
 # Test wires
 
-Each test net is one straight wire between two ports. sky130 wires are drawn by magic/wires.tcl and extracted in Magic with `extract do resistance`, and their totals are fitted over the lengths 10 to 1000 um as r L + R0 and c L + C0, so the end fringe stays out of the per-unit figure. The 35, 350 and 750 um nets are extracted but never fitted. SG13G2 wires come from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE, and C0 = 2 x EDGECAPACITANCE x W for the two ends). C0 goes into both SPEF forms as C0/2 at each end. R at a corner is R(T) = R(Tref) (1 + tc1 (T - Tref) + tc2 (T - Tref)^2), with each kit's coefficients referred to the temperature at which they are stated. The SPEF of every net at every corner is in build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze wires-check` compares each figure with its hand figure from the tech file and the SPEF totals with the extraction at the hottest and coldest corner. `graze net KIT LAYER WIDTH LENGTH` writes both forms of any straight net at every corner from these per-unit figures.
+Each test net is one straight wire between two ports. sky130 wires are drawn by magic/wires.tcl and extracted in Magic with `extract do resistance`, and their totals are fitted over the lengths 10 to 1000 um as r L + R0 and c L + C0, so the end fringe stays out of the per-unit figure. The 35, 350 and 750 um nets are extracted but never fitted. SG13G2 wires come from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE, and C0 = 2 x EDGECAPACITANCE x W for the two ends). C0 goes into both SPEF forms as C0/2 at each end. R at a corner is R(T) = R(Tref) (1 + tc1 (T - Tref) + tc2 (T - Tref)^2), with each kit's coefficients referred to the temperature at which they are stated. The SPEF of every net at every corner is in build/spef/KIT/CORNER/, in 50 sections and in the pi form, and `graze wires-check` compares each figure with its hand figure from the tech file and the SPEF totals with the extraction at every corner of the kit. You can write both forms of a straight net of your own at every corner from these per-unit figures with `graze net KIT LAYER WIDTH LENGTH`.
 
 ## sky130
 
