@@ -63,7 +63,7 @@ A cell and corner that fails does not stop the others. `make lib` finishes every
 
 A failure is never cached. A step that fails (probe, sweep, Liberty, unseen check, fit or scaling study) writes nothing at its target and removes an older one. It records the failure under build/failed/, at the path that its target has under build/, with its reason, deck and log, and exits with status 1, so the next `make` runs that step again. `graze misses`, `graze failures` and `graze scaled` print a cell with a failure record as `FAILED`, and one with neither a result nor a record as not built or not run. A cell that is measured but misses a bound is a result, not a failure. It is left out, is not simulated again, and stands in the same block with its measured error.
 
-Only one make runs in a checkout at a time. Every `graze` command holds build/lock for its make run, and the processes of one make share it (through `GRAZE_RUN_PID`, which the top make sets). A second make, or a `graze` command that you start by hand during a make, stops at once and names the pid and command of the run that holds the lock. A lock whose holder has ended is taken over. A file that cannot be written, such as one in a read-only build/, ends the command with one line, `graze: error:`, naming the path. `make -n TARGET` lists the steps and writes nothing, signoff/pending included.
+Only one make runs in a checkout at a time. Every `graze` command holds build/lock for its make run, and the processes of one make share it (through `GRAZE_RUN_PID`, which the top make sets). A second make, or a `graze` command that you start by hand during a make, stops at once and names the pid and command of the run that holds the lock. A lock whose holder has ended is taken over. A file that cannot be written, such as one in a read-only build/, ends the command with one line, `graze: error:`, naming the path. `make -n TARGET` lists the steps and writes nothing, signoff/pending included. Every result file is written through a partial file beside it and replaced in one step, so a reader never sees half of one, and a missing or garbled result file fails naming its path. `graze probe`, `signoff extract` and the Magic extraction of the test wires each print a line when they start and one when they end, as the sweeps do.
 
 Errors in kits/KIT.toml and signoff/KIT.limits.toml name the file, the key and the value, or the line and column of a syntax error. A `qualified_celsius` range must rise from the lowest to the highest temperature.
 
