@@ -93,11 +93,14 @@ merge: env
 	$(GRAZE) merge sky130 $(SKY130_CORNERS)
 	$(GRAZE) merge sg13g2 $(SG13G2_CORNERS)
 
-# map the comparator to every released library and every candidate (lib/ overlaid with rebuilt cells)
+# map the comparator to the released library and the candidate (lib/ overlaid with rebuilt cells) of every
+# corner; graze map names a corner with no installed cell as not run, and fails a missing library of any other
+RELEASED := $(foreach corner,$(SKY130_CORNERS),build/lib/sky130/$(corner).lib) \
+  $(foreach corner,$(SG13G2_CORNERS),build/lib/sg13g2/$(corner).lib)
 mapping: merge
 	$(GRAZE) merge --candidate sky130 $(SKY130_CORNERS)
 	$(GRAZE) merge --candidate sg13g2 $(SG13G2_CORNERS)
-	$(GRAZE) map $$(ls build/lib/sky130/*.lib build/lib/sg13g2/*.lib build/lib/candidate/*/*.lib)
+	$(GRAZE) map $(RELEASED) $(patsubst build/lib/%,build/lib/candidate/%,$(RELEASED))
 
 # play back the fitted driver of every installed cell at the kit corners
 playback: env

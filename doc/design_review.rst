@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M5) and the findings of the review after they landed that apply here (U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), the findings of a read of the package's structure (O1 to O6), and the faults found here while building (H1 to H7), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M6) and the findings of the review after they landed that apply here (U3 and U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), the findings of a read of the package's structure (O1 to O6), and the faults found here while building (H1 to H8), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,18 @@ The table below holds each finding of the design review, each case of the second
      - low
      - Every source file opens with its title, such comments are reworded, and the reports address you.
      - tests/test_words.py
+   * - M6
+     - The sky130 netlist had no diffusion lengths, so the BSIM4 stress terms stayed at their reference values: inv_1's kit median read 18.3% at ss_100C_1v60, and seven cell and corner pairs were left out.
+     - high
+     - sa, sb and sd of every transistor come from the cell's own layout and go into the netlist that signoff simulates through the `netlist` key. With every cell installed the medians moved from 6.6%, 13.1% and 17.3% to 7.1%, 12.1% and 17.1% at tt, ss and ff (inv_1: 9.5%, 18.3%, 24.8% to 7.2%, 4.9%, 16.4%). ss gains clkbuf_4 and inv_1, its mapping row leaves signoff/pending, and a21oi_2 (14.0%) stays out. ff still holds clkbuf_4 alone, with its left-out cells slow in every table.
+     - tests/test_diffusion.py (inv_1 and clkbuf_4 hand figures, unequal fingers in both orders, each failing input); signoff `arcs` on the configured netlist; reports/sky130.md
+   * - U3
+     - A corner left with no installed cell reached signoff as an empty library glob, which signoff fails on.
+     - high
+     - `graze misses` and `graze gates` hold lib/, signoff/KIT.toml and signoff/pending to each other: such a corner has no `lib`, one KIT:liberty:CORNER/present row with its best measured median, and no cell rows. Mapping and the SPEF reads print it as not run, and `corner_library` is the one function that paths and lmax will call.
+     - tests/test_empty_corner.py (a corner whose every cell misses)
+   * - H8
+     - The two Magic extractions of a cell name their internal nets differently (net_1_425_0_235 against a_285_47#), and `signoff extract` rounds diffusion areas to five decimals, so devices cannot be matched by name or by exact area.
+     - medium
+     - Ports match by name, every internal net of one extraction must stand for one internal net of the other throughout, and areas match to 1e-5 um2.
+     - tests/test_diffusion.py (test_devices_take_their_own_fingers and the failing cases)

@@ -13,8 +13,8 @@ from .tools import ToolError
 
 RUNTIME_MODULES = ("numpy", "scipy", "lmfit", "matplotlib")
 
-# commands that run without the lock of build/: gates reads signoff/pending alone, and merge, which writes
-# nothing when no cell is installed, runs under `make merge`, whose env step already holds the lock
+# commands that run without the lock of build/: gates only reads signoff/, lib/ and signoff's report, and merge,
+# which writes nothing when no cell is installed, runs under `make merge`, whose env step already holds the lock
 UNLOCKED = {"gates", "merge"}
 
 
@@ -104,9 +104,23 @@ def print_failures(failed):
     return 1 if failed else 0
 
 
+def print_corner_problems(kits, rows):
+    """Fail each corner whose installed cells, signoff `lib` and pending row disagree."""
+    from .checks.install import corner_problems
+    problems = corner_problems(kits, rows)
+    for line in problems:
+        print(f"graze: FAILED {line}", flush=True)
+    corners = sum(len(kit.corners) for kit in kits)
+    print(f"graze: {corners - len({line.split(':')[0] for line in problems})} of {corners} corners agree in lib/, "
+          "the signoff configurations and signoff/pending", flush=True)
+    return 1 if problems else 0
+
+
 def command_misses(args):
-    from .checks.install import write_pending
-    return print_failures(write_pending(jobs_of(args.jobs, args.known), args.known.every()))
+    from .checks.install import pending_rows, write_pending
+    kits = args.known.every()
+    status = print_failures(write_pending(jobs_of(args.jobs, args.known), kits))
+    return print_corner_problems(kits, pending_rows(kits)) or status
 
 
 def command_failures(args):
@@ -121,6 +135,7 @@ def command_failures(args):
 
 
 def command_merge(args):
+    from .checks.pending import corner_library
     from .liberty import merge
     kit = args.kit
     corners = args.corners or list(kit.corners)
@@ -133,8 +148,8 @@ def command_merge(args):
         target = merged / kit.name / f"{corner}.lib"
         if not sources:
             target.unlink(missing_ok=True)
-            print(f"graze: nothing merged for {kit.name} {corner}: no installed cell in "
-                  f"{folder.relative_to(root())}/", flush=True)
+            print(f"graze: nothing merged for {kit.name} {corner}, not run: {corner_library(kit, corner).not_run()}",
+                  flush=True)
             continue
 
         # overlay the installed cells with this run's rebuilt ones for the candidate library
@@ -152,6 +167,7 @@ def command_gates(args):
     rows = check_file(root() / "signoff" / "pending", args.known.every())
     print(f"graze: {len(rows)} pending rows name kits, checks, cells and corners that exist, "
           "and none names an accuracy gate", flush=True)
+    return print_corner_problems(args.known.every(), rows)
 
 
 def command_env(args):
@@ -182,6 +198,12 @@ def command_report(args):
         print(f"graze: wrote {write_kit_report(kit).relative_to(root())}", flush=True)
         print(f"graze: wrote {write_trend_plot(kit).relative_to(root())}", flush=True)
     print(f"graze: wrote {write_drivers(args.kits).relative_to(root())}", flush=True)
+
+
+def command_kit_medians(args):
+    from .kitmedian import write_medians
+    path = write_medians(args.kit, args.netlist)
+    print(f"graze: wrote {path.relative_to(root())}", flush=True)
 
 
 def command_bench(args):
@@ -307,6 +329,7 @@ def main(argv=None):
     add("env", command_env)
     add("stamp", command_stamp, "kit", cells={"nargs": "*"})
     add("report", command_report, kits={"nargs": "+"})
+    add("kit-medians", command_kit_medians, "kit", "netlist")
     add("bench", command_bench, jobs={"nargs": "+"})
     add("map", command_map, libraries={"nargs": "+"})
     add("scale", command_scale, "kit", "cell")

@@ -23,8 +23,6 @@ ROW_PITCH_UM = 20.0
 # model's sheet resistance holds, and tc1 and tc2 are referred to it. Magic's
 # met1 sheet (125 mohm/sq) is the model's (0.124 ohm/sq) to 0.8%.
 
-MAGICRC = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-TECH = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
 RESISTOR_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice"
 
 
@@ -421,8 +419,8 @@ def run_magic(folder, nets, magicrc, script):
 def write_perunit(kit):
     if kit.name != "sky130":
         raise KitError(f"wire extraction with Magic is for sky130 only, not {kit.name}")
-    magicrc = Path(expand(MAGICRC))
-    tech = Path(expand(TECH))
+    magicrc = Path(expand(kit.config["magic_rc"]))
+    tech = Path(expand(kit.config["magic_tech"]))
     models = Path(expand(RESISTOR_MODELS))
     script = root() / "magic" / "wires.tcl"
     for path in (magicrc, tech, models, script):

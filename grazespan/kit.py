@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libparse, tools
+from . import diffusion, libparse, tools
 from .units import PREFIXES, is_number
 
 THRESHOLD_KEYS = (
@@ -29,9 +29,9 @@ THRESHOLD_KEYS = (
 KIT_KEYS = {
     "name", "signoff_config", "liberty_corners", "liberty_process", "models", "sections", "osdi", "spiceinit",
     "netlist", "extracted", "power_pins", "ground_pins", "metal_layers", "path_drivers", "path_receiver",
-    "path_net_farads", "qualified_celsius", "section_copies", "metal_tc",
+    "path_net_farads", "qualified_celsius", "section_copies", "metal_tc", "layout", "magic_rc", "magic_tech",
 }
-OPTIONAL_KIT_KEYS = {"extracted", "section_copies", "metal_tc"}
+OPTIONAL_KIT_KEYS = {"extracted", "section_copies", "metal_tc", "layout", "magic_rc", "magic_tech"}
 
 
 class KitError(RuntimeError):
@@ -273,21 +273,46 @@ class Kit:
                   f"{time.monotonic() - started:.0f} s", flush=True)
         return source
 
+    def layout(self, cell):
+        """The cell's own layout, from which the netlist takes its diffusion lengths, or None."""
+        if "layout" not in self.config:
+            return None
+        path = Path(expand(self.config["layout"].format(cell=cell)))
+        if not path.is_file():
+            raise KitError(f"{cell}: its layout {path} is missing (PDK_ROOT={expand('$PDK_ROOT')})")
+        return path
+
     def netlist(self, cell):
-        """Write build/netlists/KIT/CELL.sp from the characterised source and return its path."""
+        """Write build/netlists/KIT/CELL.sp from the characterised source and return its path.
+
+        Where the kit names a layout, every transistor gets sa, sb and sd from it.
+        """
         source = self.netlist_source(cell)
         if self.config["netlist"] == "extract":
             text = source.read_text()
         else:
             text = subckt_text(str(source), cell)
         text = text if text.endswith("\n") else text + "\n"
-        digest = hashlib.sha256(text.encode()).hexdigest()
+        layout = self.layout(cell)
+        hasher = hashlib.sha256(text.encode())
+        if layout:
+            hasher.update(layout.read_bytes())
+        digest = hasher.hexdigest()
 
         # keep the copy while its source is unchanged, because a fault's build damages the copy on purpose
         target = root() / "build" / "netlists" / self.name / f"{cell}.sp"
         mark = target.with_suffix(".sp.source")
         if target.exists() and mark.exists() and mark.read_text().strip() == digest:
             return target
+
+        # add the diffusion lengths from the layout
+        if layout:
+            folder = root() / "build" / "runs" / self.name / "layout" / f"{cell}.{os.getpid()}"
+            placed = diffusion.extract_layout(cell, layout, expand(self.config["magic_rc"]),
+                                              expand(self.config["magic_tech"]), folder)
+            text = diffusion.annotate(text, placed, cell, subckt_ports(text, cell))
+            if not os.environ.get("GRAZE_KEEP_RUNS"):
+                shutil.rmtree(folder)
 
         # write the copy and its source's hash
         target.parent.mkdir(parents=True, exist_ok=True)

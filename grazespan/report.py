@@ -3,6 +3,7 @@
 import datetime
 
 from .fit import fit_path
+from .kitmedian import read_medians
 from .kit import root
 from .playback import playback_table
 from .records import ReportError, provenance, read_json, recorded_run
@@ -96,10 +97,43 @@ def write_kit_report(kit):
     ]
     lines += ["", "Corners and cells not listed are not installed. signoff/pending names each one with its reason: "
               "not built yet, or left out with its measured error.", ""]
+    lines += netlist_comparison(kit)
     path = root() / "reports" / f"{kit.name}.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+def netlist_comparison(kit):
+    """The kit median per cell and kit corner from two netlists, where both summaries are committed."""
+    paths = [root() / "reports" / f"{kit.name}_kit_median_{label}.json" for label in ("extraction", "layout")]
+    if not all(path.exists() for path in paths):
+        return []
+    before, after = (read_medians(path) for path in paths)
+    lines = [
+        "## Kit median with and without the diffusion lengths",
+        "",
+        f"The extracted netlist gives each transistor its diffusion areas and perimeters but no diffusion lengths, "
+        f"so the stress terms of the device models stay at their reference values. The table gives the median "
+        f"error against the kit's tables of each cell, with every cell installed, for the extraction alone "
+        f"(`{before['made_by']}` on the signoff run of {before['signoff_run']}) and for the extraction with sa, sb "
+        f"and sd from each cell's layout (`{after['made_by']}` on the signoff run of {after['signoff_run']}). "
+        f"The bound is 10% for extracted netlists.",
+        "",
+        "| corner | cell | extraction alone | with diffusion lengths |",
+        "|---|---|---|---|",
+    ]
+    for corner in after["corners"]:
+        if corner not in before["corners"]:
+            raise ReportError(f"{paths[0]} lacks the corner {corner}")
+        cells = after["corners"][corner]["cells"]
+        for cell in cells:
+            old = before["corners"][corner]["cells"].get(cell)
+            shown = f"{old['median_pct']:.1f}%" if old else "not measured"
+            lines.append(f"| {corner} | {cell} | {shown} | {cells[cell]['median_pct']:.1f}% |")
+        lines.append(f"| {corner} | every cell | {before['corners'][corner]['median_pct']:.1f}% | "
+                     f"{after['corners'][corner]['median_pct']:.1f}% |")
+    return lines + [""]
 
 
 def histogram(errors):

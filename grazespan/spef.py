@@ -7,6 +7,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import __version__, libparse, tools
+from .checks.pending import corner_library
 from .kit import KitError, root
 from .units import factor
 from .wires import check_perunit, layer_at_width, layer_names, load_perunit, resistance_at
@@ -22,6 +23,10 @@ SOURCE_LINE = re.compile(r"// per-unit figures (.+) sha256 ([0-9a-f]{64})")
 
 class SpefError(ValueError):
     pass
+
+
+class CornerNotRun(KitError):
+    """A corner with no installed cell, whose library reads are not run."""
 
 
 # per-unit data
@@ -432,28 +437,59 @@ def check_totals(kit, names=None, data=None):
 
 # OpenSTA read
 
-def holds_cells(path, cells):
-    if not path.exists():
-        return False
+def lacking(path, cells):
+    """The cells that a library does not hold."""
+    missing = []
     for cell in cells:
         try:
             libparse.cell_span(path, cell)
         except libparse.LibertyError:
-            return False
-    return True
+            missing.append(cell)
+    return missing
+
+
+def merged_library(kit, corner_name):
+    """A corner's merged library, which must exist while the corner has an installed cell."""
+    state = corner_library(kit, corner_name)
+    if not state.installed:
+        raise CornerNotRun(state.not_run())
+    path = root() / "build" / "lib" / kit.name / f"{corner_name}.lib"
+    if not path.exists():
+        raise KitError(f"build/lib/{kit.name}/{corner_name}.lib is missing, though {state.holds}: run "
+                       f"`graze merge {kit.name} {corner_name}` first")
+    return path
+
+
+def linked_library(kit, corner_name):
+    """The library that a read at the corner links, and why it is not the corner's own where it is not.
+
+    A read checks names, units and parasitics, so a corner whose library lacks the driver or the receiver
+    links the typical corner's. A corner with no installed cell at all is not run.
+    """
+    cells = cells_of(kit)
+    own = merged_library(kit, corner_name)
+    missing = lacking(own, cells)
+    if not missing:
+        return own, ""
+
+    # fall back to the typical corner's library
+    typical = kit.typical_corner()
+    why = f"build/lib/{kit.name}/{corner_name}.lib lacks {' and '.join(missing)}"
+    if typical == corner_name:
+        raise KitError(f"{why}, and it is the typical corner's library")
+    try:
+        path = merged_library(kit, typical)
+    except CornerNotRun as reason:
+        raise KitError(f"{why}, and the typical corner {typical} has {reason}") from None
+    still = lacking(path, cells)
+    if still:
+        raise KitError(f"{why}, and so does the typical build/lib/{kit.name}/{typical}.lib "
+                       f"({' and '.join(still)})")
+    return path, f"the typical corner's library, because {why}"
 
 
 def liberty_for(kit, corner_name):
-    """The corner's merged library where it holds the driver and receiver, else the typical corner's."""
-    cells = cells_of(kit)
-    typical = kit.typical_corner()
-    for name in (corner_name, typical):
-        path = root() / "build" / "lib" / kit.name / f"{name}.lib"
-        if holds_cells(path, cells):
-            return path
-    raise KitError(f"neither build/lib/{kit.name}/{corner_name}.lib nor the typical "
-                   f"build/lib/{kit.name}/{typical}.lib holds {' and '.join(cells)}: "
-                   f"run `graze merge {kit.name}` first")
+    return linked_library(kit, corner_name)[0]
 
 
 def netlist_text(kit, net_names):
@@ -478,16 +514,23 @@ def read_problems(log_text, net_names, files):
 
 
 def read_corner(kit, corner_name, names=None, data=None):
-    """Read every SPEF of the nets at one corner in one OpenSTA process; returns problem lines."""
+    """Read every SPEF of the nets at one corner in one OpenSTA process; returns problem lines.
+
+    A corner with no installed cell is named as not run, with the pending row that stands for it.
+    """
     data = checked_perunit(kit, data)
-    return read_nets(kit, corner_name, [net["name"] for net in pick_nets(data, names)])
+    try:
+        return read_nets(kit, corner_name, [net["name"] for net in pick_nets(data, names)])
+    except CornerNotRun as reason:
+        print(f"graze: {kit.name} {corner_name}: OpenSTA read not run: {reason}", flush=True)
+        return []
 
 
 def read_nets(kit, corner_name, net_names):
     """Read both SPEF forms of the named nets at one corner in one OpenSTA process; returns problem lines."""
+    liberty, fallback = linked_library(kit, corner_name)
     folder = spef_folder(kit, corner_name)
     folder.mkdir(parents=True, exist_ok=True)
-    liberty = liberty_for(kit, corner_name)
 
     # list the files, failing on any that is missing
     rows, problems = [], []
@@ -517,6 +560,7 @@ def read_nets(kit, corner_name, net_names):
     problems = read_problems(result.stdout + result.stderr, net_names, len(rows))
     if result.returncode != 0:
         problems.append(f"sta exited with {result.returncode}")
-    print(f"graze: {kit.name} {corner_name}: OpenSTA read {len(rows)} SPEF files against "
-          f"{liberty.relative_to(root())}, {len(problems)} problems, log {log.relative_to(root())}", flush=True)
+    linked = f"{liberty.relative_to(root())}" + (f" ({fallback})" if fallback else "")
+    print(f"graze: {kit.name} {corner_name}: OpenSTA read {len(rows)} SPEF files against {linked}, "
+          f"{len(problems)} problems, log {log.relative_to(root())}", flush=True)
     return problems

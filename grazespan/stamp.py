@@ -59,6 +59,10 @@ def stamp_lines(kit, cells):
     for cell in cells:
         files[kit.netlist_source(cell)] = True
         files[kit.netlist(cell)] = True
+        if kit.layout(cell):
+            files[kit.layout(cell)] = True
+            for key in ("magic_rc", "magic_tech"):
+                files[Path(expand(kit.config[key]))] = os.path.isfile(expand(kit.config[key]))
 
     lines = [f"PDK_ROOT {os.path.realpath(expand('$PDK_ROOT'))}"]
     for path in sorted(files, key=str):

@@ -1,15 +1,18 @@
 # Wire extraction tests
 
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from grazespan.extract import (FITTED_LENGTHS, RESISTOR_MODELS, TECH, ExtractError, fit_line, hand_figures,
+from grazespan.extract import (FITTED_LENGTHS, RESISTOR_MODELS, ExtractError, fit_line, hand_figures,
                                metal_tcs, net_name, read_ext, read_tech)
 from grazespan.kit import expand
 from grazespan.wires import resistance_at
 
 CASES = Path(__file__).parent / "cases"
+with open(Path(__file__).resolve().parents[1] / "kits" / "sky130.toml", "rb") as handle:
+    SKY130_TECH = tomllib.load(handle)["magic_tech"]
 
 
 def test_sample_ext():
@@ -99,7 +102,7 @@ def test_temperature_correction_needs_tc():
 
 def test_hand_figure_met2():
     print("extract: met2 at 0.14 um by hand from the tech file", flush=True)
-    tech = expand(TECH)
+    tech = expand(SKY130_TECH)
     figures = read_tech(tech, ["met2"])["met2"]
     assert figures["width_um"] == 0.14
     hand = hand_figures("met2", figures["width_um"], figures, tech)

@@ -180,6 +180,8 @@ def pending_rows(project):
 
 
 def test_killed_ngspice_is_run_again(project, tmp_path):
+    # graze misses also holds every corner of lib/ to the signoff configurations, so the copy needs lib/
+    shutil.copytree(PROJECT / "lib", project / "lib")
     stub = {**stub_ngspice(tmp_path), "STUB_KILL": "pin capacitance"}
     killed = tmp_path / "killed.log"
     target = project / SWEEP

@@ -213,11 +213,15 @@ def test_stale_spef_fails_totals(sky130):
 # OpenSTA read
 
 def test_opensta_reads_every_file(sky130):
-    print("reading the made-up sky130 nets' SPEF at ss_100C_1v60 in OpenSTA, linked to the typical library")
-    spef.write_kit(Kit("sky130"), corners=["ss_100C_1v60"])
-    assert spef.read_corner(Kit("sky130"), "ss_100C_1v60") == []
-    assert spef.liberty_for(Kit("sky130"), "ss_100C_1v60").name == "tt_025C_1v80.lib"
-    log = (sky130 / "build" / "spef" / "sky130" / "ss_100C_1v60" / "read_spef.log").read_text()
+    print("reading the made-up sky130 nets' SPEF at ff_n40C_1v95 in OpenSTA, linked to the typical library")
+    # ff holds clkbuf_4 but not inv_1, so its read falls back to tt
+    shutil.copytree(PROJECT / "lib" / "sky130" / "ff_n40C_1v95", sky130 / "lib" / "sky130" / "ff_n40C_1v95")
+    assert not (sky130 / "lib" / "sky130" / "ff_n40C_1v95" / "sky130_fd_sc_hd__inv_1.lib").exists()
+    assert main(["merge", "sky130", "ff_n40C_1v95"]) == 0
+    spef.write_kit(Kit("sky130"), corners=["ff_n40C_1v95"])
+    assert spef.read_corner(Kit("sky130"), "ff_n40C_1v95") == []
+    assert spef.liberty_for(Kit("sky130"), "ff_n40C_1v95").name == "tt_025C_1v80.lib"
+    log = (sky130 / "build" / "spef" / "sky130" / "ff_n40C_1v95" / "read_spef.log").read_text()
     assert "read_spef: done 12 files" in log
 
 
@@ -298,7 +302,9 @@ def test_net_writes_both_forms_at_every_corner(sg13g2, capsys):
 
 
 def test_opensta_reads_a_net_of_any_size(sg13g2):
-    print("reading Metal3_w0p25um_42p5um at slow_1p08V_125C in OpenSTA, linked to the typical library")
+    print("reading Metal3_w0p25um_42p5um at slow_1p08V_125C in OpenSTA, linked to that corner's library")
+    shutil.copytree(PROJECT / "lib" / "sg13g2" / "slow_1p08V_125C", sg13g2 / "lib" / "sg13g2" / "slow_1p08V_125C")
+    assert main(["merge", "sg13g2", "slow_1p08V_125C"]) == 0
     assert main(["net", "sg13g2", "Metal3", "0.25", "42.5"]) == 0
     assert spef.read_nets(Kit("sg13g2"), "slow_1p08V_125C", ["Metal3_w0p25um_42p5um"]) == []
     log = (sg13g2 / "build" / "spef" / "sg13g2" / "slow_1p08V_125C" / "read_spef.log").read_text()

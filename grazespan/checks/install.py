@@ -1,13 +1,16 @@
 # Install gate
 
+import glob
 import os
+import re
 import shutil
 from dataclasses import dataclass
 
-from ..kit import root
-from ..records import read_failure, read_json, write_json
+from ..kit import KitError, expand, read_toml, root, shown
+from ..records import ReportError, read_failure, read_json, write_json
 from ..sweep import probe_path, sweep_path
-from .pending import BLOCK_END, BLOCK_START, parse, read, validate
+from ..units import is_number
+from .pending import BLOCK_END, BLOCK_START, cell_key, corner_key, corner_library, parse, read, validate
 from .unseen import describe, result_path
 
 LISTED = "listed in signoff/pending"
@@ -175,3 +178,159 @@ def write_pending(jobs, kits):
     os.replace(temporary, pending)
     print(f"graze: {len(block_rows)} left-out rows in signoff/pending", flush=True)
     return failed
+
+
+# Corners with no installed cell
+
+# the measured median that a left-out cell's row gives, and the best one that a corner row states
+CELL_MEDIAN = re.compile(r"\bkit median error ([0-9]+(?:\.[0-9]+)?)%")
+STATED_MEDIAN = re.compile(r"\bbest kit median error ([0-9]+(?:\.[0-9]+)?)%")
+
+
+def signoff_report_path(kit):
+    return root() / "build" / "signoff" / kit.name / "report.json"
+
+
+def measured_medians(kit, corner, rows):
+    """Every kit median measured at a corner, as (percent, what was measured, where it is written).
+
+    The left-out cells' pending rows give each cell's own median, and signoff's last report gives the
+    median of the library that the corner held at that run.
+    """
+    found = []
+    keys = {cell_key(kit.name, cell, corner): cell for cell in kit.cells}
+    for row in rows:
+        match = CELL_MEDIAN.search(row.reason) if row.key in keys else None
+        if match:
+            found.append((float(match.group(1)), keys[row.key], f"signoff/pending line {row.line}"))
+
+    # signoff's figures of its last run
+    path = signoff_report_path(kit)
+    if path.exists():
+        figures = read_json(path).get("figures")
+        if not isinstance(figures, dict):
+            raise ReportError(f"{path} has no figures table")
+        for name, value in figures.items():
+            if not (name.startswith(f"kit_median_error_{corner}_") and name.endswith("_pct")) \
+                    or "constraints" in name:
+                continue
+            if not is_number(value):
+                raise ReportError(f"{path}: {name} = {shown(value)} is not a number")
+            found.append((float(value), "the corner's library at the last signoff run",
+                          f"{name} in build/signoff/{kit.name}/report.json"))
+    return found
+
+
+def best_median(kit, corner, rows):
+    """The smallest measured kit median of a corner, or None where none was measured."""
+    found = measured_medians(kit, corner, rows)
+    return min(found, key=lambda item: item[0]) if found else None
+
+
+def signoff_libs(kit):
+    """The kit's signoff configuration and the `lib` globs of each corner that has one."""
+    path = root() / kit.config["signoff_config"]
+    entries = read_toml(path).get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) and isinstance(entry.get("name"), str)
+                                                for entry in entries):
+        raise KitError(f"{path}: every [[corner]] needs a name")
+    libs = {}
+    for entry in entries:
+        if "lib" not in entry:
+            continue
+        lib = entry["lib"]
+        if not isinstance(lib, list) or not lib or not all(isinstance(pattern, str) for pattern in lib):
+            raise KitError(f"{path}: corner {entry['name']}: lib = {shown(lib)} is not a list of paths")
+        libs[entry["name"]] = lib
+    return path, libs
+
+
+def corner_row_text(kit, corner, rows):
+    """The pending row that stands for a corner with no installed cell, with its best measured median."""
+    best = best_median(kit, corner, rows)
+    reason = "left out, no cell installed"
+    if best is not None:
+        reason += f"; best kit median error {best[0]:.1f}% ({best[1]})"
+    elif corner in kit.kit_corners():
+        reason += "; best kit median error N% (the smallest that you measured, as no row or report gives one)"
+    return f"{corner_key(kit.name, corner)}  {reason}"
+
+
+def median_problems(kit, corner, row, rows):
+    """A corner row must state the best measured kit median, where the kit ships tables to measure one."""
+    stated = STATED_MEDIAN.search(row.reason)
+    best = best_median(kit, corner, rows)
+    if best is not None:
+        value, measured, source = best
+        if stated is None or f"{float(stated.group(1)):.1f}" != f"{value:.1f}":
+            return [f"signoff/pending line {row.line} must state `best kit median error {value:.1f}%`, the "
+                    f"smallest measured ({measured}, {source})"]
+        return []
+    if stated is None and corner in kit.kit_corners():
+        return [f"signoff/pending line {row.line} states no `best kit median error N%`, and neither a cell's row "
+                f"nor build/signoff/{kit.name}/report.json gives one at {corner}"]
+    return []
+
+
+def corner_mismatch(kit, corner, lib, config, rows):
+    """What to change so that a corner's installed cells, signoff `lib` and pending row agree."""
+    state = corner_library(kit, corner, rows)
+    key = corner_key(kit.name, corner)
+    listed = [row for row in rows if row.key == key]
+    cell_keys = {cell_key(kit.name, cell, corner) for cell in kit.cells}
+    cell_rows = [row for row in rows if row.key in cell_keys]
+    problems = []
+    if len(listed) > 1:
+        problems.append(f"signoff/pending lists {key} on lines {', '.join(str(row.line) for row in listed)}: "
+                        "keep one")
+
+    # a corner with cells keeps its lib and has no corner row
+    if state.installed:
+        held = state.holds
+        if lib is None:
+            problems.append(f"{held}, but its [[corner]] in {config} has no lib: add "
+                            f"lib = [\"lib/{kit.name}/{corner}/*.lib\"]")
+        for pattern in lib or []:
+            if not glob.glob(str(root() / expand(pattern))):
+                problems.append(f"lib {pattern!r} of corner {corner} in {config} matches no file, and signoff fails "
+                                "on a library glob that matches nothing")
+        for row in listed:
+            problems.append(f"{held}, but signoff/pending line {row.line} lists {key}: remove the row, or run "
+                            "`make install-lib`, which leaves every cell of a listed corner out")
+        return problems
+
+    # a corner with no cell has no lib, one corner row above the block and no cell rows
+    if lib is not None:
+        problems.append(f"{state.folder} holds no installed cell, and signoff fails on its empty library glob: "
+                        f"drop lib from the [[corner]] named {corner} in {config}")
+    if not listed:
+        problems.append(f"signoff/pending has no {key} row: add `{corner_row_text(kit, corner, rows)}` above the "
+                        "left-out block")
+    for row in listed:
+        if row.left_out:
+            problems.append(f"signoff/pending line {row.line} lists {key} inside the left-out block, which "
+                            "`graze misses` rewrites: move it above the block")
+        problems += median_problems(kit, corner, row, rows)
+    outside = [row for row in cell_rows if not row.left_out]
+    if outside:
+        problems.append(f"signoff judges nothing at a corner without lib and fails a row under which nothing "
+                        f"fails: remove signoff/pending lines {', '.join(str(row.line) for row in outside)}, "
+                        "once the corner row states their best kit median")
+    inside = [row for row in cell_rows if row.left_out]
+    if inside and listed:
+        problems.append(f"the left-out block still lists cells of {corner} on lines "
+                        f"{', '.join(str(row.line) for row in inside)}: run `graze misses`, which leaves them out of "
+                        "the block while the corner row stands")
+    return problems
+
+
+def corner_problems(kits, rows):
+    """Every corner of every kit whose installed cells, signoff `lib` and pending row disagree."""
+    problems = []
+    for kit in kits:
+        path, libs = signoff_libs(kit)
+        config = path.relative_to(root()) if path.is_relative_to(root()) else path
+        for corner in kit.corners:
+            problems += [f"{kit.name} {corner}: {line}"
+                         for line in corner_mismatch(kit, corner, libs.get(corner), config, rows)]
+    return problems

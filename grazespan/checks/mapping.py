@@ -8,7 +8,7 @@ from .. import libparse, tools
 from ..arcs import FunctionError, evaluate, parse_function, pins_of
 from ..kit import root
 from ..records import ReportError, read_json
-from .pending import read
+from .pending import corner_library, read
 
 TOP = "comparator4"
 # the three runs of a mapping and what each writes: Yosys synthesises, ABC maps in its own process, Yosys proves
@@ -293,36 +293,76 @@ def run_folder(library):
     return root() / "build" / "runs" / "mapping" / name.with_suffix("")
 
 
-def pending_key(library):
-    """graze:mapping:KIT/CORNER of a merged library under build/lib, or None for another file."""
+def merged_corner(library):
+    """(KIT, CORNER) of a released or candidate library under build/lib, or None for another file."""
     library = Path(library).resolve()
     merged = root() / "build" / "lib"
-    if not library.is_relative_to(merged):
+    if not library.is_relative_to(merged) or library.suffix != ".lib":
         return None
     parts = library.relative_to(merged).with_suffix("").parts
     parts = parts[1:] if parts[0] == "candidate" else parts
-    return f"graze:mapping:{'/'.join(parts)}" if len(parts) == 2 else None
+    return tuple(parts) if len(parts) == 2 else None
+
+
+def pending_key(library):
+    """graze:mapping:KIT/CORNER of a merged library under build/lib, or None for another file."""
+    place = merged_corner(library)
+    return f"graze:mapping:{'/'.join(place)}" if place else None
 
 
 def listed_rows(kits):
     return {row.key: row for row in read(root() / "signoff" / "pending", kits)}
 
 
+def corner_state(library, kits, rows):
+    """The installed cells of a merged library's corner with its pending row, or None for another file."""
+    place = merged_corner(library)
+    known = {kit.name: kit for kit in kits}
+    if place is None or place[0] not in known or place[1] not in known[place[0]].corners:
+        return None
+    return corner_library(known[place[0]], place[1], rows)
+
+
+def merge_command(library, state):
+    candidates = root() / "build" / "lib" / "candidate"
+    candidate = " --candidate" if Path(library).resolve().is_relative_to(candidates) else ""
+    return f"graze merge{candidate} {state.kit} {state.corner}"
+
+
 def map_libraries(libraries, kits):
     """Map to each library in its own run folder; 1 if any failed, else 0.
 
     A library refused for lacking cells passes only while signoff/pending lists it, and a listed library
-    that maps fails, so that its row is removed.
+    that maps fails, so that its row is removed. A merged library that is missing fails, unless its corner has
+    no installed cell, which is then named as not run.
     """
     folders = [run_folder(library) for library in libraries]
     shared = sorted({folder.name for folder in folders if folders.count(folder) > 1})
     if shared:
         raise MappingError(f"two libraries would share the run folder of {', '.join(shared)}: rename one")
-    rows = listed_rows(kits)
-    failed = 0
+    every_row = read(root() / "signoff" / "pending", kits)
+    rows = {row.key: row for row in every_row}
+    failed = not_run = 0
     for library, folder in zip(libraries, folders):
         key = pending_key(library)
         row = rows.get(key)
+
+        # a corner with no installed cell has no merged library, and one with cells must have it
+        state = corner_state(library, kits, every_row)
+        if state is not None and not Path(library).exists():
+            if state.installed:
+                failed += 1
+                print(f"graze: FAILED: {library} is missing, though {state.holds}: run "
+                      f"`{merge_command(library, state)}`", flush=True)
+            elif row:
+                failed += 1
+                print(f"graze: FAILED: {library}: signoff/pending line {row.line} lists {key}, but nothing is mapped "
+                      f"under it: remove the row ({state.not_run()})", flush=True)
+            else:
+                not_run += 1
+                print(f"graze: not run: {library}: {state.not_run()}", flush=True)
+            continue
+
         print(f"graze: mapping {TOP} to {library} in {shown(folder)}/", flush=True)
         try:
             result = check_mapping(library, folder)
@@ -343,8 +383,8 @@ def map_libraries(libraries, kits):
                   flush=True)
             continue
         print(f"graze: {library}: {result.verdict}, {describe(result.cells)}", flush=True)
-    print(f"graze: {len(libraries) - failed} of {len(libraries)} libraries map {TOP} with a proven equivalence "
-          "or stand in signoff/pending", flush=True)
+    print(f"graze: {len(libraries) - failed - not_run} of {len(libraries)} libraries map {TOP} with a proven "
+          f"equivalence or stand in signoff/pending, {not_run} not run for want of an installed cell", flush=True)
     return 1 if failed else 0
 
 

@@ -4,6 +4,8 @@ import fnmatch
 import re
 from dataclasses import dataclass
 
+from ..kit import root
+
 
 # checks whose bound is an accuracy gate, which no pending row may name
 GATES = {"arcs", "reference", "unseen", "nets", "paths", "inversion"}
@@ -132,6 +134,66 @@ def read(path, kits):
     with open(path, encoding="utf-8") as handle:
         text = handle.read()
     return validate(parse(text, str(path)), kits, str(path))
+
+
+def corner_key(kit_name, corner):
+    return f"{kit_name}:liberty:{corner}/present"
+
+
+def cell_key(kit_name, cell, corner):
+    return f"{kit_name}:liberty:{cell}/{corner}/present"
+
+
+def pending_path():
+    return root() / "signoff" / "pending"
+
+
+@dataclass
+class CornerLibrary:
+    kit: str
+    corner: str
+    cells: list
+    row: Row | None
+
+    @property
+    def folder(self):
+        return f"lib/{self.kit}/{self.corner}/"
+
+    @property
+    def installed(self):
+        return bool(self.cells)
+
+    @property
+    def holds(self):
+        count = len(self.cells)
+        return f"{self.folder} holds {count} installed cell{'' if count == 1 else 's'}"
+
+    def not_run(self):
+        """Why nothing that links this corner's library can run; empty while a cell is installed."""
+        if self.cells:
+            return ""
+        if self.row is None:
+            return (f"no installed cell in {self.folder}, and signoff/pending has no "
+                    f"{corner_key(self.kit, self.corner)} row for it, which `graze gates` fails on")
+        return (f"no installed cell in {self.folder}; signoff/pending line {self.row.line} lists "
+                f"{self.row.key}: {self.row.reason}")
+
+
+def corner_library(kit, corner, rows=None):
+    """The cells installed at a corner and, where there is none, the pending row that stands for it.
+
+    rows defaults to signoff/pending, read only when the corner holds no cell; a garbled row fails.
+    """
+    cells = sorted(path.stem for path in (root() / "lib" / kit.name / corner).glob("*.lib"))
+    if cells:
+        return CornerLibrary(kit.name, corner, cells, None)
+    if rows is None:
+        path = pending_path()
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing")
+        rows = parse(path.read_text(), str(path))
+    found = [row for row in rows if row.key == corner_key(kit.name, corner)]
+    return CornerLibrary(kit.name, corner, [], found[0] if found else None)
 
 
 def check_file(path, kits):

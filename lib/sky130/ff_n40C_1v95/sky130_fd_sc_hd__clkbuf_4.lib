@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_ff_n40C_1v95") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00234083;
-      rise_capacitance : 0.0023411;
-      fall_capacitance : 0.00234057;
+      capacitance : 0.00235258;
+      rise_capacitance : 0.00235274;
+      fall_capacitance : 0.00235241;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_ff_n40C_1v95") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0593444, 0.0615759, 0.0667153, 0.0780488, 0.103649, 0.166341, 0.32773, 0.747359", \
-          "0.0612291, 0.0634627, 0.0685973, 0.079932, 0.105535, 0.16823, 0.329613, 0.749253", \
-          "0.065586, 0.0678214, 0.0729583, 0.0842937, 0.109883, 0.172572, 0.333986, 0.753604", \
-          "0.0758439, 0.0780773, 0.0832067, 0.0944917, 0.120001, 0.182669, 0.344146, 0.763818", \
-          "0.0968645, 0.0992646, 0.104648, 0.116149, 0.141592, 0.20411, 0.365654, 0.785451", \
-          "0.121423, 0.124389, 0.130979, 0.144202, 0.170821, 0.233332, 0.394663, 0.814482", \
-          "0.139282, 0.142878, 0.151066, 0.167588, 0.198005, 0.261196, 0.421971, 0.841644", \
-          "0.128017, 0.13213, 0.141873, 0.162559, 0.200632, 0.269248, 0.428939, 0.847807" \
+          "0.059965, 0.0622051, 0.0673511, 0.078683, 0.104237, 0.166828, 0.328213, 0.749138", \
+          "0.0618648, 0.0641031, 0.0692508, 0.0805826, 0.106136, 0.168737, 0.330113, 0.751027", \
+          "0.066264, 0.0685039, 0.07365, 0.0849861, 0.110529, 0.173133, 0.334527, 0.755449", \
+          "0.0766385, 0.0788798, 0.0840193, 0.0953089, 0.120767, 0.183351, 0.344809, 0.765785", \
+          "0.098265, 0.100665, 0.106048, 0.117535, 0.142921, 0.205349, 0.366871, 0.787968", \
+          "0.124585, 0.127553, 0.134145, 0.147411, 0.174002, 0.236434, 0.397742, 0.818837", \
+          "0.146912, 0.150492, 0.158682, 0.175239, 0.205689, 0.268856, 0.42959, 0.850536", \
+          "0.14726, 0.151348, 0.161062, 0.181741, 0.219911, 0.288535, 0.448266, 0.868443" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0169016, 0.0186608, 0.0231417, 0.034673, 0.0661063, 0.152436, 0.381571, 0.979655", \
-          "0.0169003, 0.0186643, 0.0231354, 0.0346903, 0.0661098, 0.152425, 0.381547, 0.979661", \
-          "0.0169049, 0.0186434, 0.0231323, 0.0346832, 0.0661261, 0.152446, 0.381571, 0.979613", \
-          "0.0169037, 0.0186811, 0.0231535, 0.0347523, 0.0661359, 0.152452, 0.38158, 0.979642", \
-          "0.0193949, 0.021038, 0.0252183, 0.0361264, 0.0667015, 0.152505, 0.381585, 0.979656", \
-          "0.0260138, 0.0279166, 0.0322312, 0.0423173, 0.0703014, 0.153588, 0.381726, 0.979665", \
-          "0.0357035, 0.0380419, 0.0434707, 0.0544721, 0.0796165, 0.156825, 0.382529, 0.979979", \
-          "0.050508, 0.05318, 0.059766, 0.073743, 0.100183, 0.168118, 0.3843, 0.980787" \
+          "0.0169652, 0.018724, 0.0231541, 0.0346161, 0.0658311, 0.15198, 0.3811, 0.981074", \
+          "0.0169772, 0.0187095, 0.0231266, 0.0346217, 0.0658425, 0.151987, 0.381099, 0.981065", \
+          "0.016968, 0.0187326, 0.0231602, 0.0346135, 0.0658541, 0.151978, 0.381103, 0.98109", \
+          "0.016985, 0.0187412, 0.0231697, 0.0346692, 0.065883, 0.151992, 0.381081, 0.981058", \
+          "0.0194118, 0.0210257, 0.0251662, 0.0359979, 0.0664073, 0.152064, 0.381117, 0.981082", \
+          "0.0259985, 0.0279084, 0.0322094, 0.0421953, 0.0700347, 0.153136, 0.381241, 0.981108", \
+          "0.0355814, 0.0379481, 0.0433799, 0.0544155, 0.0794503, 0.156425, 0.382054, 0.981325", \
+          "0.050336, 0.052986, 0.05957, 0.073539, 0.09991, 0.167688, 0.383925, 0.982206" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0875749, 0.0898683, 0.0950363, 0.105439, 0.124879, 0.163281, 0.251036, 0.474943", \
-          "0.0897173, 0.09201, 0.0971795, 0.107589, 0.127036, 0.165444, 0.253203, 0.477118", \
-          "0.0948734, 0.0971662, 0.102328, 0.112727, 0.132174, 0.170588, 0.25835, 0.482262", \
-          "0.107313, 0.109599, 0.114757, 0.125126, 0.144536, 0.182953, 0.270745, 0.494657", \
-          "0.136906, 0.139187, 0.144322, 0.15466, 0.174039, 0.212468, 0.300276, 0.524235", \
-          "0.196797, 0.199346, 0.205104, 0.216676, 0.237488, 0.276712, 0.364513, 0.588412", \
-          "0.291968, 0.294969, 0.30189, 0.31618, 0.342053, 0.386311, 0.476139, 0.699822", \
-          "0.446154, 0.449636, 0.457779, 0.47508, 0.507661, 0.562322, 0.658984, 0.882338" \
+          "0.0838654, 0.0861113, 0.0911693, 0.10138, 0.120624, 0.159147, 0.248213, 0.476909", \
+          "0.0859799, 0.0882269, 0.0932851, 0.103502, 0.122753, 0.161283, 0.250358, 0.479052", \
+          "0.0910552, 0.0932983, 0.0983558, 0.108564, 0.127816, 0.166348, 0.25542, 0.484116", \
+          "0.10327, 0.105507, 0.110551, 0.120734, 0.139944, 0.178488, 0.267589, 0.496287", \
+          "0.132267, 0.1345, 0.139522, 0.149659, 0.168838, 0.207388, 0.296517, 0.525241", \
+          "0.188851, 0.19138, 0.197115, 0.208637, 0.229443, 0.268969, 0.358105, 0.586771", \
+          "0.276198, 0.279187, 0.286071, 0.300353, 0.326167, 0.370596, 0.461687, 0.690195", \
+          "0.414123, 0.417588, 0.425692, 0.44294, 0.475421, 0.530055, 0.627558, 0.855613" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0195461, 0.0210455, 0.0243653, 0.031173, 0.0463369, 0.0854642, 0.193605, 0.487303", \
-          "0.0195467, 0.0210503, 0.0243676, 0.0311831, 0.0463496, 0.0854617, 0.193605, 0.487226", \
-          "0.0195488, 0.0210474, 0.0243717, 0.0311768, 0.0463498, 0.0854667, 0.193569, 0.487189", \
-          "0.0195548, 0.0210597, 0.0243752, 0.0311973, 0.0464003, 0.0854737, 0.193611, 0.487237", \
-          "0.0195981, 0.0211003, 0.0244445, 0.0313248, 0.0465031, 0.0855294, 0.193626, 0.487331", \
-          "0.0247535, 0.0262785, 0.0297641, 0.0366015, 0.050641, 0.0875595, 0.194112, 0.48741", \
-          "0.035466, 0.0371242, 0.0411498, 0.0496987, 0.0648563, 0.0984153, 0.198774, 0.488344", \
-          "0.052286, 0.053955, 0.058268, 0.068449, 0.087643, 0.1218, 0.211738, 0.491737" \
+          "0.0187756, 0.0202411, 0.0234989, 0.0302697, 0.0456688, 0.0856151, 0.196261, 0.496536", \
+          "0.0187803, 0.0202397, 0.0234973, 0.0302743, 0.0456673, 0.0856037, 0.196249, 0.496447", \
+          "0.0187772, 0.0202421, 0.0235069, 0.0302828, 0.0456693, 0.0856229, 0.196269, 0.49645", \
+          "0.0187857, 0.0202559, 0.0235091, 0.0303034, 0.0456908, 0.0856278, 0.19627, 0.496496", \
+          "0.0188592, 0.0203331, 0.0236382, 0.0304599, 0.0458303, 0.0857088, 0.196298, 0.496467", \
+          "0.0244097, 0.0259401, 0.029404, 0.0362355, 0.0504337, 0.0880967, 0.196786, 0.496571", \
+          "0.0349979, 0.0366581, 0.0406855, 0.0491737, 0.0644793, 0.0986971, 0.201442, 0.497455", \
+          "0.051501, 0.053171, 0.057497, 0.067631, 0.08699, 0.121384, 0.213595, 0.50052" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.0017545;
-      rise_capacitance : 0.00175528;
-      fall_capacitance : 0.00175372;
+      capacitance : 0.0017536;
+      rise_capacitance : 0.00175432;
+      fall_capacitance : 0.00175288;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00214028;
-      rise_capacitance : 0.0021414;
-      fall_capacitance : 0.00213916;
+      capacitance : 0.00213963;
+      rise_capacitance : 0.00214054;
+      fall_capacitance : 0.00213872;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00401905;
-      rise_capacitance : 0.0040234;
-      fall_capacitance : 0.00401471;
+      capacitance : 0.00402149;
+      rise_capacitance : 0.00402588;
+      fall_capacitance : 0.00401711;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,58 +90,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.163187, 0.17219, 0.190597, 0.22416, 0.286798, 0.411403, 0.673029, 1.23112", \
-          "0.1657, 0.174681, 0.193091, 0.226659, 0.289308, 0.41392, 0.67555, 1.23362", \
-          "0.171492, 0.180439, 0.19885, 0.23241, 0.295073, 0.419701, 0.681333, 1.2394", \
-          "0.184503, 0.193367, 0.211772, 0.245315, 0.307965, 0.432614, 0.694269, 1.25233", \
-          "0.213881, 0.222729, 0.240994, 0.274444, 0.336992, 0.461624, 0.723399, 1.28156", \
-          "0.279725, 0.288558, 0.305853, 0.339306, 0.401836, 0.526538, 0.788436, 1.34682", \
-          "0.391734, 0.401466, 0.41952, 0.453994, 0.518393, 0.644219, 0.9062, 1.46467", \
-          "0.548668, 0.560834, 0.582256, 0.620085, 0.688913, 0.816597, 1.07975, 1.63903" \
+          "0.158401, 0.167042, 0.184774, 0.217749, 0.27931, 0.402119, 0.662302, 1.22207", \
+          "0.160899, 0.169537, 0.187262, 0.220233, 0.281812, 0.404619, 0.664802, 1.22456", \
+          "0.166656, 0.175311, 0.192991, 0.225969, 0.287556, 0.41037, 0.670559, 1.23031", \
+          "0.179612, 0.188254, 0.205861, 0.238819, 0.300393, 0.423245, 0.683449, 1.24321", \
+          "0.208875, 0.217509, 0.234952, 0.267815, 0.32931, 0.452149, 0.712465, 1.2723", \
+          "0.274217, 0.282848, 0.299302, 0.332168, 0.393682, 0.516629, 0.777066, 1.3371", \
+          "0.383661, 0.393286, 0.411135, 0.444464, 0.508025, 0.63225, 0.892798, 1.45289", \
+          "0.534524, 0.546719, 0.568357, 0.604951, 0.673548, 0.799845, 1.06155, 1.6225" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0517187, 0.0595922, 0.0758119, 0.109947, 0.18449, 0.350433, 0.715026, 1.49931", \
-          "0.0517516, 0.0596085, 0.0758157, 0.109968, 0.184495, 0.350428, 0.715044, 1.49932", \
-          "0.0517698, 0.0595798, 0.0757862, 0.109942, 0.184487, 0.35044, 0.715053, 1.49936", \
-          "0.0517788, 0.0596232, 0.0758379, 0.109987, 0.184492, 0.35044, 0.715051, 1.49932", \
-          "0.0517767, 0.0596179, 0.0758744, 0.110083, 0.184562, 0.350453, 0.715036, 1.49935", \
-          "0.0531836, 0.0608786, 0.0768877, 0.110725, 0.184903, 0.350561, 0.715048, 1.49936", \
-          "0.0645127, 0.0713963, 0.0862905, 0.118373, 0.190319, 0.35309, 0.715209, 1.49931", \
-          "0.090597, 0.096822, 0.109578, 0.13775, 0.203005, 0.359714, 0.718826, 1.50117" \
+          "0.0503465, 0.0578822, 0.0735854, 0.106797, 0.179925, 0.344029, 0.708562, 1.49967", \
+          "0.0503074, 0.0579157, 0.073575, 0.106813, 0.179918, 0.344022, 0.708544, 1.49962", \
+          "0.0502954, 0.0578957, 0.0735938, 0.106821, 0.17992, 0.344026, 0.708567, 1.49965", \
+          "0.0503329, 0.0579278, 0.0736358, 0.106834, 0.179933, 0.34401, 0.708571, 1.49962", \
+          "0.0503771, 0.0579433, 0.0737036, 0.106923, 0.179987, 0.344049, 0.708564, 1.49965", \
+          "0.052156, 0.059484, 0.0748853, 0.107766, 0.180404, 0.344165, 0.708565, 1.49963", \
+          "0.0644613, 0.0710549, 0.0850698, 0.115921, 0.186183, 0.34688, 0.708802, 1.49967", \
+          "0.091789, 0.098248, 0.110454, 0.137004, 0.199985, 0.353843, 0.712529, 1.50148" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.450296, 0.461748, 0.482089, 0.515924, 0.570172, 0.657646, 0.806695, 1.08656", \
-          "0.452808, 0.464271, 0.484621, 0.518462, 0.572728, 0.6602, 0.809253, 1.08911", \
-          "0.457354, 0.468821, 0.489174, 0.523029, 0.577295, 0.664792, 0.813857, 1.09369", \
-          "0.467999, 0.47945, 0.499798, 0.533645, 0.587955, 0.675499, 0.824582, 1.10442", \
-          "0.495749, 0.507194, 0.527519, 0.561335, 0.615575, 0.702978, 0.852059, 1.13199", \
-          "0.566151, 0.577592, 0.59792, 0.631722, 0.685938, 0.773354, 0.922298, 1.20198", \
-          "0.7357, 0.747133, 0.767414, 0.801175, 0.855339, 0.942753, 1.09182, 1.37157", \
-          "1.10714, 1.1198, 1.14204, 1.17809, 1.23465, 1.3241, 1.47429, 1.75437" \
+          "0.464212, 0.475995, 0.497109, 0.532452, 0.589591, 0.682505, 0.843265, 1.15056", \
+          "0.466729, 0.478523, 0.499643, 0.534997, 0.592145, 0.685071, 0.845829, 1.15312", \
+          "0.47127, 0.483055, 0.504183, 0.539548, 0.596712, 0.689646, 0.850408, 1.15769", \
+          "0.481899, 0.493692, 0.514808, 0.55016, 0.607367, 0.700361, 0.861147, 1.16842", \
+          "0.509764, 0.521534, 0.542628, 0.57796, 0.635089, 0.727931, 0.88873, 1.19607", \
+          "0.580623, 0.592409, 0.613494, 0.648809, 0.705922, 0.798775, 0.959419, 1.26647", \
+          "0.751377, 0.763169, 0.784224, 0.819499, 0.876547, 0.969402, 1.13016, 1.43732", \
+          "1.12968, 1.14251, 1.1652, 1.20238, 1.26146, 1.35581, 1.51734, 1.82475" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0718407, 0.0787866, 0.0928496, 0.119795, 0.166183, 0.244156, 0.39438, 0.723237", \
-          "0.0718449, 0.0787872, 0.0928361, 0.119769, 0.166178, 0.244182, 0.394439, 0.723161", \
-          "0.071828, 0.0787811, 0.0928531, 0.119785, 0.166163, 0.244165, 0.394426, 0.723235", \
-          "0.0718469, 0.078814, 0.0928385, 0.119803, 0.166185, 0.244163, 0.394426, 0.723182", \
-          "0.0718383, 0.0788287, 0.0928891, 0.119814, 0.166208, 0.2442, 0.394456, 0.723166", \
-          "0.071941, 0.0788781, 0.0929256, 0.119893, 0.166294, 0.244303, 0.394527, 0.72328", \
-          "0.072031, 0.079122, 0.093162, 0.120202, 0.166698, 0.244652, 0.394709, 0.723367", \
-          "0.09055, 0.097896, 0.111339, 0.137068, 0.182055, 0.25685, 0.401733, 0.726258" \
+          "0.0731705, 0.0807887, 0.0956988, 0.124319, 0.173085, 0.256064, 0.420357, 0.785771", \
+          "0.0731702, 0.0807734, 0.0957229, 0.124326, 0.173095, 0.25604, 0.420347, 0.785773", \
+          "0.0731684, 0.0807715, 0.0957171, 0.124319, 0.173094, 0.256054, 0.420327, 0.785757", \
+          "0.0731693, 0.0807991, 0.0957203, 0.124325, 0.173108, 0.256039, 0.420365, 0.78574", \
+          "0.0731853, 0.080812, 0.0957543, 0.124342, 0.173123, 0.256099, 0.420313, 0.785717", \
+          "0.0732584, 0.0808601, 0.0958004, 0.12441, 0.173218, 0.256183, 0.42039, 0.785729", \
+          "0.073407, 0.081068, 0.096022, 0.124729, 0.173576, 0.256493, 0.42066, 0.785872", \
+          "0.090669, 0.098233, 0.112637, 0.140003, 0.187187, 0.266913, 0.42624, 0.787941" \
           );
         }
       }
@@ -153,58 +153,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.168447, 0.17731, 0.195638, 0.229228, 0.291888, 0.416509, 0.67814, 1.23621", \
-          "0.170903, 0.179761, 0.198072, 0.231663, 0.294336, 0.41897, 0.680593, 1.23866", \
-          "0.176536, 0.185397, 0.203678, 0.237253, 0.299958, 0.4246, 0.686237, 1.24428", \
-          "0.1893, 0.198155, 0.216302, 0.24987, 0.312547, 0.437238, 0.698899, 1.25696", \
-          "0.218323, 0.227175, 0.245123, 0.278603, 0.341177, 0.465823, 0.727597, 1.28575", \
-          "0.283996, 0.292826, 0.309725, 0.343204, 0.405745, 0.530466, 0.792364, 1.35074", \
-          "0.396509, 0.406247, 0.424298, 0.45807, 0.52264, 0.648609, 0.91061, 1.46908", \
-          "0.55444, 0.566502, 0.587919, 0.62449, 0.693378, 0.821187, 1.08477, 1.64431" \
+          "0.163825, 0.17246, 0.190008, 0.223025, 0.284632, 0.407455, 0.667639, 1.22741", \
+          "0.16626, 0.174909, 0.192436, 0.225451, 0.287074, 0.409908, 0.670083, 1.22985", \
+          "0.171869, 0.180526, 0.198013, 0.231034, 0.292673, 0.415511, 0.675697, 1.23545", \
+          "0.184587, 0.193229, 0.210592, 0.243593, 0.305217, 0.428115, 0.688304, 1.24806", \
+          "0.213507, 0.222142, 0.239297, 0.272208, 0.333739, 0.456606, 0.716932, 1.27677", \
+          "0.27874, 0.287368, 0.303826, 0.336357, 0.397905, 0.520858, 0.781308, 1.34134", \
+          "0.388902, 0.398507, 0.416344, 0.44902, 0.512755, 0.637135, 0.897716, 1.45781", \
+          "0.541061, 0.553323, 0.574918, 0.611305, 0.678966, 0.805402, 1.06751, 1.62874" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0519082, 0.0597524, 0.0759251, 0.110014, 0.184504, 0.350434, 0.715135, 1.49939", \
-          "0.0519081, 0.0597543, 0.0759318, 0.11002, 0.184502, 0.350414, 0.715138, 1.49941", \
-          "0.0519489, 0.0597693, 0.0759041, 0.110035, 0.184504, 0.350407, 0.715109, 1.49944", \
-          "0.0519523, 0.0597661, 0.075914, 0.110045, 0.184512, 0.350432, 0.715139, 1.4994", \
-          "0.0519697, 0.0598098, 0.0759947, 0.110109, 0.184572, 0.35045, 0.715141, 1.49943", \
-          "0.0533307, 0.0610368, 0.0770041, 0.110791, 0.184896, 0.350547, 0.715131, 1.49943", \
-          "0.0647167, 0.0716587, 0.0864928, 0.118636, 0.190676, 0.353345, 0.715332, 1.49943", \
-          "0.090897, 0.097113, 0.109796, 0.137674, 0.203221, 0.360054, 0.719593, 1.50157" \
+          "0.050605, 0.0581302, 0.0737678, 0.106923, 0.179967, 0.344034, 0.708625, 1.49976", \
+          "0.0505915, 0.0581331, 0.0737782, 0.106925, 0.179967, 0.344031, 0.708645, 1.49974", \
+          "0.0506026, 0.0581287, 0.0737838, 0.106934, 0.179966, 0.344025, 0.70865, 1.49972", \
+          "0.050573, 0.0581437, 0.0737972, 0.106945, 0.179976, 0.344041, 0.708649, 1.49975", \
+          "0.0506252, 0.0582084, 0.0738657, 0.107047, 0.18003, 0.344062, 0.70864, 1.49975", \
+          "0.0523247, 0.0595953, 0.0750541, 0.107867, 0.180408, 0.344158, 0.708637, 1.49977", \
+          "0.0646535, 0.071265, 0.0853149, 0.116297, 0.186555, 0.347165, 0.708851, 1.49968", \
+          "0.092147, 0.098609, 0.110606, 0.137197, 0.200243, 0.354309, 0.713206, 1.5019" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.467183, 0.478651, 0.499015, 0.532879, 0.587157, 0.67464, 0.823681, 1.10356", \
-          "0.469313, 0.480785, 0.501164, 0.535047, 0.589339, 0.676824, 0.825873, 1.10573", \
-          "0.473243, 0.48472, 0.505104, 0.538985, 0.593301, 0.680808, 0.829858, 1.10975", \
-          "0.482888, 0.494346, 0.514706, 0.548579, 0.602911, 0.690473, 0.839529, 1.11941", \
-          "0.509169, 0.520634, 0.540968, 0.574816, 0.629081, 0.716502, 0.865544, 1.14547", \
-          "0.578054, 0.589522, 0.60986, 0.643694, 0.697922, 0.785355, 0.934274, 1.21402", \
-          "0.746505, 0.757951, 0.778257, 0.81206, 0.866225, 0.953664, 1.10271, 1.38244", \
-          "1.1181, 1.13076, 1.153, 1.18902, 1.24569, 1.33514, 1.48529, 1.76545" \
+          "0.480188, 0.491985, 0.513091, 0.548425, 0.605556, 0.698421, 0.859105, 1.16637", \
+          "0.482315, 0.494129, 0.515241, 0.550591, 0.607736, 0.700603, 0.861301, 1.16858", \
+          "0.486238, 0.498034, 0.519157, 0.554524, 0.611675, 0.704568, 0.865259, 1.17255", \
+          "0.49585, 0.507631, 0.528738, 0.564088, 0.621267, 0.714217, 0.874914, 1.18217", \
+          "0.522214, 0.533981, 0.555071, 0.590396, 0.647502, 0.740302, 0.901002, 1.20833", \
+          "0.59146, 0.603241, 0.624322, 0.659628, 0.71672, 0.809529, 0.970084, 1.2772", \
+          "0.760954, 0.772718, 0.793772, 0.829045, 0.886055, 0.978863, 1.13954, 1.4467", \
+          "1.13848, 1.15132, 1.17403, 1.21123, 1.27033, 1.36464, 1.52616, 1.83357" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0719294, 0.0787444, 0.0927883, 0.119906, 0.167503, 0.246623, 0.39663, 0.724615", \
-          "0.0719403, 0.0787569, 0.0927948, 0.119897, 0.167498, 0.246628, 0.396625, 0.724611", \
-          "0.0719371, 0.0787696, 0.0927993, 0.119899, 0.167495, 0.246602, 0.396605, 0.724564", \
-          "0.0719538, 0.0787856, 0.0928068, 0.119898, 0.167522, 0.246644, 0.396602, 0.72456", \
-          "0.0719306, 0.0787865, 0.092812, 0.11992, 0.167541, 0.246643, 0.396618, 0.724559", \
-          "0.0720322, 0.0788233, 0.0928681, 0.119988, 0.167624, 0.246753, 0.396668, 0.724627", \
-          "0.07212, 0.079079, 0.093176, 0.120257, 0.168011, 0.247117, 0.396915, 0.724767", \
-          "0.090543, 0.097616, 0.111275, 0.137147, 0.183434, 0.259567, 0.404179, 0.727696" \
+          "0.0730032, 0.0805639, 0.095441, 0.124293, 0.174385, 0.258442, 0.422338, 0.78694", \
+          "0.0730042, 0.080578, 0.095451, 0.124286, 0.17437, 0.258429, 0.422311, 0.786936", \
+          "0.0729867, 0.0805595, 0.0954648, 0.124285, 0.17439, 0.258425, 0.422316, 0.786912", \
+          "0.0730029, 0.0805761, 0.09547, 0.124303, 0.174373, 0.258446, 0.422343, 0.786905", \
+          "0.0730153, 0.0806148, 0.0954977, 0.124332, 0.174412, 0.258482, 0.4223, 0.786889", \
+          "0.073098, 0.0806706, 0.0955296, 0.124388, 0.1745, 0.258578, 0.422403, 0.786961", \
+          "0.073207, 0.08083, 0.095785, 0.12465, 0.174838, 0.258891, 0.42267, 0.787028", \
+          "0.090338, 0.097989, 0.112354, 0.14003, 0.188785, 0.269686, 0.428495, 0.789333" \
           );
         }
       }
@@ -216,58 +216,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.17922, 0.188072, 0.204932, 0.236563, 0.297553, 0.421669, 0.683583, 1.24201", \
-          "0.181805, 0.190658, 0.207518, 0.239152, 0.300146, 0.42427, 0.686179, 1.24461", \
-          "0.18782, 0.196676, 0.213536, 0.245166, 0.306177, 0.430318, 0.692225, 1.25065", \
-          "0.200232, 0.209089, 0.225946, 0.257578, 0.318586, 0.442757, 0.704691, 1.26309", \
-          "0.226352, 0.235204, 0.252046, 0.283632, 0.34457, 0.468743, 0.730747, 1.28919", \
-          "0.283441, 0.29231, 0.309152, 0.34069, 0.401546, 0.525697, 0.787818, 1.34643", \
-          "0.388152, 0.397836, 0.415915, 0.448963, 0.511196, 0.636262, 0.898512, 1.45729", \
-          "0.552543, 0.563952, 0.584614, 0.620767, 0.685507, 0.811494, 1.07492, 1.6346" \
+          "0.174598, 0.183242, 0.199747, 0.230726, 0.290569, 0.412811, 0.67326, 1.23337", \
+          "0.17718, 0.185828, 0.202333, 0.233317, 0.293165, 0.415418, 0.675859, 1.23597", \
+          "0.183186, 0.191836, 0.208343, 0.239323, 0.299184, 0.421456, 0.681894, 1.242", \
+          "0.195578, 0.204229, 0.220736, 0.251717, 0.311577, 0.433879, 0.694336, 1.25443", \
+          "0.221679, 0.230321, 0.246813, 0.277748, 0.337542, 0.459851, 0.720377, 1.28051", \
+          "0.278612, 0.287275, 0.303778, 0.334688, 0.394425, 0.51673, 0.777365, 1.33763", \
+          "0.382169, 0.391709, 0.409527, 0.44204, 0.50324, 0.626565, 0.887346, 1.44776", \
+          "0.543649, 0.555032, 0.575643, 0.611524, 0.675512, 0.799829, 1.0618, 1.62318" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0460558, 0.0540052, 0.0705082, 0.105295, 0.181374, 0.34956, 0.715129, 1.49941", \
-          "0.0460518, 0.0540611, 0.0705178, 0.105293, 0.181383, 0.349575, 0.715137, 1.4994", \
-          "0.0460716, 0.0540529, 0.070507, 0.105276, 0.181387, 0.349564, 0.715118, 1.49945", \
-          "0.0460865, 0.0540864, 0.0704978, 0.105318, 0.181373, 0.349567, 0.715129, 1.49944", \
-          "0.0461042, 0.0540478, 0.0704973, 0.105317, 0.181419, 0.349583, 0.715135, 1.49942", \
-          "0.0466702, 0.0545695, 0.0709408, 0.105595, 0.181537, 0.349585, 0.715152, 1.49945", \
-          "0.0522054, 0.0602248, 0.0765142, 0.11068, 0.185393, 0.351451, 0.715438, 1.49946", \
-          "0.064543, 0.072444, 0.088153, 0.120885, 0.192374, 0.355542, 0.71858, 1.50122" \
+          "0.0445796, 0.0522882, 0.0682269, 0.102048, 0.176693, 0.343065, 0.708622, 1.49976", \
+          "0.0445898, 0.0522416, 0.068202, 0.102048, 0.176675, 0.343067, 0.708634, 1.49975", \
+          "0.0445893, 0.0522378, 0.0682354, 0.102049, 0.176681, 0.343063, 0.708657, 1.49973", \
+          "0.0446104, 0.0523007, 0.0682235, 0.102053, 0.176696, 0.343074, 0.708642, 1.49975", \
+          "0.0445895, 0.0523075, 0.0682973, 0.10211, 0.176706, 0.343077, 0.708628, 1.49972", \
+          "0.0452743, 0.05291, 0.0688172, 0.102381, 0.176827, 0.343118, 0.708639, 1.49977", \
+          "0.0509964, 0.0586943, 0.074452, 0.107616, 0.180829, 0.345047, 0.708997, 1.49975", \
+          "0.063902, 0.071611, 0.086839, 0.118588, 0.188342, 0.349151, 0.712071, 1.50151" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.500066, 0.511511, 0.531837, 0.56566, 0.619917, 0.707401, 0.856433, 1.13624", \
-          "0.501071, 0.512521, 0.53286, 0.566692, 0.620973, 0.708435, 0.857484, 1.13729", \
-          "0.505299, 0.516758, 0.537107, 0.570965, 0.625245, 0.71275, 0.86179, 1.1416", \
-          "0.5171, 0.528557, 0.548909, 0.582761, 0.637084, 0.724658, 0.873719, 1.1535", \
-          "0.545958, 0.557402, 0.577734, 0.61155, 0.665803, 0.753237, 0.902423, 1.1823", \
-          "0.611254, 0.622694, 0.643027, 0.676838, 0.731085, 0.818568, 0.967501, 1.24738", \
-          "0.761117, 0.772571, 0.792852, 0.826639, 0.880847, 0.968301, 1.11737, 1.3972", \
-          "1.08107, 1.09348, 1.11534, 1.15134, 1.20825, 1.29845, 1.44927, 1.7297" \
+          "0.514369, 0.526137, 0.547238, 0.582573, 0.639722, 0.732645, 0.893381, 1.20061", \
+          "0.51534, 0.527127, 0.54824, 0.583578, 0.640738, 0.73365, 0.894413, 1.20163", \
+          "0.519511, 0.531298, 0.552434, 0.587798, 0.644966, 0.7379, 0.898667, 1.20588", \
+          "0.531255, 0.543046, 0.564181, 0.599552, 0.656759, 0.749771, 0.910539, 1.21776", \
+          "0.560114, 0.571891, 0.592981, 0.628324, 0.685462, 0.778356, 0.939234, 1.24652", \
+          "0.625493, 0.637267, 0.658364, 0.693692, 0.750836, 0.843739, 1.00438, 1.3117", \
+          "0.775562, 0.787299, 0.808396, 0.843679, 0.900761, 0.993658, 1.15445, 1.46166", \
+          "1.09823, 1.11092, 1.13344, 1.17083, 1.23042, 1.3257, 1.48787, 1.79558" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0718369, 0.0781384, 0.0898556, 0.11115, 0.150078, 0.224274, 0.376484, 0.711924", \
-          "0.0718428, 0.0781434, 0.0898601, 0.111151, 0.15009, 0.224284, 0.376481, 0.711865", \
-          "0.0718333, 0.0781359, 0.089879, 0.111156, 0.150094, 0.224299, 0.376518, 0.711866", \
-          "0.0718511, 0.0781621, 0.0898871, 0.111184, 0.150113, 0.22433, 0.376468, 0.71195", \
-          "0.0718699, 0.0781631, 0.0899062, 0.111182, 0.150126, 0.224345, 0.376514, 0.711939", \
-          "0.0719385, 0.0782253, 0.0899508, 0.111285, 0.150215, 0.224428, 0.376556, 0.711897", \
-          "0.072, 0.078292, 0.090127, 0.111493, 0.150499, 0.224694, 0.376668, 0.712026", \
-          "0.081236, 0.087555, 0.099385, 0.120648, 0.159039, 0.231499, 0.38082, 0.713728" \
+          "0.0730378, 0.0796282, 0.0919582, 0.114474, 0.155994, 0.235898, 0.402724, 0.775389", \
+          "0.0730296, 0.0796363, 0.0919896, 0.114487, 0.155974, 0.235907, 0.402732, 0.775441", \
+          "0.0730266, 0.0796228, 0.0919898, 0.114513, 0.155993, 0.235916, 0.402685, 0.775392", \
+          "0.0730361, 0.0796409, 0.0919921, 0.114493, 0.155993, 0.235923, 0.402726, 0.775411", \
+          "0.0730468, 0.0796583, 0.092019, 0.114505, 0.156035, 0.235943, 0.402746, 0.775441", \
+          "0.0731281, 0.0797279, 0.0920736, 0.114611, 0.156114, 0.235976, 0.402769, 0.775475", \
+          "0.073222, 0.07984, 0.092187, 0.114812, 0.156343, 0.236265, 0.402886, 0.77544", \
+          "0.081738, 0.088331, 0.100878, 0.123258, 0.164224, 0.242348, 0.406325, 0.776796" \
           );
         }
       }
@@ -279,58 +279,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_ss_100C_1v60") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.301073, 0.309963, 0.326857, 0.358486, 0.419415, 0.543464, 0.805406, 1.36395", \
-          "0.302758, 0.311646, 0.328539, 0.360175, 0.421103, 0.54517, 0.807101, 1.36567", \
-          "0.307814, 0.316705, 0.333588, 0.365241, 0.426162, 0.550232, 0.812169, 1.37074", \
-          "0.322124, 0.331016, 0.347904, 0.379523, 0.440486, 0.564563, 0.826488, 1.38505", \
-          "0.358607, 0.367497, 0.384389, 0.416015, 0.476933, 0.600904, 0.862876, 1.42141", \
-          "0.443356, 0.452252, 0.469149, 0.500782, 0.561707, 0.685737, 0.947571, 1.50608", \
-          "0.612776, 0.621698, 0.638648, 0.670305, 0.731234, 0.855279, 1.11716, 1.67553", \
-          "0.897895, 0.906896, 0.923938, 0.955693, 1.01657, 1.14027, 1.4018, 1.96012" \
+          "0.290028, 0.298701, 0.315232, 0.346206, 0.405971, 0.528167, 0.788643, 1.34887", \
+          "0.291803, 0.300468, 0.317003, 0.347969, 0.407754, 0.529952, 0.790441, 1.35067", \
+          "0.296936, 0.3056, 0.322139, 0.353124, 0.412887, 0.535094, 0.79558, 1.35583", \
+          "0.311185, 0.319859, 0.336389, 0.367356, 0.427156, 0.549369, 0.809846, 1.37008", \
+          "0.347266, 0.355939, 0.372475, 0.403438, 0.463196, 0.585322, 0.845814, 1.40602", \
+          "0.430753, 0.439426, 0.455965, 0.486937, 0.546715, 0.668872, 0.929241, 1.48943", \
+          "0.593, 0.601719, 0.61832, 0.649333, 0.709124, 0.831318, 1.09173, 1.65175", \
+          "0.860636, 0.869425, 0.886138, 0.917282, 0.977024, 1.09894, 1.35887, 1.91887" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.046393, 0.0543075, 0.0707635, 0.10553, 0.181492, 0.349539, 0.715009, 1.49928", \
-          "0.0463709, 0.0543863, 0.070822, 0.105544, 0.181507, 0.349552, 0.715048, 1.49933", \
-          "0.0463445, 0.054365, 0.0708112, 0.105526, 0.181501, 0.349562, 0.715028, 1.49933", \
-          "0.0464126, 0.0543961, 0.0707956, 0.105555, 0.181519, 0.349564, 0.715052, 1.49935", \
-          "0.0463738, 0.0543582, 0.0708107, 0.105533, 0.181524, 0.349551, 0.715063, 1.49935", \
-          "0.0464557, 0.0544227, 0.070905, 0.105581, 0.181519, 0.349575, 0.715033, 1.49934", \
-          "0.046635, 0.05469, 0.071206, 0.105919, 0.181629, 0.349591, 0.715085, 1.49939", \
-          "0.047282, 0.05525, 0.071733, 0.106445, 0.181726, 0.349029, 0.714584, 1.49944" \
+          "0.044879, 0.0525718, 0.0684389, 0.102253, 0.176785, 0.34303, 0.708531, 1.49958", \
+          "0.0448702, 0.0524988, 0.0684914, 0.102284, 0.176783, 0.343053, 0.708559, 1.49963", \
+          "0.0448798, 0.0525844, 0.0684908, 0.102269, 0.176785, 0.343053, 0.708564, 1.49963", \
+          "0.0448454, 0.0525724, 0.0685097, 0.102263, 0.176801, 0.343055, 0.708575, 1.49966", \
+          "0.0448865, 0.0525713, 0.0684727, 0.102284, 0.17681, 0.343039, 0.708575, 1.49964", \
+          "0.044921, 0.0525732, 0.0685628, 0.10235, 0.176796, 0.343044, 0.708568, 1.49969", \
+          "0.045133, 0.052862, 0.068899, 0.102623, 0.176925, 0.343098, 0.708574, 1.4997", \
+          "0.045822, 0.053495, 0.069456, 0.103262, 0.177172, 0.342496, 0.708049, 1.4997" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.483782, 0.495207, 0.515491, 0.549243, 0.603397, 0.690761, 0.839731, 1.11953", \
-          "0.48789, 0.499335, 0.519637, 0.553403, 0.607564, 0.694949, 0.843927, 1.12376", \
-          "0.496187, 0.507634, 0.527962, 0.561766, 0.615952, 0.703355, 0.852357, 1.13222", \
-          "0.51194, 0.523407, 0.54376, 0.577604, 0.631836, 0.719263, 0.868288, 1.1482", \
-          "0.542264, 0.553725, 0.574066, 0.607922, 0.662183, 0.749642, 0.898698, 1.17861", \
-          "0.590184, 0.60165, 0.621989, 0.655839, 0.71012, 0.797564, 0.946614, 1.22652", \
-          "0.660065, 0.671518, 0.691853, 0.72572, 0.78, 0.867471, 1.01655, 1.29641", \
-          "0.7614, 0.772754, 0.792948, 0.826472, 0.880286, 0.967048, 1.11482, 1.39267" \
+          "0.49756, 0.509312, 0.530349, 0.565574, 0.622574, 0.715323, 0.875934, 1.18313", \
+          "0.501685, 0.513451, 0.534513, 0.569754, 0.626758, 0.719521, 0.880146, 1.18739", \
+          "0.510036, 0.5218, 0.542879, 0.578164, 0.635197, 0.72798, 0.88863, 1.19589", \
+          "0.52594, 0.537728, 0.558822, 0.594147, 0.651229, 0.744034, 0.904708, 1.21198", \
+          "0.556754, 0.568529, 0.589621, 0.624946, 0.682054, 0.774892, 0.935603, 1.24288", \
+          "0.606559, 0.61833, 0.63942, 0.674746, 0.731867, 0.824699, 0.985402, 1.29269", \
+          "0.680738, 0.692516, 0.713601, 0.748941, 0.806064, 0.898947, 1.05965, 1.36695", \
+          "0.791674, 0.803333, 0.824218, 0.859253, 0.915878, 1.00795, 1.16724, 1.47274" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.071884, 0.0781946, 0.0899179, 0.111206, 0.150113, 0.224297, 0.376355, 0.711763", \
-          "0.0719137, 0.0782153, 0.0899243, 0.111211, 0.150134, 0.224306, 0.376394, 0.711803", \
-          "0.0719205, 0.0782345, 0.0899674, 0.111235, 0.150174, 0.224348, 0.37647, 0.711849", \
-          "0.0719226, 0.0782496, 0.089984, 0.111281, 0.150206, 0.224354, 0.376484, 0.711921", \
-          "0.071946, 0.0782614, 0.0899952, 0.111303, 0.150191, 0.224391, 0.376494, 0.71196", \
-          "0.0720301, 0.0783246, 0.0900407, 0.111355, 0.150291, 0.224428, 0.37658, 0.711861", \
-          "0.072041, 0.078322, 0.090101, 0.11133, 0.150365, 0.224517, 0.376662, 0.711982", \
-          "0.071368, 0.077752, 0.089459, 0.110617, 0.149331, 0.223084, 0.373535, 0.709303" \
+          "0.0729475, 0.0795462, 0.091862, 0.114405, 0.155875, 0.235733, 0.402458, 0.7752", \
+          "0.0729736, 0.0795655, 0.0919078, 0.114403, 0.155879, 0.235772, 0.402479, 0.775266", \
+          "0.0729787, 0.0795872, 0.0919347, 0.114448, 0.15591, 0.235816, 0.402541, 0.775283", \
+          "0.073003, 0.0795976, 0.0919496, 0.114457, 0.155939, 0.235794, 0.402595, 0.77528", \
+          "0.0730038, 0.0796099, 0.0919633, 0.114445, 0.155971, 0.235847, 0.402622, 0.775399", \
+          "0.0730699, 0.0796892, 0.0920323, 0.114532, 0.156026, 0.235882, 0.40264, 0.775412", \
+          "0.073101, 0.079711, 0.092096, 0.114626, 0.156145, 0.235942, 0.402754, 0.77536", \
+          "0.072421, 0.079021, 0.091325, 0.113692, 0.154992, 0.234363, 0.399652, 0.773097" \
           );
         }
       }

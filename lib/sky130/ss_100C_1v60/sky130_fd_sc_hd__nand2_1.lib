@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_ss_100C_1v60") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -55,17 +55,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0024323;
-      rise_capacitance : 0.00243319;
-      fall_capacitance : 0.00243141;
+      capacitance : 0.00245096;
+      rise_capacitance : 0.00245165;
+      fall_capacitance : 0.00245027;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00236022;
-      rise_capacitance : 0.00237943;
-      fall_capacitance : 0.00234102;
+      capacitance : 0.00237717;
+      rise_capacitance : 0.00239619;
+      fall_capacitance : 0.00235814;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -82,58 +82,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_ss_100C_1v60") {
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0385151, 0.0446689, 0.0575054, 0.0844673, 0.141649, 0.263598, 0.524263, 1.08191", \
-          "0.0408616, 0.047179, 0.060255, 0.0874679, 0.144849, 0.266919, 0.527651, 1.08533", \
-          "0.0467152, 0.0531204, 0.0664179, 0.0939506, 0.151656, 0.273951, 0.534816, 1.09255", \
-          "0.0615152, 0.0678166, 0.0810967, 0.108865, 0.166944, 0.289619, 0.550738, 1.10862", \
-          "0.0952362, 0.102772, 0.116321, 0.143849, 0.202094, 0.325171, 0.586696, 1.14486", \
-          "0.151522, 0.163988, 0.186342, 0.223277, 0.28313, 0.40622, 0.668103, 1.22661", \
-          "0.241797, 0.262719, 0.300166, 0.361568, 0.454858, 0.591485, 0.853133, 1.41185", \
-          "0.386322, 0.420702, 0.482729, 0.585246, 0.740852, 0.963289, 1.27373, 1.83185" \
+          "0.0349702, 0.0406429, 0.0526509, 0.0782269, 0.133296, 0.25235, 0.510528, 1.07067", \
+          "0.0373459, 0.043164, 0.0553806, 0.0811745, 0.13641, 0.255565, 0.513791, 1.07397", \
+          "0.0431603, 0.0490637, 0.0614871, 0.0875621, 0.143065, 0.262404, 0.52074, 1.08097", \
+          "0.0576295, 0.0634409, 0.0758589, 0.102163, 0.158008, 0.277655, 0.536199, 1.09653", \
+          "0.088578, 0.09622, 0.110069, 0.136176, 0.192197, 0.312209, 0.571077, 1.13163", \
+          "0.137047, 0.149749, 0.17272, 0.210779, 0.270733, 0.39081, 0.650004, 1.21082", \
+          "0.209864, 0.23113, 0.269597, 0.333065, 0.42976, 0.57009, 0.829182, 1.39019", \
+          "0.316911, 0.351373, 0.414513, 0.519983, 0.681352, 0.912648, 1.23566, 1.79661" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0341931, 0.0423596, 0.0598393, 0.0972458, 0.177316, 0.34865, 0.715232, 1.49965", \
-          "0.0341912, 0.0423567, 0.0598358, 0.097247, 0.177315, 0.348646, 0.715249, 1.49965", \
-          "0.034194, 0.0423629, 0.0598401, 0.0972451, 0.177317, 0.348654, 0.715236, 1.49967", \
-          "0.0344119, 0.0423635, 0.0598394, 0.0972504, 0.177318, 0.348641, 0.715238, 1.49967", \
-          "0.0459893, 0.0514426, 0.0648966, 0.0981815, 0.177316, 0.34866, 0.715255, 1.49965", \
-          "0.0774729, 0.0845874, 0.0977223, 0.12174, 0.185473, 0.348673, 0.715263, 1.49967", \
-          "0.133276, 0.144545, 0.164667, 0.19835, 0.252681, 0.378118, 0.715819, 1.49972", \
-          "0.227704, 0.24722, 0.281428, 0.336371, 0.419458, 0.544681, 0.799397, 1.50436" \
+          "0.0312656, 0.0388822, 0.0554172, 0.0912701, 0.16914, 0.337985, 0.704458, 1.49968", \
+          "0.0312648, 0.0388789, 0.0554148, 0.0912722, 0.169134, 0.33799, 0.704456, 1.49971", \
+          "0.0312682, 0.0388845, 0.055414, 0.0912746, 0.169133, 0.337978, 0.704461, 1.49968", \
+          "0.0320836, 0.0390692, 0.0554213, 0.0912715, 0.169136, 0.337994, 0.704449, 1.49966", \
+          "0.0460623, 0.050665, 0.0625783, 0.0932425, 0.16915, 0.337993, 0.704471, 1.49969", \
+          "0.0773095, 0.0844856, 0.0978633, 0.121265, 0.180584, 0.338071, 0.704462, 1.49973", \
+          "0.132506, 0.14417, 0.165092, 0.199939, 0.256096, 0.375132, 0.706321, 1.49971", \
+          "0.224082, 0.244304, 0.280325, 0.338254, 0.425268, 0.555378, 0.804968, 1.50808" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0347785, 0.0399951, 0.0510082, 0.074329, 0.123983, 0.230038, 0.45684, 0.942097", \
-          "0.0364914, 0.041812, 0.0529634, 0.0764185, 0.126171, 0.232282, 0.459111, 0.944383", \
-          "0.0410295, 0.0464644, 0.0578009, 0.0814669, 0.131414, 0.23764, 0.464536, 0.949844", \
-          "0.0525059, 0.0579614, 0.0694237, 0.0933506, 0.143552, 0.249957, 0.47698, 0.962352", \
-          "0.0740962, 0.0818369, 0.096126, 0.121069, 0.171485, 0.278172, 0.505246, 0.990742", \
-          "0.102887, 0.114948, 0.137071, 0.174835, 0.23547, 0.342416, 0.569711, 1.05497", \
-          "0.136101, 0.155232, 0.190164, 0.249274, 0.342873, 0.485066, 0.716229, 1.20146", \
-          "0.160441, 0.190868, 0.246416, 0.340156, 0.487433, 0.707891, 1.03149, 1.53391" \
+          "0.0368838, 0.0425513, 0.0546662, 0.0806371, 0.13672, 0.258097, 0.521395, 1.09272", \
+          "0.0385327, 0.04432, 0.0566045, 0.0827391, 0.138939, 0.260383, 0.523714, 1.09505", \
+          "0.0430455, 0.0489645, 0.0614656, 0.0878529, 0.144276, 0.265865, 0.529268, 1.10064", \
+          "0.0546823, 0.06062, 0.0732567, 0.0999461, 0.15669, 0.278481, 0.54204, 1.1135", \
+          "0.0781572, 0.0861824, 0.101169, 0.128267, 0.185264, 0.307411, 0.571069, 1.14266", \
+          "0.111492, 0.12392, 0.146994, 0.186728, 0.251141, 0.37328, 0.637227, 1.20865", \
+          "0.155363, 0.174929, 0.211096, 0.272907, 0.371734, 0.523246, 0.787565, 1.35901", \
+          "0.205472, 0.236155, 0.292993, 0.390099, 0.544477, 0.777844, 1.12419, 1.70024" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0297373, 0.0365204, 0.0510291, 0.0820503, 0.1484, 0.290354, 0.594058, 1.24393", \
-          "0.0297376, 0.0365229, 0.0510343, 0.082047, 0.148408, 0.290362, 0.594063, 1.24392", \
-          "0.0297251, 0.0365214, 0.0510329, 0.082054, 0.148409, 0.290363, 0.594065, 1.24392", \
-          "0.0312603, 0.0373273, 0.0510495, 0.0820492, 0.148413, 0.290354, 0.594057, 1.24394", \
-          "0.0446486, 0.050505, 0.061053, 0.0864755, 0.148577, 0.290357, 0.59406, 1.2439", \
-          "0.0705878, 0.0782563, 0.0926633, 0.118756, 0.168154, 0.293581, 0.594052, 1.24397", \
-          "0.11863, 0.129876, 0.150454, 0.186024, 0.24583, 0.350224, 0.607591, 1.244", \
-          "0.203517, 0.221295, 0.253305, 0.306642, 0.391607, 0.526621, 0.75152, 1.28582" \
+          "0.0311135, 0.0384332, 0.0543076, 0.0886939, 0.163323, 0.325112, 0.676226, 1.43819", \
+          "0.0311148, 0.0384339, 0.0543088, 0.0886944, 0.163324, 0.325112, 0.676222, 1.43819", \
+          "0.0311099, 0.0384341, 0.0543068, 0.088697, 0.16332, 0.32511, 0.676239, 1.4382", \
+          "0.0322045, 0.0388881, 0.0542666, 0.0886998, 0.163321, 0.325108, 0.676222, 1.43819", \
+          "0.0452539, 0.0511533, 0.0627684, 0.091817, 0.163324, 0.325108, 0.676237, 1.43821", \
+          "0.0711373, 0.0791221, 0.0943254, 0.122171, 0.178763, 0.32628, 0.676249, 1.43817", \
+          "0.118686, 0.130452, 0.152145, 0.189977, 0.254253, 0.373075, 0.68264, 1.43822", \
+          "0.201843, 0.220355, 0.254056, 0.310719, 0.401804, 0.547665, 0.803294, 1.45982" \
           );
         }
       }
@@ -145,58 +145,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_ss_100C_1v60") {
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0501249, 0.05621, 0.069044, 0.09613, 0.153539, 0.275748, 0.536653, 1.0945", \
-          "0.0526702, 0.0587883, 0.0716856, 0.098837, 0.156299, 0.278543, 0.539465, 1.09732", \
-          "0.0589847, 0.0651745, 0.078168, 0.105443, 0.163035, 0.285375, 0.546354, 1.10424", \
-          "0.0741008, 0.0803339, 0.0934293, 0.120875, 0.178648, 0.301171, 0.562269, 1.12023", \
-          "0.109906, 0.116027, 0.129053, 0.156516, 0.214442, 0.337162, 0.598445, 1.15652", \
-          "0.177476, 0.187285, 0.205745, 0.238104, 0.296177, 0.418924, 0.680352, 1.23854", \
-          "0.287219, 0.303479, 0.334126, 0.387434, 0.473032, 0.604905, 0.866156, 1.42436", \
-          "0.463382, 0.49033, 0.541147, 0.630048, 0.77236, 0.984111, 1.28747, 1.84515" \
+          "0.0450463, 0.0506905, 0.0627415, 0.0884844, 0.143814, 0.263153, 0.52159, 1.08196", \
+          "0.0475791, 0.0532468, 0.0653463, 0.0911475, 0.146518, 0.265884, 0.52433, 1.08471", \
+          "0.0537748, 0.0595077, 0.0716999, 0.0975967, 0.15308, 0.272524, 0.531019, 1.09142", \
+          "0.068498, 0.0742739, 0.0865605, 0.112621, 0.168259, 0.287856, 0.546445, 1.1069", \
+          "0.102806, 0.108937, 0.121118, 0.1472, 0.202983, 0.322749, 0.581479, 1.14203", \
+          "0.162343, 0.172363, 0.191408, 0.224876, 0.282133, 0.401941, 0.660798, 1.22142", \
+          "0.254125, 0.270782, 0.302463, 0.357867, 0.446941, 0.581861, 0.840611, 1.40123", \
+          "0.391224, 0.418575, 0.470866, 0.563008, 0.7113, 0.932164, 1.24794, 1.80831" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0441655, 0.0523811, 0.0699378, 0.10747, 0.18774, 0.35936, 0.726293, 1.51109", \
-          "0.0441662, 0.0523799, 0.0699384, 0.107472, 0.187741, 0.359361, 0.726275, 1.51113", \
-          "0.0441701, 0.0523813, 0.0699364, 0.107476, 0.18774, 0.359368, 0.726292, 1.51111", \
-          "0.044163, 0.0523842, 0.0699433, 0.107475, 0.187745, 0.35936, 0.726284, 1.51113", \
-          "0.050044, 0.0568566, 0.0722538, 0.107654, 0.187757, 0.359367, 0.726285, 1.51114", \
-          "0.0795966, 0.0865772, 0.0995591, 0.126159, 0.193709, 0.359378, 0.726318, 1.51114", \
-          "0.135446, 0.146255, 0.16604, 0.199738, 0.254888, 0.385512, 0.726662, 1.51117", \
-          "0.232621, 0.250867, 0.283659, 0.337616, 0.420597, 0.546359, 0.806297, 1.51536" \
+          "0.0399939, 0.0476329, 0.0642151, 0.100165, 0.178197, 0.347281, 0.714058, 1.50969", \
+          "0.0399944, 0.0476351, 0.0642144, 0.100164, 0.178196, 0.34729, 0.714049, 1.50967", \
+          "0.0399923, 0.0476365, 0.0642173, 0.100164, 0.178197, 0.347284, 0.71405, 1.50964", \
+          "0.0399392, 0.0476195, 0.0642218, 0.10017, 0.178201, 0.347298, 0.714067, 1.50968", \
+          "0.0482779, 0.0542706, 0.0681677, 0.10101, 0.178207, 0.347291, 0.714075, 1.50966", \
+          "0.0788062, 0.0859082, 0.0992508, 0.124081, 0.187174, 0.34732, 0.714066, 1.5097", \
+          "0.134158, 0.145337, 0.165855, 0.200746, 0.257246, 0.38103, 0.715537, 1.50971", \
+          "0.228441, 0.24751, 0.282063, 0.338873, 0.425831, 0.556568, 0.810506, 1.51745" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0405295, 0.0456895, 0.0566338, 0.0798955, 0.129512, 0.235548, 0.462335, 0.947596", \
-          "0.0428853, 0.0481118, 0.0591495, 0.0825066, 0.132195, 0.238271, 0.465086, 0.950352", \
-          "0.0482477, 0.053576, 0.0647587, 0.0882659, 0.138094, 0.244257, 0.471118, 0.956404", \
-          "0.0592106, 0.0646044, 0.0759328, 0.0996714, 0.149692, 0.25603, 0.482997, 0.968336", \
-          "0.0798237, 0.0863312, 0.0991993, 0.123829, 0.174199, 0.28084, 0.508051, 0.993538", \
-          "0.112034, 0.121368, 0.139007, 0.170923, 0.228122, 0.33602, 0.563749, 1.04967", \
-          "0.153743, 0.169016, 0.197202, 0.245568, 0.324445, 0.454987, 0.688729, 1.17555", \
-          "0.191051, 0.217245, 0.264927, 0.344944, 0.469872, 0.657914, 0.951277, 1.45826" \
+          "0.0428613, 0.0484584, 0.0604959, 0.0863986, 0.142439, 0.263791, 0.527079, 1.09839", \
+          "0.0451966, 0.0508778, 0.0630249, 0.0890452, 0.14517, 0.266575, 0.529883, 1.10121", \
+          "0.0506326, 0.0564307, 0.0687544, 0.0949573, 0.151249, 0.272758, 0.536126, 1.10748", \
+          "0.0619992, 0.0678589, 0.0803381, 0.106811, 0.163345, 0.285058, 0.54855, 1.11996", \
+          "0.0842698, 0.0911472, 0.104957, 0.131922, 0.188827, 0.310875, 0.574631, 1.14621", \
+          "0.120682, 0.130368, 0.148941, 0.183132, 0.245621, 0.368349, 0.632641, 1.20467", \
+          "0.172509, 0.188231, 0.217555, 0.268394, 0.352652, 0.495559, 0.762977, 1.33584", \
+          "0.233924, 0.260624, 0.309779, 0.393045, 0.524362, 0.724851, 1.04713, 1.6309" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0297394, 0.0365214, 0.051033, 0.0820528, 0.148406, 0.29036, 0.594063, 1.2439", \
-          "0.0297396, 0.0365261, 0.0510343, 0.0820515, 0.148405, 0.290361, 0.594065, 1.24394", \
-          "0.0297439, 0.0365261, 0.0510363, 0.0820549, 0.148402, 0.290363, 0.594062, 1.24394", \
-          "0.0302241, 0.0367356, 0.0510714, 0.0820585, 0.148412, 0.290364, 0.594068, 1.24392", \
-          "0.0375911, 0.0436317, 0.0560635, 0.0845041, 0.148579, 0.290367, 0.594075, 1.24395", \
-          "0.0560163, 0.0627792, 0.0763749, 0.103592, 0.1602, 0.292979, 0.594062, 1.24396", \
-          "0.0950345, 0.103766, 0.120494, 0.151707, 0.21059, 0.328076, 0.604311, 1.24397", \
-          "0.172561, 0.184862, 0.208087, 0.249336, 0.320579, 0.448045, 0.696667, 1.27479" \
+          "0.0311152, 0.0384358, 0.0543087, 0.0886905, 0.163319, 0.325115, 0.676237, 1.43821", \
+          "0.0311177, 0.0384336, 0.0543082, 0.0886912, 0.163323, 0.325105, 0.676224, 1.43819", \
+          "0.0311186, 0.038439, 0.0543078, 0.0886967, 0.163324, 0.325113, 0.676213, 1.43821", \
+          "0.0313707, 0.038532, 0.0543223, 0.0886995, 0.163327, 0.325119, 0.676233, 1.4382", \
+          "0.038265, 0.0445838, 0.0584738, 0.0904247, 0.163341, 0.325124, 0.676226, 1.43817", \
+          "0.0562103, 0.0633925, 0.0780832, 0.107946, 0.172611, 0.326338, 0.67623, 1.43823", \
+          "0.0946483, 0.103809, 0.121662, 0.155392, 0.220432, 0.355404, 0.681905, 1.43825", \
+          "0.170803, 0.18374, 0.208334, 0.25238, 0.329635, 0.471429, 0.758741, 1.45613" \
           );
         }
       }

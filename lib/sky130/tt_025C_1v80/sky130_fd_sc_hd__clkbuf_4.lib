@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_025C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00230982;
-      rise_capacitance : 0.00231033;
-      fall_capacitance : 0.00230931;
+      capacitance : 0.00232323;
+      rise_capacitance : 0.00232368;
+      fall_capacitance : 0.00232279;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_025C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.08556, 0.0883795, 0.094817, 0.108678, 0.138612, 0.209115, 0.389019, 0.856594", \
-          "0.0877583, 0.0905761, 0.0970155, 0.110878, 0.140815, 0.211325, 0.391224, 0.858805", \
-          "0.0927972, 0.0956141, 0.102049, 0.115915, 0.145855, 0.216378, 0.396283, 0.86386", \
-          "0.104509, 0.107327, 0.11376, 0.127595, 0.157472, 0.228007, 0.40795, 0.875554", \
-          "0.131697, 0.134502, 0.1409, 0.154665, 0.18444, 0.254928, 0.435002, 0.902712", \
-          "0.179911, 0.183232, 0.190558, 0.205495, 0.236194, 0.306846, 0.486841, 0.954634", \
-          "0.240647, 0.245025, 0.254584, 0.273026, 0.307066, 0.378998, 0.559057, 1.02659", \
-          "0.302396, 0.30819, 0.320986, 0.345669, 0.388139, 0.464944, 0.644377, 1.11174" \
+          "0.0866439, 0.0894737, 0.0959323, 0.109817, 0.13971, 0.210074, 0.389745, 0.858206", \
+          "0.088851, 0.0916814, 0.0981365, 0.112026, 0.141926, 0.212303, 0.391975, 0.860431", \
+          "0.0939245, 0.0967529, 0.103208, 0.117095, 0.147003, 0.217386, 0.39706, 0.865512", \
+          "0.105739, 0.10857, 0.115023, 0.128885, 0.158728, 0.229115, 0.408834, 0.877312", \
+          "0.133268, 0.136082, 0.142504, 0.156295, 0.18604, 0.256389, 0.436221, 0.904803", \
+          "0.183224, 0.186554, 0.193898, 0.208856, 0.239508, 0.309993, 0.489772, 0.95842", \
+          "0.248219, 0.252621, 0.262192, 0.280742, 0.314817, 0.386672, 0.566472, 1.03486", \
+          "0.32067, 0.326438, 0.339236, 0.363979, 0.406619, 0.483434, 0.662681, 1.13091" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0218943, 0.0240135, 0.0293036, 0.0425601, 0.0773532, 0.172481, 0.427148, 1.09322", \
-          "0.0219062, 0.0239978, 0.0293183, 0.0425696, 0.0773613, 0.172491, 0.427167, 1.0932", \
-          "0.0218978, 0.0240218, 0.029322, 0.0425774, 0.0773673, 0.172493, 0.427174, 1.09324", \
-          "0.0218993, 0.0240179, 0.0293052, 0.0425753, 0.0773902, 0.172501, 0.42718, 1.09326", \
-          "0.0221514, 0.0242683, 0.0295451, 0.0427933, 0.0774927, 0.172526, 0.427189, 1.09324", \
-          "0.0285499, 0.0304817, 0.0352876, 0.0473446, 0.080207, 0.173287, 0.427174, 1.09322", \
-          "0.0405623, 0.0428618, 0.0480323, 0.0594347, 0.0889503, 0.177138, 0.428246, 1.09341", \
-          "0.05923, 0.062299, 0.069054, 0.082434, 0.109577, 0.187936, 0.430954, 1.09473" \
+          "0.0220203, 0.0241488, 0.0293969, 0.0425428, 0.0771138, 0.171975, 0.426505, 1.09449", \
+          "0.0220386, 0.0241391, 0.0293941, 0.0425362, 0.0771285, 0.171972, 0.426533, 1.09448", \
+          "0.0220589, 0.024128, 0.0293784, 0.0425507, 0.0771312, 0.171965, 0.426539, 1.09446", \
+          "0.0220707, 0.0241561, 0.0294012, 0.0425652, 0.0771372, 0.171976, 0.426544, 1.09453", \
+          "0.0222405, 0.0243595, 0.0295818, 0.04276, 0.0772638, 0.171991, 0.426539, 1.09448", \
+          "0.0285853, 0.0305289, 0.0352667, 0.0473251, 0.079884, 0.172732, 0.426558, 1.09454", \
+          "0.0406371, 0.0429823, 0.0481612, 0.0594497, 0.088729, 0.176656, 0.427622, 1.09461", \
+          "0.059097, 0.062116, 0.0689, 0.082357, 0.10961, 0.187565, 0.430335, 1.09589" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.108313, 0.111169, 0.117587, 0.130759, 0.156583, 0.210048, 0.336764, 0.662865", \
-          "0.110935, 0.113794, 0.120214, 0.13339, 0.159228, 0.212699, 0.339397, 0.66554", \
-          "0.117037, 0.11989, 0.126307, 0.13948, 0.165326, 0.218811, 0.345511, 0.671654", \
-          "0.131332, 0.134185, 0.140594, 0.153743, 0.179544, 0.232993, 0.359729, 0.685875", \
-          "0.164637, 0.167482, 0.173871, 0.186973, 0.212727, 0.266205, 0.392957, 0.719152", \
-          "0.238944, 0.241933, 0.248583, 0.26193, 0.287845, 0.341483, 0.468278, 0.794523", \
-          "0.366347, 0.37019, 0.378727, 0.395475, 0.42557, 0.482436, 0.610244, 0.935974", \
-          "0.567772, 0.572788, 0.58398, 0.606148, 0.644997, 0.710641, 0.841984, 1.16762" \
+          "0.103427, 0.106221, 0.112521, 0.125539, 0.151279, 0.205158, 0.334021, 0.667317", \
+          "0.106014, 0.108811, 0.115115, 0.128137, 0.153887, 0.20777, 0.33663, 0.669947", \
+          "0.112022, 0.114814, 0.121111, 0.134135, 0.159894, 0.213785, 0.342654, 0.675956", \
+          "0.12607, 0.128861, 0.135149, 0.148147, 0.17386, 0.227729, 0.356618, 0.689926", \
+          "0.158735, 0.161514, 0.167782, 0.180722, 0.206389, 0.260293, 0.38921, 0.72258", \
+          "0.230192, 0.233162, 0.239799, 0.253197, 0.279173, 0.333279, 0.462251, 0.795676", \
+          "0.348071, 0.351934, 0.36047, 0.377268, 0.407477, 0.464965, 0.595067, 0.927964", \
+          "0.528451, 0.533455, 0.544583, 0.566801, 0.605774, 0.671919, 0.805338, 1.13815" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0230354, 0.024824, 0.0289672, 0.038378, 0.0608722, 0.119284, 0.279414, 0.707945", \
-          "0.0230421, 0.0248248, 0.0289719, 0.0383733, 0.060869, 0.119273, 0.279403, 0.708038", \
-          "0.0230494, 0.024832, 0.0289635, 0.0383839, 0.0608756, 0.119293, 0.279374, 0.708046", \
-          "0.0230522, 0.0248381, 0.0289804, 0.0384007, 0.0609128, 0.119305, 0.279431, 0.708053", \
-          "0.0230753, 0.0248572, 0.0290153, 0.0384915, 0.0609978, 0.119322, 0.279398, 0.708041", \
-          "0.0256873, 0.0273866, 0.0312783, 0.0402226, 0.0620496, 0.119769, 0.279477, 0.708097", \
-          "0.0373648, 0.039422, 0.0439814, 0.0532098, 0.0732825, 0.126864, 0.281795, 0.708178", \
-          "0.056596, 0.059191, 0.065108, 0.076711, 0.097834, 0.145951, 0.290474, 0.710852" \
+          "0.0221428, 0.0239155, 0.0280551, 0.0375523, 0.0604283, 0.120072, 0.283714, 0.721984", \
+          "0.0221455, 0.0239114, 0.0280459, 0.0375508, 0.0604149, 0.120099, 0.283747, 0.721927", \
+          "0.0221547, 0.0239213, 0.0280416, 0.0375637, 0.0604332, 0.120098, 0.283764, 0.721923", \
+          "0.0221566, 0.0239286, 0.0280689, 0.03758, 0.0604513, 0.120096, 0.283758, 0.721998", \
+          "0.022184, 0.0239524, 0.0281229, 0.0376857, 0.0605567, 0.120169, 0.283758, 0.722013", \
+          "0.0254663, 0.0271748, 0.0310928, 0.0400216, 0.0619595, 0.120685, 0.283857, 0.72204", \
+          "0.0370907, 0.0391922, 0.043779, 0.0530856, 0.0733893, 0.128137, 0.286304, 0.722175", \
+          "0.056169, 0.058744, 0.06461, 0.076321, 0.097607, 0.146819, 0.29469, 0.724929" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00180102;
-      rise_capacitance : 0.00180086;
-      fall_capacitance : 0.00180118;
+      capacitance : 0.00180042;
+      rise_capacitance : 0.00180038;
+      fall_capacitance : 0.00180045;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00218657;
-      rise_capacitance : 0.00218663;
-      fall_capacitance : 0.00218652;
+      capacitance : 0.00218595;
+      rise_capacitance : 0.00218603;
+      fall_capacitance : 0.00218587;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00411373;
-      rise_capacitance : 0.00411628;
-      fall_capacitance : 0.00411118;
+      capacitance : 0.00411574;
+      rise_capacitance : 0.00411823;
+      fall_capacitance : 0.00411326;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,62 +90,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.093235, 0.096252, 0.0991337, 0.10525, 0.111102, 0.133784, 0.177562, 0.266883, 0.455807, 0.859077", \
-          "0.09549, 0.0985042, 0.101391, 0.107492, 0.113343, 0.136026, 0.17981, 0.26914, 0.458064, 0.861324", \
-          "0.100545, 0.103556, 0.106443, 0.112514, 0.118362, 0.141043, 0.184828, 0.274167, 0.463092, 0.866356", \
-          "0.111882, 0.114901, 0.117786, 0.123798, 0.129632, 0.152254, 0.195981, 0.285359, 0.474346, 0.877631", \
-          "0.13756, 0.14056, 0.143425, 0.149227, 0.154841, 0.177381, 0.221029, 0.310406, 0.499553, 0.903003", \
-          "0.179796, 0.182982, 0.186003, 0.192074, 0.197771, 0.220397, 0.264713, 0.354175, 0.543343, 0.946966", \
-          "0.209836, 0.213269, 0.216478, 0.222886, 0.228818, 0.251838, 0.296597, 0.386661, 0.576064, 0.979669", \
-          "0.23041, 0.234112, 0.237574, 0.244361, 0.250599, 0.274228, 0.319603, 0.40961, 0.599504, 1.00313", \
-          "0.269929, 0.274819, 0.279344, 0.288125, 0.295882, 0.323194, 0.37277, 0.463785, 0.652794, 1.05709" \
+          "0.0908312, 0.0937784, 0.0965916, 0.102436, 0.108185, 0.130508, 0.17371, 0.262279, 0.451465, 0.85881", \
+          "0.093078, 0.0960254, 0.0988355, 0.104665, 0.110413, 0.132742, 0.175951, 0.264522, 0.453714, 0.861044", \
+          "0.0981041, 0.101051, 0.103864, 0.109664, 0.115411, 0.137728, 0.180938, 0.269533, 0.458724, 0.866054", \
+          "0.109394, 0.112347, 0.11516, 0.120893, 0.126629, 0.148882, 0.192055, 0.280679, 0.46994, 0.87729", \
+          "0.134897, 0.137829, 0.140624, 0.146326, 0.151701, 0.173822, 0.216916, 0.305567, 0.49498, 0.902488", \
+          "0.17616, 0.179292, 0.18226, 0.188247, 0.193856, 0.215923, 0.259741, 0.348544, 0.537967, 0.945613", \
+          "0.205042, 0.208447, 0.21164, 0.218014, 0.223877, 0.246332, 0.290672, 0.38004, 0.569738, 0.977387", \
+          "0.224406, 0.228146, 0.231585, 0.238394, 0.244599, 0.26768, 0.312714, 0.40206, 0.592229, 0.999911", \
+          "0.258613, 0.263605, 0.268157, 0.276986, 0.284849, 0.31233, 0.361439, 0.452053, 0.641376, 1.04964" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0319135, 0.0347367, 0.0375899, 0.0435352, 0.0494837, 0.0746598, 0.130251, 0.253339, 0.521256, 1.09561", \
-          "0.0319147, 0.0347266, 0.0376024, 0.043544, 0.0494265, 0.074688, 0.13025, 0.253345, 0.521257, 1.09561", \
-          "0.0319032, 0.0347262, 0.0375893, 0.0435381, 0.0494809, 0.0746952, 0.130253, 0.25335, 0.52125, 1.09561", \
-          "0.0319127, 0.0347918, 0.0375643, 0.0435908, 0.0494966, 0.0747297, 0.130276, 0.253352, 0.521261, 1.0956", \
-          "0.0322666, 0.0351403, 0.0379867, 0.0439399, 0.0498457, 0.0749676, 0.130354, 0.253387, 0.521254, 1.09562", \
-          "0.036817, 0.0394803, 0.0421844, 0.0479183, 0.0535942, 0.0780067, 0.132296, 0.254009, 0.521262, 1.09561", \
-          "0.0421963, 0.0447408, 0.0472309, 0.052599, 0.057966, 0.0813839, 0.134516, 0.255527, 0.521926, 1.09563", \
-          "0.0473695, 0.0498994, 0.0523785, 0.0575326, 0.0626379, 0.0850619, 0.136542, 0.2565, 0.522597, 1.09598", \
-          "0.065632, 0.06867, 0.071568, 0.077305, 0.082505, 0.102965, 0.148627, 0.261049, 0.52369, 1.09767" \
+          "0.0309806, 0.033747, 0.0364641, 0.0423199, 0.0480467, 0.072664, 0.127508, 0.249965, 0.519317, 1.1017", \
+          "0.030975, 0.0337428, 0.0364816, 0.042285, 0.0480436, 0.0726755, 0.127508, 0.249976, 0.519319, 1.10162", \
+          "0.0309567, 0.0337544, 0.0365104, 0.0422948, 0.04803, 0.0727164, 0.127486, 0.249952, 0.519311, 1.1017", \
+          "0.0309783, 0.033761, 0.0365066, 0.0423367, 0.0481011, 0.0727298, 0.127531, 0.249958, 0.519331, 1.10168", \
+          "0.0314294, 0.0341968, 0.0369079, 0.0427296, 0.0484456, 0.0730088, 0.127631, 0.250016, 0.519319, 1.1017", \
+          "0.0363543, 0.038929, 0.0414739, 0.0470093, 0.0523564, 0.0762407, 0.129694, 0.250738, 0.519321, 1.10172", \
+          "0.0421511, 0.0445631, 0.0469597, 0.0520871, 0.0572383, 0.079917, 0.132011, 0.252259, 0.520009, 1.10172", \
+          "0.0476049, 0.0499937, 0.0523716, 0.0573459, 0.0621545, 0.0838011, 0.134221, 0.25328, 0.520662, 1.102", \
+          "0.066336, 0.069311, 0.072177, 0.077826, 0.082943, 0.10281, 0.147344, 0.258052, 0.521877, 1.10379" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.256705, 0.260528, 0.264077, 0.27097, 0.277144, 0.298836, 0.333656, 0.390069, 0.486949, 0.670131", \
-          "0.25827, 0.262086, 0.265645, 0.27254, 0.278716, 0.300415, 0.335246, 0.391667, 0.488549, 0.671724", \
-          "0.261769, 0.265588, 0.269132, 0.276027, 0.282204, 0.30392, 0.338746, 0.395176, 0.492073, 0.675265", \
-          "0.271569, 0.275389, 0.278927, 0.285811, 0.291985, 0.313674, 0.348515, 0.404969, 0.501852, 0.685014", \
-          "0.298823, 0.302641, 0.306192, 0.313052, 0.319226, 0.340889, 0.375672, 0.432019, 0.528904, 0.712124", \
-          "0.367558, 0.371369, 0.374908, 0.381804, 0.387958, 0.409585, 0.444338, 0.500712, 0.597519, 0.780741", \
-          "0.447903, 0.451711, 0.455247, 0.462107, 0.468255, 0.489887, 0.52463, 0.581045, 0.677971, 0.861099", \
-          "0.524735, 0.52874, 0.532462, 0.539655, 0.546078, 0.568356, 0.603575, 0.66031, 0.757432, 0.940579", \
-          "0.792602, 0.797711, 0.802497, 0.811738, 0.81985, 0.847709, 0.889651, 0.952808, 1.05514, 1.24174" \
+          "0.263693, 0.267589, 0.27123, 0.27834, 0.28471, 0.307292, 0.343851, 0.403566, 0.507646, 0.707802", \
+          "0.265238, 0.269141, 0.272779, 0.279886, 0.28627, 0.308865, 0.345434, 0.405156, 0.509244, 0.709392", \
+          "0.268731, 0.272643, 0.276263, 0.283374, 0.289758, 0.312356, 0.348926, 0.408654, 0.512747, 0.712901", \
+          "0.278556, 0.282459, 0.286071, 0.293178, 0.29956, 0.322138, 0.358711, 0.418459, 0.522555, 0.722723", \
+          "0.305951, 0.309848, 0.313466, 0.320579, 0.326935, 0.349493, 0.386013, 0.445673, 0.549751, 0.749949", \
+          "0.375134, 0.379047, 0.382662, 0.389744, 0.396109, 0.418642, 0.45514, 0.514799, 0.618803, 0.819073", \
+          "0.456099, 0.459979, 0.463588, 0.470665, 0.477021, 0.499529, 0.536008, 0.595716, 0.699828, 0.899948", \
+          "0.534495, 0.538546, 0.542346, 0.549705, 0.556258, 0.579152, 0.616011, 0.675929, 0.780177, 0.980324", \
+          "0.810514, 0.815714, 0.820443, 0.829819, 0.837977, 0.86647, 0.909705, 0.97573, 1.08487, 1.2882" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0448768, 0.0470207, 0.0490663, 0.0530546, 0.0575722, 0.0749199, 0.104229, 0.15448, 0.252803, 0.467153", \
-          "0.0448634, 0.0470308, 0.0490642, 0.0530475, 0.057563, 0.0749034, 0.10421, 0.154469, 0.252837, 0.467215", \
-          "0.0448777, 0.0470434, 0.049049, 0.0530681, 0.0575832, 0.0749112, 0.104235, 0.154501, 0.252872, 0.467252", \
-          "0.0448844, 0.0470582, 0.0490777, 0.0530705, 0.0575951, 0.0749067, 0.104238, 0.154508, 0.25277, 0.467271", \
-          "0.0449094, 0.0470707, 0.0490941, 0.053102, 0.057615, 0.0749483, 0.104289, 0.154593, 0.252933, 0.467244", \
-          "0.0449548, 0.0471225, 0.0491402, 0.0531808, 0.0577193, 0.075033, 0.104436, 0.154711, 0.252917, 0.4673", \
-          "0.0452479, 0.0476266, 0.0499516, 0.0545421, 0.058929, 0.0760387, 0.105242, 0.155316, 0.253369, 0.467494", \
-          "0.050874, 0.05333, 0.055661, 0.060315, 0.06466, 0.081354, 0.109674, 0.158411, 0.255006, 0.467989", \
-          "0.070653, 0.073575, 0.076337, 0.081749, 0.086977, 0.10591, 0.136439, 0.183884, 0.274431, 0.480013" \
+          "0.0453995, 0.0476574, 0.0497634, 0.0543731, 0.0591548, 0.0774092, 0.108176, 0.161614, 0.26859, 0.505439", \
+          "0.0453808, 0.0476502, 0.0497731, 0.0543652, 0.0591545, 0.0774136, 0.108166, 0.161604, 0.268565, 0.505465", \
+          "0.0453809, 0.0476356, 0.0497494, 0.0544004, 0.059153, 0.0774162, 0.108187, 0.161622, 0.268613, 0.505432", \
+          "0.04542, 0.0476744, 0.0497782, 0.0543984, 0.0591673, 0.0774021, 0.108183, 0.161582, 0.268554, 0.505532", \
+          "0.04544, 0.0476978, 0.0497904, 0.054421, 0.0591652, 0.0774757, 0.108215, 0.161637, 0.268597, 0.505595", \
+          "0.0454882, 0.0477085, 0.0498018, 0.0544995, 0.059299, 0.0775824, 0.108362, 0.161767, 0.268731, 0.505524", \
+          "0.0456348, 0.0480497, 0.0504663, 0.0554546, 0.0601477, 0.078311, 0.108993, 0.162321, 0.269074, 0.50573", \
+          "0.050948, 0.05355, 0.055959, 0.060823, 0.065534, 0.083143, 0.112928, 0.164817, 0.270409, 0.506118", \
+          "0.070497, 0.073603, 0.076434, 0.082188, 0.087422, 0.107571, 0.139229, 0.189341, 0.28873, 0.516852" \
           );
         }
       }
@@ -157,62 +157,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0960707, 0.0990876, 0.101966, 0.107973, 0.11383, 0.136524, 0.180322, 0.269655, 0.458572, 0.861825", \
-          "0.0982546, 0.101269, 0.104157, 0.110148, 0.116002, 0.138694, 0.182504, 0.271841, 0.460774, 0.864029", \
-          "0.103192, 0.106208, 0.109091, 0.115041, 0.120889, 0.14358, 0.187382, 0.276741, 0.465677, 0.868932", \
-          "0.114352, 0.117371, 0.120252, 0.126132, 0.131973, 0.15461, 0.198363, 0.287743, 0.476751, 0.880037", \
-          "0.139909, 0.142909, 0.145773, 0.151578, 0.157072, 0.179578, 0.223229, 0.312629, 0.501791, 0.90522", \
-          "0.182353, 0.185538, 0.188565, 0.194644, 0.200352, 0.222665, 0.267085, 0.356583, 0.545769, 0.949374", \
-          "0.212545, 0.215963, 0.219179, 0.225565, 0.231489, 0.254181, 0.298922, 0.38918, 0.578636, 0.982259", \
-          "0.233247, 0.236956, 0.240407, 0.247188, 0.253377, 0.276679, 0.321924, 0.41209, 0.602237, 1.00586", \
-          "0.273387, 0.278301, 0.282812, 0.29146, 0.299226, 0.326399, 0.37529, 0.46641, 0.655585, 1.06013" \
+          "0.0937287, 0.0966769, 0.0994964, 0.10524, 0.110997, 0.13334, 0.176558, 0.265142, 0.454342, 0.861665", \
+          "0.0959116, 0.0988584, 0.101669, 0.10741, 0.113158, 0.135501, 0.17874, 0.267331, 0.456528, 0.863844", \
+          "0.100821, 0.103772, 0.106584, 0.11232, 0.11803, 0.140359, 0.183605, 0.272214, 0.461414, 0.868733", \
+          "0.111943, 0.114893, 0.117708, 0.123437, 0.129062, 0.151341, 0.194535, 0.283179, 0.472445, 0.879795", \
+          "0.137348, 0.140279, 0.143078, 0.14878, 0.154154, 0.176141, 0.219252, 0.307926, 0.497347, 0.904827", \
+          "0.178883, 0.182027, 0.184994, 0.190994, 0.196599, 0.21849, 0.262325, 0.351159, 0.540581, 0.948249", \
+          "0.20802, 0.211423, 0.214608, 0.220946, 0.226812, 0.249236, 0.293285, 0.382829, 0.572605, 0.980277", \
+          "0.227632, 0.23136, 0.234802, 0.2416, 0.247754, 0.270851, 0.315418, 0.404911, 0.595372, 1.00298", \
+          "0.262844, 0.267807, 0.272346, 0.281166, 0.289006, 0.316459, 0.364795, 0.455513, 0.644952, 1.05353" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0319921, 0.0348019, 0.0376684, 0.0436258, 0.0494891, 0.0747092, 0.130244, 0.253342, 0.52129, 1.09557", \
-          "0.0319644, 0.0348232, 0.0376726, 0.0436448, 0.0494689, 0.0746962, 0.130251, 0.253331, 0.521284, 1.09558", \
-          "0.0319845, 0.034818, 0.0376727, 0.0436285, 0.0495453, 0.0747049, 0.130224, 0.253337, 0.521272, 1.09561", \
-          "0.0319728, 0.0348346, 0.0376475, 0.0436507, 0.049551, 0.0747427, 0.130256, 0.253329, 0.521293, 1.09559", \
-          "0.0323599, 0.0351877, 0.0380448, 0.0439743, 0.0498198, 0.07495, 0.130391, 0.253343, 0.521295, 1.09558", \
-          "0.036898, 0.0395856, 0.0422895, 0.0479893, 0.0536766, 0.0782235, 0.132426, 0.254066, 0.521295, 1.09564", \
-          "0.0422433, 0.0447947, 0.0472906, 0.0527202, 0.0580818, 0.0814715, 0.134719, 0.255801, 0.522068, 1.09563", \
-          "0.0474058, 0.0499585, 0.0523843, 0.0575509, 0.0627314, 0.0850399, 0.136671, 0.256856, 0.52291, 1.09607", \
-          "0.065625, 0.068768, 0.071616, 0.077142, 0.082445, 0.102846, 0.148821, 0.261174, 0.524037, 1.09814" \
+          "0.031052, 0.0338127, 0.0365911, 0.0423966, 0.048102, 0.0727442, 0.127492, 0.249975, 0.51936, 1.10173", \
+          "0.0310611, 0.0338637, 0.0365356, 0.0423927, 0.0481192, 0.0727325, 0.127513, 0.249976, 0.519335, 1.10173", \
+          "0.0310692, 0.0338443, 0.0365706, 0.0423713, 0.0481413, 0.0727347, 0.127513, 0.249949, 0.519316, 1.10166", \
+          "0.0310723, 0.0338368, 0.0366042, 0.0423877, 0.0481139, 0.0727678, 0.127546, 0.249955, 0.519357, 1.10173", \
+          "0.0315412, 0.0342839, 0.0369915, 0.0428133, 0.0485253, 0.0730654, 0.127644, 0.250015, 0.519325, 1.10171", \
+          "0.0364235, 0.0389832, 0.0415686, 0.0470458, 0.0525595, 0.0764237, 0.129865, 0.250776, 0.51937, 1.10173", \
+          "0.0422394, 0.0446605, 0.047056, 0.0521206, 0.0572946, 0.0799064, 0.13221, 0.252509, 0.52011, 1.10176", \
+          "0.0476491, 0.0500893, 0.0523976, 0.057395, 0.0622062, 0.0839336, 0.134361, 0.253615, 0.520978, 1.10216", \
+          "0.066403, 0.069407, 0.072213, 0.077875, 0.082895, 0.102893, 0.147482, 0.258369, 0.522168, 1.10429" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.266415, 0.270245, 0.273803, 0.280704, 0.286884, 0.308607, 0.343454, 0.399878, 0.496776, 0.680033", \
-          "0.267578, 0.271402, 0.274959, 0.281872, 0.288051, 0.309787, 0.344647, 0.401084, 0.497985, 0.681229", \
-          "0.270403, 0.274231, 0.277786, 0.284687, 0.290871, 0.312617, 0.347474, 0.403917, 0.500832, 0.684088", \
-          "0.279324, 0.283137, 0.286681, 0.293569, 0.299746, 0.321459, 0.356315, 0.412772, 0.509671, 0.692909", \
-          "0.305654, 0.309469, 0.313014, 0.3199, 0.326074, 0.347764, 0.382556, 0.438912, 0.535822, 0.719099", \
-          "0.373709, 0.377526, 0.38107, 0.387956, 0.394136, 0.415778, 0.450548, 0.506929, 0.603791, 0.787022", \
-          "0.453852, 0.457688, 0.461194, 0.468072, 0.474245, 0.495871, 0.530636, 0.587062, 0.683991, 0.867193", \
-          "0.530776, 0.534768, 0.538502, 0.545712, 0.552154, 0.574385, 0.609631, 0.666386, 0.763503, 0.94672", \
-          "0.798735, 0.803925, 0.808614, 0.817813, 0.825967, 0.853872, 0.895811, 0.959107, 1.0617, 1.24877" \
+          "0.272991, 0.276906, 0.280542, 0.287645, 0.294027, 0.31662, 0.353181, 0.412885, 0.516951, 0.71718", \
+          "0.274145, 0.278049, 0.281675, 0.288798, 0.295187, 0.317789, 0.354358, 0.414072, 0.51815, 0.718377", \
+          "0.276946, 0.280859, 0.284483, 0.291599, 0.29799, 0.320592, 0.357164, 0.416888, 0.520958, 0.721192", \
+          "0.285863, 0.289762, 0.293389, 0.300495, 0.306861, 0.329463, 0.366012, 0.425737, 0.529802, 0.730056", \
+          "0.312329, 0.316209, 0.319834, 0.32693, 0.333297, 0.355852, 0.392367, 0.452001, 0.556098, 0.756333", \
+          "0.380744, 0.384653, 0.388265, 0.395367, 0.401741, 0.424276, 0.460745, 0.520388, 0.624411, 0.824619", \
+          "0.461389, 0.465305, 0.468915, 0.475981, 0.482353, 0.504837, 0.541308, 0.600998, 0.70509, 0.905265", \
+          "0.539762, 0.543807, 0.547557, 0.554953, 0.561484, 0.584411, 0.621229, 0.681137, 0.78538, 0.985561", \
+          "0.81505, 0.820221, 0.824932, 0.834246, 0.842483, 0.870882, 0.914172, 0.980344, 1.08981, 1.29355" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0449466, 0.0471204, 0.049127, 0.0531237, 0.0575348, 0.0750198, 0.104958, 0.15571, 0.253932, 0.467975", \
-          "0.0449465, 0.0471237, 0.0491322, 0.0531326, 0.05755, 0.075053, 0.104956, 0.155695, 0.253927, 0.467965", \
-          "0.044928, 0.0471184, 0.0491423, 0.0531401, 0.0575473, 0.0750507, 0.104952, 0.155732, 0.253937, 0.467909", \
-          "0.0449548, 0.0471073, 0.0491505, 0.0531175, 0.0575503, 0.0750618, 0.104964, 0.155732, 0.253895, 0.467828", \
-          "0.0449815, 0.0471472, 0.0491563, 0.0531392, 0.0576054, 0.0750822, 0.10503, 0.155788, 0.254005, 0.468022", \
-          "0.0450225, 0.0471908, 0.0492195, 0.053195, 0.0576995, 0.0752361, 0.105192, 0.155937, 0.254081, 0.468033", \
-          "0.0452463, 0.0475266, 0.0497896, 0.0544246, 0.0588692, 0.0761443, 0.105928, 0.156476, 0.254447, 0.468088", \
-          "0.050864, 0.053282, 0.055631, 0.06029, 0.064741, 0.081622, 0.110502, 0.159654, 0.256123, 0.468988", \
-          "0.070626, 0.073535, 0.076337, 0.081906, 0.086974, 0.10587, 0.137424, 0.185755, 0.276513, 0.481621" \
+          "0.0454055, 0.0476619, 0.0497648, 0.0542506, 0.0590233, 0.0774966, 0.108887, 0.162713, 0.269552, 0.506043", \
+          "0.0454176, 0.0476626, 0.049763, 0.0542613, 0.0590142, 0.0774872, 0.108854, 0.162776, 0.269555, 0.506044", \
+          "0.0453787, 0.0476624, 0.0497805, 0.0542636, 0.0589941, 0.0774927, 0.108864, 0.162764, 0.269572, 0.506077", \
+          "0.0453988, 0.0476602, 0.0497582, 0.054255, 0.0590483, 0.0775127, 0.108897, 0.162745, 0.269515, 0.506107", \
+          "0.045425, 0.0477007, 0.0497728, 0.0543042, 0.0590281, 0.0775435, 0.108936, 0.162839, 0.269564, 0.505951", \
+          "0.0454905, 0.0477138, 0.0498112, 0.054351, 0.0591628, 0.077644, 0.109085, 0.162979, 0.269733, 0.506003", \
+          "0.0456274, 0.0478991, 0.050328, 0.0553003, 0.0600744, 0.0783168, 0.109708, 0.163472, 0.269992, 0.50634", \
+          "0.05097, 0.053478, 0.055899, 0.060858, 0.065534, 0.083307, 0.113713, 0.166049, 0.271458, 0.506894", \
+          "0.070459, 0.073467, 0.076355, 0.082144, 0.087375, 0.107459, 0.140271, 0.191247, 0.290592, 0.518317" \
           );
         }
       }
@@ -224,62 +224,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.101907, 0.104928, 0.10781, 0.113647, 0.119174, 0.140961, 0.184082, 0.273336, 0.462422, 0.86582", \
-          "0.104153, 0.107171, 0.110054, 0.115897, 0.121419, 0.143205, 0.18634, 0.275597, 0.464682, 0.868068", \
-          "0.108789, 0.111809, 0.114686, 0.120534, 0.12605, 0.147839, 0.190975, 0.280249, 0.469341, 0.872743", \
-          "0.118307, 0.121325, 0.124207, 0.130048, 0.13557, 0.157336, 0.200437, 0.289724, 0.478831, 0.882245", \
-          "0.139011, 0.142019, 0.144895, 0.150717, 0.156226, 0.177928, 0.220949, 0.310243, 0.499472, 0.90298", \
-          "0.175723, 0.178918, 0.18195, 0.188062, 0.19379, 0.216073, 0.259623, 0.348999, 0.538301, 0.941995", \
-          "0.204721, 0.208111, 0.21131, 0.217702, 0.223647, 0.246463, 0.290251, 0.380116, 0.569707, 0.973443", \
-          "0.225673, 0.229262, 0.23265, 0.23936, 0.245534, 0.268951, 0.313089, 0.402867, 0.592938, 0.996727", \
-          "0.270796, 0.275379, 0.279694, 0.287944, 0.295418, 0.322009, 0.368462, 0.458577, 0.648073, 1.05266" \
+          "0.0995801, 0.102533, 0.105345, 0.11108, 0.116493, 0.137896, 0.180413, 0.268912, 0.458246, 0.865721", \
+          "0.101828, 0.104774, 0.107586, 0.113325, 0.118737, 0.140137, 0.182667, 0.271166, 0.460506, 0.867974", \
+          "0.106454, 0.109405, 0.112216, 0.117953, 0.123364, 0.144768, 0.187297, 0.27581, 0.465159, 0.872608", \
+          "0.115962, 0.118911, 0.121728, 0.127464, 0.132876, 0.15425, 0.196759, 0.285283, 0.474656, 0.88213", \
+          "0.136617, 0.139561, 0.142366, 0.148088, 0.153488, 0.17481, 0.217238, 0.305774, 0.495257, 0.902814", \
+          "0.172904, 0.176047, 0.179018, 0.18504, 0.190673, 0.212615, 0.255605, 0.344271, 0.533859, 0.941581", \
+          "0.20137, 0.204705, 0.207868, 0.214193, 0.220059, 0.242584, 0.285858, 0.375003, 0.564867, 0.972668", \
+          "0.221712, 0.225293, 0.228649, 0.235314, 0.241445, 0.264625, 0.308287, 0.397363, 0.587705, 0.995503", \
+          "0.264041, 0.268651, 0.272941, 0.281327, 0.2888, 0.315506, 0.361779, 0.451249, 0.641038, 1.04967" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0293664, 0.0322733, 0.0351192, 0.0410844, 0.0470557, 0.0726475, 0.129071, 0.253149, 0.52129, 1.09558", \
-          "0.0293801, 0.0322728, 0.0351178, 0.041109, 0.0470512, 0.0726537, 0.129055, 0.253153, 0.52128, 1.0956", \
-          "0.0293767, 0.0322653, 0.0350806, 0.0411069, 0.0470881, 0.0726586, 0.129065, 0.253172, 0.521288, 1.09563", \
-          "0.0293841, 0.032272, 0.0350984, 0.0411032, 0.0470992, 0.0726759, 0.129083, 0.253172, 0.521291, 1.09565", \
-          "0.0295277, 0.0324048, 0.0352305, 0.0411936, 0.0472207, 0.0727332, 0.129092, 0.253171, 0.521249, 1.09563", \
-          "0.0320651, 0.0349244, 0.0377495, 0.043682, 0.0496284, 0.0749029, 0.130536, 0.253665, 0.521316, 1.09567", \
-          "0.0348532, 0.0376694, 0.0404483, 0.0462565, 0.0520393, 0.0768783, 0.131848, 0.254821, 0.521983, 1.09568", \
-          "0.0378279, 0.0406365, 0.0433345, 0.0490264, 0.0546571, 0.0788604, 0.133101, 0.255441, 0.522578, 1.09604", \
-          "0.050696, 0.053646, 0.05643, 0.062098, 0.067351, 0.089634, 0.139861, 0.257849, 0.523572, 1.09771" \
+          "0.0284499, 0.0312454, 0.0339744, 0.0398357, 0.0456327, 0.0705909, 0.12626, 0.249759, 0.519358, 1.10173", \
+          "0.0284491, 0.0312385, 0.0339755, 0.0398403, 0.045568, 0.0705948, 0.126257, 0.249749, 0.519313, 1.10173", \
+          "0.0284533, 0.0312414, 0.0339731, 0.0398478, 0.045613, 0.0706023, 0.126282, 0.249776, 0.519323, 1.10166", \
+          "0.0284296, 0.0312328, 0.033967, 0.0398344, 0.0456417, 0.0706358, 0.126294, 0.249782, 0.519354, 1.10171", \
+          "0.0285989, 0.0314059, 0.0341067, 0.0399776, 0.0457966, 0.0707651, 0.126338, 0.249761, 0.519362, 1.10173", \
+          "0.0312127, 0.0340115, 0.0366909, 0.0425137, 0.0482484, 0.0729278, 0.127777, 0.250335, 0.519394, 1.10175", \
+          "0.0341972, 0.036914, 0.0395821, 0.0452543, 0.0508325, 0.0749993, 0.129193, 0.251417, 0.520055, 1.10181", \
+          "0.03734, 0.0400219, 0.0426142, 0.0481429, 0.0536597, 0.0771958, 0.130494, 0.252058, 0.520662, 1.10211", \
+          "0.050579, 0.05342, 0.056249, 0.061785, 0.067015, 0.088579, 0.137695, 0.2547, 0.521563, 1.10375" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.284143, 0.287962, 0.291505, 0.29839, 0.304569, 0.326257, 0.36107, 0.417484, 0.514346, 0.697531", \
-          "0.285133, 0.288961, 0.292511, 0.299408, 0.305588, 0.327299, 0.362118, 0.418545, 0.515407, 0.698596", \
-          "0.288963, 0.292781, 0.296328, 0.303228, 0.309406, 0.331123, 0.365961, 0.422398, 0.519271, 0.702459", \
-          "0.299339, 0.303166, 0.306697, 0.313591, 0.31977, 0.341478, 0.376323, 0.432776, 0.529637, 0.712849", \
-          "0.324363, 0.328173, 0.331723, 0.338591, 0.344752, 0.366432, 0.401234, 0.457624, 0.554511, 0.737755", \
-          "0.383158, 0.386996, 0.390514, 0.397391, 0.40355, 0.425206, 0.459984, 0.516368, 0.61326, 0.796509", \
-          "0.450408, 0.454222, 0.457739, 0.464613, 0.470781, 0.492451, 0.527223, 0.583691, 0.680634, 0.863888", \
-          "0.51224, 0.516254, 0.520022, 0.527259, 0.533671, 0.556244, 0.591834, 0.648857, 0.746147, 0.9295", \
-          "0.74372, 0.748427, 0.752822, 0.761214, 0.768651, 0.794424, 0.834643, 0.897319, 1.00022, 1.18778" \
+          "0.291265, 0.295163, 0.298801, 0.305908, 0.312275, 0.334848, 0.371411, 0.431131, 0.535188, 0.735377", \
+          "0.292244, 0.296151, 0.299786, 0.306892, 0.313273, 0.335861, 0.372432, 0.432156, 0.53623, 0.736402", \
+          "0.29603, 0.299942, 0.303567, 0.310681, 0.317064, 0.339675, 0.376246, 0.43599, 0.540065, 0.740255", \
+          "0.306385, 0.310297, 0.313941, 0.321037, 0.32741, 0.350002, 0.386582, 0.446328, 0.550402, 0.750609", \
+          "0.331412, 0.335313, 0.338946, 0.346039, 0.352403, 0.374971, 0.411498, 0.471199, 0.575286, 0.775512", \
+          "0.390286, 0.394192, 0.397804, 0.404905, 0.411272, 0.43381, 0.470326, 0.530011, 0.63408, 0.834344", \
+          "0.457692, 0.461577, 0.46521, 0.47231, 0.478656, 0.50121, 0.537712, 0.597451, 0.701598, 0.901828", \
+          "0.52035, 0.524442, 0.528273, 0.535664, 0.542307, 0.565617, 0.602827, 0.663036, 0.76744, 0.967753", \
+          "0.755081, 0.759783, 0.764185, 0.772733, 0.7803, 0.806937, 0.84869, 0.914473, 1.02438, 1.22866" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0448764, 0.047051, 0.0490644, 0.0530532, 0.056717, 0.070438, 0.0955317, 0.143565, 0.242428, 0.460437", \
-          "0.0448629, 0.0470328, 0.0490644, 0.0530628, 0.056732, 0.0704479, 0.0955449, 0.143527, 0.242388, 0.460363", \
-          "0.0448765, 0.0470484, 0.049041, 0.0530697, 0.0567375, 0.0704708, 0.0955596, 0.143573, 0.242413, 0.460403", \
-          "0.0448708, 0.0470504, 0.0490731, 0.0530716, 0.0567294, 0.0704717, 0.0955684, 0.143611, 0.242491, 0.460336", \
-          "0.0448659, 0.0470687, 0.0490964, 0.0530957, 0.0567647, 0.0705056, 0.0956037, 0.143626, 0.24251, 0.4605", \
-          "0.0449523, 0.0470598, 0.0491487, 0.0531465, 0.0568261, 0.0705985, 0.0956903, 0.143775, 0.242586, 0.460494", \
-          "0.0453525, 0.0475486, 0.0495149, 0.0535564, 0.0571958, 0.0708788, 0.0960008, 0.14395, 0.242696, 0.460581", \
-          "0.048894, 0.051101, 0.053131, 0.057197, 0.060788, 0.074254, 0.09863, 0.145585, 0.243637, 0.460779", \
-          "0.06051, 0.062935, 0.065114, 0.069562, 0.073632, 0.08802, 0.113161, 0.160282, 0.256595, 0.469807" \
+          "0.0454021, 0.047665, 0.0497615, 0.0539485, 0.0578329, 0.0723162, 0.0989702, 0.150505, 0.258311, 0.499233", \
+          "0.0454097, 0.0476612, 0.049775, 0.0539758, 0.0578064, 0.0723236, 0.0989455, 0.150452, 0.258285, 0.499237", \
+          "0.0453885, 0.0476421, 0.0497446, 0.0539753, 0.0578235, 0.072337, 0.0989704, 0.150501, 0.258309, 0.499243", \
+          "0.0453966, 0.0476716, 0.0497571, 0.0539908, 0.0578289, 0.0723336, 0.0990007, 0.150507, 0.258325, 0.499274", \
+          "0.0454341, 0.0476969, 0.0497916, 0.0540041, 0.0578432, 0.072355, 0.0990216, 0.150542, 0.258332, 0.499216", \
+          "0.0454881, 0.0477247, 0.0498516, 0.0540524, 0.0578836, 0.0724602, 0.0991327, 0.15069, 0.258432, 0.499145", \
+          "0.0456994, 0.0479774, 0.0501376, 0.0543225, 0.058186, 0.0726541, 0.0993633, 0.150789, 0.258492, 0.499172", \
+          "0.049115, 0.051406, 0.053493, 0.057663, 0.06153, 0.075681, 0.101621, 0.152245, 0.259176, 0.499629", \
+          "0.06031, 0.062801, 0.065122, 0.069687, 0.074018, 0.089097, 0.116051, 0.166635, 0.271757, 0.507484" \
           );
         }
       }
@@ -291,62 +291,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_025C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.173767, 0.176798, 0.179691, 0.185549, 0.191074, 0.212853, 0.255905, 0.345085, 0.534203, 0.937729", \
-          "0.175117, 0.17815, 0.181046, 0.186894, 0.192433, 0.214202, 0.257265, 0.346451, 0.535568, 0.939113", \
-          "0.180062, 0.183096, 0.185992, 0.191845, 0.197378, 0.219156, 0.262211, 0.3514, 0.540513, 0.944049", \
-          "0.19414, 0.197169, 0.200067, 0.205924, 0.211452, 0.233233, 0.276296, 0.365486, 0.554602, 0.958107", \
-          "0.228544, 0.23158, 0.23447, 0.24033, 0.245867, 0.267638, 0.31069, 0.399888, 0.589002, 0.992517", \
-          "0.299724, 0.302762, 0.305666, 0.31153, 0.317078, 0.338866, 0.381922, 0.471107, 0.66024, 1.06375", \
-          "0.363884, 0.366922, 0.369817, 0.375691, 0.381226, 0.402923, 0.445934, 0.535134, 0.724267, 1.12779", \
-          "0.418539, 0.421589, 0.424499, 0.43039, 0.435938, 0.457724, 0.500675, 0.589654, 0.778768, 1.18232", \
-          "0.612648, 0.615766, 0.618725, 0.624707, 0.630332, 0.652292, 0.695414, 0.784551, 0.973459, 1.3767" \
+          "0.168334, 0.171299, 0.17412, 0.179867, 0.185285, 0.206675, 0.24912, 0.337543, 0.526939, 0.934525", \
+          "0.169758, 0.172709, 0.175533, 0.181283, 0.186708, 0.208092, 0.250544, 0.338968, 0.528377, 0.935971", \
+          "0.17471, 0.177666, 0.180489, 0.186246, 0.191665, 0.213049, 0.255501, 0.343933, 0.533324, 0.940919", \
+          "0.188661, 0.191623, 0.194446, 0.200199, 0.205616, 0.227014, 0.269469, 0.357908, 0.547293, 0.954884", \
+          "0.222641, 0.225604, 0.228431, 0.234185, 0.239608, 0.260999, 0.303441, 0.391884, 0.581265, 0.988843", \
+          "0.291428, 0.294399, 0.297222, 0.302984, 0.30843, 0.329831, 0.372287, 0.460732, 0.650121, 1.0577", \
+          "0.35248, 0.35545, 0.358283, 0.36404, 0.369469, 0.390819, 0.433169, 0.521618, 0.711012, 1.11861", \
+          "0.403996, 0.406978, 0.409821, 0.415606, 0.421047, 0.442455, 0.484815, 0.573026, 0.762391, 1.17003", \
+          "0.584427, 0.587476, 0.590374, 0.596253, 0.60178, 0.623371, 0.665917, 0.754317, 0.943554, 1.35076" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0296297, 0.0325282, 0.0353693, 0.0413649, 0.0473015, 0.0728169, 0.129149, 0.253142, 0.521235, 1.09557", \
-          "0.0296253, 0.0325215, 0.0353352, 0.0413199, 0.047263, 0.0728002, 0.129146, 0.253175, 0.52124, 1.09555", \
-          "0.0296438, 0.0325226, 0.0353435, 0.0413627, 0.0472858, 0.0728346, 0.129136, 0.253144, 0.521226, 1.09556", \
-          "0.0296293, 0.0325236, 0.0353697, 0.0413801, 0.0473162, 0.0727936, 0.129155, 0.253179, 0.521251, 1.09562", \
-          "0.0296183, 0.0325139, 0.03536, 0.0413361, 0.0473186, 0.0728653, 0.129159, 0.253155, 0.521256, 1.09562", \
-          "0.0297152, 0.0325906, 0.0354151, 0.041416, 0.0473976, 0.072958, 0.129195, 0.253196, 0.521288, 1.09558", \
-          "0.0297939, 0.0326507, 0.0354731, 0.0414712, 0.0473508, 0.072945, 0.129153, 0.253252, 0.521295, 1.09559", \
-          "0.0300146, 0.032865, 0.0356964, 0.0417087, 0.0476322, 0.0731161, 0.129022, 0.252992, 0.521223, 1.09568", \
-          "0.03094, 0.03382, 0.036607, 0.042608, 0.048517, 0.0739, 0.129919, 0.253225, 0.520729, 1.09523" \
+          "0.0286853, 0.031489, 0.0341887, 0.0400157, 0.0458528, 0.0707713, 0.126342, 0.249761, 0.519306, 1.10166", \
+          "0.0286972, 0.0314622, 0.034192, 0.0400204, 0.0458395, 0.0707944, 0.126349, 0.249777, 0.519318, 1.1017", \
+          "0.0286759, 0.0314705, 0.0342144, 0.0400571, 0.0458614, 0.0707756, 0.126363, 0.249774, 0.519311, 1.10163", \
+          "0.0286801, 0.0314491, 0.0342087, 0.0400748, 0.045831, 0.0707949, 0.126344, 0.249781, 0.519333, 1.10169", \
+          "0.028681, 0.0314355, 0.0342286, 0.040072, 0.0458873, 0.0708271, 0.126376, 0.249787, 0.519317, 1.10168", \
+          "0.0287859, 0.0315736, 0.0342994, 0.040157, 0.0459222, 0.0709355, 0.126447, 0.24982, 0.519344, 1.1017", \
+          "0.0288666, 0.0316525, 0.0343881, 0.040163, 0.0459781, 0.0708837, 0.126347, 0.249801, 0.519356, 1.10175", \
+          "0.0290875, 0.0318619, 0.0345826, 0.0403896, 0.0461392, 0.0711244, 0.126262, 0.249584, 0.519266, 1.10178", \
+          "0.030093, 0.032817, 0.035563, 0.041336, 0.047121, 0.071901, 0.127208, 0.249952, 0.518922, 1.10131" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.275753, 0.279564, 0.283098, 0.289965, 0.296125, 0.317758, 0.352501, 0.408834, 0.505682, 0.688855", \
-          "0.279014, 0.282836, 0.286373, 0.293264, 0.299424, 0.321069, 0.355831, 0.412194, 0.509056, 0.692281", \
-          "0.285113, 0.28894, 0.292479, 0.299367, 0.305546, 0.327223, 0.362016, 0.418389, 0.515283, 0.698518", \
-          "0.296465, 0.300283, 0.303833, 0.310723, 0.316903, 0.338607, 0.373428, 0.429829, 0.526725, 0.709992", \
-          "0.31336, 0.31718, 0.320726, 0.327614, 0.333782, 0.35549, 0.390321, 0.446729, 0.543644, 0.726882", \
-          "0.33358, 0.33739, 0.340945, 0.347851, 0.354003, 0.375712, 0.410547, 0.466961, 0.563901, 0.747143", \
-          "0.347559, 0.351334, 0.354821, 0.36158, 0.367627, 0.38898, 0.423303, 0.479383, 0.576117, 0.75933", \
-          "0.356005, 0.359826, 0.363306, 0.370091, 0.376186, 0.397628, 0.432061, 0.487829, 0.583704, 0.766384", \
-          "0.355295, 0.359102, 0.362649, 0.369518, 0.375623, 0.397252, 0.431902, 0.48804, 0.584514, 0.766729" \
+          "0.282709, 0.28659, 0.290201, 0.297301, 0.303648, 0.326154, 0.362606, 0.422226, 0.526234, 0.72638", \
+          "0.285984, 0.28988, 0.293492, 0.300586, 0.306954, 0.329481, 0.365952, 0.425587, 0.529634, 0.72981", \
+          "0.292138, 0.29605, 0.299659, 0.306768, 0.313142, 0.3357, 0.372196, 0.431844, 0.535908, 0.736125", \
+          "0.30368, 0.307571, 0.311205, 0.318302, 0.324677, 0.347255, 0.383787, 0.443459, 0.547529, 0.747767", \
+          "0.321324, 0.325209, 0.328833, 0.335943, 0.342315, 0.364878, 0.401415, 0.461112, 0.565193, 0.765435", \
+          "0.343263, 0.347156, 0.350802, 0.357888, 0.36426, 0.386837, 0.42338, 0.483084, 0.587188, 0.787397", \
+          "0.358936, 0.362797, 0.36633, 0.373306, 0.379564, 0.401784, 0.437903, 0.497351, 0.601318, 0.801508", \
+          "0.369561, 0.373404, 0.37697, 0.383965, 0.390258, 0.41258, 0.448666, 0.50767, 0.61075, 0.810557", \
+          "0.378538, 0.382413, 0.385992, 0.393062, 0.399408, 0.421873, 0.458219, 0.517622, 0.621222, 0.820322" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0448879, 0.0470402, 0.0490807, 0.0530781, 0.0567357, 0.0704536, 0.0955431, 0.14353, 0.24232, 0.460225", \
-          "0.0449282, 0.0470794, 0.049119, 0.0530896, 0.0567832, 0.0705117, 0.0955938, 0.143544, 0.242385, 0.4603", \
-          "0.0449225, 0.0470909, 0.0491243, 0.053145, 0.056801, 0.0705138, 0.0955858, 0.143617, 0.242451, 0.460306", \
-          "0.0449498, 0.0471054, 0.0491465, 0.0531315, 0.0568152, 0.0705385, 0.0956352, 0.14361, 0.242441, 0.460347", \
-          "0.0449579, 0.0471395, 0.049127, 0.0531669, 0.0568357, 0.0705413, 0.095662, 0.143661, 0.242393, 0.460411", \
-          "0.0449451, 0.0471673, 0.0491958, 0.0531804, 0.0568451, 0.0705786, 0.0956519, 0.143736, 0.242444, 0.460439", \
-          "0.0439809, 0.0461672, 0.0481841, 0.0521474, 0.0557073, 0.0693145, 0.0945721, 0.142976, 0.242191, 0.460347", \
-          "0.0443275, 0.0464171, 0.0484545, 0.0524912, 0.0560707, 0.0697288, 0.0945236, 0.142117, 0.240806, 0.459584", \
-          "0.04473, 0.046908, 0.048915, 0.052887, 0.05663, 0.070334, 0.095419, 0.143345, 0.241753, 0.458512" \
+          "0.045369, 0.0476182, 0.0497241, 0.0539113, 0.0577865, 0.0722779, 0.0989112, 0.150398, 0.258094, 0.498994", \
+          "0.0453835, 0.0476455, 0.0497491, 0.0539458, 0.0577889, 0.072298, 0.0989488, 0.150412, 0.258143, 0.4991", \
+          "0.0453771, 0.0476382, 0.0497783, 0.0539716, 0.0578091, 0.0723199, 0.098954, 0.15042, 0.258233, 0.499042", \
+          "0.0454231, 0.0476798, 0.0497852, 0.0539894, 0.0578473, 0.0723329, 0.0989576, 0.150424, 0.258253, 0.499222", \
+          "0.0454243, 0.0476991, 0.0498032, 0.0540029, 0.0578262, 0.0723606, 0.0989754, 0.150522, 0.258252, 0.499173", \
+          "0.0454827, 0.0477315, 0.0498204, 0.0540189, 0.0578879, 0.0723869, 0.0989812, 0.150564, 0.258258, 0.499261", \
+          "0.0444863, 0.0467036, 0.0487287, 0.0529206, 0.0567102, 0.0712188, 0.0980655, 0.14997, 0.258109, 0.499138", \
+          "0.0447353, 0.0469758, 0.049099, 0.0532653, 0.0571045, 0.0714224, 0.097875, 0.148786, 0.256801, 0.498599", \
+          "0.04518, 0.047436, 0.049575, 0.053778, 0.057625, 0.072133, 0.098727, 0.150063, 0.257524, 0.496998" \
           );
         }
       }

@@ -31,8 +31,8 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_025C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__nand2_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -55,17 +55,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00248346;
-      rise_capacitance : 0.00248389;
-      fall_capacitance : 0.00248303;
+      capacitance : 0.00250024;
+      rise_capacitance : 0.00250041;
+      fall_capacitance : 0.00250006;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00241203;
-      rise_capacitance : 0.00242686;
-      fall_capacitance : 0.0023972;
+      capacitance : 0.00242694;
+      rise_capacitance : 0.00244159;
+      fall_capacitance : 0.00241229;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -81,67 +81,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_025C_1v80") {
         when : "B";
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0272309, 0.0295551, 0.0318381, 0.0366202, 0.0413151, 0.0512093, 0.0609857, 0.0817654, 0.102441, 0.146574, 0.190641, 0.284907, 0.379057, 0.782077", \
-          "0.0292266, 0.0315935, 0.0339203, 0.038804, 0.0435915, 0.0536384, 0.0635214, 0.0844458, 0.105209, 0.149444, 0.193569, 0.287887, 0.38207, 0.785149", \
-          "0.0348154, 0.0371404, 0.0394487, 0.0443286, 0.0491445, 0.0592963, 0.0692884, 0.0904013, 0.111298, 0.155701, 0.199928, 0.294357, 0.388599, 0.791765", \
-          "0.049212, 0.0514241, 0.0536348, 0.058368, 0.0630864, 0.0731467, 0.0831255, 0.104313, 0.125315, 0.169931, 0.214298, 0.308914, 0.403265, 0.806598", \
-          "0.0755245, 0.0790928, 0.0824456, 0.0890329, 0.0950093, 0.106351, 0.11627, 0.137225, 0.158144, 0.202769, 0.24723, 0.342039, 0.436542, 0.840179", \
-          "0.117916, 0.123596, 0.12892, 0.13936, 0.148786, 0.166532, 0.181952, 0.210084, 0.233966, 0.278735, 0.322994, 0.417704, 0.512225, 0.916136", \
-          "0.155148, 0.1626, 0.169607, 0.18338, 0.195826, 0.21929, 0.239638, 0.276614, 0.307798, 0.363317, 0.409786, 0.50413, 0.598471, 1.00225", \
-          "0.18729, 0.196147, 0.204489, 0.220935, 0.235859, 0.264062, 0.288585, 0.333121, 0.370618, 0.437094, 0.492307, 0.59106, 0.68519, 1.08861", \
-          "0.250875, 0.262122, 0.272768, 0.293897, 0.313192, 0.34991, 0.382059, 0.440755, 0.490282, 0.577906, 0.650307, 0.777085, 0.881646, 1.28446", \
-          "0.307864, 0.320979, 0.333379, 0.358101, 0.380743, 0.42412, 0.462317, 0.532498, 0.591993, 0.697532, 0.784696, 0.936796, 1.06148, 1.48112" \
+          "0.0250448, 0.0272135, 0.0293393, 0.0338583, 0.0382962, 0.047774, 0.0571551, 0.0773725, 0.0975129, 0.141108, 0.184583, 0.278919, 0.37329, 0.782676", \
+          "0.0270743, 0.0292791, 0.0314457, 0.0360619, 0.0405809, 0.0501993, 0.0596732, 0.0800196, 0.100234, 0.143916, 0.187434, 0.281816, 0.376214, 0.785646", \
+          "0.0325896, 0.0347602, 0.0369115, 0.0415287, 0.0460816, 0.0557956, 0.0653702, 0.0858842, 0.106216, 0.150042, 0.193645, 0.28812, 0.382566, 0.792073", \
+          "0.0464234, 0.0486894, 0.0507507, 0.0552269, 0.0596905, 0.0693313, 0.0789021, 0.0994941, 0.119925, 0.163942, 0.207667, 0.302302, 0.396835, 0.806472", \
+          "0.0697392, 0.0733457, 0.0767207, 0.083432, 0.0894862, 0.101062, 0.111098, 0.131487, 0.151856, 0.195892, 0.239705, 0.334522, 0.429176, 0.839069", \
+          "0.105608, 0.111354, 0.116736, 0.12742, 0.137027, 0.155269, 0.171047, 0.200016, 0.224464, 0.269587, 0.313229, 0.407954, 0.502637, 0.912739", \
+          "0.160924, 0.169805, 0.178176, 0.194912, 0.210076, 0.239048, 0.264174, 0.310238, 0.348829, 0.417734, 0.474491, 0.575966, 0.670298, 1.07998", \
+          "0.209409, 0.220608, 0.231225, 0.252555, 0.272048, 0.309584, 0.342423, 0.403068, 0.454076, 0.545096, 0.619749, 0.751476, 0.859586, 1.26977", \
+          "0.251686, 0.264694, 0.277001, 0.301861, 0.324642, 0.36878, 0.407665, 0.479998, 0.541216, 0.650851, 0.740834, 0.899167, 1.02833, 1.46028" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0239441, 0.0269324, 0.029921, 0.0363217, 0.0427235, 0.0564272, 0.070113, 0.0994379, 0.128747, 0.19147, 0.254193, 0.388471, 0.522606, 1.097", \
-          "0.0239454, 0.0269338, 0.0299239, 0.0363249, 0.0427246, 0.0564222, 0.0701128, 0.0994339, 0.128748, 0.191478, 0.254202, 0.388468, 0.522625, 1.09703", \
-          "0.0239483, 0.0269367, 0.0299255, 0.0363286, 0.0427274, 0.0564279, 0.0701106, 0.0994313, 0.12875, 0.191478, 0.254197, 0.388478, 0.522639, 1.09705", \
-          "0.0270373, 0.0294255, 0.0319124, 0.0374724, 0.0432991, 0.0564288, 0.0701157, 0.0994356, 0.128739, 0.191468, 0.254207, 0.388465, 0.522618, 1.09705", \
-          "0.041877, 0.0442792, 0.04655, 0.0507643, 0.0549322, 0.0649815, 0.0760089, 0.101763, 0.129324, 0.191482, 0.254214, 0.388484, 0.522637, 1.09705", \
-          "0.0682353, 0.0717312, 0.0750384, 0.0815412, 0.0874435, 0.0988033, 0.108975, 0.128502, 0.149933, 0.201702, 0.258387, 0.388505, 0.522655, 1.09706", \
-          "0.0918545, 0.0965551, 0.100954, 0.109538, 0.117243, 0.13175, 0.144425, 0.167982, 0.188681, 0.231677, 0.280687, 0.39782, 0.524489, 1.09705", \
-          "0.111771, 0.117546, 0.122891, 0.133398, 0.142748, 0.160306, 0.175435, 0.203086, 0.226849, 0.270728, 0.313704, 0.419685, 0.5374, 1.09703", \
-          "0.149656, 0.157276, 0.164396, 0.178486, 0.191098, 0.214777, 0.235086, 0.271518, 0.302093, 0.356782, 0.403424, 0.493934, 0.594586, 1.1051", \
-          "0.182403, 0.191382, 0.199873, 0.216645, 0.23196, 0.260714, 0.285471, 0.330054, 0.367011, 0.432106, 0.486536, 0.584906, 0.674407, 1.14011" \
+          "0.022072, 0.0248847, 0.0276943, 0.0337986, 0.0399067, 0.053143, 0.0663751, 0.0951137, 0.123869, 0.186252, 0.248519, 0.38377, 0.519079, 1.10621", \
+          "0.0220739, 0.0248813, 0.0276961, 0.0338014, 0.0399074, 0.0531388, 0.0663814, 0.0951223, 0.123871, 0.186251, 0.248536, 0.383771, 0.519103, 1.10627", \
+          "0.0220715, 0.0248852, 0.0276923, 0.0337983, 0.0399052, 0.0531443, 0.0663817, 0.0951193, 0.123872, 0.186247, 0.248537, 0.383772, 0.519105, 1.10626", \
+          "0.0261312, 0.0282569, 0.0304928, 0.0356033, 0.040994, 0.0533245, 0.0663865, 0.0951253, 0.123868, 0.186258, 0.248531, 0.383773, 0.519107, 1.10621", \
+          "0.041389, 0.0437588, 0.0459999, 0.0505952, 0.0544194, 0.0636085, 0.0738817, 0.0984831, 0.125028, 0.186265, 0.248527, 0.38375, 0.519112, 1.10629", \
+          "0.0675879, 0.0711715, 0.0745005, 0.0811518, 0.0871481, 0.0987149, 0.108991, 0.128519, 0.14878, 0.198966, 0.254296, 0.383926, 0.519127, 1.10626", \
+          "0.110191, 0.116084, 0.121572, 0.132417, 0.142119, 0.160339, 0.175954, 0.204539, 0.228827, 0.274004, 0.315744, 0.420221, 0.537291, 1.10629", \
+          "0.147156, 0.154892, 0.162174, 0.176611, 0.189653, 0.21432, 0.235357, 0.27341, 0.304972, 0.361709, 0.409505, 0.501013, 0.600434, 1.11682", \
+          "0.179347, 0.188373, 0.196919, 0.214107, 0.22971, 0.259583, 0.285319, 0.33193, 0.370396, 0.438364, 0.494384, 0.596221, 0.686275, 1.15618" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.021044, 0.022647, 0.024236, 0.027601, 0.0309355, 0.0380204, 0.0450614, 0.0600845, 0.0750684, 0.107101, 0.139115, 0.207607, 0.276045, 0.569013", \
-          "0.022721, 0.0243635, 0.0259858, 0.0294098, 0.0327894, 0.0399415, 0.0470245, 0.0621041, 0.0771168, 0.109182, 0.141216, 0.209726, 0.278171, 0.571156", \
-          "0.0270709, 0.0287328, 0.0303787, 0.0338527, 0.0372799, 0.0445097, 0.0516531, 0.0668232, 0.0818954, 0.114024, 0.14609, 0.21465, 0.283101, 0.576108", \
-          "0.0361319, 0.0382984, 0.0403447, 0.0444043, 0.0481162, 0.0553578, 0.0625387, 0.0777754, 0.0928956, 0.125101, 0.157211, 0.225837, 0.294332, 0.587385", \
-          "0.0470402, 0.0503431, 0.0534616, 0.0596398, 0.0652702, 0.0760191, 0.0854948, 0.103056, 0.118381, 0.150588, 0.182703, 0.251313, 0.319836, 0.612961", \
-          "0.0565185, 0.0616112, 0.0664169, 0.0759098, 0.0845626, 0.101034, 0.115494, 0.142164, 0.164985, 0.20622, 0.241149, 0.309634, 0.378022, 0.670839", \
-          "0.0579981, 0.0645836, 0.0707961, 0.0830846, 0.0942865, 0.115622, 0.134357, 0.168827, 0.198271, 0.251249, 0.295837, 0.375556, 0.444453, 0.736809", \
-          "0.0550086, 0.0628099, 0.0701631, 0.0847296, 0.0980242, 0.12337, 0.145633, 0.186604, 0.221567, 0.284402, 0.337161, 0.431079, 0.509663, 0.803098", \
-          "0.0400063, 0.0499732, 0.0593984, 0.078062, 0.0951415, 0.127756, 0.156499, 0.209472, 0.254714, 0.335978, 0.404089, 0.524852, 0.625344, 0.953817", \
-          "0.018762, 0.030432, 0.041503, 0.063463, 0.083583, 0.122055, 0.156018, 0.218765, 0.272476, 0.369009, 0.449916, 0.59321, 0.712163, 1.09715" \
+          "0.0220612, 0.0237878, 0.0254972, 0.0291654, 0.0327983, 0.0406088, 0.0483764, 0.0651755, 0.0819414, 0.118272, 0.154529, 0.233218, 0.311955, 0.65353", \
+          "0.0237197, 0.0254886, 0.0272362, 0.0309735, 0.0346599, 0.0425517, 0.0503676, 0.0672301, 0.084031, 0.120402, 0.156679, 0.235386, 0.314134, 0.655724", \
+          "0.028117, 0.0299093, 0.0316814, 0.0354752, 0.039215, 0.0472001, 0.0550836, 0.0720521, 0.0889226, 0.125369, 0.16168, 0.240439, 0.319201, 0.66083", \
+          "0.0378181, 0.0400635, 0.042185, 0.0464453, 0.0502678, 0.0582725, 0.0662047, 0.083261, 0.100189, 0.13672, 0.173094, 0.251927, 0.330725, 0.672422", \
+          "0.05052, 0.0539258, 0.0571441, 0.0635867, 0.0694559, 0.0807767, 0.0907382, 0.109397, 0.126299, 0.162861, 0.199256, 0.278082, 0.356918, 0.698698", \
+          "0.0642026, 0.0694187, 0.0743316, 0.0841843, 0.0931469, 0.1104, 0.125534, 0.15374, 0.177835, 0.221865, 0.259276, 0.337948, 0.416681, 0.758155", \
+          "0.072912, 0.0807896, 0.0882418, 0.103193, 0.116831, 0.143149, 0.166261, 0.20933, 0.24604, 0.312765, 0.368589, 0.469241, 0.553507, 0.893987", \
+          "0.0700976, 0.0800885, 0.0895595, 0.108582, 0.125972, 0.159605, 0.189248, 0.244623, 0.291903, 0.377883, 0.449705, 0.578682, 0.685991, 1.04863", \
+          "0.06131, 0.073038, 0.084087, 0.106381, 0.126761, 0.166257, 0.201118, 0.266419, 0.322301, 0.424093, 0.509206, 0.661905, 0.78866, 1.20355" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0172482, 0.0192865, 0.0213379, 0.0257119, 0.0300775, 0.0394369, 0.0487764, 0.0687856, 0.0887872, 0.131582, 0.17436, 0.265931, 0.357483, 0.749303", \
-          "0.0172484, 0.0192921, 0.0213388, 0.0257109, 0.0300843, 0.0394336, 0.0487835, 0.0687788, 0.088783, 0.131571, 0.174354, 0.265937, 0.357484, 0.74929", \
-          "0.0174559, 0.0193715, 0.0213137, 0.0256942, 0.0300782, 0.0394388, 0.0487803, 0.0687941, 0.0887881, 0.131565, 0.174359, 0.265969, 0.357472, 0.749316", \
-          "0.0235719, 0.0250077, 0.0264588, 0.0297632, 0.0332768, 0.0412761, 0.0497512, 0.0688579, 0.0887819, 0.131589, 0.174379, 0.265975, 0.357436, 0.749276", \
-          "0.0356511, 0.0378797, 0.0399971, 0.0442843, 0.048272, 0.0561785, 0.0631282, 0.0782478, 0.0948626, 0.133454, 0.174607, 0.265971, 0.357469, 0.749281", \
-          "0.0580186, 0.0612576, 0.0643025, 0.0703319, 0.0758288, 0.086423, 0.095901, 0.11393, 0.130063, 0.161317, 0.194691, 0.273966, 0.359624, 0.749363", \
-          "0.0785729, 0.0827767, 0.0866912, 0.0944038, 0.101425, 0.114748, 0.126487, 0.148413, 0.167642, 0.20368, 0.23573, 0.303993, 0.38004, 0.749518", \
-          "0.0965446, 0.101504, 0.106176, 0.115366, 0.123681, 0.139411, 0.153236, 0.178749, 0.200799, 0.241587, 0.277365, 0.345032, 0.413474, 0.75774", \
-          "0.132101, 0.138495, 0.144496, 0.15639, 0.167135, 0.187478, 0.205315, 0.237943, 0.265826, 0.316431, 0.359777, 0.439556, 0.509781, 0.810811", \
-          "0.163838, 0.171381, 0.178488, 0.192503, 0.205234, 0.229418, 0.250556, 0.289283, 0.322277, 0.381614, 0.431898, 0.523073, 0.601819, 0.892189" \
+          "0.0178901, 0.0200747, 0.0222616, 0.027004, 0.0317475, 0.0420174, 0.0522946, 0.0745894, 0.0968882, 0.145261, 0.193558, 0.298411, 0.403393, 0.858735", \
+          "0.0178937, 0.020074, 0.0222673, 0.0270092, 0.0317503, 0.0420208, 0.0522955, 0.0745906, 0.0968766, 0.145266, 0.19357, 0.29843, 0.403362, 0.858739", \
+          "0.0179709, 0.020054, 0.0222446, 0.0270026, 0.0317489, 0.0420213, 0.0522894, 0.0745927, 0.0968881, 0.145259, 0.193548, 0.298412, 0.403389, 0.858696", \
+          "0.0236601, 0.0251857, 0.0267835, 0.0304715, 0.0343622, 0.0433746, 0.0528659, 0.0745875, 0.0968833, 0.145275, 0.193575, 0.29844, 0.403387, 0.858688", \
+          "0.0359213, 0.038248, 0.0404577, 0.044969, 0.0491747, 0.0575673, 0.0648921, 0.0823116, 0.10142, 0.146183, 0.193586, 0.298432, 0.403404, 0.858744", \
+          "0.0581526, 0.0615258, 0.0646857, 0.071035, 0.0768096, 0.0880412, 0.0980833, 0.117415, 0.134674, 0.170086, 0.209302, 0.303095, 0.403896, 0.858783", \
+          "0.0962299, 0.101361, 0.10617, 0.11576, 0.124469, 0.141132, 0.155735, 0.18299, 0.2065, 0.250535, 0.289045, 0.364997, 0.447124, 0.861543", \
+          "0.131498, 0.138042, 0.144196, 0.156499, 0.16763, 0.189076, 0.207812, 0.242603, 0.2723, 0.326721, 0.373198, 0.460108, 0.536729, 0.901244", \
+          "0.163062, 0.170731, 0.177945, 0.19241, 0.205522, 0.230847, 0.252997, 0.294159, 0.329159, 0.392936, 0.446673, 0.545688, 0.631293, 0.970196" \
           );
         }
       }
@@ -152,67 +148,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_025C_1v80") {
         when : "A";
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0359227, 0.0381294, 0.040321, 0.0449712, 0.0495874, 0.0593967, 0.0691375, 0.0898971, 0.110579, 0.154737, 0.198833, 0.293133, 0.387312, 0.790398", \
-          "0.0382391, 0.0404763, 0.0426939, 0.0473911, 0.0520424, 0.0619083, 0.0716878, 0.0925014, 0.113214, 0.15741, 0.201525, 0.295844, 0.39004, 0.793139", \
-          "0.0441168, 0.0463708, 0.0486065, 0.0533446, 0.0580322, 0.0679722, 0.0778122, 0.0987153, 0.119488, 0.163761, 0.20792, 0.302294, 0.396509, 0.79964", \
-          "0.0584781, 0.0607123, 0.0629366, 0.0676613, 0.0723494, 0.0823031, 0.0921672, 0.113138, 0.133977, 0.178354, 0.222584, 0.317042, 0.411306, 0.814529", \
-          "0.089803, 0.092624, 0.0953345, 0.100807, 0.105903, 0.11588, 0.12567, 0.14656, 0.167372, 0.211771, 0.256044, 0.350598, 0.444923, 0.848268", \
-          "0.141587, 0.146008, 0.15025, 0.158795, 0.166727, 0.182117, 0.195876, 0.221663, 0.244063, 0.288259, 0.332402, 0.426861, 0.521168, 0.924606", \
-          "0.186887, 0.192724, 0.198318, 0.20959, 0.220038, 0.240322, 0.258424, 0.292197, 0.321329, 0.374206, 0.41945, 0.513628, 0.607814, 1.01106", \
-          "0.225556, 0.232541, 0.239265, 0.252752, 0.265317, 0.289736, 0.311515, 0.352144, 0.387126, 0.450339, 0.503611, 0.60075, 0.69474, 1.09767", \
-          "0.30061, 0.309613, 0.318279, 0.335843, 0.352202, 0.384142, 0.412787, 0.466355, 0.512515, 0.595722, 0.665488, 0.789017, 0.891711, 1.29391", \
-          "0.366563, 0.377138, 0.387326, 0.408, 0.427372, 0.465291, 0.499451, 0.563624, 0.619127, 0.719291, 0.803225, 0.9513, 1.07373, 1.4908" \
+          "0.0327494, 0.0348201, 0.0368732, 0.0412909, 0.0456716, 0.055096, 0.0644598, 0.0846864, 0.104847, 0.148489, 0.191999, 0.286386, 0.380797, 0.790242", \
+          "0.03505, 0.0371444, 0.0392202, 0.0436804, 0.0480937, 0.0575695, 0.0669665, 0.0872387, 0.107426, 0.1511, 0.194625, 0.28903, 0.38345, 0.792925", \
+          "0.0408104, 0.0429233, 0.0450184, 0.049515, 0.0539628, 0.0635016, 0.0729532, 0.0933053, 0.113546, 0.157285, 0.200846, 0.295292, 0.389728, 0.799238", \
+          "0.0547925, 0.0568849, 0.0589681, 0.0634534, 0.0679006, 0.0774576, 0.0869327, 0.107348, 0.127647, 0.171478, 0.2151, 0.309622, 0.404099, 0.813667", \
+          "0.0835518, 0.0864169, 0.089145, 0.0947244, 0.0998937, 0.110049, 0.119456, 0.139798, 0.160074, 0.203922, 0.247586, 0.342184, 0.436715, 0.846378", \
+          "0.128653, 0.133154, 0.137467, 0.146247, 0.154356, 0.17022, 0.184334, 0.210973, 0.233949, 0.278087, 0.321633, 0.416135, 0.510645, 0.920374", \
+          "0.198037, 0.205129, 0.211888, 0.225729, 0.238581, 0.263781, 0.286215, 0.3284, 0.364522, 0.430174, 0.485051, 0.584639, 0.67886, 1.08808", \
+          "0.257394, 0.266439, 0.275151, 0.293022, 0.309728, 0.342586, 0.37199, 0.42758, 0.475295, 0.561933, 0.634008, 0.762553, 0.868901, 1.2782", \
+          "0.308248, 0.318812, 0.328982, 0.349931, 0.36954, 0.408414, 0.443379, 0.509834, 0.567131, 0.671499, 0.758306, 0.91272, 1.0397, 1.46895" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0316481, 0.0346555, 0.0376629, 0.0440926, 0.0505165, 0.0642566, 0.0779841, 0.107379, 0.136745, 0.19956, 0.262365, 0.396748, 0.530983, 1.10561", \
-          "0.0316541, 0.0346601, 0.0376647, 0.0440932, 0.0505161, 0.0642629, 0.0779921, 0.107378, 0.136737, 0.199568, 0.262362, 0.396731, 0.530959, 1.1056", \
-          "0.0316557, 0.0346575, 0.0376663, 0.0440933, 0.0505192, 0.0642644, 0.0779866, 0.107384, 0.136746, 0.199561, 0.262369, 0.396727, 0.53097, 1.10557", \
-          "0.0326239, 0.0353875, 0.0381854, 0.0442803, 0.0505193, 0.0642688, 0.0779955, 0.107378, 0.136748, 0.199575, 0.262378, 0.396742, 0.530982, 1.10559", \
-          "0.044904, 0.0469883, 0.0491091, 0.0538332, 0.0587959, 0.0700341, 0.0819047, 0.108768, 0.136982, 0.199582, 0.262367, 0.396758, 0.531003, 1.10557", \
-          "0.0718561, 0.0751391, 0.0782763, 0.0845311, 0.0902796, 0.101455, 0.111567, 0.13214, 0.154806, 0.208174, 0.265715, 0.396782, 0.531019, 1.10557", \
-          "0.0967014, 0.101069, 0.105128, 0.113217, 0.120622, 0.134701, 0.147178, 0.170609, 0.19117, 0.236075, 0.286387, 0.405056, 0.532518, 1.10565", \
-          "0.117885, 0.123173, 0.128151, 0.137966, 0.146854, 0.163757, 0.178539, 0.205831, 0.229462, 0.273444, 0.317879, 0.425759, 0.544586, 1.1056", \
-          "0.157674, 0.164859, 0.171572, 0.184846, 0.196864, 0.219495, 0.239144, 0.274855, 0.305047, 0.359489, 0.406139, 0.497824, 0.599957, 1.11312", \
-          "0.191088, 0.199743, 0.207895, 0.224096, 0.238745, 0.266455, 0.290545, 0.334026, 0.370506, 0.435109, 0.489235, 0.587606, 0.678116, 1.14724" \
+          "0.0289078, 0.0317281, 0.0345514, 0.0406713, 0.046796, 0.0600651, 0.0733293, 0.102131, 0.130928, 0.193388, 0.25573, 0.391074, 0.526474, 1.11382", \
+          "0.0289037, 0.0317306, 0.0345524, 0.0406742, 0.0467966, 0.0600617, 0.0733336, 0.102127, 0.130929, 0.193391, 0.255731, 0.391076, 0.526478, 1.11381", \
+          "0.0289109, 0.031732, 0.0345548, 0.0406749, 0.0467956, 0.0600666, 0.0733275, 0.102126, 0.130926, 0.193395, 0.255739, 0.391061, 0.526485, 1.11383", \
+          "0.0305398, 0.0330432, 0.0356006, 0.0412688, 0.0470664, 0.0600641, 0.0733391, 0.102128, 0.130928, 0.193383, 0.255742, 0.391071, 0.526475, 1.11382", \
+          "0.0439707, 0.0462801, 0.0483896, 0.0526578, 0.0571673, 0.0675861, 0.0786755, 0.104397, 0.131586, 0.193393, 0.255733, 0.391079, 0.526477, 1.11384", \
+          "0.0707971, 0.0741406, 0.0773179, 0.0836831, 0.0895348, 0.100935, 0.111154, 0.131202, 0.152659, 0.2044, 0.260601, 0.391132, 0.526503, 1.11385", \
+          "0.11579, 0.121228, 0.126356, 0.13654, 0.145743, 0.1633, 0.178555, 0.20678, 0.230967, 0.276152, 0.319147, 0.425437, 0.543541, 1.11384", \
+          "0.154185, 0.161555, 0.168475, 0.182243, 0.194749, 0.218449, 0.238925, 0.276227, 0.307485, 0.363902, 0.411742, 0.504088, 0.605025, 1.1238", \
+          "0.1863, 0.195239, 0.203593, 0.220357, 0.235523, 0.264591, 0.289622, 0.335299, 0.373251, 0.440667, 0.496551, 0.598442, 0.689489, 1.16239" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0246204, 0.0261973, 0.0277648, 0.031095, 0.0344067, 0.04146, 0.0484814, 0.0634845, 0.0784567, 0.110474, 0.142481, 0.210978, 0.279403, 0.572372", \
-          "0.0267217, 0.0283302, 0.0299241, 0.0332988, 0.0366461, 0.0437481, 0.0508023, 0.0658433, 0.0808376, 0.112881, 0.144904, 0.213406, 0.281846, 0.574804", \
-          "0.0310701, 0.0327079, 0.0343286, 0.0377575, 0.0411445, 0.0483158, 0.0554221, 0.0705351, 0.0855708, 0.117664, 0.149707, 0.218239, 0.286692, 0.579686", \
-          "0.0394111, 0.0413031, 0.0431373, 0.0469129, 0.0504783, 0.0577576, 0.0649333, 0.0801516, 0.0952723, 0.127467, 0.159567, 0.228161, 0.296641, 0.589696", \
-          "0.0515835, 0.0542359, 0.0567598, 0.0618266, 0.0665318, 0.0757832, 0.0842863, 0.101081, 0.116664, 0.149087, 0.181349, 0.250152, 0.318723, 0.611882", \
-          "0.06433, 0.0685199, 0.0724835, 0.0803624, 0.0875709, 0.101391, 0.113632, 0.136499, 0.15656, 0.194667, 0.229349, 0.299007, 0.367909, 0.661708", \
-          "0.068496, 0.074095, 0.0793899, 0.0898739, 0.0994371, 0.117668, 0.133702, 0.163277, 0.188659, 0.235008, 0.275338, 0.352276, 0.422846, 0.717537", \
-          "0.0674354, 0.0742511, 0.0806854, 0.0934165, 0.105011, 0.127062, 0.146381, 0.181889, 0.212159, 0.266736, 0.313118, 0.398681, 0.474993, 0.772884", \
-          "0.055261, 0.064368, 0.0729587, 0.0899295, 0.105373, 0.134692, 0.160329, 0.207267, 0.247087, 0.318225, 0.377739, 0.483866, 0.574106, 0.896871", \
-          "0.035971, 0.046949, 0.057291, 0.077746, 0.096358, 0.131709, 0.162627, 0.2192, 0.26715, 0.352601, 0.423764, 0.549453, 0.654257, 1.01145" \
+          "0.0257482, 0.0274445, 0.0291265, 0.0327573, 0.0363642, 0.0441408, 0.0518854, 0.0686607, 0.0854117, 0.121731, 0.157978, 0.236665, 0.315397, 0.656973", \
+          "0.0278656, 0.0295966, 0.0313117, 0.0349965, 0.0386435, 0.0464783, 0.0542607, 0.0710804, 0.0878618, 0.12421, 0.160471, 0.239171, 0.31791, 0.659499", \
+          "0.0323533, 0.0341172, 0.0358612, 0.0396049, 0.0433004, 0.0512158, 0.0590586, 0.0759645, 0.0927894, 0.129196, 0.165485, 0.244217, 0.322973, 0.664573", \
+          "0.0412908, 0.0432864, 0.045223, 0.049246, 0.0530274, 0.0610373, 0.0689538, 0.0859752, 0.10289, 0.139408, 0.175762, 0.254564, 0.333354, 0.675031", \
+          "0.0551244, 0.0578764, 0.0604946, 0.065822, 0.0707757, 0.0806597, 0.0897825, 0.108106, 0.125229, 0.161974, 0.198484, 0.277501, 0.356368, 0.698173", \
+          "0.0718906, 0.0762084, 0.0802969, 0.0885102, 0.0960246, 0.110567, 0.123433, 0.147816, 0.169306, 0.210998, 0.249101, 0.32858, 0.407774, 0.750177", \
+          "0.0846113, 0.0915821, 0.098156, 0.111326, 0.1233, 0.14633, 0.166474, 0.203901, 0.235782, 0.294003, 0.343596, 0.43735, 0.521926, 0.866455", \
+          "0.0840845, 0.0933225, 0.102028, 0.119454, 0.135287, 0.165675, 0.192247, 0.241434, 0.283151, 0.358525, 0.421456, 0.535631, 0.633758, 0.996527", \
+          "0.077032, 0.08808, 0.098496, 0.119368, 0.138339, 0.174781, 0.206642, 0.265667, 0.315661, 0.405858, 0.480766, 0.615002, 0.727554, 1.12309" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.017251, 0.0192898, 0.0213392, 0.0257124, 0.0300835, 0.0394356, 0.0487821, 0.068788, 0.0887753, 0.131573, 0.174372, 0.265963, 0.35747, 0.749291", \
-          "0.0172515, 0.0192918, 0.021341, 0.0257101, 0.0300839, 0.039432, 0.0487771, 0.0687912, 0.0887821, 0.13157, 0.174357, 0.265945, 0.357486, 0.749309", \
-          "0.0173151, 0.0193396, 0.0213645, 0.0257261, 0.0300885, 0.0394396, 0.0487824, 0.0687934, 0.0887916, 0.131586, 0.174377, 0.265936, 0.357478, 0.749276", \
-          "0.020372, 0.0220772, 0.0238183, 0.0276863, 0.0316552, 0.0403991, 0.0493196, 0.0688373, 0.0887798, 0.131587, 0.174383, 0.265973, 0.357468, 0.749318", \
-          "0.0296988, 0.0316, 0.033469, 0.0373498, 0.0411659, 0.0491665, 0.0569431, 0.0741183, 0.0923029, 0.1329, 0.174672, 0.265986, 0.357505, 0.749264", \
-          "0.0489627, 0.0514218, 0.0537612, 0.058565, 0.0630822, 0.0721334, 0.080611, 0.0978597, 0.11451, 0.149546, 0.186601, 0.271151, 0.359268, 0.749361", \
-          "0.0678687, 0.0708779, 0.0737434, 0.0795627, 0.0849576, 0.0956222, 0.105404, 0.124469, 0.142179, 0.17807, 0.212945, 0.289255, 0.371486, 0.749747", \
-          "0.0850734, 0.0885088, 0.0918361, 0.0985121, 0.104726, 0.116894, 0.127932, 0.149114, 0.168352, 0.206077, 0.241704, 0.315922, 0.392132, 0.755768", \
-          "0.120336, 0.124563, 0.128633, 0.1369, 0.144593, 0.159668, 0.17329, 0.19907, 0.221911, 0.265142, 0.304113, 0.381581, 0.455829, 0.788019", \
-          "0.152238, 0.157122, 0.161799, 0.171331, 0.180322, 0.197885, 0.213669, 0.243585, 0.269776, 0.318645, 0.361745, 0.444612, 0.521379, 0.839115" \
+          "0.0178906, 0.0200778, 0.0222666, 0.0270043, 0.0317477, 0.042024, 0.0522874, 0.0745877, 0.096884, 0.145262, 0.193551, 0.298444, 0.403392, 0.858693", \
+          "0.0178987, 0.0200801, 0.0222634, 0.0270083, 0.0317448, 0.0420226, 0.0522929, 0.0745877, 0.0968803, 0.145259, 0.19357, 0.298417, 0.403395, 0.858708", \
+          "0.0179378, 0.0201036, 0.0222851, 0.0270174, 0.031751, 0.0420181, 0.0522934, 0.0745901, 0.0968792, 0.14527, 0.193556, 0.29842, 0.403396, 0.858731", \
+          "0.0206343, 0.0224813, 0.024397, 0.0286623, 0.0330214, 0.0427182, 0.0526132, 0.0746008, 0.0968881, 0.145274, 0.193572, 0.298444, 0.403385, 0.858741", \
+          "0.0298163, 0.0318182, 0.033796, 0.0379841, 0.0420804, 0.0508294, 0.0593218, 0.0789296, 0.0995327, 0.145995, 0.193607, 0.298462, 0.403396, 0.858745", \
+          "0.0488568, 0.0514223, 0.053899, 0.0589681, 0.0637785, 0.0735022, 0.0826603, 0.101599, 0.120028, 0.16011, 0.20306, 0.301697, 0.404051, 0.858781", \
+          "0.0845313, 0.0881211, 0.091574, 0.09862, 0.105171, 0.11811, 0.129844, 0.152763, 0.173544, 0.215192, 0.254898, 0.339897, 0.430443, 0.861509", \
+          "0.119287, 0.123654, 0.127891, 0.136518, 0.144642, 0.160663, 0.175032, 0.202729, 0.227157, 0.274341, 0.31708, 0.404071, 0.488631, 0.885816", \
+          "0.150659, 0.155615, 0.160511, 0.170448, 0.179894, 0.198443, 0.215182, 0.247148, 0.275164, 0.328145, 0.375024, 0.46692, 0.553447, 0.928524" \
           );
         }
       }

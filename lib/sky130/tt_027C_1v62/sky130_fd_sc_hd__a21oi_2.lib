@@ -31,8 +31,8 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_027C_1v62") {
   lu_table_template ("sky130_fd_sc_hd__a21oi_2_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_027C_1v62") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00455219;
-      rise_capacitance : 0.00453022;
-      fall_capacitance : 0.00457416;
+      capacitance : 0.00455027;
+      rise_capacitance : 0.00452835;
+      fall_capacitance : 0.00457218;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00491835;
-      rise_capacitance : 0.00490943;
-      fall_capacitance : 0.00492727;
+      capacitance : 0.00492808;
+      rise_capacitance : 0.00491889;
+      fall_capacitance : 0.00493727;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00471213;
-      rise_capacitance : 0.00471233;
-      fall_capacitance : 0.00471192;
+      capacitance : 0.00471869;
+      rise_capacitance : 0.00471914;
+      fall_capacitance : 0.00471825;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -89,67 +89,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_027C_1v62") {
         when : "A2&!B1";
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0807645, 0.0841058, 0.0874068, 0.0947788, 0.102029, 0.118219, 0.134222, 0.170116, 0.205807, 0.28635, 0.366635, 0.548399, 0.729976, 1.14074, 1.55204", \
-          "0.0822261, 0.085645, 0.0890241, 0.096568, 0.103972, 0.12045, 0.136661, 0.172867, 0.208748, 0.289531, 0.369952, 0.551863, 0.73351, 1.14435, 1.55568", \
-          "0.0872304, 0.0906353, 0.0940165, 0.10159, 0.109062, 0.125733, 0.142147, 0.178747, 0.214915, 0.296099, 0.376743, 0.558918, 0.740711, 1.1517, 1.56311", \
-          "0.101947, 0.105255, 0.108547, 0.11596, 0.123312, 0.139839, 0.156225, 0.192953, 0.229342, 0.310997, 0.391979, 0.574619, 0.756653, 1.16794, 1.57948", \
-          "0.136897, 0.140132, 0.14335, 0.150595, 0.157792, 0.174008, 0.19016, 0.226562, 0.262819, 0.344499, 0.425655, 0.608826, 0.791251, 1.20302, 1.61483", \
-          "0.204944, 0.208923, 0.212813, 0.221355, 0.22957, 0.247254, 0.26366, 0.299803, 0.335768, 0.417045, 0.498049, 0.681142, 0.863753, 1.27608, 1.68826", \
-          "0.267641, 0.27255, 0.277319, 0.287696, 0.297564, 0.31855, 0.338136, 0.379064, 0.416635, 0.497886, 0.578774, 0.761744, 0.944318, 1.35676, 1.76915", \
-          "0.322143, 0.328016, 0.333708, 0.346001, 0.357592, 0.381941, 0.40435, 0.450439, 0.492366, 0.578243, 0.659228, 0.842187, 1.02475, 1.43728, 1.84986", \
-          "0.426727, 0.434722, 0.442445, 0.459016, 0.474514, 0.506582, 0.535504, 0.593395, 0.644523, 0.746435, 0.837146, 1.02365, 1.2064, 1.61901, 2.03169", \
-          "0.515221, 0.525215, 0.534833, 0.555458, 0.574639, 0.614124, 0.649464, 0.719134, 0.779522, 0.897011, 0.999302, 1.20303, 1.38774, 1.80083, 2.21366" \
+          "0.0803438, 0.0836473, 0.0869098, 0.0941943, 0.101372, 0.117388, 0.133206, 0.168691, 0.203957, 0.283587, 0.36306, 0.542761, 0.72247, 1.12925, 1.53589", \
+          "0.0818478, 0.0852242, 0.0885677, 0.096022, 0.103354, 0.119651, 0.135676, 0.171466, 0.206919, 0.28679, 0.366386, 0.546233, 0.726009, 1.13286, 1.53953", \
+          "0.0868929, 0.0902613, 0.0936042, 0.101093, 0.108492, 0.124985, 0.141208, 0.177393, 0.213128, 0.293383, 0.373205, 0.553316, 0.733233, 1.14023, 1.54697", \
+          "0.101655, 0.104925, 0.108183, 0.115515, 0.122798, 0.139152, 0.155355, 0.191666, 0.227628, 0.308344, 0.388503, 0.569055, 0.749215, 1.1565, 1.56338", \
+          "0.13673, 0.139933, 0.143116, 0.150283, 0.157412, 0.173462, 0.18943, 0.225427, 0.261261, 0.342015, 0.422349, 0.60344, 0.78395, 1.19174, 1.59889", \
+          "0.205207, 0.209147, 0.213003, 0.221464, 0.229608, 0.247119, 0.263358, 0.299097, 0.334644, 0.415007, 0.49519, 0.67621, 0.856938, 1.26526, 1.67277", \
+          "0.323272, 0.329125, 0.334789, 0.347028, 0.358579, 0.382806, 0.405056, 0.450769, 0.492296, 0.577311, 0.657487, 0.838392, 1.01908, 1.42756, 1.83554", \
+          "0.428707, 0.43669, 0.444386, 0.460916, 0.476396, 0.508364, 0.537188, 0.594784, 0.645559, 0.746652, 0.836627, 1.02114, 1.20201, 1.61064, 2.01867", \
+          "0.518006, 0.527981, 0.53759, 0.558178, 0.577339, 0.616757, 0.651995, 0.721432, 0.781514, 0.898312, 0.999918, 1.20174, 1.38464, 1.79378, 2.20193" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.050033, 0.0541846, 0.058341, 0.0677492, 0.0771411, 0.0983954, 0.119629, 0.16765, 0.215618, 0.324182, 0.432538, 0.678013, 0.923333, 1.47837, 2.03415", \
-          "0.0500788, 0.0542196, 0.0583668, 0.067768, 0.0771479, 0.098404, 0.119631, 0.167657, 0.21562, 0.324175, 0.43253, 0.678014, 0.923324, 1.47837, 2.03416", \
-          "0.0501513, 0.0542867, 0.0584248, 0.0678087, 0.0771765, 0.0984137, 0.119644, 0.167659, 0.215623, 0.324182, 0.43254, 0.677992, 0.92333, 1.47833, 2.03416", \
-          "0.0502484, 0.0543714, 0.0584982, 0.0678582, 0.0772189, 0.0984386, 0.119655, 0.167661, 0.215631, 0.324181, 0.432542, 0.677998, 0.923311, 1.47831, 2.0341", \
-          "0.0508123, 0.0548566, 0.0589276, 0.0681628, 0.0774328, 0.0985378, 0.119699, 0.167674, 0.215626, 0.32419, 0.432545, 0.678032, 0.923341, 1.47833, 2.03415", \
-          "0.063978, 0.0677498, 0.0713284, 0.0793551, 0.0874705, 0.106355, 0.125694, 0.170687, 0.216773, 0.324235, 0.432564, 0.678008, 0.923353, 1.47836, 2.03413", \
-          "0.0800548, 0.0842034, 0.0883414, 0.0974158, 0.106265, 0.125639, 0.143905, 0.184994, 0.227945, 0.32923, 0.433875, 0.678054, 0.923374, 1.47838, 2.03412", \
-          "0.0964923, 0.100987, 0.105402, 0.115165, 0.124602, 0.145032, 0.164453, 0.206237, 0.246095, 0.341855, 0.442206, 0.679131, 0.923389, 1.47841, 2.03422", \
-          "0.133572, 0.138866, 0.143996, 0.155204, 0.165951, 0.188774, 0.210157, 0.255182, 0.297289, 0.387206, 0.478141, 0.699003, 0.931344, 1.47841, 2.03422", \
-          "0.169756, 0.175774, 0.181667, 0.194363, 0.206361, 0.231736, 0.255085, 0.303294, 0.347724, 0.441337, 0.52987, 0.735412, 0.956249, 1.48446, 2.03423" \
+          "0.0498109, 0.0539285, 0.0580403, 0.0673478, 0.0766583, 0.0977093, 0.118721, 0.166236, 0.21368, 0.321088, 0.42841, 0.671311, 0.914276, 1.46438, 2.01429", \
+          "0.0498643, 0.0539669, 0.0580692, 0.0673702, 0.0766658, 0.0977142, 0.118725, 0.166238, 0.213674, 0.321079, 0.428428, 0.671311, 0.914273, 1.46438, 2.0143", \
+          "0.0499437, 0.0540292, 0.0581244, 0.0674088, 0.0766978, 0.0977269, 0.118731, 0.166236, 0.21367, 0.321085, 0.428428, 0.671322, 0.914302, 1.46437, 2.01431", \
+          "0.0500333, 0.0541137, 0.0581976, 0.067466, 0.0767359, 0.0977483, 0.118738, 0.166244, 0.213676, 0.321092, 0.428436, 0.671315, 0.914302, 1.46435, 2.01423", \
+          "0.0506068, 0.0546064, 0.0586249, 0.0677588, 0.0769614, 0.0978575, 0.11879, 0.166255, 0.213694, 0.321088, 0.428429, 0.671303, 0.91427, 1.46438, 2.01423", \
+          "0.0637973, 0.0675022, 0.0710452, 0.0789402, 0.0869777, 0.105643, 0.124781, 0.169247, 0.214815, 0.321147, 0.428459, 0.671343, 0.914329, 1.46436, 2.01423", \
+          "0.0967385, 0.10119, 0.10554, 0.115151, 0.124475, 0.144607, 0.163828, 0.205012, 0.244282, 0.338841, 0.438125, 0.672471, 0.914316, 1.46442, 2.01434", \
+          "0.134172, 0.139394, 0.144449, 0.155573, 0.166192, 0.18874, 0.209893, 0.254312, 0.295869, 0.384583, 0.474331, 0.692503, 0.922434, 1.46443, 2.0144", \
+          "0.170657, 0.176602, 0.182396, 0.194998, 0.206867, 0.23199, 0.255088, 0.302656, 0.346636, 0.438934, 0.526359, 0.729122, 0.947468, 1.47051, 2.0144" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0279407, 0.0292252, 0.0304861, 0.033278, 0.0359894, 0.0419382, 0.0477004, 0.0603394, 0.0726585, 0.0999927, 0.126919, 0.187396, 0.247519, 0.383153, 0.518741", \
-          "0.0300887, 0.0313708, 0.0326308, 0.035422, 0.038131, 0.0440794, 0.0498403, 0.0624789, 0.0747984, 0.102138, 0.129067, 0.189544, 0.249672, 0.385308, 0.520889", \
-          "0.0353313, 0.0366039, 0.0378566, 0.0406337, 0.0433394, 0.0492773, 0.0550375, 0.0676824, 0.080008, 0.107359, 0.134296, 0.194785, 0.254917, 0.390556, 0.526139", \
-          "0.0483161, 0.049465, 0.0506196, 0.0532326, 0.0558273, 0.0616273, 0.0673149, 0.0798946, 0.0922227, 0.119591, 0.146548, 0.207058, 0.267211, 0.402857, 0.538445", \
-          "0.0713471, 0.0730829, 0.0747646, 0.0784024, 0.0818265, 0.088983, 0.0954974, 0.108649, 0.120713, 0.147889, 0.174788, 0.235293, 0.295441, 0.431116, 0.566716", \
-          "0.102834, 0.105465, 0.108024, 0.113537, 0.118743, 0.129609, 0.139509, 0.159398, 0.176837, 0.210759, 0.239762, 0.299923, 0.359889, 0.495427, 0.63098", \
-          "0.125208, 0.128643, 0.131944, 0.13911, 0.14588, 0.160009, 0.172879, 0.198714, 0.221342, 0.26514, 0.302332, 0.372951, 0.433503, 0.56855, 0.70394", \
-          "0.140588, 0.144674, 0.148637, 0.157232, 0.165343, 0.182295, 0.197708, 0.228617, 0.255691, 0.30791, 0.352153, 0.435668, 0.505463, 0.642186, 0.777176", \
-          "0.161003, 0.166399, 0.171639, 0.183017, 0.193689, 0.216093, 0.236429, 0.277226, 0.312816, 0.38132, 0.439056, 0.547425, 0.637302, 0.804269, 0.943855", \
-          "0.169634, 0.176122, 0.182476, 0.196183, 0.209128, 0.236226, 0.260888, 0.310168, 0.353144, 0.43567, 0.505059, 0.634769, 0.741872, 0.939714, 1.10294" \
+          "0.0284444, 0.0297418, 0.0310137, 0.0338308, 0.036572, 0.042583, 0.0484007, 0.0611715, 0.0736171, 0.101254, 0.128511, 0.189662, 0.250528, 0.3879, 0.524999", \
+          "0.030592, 0.0318865, 0.0331599, 0.0359746, 0.0387156, 0.044726, 0.0505465, 0.0633163, 0.0757626, 0.1034, 0.130662, 0.191817, 0.252684, 0.390055, 0.527162", \
+          "0.0358383, 0.0371241, 0.0383869, 0.0411968, 0.0439319, 0.0499374, 0.0557562, 0.0685348, 0.0809864, 0.108638, 0.135908, 0.197072, 0.257939, 0.395323, 0.532427", \
+          "0.0487977, 0.0499674, 0.05114, 0.0537918, 0.0564255, 0.0623006, 0.0680561, 0.0807777, 0.0932361, 0.120906, 0.148193, 0.209383, 0.270269, 0.407662, 0.544769", \
+          "0.0722319, 0.0739631, 0.0756535, 0.07929, 0.0827166, 0.0898835, 0.0964116, 0.109582, 0.121791, 0.149286, 0.176521, 0.237699, 0.298614, 0.436006, 0.573121", \
+          "0.104503, 0.107127, 0.109677, 0.115192, 0.120414, 0.131292, 0.141194, 0.161101, 0.178569, 0.212585, 0.241721, 0.302522, 0.363225, 0.500511, 0.637564", \
+          "0.143842, 0.147924, 0.151901, 0.16048, 0.168601, 0.185552, 0.200965, 0.23192, 0.258998, 0.311347, 0.355715, 0.439454, 0.509545, 0.647699, 0.784235", \
+          "0.165945, 0.171325, 0.176571, 0.1879, 0.198602, 0.221014, 0.241373, 0.282187, 0.317822, 0.386419, 0.444369, 0.552993, 0.643171, 0.810944, 0.95134", \
+          "0.176093, 0.182618, 0.189002, 0.202693, 0.215641, 0.242779, 0.267421, 0.316764, 0.359756, 0.442426, 0.512029, 0.642052, 0.749469, 0.948221, 1.11193" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0254506, 0.0268062, 0.0281752, 0.0312419, 0.0342918, 0.0411671, 0.0479794, 0.0634133, 0.0788311, 0.113743, 0.148728, 0.228048, 0.307503, 0.487164, 0.666953", \
-          "0.0253023, 0.0266705, 0.0280336, 0.0311313, 0.0341865, 0.0410805, 0.0479106, 0.0633683, 0.0787692, 0.113767, 0.148739, 0.228045, 0.307435, 0.487071, 0.667091", \
-          "0.0247539, 0.0261804, 0.0275907, 0.0307624, 0.0338809, 0.0408671, 0.0477709, 0.063289, 0.0787535, 0.113713, 0.148736, 0.228121, 0.307396, 0.487088, 0.667129", \
-          "0.0258076, 0.0270721, 0.0283151, 0.0311641, 0.0340535, 0.040689, 0.0474182, 0.0629467, 0.0785776, 0.113713, 0.148714, 0.228116, 0.307507, 0.487189, 0.667169", \
-          "0.0364608, 0.0378691, 0.0392238, 0.042198, 0.0449827, 0.0507603, 0.0560692, 0.0688023, 0.0823665, 0.114776, 0.148731, 0.228125, 0.307424, 0.487234, 0.666994", \
-          "0.0572458, 0.0592439, 0.0611715, 0.0653103, 0.0691931, 0.0772202, 0.0844879, 0.0991666, 0.112282, 0.138792, 0.166482, 0.2354, 0.309583, 0.487235, 0.667282", \
-          "0.0775466, 0.0801157, 0.0826042, 0.08788, 0.0928145, 0.102921, 0.111999, 0.129982, 0.145769, 0.17688, 0.204127, 0.263267, 0.329063, 0.492342, 0.667434", \
-          "0.0958489, 0.0989553, 0.101927, 0.108251, 0.114092, 0.126043, 0.136715, 0.157689, 0.175918, 0.21124, 0.241769, 0.301872, 0.360492, 0.510688, 0.675623", \
-          "0.132931, 0.137112, 0.141048, 0.149441, 0.157141, 0.172839, 0.186668, 0.213621, 0.236644, 0.28056, 0.317754, 0.389428, 0.451319, 0.581372, 0.725315", \
-          "0.166413, 0.171432, 0.176304, 0.186533, 0.195893, 0.214912, 0.231593, 0.26378, 0.291098, 0.342578, 0.385712, 0.467567, 0.537263, 0.673141, 0.802012" \
+          "0.0258255, 0.0272102, 0.0285776, 0.0316888, 0.0347571, 0.0417041, 0.0486181, 0.0642219, 0.0797872, 0.115124, 0.15051, 0.230723, 0.310985, 0.492791, 0.674744", \
+          "0.0256797, 0.027068, 0.0284611, 0.0315665, 0.0346759, 0.0416224, 0.0485481, 0.0641493, 0.0797579, 0.115063, 0.150464, 0.230736, 0.311011, 0.4929, 0.674805", \
+          "0.0251684, 0.0266018, 0.028042, 0.0312338, 0.0344003, 0.0414418, 0.0484142, 0.0641077, 0.0797007, 0.115106, 0.15051, 0.230658, 0.311068, 0.49282, 0.674799", \
+          "0.0260966, 0.0273489, 0.0286482, 0.0315413, 0.0344639, 0.041217, 0.0480328, 0.063775, 0.0795627, 0.115063, 0.150451, 0.230709, 0.311076, 0.492897, 0.674751", \
+          "0.0367226, 0.0381313, 0.03952, 0.0424909, 0.0452843, 0.0510695, 0.0564331, 0.0694044, 0.0831183, 0.116009, 0.150512, 0.230755, 0.311034, 0.492986, 0.674861", \
+          "0.0576114, 0.0596012, 0.0615486, 0.0657057, 0.0695846, 0.0776253, 0.0848831, 0.0996579, 0.112828, 0.139573, 0.167631, 0.237575, 0.312987, 0.492865, 0.674918", \
+          "0.0964872, 0.099596, 0.102539, 0.108868, 0.114701, 0.126694, 0.137333, 0.158378, 0.17658, 0.212058, 0.242774, 0.30319, 0.363007, 0.515431, 0.682214", \
+          "0.133913, 0.138007, 0.141973, 0.150284, 0.158059, 0.173708, 0.187548, 0.214489, 0.237538, 0.281507, 0.318896, 0.390764, 0.453126, 0.584856, 0.731214", \
+          "0.16764, 0.172736, 0.177508, 0.187689, 0.197089, 0.216069, 0.232681, 0.264909, 0.292119, 0.343729, 0.387006, 0.46908, 0.539249, 0.676039, 0.806821" \
           );
         }
       }
@@ -160,67 +156,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_027C_1v62") {
         when : "A1&!B1";
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.105807, 0.109001, 0.112187, 0.119359, 0.126477, 0.142496, 0.158422, 0.194275, 0.229989, 0.310626, 0.390998, 0.57291, 0.754586, 1.16549, 1.57687", \
-          "0.107857, 0.111083, 0.114295, 0.121527, 0.128693, 0.144806, 0.160794, 0.196746, 0.232519, 0.313231, 0.393644, 0.575601, 0.757298, 1.16821, 1.57961", \
-          "0.113691, 0.116947, 0.120185, 0.127476, 0.134708, 0.150939, 0.167035, 0.203158, 0.239053, 0.319927, 0.400436, 0.582502, 0.764255, 1.17524, 1.58666", \
-          "0.12889, 0.132146, 0.135384, 0.142684, 0.149926, 0.166202, 0.182344, 0.218588, 0.254609, 0.335728, 0.416395, 0.598662, 0.780534, 1.19165, 1.60313", \
-          "0.164166, 0.167399, 0.170618, 0.177877, 0.185075, 0.20128, 0.217386, 0.253606, 0.289635, 0.370814, 0.451616, 0.634151, 0.81619, 1.22752, 1.63911", \
-          "0.237334, 0.240868, 0.244361, 0.252017, 0.259348, 0.275577, 0.291639, 0.327763, 0.36372, 0.444831, 0.52559, 0.708163, 0.890336, 1.30194, 1.71372", \
-          "0.307239, 0.311401, 0.315506, 0.324541, 0.333291, 0.352314, 0.370414, 0.408937, 0.445092, 0.526242, 0.607019, 0.789627, 0.971827, 1.38358, 1.79548", \
-          "0.369179, 0.374004, 0.378734, 0.389091, 0.399093, 0.420636, 0.440972, 0.483869, 0.523719, 0.606948, 0.687835, 0.870553, 1.05281, 1.46474, 1.87685", \
-          "0.490481, 0.496783, 0.502936, 0.516379, 0.52924, 0.556603, 0.582006, 0.634553, 0.68231, 0.779706, 0.867847, 1.05259, 1.23515, 1.6473, 2.0596", \
-          "0.594855, 0.602538, 0.610103, 0.626523, 0.642165, 0.675265, 0.705788, 0.768011, 0.823631, 0.934882, 1.03368, 1.23318, 1.41687, 1.8296, 2.24209" \
+          "0.103464, 0.106587, 0.109699, 0.116708, 0.123676, 0.139342, 0.1549, 0.189938, 0.224811, 0.303596, 0.382218, 0.559947, 0.737627, 1.13973, 1.54163", \
+          "0.105531, 0.108689, 0.111827, 0.118894, 0.125907, 0.14166, 0.157285, 0.192408, 0.227339, 0.306198, 0.384857, 0.562629, 0.74033, 1.14246, 1.54437", \
+          "0.111366, 0.114548, 0.117715, 0.124837, 0.131913, 0.147787, 0.163509, 0.198805, 0.23385, 0.312862, 0.391614, 0.569492, 0.747246, 1.14943, 1.55137", \
+          "0.126478, 0.129659, 0.132824, 0.139962, 0.147046, 0.16296, 0.178731, 0.214144, 0.249322, 0.328564, 0.407465, 0.585539, 0.763403, 1.16571, 1.56771", \
+          "0.161312, 0.164464, 0.167614, 0.174706, 0.181758, 0.197605, 0.213335, 0.248731, 0.283913, 0.363224, 0.442257, 0.62059, 0.798623, 1.20114, 1.60326", \
+          "0.232928, 0.236432, 0.239869, 0.247513, 0.254815, 0.270752, 0.286463, 0.321762, 0.356882, 0.436136, 0.515137, 0.693497, 0.871678, 1.27445, 1.67674", \
+          "0.360472, 0.365278, 0.369958, 0.380289, 0.390244, 0.411655, 0.431823, 0.474323, 0.513724, 0.595801, 0.674948, 0.853495, 1.03176, 1.43488, 1.83746", \
+          "0.476546, 0.482836, 0.488998, 0.502417, 0.515265, 0.54257, 0.567924, 0.620175, 0.667578, 0.764111, 0.851403, 1.03278, 1.21137, 1.61474, 2.01755", \
+          "0.575529, 0.583234, 0.59079, 0.607217, 0.622908, 0.656005, 0.686488, 0.748574, 0.803953, 0.9145, 1.0126, 1.20992, 1.39033, 1.79434, 2.19735" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0676568, 0.0718729, 0.0760913, 0.0856174, 0.0951144, 0.116553, 0.137922, 0.186175, 0.234329, 0.343157, 0.451732, 0.697539, 0.943086, 1.49845, 2.05442", \
-          "0.0676654, 0.0718864, 0.0760999, 0.0856264, 0.0951148, 0.116554, 0.137926, 0.186181, 0.234328, 0.343164, 0.451736, 0.697546, 0.943071, 1.49845, 2.05445", \
-          "0.0676828, 0.0719008, 0.0761134, 0.0856305, 0.0951237, 0.11655, 0.137931, 0.186178, 0.234332, 0.343175, 0.451738, 0.697551, 0.943081, 1.49841, 2.05447", \
-          "0.0677004, 0.0719191, 0.0761287, 0.0856493, 0.0951342, 0.11656, 0.137928, 0.186181, 0.234322, 0.343178, 0.451741, 0.697555, 0.943079, 1.49841, 2.05448", \
-          "0.0678224, 0.072028, 0.0762227, 0.0857218, 0.0951808, 0.116591, 0.137955, 0.186194, 0.23434, 0.343164, 0.451752, 0.697537, 0.943093, 1.4984, 2.05447", \
-          "0.0761302, 0.0799251, 0.0837356, 0.0924075, 0.101139, 0.121081, 0.141234, 0.187492, 0.234626, 0.343207, 0.451767, 0.697575, 0.94308, 1.49848, 2.0545", \
-          "0.0924377, 0.0965394, 0.100583, 0.109555, 0.118335, 0.137297, 0.155831, 0.198964, 0.243253, 0.346456, 0.452299, 0.697573, 0.943106, 1.49843, 2.0545", \
-          "0.108558, 0.112909, 0.117252, 0.126821, 0.136112, 0.156317, 0.175702, 0.217311, 0.258951, 0.357305, 0.459155, 0.698099, 0.943148, 1.4985, 2.05453", \
-          "0.14526, 0.150275, 0.155214, 0.166059, 0.176455, 0.198829, 0.220037, 0.265024, 0.307432, 0.398475, 0.491786, 0.715735, 0.949706, 1.49855, 2.05455", \
-          "0.181299, 0.187007, 0.192504, 0.204618, 0.216178, 0.240818, 0.263874, 0.311949, 0.356567, 0.451014, 0.540152, 0.749811, 0.97291, 1.50356, 2.05452" \
+          "0.0662865, 0.0704186, 0.0745451, 0.0838657, 0.0931695, 0.114159, 0.135079, 0.182294, 0.229394, 0.335911, 0.4423, 0.682881, 0.923441, 1.46785, 2.01198", \
+          "0.0662988, 0.0704286, 0.0745477, 0.083874, 0.0931722, 0.114163, 0.135078, 0.182301, 0.229396, 0.335914, 0.442307, 0.682879, 0.923442, 1.46789, 2.012", \
+          "0.0663151, 0.0704354, 0.0745635, 0.0838826, 0.0931757, 0.114167, 0.135082, 0.182302, 0.229396, 0.33592, 0.442306, 0.682883, 0.923445, 1.46786, 2.01204", \
+          "0.0663341, 0.0704602, 0.0745723, 0.0838925, 0.0931803, 0.114174, 0.135076, 0.182307, 0.229394, 0.335908, 0.442311, 0.682883, 0.923435, 1.46786, 2.01205", \
+          "0.0664693, 0.0705794, 0.0746866, 0.083965, 0.0932443, 0.114195, 0.1351, 0.182314, 0.229409, 0.335935, 0.442317, 0.682863, 0.923452, 1.46788, 2.01199", \
+          "0.0755124, 0.0792281, 0.0829277, 0.0913573, 0.0998645, 0.119294, 0.138923, 0.18403, 0.229852, 0.33596, 0.442305, 0.682906, 0.923445, 1.4679, 2.01208", \
+          "0.108495, 0.112786, 0.11708, 0.1265, 0.135663, 0.155583, 0.174649, 0.215592, 0.255999, 0.351628, 0.450937, 0.68385, 0.923459, 1.46789, 2.01209", \
+          "0.145763, 0.15078, 0.155624, 0.166329, 0.176636, 0.198771, 0.219631, 0.263985, 0.305677, 0.394883, 0.485633, 0.70339, 0.931575, 1.4679, 2.01213", \
+          "0.182351, 0.188009, 0.193454, 0.205506, 0.21693, 0.241283, 0.264072, 0.311535, 0.355518, 0.44839, 0.536161, 0.739632, 0.956715, 1.47452, 2.01207" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0331614, 0.0344407, 0.0357009, 0.0384859, 0.0411934, 0.0471351, 0.0528919, 0.0655244, 0.0778393, 0.105174, 0.1321, 0.192576, 0.252701, 0.388338, 0.523917", \
-          "0.0356739, 0.0369555, 0.0382148, 0.0409991, 0.0437075, 0.0496466, 0.055402, 0.0680337, 0.0803509, 0.107686, 0.134613, 0.195092, 0.255221, 0.390849, 0.526434", \
-          "0.0411009, 0.0423802, 0.0436402, 0.0464257, 0.0491327, 0.0550755, 0.0608367, 0.0734733, 0.0857926, 0.113134, 0.140065, 0.200547, 0.260678, 0.396315, 0.531895", \
-          "0.0526321, 0.0538726, 0.055097, 0.0578241, 0.060495, 0.0664043, 0.0721585, 0.0848129, 0.0971581, 0.124531, 0.151481, 0.211984, 0.272121, 0.407768, 0.543356", \
-          "0.0745252, 0.0760477, 0.0775335, 0.0807678, 0.0838632, 0.0905018, 0.0967482, 0.109964, 0.122351, 0.149848, 0.176884, 0.237501, 0.297693, 0.433399, 0.569003", \
-          "0.109235, 0.111401, 0.113523, 0.118099, 0.122434, 0.131551, 0.139938, 0.157102, 0.172603, 0.204289, 0.233226, 0.294613, 0.355164, 0.491135, 0.626892", \
-          "0.136147, 0.138979, 0.141733, 0.147681, 0.153339, 0.165163, 0.175969, 0.197798, 0.217131, 0.255312, 0.288975, 0.357054, 0.41917, 0.555931, 0.691984", \
-          "0.156064, 0.159483, 0.162802, 0.170003, 0.17683, 0.191084, 0.204104, 0.23028, 0.253318, 0.29818, 0.336817, 0.412738, 0.48031, 0.619949, 0.756581", \
-          "0.186304, 0.190912, 0.195379, 0.205069, 0.214231, 0.233397, 0.250858, 0.285825, 0.316378, 0.375294, 0.425111, 0.519601, 0.599981, 0.758305, 0.900902", \
-          "0.203949, 0.209605, 0.2151, 0.22702, 0.238279, 0.261881, 0.283281, 0.326148, 0.363467, 0.435042, 0.495157, 0.60773, 0.701453, 0.879983, 1.03614" \
+          "0.0338071, 0.0350981, 0.03637, 0.0391813, 0.0419165, 0.0479226, 0.0537366, 0.0665011, 0.0789455, 0.10658, 0.133838, 0.194989, 0.255855, 0.39323, 0.530336", \
+          "0.0363346, 0.0376287, 0.0388968, 0.0417096, 0.0444463, 0.0504485, 0.0562643, 0.0690295, 0.081472, 0.109108, 0.136368, 0.197519, 0.258387, 0.395763, 0.53287", \
+          "0.0418286, 0.0431214, 0.044395, 0.0472067, 0.0499474, 0.0559553, 0.061774, 0.0745458, 0.0869926, 0.114635, 0.141902, 0.203059, 0.263926, 0.401302, 0.538407", \
+          "0.0535242, 0.0547792, 0.0560182, 0.0587787, 0.0614868, 0.0674672, 0.0732828, 0.0860803, 0.0985515, 0.126232, 0.153516, 0.214698, 0.275575, 0.412962, 0.550073", \
+          "0.0761045, 0.0776303, 0.0791187, 0.0823692, 0.085484, 0.092151, 0.0984284, 0.111696, 0.1242, 0.152005, 0.179379, 0.240667, 0.301603, 0.439059, 0.576183", \
+          "0.112392, 0.11457, 0.116691, 0.121273, 0.125607, 0.134747, 0.14315, 0.160355, 0.175913, 0.20776, 0.236881, 0.298849, 0.360134, 0.497834, 0.635076", \
+          "0.162834, 0.166245, 0.169561, 0.17677, 0.183567, 0.197853, 0.210853, 0.23708, 0.260124, 0.305067, 0.343876, 0.420118, 0.488115, 0.629096, 0.767207", \
+          "0.197113, 0.201719, 0.206164, 0.215847, 0.225009, 0.244151, 0.261621, 0.296588, 0.327174, 0.386151, 0.436114, 0.530841, 0.611617, 0.770935, 0.914301", \
+          "0.218786, 0.224436, 0.229926, 0.241815, 0.253077, 0.276647, 0.298029, 0.340893, 0.378207, 0.449841, 0.510143, 0.622946, 0.717001, 0.896474, 1.05336" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0252889, 0.026658, 0.0280356, 0.0311184, 0.0341685, 0.0410554, 0.0479004, 0.063354, 0.0787974, 0.113765, 0.14873, 0.228048, 0.307491, 0.487133, 0.667121", \
-          "0.025222, 0.026606, 0.0279733, 0.0310509, 0.0341258, 0.0410059, 0.0478862, 0.0633395, 0.0787618, 0.113736, 0.148684, 0.228117, 0.307446, 0.487223, 0.667112", \
-          "0.0250437, 0.0264528, 0.0278323, 0.0309329, 0.0340222, 0.0409503, 0.0478324, 0.0633037, 0.078765, 0.113752, 0.148697, 0.228041, 0.307506, 0.487017, 0.667155", \
-          "0.0254129, 0.0267412, 0.0280585, 0.03107, 0.0340711, 0.0408573, 0.0476203, 0.0631796, 0.0786728, 0.113742, 0.148737, 0.228098, 0.307517, 0.487131, 0.667147", \
-          "0.0317756, 0.0330826, 0.0343639, 0.0372022, 0.0400004, 0.0460954, 0.0521128, 0.066301, 0.080834, 0.114496, 0.148872, 0.228045, 0.307412, 0.487246, 0.66724", \
-          "0.0478002, 0.0493541, 0.0508724, 0.0541864, 0.0573964, 0.0642914, 0.0708675, 0.0850839, 0.0986285, 0.12845, 0.159293, 0.232864, 0.309321, 0.487159, 0.667274", \
-          "0.0646839, 0.0665434, 0.0683861, 0.0724142, 0.0762326, 0.0843115, 0.0918298, 0.107588, 0.122192, 0.153075, 0.182743, 0.24948, 0.321015, 0.491169, 0.667595", \
-          "0.0803312, 0.0825457, 0.0846666, 0.0893269, 0.093752, 0.10305, 0.111615, 0.129089, 0.144967, 0.177775, 0.208239, 0.274106, 0.340276, 0.502545, 0.673403", \
-          "0.113019, 0.115882, 0.11863, 0.124651, 0.130308, 0.142024, 0.15276, 0.174199, 0.193132, 0.230826, 0.264351, 0.333894, 0.399555, 0.546172, 0.704271", \
-          "0.143517, 0.146982, 0.150311, 0.157456, 0.164225, 0.178173, 0.190761, 0.215832, 0.237727, 0.280325, 0.317444, 0.391778, 0.460004, 0.606859, 0.752783" \
+          "0.0256787, 0.0270646, 0.028441, 0.0315691, 0.0346677, 0.0416168, 0.048541, 0.0641726, 0.0797688, 0.115113, 0.150508, 0.230711, 0.31095, 0.49298, 0.674846", \
+          "0.0256257, 0.0270167, 0.0283839, 0.0315137, 0.0346221, 0.0415948, 0.0485115, 0.0641424, 0.0797438, 0.115106, 0.1505, 0.230714, 0.310965, 0.492981, 0.67484", \
+          "0.0254585, 0.0268687, 0.0282507, 0.0314119, 0.0345305, 0.0415299, 0.0484724, 0.0641144, 0.0797333, 0.115105, 0.15051, 0.230737, 0.311059, 0.492903, 0.674807", \
+          "0.0257163, 0.027065, 0.0284063, 0.0314426, 0.0344835, 0.0413753, 0.0482755, 0.0640097, 0.0796813, 0.115078, 0.150467, 0.230748, 0.311072, 0.49296, 0.674821", \
+          "0.0320011, 0.0332872, 0.0346003, 0.0374635, 0.0402862, 0.0464074, 0.0525187, 0.0669001, 0.0816449, 0.115769, 0.150574, 0.230677, 0.311075, 0.492843, 0.674878", \
+          "0.0480601, 0.049597, 0.0511302, 0.0544716, 0.0576693, 0.064643, 0.0712513, 0.0855507, 0.0992099, 0.129279, 0.16051, 0.235141, 0.312686, 0.493042, 0.674819", \
+          "0.0807186, 0.082943, 0.0850642, 0.089769, 0.0941875, 0.103505, 0.112031, 0.129606, 0.145532, 0.178447, 0.209189, 0.275579, 0.342602, 0.507115, 0.680416", \
+          "0.113564, 0.116387, 0.119204, 0.125166, 0.130843, 0.142619, 0.153281, 0.174811, 0.193793, 0.23162, 0.265316, 0.335245, 0.401449, 0.550003, 0.710355", \
+          "0.144182, 0.147577, 0.15092, 0.15808, 0.164813, 0.178811, 0.191372, 0.21657, 0.23836, 0.281165, 0.318433, 0.393157, 0.461836, 0.609964, 0.757468" \
           );
         }
       }
@@ -231,67 +223,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_027C_1v62") {
         when : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0767613, 0.0800775, 0.0833703, 0.0907612, 0.0980664, 0.114403, 0.130558, 0.166741, 0.20265, 0.283527, 0.364028, 0.546078, 0.727817, 1.13879, 1.5502", \
-          "0.077693, 0.0810358, 0.0843566, 0.0918118, 0.0991762, 0.115658, 0.131938, 0.168354, 0.204429, 0.285541, 0.366176, 0.548388, 0.73021, 1.14127, 1.55272", \
-          "0.081767, 0.0851098, 0.0884372, 0.0959018, 0.103291, 0.119849, 0.136229, 0.172872, 0.209148, 0.290596, 0.371454, 0.55396, 0.735941, 1.14719, 1.55871", \
-          "0.094393, 0.097688, 0.100969, 0.108359, 0.115691, 0.132167, 0.14851, 0.185178, 0.221554, 0.303278, 0.384389, 0.567315, 0.749546, 1.16111, 1.57282", \
-          "0.126824, 0.13005, 0.133256, 0.140523, 0.147744, 0.164027, 0.180211, 0.216618, 0.252843, 0.334469, 0.415634, 0.598833, 0.781339, 1.19335, 1.60533", \
-          "0.198121, 0.202177, 0.206137, 0.214743, 0.222883, 0.240066, 0.255758, 0.29164, 0.327547, 0.408681, 0.489554, 0.672468, 0.854966, 1.26722, 1.67946", \
-          "0.261958, 0.267269, 0.272437, 0.28364, 0.29421, 0.316424, 0.33672, 0.377641, 0.413794, 0.494389, 0.574938, 0.757398, 0.939637, 1.35167, 1.76393", \
-          "0.316466, 0.322869, 0.329042, 0.342455, 0.355174, 0.381723, 0.405952, 0.454599, 0.497299, 0.580856, 0.661068, 0.843058, 1.02503, 1.43672, 1.84884", \
-          "0.421002, 0.429432, 0.437603, 0.455265, 0.471971, 0.50698, 0.538739, 0.6024, 0.657927, 0.765033, 0.8558, 1.03808, 1.21937, 1.6302, 2.04184", \
-          "0.510811, 0.520929, 0.53066, 0.551941, 0.572091, 0.614093, 0.652342, 0.728791, 0.795388, 0.92333, 1.03118, 1.23434, 1.41497, 1.82482, 2.23591" \
+          "0.0749582, 0.0782023, 0.0814179, 0.0886404, 0.0957847, 0.111758, 0.127542, 0.162891, 0.197956, 0.276973, 0.355714, 0.533575, 0.711321, 1.11349, 1.51542", \
+          "0.0759445, 0.0792075, 0.0824557, 0.0897347, 0.0969418, 0.113054, 0.128958, 0.164533, 0.199757, 0.279, 0.357871, 0.535885, 0.713709, 1.11596, 1.51794", \
+          "0.080045, 0.0833138, 0.0865669, 0.0938652, 0.101091, 0.117281, 0.133284, 0.169083, 0.2045, 0.284066, 0.363154, 0.54145, 0.719429, 1.12185, 1.52391", \
+          "0.0926296, 0.0958502, 0.0990554, 0.106283, 0.113456, 0.129567, 0.145539, 0.181364, 0.216882, 0.296728, 0.376063, 0.554754, 0.732981, 1.13571, 1.53794", \
+          "0.124866, 0.128009, 0.131145, 0.138244, 0.145308, 0.161228, 0.177042, 0.212617, 0.247994, 0.327741, 0.407135, 0.586102, 0.764591, 1.16776, 1.57023", \
+          "0.194844, 0.198885, 0.202835, 0.211393, 0.219517, 0.236598, 0.252134, 0.287119, 0.322179, 0.401444, 0.480544, 0.659247, 0.83773, 1.24113, 1.64388", \
+          "0.309583, 0.315954, 0.322163, 0.335518, 0.348217, 0.374689, 0.398812, 0.447268, 0.489712, 0.572415, 0.650846, 0.828635, 1.00659, 1.40943, 1.81204", \
+          "0.410148, 0.418535, 0.426649, 0.444343, 0.460998, 0.495909, 0.527591, 0.591022, 0.646314, 0.75291, 0.843293, 1.02225, 1.19953, 1.60152, 2.00365", \
+          "0.495933, 0.506008, 0.515789, 0.537056, 0.557085, 0.599063, 0.637245, 0.713432, 0.779778, 0.907212, 1.01469, 1.21666, 1.39373, 1.79472, 2.19632" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0675343, 0.0717724, 0.0759976, 0.0855554, 0.0950629, 0.116526, 0.137911, 0.186175, 0.234329, 0.34316, 0.451719, 0.697536, 0.94307, 1.49844, 2.05439", \
-          "0.0675, 0.0717475, 0.0759786, 0.0855391, 0.0950537, 0.11652, 0.137914, 0.186176, 0.234326, 0.343175, 0.451741, 0.697553, 0.943064, 1.49845, 2.05446", \
-          "0.0674254, 0.0716824, 0.0759223, 0.0854991, 0.0950182, 0.116509, 0.137908, 0.186178, 0.234328, 0.343177, 0.451726, 0.697549, 0.943085, 1.49845, 2.05447", \
-          "0.0671435, 0.0714335, 0.0757031, 0.0853409, 0.0949101, 0.116454, 0.13788, 0.186174, 0.234329, 0.343176, 0.451724, 0.697544, 0.943089, 1.49839, 2.0544", \
-          "0.0681568, 0.072116, 0.0760995, 0.0852112, 0.0944169, 0.115633, 0.137458, 0.186092, 0.234313, 0.343186, 0.451725, 0.697562, 0.943095, 1.49839, 2.0544", \
-          "0.0924461, 0.0962401, 0.0995626, 0.106462, 0.113681, 0.130746, 0.14862, 0.191277, 0.236118, 0.342934, 0.451739, 0.697561, 0.94311, 1.49842, 2.0545", \
-          "0.118897, 0.123261, 0.127533, 0.136752, 0.145437, 0.163691, 0.179679, 0.215782, 0.254915, 0.350952, 0.453403, 0.697566, 0.943119, 1.49849, 2.0545", \
-          "0.143701, 0.148752, 0.153636, 0.164073, 0.173869, 0.194244, 0.212824, 0.25022, 0.284743, 0.371548, 0.466417, 0.698624, 0.94315, 1.49851, 2.0545", \
-          "0.193749, 0.200236, 0.206446, 0.219659, 0.231911, 0.257103, 0.279664, 0.324632, 0.36436, 0.442876, 0.523237, 0.728716, 0.9535, 1.49847, 2.05457", \
-          "0.237547, 0.245277, 0.25279, 0.268616, 0.283218, 0.313116, 0.339549, 0.391686, 0.436848, 0.525069, 0.601822, 0.784904, 0.991214, 1.50505, 2.05457" \
+          "0.0661643, 0.0703107, 0.0744485, 0.0837928, 0.0931178, 0.114129, 0.135064, 0.182298, 0.229399, 0.335918, 0.442288, 0.682863, 0.923443, 1.46786, 2.01421", \
+          "0.0661348, 0.0702857, 0.0744254, 0.0837796, 0.0931022, 0.114131, 0.135063, 0.182294, 0.229395, 0.335923, 0.442291, 0.682874, 0.923444, 1.46785, 2.0143", \
+          "0.0660572, 0.0702186, 0.0743664, 0.0837346, 0.0930697, 0.114112, 0.135052, 0.182292, 0.229393, 0.335914, 0.442298, 0.68287, 0.923433, 1.46789, 2.01424", \
+          "0.0657555, 0.0699517, 0.0741422, 0.0835648, 0.0929503, 0.114053, 0.135031, 0.182298, 0.229396, 0.335927, 0.442309, 0.682881, 0.923433, 1.46788, 2.01431", \
+          "0.0670888, 0.0709403, 0.0748149, 0.083664, 0.0926438, 0.113294, 0.134547, 0.182195, 0.229381, 0.335925, 0.442316, 0.682885, 0.92345, 1.46788, 2.0143", \
+          "0.0918484, 0.095593, 0.0992313, 0.105963, 0.112931, 0.12945, 0.146765, 0.188151, 0.231713, 0.335578, 0.44231, 0.682884, 0.923428, 1.46787, 2.01432", \
+          "0.143134, 0.148199, 0.152994, 0.1634, 0.173174, 0.193428, 0.211824, 0.249212, 0.282617, 0.366617, 0.458744, 0.684501, 0.923442, 1.46795, 2.01433", \
+          "0.193099, 0.199524, 0.205745, 0.218882, 0.231147, 0.256264, 0.278695, 0.323388, 0.362751, 0.440344, 0.518179, 0.717239, 0.935916, 1.46798, 2.0144", \
+          "0.236723, 0.244549, 0.251973, 0.267811, 0.282421, 0.312211, 0.338597, 0.390437, 0.435286, 0.522794, 0.598921, 0.776096, 0.976266, 1.47648, 2.01443" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0128978, 0.0135278, 0.0141515, 0.0155408, 0.0169079, 0.0199631, 0.0229885, 0.0297917, 0.0365691, 0.0518835, 0.0671529, 0.101745, 0.136302, 0.21449, 0.292782", \
-          "0.015359, 0.0160067, 0.0166488, 0.0180699, 0.0194642, 0.0225657, 0.0256202, 0.0324574, 0.0392604, 0.0545991, 0.0698848, 0.104488, 0.139054, 0.217247, 0.295543", \
-          "0.0211241, 0.0217919, 0.0224401, 0.0238856, 0.0253072, 0.0284534, 0.0315496, 0.0384383, 0.045262, 0.0606414, 0.0759549, 0.110588, 0.145165, 0.22337, 0.301671", \
-          "0.0303117, 0.031451, 0.0325337, 0.0348165, 0.0369005, 0.0410991, 0.0447828, 0.051954, 0.0588058, 0.0742124, 0.0895193, 0.124169, 0.15876, 0.236993, 0.315309", \
-          "0.0426179, 0.0444569, 0.0462066, 0.0498941, 0.0532625, 0.0600406, 0.065961, 0.0773415, 0.0869347, 0.104922, 0.120324, 0.154931, 0.189446, 0.267631, 0.34592", \
-          "0.0569429, 0.059952, 0.0628109, 0.0688253, 0.0743087, 0.0853206, 0.0949168, 0.113293, 0.128686, 0.157265, 0.18069, 0.223736, 0.259281, 0.33717, 0.415265", \
-          "0.0642474, 0.0683502, 0.072238, 0.0803933, 0.0878232, 0.102677, 0.115582, 0.140211, 0.160775, 0.198784, 0.229769, 0.286353, 0.332265, 0.416323, 0.494142", \
-          "0.0667316, 0.0718089, 0.0765981, 0.0866618, 0.0958101, 0.114054, 0.129867, 0.159945, 0.184984, 0.231121, 0.268606, 0.336778, 0.391849, 0.491853, 0.573371", \
-          "0.0624172, 0.0693897, 0.0759949, 0.0898095, 0.10237, 0.127364, 0.148947, 0.189815, 0.223662, 0.28567, 0.335775, 0.426352, 0.499082, 0.630259, 0.73612", \
-          "0.049938, 0.058542, 0.066704, 0.083834, 0.099337, 0.130253, 0.156938, 0.207345, 0.248956, 0.324906, 0.386014, 0.496016, 0.58398, 0.741901, 0.868805" \
+          "0.0130737, 0.0137138, 0.0143477, 0.0157548, 0.0171445, 0.0202454, 0.0233168, 0.0302163, 0.0370878, 0.0526177, 0.0681219, 0.103198, 0.138279, 0.217697, 0.29709", \
+          "0.015548, 0.0162047, 0.0168555, 0.0183028, 0.0197181, 0.0228659, 0.0259661, 0.0329036, 0.0397954, 0.0553537, 0.0708757, 0.105967, 0.141058, 0.22048, 0.299876", \
+          "0.0213555, 0.0220212, 0.0226809, 0.0241493, 0.0255921, 0.0287942, 0.0319303, 0.038923, 0.0458441, 0.0614423, 0.0769896, 0.112114, 0.147215, 0.226657, 0.306056", \
+          "0.0307917, 0.0319336, 0.0330202, 0.0353083, 0.0374019, 0.0416153, 0.0453075, 0.0525278, 0.0594712, 0.0751153, 0.0906544, 0.125794, 0.160921, 0.240383, 0.319795", \
+          "0.0436365, 0.0454785, 0.047231, 0.0509262, 0.0543067, 0.0611034, 0.0670369, 0.0784439, 0.0880577, 0.106086, 0.121667, 0.156774, 0.19182, 0.271247, 0.350654", \
+          "0.0591877, 0.0621995, 0.0650619, 0.0710811, 0.0765821, 0.0876151, 0.0972268, 0.115634, 0.131049, 0.159692, 0.183194, 0.226335, 0.262144, 0.341259, 0.420494", \
+          "0.0717762, 0.0768516, 0.08164, 0.0917162, 0.100876, 0.119151, 0.134976, 0.165081, 0.190139, 0.236351, 0.273948, 0.342238, 0.397486, 0.497831, 0.579798", \
+          "0.0706582, 0.0776224, 0.0842275, 0.0980525, 0.110617, 0.135626, 0.157217, 0.198114, 0.231973, 0.294056, 0.34429, 0.435013, 0.507928, 0.639539, 0.745568", \
+          "0.061422, 0.070019, 0.078169, 0.095251, 0.110791, 0.141716, 0.168386, 0.218808, 0.26043, 0.336448, 0.3977, 0.507848, 0.596034, 0.754467, 0.881581" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0109784, 0.0118653, 0.0127573, 0.0147532, 0.0167239, 0.0211428, 0.0254475, 0.0348434, 0.0439727, 0.0643033, 0.0844602, 0.130118, 0.175812, 0.278906, 0.382368", \
-          "0.0109814, 0.011877, 0.012755, 0.0147565, 0.0167269, 0.0211456, 0.0254527, 0.0348435, 0.0439769, 0.064303, 0.0844702, 0.130091, 0.175791, 0.279116, 0.382415", \
-          "0.0120867, 0.01283, 0.013588, 0.0153295, 0.0171281, 0.0212682, 0.0254578, 0.0348495, 0.0439775, 0.0643057, 0.0844708, 0.130139, 0.175793, 0.279008, 0.382352", \
-          "0.0200519, 0.0205705, 0.0210941, 0.0222862, 0.0233008, 0.0260949, 0.0293134, 0.0370767, 0.0451463, 0.0644066, 0.0844641, 0.13014, 0.175699, 0.278942, 0.382271", \
-          "0.0360655, 0.0366658, 0.0372698, 0.0386565, 0.0400489, 0.0431518, 0.0461361, 0.052438, 0.0581908, 0.0730405, 0.0897223, 0.131255, 0.175749, 0.279082, 0.38244", \
-          "0.0644567, 0.0652291, 0.0660174, 0.0678326, 0.0696941, 0.0737823, 0.077795, 0.0862506, 0.0940792, 0.10983, 0.12364, 0.154749, 0.191038, 0.283102, 0.382607", \
-          "0.0919793, 0.0929086, 0.0938495, 0.0960369, 0.0982376, 0.103206, 0.10809, 0.118478, 0.128027, 0.147375, 0.164424, 0.197574, 0.227177, 0.305776, 0.395248", \
-          "0.117123, 0.118122, 0.119211, 0.121681, 0.124214, 0.12992, 0.135484, 0.14746, 0.158509, 0.180833, 0.20049, 0.238731, 0.271426, 0.340661, 0.420768", \
-          "0.168555, 0.169803, 0.171172, 0.17425, 0.177396, 0.184589, 0.19159, 0.206579, 0.220372, 0.248244, 0.272665, 0.320328, 0.360939, 0.438237, 0.505363", \
-          "0.215235, 0.216747, 0.218293, 0.222075, 0.225828, 0.234333, 0.242669, 0.260244, 0.276496, 0.309021, 0.337499, 0.392873, 0.439998, 0.529709, 0.60562" \
+          "0.0111062, 0.0120045, 0.012898, 0.0149324, 0.0169284, 0.0214107, 0.0257759, 0.0353001, 0.0445538, 0.0651642, 0.0856425, 0.13194, 0.17829, 0.283193, 0.388046", \
+          "0.0111079, 0.0120082, 0.0129157, 0.0149332, 0.016934, 0.0214171, 0.0257804, 0.0353028, 0.0445541, 0.0651707, 0.0856411, 0.13189, 0.178228, 0.283143, 0.387772", \
+          "0.0121586, 0.0129127, 0.0136774, 0.0154519, 0.0172867, 0.0215109, 0.0257842, 0.0353072, 0.0445588, 0.0651691, 0.0856421, 0.131878, 0.178287, 0.28321, 0.387955", \
+          "0.020015, 0.0205392, 0.0210524, 0.0222592, 0.0232604, 0.0261756, 0.0294714, 0.0373877, 0.0456376, 0.0652358, 0.0856362, 0.131879, 0.178202, 0.283164, 0.387973", \
+          "0.0360505, 0.036656, 0.0372618, 0.0386726, 0.0400667, 0.0431828, 0.0461789, 0.0525004, 0.0583319, 0.0735331, 0.0905819, 0.132917, 0.17829, 0.283172, 0.387991", \
+          "0.0644676, 0.0652494, 0.0660304, 0.0678866, 0.0697318, 0.0738687, 0.0778533, 0.0863717, 0.0942096, 0.110009, 0.123869, 0.15567, 0.192588, 0.286573, 0.38805", \
+          "0.117071, 0.118107, 0.119194, 0.12169, 0.124233, 0.129984, 0.135589, 0.147572, 0.158674, 0.181063, 0.200794, 0.238995, 0.271808, 0.342362, 0.424285", \
+          "0.16843, 0.1697, 0.171044, 0.174138, 0.177337, 0.184593, 0.191647, 0.206691, 0.220557, 0.248487, 0.273076, 0.320738, 0.361572, 0.439378, 0.507459", \
+          "0.214979, 0.216548, 0.218141, 0.221893, 0.225664, 0.234311, 0.24266, 0.26039, 0.276584, 0.309317, 0.337903, 0.39341, 0.440546, 0.530805, 0.606672" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00226197;
-      rise_capacitance : 0.00226231;
-      fall_capacitance : 0.00226164;
+      capacitance : 0.00227634;
+      rise_capacitance : 0.00227633;
+      fall_capacitance : 0.00227634;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v62") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.101941, 0.105285, 0.11295, 0.129541, 0.165738, 0.252007, 0.472892, 1.04721", \
-          "0.104442, 0.107784, 0.11545, 0.132043, 0.168244, 0.254526, 0.475411, 1.04972", \
-          "0.110135, 0.113477, 0.121143, 0.137734, 0.173949, 0.260243, 0.481133, 1.05542", \
-          "0.123239, 0.126582, 0.134242, 0.150808, 0.186968, 0.273286, 0.494215, 1.06853", \
-          "0.153494, 0.156822, 0.164444, 0.180932, 0.21698, 0.303278, 0.524348, 1.09876", \
-          "0.216459, 0.220064, 0.22817, 0.245251, 0.281612, 0.367883, 0.589032, 1.16359", \
-          "0.311659, 0.31633, 0.326472, 0.346466, 0.385571, 0.472859, 0.693897, 1.26831", \
-          "0.440713, 0.44725, 0.461261, 0.487865, 0.534285, 0.624867, 0.845458, 1.41966" \
+          "0.103395, 0.106748, 0.114428, 0.131025, 0.167115, 0.253037, 0.473219, 1.04746", \
+          "0.105908, 0.109261, 0.116941, 0.133539, 0.16964, 0.255576, 0.47575, 1.04998", \
+          "0.111638, 0.11499, 0.122669, 0.13927, 0.175382, 0.261327, 0.481505, 1.05573", \
+          "0.124851, 0.128204, 0.135878, 0.152453, 0.188508, 0.274483, 0.494699, 1.06894", \
+          "0.155412, 0.158755, 0.166394, 0.182891, 0.218848, 0.304793, 0.525137, 1.09947", \
+          "0.219957, 0.223568, 0.231668, 0.248725, 0.28494, 0.370859, 0.591285, 1.16578", \
+          "0.319511, 0.324193, 0.334395, 0.354451, 0.393502, 0.480473, 0.700759, 1.27509", \
+          "0.458667, 0.465215, 0.479346, 0.506123, 0.552659, 0.643078, 0.862968, 1.43705" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0255292, 0.0281285, 0.0346183, 0.0509454, 0.0938102, 0.210485, 0.52138, 1.33367", \
-          "0.0255172, 0.0281319, 0.0346186, 0.050942, 0.0938237, 0.21049, 0.521376, 1.3337", \
-          "0.0255543, 0.0281317, 0.034633, 0.0509523, 0.0938198, 0.210498, 0.521382, 1.33369", \
-          "0.0255702, 0.0281614, 0.0346462, 0.0509749, 0.0938321, 0.210499, 0.521384, 1.33372", \
-          "0.0256162, 0.0282298, 0.03473, 0.0510567, 0.0939055, 0.210514, 0.521379, 1.33368", \
-          "0.0297323, 0.0321015, 0.0381406, 0.0536101, 0.0950886, 0.210716, 0.521405, 1.33372", \
-          "0.0420482, 0.0444177, 0.0500702, 0.064124, 0.102454, 0.213894, 0.522065, 1.33375", \
-          "0.064217, 0.067049, 0.073537, 0.087297, 0.120944, 0.222611, 0.524736, 1.33495" \
+          "0.0256835, 0.0282446, 0.0346706, 0.050843, 0.093351, 0.20945, 0.519554, 1.33257", \
+          "0.0256927, 0.0282345, 0.0346697, 0.0508333, 0.0933549, 0.209447, 0.519548, 1.33256", \
+          "0.0256954, 0.0282399, 0.0346913, 0.0508503, 0.0933474, 0.209448, 0.519561, 1.33253", \
+          "0.0256829, 0.0282501, 0.0347034, 0.0508678, 0.0933731, 0.209449, 0.519543, 1.33257", \
+          "0.0257465, 0.0283289, 0.0347716, 0.0509645, 0.0934416, 0.209452, 0.51957, 1.33257", \
+          "0.0297388, 0.0321013, 0.0380856, 0.0533449, 0.094555, 0.209656, 0.519556, 1.33258", \
+          "0.0422533, 0.044577, 0.050189, 0.0640977, 0.101991, 0.212844, 0.520173, 1.33258", \
+          "0.064395, 0.06733, 0.073714, 0.087622, 0.120697, 0.221699, 0.522969, 1.33376" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.134868, 0.138142, 0.145488, 0.160566, 0.190107, 0.251178, 0.395727, 0.767631", \
-          "0.137782, 0.141055, 0.148406, 0.163492, 0.193044, 0.25412, 0.398665, 0.770575", \
-          "0.144511, 0.147783, 0.155128, 0.170213, 0.199778, 0.260865, 0.405412, 0.777319", \
-          "0.160177, 0.163443, 0.170784, 0.185848, 0.215372, 0.276397, 0.420962, 0.792854", \
-          "0.196431, 0.199696, 0.207023, 0.222047, 0.251534, 0.312608, 0.457113, 0.829078", \
-          "0.279713, 0.282965, 0.290251, 0.305207, 0.334668, 0.395863, 0.540555, 0.91252", \
-          "0.445633, 0.44965, 0.458496, 0.475837, 0.507938, 0.571087, 0.716026, 1.08765", \
-          "0.722554, 0.728129, 0.740258, 0.763524, 0.804077, 0.875098, 1.02352, 1.39507" \
+          "0.127894, 0.131087, 0.138283, 0.153164, 0.182569, 0.244097, 0.391204, 0.771544", \
+          "0.130768, 0.133959, 0.141159, 0.15605, 0.185464, 0.246999, 0.394102, 0.774437", \
+          "0.137394, 0.140584, 0.147776, 0.16266, 0.19209, 0.253632, 0.400733, 0.781064", \
+          "0.152769, 0.155958, 0.163149, 0.178013, 0.207405, 0.268887, 0.416002, 0.796347", \
+          "0.188307, 0.191491, 0.198658, 0.213476, 0.24283, 0.304372, 0.451443, 0.831845", \
+          "0.269653, 0.272817, 0.279955, 0.29472, 0.32407, 0.385748, 0.533001, 0.913394", \
+          "0.42499, 0.429025, 0.437881, 0.455294, 0.487653, 0.551675, 0.699298, 1.07935", \
+          "0.676527, 0.682118, 0.694262, 0.717716, 0.758516, 0.830317, 0.981361, 1.36142" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0271048, 0.0290824, 0.0337563, 0.044602, 0.0705213, 0.13735, 0.320173, 0.809721", \
-          "0.0270969, 0.0290778, 0.0337532, 0.0446017, 0.0705324, 0.137344, 0.320177, 0.809722", \
-          "0.0271025, 0.0290908, 0.0337663, 0.0446067, 0.0705216, 0.13736, 0.32018, 0.809635", \
-          "0.0271082, 0.0290921, 0.0337689, 0.0446197, 0.0705424, 0.137347, 0.320171, 0.809655", \
-          "0.0271188, 0.0291171, 0.0338036, 0.0446838, 0.0706176, 0.137394, 0.320177, 0.809719", \
-          "0.0273723, 0.0293818, 0.0341006, 0.0449808, 0.0709256, 0.137492, 0.320237, 0.809757", \
-          "0.038156, 0.040122, 0.044674, 0.054725, 0.07857, 0.141674, 0.321104, 0.809837", \
-          "0.060295, 0.062713, 0.068166, 0.079315, 0.102295, 0.159659, 0.329484, 0.81163" \
+          "0.0259074, 0.0278634, 0.0325638, 0.0435286, 0.0698914, 0.138256, 0.325264, 0.826145", \
+          "0.0258959, 0.0278678, 0.0325645, 0.0435203, 0.0698926, 0.13826, 0.325275, 0.826179", \
+          "0.0259076, 0.0278746, 0.0325595, 0.0435298, 0.0698996, 0.138255, 0.325308, 0.826199", \
+          "0.0259125, 0.0278903, 0.0325631, 0.0435422, 0.0699071, 0.138264, 0.325308, 0.826192", \
+          "0.0259211, 0.0279006, 0.0326015, 0.043598, 0.0699867, 0.138284, 0.325311, 0.82625", \
+          "0.0264307, 0.0284008, 0.033062, 0.044043, 0.0703668, 0.138443, 0.325356, 0.826254", \
+          "0.0380314, 0.0400012, 0.0445699, 0.0546795, 0.078901, 0.143309, 0.326483, 0.82627", \
+          "0.06021, 0.062633, 0.068124, 0.079388, 0.102569, 0.161175, 0.334897, 0.828456" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00177474;
-      rise_capacitance : 0.00177529;
-      fall_capacitance : 0.00177419;
+      capacitance : 0.00177377;
+      rise_capacitance : 0.00177428;
+      fall_capacitance : 0.00177325;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.0021607;
-      rise_capacitance : 0.00216097;
-      fall_capacitance : 0.00216043;
+      capacitance : 0.00216;
+      rise_capacitance : 0.00216031;
+      fall_capacitance : 0.00215968;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00405762;
-      rise_capacitance : 0.00406103;
-      fall_capacitance : 0.00405422;
+      capacitance : 0.00405994;
+      rise_capacitance : 0.00406345;
+      fall_capacitance : 0.00405642;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,58 +90,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.11415, 0.121784, 0.136298, 0.163664, 0.216938, 0.326381, 0.558348, 1.05366", \
-          "0.116622, 0.124253, 0.138769, 0.166143, 0.219421, 0.328875, 0.56084, 1.05615", \
-          "0.122226, 0.129854, 0.144365, 0.171742, 0.225028, 0.334507, 0.566471, 1.06176", \
-          "0.134793, 0.142421, 0.156916, 0.184235, 0.23748, 0.346997, 0.579026, 1.07435", \
-          "0.163302, 0.170883, 0.185302, 0.212504, 0.265656, 0.375197, 0.6074, 1.10287", \
-          "0.219682, 0.227066, 0.241982, 0.269684, 0.322994, 0.432515, 0.664808, 1.16049", \
-          "0.302591, 0.310617, 0.326492, 0.35577, 0.410317, 0.520701, 0.753314, 1.24901", \
-          "0.407995, 0.41827, 0.4367, 0.470707, 0.528474, 0.639096, 0.871693, 1.36847" \
+          "0.1105, 0.117946, 0.132145, 0.158899, 0.211086, 0.318805, 0.549356, 1.04591", \
+          "0.112962, 0.120407, 0.134607, 0.161364, 0.213563, 0.321289, 0.551843, 1.04838", \
+          "0.118539, 0.125982, 0.140179, 0.166937, 0.219141, 0.326885, 0.557442, 1.05398", \
+          "0.131053, 0.138491, 0.152665, 0.179372, 0.231542, 0.339338, 0.569939, 1.06651", \
+          "0.159402, 0.166801, 0.180902, 0.207511, 0.259603, 0.367435, 0.598209, 1.0949", \
+          "0.215182, 0.222294, 0.236637, 0.263831, 0.316163, 0.423993, 0.65486, 1.15175", \
+          "0.295666, 0.303631, 0.318716, 0.347662, 0.401347, 0.51004, 0.741321, 1.23819", \
+          "0.395301, 0.405658, 0.423933, 0.457355, 0.514788, 0.623979, 0.855081, 1.35309" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0380563, 0.044994, 0.0594128, 0.0902698, 0.158366, 0.309003, 0.636085, 1.33653", \
-          "0.0380885, 0.0449793, 0.0594168, 0.090264, 0.158389, 0.309009, 0.636052, 1.33651", \
-          "0.0381095, 0.0449962, 0.0594025, 0.0902828, 0.158366, 0.309001, 0.63606, 1.33649", \
-          "0.038114, 0.0449612, 0.0594453, 0.090309, 0.158408, 0.309012, 0.636061, 1.33651", \
-          "0.0382169, 0.045158, 0.0596077, 0.0904282, 0.158456, 0.309003, 0.636082, 1.33652", \
-          "0.0414757, 0.0481753, 0.0622372, 0.0923297, 0.159309, 0.309185, 0.636073, 1.3365", \
-          "0.0510073, 0.0570853, 0.069983, 0.0984666, 0.163526, 0.311681, 0.637011, 1.33649", \
-          "0.072284, 0.078109, 0.089592, 0.114461, 0.173176, 0.315263, 0.638943, 1.33857" \
+          "0.0368286, 0.0434447, 0.0573149, 0.0872503, 0.153893, 0.302567, 0.628832, 1.33366", \
+          "0.0368032, 0.0434463, 0.0572933, 0.0872229, 0.153897, 0.302552, 0.628844, 1.33365", \
+          "0.036802, 0.0434572, 0.0573264, 0.0872685, 0.153883, 0.302567, 0.628866, 1.33364", \
+          "0.0368185, 0.0434418, 0.0573233, 0.0872842, 0.153906, 0.302566, 0.628856, 1.33366", \
+          "0.036986, 0.0435854, 0.0575507, 0.0874272, 0.153982, 0.302565, 0.628837, 1.33367", \
+          "0.0405774, 0.0469258, 0.0604357, 0.0894849, 0.154951, 0.302768, 0.628842, 1.33366", \
+          "0.0510436, 0.0566223, 0.0688845, 0.0960836, 0.159345, 0.305366, 0.6298, 1.33366", \
+          "0.073492, 0.078983, 0.090135, 0.113699, 0.169932, 0.309241, 0.631677, 1.33558" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.334344, 0.343027, 0.358303, 0.383528, 0.423877, 0.489061, 0.60061, 0.810711", \
-          "0.33624, 0.344933, 0.360211, 0.385446, 0.425812, 0.491004, 0.602558, 0.812663", \
-          "0.340228, 0.348912, 0.364186, 0.389436, 0.429808, 0.495019, 0.606555, 0.81668", \
-          "0.350771, 0.359444, 0.374712, 0.399949, 0.440341, 0.505602, 0.617142, 0.827272", \
-          "0.379632, 0.38829, 0.403545, 0.428748, 0.46906, 0.534165, 0.645764, 0.855899", \
-          "0.452552, 0.461204, 0.476458, 0.501625, 0.541921, 0.607075, 0.718509, 0.928582", \
-          "0.624749, 0.633397, 0.648605, 0.673766, 0.714028, 0.779236, 0.89085, 1.10082", \
-          "0.966905, 0.977678, 0.996173, 1.02548, 1.07027, 1.13975, 1.25497, 1.46649" \
+          "0.344339, 0.353273, 0.369135, 0.395484, 0.437959, 0.507139, 0.627328, 0.857749", \
+          "0.346216, 0.355164, 0.371039, 0.397401, 0.439881, 0.509077, 0.629266, 0.859713", \
+          "0.350175, 0.359126, 0.375009, 0.40136, 0.44386, 0.513059, 0.633259, 0.863712", \
+          "0.360737, 0.36968, 0.385526, 0.411901, 0.454411, 0.523658, 0.64384, 0.874312", \
+          "0.38974, 0.398681, 0.414507, 0.44084, 0.483274, 0.552373, 0.67261, 0.903056", \
+          "0.46316, 0.47208, 0.487914, 0.514244, 0.556647, 0.625782, 0.745854, 0.976228", \
+          "0.636651, 0.645571, 0.661359, 0.687632, 0.730012, 0.799197, 0.919436, 1.14979", \
+          "0.987456, 0.998231, 1.01704, 1.04721, 1.09371, 1.16685, 1.29026, 1.52162" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0537005, 0.0585856, 0.0690622, 0.0891812, 0.123745, 0.18193, 0.293982, 0.538856", \
-          "0.0536753, 0.0585645, 0.0690687, 0.0891967, 0.123742, 0.181916, 0.294009, 0.538861", \
-          "0.0536954, 0.0585868, 0.0690452, 0.0892016, 0.123727, 0.181946, 0.294041, 0.538867", \
-          "0.053717, 0.0586073, 0.0690867, 0.0892147, 0.123733, 0.181963, 0.294044, 0.538723", \
-          "0.0537099, 0.0586114, 0.0690988, 0.0892394, 0.123785, 0.182002, 0.294077, 0.538843", \
-          "0.053763, 0.0586677, 0.0691861, 0.0893272, 0.12391, 0.182122, 0.29414, 0.538889", \
-          "0.054873, 0.060044, 0.070407, 0.090214, 0.124701, 0.182727, 0.294591, 0.539076", \
-          "0.077793, 0.083359, 0.093824, 0.11343, 0.147481, 0.202916, 0.309009, 0.546466" \
+          "0.0546226, 0.0600897, 0.0711984, 0.0924991, 0.128769, 0.190684, 0.313082, 0.584987", \
+          "0.0546416, 0.0600814, 0.0712041, 0.0924987, 0.12879, 0.190675, 0.313094, 0.585002", \
+          "0.0546337, 0.0600963, 0.071203, 0.0925215, 0.128769, 0.190662, 0.313066, 0.584947", \
+          "0.0546579, 0.0601032, 0.0712132, 0.0925246, 0.128797, 0.190659, 0.313121, 0.585021", \
+          "0.0546675, 0.0601409, 0.0712208, 0.0925488, 0.128832, 0.190706, 0.313153, 0.585016", \
+          "0.0546848, 0.0601805, 0.0712895, 0.0926132, 0.128965, 0.190823, 0.313225, 0.585015", \
+          "0.055515, 0.061115, 0.072164, 0.093356, 0.129591, 0.191367, 0.313594, 0.585108", \
+          "0.077642, 0.083611, 0.094601, 0.115484, 0.151124, 0.20991, 0.326306, 0.590929" \
           );
         }
       }
@@ -153,58 +153,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.11745, 0.125088, 0.139611, 0.166991, 0.220284, 0.329744, 0.561714, 1.057", \
-          "0.119855, 0.12749, 0.142009, 0.169395, 0.22271, 0.332173, 0.564145, 1.05942", \
-          "0.125317, 0.132955, 0.147473, 0.174854, 0.22817, 0.33767, 0.569638, 1.06491", \
-          "0.137667, 0.1453, 0.159802, 0.187132, 0.240406, 0.349951, 0.581981, 1.07729", \
-          "0.165906, 0.173499, 0.187929, 0.215151, 0.26831, 0.377868, 0.610084, 1.10553", \
-          "0.22265, 0.229954, 0.244714, 0.27245, 0.325782, 0.435318, 0.667612, 1.16331", \
-          "0.30589, 0.3139, 0.329275, 0.358581, 0.413233, 0.523841, 0.756568, 1.25225", \
-          "0.412023, 0.422297, 0.440298, 0.473859, 0.531653, 0.642425, 0.87532, 1.37236" \
+          "0.113906, 0.121361, 0.135576, 0.162353, 0.214569, 0.322305, 0.55286, 1.0494", \
+          "0.116296, 0.123756, 0.137974, 0.164748, 0.216983, 0.324722, 0.555281, 1.05181", \
+          "0.121747, 0.129192, 0.143407, 0.170184, 0.222429, 0.330192, 0.560749, 1.05726", \
+          "0.13404, 0.141492, 0.155685, 0.182419, 0.234619, 0.34244, 0.573043, 1.06959", \
+          "0.162264, 0.169555, 0.183678, 0.210302, 0.262416, 0.370264, 0.601061, 1.09774", \
+          "0.21835, 0.225473, 0.239581, 0.266833, 0.319183, 0.427029, 0.657906, 1.1548", \
+          "0.299372, 0.307318, 0.322047, 0.350905, 0.404693, 0.513617, 0.745011, 1.24187", \
+          "0.400115, 0.410516, 0.428698, 0.461407, 0.518834, 0.62819, 0.859562, 1.35792" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0381646, 0.045037, 0.059452, 0.0902876, 0.158377, 0.309015, 0.636126, 1.33657", \
-          "0.038171, 0.0450401, 0.0594572, 0.0902736, 0.158379, 0.309018, 0.636118, 1.33657", \
-          "0.038191, 0.0450538, 0.0594226, 0.0902944, 0.158384, 0.309012, 0.636122, 1.33654", \
-          "0.0381972, 0.0450412, 0.0594721, 0.0903169, 0.158396, 0.309014, 0.636115, 1.33657", \
-          "0.0383059, 0.0452235, 0.0596067, 0.0904153, 0.158447, 0.309008, 0.636106, 1.33657", \
-          "0.0416018, 0.0483613, 0.062415, 0.0924403, 0.159343, 0.309185, 0.636117, 1.33657", \
-          "0.0510514, 0.0571029, 0.0700541, 0.0985495, 0.163794, 0.312083, 0.637191, 1.33655", \
-          "0.072291, 0.077999, 0.089554, 0.11441, 0.173179, 0.315464, 0.639514, 1.33895" \
+          "0.0369285, 0.0435176, 0.0574213, 0.0872963, 0.153903, 0.302567, 0.628908, 1.3337", \
+          "0.0369232, 0.0435034, 0.05741, 0.0872824, 0.1539, 0.302563, 0.628904, 1.33372", \
+          "0.0369241, 0.0435205, 0.0574133, 0.0872848, 0.15391, 0.302568, 0.628909, 1.3337", \
+          "0.0369052, 0.0435365, 0.0574625, 0.0873173, 0.153916, 0.302562, 0.628915, 1.3337", \
+          "0.0370912, 0.043727, 0.0576177, 0.0874557, 0.153995, 0.302587, 0.628916, 1.33369", \
+          "0.040715, 0.0470646, 0.0606476, 0.0896634, 0.155011, 0.302793, 0.628888, 1.33372", \
+          "0.051074, 0.0566782, 0.0689158, 0.0962488, 0.159576, 0.305757, 0.630044, 1.33367", \
+          "0.073661, 0.079073, 0.090086, 0.113572, 0.170048, 0.309444, 0.632179, 1.33609" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.346872, 0.355569, 0.370862, 0.396122, 0.436491, 0.501706, 0.613238, 0.823438", \
-          "0.348379, 0.357083, 0.372383, 0.397647, 0.438042, 0.503256, 0.614808, 0.824992", \
-          "0.351679, 0.360389, 0.375685, 0.400952, 0.44136, 0.506592, 0.618152, 0.828342", \
-          "0.361232, 0.369917, 0.385203, 0.41047, 0.450891, 0.516137, 0.627693, 0.837884", \
-          "0.388946, 0.397614, 0.41288, 0.438098, 0.478447, 0.543562, 0.655156, 0.865357", \
-          "0.460885, 0.469564, 0.484806, 0.510011, 0.550333, 0.615495, 0.726919, 0.937039", \
-          "0.632527, 0.641157, 0.656393, 0.681546, 0.721847, 0.787056, 0.898687, 1.10873", \
-          "0.975201, 0.985889, 1.00436, 1.03371, 1.07851, 1.14809, 1.26366, 1.47532" \
+          "0.356239, 0.365183, 0.381049, 0.407404, 0.449872, 0.519036, 0.639181, 0.869665", \
+          "0.357728, 0.366681, 0.382555, 0.408924, 0.451404, 0.52058, 0.640727, 0.87122", \
+          "0.361001, 0.369956, 0.385828, 0.412202, 0.454703, 0.52388, 0.644034, 0.874521", \
+          "0.370551, 0.379488, 0.395339, 0.42171, 0.464221, 0.533414, 0.653581, 0.884068", \
+          "0.398364, 0.407301, 0.423135, 0.449447, 0.491879, 0.560958, 0.681143, 0.911636", \
+          "0.470715, 0.479641, 0.49547, 0.521779, 0.56419, 0.633299, 0.753323, 0.983751", \
+          "0.643429, 0.652329, 0.668143, 0.694385, 0.736754, 0.805914, 0.92613, 1.15649", \
+          "0.993711, 1.00452, 1.02337, 1.05355, 1.10003, 1.17324, 1.29697, 1.52844" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0537454, 0.0585456, 0.0690222, 0.0892781, 0.124672, 0.183626, 0.295492, 0.539779", \
-          "0.053741, 0.0585756, 0.0690286, 0.08929, 0.124668, 0.183576, 0.295539, 0.539778", \
-          "0.0537679, 0.0585566, 0.0690436, 0.0892703, 0.12466, 0.183627, 0.295526, 0.539768", \
-          "0.0537771, 0.058571, 0.0690295, 0.0892946, 0.124675, 0.183637, 0.295516, 0.539622", \
-          "0.0537784, 0.0585867, 0.0690492, 0.0893352, 0.124707, 0.183606, 0.2956, 0.539774", \
-          "0.0538425, 0.0586547, 0.0691407, 0.0894128, 0.124838, 0.183784, 0.295711, 0.539822", \
-          "0.054715, 0.059933, 0.070235, 0.090259, 0.12561, 0.184441, 0.295949, 0.539924", \
-          "0.077625, 0.083056, 0.093634, 0.113406, 0.148499, 0.205056, 0.311215, 0.547743" \
+          "0.054594, 0.0599407, 0.0710069, 0.0924945, 0.129672, 0.192246, 0.314432, 0.585776", \
+          "0.0545859, 0.0599161, 0.0710052, 0.0925, 0.129674, 0.192266, 0.314445, 0.585771", \
+          "0.0546149, 0.0599358, 0.0710328, 0.0924841, 0.129665, 0.19227, 0.314463, 0.585748", \
+          "0.0546356, 0.0599364, 0.0710316, 0.0925218, 0.129687, 0.192278, 0.314405, 0.585736", \
+          "0.054637, 0.059975, 0.0710633, 0.0925326, 0.129722, 0.19231, 0.314477, 0.585796", \
+          "0.0546914, 0.0600442, 0.0711084, 0.0926206, 0.12981, 0.192419, 0.314537, 0.585813", \
+          "0.055398, 0.06096, 0.071968, 0.093319, 0.130462, 0.192908, 0.314772, 0.58596", \
+          "0.077525, 0.083212, 0.094338, 0.115371, 0.152052, 0.212184, 0.328341, 0.592215" \
           );
         }
       }
@@ -216,58 +216,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.123791, 0.13086, 0.144523, 0.170904, 0.22357, 0.333066, 0.565255, 1.06077", \
-          "0.126352, 0.133418, 0.147078, 0.173464, 0.226144, 0.335642, 0.567838, 1.06333", \
-          "0.131895, 0.138962, 0.152627, 0.17901, 0.231698, 0.341217, 0.573418, 1.06891", \
-          "0.143237, 0.150303, 0.163967, 0.190339, 0.243003, 0.352552, 0.584779, 1.08029", \
-          "0.168045, 0.175091, 0.188712, 0.214997, 0.267586, 0.377156, 0.609506, 1.1051", \
-          "0.218396, 0.22571, 0.239717, 0.266397, 0.319049, 0.428582, 0.661052, 1.15683", \
-          "0.300901, 0.308868, 0.323796, 0.351491, 0.404978, 0.515235, 0.748097, 1.244", \
-          "0.416954, 0.426591, 0.443922, 0.474254, 0.52944, 0.639606, 0.872634, 1.36969" \
+          "0.120559, 0.127429, 0.140743, 0.16648, 0.218018, 0.325751, 0.556528, 1.05327", \
+          "0.123115, 0.129984, 0.143305, 0.169039, 0.220583, 0.328328, 0.559101, 1.05585", \
+          "0.128648, 0.135517, 0.148838, 0.174577, 0.22613, 0.333898, 0.564672, 1.06139", \
+          "0.139983, 0.146855, 0.160172, 0.18589, 0.237431, 0.345223, 0.576032, 1.07276", \
+          "0.164762, 0.171609, 0.184888, 0.210531, 0.261996, 0.369823, 0.600746, 1.09756", \
+          "0.214719, 0.221852, 0.235542, 0.261629, 0.313214, 0.421028, 0.65208, 1.14907", \
+          "0.296102, 0.303931, 0.318626, 0.345814, 0.398286, 0.506836, 0.738316, 1.23541", \
+          "0.409186, 0.418864, 0.436227, 0.46629, 0.520747, 0.62932, 0.86093, 1.35916" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0350951, 0.0420252, 0.0566298, 0.0880189, 0.15727, 0.309016, 0.636133, 1.33655", \
-          "0.0350692, 0.0420092, 0.0565706, 0.088001, 0.157276, 0.309017, 0.636129, 1.33651", \
-          "0.03507, 0.0420522, 0.0566409, 0.0880354, 0.157254, 0.309014, 0.636105, 1.33651", \
-          "0.0350804, 0.0420071, 0.0566573, 0.0880275, 0.157279, 0.309018, 0.636124, 1.33655", \
-          "0.0350895, 0.0420313, 0.0566908, 0.0880952, 0.15729, 0.309017, 0.63613, 1.33654", \
-          "0.0371098, 0.0439999, 0.0585173, 0.0894379, 0.157851, 0.309124, 0.636151, 1.33659", \
-          "0.0419212, 0.0487434, 0.0628728, 0.0931967, 0.16071, 0.311059, 0.637018, 1.33662", \
-          "0.05413, 0.060645, 0.073784, 0.102134, 0.166092, 0.313026, 0.63889, 1.33846" \
+          "0.033751, 0.0404346, 0.0545154, 0.0849259, 0.152708, 0.302514, 0.628905, 1.33365", \
+          "0.0337635, 0.0404114, 0.0544519, 0.0849418, 0.1527, 0.302532, 0.628882, 1.33369", \
+          "0.0337595, 0.0404517, 0.0544737, 0.0849446, 0.152709, 0.302518, 0.628913, 1.33366", \
+          "0.033766, 0.0404555, 0.0545297, 0.0849536, 0.152714, 0.302528, 0.628916, 1.33368", \
+          "0.0338026, 0.0404756, 0.054529, 0.0850082, 0.152737, 0.302544, 0.628907, 1.33367", \
+          "0.0358271, 0.0424638, 0.0564822, 0.0864908, 0.153401, 0.302667, 0.628928, 1.33371", \
+          "0.0409509, 0.0474325, 0.0610676, 0.0904303, 0.156267, 0.304583, 0.629811, 1.33379", \
+          "0.053795, 0.059958, 0.07272, 0.099849, 0.161978, 0.306671, 0.631561, 1.33557" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.369611, 0.378286, 0.39356, 0.418771, 0.459132, 0.524316, 0.635845, 0.845913", \
-          "0.37074, 0.379431, 0.39471, 0.419937, 0.460301, 0.525508, 0.637017, 0.847098", \
-          "0.374967, 0.38366, 0.39894, 0.424175, 0.464567, 0.529771, 0.641322, 0.851398", \
-          "0.386813, 0.395492, 0.410765, 0.436011, 0.476424, 0.541687, 0.653234, 0.863302", \
-          "0.415765, 0.424419, 0.439684, 0.464887, 0.505211, 0.570404, 0.682034, 0.89214", \
-          "0.482719, 0.491392, 0.506641, 0.531848, 0.572169, 0.637345, 0.748842, 0.958957", \
-          "0.636278, 0.644941, 0.660168, 0.685351, 0.725668, 0.790905, 0.902529, 1.11264", \
-          "0.940922, 0.9509, 0.968332, 0.996465, 1.04064, 1.1102, 1.22592, 1.43834" \
+          "0.379833, 0.388776, 0.404622, 0.430962, 0.473448, 0.542628, 0.66279, 0.893233", \
+          "0.380913, 0.389872, 0.405729, 0.432098, 0.474576, 0.543784, 0.663936, 0.894393", \
+          "0.385117, 0.394068, 0.409936, 0.436302, 0.478811, 0.54802, 0.668198, 0.898615", \
+          "0.39692, 0.405864, 0.421732, 0.448097, 0.490639, 0.559875, 0.680076, 0.910487", \
+          "0.425882, 0.4348, 0.450659, 0.476977, 0.519432, 0.588613, 0.708888, 0.939329", \
+          "0.492941, 0.501866, 0.517711, 0.54403, 0.58648, 0.655659, 0.775782, 1.00625", \
+          "0.646772, 0.655717, 0.671498, 0.697809, 0.74021, 0.809436, 0.929702, 1.16011", \
+          "0.954855, 0.965113, 0.982986, 1.01221, 1.05833, 1.13168, 1.25585, 1.4881" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0536689, 0.0583212, 0.0669866, 0.0828355, 0.11187, 0.167286, 0.280615, 0.530349", \
-          "0.0537043, 0.0583346, 0.0669739, 0.0828306, 0.111872, 0.167281, 0.280602, 0.530221", \
-          "0.0537032, 0.058323, 0.066998, 0.0828187, 0.111896, 0.167297, 0.280583, 0.530263", \
-          "0.053717, 0.0583082, 0.0669961, 0.0828392, 0.111903, 0.167283, 0.280589, 0.530297", \
-          "0.0537036, 0.0583603, 0.0670291, 0.0828414, 0.111961, 0.167339, 0.280614, 0.530295", \
-          "0.0537674, 0.0584174, 0.0670751, 0.0829411, 0.112021, 0.167392, 0.280695, 0.530272", \
-          "0.054056, 0.058692, 0.06742, 0.083242, 0.112366, 0.167716, 0.280778, 0.53029", \
-          "0.065874, 0.070821, 0.079543, 0.095507, 0.124549, 0.179154, 0.29021, 0.535415" \
+          "0.0545969, 0.0594763, 0.0685599, 0.0852772, 0.116192, 0.17577, 0.299927, 0.577206", \
+          "0.0546405, 0.059469, 0.068573, 0.0852703, 0.116184, 0.175766, 0.299857, 0.577237", \
+          "0.0546186, 0.0594646, 0.0685695, 0.0852715, 0.116204, 0.175785, 0.299904, 0.57721", \
+          "0.0546249, 0.0594516, 0.0685805, 0.0852739, 0.1162, 0.175775, 0.299879, 0.577209", \
+          "0.054656, 0.0594823, 0.068582, 0.0853266, 0.116226, 0.175795, 0.299935, 0.57725", \
+          "0.0547147, 0.0595628, 0.0686377, 0.085345, 0.116309, 0.175856, 0.299932, 0.577269", \
+          "0.054924, 0.059808, 0.068926, 0.085591, 0.116559, 0.176185, 0.300174, 0.577254", \
+          "0.066179, 0.071224, 0.080474, 0.09744, 0.128269, 0.187053, 0.308637, 0.581394" \
           );
         }
       }
@@ -279,58 +279,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v62") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.216386, 0.22348, 0.237162, 0.26353, 0.316116, 0.425515, 0.657762, 1.1534", \
-          "0.21797, 0.225062, 0.238749, 0.265119, 0.317692, 0.427114, 0.659347, 1.15503", \
-          "0.223244, 0.230349, 0.244028, 0.270403, 0.322975, 0.432405, 0.664631, 1.16029", \
-          "0.238207, 0.245313, 0.259002, 0.28537, 0.337959, 0.447386, 0.679623, 1.17528", \
-          "0.275186, 0.282286, 0.295966, 0.322331, 0.374881, 0.484297, 0.716542, 1.21216", \
-          "0.358575, 0.365677, 0.379371, 0.405738, 0.458298, 0.567722, 0.799929, 1.29554", \
-          "0.512147, 0.519261, 0.532969, 0.559223, 0.611764, 0.72121, 0.953446, 1.44898", \
-          "0.769267, 0.776487, 0.790355, 0.816839, 0.869387, 0.978671, 1.21053, 1.7059" \
+          "0.208706, 0.215595, 0.228934, 0.254646, 0.306086, 0.413757, 0.644588, 1.14147", \
+          "0.210351, 0.217255, 0.230588, 0.256311, 0.307748, 0.415416, 0.646261, 1.14315", \
+          "0.215681, 0.222573, 0.235904, 0.261628, 0.313072, 0.420747, 0.651585, 1.14846", \
+          "0.230521, 0.237413, 0.250751, 0.276471, 0.327931, 0.43561, 0.666433, 1.16332", \
+          "0.267039, 0.273939, 0.28727, 0.312979, 0.364414, 0.472088, 0.702913, 1.19975", \
+          "0.348592, 0.355484, 0.36884, 0.394558, 0.445994, 0.553683, 0.784466, 1.28131", \
+          "0.494857, 0.501772, 0.515141, 0.54082, 0.592131, 0.699833, 0.930648, 1.42745", \
+          "0.735065, 0.742098, 0.755639, 0.781508, 0.832996, 0.940538, 1.17102, 1.66752" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0353739, 0.0423134, 0.0568686, 0.088221, 0.157338, 0.308989, 0.63605, 1.33645", \
-          "0.0353625, 0.0423299, 0.0568844, 0.0882192, 0.157351, 0.309, 0.636058, 1.33652", \
-          "0.0353674, 0.0422966, 0.0568488, 0.0881962, 0.157334, 0.308991, 0.636078, 1.33649", \
-          "0.0353644, 0.0422994, 0.056898, 0.0881916, 0.157356, 0.309003, 0.636086, 1.33651", \
-          "0.0353828, 0.0423045, 0.056941, 0.088191, 0.157351, 0.30898, 0.636094, 1.33648", \
-          "0.0354253, 0.0423563, 0.056933, 0.0882886, 0.15736, 0.308986, 0.63611, 1.33652", \
-          "0.035578, 0.042507, 0.057092, 0.088404, 0.157379, 0.309089, 0.636137, 1.33648", \
-          "0.03647, 0.043365, 0.057892, 0.089112, 0.157805, 0.308688, 0.635494, 1.33633" \
+          "0.0340215, 0.0406895, 0.0546917, 0.0850868, 0.152763, 0.302482, 0.628823, 1.33361", \
+          "0.0340151, 0.040696, 0.0546944, 0.0851065, 0.152769, 0.302506, 0.62886, 1.33363", \
+          "0.0340309, 0.0406726, 0.0547521, 0.085095, 0.152775, 0.302512, 0.628859, 1.3336", \
+          "0.0340177, 0.0406806, 0.0547368, 0.085122, 0.152762, 0.302491, 0.628863, 1.33365", \
+          "0.0340489, 0.0406834, 0.0548098, 0.0851329, 0.152779, 0.302525, 0.628872, 1.33362", \
+          "0.0340478, 0.0407278, 0.0548063, 0.0851903, 0.152811, 0.302513, 0.628892, 1.33361", \
+          "0.034264, 0.04096, 0.05495, 0.085187, 0.152709, 0.302571, 0.628897, 1.33369", \
+          "0.035202, 0.041831, 0.055799, 0.086032, 0.15321, 0.302312, 0.628338, 1.33342" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.35579, 0.364433, 0.379661, 0.404806, 0.445061, 0.51017, 0.62167, 0.831816", \
-          "0.35969, 0.368349, 0.383587, 0.408756, 0.449031, 0.514153, 0.62566, 0.835836", \
-          "0.367086, 0.375782, 0.391052, 0.416244, 0.456546, 0.521694, 0.633222, 0.843415", \
-          "0.380773, 0.389452, 0.404739, 0.429961, 0.470308, 0.535487, 0.647028, 0.857242", \
-          "0.404799, 0.413483, 0.428761, 0.453993, 0.494356, 0.559546, 0.671109, 0.881315", \
-          "0.43958, 0.448247, 0.463532, 0.488764, 0.529124, 0.594307, 0.705865, 0.916075", \
-          "0.489424, 0.497949, 0.512937, 0.537775, 0.577591, 0.642422, 0.753759, 0.963808", \
-          "0.548155, 0.556776, 0.571923, 0.597037, 0.637139, 0.701928, 0.81282, 1.0215" \
+          "0.365629, 0.37454, 0.390335, 0.416586, 0.458935, 0.528004, 0.648098, 0.878543", \
+          "0.369536, 0.378478, 0.394287, 0.420555, 0.462915, 0.532004, 0.65211, 0.88259", \
+          "0.377021, 0.385955, 0.401801, 0.428099, 0.4705, 0.539597, 0.659726, 0.890223", \
+          "0.390848, 0.399794, 0.415635, 0.44198, 0.484409, 0.553547, 0.673681, 0.904175", \
+          "0.415623, 0.424563, 0.440399, 0.466739, 0.509182, 0.578333, 0.6985, 0.929007", \
+          "0.45226, 0.461191, 0.477029, 0.503371, 0.545817, 0.614968, 0.735114, 0.96559", \
+          "0.505945, 0.514742, 0.530269, 0.556215, 0.598236, 0.667131, 0.787131, 1.01757", \
+          "0.57471, 0.583561, 0.599315, 0.625513, 0.667696, 0.736403, 0.855822, 1.08459" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0537437, 0.0583765, 0.0670264, 0.0828766, 0.11195, 0.167304, 0.280502, 0.530178", \
-          "0.053729, 0.0584032, 0.067061, 0.0828808, 0.111939, 0.167335, 0.280584, 0.530282", \
-          "0.0537667, 0.0583983, 0.0670716, 0.0828986, 0.11198, 0.167361, 0.280643, 0.530286", \
-          "0.0537889, 0.0584262, 0.0670905, 0.0829126, 0.111977, 0.167357, 0.280598, 0.530319", \
-          "0.0538099, 0.0584224, 0.067082, 0.0829546, 0.11203, 0.167382, 0.280681, 0.530342", \
-          "0.0538527, 0.0584925, 0.0671265, 0.0829936, 0.112089, 0.167465, 0.280645, 0.530363", \
-          "0.052755, 0.05736, 0.065958, 0.081593, 0.110864, 0.16662, 0.280457, 0.530233", \
-          "0.053409, 0.058055, 0.066774, 0.082592, 0.111592, 0.166737, 0.279222, 0.526839" \
+          "0.0545567, 0.0594255, 0.0684814, 0.085205, 0.116129, 0.175638, 0.299717, 0.577057", \
+          "0.0546099, 0.0594415, 0.0685379, 0.0852344, 0.11614, 0.175681, 0.299747, 0.57713", \
+          "0.0546133, 0.0594396, 0.0685452, 0.0852473, 0.116136, 0.175731, 0.29984, 0.577155", \
+          "0.0546182, 0.0594544, 0.0685573, 0.0852497, 0.116188, 0.17571, 0.29984, 0.577057", \
+          "0.054648, 0.0594763, 0.0685657, 0.0852976, 0.116194, 0.175769, 0.299799, 0.577184", \
+          "0.0546905, 0.0595311, 0.0686211, 0.0852809, 0.116242, 0.175833, 0.299906, 0.577141", \
+          "0.053587, 0.058379, 0.067359, 0.084063, 0.115233, 0.175267, 0.299579, 0.577203", \
+          "0.05427, 0.059123, 0.068205, 0.084927, 0.115775, 0.175062, 0.298222, 0.573689" \
           );
         }
       }

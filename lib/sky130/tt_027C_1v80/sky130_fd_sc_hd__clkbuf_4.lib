@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00231155;
-      rise_capacitance : 0.00231202;
-      fall_capacitance : 0.00231108;
+      capacitance : 0.0023247;
+      rise_capacitance : 0.00232479;
+      fall_capacitance : 0.00232461;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_027C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0856439, 0.0884656, 0.0949075, 0.108768, 0.138664, 0.209006, 0.388425, 0.854778", \
-          "0.0878365, 0.090657, 0.0971007, 0.110963, 0.140862, 0.211212, 0.390638, 0.856977", \
-          "0.092865, 0.0956839, 0.102123, 0.115988, 0.145893, 0.216261, 0.395683, 0.862026", \
-          "0.104555, 0.107377, 0.113814, 0.12765, 0.157489, 0.227864, 0.407328, 0.873674", \
-          "0.131704, 0.13451, 0.140912, 0.154678, 0.184417, 0.254746, 0.434338, 0.900804", \
-          "0.179813, 0.183135, 0.190467, 0.205419, 0.236091, 0.306588, 0.486107, 0.952668", \
-          "0.240288, 0.244669, 0.254224, 0.272715, 0.306764, 0.378593, 0.558158, 1.02445", \
-          "0.301658, 0.307416, 0.320206, 0.344876, 0.387446, 0.464196, 0.643175, 1.10932" \
+          "0.0867298, 0.0895629, 0.0960259, 0.109911, 0.139772, 0.209979, 0.389191, 0.856444", \
+          "0.0889321, 0.0917652, 0.0982273, 0.112116, 0.141984, 0.212203, 0.391411, 0.858661", \
+          "0.093995, 0.0968263, 0.103286, 0.117173, 0.147049, 0.217273, 0.396491, 0.863741", \
+          "0.105791, 0.108622, 0.115081, 0.128943, 0.158756, 0.228978, 0.408238, 0.875518", \
+          "0.133276, 0.136094, 0.142519, 0.156314, 0.186022, 0.256212, 0.43559, 0.902943", \
+          "0.183121, 0.186462, 0.193817, 0.208787, 0.239417, 0.309755, 0.489069, 0.956511", \
+          "0.247887, 0.252276, 0.261873, 0.280464, 0.314541, 0.386275, 0.565611, 1.0328", \
+          "0.320008, 0.325793, 0.338567, 0.363323, 0.406004, 0.482781, 0.661575, 1.12861" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0219506, 0.0240612, 0.0293538, 0.0425625, 0.0772642, 0.172148, 0.426216, 1.09078", \
-          "0.021939, 0.0240656, 0.0293564, 0.0425834, 0.0772709, 0.172154, 0.426234, 1.09077", \
-          "0.0219623, 0.0240766, 0.0293532, 0.0425738, 0.0772781, 0.17215, 0.426235, 1.09081", \
-          "0.0219706, 0.0240711, 0.0293843, 0.0426101, 0.077299, 0.172162, 0.426241, 1.0908", \
-          "0.0221854, 0.0243005, 0.0295843, 0.0428017, 0.0774032, 0.172187, 0.426244, 1.09083", \
-          "0.0285967, 0.0305659, 0.0353616, 0.0474303, 0.0801342, 0.172946, 0.426275, 1.09079", \
-          "0.0406735, 0.0429983, 0.0481938, 0.0595891, 0.0889231, 0.176882, 0.427326, 1.09097", \
-          "0.059239, 0.062251, 0.069093, 0.082515, 0.109775, 0.187791, 0.430032, 1.0922" \
+          "0.0221029, 0.0241847, 0.0294423, 0.0425566, 0.077045, 0.171652, 0.425618, 1.09213", \
+          "0.022084, 0.0241918, 0.0294236, 0.0425519, 0.077044, 0.171649, 0.425635, 1.0921", \
+          "0.0220955, 0.0241807, 0.0294481, 0.0425557, 0.0770575, 0.171644, 0.425632, 1.09214", \
+          "0.0220928, 0.0242098, 0.0294642, 0.0425817, 0.0770748, 0.171649, 0.425632, 1.09217", \
+          "0.0222956, 0.0243836, 0.0296658, 0.0427774, 0.077159, 0.171668, 0.425628, 1.09217", \
+          "0.0287022, 0.0306123, 0.0353545, 0.0473769, 0.07986, 0.172414, 0.425686, 1.09218", \
+          "0.0407581, 0.0430287, 0.0482754, 0.0596487, 0.0887657, 0.176399, 0.426676, 1.09229", \
+          "0.059095, 0.062212, 0.068986, 0.082498, 0.10962, 0.187419, 0.429452, 1.09355" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.108138, 0.110996, 0.117425, 0.130617, 0.15649, 0.210075, 0.337105, 0.664086", \
-          "0.110751, 0.113613, 0.120043, 0.133241, 0.159129, 0.212716, 0.339733, 0.666716", \
-          "0.116835, 0.119692, 0.126118, 0.139314, 0.165211, 0.218811, 0.345837, 0.672832", \
-          "0.13109, 0.133946, 0.140365, 0.153538, 0.179385, 0.232953, 0.359996, 0.68701", \
-          "0.164297, 0.167155, 0.173552, 0.186671, 0.212472, 0.266068, 0.39313, 0.720197", \
-          "0.238305, 0.241306, 0.247974, 0.261348, 0.287325, 0.341081, 0.468193, 0.795315", \
-          "0.364751, 0.368597, 0.377165, 0.393949, 0.424128, 0.481141, 0.609289, 0.935846", \
-          "0.564153, 0.569162, 0.580362, 0.602559, 0.641494, 0.7073, 0.838974, 1.16548" \
+          "0.103288, 0.106089, 0.1124, 0.12544, 0.151231, 0.20523, 0.334428, 0.668597", \
+          "0.105869, 0.10867, 0.114984, 0.128031, 0.153832, 0.207838, 0.33703, 0.671216", \
+          "0.111857, 0.114655, 0.120962, 0.134011, 0.159821, 0.213833, 0.343027, 0.677221", \
+          "0.125866, 0.128661, 0.13496, 0.147983, 0.173747, 0.227735, 0.356964, 0.691138", \
+          "0.15844, 0.161229, 0.167502, 0.180464, 0.206181, 0.26021, 0.389454, 0.723695", \
+          "0.22957, 0.232559, 0.23921, 0.252645, 0.278689, 0.33292, 0.462215, 0.796486", \
+          "0.346542, 0.350376, 0.35893, 0.37578, 0.406112, 0.463734, 0.594144, 0.927926", \
+          "0.524998, 0.529983, 0.541113, 0.563317, 0.602426, 0.668711, 0.802451, 1.1362" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0230434, 0.0248392, 0.0289873, 0.0384334, 0.0609764, 0.119569, 0.280183, 0.710027", \
-          "0.0230485, 0.0248487, 0.0289978, 0.0384266, 0.0609782, 0.119573, 0.280222, 0.710042", \
-          "0.0230564, 0.0248453, 0.0289869, 0.0384416, 0.0609926, 0.119587, 0.280165, 0.71014", \
-          "0.0230602, 0.0248537, 0.0289957, 0.0384539, 0.0610191, 0.119593, 0.280227, 0.710136", \
-          "0.0230732, 0.0248737, 0.0290464, 0.0385545, 0.0611339, 0.119613, 0.280242, 0.710045", \
-          "0.0257454, 0.0274704, 0.0313725, 0.0403371, 0.0621689, 0.120072, 0.280343, 0.710183", \
-          "0.0374116, 0.039495, 0.0441072, 0.0533797, 0.0734548, 0.127284, 0.282643, 0.710309", \
-          "0.056635, 0.059226, 0.06517, 0.076851, 0.098045, 0.146325, 0.291372, 0.713016" \
+          "0.0221633, 0.02394, 0.0280779, 0.0376144, 0.0605489, 0.120408, 0.284534, 0.724022", \
+          "0.0221608, 0.0239344, 0.0280786, 0.0376176, 0.0605342, 0.120389, 0.284566, 0.724017", \
+          "0.0221611, 0.0239429, 0.0280797, 0.0376326, 0.0605532, 0.120407, 0.284569, 0.724068", \
+          "0.0221722, 0.0239504, 0.0281001, 0.0376454, 0.0605783, 0.120406, 0.284543, 0.724116", \
+          "0.0222004, 0.0239831, 0.0281597, 0.0377404, 0.0606884, 0.120465, 0.284566, 0.724115", \
+          "0.0255254, 0.0272569, 0.0311804, 0.0401452, 0.0620969, 0.121012, 0.284661, 0.724085", \
+          "0.0371729, 0.0392467, 0.0438949, 0.0532299, 0.0736441, 0.128471, 0.287093, 0.724217", \
+          "0.056171, 0.058773, 0.064676, 0.076435, 0.097913, 0.147091, 0.295481, 0.727094" \
           );
         }
       }

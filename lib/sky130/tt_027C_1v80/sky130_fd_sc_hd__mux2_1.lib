@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.0018017;
-      rise_capacitance : 0.00180154;
-      fall_capacitance : 0.00180186;
+      capacitance : 0.00180085;
+      rise_capacitance : 0.00180057;
+      fall_capacitance : 0.00180113;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00218732;
-      rise_capacitance : 0.00218745;
-      fall_capacitance : 0.00218718;
+      capacitance : 0.00218666;
+      rise_capacitance : 0.00218674;
+      fall_capacitance : 0.00218659;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00411526;
-      rise_capacitance : 0.00411788;
-      fall_capacitance : 0.00411263;
+      capacitance : 0.0041174;
+      rise_capacitance : 0.00411986;
+      fall_capacitance : 0.00411495;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,62 +90,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0933711, 0.0963869, 0.0992674, 0.105345, 0.111197, 0.133857, 0.177559, 0.266654, 0.455084, 0.857279", \
-          "0.0956229, 0.0986361, 0.10152, 0.107583, 0.113433, 0.136096, 0.179806, 0.268908, 0.457337, 0.859518", \
-          "0.100668, 0.103681, 0.106564, 0.112594, 0.118441, 0.141099, 0.18481, 0.273926, 0.462358, 0.864542", \
-          "0.111986, 0.115004, 0.117887, 0.12386, 0.129691, 0.152294, 0.195946, 0.285095, 0.473583, 0.875814", \
-          "0.137621, 0.140618, 0.143483, 0.149287, 0.154858, 0.177377, 0.220946, 0.310093, 0.498753, 0.901133", \
-          "0.179772, 0.182961, 0.185982, 0.192055, 0.197749, 0.220298, 0.264539, 0.353795, 0.542443, 0.944982", \
-          "0.209691, 0.213118, 0.216349, 0.22275, 0.228687, 0.251622, 0.296313, 0.386189, 0.575072, 0.977636", \
-          "0.230152, 0.233843, 0.237298, 0.24412, 0.250332, 0.273888, 0.319214, 0.409018, 0.598414, 1.00094", \
-          "0.269133, 0.274027, 0.278549, 0.287312, 0.295073, 0.322313, 0.371884, 0.462721, 0.651248, 1.05446" \
+          "0.0909715, 0.0939206, 0.0967326, 0.10254, 0.108289, 0.130601, 0.173738, 0.262112, 0.450859, 0.857229", \
+          "0.0932159, 0.096164, 0.0989744, 0.104768, 0.110516, 0.132828, 0.175978, 0.264352, 0.453104, 0.85947", \
+          "0.098233, 0.101179, 0.103992, 0.109755, 0.115504, 0.137808, 0.180952, 0.269354, 0.458103, 0.864463", \
+          "0.109505, 0.112456, 0.115269, 0.121001, 0.1267, 0.148946, 0.192042, 0.280486, 0.469297, 0.875695", \
+          "0.134966, 0.137897, 0.140692, 0.146391, 0.151762, 0.17384, 0.21687, 0.305319, 0.494292, 0.90083", \
+          "0.176141, 0.179281, 0.182245, 0.188235, 0.193843, 0.215842, 0.259601, 0.348217, 0.53721, 0.943882", \
+          "0.20491, 0.20832, 0.211507, 0.217883, 0.223755, 0.246132, 0.290411, 0.379605, 0.568863, 0.975566", \
+          "0.224153, 0.22788, 0.231324, 0.238166, 0.244356, 0.267432, 0.312359, 0.401524, 0.591239, 0.997964", \
+          "0.257797, 0.262755, 0.26734, 0.276228, 0.284079, 0.311586, 0.360578, 0.451045, 0.63993, 1.04721" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0319684, 0.0348006, 0.0376465, 0.0435753, 0.0494549, 0.0746037, 0.130044, 0.252804, 0.520088, 1.09315", \
-          "0.0319552, 0.0348332, 0.0376293, 0.0436107, 0.0495044, 0.0746256, 0.130024, 0.252817, 0.520102, 1.09315", \
-          "0.031964, 0.0348233, 0.0376386, 0.0435684, 0.0495034, 0.074649, 0.130047, 0.252824, 0.520102, 1.09311", \
-          "0.0319665, 0.0348392, 0.0376372, 0.0436044, 0.0495375, 0.0746801, 0.13007, 0.252799, 0.520095, 1.09317", \
-          "0.0323416, 0.035205, 0.0380368, 0.0439445, 0.0498465, 0.0748768, 0.130151, 0.252822, 0.520109, 1.09317", \
-          "0.0369087, 0.0395667, 0.0422761, 0.0479171, 0.0536244, 0.0780135, 0.132075, 0.253519, 0.520128, 1.09314", \
-          "0.0423122, 0.0448377, 0.0473484, 0.0527557, 0.0580526, 0.0813855, 0.134349, 0.255012, 0.52075, 1.09314", \
-          "0.0475047, 0.0500187, 0.0525447, 0.057705, 0.0627507, 0.0851027, 0.136436, 0.256015, 0.521471, 1.09354", \
-          "0.065747, 0.068852, 0.071639, 0.077517, 0.082633, 0.103123, 0.148658, 0.260662, 0.522598, 1.09529" \
+          "0.0310044, 0.033778, 0.0365105, 0.0423173, 0.0480687, 0.0726715, 0.127342, 0.249533, 0.518335, 1.09953", \
+          "0.0310551, 0.0338043, 0.0364967, 0.0423626, 0.0480804, 0.0726831, 0.127351, 0.249538, 0.518316, 1.09958", \
+          "0.0310202, 0.0338132, 0.0365064, 0.0423525, 0.0480725, 0.0726918, 0.127323, 0.249515, 0.518322, 1.09957", \
+          "0.0310508, 0.0338324, 0.0365217, 0.0423302, 0.0481013, 0.0727168, 0.127359, 0.249534, 0.518343, 1.09952", \
+          "0.0315114, 0.0342775, 0.0369578, 0.0427913, 0.0485007, 0.0730147, 0.127479, 0.249572, 0.518341, 1.09958", \
+          "0.0364721, 0.0390283, 0.0415596, 0.0470139, 0.0524506, 0.0762964, 0.129545, 0.250275, 0.518312, 1.09957", \
+          "0.0422646, 0.0447167, 0.0471075, 0.0522141, 0.0572902, 0.0799637, 0.131798, 0.251795, 0.519029, 1.09958", \
+          "0.0477423, 0.0501563, 0.0525257, 0.0574751, 0.0623629, 0.0839223, 0.134113, 0.252874, 0.519701, 1.09995", \
+          "0.066384, 0.069496, 0.072368, 0.077819, 0.08295, 0.103004, 0.147341, 0.257827, 0.520936, 1.10167" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.256333, 0.260153, 0.263705, 0.270602, 0.276788, 0.298518, 0.333415, 0.389959, 0.487081, 0.670767", \
-          "0.257892, 0.261709, 0.265271, 0.272172, 0.278349, 0.300099, 0.335007, 0.391554, 0.488678, 0.67237", \
-          "0.261381, 0.265201, 0.268753, 0.275651, 0.281838, 0.303585, 0.338497, 0.39506, 0.492192, 0.675874", \
-          "0.271144, 0.274962, 0.278508, 0.285399, 0.291586, 0.313326, 0.348231, 0.404814, 0.501933, 0.685609", \
-          "0.298318, 0.30213, 0.305671, 0.312551, 0.318727, 0.340439, 0.375306, 0.431786, 0.528894, 0.712622", \
-          "0.366859, 0.370678, 0.374216, 0.381092, 0.387275, 0.408942, 0.44378, 0.500276, 0.597323, 0.781058", \
-          "0.446985, 0.450825, 0.454329, 0.461205, 0.467367, 0.489033, 0.523847, 0.580394, 0.677562, 0.861168", \
-          "0.523482, 0.527477, 0.531215, 0.538421, 0.544837, 0.56719, 0.602508, 0.659396, 0.75674, 0.940419", \
-          "0.789823, 0.794885, 0.799656, 0.808955, 0.817018, 0.844884, 0.886946, 0.950285, 1.05292, 1.24008" \
+          "0.263288, 0.267197, 0.270838, 0.277952, 0.284338, 0.306955, 0.343592, 0.403448, 0.507788, 0.708519", \
+          "0.264845, 0.268745, 0.272377, 0.279509, 0.285898, 0.308525, 0.34517, 0.405035, 0.509379, 0.710087", \
+          "0.268321, 0.272241, 0.275861, 0.282967, 0.28937, 0.31201, 0.348651, 0.408531, 0.512879, 0.71358", \
+          "0.278117, 0.282014, 0.285637, 0.292744, 0.299143, 0.32176, 0.358408, 0.418287, 0.52265, 0.72337", \
+          "0.305424, 0.309323, 0.312939, 0.320045, 0.326426, 0.349032, 0.385621, 0.445419, 0.549751, 0.750501", \
+          "0.374414, 0.378308, 0.381931, 0.389031, 0.395424, 0.417986, 0.454556, 0.514351, 0.618616, 0.819426", \
+          "0.455178, 0.459048, 0.462662, 0.46976, 0.476132, 0.498644, 0.53521, 0.595055, 0.699427, 0.90011", \
+          "0.533221, 0.5373, 0.541095, 0.548436, 0.555033, 0.577992, 0.614935, 0.674996, 0.779523, 0.98021", \
+          "0.807754, 0.812851, 0.817614, 0.826887, 0.835163, 0.863618, 0.907008, 0.973207, 1.08265, 1.28656" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0448941, 0.0470906, 0.0491066, 0.0531548, 0.0577028, 0.0751054, 0.104433, 0.154844, 0.253494, 0.468524", \
-          "0.0448996, 0.0470875, 0.0491124, 0.0531474, 0.0577048, 0.0751051, 0.104436, 0.154857, 0.253509, 0.468694", \
-          "0.0449078, 0.0470878, 0.0491266, 0.053175, 0.0576819, 0.075092, 0.104469, 0.154827, 0.253507, 0.468691", \
-          "0.0448971, 0.0470674, 0.0491231, 0.0531656, 0.0577094, 0.0751218, 0.10446, 0.154888, 0.253466, 0.468609", \
-          "0.0448998, 0.0471, 0.0491083, 0.0532092, 0.0577053, 0.0751245, 0.104493, 0.154882, 0.25356, 0.468694", \
-          "0.0449388, 0.0471449, 0.0492058, 0.0532789, 0.05779, 0.0752418, 0.104691, 0.155062, 0.253538, 0.468635", \
-          "0.0453477, 0.0477212, 0.0500624, 0.0547304, 0.0591001, 0.0762962, 0.105496, 0.155682, 0.253937, 0.46889", \
-          "0.050938, 0.05345, 0.055795, 0.060519, 0.064884, 0.081638, 0.110049, 0.158816, 0.255664, 0.469695", \
-          "0.070711, 0.073715, 0.076463, 0.081915, 0.087096, 0.106102, 0.136889, 0.184355, 0.275305, 0.481431" \
+          "0.0454286, 0.0477012, 0.0498087, 0.0544786, 0.0592813, 0.0775768, 0.108419, 0.161987, 0.269261, 0.507029", \
+          "0.0454153, 0.0476884, 0.0498061, 0.0544735, 0.0592792, 0.0776029, 0.108387, 0.161951, 0.269259, 0.506966", \
+          "0.0453996, 0.0476878, 0.0497908, 0.0545036, 0.0592958, 0.0776021, 0.108398, 0.161981, 0.269292, 0.506951", \
+          "0.045446, 0.0476996, 0.0498158, 0.0545008, 0.0592987, 0.0776014, 0.10844, 0.161966, 0.269354, 0.507054", \
+          "0.0454499, 0.047723, 0.0498382, 0.05452, 0.0593267, 0.0776065, 0.108439, 0.162044, 0.269377, 0.507058", \
+          "0.0454585, 0.0477779, 0.0498979, 0.0546024, 0.0593924, 0.0777281, 0.108604, 0.162137, 0.269454, 0.507143", \
+          "0.0456727, 0.0482024, 0.0505886, 0.055593, 0.0603712, 0.078536, 0.109255, 0.162708, 0.269777, 0.507284", \
+          "0.051102, 0.05368, 0.056135, 0.061115, 0.065757, 0.083466, 0.113243, 0.165287, 0.27109, 0.507783", \
+          "0.070578, 0.073622, 0.076569, 0.082292, 0.087781, 0.107838, 0.139686, 0.189843, 0.289553, 0.518203" \
           );
         }
       }
@@ -157,62 +157,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0962146, 0.0992313, 0.102112, 0.108075, 0.113933, 0.136609, 0.180325, 0.269428, 0.457861, 0.860039", \
-          "0.0983977, 0.101412, 0.104295, 0.110246, 0.116098, 0.138775, 0.182505, 0.271618, 0.460043, 0.862238", \
-          "0.103325, 0.106341, 0.10922, 0.115129, 0.120976, 0.143644, 0.187372, 0.276511, 0.464946, 0.86713", \
-          "0.114463, 0.117483, 0.120365, 0.126201, 0.13204, 0.154654, 0.198334, 0.287495, 0.475991, 0.878216", \
-          "0.139977, 0.142974, 0.145842, 0.151649, 0.157133, 0.179578, 0.223155, 0.312329, 0.500992, 0.903354", \
-          "0.182343, 0.185526, 0.188548, 0.19463, 0.200336, 0.22257, 0.266914, 0.356197, 0.544868, 0.947401", \
-          "0.212414, 0.215826, 0.219042, 0.225433, 0.231364, 0.254036, 0.298644, 0.388703, 0.57765, 0.980201", \
-          "0.232987, 0.236714, 0.240155, 0.246942, 0.253139, 0.276425, 0.321536, 0.411486, 0.601143, 1.00369", \
-          "0.272562, 0.277462, 0.281987, 0.290743, 0.298469, 0.325645, 0.374416, 0.465357, 0.654022, 1.05753" \
+          "0.0938816, 0.0968284, 0.0996449, 0.105382, 0.11111, 0.13344, 0.1766, 0.264985, 0.453742, 0.860105", \
+          "0.0960601, 0.0990094, 0.10182, 0.107559, 0.113267, 0.135597, 0.17877, 0.26717, 0.455923, 0.862285", \
+          "0.100961, 0.103909, 0.106724, 0.112458, 0.118127, 0.14045, 0.183626, 0.272044, 0.460794, 0.867148", \
+          "0.112058, 0.115011, 0.117829, 0.123556, 0.12914, 0.151412, 0.194537, 0.282984, 0.471795, 0.878199", \
+          "0.137422, 0.140355, 0.143154, 0.148854, 0.15423, 0.176162, 0.219212, 0.307692, 0.496664, 0.903194", \
+          "0.178876, 0.182021, 0.184983, 0.190988, 0.196593, 0.218472, 0.262191, 0.350832, 0.539823, 0.946509", \
+          "0.207912, 0.211291, 0.214481, 0.22083, 0.226697, 0.249111, 0.29304, 0.382405, 0.571734, 0.978455", \
+          "0.227362, 0.231102, 0.234546, 0.241345, 0.247516, 0.27062, 0.315059, 0.404371, 0.594373, 1.00107", \
+          "0.262036, 0.266982, 0.271576, 0.280381, 0.288312, 0.315747, 0.363937, 0.454506, 0.643515, 1.05112" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0320475, 0.034875, 0.0377029, 0.0436515, 0.0494914, 0.0746704, 0.130036, 0.252788, 0.520112, 1.09318", \
-          "0.0320483, 0.0349118, 0.0376959, 0.0436458, 0.0495477, 0.0746676, 0.130043, 0.252806, 0.520131, 1.09318", \
-          "0.0320393, 0.0348999, 0.0376848, 0.043607, 0.0495536, 0.0746685, 0.130021, 0.252815, 0.520095, 1.09315", \
-          "0.0320312, 0.0349118, 0.037677, 0.0436568, 0.0495476, 0.0747012, 0.130038, 0.252788, 0.520125, 1.09312", \
-          "0.0324031, 0.0352471, 0.0380889, 0.0440208, 0.0499014, 0.0749462, 0.130186, 0.252812, 0.520091, 1.09312", \
-          "0.0369547, 0.0397011, 0.0423766, 0.0480682, 0.0537222, 0.0782103, 0.132254, 0.253552, 0.520158, 1.09314", \
-          "0.0423763, 0.0449129, 0.0474285, 0.0528472, 0.058177, 0.0813745, 0.134562, 0.255325, 0.520913, 1.09318", \
-          "0.0475694, 0.0501145, 0.0525054, 0.0577788, 0.0627171, 0.0850959, 0.136552, 0.256352, 0.521771, 1.09363", \
-          "0.065771, 0.068838, 0.071746, 0.077361, 0.082738, 0.103053, 0.148674, 0.260728, 0.522909, 1.09568" \
+          "0.0311371, 0.0338736, 0.0365988, 0.0424459, 0.0481365, 0.0727228, 0.127357, 0.249535, 0.518372, 1.09957", \
+          "0.031157, 0.0338939, 0.0366088, 0.0424046, 0.0481496, 0.0727141, 0.127342, 0.249537, 0.518371, 1.09959", \
+          "0.0311096, 0.033902, 0.0366228, 0.0424435, 0.0481432, 0.0727338, 0.127357, 0.249509, 0.518342, 1.0996", \
+          "0.031159, 0.0339261, 0.0366272, 0.042463, 0.0481897, 0.0727653, 0.127384, 0.249535, 0.518357, 1.09957", \
+          "0.0316109, 0.0343654, 0.0370655, 0.0428614, 0.0485419, 0.0730493, 0.127504, 0.249549, 0.518336, 1.09958", \
+          "0.0365284, 0.0390854, 0.0416588, 0.0471359, 0.0526086, 0.0764403, 0.12972, 0.250366, 0.518371, 1.09958", \
+          "0.0423834, 0.0447937, 0.0471806, 0.0522382, 0.0573896, 0.0799829, 0.132079, 0.252081, 0.519174, 1.09961", \
+          "0.0478489, 0.0501752, 0.0525958, 0.0575402, 0.0624847, 0.0840043, 0.134285, 0.253217, 0.519963, 1.09998", \
+          "0.06654, 0.069522, 0.072389, 0.077955, 0.083167, 0.102923, 0.147182, 0.258051, 0.521248, 1.10218" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.266022, 0.269856, 0.273408, 0.280313, 0.286515, 0.308275, 0.343191, 0.399754, 0.496887, 0.680629", \
-          "0.267193, 0.271005, 0.274567, 0.281485, 0.28768, 0.309456, 0.34439, 0.400953, 0.4981, 0.681855", \
-          "0.269997, 0.273835, 0.27739, 0.284296, 0.290488, 0.312266, 0.347212, 0.403779, 0.500931, 0.684672", \
-          "0.278884, 0.282708, 0.286252, 0.293145, 0.299339, 0.321085, 0.356015, 0.412594, 0.509738, 0.693493", \
-          "0.305135, 0.308954, 0.3125, 0.319401, 0.325565, 0.347294, 0.382169, 0.438655, 0.535802, 0.719583", \
-          "0.372993, 0.376813, 0.380364, 0.387246, 0.393431, 0.415122, 0.449969, 0.506484, 0.603587, 0.787337", \
-          "0.452916, 0.456746, 0.460287, 0.467174, 0.473328, 0.495009, 0.529844, 0.586402, 0.683572, 0.867278", \
-          "0.529486, 0.533498, 0.537247, 0.544484, 0.550896, 0.573237, 0.608565, 0.665442, 0.762817, 0.946518", \
-          "0.795889, 0.801028, 0.805779, 0.815027, 0.823141, 0.851028, 0.893152, 0.956593, 1.05946, 1.24705" \
+          "0.272589, 0.27649, 0.280122, 0.287241, 0.293643, 0.316268, 0.352902, 0.412747, 0.517072, 0.717855", \
+          "0.273726, 0.277644, 0.281272, 0.288394, 0.294797, 0.317444, 0.354083, 0.413936, 0.518268, 0.719056", \
+          "0.276525, 0.280443, 0.284073, 0.291187, 0.297587, 0.32023, 0.356883, 0.416741, 0.521077, 0.721867", \
+          "0.285412, 0.289321, 0.292939, 0.300042, 0.306427, 0.329067, 0.365698, 0.425573, 0.529884, 0.730683", \
+          "0.311787, 0.31568, 0.319299, 0.326397, 0.33278, 0.355374, 0.391964, 0.451735, 0.556088, 0.756873", \
+          "0.380027, 0.383909, 0.387547, 0.394639, 0.401005, 0.423585, 0.460149, 0.51993, 0.624215, 0.824981", \
+          "0.460481, 0.464371, 0.467962, 0.475043, 0.48141, 0.503976, 0.540502, 0.60033, 0.704691, 0.905421", \
+          "0.538456, 0.542525, 0.54629, 0.553705, 0.560252, 0.583237, 0.620128, 0.680217, 0.784709, 0.985464", \
+          "0.812132, 0.817346, 0.822064, 0.831366, 0.839636, 0.868153, 0.911536, 0.977816, 1.08757, 1.2919" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0449639, 0.0471539, 0.049183, 0.0531887, 0.0576592, 0.0752474, 0.105202, 0.156032, 0.25455, 0.469341", \
-          "0.0449636, 0.0471448, 0.0491793, 0.0531796, 0.0576632, 0.0752487, 0.105186, 0.156074, 0.254592, 0.469324", \
-          "0.0449681, 0.047131, 0.0491982, 0.0532136, 0.0576527, 0.0752387, 0.105175, 0.156078, 0.254566, 0.469387", \
-          "0.0449628, 0.047175, 0.0491904, 0.0532095, 0.0576774, 0.0752637, 0.105199, 0.156085, 0.254624, 0.469267", \
-          "0.0449668, 0.0471718, 0.0492181, 0.0532248, 0.0576821, 0.0752885, 0.105262, 0.156132, 0.254639, 0.469281", \
-          "0.0450242, 0.0472223, 0.0492072, 0.0532741, 0.057816, 0.0754271, 0.105439, 0.156256, 0.254719, 0.469432", \
-          "0.0452793, 0.0476829, 0.0499963, 0.0545759, 0.0590328, 0.0763705, 0.1062, 0.156915, 0.255062, 0.469551", \
-          "0.050994, 0.053471, 0.055818, 0.060432, 0.064906, 0.08187, 0.110846, 0.160103, 0.256715, 0.470218", \
-          "0.07072, 0.073719, 0.076452, 0.081884, 0.086976, 0.106283, 0.137865, 0.186219, 0.277381, 0.483125" \
+          "0.0454352, 0.0477034, 0.0498157, 0.0543541, 0.0591432, 0.0776899, 0.10911, 0.163112, 0.270298, 0.507526", \
+          "0.045436, 0.0476751, 0.0498213, 0.0543495, 0.0591406, 0.0776928, 0.1091, 0.163137, 0.270289, 0.507537", \
+          "0.0454062, 0.0476712, 0.0497955, 0.0543636, 0.0591761, 0.0776902, 0.109104, 0.163103, 0.270283, 0.507592", \
+          "0.0454209, 0.0477092, 0.0498301, 0.05437, 0.0591757, 0.0777059, 0.109146, 0.163096, 0.270239, 0.507653", \
+          "0.0454485, 0.047717, 0.0498559, 0.0544044, 0.0591964, 0.0777212, 0.109198, 0.163213, 0.270348, 0.507569", \
+          "0.0455061, 0.0477799, 0.0498578, 0.0544747, 0.059236, 0.0778545, 0.109364, 0.163311, 0.270428, 0.507693", \
+          "0.0456467, 0.0480187, 0.0504469, 0.0554797, 0.0602254, 0.078573, 0.109964, 0.163852, 0.270716, 0.507717", \
+          "0.051085, 0.053651, 0.056074, 0.061062, 0.065696, 0.083649, 0.114081, 0.166523, 0.272175, 0.508437", \
+          "0.070564, 0.073656, 0.07653, 0.082209, 0.087692, 0.107938, 0.140719, 0.19175, 0.291398, 0.519789" \
           );
         }
       }
@@ -224,62 +224,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.102075, 0.105093, 0.107977, 0.113813, 0.119335, 0.141088, 0.18413, 0.273158, 0.46173, 0.864068", \
-          "0.104314, 0.107335, 0.110214, 0.116056, 0.121574, 0.143333, 0.186381, 0.275412, 0.463998, 0.866333", \
-          "0.108942, 0.111963, 0.114841, 0.120681, 0.126201, 0.147957, 0.191007, 0.280056, 0.468632, 0.87096", \
-          "0.118431, 0.121446, 0.124332, 0.130171, 0.135689, 0.157428, 0.200438, 0.289499, 0.478122, 0.880472", \
-          "0.139069, 0.14208, 0.144956, 0.150777, 0.156281, 0.177955, 0.220892, 0.309951, 0.498669, 0.901112", \
-          "0.175635, 0.178832, 0.181868, 0.187976, 0.193697, 0.215962, 0.259434, 0.348582, 0.537392, 0.939993", \
-          "0.204461, 0.207864, 0.211057, 0.217452, 0.2234, 0.246199, 0.289921, 0.379554, 0.568638, 0.971332", \
-          "0.225246, 0.228853, 0.232231, 0.238951, 0.245135, 0.268537, 0.312596, 0.402157, 0.591754, 0.994452", \
-          "0.269677, 0.274304, 0.278581, 0.286844, 0.294281, 0.32093, 0.36733, 0.457258, 0.646238, 1.04978" \
+          "0.0997538, 0.102707, 0.105519, 0.111253, 0.116666, 0.138047, 0.180493, 0.268788, 0.457682, 0.864192", \
+          "0.101993, 0.104944, 0.107757, 0.113495, 0.118905, 0.140281, 0.182738, 0.271039, 0.459939, 0.866431", \
+          "0.106613, 0.109564, 0.112377, 0.11811, 0.123518, 0.1449, 0.187355, 0.27567, 0.464577, 0.87108", \
+          "0.116093, 0.119046, 0.121861, 0.127596, 0.133003, 0.154368, 0.196794, 0.285116, 0.47404, 0.880568", \
+          "0.136681, 0.139628, 0.142434, 0.148157, 0.153554, 0.174844, 0.217209, 0.30554, 0.494584, 0.901193", \
+          "0.172827, 0.175965, 0.178941, 0.184962, 0.190599, 0.212515, 0.255446, 0.343915, 0.533042, 0.939807", \
+          "0.201112, 0.20446, 0.207622, 0.213954, 0.219824, 0.24234, 0.285548, 0.374493, 0.563916, 0.970746", \
+          "0.221294, 0.224895, 0.228239, 0.234919, 0.241048, 0.264225, 0.307837, 0.396714, 0.58662, 0.993482", \
+          "0.262931, 0.267552, 0.271878, 0.280234, 0.287715, 0.314463, 0.360682, 0.449985, 0.639338, 1.04699" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0294165, 0.0322675, 0.0351451, 0.0410799, 0.047073, 0.0725419, 0.12884, 0.252621, 0.520101, 1.09312", \
-          "0.0294127, 0.0323051, 0.0351013, 0.0411379, 0.0470533, 0.0725788, 0.128816, 0.252626, 0.520131, 1.09318", \
-          "0.0294025, 0.0323063, 0.0350982, 0.0410888, 0.0470856, 0.0725866, 0.12883, 0.252633, 0.520129, 1.09318", \
-          "0.0294249, 0.0323036, 0.0351407, 0.0411389, 0.0470794, 0.072553, 0.128856, 0.252638, 0.5201, 1.09314", \
-          "0.029564, 0.0324353, 0.035249, 0.0412425, 0.0472261, 0.0726607, 0.128855, 0.252635, 0.520152, 1.09313", \
-          "0.0320948, 0.034971, 0.0377911, 0.0437202, 0.0495802, 0.0748428, 0.130325, 0.253165, 0.52014, 1.09322", \
-          "0.0349145, 0.0377296, 0.0404875, 0.0463047, 0.0520732, 0.0767926, 0.13171, 0.254265, 0.52082, 1.09327", \
-          "0.0379468, 0.0407062, 0.043421, 0.0491075, 0.0547467, 0.0788722, 0.132895, 0.254926, 0.521462, 1.09363", \
-          "0.050893, 0.053764, 0.056578, 0.062219, 0.067529, 0.08964, 0.139688, 0.257364, 0.522346, 1.0952" \
+          "0.0284916, 0.0312886, 0.0340016, 0.0398185, 0.0456368, 0.0705497, 0.126092, 0.249317, 0.518373, 1.0996", \
+          "0.0284891, 0.0312586, 0.0340115, 0.0398622, 0.045579, 0.0705711, 0.126081, 0.24931, 0.518365, 1.09957", \
+          "0.0285056, 0.0312862, 0.0340158, 0.0398732, 0.0456199, 0.0705543, 0.126103, 0.249328, 0.518343, 1.09959", \
+          "0.0285001, 0.0312836, 0.0340331, 0.0398623, 0.0456249, 0.0705571, 0.1261, 0.249331, 0.518332, 1.09956", \
+          "0.0286261, 0.0314401, 0.0341777, 0.0400109, 0.0457994, 0.0706602, 0.126147, 0.249323, 0.518377, 1.09962", \
+          "0.0312936, 0.0340531, 0.0367464, 0.0425313, 0.0483028, 0.0728547, 0.127582, 0.249865, 0.518416, 1.09964", \
+          "0.0342719, 0.0369801, 0.0396402, 0.0452984, 0.0508816, 0.0750139, 0.129029, 0.250993, 0.519039, 1.09962", \
+          "0.0374419, 0.0400851, 0.0427207, 0.0482364, 0.0536728, 0.0771586, 0.1303, 0.251591, 0.519665, 1.10003", \
+          "0.05063, 0.053515, 0.056299, 0.061912, 0.067145, 0.088802, 0.137853, 0.254325, 0.520579, 1.10166" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.283765, 0.287577, 0.291128, 0.298019, 0.304201, 0.325927, 0.360825, 0.417374, 0.514472, 0.69817", \
-          "0.284761, 0.288574, 0.292139, 0.299039, 0.30522, 0.326971, 0.361872, 0.41842, 0.515529, 0.699218", \
-          "0.288568, 0.292398, 0.295936, 0.302847, 0.309023, 0.330786, 0.365702, 0.422269, 0.519387, 0.703094", \
-          "0.298904, 0.302716, 0.306266, 0.313166, 0.31935, 0.341096, 0.376031, 0.432601, 0.529703, 0.713411", \
-          "0.323807, 0.327623, 0.33117, 0.338049, 0.344217, 0.365934, 0.400802, 0.457332, 0.554462, 0.738204", \
-          "0.382324, 0.38614, 0.389686, 0.396585, 0.402729, 0.424449, 0.459288, 0.515807, 0.61293, 0.796686", \
-          "0.44924, 0.453039, 0.456582, 0.463468, 0.469646, 0.491348, 0.526219, 0.582798, 0.679989, 0.863745", \
-          "0.510634, 0.514655, 0.518393, 0.525682, 0.532096, 0.554732, 0.59043, 0.647595, 0.745144, 0.929007", \
-          "0.74038, 0.745099, 0.749425, 0.757884, 0.765267, 0.79125, 0.831503, 0.894322, 0.997544, 1.18563" \
+          "0.290867, 0.294761, 0.298395, 0.30551, 0.311891, 0.334508, 0.371146, 0.431002, 0.535321, 0.736065", \
+          "0.291846, 0.295748, 0.299368, 0.3065, 0.312884, 0.335518, 0.372167, 0.432025, 0.536356, 0.7371", \
+          "0.295618, 0.299523, 0.303152, 0.31027, 0.31666, 0.339316, 0.375972, 0.435845, 0.540185, 0.740925", \
+          "0.305941, 0.309838, 0.31348, 0.320586, 0.326975, 0.349604, 0.386264, 0.446148, 0.550478, 0.751246", \
+          "0.330837, 0.334744, 0.338362, 0.345463, 0.351849, 0.374445, 0.411062, 0.470894, 0.575249, 0.776011", \
+          "0.38943, 0.393329, 0.396973, 0.404058, 0.410427, 0.433012, 0.469617, 0.529422, 0.633763, 0.834575", \
+          "0.456508, 0.460435, 0.464025, 0.471132, 0.477502, 0.500087, 0.536668, 0.596551, 0.700957, 0.901766", \
+          "0.518767, 0.522836, 0.526628, 0.534087, 0.54072, 0.564112, 0.601407, 0.661775, 0.766456, 0.967326", \
+          "0.751679, 0.756462, 0.760814, 0.76931, 0.777013, 0.803667, 0.845583, 0.911488, 1.02171, 1.22659" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.044884, 0.04708, 0.0491045, 0.0531133, 0.0567917, 0.0705888, 0.095739, 0.143903, 0.243075, 0.461848", \
-          "0.0449049, 0.0470841, 0.049112, 0.0531107, 0.0568124, 0.0705796, 0.09575, 0.143911, 0.24311, 0.461832", \
-          "0.0448965, 0.0470707, 0.0490891, 0.0531199, 0.0568138, 0.0706034, 0.095716, 0.14394, 0.243073, 0.461805", \
-          "0.044896, 0.0470646, 0.0491199, 0.0531371, 0.0568145, 0.0705993, 0.095759, 0.143952, 0.24304, 0.461786", \
-          "0.0449072, 0.0471017, 0.0491379, 0.0531624, 0.0568438, 0.0706003, 0.0957883, 0.143998, 0.243117, 0.461881", \
-          "0.044979, 0.047161, 0.0492032, 0.0532095, 0.0569167, 0.0706592, 0.0959028, 0.144078, 0.243245, 0.461915", \
-          "0.0454362, 0.0475489, 0.0495943, 0.0536513, 0.0572883, 0.0710499, 0.0961977, 0.144299, 0.243381, 0.462032", \
-          "0.048972, 0.051189, 0.053218, 0.057299, 0.060915, 0.074457, 0.098913, 0.146001, 0.244339, 0.4624", \
-          "0.060576, 0.063009, 0.065302, 0.069712, 0.073699, 0.08813, 0.113479, 0.160787, 0.257236, 0.471164" \
+          "0.0454326, 0.0476928, 0.0498134, 0.0540004, 0.0579097, 0.0724395, 0.099186, 0.150849, 0.258988, 0.500782", \
+          "0.0454236, 0.04767, 0.0498055, 0.053999, 0.0578981, 0.0724557, 0.0991409, 0.150808, 0.259001, 0.500786", \
+          "0.0454468, 0.0476962, 0.0498259, 0.0539982, 0.0578932, 0.0724727, 0.0991747, 0.150832, 0.259019, 0.500681", \
+          "0.0454443, 0.0477142, 0.0498073, 0.0540198, 0.0578944, 0.0724737, 0.0992122, 0.150888, 0.25907, 0.500785", \
+          "0.0454663, 0.0477058, 0.0498056, 0.05403, 0.0579204, 0.0725041, 0.0992414, 0.150859, 0.259074, 0.500725", \
+          "0.0454893, 0.0477771, 0.0498922, 0.0541129, 0.0579931, 0.072594, 0.0993625, 0.151008, 0.259099, 0.50074", \
+          "0.0457987, 0.0480726, 0.0501544, 0.0544356, 0.0582739, 0.0728239, 0.0995492, 0.151191, 0.259187, 0.500936", \
+          "0.049112, 0.051444, 0.053627, 0.057838, 0.06168, 0.075915, 0.10193, 0.152645, 0.259958, 0.501215", \
+          "0.06039, 0.062896, 0.06526, 0.069946, 0.074128, 0.089344, 0.116274, 0.167148, 0.27237, 0.509276" \
           );
         }
       }
@@ -291,62 +291,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_027C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.173778, 0.176805, 0.1797, 0.185551, 0.191081, 0.212828, 0.255795, 0.344749, 0.533363, 0.935814", \
-          "0.175125, 0.178157, 0.18105, 0.1869, 0.192428, 0.214176, 0.257145, 0.346107, 0.534727, 0.93719", \
-          "0.180051, 0.183083, 0.185979, 0.191832, 0.19736, 0.219116, 0.262081, 0.35104, 0.539646, 0.942114", \
-          "0.194097, 0.197123, 0.200019, 0.205872, 0.2114, 0.233154, 0.276124, 0.365086, 0.553704, 0.956155", \
-          "0.228417, 0.231448, 0.234342, 0.240197, 0.245732, 0.26748, 0.310431, 0.399417, 0.588026, 0.990471", \
-          "0.299292, 0.302331, 0.305225, 0.311102, 0.31664, 0.338399, 0.381363, 0.470321, 0.658965, 1.0614", \
-          "0.363067, 0.366107, 0.369005, 0.374869, 0.380404, 0.402079, 0.445003, 0.533971, 0.722591, 1.12506", \
-          "0.41736, 0.420406, 0.423322, 0.429204, 0.434754, 0.456515, 0.499358, 0.588123, 0.776726, 1.17923", \
-          "0.610105, 0.613219, 0.616184, 0.622165, 0.627773, 0.649724, 0.692744, 0.78167, 0.970081, 1.3722" \
+          "0.168368, 0.17133, 0.174154, 0.179903, 0.18532, 0.206687, 0.249057, 0.337281, 0.526223, 0.932838", \
+          "0.169784, 0.17274, 0.175565, 0.181318, 0.186735, 0.208102, 0.250478, 0.338697, 0.527658, 0.93429", \
+          "0.174726, 0.177679, 0.180504, 0.186258, 0.191672, 0.213036, 0.255423, 0.343659, 0.5326, 0.93923", \
+          "0.188638, 0.191601, 0.194427, 0.200172, 0.205587, 0.226962, 0.269352, 0.357584, 0.546524, 0.953162", \
+          "0.222533, 0.225499, 0.228323, 0.234077, 0.239492, 0.260869, 0.303238, 0.391478, 0.580425, 0.987032", \
+          "0.291009, 0.293976, 0.296807, 0.302578, 0.30801, 0.329398, 0.371774, 0.46002, 0.648982, 1.05558", \
+          "0.35169, 0.354659, 0.35749, 0.363254, 0.368679, 0.390006, 0.432289, 0.520537, 0.709477, 1.1161", \
+          "0.402847, 0.405835, 0.408675, 0.414463, 0.419899, 0.441293, 0.483572, 0.571593, 0.760517, 1.16719", \
+          "0.581972, 0.585022, 0.587924, 0.593801, 0.599323, 0.620911, 0.663364, 0.7516, 0.940369, 1.34661" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0296694, 0.0325305, 0.0353968, 0.0413757, 0.0473047, 0.0727171, 0.128919, 0.252627, 0.52008, 1.09305", \
-          "0.0296723, 0.0325502, 0.0353495, 0.0413566, 0.0472912, 0.0727367, 0.128921, 0.252633, 0.520079, 1.09311", \
-          "0.0296867, 0.0325544, 0.0353565, 0.0413512, 0.0473102, 0.0727337, 0.128927, 0.252623, 0.520093, 1.09314", \
-          "0.0296849, 0.0325407, 0.0353889, 0.0413564, 0.0473365, 0.072766, 0.128931, 0.252612, 0.52009, 1.09315", \
-          "0.0296553, 0.0325605, 0.0353709, 0.0413322, 0.0473298, 0.0727611, 0.128947, 0.252637, 0.52011, 1.09316", \
-          "0.0297524, 0.0326152, 0.0354393, 0.0414622, 0.0474314, 0.0729128, 0.128964, 0.25265, 0.520098, 1.09313", \
-          "0.0298148, 0.0327056, 0.0355327, 0.0415047, 0.0473894, 0.0728866, 0.128972, 0.252682, 0.520136, 1.09318", \
-          "0.0300616, 0.032896, 0.0357539, 0.0416954, 0.0475874, 0.0730126, 0.128867, 0.252476, 0.520067, 1.09323", \
-          "0.031001, 0.03386, 0.036679, 0.042627, 0.048489, 0.073789, 0.129553, 0.252661, 0.51955, 1.0927" \
+          "0.02872, 0.0314838, 0.0342719, 0.0400976, 0.0458134, 0.0707253, 0.12617, 0.249312, 0.518312, 1.0995", \
+          "0.0287456, 0.0315281, 0.0342714, 0.0401044, 0.0458716, 0.0706974, 0.126176, 0.249328, 0.518335, 1.09951", \
+          "0.0287283, 0.0315215, 0.0342736, 0.0400615, 0.045872, 0.070748, 0.126162, 0.249314, 0.518313, 1.09952", \
+          "0.0287241, 0.0315194, 0.0342592, 0.0400641, 0.0458195, 0.0707439, 0.12617, 0.249299, 0.518338, 1.09956", \
+          "0.0287285, 0.0315237, 0.0342655, 0.0400881, 0.0458548, 0.0707893, 0.126194, 0.249313, 0.518342, 1.09957", \
+          "0.0288002, 0.03162, 0.0343687, 0.040185, 0.0459607, 0.0709105, 0.126267, 0.249324, 0.518327, 1.09959", \
+          "0.0289298, 0.0316856, 0.0344382, 0.0402366, 0.0459883, 0.0708077, 0.126202, 0.24938, 0.518383, 1.0996", \
+          "0.0291401, 0.0319002, 0.0346096, 0.0404616, 0.0461968, 0.0710729, 0.126084, 0.249075, 0.518254, 1.09965", \
+          "0.030122, 0.032874, 0.035613, 0.04141, 0.047124, 0.071837, 0.127037, 0.249465, 0.517949, 1.09911" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.275454, 0.279272, 0.282811, 0.289695, 0.29586, 0.317525, 0.352346, 0.408821, 0.505893, 0.689575", \
-          "0.278731, 0.282537, 0.286095, 0.292985, 0.299145, 0.320843, 0.355679, 0.41217, 0.509271, 0.692984", \
-          "0.284819, 0.288647, 0.292189, 0.299091, 0.305267, 0.326988, 0.361857, 0.418359, 0.51549, 0.699216", \
-          "0.296157, 0.299979, 0.303531, 0.310428, 0.316619, 0.338362, 0.373255, 0.429784, 0.52692, 0.710689", \
-          "0.313011, 0.316834, 0.320384, 0.327277, 0.333458, 0.355204, 0.390102, 0.446652, 0.543804, 0.727549", \
-          "0.333115, 0.336951, 0.340489, 0.347402, 0.353569, 0.375315, 0.410223, 0.466776, 0.563949, 0.747688", \
-          "0.346971, 0.350754, 0.354213, 0.36101, 0.36706, 0.388456, 0.422866, 0.47907, 0.576036, 0.759754", \
-          "0.355311, 0.359081, 0.362575, 0.369419, 0.375499, 0.396993, 0.431507, 0.487391, 0.583497, 0.766698", \
-          "0.354188, 0.357953, 0.361463, 0.368324, 0.374478, 0.39617, 0.430907, 0.487149, 0.583871, 0.766565" \
+          "0.282407, 0.286292, 0.289905, 0.297003, 0.303364, 0.325912, 0.362442, 0.422198, 0.526467, 0.727179", \
+          "0.285675, 0.289573, 0.293196, 0.300296, 0.306667, 0.329229, 0.365785, 0.425558, 0.529858, 0.730613", \
+          "0.291825, 0.295738, 0.299358, 0.306475, 0.312845, 0.335447, 0.372026, 0.431809, 0.536131, 0.736912", \
+          "0.303351, 0.307254, 0.310881, 0.317991, 0.324373, 0.346991, 0.383604, 0.443416, 0.547735, 0.748534", \
+          "0.320952, 0.324853, 0.328483, 0.335587, 0.341968, 0.364576, 0.401202, 0.461029, 0.565371, 0.76615", \
+          "0.342793, 0.346696, 0.350323, 0.357436, 0.363827, 0.386426, 0.423046, 0.482891, 0.587255, 0.78802", \
+          "0.358393, 0.362192, 0.365781, 0.372743, 0.379006, 0.401255, 0.437459, 0.497044, 0.601259, 0.801995", \
+          "0.368825, 0.372695, 0.376267, 0.383288, 0.389574, 0.411917, 0.448115, 0.50724, 0.610571, 0.810941", \
+          "0.377384, 0.381243, 0.384884, 0.391955, 0.398289, 0.42078, 0.457221, 0.51677, 0.620617, 0.820272" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0449287, 0.0471138, 0.0491312, 0.0531413, 0.0568184, 0.0706008, 0.0957387, 0.143865, 0.242982, 0.461633", \
-          "0.0449548, 0.0471406, 0.0491656, 0.0531653, 0.0568612, 0.0706427, 0.0957982, 0.143902, 0.243064, 0.461788", \
-          "0.0449508, 0.0471273, 0.0491647, 0.053196, 0.056855, 0.0706443, 0.0957845, 0.143985, 0.243089, 0.46184", \
-          "0.0449719, 0.0471662, 0.0491941, 0.0532122, 0.0568669, 0.0706767, 0.0958392, 0.14398, 0.243075, 0.461886", \
-          "0.0449831, 0.0471769, 0.0492208, 0.0532321, 0.0569191, 0.070702, 0.0958283, 0.144025, 0.243164, 0.461892", \
-          "0.0449967, 0.0471844, 0.0492434, 0.053241, 0.0569263, 0.0706962, 0.095854, 0.144011, 0.243225, 0.461914", \
-          "0.0440629, 0.0462128, 0.0481753, 0.0521887, 0.0558417, 0.0694574, 0.0947746, 0.143326, 0.242896, 0.461796", \
-          "0.0443449, 0.046516, 0.0485613, 0.0524746, 0.0562286, 0.0698459, 0.0947938, 0.14246, 0.241439, 0.460793", \
-          "0.044745, 0.046956, 0.049006, 0.053039, 0.056736, 0.070462, 0.095656, 0.143654, 0.242414, 0.45984" \
+          "0.0453883, 0.0476385, 0.049774, 0.0539889, 0.057864, 0.0723789, 0.0991224, 0.150749, 0.258773, 0.500565", \
+          "0.0454008, 0.0476739, 0.0498062, 0.0540175, 0.0578695, 0.0724318, 0.0991349, 0.15079, 0.258885, 0.500668", \
+          "0.0454002, 0.0476708, 0.0498024, 0.0540261, 0.0579048, 0.0724387, 0.0991628, 0.150779, 0.258946, 0.500722", \
+          "0.0454475, 0.0476973, 0.0498123, 0.0540519, 0.0579186, 0.0724631, 0.0991918, 0.150791, 0.258904, 0.500613", \
+          "0.0454699, 0.0477313, 0.0498183, 0.0540242, 0.0579171, 0.0724731, 0.0992182, 0.150833, 0.25897, 0.500753", \
+          "0.0455117, 0.0477628, 0.049887, 0.0540808, 0.0578954, 0.0725234, 0.0992046, 0.150924, 0.258958, 0.500829", \
+          "0.0444817, 0.0467443, 0.0488482, 0.0530278, 0.0568059, 0.0713154, 0.0982711, 0.150439, 0.25882, 0.500595", \
+          "0.0447531, 0.0470193, 0.0491512, 0.0533569, 0.0572037, 0.0715729, 0.0981073, 0.149199, 0.257486, 0.5001", \
+          "0.045185, 0.047499, 0.049582, 0.053818, 0.057707, 0.07233, 0.098968, 0.150408, 0.258017, 0.498576" \
           );
         }
       }

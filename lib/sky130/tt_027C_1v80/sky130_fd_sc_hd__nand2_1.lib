@@ -31,8 +31,8 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_027C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__nand2_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -55,17 +55,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_027C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00248527;
-      rise_capacitance : 0.00248552;
-      fall_capacitance : 0.00248501;
+      capacitance : 0.00250209;
+      rise_capacitance : 0.00250253;
+      fall_capacitance : 0.00250166;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00241429;
-      rise_capacitance : 0.00242933;
-      fall_capacitance : 0.00239924;
+      capacitance : 0.00242898;
+      rise_capacitance : 0.00244401;
+      fall_capacitance : 0.00241396;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -81,67 +81,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_027C_1v80") {
         when : "B";
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0271745, 0.0294926, 0.0317687, 0.0365384, 0.0412212, 0.0510873, 0.0608396, 0.0815636, 0.102183, 0.146197, 0.190152, 0.284166, 0.37807, 0.780022", \
-          "0.029166, 0.0315262, 0.0338456, 0.0387188, 0.0434924, 0.053512, 0.0633695, 0.0842368, 0.104946, 0.149062, 0.193071, 0.287135, 0.381072, 0.783064", \
-          "0.0347388, 0.0370581, 0.0393597, 0.044228, 0.0490303, 0.0591556, 0.069121, 0.0901781, 0.111018, 0.155303, 0.199412, 0.293592, 0.38758, 0.789663", \
-          "0.0490966, 0.0513031, 0.0535086, 0.0582276, 0.0629354, 0.072967, 0.0829206, 0.104052, 0.124997, 0.169492, 0.21374, 0.308105, 0.402207, 0.804476", \
-          "0.075216, 0.0787863, 0.0821373, 0.0887311, 0.09471, 0.106061, 0.115975, 0.136873, 0.157735, 0.202238, 0.246582, 0.341147, 0.43538, 0.83794", \
-          "0.117201, 0.122878, 0.128201, 0.138644, 0.148069, 0.165825, 0.181255, 0.209398, 0.233298, 0.277997, 0.32214, 0.416592, 0.510859, 0.913693", \
-          "0.15403, 0.161472, 0.168468, 0.182219, 0.194665, 0.218115, 0.238473, 0.275467, 0.306659, 0.362214, 0.408695, 0.502782, 0.596871, 0.999548", \
-          "0.185816, 0.19464, 0.202961, 0.219376, 0.234277, 0.262455, 0.286962, 0.331503, 0.369016, 0.435528, 0.490778, 0.589477, 0.683349, 1.08568", \
-          "0.248692, 0.259905, 0.270506, 0.291535, 0.310762, 0.347391, 0.379479, 0.438125, 0.48763, 0.575295, 0.647725, 0.774582, 0.879206, 1.28097", \
-          "0.305081, 0.318104, 0.330459, 0.35504, 0.377597, 0.420797, 0.458897, 0.52894, 0.588355, 0.693865, 0.781057, 0.933231, 1.058, 1.47712" \
+          "0.0250053, 0.0271657, 0.0292886, 0.0337974, 0.0382257, 0.0476831, 0.0570419, 0.0772162, 0.0973126, 0.140813, 0.184191, 0.278315, 0.372489, 0.780985", \
+          "0.0270279, 0.0292273, 0.0313884, 0.0359956, 0.0405049, 0.0501011, 0.0595541, 0.0798575, 0.100026, 0.143614, 0.187033, 0.28121, 0.375402, 0.78393", \
+          "0.0325275, 0.0346923, 0.0368395, 0.0414472, 0.0459899, 0.0556831, 0.065233, 0.085707, 0.105992, 0.149723, 0.193231, 0.287501, 0.38174, 0.790343", \
+          "0.0463072, 0.0485845, 0.0506411, 0.055106, 0.0595638, 0.0691787, 0.0787305, 0.0992783, 0.119662, 0.16358, 0.207216, 0.301638, 0.395959, 0.804714", \
+          "0.0694458, 0.0730534, 0.0764327, 0.0831453, 0.089206, 0.10079, 0.110838, 0.131183, 0.151505, 0.195446, 0.239164, 0.333768, 0.428209, 0.837211", \
+          "0.10493, 0.110678, 0.116057, 0.126739, 0.136351, 0.154601, 0.170383, 0.199375, 0.223844, 0.268936, 0.312486, 0.406994, 0.501471, 0.910693", \
+          "0.159559, 0.1684, 0.176749, 0.19344, 0.208578, 0.237521, 0.262642, 0.308706, 0.347309, 0.416251, 0.473058, 0.57455, 0.668678, 1.07744", \
+          "0.207398, 0.218554, 0.229109, 0.250363, 0.269771, 0.307211, 0.339989, 0.400578, 0.451566, 0.542608, 0.617294, 0.749112, 0.857294, 1.26671", \
+          "0.24913, 0.262036, 0.274304, 0.299034, 0.321694, 0.365685, 0.40445, 0.476627, 0.537763, 0.647371, 0.737369, 0.895788, 1.02507, 1.4567" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0239043, 0.0268844, 0.0298669, 0.0362536, 0.0426376, 0.0563056, 0.0699719, 0.0992261, 0.128467, 0.191057, 0.253639, 0.387604, 0.521471, 1.09452", \
-          "0.023904, 0.0268872, 0.0298681, 0.0362539, 0.0426395, 0.0563106, 0.0699686, 0.0992265, 0.128466, 0.191055, 0.253639, 0.38761, 0.521448, 1.09458", \
-          "0.0239072, 0.0268873, 0.0298693, 0.0362586, 0.0426443, 0.056312, 0.069972, 0.0992206, 0.128471, 0.191058, 0.253627, 0.387611, 0.521451, 1.09459", \
-          "0.0270447, 0.0294228, 0.0318898, 0.0374364, 0.0432347, 0.0563171, 0.0699734, 0.0992313, 0.128469, 0.191062, 0.253648, 0.387608, 0.521467, 1.09453", \
-          "0.0419364, 0.0443295, 0.046604, 0.0508404, 0.0549998, 0.0649753, 0.0759564, 0.101627, 0.129079, 0.191055, 0.25365, 0.387613, 0.521474, 1.09457", \
-          "0.0682454, 0.071789, 0.0750835, 0.0815995, 0.0875202, 0.0989028, 0.109081, 0.128614, 0.149924, 0.201487, 0.25793, 0.38764, 0.521495, 1.09459", \
-          "0.0918095, 0.0965324, 0.100936, 0.109524, 0.117254, 0.131831, 0.14455, 0.168159, 0.188867, 0.231703, 0.280502, 0.397213, 0.523437, 1.09462", \
-          "0.111644, 0.117391, 0.122798, 0.133302, 0.142741, 0.160333, 0.175523, 0.20321, 0.227032, 0.270995, 0.31377, 0.419299, 0.536595, 1.09458", \
-          "0.149361, 0.156938, 0.164119, 0.178172, 0.190886, 0.214589, 0.234955, 0.271568, 0.302214, 0.357069, 0.403789, 0.494142, 0.594386, 1.10306", \
-          "0.181969, 0.190918, 0.199389, 0.216246, 0.231507, 0.260317, 0.285213, 0.329878, 0.367045, 0.432393, 0.486908, 0.585395, 0.674594, 1.13862" \
+          "0.0220459, 0.0248504, 0.0276587, 0.0337525, 0.0398489, 0.0530589, 0.0662752, 0.0949638, 0.123664, 0.185938, 0.248107, 0.383103, 0.518203, 1.10431", \
+          "0.0220466, 0.0248503, 0.0276608, 0.0337533, 0.0398492, 0.0530639, 0.0662776, 0.0949686, 0.123667, 0.185925, 0.24811, 0.383101, 0.518206, 1.10434", \
+          "0.0220441, 0.0248514, 0.0276576, 0.0337529, 0.0398489, 0.0530636, 0.0662754, 0.0949602, 0.12367, 0.185934, 0.248114, 0.383104, 0.518199, 1.10432", \
+          "0.0261462, 0.0282683, 0.0304972, 0.0355862, 0.0409632, 0.0532659, 0.0662823, 0.0949707, 0.12367, 0.185936, 0.24812, 0.383095, 0.518196, 1.1043", \
+          "0.0414483, 0.0438184, 0.0460708, 0.0506487, 0.0544891, 0.0636485, 0.073884, 0.0983857, 0.124854, 0.185949, 0.24812, 0.383096, 0.518203, 1.10433", \
+          "0.0676117, 0.0712029, 0.0745585, 0.0812084, 0.0872405, 0.0988292, 0.109115, 0.128666, 0.148834, 0.198859, 0.253985, 0.383282, 0.518206, 1.10437", \
+          "0.110025, 0.115926, 0.121449, 0.132363, 0.142074, 0.160358, 0.175991, 0.204681, 0.22905, 0.274329, 0.315977, 0.419998, 0.536751, 1.10434", \
+          "0.146927, 0.154634, 0.161878, 0.176362, 0.189441, 0.21411, 0.235277, 0.273441, 0.30517, 0.362039, 0.409977, 0.501382, 0.600454, 1.1153", \
+          "0.178977, 0.18798, 0.196515, 0.213714, 0.22937, 0.259222, 0.285013, 0.331788, 0.370399, 0.43859, 0.494807, 0.596803, 0.686974, 1.15514" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0211264, 0.0227378, 0.0243323, 0.0277109, 0.0310585, 0.0381691, 0.0452389, 0.0603198, 0.0753625, 0.107518, 0.139655, 0.208414, 0.277107, 0.571199", \
-          "0.0227951, 0.0244456, 0.026073, 0.0295116, 0.0329051, 0.0400844, 0.047197, 0.0623332, 0.0774041, 0.109594, 0.141749, 0.210526, 0.279235, 0.573339", \
-          "0.027135, 0.0288016, 0.0304548, 0.0339431, 0.0373821, 0.0446418, 0.0518135, 0.067042, 0.0821758, 0.114422, 0.146616, 0.21544, 0.284157, 0.578287", \
-          "0.0361886, 0.0383598, 0.0404121, 0.0444821, 0.0481977, 0.0554681, 0.0626775, 0.0779742, 0.0931538, 0.125484, 0.15772, 0.22661, 0.295364, 0.589547", \
-          "0.0470808, 0.05039, 0.0535167, 0.0597041, 0.0653482, 0.0761208, 0.0856181, 0.103223, 0.118595, 0.150926, 0.18317, 0.252042, 0.320827, 0.615085", \
-          "0.0565299, 0.0616252, 0.0664374, 0.0759396, 0.0846048, 0.1011, 0.115591, 0.142315, 0.165186, 0.20652, 0.241536, 0.31028, 0.37893, 0.672878", \
-          "0.0580106, 0.0645925, 0.0708033, 0.0830931, 0.0943002, 0.115655, 0.134414, 0.168941, 0.198439, 0.251534, 0.296224, 0.376137, 0.445267, 0.738754", \
-          "0.0550532, 0.0628433, 0.0701875, 0.0847426, 0.0980323, 0.123382, 0.145661, 0.18668, 0.221699, 0.284655, 0.337524, 0.431659, 0.510435, 0.80495", \
-          "0.0401923, 0.0501331, 0.0595319, 0.0781564, 0.0952065, 0.127783, 0.156512, 0.209494, 0.254773, 0.336148, 0.404377, 0.525389, 0.626113, 0.955448", \
-          "0.019152, 0.030774, 0.04181, 0.063702, 0.083772, 0.122162, 0.156076, 0.218782, 0.272497, 0.369105, 0.450122, 0.593674, 0.712875, 1.09875" \
+          "0.0221486, 0.0238814, 0.0255982, 0.0292817, 0.0329285, 0.0407691, 0.0485659, 0.0654303, 0.0822593, 0.118732, 0.155125, 0.234119, 0.313154, 0.656045", \
+          "0.0237986, 0.0255747, 0.0273286, 0.0310808, 0.0347827, 0.0427053, 0.0505525, 0.067479, 0.0843448, 0.120857, 0.157273, 0.236283, 0.315333, 0.658231", \
+          "0.0281839, 0.0299815, 0.0317604, 0.0355707, 0.0393243, 0.0473421, 0.0552568, 0.0722901, 0.0892264, 0.125812, 0.162261, 0.241322, 0.320384, 0.663324", \
+          "0.0378766, 0.0401291, 0.0422548, 0.046525, 0.0503558, 0.058391, 0.0663559, 0.0834784, 0.100472, 0.137143, 0.173656, 0.252798, 0.331894, 0.674903", \
+          "0.0505662, 0.0539794, 0.0572032, 0.0636611, 0.0695404, 0.0808863, 0.0908713, 0.109573, 0.12654, 0.163243, 0.19978, 0.278913, 0.35804, 0.701136", \
+          "0.0642332, 0.0694504, 0.0743673, 0.0842311, 0.0932051, 0.110483, 0.125648, 0.153911, 0.178058, 0.222193, 0.259713, 0.338683, 0.417726, 0.760506", \
+          "0.0730089, 0.0808752, 0.0883181, 0.103254, 0.116885, 0.143204, 0.166328, 0.209445, 0.246212, 0.313065, 0.369009, 0.469898, 0.554364, 0.896157", \
+          "0.0703644, 0.0803315, 0.0897805, 0.10876, 0.126119, 0.159712, 0.189333, 0.244712, 0.292028, 0.37812, 0.450066, 0.579313, 0.686864, 1.05059", \
+          "0.061801, 0.073483, 0.084502, 0.10673, 0.127062, 0.166475, 0.201285, 0.266536, 0.322418, 0.424283, 0.509508, 0.662476, 0.789503, 1.20537" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0173324, 0.0193862, 0.0214342, 0.0258294, 0.0302209, 0.0396116, 0.0490024, 0.0690963, 0.0891705, 0.132152, 0.175127, 0.267121, 0.359037, 0.752557", \
-          "0.0173289, 0.0193794, 0.0214337, 0.0258326, 0.030214, 0.0396183, 0.0489979, 0.0690913, 0.0891813, 0.132154, 0.175134, 0.267123, 0.359033, 0.752561", \
-          "0.0175303, 0.0194561, 0.0214184, 0.0258187, 0.0302118, 0.0396149, 0.049003, 0.0690936, 0.0891827, 0.132155, 0.175122, 0.267114, 0.358987, 0.752532", \
-          "0.0236525, 0.0250748, 0.0265401, 0.0298638, 0.0333956, 0.041436, 0.0499523, 0.0691545, 0.0891697, 0.132164, 0.175133, 0.2671, 0.359032, 0.752552", \
-          "0.0357379, 0.0379785, 0.0401126, 0.0444021, 0.0484108, 0.0563465, 0.063317, 0.0785037, 0.0952196, 0.13404, 0.175361, 0.267144, 0.359015, 0.752557", \
-          "0.0581077, 0.061366, 0.0644207, 0.0704636, 0.0759805, 0.0866095, 0.0961312, 0.114227, 0.130412, 0.161797, 0.195366, 0.275096, 0.361101, 0.752496", \
-          "0.0786408, 0.0828569, 0.0867829, 0.0945215, 0.101571, 0.114942, 0.126728, 0.148731, 0.168024, 0.204235, 0.236394, 0.305012, 0.381451, 0.752719", \
-          "0.0965944, 0.101563, 0.106248, 0.115463, 0.123805, 0.139589, 0.153468, 0.179082, 0.201218, 0.242172, 0.27808, 0.346056, 0.414879, 0.76084", \
-          "0.132133, 0.138529, 0.144536, 0.156442, 0.167209, 0.187605, 0.2055, 0.238246, 0.266241, 0.317043, 0.360563, 0.440629, 0.511175, 0.81385", \
-          "0.16387, 0.17141, 0.178514, 0.192534, 0.205277, 0.229498, 0.250687, 0.289537, 0.322648, 0.382219, 0.432714, 0.524257, 0.603308, 0.89507" \
+          "0.0179784, 0.0201735, 0.0223709, 0.0271333, 0.0318885, 0.0422076, 0.0525252, 0.074914, 0.0973059, 0.145887, 0.194402, 0.299734, 0.405099, 0.862342", \
+          "0.0179789, 0.020175, 0.0223703, 0.0271341, 0.0318937, 0.0422097, 0.0525275, 0.074913, 0.0973108, 0.145897, 0.194403, 0.299728, 0.405133, 0.862425", \
+          "0.018053, 0.0201428, 0.0223493, 0.0271261, 0.0318943, 0.0422074, 0.0525299, 0.074909, 0.0973152, 0.145899, 0.194392, 0.299736, 0.405115, 0.862432", \
+          "0.0237339, 0.0252721, 0.0268793, 0.0305807, 0.0344915, 0.0435407, 0.0530909, 0.0749115, 0.0973063, 0.14589, 0.19441, 0.299739, 0.405121, 0.862388", \
+          "0.0360159, 0.0383441, 0.0405624, 0.0451004, 0.0493189, 0.057741, 0.0650974, 0.0826117, 0.101807, 0.146807, 0.1944, 0.299745, 0.405137, 0.862391", \
+          "0.0582378, 0.061624, 0.0647957, 0.0711617, 0.0769696, 0.0882529, 0.0983038, 0.117726, 0.135053, 0.170673, 0.210039, 0.30431, 0.405616, 0.862464", \
+          "0.0962911, 0.10143, 0.106249, 0.11586, 0.124592, 0.141311, 0.155967, 0.18333, 0.206936, 0.251127, 0.289786, 0.366137, 0.448718, 0.86522", \
+          "0.131566, 0.138111, 0.14427, 0.156582, 0.167726, 0.189216, 0.208004, 0.242916, 0.272724, 0.327357, 0.374031, 0.4613, 0.538213, 0.904647", \
+          "0.163171, 0.170833, 0.17804, 0.192502, 0.205616, 0.230967, 0.253156, 0.294428, 0.329548, 0.393565, 0.447531, 0.546928, 0.63288, 0.973583" \
           );
         }
       }
@@ -152,67 +148,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_027C_1v80") {
         when : "A";
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0358415, 0.0380439, 0.0402293, 0.044868, 0.0494725, 0.0592554, 0.0689704, 0.0896757, 0.110302, 0.154344, 0.198319, 0.292374, 0.386302, 0.788305", \
-          "0.0381519, 0.0403835, 0.0425939, 0.0472797, 0.0519187, 0.0617594, 0.0715134, 0.0922717, 0.11293, 0.157008, 0.201006, 0.295077, 0.389017, 0.79105", \
-          "0.0440118, 0.0462597, 0.0484904, 0.0532165, 0.0578917, 0.0678055, 0.0776196, 0.0984674, 0.119186, 0.163341, 0.207383, 0.301505, 0.395474, 0.797536", \
-          "0.05833, 0.0605604, 0.06278, 0.0674911, 0.0721679, 0.0820942, 0.0919334, 0.112849, 0.133633, 0.177891, 0.222002, 0.316208, 0.410221, 0.812366", \
-          "0.0894948, 0.0923279, 0.0950337, 0.100513, 0.105613, 0.115581, 0.125344, 0.146178, 0.166934, 0.211212, 0.255368, 0.34967, 0.443754, 0.846012", \
-          "0.140858, 0.145307, 0.149542, 0.158088, 0.16603, 0.181417, 0.195188, 0.220993, 0.243397, 0.287492, 0.331516, 0.425722, 0.519779, 0.922129", \
-          "0.185759, 0.191586, 0.197174, 0.208416, 0.218873, 0.23917, 0.257263, 0.291062, 0.320202, 0.373106, 0.418326, 0.512252, 0.606182, 1.00835", \
-          "0.224004, 0.231002, 0.237663, 0.251177, 0.263717, 0.288107, 0.309909, 0.350546, 0.385535, 0.448773, 0.502084, 0.599134, 0.692878, 1.09472", \
-          "0.298256, 0.30725, 0.315916, 0.333361, 0.349716, 0.38159, 0.410197, 0.463745, 0.5099, 0.593113, 0.662913, 0.786496, 0.889265, 1.29039", \
-          "0.363597, 0.3741, 0.384226, 0.404824, 0.424111, 0.461902, 0.495988, 0.560056, 0.61548, 0.715643, 0.799576, 0.947747, 1.07023, 1.48674" \
+          "0.0326907, 0.0347573, 0.0368065, 0.0412152, 0.0455859, 0.05499, 0.0643336, 0.0845163, 0.104634, 0.148179, 0.191596, 0.285774, 0.37998, 0.788541", \
+          "0.0349841, 0.0370741, 0.0391454, 0.043595, 0.0480002, 0.0574554, 0.066833, 0.0870609, 0.107204, 0.150782, 0.194212, 0.288413, 0.382621, 0.791206", \
+          "0.0407268, 0.0428355, 0.0449261, 0.0494136, 0.0538519, 0.0633705, 0.0728017, 0.0931104, 0.113306, 0.156948, 0.200418, 0.294654, 0.388892, 0.797496", \
+          "0.0546677, 0.0567575, 0.058836, 0.0633105, 0.0677497, 0.0772864, 0.0867413, 0.107112, 0.127366, 0.171102, 0.214625, 0.308938, 0.403215, 0.811895", \
+          "0.0832689, 0.0861295, 0.0888676, 0.094449, 0.099623, 0.109788, 0.119174, 0.13947, 0.159702, 0.203456, 0.24702, 0.341412, 0.435734, 0.844515", \
+          "0.127973, 0.132476, 0.136798, 0.145564, 0.153681, 0.169564, 0.183683, 0.210336, 0.233338, 0.277415, 0.320863, 0.415158, 0.509457, 0.918294", \
+          "0.196584, 0.203628, 0.210393, 0.224254, 0.237065, 0.262253, 0.284694, 0.326866, 0.363001, 0.428706, 0.483627, 0.5832, 0.677207, 1.08552", \
+          "0.255222, 0.264247, 0.272931, 0.290767, 0.307355, 0.340157, 0.369564, 0.425085, 0.472795, 0.559466, 0.631579, 0.760207, 0.866615, 1.27512", \
+          "0.305425, 0.315947, 0.326127, 0.346982, 0.366512, 0.405246, 0.440124, 0.506462, 0.563703, 0.668025, 0.754873, 0.909356, 1.03644, 1.46533" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0316047, 0.0346053, 0.0376049, 0.0440185, 0.0504268, 0.0641423, 0.0778409, 0.107156, 0.136461, 0.199133, 0.261803, 0.395878, 0.529819, 1.10311", \
-          "0.0316086, 0.0346084, 0.037607, 0.0440198, 0.0504235, 0.0641434, 0.0778395, 0.107155, 0.136455, 0.199144, 0.261804, 0.395876, 0.529794, 1.10313", \
-          "0.0316111, 0.0346076, 0.0376057, 0.0440181, 0.0504311, 0.0641446, 0.0778357, 0.107166, 0.136459, 0.199133, 0.261804, 0.395864, 0.529818, 1.10309", \
-          "0.0326133, 0.0353634, 0.0381503, 0.0442256, 0.0504361, 0.0641401, 0.0778449, 0.107161, 0.136462, 0.199145, 0.261792, 0.395863, 0.529819, 1.10314", \
-          "0.0449826, 0.04707, 0.0491793, 0.0538885, 0.0588256, 0.0700038, 0.0818368, 0.108609, 0.136719, 0.199143, 0.261809, 0.395887, 0.529797, 1.1031", \
-          "0.0719301, 0.0752361, 0.0783848, 0.084628, 0.0903988, 0.101589, 0.111686, 0.132188, 0.154766, 0.20793, 0.265267, 0.395898, 0.529832, 1.10311", \
-          "0.0967737, 0.101104, 0.105211, 0.113314, 0.12071, 0.134825, 0.147321, 0.170784, 0.191368, 0.236083, 0.286193, 0.404433, 0.531426, 1.10317", \
-          "0.117875, 0.123156, 0.128158, 0.137981, 0.146924, 0.163829, 0.178635, 0.206012, 0.229669, 0.273684, 0.317905, 0.425344, 0.543733, 1.1031", \
-          "0.157505, 0.164605, 0.171344, 0.184652, 0.196667, 0.219451, 0.239168, 0.274984, 0.305233, 0.359818, 0.406515, 0.498015, 0.599768, 1.11097", \
-          "0.190694, 0.199369, 0.207517, 0.223673, 0.238423, 0.266219, 0.290362, 0.334011, 0.370493, 0.435389, 0.489652, 0.588115, 0.678498, 1.14574" \
+          "0.0288824, 0.0316975, 0.0345156, 0.0406244, 0.0467383, 0.0599794, 0.0732217, 0.10197, 0.13072, 0.193075, 0.255312, 0.390416, 0.525576, 1.11191", \
+          "0.0288775, 0.0317, 0.0345167, 0.0406279, 0.0467389, 0.0599855, 0.0732212, 0.101974, 0.130722, 0.193074, 0.255316, 0.390393, 0.525582, 1.1119", \
+          "0.0288854, 0.0317009, 0.034519, 0.0406278, 0.0467385, 0.0599875, 0.0732237, 0.101974, 0.130721, 0.193069, 0.255307, 0.390396, 0.525558, 1.11189", \
+          "0.0305388, 0.0330449, 0.0355902, 0.0412359, 0.0470257, 0.059989, 0.0732336, 0.10198, 0.130724, 0.193074, 0.255315, 0.390418, 0.525588, 1.1119", \
+          "0.0440522, 0.0463542, 0.0484859, 0.0527382, 0.0572318, 0.067607, 0.0786646, 0.1043, 0.131408, 0.193075, 0.255309, 0.390421, 0.525567, 1.11191", \
+          "0.0708823, 0.074241, 0.0774067, 0.0837926, 0.0896586, 0.101071, 0.111309, 0.131323, 0.152698, 0.204272, 0.260295, 0.390462, 0.525604, 1.11192", \
+          "0.115726, 0.121191, 0.126332, 0.136546, 0.145796, 0.163389, 0.178682, 0.20697, 0.231241, 0.276491, 0.319324, 0.425251, 0.542999, 1.11189", \
+          "0.153985, 0.161296, 0.168234, 0.182052, 0.19454, 0.218346, 0.238897, 0.276297, 0.307671, 0.364284, 0.412145, 0.504428, 0.604944, 1.12224", \
+          "0.185993, 0.194801, 0.203177, 0.219963, 0.235184, 0.264301, 0.289458, 0.335253, 0.373337, 0.441028, 0.497044, 0.599095, 0.689916, 1.16129" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0247215, 0.0263027, 0.0278766, 0.0312195, 0.0345429, 0.0416256, 0.0486743, 0.0637332, 0.0787642, 0.110908, 0.143038, 0.21179, 0.280488, 0.57457", \
-          "0.0268152, 0.0284302, 0.0300304, 0.033419, 0.0367796, 0.0439097, 0.0509908, 0.0660895, 0.0811436, 0.113309, 0.145454, 0.214223, 0.282924, 0.57702", \
-          "0.0311523, 0.0327958, 0.0344234, 0.0378663, 0.0412671, 0.0484663, 0.0556, 0.0707733, 0.0858658, 0.118085, 0.150252, 0.219047, 0.287756, 0.581873", \
-          "0.039472, 0.0413701, 0.0432103, 0.0469987, 0.0505741, 0.0578815, 0.065085, 0.0803647, 0.095541, 0.127861, 0.160086, 0.228938, 0.297689, 0.591859", \
-          "0.0516034, 0.0542598, 0.0567905, 0.0618673, 0.066586, 0.0758603, 0.0843897, 0.101239, 0.116873, 0.149424, 0.181807, 0.25088, 0.319709, 0.61399", \
-          "0.0642564, 0.0684517, 0.0724224, 0.0803109, 0.0875345, 0.101381, 0.113645, 0.13656, 0.156672, 0.194892, 0.229688, 0.299597, 0.368764, 0.66369", \
-          "0.0683302, 0.0739353, 0.0792344, 0.0897298, 0.099304, 0.117557, 0.133612, 0.163239, 0.188668, 0.235127, 0.275566, 0.352744, 0.423556, 0.719357", \
-          "0.0672046, 0.074023, 0.0804614, 0.0931936, 0.104793, 0.126861, 0.146204, 0.181759, 0.212084, 0.266768, 0.313256, 0.399043, 0.475597, 0.774569", \
-          "0.0549977, 0.0640839, 0.0726671, 0.0896195, 0.105048, 0.134352, 0.159987, 0.206945, 0.24681, 0.318051, 0.377689, 0.484007, 0.574473, 0.898245", \
-          "0.035783, 0.046719, 0.057038, 0.077438, 0.096015, 0.131311, 0.162201, 0.218756, 0.266719, 0.352242, 0.423496, 0.549413, 0.654415, 1.0126" \
+          "0.0258507, 0.0275547, 0.0292441, 0.0328897, 0.0365093, 0.0443158, 0.0520914, 0.0689306, 0.0857469, 0.122204, 0.158591, 0.237576, 0.316612, 0.659497", \
+          "0.027963, 0.0297013, 0.0314225, 0.0351217, 0.038785, 0.0466497, 0.0544624, 0.0713474, 0.0881923, 0.12468, 0.161081, 0.240083, 0.319123, 0.66202", \
+          "0.0324394, 0.0342103, 0.0359616, 0.0397201, 0.0434302, 0.0513775, 0.0592511, 0.0762217, 0.0931122, 0.129658, 0.166088, 0.245121, 0.324178, 0.667095", \
+          "0.0413557, 0.0433578, 0.0453006, 0.0493355, 0.0531302, 0.061171, 0.0691188, 0.0862071, 0.103186, 0.139847, 0.176338, 0.255444, 0.334536, 0.677512", \
+          "0.0551477, 0.0579038, 0.0605302, 0.0658697, 0.0708349, 0.0807455, 0.0898969, 0.108281, 0.125466, 0.162351, 0.199003, 0.278319, 0.357491, 0.700603", \
+          "0.0718274, 0.0761512, 0.0802408, 0.0884729, 0.0959952, 0.110562, 0.123453, 0.147893, 0.16944, 0.211261, 0.249487, 0.32927, 0.408759, 0.752453", \
+          "0.0844261, 0.091391, 0.097964, 0.111135, 0.123119, 0.14616, 0.166322, 0.203811, 0.235731, 0.294068, 0.343778, 0.437799, 0.522648, 0.868455", \
+          "0.0839075, 0.0931245, 0.101818, 0.119216, 0.135034, 0.165409, 0.191975, 0.241177, 0.282916, 0.358402, 0.421445, 0.535865, 0.634244, 0.998214", \
+          "0.076956, 0.087965, 0.09836, 0.119173, 0.138104, 0.174484, 0.206317, 0.265295, 0.315301, 0.405566, 0.480572, 0.615057, 0.727839, 1.12452" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.03813, 0.05221, 0.1133");
           values ( \
-          "0.0173302, 0.0193854, 0.0214368, 0.0258314, 0.0302138, 0.0396173, 0.0489976, 0.0690936, 0.0891787, 0.132159, 0.175119, 0.267106, 0.35903, 0.752497", \
-          "0.0173345, 0.0193858, 0.0214403, 0.0258323, 0.0302218, 0.0396166, 0.0489999, 0.0690957, 0.0891689, 0.132154, 0.175132, 0.267117, 0.359016, 0.752503", \
-          "0.0173968, 0.0194298, 0.0214602, 0.0258425, 0.03023, 0.0396119, 0.0489957, 0.0690985, 0.0891778, 0.132155, 0.175112, 0.267127, 0.35902, 0.752561", \
-          "0.0204534, 0.0221547, 0.0239096, 0.0277927, 0.031784, 0.0405664, 0.0495292, 0.0691523, 0.0891884, 0.132164, 0.175117, 0.26713, 0.358988, 0.752559", \
-          "0.0297858, 0.0316969, 0.0335566, 0.0374727, 0.0412816, 0.0493331, 0.0571278, 0.0744077, 0.0926864, 0.133442, 0.175411, 0.267123, 0.359051, 0.752523", \
-          "0.0490742, 0.0515379, 0.05389, 0.0586827, 0.0632376, 0.0723104, 0.080838, 0.0981575, 0.114874, 0.15009, 0.18732, 0.272283, 0.360811, 0.752598", \
-          "0.0680092, 0.0710191, 0.0738933, 0.0797186, 0.0851535, 0.0958378, 0.105639, 0.124773, 0.142574, 0.178597, 0.21364, 0.290355, 0.372983, 0.753096", \
-          "0.0852213, 0.0886918, 0.091978, 0.0986946, 0.104919, 0.117118, 0.128187, 0.149441, 0.16876, 0.206668, 0.242426, 0.316966, 0.393503, 0.758937", \
-          "0.120499, 0.124722, 0.128803, 0.137092, 0.144808, 0.159909, 0.173537, 0.199424, 0.222338, 0.265731, 0.304941, 0.38269, 0.457325, 0.791064", \
-          "0.152415, 0.15734, 0.161984, 0.171581, 0.180473, 0.198104, 0.213951, 0.243873, 0.270193, 0.319256, 0.362522, 0.44575, 0.522831, 0.842161" \
+          "0.0179824, 0.0201768, 0.0223715, 0.0271319, 0.0318908, 0.0422081, 0.0525277, 0.0749175, 0.0973039, 0.145896, 0.194407, 0.299699, 0.405113, 0.862374", \
+          "0.0179839, 0.0201783, 0.0223725, 0.027135, 0.031888, 0.0422123, 0.052527, 0.0749155, 0.0973133, 0.1459, 0.194395, 0.299732, 0.405133, 0.862372", \
+          "0.0180179, 0.0202027, 0.0223905, 0.0271431, 0.0318992, 0.0422138, 0.0525249, 0.0749131, 0.0973106, 0.145902, 0.194403, 0.299724, 0.405126, 0.862426", \
+          "0.0207058, 0.022572, 0.0244932, 0.0287765, 0.0331535, 0.042901, 0.0528324, 0.0749316, 0.0973065, 0.145897, 0.194391, 0.299738, 0.405093, 0.862411", \
+          "0.0299064, 0.0319137, 0.0338908, 0.0381061, 0.042224, 0.0510032, 0.0595317, 0.0792504, 0.0999667, 0.146606, 0.194442, 0.29974, 0.405096, 0.862433", \
+          "0.0489819, 0.0515417, 0.054024, 0.0591185, 0.0639315, 0.073698, 0.0828891, 0.101917, 0.120416, 0.160667, 0.203848, 0.302994, 0.405767, 0.862447", \
+          "0.0846926, 0.088295, 0.0917224, 0.0987736, 0.105335, 0.118337, 0.130116, 0.153076, 0.173953, 0.215798, 0.255656, 0.341097, 0.4321, 0.865241", \
+          "0.119463, 0.123839, 0.128061, 0.136722, 0.144821, 0.160873, 0.17527, 0.203049, 0.227656, 0.274955, 0.317903, 0.405317, 0.490226, 0.889377", \
+          "0.150862, 0.155857, 0.160658, 0.170687, 0.180093, 0.198682, 0.215419, 0.247477, 0.275594, 0.328767, 0.375849, 0.468225, 0.555074, 0.932025" \
           );
         }
       }

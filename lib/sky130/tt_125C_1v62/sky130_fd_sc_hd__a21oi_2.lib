@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_125C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_125C_1v62") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.0047607;
-      rise_capacitance : 0.00474178;
-      fall_capacitance : 0.00477963;
+      capacitance : 0.0047579;
+      rise_capacitance : 0.00473883;
+      fall_capacitance : 0.00477697;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00515589;
-      rise_capacitance : 0.00515134;
-      fall_capacitance : 0.00516044;
+      capacitance : 0.00516445;
+      rise_capacitance : 0.00516051;
+      fall_capacitance : 0.00516838;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00490475;
-      rise_capacitance : 0.00490603;
-      fall_capacitance : 0.00490347;
+      capacitance : 0.00491144;
+      rise_capacitance : 0.00491207;
+      fall_capacitance : 0.0049108;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,66 +90,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_125C_1v62") {
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0710308, 0.0738133, 0.0765592, 0.0826855, 0.0887089, 0.102153, 0.115441, 0.145264, 0.174909, 0.241808, 0.308494, 0.459451, 0.610252, 0.951401, 1.29298", \
-          "0.072458, 0.0753133, 0.0781329, 0.0844125, 0.0905738, 0.104254, 0.117708, 0.147768, 0.177563, 0.24465, 0.311427, 0.4625, 0.613357, 0.954559, 1.29617", \
-          "0.0767456, 0.0796144, 0.0824518, 0.088801, 0.0950409, 0.108933, 0.122586, 0.152987, 0.183015, 0.250414, 0.317371, 0.468649, 0.61961, 0.96092, 1.30258", \
-          "0.0889522, 0.0917483, 0.0945288, 0.100767, 0.106943, 0.120781, 0.134466, 0.165055, 0.195294, 0.2631, 0.330347, 0.481999, 0.633161, 0.974705, 1.31646", \
-          "0.115837, 0.118681, 0.121471, 0.127678, 0.13377, 0.147389, 0.160895, 0.191274, 0.221477, 0.28943, 0.356862, 0.508955, 0.660424, 1.00236, 1.34435", \
-          "0.156114, 0.160065, 0.163905, 0.172271, 0.180236, 0.197229, 0.213129, 0.246447, 0.27689, 0.34462, 0.412048, 0.564283, 0.715973, 1.0584, 1.4007", \
-          "0.18592, 0.191005, 0.195932, 0.206561, 0.216575, 0.23757, 0.256862, 0.296455, 0.332385, 0.405833, 0.473424, 0.625704, 0.777508, 1.12021, 1.46278", \
-          "0.207409, 0.213533, 0.21946, 0.232216, 0.244179, 0.269073, 0.291693, 0.337381, 0.378155, 0.46016, 0.533645, 0.687033, 0.838898, 1.18174, 1.52453", \
-          "0.24295, 0.250962, 0.258711, 0.275378, 0.290976, 0.32334, 0.352569, 0.410845, 0.461832, 0.561686, 0.648865, 0.822361, 0.977777, 1.32093, 1.66386", \
-          "0.272767, 0.282194, 0.291287, 0.310838, 0.329146, 0.367148, 0.401488, 0.469984, 0.529746, 0.645621, 0.745243, 0.940048, 1.1112, 1.46051, 1.80361" \
+          "0.0707125, 0.0734713, 0.0761897, 0.0822635, 0.0882418, 0.101578, 0.114753, 0.14431, 0.173682, 0.240004, 0.306182, 0.455829, 0.605476, 0.944213, 1.28282", \
+          "0.0721683, 0.0750031, 0.0777969, 0.0840213, 0.0901343, 0.103703, 0.117038, 0.146834, 0.17635, 0.242855, 0.309129, 0.458885, 0.608587, 0.947376, 1.28602", \
+          "0.0764972, 0.0793378, 0.0821544, 0.088448, 0.0946452, 0.108424, 0.121953, 0.152089, 0.181835, 0.248643, 0.315095, 0.465061, 0.614867, 0.95375, 1.29245", \
+          "0.0887451, 0.0915193, 0.0942751, 0.100462, 0.106597, 0.120328, 0.133894, 0.164213, 0.194174, 0.261385, 0.328124, 0.478448, 0.628452, 0.967557, 1.30638", \
+          "0.115759, 0.118579, 0.121351, 0.127512, 0.133557, 0.147075, 0.160467, 0.190591, 0.220518, 0.287879, 0.354802, 0.505573, 0.655879, 0.995375, 1.33438", \
+          "0.156421, 0.160351, 0.164174, 0.172495, 0.180423, 0.197313, 0.213103, 0.24617, 0.276355, 0.34351, 0.410432, 0.561348, 0.711876, 1.05188, 1.39121", \
+          "0.186551, 0.191633, 0.196546, 0.207145, 0.217144, 0.238071, 0.25727, 0.296633, 0.332306, 0.405216, 0.472322, 0.623294, 0.773923, 1.11424, 1.45378", \
+          "0.208232, 0.214366, 0.22029, 0.233037, 0.245006, 0.269873, 0.292434, 0.337946, 0.378488, 0.459977, 0.533019, 0.685137, 0.835856, 1.17628, 1.5161", \
+          "0.243835, 0.251885, 0.259647, 0.276351, 0.292004, 0.324436, 0.353685, 0.411947, 0.462817, 0.562321, 0.649142, 0.821491, 0.975853, 1.31665, 1.65659", \
+          "0.273292, 0.282769, 0.291909, 0.311551, 0.329971, 0.368138, 0.402585, 0.471227, 0.531016, 0.646778, 0.746216, 0.940021, 1.11023, 1.45732, 1.79745" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.047043, 0.0506011, 0.0541704, 0.062244, 0.0703018, 0.0885583, 0.106807, 0.148078, 0.189315, 0.282654, 0.375824, 0.586879, 0.797793, 1.27504, 1.75292", \
-          "0.0470933, 0.0506501, 0.0542067, 0.0622688, 0.0703211, 0.0885703, 0.106809, 0.148076, 0.189321, 0.282656, 0.375803, 0.586901, 0.797824, 1.275, 1.75285", \
-          "0.0471986, 0.0507381, 0.0542764, 0.0623181, 0.0703577, 0.0885859, 0.106821, 0.148084, 0.189322, 0.282648, 0.375817, 0.586901, 0.797793, 1.27501, 1.75295", \
-          "0.0473651, 0.0508791, 0.0544079, 0.0624157, 0.0704333, 0.0886297, 0.106844, 0.148091, 0.189326, 0.282655, 0.375811, 0.586874, 0.797821, 1.27507, 1.75293", \
-          "0.0509283, 0.0541204, 0.0573432, 0.0647232, 0.0722271, 0.089532, 0.107338, 0.148214, 0.189365, 0.282645, 0.37582, 0.586883, 0.797816, 1.27504, 1.75296", \
-          "0.0722165, 0.0754912, 0.0787505, 0.0860407, 0.0932246, 0.108615, 0.123648, 0.159589, 0.197123, 0.285309, 0.376163, 0.586911, 0.797852, 1.27508, 1.75286", \
-          "0.0953477, 0.0989161, 0.102475, 0.110395, 0.118125, 0.135095, 0.151498, 0.186978, 0.220526, 0.301579, 0.386942, 0.588931, 0.797831, 1.27507, 1.75292", \
-          "0.117922, 0.121811, 0.125629, 0.134168, 0.142491, 0.160629, 0.177939, 0.21512, 0.250447, 0.326698, 0.406748, 0.599961, 0.801958, 1.27503, 1.75297", \
-          "0.166321, 0.170675, 0.175004, 0.184645, 0.194042, 0.214513, 0.233946, 0.275065, 0.313419, 0.394728, 0.47143, 0.645985, 0.833925, 1.284, 1.75328", \
-          "0.21088, 0.215478, 0.220148, 0.230443, 0.240697, 0.262915, 0.284217, 0.329272, 0.370976, 0.457948, 0.538677, 0.710527, 0.885468, 1.31384, 1.76684" \
+          "0.0469923, 0.0505283, 0.0540616, 0.062078, 0.0700911, 0.0882197, 0.106325, 0.1473, 0.188211, 0.280851, 0.373458, 0.582941, 0.792569, 1.26701, 1.74141", \
+          "0.0470421, 0.0505707, 0.0540988, 0.0621007, 0.0701029, 0.0882278, 0.106334, 0.147302, 0.188219, 0.280857, 0.373447, 0.582971, 0.792551, 1.267, 1.74135", \
+          "0.0471445, 0.0506591, 0.0541748, 0.0621535, 0.0701408, 0.0882411, 0.106346, 0.147304, 0.188215, 0.280865, 0.373457, 0.58297, 0.79257, 1.26705, 1.74137", \
+          "0.0473129, 0.0507991, 0.054308, 0.062253, 0.0702158, 0.0882906, 0.10637, 0.147308, 0.188222, 0.280855, 0.37344, 0.582941, 0.792572, 1.26703, 1.74137", \
+          "0.0508745, 0.0540264, 0.057232, 0.0645592, 0.0720123, 0.0892006, 0.106862, 0.147432, 0.188247, 0.280858, 0.37346, 0.582989, 0.79255, 1.26703, 1.74142", \
+          "0.0723202, 0.0755697, 0.0787774, 0.0859917, 0.0930933, 0.10834, 0.123229, 0.158836, 0.196042, 0.283542, 0.373803, 0.582963, 0.792589, 1.26701, 1.74146", \
+          "0.0957021, 0.0992541, 0.102759, 0.11058, 0.118242, 0.135023, 0.151254, 0.186367, 0.21955, 0.299859, 0.384642, 0.585059, 0.792616, 1.26706, 1.74141", \
+          "0.118503, 0.122378, 0.126147, 0.134562, 0.142826, 0.160773, 0.177906, 0.214713, 0.249625, 0.325144, 0.404531, 0.596081, 0.796712, 1.26707, 1.74143", \
+          "0.167321, 0.171635, 0.175929, 0.18549, 0.194865, 0.215137, 0.234412, 0.275156, 0.313111, 0.393574, 0.46967, 0.642394, 0.828945, 1.27606, 1.7418", \
+          "0.212266, 0.216872, 0.221486, 0.231805, 0.241886, 0.264131, 0.285191, 0.329906, 0.371209, 0.45737, 0.537272, 0.707376, 0.880746, 1.30615, 1.75551" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0361734, 0.0376445, 0.0390909, 0.042298, 0.0454254, 0.0522982, 0.0589725, 0.0736409, 0.0879602, 0.119756, 0.151088, 0.221454, 0.291402, 0.449176, 0.606873", \
-          "0.0379472, 0.0394215, 0.0408699, 0.0440843, 0.0472138, 0.0540929, 0.0607739, 0.0754496, 0.0897716, 0.121577, 0.15291, 0.223284, 0.293236, 0.451, 0.608719", \
-          "0.0424572, 0.043935, 0.045387, 0.0486086, 0.0517454, 0.0586533, 0.0653518, 0.0800586, 0.0944015, 0.126232, 0.157584, 0.227973, 0.297932, 0.455706, 0.613415", \
-          "0.0537761, 0.0551924, 0.056599, 0.059752, 0.0628539, 0.0697277, 0.076421, 0.0911441, 0.105511, 0.137405, 0.168802, 0.239239, 0.309222, 0.467036, 0.624754", \
-          "0.0769437, 0.0787832, 0.0805629, 0.0844382, 0.0881099, 0.0958261, 0.102907, 0.117462, 0.131709, 0.163546, 0.194908, 0.265369, 0.335369, 0.4932, 0.650938", \
-          "0.107552, 0.110245, 0.112865, 0.118579, 0.123985, 0.135424, 0.145925, 0.167254, 0.186147, 0.223243, 0.255322, 0.325498, 0.395329, 0.552977, 0.710626", \
-          "0.128855, 0.132242, 0.135547, 0.142782, 0.149621, 0.16411, 0.177455, 0.204645, 0.228751, 0.276022, 0.316616, 0.394311, 0.463944, 0.621232, 0.778618", \
-          "0.143664, 0.147626, 0.151486, 0.159903, 0.16792, 0.184899, 0.20054, 0.2325, 0.260907, 0.316627, 0.364434, 0.455693, 0.532631, 0.689918, 0.847068", \
-          "0.164915, 0.169884, 0.174741, 0.185373, 0.195429, 0.216918, 0.236765, 0.27735, 0.31354, 0.38472, 0.445917, 0.562587, 0.660577, 0.84449, 1.00271", \
-          "0.17681, 0.182657, 0.188286, 0.20065, 0.212445, 0.237491, 0.260699, 0.30826, 0.350774, 0.434446, 0.506518, 0.644182, 0.759762, 0.976074, 1.15615" \
+          "0.0367673, 0.0382486, 0.0397086, 0.0429418, 0.0461, 0.0530423, 0.0597789, 0.074593, 0.0890519, 0.121181, 0.152885, 0.224006, 0.294786, 0.454531, 0.61396", \
+          "0.0385428, 0.0400288, 0.0414885, 0.0447293, 0.047891, 0.0548385, 0.0615791, 0.0764021, 0.0908656, 0.123004, 0.154711, 0.22584, 0.296622, 0.456376, 0.615793", \
+          "0.0430597, 0.0445475, 0.0460129, 0.0492639, 0.052434, 0.0594109, 0.0661741, 0.0810261, 0.0955121, 0.127674, 0.159398, 0.230544, 0.301332, 0.461093, 0.620525", \
+          "0.0543611, 0.0557964, 0.0572204, 0.060414, 0.0635547, 0.0705043, 0.0772689, 0.0921463, 0.106654, 0.138886, 0.17065, 0.241848, 0.312666, 0.472443, 0.631882", \
+          "0.0778413, 0.0796685, 0.0814542, 0.0853348, 0.0890272, 0.0967642, 0.103849, 0.118511, 0.132914, 0.165099, 0.196837, 0.268058, 0.338907, 0.498707, 0.658152", \
+          "0.109142, 0.111858, 0.114456, 0.120179, 0.125601, 0.137061, 0.147582, 0.168957, 0.187905, 0.225097, 0.257416, 0.328367, 0.39904, 0.55867, 0.71806", \
+          "0.131127, 0.134528, 0.137844, 0.145039, 0.151905, 0.166434, 0.179843, 0.207079, 0.231229, 0.278664, 0.319415, 0.397423, 0.467861, 0.627121, 0.786246", \
+          "0.146553, 0.150501, 0.154358, 0.162787, 0.170823, 0.18785, 0.203557, 0.235588, 0.26407, 0.319953, 0.367977, 0.459575, 0.536872, 0.696034, 0.854863", \
+          "0.169057, 0.174006, 0.178887, 0.189475, 0.199641, 0.221162, 0.241122, 0.281829, 0.318107, 0.389535, 0.451008, 0.568118, 0.666555, 0.85141, 1.011", \
+          "0.182073, 0.187867, 0.1935, 0.205885, 0.217732, 0.242906, 0.266235, 0.313962, 0.356588, 0.440614, 0.513083, 0.651243, 0.767326, 0.984723, 1.16548" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0340195, 0.0356307, 0.0372413, 0.0408804, 0.0445064, 0.0526812, 0.0608362, 0.0792483, 0.0976296, 0.139334, 0.180968, 0.275403, 0.369835, 0.583325, 0.79714", \
-          "0.0339352, 0.0355499, 0.037172, 0.0408151, 0.0444317, 0.0526197, 0.0607972, 0.0792255, 0.0976324, 0.139311, 0.180992, 0.275438, 0.369806, 0.583366, 0.797151", \
-          "0.0335778, 0.0352408, 0.0368745, 0.0405907, 0.044261, 0.0525144, 0.0607029, 0.0791651, 0.0975844, 0.139323, 0.180933, 0.275424, 0.369761, 0.583368, 0.797099", \
-          "0.0337425, 0.0352919, 0.0368433, 0.0403744, 0.0439174, 0.0520252, 0.0602121, 0.0789752, 0.0975258, 0.139316, 0.180944, 0.275386, 0.369802, 0.583261, 0.797181", \
-          "0.0452022, 0.0467834, 0.0483318, 0.0516835, 0.0546064, 0.061029, 0.0677123, 0.0836042, 0.100271, 0.139739, 0.1809, 0.275445, 0.369855, 0.583335, 0.797182", \
-          "0.0685635, 0.0707239, 0.072814, 0.0773066, 0.0815409, 0.0903988, 0.0985442, 0.115196, 0.130295, 0.162152, 0.196417, 0.28082, 0.370904, 0.583274, 0.797239", \
-          "0.0911422, 0.0938565, 0.096449, 0.102089, 0.107352, 0.11833, 0.128266, 0.148344, 0.166206, 0.201879, 0.233429, 0.307083, 0.387808, 0.586398, 0.797122", \
-          "0.111175, 0.114366, 0.11742, 0.12404, 0.130195, 0.142972, 0.154573, 0.177706, 0.198101, 0.238334, 0.273679, 0.344704, 0.418054, 0.602323, 0.802236", \
-          "0.150797, 0.154866, 0.158875, 0.167388, 0.175322, 0.191683, 0.206423, 0.235669, 0.261159, 0.31062, 0.353274, 0.436253, 0.509078, 0.669527, 0.847525", \
-          "0.185728, 0.190585, 0.195368, 0.205491, 0.214913, 0.234438, 0.251896, 0.286455, 0.316379, 0.373989, 0.423096, 0.517617, 0.599165, 0.759574, 0.921149" \
+          "0.0345063, 0.0361316, 0.0377552, 0.0414366, 0.0450913, 0.0533596, 0.0616035, 0.0802275, 0.0987932, 0.140919, 0.183074, 0.278501, 0.373954, 0.589874, 0.806015", \
+          "0.034431, 0.0360618, 0.0376829, 0.0413636, 0.0450371, 0.053326, 0.0615735, 0.0802065, 0.0988014, 0.140938, 0.183038, 0.278487, 0.373967, 0.59005, 0.805955", \
+          "0.0340915, 0.0357629, 0.0374248, 0.041158, 0.0448762, 0.0532045, 0.0615018, 0.0801456, 0.0987721, 0.140903, 0.183056, 0.278502, 0.373963, 0.590058, 0.805997", \
+          "0.0341571, 0.0357337, 0.0373081, 0.0408797, 0.0444945, 0.0527141, 0.061009, 0.0799693, 0.0987093, 0.140927, 0.183088, 0.278511, 0.37393, 0.590046, 0.805842", \
+          "0.0455529, 0.0471507, 0.048696, 0.0520532, 0.0549381, 0.0614767, 0.0682572, 0.0843974, 0.10128, 0.141314, 0.183021, 0.278433, 0.373994, 0.589998, 0.806028", \
+          "0.0690229, 0.0711579, 0.0732783, 0.0777787, 0.0820237, 0.090919, 0.0991139, 0.115811, 0.130936, 0.163169, 0.198062, 0.283566, 0.374895, 0.590099, 0.806065", \
+          "0.0917526, 0.0944719, 0.0970884, 0.102724, 0.107981, 0.118977, 0.128904, 0.149072, 0.166964, 0.202823, 0.234656, 0.309206, 0.391313, 0.592582, 0.806103", \
+          "0.111899, 0.115103, 0.118168, 0.124767, 0.130972, 0.143766, 0.155362, 0.178544, 0.199021, 0.239392, 0.274822, 0.346401, 0.420826, 0.607739, 0.810389", \
+          "0.151783, 0.155929, 0.159882, 0.168408, 0.176337, 0.192759, 0.207507, 0.236802, 0.26228, 0.31191, 0.354739, 0.438033, 0.511154, 0.674043, 0.854403", \
+          "0.186892, 0.191856, 0.196579, 0.206741, 0.216239, 0.235674, 0.253207, 0.287774, 0.31779, 0.375503, 0.424921, 0.519581, 0.601571, 0.763652, 0.927166" \
           );
         }
       }
@@ -161,66 +161,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_125C_1v62") {
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0920375, 0.0947075, 0.0973605, 0.103338, 0.109266, 0.122599, 0.135843, 0.165648, 0.195319, 0.262295, 0.329045, 0.480106, 0.630963, 0.972201, 1.31383", \
-          "0.0938343, 0.0965254, 0.0992013, 0.105218, 0.111187, 0.124583, 0.137881, 0.167749, 0.197462, 0.264487, 0.331268, 0.482355, 0.633241, 0.974486, 1.31612", \
-          "0.09888, 0.1016, 0.104305, 0.110381, 0.116396, 0.129895, 0.143275, 0.173283, 0.203089, 0.270244, 0.337091, 0.488267, 0.63919, 0.98048, 1.32214", \
-          "0.111688, 0.114419, 0.117126, 0.123225, 0.129272, 0.142836, 0.156274, 0.186406, 0.216314, 0.283667, 0.350639, 0.50198, 0.652991, 0.994377, 1.33607", \
-          "0.139391, 0.142103, 0.144794, 0.150865, 0.156887, 0.170403, 0.18382, 0.213967, 0.243921, 0.31136, 0.378427, 0.529994, 0.681142, 1.02271, 1.3645", \
-          "0.188201, 0.191578, 0.194885, 0.202209, 0.209315, 0.224741, 0.239459, 0.270492, 0.300447, 0.367914, 0.435044, 0.586704, 0.737996, 1.07979, 1.42172", \
-          "0.226884, 0.231037, 0.235079, 0.244023, 0.252596, 0.271102, 0.288538, 0.325261, 0.359289, 0.429871, 0.497111, 0.648946, 0.800351, 1.1424, 1.48451", \
-          "0.256575, 0.261465, 0.266257, 0.276759, 0.28683, 0.308326, 0.328425, 0.370224, 0.408497, 0.487029, 0.558457, 0.710722, 0.862241, 1.20446, 1.54677", \
-          "0.306923, 0.313281, 0.319512, 0.333128, 0.346156, 0.373794, 0.399415, 0.451932, 0.499132, 0.59386, 0.678057, 0.847813, 1.00172, 1.34438, 1.68684", \
-          "0.347781, 0.35527, 0.36256, 0.378551, 0.393836, 0.426331, 0.456454, 0.518066, 0.573157, 0.682501, 0.778318, 0.968366, 1.13694, 1.48435, 1.82708" \
+          "0.090494, 0.0931146, 0.0957272, 0.101604, 0.107443, 0.120565, 0.133582, 0.162886, 0.192042, 0.25788, 0.32357, 0.472064, 0.620523, 0.956474, 1.29229", \
+          "0.0923006, 0.0949426, 0.0975768, 0.103497, 0.109373, 0.122554, 0.13562, 0.164984, 0.194178, 0.260069, 0.325787, 0.474309, 0.622778, 0.958755, 1.29457", \
+          "0.0973351, 0.100008, 0.102666, 0.108642, 0.114565, 0.127844, 0.140991, 0.17049, 0.199779, 0.265784, 0.331573, 0.480182, 0.628686, 0.964696, 1.30054", \
+          "0.11003, 0.11271, 0.115379, 0.121373, 0.127327, 0.140677, 0.153887, 0.183507, 0.212888, 0.279089, 0.345003, 0.493765, 0.642352, 0.97847, 1.31435", \
+          "0.137267, 0.139937, 0.142588, 0.148562, 0.154488, 0.167793, 0.180985, 0.210622, 0.240054, 0.306345, 0.372356, 0.521323, 0.670037, 1.00635, 1.34231", \
+          "0.184382, 0.18773, 0.191024, 0.198303, 0.205373, 0.220694, 0.235292, 0.266108, 0.295563, 0.361889, 0.427963, 0.577052, 0.725924, 1.06244, 1.39854", \
+          "0.221016, 0.225162, 0.229199, 0.238096, 0.246677, 0.265092, 0.282445, 0.318935, 0.352693, 0.422711, 0.488916, 0.638181, 0.787159, 1.12394, 1.4602", \
+          "0.24862, 0.253502, 0.258289, 0.26878, 0.278834, 0.300303, 0.320327, 0.361946, 0.399984, 0.477972, 0.548896, 0.698854, 0.847969, 1.18491, 1.52141", \
+          "0.294341, 0.30071, 0.306926, 0.320545, 0.333542, 0.361166, 0.386737, 0.43913, 0.486164, 0.580446, 0.664251, 0.832708, 0.984947, 1.32239, 1.65902", \
+          "0.330859, 0.338321, 0.345617, 0.361585, 0.376852, 0.409285, 0.4393, 0.500777, 0.555708, 0.664659, 0.760147, 0.949028, 1.11647, 1.45986, 1.79679" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0634374, 0.0670491, 0.0706539, 0.0788185, 0.0869566, 0.105347, 0.123701, 0.16517, 0.206576, 0.30017, 0.39354, 0.604915, 0.816088, 1.29362, 1.77173", \
-          "0.0634532, 0.0670635, 0.0706626, 0.0788245, 0.0869573, 0.105357, 0.123704, 0.165177, 0.206567, 0.300175, 0.393531, 0.604904, 0.816086, 1.2936, 1.77179", \
-          "0.0634776, 0.0670816, 0.0706864, 0.0788386, 0.08697, 0.105362, 0.123713, 0.165176, 0.206565, 0.300174, 0.393542, 0.604933, 0.816092, 1.29364, 1.77173", \
-          "0.0635111, 0.0671149, 0.0707142, 0.078867, 0.0869927, 0.105366, 0.123716, 0.165185, 0.206574, 0.300179, 0.393539, 0.604942, 0.816062, 1.29367, 1.77181", \
-          "0.0646026, 0.0680501, 0.0715284, 0.0794889, 0.0874575, 0.105637, 0.123876, 0.16522, 0.206591, 0.300175, 0.393548, 0.604932, 0.816056, 1.29369, 1.77174", \
-          "0.0831214, 0.086439, 0.0897272, 0.0969937, 0.103898, 0.119654, 0.135832, 0.173468, 0.212073, 0.301734, 0.393666, 0.604966, 0.816117, 1.29363, 1.7718", \
-          "0.105478, 0.109094, 0.112708, 0.120655, 0.128407, 0.145441, 0.161913, 0.197227, 0.2323, 0.315794, 0.402587, 0.606307, 0.816135, 1.29372, 1.77184", \
-          "0.127645, 0.131579, 0.13545, 0.143985, 0.152306, 0.170404, 0.187753, 0.225089, 0.260624, 0.33867, 0.420673, 0.616178, 0.819401, 1.29372, 1.77178", \
-          "0.174884, 0.179406, 0.183857, 0.193669, 0.203183, 0.223704, 0.243171, 0.284362, 0.322936, 0.40454, 0.481637, 0.65957, 0.849373, 1.30169, 1.77186", \
-          "0.217086, 0.222132, 0.227106, 0.238118, 0.248744, 0.271611, 0.293166, 0.338432, 0.380265, 0.467417, 0.548539, 0.721499, 0.898883, 1.33016, 1.78454" \
+          "0.0625635, 0.0661167, 0.0696632, 0.0777034, 0.0857231, 0.103856, 0.121934, 0.162773, 0.203513, 0.295711, 0.387776, 0.595974, 0.804195, 1.27538, 1.7463", \
+          "0.0625779, 0.0661314, 0.06968, 0.0777141, 0.0857295, 0.103859, 0.121929, 0.162771, 0.203519, 0.295697, 0.387775, 0.595999, 0.804196, 1.27537, 1.74628", \
+          "0.062601, 0.0661463, 0.0696973, 0.0777238, 0.0857454, 0.10386, 0.121935, 0.162777, 0.203526, 0.295712, 0.38778, 0.595993, 0.804176, 1.27537, 1.74628", \
+          "0.0626429, 0.0661859, 0.0697244, 0.0777536, 0.0857586, 0.103879, 0.121947, 0.162776, 0.203519, 0.295701, 0.387777, 0.595986, 0.804189, 1.27538, 1.74623", \
+          "0.0639456, 0.067326, 0.0707161, 0.078478, 0.0863267, 0.10418, 0.12211, 0.162828, 0.203545, 0.295723, 0.387785, 0.59599, 0.804172, 1.27532, 1.74624", \
+          "0.082979, 0.0862468, 0.0895093, 0.0967485, 0.103627, 0.119048, 0.134865, 0.171754, 0.209577, 0.297612, 0.387954, 0.596024, 0.804204, 1.27533, 1.74628", \
+          "0.105707, 0.109265, 0.112807, 0.12068, 0.128386, 0.145227, 0.161468, 0.196497, 0.230745, 0.312514, 0.397751, 0.597831, 0.804225, 1.27542, 1.74633", \
+          "0.128149, 0.132049, 0.135864, 0.144326, 0.152561, 0.170517, 0.187652, 0.224547, 0.259663, 0.336326, 0.416701, 0.60846, 0.808183, 1.27543, 1.74629", \
+          "0.175794, 0.180318, 0.184705, 0.194469, 0.203853, 0.224291, 0.243533, 0.284413, 0.322592, 0.403333, 0.479682, 0.65374, 0.840074, 1.28464, 1.74673", \
+          "0.218212, 0.223148, 0.228202, 0.239091, 0.24963, 0.272395, 0.293841, 0.338788, 0.380231, 0.466732, 0.547096, 0.717837, 0.89163, 1.31492, 1.76121" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0422486, 0.043716, 0.045161, 0.0483671, 0.0514901, 0.0583585, 0.0650294, 0.0796963, 0.0940145, 0.125811, 0.157143, 0.227512, 0.29746, 0.455235, 0.612936", \
-          "0.0444508, 0.0459214, 0.0473682, 0.0505744, 0.0537001, 0.0605711, 0.0672408, 0.0819149, 0.0962315, 0.128032, 0.159368, 0.229738, 0.299688, 0.457465, 0.615171", \
-          "0.0492793, 0.050752, 0.0522063, 0.0554251, 0.0585604, 0.0654483, 0.0721369, 0.0868288, 0.101161, 0.132978, 0.16432, 0.234704, 0.30466, 0.462442, 0.620146", \
-          "0.0591958, 0.0606547, 0.0620948, 0.0653017, 0.0684373, 0.0753478, 0.0820625, 0.0968164, 0.111197, 0.143076, 0.174455, 0.244879, 0.314853, 0.472652, 0.63037", \
-          "0.0787569, 0.0804367, 0.0820853, 0.0857069, 0.0891963, 0.0967022, 0.1038, 0.11881, 0.13324, 0.165279, 0.196758, 0.267302, 0.337346, 0.495222, 0.652971", \
-          "0.108873, 0.111144, 0.113355, 0.118183, 0.122795, 0.132557, 0.141661, 0.160561, 0.17788, 0.21372, 0.246681, 0.317731, 0.388021, 0.546124, 0.703985", \
-          "0.130944, 0.133831, 0.136639, 0.142783, 0.148602, 0.160966, 0.172341, 0.195626, 0.216506, 0.258554, 0.296275, 0.373503, 0.444779, 0.603441, 0.761537", \
-          "0.146349, 0.149784, 0.153113, 0.160392, 0.167286, 0.181939, 0.195389, 0.222834, 0.247249, 0.295587, 0.338024, 0.423052, 0.499677, 0.660303, 0.818782", \
-          "0.168265, 0.172719, 0.177039, 0.18645, 0.195446, 0.214414, 0.231908, 0.267464, 0.298972, 0.360686, 0.413711, 0.516285, 0.605528, 0.784285, 0.946994", \
-          "0.180568, 0.185804, 0.190944, 0.202137, 0.212786, 0.235394, 0.256221, 0.298553, 0.33609, 0.409424, 0.472145, 0.591905, 0.693706, 0.892205, 1.06879" \
+          "0.0430099, 0.0444893, 0.0459475, 0.0491799, 0.0523338, 0.0592726, 0.066008, 0.080818, 0.0952748, 0.127406, 0.159111, 0.230238, 0.301019, 0.460768, 0.620184", \
+          "0.0452226, 0.0467035, 0.0481631, 0.0513974, 0.0545539, 0.0614944, 0.0682286, 0.0830465, 0.097505, 0.129638, 0.161348, 0.232476, 0.30326, 0.463006, 0.622431", \
+          "0.050118, 0.0516046, 0.0530723, 0.0563229, 0.0594897, 0.0664484, 0.0732011, 0.0880418, 0.102513, 0.134664, 0.166381, 0.23752, 0.30831, 0.46806, 0.627485", \
+          "0.0602014, 0.0616785, 0.0631374, 0.066377, 0.0695494, 0.0765363, 0.0833203, 0.0982271, 0.112746, 0.144964, 0.176719, 0.247901, 0.318708, 0.478489, 0.637919", \
+          "0.080403, 0.0820927, 0.0837472, 0.0873825, 0.0908848, 0.0984354, 0.105573, 0.120661, 0.13524, 0.167619, 0.199481, 0.270786, 0.34167, 0.50152, 0.660987", \
+          "0.112103, 0.114384, 0.116578, 0.121415, 0.12602, 0.135834, 0.144951, 0.163899, 0.1813, 0.217318, 0.250476, 0.322257, 0.393381, 0.553459, 0.713025", \
+          "0.135991, 0.138881, 0.141697, 0.147812, 0.153667, 0.166018, 0.177398, 0.200733, 0.221647, 0.263852, 0.301787, 0.379401, 0.451346, 0.611975, 0.771769", \
+          "0.15323, 0.156654, 0.159986, 0.167235, 0.174173, 0.188808, 0.20229, 0.229725, 0.254172, 0.302621, 0.34527, 0.43066, 0.507768, 0.670047, 0.830223", \
+          "0.179308, 0.183735, 0.188057, 0.197462, 0.20643, 0.225417, 0.242893, 0.278438, 0.309953, 0.371713, 0.424902, 0.527799, 0.617479, 0.797413, 0.961186", \
+          "0.195779, 0.201036, 0.206119, 0.217311, 0.227967, 0.250512, 0.271299, 0.313635, 0.351132, 0.424518, 0.487395, 0.607373, 0.709569, 0.909223, 1.08669" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0338825, 0.0355011, 0.037106, 0.0407651, 0.0443984, 0.0525793, 0.060765, 0.0792052, 0.0976138, 0.13932, 0.180979, 0.275431, 0.369834, 0.583297, 0.797016", \
-          "0.0338363, 0.0354547, 0.0370764, 0.0407252, 0.0443631, 0.0525643, 0.0607289, 0.0791923, 0.0976042, 0.139283, 0.180986, 0.275438, 0.369832, 0.5833, 0.797179", \
-          "0.0337148, 0.0353504, 0.0369769, 0.0406556, 0.0442905, 0.0525272, 0.0607086, 0.0791727, 0.0975778, 0.139321, 0.180989, 0.275442, 0.36981, 0.583209, 0.79705", \
-          "0.0337955, 0.0353864, 0.0369727, 0.0405747, 0.044152, 0.0523247, 0.0605312, 0.0791128, 0.0975813, 0.139279, 0.180998, 0.275448, 0.369793, 0.583327, 0.797182", \
-          "0.0405113, 0.0419868, 0.0434728, 0.0468166, 0.050008, 0.0572448, 0.0646971, 0.0819206, 0.0994344, 0.139869, 0.181035, 0.27546, 0.369854, 0.583385, 0.797187", \
-          "0.0584055, 0.0601157, 0.0617746, 0.065501, 0.0691365, 0.0770389, 0.08472, 0.101372, 0.117484, 0.153324, 0.190819, 0.27961, 0.371121, 0.583365, 0.797226", \
-          "0.0777731, 0.0797573, 0.0817103, 0.086007, 0.090139, 0.0990247, 0.107423, 0.125448, 0.142361, 0.178965, 0.214177, 0.295733, 0.382115, 0.586327, 0.797104", \
-          "0.0958179, 0.0980669, 0.100293, 0.105132, 0.109814, 0.119747, 0.129052, 0.148523, 0.166662, 0.204853, 0.240962, 0.319742, 0.400815, 0.596884, 0.80201", \
-          "0.133122, 0.135927, 0.138677, 0.144624, 0.150421, 0.162556, 0.173734, 0.196813, 0.217701, 0.260378, 0.299427, 0.381896, 0.460703, 0.639254, 0.831286", \
-          "0.166802, 0.170163, 0.173351, 0.180436, 0.187116, 0.201201, 0.21415, 0.240656, 0.264337, 0.311793, 0.354275, 0.441588, 0.523131, 0.699584, 0.877988" \
+          "0.0343684, 0.0360048, 0.0376282, 0.0413229, 0.0450025, 0.0532789, 0.0615374, 0.0801843, 0.0987866, 0.140897, 0.183073, 0.278435, 0.373889, 0.590046, 0.805922", \
+          "0.0343305, 0.0359562, 0.0376012, 0.0412909, 0.0449601, 0.0532697, 0.0615309, 0.080176, 0.098785, 0.140899, 0.183028, 0.278487, 0.373969, 0.590052, 0.805879", \
+          "0.0342249, 0.0358715, 0.0375098, 0.041211, 0.0449072, 0.0532182, 0.0615001, 0.080161, 0.09877, 0.140927, 0.18307, 0.278474, 0.373883, 0.589879, 0.805786", \
+          "0.0342232, 0.0358367, 0.0374451, 0.0410879, 0.0447222, 0.053024, 0.0613458, 0.0800983, 0.0987595, 0.140912, 0.183075, 0.27843, 0.373973, 0.590002, 0.80599", \
+          "0.040795, 0.0423028, 0.0438006, 0.0471473, 0.0503325, 0.0577085, 0.0652708, 0.0827032, 0.100443, 0.141394, 0.183084, 0.278515, 0.373959, 0.589975, 0.805831", \
+          "0.0587176, 0.0604115, 0.0620873, 0.0658589, 0.0694799, 0.0775049, 0.0852072, 0.101954, 0.11817, 0.154378, 0.192429, 0.282313, 0.375069, 0.590027, 0.806064", \
+          "0.0781266, 0.0801397, 0.0820718, 0.086397, 0.090497, 0.0994351, 0.10797, 0.125995, 0.143094, 0.179879, 0.215301, 0.297965, 0.3855, 0.5926, 0.806052", \
+          "0.0962458, 0.0985032, 0.100704, 0.105614, 0.110241, 0.120208, 0.129553, 0.149114, 0.167245, 0.205684, 0.242155, 0.321483, 0.403792, 0.602761, 0.810358", \
+          "0.133661, 0.136485, 0.139206, 0.145216, 0.15095, 0.163048, 0.174285, 0.197439, 0.21838, 0.261239, 0.300517, 0.383409, 0.46292, 0.643764, 0.838713", \
+          "0.167476, 0.170792, 0.17406, 0.181097, 0.187828, 0.201851, 0.214884, 0.241348, 0.265071, 0.312725, 0.355254, 0.443133, 0.525178, 0.702949, 0.883949" \
           );
         }
       }
@@ -232,66 +232,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_125C_1v62") {
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0648207, 0.0675948, 0.0703512, 0.0765318, 0.0826316, 0.0962538, 0.109698, 0.139792, 0.169633, 0.236813, 0.303667, 0.454841, 0.605766, 0.94705, 1.28871", \
-          "0.0655633, 0.0683581, 0.071142, 0.0773726, 0.0835352, 0.0972858, 0.110851, 0.141143, 0.171129, 0.238508, 0.305474, 0.456783, 0.607773, 0.949127, 1.29081", \
-          "0.0688585, 0.0716568, 0.0744411, 0.0806949, 0.0868742, 0.100703, 0.114368, 0.144869, 0.175036, 0.242709, 0.309864, 0.461415, 0.612526, 0.954037, 1.29578", \
-          "0.0792823, 0.0820257, 0.0847616, 0.0909288, 0.0970461, 0.110789, 0.124411, 0.154947, 0.185213, 0.253141, 0.320514, 0.472417, 0.623745, 0.965503, 1.30741", \
-          "0.107289, 0.109856, 0.112329, 0.118102, 0.123981, 0.137387, 0.150776, 0.180971, 0.211036, 0.278813, 0.346218, 0.498334, 0.649882, 0.991998, 1.3341", \
-          "0.155336, 0.159333, 0.163239, 0.171726, 0.179798, 0.196841, 0.21253, 0.244465, 0.273738, 0.340708, 0.407615, 0.559218, 0.710622, 1.05278, 1.39501", \
-          "0.193855, 0.198912, 0.203844, 0.214623, 0.224847, 0.246498, 0.266422, 0.306872, 0.342709, 0.413067, 0.479367, 0.630087, 0.780983, 1.12259, 1.46468", \
-          "0.225134, 0.23099, 0.236742, 0.249213, 0.261133, 0.28642, 0.309743, 0.357194, 0.39923, 0.481555, 0.552296, 0.702094, 0.852405, 1.19328, 1.53498", \
-          "0.283522, 0.290715, 0.297696, 0.313059, 0.327802, 0.359157, 0.38829, 0.447989, 0.501171, 0.605626, 0.695197, 0.866207, 1.01612, 1.35513, 1.69572", \
-          "0.333373, 0.341521, 0.34945, 0.366914, 0.383698, 0.419537, 0.452962, 0.521866, 0.583639, 0.705623, 0.810626, 1.01105, 1.17957, 1.51898, 1.85831" \
+          "0.0636908, 0.0664226, 0.0691317, 0.0752097, 0.0812085, 0.0946139, 0.107831, 0.13741, 0.166729, 0.232764, 0.298558, 0.447161, 0.595669, 0.931692, 1.26752", \
+          "0.0644601, 0.0672132, 0.0699463, 0.0760809, 0.082135, 0.0956651, 0.108998, 0.138775, 0.168232, 0.234461, 0.300364, 0.449098, 0.597668, 0.933749, 1.2696", \
+          "0.0677721, 0.0705222, 0.0732585, 0.0794059, 0.0854891, 0.0990971, 0.112522, 0.142508, 0.172143, 0.238659, 0.304745, 0.453713, 0.602399, 0.938629, 1.27457", \
+          "0.0781377, 0.080838, 0.0835291, 0.089594, 0.0956159, 0.109138, 0.122532, 0.152546, 0.18228, 0.249046, 0.315348, 0.464649, 0.613558, 0.950034, 1.2861", \
+          "0.105858, 0.108558, 0.110965, 0.116593, 0.122361, 0.135535, 0.148699, 0.178382, 0.20792, 0.274539, 0.340873, 0.490387, 0.639505, 0.976324, 1.31258", \
+          "0.152449, 0.156442, 0.160347, 0.168816, 0.176867, 0.193864, 0.209481, 0.241278, 0.270117, 0.33594, 0.401788, 0.550802, 0.699769, 1.03662, 1.37301", \
+          "0.18935, 0.194395, 0.199316, 0.210073, 0.220292, 0.241903, 0.261752, 0.302055, 0.337751, 0.407724, 0.472945, 0.621085, 0.769552, 1.10588, 1.44214", \
+          "0.21904, 0.224871, 0.230609, 0.243055, 0.254963, 0.28021, 0.303444, 0.350742, 0.392643, 0.474635, 0.54513, 0.692487, 0.840395, 1.176, 1.51185", \
+          "0.273895, 0.281021, 0.287989, 0.30334, 0.318044, 0.349343, 0.378395, 0.437909, 0.490934, 0.595031, 0.684386, 0.854646, 1.00273, 1.33649, 1.67125", \
+          "0.32022, 0.328265, 0.336209, 0.353711, 0.370395, 0.406175, 0.439511, 0.508207, 0.56975, 0.691385, 0.796183, 0.995818, 1.16378, 1.49897, 1.83249" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0631911, 0.0668247, 0.0704587, 0.0786625, 0.0868311, 0.105286, 0.123668, 0.165169, 0.206563, 0.300157, 0.393528, 0.604931, 0.816081, 1.29362, 1.77173", \
-          "0.0631301, 0.0667746, 0.0704128, 0.0786324, 0.0868125, 0.105272, 0.123661, 0.165167, 0.206559, 0.300175, 0.393525, 0.604933, 0.816078, 1.29365, 1.77181", \
-          "0.0629747, 0.0666386, 0.0702948, 0.0785343, 0.0867371, 0.105229, 0.123643, 0.165157, 0.206571, 0.300176, 0.393527, 0.604933, 0.816065, 1.29362, 1.77181", \
-          "0.0622716, 0.0660125, 0.069737, 0.0780991, 0.0863983, 0.105037, 0.123529, 0.165137, 0.206569, 0.300177, 0.393543, 0.604942, 0.816059, 1.29366, 1.77172", \
-          "0.0689916, 0.0720873, 0.0752389, 0.0824211, 0.089711, 0.10661, 0.123963, 0.164477, 0.206339, 0.300164, 0.393552, 0.604946, 0.816092, 1.29368, 1.77179", \
-          "0.0972356, 0.101095, 0.104827, 0.112918, 0.120599, 0.135303, 0.149222, 0.182609, 0.218007, 0.303471, 0.393633, 0.604968, 0.816084, 1.2937, 1.77183", \
-          "0.121483, 0.126157, 0.130621, 0.140378, 0.149514, 0.168563, 0.185965, 0.220727, 0.251598, 0.327035, 0.408401, 0.606741, 0.816121, 1.29372, 1.77183", \
-          "0.142206, 0.147619, 0.152851, 0.16401, 0.174591, 0.196482, 0.216391, 0.256247, 0.291504, 0.361989, 0.436568, 0.621313, 0.819879, 1.29375, 1.77187", \
-          "0.181305, 0.188002, 0.19444, 0.20847, 0.221623, 0.248961, 0.273811, 0.323364, 0.366577, 0.450637, 0.522699, 0.685064, 0.862979, 1.30229, 1.7719", \
-          "0.214683, 0.222306, 0.229756, 0.245769, 0.260933, 0.29267, 0.321424, 0.37919, 0.429626, 0.526797, 0.60968, 0.77078, 0.933674, 1.34153, 1.7854" \
+          "0.0623084, 0.0658931, 0.0694665, 0.0775493, 0.0856074, 0.103786, 0.121895, 0.162763, 0.203513, 0.295691, 0.387776, 0.595974, 0.804156, 1.2753, 1.74629", \
+          "0.0622519, 0.065841, 0.069421, 0.0775125, 0.0855778, 0.103767, 0.121879, 0.162759, 0.203519, 0.295704, 0.387777, 0.59599, 0.80419, 1.27538, 1.74632", \
+          "0.0620967, 0.0657013, 0.069301, 0.077416, 0.0855042, 0.103731, 0.121868, 0.162757, 0.203516, 0.295708, 0.387777, 0.595991, 0.804148, 1.27534, 1.74623", \
+          "0.0613462, 0.0650441, 0.068717, 0.0769684, 0.0851516, 0.103528, 0.121753, 0.162722, 0.203515, 0.295715, 0.387766, 0.596004, 0.804198, 1.27536, 1.74623", \
+          "0.0685246, 0.0715746, 0.0746223, 0.0816696, 0.0888095, 0.105392, 0.122389, 0.162145, 0.203272, 0.295694, 0.387786, 0.596005, 0.804204, 1.27534, 1.74624", \
+          "0.0967909, 0.100648, 0.104369, 0.112403, 0.120025, 0.134923, 0.148511, 0.181168, 0.215801, 0.299504, 0.388043, 0.596003, 0.804212, 1.27539, 1.74627", \
+          "0.121039, 0.125704, 0.130168, 0.139887, 0.148966, 0.168008, 0.185319, 0.220166, 0.250335, 0.324121, 0.403887, 0.598304, 0.804162, 1.27541, 1.74633", \
+          "0.141721, 0.147135, 0.152342, 0.163469, 0.174042, 0.195894, 0.215689, 0.255375, 0.290437, 0.359997, 0.433003, 0.613906, 0.808772, 1.27538, 1.74636", \
+          "0.1807, 0.18736, 0.193851, 0.207789, 0.22095, 0.248257, 0.273067, 0.322485, 0.365506, 0.449082, 0.520989, 0.679897, 0.854208, 1.28556, 1.74636", \
+          "0.21398, 0.221644, 0.22908, 0.245147, 0.260264, 0.29187, 0.32059, 0.378217, 0.428449, 0.52533, 0.607851, 0.767556, 0.927069, 1.32696, 1.76223" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0147665, 0.0154901, 0.0162023, 0.0177952, 0.019359, 0.0228415, 0.0262823, 0.0340004, 0.0416802, 0.0590187, 0.0763059, 0.115439, 0.154533, 0.242981, 0.331535", \
-          "0.0170058, 0.0177526, 0.0184876, 0.0201215, 0.0217205, 0.0252648, 0.028741, 0.0365084, 0.0442251, 0.0616013, 0.0789006, 0.118067, 0.157181, 0.245639, 0.334203", \
-          "0.0223791, 0.0231234, 0.023864, 0.0255147, 0.0271352, 0.0307344, 0.0342627, 0.0421204, 0.0498772, 0.0672937, 0.0846323, 0.12384, 0.162961, 0.251443, 0.34002", \
-          "0.0312282, 0.0324339, 0.0335871, 0.0360289, 0.0382683, 0.042807, 0.0468037, 0.0547511, 0.0625374, 0.0800384, 0.0974051, 0.136629, 0.175763, 0.264277, 0.35286", \
-          "0.0420461, 0.043949, 0.0457664, 0.0496252, 0.0531784, 0.0603873, 0.0667382, 0.0790256, 0.0894427, 0.109027, 0.126344, 0.165495, 0.204613, 0.293038, 0.381617", \
-          "0.0534125, 0.0563745, 0.0592092, 0.0652411, 0.070796, 0.0821013, 0.0920924, 0.111494, 0.127937, 0.158733, 0.18413, 0.230986, 0.27044, 0.358502, 0.44694", \
-          "0.0585424, 0.062416, 0.0661078, 0.0739605, 0.0812187, 0.0959718, 0.109018, 0.134387, 0.155926, 0.196318, 0.229603, 0.290822, 0.340722, 0.43331, 0.521296", \
-          "0.0598665, 0.0644775, 0.0688948, 0.0782685, 0.0869222, 0.104546, 0.120131, 0.150452, 0.176215, 0.224574, 0.264446, 0.337738, 0.397367, 0.506147, 0.596218", \
-          "0.0556674, 0.061649, 0.0673443, 0.0795145, 0.0907485, 0.11367, 0.133974, 0.173506, 0.207137, 0.27033, 0.322489, 0.418405, 0.496376, 0.638165, 0.753188", \
-          "0.046097, 0.053133, 0.059862, 0.07425, 0.087537, 0.11477, 0.138922, 0.186077, 0.226239, 0.301753, 0.364132, 0.478907, 0.572225, 0.741801, 0.87912" \
+          "0.0149648, 0.0156985, 0.0164208, 0.0180407, 0.0196268, 0.0231599, 0.0266475, 0.0344699, 0.0422562, 0.0598313, 0.0773743, 0.117043, 0.156716, 0.246507, 0.336271", \
+          "0.0172149, 0.0179755, 0.0187215, 0.020379, 0.0220015, 0.0255981, 0.0291251, 0.0370033, 0.0448234, 0.0624374, 0.0799988, 0.119689, 0.159381, 0.249188, 0.338963", \
+          "0.0226193, 0.0233759, 0.0241246, 0.0257998, 0.0274477, 0.0311022, 0.0346804, 0.0426518, 0.0505164, 0.068166, 0.0857714, 0.125515, 0.165217, 0.255051, 0.344833", \
+          "0.0317173, 0.0329286, 0.0340854, 0.0365348, 0.0387843, 0.0433348, 0.0473449, 0.0553699, 0.0632608, 0.081008, 0.098635, 0.138407, 0.178117, 0.267986, 0.357782", \
+          "0.0430808, 0.0449876, 0.0468091, 0.0506757, 0.0542411, 0.0614718, 0.0678327, 0.080151, 0.090583, 0.110206, 0.127795, 0.167496, 0.207212, 0.297018, 0.386798", \
+          "0.0557041, 0.0586724, 0.0615112, 0.0675398, 0.0731101, 0.084439, 0.094445, 0.113872, 0.130335, 0.161199, 0.18668, 0.233648, 0.273515, 0.362961, 0.452628", \
+          "0.0622715, 0.0661454, 0.0698417, 0.0777004, 0.0849689, 0.0997406, 0.112797, 0.138193, 0.159749, 0.200209, 0.233597, 0.294935, 0.345011, 0.438325, 0.527553", \
+          "0.0650365, 0.0696447, 0.074053, 0.0834548, 0.0921132, 0.109754, 0.125344, 0.155693, 0.18147, 0.229887, 0.269869, 0.343288, 0.403099, 0.512249, 0.603018", \
+          "0.064103, 0.0700796, 0.0757934, 0.0879495, 0.0992145, 0.122134, 0.142441, 0.181995, 0.215629, 0.27887, 0.331147, 0.427192, 0.505367, 0.647629, 0.762865", \
+          "0.057784, 0.064845, 0.071578, 0.085913, 0.099274, 0.126502, 0.150675, 0.197827, 0.237974, 0.313536, 0.376036, 0.490929, 0.584471, 0.75457, 0.89211" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0138297, 0.0148753, 0.0159188, 0.0182445, 0.0205232, 0.0255223, 0.03036, 0.040981, 0.0513871, 0.074669, 0.097808, 0.150376, 0.202853, 0.321717, 0.440738", \
-          "0.0138324, 0.014871, 0.0159154, 0.0182446, 0.0205246, 0.0255237, 0.0303601, 0.0409812, 0.0513866, 0.0746684, 0.0978364, 0.150282, 0.202857, 0.321723, 0.440747", \
-          "0.014697, 0.0155983, 0.0165079, 0.0186127, 0.02073, 0.025526, 0.0303638, 0.0409855, 0.0513886, 0.0746649, 0.0978374, 0.150374, 0.202865, 0.321569, 0.440728", \
-          "0.0230339, 0.0236124, 0.0242044, 0.0252309, 0.0265626, 0.030056, 0.0338318, 0.0428254, 0.0522198, 0.0746739, 0.0978119, 0.150266, 0.202801, 0.321432, 0.440737", \
-          "0.039482, 0.0402146, 0.0409394, 0.0425686, 0.0441612, 0.0477127, 0.0510752, 0.0581829, 0.0649669, 0.0826478, 0.102363, 0.151066, 0.202842, 0.321648, 0.440769", \
-          "0.068181, 0.0691836, 0.0701704, 0.0724262, 0.0746456, 0.0794752, 0.0841084, 0.0938085, 0.102647, 0.120485, 0.136235, 0.173659, 0.216633, 0.324402, 0.440805", \
-          "0.095175, 0.0963952, 0.0976265, 0.100396, 0.103139, 0.109141, 0.114909, 0.126954, 0.137922, 0.159864, 0.17928, 0.217131, 0.252403, 0.346115, 0.451455", \
-          "0.119291, 0.120738, 0.12217, 0.125368, 0.128566, 0.135556, 0.142254, 0.156296, 0.169071, 0.194611, 0.216994, 0.26038, 0.297746, 0.380188, 0.476078", \
-          "0.168023, 0.16982, 0.171615, 0.175672, 0.179697, 0.188628, 0.197073, 0.214878, 0.231016, 0.263176, 0.291291, 0.345581, 0.391725, 0.480181, 0.559865", \
-          "0.211798, 0.213917, 0.215997, 0.220856, 0.225649, 0.236168, 0.246232, 0.267236, 0.286272, 0.324025, 0.356797, 0.420222, 0.473988, 0.576342, 0.662927" \
+          "0.0139894, 0.0150425, 0.0161036, 0.0184595, 0.0207733, 0.0258412, 0.0307454, 0.0415078, 0.0520458, 0.0756357, 0.0991091, 0.152348, 0.205472, 0.326177, 0.446639", \
+          "0.0139911, 0.0150497, 0.0161032, 0.0184626, 0.0207723, 0.0258427, 0.0307462, 0.041509, 0.0520464, 0.075639, 0.0991184, 0.152357, 0.205478, 0.325996, 0.446747", \
+          "0.0147914, 0.0156944, 0.0166422, 0.0187825, 0.0209237, 0.0258451, 0.0307493, 0.0415123, 0.0520489, 0.075631, 0.0991277, 0.152329, 0.205544, 0.326082, 0.446726", \
+          "0.0230088, 0.0235968, 0.0241351, 0.0252095, 0.0265919, 0.0301885, 0.0340237, 0.0432205, 0.0528148, 0.0756307, 0.0991384, 0.152307, 0.205514, 0.326219, 0.446739", \
+          "0.0395122, 0.0402449, 0.0409641, 0.0426024, 0.0442203, 0.0477809, 0.0511615, 0.0582243, 0.0651795, 0.0832572, 0.103359, 0.152863, 0.205489, 0.326219, 0.446816", \
+          "0.0682326, 0.069245, 0.0702463, 0.072506, 0.0747266, 0.0795897, 0.0842281, 0.0939557, 0.102792, 0.120704, 0.136466, 0.174812, 0.218566, 0.328513, 0.446821", \
+          "0.0952447, 0.0964782, 0.0976993, 0.100482, 0.103229, 0.109265, 0.115045, 0.127133, 0.138099, 0.160152, 0.179593, 0.217449, 0.25362, 0.349208, 0.456731", \
+          "0.119389, 0.120825, 0.122247, 0.125452, 0.12868, 0.135678, 0.142411, 0.156489, 0.169276, 0.194869, 0.217297, 0.260978, 0.298376, 0.382775, 0.480459", \
+          "0.168149, 0.169895, 0.171731, 0.175817, 0.179858, 0.18876, 0.197282, 0.215098, 0.231205, 0.263521, 0.291669, 0.346073, 0.392584, 0.481603, 0.56244", \
+          "0.211877, 0.214034, 0.216174, 0.221008, 0.225788, 0.236354, 0.246421, 0.267429, 0.286527, 0.324326, 0.357284, 0.420778, 0.47491, 0.577548, 0.664669" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00235392;
-      rise_capacitance : 0.00235428;
-      fall_capacitance : 0.00235356;
+      capacitance : 0.00236902;
+      rise_capacitance : 0.00236925;
+      fall_capacitance : 0.0023688;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v62") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.103307, 0.106714, 0.114435, 0.130652, 0.164112, 0.23932, 0.428276, 0.918851", \
-          "0.105526, 0.108935, 0.116653, 0.132873, 0.166344, 0.241559, 0.430515, 0.921075", \
-          "0.110657, 0.114063, 0.121778, 0.137987, 0.171465, 0.2467, 0.435661, 0.926216", \
-          "0.12261, 0.126018, 0.133731, 0.149928, 0.183353, 0.258599, 0.447584, 0.938138", \
-          "0.150602, 0.153999, 0.161679, 0.177801, 0.211135, 0.286356, 0.475438, 0.96608", \
-          "0.206903, 0.210738, 0.219199, 0.236335, 0.270402, 0.345756, 0.534827, 1.02557", \
-          "0.285789, 0.290727, 0.301631, 0.322881, 0.361396, 0.439256, 0.628565, 1.11896", \
-          "0.387447, 0.393682, 0.407706, 0.435567, 0.483955, 0.568907, 0.758848, 1.24913" \
+          "0.104814, 0.108253, 0.116029, 0.132348, 0.165905, 0.241178, 0.4303, 0.922795", \
+          "0.107041, 0.110477, 0.118259, 0.134583, 0.168146, 0.243431, 0.432543, 0.925042", \
+          "0.112207, 0.115643, 0.123417, 0.139724, 0.173301, 0.248595, 0.437726, 0.930199", \
+          "0.124267, 0.127704, 0.135477, 0.151776, 0.185297, 0.260608, 0.449748, 0.942253", \
+          "0.1526, 0.156026, 0.163771, 0.179998, 0.213431, 0.288718, 0.47795, 0.970509", \
+          "0.210674, 0.214519, 0.223019, 0.240205, 0.274296, 0.349689, 0.538921, 1.03158", \
+          "0.294592, 0.299535, 0.310476, 0.331825, 0.370463, 0.448394, 0.637841, 1.13014", \
+          "0.409119, 0.41531, 0.429333, 0.457309, 0.505877, 0.590969, 0.781182, 1.27338" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.027919, 0.0303424, 0.0363012, 0.0506663, 0.0872025, 0.186814, 0.45678, 1.16584", \
-          "0.0279164, 0.0303608, 0.0363191, 0.0506574, 0.0871924, 0.186807, 0.456758, 1.16588", \
-          "0.0279326, 0.030377, 0.0363249, 0.0506717, 0.0872125, 0.186808, 0.456791, 1.16588", \
-          "0.0279272, 0.0303875, 0.0363277, 0.0506746, 0.0872277, 0.186806, 0.45679, 1.16583", \
-          "0.0280112, 0.0304336, 0.0364563, 0.0508312, 0.0873334, 0.186845, 0.456781, 1.16588", \
-          "0.0338782, 0.0362028, 0.041782, 0.0550963, 0.0897146, 0.187488, 0.45683, 1.16591", \
-          "0.0470565, 0.0499165, 0.0563335, 0.0695848, 0.101183, 0.193233, 0.458082, 1.16594", \
-          "0.066619, 0.070429, 0.078813, 0.09522, 0.126, 0.208083, 0.462737, 1.16745" \
+          "0.0282046, 0.0306554, 0.0365773, 0.0508815, 0.087283, 0.186786, 0.457198, 1.16998", \
+          "0.0282115, 0.0306576, 0.0365907, 0.0508714, 0.0872857, 0.186769, 0.457201, 1.16994", \
+          "0.0282191, 0.0306596, 0.0365756, 0.0508848, 0.087286, 0.186771, 0.457205, 1.16996", \
+          "0.0282317, 0.0306755, 0.0366029, 0.0509025, 0.0872984, 0.186781, 0.457202, 1.16998", \
+          "0.0282747, 0.030736, 0.0366936, 0.0510256, 0.0874187, 0.186809, 0.457208, 1.16998", \
+          "0.0339717, 0.0363058, 0.0418533, 0.0551183, 0.0896262, 0.187404, 0.457226, 1.16996", \
+          "0.0471244, 0.049992, 0.0564201, 0.0696632, 0.101221, 0.19311, 0.458505, 1.17", \
+          "0.066527, 0.070253, 0.078674, 0.095183, 0.12596, 0.207939, 0.46316, 1.17161" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.12153, 0.12486, 0.13247, 0.148427, 0.180185, 0.246727, 0.406283, 0.818168", \
-          "0.12401, 0.127343, 0.134955, 0.150922, 0.182687, 0.249232, 0.408783, 0.820719", \
-          "0.129766, 0.133098, 0.140704, 0.156652, 0.188418, 0.254976, 0.414539, 0.826427", \
-          "0.143166, 0.146493, 0.154095, 0.170034, 0.201771, 0.26826, 0.427834, 0.839732", \
-          "0.174305, 0.177624, 0.185202, 0.201075, 0.232742, 0.299305, 0.458917, 0.870903", \
-          "0.243799, 0.247226, 0.254951, 0.270949, 0.302711, 0.369418, 0.529146, 0.9411", \
-          "0.355905, 0.36015, 0.369776, 0.38924, 0.425509, 0.495929, 0.656624, 1.0679", \
-          "0.513865, 0.519222, 0.531396, 0.556155, 0.601233, 0.680728, 0.845424, 1.25702" \
+          "0.116984, 0.120273, 0.127808, 0.143693, 0.175484, 0.242726, 0.405198, 0.826329", \
+          "0.119419, 0.12271, 0.130248, 0.14614, 0.177941, 0.245189, 0.407659, 0.828824", \
+          "0.125076, 0.128364, 0.135896, 0.151774, 0.183567, 0.250833, 0.413299, 0.834459", \
+          "0.138211, 0.1415, 0.149026, 0.164887, 0.196655, 0.26386, 0.426326, 0.84751", \
+          "0.168697, 0.171973, 0.179468, 0.195259, 0.226953, 0.294238, 0.456782, 0.878044", \
+          "0.235347, 0.238785, 0.246563, 0.26265, 0.294562, 0.362027, 0.524688, 0.945919", \
+          "0.337717, 0.34196, 0.351603, 0.371165, 0.407738, 0.479149, 0.642892, 1.0634", \
+          "0.474491, 0.479838, 0.491932, 0.516761, 0.562046, 0.642401, 0.809969, 1.2309" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0267318, 0.0290425, 0.0344309, 0.0466654, 0.0756082, 0.151078, 0.357995, 0.909202", \
-          "0.026737, 0.029048, 0.0344234, 0.0466758, 0.0756273, 0.151099, 0.358, 0.909208", \
-          "0.0267319, 0.0290344, 0.0344365, 0.046682, 0.0756272, 0.151086, 0.357981, 0.909248", \
-          "0.0267373, 0.0290473, 0.034455, 0.0467014, 0.0756402, 0.15111, 0.357997, 0.909262", \
-          "0.0267772, 0.0290867, 0.0344949, 0.0468017, 0.0757705, 0.151139, 0.358006, 0.909275", \
-          "0.0293079, 0.0315474, 0.0367083, 0.0485136, 0.0768393, 0.151546, 0.358078, 0.909294", \
-          "0.0421486, 0.0447161, 0.0504658, 0.0626016, 0.0894256, 0.159593, 0.360335, 0.909308", \
-          "0.062964, 0.06599, 0.073059, 0.087471, 0.115285, 0.179892, 0.370046, 0.912331" \
+          "0.0259804, 0.02829, 0.0336987, 0.0460459, 0.0754556, 0.152536, 0.3639, 0.927679", \
+          "0.0259883, 0.0282834, 0.0337033, 0.0460406, 0.0754581, 0.152531, 0.363917, 0.927601", \
+          "0.0259917, 0.0282912, 0.0337087, 0.046038, 0.0754593, 0.152537, 0.363909, 0.927678", \
+          "0.025994, 0.0283031, 0.0337256, 0.0460795, 0.0754716, 0.152555, 0.363914, 0.927654", \
+          "0.0260308, 0.0283289, 0.033778, 0.0461973, 0.0755982, 0.15259, 0.363917, 0.92769", \
+          "0.0292354, 0.0314799, 0.0366581, 0.0485217, 0.0769923, 0.153106, 0.364001, 0.927644", \
+          "0.0420048, 0.0445717, 0.0503853, 0.0626857, 0.0899984, 0.161513, 0.366449, 0.927808", \
+          "0.062558, 0.065601, 0.072685, 0.08723, 0.115406, 0.181476, 0.375942, 0.930912" \
           );
         }
       }

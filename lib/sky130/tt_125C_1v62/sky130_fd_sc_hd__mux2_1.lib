@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00181266;
-      rise_capacitance : 0.00181306;
-      fall_capacitance : 0.00181225;
+      capacitance : 0.00181183;
+      rise_capacitance : 0.00181189;
+      fall_capacitance : 0.00181177;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00219834;
-      rise_capacitance : 0.00219868;
-      fall_capacitance : 0.00219801;
+      capacitance : 0.00219792;
+      rise_capacitance : 0.0021981;
+      fall_capacitance : 0.00219774;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00414286;
-      rise_capacitance : 0.00414663;
-      fall_capacitance : 0.00413909;
+      capacitance : 0.00414523;
+      rise_capacitance : 0.00414942;
+      fall_capacitance : 0.00414105;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,62 +90,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.117109, 0.120647, 0.124009, 0.137077, 0.161927, 0.209705, 0.304289, 0.502599, 0.925667", \
-          "0.119394, 0.12293, 0.126292, 0.139359, 0.164194, 0.211981, 0.30657, 0.504878, 0.92794", \
-          "0.124534, 0.128073, 0.131435, 0.144503, 0.169283, 0.217078, 0.311685, 0.509993, 0.93305", \
-          "0.136067, 0.139604, 0.142966, 0.156026, 0.18069, 0.228467, 0.323087, 0.521439, 0.944511", \
-          "0.162371, 0.165891, 0.169239, 0.182239, 0.206575, 0.254266, 0.348902, 0.547378, 0.970554", \
-          "0.213488, 0.217183, 0.220673, 0.234124, 0.258833, 0.305557, 0.40031, 0.598819, 1.02216", \
-          "0.252713, 0.256692, 0.260437, 0.274602, 0.300065, 0.347423, 0.442829, 0.641408, 1.06474", \
-          "0.281508, 0.285833, 0.289857, 0.304892, 0.331217, 0.379105, 0.474716, 0.673964, 1.09723", \
-          "0.353716, 0.359347, 0.364571, 0.383691, 0.415015, 0.46657, 0.564574, 0.763566, 1.18782" \
+          "0.114205, 0.117691, 0.120999, 0.133932, 0.158413, 0.205964, 0.300513, 0.500679, 0.931353", \
+          "0.116473, 0.119964, 0.123274, 0.136207, 0.16067, 0.208232, 0.302791, 0.502934, 0.933625", \
+          "0.121584, 0.125083, 0.128391, 0.141323, 0.165738, 0.213312, 0.307874, 0.508037, 0.93871", \
+          "0.13307, 0.136561, 0.139865, 0.152791, 0.177088, 0.224639, 0.31923, 0.519423, 0.950138", \
+          "0.15924, 0.162705, 0.166001, 0.178857, 0.202842, 0.250289, 0.344907, 0.545238, 0.976037", \
+          "0.209358, 0.213029, 0.216479, 0.229839, 0.25439, 0.30079, 0.395542, 0.595886, 1.02683", \
+          "0.247258, 0.251246, 0.254975, 0.269135, 0.294513, 0.341702, 0.43699, 0.637419, 1.06835", \
+          "0.274674, 0.279044, 0.283083, 0.298209, 0.324545, 0.372329, 0.467778, 0.668927, 1.09975", \
+          "0.34072, 0.346469, 0.351706, 0.371279, 0.403003, 0.454972, 0.552829, 0.753658, 1.18552" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.040475, 0.0436256, 0.0466527, 0.0592907, 0.0857776, 0.143655, 0.272706, 0.556673, 1.16811", \
-          "0.0404641, 0.0436412, 0.0466639, 0.0592535, 0.0857683, 0.143645, 0.272729, 0.556668, 1.16807", \
-          "0.0404797, 0.0436316, 0.0466282, 0.0592938, 0.0857509, 0.143657, 0.272708, 0.556675, 1.16806", \
-          "0.040461, 0.0436197, 0.0466654, 0.0593401, 0.0858145, 0.143681, 0.272722, 0.556675, 1.16812", \
-          "0.0406612, 0.0437868, 0.0468845, 0.0595437, 0.0860211, 0.143798, 0.272745, 0.556703, 1.16811", \
-          "0.0458027, 0.0487711, 0.0516577, 0.0637332, 0.0892478, 0.145539, 0.273264, 0.556712, 1.16807", \
-          "0.0527844, 0.0556084, 0.0583575, 0.0696743, 0.0941237, 0.149406, 0.275474, 0.55705, 1.16814", \
-          "0.0594043, 0.0622244, 0.064947, 0.0758646, 0.0991701, 0.152524, 0.277506, 0.558163, 1.16821", \
-          "0.082047, 0.085646, 0.089027, 0.100915, 0.122787, 0.169805, 0.285364, 0.561104, 1.17065" \
+          "0.0396901, 0.0427406, 0.0457576, 0.0581415, 0.0842856, 0.141911, 0.271506, 0.559558, 1.1851", \
+          "0.0396885, 0.0427476, 0.0457524, 0.0581535, 0.0842847, 0.141912, 0.271487, 0.559553, 1.18514", \
+          "0.0396909, 0.0427745, 0.0457452, 0.0581559, 0.0842928, 0.141911, 0.271474, 0.559572, 1.18514", \
+          "0.03969, 0.0427716, 0.0457586, 0.0581888, 0.0843065, 0.141931, 0.271503, 0.559578, 1.18508", \
+          "0.0398598, 0.0429538, 0.0460012, 0.0583867, 0.0845216, 0.142057, 0.271543, 0.559565, 1.18514", \
+          "0.0454794, 0.0484089, 0.0512268, 0.0630459, 0.0880651, 0.143997, 0.272133, 0.559592, 1.18513", \
+          "0.0528757, 0.0557041, 0.0583557, 0.0694236, 0.0932629, 0.147954, 0.274317, 0.560004, 1.18512", \
+          "0.0597302, 0.0626472, 0.0653654, 0.0760193, 0.0987899, 0.151327, 0.276423, 0.561072, 1.18525", \
+          "0.082747, 0.086606, 0.090096, 0.102315, 0.123718, 0.169845, 0.284875, 0.564093, 1.18761" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.297606, 0.302053, 0.306223, 0.321787, 0.34826, 0.391508, 0.462363, 0.585285, 0.820358", \
-          "0.299328, 0.303778, 0.307946, 0.323522, 0.349995, 0.393261, 0.464123, 0.587047, 0.82213", \
-          "0.302759, 0.307212, 0.311379, 0.326941, 0.353428, 0.396704, 0.467572, 0.5905, 0.825545", \
-          "0.31162, 0.316064, 0.320217, 0.335773, 0.362258, 0.405531, 0.476414, 0.599355, 0.83444", \
-          "0.335892, 0.340339, 0.344496, 0.360031, 0.386482, 0.429712, 0.500506, 0.623379, 0.858495", \
-          "0.398219, 0.402654, 0.406819, 0.422355, 0.448772, 0.491954, 0.562753, 0.685617, 0.920675", \
-          "0.472295, 0.476718, 0.48086, 0.496373, 0.52273, 0.565888, 0.636737, 0.759702, 0.994748", \
-          "0.544482, 0.549053, 0.553341, 0.569107, 0.595784, 0.639196, 0.710233, 0.833324, 1.06836", \
-          "0.790074, 0.795656, 0.800799, 0.819908, 0.851457, 0.900902, 0.978306, 1.10703, 1.34581" \
+          "0.305889, 0.310445, 0.314691, 0.330776, 0.358343, 0.403824, 0.479032, 0.61159, 0.869579", \
+          "0.307612, 0.312169, 0.316423, 0.332517, 0.360087, 0.405581, 0.480797, 0.613361, 0.871354", \
+          "0.311048, 0.315581, 0.319844, 0.335936, 0.363514, 0.409027, 0.484237, 0.616804, 0.874798", \
+          "0.319931, 0.324464, 0.328728, 0.344787, 0.372361, 0.417865, 0.49311, 0.625694, 0.883695", \
+          "0.344352, 0.348903, 0.353146, 0.3692, 0.396755, 0.442207, 0.517353, 0.649864, 0.907894", \
+          "0.407152, 0.411693, 0.415954, 0.431994, 0.459524, 0.504925, 0.580085, 0.712568, 0.970508", \
+          "0.48184, 0.486397, 0.49062, 0.506641, 0.534109, 0.579478, 0.654664, 0.787268, 1.04523", \
+          "0.555565, 0.560172, 0.564442, 0.580646, 0.608303, 0.653815, 0.729121, 0.861803, 1.11977", \
+          "0.809716, 0.815382, 0.820633, 0.839929, 0.87222, 0.923487, 1.00488, 1.1428, 1.4039" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0550229, 0.0584517, 0.0617185, 0.0743297, 0.0958585, 0.131469, 0.19533, 0.325053, 0.610182", \
-          "0.0550324, 0.0584682, 0.0617261, 0.0743122, 0.095852, 0.131458, 0.195368, 0.324992, 0.610175", \
-          "0.0550419, 0.0584811, 0.061739, 0.074327, 0.0958494, 0.131464, 0.19536, 0.32503, 0.610139", \
-          "0.055026, 0.0584493, 0.0617376, 0.0743417, 0.0958633, 0.131472, 0.195395, 0.325071, 0.610088", \
-          "0.0550503, 0.0585005, 0.061784, 0.0743825, 0.0959017, 0.131539, 0.195408, 0.325088, 0.610218", \
-          "0.0550803, 0.0585281, 0.061796, 0.0744154, 0.0960547, 0.131699, 0.195589, 0.325178, 0.61016", \
-          "0.0560509, 0.0594954, 0.0627176, 0.075257, 0.0967611, 0.132412, 0.196074, 0.325452, 0.610327", \
-          "0.061871, 0.065322, 0.068555, 0.080806, 0.101663, 0.136073, 0.198344, 0.32658, 0.610748", \
-          "0.084611, 0.088667, 0.092343, 0.106382, 0.129167, 0.163663, 0.223196, 0.345862, 0.6218" \
+          "0.0564152, 0.0600052, 0.0634183, 0.0765236, 0.0988938, 0.136342, 0.204868, 0.346608, 0.662764", \
+          "0.0564226, 0.0600118, 0.0633838, 0.0765006, 0.0988723, 0.136336, 0.204855, 0.34662, 0.662693", \
+          "0.0564078, 0.0600114, 0.0634224, 0.0765127, 0.0989063, 0.136342, 0.204836, 0.346638, 0.662715", \
+          "0.0564372, 0.0599961, 0.0634074, 0.0765244, 0.0989079, 0.136349, 0.204846, 0.346582, 0.662763", \
+          "0.0564447, 0.0600328, 0.063451, 0.0765252, 0.0989287, 0.136389, 0.204919, 0.346623, 0.662647", \
+          "0.0564989, 0.0600874, 0.0635077, 0.0766145, 0.0991064, 0.136597, 0.205081, 0.346753, 0.662782", \
+          "0.0570886, 0.0606846, 0.0641057, 0.0771947, 0.0996516, 0.137087, 0.205421, 0.346964, 0.66287", \
+          "0.062556, 0.066111, 0.069381, 0.082153, 0.103776, 0.140186, 0.207226, 0.3479, 0.66316", \
+          "0.085284, 0.089291, 0.093183, 0.107586, 0.130821, 0.166819, 0.230714, 0.36577, 0.672682" \
           );
         }
       }
@@ -157,62 +157,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.120952, 0.124495, 0.12786, 0.140925, 0.16557, 0.213374, 0.307974, 0.506285, 0.929319", \
-          "0.123166, 0.126707, 0.130068, 0.143136, 0.167761, 0.215569, 0.310177, 0.508486, 0.931517", \
-          "0.128148, 0.131696, 0.135058, 0.148128, 0.172692, 0.220516, 0.315129, 0.513448, 0.936477", \
-          "0.139473, 0.143009, 0.146372, 0.159433, 0.18385, 0.231649, 0.326303, 0.524656, 0.947712", \
-          "0.165506, 0.169035, 0.172383, 0.185391, 0.209607, 0.257144, 0.351796, 0.55029, 0.973452", \
-          "0.216802, 0.220498, 0.223995, 0.237474, 0.26223, 0.308828, 0.40327, 0.601787, 1.02521", \
-          "0.256185, 0.260181, 0.263917, 0.278062, 0.303555, 0.351017, 0.446083, 0.644711, 1.06826", \
-          "0.2852, 0.289488, 0.293508, 0.308502, 0.334827, 0.382787, 0.477895, 0.67738, 1.10085", \
-          "0.35804, 0.363663, 0.368892, 0.387999, 0.419252, 0.470769, 0.567715, 0.766936, 1.19162" \
+          "0.118154, 0.121644, 0.124948, 0.137888, 0.162194, 0.209775, 0.304343, 0.504499, 0.93519", \
+          "0.120351, 0.123843, 0.127158, 0.140094, 0.164368, 0.211971, 0.30655, 0.506696, 0.93738", \
+          "0.125308, 0.128814, 0.132123, 0.14506, 0.169284, 0.216888, 0.311483, 0.511647, 0.942303", \
+          "0.136579, 0.140075, 0.14339, 0.156316, 0.180412, 0.227975, 0.322602, 0.522803, 0.95348", \
+          "0.162499, 0.165978, 0.169273, 0.182149, 0.206149, 0.253348, 0.347984, 0.548319, 0.979094", \
+          "0.212875, 0.216542, 0.22001, 0.233402, 0.25801, 0.304435, 0.398753, 0.599119, 1.03022", \
+          "0.251046, 0.255057, 0.258771, 0.272919, 0.298327, 0.345636, 0.440699, 0.641184, 1.07235", \
+          "0.278792, 0.283152, 0.287168, 0.302255, 0.328584, 0.376457, 0.47156, 0.672913, 1.10402", \
+          "0.345961, 0.351678, 0.357003, 0.376431, 0.408177, 0.460051, 0.556938, 0.758038, 1.19027" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0406409, 0.0437709, 0.0468006, 0.0594116, 0.0858434, 0.143657, 0.27271, 0.556728, 1.16816", \
-          "0.0406487, 0.0437741, 0.0467942, 0.0593915, 0.0858357, 0.143659, 0.272705, 0.556741, 1.16815", \
-          "0.0406407, 0.0437766, 0.046817, 0.0593918, 0.0858446, 0.143652, 0.272723, 0.556737, 1.16812", \
-          "0.0406688, 0.0437816, 0.046808, 0.0594271, 0.0858463, 0.143681, 0.272704, 0.556751, 1.16818", \
-          "0.0408383, 0.0439514, 0.046985, 0.0596508, 0.0860761, 0.143797, 0.27276, 0.556744, 1.16818", \
-          "0.0460256, 0.0489742, 0.0518594, 0.0639842, 0.0893961, 0.145607, 0.273311, 0.55673, 1.16819", \
-          "0.0529662, 0.0558612, 0.0585456, 0.0698877, 0.0943555, 0.149722, 0.275687, 0.557126, 1.16812", \
-          "0.0596217, 0.0624858, 0.0651222, 0.0760582, 0.0994357, 0.152791, 0.277866, 0.558382, 1.16828", \
-          "0.082401, 0.086028, 0.08936, 0.101131, 0.12286, 0.169919, 0.285578, 0.561655, 1.17115" \
+          "0.039843, 0.0429407, 0.0459224, 0.0582509, 0.0843848, 0.141958, 0.271517, 0.559611, 1.18521", \
+          "0.0398505, 0.0429266, 0.0458644, 0.0582351, 0.0843753, 0.141941, 0.271493, 0.559636, 1.1852", \
+          "0.0398483, 0.0429135, 0.0458962, 0.0582515, 0.0843902, 0.14195, 0.271493, 0.559627, 1.18514", \
+          "0.0398719, 0.042952, 0.0459223, 0.0582735, 0.084405, 0.141973, 0.27152, 0.559625, 1.1852", \
+          "0.0400593, 0.0431689, 0.04618, 0.0585228, 0.0846277, 0.14209, 0.271552, 0.559614, 1.18516", \
+          "0.0457022, 0.0485815, 0.0514523, 0.0632604, 0.0882366, 0.144069, 0.272164, 0.5596, 1.18522", \
+          "0.0531044, 0.0559011, 0.0586097, 0.0695496, 0.0934879, 0.148296, 0.2746, 0.560067, 1.1852", \
+          "0.0599391, 0.0628793, 0.0655981, 0.0762369, 0.0988687, 0.151572, 0.276808, 0.561369, 1.18526", \
+          "0.08311, 0.086992, 0.090468, 0.102543, 0.123844, 0.169806, 0.284973, 0.564574, 1.18806" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.308369, 0.312815, 0.316991, 0.332574, 0.359058, 0.402337, 0.473196, 0.596103, 0.831258", \
-          "0.309758, 0.314214, 0.318393, 0.333985, 0.360478, 0.403765, 0.474636, 0.597548, 0.832692", \
-          "0.312607, 0.317063, 0.321224, 0.336818, 0.363331, 0.406629, 0.477502, 0.600425, 0.835573", \
-          "0.320649, 0.325097, 0.329255, 0.344827, 0.371304, 0.414579, 0.485452, 0.608389, 0.843522", \
-          "0.34388, 0.34833, 0.352483, 0.368044, 0.394504, 0.43775, 0.508546, 0.631424, 0.86658", \
-          "0.405355, 0.409794, 0.413952, 0.429514, 0.455949, 0.499137, 0.569938, 0.692804, 0.927945", \
-          "0.47916, 0.483569, 0.487717, 0.503229, 0.529612, 0.572775, 0.643618, 0.766578, 1.00169", \
-          "0.551478, 0.556054, 0.560289, 0.576092, 0.602741, 0.646138, 0.717171, 0.840248, 1.07536", \
-          "0.796818, 0.80239, 0.807673, 0.826741, 0.858373, 0.907848, 0.985392, 1.11445, 1.35375" \
+          "0.316225, 0.320776, 0.325041, 0.341123, 0.368693, 0.414174, 0.48936, 0.621874, 0.879929", \
+          "0.317615, 0.322174, 0.326437, 0.342533, 0.370112, 0.4156, 0.490798, 0.623317, 0.881369", \
+          "0.320457, 0.325011, 0.329266, 0.345351, 0.372947, 0.418438, 0.493649, 0.62618, 0.88424", \
+          "0.328508, 0.333041, 0.337298, 0.35337, 0.38093, 0.4264, 0.501613, 0.634158, 0.892202", \
+          "0.351853, 0.356398, 0.360644, 0.376706, 0.404248, 0.449693, 0.524818, 0.657314, 0.915383", \
+          "0.413726, 0.418258, 0.422528, 0.438564, 0.466083, 0.511482, 0.586608, 0.719078, 0.977109", \
+          "0.488035, 0.492551, 0.496792, 0.512836, 0.540287, 0.585641, 0.660789, 0.793357, 1.05136", \
+          "0.56167, 0.566272, 0.570568, 0.586777, 0.614398, 0.659888, 0.735171, 0.867814, 1.12583", \
+          "0.814858, 0.820461, 0.825667, 0.845081, 0.877423, 0.928769, 1.01027, 1.14858, 1.41018" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0549695, 0.0584094, 0.0616885, 0.074475, 0.0965894, 0.132851, 0.196873, 0.326302, 0.610928", \
-          "0.0549692, 0.0584222, 0.0617265, 0.0745037, 0.0965711, 0.132848, 0.196864, 0.326312, 0.610915", \
-          "0.0549555, 0.0584349, 0.0617244, 0.0744949, 0.0965921, 0.132848, 0.19692, 0.326271, 0.610864", \
-          "0.0550025, 0.058445, 0.0617406, 0.0744972, 0.0965974, 0.132856, 0.196947, 0.326276, 0.610989", \
-          "0.0549871, 0.0584446, 0.0617481, 0.0745378, 0.0966206, 0.132899, 0.196978, 0.326286, 0.610961", \
-          "0.0550489, 0.058516, 0.0618259, 0.0746283, 0.0967836, 0.133097, 0.197144, 0.326392, 0.611013", \
-          "0.0559231, 0.0593495, 0.0625787, 0.0753363, 0.0974568, 0.133802, 0.197656, 0.326703, 0.611139", \
-          "0.061933, 0.06538, 0.068671, 0.081074, 0.10252, 0.137525, 0.199884, 0.32781, 0.611615", \
-          "0.084606, 0.08859, 0.092399, 0.106702, 0.130234, 0.165774, 0.225618, 0.348246, 0.623553" \
+          "0.0562521, 0.0598404, 0.063272, 0.0766433, 0.0996376, 0.137706, 0.206305, 0.347746, 0.663424", \
+          "0.0562552, 0.0598551, 0.0632785, 0.0766445, 0.0996457, 0.137732, 0.20632, 0.347762, 0.66339", \
+          "0.0562354, 0.0598479, 0.0632974, 0.0766398, 0.0996594, 0.137717, 0.206279, 0.347779, 0.663437", \
+          "0.0562808, 0.0598483, 0.0632739, 0.0766398, 0.0996537, 0.137733, 0.206339, 0.347717, 0.663434", \
+          "0.0562805, 0.0598653, 0.063329, 0.0766828, 0.0996976, 0.137772, 0.206373, 0.347762, 0.663388", \
+          "0.0563377, 0.0599063, 0.0633936, 0.0767264, 0.0998086, 0.13797, 0.206518, 0.347917, 0.663445", \
+          "0.0568868, 0.0604793, 0.06394, 0.0773066, 0.100364, 0.138474, 0.206985, 0.348033, 0.663545", \
+          "0.062569, 0.066108, 0.069458, 0.082394, 0.104722, 0.141605, 0.208808, 0.349099, 0.663834", \
+          "0.085222, 0.089359, 0.09319, 0.107951, 0.132018, 0.16902, 0.233298, 0.368066, 0.674279" \
           );
         }
       }
@@ -224,62 +224,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.128777, 0.132316, 0.135676, 0.148743, 0.173074, 0.219593, 0.313745, 0.512253, 0.93555", \
-          "0.131055, 0.134594, 0.137952, 0.151024, 0.175358, 0.221879, 0.316044, 0.514545, 0.937842", \
-          "0.136041, 0.139576, 0.142941, 0.156009, 0.180347, 0.226879, 0.321056, 0.519565, 0.942839", \
-          "0.145953, 0.149492, 0.152857, 0.165924, 0.190242, 0.23677, 0.33096, 0.529488, 0.952793", \
-          "0.167323, 0.170856, 0.174208, 0.187232, 0.211492, 0.257932, 0.352146, 0.550761, 0.974117", \
-          "0.209172, 0.212881, 0.216391, 0.229932, 0.254791, 0.301581, 0.395825, 0.594519, 1.01804", \
-          "0.244634, 0.248581, 0.252291, 0.26646, 0.292063, 0.339692, 0.434803, 0.633606, 1.05718", \
-          "0.272345, 0.276522, 0.280424, 0.295261, 0.321631, 0.369842, 0.465106, 0.664602, 1.08821", \
-          "0.346537, 0.351798, 0.356723, 0.374705, 0.405007, 0.456546, 0.553015, 0.752401, 1.17723" \
+          "0.125982, 0.129473, 0.132781, 0.145719, 0.169839, 0.216084, 0.310181, 0.51053, 0.941466", \
+          "0.128255, 0.131751, 0.13506, 0.147998, 0.172123, 0.218374, 0.312483, 0.512822, 0.943748", \
+          "0.133233, 0.136723, 0.140036, 0.152976, 0.177088, 0.22336, 0.317472, 0.517823, 0.948744", \
+          "0.143134, 0.146628, 0.149942, 0.162876, 0.186986, 0.233242, 0.327375, 0.527744, 0.958667", \
+          "0.164477, 0.167964, 0.171262, 0.184154, 0.208192, 0.254388, 0.348551, 0.548999, 0.979977", \
+          "0.20589, 0.209578, 0.213047, 0.226486, 0.251177, 0.297774, 0.392004, 0.592534, 1.02364", \
+          "0.240797, 0.244726, 0.248397, 0.262517, 0.288001, 0.335469, 0.430586, 0.631233, 1.06241", \
+          "0.267866, 0.272051, 0.275937, 0.290768, 0.317082, 0.365192, 0.460457, 0.661821, 1.09299", \
+          "0.338945, 0.344258, 0.349188, 0.367419, 0.397994, 0.449768, 0.546368, 0.7476, 1.18002" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0364265, 0.039598, 0.0426904, 0.0554184, 0.082281, 0.141215, 0.271957, 0.556708, 1.16814", \
-          "0.0364495, 0.0395604, 0.0427011, 0.0554012, 0.082276, 0.141238, 0.271964, 0.556709, 1.16814", \
-          "0.0364515, 0.0395796, 0.042623, 0.0554024, 0.082288, 0.141222, 0.271937, 0.556723, 1.1681", \
-          "0.0364443, 0.0395667, 0.0426969, 0.0553923, 0.0823212, 0.14124, 0.271941, 0.556747, 1.16817", \
-          "0.0364869, 0.0396295, 0.0426867, 0.0555278, 0.0823496, 0.141258, 0.271951, 0.55674, 1.16814", \
-          "0.039144, 0.0422855, 0.045348, 0.0580977, 0.0845339, 0.142473, 0.272292, 0.556801, 1.1682", \
-          "0.0422741, 0.0454926, 0.0485641, 0.0611436, 0.087458, 0.145069, 0.273937, 0.55723, 1.16822", \
-          "0.0456151, 0.0487893, 0.0518497, 0.0643975, 0.0902788, 0.146855, 0.275322, 0.558209, 1.16841", \
-          "0.060144, 0.063617, 0.066818, 0.07928, 0.103797, 0.156581, 0.279757, 0.560324, 1.17068" \
+          "0.0356529, 0.0387183, 0.0416972, 0.0542404, 0.0807769, 0.13945, 0.270716, 0.559609, 1.18519", \
+          "0.0356621, 0.0387362, 0.0417062, 0.054267, 0.0807742, 0.13945, 0.270713, 0.559613, 1.18519", \
+          "0.0356692, 0.0387214, 0.0417377, 0.0542389, 0.0807683, 0.139425, 0.270708, 0.559631, 1.18516", \
+          "0.0356188, 0.038746, 0.0417026, 0.0542331, 0.0807695, 0.139471, 0.270718, 0.559623, 1.18519", \
+          "0.0356554, 0.0387389, 0.0417714, 0.0543906, 0.0808557, 0.139507, 0.270707, 0.559633, 1.1852", \
+          "0.0384046, 0.0415602, 0.0445587, 0.0570523, 0.083118, 0.140795, 0.271088, 0.559687, 1.18522", \
+          "0.0417516, 0.0448575, 0.0478505, 0.0602883, 0.0861497, 0.143383, 0.272714, 0.560149, 1.1852", \
+          "0.0452169, 0.0482783, 0.0513646, 0.063651, 0.08906, 0.145251, 0.274129, 0.561097, 1.18543", \
+          "0.060122, 0.063611, 0.066884, 0.079442, 0.103457, 0.155678, 0.278752, 0.563142, 1.18768" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.330352, 0.334787, 0.338957, 0.3545, 0.380955, 0.424222, 0.495071, 0.617955, 0.853005", \
-          "0.331359, 0.335805, 0.33998, 0.355538, 0.381997, 0.425259, 0.496122, 0.619007, 0.854064", \
-          "0.335147, 0.33959, 0.343753, 0.359327, 0.385809, 0.429095, 0.499951, 0.622839, 0.857909", \
-          "0.344959, 0.349409, 0.353566, 0.369131, 0.395598, 0.438901, 0.509779, 0.632667, 0.867743", \
-          "0.367328, 0.371766, 0.375922, 0.391485, 0.417941, 0.461177, 0.531981, 0.654896, 0.89001", \
-          "0.419194, 0.423629, 0.42778, 0.443322, 0.46975, 0.512958, 0.583774, 0.706641, 0.941761", \
-          "0.479185, 0.48361, 0.487752, 0.503276, 0.529675, 0.572855, 0.64371, 0.766688, 1.0018", \
-          "0.535289, 0.539928, 0.544224, 0.560363, 0.587398, 0.631159, 0.70243, 0.825651, 1.06083", \
-          "0.734511, 0.739798, 0.744772, 0.763211, 0.794072, 0.843451, 0.921632, 1.0517, 1.29184" \
+          "0.338789, 0.343342, 0.347589, 0.363658, 0.391213, 0.436695, 0.511898, 0.644418, 0.902373", \
+          "0.339785, 0.344322, 0.348577, 0.364656, 0.392231, 0.437713, 0.512927, 0.645449, 0.903413", \
+          "0.343544, 0.348086, 0.352347, 0.368427, 0.396003, 0.441514, 0.516734, 0.649258, 0.907227", \
+          "0.353338, 0.357888, 0.362144, 0.378215, 0.405788, 0.451301, 0.52655, 0.659072, 0.917034", \
+          "0.375731, 0.380281, 0.384517, 0.400584, 0.428144, 0.47361, 0.548771, 0.681329, 0.939334", \
+          "0.427667, 0.432222, 0.436465, 0.452507, 0.480035, 0.525466, 0.600637, 0.733148, 0.99115", \
+          "0.48782, 0.492321, 0.496568, 0.512609, 0.540086, 0.585489, 0.660702, 0.793302, 1.05129", \
+          "0.544835, 0.549542, 0.553973, 0.570446, 0.598454, 0.644286, 0.719826, 0.85261, 1.11066", \
+          "0.747676, 0.753061, 0.758038, 0.776929, 0.808669, 0.860108, 0.942509, 1.0819, 1.34448" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0532368, 0.056005, 0.0586031, 0.0686792, 0.0868383, 0.119791, 0.182795, 0.313611, 0.603255", \
-          "0.0532368, 0.0559938, 0.0586144, 0.0686632, 0.0868452, 0.119804, 0.182837, 0.31357, 0.603329", \
-          "0.0532311, 0.0560246, 0.0586371, 0.0686839, 0.0868474, 0.119816, 0.182853, 0.31355, 0.603242", \
-          "0.0532532, 0.0559996, 0.0586457, 0.0686939, 0.0868481, 0.119837, 0.182883, 0.313609, 0.603256", \
-          "0.0532744, 0.056045, 0.0586495, 0.0687261, 0.0868713, 0.11985, 0.182899, 0.313644, 0.603337", \
-          "0.0532652, 0.0560757, 0.0586865, 0.0687972, 0.0869456, 0.119979, 0.182983, 0.313691, 0.603401", \
-          "0.0535229, 0.0563063, 0.0589778, 0.0690251, 0.0872701, 0.120262, 0.183264, 0.313755, 0.603446", \
-          "0.057388, 0.060186, 0.062769, 0.072656, 0.090352, 0.122505, 0.184676, 0.314623, 0.603801", \
-          "0.070575, 0.073733, 0.076536, 0.087483, 0.10657, 0.140244, 0.202795, 0.330133, 0.613124" \
+          "0.0539671, 0.0568406, 0.0595315, 0.0701131, 0.0892776, 0.124388, 0.192247, 0.335394, 0.656518", \
+          "0.0539484, 0.0568329, 0.0595423, 0.0700855, 0.0892891, 0.124402, 0.192272, 0.335411, 0.656509", \
+          "0.0539483, 0.0568591, 0.0595774, 0.0701309, 0.0892744, 0.124375, 0.19223, 0.335359, 0.656602", \
+          "0.0539866, 0.0568495, 0.0595544, 0.0701024, 0.0892896, 0.124407, 0.192214, 0.335414, 0.656595", \
+          "0.0539977, 0.0568595, 0.0595751, 0.0701317, 0.0893168, 0.124411, 0.192308, 0.335425, 0.656651", \
+          "0.0540089, 0.0568947, 0.059666, 0.0702292, 0.0893872, 0.124557, 0.192454, 0.335509, 0.656706", \
+          "0.0541689, 0.0571114, 0.0598498, 0.0703867, 0.089669, 0.124859, 0.192584, 0.335633, 0.656662", \
+          "0.057738, 0.0605, 0.063266, 0.07351, 0.092236, 0.126615, 0.193726, 0.336225, 0.656967", \
+          "0.070666, 0.073882, 0.076747, 0.088166, 0.108401, 0.144257, 0.211375, 0.350897, 0.665344" \
           );
         }
       }
@@ -291,62 +291,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v62") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.208038, 0.211585, 0.214961, 0.228056, 0.252379, 0.298839, 0.392931, 0.591451, 1.01484", \
-          "0.209466, 0.213012, 0.216389, 0.22948, 0.253819, 0.300286, 0.394389, 0.592935, 1.01634", \
-          "0.213986, 0.217538, 0.220911, 0.234007, 0.258342, 0.304804, 0.398926, 0.597473, 1.02087", \
-          "0.226985, 0.230536, 0.23391, 0.247006, 0.271352, 0.317824, 0.411931, 0.61048, 1.0339", \
-          "0.259606, 0.263165, 0.266537, 0.279631, 0.303969, 0.35042, 0.444515, 0.643065, 1.06645", \
-          "0.32741, 0.330976, 0.334358, 0.347466, 0.371813, 0.418269, 0.51237, 0.710892, 1.13428", \
-          "0.386409, 0.389973, 0.393356, 0.406413, 0.430769, 0.477243, 0.571375, 0.769858, 1.19326", \
-          "0.435227, 0.438815, 0.442209, 0.455383, 0.479751, 0.526089, 0.619979, 0.818509, 1.2419", \
-          "0.601319, 0.604974, 0.608433, 0.621812, 0.64643, 0.693066, 0.787121, 0.985343, 1.40817" \
+          "0.202037, 0.205535, 0.208853, 0.22181, 0.245914, 0.292102, 0.386137, 0.586514, 1.01751", \
+          "0.203513, 0.207019, 0.21034, 0.223294, 0.247408, 0.2936, 0.38765, 0.588042, 1.01907", \
+          "0.208058, 0.211557, 0.214877, 0.227836, 0.251949, 0.298149, 0.392211, 0.592599, 1.02365", \
+          "0.220932, 0.224437, 0.227757, 0.240726, 0.264828, 0.311048, 0.405095, 0.605499, 1.03652", \
+          "0.253107, 0.256617, 0.259937, 0.2729, 0.297006, 0.343211, 0.437237, 0.637626, 1.06863", \
+          "0.318461, 0.321973, 0.325307, 0.338287, 0.36242, 0.408623, 0.502661, 0.703021, 1.13403", \
+          "0.374155, 0.37767, 0.380996, 0.393979, 0.418033, 0.46425, 0.558309, 0.758655, 1.18966", \
+          "0.419638, 0.423177, 0.42653, 0.439572, 0.463747, 0.509837, 0.603642, 0.803992, 1.235", \
+          "0.571414, 0.57502, 0.578429, 0.591694, 0.616147, 0.662545, 0.756561, 0.956599, 1.38709" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.036721, 0.0398548, 0.0429448, 0.0556564, 0.0824974, 0.141332, 0.271901, 0.556607, 1.16798", \
-          "0.0367474, 0.0398671, 0.0429901, 0.0557037, 0.0825122, 0.141329, 0.271948, 0.556662, 1.16805", \
-          "0.0367523, 0.039868, 0.0429945, 0.0557057, 0.0825246, 0.141359, 0.271945, 0.556679, 1.16804", \
-          "0.0367468, 0.0398692, 0.0429895, 0.0557403, 0.0825388, 0.141362, 0.271958, 0.556695, 1.1681", \
-          "0.0367296, 0.0399101, 0.0430023, 0.0557699, 0.0825269, 0.141365, 0.27197, 0.556682, 1.16809", \
-          "0.0368387, 0.0399705, 0.0431084, 0.0558786, 0.0827007, 0.141431, 0.271997, 0.556694, 1.16814", \
-          "0.0368862, 0.0400402, 0.0430636, 0.0559541, 0.082733, 0.14153, 0.272062, 0.5567, 1.16815", \
-          "0.037182, 0.0403563, 0.0433947, 0.056168, 0.082978, 0.141266, 0.271738, 0.556698, 1.16812", \
-          "0.038306, 0.041494, 0.044521, 0.057317, 0.083996, 0.14236, 0.272041, 0.555878, 1.16755" \
+          "0.035924, 0.0389434, 0.0419517, 0.0544974, 0.0809399, 0.139529, 0.270659, 0.559494, 1.18503", \
+          "0.0359357, 0.03899, 0.0420201, 0.0544731, 0.0809699, 0.139553, 0.270695, 0.559532, 1.18509", \
+          "0.0359136, 0.0390212, 0.0419825, 0.0545321, 0.0809574, 0.139543, 0.27068, 0.55954, 1.18511", \
+          "0.0358574, 0.0389402, 0.0419737, 0.0545399, 0.0809932, 0.139562, 0.270708, 0.559562, 1.18513", \
+          "0.0359184, 0.0390088, 0.0419886, 0.0545583, 0.0809946, 0.139554, 0.27072, 0.559589, 1.18514", \
+          "0.0360505, 0.0391366, 0.0420938, 0.0546507, 0.0811006, 0.139604, 0.270742, 0.559568, 1.18515", \
+          "0.0361137, 0.0392145, 0.0421585, 0.0547061, 0.0811424, 0.139673, 0.27081, 0.55962, 1.18513", \
+          "0.0364155, 0.0395536, 0.0424977, 0.0550144, 0.0814812, 0.139483, 0.270498, 0.559555, 1.18515", \
+          "0.037605, 0.040699, 0.043638, 0.056187, 0.082468, 0.140464, 0.270724, 0.558804, 1.18454" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.323517, 0.32795, 0.332105, 0.347613, 0.373994, 0.417123, 0.487833, 0.610609, 0.845584", \
-          "0.327153, 0.331592, 0.335747, 0.351282, 0.377668, 0.420823, 0.491555, 0.61435, 0.849349", \
-          "0.334084, 0.338522, 0.342678, 0.358238, 0.384673, 0.427857, 0.498631, 0.621481, 0.856559", \
-          "0.346987, 0.351435, 0.355589, 0.371156, 0.397627, 0.440867, 0.511677, 0.634572, 0.869694", \
-          "0.368529, 0.372977, 0.377126, 0.392692, 0.419169, 0.46242, 0.533267, 0.656179, 0.891335", \
-          "0.396528, 0.400972, 0.405148, 0.420714, 0.447189, 0.490451, 0.561287, 0.684189, 0.919373", \
-          "0.416146, 0.420547, 0.424686, 0.440196, 0.46661, 0.50981, 0.580599, 0.703476, 0.9386", \
-          "0.432087, 0.436505, 0.440597, 0.455944, 0.482089, 0.524781, 0.594795, 0.717221, 0.952233", \
-          "0.461595, 0.466052, 0.470177, 0.485648, 0.511986, 0.555031, 0.62548, 0.747655, 0.981275" \
+          "0.332016, 0.336558, 0.340795, 0.356818, 0.384276, 0.429617, 0.504647, 0.637029, 0.894916", \
+          "0.335655, 0.340193, 0.344434, 0.36047, 0.387957, 0.433308, 0.50837, 0.64078, 0.898679", \
+          "0.342623, 0.34716, 0.351412, 0.367472, 0.394987, 0.440381, 0.515478, 0.647939, 0.905899", \
+          "0.355698, 0.360237, 0.364487, 0.38056, 0.408116, 0.453547, 0.528693, 0.661194, 0.91921", \
+          "0.377997, 0.382551, 0.386799, 0.402859, 0.430413, 0.475872, 0.551045, 0.683563, 0.941626", \
+          "0.407952, 0.412502, 0.416751, 0.432814, 0.460381, 0.505838, 0.581011, 0.713523, 0.971589", \
+          "0.429625, 0.434165, 0.438406, 0.454457, 0.481992, 0.527407, 0.602562, 0.735027, 0.993103", \
+          "0.447794, 0.452267, 0.456502, 0.472325, 0.499541, 0.544392, 0.618832, 0.750993, 1.00895", \
+          "0.488307, 0.492806, 0.49708, 0.513051, 0.540504, 0.585698, 0.660419, 0.792127, 1.04847" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0531973, 0.0559544, 0.0585579, 0.0686234, 0.0867569, 0.119698, 0.18269, 0.313352, 0.603013", \
-          "0.0532314, 0.0559934, 0.0585829, 0.0686442, 0.0867987, 0.119752, 0.182703, 0.313407, 0.602989", \
-          "0.0532702, 0.0560537, 0.0586769, 0.0687085, 0.0868764, 0.119838, 0.18282, 0.313502, 0.603264", \
-          "0.0533238, 0.0560683, 0.0586874, 0.0687434, 0.0868995, 0.119894, 0.18292, 0.31361, 0.603352", \
-          "0.0533169, 0.0561002, 0.0587077, 0.0687718, 0.0869677, 0.11992, 0.182948, 0.313666, 0.603392", \
-          "0.0533418, 0.0561741, 0.0587687, 0.068827, 0.0870189, 0.119992, 0.183005, 0.313676, 0.60347", \
-          "0.0525285, 0.0553666, 0.0580444, 0.0682308, 0.0866615, 0.119796, 0.182897, 0.313636, 0.603518", \
-          "0.0525106, 0.0552809, 0.0579086, 0.067874, 0.085855, 0.118449, 0.181552, 0.312789, 0.60331", \
-          "0.053044, 0.055878, 0.058514, 0.068562, 0.086771, 0.11974, 0.182586, 0.312303, 0.600017" \
+          "0.053869, 0.0567409, 0.0594347, 0.0699931, 0.0891505, 0.124219, 0.19202, 0.335089, 0.656153", \
+          "0.0538975, 0.0567752, 0.0595089, 0.0700029, 0.0891712, 0.12425, 0.192092, 0.335158, 0.656329", \
+          "0.0539376, 0.0568014, 0.0595552, 0.0701034, 0.0892469, 0.124327, 0.192133, 0.335217, 0.656464", \
+          "0.0539969, 0.0568446, 0.0595708, 0.0701506, 0.0892889, 0.124408, 0.19217, 0.335325, 0.656563", \
+          "0.0540132, 0.0568773, 0.0596275, 0.0701613, 0.0893387, 0.124417, 0.192269, 0.335415, 0.656658", \
+          "0.05404, 0.0569476, 0.0596348, 0.0702211, 0.0893911, 0.124442, 0.192304, 0.33536, 0.65669", \
+          "0.0534548, 0.0564036, 0.0592038, 0.069889, 0.0891897, 0.124433, 0.192284, 0.335491, 0.656607", \
+          "0.0531856, 0.056008, 0.0587439, 0.069197, 0.088169, 0.123026, 0.191076, 0.334818, 0.656507", \
+          "0.053768, 0.056613, 0.059369, 0.069937, 0.089114, 0.124056, 0.191841, 0.333688, 0.652926" \
           );
         }
       }

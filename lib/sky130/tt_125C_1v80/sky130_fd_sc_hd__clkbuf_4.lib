@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00239366;
-      rise_capacitance : 0.00239409;
-      fall_capacitance : 0.00239323;
+      capacitance : 0.00240712;
+      rise_capacitance : 0.00240746;
+      fall_capacitance : 0.00240679;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_125C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0892907, 0.0922163, 0.0988706, 0.112893, 0.141778, 0.206242, 0.367491, 0.786015", \
-          "0.091225, 0.0941496, 0.100805, 0.114833, 0.143724, 0.208193, 0.36944, 0.787965", \
-          "0.0957521, 0.0986759, 0.105325, 0.119342, 0.148243, 0.212722, 0.373981, 0.792473", \
-          "0.106467, 0.10939, 0.116039, 0.13004, 0.158881, 0.223366, 0.384648, 0.803177", \
-          "0.131784, 0.134691, 0.141298, 0.155213, 0.183946, 0.248379, 0.409739, 0.828344", \
-          "0.175755, 0.179145, 0.186762, 0.202182, 0.232275, 0.297172, 0.458395, 0.877017", \
-          "0.230794, 0.234831, 0.244081, 0.262988, 0.297568, 0.365126, 0.526591, 0.944892", \
-          "0.294647, 0.299346, 0.310345, 0.333567, 0.376524, 0.451626, 0.614193, 1.03212" \
+          "0.0904688, 0.0934158, 0.100114, 0.11422, 0.143202, 0.207784, 0.369352, 0.789981", \
+          "0.0924087, 0.0953562, 0.102056, 0.116168, 0.145155, 0.209741, 0.371301, 0.791912", \
+          "0.0969722, 0.0999162, 0.106609, 0.120708, 0.149706, 0.214295, 0.375871, 0.79649", \
+          "0.107797, 0.110741, 0.117435, 0.131521, 0.160459, 0.225055, 0.386653, 0.807269", \
+          "0.133502, 0.136427, 0.143079, 0.15708, 0.185915, 0.250465, 0.412134, 0.832834", \
+          "0.179459, 0.18286, 0.1905, 0.205974, 0.236129, 0.301091, 0.462623, 0.883369", \
+          "0.239721, 0.243778, 0.25303, 0.271992, 0.306676, 0.374377, 0.536161, 0.956534", \
+          "0.316658, 0.321356, 0.332337, 0.35564, 0.398687, 0.474061, 0.637069, 1.05713" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0242871, 0.0265033, 0.0317352, 0.0441028, 0.075304, 0.160223, 0.391254, 0.999038", \
-          "0.0243014, 0.0265051, 0.0317381, 0.0441183, 0.0753003, 0.160229, 0.391249, 0.999061", \
-          "0.024297, 0.0265025, 0.0317373, 0.044119, 0.0752983, 0.160213, 0.391279, 0.999012", \
-          "0.0243216, 0.0264968, 0.0317745, 0.0441494, 0.075336, 0.160238, 0.391267, 0.999024", \
-          "0.0245251, 0.0267714, 0.0320422, 0.0444373, 0.0755282, 0.160297, 0.391295, 0.999039", \
-          "0.0312456, 0.0335208, 0.0388329, 0.0504639, 0.0795519, 0.161754, 0.391382, 0.99905", \
-          "0.0418988, 0.0446589, 0.0510094, 0.0640414, 0.0913902, 0.168105, 0.393182, 0.999356", \
-          "0.058215, 0.0613, 0.068674, 0.084915, 0.114506, 0.183898, 0.398194, 1.00097" \
+          "0.0245005, 0.0267103, 0.0319451, 0.0443047, 0.0754083, 0.160353, 0.392024, 1.00358", \
+          "0.0245133, 0.0267168, 0.0319538, 0.0442901, 0.07541, 0.160351, 0.391992, 1.00356", \
+          "0.0245152, 0.0267045, 0.0319615, 0.0443176, 0.0754064, 0.160354, 0.391996, 1.00361", \
+          "0.024508, 0.0267321, 0.0319635, 0.0443387, 0.0754365, 0.160356, 0.392032, 1.00357", \
+          "0.0247035, 0.026935, 0.0322251, 0.0445894, 0.0756196, 0.160419, 0.392036, 1.00361", \
+          "0.0312215, 0.0335807, 0.0388573, 0.0505844, 0.0795786, 0.161808, 0.392151, 1.00357", \
+          "0.041903, 0.0446023, 0.0510397, 0.0639833, 0.0914714, 0.168178, 0.393899, 1.00383", \
+          "0.058279, 0.061288, 0.068759, 0.084949, 0.114626, 0.184145, 0.399042, 1.00555" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.10184, 0.104712, 0.111342, 0.125434, 0.15368, 0.212951, 0.355276, 0.722731", \
-          "0.104072, 0.106946, 0.11358, 0.127674, 0.15593, 0.215206, 0.35753, 0.724995", \
-          "0.109299, 0.112166, 0.118794, 0.132876, 0.161134, 0.220422, 0.362752, 0.730209", \
-          "0.121594, 0.124461, 0.13108, 0.145144, 0.173357, 0.232607, 0.374946, 0.742443", \
-          "0.150409, 0.153264, 0.159859, 0.173844, 0.201977, 0.261284, 0.403681, 0.771271", \
-          "0.209527, 0.212613, 0.219664, 0.234411, 0.263357, 0.32298, 0.465294, 0.832761", \
-          "0.296301, 0.299974, 0.308368, 0.325935, 0.359285, 0.423075, 0.566836, 0.933541", \
-          "0.419696, 0.423993, 0.43395, 0.455016, 0.495393, 0.567558, 0.714701, 1.08147" \
+          "0.0983575, 0.1012, 0.107777, 0.121817, 0.150098, 0.209984, 0.354822, 0.730326", \
+          "0.100555, 0.1034, 0.109982, 0.124025, 0.152315, 0.212207, 0.357046, 0.732542", \
+          "0.1057, 0.108536, 0.11511, 0.12914, 0.157428, 0.21733, 0.362169, 0.737663", \
+          "0.117773, 0.120608, 0.127174, 0.141184, 0.169428, 0.229285, 0.374148, 0.749669", \
+          "0.146017, 0.148838, 0.155368, 0.169291, 0.197456, 0.257381, 0.402315, 0.777924", \
+          "0.20201, 0.205084, 0.212132, 0.22695, 0.25614, 0.3165, 0.461323, 0.836848", \
+          "0.280757, 0.284417, 0.292794, 0.310419, 0.343952, 0.408504, 0.554795, 0.929558", \
+          "0.387203, 0.391497, 0.401436, 0.422549, 0.46294, 0.535741, 0.685266, 1.06011" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0231887, 0.0252944, 0.0302003, 0.0412398, 0.0669772, 0.134122, 0.318744, 0.810786", \
-          "0.023194, 0.0252945, 0.0302226, 0.0412451, 0.0669733, 0.134108, 0.31873, 0.810784", \
-          "0.0231825, 0.0253034, 0.0302284, 0.0412421, 0.0669688, 0.134135, 0.318718, 0.810764", \
-          "0.0231929, 0.0253098, 0.0302293, 0.0412763, 0.0670039, 0.134123, 0.318746, 0.810772", \
-          "0.0232251, 0.0253603, 0.0303042, 0.0414227, 0.0671516, 0.134205, 0.318777, 0.810796", \
-          "0.0279212, 0.0300118, 0.0348995, 0.0456215, 0.0701445, 0.135402, 0.318926, 0.810815", \
-          "0.0393426, 0.0416751, 0.0471471, 0.0588318, 0.0831545, 0.144524, 0.322099, 0.811097", \
-          "0.056496, 0.059074, 0.065376, 0.079033, 0.105729, 0.163383, 0.330741, 0.813921" \
+          "0.0225927, 0.0246948, 0.0296112, 0.0407125, 0.0668358, 0.135372, 0.323849, 0.826677", \
+          "0.0226007, 0.0246961, 0.0296322, 0.0407174, 0.0668226, 0.135369, 0.323844, 0.826649", \
+          "0.0226019, 0.0246926, 0.0296302, 0.0407251, 0.0668225, 0.135363, 0.323857, 0.826639", \
+          "0.0225971, 0.0247112, 0.0296377, 0.0407526, 0.0668814, 0.135396, 0.323817, 0.826684", \
+          "0.0226528, 0.0247801, 0.029736, 0.0409193, 0.0670355, 0.135454, 0.323842, 0.826709", \
+          "0.0277471, 0.0298437, 0.0347644, 0.0455744, 0.0704968, 0.136796, 0.324019, 0.826734", \
+          "0.0390842, 0.0414263, 0.0469386, 0.0586884, 0.0834618, 0.146014, 0.327335, 0.827061", \
+          "0.056049, 0.058661, 0.064931, 0.078646, 0.105522, 0.164505, 0.335698, 0.830042" \
           );
         }
       }

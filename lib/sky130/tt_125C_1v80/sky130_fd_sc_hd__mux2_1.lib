@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00183544;
-      rise_capacitance : 0.00183546;
-      fall_capacitance : 0.00183541;
+      capacitance : 0.00183471;
+      rise_capacitance : 0.00183492;
+      fall_capacitance : 0.00183451;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.0022212;
-      rise_capacitance : 0.00222108;
-      fall_capacitance : 0.00222132;
+      capacitance : 0.00222053;
+      rise_capacitance : 0.00222046;
+      fall_capacitance : 0.00222059;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00419121;
-      rise_capacitance : 0.00419445;
-      fall_capacitance : 0.00418797;
+      capacitance : 0.0041933;
+      rise_capacitance : 0.00419668;
+      fall_capacitance : 0.00418993;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,58 +90,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0991856, 0.10512, 0.116367, 0.137304, 0.178024, 0.258971, 0.428217, 0.789181", \
-          "0.101258, 0.107189, 0.118437, 0.139383, 0.180087, 0.261033, 0.430281, 0.791258", \
-          "0.105872, 0.111806, 0.123055, 0.143993, 0.184653, 0.265606, 0.434862, 0.79583", \
-          "0.116253, 0.122187, 0.133427, 0.15434, 0.194886, 0.27586, 0.445156, 0.806133", \
-          "0.139942, 0.145837, 0.157007, 0.177807, 0.21783, 0.298794, 0.468215, 0.82931", \
-          "0.178486, 0.184781, 0.196531, 0.217985, 0.258332, 0.338827, 0.508231, 0.869603", \
-          "0.220182, 0.227619, 0.240971, 0.264132, 0.305488, 0.386459, 0.556611, 0.917953", \
-          "0.244927, 0.254168, 0.27089, 0.298908, 0.344394, 0.428187, 0.597837, 0.959269" \
+          "0.0969913, 0.102852, 0.114013, 0.134837, 0.175434, 0.256675, 0.42822, 0.797215", \
+          "0.0990507, 0.10491, 0.116074, 0.1369, 0.177486, 0.258729, 0.430272, 0.799284", \
+          "0.103644, 0.109503, 0.120665, 0.141491, 0.182024, 0.263283, 0.434828, 0.803832", \
+          "0.113969, 0.119834, 0.13099, 0.151772, 0.192209, 0.273481, 0.445065, 0.814108", \
+          "0.13749, 0.143311, 0.154398, 0.175079, 0.214965, 0.296247, 0.467944, 0.837069", \
+          "0.17501, 0.181275, 0.192989, 0.214381, 0.254699, 0.335533, 0.507237, 0.876599", \
+          "0.21419, 0.221657, 0.235192, 0.258449, 0.299932, 0.381239, 0.55364, 0.923042", \
+          "0.233508, 0.242818, 0.259796, 0.288271, 0.334271, 0.418354, 0.5903, 0.959792" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0346342, 0.0400428, 0.0511107, 0.0739402, 0.123508, 0.233879, 0.476915, 1.00096", \
-          "0.0346453, 0.0400651, 0.0511052, 0.0739285, 0.123514, 0.233886, 0.476909, 1.00103", \
-          "0.0346432, 0.0400419, 0.0510871, 0.0739547, 0.123498, 0.233899, 0.476922, 1.00103", \
-          "0.0346316, 0.0400522, 0.0511403, 0.0739739, 0.123526, 0.233905, 0.476888, 1.00096", \
-          "0.0350782, 0.0405108, 0.0515357, 0.0742791, 0.123726, 0.233945, 0.476927, 1.001", \
-          "0.0407878, 0.0460224, 0.0566372, 0.0785987, 0.126654, 0.235188, 0.476979, 1.00101", \
-          "0.0517272, 0.0573592, 0.0678911, 0.0885082, 0.133556, 0.239124, 0.479071, 1.00168", \
-          "0.06767, 0.074807, 0.087701, 0.109655, 0.151376, 0.248326, 0.481894, 1.00364" \
+          "0.0340105, 0.0392965, 0.0502207, 0.0728748, 0.122442, 0.233715, 0.481262, 1.01959", \
+          "0.0339658, 0.0393682, 0.0502331, 0.0728652, 0.122433, 0.233697, 0.481249, 1.01959", \
+          "0.0339947, 0.0393321, 0.0502342, 0.0728718, 0.122437, 0.233733, 0.481267, 1.01958", \
+          "0.0339933, 0.0393249, 0.0502216, 0.0729258, 0.122473, 0.233725, 0.481269, 1.0196", \
+          "0.0345738, 0.0398769, 0.0507807, 0.0733095, 0.122678, 0.233784, 0.481273, 1.01955", \
+          "0.0406066, 0.0457611, 0.0561673, 0.0778418, 0.125722, 0.235062, 0.481311, 1.01962", \
+          "0.05207, 0.0576485, 0.0680625, 0.0884494, 0.133063, 0.23916, 0.48341, 1.0202", \
+          "0.068626, 0.075584, 0.088552, 0.110354, 0.151704, 0.248847, 0.486337, 1.02214" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.240779, 0.247987, 0.261189, 0.284003, 0.321814, 0.384217, 0.492824, 0.700964", \
-          "0.242209, 0.249418, 0.262626, 0.285444, 0.323264, 0.38568, 0.494281, 0.702423", \
-          "0.245198, 0.252409, 0.265615, 0.288427, 0.326262, 0.388675, 0.497289, 0.705428", \
-          "0.253449, 0.260649, 0.273834, 0.296638, 0.33445, 0.396869, 0.505483, 0.713636", \
-          "0.276716, 0.283904, 0.297092, 0.319861, 0.357637, 0.420006, 0.528557, 0.736719", \
-          "0.336895, 0.344075, 0.357223, 0.379965, 0.417701, 0.480068, 0.588686, 0.796939", \
-          "0.467863, 0.475575, 0.4895, 0.513288, 0.552403, 0.615995, 0.725206, 0.933512", \
-          "0.676617, 0.685714, 0.702273, 0.730049, 0.774447, 0.844056, 0.958986, 1.17098" \
+          "0.247073, 0.254421, 0.268011, 0.291676, 0.331311, 0.397378, 0.514164, 0.741773", \
+          "0.248501, 0.255864, 0.269453, 0.293115, 0.33277, 0.398836, 0.515621, 0.743265", \
+          "0.251501, 0.258837, 0.272429, 0.296099, 0.335752, 0.401827, 0.518624, 0.74627", \
+          "0.259764, 0.267107, 0.280673, 0.304342, 0.343975, 0.410052, 0.526859, 0.754505", \
+          "0.283187, 0.290506, 0.304076, 0.3277, 0.367307, 0.433325, 0.550063, 0.777693", \
+          "0.343763, 0.351092, 0.36463, 0.388247, 0.42779, 0.493812, 0.610601, 0.83835", \
+          "0.477474, 0.485254, 0.499495, 0.523989, 0.564754, 0.631733, 0.748996, 0.976717", \
+          "0.693426, 0.70248, 0.719199, 0.747643, 0.793486, 0.866389, 0.98905, 1.22037" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0465425, 0.0522742, 0.0630808, 0.0818119, 0.113386, 0.170423, 0.285778, 0.53911", \
-          "0.0465432, 0.0522816, 0.0630556, 0.0818112, 0.113393, 0.170405, 0.285835, 0.539207", \
-          "0.0465295, 0.0522941, 0.0630668, 0.0818071, 0.113394, 0.170428, 0.285768, 0.539203", \
-          "0.0465203, 0.052262, 0.063087, 0.0818313, 0.113412, 0.170456, 0.28586, 0.539232", \
-          "0.0465684, 0.0523136, 0.0630979, 0.0818793, 0.113476, 0.170519, 0.28584, 0.539189", \
-          "0.0466405, 0.0524043, 0.0632797, 0.082066, 0.113768, 0.170728, 0.285936, 0.539249", \
-          "0.0568641, 0.0626518, 0.0733552, 0.091859, 0.12257, 0.177462, 0.289687, 0.540781", \
-          "0.075799, 0.082582, 0.094688, 0.114995, 0.146487, 0.200021, 0.30866, 0.552889" \
+          "0.0477057, 0.0536264, 0.0647911, 0.0842196, 0.117399, 0.178358, 0.304056, 0.583704", \
+          "0.0477077, 0.0536402, 0.0647647, 0.0842159, 0.117383, 0.178385, 0.304054, 0.5837", \
+          "0.0476922, 0.0536201, 0.0647759, 0.0842278, 0.117368, 0.178337, 0.304051, 0.583723", \
+          "0.0477132, 0.0536209, 0.0647765, 0.0842277, 0.117405, 0.178393, 0.304033, 0.583706", \
+          "0.0477302, 0.0536626, 0.0647924, 0.0842706, 0.117483, 0.1784, 0.304066, 0.583749", \
+          "0.0478003, 0.0536991, 0.0649499, 0.0844533, 0.117698, 0.178628, 0.304178, 0.583752", \
+          "0.0574691, 0.0634196, 0.074432, 0.09358, 0.125822, 0.184531, 0.307391, 0.584989", \
+          "0.076662, 0.083563, 0.095977, 0.11658, 0.149138, 0.206305, 0.325171, 0.59618" \
           );
         }
       }
@@ -153,58 +153,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.102473, 0.108413, 0.119664, 0.140608, 0.181132, 0.26208, 0.431341, 0.792283", \
-          "0.104475, 0.110406, 0.121656, 0.142613, 0.183117, 0.264065, 0.433327, 0.794283", \
-          "0.10895, 0.114886, 0.12614, 0.147082, 0.187529, 0.268498, 0.437762, 0.79872", \
-          "0.119132, 0.125067, 0.136312, 0.157234, 0.197534, 0.278523, 0.447825, 0.808799", \
-          "0.142656, 0.148554, 0.15973, 0.180543, 0.220298, 0.30127, 0.470686, 0.831784", \
-          "0.18137, 0.187672, 0.199438, 0.220942, 0.261389, 0.341921, 0.511339, 0.872724", \
-          "0.223323, 0.230769, 0.244124, 0.267228, 0.308653, 0.389741, 0.560145, 0.921519", \
-          "0.248681, 0.25792, 0.27457, 0.302581, 0.347967, 0.430771, 0.600553, 0.962233" \
+          "0.100351, 0.106215, 0.117387, 0.138227, 0.178637, 0.259901, 0.431439, 0.800437", \
+          "0.102339, 0.108206, 0.119381, 0.140211, 0.180613, 0.26187, 0.433424, 0.802427", \
+          "0.10679, 0.112667, 0.123832, 0.144672, 0.185014, 0.26628, 0.437827, 0.806816", \
+          "0.11693, 0.122794, 0.133964, 0.154771, 0.194981, 0.276273, 0.447863, 0.816891", \
+          "0.140308, 0.146133, 0.157233, 0.177927, 0.217634, 0.298867, 0.470558, 0.839695", \
+          "0.17807, 0.184336, 0.196077, 0.217524, 0.25796, 0.338835, 0.510534, 0.879935", \
+          "0.217737, 0.225218, 0.238707, 0.261941, 0.303476, 0.38492, 0.557607, 0.927035", \
+          "0.238139, 0.247454, 0.264368, 0.292822, 0.338722, 0.421877, 0.593979, 0.963723" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0347721, 0.0401505, 0.0511664, 0.0739694, 0.123525, 0.233885, 0.476948, 1.00104", \
-          "0.0347452, 0.0401892, 0.0511979, 0.0739837, 0.123505, 0.233895, 0.476956, 1.00108", \
-          "0.034759, 0.0401889, 0.0511632, 0.0740006, 0.123533, 0.233891, 0.476959, 1.00109", \
-          "0.0347764, 0.0401727, 0.0512206, 0.0740429, 0.123568, 0.233876, 0.476926, 1.00105", \
-          "0.0351929, 0.0406342, 0.0516139, 0.0744017, 0.12378, 0.233969, 0.476966, 1.00104", \
-          "0.0409241, 0.0461601, 0.0568052, 0.0788361, 0.126827, 0.235258, 0.477006, 1.00106", \
-          "0.0519027, 0.0574974, 0.0680244, 0.0886326, 0.13361, 0.239512, 0.479404, 1.00182", \
-          "0.067863, 0.074876, 0.087722, 0.109766, 0.151478, 0.248452, 0.482246, 1.00407" \
+          "0.0341488, 0.0394489, 0.050304, 0.0729333, 0.122489, 0.233719, 0.481279, 1.01959", \
+          "0.0341427, 0.0394641, 0.0503241, 0.072938, 0.122484, 0.233745, 0.481276, 1.01962", \
+          "0.0341321, 0.0394696, 0.0503045, 0.0729525, 0.122483, 0.233742, 0.481305, 1.01964", \
+          "0.0341422, 0.0394666, 0.0503273, 0.0729715, 0.122495, 0.233736, 0.481277, 1.01964", \
+          "0.03468, 0.0399821, 0.0508742, 0.073406, 0.122709, 0.233805, 0.481315, 1.01956", \
+          "0.0407566, 0.0459143, 0.0563199, 0.0780662, 0.125928, 0.235195, 0.481382, 1.01966", \
+          "0.0522446, 0.0578391, 0.0682313, 0.0884797, 0.133163, 0.239537, 0.483754, 1.02033", \
+          "0.06885, 0.075761, 0.088577, 0.110646, 0.151733, 0.24905, 0.486697, 1.02264" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.249566, 0.256785, 0.27001, 0.292834, 0.330666, 0.39308, 0.50167, 0.709853", \
-          "0.25066, 0.25789, 0.271113, 0.293947, 0.33179, 0.394209, 0.502808, 0.710991", \
-          "0.253083, 0.260304, 0.27352, 0.296357, 0.334204, 0.396636, 0.505234, 0.713424", \
-          "0.260554, 0.267761, 0.280962, 0.303764, 0.341579, 0.404002, 0.512618, 0.720798", \
-          "0.28296, 0.290156, 0.303346, 0.326142, 0.36393, 0.426294, 0.534859, 0.743022", \
-          "0.342512, 0.349699, 0.362853, 0.385629, 0.423361, 0.485729, 0.594329, 0.802596", \
-          "0.473272, 0.480973, 0.494955, 0.51883, 0.558082, 0.621691, 0.730944, 0.939299", \
-          "0.681636, 0.690795, 0.70722, 0.735112, 0.779594, 0.849361, 0.964588, 1.17709" \
+          "0.255558, 0.262913, 0.276514, 0.300186, 0.339819, 0.405867, 0.522616, 0.750312", \
+          "0.256647, 0.26401, 0.277612, 0.301288, 0.340938, 0.406992, 0.523747, 0.751447", \
+          "0.259059, 0.266423, 0.28001, 0.303685, 0.34335, 0.409407, 0.526168, 0.753885", \
+          "0.266544, 0.273883, 0.287451, 0.311107, 0.350729, 0.416786, 0.533561, 0.761272", \
+          "0.289079, 0.296398, 0.309963, 0.333596, 0.373203, 0.439189, 0.555904, 0.783599", \
+          "0.348969, 0.356294, 0.369827, 0.393435, 0.43299, 0.49898, 0.615727, 0.843487", \
+          "0.482251, 0.490008, 0.504265, 0.528849, 0.569726, 0.636729, 0.753981, 0.981768", \
+          "0.696986, 0.706179, 0.722858, 0.751314, 0.79721, 0.870249, 0.993277, 1.22511" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0465051, 0.0522628, 0.0632442, 0.0823826, 0.114445, 0.171592, 0.286814, 0.539778", \
-          "0.0465057, 0.0522783, 0.0632314, 0.0824011, 0.114424, 0.1716, 0.286794, 0.539698", \
-          "0.0465076, 0.0522774, 0.0632304, 0.0823911, 0.114448, 0.171536, 0.286823, 0.539836", \
-          "0.0464749, 0.0522663, 0.0632501, 0.0824009, 0.114478, 0.171578, 0.286862, 0.539769", \
-          "0.0465155, 0.0523038, 0.0632537, 0.0824611, 0.114538, 0.171665, 0.286775, 0.53983", \
-          "0.0466059, 0.0524099, 0.0633936, 0.0826541, 0.114784, 0.171911, 0.286973, 0.539913", \
-          "0.0569365, 0.0627604, 0.0737284, 0.092781, 0.124052, 0.179039, 0.290882, 0.541365", \
-          "0.075854, 0.082617, 0.095278, 0.116181, 0.14836, 0.202099, 0.31075, 0.554853" \
+          "0.0475932, 0.0535491, 0.0649323, 0.0847872, 0.118418, 0.179449, 0.304992, 0.584253", \
+          "0.0475931, 0.0535685, 0.0649113, 0.0847981, 0.118414, 0.179477, 0.304987, 0.584239", \
+          "0.0475804, 0.0535541, 0.0649169, 0.0848028, 0.118437, 0.179494, 0.304974, 0.584172", \
+          "0.0475987, 0.0535452, 0.0649365, 0.0848197, 0.118432, 0.179483, 0.304981, 0.584284", \
+          "0.0476077, 0.0535933, 0.0649593, 0.0848374, 0.118536, 0.179546, 0.304959, 0.5843", \
+          "0.047644, 0.0536454, 0.0650772, 0.0850312, 0.118728, 0.179773, 0.305054, 0.584337", \
+          "0.0575165, 0.0635484, 0.074826, 0.094548, 0.127332, 0.185997, 0.308371, 0.585594", \
+          "0.076661, 0.083708, 0.096462, 0.117688, 0.151066, 0.208531, 0.327206, 0.597806" \
           );
         }
       }
@@ -216,58 +216,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.109235, 0.115171, 0.126421, 0.147361, 0.187275, 0.267723, 0.437087, 0.798234", \
-          "0.111235, 0.117165, 0.128418, 0.149362, 0.189273, 0.269731, 0.439099, 0.800227", \
-          "0.115344, 0.121283, 0.132533, 0.153478, 0.193391, 0.273853, 0.443219, 0.804343", \
-          "0.123467, 0.129399, 0.140648, 0.161582, 0.201475, 0.281947, 0.451342, 0.812496", \
-          "0.141019, 0.146938, 0.15815, 0.179013, 0.218834, 0.299288, 0.468759, 0.829978", \
-          "0.170646, 0.176977, 0.188816, 0.210432, 0.250993, 0.331764, 0.501277, 0.862621", \
-          "0.206856, 0.214049, 0.227144, 0.250308, 0.292057, 0.373486, 0.543836, 0.905402", \
-          "0.228256, 0.237074, 0.253042, 0.280152, 0.325546, 0.408699, 0.578744, 0.941001" \
+          "0.107123, 0.112985, 0.124151, 0.144991, 0.184827, 0.265559, 0.437204, 0.806378", \
+          "0.109117, 0.114985, 0.126153, 0.146986, 0.186834, 0.267564, 0.439207, 0.808402", \
+          "0.113212, 0.119086, 0.130253, 0.151088, 0.190938, 0.271667, 0.443329, 0.812508", \
+          "0.121334, 0.1272, 0.138369, 0.159181, 0.19902, 0.279763, 0.451437, 0.82063", \
+          "0.138832, 0.144681, 0.15582, 0.176567, 0.216329, 0.297081, 0.468823, 0.838072", \
+          "0.168036, 0.174308, 0.186106, 0.207666, 0.2482, 0.329298, 0.501094, 0.870449", \
+          "0.203057, 0.21023, 0.223411, 0.246612, 0.288444, 0.370228, 0.542859, 0.912446", \
+          "0.221651, 0.230535, 0.246732, 0.274135, 0.319886, 0.403524, 0.575907, 0.946145" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0314922, 0.0369554, 0.0479521, 0.0709871, 0.121307, 0.233021, 0.476905, 1.00106", \
-          "0.0315413, 0.0369772, 0.0479505, 0.0709915, 0.121312, 0.233018, 0.476938, 1.00106", \
-          "0.0315244, 0.0369723, 0.047987, 0.0709799, 0.12128, 0.233014, 0.476927, 1.00107", \
-          "0.0315315, 0.0369478, 0.0479987, 0.071027, 0.1213, 0.233039, 0.476926, 1.00104", \
-          "0.031658, 0.0370951, 0.0481864, 0.0711788, 0.121408, 0.233069, 0.476966, 1.00103", \
-          "0.0347383, 0.0402832, 0.051246, 0.0740485, 0.12353, 0.233994, 0.4771, 1.00112", \
-          "0.0412646, 0.0469267, 0.0579098, 0.0799779, 0.127711, 0.236678, 0.478792, 1.00179", \
-          "0.053749, 0.060304, 0.07228, 0.094121, 0.138688, 0.242284, 0.480853, 1.00374" \
+          "0.030896, 0.0362282, 0.0471091, 0.0698824, 0.120203, 0.232863, 0.481302, 1.01963", \
+          "0.0308749, 0.0362063, 0.0470749, 0.0699063, 0.120219, 0.232858, 0.481264, 1.01955", \
+          "0.030851, 0.0361854, 0.0470896, 0.0699025, 0.120221, 0.232859, 0.4813, 1.01955", \
+          "0.0308652, 0.0362319, 0.0471265, 0.0699533, 0.120195, 0.232876, 0.4813, 1.01963", \
+          "0.0311185, 0.0363612, 0.0473184, 0.070079, 0.120306, 0.232883, 0.481301, 1.01965", \
+          "0.0342673, 0.0396569, 0.0505276, 0.073029, 0.122504, 0.233836, 0.481429, 1.01968", \
+          "0.0410292, 0.0465898, 0.0574851, 0.0792916, 0.1269, 0.236519, 0.483178, 1.02039", \
+          "0.053649, 0.060255, 0.072268, 0.093934, 0.138328, 0.242291, 0.485153, 1.02233" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.267452, 0.274645, 0.28784, 0.310636, 0.348451, 0.41085, 0.519423, 0.727585", \
-          "0.268311, 0.275515, 0.288721, 0.311523, 0.34935, 0.411752, 0.520324, 0.728521", \
-          "0.271612, 0.278819, 0.292016, 0.314839, 0.352668, 0.415084, 0.523674, 0.731847", \
-          "0.279823, 0.287027, 0.30021, 0.323011, 0.360852, 0.42327, 0.531862, 0.740068", \
-          "0.298688, 0.305874, 0.319053, 0.341847, 0.379629, 0.44199, 0.550607, 0.758832", \
-          "0.344236, 0.351421, 0.364567, 0.387318, 0.42507, 0.487445, 0.596057, 0.804295", \
-          "0.439683, 0.447355, 0.46142, 0.485526, 0.525128, 0.589592, 0.699442, 0.908074", \
-          "0.610777, 0.6194, 0.635121, 0.662023, 0.705823, 0.77582, 0.891958, 1.10534" \
+          "0.273852, 0.281186, 0.29476, 0.318419, 0.358051, 0.424112, 0.540865, 0.768523", \
+          "0.274695, 0.282035, 0.295634, 0.319294, 0.358938, 0.424992, 0.541756, 0.769429", \
+          "0.277975, 0.285332, 0.2989, 0.322583, 0.362231, 0.428306, 0.545076, 0.772757", \
+          "0.286184, 0.293531, 0.3071, 0.330757, 0.370418, 0.43649, 0.553263, 0.780965", \
+          "0.305048, 0.312379, 0.325961, 0.349595, 0.38921, 0.455219, 0.572002, 0.799745", \
+          "0.350641, 0.357971, 0.371507, 0.395117, 0.434688, 0.500719, 0.617509, 0.845258", \
+          "0.44743, 0.455198, 0.469581, 0.494471, 0.53582, 0.603734, 0.721564, 0.94961", \
+          "0.621511, 0.630213, 0.646194, 0.673894, 0.719311, 0.792804, 0.916845, 1.14943" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0457961, 0.0505379, 0.0594898, 0.0755884, 0.104881, 0.160661, 0.276463, 0.53343", \
-          "0.0458126, 0.0505759, 0.0594839, 0.075648, 0.104858, 0.160663, 0.276476, 0.533292", \
-          "0.0458124, 0.0505745, 0.0594779, 0.0756316, 0.104909, 0.160635, 0.276468, 0.53342", \
-          "0.0457823, 0.0505456, 0.0595052, 0.0756592, 0.104882, 0.160705, 0.276436, 0.533419", \
-          "0.0458323, 0.0505985, 0.0594926, 0.075672, 0.104948, 0.160724, 0.276432, 0.533454", \
-          "0.0458799, 0.0506792, 0.0596325, 0.0757872, 0.105098, 0.160848, 0.276589, 0.533395", \
-          "0.0521254, 0.0569694, 0.0660666, 0.082477, 0.111599, 0.166281, 0.279653, 0.53465", \
-          "0.063341, 0.068741, 0.078539, 0.095952, 0.126394, 0.181826, 0.294081, 0.544641" \
+          "0.046452, 0.0513101, 0.0606061, 0.0775527, 0.10858, 0.168475, 0.29484, 0.578488", \
+          "0.046452, 0.051343, 0.0605887, 0.0775786, 0.108584, 0.168496, 0.294846, 0.57849", \
+          "0.0464437, 0.0513402, 0.060587, 0.077557, 0.108614, 0.168498, 0.294813, 0.578476", \
+          "0.0464416, 0.0513095, 0.0606156, 0.077587, 0.108643, 0.168538, 0.294883, 0.578463", \
+          "0.0464862, 0.0513516, 0.0606497, 0.0775979, 0.108708, 0.168572, 0.294857, 0.57847", \
+          "0.0465283, 0.0514356, 0.060695, 0.0777228, 0.108883, 0.168656, 0.294908, 0.578515", \
+          "0.0524793, 0.0575204, 0.066902, 0.084108, 0.114926, 0.173632, 0.297662, 0.57948", \
+          "0.063547, 0.069051, 0.079215, 0.097327, 0.129439, 0.189039, 0.311528, 0.588909" \
           );
         }
       }
@@ -279,58 +279,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_125C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.173297, 0.179254, 0.190526, 0.21146, 0.251312, 0.331697, 0.501083, 0.862279", \
-          "0.174519, 0.180472, 0.191747, 0.212687, 0.252544, 0.332945, 0.50235, 0.863582", \
-          "0.178729, 0.184686, 0.195962, 0.216902, 0.256769, 0.337162, 0.506573, 0.867816", \
-          "0.191093, 0.197051, 0.208323, 0.229274, 0.26913, 0.349529, 0.518928, 0.880172", \
-          "0.221525, 0.227488, 0.238764, 0.259708, 0.299576, 0.379959, 0.549355, 0.910607", \
-          "0.277736, 0.28371, 0.295033, 0.316012, 0.355894, 0.436289, 0.60568, 0.966901", \
-          "0.366155, 0.372163, 0.38352, 0.404539, 0.44435, 0.524524, 0.69375, 1.05501", \
-          "0.512957, 0.519084, 0.530622, 0.551836, 0.591864, 0.672269, 0.841441, 1.20224" \
+          "0.168782, 0.174666, 0.185849, 0.206676, 0.246451, 0.327124, 0.498786, 0.868045", \
+          "0.170052, 0.175935, 0.187117, 0.207952, 0.24773, 0.328409, 0.50011, 0.869385", \
+          "0.174267, 0.180158, 0.191348, 0.212175, 0.251961, 0.332638, 0.504331, 0.87363", \
+          "0.186519, 0.192407, 0.203602, 0.224434, 0.264217, 0.344902, 0.516595, 0.885886", \
+          "0.216447, 0.222333, 0.233526, 0.254352, 0.294143, 0.374827, 0.546521, 0.915763", \
+          "0.270209, 0.27612, 0.287355, 0.30823, 0.348035, 0.428722, 0.600409, 0.969666", \
+          "0.353201, 0.359139, 0.370423, 0.391336, 0.431092, 0.511578, 0.683037, 1.05229", \
+          "0.488389, 0.494455, 0.505926, 0.52704, 0.567043, 0.647728, 0.819192, 1.18799" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0317213, 0.0372083, 0.0481855, 0.0711877, 0.121412, 0.233017, 0.476845, 1.00094", \
-          "0.0318126, 0.0372394, 0.0481763, 0.0712033, 0.121418, 0.233039, 0.476892, 1.001", \
-          "0.0317519, 0.0372256, 0.0482279, 0.0711855, 0.121433, 0.233052, 0.476918, 1.00103", \
-          "0.0317875, 0.0372506, 0.0482167, 0.0712297, 0.121433, 0.23305, 0.476924, 1.00104", \
-          "0.0318077, 0.0371809, 0.0482891, 0.0712367, 0.121453, 0.233044, 0.476926, 1.00103", \
-          "0.032007, 0.0373531, 0.0484765, 0.0714103, 0.121559, 0.233125, 0.476923, 1.00098", \
-          "0.0323591, 0.0377689, 0.0487958, 0.0716855, 0.121565, 0.232762, 0.476675, 1.00109", \
-          "0.033246, 0.038738, 0.049736, 0.072508, 0.122449, 0.233355, 0.476542, 1.00042" \
+          "0.0311403, 0.0364661, 0.0473185, 0.0700826, 0.120301, 0.23281, 0.481181, 1.01945", \
+          "0.031131, 0.0364746, 0.047324, 0.0701114, 0.120326, 0.232872, 0.481227, 1.01949", \
+          "0.0310981, 0.0364614, 0.0473094, 0.0701173, 0.120336, 0.232885, 0.481233, 1.01951", \
+          "0.03114, 0.0364101, 0.0473411, 0.0701018, 0.120338, 0.232868, 0.481227, 1.01956", \
+          "0.0311772, 0.0364643, 0.0473315, 0.070168, 0.120351, 0.232875, 0.481283, 1.0196", \
+          "0.031291, 0.036656, 0.0475691, 0.0703532, 0.120485, 0.232936, 0.481304, 1.0196", \
+          "0.0316752, 0.0370399, 0.0478996, 0.0706463, 0.120462, 0.232487, 0.481023, 1.01965", \
+          "0.032689, 0.038043, 0.048894, 0.071478, 0.121414, 0.233131, 0.480883, 1.01898" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.263404, 0.27059, 0.283752, 0.30649, 0.344203, 0.406478, 0.514956, 0.722992", \
-          "0.266564, 0.273756, 0.286932, 0.309685, 0.347408, 0.409713, 0.518208, 0.726273", \
-          "0.272511, 0.279718, 0.292901, 0.315681, 0.353446, 0.415781, 0.524324, 0.73245", \
-          "0.283302, 0.290513, 0.303707, 0.326514, 0.364314, 0.426692, 0.535275, 0.743439", \
-          "0.298331, 0.305534, 0.318742, 0.341538, 0.379357, 0.44175, 0.550349, 0.758548", \
-          "0.313974, 0.321197, 0.334384, 0.357217, 0.395038, 0.457451, 0.566057, 0.774256", \
-          "0.328317, 0.335497, 0.348542, 0.37112, 0.408563, 0.470299, 0.577748, 0.785339", \
-          "0.316166, 0.323344, 0.33655, 0.359234, 0.397008, 0.459117, 0.5672, 0.774392" \
+          "0.269897, 0.277219, 0.290761, 0.314351, 0.353863, 0.419782, 0.536417, 0.763985", \
+          "0.273054, 0.280393, 0.29394, 0.317537, 0.357069, 0.423011, 0.53966, 0.767238", \
+          "0.27905, 0.286389, 0.299946, 0.323576, 0.363149, 0.429114, 0.545813, 0.773444", \
+          "0.290024, 0.297376, 0.310938, 0.334591, 0.374196, 0.440212, 0.556948, 0.784632", \
+          "0.305828, 0.313167, 0.326748, 0.350394, 0.390026, 0.45605, 0.572794, 0.800507", \
+          "0.323318, 0.330659, 0.344251, 0.367913, 0.407541, 0.473589, 0.590371, 0.818055", \
+          "0.341818, 0.349057, 0.36255, 0.385951, 0.425147, 0.490481, 0.606109, 0.833387", \
+          "0.339871, 0.347137, 0.360711, 0.384248, 0.423765, 0.489541, 0.605735, 0.83229" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0457831, 0.0505031, 0.0594319, 0.0755675, 0.1048, 0.160515, 0.276241, 0.533175", \
-          "0.0458141, 0.0505624, 0.0594801, 0.0756266, 0.104829, 0.160571, 0.276264, 0.533224", \
-          "0.0458442, 0.0506184, 0.0595086, 0.0756594, 0.104932, 0.160641, 0.27642, 0.533325", \
-          "0.0458684, 0.0506213, 0.0595774, 0.075694, 0.104943, 0.160683, 0.276511, 0.533326", \
-          "0.0458995, 0.0506884, 0.0596047, 0.0757364, 0.104993, 0.160766, 0.276486, 0.533498", \
-          "0.0459168, 0.050694, 0.0596047, 0.0757623, 0.105068, 0.160782, 0.276567, 0.533508", \
-          "0.0453269, 0.0501099, 0.0589283, 0.0749775, 0.104047, 0.159352, 0.274688, 0.532507", \
-          "0.045809, 0.050569, 0.05953, 0.075748, 0.105018, 0.160498, 0.27593, 0.53126" \
+          "0.0463697, 0.0512421, 0.0605169, 0.0774653, 0.108484, 0.168283, 0.294581, 0.57812", \
+          "0.0463979, 0.0512961, 0.0605355, 0.0774978, 0.108524, 0.168322, 0.294635, 0.578258", \
+          "0.0464372, 0.0513336, 0.0605693, 0.0775524, 0.108589, 0.168431, 0.294689, 0.578363", \
+          "0.0464642, 0.0513506, 0.0606446, 0.0776002, 0.108622, 0.168511, 0.294824, 0.578423", \
+          "0.0465065, 0.0513845, 0.0606718, 0.0776096, 0.108698, 0.168531, 0.294827, 0.578436", \
+          "0.0465195, 0.0514154, 0.0606854, 0.0776471, 0.108728, 0.168557, 0.294803, 0.578546", \
+          "0.0459169, 0.0507431, 0.0600142, 0.0768808, 0.107653, 0.166829, 0.293145, 0.577784", \
+          "0.046405, 0.051244, 0.060587, 0.077587, 0.108676, 0.168331, 0.294043, 0.576085" \
           );
         }
       }

@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_150C_1v62") {
   lu_table_template ("sky130_fd_sc_hd__a21oi_2_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_150C_1v62") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00481028;
-      rise_capacitance : 0.00479435;
-      fall_capacitance : 0.00482622;
+      capacitance : 0.00480858;
+      rise_capacitance : 0.00479146;
+      fall_capacitance : 0.00482569;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00520771;
-      rise_capacitance : 0.00520528;
-      fall_capacitance : 0.00521013;
+      capacitance : 0.0052175;
+      rise_capacitance : 0.00521544;
+      fall_capacitance : 0.00521956;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00495106;
-      rise_capacitance : 0.00495191;
-      fall_capacitance : 0.0049502;
+      capacitance : 0.00495775;
+      rise_capacitance : 0.00495773;
+      fall_capacitance : 0.00495776;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,67 +90,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_150C_1v62") {
         when : "A2&!B1";
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0687359, 0.0714206, 0.0740692, 0.0799721, 0.0857758, 0.0987224, 0.111523, 0.140233, 0.168778, 0.233188, 0.297386, 0.442716, 0.587888, 0.916302, 1.24516", \
-          "0.0701472, 0.0728982, 0.0756155, 0.0816693, 0.0875989, 0.100771, 0.113724, 0.142662, 0.171348, 0.235935, 0.300227, 0.445664, 0.590878, 0.919357, 1.24823", \
-          "0.0742497, 0.0770175, 0.0797582, 0.0858803, 0.0919011, 0.105283, 0.118426, 0.147694, 0.176598, 0.24148, 0.305935, 0.451571, 0.596898, 0.92547, 1.25441", \
-          "0.0857281, 0.0884299, 0.0911176, 0.0971477, 0.103109, 0.116455, 0.129643, 0.159109, 0.188221, 0.253504, 0.318224, 0.464234, 0.609748, 0.938528, 1.26756", \
-          "0.110105, 0.112965, 0.115741, 0.121849, 0.127786, 0.140976, 0.154014, 0.183303, 0.212404, 0.277837, 0.342766, 0.48918, 0.634985, 0.964134, 1.29335", \
-          "0.142884, 0.146886, 0.150763, 0.159187, 0.167185, 0.184195, 0.200051, 0.233151, 0.263342, 0.328659, 0.3936, 0.540207, 0.686237, 1.0159, 1.34544", \
-          "0.165082, 0.17021, 0.175172, 0.185867, 0.195933, 0.217013, 0.23633, 0.275853, 0.311586, 0.384386, 0.450301, 0.596939, 0.743095, 1.07304, 1.40279", \
-          "0.180442, 0.186533, 0.192406, 0.205085, 0.216985, 0.241778, 0.264324, 0.309854, 0.350427, 0.431812, 0.504488, 0.653745, 0.799953, 1.12997, 1.45994", \
-          "0.207211, 0.214914, 0.22234, 0.238363, 0.253416, 0.284719, 0.313121, 0.370119, 0.420265, 0.518875, 0.605072, 0.776411, 0.929036, 1.25922, 1.58916", \
-          "0.232114, 0.240944, 0.249462, 0.26781, 0.285059, 0.320969, 0.353619, 0.419235, 0.477011, 0.590123, 0.688023, 0.880048, 1.04877, 1.38925, 1.71925" \
+          "0.0684498, 0.0737355, 0.0853545, 0.0982034, 0.110899, 0.139372, 0.16767, 0.231552, 0.295304, 0.439446, 0.583584, 0.909853, 1.236", \
+          "0.0698867, 0.0753131, 0.0871994, 0.100275, 0.113121, 0.141819, 0.170253, 0.23431, 0.298152, 0.442402, 0.586592, 0.9129, 1.2391", \
+          "0.0740263, 0.0794896, 0.0915433, 0.104823, 0.117859, 0.146878, 0.175533, 0.23988, 0.303885, 0.448331, 0.592615, 0.919049, 1.24529", \
+          "0.0855461, 0.090897, 0.102806, 0.116054, 0.129134, 0.15836, 0.187218, 0.251957, 0.316224, 0.461034, 0.605506, 0.932135, 1.25848", \
+          "0.110063, 0.115659, 0.127626, 0.140723, 0.153659, 0.182714, 0.211564, 0.27646, 0.340938, 0.486136, 0.630929, 0.957921, 1.28445", \
+          "0.143222, 0.151059, 0.167415, 0.18433, 0.200087, 0.232957, 0.262925, 0.327712, 0.392215, 0.537616, 0.682596, 1.01011, 1.33696", \
+          "0.181098, 0.19308, 0.217681, 0.242475, 0.264988, 0.310392, 0.350776, 0.43172, 0.504016, 0.652157, 0.79733, 1.12521, 1.45249", \
+          "0.207616, 0.222822, 0.253992, 0.285409, 0.313876, 0.37093, 0.421033, 0.519417, 0.605357, 0.775716, 0.927474, 1.25556, 1.58287", \
+          "0.232, 0.249439, 0.285216, 0.321324, 0.354103, 0.419938, 0.47781, 0.59095, 0.688792, 0.880041, 1.04799, 1.38664, 1.71398" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0466994, 0.0501504, 0.0536123, 0.0614461, 0.069276, 0.0870046, 0.104717, 0.144807, 0.184887, 0.27557, 0.366083, 0.571184, 0.776123, 1.2398, 1.70417", \
-          "0.0467544, 0.0502008, 0.0536483, 0.0614705, 0.0692931, 0.087006, 0.104725, 0.144809, 0.184887, 0.275573, 0.366085, 0.571185, 0.776125, 1.2398, 1.70419", \
-          "0.0468514, 0.0502869, 0.053724, 0.0615296, 0.0693341, 0.0870237, 0.104729, 0.144821, 0.184874, 0.275572, 0.366084, 0.571162, 0.776108, 1.23984, 1.70418", \
-          "0.0470688, 0.0504743, 0.0538952, 0.0616571, 0.0694215, 0.0870762, 0.104769, 0.144831, 0.184894, 0.275554, 0.366098, 0.571177, 0.776137, 1.23984, 1.70411", \
-          "0.0519809, 0.0549996, 0.0580449, 0.0650823, 0.0722181, 0.0887443, 0.105642, 0.145069, 0.184943, 0.275576, 0.36609, 0.571193, 0.776133, 1.23981, 1.70417", \
-          "0.07568, 0.0788381, 0.081954, 0.0889941, 0.0959134, 0.111241, 0.125452, 0.159402, 0.195221, 0.279799, 0.367186, 0.571182, 0.776138, 1.23986, 1.70413", \
-          "0.100643, 0.104102, 0.107521, 0.115168, 0.122644, 0.139171, 0.155093, 0.189656, 0.222291, 0.299184, 0.380903, 0.575034, 0.77627, 1.23984, 1.70417", \
-          "0.124492, 0.1282, 0.131894, 0.140119, 0.148147, 0.165778, 0.182702, 0.219079, 0.253665, 0.327721, 0.403813, 0.588813, 0.783082, 1.2398, 1.70415", \
-          "0.174416, 0.178485, 0.182478, 0.191533, 0.200467, 0.220169, 0.239156, 0.279675, 0.317689, 0.398049, 0.473655, 0.641355, 0.821214, 1.25372, 1.70606", \
-          "0.218227, 0.222509, 0.226696, 0.236504, 0.246106, 0.267455, 0.288197, 0.33255, 0.374122, 0.460993, 0.541479, 0.711609, 0.878927, 1.28957, 1.72519" \
+          "0.0466655, 0.0535341, 0.069102, 0.0867161, 0.104314, 0.144135, 0.183905, 0.273985, 0.363986, 0.567706, 0.771479, 1.23274, 1.69394", \
+          "0.0467248, 0.0535732, 0.0691148, 0.086723, 0.10432, 0.144135, 0.183917, 0.273981, 0.363998, 0.567706, 0.771462, 1.23279, 1.69399", \
+          "0.0468279, 0.0536434, 0.0691569, 0.0867458, 0.104326, 0.144139, 0.183908, 0.273983, 0.364001, 0.567687, 0.771476, 1.23276, 1.694", \
+          "0.0470388, 0.0538194, 0.0692491, 0.0867944, 0.10436, 0.144152, 0.183922, 0.273974, 0.364008, 0.567689, 0.771467, 1.23281, 1.69393", \
+          "0.0519457, 0.0579622, 0.0720391, 0.0884613, 0.105246, 0.144394, 0.18398, 0.273992, 0.364013, 0.567718, 0.771484, 1.23281, 1.69397", \
+          "0.0758262, 0.0820423, 0.095853, 0.111035, 0.12512, 0.158756, 0.194272, 0.278231, 0.365092, 0.567718, 0.771489, 1.23278, 1.69392", \
+          "0.125157, 0.132444, 0.148577, 0.166022, 0.182806, 0.21884, 0.253067, 0.326397, 0.401919, 0.58545, 0.778452, 1.23283, 1.69406", \
+          "0.17542, 0.183482, 0.201429, 0.220999, 0.239769, 0.279987, 0.317628, 0.397229, 0.472272, 0.638334, 0.816891, 1.24685, 1.69588", \
+          "0.219723, 0.228149, 0.247499, 0.268728, 0.289339, 0.333425, 0.374596, 0.460758, 0.540494, 0.709004, 0.874927, 1.28289, 1.71528" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0382583, 0.0397672, 0.041255, 0.044553, 0.0477703, 0.0548522, 0.0617284, 0.0768573, 0.0916275, 0.124444, 0.156789, 0.229443, 0.301677, 0.464611, 0.627492", \
-          "0.039939, 0.0414553, 0.0429465, 0.046251, 0.0494734, 0.0565591, 0.0634448, 0.0785822, 0.093361, 0.126184, 0.158532, 0.23119, 0.303428, 0.466365, 0.62925", \
-          "0.0442836, 0.0458036, 0.0472979, 0.0506159, 0.0538509, 0.0609667, 0.0678734, 0.0830495, 0.0978504, 0.130706, 0.163071, 0.23575, 0.307994, 0.470945, 0.633838", \
-          "0.0552331, 0.0567075, 0.0581714, 0.0614425, 0.0646541, 0.0717601, 0.078676, 0.0938806, 0.108704, 0.141637, 0.17405, 0.246779, 0.319043, 0.482025, 0.644927", \
-          "0.0784011, 0.0802505, 0.0820502, 0.0859693, 0.0896972, 0.0975161, 0.104717, 0.119675, 0.134412, 0.167302, 0.199686, 0.272434, 0.344719, 0.507716, 0.670643", \
-          "0.10927, 0.111978, 0.114573, 0.120289, 0.125709, 0.137198, 0.14779, 0.169356, 0.188531, 0.226271, 0.259132, 0.33161, 0.403718, 0.566485, 0.729385", \
-          "0.131198, 0.13456, 0.137837, 0.144946, 0.151752, 0.166196, 0.17955, 0.206827, 0.231162, 0.278998, 0.320245, 0.399486, 0.471308, 0.633708, 0.796315", \
-          "0.146907, 0.150777, 0.154559, 0.162846, 0.170753, 0.187561, 0.203149, 0.235024, 0.263465, 0.319598, 0.367984, 0.460757, 0.539226, 0.701388, 0.863672", \
-          "0.170854, 0.175635, 0.180367, 0.190696, 0.200611, 0.221624, 0.24115, 0.281256, 0.317171, 0.388211, 0.449642, 0.567503, 0.666963, 0.854353, 1.01711", \
-          "0.185989, 0.191659, 0.197049, 0.209032, 0.220489, 0.244925, 0.267657, 0.314312, 0.356133, 0.439144, 0.511005, 0.649258, 0.766013, 0.985676, 1.16928" \
+          "0.0388687, 0.0418891, 0.0484648, 0.0556134, 0.0625554, 0.0778322, 0.0927436, 0.1259, 0.158625, 0.232051, 0.305139, 0.470095, 0.634752", \
+          "0.040552, 0.0435815, 0.0501687, 0.0573225, 0.0642743, 0.0795605, 0.0944786, 0.127642, 0.160371, 0.233805, 0.306891, 0.471853, 0.636506", \
+          "0.0449029, 0.047944, 0.0545546, 0.0617421, 0.0687148, 0.0840384, 0.0989817, 0.132179, 0.164924, 0.238377, 0.311472, 0.476446, 0.641096", \
+          "0.0558423, 0.058814, 0.0653743, 0.0725575, 0.0795427, 0.0949003, 0.109867, 0.143141, 0.175937, 0.249442, 0.322555, 0.48756, 0.652235", \
+          "0.0792788, 0.0829493, 0.0905969, 0.0984425, 0.105666, 0.120747, 0.13564, 0.168884, 0.201653, 0.275177, 0.348337, 0.513346, 0.678048", \
+          "0.110846, 0.116136, 0.127312, 0.138818, 0.149437, 0.171055, 0.190281, 0.22815, 0.26126, 0.334533, 0.407505, 0.572305, 0.736937", \
+          "0.149667, 0.15738, 0.173608, 0.190464, 0.206057, 0.23803, 0.266584, 0.3229, 0.371528, 0.464633, 0.543527, 0.707638, 0.871682", \
+          "0.174736, 0.184315, 0.204617, 0.22576, 0.245331, 0.285552, 0.321588, 0.392914, 0.454683, 0.572983, 0.672932, 0.861333, 1.02555", \
+          "0.191077, 0.202155, 0.225637, 0.250125, 0.272883, 0.31975, 0.36178, 0.445106, 0.517398, 0.656212, 0.773536, 0.994369, 1.17871" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0363513, 0.038018, 0.0396867, 0.0434493, 0.0472105, 0.0557135, 0.0641633, 0.0833147, 0.102428, 0.145725, 0.189048, 0.287115, 0.385179, 0.606897, 0.828948", \
-          "0.0362778, 0.0379512, 0.0396205, 0.0433886, 0.0471567, 0.0556578, 0.0641477, 0.0833012, 0.102432, 0.145727, 0.189037, 0.287124, 0.385185, 0.606859, 0.828947", \
-          "0.035957, 0.0376655, 0.0393537, 0.043189, 0.0470015, 0.0555512, 0.0640736, 0.0832631, 0.102414, 0.14575, 0.189051, 0.287155, 0.385136, 0.606922, 0.828826", \
-          "0.0359575, 0.0375836, 0.0392007, 0.0428897, 0.0465874, 0.0550285, 0.0635984, 0.0830967, 0.102345, 0.145734, 0.189046, 0.28711, 0.385204, 0.606876, 0.828778", \
-          "0.0475335, 0.0491486, 0.0507342, 0.0540796, 0.056984, 0.0637639, 0.0708015, 0.0874549, 0.10487, 0.146114, 0.188964, 0.287177, 0.385164, 0.606843, 0.828893", \
-          "0.0712944, 0.0734868, 0.0756056, 0.0801898, 0.0844718, 0.0935722, 0.101923, 0.119072, 0.134577, 0.167963, 0.203965, 0.292127, 0.386005, 0.606915, 0.828871", \
-          "0.094426, 0.0971352, 0.0997395, 0.105428, 0.110758, 0.121838, 0.131946, 0.152491, 0.170817, 0.207648, 0.240426, 0.317876, 0.402371, 0.609577, 0.829025", \
-          "0.11504, 0.118208, 0.121269, 0.12786, 0.134047, 0.146853, 0.158535, 0.18211, 0.202965, 0.244402, 0.280888, 0.355001, 0.4321, 0.624646, 0.833192", \
-          "0.15605, 0.160105, 0.16405, 0.1724, 0.180303, 0.196579, 0.211271, 0.240646, 0.266432, 0.316953, 0.360636, 0.446701, 0.522101, 0.690701, 0.877266", \
-          "0.192448, 0.197285, 0.201915, 0.211917, 0.221217, 0.240428, 0.257708, 0.292165, 0.322159, 0.380596, 0.430663, 0.52812, 0.612421, 0.779903, 0.949596" \
+          "0.0368456, 0.0402199, 0.047846, 0.0564364, 0.0649829, 0.0843305, 0.103661, 0.147405, 0.191206, 0.290304, 0.389427, 0.613803, 0.837879", \
+          "0.0367774, 0.0401623, 0.0477943, 0.0563947, 0.0649654, 0.084322, 0.10365, 0.147426, 0.191202, 0.290305, 0.389377, 0.613808, 0.837896", \
+          "0.0364832, 0.0399226, 0.0476414, 0.0562916, 0.0648977, 0.0842914, 0.103617, 0.147408, 0.191173, 0.290281, 0.389407, 0.613814, 0.838057", \
+          "0.0364195, 0.0396976, 0.0472042, 0.0557644, 0.0644598, 0.08414, 0.103574, 0.147421, 0.191181, 0.290317, 0.3894, 0.613792, 0.838061", \
+          "0.0479091, 0.0511224, 0.0573467, 0.0642513, 0.0714093, 0.0883181, 0.105921, 0.147741, 0.191164, 0.290293, 0.389472, 0.613781, 0.838074", \
+          "0.0717815, 0.0760667, 0.0850109, 0.0941147, 0.102499, 0.119738, 0.135231, 0.169116, 0.205656, 0.294975, 0.390181, 0.613871, 0.837975", \
+          "0.115726, 0.121982, 0.134772, 0.147686, 0.15937, 0.182998, 0.203876, 0.24548, 0.282144, 0.356923, 0.43505, 0.630685, 0.842032", \
+          "0.156978, 0.16494, 0.181222, 0.197531, 0.21224, 0.241681, 0.267572, 0.318237, 0.362184, 0.448496, 0.524327, 0.695514, 0.884539", \
+          "0.193537, 0.203013, 0.222285, 0.241612, 0.258928, 0.293421, 0.323567, 0.382077, 0.432485, 0.530187, 0.615, 0.783808, 0.956003" \
           );
         }
       }
@@ -161,67 +157,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_150C_1v62") {
         when : "A1&!B1";
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0890204, 0.0915883, 0.0941463, 0.0999046, 0.105618, 0.118462, 0.131216, 0.159914, 0.188486, 0.252971, 0.317229, 0.462653, 0.6079, 0.936385, 1.26526", \
-          "0.0907401, 0.0933334, 0.0959113, 0.101712, 0.107456, 0.120365, 0.133157, 0.16192, 0.190528, 0.255059, 0.319345, 0.464801, 0.610056, 0.938569, 1.26745", \
-          "0.0955806, 0.0982025, 0.100806, 0.106662, 0.112458, 0.125455, 0.138335, 0.167224, 0.195921, 0.260571, 0.324922, 0.470464, 0.615748, 0.944293, 1.27322", \
-          "0.107709, 0.110336, 0.112953, 0.11883, 0.12465, 0.137719, 0.150663, 0.179678, 0.208467, 0.273305, 0.337779, 0.48347, 0.628843, 0.957492, 1.28644", \
-          "0.133305, 0.135926, 0.13853, 0.14439, 0.150197, 0.163229, 0.176155, 0.205193, 0.23404, 0.298968, 0.363529, 0.50943, 0.654942, 0.983755, 1.3128", \
-          "0.175239, 0.178603, 0.181907, 0.189219, 0.19629, 0.211638, 0.226241, 0.257158, 0.286125, 0.351101, 0.415746, 0.561783, 0.707423, 1.03646, 1.36565", \
-          "0.206204, 0.210365, 0.21443, 0.223389, 0.232002, 0.2505, 0.267913, 0.30446, 0.338231, 0.408197, 0.473085, 0.619277, 0.765039, 1.09433, 1.42366", \
-          "0.229039, 0.233933, 0.238721, 0.249197, 0.259241, 0.280714, 0.300757, 0.342394, 0.380447, 0.458313, 0.528896, 0.67649, 0.822365, 1.15177, 1.48128", \
-          "0.268569, 0.274739, 0.280763, 0.293988, 0.306623, 0.333594, 0.358673, 0.410316, 0.456866, 0.550504, 0.633769, 0.801364, 0.951991, 1.28167, 1.61125", \
-          "0.303317, 0.310357, 0.31724, 0.332344, 0.346812, 0.377709, 0.406493, 0.46585, 0.519322, 0.626269, 0.720508, 0.907859, 1.07399, 1.41208, 1.74172" \
+          "0.087626, 0.0926754, 0.103979, 0.116633, 0.129187, 0.157434, 0.185539, 0.249002, 0.312317, 0.455442, 0.598533, 0.922339, 1.24597", \
+          "0.0893522, 0.0944496, 0.105824, 0.118532, 0.131126, 0.159436, 0.187574, 0.251084, 0.314427, 0.457579, 0.60067, 0.924484, 1.24814", \
+          "0.0941851, 0.0993308, 0.110807, 0.123606, 0.136285, 0.164714, 0.192945, 0.256569, 0.31997, 0.463195, 0.606332, 0.930196, 1.25387", \
+          "0.106189, 0.111348, 0.12288, 0.13575, 0.148489, 0.177047, 0.205363, 0.269167, 0.33269, 0.476063, 0.61928, 0.943221, 1.26693", \
+          "0.131332, 0.136479, 0.147978, 0.160817, 0.173544, 0.202123, 0.230498, 0.294396, 0.358003, 0.501582, 0.644908, 0.969047, 1.29283", \
+          "0.171538, 0.178184, 0.192495, 0.207753, 0.22225, 0.253011, 0.281593, 0.345554, 0.409253, 0.552971, 0.696447, 1.02079, 1.34474", \
+          "0.221347, 0.231008, 0.251514, 0.272956, 0.292932, 0.334403, 0.372242, 0.449634, 0.519776, 0.665528, 0.809248, 1.13396, 1.45822", \
+          "0.256587, 0.268759, 0.294564, 0.321492, 0.346497, 0.397985, 0.444349, 0.537585, 0.620504, 0.786952, 0.936436, 1.26146, 1.58581", \
+          "0.287223, 0.301092, 0.330579, 0.361413, 0.390104, 0.449241, 0.502513, 0.609075, 0.703005, 0.889297, 1.05445, 1.38941, 1.71386" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0629023, 0.066409, 0.0699088, 0.0778294, 0.0857265, 0.103582, 0.121414, 0.161693, 0.201918, 0.292872, 0.383584, 0.589011, 0.794171, 1.25821, 1.72275", \
-          "0.0629168, 0.066422, 0.0699151, 0.0778391, 0.0857331, 0.103595, 0.121422, 0.161696, 0.201918, 0.292871, 0.383595, 0.588996, 0.794143, 1.25824, 1.72277", \
-          "0.0629466, 0.0664442, 0.0699361, 0.0778527, 0.085746, 0.103599, 0.121422, 0.161697, 0.201914, 0.292873, 0.383577, 0.589002, 0.794188, 1.25822, 1.72284", \
-          "0.0629986, 0.0664894, 0.0699808, 0.0778874, 0.0857672, 0.103617, 0.121436, 0.161707, 0.201929, 0.292858, 0.383601, 0.589017, 0.794191, 1.25824, 1.72285", \
-          "0.0649599, 0.0682602, 0.0715624, 0.0790828, 0.0866423, 0.104103, 0.12171, 0.161789, 0.201956, 0.292875, 0.383607, 0.588998, 0.794149, 1.25826, 1.72278", \
-          "0.085966, 0.0891923, 0.0923972, 0.0995437, 0.106449, 0.121442, 0.136725, 0.172616, 0.209573, 0.295748, 0.38404, 0.589022, 0.794203, 1.25826, 1.7228", \
-          "0.110245, 0.113771, 0.117241, 0.124989, 0.132566, 0.149174, 0.165222, 0.199966, 0.233247, 0.312841, 0.395991, 0.591983, 0.794245, 1.25826, 1.72288", \
-          "0.133605, 0.137445, 0.141224, 0.149553, 0.157702, 0.175411, 0.192434, 0.228957, 0.263769, 0.338987, 0.417118, 0.604584, 0.800079, 1.25825, 1.72288", \
-          "0.181437, 0.18583, 0.190161, 0.199792, 0.20904, 0.229262, 0.248497, 0.289263, 0.327457, 0.408158, 0.484112, 0.65448, 0.8363, 1.27102, 1.72433", \
-          "0.222002, 0.226887, 0.231724, 0.242422, 0.252909, 0.275453, 0.296783, 0.341908, 0.383828, 0.47097, 0.551681, 0.722244, 0.891908, 1.30552, 1.74265" \
+          "0.0621029, 0.0690086, 0.0846157, 0.102238, 0.119816, 0.159536, 0.199174, 0.288836, 0.378427, 0.580982, 0.783513, 1.24192, 1.7", \
+          "0.0621259, 0.069023, 0.0846177, 0.102238, 0.119815, 0.159525, 0.199175, 0.288844, 0.378414, 0.58097, 0.783539, 1.2419, 1.69999", \
+          "0.0621489, 0.0690398, 0.084635, 0.102247, 0.119815, 0.15954, 0.199178, 0.288853, 0.378422, 0.580994, 0.783501, 1.24191, 1.69996", \
+          "0.0622015, 0.069087, 0.0846628, 0.102258, 0.119834, 0.159545, 0.199181, 0.288847, 0.378421, 0.580964, 0.783528, 1.24192, 1.70006", \
+          "0.064433, 0.070904, 0.0857136, 0.102835, 0.120153, 0.159637, 0.199213, 0.28887, 0.378423, 0.581003, 0.78355, 1.24193, 1.70007", \
+          "0.0859278, 0.0922604, 0.106245, 0.121037, 0.136016, 0.171172, 0.207474, 0.292151, 0.379134, 0.581018, 0.783535, 1.24193, 1.70003", \
+          "0.134194, 0.141685, 0.158008, 0.175572, 0.192463, 0.228623, 0.263052, 0.337183, 0.413851, 0.597899, 0.790303, 1.24194, 1.7", \
+          "0.182261, 0.190955, 0.20975, 0.229789, 0.248872, 0.289335, 0.32724, 0.407194, 0.48238, 0.6498, 0.828326, 1.2563, 1.70211", \
+          "0.222912, 0.232652, 0.253657, 0.276107, 0.297348, 0.342231, 0.383873, 0.470383, 0.550523, 0.719461, 0.885986, 1.29264, 1.72225" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0444681, 0.0459764, 0.0474609, 0.0507609, 0.0539758, 0.0610496, 0.0679246, 0.0830505, 0.0978231, 0.130641, 0.162986, 0.235641, 0.307869, 0.47081, 0.633698", \
-          "0.0465924, 0.0481014, 0.0495897, 0.052889, 0.0561068, 0.0631867, 0.070065, 0.0851958, 0.0999705, 0.132791, 0.165137, 0.237797, 0.310024, 0.472968, 0.635838", \
-          "0.0512588, 0.0527752, 0.0542719, 0.0575839, 0.0608125, 0.067916, 0.0748099, 0.0899643, 0.104754, 0.137595, 0.169953, 0.242624, 0.314865, 0.477807, 0.640695", \
-          "0.0607813, 0.0622875, 0.0637774, 0.0670897, 0.0703257, 0.0774591, 0.0843872, 0.0996194, 0.11446, 0.147375, 0.179774, 0.252491, 0.324748, 0.487714, 0.650624", \
-          "0.079727, 0.08145, 0.0831398, 0.08685, 0.0904212, 0.0981209, 0.105429, 0.120853, 0.135758, 0.168833, 0.201335, 0.27418, 0.346519, 0.50958, 0.672521", \
-          "0.108902, 0.111185, 0.113413, 0.118283, 0.12293, 0.132844, 0.142086, 0.161364, 0.179107, 0.215882, 0.249748, 0.32304, 0.395609, 0.558871, 0.721904", \
-          "0.130394, 0.133267, 0.136076, 0.142201, 0.148049, 0.160428, 0.171876, 0.195391, 0.216569, 0.259436, 0.298048, 0.377311, 0.45072, 0.614455, 0.777691", \
-          "0.14555, 0.148941, 0.152263, 0.159473, 0.166349, 0.180935, 0.194398, 0.221929, 0.246493, 0.295417, 0.338622, 0.425601, 0.504252, 0.669698, 0.833237", \
-          "0.167995, 0.172318, 0.176549, 0.185794, 0.194609, 0.213306, 0.230586, 0.265845, 0.29722, 0.358978, 0.41237, 0.516355, 0.607381, 0.790616, 0.957908", \
-          "0.181791, 0.186887, 0.191846, 0.202699, 0.213062, 0.235109, 0.255486, 0.297135, 0.334189, 0.407021, 0.469691, 0.590133, 0.693279, 0.895875, 1.0769" \
+          "0.0452471, 0.048265, 0.054838, 0.0619801, 0.0689203, 0.0841918, 0.0991064, 0.132265, 0.164991, 0.238417, 0.311504, 0.476472, 0.64112", \
+          "0.0473831, 0.0504033, 0.05698, 0.0641289, 0.0710709, 0.0863492, 0.101268, 0.134428, 0.167155, 0.240585, 0.313675, 0.478639, 0.643286", \
+          "0.052113, 0.0551539, 0.061759, 0.0689303, 0.0758921, 0.091193, 0.106132, 0.139312, 0.172048, 0.245496, 0.318586, 0.483556, 0.648209", \
+          "0.0618053, 0.0648359, 0.0714564, 0.0786652, 0.085664, 0.101048, 0.116034, 0.149292, 0.182075, 0.255566, 0.328682, 0.493679, 0.658325", \
+          "0.0813947, 0.0848137, 0.0921282, 0.0998668, 0.107209, 0.122726, 0.137783, 0.171206, 0.204095, 0.277719, 0.350914, 0.515981, 0.680707", \
+          "0.112141, 0.116641, 0.126172, 0.136108, 0.145388, 0.164728, 0.182535, 0.219496, 0.25357, 0.327632, 0.401043, 0.56633, 0.731137", \
+          "0.152437, 0.159136, 0.173223, 0.18781, 0.201298, 0.228834, 0.253443, 0.302481, 0.345884, 0.433266, 0.512402, 0.679565, 0.844872", \
+          "0.179013, 0.187556, 0.205607, 0.224325, 0.241585, 0.276857, 0.308239, 0.370044, 0.423608, 0.527916, 0.619416, 0.803839, 0.972301", \
+          "0.196978, 0.207023, 0.228232, 0.25024, 0.270604, 0.312214, 0.349278, 0.422154, 0.484977, 0.605671, 0.709255, 0.913018, 1.09493" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0362078, 0.0378732, 0.0395489, 0.0433436, 0.0471138, 0.0556127, 0.064108, 0.0832728, 0.102423, 0.14575, 0.189046, 0.287136, 0.385109, 0.60682, 0.828937", \
-          "0.0361692, 0.0378474, 0.0395222, 0.0433117, 0.0470852, 0.0556038, 0.0640801, 0.0832657, 0.102414, 0.145757, 0.189042, 0.28715, 0.385101, 0.606867, 0.828888", \
-          "0.0360593, 0.0377471, 0.0394325, 0.0432389, 0.0470195, 0.0555619, 0.0640693, 0.0832534, 0.10241, 0.145748, 0.189018, 0.287143, 0.385192, 0.606881, 0.828763", \
-          "0.0361009, 0.0377521, 0.0394018, 0.0431322, 0.0468439, 0.0553534, 0.0639137, 0.0832008, 0.102365, 0.145764, 0.189054, 0.287142, 0.385171, 0.606941, 0.82891", \
-          "0.0429307, 0.0444805, 0.0460105, 0.0494168, 0.0526925, 0.0602692, 0.0680379, 0.0859824, 0.10422, 0.14629, 0.189094, 0.28717, 0.385137, 0.60695, 0.828945", \
-          "0.0611719, 0.0629298, 0.0646431, 0.0684919, 0.0721959, 0.0804019, 0.0883044, 0.105521, 0.122273, 0.159663, 0.198732, 0.291195, 0.386427, 0.606909, 0.82892", \
-          "0.0811486, 0.0831841, 0.085124, 0.0894986, 0.0936339, 0.102754, 0.111383, 0.129877, 0.1474, 0.185427, 0.221958, 0.307181, 0.397302, 0.609927, 0.828837", \
-          "0.099879, 0.102136, 0.104346, 0.109198, 0.113871, 0.123854, 0.13334, 0.15323, 0.171782, 0.211344, 0.248909, 0.331004, 0.415858, 0.620206, 0.833689", \
-          "0.138505, 0.141274, 0.143987, 0.149902, 0.155535, 0.167686, 0.1789, 0.202146, 0.22331, 0.267091, 0.307445, 0.393207, 0.475303, 0.662107, 0.862548", \
-          "0.17321, 0.176535, 0.179708, 0.186663, 0.193239, 0.207181, 0.220168, 0.246593, 0.270467, 0.318691, 0.362406, 0.452655, 0.537537, 0.721366, 0.908842" \
+          "0.0367202, 0.0401035, 0.0477457, 0.0563578, 0.0649356, 0.0842945, 0.103637, 0.147411, 0.191209, 0.2903, 0.389449, 0.613718, 0.838009", \
+          "0.036684, 0.0400666, 0.0477138, 0.0563359, 0.0649004, 0.0842689, 0.103625, 0.147415, 0.191195, 0.290294, 0.389377, 0.613776, 0.838039", \
+          "0.0365784, 0.039981, 0.0476633, 0.0563016, 0.0648936, 0.0842771, 0.103626, 0.147417, 0.191212, 0.290312, 0.389434, 0.613818, 0.83805", \
+          "0.0365559, 0.0398956, 0.0474538, 0.0560818, 0.0647485, 0.0842301, 0.103588, 0.147394, 0.191204, 0.290314, 0.389442, 0.613716, 0.837992", \
+          "0.043233, 0.0463476, 0.0530769, 0.0607563, 0.0686381, 0.0868034, 0.10529, 0.147871, 0.19123, 0.290264, 0.389419, 0.613721, 0.837907", \
+          "0.0615515, 0.0650092, 0.0726154, 0.0808499, 0.0887942, 0.106139, 0.122965, 0.160794, 0.200508, 0.294028, 0.390445, 0.613848, 0.838109", \
+          "0.100315, 0.10479, 0.114304, 0.124354, 0.133855, 0.153835, 0.172545, 0.212229, 0.250119, 0.332946, 0.418983, 0.626122, 0.842066", \
+          "0.139093, 0.144549, 0.156221, 0.168278, 0.179475, 0.202837, 0.224129, 0.268071, 0.308623, 0.394725, 0.477599, 0.667015, 0.869815", \
+          "0.174001, 0.180484, 0.194022, 0.20799, 0.220941, 0.247471, 0.271373, 0.319707, 0.363643, 0.454306, 0.539695, 0.725108, 0.914882" \
           );
         }
       }
@@ -232,67 +224,63 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_150C_1v62") {
         when : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0625903, 0.0652679, 0.0679264, 0.0738844, 0.0797601, 0.0928888, 0.105843, 0.134824, 0.163557, 0.228237, 0.292599, 0.438136, 0.583425, 0.911985, 1.2409", \
-          "0.063266, 0.0659693, 0.068649, 0.0746629, 0.0805955, 0.0938503, 0.106917, 0.136097, 0.16497, 0.229842, 0.294315, 0.439984, 0.585335, 0.913957, 1.24289", \
-          "0.0663854, 0.0690811, 0.0717644, 0.0777867, 0.0837454, 0.0970709, 0.110231, 0.139611, 0.168658, 0.233812, 0.298462, 0.444368, 0.589838, 0.9186, 1.24762", \
-          "0.0763195, 0.0789616, 0.0815929, 0.0875238, 0.0934119, 0.106641, 0.119754, 0.149156, 0.178288, 0.243679, 0.30854, 0.454771, 0.600444, 0.929461, 1.2586", \
-          "0.10294, 0.105641, 0.108278, 0.113691, 0.119251, 0.132068, 0.14492, 0.173939, 0.202852, 0.26805, 0.33291, 0.479312, 0.625179, 0.954495, 1.28382", \
-          "0.145927, 0.149862, 0.15371, 0.162106, 0.170104, 0.18702, 0.202607, 0.234418, 0.262887, 0.327154, 0.391434, 0.537198, 0.682839, 1.0121, 1.3415", \
-          "0.179813, 0.184727, 0.18953, 0.200002, 0.210017, 0.231259, 0.250888, 0.290918, 0.326499, 0.396589, 0.460133, 0.604866, 0.749904, 1.07848, 1.40763", \
-          "0.207288, 0.212927, 0.218396, 0.230455, 0.241978, 0.266501, 0.289263, 0.335834, 0.377336, 0.459002, 0.529416, 0.673821, 0.818171, 1.14584, 1.47449", \
-          "0.258755, 0.265507, 0.27214, 0.286724, 0.300671, 0.330611, 0.358544, 0.416148, 0.467951, 0.570502, 0.659074, 0.828995, 0.97502, 1.30047, 1.62775", \
-          "0.302802, 0.310396, 0.317857, 0.334303, 0.350038, 0.383907, 0.415609, 0.481316, 0.540767, 0.659369, 0.76238, 0.960522, 1.12803, 1.45744, 1.78323" \
+          "0.0615702, 0.0668253, 0.078484, 0.0914109, 0.10416, 0.132681, 0.160945, 0.2246, 0.288017, 0.431246, 0.574382, 0.89824, 1.22193", \
+          "0.0622769, 0.067574, 0.0793398, 0.0923925, 0.105252, 0.133965, 0.162363, 0.226205, 0.289728, 0.433081, 0.576279, 0.900205, 1.22392", \
+          "0.0654038, 0.0706974, 0.0824959, 0.0956259, 0.10857, 0.137485, 0.166051, 0.230168, 0.293867, 0.437445, 0.580754, 0.904812, 1.2286", \
+          "0.0752833, 0.0804711, 0.0921147, 0.105146, 0.118055, 0.146985, 0.175639, 0.239986, 0.303889, 0.447781, 0.591295, 0.91558, 1.2395", \
+          "0.101557, 0.106878, 0.117772, 0.130373, 0.14302, 0.171579, 0.200018, 0.264182, 0.32808, 0.472147, 0.615827, 0.940435, 1.26453", \
+          "0.14311, 0.150903, 0.167246, 0.184115, 0.199668, 0.231343, 0.259551, 0.322785, 0.386122, 0.52956, 0.673023, 0.997567, 1.3217", \
+          "0.201328, 0.212415, 0.23595, 0.26043, 0.283136, 0.329564, 0.370938, 0.452309, 0.522513, 0.664985, 0.807175, 1.13015, 1.45358", \
+          "0.249311, 0.26269, 0.291149, 0.321028, 0.348876, 0.406331, 0.457952, 0.5602, 0.648568, 0.817834, 0.962633, 1.28344, 1.60553", \
+          "0.289881, 0.304929, 0.337059, 0.370856, 0.402455, 0.46798, 0.527241, 0.645483, 0.748334, 0.945778, 1.11277, 1.43902, 1.75963" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0626182, 0.066146, 0.0696778, 0.077643, 0.0855851, 0.103505, 0.121363, 0.161686, 0.201912, 0.29286, 0.383584, 0.589009, 0.794178, 1.25825, 1.72283", \
-          "0.0625546, 0.0660947, 0.0696224, 0.0776024, 0.0855527, 0.103488, 0.121355, 0.161678, 0.201907, 0.292865, 0.383593, 0.588987, 0.794188, 1.25825, 1.7228", \
-          "0.0623806, 0.0659389, 0.0694869, 0.0774979, 0.0854691, 0.103447, 0.121334, 0.161682, 0.201918, 0.292863, 0.383589, 0.588985, 0.794188, 1.25825, 1.72283", \
-          "0.0614685, 0.0651454, 0.0687895, 0.0769656, 0.0850523, 0.103194, 0.121192, 0.161641, 0.201912, 0.292875, 0.383601, 0.589014, 0.794144, 1.25822, 1.72284", \
-          "0.0698552, 0.0728218, 0.0758174, 0.082671, 0.0896485, 0.105792, 0.122375, 0.161234, 0.201563, 0.292864, 0.383589, 0.589016, 0.794164, 1.25823, 1.72284", \
-          "0.0977096, 0.101612, 0.105384, 0.113544, 0.12127, 0.136935, 0.150305, 0.182303, 0.216202, 0.297992, 0.384425, 0.588996, 0.794193, 1.25828, 1.72275", \
-          "0.120668, 0.125352, 0.129925, 0.139734, 0.149056, 0.168404, 0.186076, 0.221957, 0.252259, 0.324793, 0.402704, 0.592633, 0.794062, 1.25829, 1.72287", \
-          "0.140215, 0.145572, 0.150746, 0.162084, 0.172663, 0.194919, 0.215104, 0.255758, 0.29163, 0.361973, 0.433731, 0.610618, 0.80107, 1.25832, 1.72286", \
-          "0.177498, 0.184067, 0.190379, 0.204105, 0.217076, 0.244384, 0.269292, 0.319496, 0.36359, 0.449471, 0.52359, 0.680921, 0.851435, 1.27245, 1.72339", \
-          "0.210095, 0.21741, 0.22461, 0.240165, 0.25488, 0.285827, 0.314393, 0.372121, 0.423075, 0.522265, 0.607047, 0.770399, 0.928101, 1.31923, 1.74449" \
+          "0.0618127, 0.0687726, 0.0844698, 0.102152, 0.119766, 0.159521, 0.199172, 0.288858, 0.37841, 0.580986, 0.783535, 1.24191, 1.70005", \
+          "0.0617549, 0.0687223, 0.08444, 0.102135, 0.119757, 0.15952, 0.199172, 0.288856, 0.37843, 0.580978, 0.783514, 1.24188, 1.70005", \
+          "0.0615787, 0.068585, 0.0843497, 0.102086, 0.119733, 0.159514, 0.199171, 0.288843, 0.378412, 0.580979, 0.78354, 1.24188, 1.70001", \
+          "0.0606117, 0.0678555, 0.0839154, 0.101832, 0.119583, 0.159473, 0.199161, 0.288861, 0.378425, 0.580992, 0.783517, 1.24193, 1.69997", \
+          "0.0694726, 0.0753063, 0.0888882, 0.104743, 0.121018, 0.159179, 0.198749, 0.288839, 0.378431, 0.581006, 0.783545, 1.24192, 1.70002", \
+          "0.0972915, 0.104953, 0.120798, 0.136708, 0.149752, 0.181142, 0.214317, 0.294561, 0.379588, 0.581014, 0.783509, 1.24194, 1.70009", \
+          "0.139761, 0.15029, 0.172176, 0.19434, 0.2145, 0.254944, 0.290661, 0.360399, 0.43082, 0.604313, 0.791311, 1.24198, 1.70012", \
+          "0.177013, 0.189868, 0.216533, 0.243765, 0.268618, 0.318639, 0.362534, 0.448044, 0.521899, 0.67664, 0.844082, 1.25786, 1.70078", \
+          "0.209507, 0.224054, 0.254278, 0.285205, 0.313645, 0.371242, 0.421955, 0.520867, 0.60546, 0.767853, 0.922686, 1.30688, 1.72429" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0152336, 0.0159827, 0.0167209, 0.0183608, 0.0199716, 0.0235625, 0.0271082, 0.0350501, 0.0429505, 0.060779, 0.0785607, 0.118811, 0.159022, 0.249973, 0.341049", \
-          "0.0174258, 0.0181937, 0.0189511, 0.0206384, 0.0222882, 0.0259363, 0.0295207, 0.0375243, 0.0454588, 0.0633364, 0.0811342, 0.121416, 0.161634, 0.252607, 0.343685", \
-          "0.0227051, 0.023475, 0.0242317, 0.0259319, 0.027604, 0.0313115, 0.0349456, 0.0430371, 0.0510166, 0.0689347, 0.0867691, 0.127099, 0.167338, 0.258333, 0.34942", \
-          "0.0315081, 0.0327274, 0.033893, 0.0363654, 0.0386391, 0.0432508, 0.0473201, 0.0554568, 0.0634804, 0.081479, 0.0993423, 0.139681, 0.17991, 0.270933, 0.362056", \
-          "0.0421848, 0.0440853, 0.0459061, 0.0497758, 0.0533481, 0.0606162, 0.0670361, 0.0795035, 0.0900937, 0.110036, 0.127844, 0.168133, 0.208377, 0.299382, 0.390377", \
-          "0.0535861, 0.0565039, 0.0593079, 0.0652735, 0.070786, 0.0820472, 0.0920361, 0.111513, 0.128101, 0.159278, 0.185073, 0.23279, 0.273235, 0.36377, 0.454776", \
-          "0.0590831, 0.0628609, 0.0664841, 0.0742003, 0.0813452, 0.0959202, 0.108855, 0.134128, 0.155698, 0.196346, 0.229996, 0.292109, 0.342889, 0.437509, 0.528043", \
-          "0.0609749, 0.0654524, 0.0697515, 0.0789053, 0.0873835, 0.104698, 0.120068, 0.150123, 0.175783, 0.224211, 0.264346, 0.338467, 0.398997, 0.509694, 0.601899", \
-          "0.0585492, 0.0642744, 0.0697767, 0.0815495, 0.0924415, 0.114771, 0.134631, 0.173498, 0.206731, 0.269518, 0.321636, 0.418019, 0.496764, 0.640556, 0.757542", \
-          "0.051205, 0.05789, 0.064328, 0.078159, 0.090942, 0.117288, 0.140766, 0.186845, 0.226312, 0.300947, 0.362957, 0.477725, 0.571561, 0.742942, 0.88227" \
+          "0.0154367, 0.0169439, 0.0202452, 0.0238893, 0.0274842, 0.0355335, 0.0435339, 0.0616097, 0.0796535, 0.120446, 0.161246, 0.25358, 0.345882", \
+          "0.0176375, 0.0191886, 0.0225753, 0.0262794, 0.0299144, 0.038026, 0.0460618, 0.0641898, 0.08225, 0.123077, 0.163885, 0.256235, 0.348536", \
+          "0.0229499, 0.0244987, 0.0279258, 0.03169, 0.035373, 0.0435686, 0.0516657, 0.0698435, 0.0879348, 0.128799, 0.169632, 0.262008, 0.354327", \
+          "0.0320038, 0.0343952, 0.039155, 0.0437813, 0.047864, 0.0560927, 0.0642163, 0.0824666, 0.100599, 0.141489, 0.182324, 0.274734, 0.367076", \
+          "0.0432259, 0.0469559, 0.0544173, 0.0617039, 0.0681414, 0.0806338, 0.0912462, 0.111236, 0.129324, 0.17017, 0.210995, 0.303365, 0.395554", \
+          "0.0558892, 0.0616164, 0.0731124, 0.0843944, 0.0943928, 0.113902, 0.130507, 0.161759, 0.187636, 0.235456, 0.276341, 0.36833, 0.460452", \
+          "0.0661459, 0.0749356, 0.0925781, 0.10992, 0.125298, 0.155378, 0.181052, 0.229544, 0.26979, 0.344041, 0.404751, 0.515842, 0.608824", \
+          "0.0669773, 0.0782298, 0.100905, 0.123253, 0.143111, 0.182008, 0.215243, 0.278093, 0.330334, 0.426841, 0.505797, 0.650058, 0.767277", \
+          "0.06291, 0.076006, 0.102698, 0.129033, 0.152529, 0.198623, 0.238068, 0.312774, 0.3749, 0.489795, 0.583856, 0.755769, 0.895311" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001132, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0145655, 0.0156487, 0.016715, 0.0191003, 0.0214305, 0.0265436, 0.0315014, 0.0424237, 0.0531441, 0.0771701, 0.101068, 0.155361, 0.209589, 0.33227, 0.454989", \
-          "0.0145616, 0.0156462, 0.0167131, 0.0191023, 0.0214296, 0.0265423, 0.0315023, 0.0424247, 0.0531488, 0.0771684, 0.101096, 0.155243, 0.209553, 0.332079, 0.454946", \
-          "0.0153716, 0.0163069, 0.0172426, 0.0194184, 0.0215889, 0.0265433, 0.0315042, 0.0424236, 0.0531501, 0.077177, 0.101086, 0.155358, 0.209553, 0.332086, 0.455138", \
-          "0.0236749, 0.0242772, 0.0247679, 0.0259229, 0.0273337, 0.0309768, 0.0348517, 0.0441518, 0.0539417, 0.0771793, 0.101095, 0.155267, 0.209528, 0.332309, 0.455193", \
-          "0.0399628, 0.0407244, 0.0414841, 0.0432036, 0.0448953, 0.048585, 0.0520837, 0.0593708, 0.0665405, 0.0849907, 0.105429, 0.15586, 0.209575, 0.332303, 0.455213", \
-          "0.0685322, 0.0695848, 0.0706184, 0.0729593, 0.0752474, 0.0802766, 0.0850588, 0.0951118, 0.104275, 0.122733, 0.139027, 0.178257, 0.222778, 0.334842, 0.455276", \
-          "0.0955438, 0.0968155, 0.0981038, 0.100966, 0.103752, 0.109966, 0.115855, 0.128229, 0.139522, 0.162287, 0.182289, 0.221472, 0.258525, 0.355897, 0.465601", \
-          "0.11977, 0.121252, 0.122709, 0.126011, 0.129281, 0.136433, 0.143243, 0.157606, 0.170707, 0.196954, 0.219954, 0.26505, 0.303782, 0.390235, 0.489631", \
-          "0.16882, 0.170665, 0.172508, 0.176683, 0.180763, 0.189824, 0.19843, 0.216466, 0.232875, 0.265686, 0.294381, 0.350222, 0.398007, 0.489672, 0.572697", \
-          "0.212923, 0.215168, 0.217316, 0.22224, 0.227113, 0.237827, 0.247986, 0.269239, 0.288491, 0.326758, 0.360162, 0.424996, 0.480414, 0.586207, 0.675776" \
+          "0.0147278, 0.0169067, 0.0216863, 0.0268673, 0.0318951, 0.0429626, 0.0538195, 0.0781504, 0.102392, 0.157386, 0.212352, 0.336856, 0.461319", \
+          "0.0147265, 0.0169058, 0.021684, 0.0268686, 0.0318941, 0.0429636, 0.053812, 0.0781599, 0.102388, 0.157329, 0.212197, 0.336584, 0.461293", \
+          "0.0154597, 0.0173868, 0.0218027, 0.0268691, 0.0318956, 0.0429634, 0.0538115, 0.078158, 0.102417, 0.157285, 0.212318, 0.336846, 0.461298", \
+          "0.0236694, 0.0247038, 0.0273695, 0.0311106, 0.0350983, 0.0445778, 0.0545169, 0.0781607, 0.10241, 0.157262, 0.212373, 0.336836, 0.461365", \
+          "0.0399986, 0.0415416, 0.0449525, 0.0486391, 0.0521576, 0.0594463, 0.0667789, 0.0856054, 0.10648, 0.157845, 0.212384, 0.336611, 0.461372", \
+          "0.0685893, 0.0706905, 0.0753324, 0.0803877, 0.0851748, 0.0952539, 0.104444, 0.122975, 0.139357, 0.179363, 0.225003, 0.33909, 0.461434", \
+          "0.119874, 0.122839, 0.129397, 0.136581, 0.143437, 0.157827, 0.170932, 0.197247, 0.220417, 0.265464, 0.304343, 0.392328, 0.493614", \
+          "0.168959, 0.172649, 0.180973, 0.190009, 0.198657, 0.216744, 0.233148, 0.26604, 0.294782, 0.35087, 0.398811, 0.490885, 0.575619", \
+          "0.213133, 0.217529, 0.227328, 0.238038, 0.248205, 0.269516, 0.288764, 0.327178, 0.360669, 0.42564, 0.481268, 0.587226, 0.677286" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00237702;
-      rise_capacitance : 0.00237722;
-      fall_capacitance : 0.00237683;
+      capacitance : 0.00239148;
+      rise_capacitance : 0.00239189;
+      fall_capacitance : 0.00239107;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -73,58 +73,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v62") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.103461, 0.106885, 0.114633, 0.130849, 0.163961, 0.237372, 0.420682, 0.896308", \
-          "0.105607, 0.109032, 0.116782, 0.133004, 0.166125, 0.239545, 0.42286, 0.898495", \
-          "0.110601, 0.114022, 0.121767, 0.137972, 0.171105, 0.244543, 0.427844, 0.903463", \
-          "0.122284, 0.125707, 0.133449, 0.149645, 0.182721, 0.256165, 0.439492, 0.915148", \
-          "0.149775, 0.153182, 0.160891, 0.17701, 0.209995, 0.283416, 0.466838, 0.942559", \
-          "0.204699, 0.208545, 0.217077, 0.234285, 0.268109, 0.341697, 0.525075, 1.00085", \
-          "0.281583, 0.286409, 0.297194, 0.318515, 0.357086, 0.43355, 0.617262, 1.09266", \
-          "0.383412, 0.389302, 0.402721, 0.430083, 0.478502, 0.562747, 0.747558, 1.22285" \
+          "0.104971, 0.108424, 0.116238, 0.132568, 0.165815, 0.23936, 0.422973, 0.900848", \
+          "0.107125, 0.110577, 0.118393, 0.134729, 0.167986, 0.241535, 0.425148, 0.903026", \
+          "0.112152, 0.115605, 0.123413, 0.139734, 0.172996, 0.246564, 0.430172, 0.908056", \
+          "0.123945, 0.127396, 0.135207, 0.151519, 0.184729, 0.258307, 0.441944, 0.919802", \
+          "0.151789, 0.155226, 0.163005, 0.179246, 0.212366, 0.285922, 0.469627, 0.947582", \
+          "0.208562, 0.212426, 0.220987, 0.238259, 0.272133, 0.345829, 0.529491, 1.00751", \
+          "0.29073, 0.295548, 0.306361, 0.327792, 0.366496, 0.443077, 0.627074, 1.10468", \
+          "0.406002, 0.411854, 0.425287, 0.452736, 0.50132, 0.58582, 0.771024, 1.24853" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0284997, 0.0309616, 0.0369148, 0.0510024, 0.0865035, 0.183056, 0.445789, 1.13707", \
-          "0.0284925, 0.030978, 0.0369066, 0.0510194, 0.0865109, 0.183073, 0.445776, 1.13708", \
-          "0.0284783, 0.030987, 0.0369157, 0.0509989, 0.0865103, 0.183072, 0.445791, 1.13709", \
-          "0.0285226, 0.0309941, 0.0369128, 0.0510248, 0.0865416, 0.183078, 0.445799, 1.13704", \
-          "0.0285814, 0.0310497, 0.0370648, 0.0511889, 0.0866622, 0.183098, 0.445771, 1.1371", \
-          "0.0346031, 0.0370132, 0.0427276, 0.0558505, 0.0893567, 0.183881, 0.445861, 1.1371", \
-          "0.0472384, 0.0503148, 0.0570319, 0.0707282, 0.101669, 0.190269, 0.447361, 1.13712", \
-          "0.066127, 0.069838, 0.078373, 0.095618, 0.127231, 0.206483, 0.452643, 1.13892" \
+          "0.0288054, 0.0312749, 0.0372156, 0.0512867, 0.0866872, 0.183198, 0.446556, 1.14201", \
+          "0.0288085, 0.0312898, 0.0372046, 0.0512863, 0.0866829, 0.183212, 0.446557, 1.142", \
+          "0.0288157, 0.031294, 0.0372084, 0.0512934, 0.0866884, 0.183215, 0.446563, 1.142", \
+          "0.0288084, 0.0312888, 0.0372339, 0.0513152, 0.0867001, 0.183215, 0.446545, 1.14201", \
+          "0.0288783, 0.0313698, 0.0373322, 0.0514604, 0.0868351, 0.183257, 0.446572, 1.14201", \
+          "0.0347046, 0.037133, 0.0428205, 0.0559181, 0.089373, 0.183981, 0.446605, 1.14201", \
+          "0.0472997, 0.0503205, 0.0571248, 0.0708917, 0.101798, 0.1904, 0.448097, 1.14206", \
+          "0.065972, 0.069708, 0.078296, 0.095709, 0.127318, 0.206772, 0.453393, 1.14372" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.119302, 0.122612, 0.130226, 0.146338, 0.178621, 0.246499, 0.409612, 0.830878", \
-          "0.121666, 0.124978, 0.132595, 0.148716, 0.181009, 0.24889, 0.412, 0.833232", \
-          "0.127177, 0.130487, 0.138095, 0.154199, 0.186482, 0.254379, 0.417483, 0.838738", \
-          "0.140015, 0.14332, 0.150921, 0.167011, 0.199271, 0.26711, 0.430222, 0.851465", \
-          "0.169901, 0.173197, 0.180774, 0.196791, 0.228974, 0.296878, 0.460064, 0.881402", \
-          "0.235421, 0.238861, 0.246691, 0.262981, 0.295343, 0.363404, 0.52668, 0.947938", \
-          "0.335749, 0.33995, 0.349472, 0.369052, 0.406081, 0.47819, 0.642603, 1.06303", \
-          "0.471113, 0.476232, 0.488025, 0.512271, 0.557511, 0.638565, 0.806985, 1.22786" \
+          "0.115156, 0.118433, 0.125988, 0.142053, 0.174404, 0.24303, 0.409122, 0.839832", \
+          "0.117478, 0.120756, 0.128316, 0.144387, 0.176746, 0.24538, 0.411471, 0.84217", \
+          "0.122886, 0.126162, 0.133713, 0.149771, 0.182119, 0.250765, 0.416864, 0.847576", \
+          "0.135464, 0.138738, 0.146284, 0.162321, 0.194648, 0.263242, 0.429348, 0.860061", \
+          "0.164713, 0.167975, 0.175487, 0.191446, 0.223692, 0.292364, 0.458571, 0.889358", \
+          "0.227256, 0.230689, 0.238547, 0.254984, 0.287575, 0.356449, 0.522701, 0.953481", \
+          "0.318193, 0.322401, 0.331923, 0.3516, 0.388946, 0.462072, 0.629602, 1.05957", \
+          "0.433443, 0.438547, 0.450267, 0.474598, 0.52005, 0.601933, 0.773295, 1.20369" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0266548, 0.0290305, 0.0346097, 0.0472487, 0.0770123, 0.15456, 0.367186, 0.933312", \
-          "0.0266584, 0.0290259, 0.0346101, 0.0472547, 0.0770135, 0.154553, 0.367184, 0.933314", \
-          "0.0266599, 0.0290261, 0.034611, 0.0472486, 0.0770122, 0.154541, 0.367165, 0.933309", \
-          "0.0266582, 0.0290482, 0.0346324, 0.0472802, 0.0770414, 0.154566, 0.367189, 0.933319", \
-          "0.0266802, 0.029081, 0.0346671, 0.0473644, 0.0771575, 0.154628, 0.367204, 0.933267", \
-          "0.0299212, 0.0322363, 0.0376335, 0.0497671, 0.0786293, 0.155183, 0.367298, 0.933255", \
-          "0.0426467, 0.0452395, 0.0512481, 0.0640016, 0.0919896, 0.163977, 0.369844, 0.933442", \
-          "0.062798, 0.065848, 0.072889, 0.08783, 0.117116, 0.184275, 0.379719, 0.936611" \
+          "0.0259924, 0.028369, 0.033956, 0.0467064, 0.0769118, 0.156101, 0.373257, 0.952138", \
+          "0.0259948, 0.0283546, 0.0339655, 0.04671, 0.0769244, 0.15612, 0.373234, 0.952145", \
+          "0.0259943, 0.0283655, 0.0339648, 0.0467151, 0.076913, 0.156105, 0.373257, 0.952098", \
+          "0.0260044, 0.0283858, 0.0339953, 0.0467327, 0.0769512, 0.156124, 0.373276, 0.95218", \
+          "0.0260307, 0.0284232, 0.0340336, 0.0468527, 0.0770806, 0.156176, 0.373285, 0.952168", \
+          "0.0298263, 0.032161, 0.0376174, 0.0498966, 0.0789388, 0.156866, 0.373395, 0.952145", \
+          "0.0425015, 0.0450948, 0.0511418, 0.0640665, 0.0925397, 0.166011, 0.376177, 0.952303", \
+          "0.062402, 0.065433, 0.072508, 0.087549, 0.117099, 0.185951, 0.385692, 0.95558" \
           );
         }
       }

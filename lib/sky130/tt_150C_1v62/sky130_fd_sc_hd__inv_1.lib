@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_150C_1v62") {
   lu_table_template ("sky130_fd_sc_hd__inv_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.001071, 0.002293, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_150C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00248867;
-      rise_capacitance : 0.00248917;
-      fall_capacitance : 0.00248817;
+      capacitance : 0.00251924;
+      rise_capacitance : 0.00251956;
+      fall_capacitance : 0.00251893;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,63 +72,67 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_150C_1v62") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.001071, 0.002293, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.024471, 0.0291278, 0.0387128, 0.0586787, 0.0798106, 0.100858, 0.145866, 0.190826, 0.286981, 0.383185, 0.794887", \
-          "0.0262322, 0.0309423, 0.0406755, 0.0608537, 0.0821071, 0.103223, 0.148306, 0.193307, 0.289501, 0.385733, 0.797456", \
-          "0.0314203, 0.0360476, 0.0457696, 0.0660772, 0.0874666, 0.108678, 0.153895, 0.198971, 0.29525, 0.391522, 0.803321", \
-          "0.0441433, 0.0491571, 0.0585877, 0.0787258, 0.10013, 0.121401, 0.166744, 0.211915, 0.308335, 0.404677, 0.81659", \
-          "0.0629981, 0.0710616, 0.0853848, 0.108972, 0.130091, 0.151228, 0.196486, 0.241661, 0.338163, 0.434575, 0.846664", \
-          "0.0890026, 0.101439, 0.12384, 0.161008, 0.192189, 0.218381, 0.265388, 0.310272, 0.406481, 0.502793, 0.914835", \
-          "0.126652, 0.144659, 0.177812, 0.234546, 0.283204, 0.324369, 0.39744, 0.457815, 0.563462, 0.659193, 1.07016", \
-          "0.158514, 0.18057, 0.221459, 0.292525, 0.354586, 0.40777, 0.503097, 0.582298, 0.72073, 0.834243, 1.24698", \
-          "0.185583, 0.21076, 0.257567, 0.339426, 0.411597, 0.473984, 0.586904, 0.681414, 0.847348, 0.983459, 1.42487" \
+          "0.021983, 0.0262522, 0.0352566, 0.0544506, 0.0752299, 0.0959402, 0.141226, 0.186463, 0.285463, 0.384377, 0.817479", \
+          "0.0237436, 0.0280673, 0.0372035, 0.0565781, 0.077453, 0.0982191, 0.143562, 0.188834, 0.287865, 0.386788, 0.819914", \
+          "0.0287475, 0.0329917, 0.0421248, 0.0616192, 0.0826054, 0.103455, 0.148902, 0.194229, 0.293321, 0.392281, 0.825452", \
+          "0.0398765, 0.045074, 0.0543306, 0.0736788, 0.0946894, 0.115581, 0.161134, 0.206537, 0.305736, 0.404744, 0.838008", \
+          "0.0540157, 0.0622618, 0.0771256, 0.101774, 0.123069, 0.143851, 0.189332, 0.234738, 0.333988, 0.433043, 0.866425", \
+          "0.0698803, 0.0824669, 0.105619, 0.144569, 0.177573, 0.205052, 0.254436, 0.2996, 0.398579, 0.49754, 0.930809", \
+          "0.079732, 0.0954028, 0.124658, 0.174986, 0.218266, 0.254456, 0.319344, 0.372516, 0.472435, 0.571121, 1.00396", \
+          "0.0861843, 0.104143, 0.137927, 0.196873, 0.248268, 0.291572, 0.369531, 0.433408, 0.546579, 0.645172, 1.07743", \
+          "0.0947355, 0.116619, 0.158033, 0.231314, 0.296498, 0.352248, 0.453924, 0.537865, 0.686688, 0.807464, 1.24429", \
+          "0.098803, 0.123722, 0.170989, 0.255063, 0.330552, 0.395712, 0.515854, 0.616018, 0.794584, 0.939707, 1.41203" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.001071, 0.002293, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0218078, 0.0280281, 0.0413419, 0.069834, 0.100338, 0.130826, 0.19616, 0.261499, 0.401308, 0.541207, 1.14006", \
-          "0.0218066, 0.0280259, 0.0413383, 0.069834, 0.10034, 0.130823, 0.196159, 0.261485, 0.401311, 0.541237, 1.1401", \
-          "0.0218117, 0.0280317, 0.0413396, 0.0698358, 0.100336, 0.130829, 0.196159, 0.261502, 0.401315, 0.541208, 1.14011", \
-          "0.0272892, 0.0318722, 0.0429802, 0.0698391, 0.100339, 0.130836, 0.196156, 0.261501, 0.401302, 0.541228, 1.14009", \
-          "0.0439824, 0.0495177, 0.0590389, 0.0793151, 0.104878, 0.13259, 0.196163, 0.261507, 0.401323, 0.541226, 1.14012", \
-          "0.0694899, 0.0783182, 0.0937961, 0.118959, 0.140001, 0.160999, 0.212421, 0.269423, 0.401803, 0.541262, 1.14013", \
-          "0.109422, 0.122994, 0.147549, 0.188, 0.221398, 0.249147, 0.298406, 0.341787, 0.447309, 0.565908, 1.14015", \
-          "0.14544, 0.162237, 0.19331, 0.246044, 0.290573, 0.327639, 0.39237, 0.445544, 0.541084, 0.641582, 1.15725", \
-          "0.177863, 0.196987, 0.232609, 0.294518, 0.347812, 0.392659, 0.471282, 0.535374, 0.646717, 0.740532, 1.20791" \
+          "0.0198428, 0.0256518, 0.0383781, 0.0662234, 0.0966785, 0.127133, 0.19382, 0.260519, 0.406513, 0.552413, 1.19129", \
+          "0.0198418, 0.0256474, 0.0383756, 0.0662235, 0.0966816, 0.127134, 0.19382, 0.260508, 0.406516, 0.552415, 1.19132", \
+          "0.0199569, 0.0256481, 0.0383795, 0.0662283, 0.0966825, 0.12713, 0.193828, 0.260506, 0.406512, 0.552395, 1.19129", \
+          "0.0271808, 0.031075, 0.0411116, 0.0664609, 0.0966837, 0.127137, 0.19383, 0.260518, 0.406516, 0.552412, 1.19133", \
+          "0.0438085, 0.0494891, 0.0597461, 0.0785825, 0.103142, 0.130125, 0.193866, 0.260528, 0.40652, 0.552415, 1.19129", \
+          "0.0686602, 0.0778665, 0.0942407, 0.120869, 0.143379, 0.16346, 0.214306, 0.271262, 0.407669, 0.55242, 1.19136", \
+          "0.0896297, 0.101565, 0.123257, 0.158938, 0.188478, 0.21298, 0.258225, 0.306498, 0.426938, 0.559526, 1.19135", \
+          "0.107584, 0.12146, 0.147129, 0.190299, 0.226286, 0.255867, 0.308591, 0.353087, 0.460833, 0.582543, 1.19134", \
+          "0.143279, 0.160242, 0.192294, 0.248036, 0.296044, 0.335748, 0.405829, 0.462533, 0.564235, 0.667235, 1.21213", \
+          "0.175549, 0.194792, 0.231355, 0.296234, 0.353373, 0.401317, 0.486732, 0.555622, 0.676272, 0.775491, 1.26867" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.001071, 0.002293, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0159524, 0.0185518, 0.0239521, 0.0352794, 0.0473054, 0.0592954, 0.0849427, 0.110586, 0.165429, 0.220309, 0.455156", \
-          "0.0179959, 0.0206523, 0.0261458, 0.0375709, 0.0496402, 0.0616571, 0.0873282, 0.112984, 0.167837, 0.222729, 0.457587", \
-          "0.0230926, 0.0257648, 0.0313212, 0.0428498, 0.0549884, 0.0670414, 0.0927728, 0.118437, 0.173325, 0.228197, 0.463078", \
-          "0.0320154, 0.0359967, 0.0431123, 0.0551374, 0.067319, 0.0794074, 0.105166, 0.130846, 0.185749, 0.240649, 0.475553", \
-          "0.0433185, 0.0494902, 0.060572, 0.0790291, 0.0946491, 0.107871, 0.133622, 0.159309, 0.214176, 0.269005, 0.503712", \
-          "0.0563763, 0.0658276, 0.0828426, 0.111354, 0.135568, 0.156074, 0.192665, 0.22318, 0.279026, 0.333765, 0.5682", \
-          "0.0677417, 0.0820943, 0.107996, 0.151565, 0.188735, 0.220304, 0.276824, 0.323967, 0.407067, 0.475843, 0.715085", \
-          "0.0701727, 0.0884535, 0.121552, 0.17741, 0.225232, 0.265922, 0.338936, 0.39996, 0.507692, 0.596854, 0.881912", \
-          "0.067776, 0.089118, 0.127949, 0.193762, 0.250211, 0.298347, 0.384838, 0.457243, 0.585247, 0.691273, 1.03015" \
+          "0.0171592, 0.0200739, 0.0262585, 0.0394793, 0.0538146, 0.0681083, 0.0993615, 0.130601, 0.198955, 0.267255, 0.566321", \
+          "0.0192126, 0.0221981, 0.0284937, 0.0418342, 0.0562325, 0.0705544, 0.101839, 0.133097, 0.201462, 0.26978, 0.568868", \
+          "0.0244375, 0.0274386, 0.0338131, 0.0472955, 0.0617621, 0.0761346, 0.107473, 0.138762, 0.207171, 0.275456, 0.574587", \
+          "0.0346557, 0.0388237, 0.0464099, 0.0600095, 0.0745496, 0.0889747, 0.120377, 0.151652, 0.22008, 0.288443, 0.587504", \
+          "0.0490671, 0.0554595, 0.0671735, 0.0869775, 0.103965, 0.118545, 0.149938, 0.181261, 0.24969, 0.317955, 0.616985", \
+          "0.0696103, 0.0792844, 0.0970664, 0.127355, 0.153508, 0.175569, 0.215643, 0.248926, 0.317117, 0.385331, 0.683965", \
+          "0.0858634, 0.09822, 0.120965, 0.159791, 0.193431, 0.221903, 0.273722, 0.316747, 0.394036, 0.462028, 0.760324", \
+          "0.0987974, 0.113312, 0.140081, 0.185832, 0.225554, 0.259208, 0.320612, 0.371675, 0.463409, 0.538984, 0.836857", \
+          "0.121973, 0.140312, 0.174285, 0.232584, 0.283343, 0.32645, 0.405278, 0.471046, 0.58943, 0.686992, 1.01066", \
+          "0.14061, 0.161992, 0.201641, 0.270034, 0.329718, 0.380474, 0.473468, 0.551188, 0.691351, 0.807023, 1.18359" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.001071, 0.002293, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0112255, 0.0145042, 0.0215322, 0.0366021, 0.052732, 0.0688766, 0.10345, 0.138021, 0.211998, 0.28601, 0.602998", \
-          "0.011221, 0.0144965, 0.0215378, 0.0366053, 0.0527437, 0.068858, 0.103452, 0.13802, 0.211981, 0.285997, 0.602919", \
-          "0.011998, 0.0148855, 0.0215411, 0.0366005, 0.0527427, 0.0688724, 0.103444, 0.138026, 0.212006, 0.286066, 0.603001", \
-          "0.0185309, 0.0212407, 0.0261877, 0.0385041, 0.0532648, 0.0688724, 0.10344, 0.138009, 0.212017, 0.286065, 0.602942", \
-          "0.0304149, 0.0343679, 0.0415256, 0.0538048, 0.065023, 0.0774339, 0.107051, 0.139119, 0.212001, 0.286041, 0.602947", \
-          "0.05142, 0.0573785, 0.0680136, 0.0858563, 0.101313, 0.114631, 0.139167, 0.163915, 0.224386, 0.291042, 0.603048", \
-          "0.0896736, 0.0986412, 0.114622, 0.141232, 0.163976, 0.183423, 0.21882, 0.248873, 0.303634, 0.3545, 0.618773", \
-          "0.126752, 0.138285, 0.158895, 0.192937, 0.221852, 0.246546, 0.291169, 0.328975, 0.397042, 0.454824, 0.683086", \
-          "0.160639, 0.174308, 0.198777, 0.239175, 0.273313, 0.302292, 0.354599, 0.39875, 0.478036, 0.545065, 0.773354" \
+          "0.0119603, 0.0155982, 0.0236047, 0.0411331, 0.060308, 0.0794842, 0.12148, 0.163486, 0.255422, 0.347275, 0.749669", \
+          "0.011963, 0.0156027, 0.023609, 0.0411283, 0.0603102, 0.0794778, 0.121468, 0.163484, 0.255428, 0.347282, 0.749716", \
+          "0.0124306, 0.0157379, 0.023609, 0.0411374, 0.0603058, 0.0794839, 0.121484, 0.163484, 0.255441, 0.347325, 0.749711", \
+          "0.0186997, 0.021459, 0.0272011, 0.042201, 0.0603864, 0.0794909, 0.121491, 0.163496, 0.255414, 0.347298, 0.749713", \
+          "0.0305404, 0.0347119, 0.0423848, 0.0555971, 0.0695295, 0.0852301, 0.12302, 0.163596, 0.255433, 0.34734, 0.749669", \
+          "0.0515472, 0.057726, 0.0690296, 0.0883105, 0.105255, 0.119873, 0.148926, 0.181497, 0.261495, 0.348405, 0.74969", \
+          "0.0717329, 0.079573, 0.0938748, 0.118167, 0.139401, 0.157613, 0.191392, 0.22031, 0.288252, 0.365314, 0.749722", \
+          "0.0899951, 0.0992726, 0.116069, 0.14447, 0.169219, 0.190372, 0.22955, 0.262857, 0.326264, 0.395153, 0.754075", \
+          "0.12754, 0.139448, 0.160952, 0.197112, 0.228361, 0.254956, 0.304114, 0.345638, 0.422097, 0.48675, 0.797142", \
+          "0.161953, 0.176029, 0.201533, 0.244251, 0.280892, 0.312067, 0.369358, 0.417708, 0.506464, 0.581235, 0.868278" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00182201;
-      rise_capacitance : 0.00182217;
-      fall_capacitance : 0.00182186;
+      capacitance : 0.00182115;
+      rise_capacitance : 0.00182141;
+      fall_capacitance : 0.00182089;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00220776;
-      rise_capacitance : 0.00220816;
-      fall_capacitance : 0.00220736;
+      capacitance : 0.00220717;
+      rise_capacitance : 0.00220723;
+      fall_capacitance : 0.0022071;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00416247;
-      rise_capacitance : 0.00416588;
-      fall_capacitance : 0.00415906;
+      capacitance : 0.00416458;
+      rise_capacitance : 0.00416824;
+      fall_capacitance : 0.00416093;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,62 +91,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.11769, 0.121228, 0.124582, 0.137581, 0.16164, 0.208236, 0.300331, 0.492682, 0.902864", \
-          "0.119934, 0.123467, 0.126823, 0.139828, 0.163886, 0.21046, 0.302561, 0.494913, 0.905111", \
-          "0.124964, 0.128496, 0.131852, 0.144854, 0.168912, 0.215449, 0.307553, 0.499897, 0.910099", \
-          "0.136246, 0.139785, 0.143138, 0.156134, 0.180167, 0.22658, 0.318726, 0.511109, 0.921322", \
-          "0.162024, 0.165543, 0.168883, 0.181819, 0.205754, 0.251853, 0.343981, 0.536487, 0.94679", \
-          "0.211875, 0.215589, 0.219078, 0.23248, 0.256941, 0.302603, 0.394046, 0.586668, 0.997343", \
-          "0.249683, 0.253666, 0.257419, 0.271603, 0.296889, 0.343378, 0.435672, 0.628259, 1.0389", \
-          "0.27716, 0.281503, 0.285561, 0.300639, 0.326863, 0.373983, 0.466292, 0.659605, 1.07013", \
-          "0.344859, 0.35048, 0.355708, 0.374984, 0.406433, 0.457712, 0.551748, 0.74491, 1.15616" \
+          "0.114858, 0.118353, 0.121663, 0.134567, 0.15847, 0.204851, 0.297178, 0.491893, 0.910713", \
+          "0.117086, 0.12058, 0.123891, 0.136792, 0.160703, 0.20707, 0.299407, 0.494108, 0.912932", \
+          "0.12209, 0.125586, 0.128895, 0.141801, 0.165703, 0.212033, 0.304375, 0.499072, 0.91788", \
+          "0.133322, 0.136815, 0.140127, 0.153017, 0.176895, 0.223122, 0.315496, 0.510235, 0.92906", \
+          "0.158965, 0.162435, 0.16573, 0.178559, 0.20234, 0.248232, 0.340621, 0.535476, 0.954396", \
+          "0.207795, 0.211474, 0.214949, 0.228307, 0.252678, 0.298288, 0.38999, 0.584954, 1.00422", \
+          "0.244235, 0.248237, 0.251995, 0.266215, 0.291494, 0.337949, 0.430513, 0.625488, 1.04473", \
+          "0.270301, 0.274716, 0.278754, 0.293998, 0.320325, 0.367497, 0.460079, 0.655769, 1.07491", \
+          "0.331869, 0.337482, 0.342812, 0.362445, 0.39444, 0.44627, 0.540459, 0.736038, 1.15587" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0409909, 0.0441694, 0.0471639, 0.0596162, 0.0854299, 0.141568, 0.266817, 0.543111, 1.13917", \
-          "0.0409811, 0.0441709, 0.0471538, 0.0596089, 0.0854353, 0.141578, 0.266828, 0.543118, 1.13919", \
-          "0.0410446, 0.044183, 0.0472001, 0.0596049, 0.0854516, 0.141557, 0.266805, 0.543122, 1.1392", \
-          "0.0409804, 0.0441946, 0.0471682, 0.059649, 0.0854701, 0.14159, 0.266804, 0.543099, 1.13917", \
-          "0.0412166, 0.0443715, 0.0474302, 0.0598327, 0.0856692, 0.141706, 0.266856, 0.543127, 1.13916", \
-          "0.0466623, 0.0496737, 0.0525344, 0.064491, 0.0891909, 0.143779, 0.267509, 0.543114, 1.13916", \
-          "0.0537745, 0.0567611, 0.0595614, 0.0708044, 0.0946139, 0.147947, 0.269933, 0.54368, 1.13923", \
-          "0.0602535, 0.0633027, 0.066177, 0.0772817, 0.100021, 0.15149, 0.272218, 0.544908, 1.13931", \
-          "0.082064, 0.085989, 0.089643, 0.102467, 0.124735, 0.170499, 0.281511, 0.548336, 1.14186" \
+          "0.0402653, 0.0433489, 0.046336, 0.0585883, 0.0841586, 0.140272, 0.266422, 0.547599, 1.15938", \
+          "0.040267, 0.0433112, 0.0463516, 0.0585968, 0.0841695, 0.14026, 0.266437, 0.547589, 1.15936", \
+          "0.0402704, 0.0433776, 0.0462996, 0.0585939, 0.0841966, 0.140256, 0.266411, 0.54763, 1.15939", \
+          "0.0402649, 0.043381, 0.0462961, 0.058614, 0.0842299, 0.140262, 0.266411, 0.547629, 1.15935", \
+          "0.0404286, 0.043542, 0.0465632, 0.0588891, 0.0844874, 0.1404, 0.266478, 0.547634, 1.15941", \
+          "0.0463466, 0.0493042, 0.0521978, 0.0638874, 0.0883029, 0.142661, 0.267169, 0.547603, 1.15942", \
+          "0.0537765, 0.0568122, 0.0596022, 0.0707804, 0.0940237, 0.147, 0.269688, 0.548194, 1.15942", \
+          "0.0604225, 0.0636414, 0.0665582, 0.0776229, 0.0999274, 0.150768, 0.272025, 0.549424, 1.15956", \
+          "0.082497, 0.086681, 0.090493, 0.1038, 0.125925, 0.170895, 0.28173, 0.552825, 1.1619" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.290602, 0.294978, 0.299086, 0.314541, 0.341078, 0.384817, 0.456911, 0.582566, 0.823742", \
-          "0.292269, 0.296647, 0.300752, 0.316213, 0.342758, 0.386502, 0.458608, 0.584265, 0.825459", \
-          "0.295534, 0.299917, 0.304027, 0.319487, 0.346034, 0.38979, 0.461897, 0.587562, 0.828755", \
-          "0.303984, 0.308355, 0.312458, 0.327922, 0.354447, 0.398192, 0.470318, 0.595992, 0.837165", \
-          "0.327207, 0.331574, 0.335689, 0.351123, 0.377624, 0.421339, 0.493385, 0.618998, 0.860161", \
-          "0.387212, 0.391576, 0.395676, 0.411095, 0.437576, 0.481228, 0.55328, 0.678893, 0.920072", \
-          "0.458661, 0.463019, 0.467108, 0.482471, 0.508892, 0.552519, 0.6246, 0.750317, 0.991471", \
-          "0.526605, 0.531126, 0.535324, 0.551186, 0.578147, 0.622185, 0.694585, 0.82048, 1.06166", \
-          "0.753619, 0.75904, 0.764091, 0.782959, 0.814338, 0.864155, 0.943041, 1.07473, 1.31998" \
+          "0.298624, 0.303089, 0.307286, 0.323241, 0.350855, 0.396829, 0.473351, 0.608883, 0.8736", \
+          "0.300286, 0.304753, 0.308963, 0.324916, 0.352535, 0.398516, 0.475048, 0.610578, 0.875304", \
+          "0.303553, 0.308036, 0.312228, 0.328191, 0.355815, 0.401807, 0.478343, 0.61388, 0.878605", \
+          "0.312029, 0.3165, 0.320696, 0.33665, 0.36426, 0.410242, 0.486793, 0.622342, 0.887059", \
+          "0.335416, 0.339884, 0.34407, 0.360009, 0.387587, 0.433536, 0.510012, 0.645499, 0.910232", \
+          "0.395869, 0.400336, 0.404531, 0.420454, 0.448022, 0.493904, 0.570378, 0.705855, 0.970572", \
+          "0.467989, 0.472426, 0.476608, 0.492478, 0.519984, 0.565839, 0.642339, 0.777915, 1.0426", \
+          "0.537616, 0.542193, 0.546488, 0.562699, 0.590534, 0.636682, 0.713398, 0.849097, 1.1138", \
+          "0.773066, 0.778481, 0.783557, 0.802625, 0.834773, 0.886443, 0.969372, 1.11059, 1.37875" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0558448, 0.0593119, 0.0626221, 0.0751037, 0.0964269, 0.132412, 0.198396, 0.332755, 0.62812", \
-          "0.0558464, 0.0593223, 0.0626346, 0.0750998, 0.0964216, 0.132427, 0.198427, 0.332768, 0.628155", \
-          "0.0558565, 0.0593185, 0.062602, 0.0750979, 0.0964166, 0.132401, 0.198431, 0.332777, 0.628215", \
-          "0.0558482, 0.0593468, 0.0626497, 0.0751182, 0.0964292, 0.13244, 0.198444, 0.33278, 0.628206", \
-          "0.0558506, 0.059344, 0.0626504, 0.0751197, 0.096466, 0.13251, 0.198464, 0.332845, 0.628137", \
-          "0.055932, 0.0593754, 0.0627314, 0.0752338, 0.096652, 0.132703, 0.198609, 0.332921, 0.628229", \
-          "0.0575875, 0.0609788, 0.0641483, 0.0765266, 0.0977156, 0.133598, 0.199286, 0.333294, 0.628325", \
-          "0.063743, 0.067239, 0.070492, 0.082787, 0.103417, 0.138132, 0.202045, 0.334713, 0.628944", \
-          "0.086612, 0.090697, 0.094408, 0.107957, 0.129764, 0.164377, 0.226326, 0.354273, 0.640454" \
+          "0.0573356, 0.0609259, 0.0643351, 0.0772342, 0.0993566, 0.137277, 0.208088, 0.354927, 0.682292", \
+          "0.0573471, 0.0609321, 0.0643255, 0.0772222, 0.0993434, 0.137243, 0.208118, 0.354943, 0.68234", \
+          "0.0573537, 0.0609497, 0.0643137, 0.0772215, 0.0993466, 0.137274, 0.208123, 0.354948, 0.682278", \
+          "0.0573561, 0.0609586, 0.0643601, 0.0772517, 0.0993785, 0.137289, 0.208131, 0.354945, 0.682347", \
+          "0.0573644, 0.060974, 0.0643718, 0.0772793, 0.0994046, 0.137341, 0.208192, 0.35501, 0.682303", \
+          "0.0574138, 0.0610321, 0.0644091, 0.0773434, 0.0995697, 0.137582, 0.208366, 0.355065, 0.682402", \
+          "0.0584932, 0.0620735, 0.0654179, 0.0782834, 0.100379, 0.138325, 0.20883, 0.355402, 0.68251", \
+          "0.06454, 0.06813, 0.071476, 0.084025, 0.105448, 0.142062, 0.211111, 0.356497, 0.682873", \
+          "0.087601, 0.091572, 0.095267, 0.109085, 0.131274, 0.167491, 0.234332, 0.374794, 0.69299" \
           );
         }
       }
@@ -158,62 +158,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.121638, 0.125177, 0.128534, 0.141535, 0.165604, 0.211966, 0.30407, 0.496421, 0.906617", \
-          "0.1238, 0.127341, 0.130701, 0.143702, 0.167768, 0.214108, 0.306233, 0.498575, 0.908772", \
-          "0.128669, 0.132205, 0.13557, 0.148577, 0.172633, 0.218935, 0.311058, 0.503415, 0.913569", \
-          "0.139739, 0.143276, 0.146633, 0.159633, 0.183668, 0.229819, 0.32197, 0.514359, 0.924535", \
-          "0.165238, 0.168761, 0.172109, 0.185055, 0.209004, 0.254773, 0.346918, 0.539428, 0.949732", \
-          "0.215248, 0.218961, 0.222462, 0.235903, 0.260407, 0.306085, 0.397555, 0.590188, 1.0009", \
-          "0.253209, 0.25721, 0.260965, 0.275142, 0.300448, 0.347034, 0.439501, 0.632136, 1.04281", \
-          "0.280868, 0.285194, 0.28925, 0.304305, 0.330536, 0.377705, 0.47022, 0.663731, 1.07427", \
-          "0.349307, 0.354889, 0.360097, 0.379263, 0.410702, 0.461944, 0.555537, 0.748555, 1.16044" \
+          "0.118908, 0.122411, 0.125717, 0.13863, 0.162552, 0.208736, 0.301076, 0.495785, 0.914587", \
+          "0.12106, 0.124548, 0.127871, 0.140779, 0.164707, 0.210867, 0.30323, 0.497924, 0.916738", \
+          "0.125906, 0.129406, 0.132718, 0.145636, 0.169545, 0.215675, 0.308037, 0.502742, 0.921548", \
+          "0.136921, 0.140424, 0.143737, 0.156639, 0.180531, 0.22651, 0.3189, 0.513653, 0.932461", \
+          "0.162306, 0.165786, 0.169088, 0.181935, 0.20573, 0.25133, 0.343733, 0.538598, 0.95751", \
+          "0.211384, 0.215062, 0.218536, 0.231936, 0.256368, 0.302013, 0.393727, 0.588711, 1.00802", \
+          "0.248105, 0.252116, 0.255879, 0.270074, 0.295374, 0.341944, 0.434691, 0.629681, 1.04895", \
+          "0.274421, 0.278821, 0.282909, 0.298107, 0.324434, 0.371665, 0.464458, 0.660342, 1.07947", \
+          "0.33717, 0.342861, 0.348124, 0.367689, 0.399693, 0.451447, 0.545529, 0.740832, 1.16134" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0411693, 0.0442789, 0.0473114, 0.0597253, 0.0854993, 0.141576, 0.266824, 0.543182, 1.13924", \
-          "0.0412226, 0.0443223, 0.0473657, 0.059719, 0.0854838, 0.141601, 0.266826, 0.543145, 1.13927", \
-          "0.0411704, 0.0443512, 0.0473707, 0.0597275, 0.0854733, 0.141589, 0.266817, 0.543175, 1.13926", \
-          "0.041187, 0.0443423, 0.0473151, 0.0597652, 0.0855083, 0.141619, 0.266802, 0.543146, 1.1392", \
-          "0.0413878, 0.0445399, 0.0475722, 0.0599396, 0.0857565, 0.141753, 0.266868, 0.543189, 1.13922", \
-          "0.046869, 0.0498923, 0.0528126, 0.0646947, 0.0894763, 0.143882, 0.267565, 0.543154, 1.13926", \
-          "0.0539836, 0.0569536, 0.0597387, 0.0710788, 0.0948243, 0.148228, 0.27023, 0.543734, 1.13931", \
-          "0.060462, 0.0635698, 0.0664104, 0.0775322, 0.100286, 0.151741, 0.272587, 0.545203, 1.13942", \
-          "0.082424, 0.086365, 0.089947, 0.102699, 0.124794, 0.170663, 0.281608, 0.548855, 1.1424" \
+          "0.0404717, 0.0435315, 0.0465227, 0.0587397, 0.0842721, 0.140305, 0.266454, 0.54769, 1.15946", \
+          "0.0404773, 0.0435109, 0.0465366, 0.0587163, 0.0842741, 0.14032, 0.266442, 0.547682, 1.15943", \
+          "0.0404765, 0.0434979, 0.0465337, 0.0587513, 0.0842388, 0.140329, 0.26645, 0.547665, 1.15942", \
+          "0.0404664, 0.0435104, 0.0465501, 0.0587731, 0.0843027, 0.140326, 0.266444, 0.547681, 1.15942", \
+          "0.0406565, 0.0437942, 0.0467757, 0.0590321, 0.0845394, 0.140485, 0.266473, 0.547698, 1.15942", \
+          "0.0465384, 0.0495719, 0.052412, 0.0640823, 0.0885634, 0.142785, 0.267256, 0.547662, 1.15949", \
+          "0.0539824, 0.0569781, 0.0598024, 0.0709803, 0.0942661, 0.147337, 0.269979, 0.548305, 1.15949", \
+          "0.0606402, 0.0638351, 0.0667464, 0.0777598, 0.10001, 0.151001, 0.272413, 0.549737, 1.15963", \
+          "0.082895, 0.087052, 0.090802, 0.104094, 0.126113, 0.170924, 0.281874, 0.553406, 1.16256" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.300986, 0.305371, 0.309484, 0.324957, 0.351509, 0.395266, 0.467365, 0.593006, 0.834258", \
-          "0.302331, 0.306727, 0.310836, 0.326315, 0.352875, 0.396649, 0.468758, 0.5944, 0.83565", \
-          "0.305042, 0.309426, 0.313543, 0.329028, 0.355594, 0.399366, 0.471487, 0.597136, 0.838384", \
-          "0.312716, 0.317092, 0.321202, 0.336663, 0.363205, 0.406945, 0.47907, 0.604703, 0.845971", \
-          "0.334951, 0.339309, 0.343424, 0.358868, 0.385385, 0.429113, 0.501157, 0.626736, 0.868046", \
-          "0.394106, 0.39849, 0.402598, 0.418019, 0.444503, 0.488176, 0.560226, 0.685815, 0.92709", \
-          "0.46531, 0.469676, 0.473768, 0.489148, 0.515589, 0.559208, 0.63129, 0.756996, 0.998231", \
-          "0.533355, 0.537869, 0.542102, 0.55801, 0.584933, 0.628995, 0.701385, 0.82725, 1.06851", \
-          "0.760107, 0.765481, 0.770577, 0.789391, 0.820905, 0.870796, 0.949791, 1.08188, 1.32769" \
+          "0.30862, 0.313092, 0.317296, 0.333257, 0.360872, 0.406842, 0.483341, 0.618825, 0.88361", \
+          "0.309964, 0.314438, 0.318648, 0.334611, 0.36224, 0.408219, 0.484733, 0.620215, 0.885007", \
+          "0.312671, 0.317143, 0.321345, 0.337314, 0.364941, 0.410936, 0.48745, 0.622941, 0.887728", \
+          "0.320347, 0.324825, 0.329012, 0.344959, 0.372567, 0.418523, 0.495053, 0.630531, 0.895322", \
+          "0.342691, 0.347156, 0.35135, 0.367285, 0.394871, 0.440806, 0.517253, 0.652679, 0.917483", \
+          "0.402252, 0.40673, 0.410904, 0.426834, 0.454396, 0.500271, 0.576718, 0.712157, 0.976951", \
+          "0.47399, 0.478466, 0.482631, 0.49851, 0.526004, 0.571855, 0.648322, 0.783851, 1.0486", \
+          "0.543587, 0.548169, 0.552473, 0.568688, 0.596537, 0.642664, 0.719341, 0.855002, 1.11975", \
+          "0.777857, 0.783309, 0.788415, 0.807518, 0.839737, 0.891473, 0.974509, 1.1161, 1.38486" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0558034, 0.0593113, 0.0626535, 0.0754084, 0.0972595, 0.133745, 0.199805, 0.333946, 0.628893", \
-          "0.0557998, 0.0593189, 0.062658, 0.0754139, 0.0972481, 0.133739, 0.199773, 0.333907, 0.628881", \
-          "0.0558073, 0.0593155, 0.0626407, 0.0754162, 0.097277, 0.133756, 0.199752, 0.333959, 0.628879", \
-          "0.0558168, 0.0593148, 0.0626912, 0.0754369, 0.0972822, 0.133792, 0.199802, 0.333882, 0.628944", \
-          "0.0558256, 0.0593674, 0.0626996, 0.0754186, 0.0973034, 0.133857, 0.199833, 0.333966, 0.628938", \
-          "0.0559055, 0.0593824, 0.0627481, 0.0755137, 0.0974689, 0.134035, 0.200075, 0.334111, 0.628968", \
-          "0.0574151, 0.0608414, 0.0641424, 0.0767515, 0.0985047, 0.13495, 0.200717, 0.334382, 0.629133", \
-          "0.063883, 0.0674, 0.070736, 0.083296, 0.104475, 0.139639, 0.203511, 0.335877, 0.629633", \
-          "0.086836, 0.09085, 0.094669, 0.108647, 0.131326, 0.166568, 0.228728, 0.356549, 0.64228" \
+          "0.0572198, 0.060849, 0.0643152, 0.0775139, 0.100205, 0.138596, 0.209417, 0.356047, 0.682843", \
+          "0.0572219, 0.0608497, 0.0643244, 0.0775356, 0.100198, 0.138575, 0.209394, 0.356027, 0.682965", \
+          "0.0572376, 0.0608603, 0.0642907, 0.0775147, 0.10019, 0.138592, 0.209433, 0.355977, 0.682927", \
+          "0.0572181, 0.0608586, 0.0643432, 0.0775505, 0.100235, 0.138596, 0.209435, 0.356046, 0.682952", \
+          "0.0572436, 0.0609089, 0.0643546, 0.0775584, 0.100275, 0.13868, 0.209495, 0.356068, 0.682947", \
+          "0.0572528, 0.0609305, 0.0643869, 0.0776185, 0.100421, 0.138848, 0.209669, 0.356165, 0.682901", \
+          "0.0583891, 0.0619844, 0.0654151, 0.0785183, 0.101219, 0.139659, 0.210181, 0.356453, 0.68314", \
+          "0.064626, 0.068291, 0.071724, 0.084564, 0.106553, 0.143609, 0.212515, 0.357591, 0.683484", \
+          "0.087573, 0.091738, 0.095471, 0.109848, 0.132943, 0.169785, 0.23654, 0.37716, 0.694578" \
           );
         }
       }
@@ -225,62 +225,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.12957, 0.133102, 0.136453, 0.149458, 0.173519, 0.219075, 0.310582, 0.503087, 0.91354", \
-          "0.13178, 0.135318, 0.138676, 0.151679, 0.175741, 0.221294, 0.312816, 0.505323, 0.915754", \
-          "0.136608, 0.140145, 0.143499, 0.156506, 0.180568, 0.22613, 0.31766, 0.510174, 0.920598", \
-          "0.146148, 0.149686, 0.153041, 0.166048, 0.190095, 0.235651, 0.32719, 0.519731, 0.930166", \
-          "0.166696, 0.170222, 0.17357, 0.186529, 0.210513, 0.255995, 0.347555, 0.540165, 0.950664", \
-          "0.206481, 0.210202, 0.213721, 0.227227, 0.251854, 0.297757, 0.389377, 0.582065, 0.992691", \
-          "0.239782, 0.243747, 0.247459, 0.261632, 0.287058, 0.33384, 0.426399, 0.619223, 1.02992", \
-          "0.265518, 0.269725, 0.273651, 0.288505, 0.314751, 0.362199, 0.454932, 0.648495, 1.05922", \
-          "0.332775, 0.33805, 0.342939, 0.360965, 0.391359, 0.442483, 0.536817, 0.730299, 1.14223" \
+          "0.126846, 0.130341, 0.133653, 0.146561, 0.17048, 0.215914, 0.307626, 0.502493, 0.921557", \
+          "0.129056, 0.13255, 0.135866, 0.148775, 0.172695, 0.218126, 0.30985, 0.50472, 0.92378", \
+          "0.13387, 0.137371, 0.140679, 0.15359, 0.177516, 0.222949, 0.314685, 0.509558, 0.928589", \
+          "0.143405, 0.146903, 0.150213, 0.163128, 0.187033, 0.232471, 0.324224, 0.519106, 0.938159", \
+          "0.163922, 0.167405, 0.170714, 0.183574, 0.207413, 0.252784, 0.344563, 0.539524, 0.958621", \
+          "0.203273, 0.206975, 0.210452, 0.223903, 0.248433, 0.294292, 0.386157, 0.581189, 1.00042", \
+          "0.236002, 0.239938, 0.243659, 0.257796, 0.283185, 0.329944, 0.422771, 0.617968, 1.03723", \
+          "0.261092, 0.265282, 0.269221, 0.284092, 0.310366, 0.357851, 0.45088, 0.64681, 1.06608", \
+          "0.325206, 0.330506, 0.335446, 0.353783, 0.384469, 0.435967, 0.530728, 0.72655, 1.14703" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0369924, 0.0400688, 0.0431486, 0.0556139, 0.0817434, 0.138855, 0.265809, 0.543166, 1.13923", \
-          "0.0369906, 0.0400966, 0.0431391, 0.0556263, 0.0817443, 0.138866, 0.265798, 0.543162, 1.13924", \
-          "0.0369772, 0.0401139, 0.0431494, 0.0556185, 0.081758, 0.138845, 0.265824, 0.543127, 1.13925", \
-          "0.0369682, 0.0401313, 0.0430873, 0.0556546, 0.0817769, 0.138886, 0.26583, 0.543158, 1.13919", \
-          "0.0370484, 0.0401819, 0.0432223, 0.0557286, 0.0818274, 0.138889, 0.265836, 0.543162, 1.13927", \
-          "0.0397979, 0.0429327, 0.0459908, 0.0585038, 0.0841814, 0.140308, 0.266262, 0.543191, 1.13929", \
-          "0.0431298, 0.0462963, 0.0493352, 0.0619013, 0.0873596, 0.143099, 0.268039, 0.543834, 1.13929", \
-          "0.0465568, 0.0496952, 0.0528585, 0.0652619, 0.0904478, 0.145111, 0.269591, 0.544763, 1.13955", \
-          "0.060983, 0.064521, 0.067892, 0.080848, 0.104996, 0.156071, 0.274823, 0.547287, 1.14202" \
+          "0.0362773, 0.0393188, 0.0422486, 0.0545859, 0.0804793, 0.137543, 0.265394, 0.547664, 1.1594", \
+          "0.0362284, 0.0393203, 0.0422418, 0.0546057, 0.0804569, 0.13753, 0.265411, 0.547652, 1.15942", \
+          "0.0362386, 0.0393205, 0.0422526, 0.0546243, 0.08047, 0.137536, 0.265413, 0.54767, 1.15939", \
+          "0.0362987, 0.0393291, 0.0423044, 0.054628, 0.0804725, 0.137539, 0.265406, 0.547669, 1.15945", \
+          "0.0363475, 0.0393665, 0.0423304, 0.0546707, 0.0805933, 0.137597, 0.26544, 0.547689, 1.15946", \
+          "0.0392234, 0.042366, 0.045278, 0.0575661, 0.0830523, 0.139066, 0.265866, 0.547748, 1.15946", \
+          "0.0427283, 0.0457762, 0.0488524, 0.0610778, 0.0863572, 0.141848, 0.267686, 0.548308, 1.15947", \
+          "0.0462207, 0.049407, 0.0523733, 0.0646656, 0.0895614, 0.144037, 0.269209, 0.549317, 1.15973", \
+          "0.060995, 0.06463, 0.067969, 0.08083, 0.104814, 0.155599, 0.274737, 0.551748, 1.16209" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.322465, 0.32684, 0.330943, 0.346393, 0.372909, 0.416638, 0.488721, 0.614326, 0.855477", \
-          "0.32344, 0.32782, 0.331923, 0.34737, 0.373902, 0.417637, 0.489733, 0.615317, 0.856484", \
-          "0.32708, 0.331456, 0.335556, 0.351028, 0.377559, 0.421315, 0.493412, 0.619027, 0.860195", \
-          "0.336263, 0.340634, 0.344745, 0.360194, 0.386724, 0.430485, 0.502602, 0.628216, 0.869392", \
-          "0.35686, 0.361224, 0.365338, 0.380779, 0.40729, 0.451024, 0.523059, 0.648687, 0.889891", \
-          "0.404977, 0.409351, 0.413447, 0.428894, 0.455366, 0.499045, 0.571091, 0.696694, 0.937901", \
-          "0.461038, 0.465424, 0.469496, 0.484896, 0.51134, 0.555012, 0.627119, 0.752833, 0.994017", \
-          "0.511689, 0.516278, 0.520592, 0.536694, 0.564177, 0.608796, 0.681587, 0.807682, 1.04904", \
-          "0.693051, 0.698254, 0.703134, 0.721496, 0.752428, 0.802427, 0.882286, 1.01559, 1.26215" \
+          "0.330627, 0.335094, 0.339288, 0.355221, 0.382819, 0.428783, 0.505302, 0.640779, 0.905428", \
+          "0.33158, 0.336035, 0.340247, 0.356189, 0.383797, 0.429766, 0.506295, 0.641773, 0.906444", \
+          "0.335187, 0.339668, 0.34386, 0.359816, 0.387443, 0.433427, 0.50995, 0.645437, 0.910099", \
+          "0.344373, 0.348853, 0.353036, 0.368983, 0.396601, 0.442592, 0.51913, 0.654627, 0.919314", \
+          "0.364985, 0.369447, 0.373638, 0.389581, 0.417171, 0.463131, 0.539613, 0.675113, 0.939842", \
+          "0.413195, 0.417639, 0.421839, 0.43776, 0.465325, 0.511239, 0.58771, 0.723182, 0.987922", \
+          "0.46943, 0.473883, 0.478061, 0.493977, 0.521473, 0.567361, 0.643894, 0.77947, 1.04418", \
+          "0.5211, 0.52576, 0.530133, 0.546687, 0.575101, 0.621746, 0.698823, 0.834704, 1.09951", \
+          "0.706019, 0.711259, 0.716232, 0.734896, 0.766834, 0.818899, 0.903021, 1.04585, 1.31556" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0530792, 0.0559353, 0.0586184, 0.0689071, 0.0875511, 0.121562, 0.186651, 0.32185, 0.621737", \
-          "0.0531094, 0.0559354, 0.0585878, 0.0688936, 0.0875587, 0.121559, 0.186669, 0.321841, 0.621749", \
-          "0.053098, 0.0559556, 0.0585953, 0.0689083, 0.0875778, 0.121589, 0.186641, 0.321895, 0.621672", \
-          "0.0531227, 0.0559464, 0.0586333, 0.0689282, 0.0875978, 0.121608, 0.186665, 0.32192, 0.621766", \
-          "0.0531343, 0.0559679, 0.0586512, 0.068956, 0.087666, 0.121628, 0.186709, 0.321841, 0.62168", \
-          "0.0532069, 0.0560234, 0.0586998, 0.0690075, 0.0877565, 0.121799, 0.186863, 0.322025, 0.621824", \
-          "0.0537209, 0.0564744, 0.0591622, 0.0695296, 0.0881898, 0.122214, 0.187218, 0.322148, 0.621845", \
-          "0.058164, 0.06101, 0.063707, 0.073922, 0.092368, 0.125595, 0.18933, 0.323266, 0.622348", \
-          "0.071236, 0.074519, 0.0774, 0.088576, 0.108392, 0.143283, 0.208005, 0.33949, 0.632536" \
+          "0.0538694, 0.0568026, 0.0595833, 0.0703346, 0.0900268, 0.126242, 0.196302, 0.3443, 0.676457", \
+          "0.0538773, 0.0567892, 0.0595709, 0.0703581, 0.0900502, 0.12622, 0.196293, 0.344288, 0.676561", \
+          "0.0538987, 0.0568061, 0.0595689, 0.0703358, 0.0900519, 0.126231, 0.196312, 0.344349, 0.67654", \
+          "0.0539029, 0.0568109, 0.0596005, 0.0703703, 0.0900639, 0.12625, 0.196319, 0.344315, 0.676519", \
+          "0.053895, 0.0568561, 0.0595915, 0.07037, 0.0901234, 0.1263, 0.19637, 0.344326, 0.676517", \
+          "0.0539886, 0.0569069, 0.0596925, 0.0704684, 0.0902129, 0.126468, 0.196451, 0.344393, 0.676659", \
+          "0.0543255, 0.0572583, 0.0600179, 0.0707851, 0.0905659, 0.126798, 0.19678, 0.344538, 0.676722", \
+          "0.058516, 0.061566, 0.064321, 0.074956, 0.094328, 0.129572, 0.198582, 0.345515, 0.677074", \
+          "0.071447, 0.074733, 0.077788, 0.089298, 0.110145, 0.147314, 0.216728, 0.36109, 0.686114" \
           );
         }
       }
@@ -292,62 +292,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v62") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.205837, 0.209383, 0.212748, 0.225779, 0.249831, 0.295322, 0.386769, 0.579307, 0.989817", \
-          "0.207222, 0.210767, 0.214134, 0.227166, 0.251223, 0.29673, 0.388189, 0.580736, 0.991276", \
-          "0.211561, 0.21511, 0.218481, 0.231515, 0.255569, 0.301082, 0.392542, 0.585102, 0.99564", \
-          "0.224116, 0.22767, 0.231028, 0.24406, 0.268129, 0.313637, 0.405111, 0.597662, 1.00823", \
-          "0.255676, 0.259224, 0.262594, 0.275631, 0.299688, 0.345196, 0.436638, 0.629184, 1.03972", \
-          "0.319234, 0.322791, 0.326168, 0.339226, 0.363294, 0.40882, 0.500282, 0.692769, 1.1033", \
-          "0.373219, 0.376786, 0.380149, 0.393211, 0.4172, 0.462718, 0.554186, 0.746698, 1.15724", \
-          "0.417521, 0.4211, 0.424486, 0.437607, 0.461726, 0.507135, 0.598305, 0.790809, 1.20137", \
-          "0.568316, 0.571968, 0.575424, 0.588753, 0.613136, 0.658841, 0.750243, 0.942503, 1.35242" \
+          "0.200131, 0.203643, 0.206962, 0.219891, 0.243789, 0.289153, 0.380821, 0.575704, 0.994818", \
+          "0.201569, 0.205082, 0.208396, 0.221334, 0.245239, 0.290613, 0.382288, 0.577198, 0.996347", \
+          "0.205921, 0.209438, 0.212761, 0.225692, 0.249603, 0.29498, 0.386658, 0.581574, 1.00073", \
+          "0.218359, 0.221869, 0.225194, 0.238125, 0.262042, 0.307415, 0.39911, 0.594013, 1.01318", \
+          "0.249461, 0.252968, 0.256293, 0.269229, 0.29314, 0.338513, 0.430169, 0.625079, 1.04423", \
+          "0.310477, 0.314002, 0.317336, 0.330305, 0.354235, 0.399627, 0.491301, 0.686144, 1.10529", \
+          "0.361262, 0.364789, 0.368119, 0.381084, 0.404925, 0.450284, 0.541976, 0.736835, 1.156", \
+          "0.402347, 0.405893, 0.409253, 0.422274, 0.446267, 0.491561, 0.582925, 0.777769, 1.19693", \
+          "0.539401, 0.54302, 0.54644, 0.559691, 0.583973, 0.629576, 0.721263, 0.91583, 1.33432" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0372941, 0.0403153, 0.0434249, 0.0558897, 0.0819527, 0.138971, 0.265782, 0.543025, 1.13909", \
-          "0.0372876, 0.0403282, 0.0434323, 0.0558815, 0.0819794, 0.138992, 0.265821, 0.543086, 1.13914", \
-          "0.0373094, 0.0403781, 0.0434343, 0.055896, 0.0819638, 0.138987, 0.265825, 0.543117, 1.13918", \
-          "0.0372981, 0.0404067, 0.043416, 0.0558651, 0.0819696, 0.139023, 0.265844, 0.543122, 1.13919", \
-          "0.0373264, 0.0403826, 0.0434875, 0.0559651, 0.0820067, 0.138983, 0.265848, 0.543115, 1.13922", \
-          "0.0374468, 0.0405252, 0.0435884, 0.0561129, 0.0821134, 0.139093, 0.265865, 0.543149, 1.13923", \
-          "0.037546, 0.0406443, 0.0435908, 0.0560306, 0.0822087, 0.139131, 0.265935, 0.54315, 1.13917", \
-          "0.0378611, 0.0409792, 0.0439344, 0.0564791, 0.082447, 0.138945, 0.265604, 0.543041, 1.13928", \
-          "0.038971, 0.042106, 0.045122, 0.057591, 0.083591, 0.13998, 0.26594, 0.542337, 1.13856" \
+          "0.0365342, 0.0396079, 0.0425309, 0.0548381, 0.0806726, 0.137622, 0.265365, 0.547546, 1.15928", \
+          "0.0365655, 0.039615, 0.0424961, 0.0548697, 0.0806822, 0.137657, 0.265402, 0.54757, 1.15933", \
+          "0.0365693, 0.0396118, 0.0425285, 0.0548166, 0.0806747, 0.137654, 0.265394, 0.547608, 1.15938", \
+          "0.0365877, 0.0395563, 0.0426002, 0.0548938, 0.0806969, 0.137663, 0.265409, 0.54763, 1.1594", \
+          "0.0365997, 0.0396269, 0.0425577, 0.0548951, 0.0807478, 0.137677, 0.265426, 0.547634, 1.1594", \
+          "0.0367213, 0.039789, 0.0427313, 0.0550964, 0.0808569, 0.137711, 0.265457, 0.547655, 1.15942", \
+          "0.0368438, 0.0399004, 0.0428156, 0.0551261, 0.0808833, 0.137702, 0.265525, 0.54765, 1.15942", \
+          "0.037091, 0.0401622, 0.0431754, 0.0555251, 0.0812102, 0.137647, 0.265158, 0.547518, 1.15948", \
+          "0.03825, 0.041358, 0.04428, 0.05662, 0.082295, 0.138631, 0.265543, 0.546966, 1.1586" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.317179, 0.321537, 0.325631, 0.34104, 0.367488, 0.4111, 0.483053, 0.608553, 0.849649", \
-          "0.320662, 0.325026, 0.32913, 0.344547, 0.370998, 0.414636, 0.4866, 0.612122, 0.85321", \
-          "0.327468, 0.331853, 0.335958, 0.351396, 0.377878, 0.421539, 0.493546, 0.61911, 0.860249", \
-          "0.340226, 0.344599, 0.348715, 0.364161, 0.390687, 0.434398, 0.506451, 0.632053, 0.873271", \
-          "0.361149, 0.365514, 0.369621, 0.385089, 0.411607, 0.455348, 0.527432, 0.653067, 0.894317", \
-          "0.387754, 0.392139, 0.396259, 0.411698, 0.438237, 0.481983, 0.554067, 0.679698, 0.92097", \
-          "0.40626, 0.410568, 0.414635, 0.429975, 0.456415, 0.5001, 0.572092, 0.697688, 0.938916", \
-          "0.421006, 0.425342, 0.429402, 0.444701, 0.470877, 0.514103, 0.585298, 0.710391, 0.951472", \
-          "0.447336, 0.451681, 0.455788, 0.47116, 0.497613, 0.541143, 0.612827, 0.737716, 0.977474" \
+          "0.32547, 0.329936, 0.334121, 0.350008, 0.377515, 0.423352, 0.499708, 0.635058, 0.899663", \
+          "0.328953, 0.33342, 0.337608, 0.353521, 0.38104, 0.426886, 0.503256, 0.638622, 0.903242", \
+          "0.335806, 0.340286, 0.344464, 0.360394, 0.387961, 0.433832, 0.510231, 0.64564, 0.910303", \
+          "0.34872, 0.353193, 0.357384, 0.373328, 0.400926, 0.446848, 0.52329, 0.658748, 0.923482", \
+          "0.370415, 0.374885, 0.37908, 0.395023, 0.422613, 0.468564, 0.545046, 0.680523, 0.94529", \
+          "0.399028, 0.40349, 0.407675, 0.423614, 0.45122, 0.497178, 0.573661, 0.709138, 0.97393", \
+          "0.419529, 0.423967, 0.428127, 0.444061, 0.471601, 0.517512, 0.593944, 0.729374, 0.994166", \
+          "0.436632, 0.441059, 0.445192, 0.460949, 0.488211, 0.53359, 0.609271, 0.744352, 1.00901", \
+          "0.47412, 0.478534, 0.482698, 0.498623, 0.52606, 0.571804, 0.647847, 0.782513, 1.04558" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0530661, 0.0558905, 0.0585816, 0.0688413, 0.0875085, 0.121499, 0.186513, 0.321627, 0.621499", \
-          "0.0531072, 0.0559062, 0.058595, 0.068887, 0.087549, 0.121505, 0.186557, 0.321651, 0.621559", \
-          "0.0531483, 0.0559617, 0.0586392, 0.0689356, 0.0876072, 0.121596, 0.186593, 0.321789, 0.621642", \
-          "0.0531713, 0.0560148, 0.0586774, 0.0689779, 0.0876613, 0.12166, 0.186705, 0.321885, 0.621687", \
-          "0.053203, 0.0560373, 0.0587119, 0.0690246, 0.0877363, 0.121689, 0.186778, 0.321928, 0.621813", \
-          "0.053269, 0.056093, 0.0587783, 0.0690571, 0.0877559, 0.12178, 0.186823, 0.322037, 0.621855", \
-          "0.0522718, 0.0551303, 0.0578628, 0.068256, 0.0872283, 0.121461, 0.186734, 0.321957, 0.6219", \
-          "0.0524467, 0.0552233, 0.0579166, 0.0681227, 0.0866902, 0.120179, 0.185344, 0.320939, 0.621721", \
-          "0.053002, 0.055794, 0.058485, 0.068847, 0.087597, 0.121473, 0.186497, 0.320646, 0.618456" \
+          "0.0537892, 0.0567169, 0.0594879, 0.0702274, 0.0899103, 0.126077, 0.196094, 0.344002, 0.676239", \
+          "0.0538258, 0.0567306, 0.0595202, 0.070272, 0.0899585, 0.126096, 0.196113, 0.344088, 0.676274", \
+          "0.0538763, 0.0567885, 0.0595308, 0.0702947, 0.0900004, 0.126175, 0.196203, 0.344126, 0.67638", \
+          "0.0539038, 0.0568376, 0.0596114, 0.0703773, 0.0900675, 0.126243, 0.196258, 0.344232, 0.676505", \
+          "0.0539331, 0.056854, 0.0596322, 0.0703863, 0.0900914, 0.126292, 0.196312, 0.344332, 0.676615", \
+          "0.053994, 0.0568862, 0.0597072, 0.0704486, 0.0901315, 0.126302, 0.196378, 0.344375, 0.676542", \
+          "0.0532164, 0.0562134, 0.0590116, 0.0699561, 0.089816, 0.126147, 0.196238, 0.344357, 0.676697", \
+          "0.0531121, 0.0560115, 0.058802, 0.0694839, 0.088995, 0.124902, 0.195062, 0.343579, 0.676379", \
+          "0.053744, 0.056627, 0.059376, 0.070231, 0.08998, 0.126102, 0.195822, 0.342831, 0.67317" \
           );
         }
       }

@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v62") {
   lu_table_template ("sky130_fd_sc_hd__nand2_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -56,17 +56,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00254885;
-      rise_capacitance : 0.00254957;
-      fall_capacitance : 0.00254814;
+      capacitance : 0.00256745;
+      rise_capacitance : 0.0025683;
+      fall_capacitance : 0.0025666;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00248046;
-      rise_capacitance : 0.00249643;
-      fall_capacitance : 0.00246449;
+      capacitance : 0.00249758;
+      rise_capacitance : 0.00251438;
+      fall_capacitance : 0.00248078;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -82,59 +82,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v62") {
         when : "B";
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0283888, 0.0329982, 0.0425342, 0.0624448, 0.104539, 0.194217, 0.385836, 0.795754", \
-          "0.0302902, 0.0350073, 0.0447295, 0.0648569, 0.107129, 0.196923, 0.388603, 0.798553", \
-          "0.0352998, 0.0400132, 0.0498393, 0.0701914, 0.112724, 0.202714, 0.394522, 0.804521", \
-          "0.0481634, 0.0526892, 0.0623307, 0.082695, 0.125451, 0.215717, 0.407737, 0.817868", \
-          "0.0686602, 0.0761462, 0.0897323, 0.11246, 0.155004, 0.245392, 0.437659, 0.847984", \
-          "0.0967551, 0.10839, 0.129703, 0.165686, 0.222028, 0.313617, 0.505728, 0.916112", \
-          "0.135643, 0.152817, 0.184813, 0.240178, 0.328663, 0.46093, 0.661548, 1.07117", \
-          "0.191944, 0.216483, 0.262536, 0.343631, 0.477346, 0.68376, 0.984799, 1.42495" \
+          "0.026476, 0.0308448, 0.040021, 0.0594473, 0.101164, 0.146264, 0.191253, 0.386558, 0.810294", \
+          "0.0283852, 0.0328516, 0.0421976, 0.0618209, 0.103686, 0.148849, 0.193874, 0.389226, 0.812979", \
+          "0.0333194, 0.0377856, 0.0472272, 0.067052, 0.10914, 0.154413, 0.199493, 0.394948, 0.818767", \
+          "0.045483, 0.050126, 0.0593948, 0.0792342, 0.121527, 0.166943, 0.212112, 0.40774, 0.831661", \
+          "0.0630302, 0.0706356, 0.084555, 0.108025, 0.150167, 0.19563, 0.240859, 0.436685, 0.860747", \
+          "0.0845904, 0.0963842, 0.118232, 0.155363, 0.213714, 0.261735, 0.306815, 0.502486, 0.926536", \
+          "0.109476, 0.126763, 0.159366, 0.216332, 0.308134, 0.383644, 0.445752, 0.652917, 1.07623", \
+          "0.125183, 0.146585, 0.187126, 0.258834, 0.376947, 0.475748, 0.557508, 0.819624, 1.24645", \
+          "0.135184, 0.159814, 0.206559, 0.28957, 0.427808, 0.545048, 0.642809, 0.957809, 1.41757" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0257488, 0.0319561, 0.0452416, 0.0736769, 0.134538, 0.264767, 0.543401, 1.13968", \
-          "0.0257465, 0.0319578, 0.0452409, 0.0736794, 0.134533, 0.264767, 0.543405, 1.13967", \
-          "0.0257515, 0.0319594, 0.0452465, 0.0736743, 0.134536, 0.26477, 0.543406, 1.13969", \
-          "0.0296739, 0.0345715, 0.0461486, 0.0736803, 0.134546, 0.264765, 0.543424, 1.1397", \
-          "0.0472593, 0.0522769, 0.0609309, 0.0818446, 0.135839, 0.264773, 0.543427, 1.13967", \
-          "0.0755164, 0.083457, 0.0977184, 0.121611, 0.163177, 0.272021, 0.543446, 1.13968", \
-          "0.120428, 0.132835, 0.155585, 0.193785, 0.252749, 0.343847, 0.567446, 1.13974", \
-          "0.196556, 0.21448, 0.248305, 0.30727, 0.401695, 0.54059, 0.742836, 1.20738" \
+          "0.0242303, 0.030183, 0.0431077, 0.0711319, 0.131994, 0.198027, 0.263973, 0.550398, 1.172", \
+          "0.0242306, 0.0301805, 0.043105, 0.0711348, 0.13199, 0.198027, 0.263967, 0.550396, 1.17202", \
+          "0.024231, 0.0301804, 0.0431064, 0.0711303, 0.131998, 0.198029, 0.263961, 0.550406, 1.17197", \
+          "0.0291468, 0.0336385, 0.0445643, 0.0711379, 0.131996, 0.19804, 0.263962, 0.550396, 1.17201", \
+          "0.0470979, 0.0521816, 0.0611652, 0.0809737, 0.133935, 0.198045, 0.263969, 0.5504, 1.17197", \
+          "0.0751678, 0.0833006, 0.0980614, 0.122723, 0.164373, 0.215758, 0.272885, 0.550421, 1.17202", \
+          "0.119643, 0.132252, 0.155739, 0.195488, 0.257012, 0.307189, 0.350664, 0.577782, 1.17206", \
+          "0.159787, 0.175589, 0.205409, 0.257311, 0.339351, 0.405502, 0.459623, 0.659036, 1.19119", \
+          "0.195584, 0.213775, 0.248334, 0.309302, 0.407969, 0.488301, 0.553618, 0.764564, 1.24552" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0303048, 0.0348622, 0.0444288, 0.0645946, 0.107414, 0.198779, 0.394117, 0.812026", \
-          "0.0316798, 0.0363387, 0.046065, 0.066405, 0.109358, 0.200807, 0.396185, 0.814108", \
-          "0.0356474, 0.0403924, 0.0502823, 0.0708465, 0.114018, 0.20563, 0.401087, 0.819072", \
-          "0.0461203, 0.0509333, 0.0608014, 0.0815159, 0.124945, 0.21673, 0.412365, 0.830439", \
-          "0.0621083, 0.069491, 0.0831982, 0.106977, 0.150398, 0.242383, 0.438035, 0.856182", \
-          "0.082122, 0.0930686, 0.113457, 0.148907, 0.206699, 0.301335, 0.496922, 0.91481", \
-          "0.104948, 0.12098, 0.150914, 0.203246, 0.289176, 0.423409, 0.631829, 1.04888", \
-          "0.125712, 0.148893, 0.192317, 0.268534, 0.394635, 0.593563, 0.896804, 1.35555" \
+          "0.0319899, 0.0369185, 0.0474007, 0.0697567, 0.117913, 0.170029, 0.222031, 0.447832, 0.937764", \
+          "0.0333176, 0.038362, 0.0490209, 0.0715833, 0.119893, 0.172073, 0.224108, 0.449957, 0.939901", \
+          "0.0372982, 0.0424338, 0.0532803, 0.0761035, 0.12466, 0.176957, 0.229057, 0.455007, 0.945017", \
+          "0.0481797, 0.0531982, 0.064019, 0.0870079, 0.135868, 0.188306, 0.240465, 0.466624, 0.956728", \
+          "0.0662509, 0.0738678, 0.0881825, 0.113206, 0.162009, 0.214583, 0.266861, 0.49304, 0.98331", \
+          "0.0912627, 0.102462, 0.123592, 0.160721, 0.221936, 0.275403, 0.327508, 0.553678, 1.04363", \
+          "0.126076, 0.142343, 0.17312, 0.227496, 0.317841, 0.395075, 0.460487, 0.692559, 1.18174", \
+          "0.153278, 0.173557, 0.211893, 0.279808, 0.393145, 0.490535, 0.573192, 0.850326, 1.33895", \
+          "0.174855, 0.19829, 0.242666, 0.321301, 0.452865, 0.566261, 0.662753, 0.986713, 1.49747" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0256974, 0.0316426, 0.0443562, 0.0715438, 0.129704, 0.254161, 0.520379, 1.09015", \
-          "0.0256971, 0.0316419, 0.0443602, 0.0715484, 0.129712, 0.254162, 0.520398, 1.0901", \
-          "0.0256768, 0.0316388, 0.0443612, 0.0715506, 0.129717, 0.254164, 0.520398, 1.09013", \
-          "0.0290246, 0.0339349, 0.0452352, 0.0715375, 0.12972, 0.254157, 0.520412, 1.09012", \
-          "0.0427282, 0.0483831, 0.0589685, 0.0796801, 0.13137, 0.254171, 0.520408, 1.09008", \
-          "0.066546, 0.0741726, 0.0884617, 0.114007, 0.158676, 0.262813, 0.520403, 1.09013", \
-          "0.109447, 0.120286, 0.140471, 0.175781, 0.235075, 0.334008, 0.548356, 1.09017", \
-          "0.187197, 0.203066, 0.23239, 0.283236, 0.366978, 0.501581, 0.719946, 1.16756" \
+          "0.0267624, 0.0331489, 0.0469959, 0.077003, 0.142124, 0.212783, 0.283325, 0.589747, 1.25472", \
+          "0.0267629, 0.0331452, 0.0469985, 0.0769983, 0.142125, 0.212773, 0.283322, 0.589732, 1.25474", \
+          "0.0267502, 0.0331406, 0.0469995, 0.077003, 0.142126, 0.212779, 0.283322, 0.589739, 1.25472", \
+          "0.0295212, 0.0349201, 0.0474967, 0.0770037, 0.142132, 0.212789, 0.283326, 0.589756, 1.2547", \
+          "0.0431417, 0.0490704, 0.0599187, 0.083504, 0.142878, 0.212797, 0.283339, 0.589773, 1.25474", \
+          "0.0668556, 0.0747502, 0.0897907, 0.117, 0.166321, 0.2249, 0.288533, 0.589762, 1.25474", \
+          "0.10986, 0.120995, 0.141951, 0.179155, 0.242592, 0.299493, 0.351057, 0.607718, 1.25475", \
+          "0.150979, 0.164906, 0.190976, 0.236766, 0.313871, 0.381731, 0.441159, 0.672891, 1.26473", \
+          "0.188213, 0.20448, 0.234798, 0.287786, 0.37627, 0.453613, 0.520758, 0.760233, 1.30547" \
           );
         }
       }
@@ -145,59 +149,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v62") {
         when : "A";
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0368543, 0.0413492, 0.0508089, 0.070736, 0.11293, 0.202729, 0.394463, 0.804463", \
-          "0.0389354, 0.0434662, 0.0529891, 0.0729879, 0.115239, 0.205081, 0.396837, 0.806844", \
-          "0.0441676, 0.0487572, 0.0583659, 0.0784732, 0.120848, 0.21078, 0.402593, 0.812627", \
-          "0.056975, 0.061548, 0.0711738, 0.0913623, 0.13386, 0.223928, 0.415832, 0.825932", \
-          "0.0834135, 0.0894435, 0.100871, 0.121469, 0.163872, 0.253962, 0.44596, 0.856131", \
-          "0.12118, 0.130587, 0.148502, 0.180258, 0.232397, 0.322687, 0.514433, 0.924491", \
-          "0.173816, 0.187956, 0.215198, 0.264352, 0.346223, 0.472733, 0.670807, 1.07998", \
-          "0.250571, 0.270788, 0.310138, 0.382459, 0.506513, 0.703876, 0.997818, 1.43438" \
+          "0.0340892, 0.0383793, 0.0475206, 0.0670111, 0.108858, 0.15405, 0.199101, 0.394543, 0.818378", \
+          "0.0361413, 0.0404629, 0.0496572, 0.0692094, 0.111107, 0.15632, 0.201381, 0.396832, 0.820679", \
+          "0.0412476, 0.0456219, 0.0548983, 0.0745457, 0.116548, 0.161814, 0.2069, 0.402403, 0.826252", \
+          "0.0536904, 0.0580372, 0.0673249, 0.0870465, 0.129154, 0.174488, 0.219619, 0.415203, 0.839105", \
+          "0.0773679, 0.0835135, 0.0952567, 0.116167, 0.158185, 0.203516, 0.248654, 0.444295, 0.868253", \
+          "0.108384, 0.117972, 0.136433, 0.169336, 0.223506, 0.27005, 0.315032, 0.510411, 0.934214", \
+          "0.146592, 0.160902, 0.188836, 0.239653, 0.324877, 0.396858, 0.456847, 0.66133, 1.08429", \
+          "0.17322, 0.190945, 0.225771, 0.289975, 0.399832, 0.493974, 0.572868, 0.829342, 1.2548", \
+          "0.192624, 0.21291, 0.253014, 0.327304, 0.455957, 0.567653, 0.661966, 0.969942, 1.42613" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0338579, 0.0400823, 0.0534029, 0.0819156, 0.142914, 0.273356, 0.552246, 1.14884", \
-          "0.033859, 0.0400828, 0.053401, 0.0819159, 0.142921, 0.273366, 0.552265, 1.14884", \
-          "0.0338588, 0.0400851, 0.0534072, 0.0819148, 0.14292, 0.273352, 0.552272, 1.14883", \
-          "0.0353464, 0.0409862, 0.0535622, 0.0819213, 0.142924, 0.273356, 0.552265, 1.14884", \
-          "0.0506726, 0.0550912, 0.0646581, 0.0877707, 0.143668, 0.273375, 0.552256, 1.14879", \
-          "0.0806369, 0.0879323, 0.101401, 0.12463, 0.168019, 0.279555, 0.552279, 1.14886", \
-          "0.127853, 0.139605, 0.161297, 0.198169, 0.25604, 0.348048, 0.574919, 1.14883", \
-          "0.201727, 0.219763, 0.253649, 0.312346, 0.405999, 0.544012, 0.746535, 1.21485" \
+          "0.0315691, 0.0375227, 0.0504615, 0.0785378, 0.139517, 0.205667, 0.271676, 0.558344, 1.18023", \
+          "0.0315698, 0.0375231, 0.0504578, 0.0785344, 0.139522, 0.205655, 0.271692, 0.558343, 1.18023", \
+          "0.031565, 0.0375225, 0.0504576, 0.0785407, 0.139523, 0.205668, 0.271687, 0.558357, 1.18025", \
+          "0.033769, 0.0390214, 0.0509594, 0.0785452, 0.13952, 0.20567, 0.271679, 0.55835, 1.1802", \
+          "0.0501595, 0.0549861, 0.0639182, 0.0859586, 0.140829, 0.205681, 0.271698, 0.558378, 1.18023", \
+          "0.079874, 0.0873954, 0.101344, 0.125346, 0.168388, 0.221449, 0.279513, 0.558386, 1.18026", \
+          "0.126071, 0.13815, 0.160746, 0.199338, 0.259818, 0.309711, 0.354147, 0.584331, 1.18029", \
+          "0.165166, 0.18085, 0.210392, 0.261655, 0.342748, 0.408331, 0.462261, 0.663752, 1.19871", \
+          "0.198496, 0.216941, 0.251871, 0.313052, 0.411347, 0.491273, 0.556364, 0.767631, 1.25219" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0351756, 0.0396654, 0.0491533, 0.0692425, 0.112012, 0.203355, 0.398671, 0.816573", \
-          "0.0371753, 0.0417513, 0.0513607, 0.0715825, 0.114451, 0.205853, 0.401203, 0.819121", \
-          "0.041592, 0.046267, 0.0560371, 0.0764581, 0.119515, 0.211037, 0.406453, 0.824412", \
-          "0.0507635, 0.0555063, 0.0653719, 0.0860007, 0.129303, 0.221056, 0.416624, 0.83466", \
-          "0.06585, 0.0720024, 0.0840095, 0.106807, 0.150574, 0.242674, 0.438532, 0.856768", \
-          "0.0864603, 0.0955238, 0.112516, 0.142712, 0.195571, 0.291109, 0.487526, 0.906139", \
-          "0.108209, 0.122354, 0.14857, 0.193924, 0.268076, 0.388772, 0.597695, 1.01729", \
-          "0.12541, 0.14675, 0.186455, 0.255282, 0.366985, 0.540412, 0.810973, 1.267" \
+          "0.0370444, 0.0419013, 0.0522908, 0.0745648, 0.122663, 0.174764, 0.226755, 0.452539, 0.942461", \
+          "0.0390329, 0.0439854, 0.0545139, 0.0769424, 0.125156, 0.177301, 0.229316, 0.455137, 0.945072", \
+          "0.0435669, 0.0486273, 0.0593399, 0.0819956, 0.130428, 0.182666, 0.234731, 0.46063, 0.950604", \
+          "0.0531878, 0.0582743, 0.0690802, 0.0919697, 0.140684, 0.193086, 0.245246, 0.471306, 0.961373", \
+          "0.0701118, 0.0765588, 0.0893499, 0.113916, 0.162945, 0.215568, 0.267869, 0.494239, 0.984548", \
+          "0.0953055, 0.10464, 0.122379, 0.154406, 0.211712, 0.26617, 0.318706, 0.5456, 1.03624", \
+          "0.128365, 0.142803, 0.169872, 0.217172, 0.295643, 0.3649, 0.426566, 0.661428, 1.15283", \
+          "0.153027, 0.171524, 0.206246, 0.26682, 0.366125, 0.451128, 0.524373, 0.78867, 1.28433", \
+          "0.172777, 0.194357, 0.234974, 0.30608, 0.422737, 0.52195, 0.606312, 0.900675, 1.41568" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.025698, 0.0316426, 0.0443578, 0.0715449, 0.129709, 0.254155, 0.520392, 1.09014", \
-          "0.0256974, 0.0316415, 0.0443576, 0.0715489, 0.129716, 0.254157, 0.520383, 1.09015", \
-          "0.0257099, 0.0316507, 0.0443626, 0.0715504, 0.129713, 0.254149, 0.520392, 1.09013", \
-          "0.027197, 0.0326914, 0.0447617, 0.0715645, 0.129712, 0.254157, 0.520415, 1.09009", \
-          "0.0362458, 0.0416028, 0.0526287, 0.0762379, 0.130965, 0.254174, 0.520392, 1.09011", \
-          "0.0561441, 0.062249, 0.0744742, 0.0987902, 0.147661, 0.260243, 0.520441, 1.09014", \
-          "0.0966236, 0.104287, 0.119355, 0.147913, 0.201536, 0.306202, 0.53963, 1.09061", \
-          "0.172797, 0.18333, 0.20381, 0.241754, 0.308621, 0.427623, 0.652717, 1.14283" \
+          "0.0267654, 0.0331495, 0.0469955, 0.0770025, 0.142125, 0.212781, 0.283326, 0.589758, 1.25475", \
+          "0.0267663, 0.0331507, 0.0469989, 0.0770011, 0.14213, 0.212785, 0.283326, 0.589761, 1.25472", \
+          "0.0267723, 0.0331532, 0.0470006, 0.0770003, 0.142127, 0.212784, 0.283326, 0.589742, 1.25474", \
+          "0.0279449, 0.0339028, 0.0471632, 0.0770021, 0.142126, 0.212782, 0.283322, 0.589761, 1.25471", \
+          "0.0366383, 0.042365, 0.0541594, 0.0807626, 0.142788, 0.212792, 0.283321, 0.589757, 1.25473", \
+          "0.0561093, 0.0625528, 0.0756855, 0.102199, 0.157048, 0.22076, 0.287316, 0.589776, 1.25476", \
+          "0.0962755, 0.104248, 0.120166, 0.150753, 0.209522, 0.269127, 0.32706, 0.602832, 1.25483", \
+          "0.136391, 0.145843, 0.164558, 0.199899, 0.265114, 0.328458, 0.388581, 0.644242, 1.26422", \
+          "0.171904, 0.182876, 0.204479, 0.244526, 0.31636, 0.384179, 0.44718, 0.70259, 1.29106" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00241414;
-      rise_capacitance : 0.00241473;
-      fall_capacitance : 0.00241355;
+      capacitance : 0.00242723;
+      rise_capacitance : 0.00242747;
+      fall_capacitance : 0.00242698;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -73,58 +73,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_150C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0901613, 0.09308, 0.0997538, 0.113834, 0.142644, 0.206179, 0.364182, 0.774065", \
-          "0.0920255, 0.0949491, 0.10162, 0.115701, 0.144521, 0.20806, 0.366062, 0.775942", \
-          "0.0964335, 0.09935, 0.106019, 0.120091, 0.148917, 0.212463, 0.370462, 0.780344", \
-          "0.106918, 0.109837, 0.116503, 0.130561, 0.159328, 0.222879, 0.380914, 0.790804", \
-          "0.131849, 0.134746, 0.141368, 0.155333, 0.183984, 0.247482, 0.405571, 0.815534", \
-          "0.175356, 0.178678, 0.186227, 0.201678, 0.231742, 0.295762, 0.453673, 0.86363", \
-          "0.231089, 0.234966, 0.24394, 0.26258, 0.297164, 0.364116, 0.522374, 0.931936", \
-          "0.299681, 0.304158, 0.314674, 0.337126, 0.379696, 0.454706, 0.614668, 1.02391" \
+          "0.0913615, 0.0943002, 0.101016, 0.115191, 0.144119, 0.20782, 0.366224, 0.778397", \
+          "0.0932336, 0.0961694, 0.102894, 0.117068, 0.146005, 0.209714, 0.368112, 0.780295", \
+          "0.0976738, 0.100611, 0.107323, 0.121487, 0.150428, 0.214143, 0.372552, 0.784729", \
+          "0.108275, 0.111211, 0.117924, 0.132075, 0.16096, 0.224675, 0.383117, 0.7953", \
+          "0.133602, 0.136523, 0.143188, 0.157249, 0.186023, 0.249681, 0.408172, 0.820432", \
+          "0.179174, 0.182498, 0.190059, 0.205571, 0.235718, 0.299857, 0.45817, 0.870398", \
+          "0.240312, 0.244188, 0.25317, 0.271877, 0.306566, 0.373689, 0.532371, 0.944186", \
+          "0.322181, 0.32665, 0.337163, 0.359699, 0.402463, 0.477769, 0.638338, 1.04992" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0247319, 0.0269909, 0.0323379, 0.0446973, 0.0753306, 0.158412, 0.385213, 0.982981", \
-          "0.0247646, 0.0270013, 0.0323266, 0.0446996, 0.0753283, 0.158425, 0.385231, 0.982991", \
-          "0.0247628, 0.027028, 0.0323192, 0.0447085, 0.0753348, 0.158425, 0.385243, 0.982959", \
-          "0.0247678, 0.0270054, 0.0323569, 0.0447201, 0.0753613, 0.15843, 0.385243, 0.982942", \
-          "0.0249983, 0.0272795, 0.0326015, 0.0449968, 0.0755579, 0.158507, 0.385255, 0.983012", \
-          "0.0315191, 0.0339211, 0.0393571, 0.0512765, 0.0799166, 0.160149, 0.385373, 0.983031", \
-          "0.0420552, 0.0448074, 0.0512065, 0.0645442, 0.0922325, 0.166995, 0.387397, 0.983234", \
-          "0.058777, 0.061636, 0.068812, 0.084979, 0.115628, 0.184277, 0.393395, 0.985192" \
+          "0.0249669, 0.0272291, 0.0325574, 0.0449231, 0.0754953, 0.158665, 0.386222, 0.988046", \
+          "0.0249734, 0.0272191, 0.0325612, 0.0449222, 0.0755039, 0.158659, 0.386201, 0.988013", \
+          "0.0249721, 0.0272313, 0.0325601, 0.0449265, 0.075505, 0.158668, 0.386213, 0.988085", \
+          "0.024971, 0.0272282, 0.032562, 0.0449527, 0.0755397, 0.158662, 0.386223, 0.988049", \
+          "0.0251731, 0.0274275, 0.0328107, 0.0452007, 0.0757303, 0.158736, 0.386237, 0.988034", \
+          "0.0315999, 0.0339682, 0.0394376, 0.0513431, 0.079948, 0.160268, 0.386383, 0.98805", \
+          "0.0420892, 0.0448106, 0.0512565, 0.0646936, 0.0923142, 0.167277, 0.388321, 0.98832", \
+          "0.058901, 0.061758, 0.068956, 0.085232, 0.115752, 0.184662, 0.394695, 0.99027" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.100974, 0.10382, 0.110433, 0.124652, 0.153436, 0.21412, 0.360191, 0.737473", \
-          "0.103109, 0.105953, 0.11257, 0.126792, 0.155587, 0.216274, 0.362338, 0.739609", \
-          "0.108117, 0.11096, 0.117566, 0.131773, 0.160566, 0.22126, 0.367319, 0.744612", \
-          "0.119924, 0.122765, 0.129366, 0.143553, 0.172301, 0.232956, 0.379045, 0.756361", \
-          "0.147674, 0.150503, 0.157069, 0.171169, 0.199828, 0.26054, 0.406693, 0.784087", \
-          "0.203203, 0.206244, 0.213268, 0.228151, 0.257752, 0.318841, 0.464864, 0.842125", \
-          "0.281948, 0.285513, 0.293771, 0.311176, 0.344918, 0.410223, 0.557709, 0.934149", \
-          "0.391383, 0.395521, 0.405191, 0.425787, 0.465826, 0.539108, 0.689979, 1.06646" \
+          "0.0977234, 0.100545, 0.107123, 0.12131, 0.150162, 0.211498, 0.360149, 0.745703", \
+          "0.0998226, 0.102645, 0.109226, 0.123421, 0.152277, 0.21362, 0.362267, 0.747813", \
+          "0.10475, 0.107569, 0.114139, 0.128317, 0.157168, 0.218521, 0.36717, 0.752721", \
+          "0.116342, 0.119162, 0.125725, 0.139879, 0.168691, 0.229996, 0.378691, 0.764213", \
+          "0.14353, 0.146332, 0.152853, 0.166911, 0.195626, 0.256998, 0.405739, 0.791371", \
+          "0.195932, 0.198983, 0.206019, 0.220956, 0.250817, 0.312699, 0.461299, 0.846769", \
+          "0.266968, 0.270524, 0.278768, 0.296243, 0.330189, 0.396285, 0.546377, 0.931087", \
+          "0.360128, 0.364257, 0.373914, 0.394561, 0.434676, 0.508655, 0.661997, 1.04678" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0232722, 0.0254258, 0.030476, 0.0419133, 0.0685187, 0.137826, 0.328372, 0.835779", \
-          "0.0232637, 0.0254171, 0.0304952, 0.0419087, 0.0685152, 0.137828, 0.328371, 0.835792", \
-          "0.0232803, 0.0254158, 0.0304998, 0.0419187, 0.0685293, 0.13783, 0.328364, 0.835827", \
-          "0.0232846, 0.0254205, 0.0305023, 0.041956, 0.0685571, 0.137864, 0.328379, 0.835821", \
-          "0.0233253, 0.025483, 0.0305913, 0.0421121, 0.0687293, 0.137917, 0.328352, 0.835823", \
-          "0.0283985, 0.0305389, 0.0355632, 0.0467146, 0.0722177, 0.13933, 0.328604, 0.835863", \
-          "0.0397932, 0.0421439, 0.0476687, 0.0597008, 0.0851573, 0.148752, 0.332039, 0.83615", \
-          "0.056757, 0.059298, 0.06554, 0.079219, 0.106863, 0.16752, 0.340652, 0.839193" \
+          "0.0227277, 0.0248759, 0.0299528, 0.0414367, 0.0684444, 0.139177, 0.333633, 0.85221", \
+          "0.0227356, 0.0248728, 0.029947, 0.0414591, 0.0684298, 0.139184, 0.333625, 0.852204", \
+          "0.022732, 0.0248867, 0.029968, 0.041465, 0.0684521, 0.139181, 0.333642, 0.852211", \
+          "0.0227415, 0.0248784, 0.0299792, 0.0415054, 0.0684752, 0.139201, 0.333647, 0.852204", \
+          "0.0228094, 0.0249736, 0.0300824, 0.0416906, 0.0686456, 0.139278, 0.333648, 0.852212", \
+          "0.0282459, 0.0304, 0.0354289, 0.0467942, 0.0726064, 0.140892, 0.333874, 0.85215", \
+          "0.0395659, 0.0419229, 0.0474772, 0.0595802, 0.0854278, 0.150249, 0.337364, 0.852599", \
+          "0.056391, 0.058958, 0.06516, 0.078915, 0.106788, 0.168699, 0.345782, 0.85559" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00184397;
-      rise_capacitance : 0.00184432;
-      fall_capacitance : 0.00184363;
+      capacitance : 0.00184275;
+      rise_capacitance : 0.00184271;
+      fall_capacitance : 0.00184279;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00222966;
-      rise_capacitance : 0.00222977;
-      fall_capacitance : 0.00222955;
+      capacitance : 0.00222913;
+      rise_capacitance : 0.00222944;
+      fall_capacitance : 0.00222882;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00420823;
-      rise_capacitance : 0.00421107;
-      fall_capacitance : 0.0042054;
+      capacitance : 0.00421074;
+      rise_capacitance : 0.00421351;
+      fall_capacitance : 0.00420797;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,58 +91,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.100396, 0.106346, 0.117605, 0.138466, 0.17818, 0.25777, 0.423587, 0.777087", \
-          "0.102427, 0.108377, 0.119638, 0.140502, 0.180199, 0.259791, 0.425608, 0.779103", \
-          "0.106942, 0.112892, 0.124151, 0.145007, 0.184662, 0.264255, 0.430072, 0.783591", \
-          "0.117102, 0.123047, 0.134304, 0.155142, 0.194679, 0.274304, 0.440152, 0.793694", \
-          "0.140358, 0.146266, 0.157446, 0.178161, 0.217447, 0.296765, 0.462721, 0.816364", \
-          "0.178181, 0.184488, 0.196253, 0.217639, 0.257527, 0.336558, 0.502457, 0.856315", \
-          "0.218777, 0.226182, 0.239583, 0.262757, 0.303807, 0.383333, 0.54993, 0.903757", \
-          "0.242548, 0.251642, 0.268168, 0.296258, 0.341833, 0.423409, 0.589853, 0.943675" \
+          "0.0982296, 0.104115, 0.115316, 0.136105, 0.175803, 0.255873, 0.42432, 0.786546", \
+          "0.100244, 0.106138, 0.117339, 0.13813, 0.17781, 0.257881, 0.426324, 0.788552", \
+          "0.104739, 0.110629, 0.12183, 0.142619, 0.182257, 0.262331, 0.430778, 0.792986", \
+          "0.114849, 0.120733, 0.131934, 0.152692, 0.19223, 0.272331, 0.440805, 0.803037", \
+          "0.137937, 0.143781, 0.154901, 0.175546, 0.214852, 0.294607, 0.463184, 0.825501", \
+          "0.174699, 0.180998, 0.192761, 0.214132, 0.254093, 0.333629, 0.502162, 0.86471", \
+          "0.212759, 0.220236, 0.23378, 0.257135, 0.298385, 0.378447, 0.547664, 0.910205", \
+          "0.23107, 0.240213, 0.257014, 0.285622, 0.331789, 0.413847, 0.582977, 0.945526" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.035158, 0.0406006, 0.0515826, 0.0741309, 0.122723, 0.230827, 0.469362, 0.984838", \
-          "0.0351631, 0.0406125, 0.0516022, 0.0741369, 0.1227, 0.230829, 0.469405, 0.984846", \
-          "0.0351652, 0.0406228, 0.0516007, 0.0741464, 0.122715, 0.230836, 0.469401, 0.984799", \
-          "0.0351318, 0.0406782, 0.0516193, 0.0741781, 0.122748, 0.230826, 0.46939, 0.984859", \
-          "0.0356266, 0.0410969, 0.0521239, 0.0745924, 0.123009, 0.230939, 0.469385, 0.984867", \
-          "0.0413415, 0.0466984, 0.0573857, 0.0790736, 0.126135, 0.232299, 0.46956, 0.984882", \
-          "0.0521228, 0.0579492, 0.0687611, 0.0894506, 0.133584, 0.236758, 0.471856, 0.98557", \
-          "0.067988, 0.075185, 0.088333, 0.111112, 0.152837, 0.247461, 0.47549, 0.987703" \
+          "0.0345054, 0.0399664, 0.0508292, 0.0731964, 0.121934, 0.231211, 0.474784, 1.00556", \
+          "0.0345218, 0.0399669, 0.050841, 0.0732284, 0.121938, 0.2312, 0.47479, 1.00553", \
+          "0.0345486, 0.0399909, 0.0508547, 0.0732251, 0.121932, 0.231228, 0.474823, 1.00553", \
+          "0.0345337, 0.0399781, 0.0508561, 0.0732884, 0.121957, 0.231218, 0.474778, 1.0055", \
+          "0.0350711, 0.0404976, 0.0513598, 0.0736907, 0.122241, 0.231283, 0.474816, 1.00556", \
+          "0.0412315, 0.0465147, 0.0569445, 0.0784722, 0.12555, 0.232729, 0.47499, 1.00553", \
+          "0.052423, 0.0582752, 0.0690772, 0.0894432, 0.133464, 0.2373, 0.477248, 1.00626", \
+          "0.069013, 0.076032, 0.089269, 0.112097, 0.153375, 0.248406, 0.480971, 1.00835" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.237783, 0.244914, 0.258061, 0.280941, 0.319216, 0.382902, 0.494308, 0.708599", \
-          "0.239161, 0.246305, 0.259446, 0.282331, 0.320626, 0.384313, 0.495725, 0.710015", \
-          "0.242017, 0.24916, 0.262301, 0.285194, 0.323488, 0.387188, 0.498601, 0.712893", \
-          "0.249922, 0.257041, 0.270171, 0.293048, 0.331327, 0.395013, 0.506429, 0.720722", \
-          "0.272305, 0.279434, 0.292545, 0.315396, 0.35364, 0.417273, 0.528625, 0.742953", \
-          "0.330616, 0.337733, 0.350849, 0.373646, 0.411843, 0.475491, 0.586924, 0.801333", \
-          "0.455755, 0.463366, 0.477217, 0.501118, 0.540748, 0.605829, 0.717982, 0.932446", \
-          "0.654719, 0.663498, 0.679663, 0.707237, 0.751631, 0.822237, 0.939922, 1.15809" \
+          "0.243934, 0.25122, 0.264748, 0.288484, 0.328607, 0.396025, 0.515851, 0.750258", \
+          "0.24532, 0.252608, 0.266139, 0.28988, 0.330015, 0.397435, 0.51727, 0.751687", \
+          "0.248179, 0.255463, 0.269004, 0.292738, 0.332875, 0.400307, 0.520138, 0.754562", \
+          "0.256101, 0.263374, 0.27689, 0.300622, 0.340742, 0.408165, 0.528001, 0.762413", \
+          "0.278631, 0.285899, 0.299412, 0.323113, 0.363196, 0.430568, 0.550328, 0.784781", \
+          "0.337365, 0.344653, 0.358125, 0.381795, 0.42184, 0.489209, 0.609046, 0.843574", \
+          "0.465298, 0.472979, 0.487166, 0.511809, 0.553127, 0.621665, 0.742041, 0.976595", \
+          "0.671021, 0.679978, 0.696346, 0.724472, 0.770387, 0.844384, 0.970092, 1.20813" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0477693, 0.0535013, 0.0641547, 0.0827895, 0.114872, 0.173966, 0.294029, 0.557402", \
-          "0.0477791, 0.0535042, 0.0641698, 0.0827687, 0.114867, 0.173982, 0.293964, 0.557403", \
-          "0.0477988, 0.053542, 0.0641859, 0.0827731, 0.114894, 0.173981, 0.294032, 0.557198", \
-          "0.047781, 0.0535244, 0.0641568, 0.0827978, 0.114882, 0.174024, 0.29402, 0.557307", \
-          "0.0478226, 0.0535442, 0.0642193, 0.0828125, 0.11497, 0.174065, 0.294002, 0.557353", \
-          "0.0479331, 0.0537137, 0.0644181, 0.0830976, 0.115291, 0.174341, 0.294171, 0.557459", \
-          "0.0587666, 0.0644973, 0.0750926, 0.0933187, 0.12446, 0.181555, 0.298347, 0.559067", \
-          "0.077895, 0.084433, 0.096127, 0.115391, 0.146649, 0.202538, 0.316348, 0.571179" \
+          "0.0490408, 0.0549085, 0.0658684, 0.0851349, 0.118895, 0.182163, 0.312841, 0.603466", \
+          "0.0490348, 0.0549008, 0.0658953, 0.0851426, 0.118897, 0.182149, 0.312863, 0.603445", \
+          "0.0490404, 0.0549272, 0.0658937, 0.0851522, 0.118926, 0.182158, 0.312837, 0.60351", \
+          "0.0490484, 0.0549273, 0.0659058, 0.0851641, 0.118918, 0.182183, 0.312893, 0.603506", \
+          "0.0490676, 0.0549487, 0.0658921, 0.0852389, 0.118973, 0.182256, 0.312924, 0.603441", \
+          "0.0491352, 0.055052, 0.0660864, 0.0854466, 0.11927, 0.182492, 0.313011, 0.603462", \
+          "0.0594808, 0.0653278, 0.0761885, 0.094975, 0.127779, 0.188879, 0.316421, 0.604863", \
+          "0.078978, 0.085487, 0.097273, 0.116714, 0.149408, 0.209481, 0.33376, 0.615782" \
           );
         }
       }
@@ -154,58 +154,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.103779, 0.109739, 0.121003, 0.141872, 0.181354, 0.260953, 0.426777, 0.780256", \
-          "0.105745, 0.111695, 0.122964, 0.143833, 0.183294, 0.2629, 0.428713, 0.782211", \
-          "0.110107, 0.116066, 0.127332, 0.148192, 0.18766, 0.2672, 0.433038, 0.786511", \
-          "0.120072, 0.126024, 0.137284, 0.158126, 0.197553, 0.277024, 0.442878, 0.796396", \
-          "0.143147, 0.14906, 0.160251, 0.18098, 0.220275, 0.299285, 0.465261, 0.819074", \
-          "0.181141, 0.187438, 0.199224, 0.220656, 0.260662, 0.339725, 0.505643, 0.859535", \
-          "0.222001, 0.229397, 0.242763, 0.265903, 0.307001, 0.386683, 0.553517, 0.907439", \
-          "0.246337, 0.255367, 0.271917, 0.299995, 0.345453, 0.426841, 0.592877, 0.947364" \
+          "0.101692, 0.107583, 0.118797, 0.139601, 0.179094, 0.259172, 0.427614, 0.789834", \
+          "0.103638, 0.109537, 0.120743, 0.141554, 0.181031, 0.261098, 0.429549, 0.791769", \
+          "0.10799, 0.113884, 0.125099, 0.145898, 0.185378, 0.265397, 0.433856, 0.796065", \
+          "0.117902, 0.123795, 0.134998, 0.155788, 0.195234, 0.275177, 0.443659, 0.805883", \
+          "0.140834, 0.146686, 0.157821, 0.178485, 0.217808, 0.297281, 0.465867, 0.8284", \
+          "0.177857, 0.18414, 0.195917, 0.217337, 0.257425, 0.337009, 0.505564, 0.868139", \
+          "0.216409, 0.223838, 0.237379, 0.260696, 0.302001, 0.382211, 0.551657, 0.914313", \
+          "0.235737, 0.244889, 0.261655, 0.290206, 0.336325, 0.418425, 0.587073, 0.950225" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0352679, 0.0407195, 0.0516902, 0.0742082, 0.122749, 0.230849, 0.469415, 0.98487", \
-          "0.03528, 0.0408019, 0.0516684, 0.0741984, 0.122724, 0.230844, 0.46941, 0.984897", \
-          "0.0352678, 0.0407935, 0.0517038, 0.0742106, 0.122759, 0.23083, 0.469408, 0.984837", \
-          "0.035267, 0.0408108, 0.0517618, 0.07425, 0.12279, 0.230836, 0.469416, 0.984902", \
-          "0.0357488, 0.0411773, 0.0522045, 0.074628, 0.122983, 0.23094, 0.469444, 0.984917", \
-          "0.0414925, 0.0468487, 0.0575074, 0.0793483, 0.126346, 0.23235, 0.469586, 0.984916", \
-          "0.0523337, 0.0580431, 0.0688835, 0.0896468, 0.13386, 0.237094, 0.472139, 0.985743", \
-          "0.068177, 0.075267, 0.088482, 0.111095, 0.15267, 0.247629, 0.475937, 0.988175" \
+          "0.0347233, 0.0401118, 0.0509455, 0.0733024, 0.121982, 0.231218, 0.474862, 1.00561", \
+          "0.0347001, 0.0400822, 0.050958, 0.0732752, 0.121966, 0.231239, 0.474823, 1.00557", \
+          "0.0346768, 0.0400825, 0.0509769, 0.0733203, 0.121992, 0.231234, 0.474858, 1.00561", \
+          "0.0347277, 0.0400797, 0.0509509, 0.0733356, 0.122015, 0.231234, 0.474858, 1.00556", \
+          "0.0352668, 0.0406684, 0.051484, 0.0737947, 0.122282, 0.231317, 0.474852, 1.00562", \
+          "0.0413813, 0.0466361, 0.0571795, 0.0786893, 0.125748, 0.23288, 0.47502, 1.00557", \
+          "0.0526353, 0.0584532, 0.0691259, 0.0896106, 0.133539, 0.237616, 0.477613, 1.00639", \
+          "0.069231, 0.076221, 0.08938, 0.112065, 0.153727, 0.248587, 0.481326, 1.00883" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.246352, 0.253513, 0.266664, 0.289555, 0.327859, 0.391548, 0.502948, 0.717274", \
-          "0.247428, 0.254574, 0.267743, 0.290638, 0.32895, 0.392648, 0.504043, 0.718389", \
-          "0.249742, 0.256885, 0.270048, 0.29295, 0.331264, 0.394964, 0.506369, 0.720686", \
-          "0.256891, 0.264012, 0.27715, 0.300033, 0.338308, 0.402004, 0.513418, 0.72777", \
-          "0.278428, 0.285571, 0.29869, 0.321548, 0.359811, 0.42345, 0.534815, 0.749192", \
-          "0.336129, 0.343276, 0.356364, 0.379186, 0.417397, 0.48104, 0.592452, 0.806871", \
-          "0.461032, 0.468644, 0.482552, 0.506538, 0.546279, 0.611454, 0.723631, 0.938188", \
-          "0.659389, 0.668279, 0.684443, 0.711997, 0.756469, 0.827291, 0.945299, 1.16397" \
+          "0.252237, 0.259527, 0.273066, 0.296804, 0.336932, 0.404328, 0.52411, 0.758588", \
+          "0.253298, 0.260593, 0.274127, 0.297879, 0.338013, 0.405421, 0.525209, 0.759661", \
+          "0.255601, 0.262887, 0.276427, 0.300176, 0.340317, 0.407738, 0.527529, 0.761995", \
+          "0.262761, 0.27003, 0.283558, 0.307276, 0.347383, 0.414787, 0.534593, 0.769066", \
+          "0.284417, 0.291697, 0.305206, 0.328909, 0.368993, 0.436342, 0.5561, 0.790596", \
+          "0.342488, 0.349745, 0.363233, 0.38691, 0.42694, 0.494292, 0.614077, 0.848636", \
+          "0.469928, 0.477645, 0.491814, 0.51654, 0.557988, 0.626568, 0.746969, 0.981563", \
+          "0.674424, 0.683336, 0.699774, 0.727999, 0.77394, 0.8481, 0.974141, 1.21273" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0477738, 0.053592, 0.0644372, 0.0834435, 0.11587, 0.175056, 0.294887, 0.557846", \
-          "0.0477783, 0.0535838, 0.0644382, 0.0834216, 0.115897, 0.175039, 0.294907, 0.557946", \
-          "0.0477715, 0.0535784, 0.0644666, 0.0834381, 0.115893, 0.17508, 0.294964, 0.557976", \
-          "0.0477816, 0.0535838, 0.06443, 0.0834383, 0.115928, 0.175099, 0.294922, 0.558", \
-          "0.0478121, 0.0536221, 0.0644557, 0.0835123, 0.11597, 0.175164, 0.295005, 0.557995", \
-          "0.0479399, 0.0537803, 0.0646883, 0.0837596, 0.116289, 0.175455, 0.295122, 0.55802", \
-          "0.0589681, 0.0648021, 0.0756999, 0.0943601, 0.12598, 0.183011, 0.29944, 0.559749", \
-          "0.078222, 0.084857, 0.096878, 0.116766, 0.148507, 0.204605, 0.318318, 0.57296" \
+          "0.0489702, 0.0549478, 0.0661415, 0.0858246, 0.119893, 0.183206, 0.313686, 0.603894", \
+          "0.0489852, 0.0549337, 0.0661366, 0.0858159, 0.119921, 0.183197, 0.313704, 0.603874", \
+          "0.0489864, 0.0549536, 0.0661649, 0.0858274, 0.119889, 0.183186, 0.313717, 0.603912", \
+          "0.0489689, 0.05496, 0.0661798, 0.085845, 0.119952, 0.183205, 0.313742, 0.604017", \
+          "0.0489923, 0.054992, 0.0661673, 0.0859118, 0.12001, 0.183252, 0.313776, 0.604", \
+          "0.0490885, 0.055113, 0.0663505, 0.0861273, 0.120316, 0.183495, 0.313811, 0.604027", \
+          "0.0596216, 0.0656182, 0.0768028, 0.096085, 0.12933, 0.190279, 0.317575, 0.605397", \
+          "0.079219, 0.085929, 0.098052, 0.118165, 0.151272, 0.211375, 0.335739, 0.617512" \
           );
         }
       }
@@ -217,58 +217,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.110672, 0.116621, 0.127883, 0.148751, 0.188196, 0.267163, 0.433048, 0.786748", \
-          "0.112606, 0.118556, 0.129822, 0.15069, 0.190137, 0.26911, 0.435, 0.788679", \
-          "0.116567, 0.122518, 0.133783, 0.154652, 0.194103, 0.273082, 0.438973, 0.792658", \
-          "0.124344, 0.130295, 0.141559, 0.162409, 0.201837, 0.280827, 0.446753, 0.800458", \
-          "0.141163, 0.147099, 0.158318, 0.179095, 0.218442, 0.297426, 0.463426, 0.817158", \
-          "0.169192, 0.175544, 0.18741, 0.20898, 0.24912, 0.328455, 0.494488, 0.84835", \
-          "0.202955, 0.210097, 0.223261, 0.246416, 0.287866, 0.367948, 0.534814, 0.888929", \
-          "0.221265, 0.229917, 0.245778, 0.272966, 0.318345, 0.400592, 0.5674, 0.922224" \
+          "0.10859, 0.114478, 0.125689, 0.146489, 0.18596, 0.265383, 0.433906, 0.796303", \
+          "0.110514, 0.116412, 0.127622, 0.148422, 0.187899, 0.267324, 0.435837, 0.798233", \
+          "0.114466, 0.120365, 0.131574, 0.152377, 0.191858, 0.271286, 0.43981, 0.802196", \
+          "0.122238, 0.128135, 0.139343, 0.160132, 0.19959, 0.279041, 0.447572, 0.80998", \
+          "0.139004, 0.144888, 0.156055, 0.176769, 0.21616, 0.295608, 0.464199, 0.826658", \
+          "0.166607, 0.172915, 0.18476, 0.206323, 0.246529, 0.32637, 0.495027, 0.85758", \
+          "0.199179, 0.206355, 0.219542, 0.24281, 0.284439, 0.365066, 0.534531, 0.897377", \
+          "0.21464, 0.223343, 0.239417, 0.266962, 0.312814, 0.395737, 0.565224, 0.928652" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0321452, 0.0375368, 0.0484763, 0.0710598, 0.1203, 0.229802, 0.46939, 0.984869", \
-          "0.0321366, 0.0375632, 0.0484771, 0.0710504, 0.1203, 0.229806, 0.46938, 0.984881", \
-          "0.0321464, 0.0375279, 0.048427, 0.0710649, 0.120325, 0.2298, 0.469411, 0.984851", \
-          "0.0321429, 0.0374933, 0.0484952, 0.0710924, 0.120335, 0.229811, 0.469395, 0.984901", \
-          "0.0323045, 0.0377291, 0.0486471, 0.0712526, 0.120426, 0.229826, 0.469397, 0.984914", \
-          "0.0353681, 0.0409498, 0.0519769, 0.0743314, 0.122746, 0.230865, 0.469617, 0.984917", \
-          "0.0418948, 0.0477347, 0.0588291, 0.0806116, 0.127356, 0.233846, 0.471522, 0.985738", \
-          "0.054339, 0.061089, 0.073313, 0.095392, 0.139668, 0.240669, 0.474243, 0.987981" \
+          "0.0315449, 0.036836, 0.047672, 0.0701317, 0.119516, 0.230187, 0.474854, 1.00556", \
+          "0.0314841, 0.0368137, 0.047694, 0.0701422, 0.119522, 0.230183, 0.474805, 1.00558", \
+          "0.0314843, 0.0368711, 0.0476673, 0.0701441, 0.119515, 0.230161, 0.474857, 1.00555", \
+          "0.0315467, 0.0368677, 0.0476849, 0.0701288, 0.11954, 0.23017, 0.474858, 1.00551", \
+          "0.0317741, 0.0370872, 0.0479468, 0.0703437, 0.119631, 0.230226, 0.474871, 1.00561", \
+          "0.0349441, 0.0403567, 0.0512332, 0.0735028, 0.122011, 0.231299, 0.475044, 1.00561", \
+          "0.0416943, 0.0474718, 0.0584428, 0.0802023, 0.126866, 0.234308, 0.47689, 1.00642", \
+          "0.054284, 0.06103, 0.073444, 0.095475, 0.139667, 0.241307, 0.47962, 1.00863" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.264012, 0.27113, 0.284267, 0.307127, 0.345412, 0.409069, 0.520442, 0.73476", \
-          "0.26482, 0.271959, 0.285091, 0.307964, 0.346265, 0.409931, 0.521311, 0.735619", \
-          "0.267975, 0.2751, 0.288248, 0.311136, 0.349426, 0.413114, 0.524495, 0.73882", \
-          "0.275555, 0.282669, 0.295809, 0.318686, 0.356967, 0.420655, 0.532043, 0.746368", \
-          "0.292831, 0.299954, 0.313078, 0.33594, 0.374184, 0.437811, 0.549218, 0.763583", \
-          "0.335525, 0.342644, 0.355737, 0.378549, 0.416755, 0.480414, 0.591825, 0.806201", \
-          "0.424942, 0.43256, 0.44657, 0.470798, 0.510958, 0.576946, 0.68987, 0.90472", \
-          "0.587399, 0.595906, 0.611485, 0.638271, 0.682375, 0.753618, 0.872663, 1.09223" \
+          "0.270268, 0.277532, 0.291049, 0.31477, 0.354885, 0.422287, 0.542073, 0.7765", \
+          "0.271068, 0.278338, 0.291869, 0.315602, 0.355728, 0.423131, 0.542925, 0.777366", \
+          "0.274188, 0.281471, 0.294996, 0.318747, 0.358877, 0.426295, 0.546091, 0.780538", \
+          "0.281769, 0.289032, 0.302559, 0.326279, 0.366414, 0.433836, 0.55364, 0.788083", \
+          "0.299055, 0.306338, 0.319841, 0.343545, 0.38364, 0.451001, 0.570821, 0.805292", \
+          "0.341817, 0.349066, 0.362538, 0.386211, 0.42626, 0.493644, 0.613459, 0.847952", \
+          "0.432542, 0.440289, 0.454668, 0.479668, 0.521617, 0.591139, 0.712232, 0.947091", \
+          "0.597985, 0.606489, 0.622399, 0.649971, 0.695774, 0.770598, 0.897786, 1.13718" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0462065, 0.0510444, 0.0601177, 0.0766728, 0.106894, 0.16473, 0.284973, 0.551872", \
-          "0.0462314, 0.0510528, 0.0601039, 0.0766426, 0.106885, 0.164731, 0.284977, 0.551719", \
-          "0.0462049, 0.051065, 0.0601286, 0.0766962, 0.106897, 0.164735, 0.284903, 0.55187", \
-          "0.0462477, 0.0510614, 0.0601073, 0.0767004, 0.106922, 0.16478, 0.285026, 0.55185", \
-          "0.0462668, 0.0510802, 0.0601597, 0.0767216, 0.106993, 0.164773, 0.285049, 0.551827", \
-          "0.0463595, 0.0511855, 0.0602897, 0.0768729, 0.107222, 0.165012, 0.285114, 0.551907", \
-          "0.0530803, 0.0580421, 0.0673466, 0.0840887, 0.114302, 0.171219, 0.28874, 0.553356", \
-          "0.064019, 0.069448, 0.079591, 0.09733, 0.128707, 0.186423, 0.303103, 0.56353" \
+          "0.0468945, 0.0518613, 0.0612486, 0.0786581, 0.110721, 0.172785, 0.30394, 0.598429", \
+          "0.0468912, 0.051836, 0.061285, 0.0786118, 0.110731, 0.172827, 0.303969, 0.598476", \
+          "0.0469379, 0.0518878, 0.0612988, 0.0786658, 0.110685, 0.172841, 0.303992, 0.5985", \
+          "0.0469533, 0.0519029, 0.0612645, 0.0786677, 0.110763, 0.172834, 0.303962, 0.598351", \
+          "0.0469727, 0.0519403, 0.0613514, 0.0787112, 0.11079, 0.172833, 0.303969, 0.598529", \
+          "0.0469817, 0.0520085, 0.061423, 0.0788243, 0.110985, 0.173066, 0.30408, 0.598467", \
+          "0.0535091, 0.0585564, 0.0682133, 0.085726, 0.117746, 0.17865, 0.307231, 0.599724", \
+          "0.064421, 0.069876, 0.080301, 0.098727, 0.13186, 0.193858, 0.321086, 0.609376" \
           );
         }
       }
@@ -280,58 +280,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_150C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.17287, 0.178842, 0.190121, 0.210981, 0.250361, 0.32927, 0.495178, 0.848935", \
-          "0.174051, 0.180025, 0.191307, 0.212171, 0.251565, 0.330479, 0.496405, 0.850193", \
-          "0.1781, 0.18407, 0.195362, 0.216221, 0.255627, 0.334541, 0.500469, 0.854259", \
-          "0.190078, 0.196053, 0.207339, 0.228203, 0.26761, 0.346528, 0.512475, 0.866252", \
-          "0.219502, 0.225476, 0.236766, 0.257629, 0.297015, 0.375936, 0.541866, 0.895645", \
-          "0.272299, 0.278302, 0.289635, 0.310536, 0.349967, 0.428892, 0.594808, 0.948566", \
-          "0.355261, 0.361292, 0.372658, 0.393595, 0.432974, 0.511676, 0.67736, 1.03113", \
-          "0.49466, 0.500801, 0.512346, 0.533496, 0.573108, 0.652052, 0.817756, 1.17106" \
+          "0.168513, 0.174429, 0.185652, 0.206433, 0.245844, 0.325213, 0.493752, 0.856214", \
+          "0.169752, 0.175659, 0.186883, 0.207676, 0.247088, 0.326465, 0.495014, 0.857508", \
+          "0.173805, 0.179724, 0.190938, 0.211736, 0.251146, 0.330536, 0.499099, 0.861599", \
+          "0.185673, 0.191591, 0.202817, 0.223615, 0.263038, 0.342412, 0.510972, 0.87348", \
+          "0.214549, 0.220465, 0.231692, 0.252484, 0.291912, 0.371289, 0.539848, 0.902327", \
+          "0.264944, 0.270875, 0.282154, 0.302993, 0.342452, 0.421835, 0.590381, 0.952856", \
+          "0.342633, 0.348604, 0.359923, 0.380808, 0.420207, 0.499373, 0.667679, 1.03016", \
+          "0.470684, 0.476771, 0.48828, 0.509393, 0.549036, 0.628457, 0.796804, 1.15878" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0324039, 0.0377731, 0.0487135, 0.0712381, 0.120422, 0.229791, 0.469328, 0.984777", \
-          "0.0324093, 0.037803, 0.0487248, 0.0712519, 0.120441, 0.229817, 0.469345, 0.984778", \
-          "0.0323695, 0.0377653, 0.0487273, 0.071293, 0.12046, 0.229827, 0.469397, 0.984848", \
-          "0.0323755, 0.0377663, 0.0487311, 0.071284, 0.120463, 0.229837, 0.469384, 0.984871", \
-          "0.0323977, 0.0378112, 0.0487647, 0.0713013, 0.120468, 0.229847, 0.46942, 0.98487", \
-          "0.0325228, 0.0379728, 0.0489838, 0.0715639, 0.120589, 0.229887, 0.469446, 0.984864", \
-          "0.0329563, 0.0383699, 0.0492636, 0.0718215, 0.120612, 0.229477, 0.469083, 0.984923", \
-          "0.033887, 0.039327, 0.050268, 0.072812, 0.121619, 0.230102, 0.469061, 0.98412" \
+          "0.0317309, 0.0371062, 0.0478967, 0.0703227, 0.119607, 0.230155, 0.474756, 1.00541", \
+          "0.0317926, 0.0370756, 0.0479127, 0.0703205, 0.119638, 0.230172, 0.474769, 1.00551", \
+          "0.0317946, 0.0371233, 0.0479471, 0.0703397, 0.119634, 0.230193, 0.474792, 1.00554", \
+          "0.0317867, 0.0371265, 0.0479588, 0.0703589, 0.11964, 0.230205, 0.474832, 1.00554", \
+          "0.031796, 0.0371131, 0.0479858, 0.0704263, 0.119644, 0.23022, 0.474817, 1.00552", \
+          "0.0319205, 0.0372646, 0.0481371, 0.0706367, 0.119782, 0.230247, 0.474867, 1.00555", \
+          "0.0323893, 0.0377027, 0.0485317, 0.0709664, 0.1198, 0.229872, 0.474484, 1.00553", \
+          "0.033394, 0.038733, 0.049515, 0.071911, 0.12078, 0.230441, 0.47452, 1.00491" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.261064, 0.268184, 0.281283, 0.304096, 0.342269, 0.405837, 0.517117, 0.731301", \
-          "0.264066, 0.271195, 0.284314, 0.307125, 0.345319, 0.408896, 0.520185, 0.734399", \
-          "0.269935, 0.277064, 0.290201, 0.31305, 0.351263, 0.414874, 0.526195, 0.740448", \
-          "0.280617, 0.287747, 0.300884, 0.323766, 0.362027, 0.425667, 0.537038, 0.751342", \
-          "0.295211, 0.30235, 0.315485, 0.338361, 0.376642, 0.440315, 0.551698, 0.766032", \
-          "0.310082, 0.317212, 0.330367, 0.353252, 0.391551, 0.455231, 0.566632, 0.78097", \
-          "0.323412, 0.330462, 0.343504, 0.36617, 0.40406, 0.46708, 0.577327, 0.791049", \
-          "0.310529, 0.317625, 0.330723, 0.35355, 0.391745, 0.455195, 0.566105, 0.779407" \
+          "0.267456, 0.274724, 0.288206, 0.311857, 0.351874, 0.419141, 0.538818, 0.773152", \
+          "0.270465, 0.27774, 0.291228, 0.3149, 0.354916, 0.422205, 0.541886, 0.776237", \
+          "0.276377, 0.283646, 0.297153, 0.320857, 0.360893, 0.428218, 0.547932, 0.782325", \
+          "0.287239, 0.294516, 0.30804, 0.331768, 0.371842, 0.439198, 0.558965, 0.793394", \
+          "0.302615, 0.309901, 0.323409, 0.347142, 0.38724, 0.454623, 0.574407, 0.80885", \
+          "0.319352, 0.326626, 0.340162, 0.363898, 0.404007, 0.471405, 0.591208, 0.825687", \
+          "0.336865, 0.344055, 0.357453, 0.380963, 0.420669, 0.487356, 0.605963, 0.840031", \
+          "0.334213, 0.341427, 0.354904, 0.378574, 0.418606, 0.485746, 0.604968, 0.838304" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0461932, 0.0510119, 0.0600831, 0.0766288, 0.106811, 0.164619, 0.284753, 0.551529", \
-          "0.04622, 0.0510101, 0.0600999, 0.0766239, 0.106835, 0.164625, 0.284764, 0.551685", \
-          "0.0462827, 0.05109, 0.0601567, 0.0766961, 0.106916, 0.164746, 0.284865, 0.551775", \
-          "0.0463137, 0.0511229, 0.0601998, 0.0767414, 0.106961, 0.164766, 0.284991, 0.551828", \
-          "0.046342, 0.0511805, 0.0602332, 0.0767817, 0.107002, 0.164795, 0.285046, 0.551877", \
-          "0.0463119, 0.0511327, 0.0601909, 0.0767594, 0.107061, 0.164901, 0.285112, 0.552021", \
-          "0.0457871, 0.0505947, 0.0596081, 0.0760924, 0.106087, 0.163478, 0.283155, 0.55083", \
-          "0.046306, 0.051127, 0.060228, 0.076778, 0.107115, 0.164826, 0.28448, 0.549626" \
+          "0.0468482, 0.0518152, 0.0611673, 0.0785264, 0.110593, 0.172632, 0.303751, 0.598266", \
+          "0.0468634, 0.051828, 0.0611929, 0.0785486, 0.110633, 0.172681, 0.303788, 0.598302", \
+          "0.0469069, 0.0518645, 0.0612778, 0.0786276, 0.110673, 0.17273, 0.303841, 0.598379", \
+          "0.0469519, 0.0519135, 0.0612866, 0.0786815, 0.110748, 0.172787, 0.303934, 0.598442", \
+          "0.0470109, 0.05197, 0.0613304, 0.0787145, 0.110787, 0.172798, 0.304008, 0.598548", \
+          "0.0469937, 0.0519535, 0.0613547, 0.0787526, 0.110843, 0.172875, 0.303965, 0.598595", \
+          "0.0464145, 0.0513534, 0.0607326, 0.0779632, 0.109793, 0.171141, 0.302329, 0.597826", \
+          "0.046956, 0.051925, 0.061325, 0.078701, 0.110913, 0.172806, 0.303251, 0.596114" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -56,17 +56,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0025918;
-      rise_capacitance : 0.00259233;
-      fall_capacitance : 0.00259127;
+      capacitance : 0.00260857;
+      rise_capacitance : 0.00260947;
+      fall_capacitance : 0.00260767;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00252727;
-      rise_capacitance : 0.00254201;
-      fall_capacitance : 0.00251253;
+      capacitance : 0.00254197;
+      rise_capacitance : 0.00255734;
+      fall_capacitance : 0.0025266;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -83,58 +83,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v80") {
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.024552, 0.0285765, 0.0368641, 0.0540868, 0.0904088, 0.167709, 0.332843, 0.686092", \
-          "0.0262536, 0.0303476, 0.0387949, 0.0562268, 0.0927319, 0.170157, 0.335364, 0.688647", \
-          "0.0309394, 0.0349801, 0.0434479, 0.0610427, 0.0977928, 0.175423, 0.340757, 0.694094", \
-          "0.0421342, 0.0467688, 0.0551201, 0.0725898, 0.109442, 0.187304, 0.352838, 0.706302", \
-          "0.0580473, 0.0649889, 0.0777718, 0.0996559, 0.136842, 0.214624, 0.380299, 0.733895", \
-          "0.0804765, 0.0905036, 0.109284, 0.142044, 0.195071, 0.277976, 0.443113, 0.796594", \
-          "0.114298, 0.128365, 0.154846, 0.201828, 0.280271, 0.403095, 0.587889, 0.939806", \
-          "0.167175, 0.186985, 0.224256, 0.29033, 0.401622, 0.581521, 0.858486, 1.26866" \
+          "0.0230243, 0.0268614, 0.0348785, 0.0517765, 0.0879708, 0.166063, 0.335323, 0.702536", \
+          "0.0247385, 0.0286408, 0.036802, 0.0538902, 0.0902409, 0.168445, 0.337768, 0.705008", \
+          "0.0293595, 0.0332106, 0.0413951, 0.0586308, 0.0951971, 0.17357, 0.342999, 0.710286", \
+          "0.0396982, 0.0443553, 0.0527827, 0.0698963, 0.106559, 0.185135, 0.35472, 0.722122", \
+          "0.0531221, 0.0601382, 0.0731811, 0.0955964, 0.133172, 0.211663, 0.381361, 0.748854", \
+          "0.0701099, 0.0802253, 0.0993835, 0.133056, 0.187825, 0.273027, 0.442205, 0.80953", \
+          "0.0919349, 0.106145, 0.133143, 0.181405, 0.262583, 0.390182, 0.582275, 0.948136", \
+          "0.117958, 0.138008, 0.176067, 0.243998, 0.359211, 0.546479, 0.836156, 1.26599" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0222, 0.0275716, 0.0390582, 0.0636532, 0.116276, 0.228909, 0.469879, 0.985547", \
-          "0.0222019, 0.0275675, 0.0390585, 0.0636462, 0.116285, 0.228914, 0.469866, 0.985539", \
-          "0.0222004, 0.0275659, 0.039062, 0.063655, 0.116279, 0.228915, 0.469879, 0.985539", \
-          "0.0282505, 0.0321244, 0.0414579, 0.0639233, 0.116292, 0.228913, 0.46989, 0.985508", \
-          "0.044014, 0.0491474, 0.0586309, 0.0757581, 0.120038, 0.228925, 0.469888, 0.98554", \
-          "0.0675834, 0.0752665, 0.0894816, 0.113808, 0.153209, 0.242812, 0.469926, 0.985474", \
-          "0.107335, 0.118025, 0.138426, 0.174544, 0.233582, 0.324629, 0.509984, 0.987072", \
-          "0.179798, 0.19464, 0.222768, 0.27324, 0.359087, 0.495798, 0.701192, 1.09059" \
+          "0.0209891, 0.0261624, 0.0373971, 0.0617583, 0.114658, 0.229351, 0.478296, 1.01861", \
+          "0.0209846, 0.0261608, 0.0373978, 0.0617588, 0.114654, 0.229356, 0.47833, 1.01859", \
+          "0.0210532, 0.0261632, 0.0373995, 0.0617594, 0.11466, 0.229368, 0.478303, 1.01856", \
+          "0.0280106, 0.0315695, 0.0404139, 0.0622968, 0.114663, 0.229361, 0.47832, 1.01863", \
+          "0.0436743, 0.0488457, 0.0584538, 0.0754574, 0.119209, 0.229381, 0.478333, 1.01859", \
+          "0.0672022, 0.0749802, 0.0895291, 0.114506, 0.154889, 0.244992, 0.47847, 1.01864", \
+          "0.107192, 0.118035, 0.138796, 0.175971, 0.237143, 0.331421, 0.521517, 1.02024", \
+          "0.180444, 0.195507, 0.224226, 0.276159, 0.365114, 0.507457, 0.72158, 1.12851" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0261892, 0.0301462, 0.038436, 0.0558649, 0.092818, 0.171619, 0.34005, 0.700381", \
-          "0.0273812, 0.0314312, 0.0398669, 0.0574665, 0.0945621, 0.173448, 0.341928, 0.702291", \
-          "0.030995, 0.0350871, 0.0436366, 0.0614254, 0.0987312, 0.177784, 0.346359, 0.706763", \
-          "0.0398281, 0.0445635, 0.0532969, 0.071107, 0.108571, 0.187776, 0.356521, 0.71703", \
-          "0.0509766, 0.0578569, 0.0707454, 0.0933275, 0.1318, 0.211009, 0.379702, 0.740314", \
-          "0.0634654, 0.0732133, 0.0915884, 0.124155, 0.178429, 0.264959, 0.433194, 0.793282", \
-          "0.0748836, 0.0886419, 0.11455, 0.160562, 0.23807, 0.362916, 0.556828, 0.915315", \
-          "0.077289, 0.096655, 0.133153, 0.198, 0.307275, 0.484667, 0.764767, 1.19544" \
+          "0.0274483, 0.0317012, 0.0407228, 0.0599201, 0.101206, 0.190423, 0.383865, 0.803567", \
+          "0.0286125, 0.0329618, 0.0421496, 0.0615428, 0.102988, 0.192302, 0.385796, 0.805518", \
+          "0.0322649, 0.0366596, 0.0459708, 0.0655802, 0.107259, 0.196758, 0.390361, 0.810145", \
+          "0.0416979, 0.0466026, 0.055868, 0.0754985, 0.117369, 0.207041, 0.40083, 0.820703", \
+          "0.0548251, 0.0619001, 0.0753262, 0.0990907, 0.141255, 0.230957, 0.424716, 0.844699", \
+          "0.0720985, 0.0820637, 0.101072, 0.135116, 0.192494, 0.286522, 0.479814, 0.899316", \
+          "0.0946654, 0.108675, 0.13538, 0.183236, 0.264698, 0.397249, 0.607225, 1.02503", \
+          "0.122738, 0.142404, 0.179867, 0.247107, 0.361496, 0.54886, 0.848142, 1.3149" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0224042, 0.027582, 0.0386489, 0.0623094, 0.112942, 0.221256, 0.452995, 0.948924", \
-          "0.0224072, 0.0275833, 0.0386474, 0.0623124, 0.112941, 0.221242, 0.452986, 0.948903", \
-          "0.0223607, 0.0275631, 0.0386485, 0.0623136, 0.112943, 0.221245, 0.453, 0.948919", \
-          "0.0277638, 0.031704, 0.0409107, 0.0626621, 0.112941, 0.221261, 0.453011, 0.948922", \
-          "0.0403675, 0.045769, 0.0561356, 0.0745221, 0.117175, 0.221268, 0.452985, 0.948899", \
-          "0.0625027, 0.0696404, 0.0832026, 0.107711, 0.15047, 0.237026, 0.453455, 0.948873", \
-          "0.1037, 0.113508, 0.131868, 0.164631, 0.221121, 0.316596, 0.49825, 0.952136", \
-          "0.180816, 0.194827, 0.220926, 0.266647, 0.343258, 0.47039, 0.680989, 1.0666" \
+          "0.0231995, 0.0287173, 0.040698, 0.0666471, 0.122969, 0.245092, 0.510126, 1.08532", \
+          "0.0231981, 0.028721, 0.0406991, 0.066649, 0.122978, 0.245103, 0.510152, 1.08527", \
+          "0.0231632, 0.0287076, 0.0406986, 0.066651, 0.12298, 0.2451, 0.51015, 1.08532", \
+          "0.0279616, 0.0322614, 0.042456, 0.0667385, 0.122979, 0.245105, 0.51014, 1.0853", \
+          "0.0407026, 0.0463372, 0.0572817, 0.0771376, 0.125873, 0.24512, 0.510165, 1.08534", \
+          "0.0629501, 0.070295, 0.0844365, 0.110395, 0.156077, 0.256612, 0.510186, 1.08536", \
+          "0.10472, 0.114784, 0.133812, 0.16812, 0.228121, 0.331244, 0.543854, 1.08561", \
+          "0.183099, 0.197424, 0.224577, 0.272307, 0.352955, 0.488673, 0.717842, 1.17331" \
           );
         }
       }
@@ -146,58 +146,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_150C_1v80") {
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0320963, 0.0359746, 0.0441282, 0.0612922, 0.0976303, 0.174991, 0.340184, 0.693463", \
-          "0.0339474, 0.0378658, 0.0460879, 0.0633329, 0.0997389, 0.177143, 0.342357, 0.695662", \
-          "0.0387382, 0.0426983, 0.0509889, 0.0683372, 0.104867, 0.182364, 0.347641, 0.700971", \
-          "0.0507395, 0.0546265, 0.0628667, 0.080216, 0.116815, 0.194418, 0.359786, 0.713155", \
-          "0.0722512, 0.0779136, 0.0887493, 0.10825, 0.144613, 0.222103, 0.387464, 0.74085", \
-          "0.102588, 0.110863, 0.126903, 0.156065, 0.205298, 0.285901, 0.45069, 0.803801", \
-          "0.148294, 0.159827, 0.182395, 0.224309, 0.297123, 0.414732, 0.596022, 0.947501", \
-          "0.222948, 0.238866, 0.26996, 0.32791, 0.430204, 0.601608, 0.871603, 1.27703" \
+          "0.0298944, 0.033616, 0.0415411, 0.058424, 0.0946659, 0.172839, 0.34217, 0.709414", \
+          "0.0317237, 0.0354813, 0.043466, 0.0604214, 0.0967241, 0.174931, 0.344288, 0.711549", \
+          "0.0364089, 0.040206, 0.0482567, 0.0653029, 0.101712, 0.180005, 0.349409, 0.716704", \
+          "0.0481117, 0.0518186, 0.0598089, 0.0768531, 0.113317, 0.191697, 0.36117, 0.7285", \
+          "0.0669349, 0.0726614, 0.08375, 0.103767, 0.14027, 0.218518, 0.38797, 0.75532", \
+          "0.0916868, 0.100067, 0.116479, 0.146543, 0.197519, 0.28029, 0.449165, 0.816192", \
+          "0.125438, 0.137084, 0.160152, 0.203265, 0.278783, 0.401159, 0.589728, 0.955169", \
+          "0.173887, 0.189944, 0.22168, 0.281265, 0.387231, 0.565845, 0.848528, 1.27371" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0298427, 0.0352151, 0.0467223, 0.0713524, 0.124082, 0.236874, 0.478052, 0.993927", \
-          "0.0298453, 0.0352178, 0.0467188, 0.0713557, 0.124091, 0.236873, 0.478034, 0.993884", \
-          "0.02984, 0.0352189, 0.0467255, 0.0713558, 0.12409, 0.23688, 0.478056, 0.993933", \
-          "0.0330017, 0.0375846, 0.0478885, 0.0713704, 0.124082, 0.236861, 0.47805, 0.993888", \
-          "0.0487522, 0.0534821, 0.0620769, 0.0808968, 0.126942, 0.236888, 0.478041, 0.993953", \
-          "0.0742467, 0.081362, 0.094739, 0.118066, 0.15748, 0.249448, 0.478054, 0.993921", \
-          "0.113875, 0.124415, 0.144452, 0.179915, 0.237967, 0.328284, 0.516415, 0.995257", \
-          "0.180876, 0.195864, 0.224416, 0.275649, 0.362262, 0.499267, 0.704558, 1.09688" \
+          "0.0279772, 0.0331438, 0.0443721, 0.0687574, 0.121736, 0.2366, 0.485728, 1.02626", \
+          "0.0279794, 0.0331457, 0.0443745, 0.06876, 0.121735, 0.236584, 0.485746, 1.02625", \
+          "0.0279537, 0.033136, 0.0443764, 0.0687612, 0.121745, 0.236582, 0.485742, 1.02624", \
+          "0.0319315, 0.0362192, 0.0460499, 0.0689496, 0.121748, 0.236604, 0.485725, 1.02625", \
+          "0.0480744, 0.0528304, 0.0617579, 0.0798726, 0.12537, 0.236598, 0.48576, 1.02622", \
+          "0.0733144, 0.0805805, 0.094324, 0.118348, 0.158509, 0.250907, 0.485865, 1.02626", \
+          "0.112634, 0.12333, 0.143895, 0.180618, 0.240975, 0.334605, 0.527305, 1.02773", \
+          "0.179595, 0.194931, 0.224201, 0.277031, 0.367161, 0.510148, 0.724548, 1.1343" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0305639, 0.0344629, 0.0426743, 0.0600304, 0.0969313, 0.175702, 0.34412, 0.704443", \
-          "0.0322611, 0.0362437, 0.0445822, 0.0620739, 0.0990859, 0.177923, 0.346382, 0.706735", \
-          "0.0358244, 0.0398834, 0.0483621, 0.0660543, 0.103259, 0.182236, 0.350762, 0.711155", \
-          "0.0428824, 0.04735, 0.0560473, 0.0738893, 0.111324, 0.190532, 0.359218, 0.719701", \
-          "0.0528078, 0.058556, 0.0696319, 0.0904069, 0.129211, 0.208724, 0.377685, 0.738341", \
-          "0.0632729, 0.0716824, 0.0874888, 0.115528, 0.163884, 0.249774, 0.419218, 0.780203", \
-          "0.0691825, 0.0815657, 0.104767, 0.145541, 0.213305, 0.323625, 0.512247, 0.8747", \
-          "0.061879, 0.079507, 0.112703, 0.171389, 0.269152, 0.42527, 0.671902, 1.08389" \
+          "0.0319712, 0.0361576, 0.0450949, 0.0642124, 0.10544, 0.194621, 0.388052, 0.807744", \
+          "0.0336717, 0.0379524, 0.0470289, 0.0663038, 0.107658, 0.196912, 0.390383, 0.810093", \
+          "0.0373681, 0.0417299, 0.0509645, 0.0704602, 0.112033, 0.201441, 0.394996, 0.814745", \
+          "0.0450302, 0.0497025, 0.0590316, 0.0786846, 0.12051, 0.210178, 0.403897, 0.823758", \
+          "0.0566405, 0.0626116, 0.0743124, 0.0966379, 0.139347, 0.229313, 0.423317, 0.843381", \
+          "0.0715426, 0.0801903, 0.0966321, 0.126148, 0.178132, 0.272689, 0.467073, 0.887381", \
+          "0.0880521, 0.10072, 0.124717, 0.167246, 0.238732, 0.357366, 0.566272, 0.987052", \
+          "0.105432, 0.123383, 0.157569, 0.21851, 0.320968, 0.486186, 0.752466, 1.21227" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.022406, 0.02758, 0.0386491, 0.0623132, 0.112941, 0.221261, 0.453002, 0.948922", \
-          "0.0224132, 0.0275827, 0.0386475, 0.0623068, 0.11294, 0.221248, 0.453011, 0.948861", \
-          "0.0224447, 0.0275988, 0.0386462, 0.0623083, 0.112941, 0.221251, 0.452979, 0.94893", \
-          "0.0251675, 0.0297202, 0.0398971, 0.0625617, 0.112947, 0.221266, 0.452977, 0.948918", \
-          "0.0350832, 0.0397671, 0.0495295, 0.0695461, 0.115768, 0.221295, 0.453002, 0.948937", \
-          "0.0556307, 0.0610497, 0.0719366, 0.0935705, 0.136919, 0.231512, 0.453926, 0.948926", \
-          "0.0963712, 0.103068, 0.116398, 0.142075, 0.190587, 0.284252, 0.482292, 0.952866", \
-          "0.16958, 0.179102, 0.197801, 0.232453, 0.293902, 0.40285, 0.606194, 1.02527" \
+          "0.0232002, 0.0287174, 0.0406986, 0.0666414, 0.122973, 0.245105, 0.510148, 1.08528", \
+          "0.023199, 0.0287239, 0.0406957, 0.0666445, 0.122968, 0.245105, 0.510144, 1.0853", \
+          "0.0232231, 0.0287337, 0.0407022, 0.0666455, 0.122976, 0.245096, 0.510118, 1.0853", \
+          "0.025591, 0.0305381, 0.0416658, 0.066731, 0.12298, 0.245107, 0.510143, 1.08528", \
+          "0.0352856, 0.0402707, 0.0508011, 0.0728486, 0.125044, 0.245105, 0.510145, 1.08535", \
+          "0.0557009, 0.0613482, 0.0729055, 0.0962543, 0.144059, 0.252902, 0.510277, 1.08535", \
+          "0.0965849, 0.103529, 0.117528, 0.144848, 0.197329, 0.301537, 0.532506, 1.08644", \
+          "0.170014, 0.179945, 0.199606, 0.236275, 0.301879, 0.420254, 0.648248, 1.14333" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v62") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.0044084;
-      rise_capacitance : 0.00438854;
-      fall_capacitance : 0.00442825;
+      capacitance : 0.00440612;
+      rise_capacitance : 0.00438585;
+      fall_capacitance : 0.00442639;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00474478;
-      rise_capacitance : 0.00473425;
-      fall_capacitance : 0.00475531;
+      capacitance : 0.00475336;
+      rise_capacitance : 0.0047418;
+      fall_capacitance : 0.00476492;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00458418;
-      rise_capacitance : 0.00458446;
-      fall_capacitance : 0.0045839;
+      capacitance : 0.00458974;
+      rise_capacitance : 0.00458919;
+      fall_capacitance : 0.0045903;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,62 +90,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v62") {
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0901444, 0.0941083, 0.0980295, 0.106782, 0.115394, 0.134616, 0.153605, 0.196199, 0.238544, 0.334089, 0.429325, 0.860323, 1.83545", \
-          "0.0915212, 0.0955545, 0.0995483, 0.108471, 0.117247, 0.136797, 0.156041, 0.199018, 0.241602, 0.337459, 0.432863, 0.864138, 1.8394", \
-          "0.0969866, 0.100975, 0.104939, 0.113845, 0.122655, 0.142362, 0.161804, 0.205207, 0.248125, 0.344477, 0.440169, 0.871965, 1.84752", \
-          "0.113341, 0.117214, 0.121071, 0.129773, 0.13842, 0.157887, 0.177225, 0.220674, 0.263792, 0.360624, 0.456702, 0.889391, 1.8655", \
-          "0.153173, 0.156966, 0.160743, 0.169269, 0.177747, 0.196883, 0.215947, 0.258966, 0.301847, 0.398565, 0.494795, 0.928427, 1.90545", \
-          "0.238257, 0.242459, 0.24655, 0.255388, 0.263936, 0.282959, 0.301849, 0.344478, 0.387033, 0.483235, 0.579162, 1.01273, 1.99074", \
-          "0.400557, 0.406366, 0.412009, 0.424271, 0.435917, 0.46064, 0.483675, 0.531734, 0.575848, 0.671967, 0.767702, 1.20061, 2.17878", \
-          "0.56053, 0.568199, 0.575627, 0.591614, 0.606599, 0.637904, 0.666431, 0.724465, 0.776707, 0.882933, 0.979831, 1.41297, 2.39109", \
-          "0.706445, 0.715913, 0.725046, 0.744649, 0.76292, 0.800743, 0.834821, 0.902898, 0.962946, 1.08245, 1.1888, 1.62533, 2.60352" \
+          "0.0895414, 0.0934491, 0.0973127, 0.10594, 0.114445, 0.133404, 0.152128, 0.194127, 0.235859, 0.330075, 0.424099, 0.849328, 1.8117", \
+          "0.0909672, 0.0949434, 0.0988816, 0.107681, 0.116346, 0.135632, 0.154604, 0.196977, 0.23894, 0.333462, 0.427651, 0.853151, 1.81566", \
+          "0.096481, 0.100418, 0.104332, 0.113115, 0.121815, 0.141263, 0.16043, 0.203227, 0.245519, 0.34052, 0.434986, 0.861002, 1.82379", \
+          "0.112884, 0.116706, 0.120514, 0.129097, 0.137639, 0.156853, 0.175923, 0.218771, 0.261264, 0.356753, 0.451602, 0.878482, 1.8418", \
+          "0.152828, 0.156567, 0.160295, 0.168706, 0.177082, 0.195967, 0.214772, 0.257199, 0.299462, 0.394843, 0.489855, 0.91765, 1.88191", \
+          "0.238319, 0.242467, 0.246507, 0.255231, 0.263678, 0.282457, 0.301088, 0.343133, 0.385077, 0.479949, 0.574663, 1.00244, 1.96764", \
+          "0.401592, 0.407363, 0.412963, 0.425134, 0.436695, 0.461198, 0.483989, 0.531485, 0.575021, 0.669818, 0.764343, 1.19148, 2.15686", \
+          "0.562476, 0.570129, 0.577509, 0.593421, 0.608374, 0.639511, 0.667866, 0.725403, 0.777092, 0.882078, 0.977812, 1.40519, 2.3705", \
+          "0.70928, 0.718706, 0.727825, 0.747344, 0.765587, 0.803289, 0.837219, 0.904905, 0.964461, 1.0828, 1.18804, 1.61889, 2.58429" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.054854, 0.0596822, 0.0645215, 0.0754648, 0.0863963, 0.111123, 0.13584, 0.191713, 0.247553, 0.373903, 0.50006, 1.07144, 2.36478", \
-          "0.0548902, 0.0597163, 0.0645447, 0.0754838, 0.0864007, 0.111133, 0.135841, 0.191711, 0.247547, 0.373904, 0.500067, 1.07147, 2.3648", \
-          "0.0549456, 0.0597657, 0.0645781, 0.0755094, 0.0864213, 0.111139, 0.135842, 0.191717, 0.247555, 0.373918, 0.500068, 1.07146, 2.36479", \
-          "0.0550036, 0.059819, 0.064625, 0.0755482, 0.0864493, 0.111144, 0.135851, 0.19172, 0.247556, 0.373917, 0.500071, 1.07146, 2.36481", \
-          "0.0551493, 0.0599413, 0.064729, 0.0756243, 0.0865063, 0.111184, 0.135868, 0.191724, 0.247563, 0.373927, 0.500065, 1.07147, 2.36481", \
-          "0.0618029, 0.0661485, 0.0704773, 0.0804148, 0.0905064, 0.113685, 0.137234, 0.191938, 0.247606, 0.37393, 0.500075, 1.07149, 2.36481", \
-          "0.0876217, 0.0926527, 0.0975409, 0.108416, 0.118901, 0.141677, 0.163195, 0.211097, 0.261128, 0.379217, 0.50133, 1.07151, 2.36483", \
-          "0.116428, 0.122306, 0.127947, 0.140307, 0.152053, 0.177098, 0.200547, 0.250371, 0.297328, 0.404992, 0.518902, 1.0716, 2.36487", \
-          "0.1448, 0.151465, 0.157854, 0.171718, 0.184754, 0.21217, 0.23745, 0.290154, 0.339208, 0.443791, 0.549952, 1.0792, 2.36489" \
+          "0.0543955, 0.0591685, 0.0639338, 0.0747354, 0.0855272, 0.109942, 0.134311, 0.189421, 0.24446, 0.369073, 0.493626, 1.05743, 2.33387", \
+          "0.0544362, 0.0591976, 0.0639572, 0.0747492, 0.0855339, 0.109939, 0.134314, 0.189424, 0.244461, 0.369079, 0.493634, 1.05741, 2.33387", \
+          "0.0544966, 0.0592472, 0.0639987, 0.0747785, 0.0855569, 0.109952, 0.134319, 0.189418, 0.244463, 0.369065, 0.493622, 1.0574, 2.33387", \
+          "0.0545608, 0.0593055, 0.0640514, 0.074816, 0.0855841, 0.109967, 0.13432, 0.189427, 0.244466, 0.369084, 0.493636, 1.05743, 2.33381", \
+          "0.0547022, 0.0594279, 0.0641588, 0.0748882, 0.0856411, 0.10999, 0.134327, 0.189438, 0.244467, 0.369085, 0.493641, 1.05743, 2.33388", \
+          "0.0613487, 0.065597, 0.069849, 0.079674, 0.0896085, 0.112482, 0.135713, 0.189666, 0.244517, 0.369098, 0.493629, 1.05745, 2.33385", \
+          "0.0874648, 0.0924478, 0.097282, 0.107958, 0.118313, 0.140644, 0.161772, 0.208942, 0.258088, 0.374379, 0.494911, 1.05747, 2.33391", \
+          "0.116707, 0.122454, 0.128031, 0.140241, 0.151799, 0.176401, 0.199591, 0.248567, 0.294634, 0.400359, 0.512617, 1.0575, 2.33395", \
+          "0.145338, 0.151964, 0.158276, 0.171982, 0.184827, 0.211892, 0.236807, 0.288738, 0.336939, 0.439592, 0.543943, 1.06526, 2.33394" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0225216, 0.0236515, 0.0247619, 0.0272154, 0.0295954, 0.0348127, 0.0398614, 0.050928, 0.0617109, 0.0856329, 0.109198, 0.214817, 0.452494", \
-          "0.0249387, 0.0260653, 0.0271705, 0.0296153, 0.0319914, 0.0372003, 0.0422445, 0.0533025, 0.0640836, 0.0880046, 0.111572, 0.217194, 0.454877", \
-          "0.0307348, 0.0318339, 0.0329175, 0.0353294, 0.0376777, 0.0428567, 0.0478783, 0.0589268, 0.0696998, 0.0936223, 0.117194, 0.222824, 0.460501", \
-          "0.0445103, 0.04562, 0.0467024, 0.048986, 0.0511867, 0.0561502, 0.0610563, 0.0719882, 0.0827308, 0.106641, 0.130217, 0.235849, 0.473536", \
-          "0.0675359, 0.0691746, 0.0707563, 0.0741583, 0.0773573, 0.0840213, 0.0900832, 0.102218, 0.112965, 0.136573, 0.16008, 0.265675, 0.503347", \
-          "0.101179, 0.10367, 0.106084, 0.111296, 0.116188, 0.126363, 0.135581, 0.154021, 0.170147, 0.201399, 0.228028, 0.333564, 0.571028", \
-          "0.146944, 0.150878, 0.154693, 0.162887, 0.170593, 0.186627, 0.201101, 0.229982, 0.255066, 0.303322, 0.344046, 0.48465, 0.724876", \
-          "0.178019, 0.183307, 0.188383, 0.199407, 0.209712, 0.231098, 0.250437, 0.28878, 0.321991, 0.385476, 0.438722, 0.620692, 0.900289", \
-          "0.197609, 0.204073, 0.210354, 0.22389, 0.236525, 0.262735, 0.286378, 0.333133, 0.373438, 0.450237, 0.514361, 0.731908, 1.06228" \
+          "0.0229453, 0.0240877, 0.0252092, 0.0276852, 0.0300949, 0.0353678, 0.0404701, 0.051654, 0.0625478, 0.0867353, 0.110595, 0.217458, 0.458013", \
+          "0.0253627, 0.0264999, 0.0276185, 0.0300897, 0.0324931, 0.0377582, 0.0428525, 0.0540343, 0.0649243, 0.0891127, 0.112975, 0.219844, 0.460393", \
+          "0.0311568, 0.0322705, 0.0333662, 0.0358043, 0.0381874, 0.0434251, 0.0485034, 0.0596745, 0.07056, 0.0947489, 0.118614, 0.225488, 0.466051", \
+          "0.0449958, 0.0461065, 0.0471768, 0.049465, 0.0517014, 0.0567348, 0.0617024, 0.0727609, 0.0836256, 0.107804, 0.131671, 0.238552, 0.479122", \
+          "0.0684005, 0.0700374, 0.0716093, 0.0750201, 0.0782225, 0.0849044, 0.090949, 0.103124, 0.113926, 0.137815, 0.161619, 0.268492, 0.509023", \
+          "0.102824, 0.105316, 0.107729, 0.112942, 0.117818, 0.127997, 0.137221, 0.155677, 0.171832, 0.203136, 0.229892, 0.336549, 0.576915", \
+          "0.150272, 0.154192, 0.157986, 0.166173, 0.173874, 0.189888, 0.204363, 0.233233, 0.258348, 0.306673, 0.347505, 0.48854, 0.731205", \
+          "0.183135, 0.188426, 0.193486, 0.204463, 0.214761, 0.236152, 0.255446, 0.293812, 0.326995, 0.390543, 0.443967, 0.626364, 0.907107", \
+          "0.2045, 0.21098, 0.217244, 0.230689, 0.243355, 0.269516, 0.293101, 0.339827, 0.380159, 0.457012, 0.521283, 0.73933, 1.07094" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0201346, 0.0213197, 0.022512, 0.0251772, 0.027819, 0.0337484, 0.0396403, 0.0528936, 0.0661894, 0.0962537, 0.12637, 0.263496, 0.574042", \
-          "0.0199199, 0.0211431, 0.0223227, 0.0250052, 0.0276765, 0.0336283, 0.0395346, 0.0528508, 0.0661306, 0.0962318, 0.126398, 0.263391, 0.574289", \
-          "0.0192578, 0.0205342, 0.0217801, 0.024565, 0.0272787, 0.0333584, 0.0393316, 0.0527297, 0.0660579, 0.0961763, 0.126392, 0.263378, 0.574378", \
-          "0.0213872, 0.0223743, 0.0234028, 0.025734, 0.0281041, 0.0336207, 0.0392579, 0.0523808, 0.065775, 0.0961466, 0.126365, 0.2635, 0.574135", \
-          "0.0310098, 0.0322936, 0.0335373, 0.0362345, 0.0387407, 0.0440248, 0.048785, 0.0592891, 0.0705446, 0.0978726, 0.126689, 0.263407, 0.574159", \
-          "0.0488844, 0.0508038, 0.0526096, 0.0564824, 0.0601038, 0.0675398, 0.0742611, 0.0876376, 0.0994736, 0.122868, 0.145866, 0.266653, 0.574264", \
-          "0.0820058, 0.0849686, 0.0878211, 0.0938419, 0.0993685, 0.110677, 0.120646, 0.140233, 0.157055, 0.189354, 0.216998, 0.319905, 0.585606", \
-          "0.114636, 0.11863, 0.122419, 0.13043, 0.137734, 0.152524, 0.165509, 0.190625, 0.211991, 0.252443, 0.286437, 0.406541, 0.638456", \
-          "0.145078, 0.149951, 0.154551, 0.164286, 0.173222, 0.191007, 0.206591, 0.236522, 0.261715, 0.309059, 0.348536, 0.48595, 0.715787" \
+          "0.0204413, 0.0216517, 0.0228482, 0.0255266, 0.0282114, 0.0342191, 0.0401513, 0.0535643, 0.0669642, 0.0974083, 0.127874, 0.266433, 0.580721", \
+          "0.0202472, 0.0214572, 0.0226745, 0.0253831, 0.0280783, 0.0341008, 0.0400712, 0.0534951, 0.0669176, 0.0974105, 0.127935, 0.266494, 0.580957", \
+          "0.0196094, 0.020884, 0.0221398, 0.0249465, 0.0277037, 0.0338339, 0.0398755, 0.0534148, 0.066883, 0.0973381, 0.12787, 0.26646, 0.580725", \
+          "0.0215558, 0.0225933, 0.0235998, 0.0259914, 0.0284319, 0.0340292, 0.0397548, 0.0530479, 0.0666246, 0.0972889, 0.127836, 0.266576, 0.580758", \
+          "0.0311933, 0.0324808, 0.0337445, 0.0364323, 0.0389793, 0.0443034, 0.0490632, 0.0597482, 0.0711522, 0.0988881, 0.12814, 0.266475, 0.580856", \
+          "0.0491841, 0.0510758, 0.0528972, 0.0567932, 0.0604147, 0.0678704, 0.0745524, 0.0880325, 0.0998756, 0.123404, 0.146781, 0.269524, 0.580912", \
+          "0.0824611, 0.085417, 0.0882625, 0.0943152, 0.0998667, 0.111145, 0.121158, 0.140748, 0.157557, 0.190022, 0.217767, 0.321535, 0.591654", \
+          "0.115371, 0.11929, 0.123073, 0.131067, 0.13841, 0.153203, 0.166146, 0.191299, 0.212664, 0.253202, 0.287363, 0.407993, 0.643384", \
+          "0.145927, 0.150762, 0.155375, 0.165121, 0.174026, 0.191848, 0.207392, 0.237314, 0.262503, 0.309883, 0.349523, 0.487467, 0.719514" \
           );
         }
       }
@@ -157,62 +157,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v62") {
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.11952, 0.123298, 0.127058, 0.13554, 0.143961, 0.162927, 0.18179, 0.224288, 0.266637, 0.362282, 0.45763, 0.888977, 1.86447", \
-          "0.121668, 0.125486, 0.12928, 0.137832, 0.146321, 0.1654, 0.184346, 0.226972, 0.269399, 0.365144, 0.460548, 0.891988, 1.86752", \
-          "0.127985, 0.131824, 0.135655, 0.144281, 0.15283, 0.172048, 0.19111, 0.233943, 0.27652, 0.372471, 0.467999, 0.899655, 1.87531", \
-          "0.144747, 0.148576, 0.15239, 0.160993, 0.169538, 0.188767, 0.207864, 0.250821, 0.293527, 0.389738, 0.485436, 0.917484, 1.89338", \
-          "0.18479, 0.188599, 0.192392, 0.200939, 0.209439, 0.22859, 0.24763, 0.290503, 0.333181, 0.429437, 0.525273, 0.957795, 1.93411", \
-          "0.271588, 0.275391, 0.279183, 0.287704, 0.296171, 0.315244, 0.334219, 0.376966, 0.419547, 0.515655, 0.611389, 1.04403, 2.02082", \
-          "0.44671, 0.451617, 0.456437, 0.4671, 0.477415, 0.499768, 0.521047, 0.566304, 0.609064, 0.705235, 0.800983, 1.23355, 2.21065", \
-          "0.620868, 0.627058, 0.633108, 0.646374, 0.659118, 0.686404, 0.712012, 0.765615, 0.815033, 0.917401, 1.01355, 1.44656, 2.42401", \
-          "0.780648, 0.788087, 0.795386, 0.811256, 0.826438, 0.858699, 0.888654, 0.950458, 1.00657, 1.12089, 1.22431, 1.65925, 2.63697" \
+          "0.116135, 0.119801, 0.123455, 0.131688, 0.139875, 0.1583, 0.176616, 0.217871, 0.258955, 0.351802, 0.444468, 0.863402, 1.81107", \
+          "0.118321, 0.122028, 0.125714, 0.134015, 0.142262, 0.160796, 0.179188, 0.220567, 0.261726, 0.354667, 0.447387, 0.866403, 1.81411", \
+          "0.12465, 0.128383, 0.132095, 0.140469, 0.148783, 0.167447, 0.185954, 0.227526, 0.26883, 0.361966, 0.454799, 0.874026, 1.82184", \
+          "0.141327, 0.145048, 0.148751, 0.157106, 0.165414, 0.184097, 0.202634, 0.244332, 0.28576, 0.37914, 0.472148, 0.89174, 1.8398", \
+          "0.180957, 0.184653, 0.188337, 0.196643, 0.204905, 0.223509, 0.241995, 0.283619, 0.325026, 0.418455, 0.511601, 0.931647, 1.8801", \
+          "0.266508, 0.270202, 0.273892, 0.282179, 0.290416, 0.308941, 0.327369, 0.368865, 0.410181, 0.503482, 0.596523, 1.0167, 1.96561", \
+          "0.437123, 0.441984, 0.446775, 0.457309, 0.467538, 0.489627, 0.510636, 0.55531, 0.597056, 0.690439, 0.783512, 1.20365, 2.15295", \
+          "0.605918, 0.612079, 0.618105, 0.631328, 0.643991, 0.67112, 0.696526, 0.749582, 0.798358, 0.899342, 0.993121, 1.41378, 2.36337", \
+          "0.760101, 0.767553, 0.774795, 0.790676, 0.805847, 0.838034, 0.867838, 0.929239, 0.984816, 1.09783, 1.19994, 1.62353, 2.5735" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0739803, 0.0788984, 0.0838059, 0.0949099, 0.105962, 0.130911, 0.155791, 0.211962, 0.268009, 0.394707, 0.521093, 1.09311, 2.38702", \
-          "0.0739796, 0.0789066, 0.0838105, 0.0949138, 0.105958, 0.130912, 0.155799, 0.211964, 0.268011, 0.394714, 0.521088, 1.09311, 2.38701", \
-          "0.0739946, 0.0789108, 0.0838241, 0.0949178, 0.105969, 0.130923, 0.155801, 0.211956, 0.268004, 0.39471, 0.521095, 1.0931, 2.38696", \
-          "0.0740132, 0.0789251, 0.0838341, 0.0949215, 0.105965, 0.130918, 0.155805, 0.211969, 0.268015, 0.394713, 0.521086, 1.09311, 2.38698", \
-          "0.074044, 0.0789592, 0.0838523, 0.0949454, 0.105988, 0.130925, 0.1558, 0.211974, 0.268021, 0.394704, 0.521105, 1.09311, 2.38703", \
-          "0.0767938, 0.0814428, 0.0861154, 0.0967062, 0.10731, 0.131485, 0.156065, 0.212021, 0.268025, 0.394727, 0.521112, 1.09313, 2.387", \
-          "0.101092, 0.105976, 0.110794, 0.121417, 0.131706, 0.15404, 0.175735, 0.225958, 0.277602, 0.397978, 0.521504, 1.09317, 2.38707", \
-          "0.129688, 0.135215, 0.140564, 0.152426, 0.163762, 0.188375, 0.211669, 0.261637, 0.309061, 0.420219, 0.536254, 1.0932, 2.38702", \
-          "0.158172, 0.164316, 0.170324, 0.183332, 0.195817, 0.222404, 0.247406, 0.300132, 0.349558, 0.455533, 0.564524, 1.09919, 2.38712" \
+          "0.0719454, 0.0767327, 0.0815039, 0.0922943, 0.103052, 0.127321, 0.151503, 0.206099, 0.260549, 0.383695, 0.506697, 1.06298, 2.32172", \
+          "0.0719601, 0.0767412, 0.0815055, 0.0922912, 0.103054, 0.127321, 0.151509, 0.206091, 0.260546, 0.383701, 0.5067, 1.06297, 2.32173", \
+          "0.0719629, 0.0767452, 0.0815123, 0.0922959, 0.103058, 0.127321, 0.151509, 0.206102, 0.260551, 0.383693, 0.506703, 1.063, 2.32173", \
+          "0.0719813, 0.0767576, 0.0815287, 0.092314, 0.103064, 0.127331, 0.151508, 0.206106, 0.260553, 0.383709, 0.506703, 1.06299, 2.32167", \
+          "0.07202, 0.0767949, 0.0815567, 0.092335, 0.103074, 0.127341, 0.151517, 0.206102, 0.260557, 0.383713, 0.506689, 1.06299, 2.32173", \
+          "0.0753741, 0.0798739, 0.0843782, 0.0945914, 0.104859, 0.128244, 0.1519, 0.206188, 0.260568, 0.383731, 0.506714, 1.06302, 2.32173", \
+          "0.100435, 0.105261, 0.109958, 0.120373, 0.130495, 0.152475, 0.173469, 0.221906, 0.271664, 0.387973, 0.507615, 1.06306, 2.32178", \
+          "0.129632, 0.13506, 0.140354, 0.151926, 0.163166, 0.18735, 0.210242, 0.259128, 0.305307, 0.412331, 0.524365, 1.06311, 2.32174", \
+          "0.158637, 0.164663, 0.170566, 0.183469, 0.195748, 0.222006, 0.246557, 0.298248, 0.346631, 0.449855, 0.55477, 1.0712, 2.3218" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.027045, 0.0281713, 0.0292777, 0.0317222, 0.0340979, 0.0393048, 0.0443457, 0.0554053, 0.0661842, 0.0901023, 0.113669, 0.219285, 0.456963", \
-          "0.0297655, 0.0308903, 0.0319949, 0.0344381, 0.0368112, 0.042016, 0.047054, 0.0581083, 0.0688844, 0.0927979, 0.116367, 0.221987, 0.459665", \
-          "0.0355884, 0.0367065, 0.0378047, 0.0402376, 0.0426032, 0.0477954, 0.0528299, 0.0638788, 0.0746523, 0.0985706, 0.122138, 0.227756, 0.465445", \
-          "0.0481405, 0.0492566, 0.0503349, 0.0527075, 0.055023, 0.0601504, 0.0651541, 0.0761845, 0.0869618, 0.11089, 0.134468, 0.240106, 0.477796", \
-          "0.0713979, 0.0728098, 0.0741844, 0.077148, 0.0799723, 0.0859763, 0.091594, 0.103405, 0.114398, 0.138431, 0.162106, 0.267903, 0.505667", \
-          "0.109414, 0.111493, 0.113507, 0.117849, 0.121941, 0.130519, 0.138369, 0.154237, 0.168419, 0.197028, 0.222903, 0.330163, 0.568403", \
-          "0.166442, 0.169715, 0.172915, 0.179764, 0.186236, 0.199755, 0.212021, 0.236633, 0.258166, 0.299864, 0.335473, 0.465111, 0.708869", \
-          "0.210343, 0.214778, 0.21904, 0.228318, 0.237076, 0.255263, 0.271786, 0.304684, 0.333319, 0.388305, 0.434589, 0.595299, 0.865071", \
-          "0.24253, 0.248005, 0.253317, 0.264808, 0.275592, 0.298053, 0.318388, 0.358852, 0.393846, 0.460743, 0.516656, 0.70747, 1.0104" \
+          "0.0275971, 0.0287345, 0.0298525, 0.032322, 0.0347243, 0.03999, 0.0450845, 0.0562609, 0.0671514, 0.0913345, 0.115195, 0.222061, 0.462613", \
+          "0.030333, 0.0314687, 0.0325849, 0.0350557, 0.0374572, 0.0427152, 0.0478092, 0.0589815, 0.0698711, 0.0940533, 0.117916, 0.22478, 0.465345", \
+          "0.0362273, 0.0373558, 0.0384674, 0.0409283, 0.043322, 0.0485746, 0.0536642, 0.0648326, 0.0757216, 0.0999052, 0.123768, 0.230638, 0.471192", \
+          "0.0489931, 0.050101, 0.0511855, 0.0535798, 0.0559263, 0.061117, 0.0661806, 0.0773362, 0.0882303, 0.112433, 0.136303, 0.243187, 0.483758", \
+          "0.0729421, 0.0743527, 0.0757318, 0.0787049, 0.0815406, 0.0875736, 0.0932119, 0.105085, 0.116132, 0.140434, 0.16442, 0.27145, 0.512088", \
+          "0.112559, 0.114644, 0.116645, 0.120998, 0.125107, 0.133686, 0.141546, 0.157462, 0.171676, 0.200394, 0.226432, 0.334813, 0.575901", \
+          "0.173184, 0.176439, 0.179633, 0.186477, 0.192949, 0.206496, 0.218752, 0.243398, 0.264923, 0.306699, 0.342462, 0.472679, 0.718805", \
+          "0.221025, 0.225476, 0.229759, 0.238998, 0.247733, 0.26597, 0.282444, 0.315379, 0.344052, 0.399068, 0.445499, 0.60672, 0.877995", \
+          "0.257205, 0.262659, 0.267979, 0.279434, 0.290214, 0.312705, 0.333003, 0.373454, 0.408476, 0.475392, 0.531529, 0.722786, 1.02717" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0199827, 0.0211742, 0.0223805, 0.0250475, 0.0277084, 0.0336587, 0.0395699, 0.052877, 0.0661575, 0.0962316, 0.12637, 0.263399, 0.574032", \
-          "0.0198956, 0.0210998, 0.0223014, 0.0249869, 0.0276304, 0.0335984, 0.0395119, 0.0528128, 0.0661214, 0.0962419, 0.126364, 0.263504, 0.574056", \
-          "0.0196918, 0.0209119, 0.0221114, 0.024823, 0.0275002, 0.0334919, 0.0394236, 0.0527669, 0.0660591, 0.0962183, 0.126402, 0.26345, 0.574273", \
-          "0.0204571, 0.0215739, 0.0226931, 0.0252273, 0.0277538, 0.0335549, 0.0393524, 0.0525952, 0.0659655, 0.0961754, 0.126346, 0.263355, 0.574115", \
-          "0.0267071, 0.0278331, 0.0289423, 0.0313969, 0.0338086, 0.0391575, 0.0442989, 0.056178, 0.0684913, 0.0971884, 0.126671, 0.26339, 0.574069", \
-          "0.0409763, 0.0424047, 0.0437914, 0.0468171, 0.0497342, 0.0559881, 0.0618606, 0.0742532, 0.0860969, 0.111751, 0.137678, 0.265676, 0.574164", \
-          "0.0685614, 0.0706913, 0.0727433, 0.0771873, 0.0814354, 0.0902071, 0.098186, 0.114383, 0.128791, 0.158031, 0.184695, 0.297833, 0.581539", \
-          "0.096006, 0.09879, 0.101532, 0.107321, 0.112802, 0.124075, 0.134305, 0.15454, 0.172227, 0.206735, 0.236885, 0.355164, 0.613795", \
-          "0.12179, 0.125125, 0.128445, 0.135492, 0.141935, 0.155513, 0.167636, 0.191436, 0.212022, 0.251533, 0.285353, 0.411742, 0.663637" \
+          "0.0203095, 0.0215055, 0.022728, 0.0254342, 0.0281075, 0.0341341, 0.0400994, 0.0535448, 0.0669338, 0.0974151, 0.127936, 0.266503, 0.580763", \
+          "0.0202268, 0.0214405, 0.0226429, 0.0253516, 0.0280369, 0.0340668, 0.0400398, 0.0534797, 0.0668964, 0.0973816, 0.127918, 0.266475, 0.580998", \
+          "0.0200298, 0.0212522, 0.0224629, 0.0252099, 0.0279042, 0.0339605, 0.0399663, 0.0534483, 0.0668772, 0.0973864, 0.127923, 0.266482, 0.580803", \
+          "0.0206679, 0.021829, 0.0229484, 0.0255217, 0.0281096, 0.0339701, 0.0398386, 0.0532895, 0.0667858, 0.0973356, 0.127915, 0.266481, 0.580749", \
+          "0.0268711, 0.0279909, 0.0291251, 0.0316071, 0.0340366, 0.0394201, 0.0446136, 0.0566554, 0.0691353, 0.0982278, 0.128142, 0.266516, 0.580813", \
+          "0.0411674, 0.0425943, 0.044001, 0.0470385, 0.049989, 0.0562341, 0.0621538, 0.0746315, 0.0865542, 0.112382, 0.138691, 0.268507, 0.580961", \
+          "0.0688659, 0.0710229, 0.0730886, 0.077569, 0.0817893, 0.0906163, 0.0986291, 0.114869, 0.129297, 0.15867, 0.18545, 0.299756, 0.587723", \
+          "0.09652, 0.0993, 0.102015, 0.10782, 0.113323, 0.124656, 0.134859, 0.155103, 0.172807, 0.207404, 0.237608, 0.356707, 0.61891", \
+          "0.122467, 0.125766, 0.129019, 0.136032, 0.142634, 0.156079, 0.168245, 0.192142, 0.212713, 0.252353, 0.286269, 0.41348, 0.666884" \
           );
         }
       }
@@ -224,62 +224,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v62") {
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0895026, 0.0934091, 0.0972877, 0.10601, 0.114635, 0.133964, 0.15309, 0.195977, 0.238561, 0.334501, 0.430004, 0.861606, 1.83722", \
-          "0.0904505, 0.0943748, 0.0982774, 0.107056, 0.115744, 0.135222, 0.154488, 0.197634, 0.24041, 0.33663, 0.432302, 0.864211, 1.84", \
-          "0.0949777, 0.0988905, 0.102796, 0.111577, 0.120274, 0.139805, 0.159156, 0.202526, 0.245519, 0.34212, 0.438053, 0.870508, 1.84663", \
-          "0.109301, 0.113169, 0.117024, 0.125713, 0.134338, 0.15374, 0.17301, 0.216339, 0.259384, 0.356228, 0.452417, 0.885641, 1.86238", \
-          "0.145732, 0.149554, 0.153362, 0.16196, 0.170498, 0.189734, 0.208859, 0.251903, 0.29475, 0.391404, 0.487588, 0.921304, 1.89885", \
-          "0.231165, 0.235193, 0.239096, 0.247505, 0.255653, 0.274551, 0.293494, 0.336232, 0.378839, 0.475053, 0.570938, 1.00428, 1.98229", \
-          "0.393817, 0.400097, 0.406221, 0.419422, 0.431912, 0.458101, 0.481973, 0.530057, 0.572651, 0.668124, 0.763543, 1.19572, 2.17309", \
-          "0.548531, 0.556862, 0.564983, 0.582541, 0.599044, 0.633538, 0.664851, 0.727523, 0.782282, 0.888218, 0.983027, 1.41394, 2.39033", \
-          "0.687702, 0.697896, 0.707776, 0.729071, 0.749109, 0.790904, 0.828752, 0.90418, 0.969725, 1.09584, 1.20254, 1.63313, 2.60849" \
+          "0.0868352, 0.0906277, 0.0943966, 0.102861, 0.111243, 0.130017, 0.148581, 0.190208, 0.231521, 0.324644, 0.417458, 0.83663, 1.78442", \
+          "0.0878581, 0.0916691, 0.0954562, 0.103977, 0.112426, 0.13134, 0.150037, 0.191913, 0.23341, 0.326803, 0.419777, 0.839242, 1.78718", \
+          "0.092445, 0.0962472, 0.100035, 0.108559, 0.117017, 0.135991, 0.154773, 0.196867, 0.238571, 0.332329, 0.425553, 0.845543, 1.79381", \
+          "0.106737, 0.110498, 0.114242, 0.122675, 0.131062, 0.149913, 0.168622, 0.210684, 0.252442, 0.34644, 0.439915, 0.860635, 1.80949", \
+          "0.142965, 0.146671, 0.15037, 0.15872, 0.167024, 0.185709, 0.204272, 0.246061, 0.287632, 0.381454, 0.474929, 0.896131, 1.84576", \
+          "0.227499, 0.231498, 0.235376, 0.243841, 0.251722, 0.269984, 0.288364, 0.329848, 0.371184, 0.464572, 0.55776, 0.97861, 1.92869", \
+          "0.386289, 0.392555, 0.398626, 0.411805, 0.424244, 0.450317, 0.474033, 0.521778, 0.563774, 0.656362, 0.749078, 1.16879, 2.11825", \
+          "0.536642, 0.545005, 0.553063, 0.570547, 0.58704, 0.621448, 0.652634, 0.714974, 0.769354, 0.874576, 0.967105, 1.38551, 2.33401", \
+          "0.671568, 0.681692, 0.691517, 0.712818, 0.732836, 0.774522, 0.812244, 0.887346, 0.95252, 1.07791, 1.18394, 1.60323, 2.55068" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.073919, 0.07885, 0.0837698, 0.0948802, 0.10594, 0.130905, 0.15579, 0.211962, 0.268007, 0.394713, 0.521098, 1.09309, 2.38698", \
-          "0.0739052, 0.0788304, 0.0837555, 0.0948736, 0.105936, 0.130908, 0.155795, 0.211964, 0.268011, 0.394705, 0.521099, 1.09311, 2.38697", \
-          "0.0738647, 0.0788038, 0.0837283, 0.0948569, 0.105922, 0.130905, 0.155789, 0.211956, 0.268003, 0.3947, 0.521093, 1.09311, 2.38702", \
-          "0.07375, 0.0787047, 0.0836484, 0.0947967, 0.105888, 0.130886, 0.155783, 0.211966, 0.268014, 0.394718, 0.521092, 1.0931, 2.38701", \
-          "0.0728052, 0.0777662, 0.0828664, 0.0942523, 0.105494, 0.130714, 0.15571, 0.211957, 0.26802, 0.394717, 0.521104, 1.09312, 2.38698", \
-          "0.0862784, 0.0902218, 0.0942769, 0.103578, 0.113095, 0.135266, 0.158146, 0.211895, 0.267713, 0.394738, 0.521119, 1.09313, 2.38704", \
-          "0.134939, 0.139904, 0.144785, 0.155145, 0.164967, 0.185445, 0.203684, 0.245522, 0.291135, 0.403212, 0.522789, 1.09316, 2.38704", \
-          "0.1835, 0.189731, 0.19569, 0.208558, 0.220449, 0.245098, 0.267342, 0.312113, 0.351605, 0.446185, 0.551702, 1.09305, 2.38712", \
-          "0.228088, 0.235411, 0.242543, 0.257568, 0.271483, 0.299974, 0.325516, 0.376199, 0.420661, 0.509419, 0.602438, 1.10412, 2.38713" \
+          "0.0718903, 0.0766806, 0.0814614, 0.0922637, 0.10303, 0.127315, 0.1515, 0.206098, 0.260549, 0.383705, 0.506687, 1.063, 2.33385", \
+          "0.0718687, 0.0766683, 0.0814528, 0.0922549, 0.103024, 0.127305, 0.151504, 0.2061, 0.260547, 0.383702, 0.506687, 1.063, 2.33386", \
+          "0.0718355, 0.076637, 0.0814255, 0.0922392, 0.103013, 0.12731, 0.151501, 0.2061, 0.26055, 0.383702, 0.506685, 1.06297, 2.33383", \
+          "0.0717121, 0.0765223, 0.0813357, 0.0921779, 0.102971, 0.127293, 0.151493, 0.206099, 0.260553, 0.383704, 0.506701, 1.063, 2.33387", \
+          "0.0708612, 0.0756293, 0.0804025, 0.0915425, 0.102522, 0.12709, 0.151396, 0.206098, 0.260558, 0.383699, 0.506699, 1.063, 2.33385", \
+          "0.0854792, 0.0892758, 0.0931354, 0.10206, 0.111181, 0.132513, 0.154518, 0.206322, 0.260119, 0.383727, 0.506715, 1.063, 2.33389", \
+          "0.134263, 0.139159, 0.143962, 0.154331, 0.164014, 0.184257, 0.202573, 0.242512, 0.286179, 0.393905, 0.509261, 1.06304, 2.33392", \
+          "0.182748, 0.189022, 0.194994, 0.207693, 0.219579, 0.243973, 0.266003, 0.310335, 0.349362, 0.439672, 0.540998, 1.06315, 2.33385", \
+          "0.227346, 0.234714, 0.241746, 0.256697, 0.27057, 0.298936, 0.324241, 0.374509, 0.418492, 0.505549, 0.59451, 1.07702, 2.33395" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0116412, 0.0122036, 0.0127621, 0.0140087, 0.0152389, 0.0179954, 0.0207286, 0.0268861, 0.0330282, 0.0469059, 0.0607518, 0.123445, 0.265338", \
-          "0.0142529, 0.0148339, 0.0154056, 0.0166787, 0.0179291, 0.0207162, 0.0234732, 0.0296545, 0.0358074, 0.0497042, 0.063558, 0.126264, 0.26816", \
-          "0.0202296, 0.0208965, 0.0215098, 0.0228045, 0.0240725, 0.0268936, 0.0296677, 0.0358887, 0.0420642, 0.055977, 0.0698469, 0.13258, 0.274483", \
-          "0.0298497, 0.030917, 0.0319298, 0.0340601, 0.0360032, 0.0399139, 0.0433485, 0.0499981, 0.0561811, 0.070106, 0.0839829, 0.146717, 0.288631", \
-          "0.0439149, 0.0456342, 0.0472683, 0.0507033, 0.0538357, 0.0601258, 0.065615, 0.0761711, 0.0850852, 0.101861, 0.11602, 0.178646, 0.32048", \
-          "0.0632534, 0.0660807, 0.0687566, 0.0743718, 0.0794776, 0.0896984, 0.0985845, 0.115581, 0.129822, 0.156303, 0.178065, 0.251156, 0.392556", \
-          "0.0853666, 0.0902314, 0.0948133, 0.104373, 0.112997, 0.130101, 0.144833, 0.172732, 0.1959, 0.23854, 0.273211, 0.387571, 0.556686", \
-          "0.0945635, 0.101478, 0.107971, 0.12146, 0.133567, 0.157404, 0.177768, 0.21598, 0.247416, 0.304804, 0.351121, 0.502265, 0.722677", \
-          "0.09455, 0.103368, 0.111673, 0.128825, 0.144174, 0.174258, 0.199808, 0.247431, 0.286336, 0.356852, 0.413389, 0.596443, 0.860786" \
+          "0.0118, 0.0123721, 0.0129382, 0.0142023, 0.0154544, 0.0182522, 0.0210286, 0.027276, 0.0335009, 0.0475782, 0.0616388, 0.125263, 0.269299", \
+          "0.0144261, 0.0150142, 0.0155968, 0.0168909, 0.0181609, 0.0209924, 0.0237913, 0.0300605, 0.0363022, 0.0503975, 0.064461, 0.12811, 0.272145", \
+          "0.0204635, 0.0211335, 0.0217348, 0.0230539, 0.0243405, 0.0272069, 0.0300254, 0.0363406, 0.0425919, 0.056718, 0.0708012, 0.134468, 0.278518", \
+          "0.0303227, 0.0313926, 0.032409, 0.0345463, 0.0364983, 0.0404228, 0.043865, 0.0505446, 0.0568136, 0.0709451, 0.0850297, 0.148708, 0.292771", \
+          "0.0449198, 0.046643, 0.048281, 0.0517251, 0.0548696, 0.0611789, 0.0666807, 0.0772641, 0.0861958, 0.103008, 0.117304, 0.180876, 0.32486", \
+          "0.0654714, 0.0682997, 0.0709803, 0.076603, 0.0817244, 0.0919701, 0.100872, 0.117901, 0.132166, 0.158704, 0.180546, 0.253905, 0.397493", \
+          "0.0903159, 0.0951887, 0.0997767, 0.10935, 0.117995, 0.13513, 0.149881, 0.177822, 0.201004, 0.243726, 0.278503, 0.393126, 0.562764", \
+          "0.102599, 0.109515, 0.116023, 0.129527, 0.141664, 0.165537, 0.185924, 0.224181, 0.255641, 0.313124, 0.359561, 0.511043, 0.732044", \
+          "0.10569, 0.114522, 0.122819, 0.139989, 0.155366, 0.185497, 0.211069, 0.258748, 0.297679, 0.368291, 0.424977, 0.6084, 0.873386" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.00929355, 0.0100687, 0.010848, 0.0125908, 0.0143387, 0.0182435, 0.0221081, 0.0306009, 0.0388404, 0.0571349, 0.0752544, 0.157157, 0.342673", \
-          "0.00930368, 0.0100794, 0.0108495, 0.012603, 0.0143403, 0.0182483, 0.0221095, 0.0306041, 0.0388442, 0.0571365, 0.0752534, 0.157223, 0.342684", \
-          "0.0106039, 0.0112248, 0.0118445, 0.0133414, 0.0148942, 0.0184967, 0.0221823, 0.0306104, 0.0388454, 0.0571357, 0.0752543, 0.157229, 0.342669", \
-          "0.0179256, 0.0184256, 0.0189166, 0.0200428, 0.0211429, 0.0234848, 0.0262868, 0.0331583, 0.0403235, 0.0573593, 0.0752564, 0.157215, 0.342691", \
-          "0.0324486, 0.0330279, 0.0336169, 0.0349502, 0.0362969, 0.0392736, 0.0421256, 0.0480875, 0.053421, 0.0664048, 0.0810869, 0.157355, 0.342678", \
-          "0.0580401, 0.0587895, 0.0595506, 0.061284, 0.0630781, 0.0670397, 0.0708602, 0.0789853, 0.0864089, 0.101288, 0.114229, 0.173577, 0.343333", \
-          "0.107337, 0.108127, 0.109004, 0.111135, 0.113355, 0.118525, 0.123732, 0.134948, 0.145362, 0.166442, 0.184833, 0.251227, 0.383225", \
-          "0.158129, 0.158838, 0.159705, 0.161933, 0.164384, 0.170305, 0.176354, 0.189813, 0.202465, 0.228409, 0.251364, 0.33391, 0.466714", \
-          "0.206346, 0.207016, 0.207782, 0.210058, 0.212523, 0.21893, 0.225627, 0.240728, 0.255054, 0.284865, 0.311248, 0.406848, 0.560611" \
+          "0.0094054, 0.0102001, 0.0109824, 0.0127583, 0.0145214, 0.0184843, 0.0224008, 0.0310178, 0.0393705, 0.0579285, 0.0763272, 0.159489, 0.347741", \
+          "0.00941015, 0.0101968, 0.010983, 0.0127619, 0.0145244, 0.0184896, 0.0224045, 0.0310196, 0.0393727, 0.0579327, 0.0763284, 0.159487, 0.347734", \
+          "0.010626, 0.0112662, 0.0119201, 0.0134543, 0.0150135, 0.0187018, 0.0224414, 0.0310246, 0.0393746, 0.0579326, 0.0763275, 0.159494, 0.347637", \
+          "0.017887, 0.0183815, 0.0188936, 0.0200293, 0.0211369, 0.0235228, 0.0263951, 0.0333976, 0.0406949, 0.0581591, 0.0763287, 0.159464, 0.347628", \
+          "0.0324391, 0.03301, 0.0336024, 0.0349631, 0.0363037, 0.0392899, 0.0421471, 0.0481245, 0.0534896, 0.0667551, 0.0817268, 0.159512, 0.347752", \
+          "0.0580754, 0.0588233, 0.0595843, 0.0613435, 0.0631282, 0.0671082, 0.0709487, 0.0790767, 0.086504, 0.101428, 0.114384, 0.174915, 0.34843", \
+          "0.107373, 0.108156, 0.109061, 0.111195, 0.113422, 0.118627, 0.123847, 0.135095, 0.145495, 0.166628, 0.185208, 0.251689, 0.385994", \
+          "0.158113, 0.158919, 0.159767, 0.161973, 0.164471, 0.170389, 0.176509, 0.189968, 0.202691, 0.228705, 0.251715, 0.334475, 0.468209", \
+          "0.206355, 0.207039, 0.207853, 0.210078, 0.212642, 0.219058, 0.225779, 0.240911, 0.255317, 0.285172, 0.311618, 0.407472, 0.562084" \
           );
         }
       }

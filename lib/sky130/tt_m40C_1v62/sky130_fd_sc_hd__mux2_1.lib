@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00174897;
-      rise_capacitance : 0.00174904;
-      fall_capacitance : 0.0017489;
+      capacitance : 0.00174774;
+      rise_capacitance : 0.00174781;
+      fall_capacitance : 0.00174767;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00213524;
-      rise_capacitance : 0.00213546;
-      fall_capacitance : 0.00213501;
+      capacitance : 0.00213448;
+      rise_capacitance : 0.00213459;
+      fall_capacitance : 0.00213438;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00399743;
-      rise_capacitance : 0.00399988;
-      fall_capacitance : 0.00399499;
+      capacitance : 0.0039998;
+      rise_capacitance : 0.00400202;
+      fall_capacitance : 0.00399757;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,58 +90,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.112444, 0.120277, 0.135563, 0.165452, 0.225871, 0.352383, 0.62132, 1.19575", \
-          "0.115068, 0.122902, 0.138182, 0.168083, 0.22852, 0.355041, 0.623972, 1.1984", \
-          "0.121038, 0.128874, 0.144151, 0.174039, 0.234485, 0.361036, 0.629983, 1.20439", \
-          "0.134425, 0.142252, 0.157506, 0.187329, 0.24772, 0.374324, 0.643344, 1.21782", \
-          "0.164763, 0.17254, 0.187706, 0.217413, 0.277677, 0.404296, 0.673556, 1.24821", \
-          "0.225489, 0.233546, 0.249091, 0.279077, 0.33931, 0.465852, 0.735183, 1.31009", \
-          "0.321383, 0.330121, 0.346578, 0.377441, 0.438341, 0.56562, 0.834912, 1.40983", \
-          "0.462781, 0.473568, 0.492723, 0.526243, 0.58823, 0.71483, 0.984573, 1.56016" \
+          "0.108249, 0.115767, 0.130458, 0.159166, 0.217354, 0.339861, 0.602926, 1.16969", \
+          "0.110862, 0.118378, 0.133068, 0.161783, 0.219984, 0.342505, 0.60557, 1.17232", \
+          "0.116801, 0.124318, 0.139011, 0.167718, 0.225927, 0.348465, 0.611538, 1.17829", \
+          "0.130131, 0.137641, 0.152301, 0.180945, 0.239101, 0.36171, 0.624857, 1.19164", \
+          "0.160327, 0.167793, 0.182374, 0.210902, 0.268964, 0.391616, 0.654967, 1.22192", \
+          "0.220059, 0.227829, 0.242833, 0.27174, 0.329836, 0.452411, 0.715871, 1.28302", \
+          "0.31347, 0.322033, 0.338079, 0.367965, 0.426759, 0.550059, 0.81355, 1.38075", \
+          "0.448916, 0.459737, 0.478936, 0.51196, 0.572231, 0.69493, 0.958739, 1.52666" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0377712, 0.045665, 0.062334, 0.098526, 0.178316, 0.352945, 0.728304, 1.53167", \
-          "0.0377674, 0.0456383, 0.0623214, 0.0985131, 0.178327, 0.352945, 0.72831, 1.53166", \
-          "0.0377677, 0.0456604, 0.0623566, 0.0985341, 0.178333, 0.352951, 0.728301, 1.53167", \
-          "0.0377638, 0.0456679, 0.0623616, 0.0985391, 0.178346, 0.352942, 0.728311, 1.53167", \
-          "0.0378536, 0.0457626, 0.0625074, 0.0986154, 0.178376, 0.352953, 0.728313, 1.53165", \
-          "0.0400477, 0.0478278, 0.0643414, 0.0997865, 0.178795, 0.352923, 0.728315, 1.53166", \
-          "0.0459951, 0.0533703, 0.0690374, 0.103565, 0.181597, 0.354524, 0.728865, 1.53164", \
-          "0.061099, 0.067912, 0.081963, 0.11311, 0.18624, 0.356192, 0.730989, 1.53316" \
+          "0.0358715, 0.0432432, 0.0590559, 0.0934661, 0.170161, 0.339514, 0.7075, 1.50175", \
+          "0.0358362, 0.0432793, 0.0590299, 0.0934442, 0.170161, 0.339509, 0.707515, 1.50175", \
+          "0.0358666, 0.04328, 0.0590788, 0.0934777, 0.170141, 0.339512, 0.707527, 1.50178", \
+          "0.0358577, 0.0432862, 0.0590542, 0.0934936, 0.170169, 0.339505, 0.707526, 1.50177", \
+          "0.0359488, 0.0434356, 0.0592441, 0.0935984, 0.170182, 0.339494, 0.707533, 1.50179", \
+          "0.0383287, 0.0456806, 0.0612435, 0.0949623, 0.170727, 0.3395, 0.707535, 1.50177", \
+          "0.0450029, 0.0517988, 0.066444, 0.0990622, 0.173603, 0.341168, 0.708138, 1.50173", \
+          "0.061365, 0.067647, 0.080815, 0.109761, 0.178911, 0.342964, 0.7101, 1.50331" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.366774, 0.375023, 0.389469, 0.413247, 0.451109, 0.511998, 0.6153, 0.80758", \
-          "0.368677, 0.376926, 0.391389, 0.415172, 0.453047, 0.513947, 0.617254, 0.809527", \
-          "0.372896, 0.381165, 0.395605, 0.419421, 0.457298, 0.51821, 0.621517, 0.813799", \
-          "0.384598, 0.39283, 0.407283, 0.431069, 0.468983, 0.529945, 0.633276, 0.825551", \
-          "0.41695, 0.425175, 0.439595, 0.46334, 0.501174, 0.561969, 0.66537, 0.857635", \
-          "0.4982, 0.506427, 0.520842, 0.544579, 0.582394, 0.643229, 0.746401, 0.938542", \
-          "0.68879, 0.696993, 0.711394, 0.735079, 0.772873, 0.833769, 0.937137, 1.12913", \
-          "1.10483, 1.11413, 1.13028, 1.15617, 1.19629, 1.25933, 1.36391, 1.55639" \
+          "0.378877, 0.387386, 0.402411, 0.427247, 0.467083, 0.53168, 0.642884, 0.853594", \
+          "0.380758, 0.389272, 0.404309, 0.429159, 0.469017, 0.533615, 0.644831, 0.855546", \
+          "0.384947, 0.393454, 0.408501, 0.433343, 0.473227, 0.537838, 0.649047, 0.859744", \
+          "0.396638, 0.405136, 0.420165, 0.445004, 0.484896, 0.549568, 0.660798, 0.871516", \
+          "0.429115, 0.437608, 0.45261, 0.477409, 0.517217, 0.581724, 0.693026, 0.903735", \
+          "0.5109, 0.519379, 0.534391, 0.559181, 0.598973, 0.663517, 0.774572, 0.985147", \
+          "0.702777, 0.711265, 0.726229, 0.751, 0.790748, 0.855336, 0.966591, 1.17703", \
+          "1.12563, 1.13516, 1.15162, 1.17827, 1.22003, 1.28626, 1.39842, 1.6092" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0524471, 0.0567816, 0.0651918, 0.0824317, 0.115402, 0.171129, 0.272644, 0.490269", \
-          "0.052464, 0.0567758, 0.0651889, 0.0824367, 0.115391, 0.171129, 0.272652, 0.490132", \
-          "0.0524674, 0.0567661, 0.0651795, 0.0824318, 0.11538, 0.171117, 0.272684, 0.490271", \
-          "0.0524845, 0.0567876, 0.0651984, 0.0824426, 0.115408, 0.171119, 0.272711, 0.490156", \
-          "0.052498, 0.0567925, 0.0652082, 0.0824861, 0.115441, 0.171163, 0.272722, 0.490242", \
-          "0.0525607, 0.0568313, 0.0653092, 0.082531, 0.115537, 0.171202, 0.272809, 0.49028", \
-          "0.052665, 0.056952, 0.065623, 0.08291, 0.115842, 0.171434, 0.272854, 0.49035", \
-          "0.068107, 0.072525, 0.081228, 0.097561, 0.128958, 0.183014, 0.280994, 0.493958" \
+          "0.0535504, 0.0580056, 0.0670509, 0.0854146, 0.120383, 0.179526, 0.290048, 0.531915", \
+          "0.0535672, 0.058013, 0.0670589, 0.0854179, 0.120385, 0.179517, 0.29004, 0.531866", \
+          "0.0535555, 0.058022, 0.0670428, 0.0854269, 0.120363, 0.179508, 0.290031, 0.531771", \
+          "0.0535843, 0.0580357, 0.0670614, 0.0854304, 0.12038, 0.179529, 0.29007, 0.531844", \
+          "0.0535795, 0.0580556, 0.0670846, 0.0854597, 0.120418, 0.179512, 0.290058, 0.531919", \
+          "0.0536591, 0.0581118, 0.0671561, 0.0855559, 0.120486, 0.179635, 0.290163, 0.531934", \
+          "0.05373, 0.05824, 0.067369, 0.085849, 0.120805, 0.179861, 0.290289, 0.532011", \
+          "0.068096, 0.072758, 0.081672, 0.099057, 0.132653, 0.18984, 0.29674, 0.534688" \
           );
         }
       }
@@ -153,58 +153,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.115463, 0.123303, 0.138581, 0.16848, 0.228927, 0.355452, 0.624381, 1.19881", \
-          "0.118038, 0.125871, 0.141151, 0.171055, 0.231517, 0.358066, 0.626987, 1.2014", \
-          "0.123887, 0.131715, 0.147, 0.176895, 0.23736, 0.363951, 0.632891, 1.20728", \
-          "0.137077, 0.144906, 0.160171, 0.190002, 0.25041, 0.377047, 0.646081, 1.22053", \
-          "0.167181, 0.174965, 0.190145, 0.219843, 0.280125, 0.406775, 0.676048, 1.25069", \
-          "0.228037, 0.236114, 0.251708, 0.281715, 0.34197, 0.468516, 0.73787, 1.31279", \
-          "0.324107, 0.332847, 0.349304, 0.380197, 0.441238, 0.568764, 0.838052, 1.413", \
-          "0.466002, 0.476751, 0.495894, 0.529377, 0.591419, 0.718166, 0.988198, 1.56402" \
+          "0.111376, 0.118891, 0.133585, 0.162315, 0.220518, 0.343051, 0.606115, 1.17286", \
+          "0.113927, 0.121453, 0.136145, 0.164877, 0.223103, 0.345646, 0.608706, 1.17544", \
+          "0.119758, 0.127274, 0.141973, 0.170694, 0.228928, 0.351511, 0.614576, 1.1813", \
+          "0.132903, 0.140419, 0.15509, 0.183741, 0.241934, 0.364566, 0.627729, 1.19449", \
+          "0.162875, 0.170347, 0.18494, 0.213485, 0.271555, 0.394241, 0.657621, 1.22454", \
+          "0.222808, 0.230598, 0.24565, 0.274597, 0.33271, 0.4553, 0.718778, 1.28596", \
+          "0.316615, 0.325165, 0.341206, 0.371149, 0.430057, 0.553587, 0.817111, 1.38433", \
+          "0.452985, 0.463773, 0.482994, 0.515938, 0.576262, 0.699146, 0.963202, 1.53131" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0377802, 0.0456423, 0.0623325, 0.0985115, 0.178318, 0.352975, 0.728337, 1.53168", \
-          "0.0377988, 0.0456791, 0.0623437, 0.0984958, 0.178325, 0.352967, 0.728347, 1.53172", \
-          "0.0378025, 0.0456813, 0.0623598, 0.0985253, 0.17832, 0.352982, 0.728347, 1.53169", \
-          "0.0377802, 0.0456963, 0.0623733, 0.0985142, 0.17831, 0.352973, 0.728328, 1.53167", \
-          "0.0379071, 0.0457919, 0.0624768, 0.0986273, 0.178351, 0.352984, 0.72834, 1.53172", \
-          "0.0401792, 0.0479667, 0.0644446, 0.0998926, 0.178823, 0.352971, 0.728334, 1.5317", \
-          "0.0459928, 0.0533922, 0.0691231, 0.103775, 0.181956, 0.354801, 0.729012, 1.53171", \
-          "0.061076, 0.067831, 0.081879, 0.113144, 0.186328, 0.356495, 0.731534, 1.53348" \
+          "0.0359267, 0.0433446, 0.0590739, 0.0934562, 0.170141, 0.339549, 0.707537, 1.50181", \
+          "0.0359272, 0.0433446, 0.0590613, 0.0934712, 0.170162, 0.339538, 0.707561, 1.50182", \
+          "0.0359053, 0.0433346, 0.0590689, 0.0934819, 0.170156, 0.339546, 0.707554, 1.5018", \
+          "0.0359193, 0.0433566, 0.0591171, 0.0935131, 0.170172, 0.33953, 0.70755, 1.50181", \
+          "0.0360361, 0.0434405, 0.0592139, 0.0936069, 0.170183, 0.339544, 0.707571, 1.50183", \
+          "0.0384946, 0.0458359, 0.0613979, 0.0950255, 0.170762, 0.339542, 0.70753, 1.50182", \
+          "0.0449559, 0.0517898, 0.0665331, 0.0991426, 0.173864, 0.341473, 0.708303, 1.50184", \
+          "0.06133, 0.067473, 0.080481, 0.109616, 0.179006, 0.343241, 0.710639, 1.50361" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.380803, 0.38906, 0.403539, 0.427338, 0.465244, 0.52616, 0.62947, 0.821859", \
-          "0.382249, 0.390523, 0.405015, 0.428836, 0.466749, 0.527681, 0.630988, 0.823383", \
-          "0.385712, 0.393988, 0.408451, 0.432293, 0.470214, 0.531169, 0.634474, 0.826871", \
-          "0.396333, 0.40457, 0.419045, 0.442867, 0.48081, 0.541777, 0.645106, 0.837496", \
-          "0.427473, 0.4357, 0.450142, 0.473912, 0.511773, 0.572629, 0.67599, 0.868377", \
-          "0.507729, 0.515963, 0.530405, 0.554157, 0.592016, 0.652871, 0.756048, 0.948323", \
-          "0.69764, 0.705878, 0.720262, 0.743973, 0.781799, 0.842724, 0.946115, 1.13818", \
-          "1.11404, 1.12338, 1.13946, 1.16534, 1.20548, 1.26852, 1.37324, 1.56569" \
+          "0.392063, 0.400579, 0.415611, 0.440434, 0.480277, 0.54485, 0.656011, 0.866784", \
+          "0.393499, 0.402011, 0.417047, 0.44191, 0.481758, 0.546341, 0.657507, 0.8683", \
+          "0.396901, 0.405413, 0.420449, 0.445301, 0.485175, 0.549779, 0.660943, 0.871721", \
+          "0.407489, 0.416003, 0.431012, 0.455857, 0.495736, 0.560363, 0.671554, 0.882323", \
+          "0.438735, 0.447217, 0.462204, 0.487, 0.526797, 0.591306, 0.702531, 0.913284", \
+          "0.519412, 0.52791, 0.542893, 0.567688, 0.60747, 0.671981, 0.783007, 0.993693", \
+          "0.710423, 0.718909, 0.733899, 0.758626, 0.798361, 0.862922, 0.974158, 1.18461", \
+          "1.13274, 1.14224, 1.15868, 1.18535, 1.22709, 1.29336, 1.40557, 1.6163" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0525279, 0.0568601, 0.065175, 0.0823979, 0.115745, 0.172343, 0.27423, 0.49117", \
-          "0.052539, 0.0568481, 0.0651818, 0.0823872, 0.115734, 0.172364, 0.274232, 0.491271", \
-          "0.0525481, 0.0568557, 0.0651751, 0.0823923, 0.115749, 0.172358, 0.274236, 0.491237", \
-          "0.0525592, 0.0568691, 0.0651879, 0.0824009, 0.115749, 0.172355, 0.274269, 0.491266", \
-          "0.052569, 0.0568893, 0.065229, 0.0824414, 0.115788, 0.172396, 0.274272, 0.491137", \
-          "0.0526191, 0.0569175, 0.0652992, 0.0825465, 0.115859, 0.172481, 0.274373, 0.49127", \
-          "0.052744, 0.057061, 0.065595, 0.082872, 0.11619, 0.172697, 0.2745, 0.491449", \
-          "0.067872, 0.072394, 0.08101, 0.097293, 0.129232, 0.184293, 0.282699, 0.494987" \
+          "0.053514, 0.0579747, 0.0668912, 0.0851792, 0.120626, 0.180681, 0.291407, 0.532695", \
+          "0.0535069, 0.0579623, 0.0668906, 0.0851844, 0.120632, 0.18069, 0.291418, 0.532746", \
+          "0.0535247, 0.0579632, 0.0669029, 0.0852066, 0.120643, 0.18069, 0.291426, 0.532611", \
+          "0.053527, 0.0579803, 0.0669032, 0.0852024, 0.120625, 0.180689, 0.291402, 0.532695", \
+          "0.053553, 0.0579838, 0.0669344, 0.0852193, 0.120666, 0.180706, 0.291464, 0.532749", \
+          "0.0535822, 0.0580192, 0.0669977, 0.0853046, 0.120762, 0.180806, 0.291463, 0.532776", \
+          "0.053679, 0.058198, 0.067279, 0.085603, 0.121078, 0.180988, 0.291648, 0.532845", \
+          "0.06786, 0.072521, 0.081479, 0.098809, 0.132876, 0.191165, 0.298303, 0.535502" \
           );
         }
       }
@@ -216,58 +216,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.119083, 0.1265, 0.141169, 0.170464, 0.230701, 0.357383, 0.626511, 1.20112", \
-          "0.121826, 0.129237, 0.143913, 0.173207, 0.233454, 0.360158, 0.629281, 1.20387", \
-          "0.127711, 0.135133, 0.149803, 0.179092, 0.239358, 0.366077, 0.635227, 1.2098", \
-          "0.140067, 0.147479, 0.162144, 0.191423, 0.25165, 0.378404, 0.647602, 1.2222", \
-          "0.167279, 0.174664, 0.189287, 0.218467, 0.278599, 0.405376, 0.674725, 1.24944", \
-          "0.223445, 0.231047, 0.245959, 0.275367, 0.335409, 0.462119, 0.731603, 1.30656", \
-          "0.320244, 0.328309, 0.343825, 0.373832, 0.434361, 0.561715, 0.831241, 1.40633", \
-          "0.473319, 0.482529, 0.49959, 0.531122, 0.592121, 0.718941, 0.989038, 1.56483" \
+          "0.115331, 0.122406, 0.13646, 0.164525, 0.222481, 0.345155, 0.608405, 1.17532", \
+          "0.118064, 0.125147, 0.139195, 0.167264, 0.225236, 0.347921, 0.611171, 1.17807", \
+          "0.123938, 0.131029, 0.145077, 0.173143, 0.231129, 0.353835, 0.617096, 1.18399", \
+          "0.13629, 0.143365, 0.157408, 0.185454, 0.243413, 0.366158, 0.629468, 1.19637", \
+          "0.163472, 0.170533, 0.184531, 0.212485, 0.270357, 0.393131, 0.656602, 1.22361", \
+          "0.21924, 0.226526, 0.240837, 0.269089, 0.326909, 0.449631, 0.713241, 1.28047", \
+          "0.31498, 0.322766, 0.33777, 0.366649, 0.424973, 0.548336, 0.812044, 1.37942", \
+          "0.465366, 0.474436, 0.491185, 0.52181, 0.580844, 0.703691, 0.967873, 1.53599" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0355974, 0.0435272, 0.0604898, 0.0972679, 0.177982, 0.352981, 0.728326, 1.53171", \
-          "0.0356197, 0.0435719, 0.0604762, 0.0972812, 0.177986, 0.352965, 0.72835, 1.53171", \
-          "0.0356065, 0.043565, 0.0604696, 0.0972806, 0.177972, 0.352984, 0.728339, 1.53171", \
-          "0.0356275, 0.0435799, 0.0604555, 0.0972597, 0.177996, 0.352975, 0.72835, 1.53171", \
-          "0.0356473, 0.0435955, 0.0605212, 0.0973247, 0.178004, 0.352975, 0.728354, 1.53172", \
-          "0.0371697, 0.0451528, 0.0619133, 0.0982391, 0.178304, 0.352995, 0.728342, 1.53172", \
-          "0.0406622, 0.0484128, 0.064891, 0.100735, 0.180384, 0.354406, 0.728911, 1.53174", \
-          "0.049301, 0.056694, 0.072118, 0.106077, 0.182961, 0.355592, 0.730719, 1.53305" \
+          "0.0336579, 0.0411189, 0.0571261, 0.0921063, 0.169727, 0.339547, 0.707539, 1.50183", \
+          "0.0336587, 0.0411049, 0.0570998, 0.0921033, 0.169718, 0.339549, 0.70756, 1.50181", \
+          "0.0336492, 0.0411497, 0.0571261, 0.0921201, 0.169729, 0.33955, 0.707541, 1.50182", \
+          "0.033635, 0.0410825, 0.0571512, 0.0921381, 0.169743, 0.339548, 0.707544, 1.50181", \
+          "0.0336897, 0.0411645, 0.0571975, 0.0921663, 0.16974, 0.339543, 0.707545, 1.50182", \
+          "0.0352831, 0.0427321, 0.0586282, 0.0931639, 0.170092, 0.339607, 0.707583, 1.50181", \
+          "0.0389807, 0.0462429, 0.0618415, 0.0957484, 0.172167, 0.341024, 0.70814, 1.50184", \
+          "0.048347, 0.055162, 0.069686, 0.101723, 0.175116, 0.34218, 0.709898, 1.50324" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.403753, 0.411994, 0.426435, 0.450201, 0.488075, 0.548969, 0.652249, 0.844488", \
-          "0.404896, 0.413147, 0.427608, 0.451381, 0.489266, 0.550181, 0.653443, 0.845712", \
-          "0.4093, 0.417551, 0.432027, 0.455824, 0.493711, 0.554652, 0.657933, 0.850205", \
-          "0.422283, 0.430524, 0.444981, 0.468778, 0.506723, 0.567691, 0.670985, 0.863255", \
-          "0.455636, 0.463844, 0.478281, 0.502036, 0.539872, 0.600798, 0.704137, 0.896416", \
-          "0.533144, 0.541364, 0.555793, 0.579545, 0.617394, 0.67827, 0.781539, 0.973808", \
-          "0.710362, 0.71858, 0.732953, 0.756675, 0.794488, 0.855419, 0.958785, 1.15095", \
-          "1.09352, 1.10245, 1.118, 1.14339, 1.18315, 1.24628, 1.35122, 1.54402" \
+          "0.416174, 0.424683, 0.439699, 0.464524, 0.504371, 0.56897, 0.680152, 0.890808", \
+          "0.41727, 0.425791, 0.440798, 0.465664, 0.505505, 0.570134, 0.681326, 0.891997", \
+          "0.421618, 0.430134, 0.445163, 0.470039, 0.509929, 0.574554, 0.685749, 0.896426", \
+          "0.434548, 0.443057, 0.458081, 0.482941, 0.522859, 0.587524, 0.698735, 0.9094", \
+          "0.467896, 0.476392, 0.491393, 0.516194, 0.556017, 0.620652, 0.731937, 0.942621", \
+          "0.545514, 0.554013, 0.569004, 0.593823, 0.633643, 0.698204, 0.809387, 1.0201", \
+          "0.722944, 0.731443, 0.746413, 0.771198, 0.810974, 0.875589, 0.986851, 1.19747", \
+          "1.10872, 1.11791, 1.13396, 1.16024, 1.20188, 1.26846, 1.38101, 1.59206" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0524732, 0.0567695, 0.0648567, 0.0795483, 0.106283, 0.156644, 0.25822, 0.480524", \
-          "0.0524493, 0.0567761, 0.0648637, 0.0795608, 0.1063, 0.156631, 0.258222, 0.480488", \
-          "0.0524705, 0.0567748, 0.0648441, 0.079546, 0.10629, 0.156644, 0.258204, 0.480471", \
-          "0.0524829, 0.05677, 0.0648731, 0.0795587, 0.106309, 0.156642, 0.258216, 0.480428", \
-          "0.0524994, 0.0568102, 0.0649013, 0.0795986, 0.106327, 0.156642, 0.258239, 0.480579", \
-          "0.052532, 0.0568665, 0.0649136, 0.0796363, 0.106424, 0.156705, 0.258277, 0.480457", \
-          "0.05259, 0.056983, 0.065134, 0.079881, 0.106646, 0.156909, 0.258367, 0.480583", \
-          "0.059608, 0.063925, 0.072064, 0.086645, 0.113307, 0.16254, 0.262238, 0.482296" \
+          "0.0535742, 0.0580271, 0.0664456, 0.0818613, 0.110304, 0.164412, 0.275627, 0.522875", \
+          "0.0535541, 0.0580256, 0.0664435, 0.0818913, 0.110311, 0.164394, 0.275612, 0.522865", \
+          "0.0535699, 0.0580081, 0.0664324, 0.0818925, 0.110306, 0.164451, 0.275637, 0.522839", \
+          "0.0535873, 0.0580264, 0.0664466, 0.0819091, 0.110333, 0.164429, 0.275696, 0.522863", \
+          "0.0535973, 0.0580323, 0.0664625, 0.0819354, 0.110341, 0.164489, 0.27564, 0.5228", \
+          "0.0536448, 0.0580636, 0.0665145, 0.0819809, 0.110408, 0.164523, 0.275776, 0.522958", \
+          "0.053762, 0.058183, 0.066697, 0.082153, 0.11063, 0.164768, 0.275893, 0.522954", \
+          "0.0602, 0.06467, 0.073064, 0.088535, 0.116743, 0.169723, 0.279038, 0.524437" \
           );
         }
       }
@@ -279,58 +279,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v62") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.222411, 0.22984, 0.244516, 0.273747, 0.333849, 0.460437, 0.729621, 1.3044", \
-          "0.224127, 0.231541, 0.246213, 0.275464, 0.335559, 0.462138, 0.731328, 1.30611", \
-          "0.229981, 0.237405, 0.252086, 0.281319, 0.341421, 0.46801, 0.737192, 1.31198", \
-          "0.246396, 0.253827, 0.268516, 0.297745, 0.357871, 0.484491, 0.75365, 1.32841", \
-          "0.286605, 0.294045, 0.308712, 0.337931, 0.398013, 0.524634, 0.793835, 1.36856", \
-          "0.378544, 0.385985, 0.400663, 0.429879, 0.489988, 0.616586, 0.885769, 1.46047", \
-          "0.566392, 0.573856, 0.58857, 0.61777, 0.677851, 0.804496, 1.0737, 1.64836", \
-          "0.907017, 0.914522, 0.929281, 0.958505, 1.01846, 1.14485, 1.41391, 1.98856" \
+          "0.212901, 0.219997, 0.234052, 0.262065, 0.319886, 0.442477, 0.705795, 1.27289", \
+          "0.214706, 0.221803, 0.235859, 0.263863, 0.321698, 0.444282, 0.707605, 1.27468", \
+          "0.220616, 0.227714, 0.241753, 0.269778, 0.327591, 0.450194, 0.713517, 1.2806", \
+          "0.236919, 0.244016, 0.25809, 0.286089, 0.343939, 0.46655, 0.729851, 1.29691", \
+          "0.276655, 0.283759, 0.297803, 0.32581, 0.383627, 0.50624, 0.769565, 1.33661", \
+          "0.367286, 0.374396, 0.388462, 0.416457, 0.474293, 0.596899, 0.860184, 1.42722", \
+          "0.547982, 0.555061, 0.569113, 0.597125, 0.654951, 0.77759, 1.04091, 1.60787", \
+          "0.870756, 0.877938, 0.892087, 0.920129, 0.97786, 1.1003, 1.3634, 1.93036" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0358978, 0.0438276, 0.0606849, 0.0974204, 0.178012, 0.352957, 0.728314, 1.53167", \
-          "0.0358755, 0.0438245, 0.0606689, 0.0974043, 0.178033, 0.352947, 0.728294, 1.53167", \
-          "0.0358866, 0.0438432, 0.0606926, 0.0974203, 0.178031, 0.352959, 0.728313, 1.53164", \
-          "0.0358901, 0.0437826, 0.0607087, 0.097431, 0.178033, 0.352943, 0.728316, 1.53167", \
-          "0.0358664, 0.0438408, 0.0607451, 0.0974181, 0.178037, 0.35296, 0.728315, 1.53167", \
-          "0.0359035, 0.0438337, 0.0607886, 0.0974675, 0.178044, 0.352955, 0.728323, 1.53166", \
-          "0.035993, 0.043927, 0.060886, 0.097574, 0.178099, 0.353007, 0.728361, 1.53169", \
-          "0.036533, 0.044434, 0.061275, 0.097923, 0.178027, 0.3526, 0.728117, 1.53167" \
+          "0.0339134, 0.0413509, 0.0572738, 0.0922319, 0.169768, 0.33952, 0.707494, 1.50179", \
+          "0.0339062, 0.0413553, 0.057291, 0.0922527, 0.169775, 0.339502, 0.707511, 1.50179", \
+          "0.0339104, 0.0413546, 0.0573249, 0.0922447, 0.169764, 0.339514, 0.707528, 1.50178", \
+          "0.0338983, 0.0413908, 0.0572884, 0.0922529, 0.169774, 0.339503, 0.707523, 1.50178", \
+          "0.0339161, 0.0413783, 0.0573425, 0.0922533, 0.169771, 0.339507, 0.707504, 1.50177", \
+          "0.033938, 0.0413964, 0.0573382, 0.0922974, 0.16979, 0.339532, 0.707549, 1.50175", \
+          "0.033952, 0.041427, 0.057491, 0.092398, 0.169867, 0.339578, 0.707559, 1.5018", \
+          "0.034632, 0.042052, 0.057972, 0.092829, 0.169907, 0.33913, 0.707263, 1.50181" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.383597, 0.391806, 0.40619, 0.429868, 0.467645, 0.528475, 0.631763, 0.824148", \
-          "0.387954, 0.396176, 0.410586, 0.43429, 0.472077, 0.532919, 0.636196, 0.828594", \
-          "0.395949, 0.404192, 0.418641, 0.442382, 0.480214, 0.541057, 0.644356, 0.83675", \
-          "0.410092, 0.418337, 0.4328, 0.456588, 0.494455, 0.555343, 0.658661, 0.851064", \
-          "0.435663, 0.443896, 0.458351, 0.482142, 0.520025, 0.580933, 0.684273, 0.876681", \
-          "0.475632, 0.483871, 0.498323, 0.522099, 0.559975, 0.620887, 0.724236, 0.916617", \
-          "0.538837, 0.546911, 0.561064, 0.584603, 0.622272, 0.683072, 0.786314, 0.978599", \
-          "0.635299, 0.643478, 0.657783, 0.681404, 0.719042, 0.779615, 0.882323, 1.07317" \
+          "0.3952, 0.403661, 0.418613, 0.443327, 0.48304, 0.547524, 0.658656, 0.869448", \
+          "0.399587, 0.408074, 0.423036, 0.447763, 0.487497, 0.55199, 0.66313, 0.873913", \
+          "0.407666, 0.416162, 0.431162, 0.455945, 0.49571, 0.560214, 0.671363, 0.882156", \
+          "0.42196, 0.430455, 0.445465, 0.470278, 0.510094, 0.574637, 0.685799, 0.896595", \
+          "0.448245, 0.456738, 0.471746, 0.496556, 0.53637, 0.600943, 0.712125, 0.922925", \
+          "0.490037, 0.498527, 0.513531, 0.538338, 0.578151, 0.642699, 0.753914, 0.964702", \
+          "0.556846, 0.565175, 0.580011, 0.604679, 0.644425, 0.708907, 0.82006, 1.03076", \
+          "0.662961, 0.671377, 0.686256, 0.710932, 0.750466, 0.814674, 0.925147, 1.1342" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0525447, 0.0568578, 0.0649347, 0.0796445, 0.106408, 0.156732, 0.258242, 0.480506", \
-          "0.0525315, 0.0568482, 0.0649407, 0.0796493, 0.106388, 0.156673, 0.258161, 0.480517", \
-          "0.0525364, 0.0568412, 0.0649482, 0.0796312, 0.106389, 0.156738, 0.258168, 0.480504", \
-          "0.0525399, 0.0568707, 0.0649357, 0.0796592, 0.106411, 0.156724, 0.258233, 0.480498", \
-          "0.0525692, 0.0568754, 0.0649807, 0.0796821, 0.10644, 0.156739, 0.258233, 0.480494", \
-          "0.0526311, 0.0569258, 0.0650227, 0.0796996, 0.106468, 0.156752, 0.258307, 0.480628", \
-          "0.051329, 0.055693, 0.063841, 0.078837, 0.105937, 0.156508, 0.258213, 0.480585", \
-          "0.052094, 0.056384, 0.064542, 0.079244, 0.105958, 0.156033, 0.256766, 0.477478" \
+          "0.0535108, 0.0579612, 0.0663869, 0.0818244, 0.110273, 0.164404, 0.275593, 0.522801", \
+          "0.053514, 0.0579715, 0.0664001, 0.0818435, 0.110271, 0.164399, 0.275545, 0.522809", \
+          "0.053516, 0.05798, 0.0663885, 0.0818452, 0.110266, 0.16437, 0.275559, 0.522772", \
+          "0.0535326, 0.0579832, 0.0664123, 0.0818444, 0.110274, 0.164387, 0.275586, 0.522796", \
+          "0.0535457, 0.0580092, 0.0664174, 0.0818766, 0.1103, 0.164429, 0.275586, 0.522798", \
+          "0.0536019, 0.0580115, 0.066478, 0.0819072, 0.110346, 0.164476, 0.27567, 0.522915", \
+          "0.052504, 0.057002, 0.065665, 0.081371, 0.11008, 0.164333, 0.275636, 0.522711", \
+          "0.0531, 0.057557, 0.065991, 0.081372, 0.109765, 0.163611, 0.274023, 0.51974" \
           );
         }
       }

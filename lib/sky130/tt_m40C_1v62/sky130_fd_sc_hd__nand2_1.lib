@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -55,17 +55,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0023652;
-      rise_capacitance : 0.00236544;
-      fall_capacitance : 0.00236496;
+      capacitance : 0.00238303;
+      rise_capacitance : 0.00238313;
+      fall_capacitance : 0.00238293;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.0022821;
-      rise_capacitance : 0.00229528;
-      fall_capacitance : 0.00226891;
+      capacitance : 0.0022975;
+      rise_capacitance : 0.00231115;
+      fall_capacitance : 0.00228386;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -82,58 +82,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v62") {
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0374133, 0.0438584, 0.0572175, 0.0851168, 0.144087, 0.269696, 0.53809, 1.11225", \
-          "0.0398409, 0.0464148, 0.0600084, 0.0882137, 0.147449, 0.273238, 0.541731, 1.11594", \
-          "0.0464757, 0.0530217, 0.0667046, 0.0951865, 0.154811, 0.280913, 0.549599, 1.12391", \
-          "0.0634645, 0.0698302, 0.0833199, 0.111781, 0.171665, 0.298214, 0.567252, 1.14177", \
-          "0.103418, 0.110131, 0.123249, 0.151291, 0.211004, 0.33778, 0.607298, 1.18218", \
-          "0.179206, 0.1903, 0.210153, 0.24308, 0.302164, 0.428534, 0.698184, 1.27348", \
-          "0.318749, 0.337492, 0.370671, 0.424721, 0.507105, 0.63645, 0.90533, 1.48057", \
-          "0.577832, 0.610372, 0.667345, 0.758819, 0.895423, 1.09091, 1.37687, 1.95063" \
+          "0.0332644, 0.0390488, 0.0512118, 0.0769767, 0.132279, 0.251718, 0.510655, 1.07243", \
+          "0.0357629, 0.0416644, 0.0540401, 0.0800665, 0.135587, 0.25517, 0.514182, 1.07599", \
+          "0.0423482, 0.048237, 0.0607066, 0.0869831, 0.142835, 0.262673, 0.521839, 1.08372", \
+          "0.0589244, 0.0646511, 0.0769586, 0.103251, 0.159353, 0.27957, 0.539011, 1.10106", \
+          "0.0963747, 0.103238, 0.115739, 0.141647, 0.197641, 0.31808, 0.577925, 1.14027", \
+          "0.163973, 0.17528, 0.195636, 0.229423, 0.286023, 0.406136, 0.666123, 1.22879", \
+          "0.284679, 0.303905, 0.338172, 0.394084, 0.479252, 0.607536, 0.866837, 1.42948", \
+          "0.500862, 0.534297, 0.59333, 0.688411, 0.830541, 1.03351, 1.32341, 1.88468" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0329713, 0.0413287, 0.059231, 0.0975391, 0.17954, 0.355017, 0.730447, 1.53384", \
-          "0.0329714, 0.0413317, 0.0592324, 0.0975401, 0.179546, 0.355021, 0.730458, 1.53385", \
-          "0.0329722, 0.0413294, 0.059234, 0.0975423, 0.179546, 0.355022, 0.730457, 1.53381", \
-          "0.0329776, 0.0413343, 0.0592372, 0.0975439, 0.17954, 0.355022, 0.730474, 1.53382", \
-          "0.0403517, 0.0466579, 0.0616979, 0.0975898, 0.179546, 0.355017, 0.730473, 1.53386", \
-          "0.0669657, 0.073524, 0.085482, 0.11206, 0.182708, 0.355028, 0.730485, 1.53382", \
-          "0.117306, 0.126953, 0.144584, 0.174777, 0.227419, 0.368792, 0.730518, 1.53385", \
-          "0.213793, 0.228493, 0.25507, 0.299912, 0.371615, 0.485368, 0.773093, 1.53391" \
+          "0.0291489, 0.0367048, 0.0531046, 0.0886722, 0.165911, 0.333409, 0.696929, 1.4858", \
+          "0.0291492, 0.0367057, 0.0531076, 0.0886737, 0.165914, 0.333402, 0.696937, 1.48577", \
+          "0.0291485, 0.0367078, 0.0531043, 0.088676, 0.165916, 0.333408, 0.696943, 1.48577", \
+          "0.0294937, 0.0367077, 0.0531062, 0.0886761, 0.165919, 0.333408, 0.696934, 1.48577", \
+          "0.0394608, 0.0445996, 0.0574471, 0.0893999, 0.165924, 0.333417, 0.696942, 1.48575", \
+          "0.0667634, 0.0732589, 0.0853968, 0.108598, 0.171854, 0.33343, 0.696943, 1.48577", \
+          "0.117624, 0.127345, 0.145198, 0.175734, 0.226431, 0.354351, 0.696956, 1.48583", \
+          "0.21445, 0.22952, 0.256861, 0.302983, 0.376324, 0.491243, 0.755814, 1.48648" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0215385, 0.0248059, 0.0317103, 0.0463475, 0.0775314, 0.144149, 0.286627, 0.591476", \
-          "0.0237771, 0.0271001, 0.0340706, 0.0487702, 0.0800009, 0.146645, 0.289139, 0.593996", \
-          "0.0291655, 0.0325425, 0.039599, 0.0544036, 0.0857273, 0.152423, 0.294943, 0.599816", \
-          "0.0412361, 0.0451996, 0.0524879, 0.0673614, 0.098754, 0.165553, 0.308122, 0.613012", \
-          "0.0598699, 0.0660065, 0.0772262, 0.0963597, 0.128632, 0.195369, 0.337973, 0.642911", \
-          "0.0862369, 0.0959672, 0.113594, 0.143302, 0.190464, 0.263499, 0.405727, 0.710486", \
-          "0.119185, 0.135195, 0.163838, 0.21126, 0.285017, 0.39573, 0.560461, 0.86409", \
-          "0.145969, 0.173538, 0.222043, 0.3006, 0.419676, 0.593792, 0.845952, 1.21394" \
+          "0.0227795, 0.0263282, 0.0339161, 0.0501975, 0.085377, 0.16153, 0.326739, 0.685223", \
+          "0.0250095, 0.0286241, 0.0362975, 0.0526597, 0.0878959, 0.164083, 0.329307, 0.687805", \
+          "0.0304455, 0.0341254, 0.0419069, 0.058397, 0.0937532, 0.170006, 0.33526, 0.693775", \
+          "0.0430499, 0.0471798, 0.0550288, 0.0716231, 0.107078, 0.183462, 0.348784, 0.707326", \
+          "0.0635264, 0.0698855, 0.0816434, 0.101869, 0.137651, 0.214025, 0.379414, 0.738012", \
+          "0.0940665, 0.104121, 0.122532, 0.153782, 0.203789, 0.283785, 0.448902, 0.807373", \
+          "0.136416, 0.152939, 0.182754, 0.232461, 0.310359, 0.428091, 0.60738, 0.964901", \
+          "0.184611, 0.212877, 0.263208, 0.345248, 0.470485, 0.654805, 0.924193, 1.32387" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.017233, 0.0214031, 0.0303138, 0.0493731, 0.0901533, 0.177395, 0.36403, 0.763411", \
-          "0.01724, 0.0214033, 0.0303193, 0.0493727, 0.0901522, 0.177396, 0.364008, 0.763398", \
-          "0.0172092, 0.0213977, 0.0303228, 0.0493831, 0.0901481, 0.177391, 0.364039, 0.763403", \
-          "0.0215098, 0.0246601, 0.0321029, 0.0496739, 0.0901523, 0.177399, 0.364035, 0.76343", \
-          "0.0333471, 0.0374387, 0.045266, 0.0594398, 0.0935513, 0.177406, 0.364056, 0.763403", \
-          "0.0554629, 0.0612698, 0.0719692, 0.0907609, 0.12281, 0.190354, 0.364364, 0.76339", \
-          "0.0974411, 0.105917, 0.121409, 0.148012, 0.191809, 0.263107, 0.401878, 0.765754", \
-          "0.179561, 0.19222, 0.215047, 0.253759, 0.316404, 0.415409, 0.572583, 0.863278" \
+          "0.0180511, 0.0225433, 0.0322997, 0.0534415, 0.0993313, 0.198811, 0.414708, 0.883203", \
+          "0.0180533, 0.02255, 0.0323053, 0.0534477, 0.0993325, 0.198794, 0.414708, 0.883211", \
+          "0.0180319, 0.0225443, 0.0323054, 0.0534499, 0.0993238, 0.198812, 0.414674, 0.883228", \
+          "0.0217289, 0.0252419, 0.0335941, 0.0535029, 0.0993397, 0.198816, 0.414716, 0.883219", \
+          "0.0336948, 0.0379678, 0.0461921, 0.061796, 0.101475, 0.198832, 0.414723, 0.883237", \
+          "0.0559545, 0.061946, 0.073165, 0.093028, 0.127303, 0.207804, 0.41475, 0.883178", \
+          "0.0981052, 0.106877, 0.123067, 0.151086, 0.197669, 0.274457, 0.441624, 0.883341", \
+          "0.180172, 0.193344, 0.217248, 0.257987, 0.324487, 0.430469, 0.601035, 0.954563" \
           );
         }
       }
@@ -145,58 +145,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v62") {
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0490553, 0.0552744, 0.0684168, 0.0962154, 0.155238, 0.281016, 0.549628, 1.12399", \
-          "0.0518759, 0.0581671, 0.071394, 0.0992994, 0.158416, 0.28425, 0.552898, 1.12728", \
-          "0.0589788, 0.065301, 0.0786234, 0.106682, 0.165974, 0.291949, 0.560678, 1.1351", \
-          "0.0761599, 0.0824716, 0.0958116, 0.123943, 0.183401, 0.309594, 0.578485, 1.15301", \
-          "0.116548, 0.122778, 0.136004, 0.164028, 0.223472, 0.349804, 0.61892, 1.19362", \
-          "0.201361, 0.210159, 0.226728, 0.256081, 0.315192, 0.441334, 0.710497, 1.28537", \
-          "0.357292, 0.371816, 0.399054, 0.446344, 0.522494, 0.649782, 0.918446, 1.49317", \
-          "0.646035, 0.670771, 0.716875, 0.796072, 0.921479, 1.10837, 1.39046, 1.96402" \
+          "0.0430846, 0.0486952, 0.0607024, 0.0864185, 0.141818, 0.261442, 0.520597, 1.0826", \
+          "0.04591, 0.0515779, 0.063658, 0.089466, 0.144935, 0.264605, 0.523792, 1.0858", \
+          "0.0528995, 0.0585984, 0.0707635, 0.0967027, 0.152319, 0.272095, 0.531348, 1.09339", \
+          "0.0696318, 0.0753245, 0.0875118, 0.113527, 0.169287, 0.289251, 0.548623, 1.11074", \
+          "0.108858, 0.114447, 0.126515, 0.152431, 0.208194, 0.328281, 0.587841, 1.15008", \
+          "0.185521, 0.194486, 0.211511, 0.241505, 0.297077, 0.416995, 0.676592, 1.23897", \
+          "0.322445, 0.3374, 0.365622, 0.414722, 0.493683, 0.618876, 0.877989, 1.44022", \
+          "0.567918, 0.593447, 0.64146, 0.724189, 0.855224, 1.04975, 1.33501, 1.89608" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0419545, 0.0503848, 0.0683941, 0.106862, 0.189079, 0.364811, 0.740516, 1.54419", \
-          "0.0419534, 0.0503856, 0.0683949, 0.106863, 0.189077, 0.364801, 0.74052, 1.54418", \
-          "0.0419531, 0.0503881, 0.0683933, 0.106864, 0.189079, 0.364809, 0.74054, 1.54417", \
-          "0.0419616, 0.0503924, 0.0683975, 0.106862, 0.189078, 0.364803, 0.740541, 1.5442", \
-          "0.0450414, 0.0524948, 0.0691304, 0.106874, 0.189083, 0.364818, 0.740539, 1.54421", \
-          "0.0680895, 0.0746011, 0.0871118, 0.11716, 0.190945, 0.364812, 0.740529, 1.54423", \
-          "0.116583, 0.126437, 0.14441, 0.175127, 0.230618, 0.376384, 0.740549, 1.54419", \
-          "0.208399, 0.223918, 0.25179, 0.298206, 0.371263, 0.487248, 0.780303, 1.54425" \
+          "0.0367044, 0.0443093, 0.0607914, 0.0964838, 0.173906, 0.341619, 0.705384, 1.49451", \
+          "0.036701, 0.0443066, 0.0607933, 0.0964857, 0.173905, 0.34161, 0.705385, 1.4945", \
+          "0.036707, 0.0443116, 0.0607945, 0.0964888, 0.173905, 0.341611, 0.70539, 1.49452", \
+          "0.0367104, 0.0443107, 0.0607967, 0.0964926, 0.173909, 0.341622, 0.705373, 1.49452", \
+          "0.041958, 0.0482862, 0.0628078, 0.0966145, 0.173908, 0.341628, 0.705391, 1.49452", \
+          "0.067113, 0.073656, 0.0858573, 0.111704, 0.178133, 0.341641, 0.705377, 1.49453", \
+          "0.1158, 0.125797, 0.144133, 0.175413, 0.227777, 0.360038, 0.705437, 1.49455", \
+          "0.2077, 0.223619, 0.252436, 0.300268, 0.375397, 0.491558, 0.761237, 1.495" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0249361, 0.028169, 0.0350312, 0.0496335, 0.0807923, 0.147401, 0.28987, 0.594724", \
-          "0.0275995, 0.030866, 0.0377758, 0.0524191, 0.0836146, 0.150239, 0.292716, 0.597569", \
-          "0.0332768, 0.0365913, 0.0435617, 0.0582782, 0.0895316, 0.156193, 0.298689, 0.603552", \
-          "0.0449575, 0.0485852, 0.0557154, 0.0705533, 0.101929, 0.168684, 0.311234, 0.616118", \
-          "0.0653214, 0.0702644, 0.0796744, 0.0970102, 0.129328, 0.196366, 0.339134, 0.644108", \
-          "0.0973359, 0.105103, 0.119496, 0.144441, 0.186058, 0.258059, 0.401458, 0.706929", \
-          "0.142979, 0.155977, 0.179694, 0.219717, 0.283052, 0.380699, 0.540547, 0.847627", \
-          "0.196519, 0.219587, 0.260819, 0.328697, 0.432506, 0.584871, 0.808043, 1.1602" \
+          "0.0262922, 0.0297963, 0.0373361, 0.0535764, 0.0887277, 0.164867, 0.330068, 0.688554", \
+          "0.028976, 0.0325266, 0.0401266, 0.0564241, 0.0916176, 0.16778, 0.332992, 0.691481", \
+          "0.0348106, 0.0384155, 0.0460915, 0.0624782, 0.0977509, 0.173959, 0.339197, 0.6977", \
+          "0.0470711, 0.0508699, 0.0586602, 0.0751853, 0.110602, 0.18692, 0.352209, 0.71074", \
+          "0.0691999, 0.0743552, 0.0843232, 0.103025, 0.139021, 0.21563, 0.381159, 0.739766", \
+          "0.105532, 0.113561, 0.128602, 0.15495, 0.199747, 0.279757, 0.445866, 0.804977", \
+          "0.16092, 0.174331, 0.199034, 0.241026, 0.307997, 0.412958, 0.590772, 0.951154", \
+          "0.236422, 0.26016, 0.303025, 0.373956, 0.483154, 0.644454, 0.884827, 1.2783" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0172368, 0.0214043, 0.03032, 0.0493781, 0.0901574, 0.177369, 0.364032, 0.763319", \
-          "0.0172411, 0.0214083, 0.030316, 0.049382, 0.0901548, 0.177382, 0.364012, 0.763421", \
-          "0.0172537, 0.0214173, 0.0303197, 0.049379, 0.0901602, 0.177393, 0.364, 0.763422", \
-          "0.0191787, 0.0229009, 0.0311589, 0.0494883, 0.090154, 0.177384, 0.364011, 0.763396", \
-          "0.0271546, 0.0309845, 0.0387984, 0.0548889, 0.0921164, 0.177413, 0.364017, 0.763426", \
-          "0.0442826, 0.0490991, 0.0583696, 0.0757913, 0.109783, 0.185143, 0.364429, 0.763467", \
-          "0.0775367, 0.084384, 0.0972038, 0.119848, 0.159067, 0.231539, 0.387314, 0.765546", \
-          "0.143816, 0.153754, 0.172271, 0.204267, 0.257155, 0.344204, 0.49948, 0.82582" \
+          "0.0180512, 0.0225494, 0.0323054, 0.0534461, 0.0993318, 0.198802, 0.414695, 0.883186", \
+          "0.0180514, 0.0225502, 0.0322998, 0.0534386, 0.0993293, 0.198812, 0.414677, 0.883232", \
+          "0.0180667, 0.0225556, 0.0323103, 0.0534499, 0.0993342, 0.198808, 0.414708, 0.883155", \
+          "0.0196506, 0.0237273, 0.0328677, 0.0534709, 0.0993404, 0.198808, 0.414696, 0.883218", \
+          "0.0273537, 0.0314362, 0.0399136, 0.057944, 0.100568, 0.198822, 0.414705, 0.883248", \
+          "0.044215, 0.0492665, 0.0591457, 0.0780618, 0.115853, 0.204214, 0.414744, 0.883273", \
+          "0.0772452, 0.0844104, 0.0979325, 0.12203, 0.164622, 0.245923, 0.431193, 0.883432", \
+          "0.143011, 0.153383, 0.17288, 0.206869, 0.263297, 0.357988, 0.533701, 0.927609" \
           );
         }
       }

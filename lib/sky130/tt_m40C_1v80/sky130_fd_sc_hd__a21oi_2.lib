@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v80") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00454065;
-      rise_capacitance : 0.00452311;
-      fall_capacitance : 0.00455818;
+      capacitance : 0.00453925;
+      rise_capacitance : 0.0045207;
+      fall_capacitance : 0.0045578;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00489367;
-      rise_capacitance : 0.00488398;
-      fall_capacitance : 0.00490336;
+      capacitance : 0.00490181;
+      rise_capacitance : 0.00489113;
+      fall_capacitance : 0.00491249;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00470963;
-      rise_capacitance : 0.0047098;
-      fall_capacitance : 0.00470946;
+      capacitance : 0.00471522;
+      rise_capacitance : 0.00471532;
+      fall_capacitance : 0.00471511;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,66 +90,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v80") {
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0677653, 0.0707431, 0.0736819, 0.0802352, 0.0866633, 0.100969, 0.115056, 0.146581, 0.177869, 0.248383, 0.318621, 0.477579, 0.636341, 0.995468, 1.35506", \
-          "0.0690591, 0.0720734, 0.0750549, 0.0817161, 0.0882608, 0.102818, 0.11712, 0.148988, 0.180492, 0.251303, 0.321702, 0.480845, 0.6397, 0.998935, 1.35856", \
-          "0.074385, 0.0773374, 0.0802726, 0.0868658, 0.0933904, 0.107987, 0.122402, 0.154568, 0.186345, 0.257586, 0.328248, 0.487725, 0.646756, 1.00618, 1.36591", \
-          "0.0896456, 0.0925014, 0.0953464, 0.101758, 0.108126, 0.122464, 0.136722, 0.168808, 0.200661, 0.272213, 0.34318, 0.503145, 0.662473, 1.02225, 1.38216", \
-          "0.124394, 0.127229, 0.130038, 0.136348, 0.142604, 0.156694, 0.170726, 0.202387, 0.233969, 0.305264, 0.376258, 0.536546, 0.696191, 1.05649, 1.41669", \
-          "0.190691, 0.194325, 0.197873, 0.205641, 0.213095, 0.229152, 0.24437, 0.276336, 0.30772, 0.378636, 0.449336, 0.609321, 0.768991, 1.12963, 1.49018", \
-          "0.253866, 0.258415, 0.262821, 0.272362, 0.281397, 0.300493, 0.318223, 0.355165, 0.389311, 0.461027, 0.531704, 0.691553, 0.851131, 1.21177, 1.57243", \
-          "0.309953, 0.315412, 0.320681, 0.332055, 0.342724, 0.365025, 0.385412, 0.427062, 0.464816, 0.542405, 0.61382, 0.773775, 0.933318, 1.29399, 1.65474", \
-          "0.421113, 0.428485, 0.435615, 0.450855, 0.465092, 0.494469, 0.520896, 0.573496, 0.619678, 0.711222, 0.792644, 0.959082, 1.11898, 1.47976, 1.84065", \
-          "0.519006, 0.528162, 0.536969, 0.555812, 0.573311, 0.609303, 0.641408, 0.704672, 0.759328, 0.865113, 0.956771, 1.13944, 1.3041, 1.6656, 2.02664" \
+          "0.0674021, 0.0703463, 0.0732565, 0.0797288, 0.0860926, 0.100238, 0.114164, 0.145328, 0.176236, 0.245942, 0.315458, 0.472591, 0.629712, 0.985306, 1.34079", \
+          "0.0687361, 0.071716, 0.0746631, 0.0812486, 0.0877274, 0.102125, 0.116262, 0.147758, 0.178884, 0.248879, 0.318554, 0.475873, 0.633079, 0.988777, 1.34429", \
+          "0.0740937, 0.0770139, 0.0799165, 0.086437, 0.092897, 0.107341, 0.121589, 0.153385, 0.184776, 0.255194, 0.325127, 0.482778, 0.640151, 0.996044, 1.35164", \
+          "0.0893934, 0.0922204, 0.0950353, 0.101376, 0.107682, 0.12187, 0.135967, 0.167684, 0.199158, 0.269887, 0.340126, 0.498247, 0.65591, 1.01215, 1.36794", \
+          "0.124291, 0.127092, 0.129872, 0.136117, 0.142309, 0.15625, 0.170123, 0.201433, 0.232636, 0.303116, 0.373376, 0.531835, 0.689818, 1.04656, 1.40263", \
+          "0.191011, 0.194618, 0.198137, 0.20584, 0.213235, 0.229147, 0.244208, 0.27583, 0.306849, 0.376957, 0.44694, 0.605093, 0.763096, 1.12019, 1.4766", \
+          "0.254591, 0.259116, 0.263503, 0.272998, 0.281993, 0.300975, 0.318571, 0.355183, 0.38897, 0.459906, 0.529859, 0.68789, 0.845794, 1.20292, 1.55946", \
+          "0.31103, 0.31648, 0.321731, 0.333061, 0.343708, 0.365928, 0.386201, 0.427565, 0.464986, 0.541825, 0.612551, 0.770683, 0.928577, 1.28571, 1.64233", \
+          "0.422967, 0.430337, 0.437433, 0.452652, 0.466878, 0.496203, 0.522529, 0.574946, 0.620862, 0.711762, 0.792566, 0.957282, 1.11553, 1.47278, 1.82954", \
+          "0.521649, 0.530783, 0.539568, 0.55838, 0.575882, 0.6118, 0.643826, 0.706921, 0.761363, 0.866626, 0.957775, 1.13884, 1.30195, 1.65993, 2.01683" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0425323, 0.0461459, 0.0497612, 0.0579684, 0.0661418, 0.0846676, 0.103182, 0.145021, 0.186822, 0.281402, 0.375827, 0.589745, 0.803502, 1.28713, 1.77144", \
-          "0.0425874, 0.0461964, 0.0498001, 0.0579916, 0.0661668, 0.0846821, 0.103178, 0.145026, 0.186818, 0.281416, 0.375833, 0.589719, 0.803477, 1.28707, 1.77145", \
-          "0.0426584, 0.0462609, 0.0498534, 0.0580242, 0.0661911, 0.0846896, 0.103186, 0.145029, 0.186828, 0.281417, 0.375838, 0.589747, 0.803499, 1.28713, 1.77144", \
-          "0.0427426, 0.0463353, 0.0499193, 0.0580708, 0.066231, 0.0847115, 0.103197, 0.145025, 0.18682, 0.281418, 0.375833, 0.589749, 0.803512, 1.28711, 1.7714", \
-          "0.0441643, 0.0475496, 0.0509386, 0.0588012, 0.0667494, 0.0849656, 0.103309, 0.145052, 0.186829, 0.281407, 0.375853, 0.589756, 0.803494, 1.28712, 1.77135", \
-          "0.0572673, 0.0606631, 0.0640633, 0.0716278, 0.078719, 0.0947685, 0.111278, 0.149824, 0.189441, 0.281634, 0.375864, 0.589751, 0.80353, 1.28709, 1.77143", \
-          "0.0721829, 0.0758982, 0.0795665, 0.0876385, 0.0954526, 0.11264, 0.129193, 0.164889, 0.201633, 0.288647, 0.378882, 0.589798, 0.803534, 1.28717, 1.77149", \
-          "0.0872702, 0.0912786, 0.0952387, 0.103916, 0.112261, 0.130297, 0.147476, 0.184594, 0.219963, 0.301906, 0.388279, 0.592638, 0.803564, 1.28717, 1.77142", \
-          "0.120204, 0.124993, 0.129707, 0.13983, 0.149382, 0.169732, 0.188623, 0.228353, 0.265593, 0.34588, 0.424302, 0.614484, 0.815051, 1.28744, 1.77154", \
-          "0.151505, 0.157004, 0.162372, 0.17393, 0.18477, 0.207538, 0.228359, 0.271156, 0.310472, 0.393375, 0.472308, 0.650453, 0.840863, 1.29717, 1.7722" \
+          "0.0423235, 0.0459111, 0.04949, 0.0575904, 0.0657036, 0.0840433, 0.10234, 0.143726, 0.185051, 0.278599, 0.372095, 0.583648, 0.795269, 1.2744, 1.7534", \
+          "0.0423833, 0.0459536, 0.0495255, 0.0576243, 0.0657222, 0.0840496, 0.102347, 0.143734, 0.185046, 0.278611, 0.372108, 0.583666, 0.795269, 1.27438, 1.75331", \
+          "0.0424564, 0.0460203, 0.0495819, 0.0576611, 0.0657501, 0.0840572, 0.102355, 0.143734, 0.185055, 0.278613, 0.372103, 0.583641, 0.795303, 1.27441, 1.75339", \
+          "0.0425312, 0.0460937, 0.0496479, 0.0577121, 0.0657905, 0.0840842, 0.102357, 0.143741, 0.185062, 0.278609, 0.372089, 0.583638, 0.795306, 1.27438, 1.75338", \
+          "0.0439495, 0.0472981, 0.050649, 0.05842, 0.0663027, 0.0843247, 0.102491, 0.143767, 0.185076, 0.278617, 0.372119, 0.583683, 0.795286, 1.27437, 1.75336", \
+          "0.0571281, 0.0605305, 0.0638489, 0.0713389, 0.0783182, 0.0941569, 0.11047, 0.14852, 0.187674, 0.278811, 0.372135, 0.583666, 0.79532, 1.27441, 1.75342", \
+          "0.0723033, 0.0759564, 0.0795365, 0.0875359, 0.0952772, 0.112178, 0.128538, 0.163744, 0.199954, 0.285926, 0.375144, 0.583718, 0.795285, 1.27444, 1.75338", \
+          "0.0875502, 0.0915125, 0.0954009, 0.103947, 0.112238, 0.130039, 0.147025, 0.183618, 0.218491, 0.299275, 0.384655, 0.586618, 0.795367, 1.27441, 1.75341", \
+          "0.120808, 0.125553, 0.130132, 0.140164, 0.149629, 0.169804, 0.188476, 0.227768, 0.264483, 0.343742, 0.421027, 0.608658, 0.806953, 1.27481, 1.75341", \
+          "0.152313, 0.157705, 0.163063, 0.174473, 0.185292, 0.207823, 0.22844, 0.270811, 0.309681, 0.391562, 0.469498, 0.644996, 0.833132, 1.28461, 1.75424" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.019822, 0.0207988, 0.0217541, 0.0238603, 0.0258997, 0.0303535, 0.0346449, 0.044023, 0.0531318, 0.0732891, 0.0931154, 0.137616, 0.18185, 0.281631, 0.381391", \
-          "0.0219808, 0.0229494, 0.0238976, 0.0259948, 0.0280254, 0.0324674, 0.0367533, 0.0461248, 0.0552322, 0.075389, 0.0952173, 0.139717, 0.183956, 0.283738, 0.383498", \
-          "0.0272638, 0.028191, 0.0291061, 0.0311463, 0.0331397, 0.0375311, 0.0417929, 0.0511423, 0.0602448, 0.0804019, 0.100236, 0.144744, 0.188986, 0.288775, 0.388535", \
-          "0.039074, 0.0401184, 0.0411342, 0.0433295, 0.0453829, 0.0496456, 0.0537291, 0.0629034, 0.0719535, 0.092089, 0.111931, 0.156445, 0.200683, 0.300484, 0.400252", \
-          "0.055735, 0.0572715, 0.0587654, 0.061995, 0.0650265, 0.0713543, 0.0770933, 0.0886664, 0.0988451, 0.119114, 0.138831, 0.183303, 0.227529, 0.327302, 0.427048", \
-          "0.075705, 0.0780341, 0.0802805, 0.0851559, 0.0897316, 0.099319, 0.108053, 0.125562, 0.140931, 0.170768, 0.196227, 0.244797, 0.28874, 0.388328, 0.487961", \
-          "0.0869887, 0.0899954, 0.092912, 0.0992226, 0.105158, 0.117597, 0.128919, 0.151617, 0.171509, 0.210022, 0.242735, 0.304697, 0.356643, 0.457764, 0.557195", \
-          "0.0923091, 0.0959064, 0.0993848, 0.106918, 0.114033, 0.128909, 0.142432, 0.169577, 0.193331, 0.239213, 0.278071, 0.35146, 0.412656, 0.527207, 0.626799", \
-          "0.0920205, 0.0967475, 0.101367, 0.111321, 0.120712, 0.140327, 0.158157, 0.193863, 0.225044, 0.285068, 0.335692, 0.430781, 0.50969, 0.656193, 0.777514", \
-          "0.081531, 0.087274, 0.09285, 0.104904, 0.116274, 0.140029, 0.161608, 0.204767, 0.242338, 0.31454, 0.375266, 0.488903, 0.582811, 0.756441, 0.899571" \
+          "0.0201489, 0.0211307, 0.0220937, 0.0242183, 0.0262735, 0.0307657, 0.0350918, 0.0445495, 0.0537329, 0.0740739, 0.0941067, 0.139021, 0.183714, 0.2846, 0.385294", \
+          "0.0223062, 0.023282, 0.0242389, 0.0263529, 0.0284027, 0.0328833, 0.0372062, 0.0466572, 0.0558382, 0.0761794, 0.0962139, 0.141133, 0.185827, 0.286709, 0.387406", \
+          "0.0275814, 0.0285187, 0.0294441, 0.0315056, 0.0335208, 0.0379542, 0.0422551, 0.0516877, 0.0608668, 0.0812096, 0.101249, 0.146172, 0.190873, 0.291759, 0.392457", \
+          "0.0394894, 0.0405347, 0.0415483, 0.0437461, 0.045806, 0.0500778, 0.0542054, 0.0634718, 0.0726046, 0.0929341, 0.112977, 0.157908, 0.202611, 0.303507, 0.404207", \
+          "0.0564779, 0.058018, 0.0595118, 0.0627414, 0.0657763, 0.0721052, 0.0778491, 0.0894278, 0.0996291, 0.120023, 0.139955, 0.184847, 0.229526, 0.33041, 0.431097", \
+          "0.0771371, 0.0794575, 0.081713, 0.0865818, 0.0911583, 0.100756, 0.109481, 0.127002, 0.142381, 0.172272, 0.197805, 0.24652, 0.290922, 0.39162, 0.492197", \
+          "0.0891602, 0.092156, 0.0950608, 0.10136, 0.107305, 0.119746, 0.131069, 0.153771, 0.173691, 0.212245, 0.245059, 0.307164, 0.359294, 0.46126, 0.561644", \
+          "0.0951704, 0.0987392, 0.102223, 0.109757, 0.116878, 0.131758, 0.145273, 0.172418, 0.196172, 0.242122, 0.28111, 0.35461, 0.416026, 0.531049, 0.631439", \
+          "0.0963755, 0.101114, 0.105707, 0.115657, 0.12505, 0.144681, 0.162521, 0.19824, 0.229397, 0.289504, 0.340244, 0.435508, 0.51463, 0.661695, 0.783288", \
+          "0.087328, 0.093091, 0.098637, 0.110707, 0.122068, 0.145846, 0.167425, 0.210568, 0.24819, 0.320427, 0.381332, 0.495139, 0.589342, 0.76357, 0.906988" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0181865, 0.0191893, 0.0201916, 0.0224517, 0.0247046, 0.0297061, 0.0347062, 0.0459009, 0.05711, 0.0824394, 0.107908, 0.165701, 0.223565, 0.354535, 0.485779", \
-          "0.0179202, 0.0189454, 0.0199753, 0.0222519, 0.0245096, 0.0295815, 0.0345752, 0.045801, 0.0570528, 0.0824569, 0.10786, 0.16568, 0.223563, 0.35454, 0.485809", \
-          "0.0173566, 0.0183569, 0.0193839, 0.0216623, 0.0239869, 0.0292061, 0.0343077, 0.0456789, 0.0569524, 0.0824229, 0.10789, 0.165652, 0.223558, 0.354594, 0.485762", \
-          "0.0213829, 0.0221451, 0.0229299, 0.0247365, 0.0265807, 0.0309451, 0.035413, 0.0459636, 0.0568337, 0.0822834, 0.107792, 0.165692, 0.223543, 0.354584, 0.485811", \
-          "0.0311675, 0.0323707, 0.0335229, 0.0360206, 0.038378, 0.0432993, 0.0478265, 0.0569485, 0.0656759, 0.0871397, 0.110218, 0.165772, 0.223562, 0.354609, 0.485805", \
-          "0.0494721, 0.0512502, 0.0529598, 0.056595, 0.0599624, 0.0669727, 0.0732547, 0.0858269, 0.0969546, 0.118886, 0.138209, 0.183478, 0.233206, 0.355936, 0.485843", \
-          "0.0668546, 0.0691428, 0.0713483, 0.0760695, 0.080436, 0.0893818, 0.0973446, 0.11315, 0.126827, 0.153446, 0.176395, 0.221414, 0.264221, 0.372945, 0.492923", \
-          "0.08239, 0.0851566, 0.0878103, 0.0934531, 0.0986608, 0.10932, 0.11879, 0.137322, 0.153327, 0.184075, 0.210249, 0.260916, 0.304896, 0.403287, 0.513186", \
-          "0.11395, 0.117608, 0.121177, 0.128625, 0.135535, 0.149504, 0.161811, 0.185746, 0.206137, 0.244919, 0.277478, 0.339403, 0.39192, 0.493902, 0.588666", \
-          "0.142451, 0.14702, 0.151285, 0.16036, 0.168728, 0.185679, 0.200448, 0.229046, 0.253308, 0.298895, 0.336954, 0.408603, 0.468791, 0.583892, 0.683255" \
+          "0.0184335, 0.0194546, 0.0204587, 0.0227322, 0.0249965, 0.0300497, 0.035086, 0.0463686, 0.0576747, 0.0832989, 0.10892, 0.167293, 0.225735, 0.358125, 0.490602", \
+          "0.0181761, 0.0192105, 0.0202459, 0.022535, 0.0248133, 0.029935, 0.0349755, 0.0462949, 0.0576383, 0.0832694, 0.108971, 0.167285, 0.225726, 0.358138, 0.490528", \
+          "0.0175928, 0.0186095, 0.0196455, 0.0219424, 0.0242939, 0.029559, 0.0347085, 0.0461781, 0.0575488, 0.0832574, 0.108917, 0.167289, 0.225738, 0.358135, 0.490535", \
+          "0.021488, 0.02226, 0.0230452, 0.0248944, 0.026774, 0.0311895, 0.035746, 0.0464201, 0.0574094, 0.0831028, 0.108889, 0.167226, 0.225718, 0.358137, 0.4906", \
+          "0.0313512, 0.0325419, 0.0337071, 0.0362083, 0.0385718, 0.0435168, 0.048053, 0.0571948, 0.0660721, 0.0878102, 0.111195, 0.167397, 0.225724, 0.358184, 0.49061", \
+          "0.0497463, 0.0515286, 0.0532319, 0.056865, 0.0602481, 0.0672587, 0.0735669, 0.0861823, 0.0973055, 0.119327, 0.138748, 0.184584, 0.235031, 0.359407, 0.490633", \
+          "0.0672314, 0.0695441, 0.0717451, 0.0764459, 0.0808085, 0.0897612, 0.0977231, 0.113533, 0.12726, 0.15394, 0.177014, 0.222115, 0.26559, 0.376156, 0.497272", \
+          "0.0828865, 0.0856757, 0.0883128, 0.0939498, 0.0991605, 0.109796, 0.119258, 0.13783, 0.153839, 0.18464, 0.210951, 0.26175, 0.305985, 0.405715, 0.517372", \
+          "0.114695, 0.118392, 0.121859, 0.129353, 0.136184, 0.150141, 0.162481, 0.186419, 0.206815, 0.245601, 0.278263, 0.340295, 0.393023, 0.495643, 0.591437", \
+          "0.143502, 0.147959, 0.152277, 0.161378, 0.169712, 0.186542, 0.201344, 0.229927, 0.254075, 0.299743, 0.337933, 0.409665, 0.470012, 0.585364, 0.685724" \
           );
         }
       }
@@ -161,66 +161,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v80") {
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0905528, 0.0933407, 0.0961225, 0.102389, 0.108599, 0.122596, 0.136504, 0.167825, 0.199025, 0.269482, 0.339725, 0.498717, 0.65752, 1.01672, 1.37634", \
-          "0.0925601, 0.0953884, 0.0981981, 0.104524, 0.110799, 0.124897, 0.138888, 0.170329, 0.201612, 0.272173, 0.342471, 0.50153, 0.660364, 1.01959, 1.37923", \
-          "0.0985037, 0.101344, 0.104167, 0.110547, 0.116862, 0.131054, 0.145128, 0.176741, 0.208148, 0.278899, 0.349308, 0.508508, 0.66741, 1.02672, 1.3864", \
-          "0.114049, 0.116865, 0.119678, 0.126017, 0.132311, 0.146479, 0.160551, 0.192222, 0.223715, 0.294652, 0.365213, 0.52463, 0.683671, 1.04313, 1.40289", \
-          "0.149127, 0.151917, 0.154711, 0.161015, 0.16726, 0.181357, 0.195364, 0.226917, 0.258337, 0.329249, 0.399887, 0.559497, 0.718691, 1.07839, 1.43827", \
-          "0.221104, 0.224297, 0.227418, 0.234397, 0.241179, 0.25589, 0.269972, 0.30149, 0.332863, 0.403668, 0.474202, 0.633786, 0.793044, 1.15292, 1.51298", \
-          "0.29127, 0.295012, 0.298713, 0.306866, 0.314742, 0.331845, 0.348133, 0.382899, 0.415504, 0.486458, 0.557049, 0.716648, 0.875969, 1.23599, 1.59612", \
-          "0.354505, 0.358872, 0.363149, 0.372556, 0.381591, 0.401019, 0.419331, 0.45787, 0.493692, 0.568636, 0.639431, 0.799194, 0.958545, 1.31875, 1.67903", \
-          "0.481102, 0.486803, 0.492398, 0.504617, 0.516292, 0.541069, 0.564075, 0.611427, 0.654333, 0.741646, 0.820763, 0.984929, 1.14467, 1.50515, 1.8657", \
-          "0.593237, 0.600207, 0.607032, 0.621876, 0.636034, 0.665952, 0.693554, 0.749742, 0.799867, 0.899657, 0.988086, 1.16701, 1.3301, 1.69128, 2.05211" \
+          "0.0884422, 0.0911645, 0.0938795, 0.0999938, 0.106066, 0.119726, 0.133296, 0.163856, 0.194282, 0.263018, 0.331624, 0.486731, 0.641814, 0.992784, 1.34361", \
+          "0.090478, 0.0932281, 0.0959709, 0.10215, 0.108278, 0.122042, 0.135689, 0.166365, 0.196864, 0.265702, 0.334361, 0.489532, 0.644642, 0.995655, 1.34648", \
+          "0.0964036, 0.0991814, 0.101935, 0.108158, 0.11433, 0.128186, 0.141922, 0.172762, 0.20338, 0.272397, 0.341164, 0.496469, 0.651652, 1.00274, 1.35361", \
+          "0.111833, 0.114593, 0.117341, 0.12352, 0.129671, 0.143503, 0.157238, 0.188129, 0.218837, 0.288038, 0.356958, 0.512472, 0.667779, 1.01902, 1.36997", \
+          "0.14644, 0.149177, 0.151901, 0.15805, 0.164161, 0.177917, 0.191596, 0.222376, 0.253017, 0.322204, 0.391188, 0.546885, 0.702345, 1.05381, 1.40487", \
+          "0.216886, 0.220012, 0.223104, 0.229984, 0.236679, 0.251303, 0.265111, 0.295884, 0.326481, 0.395568, 0.464466, 0.620147, 0.775674, 1.12733, 1.47856", \
+          "0.285068, 0.288806, 0.292448, 0.300534, 0.308352, 0.325268, 0.341368, 0.375651, 0.407857, 0.477183, 0.546146, 0.701857, 0.857463, 1.20927, 1.56057", \
+          "0.346249, 0.350581, 0.35485, 0.36419, 0.373183, 0.392477, 0.410598, 0.44873, 0.484083, 0.558063, 0.627347, 0.783245, 0.938889, 1.29088, 1.64233", \
+          "0.467943, 0.473652, 0.479233, 0.491436, 0.503067, 0.527794, 0.550696, 0.597768, 0.640302, 0.726716, 0.804929, 0.966314, 1.12237, 1.47467, 1.82643", \
+          "0.575113, 0.582081, 0.588877, 0.603731, 0.617903, 0.647804, 0.675331, 0.731323, 0.781161, 0.880235, 0.967896, 1.14458, 1.30511, 1.65818, 2.01021" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0585054, 0.0621836, 0.0658519, 0.0741437, 0.082411, 0.101081, 0.119694, 0.161724, 0.203665, 0.298478, 0.393054, 0.607202, 0.821122, 1.30501, 1.78947", \
-          "0.0585181, 0.062188, 0.0658553, 0.0741472, 0.0824156, 0.101085, 0.119698, 0.161725, 0.203665, 0.298474, 0.393058, 0.607212, 0.821104, 1.30502, 1.78948", \
-          "0.0585311, 0.0622062, 0.0658629, 0.0741644, 0.0824251, 0.101085, 0.119694, 0.161716, 0.203667, 0.298469, 0.39306, 0.607207, 0.821133, 1.30497, 1.78947", \
-          "0.0585521, 0.0622244, 0.065889, 0.0741779, 0.0824361, 0.101087, 0.119697, 0.161731, 0.203665, 0.298483, 0.393063, 0.607181, 0.821121, 1.30497, 1.78944", \
-          "0.0588235, 0.0624522, 0.0660854, 0.0743278, 0.0825368, 0.101149, 0.119741, 0.161741, 0.20367, 0.298487, 0.393058, 0.607203, 0.821107, 1.30503, 1.78947", \
-          "0.0690728, 0.0723297, 0.0755753, 0.0829914, 0.090438, 0.107511, 0.124802, 0.164555, 0.204965, 0.298541, 0.393083, 0.607199, 0.821167, 1.30497, 1.78947", \
-          "0.0835473, 0.0871968, 0.0907911, 0.0987618, 0.10654, 0.123653, 0.140088, 0.176964, 0.214989, 0.303795, 0.395033, 0.607265, 0.821184, 1.30505, 1.78952", \
-          "0.0984531, 0.102331, 0.106098, 0.114592, 0.122746, 0.140627, 0.157772, 0.19509, 0.230954, 0.315402, 0.403137, 0.609279, 0.821207, 1.30501, 1.78953", \
-          "0.131595, 0.136101, 0.14049, 0.150107, 0.159304, 0.179062, 0.19779, 0.23745, 0.275, 0.356003, 0.436178, 0.629094, 0.831044, 1.30515, 1.78958", \
-          "0.1633, 0.168401, 0.173353, 0.184221, 0.19456, 0.216476, 0.236869, 0.279407, 0.31882, 0.402484, 0.482148, 0.663137, 0.855454, 1.31396, 1.79002" \
+          "0.0572156, 0.0608115, 0.0643957, 0.072502, 0.0805835, 0.0988321, 0.117018, 0.158074, 0.199043, 0.291682, 0.384201, 0.593445, 0.802699, 1.27628, 1.74959", \
+          "0.0572315, 0.0608201, 0.0644014, 0.0725071, 0.0805914, 0.0988402, 0.117026, 0.158084, 0.199037, 0.291679, 0.384209, 0.593449, 0.802657, 1.27627, 1.74964", \
+          "0.0572451, 0.0608258, 0.0644115, 0.0725113, 0.0805945, 0.0988433, 0.117018, 0.158075, 0.199046, 0.29168, 0.38421, 0.593434, 0.802696, 1.27627, 1.74957", \
+          "0.0572597, 0.0608504, 0.0644343, 0.0725241, 0.0805974, 0.0988517, 0.117033, 0.158087, 0.199045, 0.291668, 0.384214, 0.59346, 0.802664, 1.27628, 1.74957", \
+          "0.0575881, 0.0611395, 0.0646702, 0.0727065, 0.080745, 0.0989245, 0.117065, 0.158096, 0.199041, 0.29169, 0.384211, 0.593441, 0.802677, 1.27627, 1.74956", \
+          "0.068458, 0.0717221, 0.0748753, 0.0820914, 0.0893037, 0.105906, 0.122704, 0.161377, 0.200721, 0.29178, 0.384218, 0.59348, 0.802719, 1.27623, 1.74966", \
+          "0.0831365, 0.0867153, 0.0902641, 0.0980794, 0.105727, 0.122535, 0.138771, 0.174543, 0.21146, 0.297792, 0.386712, 0.593506, 0.80274, 1.27624, 1.74968", \
+          "0.0982888, 0.102111, 0.105856, 0.114172, 0.122225, 0.139745, 0.156638, 0.193233, 0.228277, 0.310178, 0.395567, 0.596158, 0.80279, 1.27626, 1.74964", \
+          "0.131932, 0.136371, 0.140709, 0.150196, 0.159259, 0.178775, 0.197224, 0.236182, 0.273037, 0.352538, 0.430431, 0.617689, 0.814283, 1.27679, 1.74975", \
+          "0.164062, 0.169093, 0.17399, 0.184739, 0.19495, 0.216628, 0.236705, 0.27868, 0.31743, 0.39956, 0.477742, 0.653537, 0.8405, 1.28703, 1.75074" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0238045, 0.0247732, 0.025727, 0.0278251, 0.0298575, 0.034301, 0.0385875, 0.0479583, 0.0570629, 0.0772178, 0.0970439, 0.141543, 0.185778, 0.285562, 0.385316", \
-          "0.0261663, 0.0271325, 0.0280839, 0.0301786, 0.0322102, 0.036649, 0.0409331, 0.0503, 0.059404, 0.0795558, 0.0993826, 0.143884, 0.188121, 0.287903, 0.387663", \
-          "0.0311186, 0.0320704, 0.033007, 0.0350815, 0.0370983, 0.0415203, 0.0457965, 0.0551584, 0.0642614, 0.0844163, 0.104246, 0.148751, 0.192989, 0.292776, 0.392532", \
-          "0.0414848, 0.0424882, 0.043473, 0.0456255, 0.0476975, 0.0521118, 0.0563436, 0.065679, 0.0747877, 0.094966, 0.114814, 0.159349, 0.203596, 0.303394, 0.403162", \
-          "0.0586227, 0.0599448, 0.0612169, 0.0639883, 0.0666188, 0.0721533, 0.0772896, 0.0879491, 0.097809, 0.118535, 0.138537, 0.183212, 0.227533, 0.327412, 0.427211", \
-          "0.0819545, 0.0839187, 0.0858216, 0.0899462, 0.0938456, 0.102, 0.109461, 0.124542, 0.137914, 0.164421, 0.187904, 0.235979, 0.280908, 0.381305, 0.48131", \
-          "0.0972883, 0.0998465, 0.102318, 0.107683, 0.112758, 0.123385, 0.133092, 0.152644, 0.169855, 0.203383, 0.232215, 0.288399, 0.33819, 0.441305, 0.54188", \
-          "0.106611, 0.109687, 0.112662, 0.119126, 0.125228, 0.138028, 0.149703, 0.173172, 0.193772, 0.233719, 0.26773, 0.332696, 0.388391, 0.499482, 0.601645", \
-          "0.115066, 0.119172, 0.123166, 0.131811, 0.139972, 0.157084, 0.172664, 0.203887, 0.231196, 0.283849, 0.328297, 0.411905, 0.481685, 0.613918, 0.728921", \
-          "0.112759, 0.117808, 0.122696, 0.133301, 0.143311, 0.164276, 0.183332, 0.221463, 0.254708, 0.31853, 0.372132, 0.472398, 0.555328, 0.709553, 0.839346" \
+          "0.0242269, 0.0252038, 0.0261631, 0.0282787, 0.0303301, 0.0348139, 0.0391337, 0.0485845, 0.0577643, 0.0781018, 0.0981364, 0.143049, 0.187745, 0.28863, 0.389317", \
+          "0.0266079, 0.0275814, 0.0285401, 0.0306535, 0.0327016, 0.0371816, 0.0414992, 0.0509475, 0.0601257, 0.0804623, 0.100497, 0.145412, 0.190107, 0.290989, 0.391686", \
+          "0.0316238, 0.0325859, 0.0335307, 0.0356257, 0.0376637, 0.0421261, 0.0464415, 0.0558847, 0.0650626, 0.0854044, 0.105438, 0.15036, 0.195059, 0.295943, 0.396639", \
+          "0.042227, 0.0432373, 0.0442251, 0.0463848, 0.0484709, 0.0528946, 0.0571666, 0.0665903, 0.0757808, 0.0961483, 0.116205, 0.161145, 0.205854, 0.306758, 0.407461", \
+          "0.059996, 0.0613152, 0.0626025, 0.0653705, 0.0680022, 0.0735579, 0.0787126, 0.0894086, 0.0993108, 0.12016, 0.14036, 0.185459, 0.23024, 0.331211, 0.431959", \
+          "0.084779, 0.0867397, 0.0886458, 0.0927659, 0.0966661, 0.104848, 0.112307, 0.127412, 0.140803, 0.167396, 0.191004, 0.239307, 0.284641, 0.386134, 0.487042", \
+          "0.101729, 0.10428, 0.106759, 0.112126, 0.117196, 0.127846, 0.137556, 0.157122, 0.174339, 0.207949, 0.23687, 0.293266, 0.343333, 0.447296, 0.548782", \
+          "0.11266, 0.115729, 0.118711, 0.125169, 0.131273, 0.144083, 0.155758, 0.179256, 0.199856, 0.239875, 0.274001, 0.33915, 0.395102, 0.506854, 0.609718", \
+          "0.124721, 0.128819, 0.132805, 0.14144, 0.149605, 0.166715, 0.182291, 0.213531, 0.240843, 0.293543, 0.33812, 0.421922, 0.491938, 0.624812, 0.740293", \
+          "0.126024, 0.13105, 0.135934, 0.146524, 0.15653, 0.177476, 0.196527, 0.23466, 0.267886, 0.331771, 0.385521, 0.485997, 0.569155, 0.724013, 0.854215" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0180478, 0.0190707, 0.0200681, 0.0223377, 0.024587, 0.0296289, 0.0346336, 0.0458593, 0.0570556, 0.0824585, 0.107904, 0.165652, 0.223571, 0.354608, 0.485801", \
-          "0.0179473, 0.0189656, 0.0199796, 0.0222505, 0.0245209, 0.0295558, 0.0345562, 0.0458141, 0.057033, 0.0824042, 0.107897, 0.165693, 0.223564, 0.354598, 0.485782", \
-          "0.017642, 0.0186764, 0.0196953, 0.0220184, 0.0242821, 0.0293972, 0.0344267, 0.0457458, 0.0569926, 0.0824245, 0.107873, 0.165694, 0.22357, 0.354589, 0.485821", \
-          "0.019602, 0.020477, 0.0213513, 0.0234067, 0.0254672, 0.0301917, 0.0349675, 0.0459127, 0.0569315, 0.0823389, 0.107873, 0.165692, 0.223549, 0.354566, 0.485794", \
-          "0.0271192, 0.0280695, 0.0290408, 0.0311539, 0.0332213, 0.0377677, 0.0422108, 0.0519772, 0.0617847, 0.0850911, 0.109352, 0.165854, 0.223563, 0.354592, 0.485767", \
-          "0.0428185, 0.0441159, 0.0453767, 0.0481412, 0.0507453, 0.0563434, 0.0616039, 0.0726099, 0.0828369, 0.104907, 0.126145, 0.176277, 0.229473, 0.355725, 0.485886", \
-          "0.0580504, 0.0596786, 0.0612922, 0.0647389, 0.0680583, 0.0749833, 0.081332, 0.0943425, 0.106141, 0.130186, 0.152325, 0.200361, 0.248151, 0.365722, 0.490497", \
-          "0.0718627, 0.0738017, 0.0756816, 0.0797497, 0.0836379, 0.0917755, 0.0991517, 0.114189, 0.127484, 0.154067, 0.177846, 0.227373, 0.274906, 0.384281, 0.50275", \
-          "0.100234, 0.102775, 0.105248, 0.110563, 0.115573, 0.125989, 0.135406, 0.154321, 0.170884, 0.203134, 0.230955, 0.28637, 0.336536, 0.443604, 0.549939", \
-          "0.126604, 0.129614, 0.132577, 0.138929, 0.144796, 0.157277, 0.16848, 0.190723, 0.21007, 0.247405, 0.279309, 0.341211, 0.395367, 0.506504, 0.61268" \
+          "0.0182911, 0.0193247, 0.0203366, 0.0226219, 0.0249099, 0.0299744, 0.0350253, 0.0463532, 0.0576633, 0.0832622, 0.108964, 0.167253, 0.225666, 0.357923, 0.49058", \
+          "0.018197, 0.0192364, 0.0202455, 0.0225517, 0.0248135, 0.0299032, 0.0349635, 0.0463102, 0.057596, 0.0832807, 0.108986, 0.167273, 0.225733, 0.358137, 0.490522", \
+          "0.0178997, 0.0189297, 0.0199772, 0.0222941, 0.0246018, 0.029753, 0.0348242, 0.0462359, 0.05758, 0.083239, 0.108964, 0.167304, 0.225726, 0.358135, 0.490538", \
+          "0.019723, 0.0206026, 0.0215247, 0.0235979, 0.0256872, 0.0304778, 0.035314, 0.0463746, 0.057493, 0.083197, 0.108917, 0.167304, 0.225742, 0.358093, 0.490609", \
+          "0.027252, 0.028225, 0.0291578, 0.031308, 0.0333801, 0.0379716, 0.0424373, 0.0522696, 0.0622046, 0.085821, 0.110321, 0.167373, 0.225745, 0.358098, 0.490389", \
+          "0.0430218, 0.0443181, 0.0455712, 0.048348, 0.0509782, 0.0566118, 0.0618602, 0.0729011, 0.0832239, 0.105345, 0.126698, 0.177484, 0.231376, 0.359142, 0.490595", \
+          "0.0583217, 0.0599645, 0.0615545, 0.0650362, 0.0683245, 0.0752918, 0.081673, 0.0946959, 0.106486, 0.130625, 0.152924, 0.201352, 0.249785, 0.368951, 0.494905", \
+          "0.0721905, 0.0741254, 0.0760372, 0.0801023, 0.0839684, 0.0921345, 0.099568, 0.114581, 0.12788, 0.154589, 0.178448, 0.228261, 0.275903, 0.386933, 0.506733", \
+          "0.10072, 0.103296, 0.105695, 0.111014, 0.116037, 0.126464, 0.135881, 0.154834, 0.171373, 0.203643, 0.231727, 0.287412, 0.337799, 0.445794, 0.552805", \
+          "0.127161, 0.130198, 0.133095, 0.139459, 0.145457, 0.157852, 0.169003, 0.191342, 0.210654, 0.248157, 0.280183, 0.342133, 0.396626, 0.508867, 0.615649" \
           );
         }
       }
@@ -232,66 +232,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m40C_1v80") {
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0667878, 0.0696892, 0.0725685, 0.0790413, 0.08544, 0.0997528, 0.1139, 0.145583, 0.177007, 0.247751, 0.318142, 0.477309, 0.636194, 0.995468, 1.35514", \
-          "0.0677796, 0.0706934, 0.0735912, 0.0801034, 0.0865396, 0.100965, 0.115225, 0.147125, 0.178723, 0.249727, 0.320279, 0.479645, 0.638631, 0.998028, 1.35775", \
-          "0.0722858, 0.0751905, 0.0780714, 0.0845535, 0.0909815, 0.105412, 0.119707, 0.151748, 0.183499, 0.254816, 0.325597, 0.485291, 0.644469, 1.00409, 1.36392", \
-          "0.0858474, 0.0886962, 0.0915353, 0.0979313, 0.104286, 0.118592, 0.132794, 0.164726, 0.196463, 0.267891, 0.338844, 0.498895, 0.658334, 1.01832, 1.37835", \
-          "0.119694, 0.122454, 0.125226, 0.131508, 0.137763, 0.151885, 0.165945, 0.197628, 0.229174, 0.300351, 0.371212, 0.53132, 0.690926, 1.05128, 1.41159", \
-          "0.191248, 0.19497, 0.198593, 0.20646, 0.213904, 0.229657, 0.244155, 0.275159, 0.306439, 0.377188, 0.44775, 0.607455, 0.766903, 1.12725, 1.48772", \
-          "0.256492, 0.261292, 0.265981, 0.276177, 0.285806, 0.30609, 0.324636, 0.362156, 0.395326, 0.465496, 0.53578, 0.695076, 0.854251, 1.2143, 1.57466", \
-          "0.313412, 0.319173, 0.324772, 0.336944, 0.348441, 0.372608, 0.394688, 0.43914, 0.478253, 0.554547, 0.624409, 0.7833, 0.94223, 1.30193, 1.66213", \
-          "0.425464, 0.433026, 0.44036, 0.45634, 0.47143, 0.503069, 0.531927, 0.58974, 0.640377, 0.738325, 0.821582, 0.983836, 1.14216, 1.50107, 1.8608", \
-          "0.52428, 0.533385, 0.542218, 0.56136, 0.579514, 0.617474, 0.65203, 0.721326, 0.781808, 0.898417, 0.997024, 1.18333, 1.34318, 1.70118, 2.06041" \
+          "0.0651601, 0.0679878, 0.0708, 0.0771121, 0.083365, 0.0973369, 0.111136, 0.142042, 0.172683, 0.241691, 0.310445, 0.465715, 0.620874, 0.971941, 1.3228", \
+          "0.0661965, 0.069043, 0.0718655, 0.078219, 0.0845092, 0.0985932, 0.112501, 0.14362, 0.174425, 0.243689, 0.312594, 0.468058, 0.623314, 0.974492, 1.32539", \
+          "0.070726, 0.0735654, 0.0763773, 0.0827025, 0.0889865, 0.103073, 0.117019, 0.148277, 0.179235, 0.248797, 0.317926, 0.473706, 0.629145, 0.980528, 1.33155", \
+          "0.0842371, 0.087017, 0.0897845, 0.0960307, 0.10224, 0.116204, 0.130065, 0.161222, 0.192169, 0.261849, 0.331142, 0.487271, 0.642966, 0.994705, 1.34592", \
+          "0.117906, 0.120606, 0.123292, 0.129409, 0.135524, 0.149309, 0.163029, 0.193939, 0.224704, 0.29414, 0.363354, 0.519538, 0.675399, 1.02749, 1.37898", \
+          "0.1881, 0.191789, 0.195391, 0.203203, 0.21063, 0.226284, 0.240665, 0.270995, 0.301481, 0.370497, 0.439412, 0.595206, 0.750913, 1.10302, 1.45465", \
+          "0.25165, 0.256433, 0.2611, 0.271243, 0.280843, 0.301024, 0.319467, 0.356743, 0.389652, 0.458241, 0.526874, 0.682261, 0.8377, 1.18951, 1.54104", \
+          "0.306886, 0.312652, 0.318228, 0.330337, 0.341813, 0.365888, 0.387848, 0.43205, 0.470899, 0.546643, 0.614937, 0.769913, 0.925109, 1.27656, 1.62793", \
+          "0.41524, 0.422747, 0.430101, 0.445998, 0.46106, 0.4926, 0.521332, 0.578885, 0.629228, 0.726601, 0.809379, 0.969151, 1.12373, 1.4744, 1.82529", \
+          "0.510364, 0.519449, 0.528225, 0.547344, 0.565411, 0.603294, 0.637727, 0.706734, 0.766907, 0.882914, 0.981049, 1.16611, 1.32345, 1.67321, 2.02361" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0583876, 0.0620857, 0.0657664, 0.0740889, 0.0823652, 0.101058, 0.119684, 0.16172, 0.203661, 0.298478, 0.393042, 0.607211, 0.821108, 1.305, 1.78945", \
-          "0.0583613, 0.0620483, 0.0657371, 0.0740717, 0.0823583, 0.101051, 0.119685, 0.161716, 0.203657, 0.298477, 0.39304, 0.607211, 0.821132, 1.30502, 1.78948", \
-          "0.0582775, 0.0619844, 0.0656716, 0.0740187, 0.0823252, 0.101042, 0.119676, 0.161714, 0.203662, 0.298476, 0.393056, 0.607214, 0.821101, 1.30499, 1.78947", \
-          "0.0579417, 0.0616935, 0.0654236, 0.0738376, 0.0821779, 0.100969, 0.119648, 0.161721, 0.203669, 0.298479, 0.393065, 0.607194, 0.821131, 1.305, 1.78942", \
-          "0.0602457, 0.0636018, 0.066984, 0.0747096, 0.0825355, 0.100598, 0.119009, 0.161585, 0.203649, 0.298493, 0.393063, 0.607222, 0.821142, 1.30503, 1.78948", \
-          "0.0835154, 0.0869325, 0.0902353, 0.0972868, 0.103312, 0.117668, 0.132761, 0.16894, 0.207119, 0.298383, 0.393043, 0.607242, 0.821163, 1.305, 1.78939", \
-          "0.107766, 0.111721, 0.115571, 0.123934, 0.131755, 0.148303, 0.163566, 0.19447, 0.227605, 0.309282, 0.396758, 0.607225, 0.821136, 1.30506, 1.78949", \
-          "0.13021, 0.134763, 0.139177, 0.148612, 0.157466, 0.175936, 0.192863, 0.2273, 0.257683, 0.331198, 0.411888, 0.61032, 0.821148, 1.30507, 1.78948", \
-          "0.175105, 0.180977, 0.18655, 0.198531, 0.209669, 0.232512, 0.253026, 0.293993, 0.330281, 0.402105, 0.470362, 0.644928, 0.836874, 1.30505, 1.78949", \
-          "0.214376, 0.22138, 0.228133, 0.242468, 0.255686, 0.282697, 0.306746, 0.354149, 0.395365, 0.476037, 0.546812, 0.702738, 0.878184, 1.31733, 1.78964" \
+          "0.0571027, 0.0607054, 0.0643098, 0.0724377, 0.080542, 0.0988137, 0.117006, 0.158085, 0.19904, 0.291681, 0.384191, 0.593425, 0.802675, 1.27623, 1.7534", \
+          "0.0570638, 0.0606796, 0.0642788, 0.0724223, 0.0805295, 0.0988104, 0.11701, 0.158083, 0.199043, 0.291683, 0.384199, 0.593445, 0.802665, 1.27621, 1.75333", \
+          "0.0569811, 0.0606011, 0.0642218, 0.0723681, 0.0804925, 0.0987929, 0.116995, 0.158086, 0.199045, 0.291687, 0.384208, 0.593437, 0.802668, 1.27627, 1.75331", \
+          "0.0566298, 0.0602986, 0.063944, 0.0721685, 0.0803465, 0.0987244, 0.11697, 0.158082, 0.199045, 0.291686, 0.384194, 0.593437, 0.802696, 1.27628, 1.75339", \
+          "0.0593081, 0.0625561, 0.0658408, 0.0733343, 0.0809368, 0.0984959, 0.116384, 0.157905, 0.19902, 0.29169, 0.384208, 0.593453, 0.802696, 1.27625, 1.75337", \
+          "0.0829042, 0.0862779, 0.0895504, 0.0967179, 0.102701, 0.116552, 0.131135, 0.166142, 0.203148, 0.29176, 0.384204, 0.593484, 0.802688, 1.27624, 1.7534", \
+          "0.107141, 0.111093, 0.114926, 0.123212, 0.130967, 0.147351, 0.162437, 0.192747, 0.224693, 0.303762, 0.388764, 0.593447, 0.802741, 1.27627, 1.75332", \
+          "0.129598, 0.134117, 0.138521, 0.147886, 0.156668, 0.175031, 0.191802, 0.225862, 0.255798, 0.32674, 0.404994, 0.597488, 0.802624, 1.27632, 1.75342", \
+          "0.174391, 0.180228, 0.185786, 0.197713, 0.208834, 0.231556, 0.25196, 0.292595, 0.328501, 0.399824, 0.465805, 0.634562, 0.820832, 1.27646, 1.75341", \
+          "0.213546, 0.220585, 0.227279, 0.241541, 0.254754, 0.28165, 0.305608, 0.352716, 0.393626, 0.473539, 0.543617, 0.6949, 0.864738, 1.29122, 1.75415" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0103708, 0.0108721, 0.0113664, 0.0124677, 0.0135522, 0.0159744, 0.0183701, 0.0237542, 0.0291143, 0.0412229, 0.0533043, 0.0806556, 0.107985, 0.169813, 0.231725", \
-          "0.0126865, 0.0132023, 0.0137096, 0.0148385, 0.0159458, 0.0184038, 0.0208235, 0.0262392, 0.0316175, 0.0437539, 0.0558414, 0.0832081, 0.110542, 0.172375, 0.234288", \
-          "0.0175708, 0.0182397, 0.0188764, 0.0202186, 0.0214376, 0.0239248, 0.0263663, 0.0318237, 0.0372268, 0.0493854, 0.0614949, 0.0888777, 0.116222, 0.178068, 0.239986", \
-          "0.0240673, 0.0251232, 0.0261286, 0.02825, 0.0301925, 0.0341072, 0.0375501, 0.0442212, 0.0498995, 0.0620596, 0.0741646, 0.101561, 0.128909, 0.190762, 0.252684", \
-          "0.0315021, 0.0331762, 0.0347691, 0.038132, 0.0412112, 0.0474203, 0.0528628, 0.063353, 0.0722214, 0.088904, 0.102775, 0.130282, 0.157582, 0.219365, 0.281271", \
-          "0.0369046, 0.0396003, 0.042158, 0.047548, 0.0524747, 0.0623774, 0.071039, 0.0876913, 0.101708, 0.127859, 0.149386, 0.189114, 0.221709, 0.284395, 0.34613", \
-          "0.0354761, 0.0391184, 0.0425821, 0.0498321, 0.0564367, 0.0696797, 0.0812102, 0.103305, 0.121837, 0.156294, 0.184533, 0.236369, 0.278627, 0.356019, 0.419891", \
-          "0.0299351, 0.0344343, 0.0386767, 0.0475999, 0.0556922, 0.0718727, 0.0859175, 0.112732, 0.135157, 0.176699, 0.210651, 0.272774, 0.323232, 0.415293, 0.490388", \
-          "0.0088573, 0.0150208, 0.0208519, 0.0330771, 0.0441629, 0.0662072, 0.0852605, 0.121403, 0.151437, 0.20674, 0.251689, 0.333483, 0.399583, 0.519528, 0.616795", \
-          "-0.019364, -0.011725, -0.004499, 0.010617, 0.024313, 0.051562, 0.075045, 0.119463, 0.156219, 0.223565, 0.278048, 0.376757, 0.456207, 0.599845, 0.715904" \
+          "0.0104936, 0.0110008, 0.0115022, 0.0126175, 0.0137183, 0.0161734, 0.0185997, 0.0240503, 0.029475, 0.0417328, 0.0539745, 0.0816628, 0.109358, 0.172047, 0.234717", \
+          "0.0128212, 0.0133436, 0.0138582, 0.0150033, 0.0161266, 0.018619, 0.0210707, 0.0265537, 0.0319988, 0.0442838, 0.0565349, 0.0842349, 0.111935, 0.174631, 0.237303", \
+          "0.017783, 0.0184543, 0.0190929, 0.0204398, 0.0216511, 0.0241753, 0.0266526, 0.032176, 0.0376464, 0.0499551, 0.0622318, 0.0899513, 0.117664, 0.180371, 0.243047", \
+          "0.0244943, 0.0255523, 0.0265609, 0.0286884, 0.0306377, 0.0345681, 0.0380188, 0.044708, 0.0504029, 0.0627184, 0.0749922, 0.102725, 0.130443, 0.19316, 0.255844", \
+          "0.0324124, 0.0340878, 0.0356843, 0.0390554, 0.0421456, 0.0483736, 0.0538251, 0.0643417, 0.0732296, 0.0899387, 0.103872, 0.131667, 0.159319, 0.221981, 0.284644", \
+          "0.0389182, 0.0416202, 0.0441781, 0.0495777, 0.0545108, 0.0644369, 0.0731106, 0.0897919, 0.103833, 0.130037, 0.15163, 0.191455, 0.224134, 0.287491, 0.349973", \
+          "0.0387363, 0.0423845, 0.0458462, 0.0531086, 0.059732, 0.072998, 0.0845415, 0.106661, 0.125218, 0.159738, 0.188067, 0.239996, 0.282375, 0.360077, 0.424273", \
+          "0.0344526, 0.038944, 0.0431966, 0.0521229, 0.0602419, 0.0764438, 0.0904974, 0.117346, 0.139782, 0.1814, 0.215454, 0.277695, 0.328298, 0.42069, 0.495893", \
+          "0.0162391, 0.022396, 0.0282272, 0.0404526, 0.051549, 0.0736192, 0.0926725, 0.128849, 0.158898, 0.214279, 0.259344, 0.341273, 0.407567, 0.527882, 0.625355", \
+          "-0.009076, -0.001453, 0.005764, 0.02087, 0.034587, 0.061831, 0.085318, 0.129756, 0.16651, 0.233935, 0.288551, 0.3874, 0.467061, 0.611159, 0.727455" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.00858587, 0.00928534, 0.00997824, 0.011548, 0.0130937, 0.0164973, 0.0197808, 0.0269687, 0.0340125, 0.049805, 0.0655209, 0.101123, 0.136705, 0.217228, 0.29789", \
-          "0.00860065, 0.00929006, 0.00998855, 0.0115532, 0.0130978, 0.0165022, 0.0197818, 0.0269728, 0.0340147, 0.0498051, 0.0655132, 0.101109, 0.136729, 0.217236, 0.297889", \
-          "0.0108856, 0.0113447, 0.0118513, 0.0130624, 0.0143241, 0.0172637, 0.0202318, 0.027029, 0.0340205, 0.0498072, 0.065532, 0.10115, 0.136701, 0.217232, 0.297881", \
-          "0.0190803, 0.0195201, 0.019962, 0.0209744, 0.0219567, 0.024146, 0.0261212, 0.0312888, 0.0369748, 0.0509193, 0.0657546, 0.101109, 0.136724, 0.217217, 0.297764", \
-          "0.0328436, 0.0334093, 0.0339947, 0.0352899, 0.0365808, 0.0394183, 0.0421325, 0.0478241, 0.0530309, 0.0636093, 0.0753031, 0.105276, 0.137982, 0.217237, 0.297882", \
-          "0.0575035, 0.0582545, 0.059006, 0.0607674, 0.0624931, 0.0664132, 0.0701645, 0.0780992, 0.0853582, 0.0999375, 0.112691, 0.137434, 0.162462, 0.228551, 0.302136", \
-          "0.0814642, 0.0823233, 0.0831999, 0.0852989, 0.0873817, 0.0921232, 0.096701, 0.106499, 0.115463, 0.133564, 0.14938, 0.180021, 0.206101, 0.26148, 0.325209", \
-          "0.103271, 0.104262, 0.105273, 0.107587, 0.10997, 0.115377, 0.120636, 0.131939, 0.142319, 0.163243, 0.181566, 0.217028, 0.247172, 0.304764, 0.360078", \
-          "0.148255, 0.149377, 0.150622, 0.153439, 0.156337, 0.162975, 0.16949, 0.183508, 0.196449, 0.222608, 0.245425, 0.289884, 0.327627, 0.399266, 0.459599", \
-          "0.189303, 0.19062, 0.191966, 0.195346, 0.19873, 0.206404, 0.214046, 0.230266, 0.245372, 0.275803, 0.30249, 0.354053, 0.398129, 0.481359, 0.551418" \
+          "0.00867926, 0.0093896, 0.010086, 0.011674, 0.0132371, 0.016686, 0.0200051, 0.0272838, 0.0344112, 0.0503935, 0.0663285, 0.102401, 0.1384, 0.220034, 0.301696", \
+          "0.00868384, 0.0093873, 0.0100902, 0.0116777, 0.013241, 0.0166884, 0.0200088, 0.0272873, 0.0344131, 0.0503957, 0.0663246, 0.102393, 0.138436, 0.220043, 0.301679", \
+          "0.0108858, 0.01136, 0.0118756, 0.0131033, 0.0144056, 0.0173996, 0.020406, 0.0273121, 0.0344176, 0.0503988, 0.0663272, 0.102403, 0.138432, 0.220026, 0.301685", \
+          "0.0190812, 0.0195212, 0.0199671, 0.0209694, 0.021971, 0.0241542, 0.0261547, 0.0314449, 0.0371942, 0.0514083, 0.0664774, 0.102356, 0.138437, 0.219991, 0.301615", \
+          "0.0328645, 0.0334448, 0.0340227, 0.0353215, 0.0366233, 0.0394781, 0.0421826, 0.0479081, 0.0531137, 0.0637994, 0.075665, 0.106295, 0.139549, 0.220044, 0.301691", \
+          "0.0575361, 0.0582866, 0.0590578, 0.0607886, 0.062562, 0.0664638, 0.0702516, 0.0782094, 0.0854847, 0.10011, 0.112913, 0.137725, 0.163398, 0.230778, 0.305479", \
+          "0.0814676, 0.082332, 0.0832307, 0.0853332, 0.087448, 0.0922122, 0.0968386, 0.106654, 0.115637, 0.13377, 0.149575, 0.180334, 0.206499, 0.262583, 0.327621", \
+          "0.103263, 0.104263, 0.105271, 0.107602, 0.110017, 0.115453, 0.120746, 0.13207, 0.142482, 0.163487, 0.181844, 0.217401, 0.247649, 0.305409, 0.361934", \
+          "0.148147, 0.149266, 0.150528, 0.153368, 0.1563, 0.163006, 0.169563, 0.183636, 0.196621, 0.222827, 0.245767, 0.290337, 0.328229, 0.399981, 0.460663", \
+          "0.189071, 0.190431, 0.191812, 0.1952, 0.198586, 0.206369, 0.214069, 0.230396, 0.245502, 0.276085, 0.302874, 0.354598, 0.398845, 0.482274, 0.552506" \
           );
         }
       }

@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m40C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m40C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0022566;
-      rise_capacitance : 0.00225674;
-      fall_capacitance : 0.00225646;
+      capacitance : 0.00226937;
+      rise_capacitance : 0.00226969;
+      fall_capacitance : 0.00226904;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,58 +72,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m40C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0825911, 0.0853454, 0.0917056, 0.105728, 0.137295, 0.214297, 0.41239, 0.927526", \
-          "0.0849426, 0.0876968, 0.0940583, 0.108082, 0.139655, 0.216674, 0.41476, 0.92988", \
-          "0.0903118, 0.0930643, 0.0994233, 0.113449, 0.145023, 0.222054, 0.420147, 0.935276", \
-          "0.10267, 0.105423, 0.111779, 0.125775, 0.157274, 0.234314, 0.432464, 0.947623", \
-          "0.131184, 0.133924, 0.140241, 0.154163, 0.185552, 0.262552, 0.46086, 0.976131", \
-          "0.183009, 0.186143, 0.193132, 0.207893, 0.239853, 0.316803, 0.515073, 1.03049", \
-          "0.253801, 0.257882, 0.266715, 0.284102, 0.31816, 0.395543, 0.593752, 1.10898", \
-          "0.337781, 0.343338, 0.355363, 0.378411, 0.418868, 0.498512, 0.695698, 1.21082" \
+          "0.0835754, 0.0863295, 0.0926776, 0.106666, 0.138064, 0.214657, 0.411918, 0.926525", \
+          "0.085942, 0.0886965, 0.0950469, 0.109035, 0.14044, 0.217044, 0.414304, 0.928899", \
+          "0.0913453, 0.0940999, 0.100448, 0.114439, 0.145841, 0.222459, 0.419727, 0.934317", \
+          "0.103812, 0.106566, 0.112911, 0.126873, 0.158211, 0.234838, 0.432156, 0.946778", \
+          "0.132656, 0.135394, 0.141702, 0.155589, 0.186818, 0.263412, 0.460876, 0.9756", \
+          "0.186155, 0.189284, 0.196276, 0.211001, 0.242797, 0.319325, 0.516762, 1.03161", \
+          "0.260851, 0.264946, 0.273805, 0.291251, 0.325225, 0.402228, 0.599583, 1.11425", \
+          "0.353788, 0.359396, 0.371473, 0.394641, 0.435212, 0.514614, 0.710976, 1.22555" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0203406, 0.0225744, 0.0282128, 0.0427249, 0.0813572, 0.186257, 0.464118, 1.18941", \
-          "0.0203484, 0.0225714, 0.0282379, 0.0427268, 0.0813469, 0.186265, 0.464113, 1.18941", \
-          "0.0203538, 0.0225661, 0.0282298, 0.042724, 0.0813409, 0.186258, 0.464138, 1.18938", \
-          "0.0203596, 0.0225843, 0.0282478, 0.0427351, 0.081375, 0.186264, 0.464125, 1.18939", \
-          "0.0205294, 0.0227592, 0.0284124, 0.0428912, 0.0814483, 0.186286, 0.464147, 1.18942", \
-          "0.0256585, 0.0276854, 0.032811, 0.0462712, 0.0832844, 0.18669, 0.464155, 1.18944", \
-          "0.0364259, 0.0385306, 0.0434939, 0.0555907, 0.0892952, 0.189133, 0.464907, 1.18945", \
-          "0.055092, 0.057536, 0.063339, 0.075758, 0.105132, 0.195865, 0.466706, 1.19059" \
+          "0.0203965, 0.0225804, 0.0281777, 0.0425015, 0.0807716, 0.185069, 0.461955, 1.18694", \
+          "0.0203862, 0.0225923, 0.0281642, 0.0424886, 0.0807726, 0.18508, 0.461964, 1.18694", \
+          "0.020386, 0.0225757, 0.0281864, 0.0425052, 0.0807738, 0.185078, 0.46195, 1.18695", \
+          "0.0203978, 0.022605, 0.0282001, 0.0425228, 0.0807832, 0.18507, 0.46196, 1.18701", \
+          "0.0205336, 0.0227442, 0.0283395, 0.0426527, 0.0808614, 0.185094, 0.46197, 1.18699", \
+          "0.0257182, 0.027652, 0.032748, 0.0460332, 0.0826285, 0.185488, 0.461971, 1.18702", \
+          "0.0365797, 0.0386279, 0.0435395, 0.0555468, 0.0888337, 0.18794, 0.462729, 1.18706", \
+          "0.055187, 0.057744, 0.063563, 0.075937, 0.105093, 0.194806, 0.464545, 1.18807" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.114922, 0.117639, 0.123734, 0.13621, 0.160497, 0.210167, 0.326332, 0.624101", \
-          "0.117781, 0.120501, 0.126602, 0.13908, 0.163382, 0.213056, 0.329219, 0.626988", \
-          "0.124447, 0.127165, 0.133262, 0.145746, 0.170056, 0.21974, 0.335909, 0.633674", \
-          "0.140101, 0.142811, 0.148897, 0.161351, 0.185614, 0.235291, 0.351467, 0.649242", \
-          "0.176538, 0.179248, 0.18532, 0.197742, 0.221976, 0.271635, 0.387819, 0.685622", \
-          "0.259954, 0.262658, 0.268729, 0.281143, 0.305383, 0.355183, 0.471399, 0.769267", \
-          "0.420501, 0.423973, 0.431567, 0.446531, 0.473836, 0.525987, 0.642806, 0.940264", \
-          "0.697741, 0.702468, 0.712747, 0.732616, 0.767418, 0.827427, 0.947667, 1.24517" \
+          "0.108529, 0.11117, 0.117114, 0.129366, 0.153458, 0.203361, 0.321391, 0.625732", \
+          "0.111357, 0.114, 0.119947, 0.132204, 0.156307, 0.206218, 0.324255, 0.62858", \
+          "0.117928, 0.120568, 0.126512, 0.138772, 0.162886, 0.212805, 0.330844, 0.635171", \
+          "0.13331, 0.135946, 0.14188, 0.154112, 0.178179, 0.228095, 0.346146, 0.650465", \
+          "0.169048, 0.171676, 0.177592, 0.189781, 0.213818, 0.263742, 0.381789, 0.686164", \
+          "0.250227, 0.252888, 0.258865, 0.271096, 0.295198, 0.345277, 0.463375, 0.767798", \
+          "0.400374, 0.403841, 0.411448, 0.426426, 0.453809, 0.506463, 0.625332, 0.929316", \
+          "0.653827, 0.658584, 0.668871, 0.688811, 0.723748, 0.784201, 0.906274, 1.21027" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0226818, 0.024293, 0.0280878, 0.0367742, 0.0573679, 0.109948, 0.253657, 0.640254", \
-          "0.0226803, 0.0242858, 0.028086, 0.0367872, 0.0573662, 0.109957, 0.253659, 0.640279", \
-          "0.0226876, 0.0242913, 0.0280824, 0.0367914, 0.0573695, 0.109957, 0.253664, 0.640293", \
-          "0.0226982, 0.0243019, 0.0280968, 0.0367999, 0.05738, 0.109973, 0.253669, 0.640279", \
-          "0.022706, 0.0243082, 0.0281284, 0.036857, 0.0574818, 0.110001, 0.25367, 0.640312", \
-          "0.0233635, 0.0249424, 0.0286986, 0.0373513, 0.0578395, 0.110189, 0.253714, 0.64033", \
-          "0.0338115, 0.035496, 0.0392845, 0.0476342, 0.066462, 0.115441, 0.255217, 0.64036", \
-          "0.052816, 0.054836, 0.059365, 0.068848, 0.088353, 0.132843, 0.263367, 0.642416" \
+          "0.0215563, 0.0231454, 0.0269189, 0.0356872, 0.0565994, 0.110373, 0.257379, 0.652781", \
+          "0.0215645, 0.0231438, 0.0269265, 0.0356866, 0.0566199, 0.110364, 0.257389, 0.652817", \
+          "0.021563, 0.0231542, 0.0269274, 0.0356756, 0.0566195, 0.110354, 0.257409, 0.652852", \
+          "0.0215728, 0.0231634, 0.0269384, 0.0357061, 0.0566342, 0.110385, 0.257421, 0.652813", \
+          "0.0215774, 0.0231771, 0.0269776, 0.0357691, 0.0567238, 0.110397, 0.257415, 0.652823", \
+          "0.0229038, 0.0244237, 0.0280184, 0.0365796, 0.0572555, 0.110667, 0.257501, 0.652868", \
+          "0.0335502, 0.0352331, 0.0390243, 0.047399, 0.0664484, 0.116367, 0.25919, 0.653052", \
+          "0.052562, 0.054587, 0.059156, 0.068689, 0.08834, 0.133587, 0.267249, 0.655331" \
           );
         }
       }

@@ -31,8 +31,8 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m40C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__inv_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.0757, 0.1032");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536000000;
@@ -55,9 +55,9 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m40C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00236783;
-      rise_capacitance : 0.00236811;
-      fall_capacitance : 0.00236755;
+      capacitance : 0.0023948;
+      rise_capacitance : 0.00239512;
+      fall_capacitance : 0.00239447;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -71,67 +71,63 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m40C_1v80") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.0757, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0251013, 0.0276552, 0.0301672, 0.0354422, 0.0406245, 0.0515441, 0.0623458, 0.0852925, 0.108123, 0.156917, 0.205634, 0.309817, 0.414045, 0.637036, 0.860031", \
-          "0.0273766, 0.0299203, 0.0324384, 0.0377479, 0.042981, 0.0540177, 0.0649142, 0.0880102, 0.110937, 0.159843, 0.208627, 0.312879, 0.417145, 0.640181, 0.863184", \
-          "0.0339215, 0.0364019, 0.0388656, 0.0441036, 0.0492999, 0.0603286, 0.0712635, 0.0944713, 0.117502, 0.166577, 0.215468, 0.319844, 0.42418, 0.647294, 0.870333", \
-          "0.0500632, 0.0524598, 0.0548535, 0.0599666, 0.0650654, 0.0759503, 0.0867983, 0.109942, 0.132987, 0.182161, 0.231154, 0.33571, 0.440152, 0.6634, 0.886511", \
-          "0.0812293, 0.0850107, 0.0885187, 0.0953334, 0.101442, 0.112828, 0.123527, 0.146451, 0.169364, 0.218414, 0.267395, 0.372022, 0.476561, 0.699982, 0.923205", \
-          "0.135399, 0.141537, 0.147206, 0.158148, 0.167866, 0.185903, 0.201408, 0.229465, 0.25321, 0.301924, 0.350701, 0.455118, 0.55958, 0.783024, 1.00634", \
-          "0.185869, 0.194173, 0.201823, 0.216557, 0.229603, 0.253697, 0.274283, 0.311221, 0.342141, 0.397082, 0.445694, 0.549822, 0.654137, 0.877405, 1.10064", \
-          "0.230614, 0.24078, 0.25016, 0.268193, 0.284131, 0.313519, 0.33855, 0.383283, 0.420506, 0.486194, 0.540661, 0.644871, 0.748997, 0.972076, 1.19518", \
-          "0.320293, 0.334033, 0.346715, 0.371111, 0.39268, 0.432371, 0.466104, 0.526113, 0.575756, 0.662647, 0.733944, 0.858557, 0.964048, 1.18657, 1.4094", \
-          "0.400911, 0.417652, 0.433105, 0.462896, 0.489272, 0.537836, 0.579109, 0.652375, 0.71287, 0.81833, 0.904399, 1.05377, 1.17633, 1.40173, 1.62421" \
+          "0.0215503, 0.0237728, 0.0259522, 0.0306397, 0.0352373, 0.0451609, 0.0549727, 0.0762932, 0.0975266, 0.143924, 0.190269, 0.291664, 0.392961, 0.83647", \
+          "0.023839, 0.0260564, 0.0282455, 0.0329718, 0.0376204, 0.0476477, 0.0575412, 0.0789795, 0.100289, 0.146776, 0.193163, 0.294613, 0.395929, 0.839491", \
+          "0.0301562, 0.0323148, 0.0344626, 0.0391303, 0.0437524, 0.0537876, 0.0637243, 0.0852736, 0.106671, 0.153292, 0.199763, 0.301305, 0.402672, 0.846315", \
+          "0.0451943, 0.0476159, 0.0497456, 0.0542904, 0.0588244, 0.0687292, 0.078598, 0.10011, 0.121537, 0.168262, 0.214828, 0.316502, 0.41796, 0.86175", \
+          "0.0711238, 0.0749517, 0.0784876, 0.0854711, 0.0916677, 0.103457, 0.113567, 0.134879, 0.156192, 0.202827, 0.249394, 0.351163, 0.452699, 0.89671", \
+          "0.113677, 0.119963, 0.125749, 0.137108, 0.147106, 0.16591, 0.181883, 0.211062, 0.235447, 0.282219, 0.328609, 0.430195, 0.531698, 0.975807", \
+          "0.182853, 0.193243, 0.202812, 0.221585, 0.238079, 0.268958, 0.295022, 0.342084, 0.380828, 0.449826, 0.506365, 0.610464, 0.711662, 1.15529", \
+          "0.243988, 0.257852, 0.270672, 0.29589, 0.318111, 0.359779, 0.394944, 0.45832, 0.510281, 0.602123, 0.676642, 0.808229, 0.915865, 1.35876", \
+          "0.296978, 0.313631, 0.329048, 0.359543, 0.386521, 0.437275, 0.480193, 0.557618, 0.621038, 0.73285, 0.82316, 0.981589, 1.10991, 1.56279" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.0757, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0215625, 0.0248286, 0.0280877, 0.0350686, 0.0420507, 0.0569961, 0.0719373, 0.103925, 0.135911, 0.204444, 0.272968, 0.419623, 0.566391, 0.88044, 1.19454", \
-          "0.0215654, 0.0248304, 0.0280931, 0.0350721, 0.0420536, 0.0569955, 0.0719325, 0.103931, 0.135914, 0.204442, 0.272977, 0.419614, 0.566397, 0.88045, 1.19453", \
-          "0.0215703, 0.0248328, 0.0280922, 0.0350757, 0.0420557, 0.056996, 0.0719397, 0.103935, 0.135915, 0.204442, 0.272964, 0.419632, 0.56639, 0.880466, 1.19454", \
-          "0.024008, 0.0266913, 0.0294914, 0.035748, 0.0422717, 0.0570025, 0.0719435, 0.103937, 0.135919, 0.204447, 0.272981, 0.419619, 0.566378, 0.880471, 1.19451", \
-          "0.0369243, 0.0394683, 0.0418752, 0.0462987, 0.0511882, 0.062842, 0.0755402, 0.104855, 0.135926, 0.204442, 0.27298, 0.419637, 0.566409, 0.880458, 1.19452", \
-          "0.0613639, 0.0649286, 0.0682659, 0.0748326, 0.0808062, 0.0922611, 0.102425, 0.12447, 0.149618, 0.209475, 0.274071, 0.419649, 0.566412, 0.880466, 1.19457", \
-          "0.0848323, 0.0894682, 0.0937617, 0.102079, 0.109534, 0.123662, 0.13609, 0.159448, 0.180333, 0.230981, 0.288188, 0.422658, 0.566431, 0.880525, 1.19458", \
-          "0.105733, 0.111333, 0.116477, 0.126425, 0.135271, 0.151841, 0.166289, 0.19298, 0.216287, 0.261686, 0.312529, 0.436231, 0.57156, 0.880544, 1.19459", \
-          "0.147204, 0.154768, 0.16173, 0.175014, 0.186756, 0.208344, 0.226901, 0.260594, 0.289348, 0.342021, 0.387777, 0.490791, 0.609462, 0.891538, 1.1952", \
-          "0.183611, 0.192945, 0.201521, 0.217879, 0.232217, 0.258508, 0.28088, 0.320892, 0.354668, 0.415575, 0.467655, 0.565069, 0.669454, 0.92722, 1.21177" \
+          "0.0183782, 0.0212441, 0.0241034, 0.0303831, 0.0366512, 0.0503828, 0.064102, 0.0941225, 0.124141, 0.189883, 0.255626, 0.399538, 0.543336, 1.1731", \
+          "0.0183827, 0.0212392, 0.0241038, 0.0303861, 0.036651, 0.050384, 0.0641036, 0.0941191, 0.124141, 0.189882, 0.255615, 0.399531, 0.54333, 1.17311", \
+          "0.0183855, 0.0212473, 0.0241093, 0.0303876, 0.0366542, 0.0503857, 0.0641029, 0.0941257, 0.124139, 0.18988, 0.255616, 0.399534, 0.543348, 1.17316", \
+          "0.0225245, 0.0246608, 0.0269136, 0.0321578, 0.0377026, 0.0505402, 0.0641068, 0.0941242, 0.124141, 0.189887, 0.255618, 0.399539, 0.543339, 1.17313", \
+          "0.0361726, 0.0386577, 0.0409772, 0.045731, 0.0497393, 0.0594518, 0.0703363, 0.0965521, 0.124728, 0.189894, 0.255633, 0.399543, 0.543363, 1.17315", \
+          "0.0608047, 0.0644042, 0.0677295, 0.0743842, 0.0803264, 0.0918774, 0.102119, 0.122152, 0.144116, 0.198805, 0.258801, 0.399567, 0.543376, 1.17317", \
+          "0.10437, 0.110245, 0.115614, 0.126071, 0.135262, 0.152519, 0.167294, 0.194745, 0.218351, 0.263071, 0.308733, 0.424787, 0.553623, 1.17322", \
+          "0.143811, 0.151953, 0.159345, 0.173693, 0.186153, 0.209239, 0.228642, 0.263927, 0.293506, 0.347948, 0.394798, 0.491709, 0.602726, 1.17612", \
+          "0.177841, 0.187827, 0.197045, 0.214858, 0.230298, 0.258852, 0.282614, 0.325199, 0.36042, 0.424013, 0.477556, 0.577762, 0.674746, 1.20151" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.0757, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0109269, 0.0118091, 0.01268, 0.0145155, 0.0163298, 0.0201848, 0.0240164, 0.0321889, 0.0403435, 0.0578024, 0.075245, 0.112565, 0.149908, 0.229822, 0.309716", \
-          "0.0131817, 0.0140807, 0.0149678, 0.0168333, 0.0186713, 0.0225563, 0.0264026, 0.0345985, 0.0427684, 0.0602419, 0.0776931, 0.115023, 0.152367, 0.232284, 0.312173", \
-          "0.0181231, 0.0192361, 0.0202655, 0.0222375, 0.0240882, 0.0280015, 0.0318702, 0.0400942, 0.0482807, 0.0657654, 0.0832323, 0.120573, 0.157922, 0.237854, 0.317768", \
-          "0.0249371, 0.0266853, 0.0283105, 0.0314652, 0.034291, 0.0395905, 0.0441812, 0.0526716, 0.0608424, 0.0783281, 0.0958038, 0.133152, 0.170508, 0.250443, 0.330361", \
-          "0.0331151, 0.0358721, 0.0384271, 0.0433979, 0.0478424, 0.0561483, 0.0633321, 0.0763606, 0.0873671, 0.107089, 0.124499, 0.161742, 0.199066, 0.278969, 0.358867", \
-          "0.0399224, 0.0443725, 0.0484822, 0.0564293, 0.0635005, 0.0766502, 0.0879647, 0.108399, 0.125573, 0.156083, 0.181467, 0.22628, 0.264196, 0.343727, 0.423454", \
-          "0.0397433, 0.0457572, 0.051309, 0.0619878, 0.0714608, 0.0889814, 0.103985, 0.130934, 0.153494, 0.193398, 0.226465, 0.284563, 0.332637, 0.417668, 0.497066", \
-          "0.0352737, 0.0426835, 0.0495101, 0.0626128, 0.0741974, 0.0955437, 0.113755, 0.146342, 0.173519, 0.221424, 0.260998, 0.330329, 0.387523, 0.487843, 0.571083", \
-          "0.0162566, 0.026465, 0.0358093, 0.0537357, 0.0695246, 0.0984865, 0.12305, 0.166693, 0.202847, 0.266225, 0.318295, 0.409005, 0.483484, 0.61351, 0.720553", \
-          "-0.010157, 0.002431, 0.014058, 0.03622, 0.055734, 0.091417, 0.121571, 0.174975, 0.219027, 0.295843, 0.358653, 0.467683, 0.556859, 0.712087, 0.839343" \
+          "0.0116545, 0.0126409, 0.0136113, 0.0157035, 0.0177636, 0.0222408, 0.0266824, 0.0363654, 0.0460246, 0.0671539, 0.0882726, 0.134485, 0.180662, 0.382864", \
+          "0.0139365, 0.0149448, 0.0159348, 0.0180676, 0.0201627, 0.0246799, 0.0291449, 0.0388531, 0.0485306, 0.0696826, 0.0908118, 0.137034, 0.183219, 0.385416", \
+          "0.0192113, 0.020388, 0.0214677, 0.023612, 0.0257212, 0.0302773, 0.0347772, 0.0445327, 0.0542331, 0.075411, 0.0965537, 0.1428, 0.18899, 0.391202", \
+          "0.02714, 0.0289745, 0.0306795, 0.0340583, 0.0370707, 0.0428086, 0.0477619, 0.0575273, 0.0672326, 0.0884223, 0.109581, 0.155839, 0.202044, 0.404301", \
+          "0.0378784, 0.0407545, 0.0434243, 0.0487136, 0.0534208, 0.0623847, 0.0700854, 0.0842798, 0.0962095, 0.118218, 0.139307, 0.185489, 0.23165, 0.433871", \
+          "0.0505265, 0.0551434, 0.0594056, 0.0678222, 0.075278, 0.089395, 0.101471, 0.123631, 0.142165, 0.175621, 0.203315, 0.253192, 0.299151, 0.500891", \
+          "0.0595931, 0.0671692, 0.0741551, 0.0878809, 0.0999671, 0.122699, 0.142001, 0.177123, 0.206295, 0.258584, 0.301573, 0.378235, 0.441109, 0.65381", \
+          "0.0568983, 0.0671607, 0.0766112, 0.0951365, 0.111443, 0.141974, 0.167803, 0.214586, 0.253229, 0.322123, 0.378467, 0.478463, 0.560112, 0.824301", \
+          "0.047523, 0.060056, 0.071608, 0.094266, 0.114203, 0.151504, 0.18302, 0.239913, 0.286759, 0.36995, 0.437747, 0.557634, 0.655196, 0.969456" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.0757, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.00718166, 0.00826, 0.00933607, 0.0116459, 0.0139545, 0.0189014, 0.0238562, 0.0344588, 0.0450403, 0.0677522, 0.090443, 0.138967, 0.187635, 0.291649, 0.395652", \
-          "0.0071811, 0.00825698, 0.00933633, 0.0116466, 0.0139556, 0.0189012, 0.0238443, 0.0344457, 0.0450424, 0.0677507, 0.0904446, 0.13902, 0.187644, 0.291664, 0.395611", \
-          "0.00929034, 0.0100593, 0.010876, 0.0127389, 0.0147132, 0.019218, 0.0239224, 0.0344544, 0.0450479, 0.0677222, 0.0904532, 0.139029, 0.187624, 0.291669, 0.395711", \
-          "0.0150318, 0.0161419, 0.0171952, 0.0192468, 0.0211345, 0.0246664, 0.0282891, 0.0369156, 0.0462711, 0.0678494, 0.0904517, 0.138986, 0.187607, 0.291692, 0.395724", \
-          "0.025228, 0.0268671, 0.0284123, 0.0314181, 0.0341305, 0.0392801, 0.043822, 0.0522424, 0.0595423, 0.0764707, 0.095525, 0.140096, 0.187666, 0.291614, 0.395725", \
-          "0.0437885, 0.0462735, 0.0485757, 0.0530632, 0.0570886, 0.0646845, 0.0713228, 0.0835499, 0.0940422, 0.113145, 0.129451, 0.163571, 0.202651, 0.295771, 0.395922", \
-          "0.0619623, 0.0651681, 0.0681123, 0.0738556, 0.0789874, 0.0886232, 0.0970328, 0.112471, 0.125677, 0.149577, 0.169898, 0.206576, 0.239047, 0.319282, 0.40936", \
-          "0.0786411, 0.0824437, 0.0859783, 0.0927799, 0.0988344, 0.110182, 0.120034, 0.138088, 0.153534, 0.181456, 0.205101, 0.247697, 0.283722, 0.354806, 0.435869", \
-          "0.113059, 0.118136, 0.122799, 0.131731, 0.139604, 0.154159, 0.166773, 0.189712, 0.209255, 0.244525, 0.274344, 0.327808, 0.372871, 0.453965, 0.523171", \
-          "0.144582, 0.1508, 0.156535, 0.167404, 0.176892, 0.194376, 0.209311, 0.236363, 0.259294, 0.300608, 0.335468, 0.397924, 0.450511, 0.544635, 0.623922" \
+          "0.00762552, 0.00881826, 0.0100135, 0.0126353, 0.015245, 0.0209856, 0.0267051, 0.0392361, 0.0517894, 0.0792399, 0.106711, 0.166823, 0.226903, 0.489984", \
+          "0.00762708, 0.00881901, 0.0100162, 0.0126341, 0.015252, 0.0209817, 0.0267154, 0.0392526, 0.0517919, 0.0792522, 0.106709, 0.166827, 0.226895, 0.490003", \
+          "0.0093487, 0.0102472, 0.0111923, 0.0133903, 0.0157198, 0.021075, 0.0267197, 0.0392407, 0.0517752, 0.0792527, 0.106709, 0.166803, 0.226871, 0.490008", \
+          "0.0151869, 0.0163481, 0.0174442, 0.0196475, 0.0216407, 0.0256384, 0.0300607, 0.0407917, 0.0523396, 0.0792515, 0.106693, 0.166815, 0.226918, 0.489968", \
+          "0.0254468, 0.0271724, 0.0287865, 0.0319929, 0.0348837, 0.0404638, 0.0453422, 0.0545316, 0.0632164, 0.0851136, 0.109412, 0.166938, 0.226928, 0.489982", \
+          "0.0439745, 0.0465909, 0.0490227, 0.0538386, 0.0581383, 0.0663566, 0.0735067, 0.0868607, 0.098269, 0.119365, 0.137735, 0.183568, 0.235203, 0.489978", \
+          "0.0780752, 0.0821844, 0.0859521, 0.0933222, 0.0998768, 0.112259, 0.122935, 0.142741, 0.159534, 0.190395, 0.216336, 0.263953, 0.304189, 0.512588", \
+          "0.111151, 0.116623, 0.121632, 0.131419, 0.139976, 0.156049, 0.169826, 0.195138, 0.216494, 0.255534, 0.288298, 0.348035, 0.398098, 0.582186", \
+          "0.141092, 0.147773, 0.153887, 0.165835, 0.176211, 0.195621, 0.212035, 0.242051, 0.267239, 0.313113, 0.351493, 0.421317, 0.479625, 0.67525" \
           );
         }
       }

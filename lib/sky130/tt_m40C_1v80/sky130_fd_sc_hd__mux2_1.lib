@@ -32,7 +32,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -55,25 +55,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00177915;
-      rise_capacitance : 0.00177938;
-      fall_capacitance : 0.00177892;
+      capacitance : 0.00177817;
+      rise_capacitance : 0.00177822;
+      fall_capacitance : 0.00177811;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00216492;
-      rise_capacitance : 0.00216485;
-      fall_capacitance : 0.002165;
+      capacitance : 0.00216431;
+      rise_capacitance : 0.0021643;
+      fall_capacitance : 0.00216431;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00406198;
-      rise_capacitance : 0.00406354;
-      fall_capacitance : 0.00406042;
+      capacitance : 0.004064;
+      rise_capacitance : 0.00406547;
+      fall_capacitance : 0.00406254;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -90,58 +90,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0891605, 0.0954954, 0.107734, 0.131352, 0.178464, 0.276469, 0.484549, 0.92883", \
-          "0.0915311, 0.0978641, 0.110104, 0.133725, 0.180849, 0.278863, 0.486936, 0.931232", \
-          "0.0968608, 0.103195, 0.115427, 0.139043, 0.186159, 0.284191, 0.492286, 0.936559", \
-          "0.108848, 0.11517, 0.127377, 0.150914, 0.197963, 0.296026, 0.504203, 0.948548", \
-          "0.135598, 0.1419, 0.154063, 0.17752, 0.224457, 0.322536, 0.5309, 0.975416", \
-          "0.180185, 0.186856, 0.19955, 0.223587, 0.27101, 0.369026, 0.577417, 1.02213", \
-          "0.239816, 0.24705, 0.261059, 0.286234, 0.334076, 0.432434, 0.641398, 1.08611", \
-          "0.302851, 0.311674, 0.328897, 0.35813, 0.408346, 0.506589, 0.71483, 1.16036" \
+          "0.0863233, 0.0924606, 0.104362, 0.127325, 0.173262, 0.269357, 0.475436, 0.919258", \
+          "0.0886811, 0.0948204, 0.106722, 0.129686, 0.17564, 0.271739, 0.477814, 0.92162", \
+          "0.0939839, 0.100128, 0.112024, 0.134975, 0.180925, 0.277048, 0.483128, 0.926949", \
+          "0.105919, 0.112049, 0.123911, 0.146798, 0.192683, 0.288838, 0.49501, 0.938877", \
+          "0.132446, 0.138565, 0.150395, 0.173217, 0.219017, 0.315205, 0.521553, 0.965573", \
+          "0.176324, 0.182518, 0.194942, 0.218386, 0.264719, 0.360885, 0.567272, 1.01146", \
+          "0.233805, 0.2406, 0.25428, 0.279064, 0.325926, 0.422423, 0.629416, 1.07359", \
+          "0.291742, 0.300649, 0.316971, 0.346334, 0.396076, 0.492602, 0.698805, 1.14376" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0304803, 0.0366408, 0.0496, 0.0774901, 0.139127, 0.274523, 0.566662, 1.19207", \
-          "0.0304659, 0.0366169, 0.0495796, 0.0774875, 0.139107, 0.274502, 0.566672, 1.19207", \
-          "0.0304552, 0.0366482, 0.0495846, 0.0774841, 0.139133, 0.274519, 0.566691, 1.19209", \
-          "0.0304874, 0.036647, 0.0496222, 0.0775075, 0.13914, 0.274511, 0.566698, 1.19206", \
-          "0.0307862, 0.0369046, 0.0498644, 0.077698, 0.139214, 0.274496, 0.566686, 1.19207", \
-          "0.0340693, 0.03998, 0.0526176, 0.0799584, 0.140521, 0.274841, 0.5667, 1.19208", \
-          "0.0421885, 0.0475324, 0.0590364, 0.0845396, 0.14312, 0.27671, 0.567821, 1.19221", \
-          "0.058866, 0.064427, 0.075392, 0.097694, 0.150525, 0.278691, 0.568687, 1.19388" \
+          "0.0292475, 0.0351057, 0.0475329, 0.0744453, 0.134506, 0.267553, 0.557794, 1.18429", \
+          "0.0292481, 0.0350918, 0.047557, 0.074465, 0.134514, 0.267566, 0.557781, 1.18429", \
+          "0.0292434, 0.0351131, 0.0475859, 0.0745009, 0.134524, 0.267582, 0.557819, 1.1843", \
+          "0.0292593, 0.0351245, 0.0476155, 0.0744859, 0.134525, 0.267574, 0.557818, 1.18428", \
+          "0.029615, 0.0354693, 0.0478314, 0.0746912, 0.134614, 0.267585, 0.557777, 1.18427", \
+          "0.0332065, 0.0387837, 0.0508328, 0.0771308, 0.136035, 0.267972, 0.557813, 1.1843", \
+          "0.0418627, 0.0469629, 0.0578133, 0.0821015, 0.138819, 0.269813, 0.558951, 1.18447", \
+          "0.059407, 0.064732, 0.075257, 0.096535, 0.147308, 0.272203, 0.559679, 1.18615" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.26926, 0.276177, 0.28834, 0.308404, 0.340538, 0.392575, 0.481592, 0.648487", \
-          "0.27083, 0.277749, 0.289918, 0.309992, 0.342137, 0.394188, 0.483213, 0.650112", \
-          "0.274622, 0.281544, 0.293705, 0.313788, 0.345937, 0.398004, 0.487019, 0.653918", \
-          "0.285597, 0.292505, 0.304655, 0.324723, 0.356885, 0.408954, 0.497981, 0.6649", \
-          "0.315974, 0.322856, 0.334987, 0.355026, 0.387117, 0.439107, 0.528164, 0.695097", \
-          "0.391509, 0.398398, 0.410527, 0.430522, 0.462601, 0.514599, 0.6035, 0.770471", \
-          "0.566765, 0.573739, 0.585952, 0.606017, 0.638173, 0.690295, 0.779354, 0.946142", \
-          "0.893783, 0.902959, 0.918719, 0.9437, 0.981423, 1.03874, 1.13194, 1.30146" \
+          "0.277021, 0.284131, 0.296736, 0.317648, 0.351397, 0.406484, 0.50205, 0.684326", \
+          "0.278566, 0.285695, 0.298306, 0.319226, 0.352981, 0.408078, 0.503649, 0.685934", \
+          "0.282349, 0.289456, 0.302066, 0.322992, 0.356754, 0.411857, 0.507447, 0.689681", \
+          "0.293324, 0.300437, 0.313034, 0.333949, 0.367728, 0.422837, 0.518419, 0.700661", \
+          "0.323832, 0.330935, 0.343514, 0.364409, 0.398104, 0.453138, 0.548763, 0.731057", \
+          "0.39984, 0.406954, 0.419515, 0.440386, 0.474067, 0.529109, 0.624558, 0.806915", \
+          "0.576585, 0.583748, 0.596323, 0.617242, 0.650945, 0.706066, 0.801663, 0.983822", \
+          "0.912078, 0.921276, 0.937353, 0.962954, 1.00192, 1.06187, 1.16131, 1.34575" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.042664, 0.0463444, 0.0531305, 0.0680829, 0.095802, 0.142905, 0.231494, 0.422124", \
-          "0.0426535, 0.0463399, 0.0531458, 0.0681162, 0.0957941, 0.142934, 0.231399, 0.422068", \
-          "0.0426746, 0.0463378, 0.0531315, 0.0681185, 0.0958, 0.142912, 0.231465, 0.422186", \
-          "0.042704, 0.0463527, 0.0531559, 0.0680922, 0.0958166, 0.142955, 0.23145, 0.422049", \
-          "0.0427286, 0.04637, 0.0531554, 0.0681387, 0.0958487, 0.143008, 0.231513, 0.422196", \
-          "0.0427659, 0.0464, 0.0532573, 0.0682675, 0.0960164, 0.143107, 0.231582, 0.422247", \
-          "0.045886, 0.049705, 0.05697, 0.071256, 0.098069, 0.144613, 0.232506, 0.42268", \
-          "0.0659, 0.07029, 0.078235, 0.093382, 0.121137, 0.166853, 0.249886, 0.432596" \
+          "0.0433989, 0.0471873, 0.0544744, 0.0704496, 0.0996176, 0.149546, 0.245712, 0.456461", \
+          "0.0433708, 0.047162, 0.0544785, 0.0704511, 0.0996205, 0.149581, 0.2457, 0.456416", \
+          "0.0433951, 0.0471655, 0.0544845, 0.0704661, 0.0996214, 0.149589, 0.245713, 0.456426", \
+          "0.043414, 0.0471969, 0.0544934, 0.0704683, 0.0996263, 0.149587, 0.245732, 0.456499", \
+          "0.0434034, 0.0472242, 0.0545006, 0.0704859, 0.099666, 0.1496, 0.245728, 0.456509", \
+          "0.0434535, 0.0472482, 0.0545937, 0.0705947, 0.0997806, 0.149706, 0.245827, 0.45653", \
+          "0.046077, 0.049983, 0.057691, 0.07294, 0.101402, 0.150925, 0.246529, 0.456887", \
+          "0.065797, 0.070251, 0.078793, 0.094673, 0.123851, 0.172004, 0.262422, 0.465728" \
           );
         }
       }
@@ -153,58 +153,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0916117, 0.0979527, 0.110192, 0.133822, 0.18095, 0.278965, 0.487049, 0.931332", \
-          "0.0939316, 0.100261, 0.112505, 0.136132, 0.183274, 0.281302, 0.489382, 0.933665", \
-          "0.0991383, 0.105477, 0.117711, 0.141336, 0.188469, 0.286529, 0.494618, 0.938901", \
-          "0.110951, 0.117279, 0.129488, 0.153043, 0.200107, 0.298189, 0.506381, 0.950712", \
-          "0.137586, 0.14389, 0.156057, 0.179517, 0.22647, 0.324573, 0.532943, 0.977451", \
-          "0.182454, 0.188915, 0.201628, 0.225725, 0.273232, 0.371276, 0.579683, 1.02438", \
-          "0.242377, 0.249234, 0.263183, 0.288389, 0.336309, 0.434854, 0.643985, 1.08868", \
-          "0.305965, 0.314809, 0.33141, 0.360613, 0.410834, 0.509182, 0.717609, 1.16338" \
+          "0.0888462, 0.0949843, 0.106893, 0.129874, 0.175832, 0.271944, 0.478017, 0.921817", \
+          "0.0911457, 0.0972926, 0.109199, 0.132172, 0.178149, 0.274264, 0.480346, 0.924144", \
+          "0.0963388, 0.102478, 0.114382, 0.137342, 0.183322, 0.279471, 0.485556, 0.929359", \
+          "0.1081, 0.114235, 0.126105, 0.149005, 0.194919, 0.291107, 0.497279, 0.941127", \
+          "0.134539, 0.140662, 0.152501, 0.175324, 0.221143, 0.317357, 0.523699, 0.967706", \
+          "0.178775, 0.184801, 0.197188, 0.220696, 0.267126, 0.363331, 0.569721, 1.01391", \
+          "0.236698, 0.243477, 0.256763, 0.281575, 0.32852, 0.425185, 0.63235, 1.07655", \
+          "0.295578, 0.304437, 0.320207, 0.349574, 0.399307, 0.495956, 0.702327, 1.14754" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0305258, 0.036681, 0.0496152, 0.077487, 0.139115, 0.274509, 0.566708, 1.1921", \
-          "0.0304961, 0.0366151, 0.0496069, 0.0775011, 0.139096, 0.274541, 0.566717, 1.19209", \
-          "0.0305239, 0.0366845, 0.0495815, 0.0774657, 0.139127, 0.27454, 0.566694, 1.19207", \
-          "0.0305394, 0.0366911, 0.0496584, 0.0775133, 0.139132, 0.274542, 0.566722, 1.19208", \
-          "0.0307979, 0.0369497, 0.0498678, 0.0776694, 0.139195, 0.274539, 0.566703, 1.19209", \
-          "0.034152, 0.0400679, 0.0527247, 0.0801616, 0.140684, 0.274889, 0.566708, 1.19211", \
-          "0.0421027, 0.0475093, 0.0590973, 0.0845006, 0.143298, 0.277049, 0.568058, 1.19222", \
-          "0.059001, 0.064442, 0.075357, 0.097797, 0.150752, 0.278922, 0.568949, 1.19436" \
+          "0.0292937, 0.0351513, 0.0475908, 0.0744753, 0.13452, 0.26759, 0.557809, 1.18432", \
+          "0.0293165, 0.0351782, 0.0475849, 0.0744582, 0.1345, 0.267596, 0.557831, 1.18425", \
+          "0.0292966, 0.0351772, 0.0475864, 0.0745144, 0.134513, 0.2676, 0.557835, 1.18426", \
+          "0.0292935, 0.0351666, 0.0476477, 0.0745384, 0.134542, 0.267603, 0.557804, 1.18431", \
+          "0.0296619, 0.0355034, 0.0478724, 0.0747498, 0.1346, 0.267601, 0.557841, 1.1843", \
+          "0.0332763, 0.0388695, 0.0509649, 0.0772791, 0.136164, 0.268024, 0.557844, 1.18428", \
+          "0.0420082, 0.0470564, 0.0577887, 0.0821541, 0.139009, 0.270154, 0.55917, 1.18448", \
+          "0.059393, 0.064759, 0.075032, 0.09648, 0.147308, 0.272344, 0.56006, 1.18656" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.279596, 0.286522, 0.2987, 0.318794, 0.350955, 0.403029, 0.492084, 0.659047", \
-          "0.280731, 0.287666, 0.299854, 0.319949, 0.352124, 0.404208, 0.493259, 0.660237", \
-          "0.283791, 0.29073, 0.302906, 0.323004, 0.355199, 0.40728, 0.496343, 0.663312", \
-          "0.293833, 0.300742, 0.312904, 0.332987, 0.365159, 0.417244, 0.506329, 0.673276", \
-          "0.323243, 0.330155, 0.342294, 0.362346, 0.394461, 0.446511, 0.53559, 0.702542", \
-          "0.3981, 0.405006, 0.41714, 0.437167, 0.46926, 0.521277, 0.610261, 0.777249", \
-          "0.573087, 0.580036, 0.592247, 0.612351, 0.644507, 0.696662, 0.785786, 0.952628", \
-          "0.900638, 0.90978, 0.925495, 0.950445, 0.988172, 1.04562, 1.13907, 1.30886" \
+          "0.28684, 0.293963, 0.306574, 0.327494, 0.361239, 0.41632, 0.511882, 0.694172", \
+          "0.287947, 0.29508, 0.307697, 0.328634, 0.362385, 0.417481, 0.51305, 0.695337", \
+          "0.291002, 0.298119, 0.310723, 0.331649, 0.365429, 0.420515, 0.516101, 0.698385", \
+          "0.301022, 0.308138, 0.320714, 0.341627, 0.375384, 0.430476, 0.526068, 0.708356", \
+          "0.330563, 0.337647, 0.350228, 0.371116, 0.404803, 0.459848, 0.555469, 0.737723", \
+          "0.405794, 0.412903, 0.425474, 0.446332, 0.480012, 0.535032, 0.630517, 0.812831", \
+          "0.582033, 0.589152, 0.601769, 0.622646, 0.656353, 0.711455, 0.807103, 0.989229", \
+          "0.917042, 0.926316, 0.942346, 0.967898, 1.00685, 1.06687, 1.16661, 1.35127" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.042747, 0.0464016, 0.0532091, 0.0680871, 0.0961802, 0.143904, 0.232542, 0.422726", \
-          "0.0427604, 0.0464004, 0.0532043, 0.0680844, 0.0961907, 0.143909, 0.232533, 0.422709", \
-          "0.042726, 0.0464007, 0.0532346, 0.06809, 0.0962043, 0.143919, 0.232496, 0.42277", \
-          "0.0427543, 0.0463871, 0.0532189, 0.068073, 0.0962218, 0.143916, 0.232551, 0.422848", \
-          "0.0427816, 0.0464212, 0.0532424, 0.0681269, 0.0962447, 0.143968, 0.232597, 0.422887", \
-          "0.0428367, 0.0464219, 0.0533144, 0.0682437, 0.0963827, 0.144046, 0.232577, 0.42293", \
-          "0.045884, 0.049628, 0.056857, 0.071208, 0.098389, 0.145539, 0.233573, 0.423407", \
-          "0.065805, 0.070174, 0.078252, 0.093286, 0.121532, 0.167983, 0.251641, 0.434162" \
+          "0.0433809, 0.0471724, 0.0543553, 0.0703052, 0.0999295, 0.15049, 0.246607, 0.457054", \
+          "0.0433726, 0.0471655, 0.0543516, 0.0703006, 0.0999472, 0.150484, 0.246618, 0.456985", \
+          "0.043376, 0.0471703, 0.054369, 0.0702999, 0.0999419, 0.150501, 0.246658, 0.457031", \
+          "0.0433965, 0.0471806, 0.0543733, 0.0703085, 0.0999439, 0.150503, 0.246682, 0.456952", \
+          "0.0434191, 0.0472001, 0.0543699, 0.0703565, 0.0999783, 0.15056, 0.24669, 0.457133", \
+          "0.0434525, 0.0471848, 0.0544665, 0.0704506, 0.10012, 0.150637, 0.246791, 0.457177", \
+          "0.045972, 0.049901, 0.057546, 0.072792, 0.101701, 0.15185, 0.24741, 0.457437", \
+          "0.065678, 0.070177, 0.078679, 0.094512, 0.12427, 0.173266, 0.264095, 0.466736" \
           );
         }
       }
@@ -216,58 +216,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0961015, 0.10206, 0.113735, 0.136729, 0.183528, 0.28161, 0.489824, 0.934233", \
-          "0.0984945, 0.104451, 0.116125, 0.139119, 0.185929, 0.284022, 0.492241, 0.936642", \
-          "0.103444, 0.109403, 0.12108, 0.144068, 0.190873, 0.288984, 0.497219, 0.941616", \
-          "0.113881, 0.119845, 0.131512, 0.15448, 0.201238, 0.299359, 0.507636, 0.952066", \
-          "0.136668, 0.142615, 0.15426, 0.177158, 0.223827, 0.321946, 0.530353, 0.974895", \
-          "0.178072, 0.184301, 0.196347, 0.219676, 0.266721, 0.364812, 0.573281, 1.01802", \
-          "0.239148, 0.245959, 0.25879, 0.282815, 0.330035, 0.428436, 0.637508, 1.08231", \
-          "0.31168, 0.320079, 0.335089, 0.361347, 0.409744, 0.507871, 0.716544, 1.1622" \
+          "0.0935362, 0.0992943, 0.110607, 0.132924, 0.178518, 0.274685, 0.480895, 0.92481", \
+          "0.0959224, 0.101681, 0.112997, 0.135311, 0.18092, 0.277089, 0.483302, 0.927223", \
+          "0.100869, 0.106629, 0.117935, 0.140251, 0.185858, 0.282053, 0.48827, 0.93218", \
+          "0.111303, 0.117063, 0.128368, 0.150653, 0.196221, 0.292424, 0.498685, 0.942611", \
+          "0.134045, 0.139791, 0.151075, 0.173293, 0.218776, 0.31499, 0.521379, 0.965435", \
+          "0.175017, 0.18106, 0.192777, 0.215463, 0.261361, 0.357576, 0.564054, 1.00827", \
+          "0.235015, 0.241689, 0.25426, 0.277763, 0.323879, 0.420396, 0.627469, 1.07177", \
+          "0.304852, 0.313256, 0.328233, 0.35424, 0.401758, 0.498106, 0.704751, 1.1499" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0285583, 0.0347212, 0.0478475, 0.0761328, 0.138545, 0.274536, 0.566698, 1.1921", \
-          "0.0285427, 0.034748, 0.0478471, 0.0761668, 0.138556, 0.274517, 0.566716, 1.1921", \
-          "0.0285383, 0.0347474, 0.0478211, 0.0761762, 0.138575, 0.274518, 0.566715, 1.19209", \
-          "0.0285535, 0.0347363, 0.0478641, 0.0761707, 0.138561, 0.274539, 0.566721, 1.19209", \
-          "0.0287177, 0.034872, 0.0479206, 0.0762576, 0.138583, 0.274539, 0.566714, 1.19211", \
-          "0.0307278, 0.0368534, 0.049817, 0.0778461, 0.139622, 0.274833, 0.566755, 1.19212", \
-          "0.0352789, 0.0411344, 0.053516, 0.0805845, 0.141214, 0.27627, 0.56772, 1.19223", \
-          "0.046214, 0.05187, 0.063345, 0.08817, 0.145307, 0.277307, 0.568613, 1.19386" \
+          "0.0272971, 0.0331973, 0.045783, 0.0730777, 0.133894, 0.267595, 0.557813, 1.18428", \
+          "0.0273296, 0.0332037, 0.0457787, 0.0731055, 0.133885, 0.267569, 0.557839, 1.18431", \
+          "0.027298, 0.0331745, 0.045777, 0.0730981, 0.133911, 0.267573, 0.557835, 1.18429", \
+          "0.0272857, 0.0331751, 0.0457724, 0.0731248, 0.133924, 0.267604, 0.557844, 1.18432", \
+          "0.0274615, 0.0333089, 0.0459071, 0.0731562, 0.133949, 0.267588, 0.557824, 1.18432", \
+          "0.0295738, 0.0354003, 0.0478168, 0.0748673, 0.134988, 0.267954, 0.557856, 1.18434", \
+          "0.0344146, 0.03998, 0.0518287, 0.0777466, 0.136617, 0.269305, 0.558885, 1.18451", \
+          "0.04591, 0.051319, 0.06242, 0.086025, 0.141099, 0.270453, 0.559602, 1.18601" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.296827, 0.303753, 0.315886, 0.33595, 0.368086, 0.420133, 0.509126, 0.675993", \
-          "0.297871, 0.304807, 0.316966, 0.337028, 0.369182, 0.421239, 0.510245, 0.67712", \
-          "0.301953, 0.308873, 0.321032, 0.341117, 0.373278, 0.425346, 0.514346, 0.681246", \
-          "0.313696, 0.320609, 0.332754, 0.352834, 0.385011, 0.437085, 0.526077, 0.692974", \
-          "0.342687, 0.349583, 0.361725, 0.381748, 0.413855, 0.465919, 0.554969, 0.72187", \
-          "0.410605, 0.417484, 0.42961, 0.449636, 0.481739, 0.533756, 0.622766, 0.789713", \
-          "0.564355, 0.57142, 0.583708, 0.60394, 0.636173, 0.688398, 0.777512, 0.944439", \
-          "0.860724, 0.868983, 0.883243, 0.906259, 0.942162, 0.9986, 1.092, 1.26219" \
+          "0.304768, 0.311881, 0.324475, 0.345381, 0.379126, 0.434216, 0.529765, 0.711985", \
+          "0.30579, 0.312906, 0.325502, 0.346435, 0.38019, 0.435295, 0.53085, 0.713083", \
+          "0.30981, 0.316934, 0.329537, 0.350468, 0.384251, 0.439363, 0.534928, 0.717138", \
+          "0.321531, 0.328645, 0.341238, 0.362168, 0.395943, 0.451069, 0.546622, 0.728875", \
+          "0.35053, 0.357627, 0.370215, 0.3911, 0.424809, 0.47992, 0.575539, 0.757774", \
+          "0.418511, 0.425595, 0.438179, 0.459058, 0.492779, 0.54783, 0.643389, 0.825684", \
+          "0.572829, 0.580072, 0.592778, 0.613788, 0.647571, 0.70279, 0.798434, 0.980734", \
+          "0.87223, 0.880683, 0.895243, 0.919078, 0.95649, 1.01585, 1.11565, 1.30091" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0426894, 0.0463172, 0.0531443, 0.0656166, 0.0885709, 0.132184, 0.220807, 0.414814", \
-          "0.042653, 0.0463127, 0.0531395, 0.0656149, 0.0885735, 0.132212, 0.220812, 0.414839", \
-          "0.042665, 0.046328, 0.0531654, 0.0656351, 0.0885626, 0.132235, 0.220799, 0.41477", \
-          "0.0427134, 0.046345, 0.0531506, 0.0656285, 0.0885944, 0.1322, 0.220816, 0.414702", \
-          "0.0427274, 0.0463548, 0.0531954, 0.0656252, 0.0885969, 0.132239, 0.220839, 0.414905", \
-          "0.0427591, 0.0463919, 0.0532028, 0.0656994, 0.0886653, 0.132316, 0.220888, 0.414804", \
-          "0.044653, 0.048149, 0.05467, 0.066854, 0.089568, 0.132909, 0.221296, 0.415109", \
-          "0.054894, 0.058688, 0.065617, 0.078335, 0.10134, 0.14432, 0.231199, 0.42169" \
+          "0.0433866, 0.0471598, 0.0542827, 0.0674104, 0.0917201, 0.138471, 0.235044, 0.449532", \
+          "0.043399, 0.0471651, 0.0543135, 0.0674034, 0.0917184, 0.138467, 0.235059, 0.449492", \
+          "0.043394, 0.0471865, 0.0542907, 0.0674329, 0.0917317, 0.138522, 0.235069, 0.449494", \
+          "0.0434123, 0.0471916, 0.0543372, 0.0674173, 0.0917458, 0.138513, 0.235008, 0.449651", \
+          "0.0434323, 0.0472157, 0.0543569, 0.0674471, 0.0917811, 0.138536, 0.235124, 0.449641", \
+          "0.0434571, 0.0472733, 0.0543865, 0.0675, 0.0918619, 0.138642, 0.235106, 0.449727", \
+          "0.045002, 0.048576, 0.055506, 0.068402, 0.092559, 0.139088, 0.235493, 0.449901", \
+          "0.055049, 0.058915, 0.066214, 0.079616, 0.103926, 0.150026, 0.244893, 0.455706" \
           );
         }
       }
@@ -279,58 +279,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m40C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.172954, 0.178937, 0.190627, 0.213588, 0.260278, 0.358273, 0.566548, 1.01108", \
-          "0.174461, 0.180436, 0.192122, 0.215094, 0.261785, 0.359789, 0.568052, 1.0126", \
-          "0.179971, 0.185957, 0.197633, 0.220607, 0.267295, 0.365299, 0.573565, 1.01811", \
-          "0.195341, 0.201319, 0.213014, 0.235978, 0.282677, 0.380687, 0.588942, 1.03347", \
-          "0.232412, 0.238387, 0.250088, 0.273047, 0.319739, 0.417778, 0.626052, 1.07055", \
-          "0.313384, 0.319362, 0.331073, 0.354031, 0.400715, 0.498723, 0.707019, 1.15155", \
-          "0.458611, 0.464605, 0.476323, 0.499253, 0.545779, 0.643728, 0.85203, 1.29658", \
-          "0.708002, 0.714099, 0.725937, 0.748968, 0.795632, 0.893559, 1.10162, 1.54591" \
+          "0.166656, 0.172436, 0.183762, 0.206053, 0.251546, 0.347637, 0.553908, 0.997971", \
+          "0.168233, 0.174014, 0.185337, 0.207631, 0.253119, 0.349217, 0.555478, 0.999553", \
+          "0.173766, 0.179539, 0.190854, 0.213153, 0.258651, 0.354753, 0.561009, 1.00508", \
+          "0.189, 0.194772, 0.206103, 0.228385, 0.273904, 0.370008, 0.576259, 1.02031", \
+          "0.225651, 0.231434, 0.24277, 0.265047, 0.31054, 0.406672, 0.612933, 1.05695", \
+          "0.304475, 0.310253, 0.321598, 0.343887, 0.389384, 0.485485, 0.69176, 1.13578", \
+          "0.44298, 0.448782, 0.46014, 0.482386, 0.527758, 0.623764, 0.830057, 1.27411", \
+          "0.676994, 0.68289, 0.694383, 0.716791, 0.76231, 0.858306, 1.06439, 1.50817" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0288139, 0.0349611, 0.0480489, 0.076313, 0.138629, 0.274532, 0.566697, 1.19202", \
-          "0.0288046, 0.0349588, 0.0480501, 0.0763108, 0.138605, 0.274527, 0.566698, 1.19207", \
-          "0.0288127, 0.0349783, 0.0480131, 0.0762817, 0.138629, 0.274532, 0.566701, 1.19204", \
-          "0.0288087, 0.0349725, 0.0480553, 0.0763095, 0.138632, 0.274534, 0.5667, 1.19204", \
-          "0.0287895, 0.0349823, 0.0480693, 0.0763389, 0.138643, 0.274545, 0.566665, 1.19208", \
-          "0.0288335, 0.0350119, 0.0480983, 0.0763993, 0.138635, 0.274556, 0.56672, 1.1921", \
-          "0.029024, 0.035211, 0.048194, 0.076406, 0.138547, 0.27449, 0.566719, 1.19206", \
-          "0.029815, 0.035954, 0.048877, 0.077068, 0.139085, 0.274519, 0.566307, 1.1919" \
+          "0.0275303, 0.0334149, 0.0459711, 0.0732068, 0.133954, 0.267583, 0.557808, 1.18428", \
+          "0.0275247, 0.0333996, 0.0459743, 0.0732033, 0.133968, 0.267569, 0.557799, 1.18429", \
+          "0.0275142, 0.0334041, 0.0459707, 0.0732173, 0.133951, 0.267575, 0.557781, 1.1843", \
+          "0.0275292, 0.0334049, 0.0459163, 0.0732291, 0.133948, 0.267597, 0.557807, 1.18425", \
+          "0.0275082, 0.033389, 0.0459934, 0.0732413, 0.133967, 0.267581, 0.557825, 1.18426", \
+          "0.0275748, 0.033422, 0.046005, 0.0733468, 0.134026, 0.267625, 0.5578, 1.18428", \
+          "0.027817, 0.033633, 0.04611, 0.073454, 0.133893, 0.267515, 0.557883, 1.18431", \
+          "0.02862, 0.034469, 0.046896, 0.073937, 0.134505, 0.267572, 0.557436, 1.18409" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.285181, 0.292076, 0.304191, 0.324191, 0.356254, 0.408256, 0.497294, 0.66424", \
-          "0.288601, 0.295509, 0.307635, 0.327654, 0.35973, 0.411742, 0.50078, 0.667747", \
-          "0.294947, 0.301854, 0.31402, 0.33406, 0.366164, 0.418183, 0.507239, 0.674193", \
-          "0.306584, 0.313508, 0.325673, 0.345741, 0.377874, 0.429917, 0.518981, 0.685944", \
-          "0.324614, 0.331526, 0.343679, 0.36373, 0.39587, 0.447942, 0.537022, 0.703985", \
-          "0.348821, 0.35575, 0.367895, 0.387941, 0.42009, 0.472145, 0.561244, 0.728178", \
-          "0.38125, 0.388065, 0.400072, 0.419875, 0.451656, 0.503105, 0.591261, 0.757682", \
-          "0.402552, 0.409433, 0.421539, 0.441447, 0.473455, 0.525353, 0.613932, 0.779906" \
+          "0.292712, 0.299807, 0.312357, 0.333186, 0.36683, 0.421844, 0.517384, 0.699675", \
+          "0.296158, 0.303252, 0.31582, 0.336669, 0.370338, 0.425342, 0.520904, 0.703197", \
+          "0.302581, 0.309679, 0.322265, 0.34315, 0.376833, 0.431871, 0.527428, 0.709722", \
+          "0.314385, 0.321494, 0.334103, 0.354988, 0.388716, 0.443767, 0.539335, 0.721625", \
+          "0.333139, 0.340254, 0.352821, 0.373716, 0.407445, 0.462515, 0.558115, 0.740391", \
+          "0.35903, 0.366132, 0.378725, 0.399608, 0.433347, 0.488405, 0.584011, 0.766271", \
+          "0.395036, 0.402035, 0.414455, 0.435094, 0.468413, 0.522845, 0.617568, 0.799463", \
+          "0.425269, 0.432328, 0.444838, 0.46562, 0.499183, 0.554065, 0.649153, 0.830336" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0427387, 0.0463895, 0.0532032, 0.0656797, 0.0886331, 0.132233, 0.220761, 0.414773", \
-          "0.0427469, 0.0463798, 0.0531931, 0.0656828, 0.0886086, 0.13226, 0.220786, 0.414803", \
-          "0.0427518, 0.0464004, 0.0532277, 0.0657021, 0.0886485, 0.132275, 0.220812, 0.414752", \
-          "0.0427741, 0.0464121, 0.0532258, 0.0657023, 0.088616, 0.132242, 0.22085, 0.414707", \
-          "0.0427906, 0.046403, 0.0532591, 0.0657151, 0.0886639, 0.132327, 0.220832, 0.414817", \
-          "0.0428048, 0.0464231, 0.0532866, 0.0657104, 0.0886995, 0.132282, 0.22082, 0.41492", \
-          "0.0420663, 0.0456809, 0.0524496, 0.0649047, 0.0876294, 0.130763, 0.21931, 0.414076", \
-          "0.042521, 0.04614, 0.052976, 0.065514, 0.088493, 0.131916, 0.220058, 0.413058" \
+          "0.0433654, 0.0471334, 0.0542917, 0.0673886, 0.0917126, 0.138464, 0.234968, 0.449543", \
+          "0.0433814, 0.0471463, 0.0542868, 0.0673862, 0.0917137, 0.138466, 0.234945, 0.449529", \
+          "0.043376, 0.0471615, 0.0542771, 0.0673612, 0.0916961, 0.13849, 0.235001, 0.44963", \
+          "0.0433962, 0.0471472, 0.054287, 0.0673973, 0.0917343, 0.138478, 0.235049, 0.449571", \
+          "0.0434052, 0.047172, 0.0543039, 0.0673989, 0.0917579, 0.1385, 0.235024, 0.44961", \
+          "0.0434482, 0.0472318, 0.0543606, 0.067412, 0.0917768, 0.138545, 0.234982, 0.449676", \
+          "0.0426601, 0.0464386, 0.0535539, 0.0665764, 0.0906317, 0.13693, 0.23363, 0.448956", \
+          "0.043134, 0.046932, 0.054073, 0.067203, 0.091521, 0.138027, 0.234178, 0.447487" \
           );
         }
       }

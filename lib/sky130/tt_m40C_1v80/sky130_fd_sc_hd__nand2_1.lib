@@ -31,8 +31,8 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__nand2_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -55,17 +55,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00242819;
-      rise_capacitance : 0.00242822;
-      fall_capacitance : 0.00242816;
+      capacitance : 0.0024442;
+      rise_capacitance : 0.00244454;
+      fall_capacitance : 0.00244386;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00234978;
-      rise_capacitance : 0.00236158;
-      fall_capacitance : 0.00233798;
+      capacitance : 0.00236393;
+      rise_capacitance : 0.00237627;
+      fall_capacitance : 0.00235159;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -81,67 +81,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v80") {
         when : "B";
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0293483, 0.0319121, 0.0344276, 0.0397027, 0.044881, 0.0557922, 0.0665702, 0.0894755, 0.112264, 0.160897, 0.209458, 0.313317, 0.417059, 0.861091", \
-          "0.0315036, 0.0341012, 0.0366617, 0.0420345, 0.0473051, 0.0583829, 0.0692842, 0.0923506, 0.115237, 0.163992, 0.212617, 0.316549, 0.420326, 0.864418", \
-          "0.0376397, 0.0401867, 0.0427158, 0.0480697, 0.0533613, 0.0645322, 0.0755387, 0.0988097, 0.12184, 0.170791, 0.219527, 0.323592, 0.42744, 0.871646", \
-          "0.0533662, 0.0558072, 0.058244, 0.0634508, 0.068638, 0.0796892, 0.0906624, 0.113984, 0.137121, 0.186293, 0.235191, 0.339473, 0.443436, 0.887859", \
-          "0.0860696, 0.0895485, 0.0928104, 0.0992312, 0.105059, 0.11611, 0.126889, 0.149972, 0.173004, 0.222167, 0.271153, 0.37565, 0.479787, 0.924568", \
-          "0.142952, 0.148552, 0.153781, 0.164007, 0.173204, 0.190495, 0.205503, 0.232927, 0.256379, 0.305134, 0.353938, 0.458322, 0.562497, 1.00761", \
-          "0.195924, 0.203473, 0.210524, 0.224252, 0.236566, 0.259611, 0.279495, 0.315512, 0.345881, 0.400103, 0.448641, 0.5527, 0.656718, 1.10176", \
-          "0.242829, 0.252074, 0.260695, 0.277488, 0.292519, 0.32059, 0.344746, 0.388324, 0.424861, 0.489629, 0.543564, 0.64754, 0.751371, 1.19613", \
-          "0.336623, 0.349133, 0.360791, 0.38351, 0.403842, 0.441721, 0.47425, 0.532649, 0.581326, 0.666921, 0.73747, 0.861193, 0.966133, 1.41002", \
-          "0.420654, 0.435928, 0.45015, 0.477915, 0.502794, 0.549159, 0.588905, 0.660222, 0.719504, 0.82334, 0.908493, 1.05673, 1.17844, 1.62459" \
+          "0.0265837, 0.0289287, 0.0312331, 0.0361298, 0.0409373, 0.0512033, 0.0613595, 0.0832492, 0.105052, 0.152237, 0.19929, 0.403529, 0.846581", \
+          "0.0287854, 0.0311646, 0.0335091, 0.0384966, 0.0433918, 0.0538068, 0.0640679, 0.0860992, 0.107985, 0.155273, 0.202379, 0.4067, 0.849808", \
+          "0.034842, 0.037179, 0.0394977, 0.0444754, 0.0493908, 0.0598999, 0.07026, 0.0924754, 0.114491, 0.161943, 0.209146, 0.413637, 0.856822", \
+          "0.0501702, 0.0524048, 0.0546389, 0.0594771, 0.0643038, 0.0747134, 0.0850554, 0.107329, 0.129447, 0.177103, 0.224445, 0.429214, 0.872576", \
+          "0.0797022, 0.083204, 0.0864818, 0.0929934, 0.0988736, 0.110078, 0.120242, 0.142306, 0.164345, 0.212014, 0.259449, 0.464566, 0.908214", \
+          "0.129406, 0.13509, 0.140387, 0.150847, 0.16022, 0.177947, 0.193247, 0.221371, 0.245174, 0.292485, 0.339756, 0.544841, 0.988796", \
+          "0.213066, 0.222472, 0.231223, 0.24846, 0.263852, 0.292812, 0.317601, 0.362632, 0.400153, 0.467032, 0.522227, 0.727906, 1.17157", \
+          "0.288891, 0.301536, 0.313346, 0.336619, 0.357406, 0.396512, 0.429946, 0.490472, 0.540636, 0.629381, 0.701882, 0.935936, 1.37881", \
+          "0.355368, 0.3707, 0.385024, 0.413362, 0.43872, 0.486505, 0.527376, 0.601318, 0.662495, 0.770373, 0.858087, 1.13741, 1.58669" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0256208, 0.0288783, 0.0321286, 0.0391014, 0.0460697, 0.0609839, 0.0758901, 0.107819, 0.13973, 0.208022, 0.276335, 0.422525, 0.568614, 1.19402", \
-          "0.0256236, 0.0288784, 0.0321342, 0.0391021, 0.0460643, 0.0609882, 0.0758888, 0.107814, 0.139733, 0.208029, 0.276336, 0.422517, 0.568611, 1.19404", \
-          "0.0256243, 0.0288748, 0.0321361, 0.0390973, 0.0460708, 0.0609893, 0.0758879, 0.107816, 0.139724, 0.208034, 0.276338, 0.422536, 0.568619, 1.19402", \
-          "0.0272198, 0.0300317, 0.032939, 0.0393673, 0.0460768, 0.0609854, 0.0758968, 0.107818, 0.139724, 0.20803, 0.27634, 0.422537, 0.568621, 1.19404", \
-          "0.039966, 0.0422169, 0.0442067, 0.0488674, 0.0539784, 0.0659471, 0.0788507, 0.108428, 0.139745, 0.208041, 0.276342, 0.422541, 0.5686, 1.19405", \
-          "0.0657307, 0.0690017, 0.0720808, 0.0782284, 0.0838964, 0.0949264, 0.104724, 0.127142, 0.152511, 0.212566, 0.277231, 0.42253, 0.568618, 1.19407", \
-          "0.0905721, 0.094763, 0.0986951, 0.106406, 0.113484, 0.126973, 0.139027, 0.161877, 0.182629, 0.233585, 0.290927, 0.425317, 0.568642, 1.19401", \
-          "0.112746, 0.117761, 0.12248, 0.131664, 0.139997, 0.155814, 0.169711, 0.195788, 0.218707, 0.263919, 0.314918, 0.438574, 0.573558, 1.19409", \
-          "0.156853, 0.163622, 0.169917, 0.182112, 0.193086, 0.213609, 0.23147, 0.264227, 0.292427, 0.344315, 0.389678, 0.492736, 0.611104, 1.19465", \
-          "0.195636, 0.204001, 0.211758, 0.226762, 0.240098, 0.264985, 0.286415, 0.32531, 0.358312, 0.418309, 0.469888, 0.566745, 0.670847, 1.21115" \
+          "0.0231453, 0.0261479, 0.0291452, 0.0356684, 0.0421833, 0.0563219, 0.0704566, 0.101145, 0.131846, 0.198454, 0.264953, 0.553878, 1.18083", \
+          "0.0231422, 0.0261419, 0.0291506, 0.0356683, 0.0421869, 0.0563197, 0.0704567, 0.10114, 0.131846, 0.198449, 0.264957, 0.55388, 1.18087", \
+          "0.0231433, 0.0261494, 0.0291503, 0.0356654, 0.0421886, 0.0563216, 0.0704532, 0.101146, 0.131845, 0.198461, 0.264962, 0.553891, 1.18088", \
+          "0.0256384, 0.0281067, 0.0306583, 0.0364528, 0.0425015, 0.0563286, 0.0704597, 0.101152, 0.131851, 0.198455, 0.264954, 0.553895, 1.18085", \
+          "0.0392986, 0.0416105, 0.0438374, 0.0479503, 0.0523756, 0.0631174, 0.0748649, 0.102535, 0.131971, 0.198469, 0.264968, 0.553893, 1.18088", \
+          "0.0652271, 0.0684931, 0.071556, 0.0777362, 0.0833734, 0.0944617, 0.104453, 0.124943, 0.148339, 0.205241, 0.266971, 0.553904, 1.18085", \
+          "0.111985, 0.117128, 0.121909, 0.131377, 0.139859, 0.155988, 0.17009, 0.19661, 0.219744, 0.264088, 0.311755, 0.561696, 1.18095", \
+          "0.15515, 0.162165, 0.168661, 0.181444, 0.192786, 0.214073, 0.232348, 0.266035, 0.294716, 0.347752, 0.393812, 0.606155, 1.18276", \
+          "0.192715, 0.201426, 0.209501, 0.225269, 0.239238, 0.265276, 0.287469, 0.327739, 0.361658, 0.423288, 0.475683, 0.67327, 1.20452" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0183572, 0.0197503, 0.0211304, 0.0240564, 0.0269617, 0.0331368, 0.0392789, 0.0523918, 0.0654782, 0.0934548, 0.121421, 0.181256, 0.241039, 0.49697", \
-          "0.0202901, 0.0217135, 0.0231191, 0.0260939, 0.0290306, 0.0352531, 0.0414261, 0.05458, 0.0676876, 0.095689, 0.123663, 0.183513, 0.243299, 0.499245", \
-          "0.0250585, 0.0265, 0.0279254, 0.0309381, 0.0339106, 0.0401964, 0.0464202, 0.0596414, 0.0727894, 0.100833, 0.128834, 0.188705, 0.248508, 0.504467", \
-          "0.0342927, 0.036285, 0.038166, 0.0418866, 0.0452844, 0.0517632, 0.0580025, 0.071258, 0.0844314, 0.112544, 0.140588, 0.200506, 0.260325, 0.516319", \
-          "0.045953, 0.0490179, 0.0519092, 0.0576121, 0.0628045, 0.0726932, 0.0813875, 0.0974683, 0.111318, 0.139362, 0.167366, 0.227284, 0.287135, 0.54314", \
-          "0.0578245, 0.062639, 0.0671662, 0.076069, 0.0841331, 0.0994212, 0.112797, 0.137374, 0.158347, 0.196174, 0.228163, 0.288447, 0.348107, 0.603904", \
-          "0.0617329, 0.068137, 0.0741341, 0.0859021, 0.0965377, 0.116615, 0.134106, 0.166081, 0.193261, 0.242029, 0.282972, 0.356055, 0.417764, 0.672898", \
-          "0.0605628, 0.0683452, 0.0756326, 0.0899054, 0.102766, 0.126988, 0.148003, 0.186329, 0.218791, 0.276801, 0.325364, 0.411593, 0.483635, 0.742316", \
-          "0.0475802, 0.0580907, 0.0678748, 0.0870385, 0.104259, 0.136539, 0.164458, 0.215045, 0.257678, 0.333417, 0.396454, 0.507771, 0.600112, 0.900139", \
-          "0.026113, 0.038934, 0.050923, 0.074309, 0.095327, 0.134614, 0.168513, 0.229782, 0.281183, 0.372159, 0.447603, 0.580203, 0.689776, 1.0432" \
+          "0.0192399, 0.0207385, 0.0222251, 0.025418, 0.0285816, 0.035393, 0.0421695, 0.0568349, 0.0714795, 0.103218, 0.134889, 0.272433, 0.570881", \
+          "0.0211648, 0.0227007, 0.0242184, 0.0274627, 0.0306677, 0.0375388, 0.0443537, 0.0590666, 0.0737356, 0.105502, 0.13719, 0.27475, 0.573198", \
+          "0.0259889, 0.0275448, 0.0290821, 0.0323755, 0.0356234, 0.042565, 0.0494371, 0.0642362, 0.0789511, 0.110775, 0.142484, 0.280093, 0.578567", \
+          "0.0358882, 0.0379594, 0.0399086, 0.0438173, 0.0473803, 0.0543685, 0.061266, 0.0761162, 0.0908716, 0.122769, 0.154534, 0.292215, 0.590733", \
+          "0.0492561, 0.0524262, 0.0554053, 0.0613682, 0.0667892, 0.077205, 0.0863521, 0.103454, 0.118384, 0.150249, 0.181994, 0.319728, 0.618303", \
+          "0.0650144, 0.0699678, 0.0746279, 0.0838966, 0.0922804, 0.108338, 0.122346, 0.14836, 0.170518, 0.210906, 0.244956, 0.382281, 0.680667", \
+          "0.0766958, 0.0846572, 0.0921121, 0.106905, 0.120204, 0.145512, 0.167463, 0.207871, 0.242018, 0.303691, 0.355088, 0.524675, 0.822607", \
+          "0.0742215, 0.0848785, 0.0948285, 0.11456, 0.132273, 0.165867, 0.194895, 0.248073, 0.292797, 0.373107, 0.439684, 0.657223, 0.984316", \
+          "0.063661, 0.07658, 0.088695, 0.11264, 0.134123, 0.174865, 0.209979, 0.274159, 0.327962, 0.42423, 0.503746, 0.76198, 1.14276" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0145701, 0.0163323, 0.0180866, 0.0218537, 0.025611, 0.0336618, 0.041694, 0.0588975, 0.076102, 0.112905, 0.149702, 0.228467, 0.307127, 0.64407", \
-          "0.014575, 0.0163315, 0.0180959, 0.0218585, 0.0256139, 0.0336535, 0.0416918, 0.0588964, 0.0760933, 0.112903, 0.14969, 0.22847, 0.307177, 0.644049", \
-          "0.0150149, 0.0166294, 0.0182659, 0.0218478, 0.025602, 0.0336555, 0.0416989, 0.0589082, 0.0761046, 0.112881, 0.14969, 0.22847, 0.307177, 0.644114", \
-          "0.020901, 0.0224426, 0.0237491, 0.0264671, 0.0293667, 0.0360349, 0.0431287, 0.0592269, 0.0761052, 0.112913, 0.149691, 0.228457, 0.30718, 0.644084", \
-          "0.0324002, 0.0344126, 0.0363033, 0.0401099, 0.0436513, 0.0506159, 0.0569907, 0.0695346, 0.0833483, 0.11571, 0.150409, 0.228499, 0.30715, 0.644086", \
-          "0.0537989, 0.0566851, 0.0593902, 0.0647691, 0.0696903, 0.079166, 0.0876478, 0.103664, 0.117941, 0.144972, 0.172536, 0.238814, 0.310905, 0.644194", \
-          "0.0743203, 0.0779821, 0.0814293, 0.08822, 0.0944115, 0.10621, 0.116674, 0.136231, 0.153384, 0.185321, 0.213609, 0.270508, 0.333845, 0.645236", \
-          "0.0928395, 0.0971741, 0.101256, 0.109257, 0.11651, 0.130306, 0.142463, 0.165088, 0.184753, 0.221058, 0.252747, 0.312155, 0.368687, 0.656877", \
-          "0.130482, 0.136176, 0.141485, 0.151839, 0.16113, 0.178764, 0.194186, 0.222633, 0.247166, 0.291994, 0.330511, 0.401418, 0.463226, 0.714993", \
-          "0.164479, 0.171387, 0.177797, 0.19023, 0.201402, 0.222338, 0.240549, 0.273961, 0.302563, 0.354662, 0.399097, 0.480188, 0.549945, 0.798902" \
+          "0.0151379, 0.0170128, 0.0189, 0.0229798, 0.0270604, 0.0359004, 0.0447369, 0.0639253, 0.0831227, 0.124766, 0.166317, 0.346898, 0.738825", \
+          "0.0151311, 0.0170162, 0.0189027, 0.0229792, 0.0270596, 0.0358974, 0.0447382, 0.063935, 0.0831145, 0.124764, 0.166341, 0.34692, 0.738732", \
+          "0.0154268, 0.0171752, 0.0189562, 0.02297, 0.0270592, 0.0359093, 0.044739, 0.0639318, 0.0831241, 0.12477, 0.166342, 0.34693, 0.738768", \
+          "0.0211461, 0.0226567, 0.0239709, 0.0269911, 0.030226, 0.0377451, 0.0457215, 0.06402, 0.0831379, 0.124769, 0.166349, 0.346914, 0.738829", \
+          "0.0326847, 0.0347583, 0.0367275, 0.0407251, 0.0444469, 0.051826, 0.0584004, 0.072789, 0.0887262, 0.126416, 0.166485, 0.346931, 0.738854", \
+          "0.0541034, 0.0570982, 0.0599211, 0.0655549, 0.070708, 0.0807229, 0.0896516, 0.106782, 0.122013, 0.151958, 0.184535, 0.348397, 0.738853", \
+          "0.0928667, 0.0973901, 0.101652, 0.110087, 0.117691, 0.132297, 0.145092, 0.1692, 0.190094, 0.229113, 0.263066, 0.396145, 0.744481", \
+          "0.129809, 0.135775, 0.141332, 0.152302, 0.162134, 0.180845, 0.197145, 0.227485, 0.253522, 0.301582, 0.342735, 0.48689, 0.789948", \
+          "0.162907, 0.170139, 0.176848, 0.190035, 0.201837, 0.224215, 0.24352, 0.279223, 0.309691, 0.365502, 0.412963, 0.576173, 0.86255" \
           );
         }
       }
@@ -152,67 +148,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m40C_1v80") {
         when : "A";
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0389443, 0.0413711, 0.0437746, 0.0488881, 0.0539619, 0.064756, 0.0754787, 0.0983421, 0.121124, 0.169777, 0.218365, 0.322272, 0.426048, 0.870177", \
-          "0.0414898, 0.0439486, 0.046385, 0.0515441, 0.0566602, 0.0675169, 0.0782856, 0.101207, 0.124029, 0.172728, 0.221337, 0.32527, 0.429061, 0.873214", \
-          "0.0479547, 0.0504216, 0.0528697, 0.0580689, 0.0632223, 0.0741541, 0.0849871, 0.108011, 0.130896, 0.179683, 0.228342, 0.332337, 0.436156, 0.880363", \
-          "0.0637106, 0.0661591, 0.068593, 0.073773, 0.0789171, 0.0898479, 0.100695, 0.123781, 0.146735, 0.195636, 0.244374, 0.348466, 0.45234, 0.896638", \
-          "0.099925, 0.102686, 0.105333, 0.110634, 0.115706, 0.126535, 0.137317, 0.160323, 0.183252, 0.232171, 0.280961, 0.385158, 0.489116, 0.933564", \
-          "0.166018, 0.170355, 0.174499, 0.182846, 0.190569, 0.205572, 0.218986, 0.244195, 0.266992, 0.315695, 0.364386, 0.468515, 0.572474, 1.01707", \
-          "0.227473, 0.233261, 0.238788, 0.249889, 0.260152, 0.279999, 0.297663, 0.330586, 0.359005, 0.410831, 0.459338, 0.563262, 0.667119, 1.11161", \
-          "0.281792, 0.288839, 0.295571, 0.30909, 0.321546, 0.345639, 0.36703, 0.406726, 0.440835, 0.502475, 0.554594, 0.658275, 0.762, 1.20627", \
-          "0.389969, 0.399474, 0.408529, 0.426723, 0.44351, 0.475877, 0.504559, 0.557594, 0.602899, 0.684138, 0.752161, 0.872802, 0.977, 1.42056", \
-          "0.486224, 0.497856, 0.508938, 0.531174, 0.551676, 0.591238, 0.62621, 0.690848, 0.74593, 0.844382, 0.926359, 1.07078, 1.19033, 1.63537" \
+          "0.0349166, 0.0371488, 0.0393614, 0.0441258, 0.0488572, 0.0590398, 0.0691634, 0.0910419, 0.112856, 0.160084, 0.207178, 0.411522, 0.854689", \
+          "0.0374493, 0.0397113, 0.0419525, 0.0467608, 0.0515265, 0.0617651, 0.0719283, 0.0938578, 0.115704, 0.162968, 0.21008, 0.414453, 0.857646", \
+          "0.0437964, 0.046066, 0.0483189, 0.0531618, 0.0579625, 0.0682715, 0.0784901, 0.100507, 0.122409, 0.16975, 0.216902, 0.421351, 0.864582", \
+          "0.0591259, 0.0613788, 0.063619, 0.0684488, 0.0732425, 0.0835546, 0.0937896, 0.115868, 0.137831, 0.185273, 0.23249, 0.437068, 0.880364", \
+          "0.0930479, 0.0958263, 0.0984851, 0.103915, 0.108948, 0.119161, 0.129334, 0.15134, 0.173282, 0.220746, 0.26801, 0.472749, 0.916188", \
+          "0.151851, 0.15626, 0.160466, 0.169019, 0.176909, 0.192333, 0.206041, 0.231954, 0.254458, 0.301723, 0.348899, 0.553579, 0.997114", \
+          "0.251163, 0.258347, 0.265216, 0.279139, 0.291971, 0.316901, 0.338932, 0.380104, 0.415225, 0.479025, 0.53245, 0.737223, 1.18045", \
+          "0.340872, 0.350579, 0.359833, 0.378618, 0.395897, 0.429471, 0.459081, 0.514264, 0.561076, 0.645563, 0.715584, 0.945492, 1.38806", \
+          "0.418976, 0.430841, 0.442096, 0.464987, 0.486085, 0.527129, 0.563285, 0.6306, 0.687632, 0.790212, 0.874838, 1.14839, 1.59614" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0335116, 0.0367866, 0.0400639, 0.0470666, 0.0540691, 0.0690419, 0.0839944, 0.116001, 0.147972, 0.216371, 0.284757, 0.431075, 0.577238, 1.20288", \
-          "0.0335133, 0.0367917, 0.0400617, 0.0470711, 0.0540688, 0.0690429, 0.0839914, 0.115993, 0.14797, 0.216372, 0.28476, 0.431051, 0.57722, 1.20288", \
-          "0.0335155, 0.0367889, 0.0400692, 0.047071, 0.0540715, 0.0690448, 0.0839968, 0.116001, 0.147976, 0.216384, 0.284755, 0.431058, 0.577234, 1.20289", \
-          "0.0336864, 0.0368418, 0.0400648, 0.0470762, 0.0540763, 0.0690487, 0.0840006, 0.116005, 0.14798, 0.216375, 0.284766, 0.431074, 0.577241, 1.20285", \
-          "0.0422747, 0.0447659, 0.0472896, 0.052938, 0.0587795, 0.0718805, 0.0855395, 0.11616, 0.14799, 0.216395, 0.284771, 0.431084, 0.577231, 1.20288", \
-          "0.0679819, 0.0712062, 0.0742372, 0.0803365, 0.0859919, 0.096978, 0.107301, 0.131665, 0.158252, 0.219816, 0.28528, 0.431096, 0.577261, 1.20288", \
-          "0.0927288, 0.0967691, 0.100662, 0.108283, 0.115309, 0.128846, 0.140908, 0.163814, 0.185784, 0.238856, 0.297411, 0.433276, 0.577265, 1.20292", \
-          "0.114898, 0.119784, 0.124373, 0.133441, 0.14171, 0.15746, 0.17144, 0.197646, 0.220644, 0.26746, 0.319978, 0.445515, 0.581413, 1.20285", \
-          "0.159302, 0.165799, 0.171864, 0.183835, 0.194676, 0.215108, 0.232906, 0.265769, 0.294127, 0.346249, 0.391906, 0.497563, 0.61732, 1.20335", \
-          "0.198658, 0.206618, 0.214023, 0.228656, 0.241775, 0.266404, 0.287745, 0.326713, 0.35992, 0.420084, 0.471801, 0.569638, 0.675407, 1.21902" \
+          "0.0299798, 0.032999, 0.036015, 0.0425592, 0.0491024, 0.0632787, 0.0774498, 0.108202, 0.138963, 0.205665, 0.27224, 0.561335, 1.18848", \
+          "0.0299812, 0.0329983, 0.0360163, 0.0425614, 0.0491033, 0.0632797, 0.0774473, 0.108201, 0.138964, 0.205665, 0.272229, 0.561343, 1.18851", \
+          "0.0299793, 0.0330025, 0.0360137, 0.0425585, 0.0491054, 0.0632773, 0.0774467, 0.10821, 0.138961, 0.205661, 0.272231, 0.561329, 1.18851", \
+          "0.0306384, 0.0334504, 0.0363098, 0.0426051, 0.0491058, 0.0632864, 0.0774525, 0.108209, 0.138965, 0.205666, 0.272246, 0.561341, 1.18854", \
+          "0.0412987, 0.043436, 0.0456096, 0.0505866, 0.0557856, 0.0676716, 0.0802008, 0.108903, 0.138978, 0.205667, 0.27225, 0.561321, 1.18853", \
+          "0.0668721, 0.0700866, 0.073125, 0.0792647, 0.0849117, 0.0960319, 0.105985, 0.128205, 0.152769, 0.211154, 0.273703, 0.561359, 1.18854", \
+          "0.113518, 0.118482, 0.123135, 0.132461, 0.140878, 0.157049, 0.171215, 0.197867, 0.221165, 0.266453, 0.315591, 0.568349, 1.18853", \
+          "0.157168, 0.163883, 0.170182, 0.18259, 0.193734, 0.21489, 0.2332, 0.266962, 0.295842, 0.34919, 0.395414, 0.61113, 1.19012", \
+          "0.195447, 0.203726, 0.211437, 0.226719, 0.240353, 0.266097, 0.288222, 0.328587, 0.362593, 0.424503, 0.477134, 0.676861, 1.21118" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.021437, 0.0228059, 0.0241673, 0.0270691, 0.0299527, 0.0361039, 0.0422329, 0.0553307, 0.0684074, 0.0963761, 0.124335, 0.184166, 0.243944, 0.499872", \
-          "0.0237142, 0.025108, 0.0264911, 0.0294249, 0.0323333, 0.0385175, 0.0446645, 0.057792, 0.0708845, 0.098869, 0.126835, 0.186678, 0.246461, 0.5024", \
-          "0.0284347, 0.0298508, 0.0312541, 0.0342243, 0.0371656, 0.0434061, 0.0495918, 0.0627659, 0.0758844, 0.103899, 0.131881, 0.19174, 0.251533, 0.507484", \
-          "0.0374055, 0.0391069, 0.0407489, 0.0441109, 0.0473197, 0.0537431, 0.0599931, 0.0732674, 0.0864604, 0.114556, 0.142582, 0.202486, 0.262295, 0.518279", \
-          "0.0508915, 0.0533605, 0.0557046, 0.0603961, 0.0647321, 0.0731891, 0.0808799, 0.0958961, 0.109799, 0.138152, 0.166337, 0.226428, 0.286321, 0.542432", \
-          "0.0672881, 0.0712058, 0.0749073, 0.0822581, 0.0889855, 0.10185, 0.113218, 0.134369, 0.152775, 0.187206, 0.218187, 0.279622, 0.339877, 0.5966", \
-          "0.0759547, 0.0812398, 0.086233, 0.0960822, 0.105055, 0.122104, 0.137069, 0.164602, 0.188184, 0.230936, 0.267689, 0.336748, 0.399554, 0.657335", \
-          "0.0792113, 0.0857356, 0.0918704, 0.103966, 0.114928, 0.1357, 0.153828, 0.187019, 0.215244, 0.265942, 0.308756, 0.386653, 0.4551, 0.717483", \
-          "0.0751829, 0.0842215, 0.0926985, 0.109325, 0.124324, 0.152554, 0.177018, 0.221441, 0.25889, 0.325448, 0.380871, 0.479196, 0.561931, 0.851458", \
-          "0.061454, 0.072777, 0.083374, 0.104108, 0.122758, 0.157691, 0.187825, 0.24222, 0.287844, 0.368367, 0.435042, 0.552133, 0.649261, 0.973623" \
+          "0.0224098, 0.0238845, 0.0253503, 0.0285103, 0.0316532, 0.038435, 0.0451969, 0.0598446, 0.0744767, 0.106207, 0.137872, 0.275407, 0.573853", \
+          "0.0247167, 0.0262213, 0.0277097, 0.0309109, 0.0340849, 0.0409086, 0.0476935, 0.062376, 0.077028, 0.108776, 0.140453, 0.278001, 0.576455", \
+          "0.0295842, 0.0311111, 0.0326238, 0.0358691, 0.0390774, 0.0459661, 0.0527957, 0.0675383, 0.0822222, 0.114007, 0.145701, 0.283287, 0.581743", \
+          "0.0391796, 0.0409678, 0.0426968, 0.0462918, 0.0496971, 0.0566953, 0.063593, 0.0784417, 0.0932052, 0.125086, 0.15683, 0.294483, 0.59298", \
+          "0.0543507, 0.0569066, 0.0593366, 0.06426, 0.0688149, 0.077816, 0.0860274, 0.102367, 0.117523, 0.149637, 0.181533, 0.319467, 0.618094", \
+          "0.0746548, 0.0787009, 0.0825306, 0.0902089, 0.0972158, 0.110757, 0.122706, 0.145212, 0.164835, 0.202327, 0.236299, 0.375255, 0.67446", \
+          "0.0954157, 0.10214, 0.108459, 0.121062, 0.132457, 0.154244, 0.173227, 0.208293, 0.238035, 0.292089, 0.337688, 0.498137, 0.80052", \
+          "0.101526, 0.110809, 0.119504, 0.136777, 0.152329, 0.181857, 0.207402, 0.254219, 0.293545, 0.364214, 0.422858, 0.617761, 0.94124", \
+          "0.098174, 0.109759, 0.1206, 0.142069, 0.161334, 0.197781, 0.229141, 0.286382, 0.334165, 0.419491, 0.489791, 0.718871, 1.076" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0145755, 0.0163308, 0.0180922, 0.0218574, 0.0256165, 0.0336621, 0.0416989, 0.0589003, 0.0760835, 0.112898, 0.149703, 0.22847, 0.307177, 0.644137", \
-          "0.0145723, 0.0163377, 0.0180972, 0.0218573, 0.0256108, 0.0336632, 0.0416867, 0.0588999, 0.0761032, 0.112903, 0.149705, 0.228459, 0.307177, 0.644029", \
-          "0.014701, 0.0164107, 0.0181394, 0.0218774, 0.0256303, 0.0336576, 0.0416888, 0.0589024, 0.0760992, 0.112901, 0.149709, 0.228464, 0.307176, 0.644079", \
-          "0.0180296, 0.0195152, 0.0209714, 0.0241847, 0.02752, 0.0348891, 0.0424732, 0.0591045, 0.0761185, 0.112915, 0.149715, 0.228451, 0.307116, 0.644149", \
-          "0.0269336, 0.0286204, 0.0302511, 0.0336596, 0.0369466, 0.043813, 0.0505766, 0.0649698, 0.0802538, 0.114625, 0.150236, 0.228492, 0.307168, 0.644153", \
-          "0.0447309, 0.0469867, 0.0491558, 0.053511, 0.0576303, 0.0657611, 0.0732688, 0.0882696, 0.102613, 0.132519, 0.163401, 0.234752, 0.309772, 0.64413", \
-          "0.0621431, 0.0649499, 0.0676063, 0.0729823, 0.0779653, 0.0877283, 0.0965779, 0.113619, 0.129192, 0.160189, 0.190066, 0.254338, 0.323418, 0.645348", \
-          "0.0781568, 0.0814042, 0.0844928, 0.0906901, 0.0964331, 0.107607, 0.11769, 0.136825, 0.153999, 0.187144, 0.217959, 0.281463, 0.345357, 0.652537", \
-          "0.111615, 0.115682, 0.119509, 0.127226, 0.134362, 0.148192, 0.160637, 0.184004, 0.204608, 0.243221, 0.277621, 0.344948, 0.408605, 0.687967", \
-          "0.143012, 0.14769, 0.152097, 0.161043, 0.169331, 0.185345, 0.199713, 0.226698, 0.250206, 0.294096, 0.332494, 0.405232, 0.471852, 0.741957" \
+          "0.0151416, 0.0170186, 0.0188966, 0.0229835, 0.0270626, 0.0359064, 0.0447397, 0.0639233, 0.0831214, 0.124752, 0.166323, 0.346899, 0.738833", \
+          "0.0151432, 0.0170161, 0.018904, 0.02298, 0.0270587, 0.0359045, 0.0447475, 0.0639343, 0.083125, 0.124748, 0.166334, 0.346918, 0.738838", \
+          "0.0152094, 0.0170652, 0.0189322, 0.0229998, 0.0270698, 0.0359103, 0.0447425, 0.0639272, 0.083131, 0.124756, 0.166334, 0.346922, 0.738733", \
+          "0.0182561, 0.0198105, 0.0213887, 0.0249593, 0.0286342, 0.0368461, 0.045256, 0.0639873, 0.0831354, 0.124778, 0.166346, 0.346937, 0.738799", \
+          "0.0270011, 0.0287749, 0.0304936, 0.0341477, 0.0376887, 0.0451954, 0.0525289, 0.0689411, 0.0863227, 0.125835, 0.166489, 0.346915, 0.73881", \
+          "0.0446701, 0.0470239, 0.049296, 0.0539177, 0.0582585, 0.0669249, 0.0749988, 0.0914113, 0.10723, 0.141172, 0.177184, 0.348106, 0.738803", \
+          "0.0778813, 0.0812574, 0.0844916, 0.0910413, 0.0970691, 0.108952, 0.119598, 0.140174, 0.158551, 0.194941, 0.22906, 0.377173, 0.743049", \
+          "0.110995, 0.115191, 0.119251, 0.127391, 0.134896, 0.149625, 0.16274, 0.187764, 0.20971, 0.251537, 0.288939, 0.436387, 0.770269", \
+          "0.141838, 0.14677, 0.151398, 0.160907, 0.169619, 0.186692, 0.201855, 0.230691, 0.255827, 0.303055, 0.344505, 0.499119, 0.816016" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v62") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00437701;
-      rise_capacitance : 0.00435773;
-      fall_capacitance : 0.00439629;
+      capacitance : 0.00437476;
+      rise_capacitance : 0.00435486;
+      fall_capacitance : 0.00439465;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00470625;
-      rise_capacitance : 0.00469537;
-      fall_capacitance : 0.00471714;
+      capacitance : 0.00471534;
+      rise_capacitance : 0.004704;
+      fall_capacitance : 0.00472667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.0045562;
-      rise_capacitance : 0.00455593;
-      fall_capacitance : 0.00455648;
+      capacitance : 0.0045619;
+      rise_capacitance : 0.00456113;
+      fall_capacitance : 0.00456267;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,62 +91,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v62") {
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0928845, 0.0970304, 0.101133, 0.110292, 0.1193, 0.13941, 0.159275, 0.203829, 0.248123, 0.447667, 0.898445, 1.91834", \
-          "0.0942215, 0.0984319, 0.102604, 0.111934, 0.12111, 0.141559, 0.161686, 0.206645, 0.251189, 0.451242, 0.90232, 1.92235", \
-          "0.0997741, 0.103936, 0.108072, 0.117364, 0.126565, 0.147159, 0.167484, 0.21288, 0.257766, 0.458645, 0.910285, 1.93063", \
-          "0.116502, 0.120541, 0.124564, 0.133643, 0.142667, 0.162993, 0.183191, 0.228608, 0.273688, 0.475454, 0.928019, 1.94896", \
-          "0.157382, 0.161339, 0.165283, 0.174184, 0.183042, 0.203029, 0.222945, 0.267893, 0.312712, 0.514491, 0.967988, 1.98993", \
-          "0.246017, 0.250189, 0.254258, 0.263258, 0.272088, 0.291912, 0.311644, 0.3562, 0.400684, 0.601543, 1.05496, 2.07786", \
-          "0.418313, 0.424134, 0.429794, 0.442106, 0.45382, 0.478759, 0.502064, 0.55085, 0.595823, 0.796303, 1.24894, 2.2719", \
-          "0.590579, 0.598203, 0.605578, 0.621459, 0.636399, 0.667636, 0.696222, 0.754584, 0.807367, 1.01551, 1.46827, 2.49109", \
-          "0.749377, 0.758721, 0.767742, 0.787123, 0.805239, 0.842784, 0.876671, 0.944677, 1.00492, 1.23342, 1.68763, 2.71046" \
+          "0.0922237, 0.0963085, 0.100347, 0.118258, 0.157655, 0.245176, 0.441921, 0.886357, 1.89219", \
+          "0.0936155, 0.0977607, 0.101874, 0.120123, 0.160108, 0.248268, 0.445515, 0.890241, 1.89622", \
+          "0.0992215, 0.103322, 0.107398, 0.125643, 0.165973, 0.2549, 0.452955, 0.898223, 1.9045", \
+          "0.115994, 0.119976, 0.123945, 0.141802, 0.181755, 0.270907, 0.469838, 0.916019, 1.92288", \
+          "0.15698, 0.16088, 0.16477, 0.182286, 0.221629, 0.31007, 0.50903, 0.95614, 1.96396", \
+          "0.246012, 0.250127, 0.254141, 0.271737, 0.310738, 0.398462, 0.596522, 1.04356, 2.05234", \
+          "0.419304, 0.425081, 0.430691, 0.454522, 0.502243, 0.594732, 0.792424, 1.23871, 2.24759", \
+          "0.592507, 0.600095, 0.607442, 0.638132, 0.697537, 0.80752, 1.01297, 1.45939, 2.46813", \
+          "0.752187, 0.7615, 0.770501, 0.807896, 0.879, 1.00624, 1.2322, 1.6801, 2.68883" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.056484, 0.0615272, 0.0665641, 0.077972, 0.0893589, 0.115137, 0.140892, 0.199133, 0.25734, 0.520585, 1.1163, 2.4647", \
-          "0.0565232, 0.0615543, 0.0665853, 0.0779853, 0.0893614, 0.115136, 0.140886, 0.199137, 0.25734, 0.52057, 1.11632, 2.46467", \
-          "0.05657, 0.0615994, 0.0666177, 0.0780071, 0.0893855, 0.115149, 0.140892, 0.199136, 0.257336, 0.520579, 1.11632, 2.46468", \
-          "0.0566344, 0.0616421, 0.0666689, 0.0780324, 0.0894073, 0.115158, 0.140903, 0.19914, 0.257332, 0.520574, 1.11632, 2.46469", \
-          "0.0567403, 0.0617371, 0.0667465, 0.0780931, 0.0894502, 0.115179, 0.140916, 0.199143, 0.25735, 0.520598, 1.11633, 2.4647", \
-          "0.0620457, 0.0666069, 0.0711878, 0.0816911, 0.0923328, 0.116755, 0.141593, 0.199256, 0.257356, 0.520602, 1.11634, 2.46471", \
-          "0.0863687, 0.0915345, 0.096622, 0.107786, 0.118555, 0.14195, 0.163924, 0.214836, 0.267765, 0.520916, 1.11632, 2.46471", \
-          "0.113548, 0.119485, 0.125303, 0.137896, 0.149948, 0.175561, 0.199746, 0.251003, 0.299422, 0.53458, 1.11636, 2.46474", \
-          "0.140226, 0.147022, 0.153595, 0.167712, 0.180971, 0.208904, 0.234793, 0.288953, 0.339495, 0.561271, 1.12047, 2.46479" \
+          "0.0559471, 0.0609124, 0.0658823, 0.0883658, 0.139163, 0.253875, 0.51339, 1.10063, 2.43013", \
+          "0.0559847, 0.0609465, 0.0658982, 0.0883713, 0.139163, 0.253868, 0.513397, 1.10064, 2.43017", \
+          "0.0560438, 0.0609862, 0.0659385, 0.0883841, 0.139168, 0.253868, 0.513397, 1.10065, 2.43017", \
+          "0.0561027, 0.0610406, 0.0659823, 0.088414, 0.139164, 0.253876, 0.513399, 1.10064, 2.43015", \
+          "0.0561908, 0.0611349, 0.0660614, 0.0884547, 0.139176, 0.253878, 0.513395, 1.10065, 2.43013", \
+          "0.0614838, 0.0659739, 0.0704841, 0.0913211, 0.139879, 0.2539, 0.513419, 1.10066, 2.43013", \
+          "0.0861112, 0.0912037, 0.09619, 0.117721, 0.162324, 0.264392, 0.513734, 1.10069, 2.43022", \
+          "0.113676, 0.119544, 0.125271, 0.149535, 0.198513, 0.296353, 0.527497, 1.10072, 2.43018", \
+          "0.140664, 0.147303, 0.153824, 0.180921, 0.234012, 0.336811, 0.55441, 1.10489, 2.43023" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0213672, 0.022459, 0.0235316, 0.0259034, 0.0282075, 0.0332502, 0.0381309, 0.0488303, 0.0592552, 0.10517, 0.207312, 0.437207", \
-          "0.0238423, 0.0249302, 0.0259982, 0.0283628, 0.0306586, 0.0356928, 0.0405667, 0.0512555, 0.0616767, 0.107594, 0.209732, 0.439624", \
-          "0.029762, 0.0308204, 0.0318638, 0.0341856, 0.0364549, 0.0414496, 0.0463039, 0.0569761, 0.0673887, 0.113305, 0.215444, 0.445342", \
-          "0.0436359, 0.0447323, 0.0457861, 0.0480694, 0.0501778, 0.0549486, 0.0596731, 0.0702195, 0.080598, 0.126498, 0.228633, 0.458539", \
-          "0.0666566, 0.0682761, 0.069823, 0.073176, 0.0763244, 0.082865, 0.0888091, 0.100712, 0.111213, 0.156723, 0.258834, 0.488707", \
-          "0.100893, 0.103349, 0.105726, 0.110849, 0.115644, 0.125627, 0.134672, 0.152746, 0.168545, 0.225221, 0.327472, 0.557148", \
-          "0.149, 0.15288, 0.156638, 0.164696, 0.172252, 0.187963, 0.202166, 0.230444, 0.255024, 0.342076, 0.479575, 0.712692", \
-          "0.183384, 0.188594, 0.193606, 0.204432, 0.214562, 0.235587, 0.254498, 0.292063, 0.324554, 0.438736, 0.616572, 0.889973", \
-          "0.206649, 0.213043, 0.219249, 0.232521, 0.244959, 0.270745, 0.293876, 0.339658, 0.379126, 0.516878, 0.72941, 1.05234" \
+          "0.021772, 0.022876, 0.023961, 0.0286845, 0.0387163, 0.0600627, 0.106521, 0.209868, 0.442529", \
+          "0.0242473, 0.0253468, 0.0264276, 0.0311371, 0.0411551, 0.0624887, 0.108948, 0.212294, 0.444969", \
+          "0.0301648, 0.0312352, 0.0322924, 0.0369405, 0.0469048, 0.0682185, 0.114673, 0.218024, 0.450719", \
+          "0.0441073, 0.0452033, 0.0462688, 0.0506724, 0.0602958, 0.0814617, 0.127908, 0.231255, 0.463936", \
+          "0.0675119, 0.0691193, 0.0706866, 0.0771732, 0.0896701, 0.112146, 0.158218, 0.261526, 0.494196", \
+          "0.102538, 0.104985, 0.107364, 0.117281, 0.136308, 0.170202, 0.227053, 0.330376, 0.562837", \
+          "0.152318, 0.156184, 0.159915, 0.175521, 0.205424, 0.258283, 0.345498, 0.483474, 0.718849", \
+          "0.188515, 0.193706, 0.198705, 0.219631, 0.259516, 0.329553, 0.443926, 0.622251, 0.896632", \
+          "0.213574, 0.219931, 0.226123, 0.25178, 0.300622, 0.385808, 0.523759, 0.736766, 1.06083" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0190003, 0.0201517, 0.021303, 0.023876, 0.0264355, 0.0321657, 0.0378295, 0.0506362, 0.0634143, 0.121427, 0.253464, 0.553147", \
-          "0.0187919, 0.0199626, 0.0211066, 0.0237207, 0.0262806, 0.0320291, 0.0377338, 0.0505553, 0.0633524, 0.121411, 0.253526, 0.553254", \
-          "0.0181181, 0.0193545, 0.0205572, 0.0232517, 0.0258829, 0.0317426, 0.0375025, 0.050402, 0.0632606, 0.121401, 0.253547, 0.553258", \
-          "0.0205134, 0.0214507, 0.0224403, 0.0246354, 0.0268887, 0.0321743, 0.0375498, 0.0500758, 0.0630036, 0.121366, 0.253575, 0.553238", \
-          "0.02987, 0.0311425, 0.0323472, 0.0349708, 0.0374238, 0.042567, 0.0472762, 0.0572925, 0.0680382, 0.121764, 0.253514, 0.553258", \
-          "0.0470496, 0.0489077, 0.0506879, 0.0545149, 0.0580626, 0.0653786, 0.0719269, 0.0850389, 0.0965481, 0.141328, 0.257183, 0.553155", \
-          "0.0785911, 0.0815145, 0.0843291, 0.0903037, 0.0957587, 0.106891, 0.116746, 0.135981, 0.152504, 0.211187, 0.310731, 0.565269", \
-          "0.109809, 0.113756, 0.117451, 0.125325, 0.132608, 0.147182, 0.159978, 0.184684, 0.205667, 0.278779, 0.395984, 0.618791", \
-          "0.138959, 0.143778, 0.148298, 0.157958, 0.166702, 0.184308, 0.199618, 0.228979, 0.253799, 0.339076, 0.473588, 0.696545" \
+          "0.0192953, 0.0204585, 0.0216283, 0.026811, 0.0383319, 0.0641886, 0.122872, 0.256551, 0.559805", \
+          "0.0191029, 0.0202793, 0.021449, 0.0266655, 0.0382368, 0.0641392, 0.122906, 0.256523, 0.559758", \
+          "0.0184428, 0.0196923, 0.0209064, 0.0262726, 0.0380266, 0.0640554, 0.122881, 0.25652, 0.559682", \
+          "0.0206718, 0.021641, 0.0226299, 0.0271923, 0.0380212, 0.0638089, 0.122859, 0.256552, 0.559824", \
+          "0.0300562, 0.0313044, 0.0325419, 0.0376326, 0.0474934, 0.0686082, 0.123185, 0.256426, 0.559758", \
+          "0.0473148, 0.0491802, 0.0509698, 0.0583523, 0.0722451, 0.0969903, 0.142219, 0.259822, 0.559759", \
+          "0.0790519, 0.0819844, 0.0848005, 0.0962051, 0.117201, 0.153009, 0.21187, 0.312361, 0.570756", \
+          "0.11044, 0.114312, 0.118102, 0.133194, 0.160589, 0.206303, 0.279633, 0.397307, 0.623322", \
+          "0.139762, 0.144491, 0.149109, 0.167403, 0.20036, 0.254575, 0.340056, 0.475007, 0.699823" \
           );
         }
       }
@@ -158,62 +158,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v62") {
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.123501, 0.127444, 0.131371, 0.140237, 0.149039, 0.168862, 0.188588, 0.233027, 0.277316, 0.477069, 0.928228, 1.94853", \
-          "0.125655, 0.129646, 0.133613, 0.142554, 0.15142, 0.171369, 0.191177, 0.235752, 0.280122, 0.480044, 0.931304, 1.95165", \
-          "0.13207, 0.136085, 0.140082, 0.149098, 0.158032, 0.178114, 0.198046, 0.242833, 0.287363, 0.487633, 0.939129, 1.9596", \
-          "0.149178, 0.153175, 0.157159, 0.16614, 0.175067, 0.195152, 0.215112, 0.260026, 0.304684, 0.505401, 0.957309, 1.97804", \
-          "0.190243, 0.194214, 0.198174, 0.207107, 0.215978, 0.235984, 0.255884, 0.300694, 0.345313, 0.546201, 0.998591, 2.01977", \
-          "0.279869, 0.28383, 0.287778, 0.296676, 0.305522, 0.325449, 0.345279, 0.389956, 0.434471, 0.635074, 1.08757, 2.10923", \
-          "0.464441, 0.469385, 0.474257, 0.485027, 0.49547, 0.518151, 0.539767, 0.585699, 0.630267, 0.830886, 1.28322, 2.30517", \
-          "0.650265, 0.656444, 0.662489, 0.675781, 0.688551, 0.715973, 0.741756, 0.795874, 0.845955, 1.0505, 1.50321, 2.5254", \
-          "0.822381, 0.829749, 0.837001, 0.852798, 0.86794, 0.90012, 0.930068, 0.992057, 1.04857, 1.26925, 1.72288, 2.74529" \
+          "0.119786, 0.123611, 0.127413, 0.144545, 0.182881, 0.268826, 0.462484, 0.899838, 1.88919", \
+          "0.121984, 0.12585, 0.129692, 0.14696, 0.185489, 0.271643, 0.465461, 0.902908, 1.8923", \
+          "0.128417, 0.132303, 0.136181, 0.153583, 0.192364, 0.278868, 0.473017, 0.910686, 1.9002", \
+          "0.145436, 0.149312, 0.153174, 0.170542, 0.20936, 0.296114, 0.490693, 0.928756, 1.91851", \
+          "0.186101, 0.18995, 0.193791, 0.211064, 0.249742, 0.336371, 0.531126, 0.969648, 1.95983", \
+          "0.274469, 0.278312, 0.28214, 0.299359, 0.337894, 0.424302, 0.618786, 1.05742, 2.04808", \
+          "0.454594, 0.459484, 0.464315, 0.485282, 0.528947, 0.617409, 0.811947, 1.25048, 2.24144", \
+          "0.635025, 0.641175, 0.64719, 0.673096, 0.725835, 0.828702, 1.02857, 1.46751, 2.45875", \
+          "0.80148, 0.808868, 0.81609, 0.846979, 0.908791, 1.02621, 1.24396, 1.68423, 2.67576" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0760613, 0.0811933, 0.0863035, 0.097874, 0.109393, 0.135406, 0.161338, 0.219883, 0.278297, 0.542151, 1.13851, 2.48748", \
-          "0.0760656, 0.0811953, 0.0863126, 0.0978811, 0.109393, 0.135405, 0.161337, 0.219883, 0.278308, 0.542154, 1.1385, 2.48747", \
-          "0.0760733, 0.0812063, 0.086322, 0.097883, 0.109395, 0.135402, 0.161337, 0.219881, 0.278308, 0.542148, 1.13849, 2.48744", \
-          "0.0760846, 0.0812184, 0.0863333, 0.0978944, 0.109403, 0.135405, 0.161341, 0.219887, 0.278306, 0.542152, 1.13852, 2.4875", \
-          "0.076112, 0.0812424, 0.0863552, 0.097905, 0.109421, 0.135414, 0.161353, 0.219889, 0.278315, 0.542166, 1.1385, 2.48749", \
-          "0.0779178, 0.0827934, 0.0877221, 0.0988362, 0.110025, 0.135692, 0.161461, 0.219922, 0.278337, 0.542163, 1.13853, 2.48752", \
-          "0.10024, 0.105209, 0.110169, 0.121078, 0.131635, 0.15458, 0.177542, 0.230703, 0.285239, 0.542257, 1.13856, 2.48754", \
-          "0.127075, 0.132684, 0.138198, 0.150304, 0.161976, 0.187205, 0.211164, 0.2625, 0.312391, 0.553018, 1.1386, 2.48757", \
-          "0.153876, 0.16018, 0.166276, 0.179634, 0.192344, 0.219587, 0.24513, 0.299272, 0.350111, 0.576945, 1.1415, 2.4876" \
+          "0.0738144, 0.0787871, 0.0837588, 0.106166, 0.156572, 0.270003, 0.526122, 1.10494, 2.41462", \
+          "0.0738247, 0.0787988, 0.0837583, 0.106167, 0.156571, 0.270007, 0.526118, 1.10494, 2.41464", \
+          "0.0738334, 0.078804, 0.0837667, 0.106169, 0.156574, 0.270016, 0.526107, 1.10492, 2.4146", \
+          "0.0738377, 0.0788186, 0.0837791, 0.106176, 0.156573, 0.270007, 0.526127, 1.10492, 2.41464", \
+          "0.073868, 0.0788387, 0.0837986, 0.106196, 0.156579, 0.270026, 0.52613, 1.10494, 2.41466", \
+          "0.0762096, 0.0809122, 0.0856625, 0.107177, 0.156775, 0.270043, 0.526139, 1.10496, 2.41465", \
+          "0.0993512, 0.104257, 0.109106, 0.130181, 0.174713, 0.278353, 0.526303, 1.10498, 2.41466", \
+          "0.126817, 0.13235, 0.13776, 0.161107, 0.209404, 0.307648, 0.539226, 1.10504, 2.41473", \
+          "0.154183, 0.160318, 0.166347, 0.192018, 0.243935, 0.34664, 0.565351, 1.10955, 2.41477" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0257407, 0.0268291, 0.0278967, 0.0302607, 0.0325585, 0.0375904, 0.0424645, 0.0531559, 0.0635766, 0.109486, 0.211626, 0.441512", \
-          "0.0285029, 0.0295891, 0.0306573, 0.0330181, 0.0353101, 0.0403432, 0.0452139, 0.0558981, 0.0663166, 0.112223, 0.214362, 0.444251", \
-          "0.0344141, 0.0354918, 0.0365509, 0.0389011, 0.0411846, 0.0462036, 0.0510661, 0.0617444, 0.0721585, 0.118066, 0.220207, 0.4501", \
-          "0.0471475, 0.0482429, 0.049302, 0.0516042, 0.0538387, 0.0587816, 0.0636138, 0.0742691, 0.0846839, 0.130597, 0.232756, 0.462648", \
-          "0.0706762, 0.0720665, 0.0734147, 0.0763221, 0.0790892, 0.0849567, 0.0904377, 0.101923, 0.11261, 0.158725, 0.261043, 0.490996", \
-          "0.109427, 0.111464, 0.113447, 0.117736, 0.121766, 0.13023, 0.137934, 0.153517, 0.167404, 0.220497, 0.324361, 0.554861", \
-          "0.168907, 0.172136, 0.175286, 0.182043, 0.188413, 0.201705, 0.213796, 0.237979, 0.259122, 0.334962, 0.461468, 0.697708", \
-          "0.216272, 0.220639, 0.22487, 0.233999, 0.24261, 0.260498, 0.276724, 0.309035, 0.337141, 0.4365, 0.593844, 0.856522", \
-          "0.252361, 0.257779, 0.26301, 0.274304, 0.284896, 0.306982, 0.32697, 0.366609, 0.400959, 0.521359, 0.708336, 1.00408" \
+          "0.0262693, 0.0273686, 0.0284493, 0.0331616, 0.043177, 0.0645114, 0.110963, 0.214308, 0.446981", \
+          "0.0290485, 0.0301474, 0.031225, 0.0359348, 0.045943, 0.0672714, 0.113724, 0.217068, 0.449736", \
+          "0.0350294, 0.0361214, 0.0371929, 0.0418822, 0.0518755, 0.0731934, 0.119647, 0.222999, 0.455669", \
+          "0.047996, 0.0490874, 0.0501406, 0.0547213, 0.0646147, 0.0859175, 0.132382, 0.235758, 0.468445", \
+          "0.0722211, 0.0736032, 0.0749558, 0.0806532, 0.0920374, 0.114317, 0.160979, 0.264501, 0.497251", \
+          "0.11255, 0.114607, 0.116593, 0.124917, 0.141093, 0.17065, 0.224001, 0.328945, 0.562204", \
+          "0.175611, 0.178857, 0.182003, 0.195116, 0.220521, 0.265878, 0.341925, 0.468986, 0.707496", \
+          "0.226968, 0.231321, 0.235537, 0.25327, 0.287365, 0.347847, 0.44742, 0.605237, 0.869352", \
+          "0.267016, 0.2724, 0.277612, 0.29951, 0.341538, 0.415549, 0.5362, 0.723675, 1.02073" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0188587, 0.0200309, 0.0211705, 0.0237766, 0.0263328, 0.0320727, 0.0377618, 0.050571, 0.0633777, 0.121428, 0.253518, 0.553252", \
-          "0.0187828, 0.0199398, 0.0211075, 0.0236884, 0.0262542, 0.032002, 0.0377072, 0.0505294, 0.0633406, 0.121434, 0.253564, 0.553267", \
-          "0.0185599, 0.0197281, 0.0208964, 0.0235197, 0.0261037, 0.0318856, 0.037603, 0.0504477, 0.0632982, 0.121396, 0.253517, 0.55326", \
-          "0.0194566, 0.0205382, 0.0216014, 0.0240283, 0.0264643, 0.0320163, 0.0375777, 0.0502987, 0.0631748, 0.121396, 0.253535, 0.553302", \
-          "0.0257024, 0.0267771, 0.02786, 0.030223, 0.0325602, 0.0376999, 0.0426817, 0.0540284, 0.0658107, 0.121735, 0.253578, 0.55332", \
-          "0.0395244, 0.0409079, 0.042288, 0.0452628, 0.0480973, 0.0542049, 0.0599066, 0.0719232, 0.0834051, 0.133002, 0.25588, 0.553322", \
-          "0.0658471, 0.0678969, 0.0699698, 0.0744249, 0.0785633, 0.0872718, 0.0951579, 0.111038, 0.125173, 0.179514, 0.288548, 0.560627", \
-          "0.091972, 0.09475, 0.097379, 0.103135, 0.108573, 0.119715, 0.129806, 0.149819, 0.167206, 0.23036, 0.345146, 0.593602", \
-          "0.116395, 0.119796, 0.122947, 0.129945, 0.136425, 0.149795, 0.161746, 0.185254, 0.20562, 0.277751, 0.400855, 0.643185" \
+          "0.019172, 0.0203488, 0.0215147, 0.0267169, 0.0382783, 0.0641317, 0.122879, 0.256527, 0.559752", \
+          "0.019096, 0.0202781, 0.0214323, 0.0266413, 0.038203, 0.0641118, 0.12289, 0.256526, 0.559801", \
+          "0.0188822, 0.020059, 0.0212449, 0.0265008, 0.0381317, 0.0640764, 0.122858, 0.25655, 0.559768", \
+          "0.0196527, 0.0207579, 0.0218405, 0.0267785, 0.0380525, 0.0639684, 0.122864, 0.256523, 0.559787", \
+          "0.0258362, 0.0269342, 0.0280133, 0.0327414, 0.0429642, 0.0664102, 0.123145, 0.256528, 0.559759", \
+          "0.0396861, 0.0410983, 0.0424695, 0.0483451, 0.0601816, 0.083809, 0.133993, 0.258626, 0.559589", \
+          "0.0661049, 0.0682796, 0.0702803, 0.0788884, 0.0955305, 0.125646, 0.180214, 0.290371, 0.566731", \
+          "0.092442, 0.095213, 0.097882, 0.109057, 0.130304, 0.16777, 0.231309, 0.346468, 0.598282", \
+          "0.117033, 0.120386, 0.123617, 0.137032, 0.162428, 0.20629, 0.278583, 0.402164, 0.647056" \
           );
         }
       }
@@ -225,62 +225,62 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v62") {
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.093178, 0.0972499, 0.101305, 0.110412, 0.119427, 0.139629, 0.159623, 0.204469, 0.249005, 0.449233, 0.900666, 1.9211", \
-          "0.0940969, 0.0981884, 0.102265, 0.111427, 0.120505, 0.140857, 0.160992, 0.206106, 0.250844, 0.451546, 0.903302, 1.92391", \
-          "0.0986958, 0.102782, 0.106854, 0.116017, 0.125097, 0.145497, 0.165716, 0.211053, 0.256004, 0.457373, 0.909714, 1.93069", \
-          "0.113401, 0.117436, 0.121458, 0.13052, 0.139523, 0.159779, 0.179903, 0.225172, 0.270165, 0.472023, 0.925162, 1.94678", \
-          "0.150775, 0.154762, 0.158743, 0.167715, 0.176635, 0.196723, 0.216698, 0.261675, 0.306456, 0.508065, 0.961666, 1.98412", \
-          "0.238779, 0.242771, 0.246601, 0.255115, 0.263822, 0.283669, 0.303481, 0.348167, 0.392717, 0.593574, 1.04674, 2.06965", \
-          "0.411843, 0.41808, 0.424142, 0.437297, 0.449694, 0.475734, 0.499511, 0.547436, 0.591307, 0.791064, 1.24311, 2.26532", \
-          "0.578754, 0.587052, 0.595096, 0.612481, 0.628839, 0.6631, 0.694196, 0.756467, 0.810982, 1.01598, 1.46684, 2.48812", \
-          "0.730415, 0.74051, 0.750251, 0.771412, 0.791248, 0.832672, 0.870167, 0.945017, 1.0102, 1.24216, 1.69151, 2.71183" \
+          "0.0902327, 0.0941815, 0.0981088, 0.115679, 0.154631, 0.241201, 0.435311, 0.872922, 1.8624", \
+          "0.0912372, 0.0952002, 0.0991495, 0.116836, 0.156071, 0.24309, 0.437648, 0.875568, 1.86521", \
+          "0.0959067, 0.0998674, 0.103811, 0.121503, 0.160869, 0.248312, 0.443511, 0.881984, 1.87197", \
+          "0.110584, 0.114497, 0.118392, 0.135916, 0.175057, 0.262487, 0.458166, 0.897401, 1.88801", \
+          "0.147749, 0.151614, 0.155469, 0.172821, 0.21166, 0.298606, 0.494061, 0.933752, 1.92516", \
+          "0.235003, 0.238967, 0.242859, 0.259493, 0.297888, 0.384319, 0.579042, 1.01833, 2.01017", \
+          "0.404156, 0.410379, 0.416415, 0.441835, 0.491363, 0.581627, 0.775226, 1.21341, 2.20459", \
+          "0.566685, 0.574924, 0.582935, 0.616609, 0.681664, 0.797736, 0.998668, 1.43563, 2.42588", \
+          "0.713925, 0.723986, 0.73374, 0.774636, 0.853322, 0.992565, 1.22298, 1.6588, 2.64806" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0760117, 0.0811502, 0.0862768, 0.0978542, 0.109372, 0.135396, 0.161328, 0.219873, 0.278307, 0.542152, 1.13851, 2.48748", \
-          "0.0759967, 0.0811364, 0.0862684, 0.0978419, 0.109376, 0.13539, 0.161333, 0.219875, 0.278309, 0.542152, 1.1385, 2.48747", \
-          "0.0759717, 0.0811159, 0.0862409, 0.097833, 0.109364, 0.135392, 0.161335, 0.219884, 0.278309, 0.542147, 1.13851, 2.48749", \
-          "0.0758806, 0.0810381, 0.0861826, 0.0977901, 0.109331, 0.135386, 0.161324, 0.219885, 0.278313, 0.54214, 1.1385, 2.48748", \
-          "0.0751147, 0.0803784, 0.0856234, 0.0973956, 0.109066, 0.135268, 0.161276, 0.219883, 0.278307, 0.542153, 1.13849, 2.4875", \
-          "0.0855904, 0.089901, 0.0942235, 0.104246, 0.11442, 0.138059, 0.162406, 0.219403, 0.278172, 0.542154, 1.13852, 2.48751", \
-          "0.132555, 0.137534, 0.142376, 0.152897, 0.162716, 0.183337, 0.201771, 0.247122, 0.296141, 0.54253, 1.13856, 2.4875", \
-          "0.179672, 0.185977, 0.191994, 0.204852, 0.216811, 0.241545, 0.263912, 0.309001, 0.349661, 0.565008, 1.1386, 2.48749", \
-          "0.223081, 0.23043, 0.237526, 0.252591, 0.266528, 0.295174, 0.320745, 0.37166, 0.416504, 0.608999, 1.14432, 2.48761" \
+          "0.0737655, 0.0787475, 0.0837174, 0.10615, 0.156564, 0.270014, 0.526123, 1.10493, 2.43017", \
+          "0.0737539, 0.0787357, 0.0837106, 0.106144, 0.156568, 0.270015, 0.52611, 1.10492, 2.43018", \
+          "0.073717, 0.0787094, 0.0836913, 0.106136, 0.156564, 0.270006, 0.526124, 1.10493, 2.43019", \
+          "0.0736215, 0.078628, 0.0836187, 0.106106, 0.156566, 0.270007, 0.526127, 1.10495, 2.43017", \
+          "0.0727308, 0.0778898, 0.0829891, 0.105782, 0.1565, 0.270013, 0.52613, 1.10495, 2.43011", \
+          "0.084522, 0.0886357, 0.092768, 0.112126, 0.158198, 0.269831, 0.526136, 1.10497, 2.4302", \
+          "0.131768, 0.136771, 0.141552, 0.161674, 0.200183, 0.290152, 0.527031, 1.105, 2.43022", \
+          "0.178973, 0.185172, 0.191152, 0.215843, 0.262523, 0.346526, 0.552428, 1.10498, 2.43023", \
+          "0.222354, 0.229682, 0.23673, 0.265589, 0.319379, 0.414051, 0.599228, 1.11304, 2.4303" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.0113646, 0.0119136, 0.0124563, 0.0136716, 0.0148707, 0.0175591, 0.0202302, 0.0262433, 0.0322401, 0.0593163, 0.120562, 0.259158", \
-          "0.0140104, 0.0145746, 0.0151325, 0.0163696, 0.017589, 0.0203071, 0.0229957, 0.0290296, 0.0350377, 0.0621367, 0.123395, 0.261996", \
-          "0.0200286, 0.0206829, 0.0213028, 0.022562, 0.023797, 0.0265428, 0.0292462, 0.0353169, 0.0413418, 0.068476, 0.129748, 0.268355", \
-          "0.0297508, 0.0307992, 0.0317942, 0.033885, 0.0357924, 0.0396328, 0.0430104, 0.0495561, 0.0555876, 0.082728, 0.143992, 0.282613", \
-          "0.0442593, 0.0459431, 0.047544, 0.0509085, 0.0539761, 0.0601356, 0.065514, 0.0758707, 0.0846288, 0.115036, 0.176156, 0.314704", \
-          "0.0649572, 0.0677128, 0.0703254, 0.0758097, 0.0807966, 0.09078, 0.0994661, 0.116091, 0.130042, 0.177383, 0.249272, 0.387335", \
-          "0.0907489, 0.0954917, 0.0999629, 0.109271, 0.117675, 0.134337, 0.148695, 0.175911, 0.198528, 0.274183, 0.386374, 0.552745", \
-          "0.104486, 0.111231, 0.117571, 0.130725, 0.142517, 0.165729, 0.185554, 0.222774, 0.253427, 0.354701, 0.502751, 0.719275", \
-          "0.109157, 0.1178, 0.125908, 0.142667, 0.157641, 0.18695, 0.211829, 0.258194, 0.296089, 0.420036, 0.59911, 0.858464" \
+          "0.0115197, 0.0120767, 0.0126283, 0.0150813, 0.0205215, 0.0327007, 0.0601842, 0.12234, 0.263039", \
+          "0.0141782, 0.014754, 0.0153193, 0.0178161, 0.0233061, 0.0355223, 0.0630285, 0.125191, 0.265896", \
+          "0.0202624, 0.0209199, 0.0215251, 0.0240597, 0.0295999, 0.0418727, 0.0694165, 0.131595, 0.272311", \
+          "0.0302225, 0.0312733, 0.0322722, 0.0362864, 0.043527, 0.0562146, 0.0837649, 0.145955, 0.286673", \
+          "0.0452622, 0.04695, 0.0485542, 0.0550067, 0.0665796, 0.085734, 0.116295, 0.178367, 0.319011", \
+          "0.0671656, 0.0699265, 0.0725449, 0.0830404, 0.101752, 0.132382, 0.179854, 0.251972, 0.392182", \
+          "0.0956885, 0.100438, 0.10491, 0.122661, 0.153734, 0.203641, 0.279452, 0.391936, 0.558764", \
+          "0.112488, 0.119246, 0.125598, 0.150595, 0.1937, 0.261638, 0.363142, 0.511511, 0.728594", \
+          "0.120239, 0.128895, 0.137009, 0.168804, 0.223068, 0.30741, 0.431607, 0.611044, 0.871056" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02975, 0.06736, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.002564, 0.005805, 0.01314, 0.02976, 0.06739, 0.1526");
           values ( \
-          "0.00896175, 0.0097067, 0.0104559, 0.0121509, 0.0138471, 0.0176455, 0.0214003, 0.0296887, 0.0377274, 0.0732326, 0.153139, 0.333838", \
-          "0.00896462, 0.00971472, 0.0104593, 0.01216, 0.0138462, 0.0176462, 0.0214039, 0.0296914, 0.0377289, 0.0732368, 0.153113, 0.333847", \
-          "0.0103047, 0.0109008, 0.0115142, 0.0129606, 0.0144414, 0.0179218, 0.0214944, 0.0296972, 0.0377315, 0.0732354, 0.153137, 0.333831", \
-          "0.0174497, 0.0179435, 0.0184498, 0.0195592, 0.02066, 0.0229455, 0.0256508, 0.0323141, 0.0392418, 0.0732381, 0.153143, 0.333874", \
-          "0.0315373, 0.0321196, 0.0327138, 0.034066, 0.0353905, 0.0383657, 0.0411904, 0.0471119, 0.0523842, 0.0791804, 0.153336, 0.333907", \
-          "0.0562335, 0.0569867, 0.0577528, 0.0595337, 0.0613027, 0.0652807, 0.0691148, 0.0772055, 0.0845934, 0.111985, 0.169764, 0.334686", \
-          "0.103803, 0.104629, 0.105509, 0.107632, 0.109896, 0.11509, 0.120293, 0.131468, 0.141823, 0.181047, 0.246465, 0.37496", \
-          "0.1531, 0.153825, 0.154674, 0.156928, 0.159323, 0.16526, 0.171272, 0.184665, 0.1973, 0.245659, 0.32728, 0.457965", \
-          "0.200276, 0.200938, 0.201697, 0.203775, 0.206248, 0.212505, 0.219144, 0.234032, 0.248366, 0.303969, 0.39853, 0.550271" \
+          "0.00906609, 0.00983262, 0.0105868, 0.0140208, 0.0216867, 0.0382443, 0.0742863, 0.155375, 0.33891", \
+          "0.00907684, 0.00983334, 0.0105903, 0.0140257, 0.02169, 0.0382463, 0.0742869, 0.15539, 0.338824", \
+          "0.0103412, 0.0109556, 0.0115786, 0.0145658, 0.0217505, 0.038249, 0.0742881, 0.155372, 0.338825", \
+          "0.017413, 0.0179184, 0.0184174, 0.0206297, 0.0257393, 0.0396695, 0.0742889, 0.155335, 0.338839", \
+          "0.0315324, 0.0321075, 0.0327156, 0.0354107, 0.0412284, 0.0524152, 0.0798491, 0.155416, 0.338803", \
+          "0.0562706, 0.0570235, 0.0577982, 0.0613652, 0.0692072, 0.0847009, 0.112166, 0.171154, 0.339553", \
+          "0.103847, 0.10467, 0.105548, 0.109982, 0.120415, 0.142029, 0.181349, 0.246948, 0.37787", \
+          "0.15317, 0.15394, 0.154783, 0.159423, 0.171418, 0.19747, 0.246038, 0.327935, 0.459462", \
+          "0.200372, 0.200959, 0.201735, 0.206397, 0.219296, 0.24856, 0.304369, 0.399192, 0.551544" \
           );
         }
       }

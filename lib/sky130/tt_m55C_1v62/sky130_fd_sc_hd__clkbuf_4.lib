@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-    index_2 ("0.0005, 0.0009025, 0.001305, 0.002355, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.000904, 0.001308, 0.002363, 0.003419, 0.006181, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00218673;
-      rise_capacitance : 0.00218693;
-      fall_capacitance : 0.00218654;
+      capacitance : 0.00220051;
+      rise_capacitance : 0.00220067;
+      fall_capacitance : 0.00220035;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -73,62 +73,62 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v62") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.0009025, 0.001305, 0.002355, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.000904, 0.001308, 0.002363, 0.003419, 0.006181, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0997433, 0.101481, 0.103147, 0.107238, 0.111063, 0.128892, 0.170319, 0.273425, 0.539587, 1.23204", \
-          "0.102455, 0.10419, 0.105857, 0.109948, 0.113772, 0.131601, 0.173038, 0.276164, 0.542318, 1.23476", \
-          "0.108604, 0.11034, 0.112007, 0.116097, 0.119922, 0.13775, 0.179191, 0.282339, 0.548501, 1.24092", \
-          "0.122653, 0.12439, 0.126054, 0.130141, 0.133963, 0.151757, 0.193128, 0.296304, 0.56253, 1.25496", \
-          "0.154875, 0.156594, 0.158249, 0.16231, 0.166111, 0.183815, 0.225056, 0.328199, 0.594626, 1.2872", \
-          "0.223232, 0.225045, 0.226779, 0.231006, 0.234932, 0.252966, 0.294228, 0.397252, 0.663774, 1.35656", \
-          "0.284105, 0.286109, 0.287999, 0.292571, 0.296765, 0.315616, 0.357544, 0.460668, 0.726976, 1.41983", \
-          "0.335178, 0.337346, 0.339407, 0.344331, 0.348807, 0.368502, 0.411038, 0.514252, 0.780471, 1.47323", \
-          "0.509198, 0.512116, 0.514873, 0.521345, 0.527152, 0.55107, 0.597159, 0.700714, 0.966501, 1.65886" \
+          "0.101014, 0.102745, 0.104403, 0.108473, 0.112275, 0.121449, 0.129973, 0.170974, 0.273072, 0.536916, 1.22553", \
+          "0.103744, 0.105474, 0.107132, 0.111203, 0.115005, 0.12418, 0.132705, 0.173717, 0.275826, 0.53967, 1.22827", \
+          "0.109942, 0.111671, 0.113329, 0.1174, 0.121203, 0.130376, 0.1389, 0.179917, 0.282055, 0.5459, 1.23448", \
+          "0.124112, 0.125841, 0.127497, 0.131565, 0.135363, 0.144525, 0.153031, 0.193979, 0.296143, 0.560058, 1.24866", \
+          "0.156648, 0.158363, 0.16001, 0.164053, 0.167832, 0.176943, 0.185411, 0.226235, 0.328358, 0.592463, 1.28119", \
+          "0.226545, 0.228351, 0.23007, 0.234271, 0.238166, 0.247475, 0.256038, 0.296867, 0.398882, 0.663085, 1.35202", \
+          "0.289583, 0.291571, 0.293461, 0.298013, 0.302187, 0.31201, 0.320917, 0.362441, 0.464516, 0.728515, 1.41751", \
+          "0.342775, 0.344945, 0.347008, 0.351926, 0.35639, 0.366755, 0.375998, 0.418157, 0.520374, 0.784255, 1.47315", \
+          "0.526307, 0.52925, 0.531994, 0.538515, 0.544351, 0.557304, 0.568336, 0.614223, 0.716866, 0.980313, 1.66882" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.0009025, 0.001305, 0.002355, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.000904, 0.001308, 0.002363, 0.003419, 0.006181, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0246617, 0.0261608, 0.0276388, 0.0314642, 0.0352553, 0.0548933, 0.107354, 0.248257, 0.618998, 1.58606", \
-          "0.0246726, 0.0261612, 0.0276379, 0.0314629, 0.035249, 0.0548883, 0.107358, 0.248264, 0.618999, 1.58602", \
-          "0.0246647, 0.0261514, 0.027645, 0.031474, 0.035254, 0.054903, 0.107366, 0.248264, 0.618995, 1.58606", \
-          "0.0246782, 0.0261742, 0.0276609, 0.031469, 0.0352649, 0.0549093, 0.107373, 0.248266, 0.618997, 1.58603", \
-          "0.0247188, 0.0262232, 0.0277024, 0.0315471, 0.0353233, 0.054988, 0.107407, 0.248277, 0.618997, 1.58606", \
-          "0.0272796, 0.0287122, 0.0301268, 0.0337815, 0.0374041, 0.0564029, 0.107928, 0.248325, 0.618998, 1.58607", \
-          "0.0317299, 0.033059, 0.0344272, 0.0379015, 0.0414156, 0.0597447, 0.110058, 0.248962, 0.619029, 1.58608", \
-          "0.0360459, 0.0373521, 0.0386221, 0.0420502, 0.0453844, 0.0631012, 0.112045, 0.249918, 0.619354, 1.58611", \
-          "0.053674, 0.05507, 0.056358, 0.059767, 0.06292, 0.078759, 0.122691, 0.254125, 0.621357, 1.58681" \
+          "0.024593, 0.0260588, 0.0274955, 0.031255, 0.0349887, 0.0446564, 0.054325, 0.106041, 0.245484, 0.613125, 1.57522", \
+          "0.024585, 0.0260637, 0.0275138, 0.031268, 0.034982, 0.0446569, 0.0543251, 0.106048, 0.245483, 0.613143, 1.57522", \
+          "0.0246029, 0.0260657, 0.0275222, 0.0312677, 0.0349984, 0.0446525, 0.0543278, 0.106039, 0.24549, 0.613146, 1.57521", \
+          "0.0246064, 0.0260682, 0.0275343, 0.0312709, 0.0350132, 0.0446551, 0.054345, 0.106056, 0.245487, 0.61315, 1.57523", \
+          "0.024632, 0.026116, 0.027566, 0.0313548, 0.035061, 0.0447466, 0.0544126, 0.10608, 0.245497, 0.613147, 1.57524", \
+          "0.0271244, 0.0285207, 0.0298736, 0.0335032, 0.0370516, 0.0463463, 0.0557566, 0.106556, 0.245548, 0.61316, 1.57525", \
+          "0.0316436, 0.0329909, 0.0343207, 0.0377329, 0.0411575, 0.0501392, 0.0591749, 0.108734, 0.246146, 0.613179, 1.57525", \
+          "0.0360694, 0.0373559, 0.038647, 0.0419527, 0.0451987, 0.0538177, 0.0626004, 0.110784, 0.247122, 0.613471, 1.57527", \
+          "0.053872, 0.055271, 0.056583, 0.059923, 0.063034, 0.071099, 0.078608, 0.121705, 0.251473, 0.615401, 1.57594" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.0009025, 0.001305, 0.002355, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.000904, 0.001308, 0.002363, 0.003419, 0.006181, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.153146, 0.15478, 0.156334, 0.160075, 0.163471, 0.177984, 0.205898, 0.262317, 0.393073, 0.727314", \
-          "0.156392, 0.158027, 0.159581, 0.163326, 0.166724, 0.181248, 0.209171, 0.265594, 0.396356, 0.730557", \
-          "0.163905, 0.165541, 0.167092, 0.170837, 0.174234, 0.18876, 0.216702, 0.273143, 0.403908, 0.73812", \
-          "0.181465, 0.183096, 0.184646, 0.188383, 0.191777, 0.206278, 0.234178, 0.290577, 0.421343, 0.755548", \
-          "0.222208, 0.223838, 0.225387, 0.229119, 0.232508, 0.246981, 0.274869, 0.331271, 0.461939, 0.79615", \
-          "0.315834, 0.317461, 0.319002, 0.322714, 0.326087, 0.3405, 0.368368, 0.424904, 0.555673, 0.889777", \
-          "0.422302, 0.423937, 0.425483, 0.429186, 0.43256, 0.446991, 0.474897, 0.531526, 0.662356, 0.996421", \
-          "0.524566, 0.526315, 0.527979, 0.53197, 0.535579, 0.550743, 0.57927, 0.636193, 0.76698, 1.10102", \
-          "0.922489, 0.924854, 0.927056, 0.932306, 0.937034, 0.95664, 0.991901, 1.05518, 1.18844, 1.52177" \
+          "0.142286, 0.14386, 0.145356, 0.148969, 0.152253, 0.159808, 0.166382, 0.193884, 0.25041, 0.383308, 0.725145", \
+          "0.145497, 0.147071, 0.148569, 0.152183, 0.15547, 0.163029, 0.16961, 0.197121, 0.253654, 0.386534, 0.72839", \
+          "0.152916, 0.154489, 0.155987, 0.159598, 0.162884, 0.170444, 0.177025, 0.204553, 0.261095, 0.393982, 0.735832", \
+          "0.170184, 0.171756, 0.173252, 0.176858, 0.18014, 0.187686, 0.194256, 0.221748, 0.278256, 0.411142, 0.752974", \
+          "0.210152, 0.211721, 0.213214, 0.216818, 0.220091, 0.227617, 0.234174, 0.261652, 0.318183, 0.450961, 0.792806", \
+          "0.301878, 0.303438, 0.304925, 0.308508, 0.31176, 0.319246, 0.325777, 0.353256, 0.40993, 0.54278, 0.884558", \
+          "0.405456, 0.407033, 0.408543, 0.412173, 0.415454, 0.423, 0.429579, 0.457156, 0.513952, 0.646895, 0.988618", \
+          "0.501868, 0.503617, 0.505288, 0.509275, 0.512873, 0.52105, 0.528074, 0.556791, 0.614169, 0.747067, 1.08867", \
+          "0.87248, 0.87484, 0.877045, 0.882328, 0.887063, 0.897755, 0.906741, 0.942167, 1.00604, 1.14158, 1.48268" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.5");
-          index_2 ("0.0005, 0.0009025, 0.001305, 0.002355, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.000904, 0.001308, 0.002363, 0.003419, 0.006181, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0282734, 0.029192, 0.0300863, 0.0323083, 0.0344199, 0.0443953, 0.0676689, 0.126351, 0.286885, 0.72073", \
-          "0.0282668, 0.0291869, 0.0300843, 0.0323096, 0.0344266, 0.0443898, 0.0676653, 0.126367, 0.286886, 0.720731", \
-          "0.0282708, 0.0291912, 0.0300838, 0.032312, 0.0344235, 0.0443955, 0.0676526, 0.126359, 0.286867, 0.720735", \
-          "0.0282773, 0.0291968, 0.0300969, 0.032311, 0.0344345, 0.0444105, 0.0676713, 0.126369, 0.286875, 0.72072", \
-          "0.0282927, 0.029201, 0.0301024, 0.0323335, 0.0344492, 0.0444575, 0.0677245, 0.126376, 0.28689, 0.720655", \
-          "0.0283542, 0.029291, 0.0301919, 0.0324531, 0.034585, 0.0446157, 0.0679124, 0.126484, 0.2869, 0.720674", \
-          "0.028847, 0.0297693, 0.0306695, 0.0328893, 0.035016, 0.0450163, 0.0681945, 0.126644, 0.286977, 0.720805", \
-          "0.033009, 0.033875, 0.034716, 0.036845, 0.038837, 0.04821, 0.070268, 0.127511, 0.28716, 0.720826", \
-          "0.051301, 0.052307, 0.053264, 0.055627, 0.057844, 0.068209, 0.08999, 0.142223, 0.293278, 0.721588" \
+          "0.0264399, 0.0273403, 0.0282226, 0.0304193, 0.0325139, 0.0376671, 0.0425264, 0.066209, 0.126389, 0.291034, 0.735389", \
+          "0.0264363, 0.0273462, 0.0282224, 0.030427, 0.0325179, 0.0376726, 0.0425208, 0.0662092, 0.126401, 0.291013, 0.735369", \
+          "0.0264417, 0.0273404, 0.0282236, 0.030428, 0.0325247, 0.0376753, 0.042534, 0.0661903, 0.126384, 0.291051, 0.735332", \
+          "0.0264505, 0.0273528, 0.0282291, 0.0304362, 0.0325342, 0.0376824, 0.0425371, 0.0662165, 0.1264, 0.291018, 0.735312", \
+          "0.0264677, 0.0273699, 0.0282554, 0.0304544, 0.0325631, 0.0377221, 0.042589, 0.0662787, 0.126425, 0.291028, 0.735387", \
+          "0.0265543, 0.0274667, 0.0283423, 0.0305699, 0.0327025, 0.0379034, 0.0427942, 0.0664567, 0.126483, 0.291045, 0.735335", \
+          "0.0279914, 0.028851, 0.0297029, 0.0318121, 0.0338447, 0.0388643, 0.0436531, 0.0670113, 0.126759, 0.291117, 0.735456", \
+          "0.032729, 0.033607, 0.034424, 0.036547, 0.038574, 0.043477, 0.048038, 0.070171, 0.128275, 0.291469, 0.735476", \
+          "0.051081, 0.052077, 0.05304, 0.055386, 0.05764, 0.063087, 0.068056, 0.089944, 0.143239, 0.297787, 0.736552" \
           );
         }
       }

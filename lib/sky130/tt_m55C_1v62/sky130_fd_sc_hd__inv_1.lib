@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v62") {
   lu_table_template ("sky130_fd_sc_hd__inv_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.004909, 0.01051, 0.02251, 0.0482, 0.1032");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
+    index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.01147, 0.02511, 0.05496, 0.1203");
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00229077;
-      rise_capacitance : 0.00229102;
-      fall_capacitance : 0.00229052;
+      capacitance : 0.00232022;
+      rise_capacitance : 0.00232027;
+      fall_capacitance : 0.00232018;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,63 +72,59 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v62") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.004909, 0.01051, 0.02251, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.01147, 0.02511, 0.05496, 0.1203");
           values ( \
-          "0.0330463, 0.0364255, 0.0397549, 0.0467639, 0.0536715, 0.0827339, 0.144173, 0.275195, 0.555324, 1.15488", \
-          "0.0355451, 0.0389361, 0.0422842, 0.0493617, 0.0563411, 0.0856534, 0.147361, 0.278575, 0.558817, 1.15844", \
-          "0.0427526, 0.0460832, 0.049389, 0.0564074, 0.063366, 0.0927686, 0.154758, 0.286271, 0.56672, 1.16646", \
-          "0.0606222, 0.0638752, 0.067115, 0.0740172, 0.0808885, 0.110105, 0.172101, 0.30391, 0.584679, 1.18463", \
-          "0.101376, 0.105146, 0.10864, 0.115399, 0.122158, 0.151057, 0.212762, 0.344503, 0.62556, 1.22584", \
-          "0.178642, 0.18484, 0.190567, 0.201601, 0.211406, 0.245234, 0.306413, 0.437714, 0.718595, 1.31909", \
-          "0.323516, 0.334049, 0.343728, 0.36227, 0.378612, 0.434141, 0.517431, 0.650489, 0.930627, 1.53076", \
-          "0.466536, 0.48119, 0.494627, 0.520253, 0.542751, 0.618585, 0.730801, 0.891775, 1.17117, 1.77066", \
-          "0.598135, 0.616541, 0.633378, 0.665385, 0.69339, 0.787322, 0.925146, 1.12078, 1.41239, 2.01116" \
+          "0.0273263, 0.0329162, 0.0447742, 0.0701149, 0.124931, 0.244526, 0.505987, 1.07818", \
+          "0.0299001, 0.0355276, 0.0475126, 0.0730583, 0.12807, 0.247796, 0.509325, 1.08154", \
+          "0.0368905, 0.0424434, 0.0543887, 0.0800386, 0.13528, 0.255226, 0.516895, 1.0892", \
+          "0.0539745, 0.0593902, 0.0711566, 0.0966786, 0.151975, 0.272172, 0.534076, 1.10652", \
+          "0.0899494, 0.0973244, 0.110449, 0.135658, 0.190724, 0.310924, 0.573058, 1.14574", \
+          "0.153726, 0.166023, 0.1877, 0.222897, 0.279692, 0.399491, 0.661541, 1.23438", \
+          "0.267554, 0.288621, 0.325349, 0.383918, 0.471475, 0.601457, 0.862812, 1.43537", \
+          "0.471365, 0.508207, 0.571766, 0.67171, 0.81822, 1.02552, 1.31995, 1.89116" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.004909, 0.01051, 0.02251, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.01147, 0.02511, 0.05496, 0.1203");
           values ( \
-          "0.0286659, 0.0330122, 0.0373612, 0.0466684, 0.0559751, 0.0958175, 0.181123, 0.363878, 0.755112, 1.59271", \
-          "0.0286687, 0.0330122, 0.0373605, 0.04667, 0.0559762, 0.0958183, 0.18112, 0.363882, 0.755109, 1.59267", \
-          "0.0286705, 0.0330168, 0.0373636, 0.0466682, 0.0559746, 0.0958189, 0.181119, 0.363878, 0.755112, 1.59272", \
-          "0.0286969, 0.0330174, 0.0373636, 0.046675, 0.055974, 0.0958197, 0.181124, 0.363884, 0.7551, 1.5927", \
-          "0.0364532, 0.0395792, 0.0428907, 0.050434, 0.0584459, 0.0958387, 0.181127, 0.363876, 0.755112, 1.59269", \
-          "0.0612449, 0.0649359, 0.068398, 0.0751495, 0.0811658, 0.109136, 0.183562, 0.363889, 0.75513, 1.59267", \
-          "0.107788, 0.113276, 0.118414, 0.128361, 0.137249, 0.168689, 0.223967, 0.374554, 0.755155, 1.59273", \
-          "0.154286, 0.161344, 0.167874, 0.18062, 0.191985, 0.231702, 0.294537, 0.4179, 0.761412, 1.59273", \
-          "0.197827, 0.206139, 0.213901, 0.228888, 0.242269, 0.288969, 0.362237, 0.479619, 0.788474, 1.59277" \
+          "0.0233306, 0.0306406, 0.0466436, 0.0816667, 0.158268, 0.326038, 0.693155, 1.49678", \
+          "0.0233293, 0.03064, 0.0466458, 0.0816661, 0.15827, 0.326042, 0.693168, 1.49677", \
+          "0.0233328, 0.0306412, 0.0466466, 0.0816665, 0.158271, 0.326036, 0.693157, 1.49677", \
+          "0.0244386, 0.0310322, 0.0466444, 0.0816668, 0.158276, 0.326032, 0.693154, 1.49673", \
+          "0.0360536, 0.0406561, 0.0524444, 0.0830017, 0.158278, 0.326035, 0.693149, 1.49673", \
+          "0.061111, 0.0681616, 0.0810404, 0.104016, 0.165343, 0.326061, 0.693189, 1.49679", \
+          "0.108565, 0.11929, 0.138448, 0.170418, 0.222002, 0.348392, 0.693229, 1.49676", \
+          "0.199544, 0.216173, 0.245743, 0.294304, 0.369911, 0.487156, 0.753026, 1.49736" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.004909, 0.01051, 0.02251, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.01147, 0.02511, 0.05496, 0.1203");
           values ( \
-          "0.0120535, 0.0130288, 0.0139903, 0.0160306, 0.018052, 0.0266381, 0.0449194, 0.0840118, 0.167653, 0.346725", \
-          "0.014669, 0.0156598, 0.0166344, 0.0187003, 0.0207369, 0.029354, 0.0476594, 0.0867692, 0.170424, 0.349485", \
-          "0.0207178, 0.0217684, 0.0227528, 0.0248335, 0.0268852, 0.0355383, 0.053883, 0.0930124, 0.176679, 0.355727", \
-          "0.0308437, 0.0325585, 0.0341496, 0.0372447, 0.0400098, 0.0496997, 0.0680138, 0.107141, 0.190819, 0.369889", \
-          "0.0461647, 0.0489014, 0.0514421, 0.0563703, 0.0607715, 0.0760675, 0.0998227, 0.139301, 0.222875, 0.401909", \
-          "0.0684581, 0.0729406, 0.0770775, 0.0850592, 0.0921437, 0.116573, 0.153977, 0.209493, 0.295697, 0.474373", \
-          "0.0971843, 0.104868, 0.111904, 0.125355, 0.137171, 0.177244, 0.237289, 0.324698, 0.450692, 0.639262", \
-          "0.113766, 0.124694, 0.134637, 0.153472, 0.169927, 0.224935, 0.305831, 0.421785, 0.586842, 0.82285", \
-          "0.12113, 0.135065, 0.147725, 0.171612, 0.19236, 0.261057, 0.360658, 0.501574, 0.700143, 0.981921" \
+          "0.0129967, 0.0151808, 0.019852, 0.0299155, 0.0517979, 0.0996286, 0.204241, 0.433204", \
+          "0.0156435, 0.0178715, 0.0226012, 0.0327127, 0.054637, 0.102488, 0.207106, 0.436073", \
+          "0.021882, 0.0241336, 0.0289133, 0.039093, 0.0610715, 0.10896, 0.213601, 0.442581", \
+          "0.0332425, 0.0367327, 0.0430107, 0.0537005, 0.0756822, 0.123609, 0.228275, 0.457271", \
+          "0.0513048, 0.0568459, 0.0667888, 0.0832874, 0.109125, 0.156893, 0.261494, 0.490491", \
+          "0.0798217, 0.0888371, 0.104838, 0.131066, 0.171609, 0.232343, 0.336951, 0.565654", \
+          "0.122609, 0.137959, 0.164715, 0.20756, 0.27232, 0.367582, 0.506488, 0.736414", \
+          "0.178602, 0.206174, 0.253171, 0.326236, 0.433101, 0.585868, 0.803734, 1.11696" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.004909, 0.01051, 0.02251, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
+          index_2 ("0.0005, 0.001094, 0.002395, 0.005242, 0.01147, 0.02511, 0.05496, 0.1203");
           values ( \
-          "0.00807107, 0.00928325, 0.0104936, 0.0130885, 0.0156791, 0.026771, 0.0505521, 0.101477, 0.210503, 0.443955", \
-          "0.00807188, 0.00927741, 0.0104945, 0.0130872, 0.0156743, 0.0267789, 0.0505534, 0.10149, 0.210559, 0.444067", \
-          "0.00927194, 0.0102441, 0.0112677, 0.0135512, 0.0159358, 0.0267907, 0.0505452, 0.101469, 0.21057, 0.444046", \
-          "0.0148254, 0.0159379, 0.0169983, 0.0190648, 0.0208913, 0.029413, 0.0509194, 0.10148, 0.210501, 0.444065", \
-          "0.0248702, 0.0265143, 0.0280651, 0.0310818, 0.0338198, 0.0435637, 0.0604349, 0.10375, 0.21059, 0.444083", \
-          "0.0435244, 0.0459905, 0.0482965, 0.0527779, 0.0568141, 0.0710391, 0.0937479, 0.129669, 0.218329, 0.44411", \
-          "0.0801267, 0.0837831, 0.0871638, 0.0937597, 0.0996902, 0.120542, 0.153741, 0.204965, 0.283098, 0.466686", \
-          "0.118436, 0.123068, 0.127334, 0.135594, 0.143038, 0.169109, 0.210673, 0.274934, 0.372608, 0.533229", \
-          "0.1552, 0.160733, 0.165768, 0.17544, 0.184066, 0.214269, 0.262471, 0.337212, 0.450909, 0.622434" \
+          "0.00867051, 0.0113758, 0.0173211, 0.0303284, 0.0587897, 0.1211, 0.257524, 0.556155", \
+          "0.00867444, 0.011377, 0.0173237, 0.0303288, 0.0587807, 0.121105, 0.25752, 0.556132", \
+          "0.009526, 0.0118497, 0.0173783, 0.030331, 0.0587912, 0.12112, 0.257542, 0.556159", \
+          "0.0149667, 0.0172321, 0.0214554, 0.0320191, 0.0588028, 0.121131, 0.257524, 0.556152", \
+          "0.0251173, 0.0284578, 0.0345615, 0.0450188, 0.0657477, 0.121781, 0.257511, 0.556078", \
+          "0.0439426, 0.048919, 0.0579486, 0.0732345, 0.0979149, 0.141481, 0.260418, 0.556159", \
+          "0.0807647, 0.0880865, 0.101367, 0.12377, 0.159827, 0.216117, 0.310048, 0.564975", \
+          "0.155832, 0.166901, 0.186309, 0.218878, 0.271202, 0.353407, 0.479773, 0.68439" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.0017431;
-      rise_capacitance : 0.00174318;
-      fall_capacitance : 0.00174303;
+      capacitance : 0.00174245;
+      rise_capacitance : 0.00174268;
+      fall_capacitance : 0.00174222;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00212939;
-      rise_capacitance : 0.00212969;
-      fall_capacitance : 0.00212909;
+      capacitance : 0.00212871;
+      rise_capacitance : 0.00212881;
+      fall_capacitance : 0.0021286;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00398437;
-      rise_capacitance : 0.0039865;
-      fall_capacitance : 0.00398225;
+      capacitance : 0.00398667;
+      rise_capacitance : 0.00398875;
+      fall_capacitance : 0.00398459;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,62 +91,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.111908, 0.115949, 0.119836, 0.12779, 0.135402, 0.16614, 0.228759, 0.360241, 0.639835, 1.23706", \
-          "0.114569, 0.11861, 0.122496, 0.13045, 0.138058, 0.168803, 0.231435, 0.362935, 0.642524, 1.23975", \
-          "0.120619, 0.124658, 0.128544, 0.136493, 0.144111, 0.174841, 0.23748, 0.36901, 0.648618, 1.24583", \
-          "0.134188, 0.138227, 0.142108, 0.150048, 0.157646, 0.188305, 0.250884, 0.382465, 0.662167, 1.25942", \
-          "0.164932, 0.168942, 0.172806, 0.180698, 0.188254, 0.21879, 0.281229, 0.412846, 0.692782, 1.29023", \
-          "0.226687, 0.230841, 0.23482, 0.242914, 0.25062, 0.281393, 0.343783, 0.475277, 0.755287, 1.35301", \
-          "0.325639, 0.330098, 0.33436, 0.342902, 0.350932, 0.382468, 0.445441, 0.57765, 0.85753, 1.45532", \
-          "0.408795, 0.413707, 0.418357, 0.427519, 0.43599, 0.468494, 0.531656, 0.663426, 0.944288, 1.54191", \
-          "0.476084, 0.481534, 0.486634, 0.496511, 0.505544, 0.539252, 0.602932, 0.734381, 1.01486, 1.6132" \
+          "0.107549, 0.111413, 0.115118, 0.122736, 0.130006, 0.144963, 0.159373, 0.219386, 0.346134, 0.618396, 1.20499", \
+          "0.110198, 0.114059, 0.117764, 0.125381, 0.132655, 0.147609, 0.162031, 0.222052, 0.348813, 0.621075, 1.20765", \
+          "0.116217, 0.120083, 0.123788, 0.131405, 0.138672, 0.153624, 0.168033, 0.228069, 0.354861, 0.627129, 1.21371", \
+          "0.129734, 0.133594, 0.137289, 0.144894, 0.152145, 0.16706, 0.181429, 0.241425, 0.368274, 0.640625, 1.22724", \
+          "0.160335, 0.164167, 0.167849, 0.175408, 0.182627, 0.197478, 0.211802, 0.271678, 0.398579, 0.671161, 1.25795", \
+          "0.22111, 0.225097, 0.228906, 0.236689, 0.244076, 0.259165, 0.273591, 0.333453, 0.460252, 0.732921, 1.31996", \
+          "0.317639, 0.322013, 0.326137, 0.334443, 0.342218, 0.357802, 0.372554, 0.433029, 0.560538, 0.83316, 1.42022", \
+          "0.397952, 0.402828, 0.407413, 0.416442, 0.424738, 0.441104, 0.456261, 0.517092, 0.644144, 0.91766, 1.50463", \
+          "0.462344, 0.46779, 0.472821, 0.482742, 0.491681, 0.508947, 0.524669, 0.586153, 0.712929, 0.986031, 1.57373" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.037968, 0.0420356, 0.0461121, 0.0548214, 0.0635306, 0.101307, 0.184521, 0.366072, 0.755727, 1.58962", \
-          "0.0379809, 0.0420887, 0.0461642, 0.0548475, 0.0635128, 0.101329, 0.184538, 0.366075, 0.755714, 1.58963", \
-          "0.0379721, 0.0420883, 0.0461699, 0.0548587, 0.0635511, 0.101329, 0.184539, 0.36608, 0.755712, 1.58962", \
-          "0.0379697, 0.0420946, 0.0461317, 0.0548591, 0.063559, 0.101334, 0.184548, 0.366083, 0.755726, 1.58963", \
-          "0.0380822, 0.0421786, 0.0462693, 0.0549982, 0.0636871, 0.101414, 0.184556, 0.366064, 0.755731, 1.58964", \
-          "0.0400918, 0.0441901, 0.0482024, 0.0567834, 0.0653486, 0.10251, 0.184933, 0.366079, 0.75572, 1.58965", \
-          "0.0453431, 0.0491931, 0.0530647, 0.0612876, 0.069539, 0.105836, 0.187488, 0.367538, 0.756242, 1.58962", \
-          "0.051999, 0.05572, 0.059267, 0.067105, 0.074865, 0.109559, 0.189075, 0.368534, 0.757502, 1.5901", \
-          "0.059035, 0.062576, 0.065992, 0.073485, 0.080967, 0.113942, 0.191283, 0.368918, 0.758286, 1.59103" \
+          "0.0358348, 0.0396925, 0.0435106, 0.0516741, 0.0598342, 0.0776091, 0.0956042, 0.175163, 0.350389, 0.730491, 1.55085", \
+          "0.0358443, 0.0396892, 0.0435308, 0.0516725, 0.0598593, 0.0776204, 0.095586, 0.175154, 0.350391, 0.730486, 1.55084", \
+          "0.0358458, 0.0397143, 0.0435012, 0.0517158, 0.0598682, 0.0776289, 0.0956107, 0.175172, 0.35039, 0.730504, 1.55085", \
+          "0.0358646, 0.039725, 0.043517, 0.0517023, 0.0599011, 0.0776175, 0.0956233, 0.175161, 0.350394, 0.730511, 1.55085", \
+          "0.0359452, 0.0398277, 0.043618, 0.0518703, 0.0600426, 0.0777612, 0.0956914, 0.175212, 0.350394, 0.730514, 1.55088", \
+          "0.0381302, 0.0419429, 0.0457687, 0.0537782, 0.0618596, 0.0793159, 0.0969703, 0.17566, 0.350382, 0.730508, 1.55084", \
+          "0.0440362, 0.047559, 0.0511696, 0.0588145, 0.0664788, 0.0833114, 0.100463, 0.178272, 0.351907, 0.731087, 1.55083", \
+          "0.0514, 0.054755, 0.058144, 0.065267, 0.07253, 0.088335, 0.104811, 0.180181, 0.352829, 0.732289, 1.55144", \
+          "0.058917, 0.062188, 0.065455, 0.072339, 0.079197, 0.094149, 0.109837, 0.182577, 0.353311, 0.733034, 1.55231" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.375359, 0.379578, 0.383486, 0.391023, 0.397752, 0.421221, 0.458559, 0.518512, 0.619977, 0.808289", \
-          "0.377237, 0.381467, 0.385375, 0.392913, 0.39965, 0.423134, 0.460483, 0.520456, 0.621921, 0.810238", \
-          "0.381475, 0.385697, 0.389624, 0.397173, 0.403887, 0.427406, 0.464746, 0.524752, 0.626196, 0.814516", \
-          "0.393399, 0.397611, 0.401512, 0.409057, 0.415783, 0.439266, 0.476659, 0.53669, 0.638203, 0.8265", \
-          "0.426518, 0.430724, 0.434618, 0.442154, 0.448869, 0.472298, 0.509603, 0.569473, 0.67105, 0.859363", \
-          "0.509631, 0.513841, 0.517744, 0.525265, 0.531987, 0.555414, 0.592707, 0.652606, 0.753943, 0.942097", \
-          "0.704388, 0.7086, 0.712478, 0.719972, 0.726706, 0.750051, 0.78733, 0.847298, 0.948842, 1.13678", \
-          "0.92604, 0.930235, 0.934171, 0.941717, 0.948479, 0.971912, 1.00921, 1.06931, 1.17089, 1.35899", \
-          "1.13536, 1.14008, 1.14439, 1.15263, 1.15989, 1.18508, 1.22418, 1.28569, 1.38806, 1.57644" \
+          "0.388094, 0.392469, 0.396495, 0.404334, 0.411326, 0.424449, 0.435834, 0.475132, 0.538724, 0.647926, 0.854222", \
+          "0.389958, 0.394321, 0.398359, 0.406211, 0.4132, 0.42633, 0.437726, 0.477028, 0.540641, 0.649845, 0.856128", \
+          "0.394171, 0.398517, 0.402549, 0.4104, 0.417411, 0.430556, 0.441922, 0.481249, 0.544881, 0.654074, 0.86038", \
+          "0.406058, 0.410417, 0.414446, 0.422284, 0.429272, 0.442408, 0.453798, 0.493131, 0.556831, 0.666059, 0.872352", \
+          "0.439314, 0.44366, 0.447686, 0.455511, 0.462484, 0.475595, 0.486965, 0.526221, 0.58973, 0.699037, 0.905331", \
+          "0.522949, 0.52731, 0.531325, 0.539155, 0.546129, 0.559229, 0.570602, 0.60985, 0.67339, 0.782449, 0.988601", \
+          "0.718993, 0.723374, 0.727369, 0.735186, 0.742161, 0.755218, 0.766583, 0.805777, 0.869364, 0.978631, 1.18459", \
+          "0.942418, 0.946805, 0.950807, 0.958624, 0.965594, 0.978714, 0.990055, 1.02929, 1.09296, 1.20228, 1.40837", \
+          "1.15628, 1.16103, 1.1654, 1.17391, 1.18134, 1.1953, 1.20727, 1.24801, 1.31267, 1.4225, 1.62873" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0522013, 0.0544134, 0.0564984, 0.0606476, 0.064594, 0.0811714, 0.113381, 0.168574, 0.268092, 0.479549", \
-          "0.0522127, 0.0543921, 0.0564957, 0.0606528, 0.0645839, 0.0811738, 0.113371, 0.168575, 0.268103, 0.479606", \
-          "0.0522217, 0.0544172, 0.0564817, 0.0606591, 0.0645846, 0.081183, 0.113377, 0.168577, 0.268112, 0.479625", \
-          "0.0522324, 0.0544042, 0.0565079, 0.0606577, 0.0646113, 0.0811729, 0.113407, 0.16858, 0.268108, 0.479505", \
-          "0.0522492, 0.0544529, 0.0565271, 0.0606938, 0.0646423, 0.0812026, 0.113429, 0.168584, 0.268155, 0.479549", \
-          "0.0522726, 0.0544716, 0.0565683, 0.060709, 0.0646908, 0.0813054, 0.113506, 0.168696, 0.268205, 0.479666", \
-          "0.052356, 0.054625, 0.056676, 0.060922, 0.064979, 0.08163, 0.113733, 0.168925, 0.268258, 0.479787", \
-          "0.056571, 0.058804, 0.060841, 0.064899, 0.068913, 0.084598, 0.115746, 0.170322, 0.269276, 0.480301", \
-          "0.065691, 0.067882, 0.069996, 0.074422, 0.078371, 0.094148, 0.124815, 0.178366, 0.274845, 0.482715" \
+          "0.0533349, 0.0555798, 0.0577368, 0.0620716, 0.0664017, 0.0753916, 0.0840499, 0.118337, 0.176922, 0.285051, 0.52016", \
+          "0.0533335, 0.0556056, 0.057743, 0.0620656, 0.0664009, 0.0753913, 0.0840501, 0.118324, 0.176924, 0.285067, 0.520155", \
+          "0.0533366, 0.0556077, 0.0577499, 0.0620535, 0.066408, 0.0754027, 0.0840245, 0.118346, 0.176899, 0.285059, 0.520203", \
+          "0.0533352, 0.0556099, 0.057759, 0.0620773, 0.0664112, 0.0754124, 0.0840675, 0.118346, 0.176917, 0.285114, 0.52028", \
+          "0.0533684, 0.0556331, 0.0577599, 0.0621033, 0.06645, 0.0754475, 0.0840751, 0.118392, 0.176967, 0.285114, 0.520253", \
+          "0.0534023, 0.0556511, 0.057844, 0.062147, 0.066471, 0.0755243, 0.084187, 0.118451, 0.177048, 0.285178, 0.520329", \
+          "0.053491, 0.055789, 0.057886, 0.062302, 0.066703, 0.075759, 0.084457, 0.118751, 0.177165, 0.285315, 0.520319", \
+          "0.056664, 0.058893, 0.061022, 0.065328, 0.069583, 0.078151, 0.086539, 0.120088, 0.178253, 0.286016, 0.520786", \
+          "0.065589, 0.067935, 0.070176, 0.074631, 0.07888, 0.087344, 0.095653, 0.128332, 0.185189, 0.290385, 0.522581" \
           );
         }
       }
@@ -158,62 +158,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.114858, 0.118899, 0.122789, 0.130738, 0.138351, 0.169092, 0.231738, 0.363235, 0.642832, 1.24005", \
-          "0.117465, 0.121504, 0.125392, 0.133349, 0.14096, 0.171701, 0.23436, 0.365882, 0.645479, 1.24268", \
-          "0.123395, 0.127436, 0.131324, 0.139279, 0.146888, 0.177625, 0.240296, 0.371854, 0.651464, 1.24866", \
-          "0.136788, 0.140822, 0.144704, 0.15265, 0.16025, 0.190916, 0.253524, 0.385132, 0.664842, 1.26208", \
-          "0.167303, 0.171319, 0.175173, 0.183073, 0.190634, 0.221165, 0.283628, 0.415271, 0.695229, 1.29268", \
-          "0.229209, 0.233372, 0.237363, 0.24548, 0.253214, 0.284, 0.3464, 0.477917, 0.757936, 1.35569", \
-          "0.328341, 0.332812, 0.33708, 0.345628, 0.353669, 0.385223, 0.448317, 0.58078, 0.860673, 1.45846", \
-          "0.411753, 0.416667, 0.421301, 0.430467, 0.438932, 0.471434, 0.534701, 0.666651, 0.947827, 1.54542", \
-          "0.479317, 0.484752, 0.489844, 0.499706, 0.508715, 0.542402, 0.606152, 0.73776, 1.0185, 1.61699" \
+          "0.1106, 0.114464, 0.118168, 0.125795, 0.133063, 0.148025, 0.162448, 0.222471, 0.349246, 0.621499, 1.20808", \
+          "0.113193, 0.117061, 0.120766, 0.128388, 0.135662, 0.150621, 0.165041, 0.225088, 0.351876, 0.624138, 1.2107", \
+          "0.119104, 0.122967, 0.12667, 0.134295, 0.141568, 0.156523, 0.170941, 0.231004, 0.357817, 0.63009, 1.21664", \
+          "0.132435, 0.136302, 0.140006, 0.147613, 0.154869, 0.169794, 0.184182, 0.244184, 0.37106, 0.643428, 1.23003", \
+          "0.162831, 0.166671, 0.170353, 0.177914, 0.185138, 0.199994, 0.214331, 0.274221, 0.401147, 0.673748, 1.26052", \
+          "0.223828, 0.227825, 0.231647, 0.239458, 0.246871, 0.261983, 0.276413, 0.3363, 0.463114, 0.735786, 1.32284", \
+          "0.320766, 0.325123, 0.329258, 0.337559, 0.34533, 0.360956, 0.375702, 0.436303, 0.56406, 0.8367, 1.42378", \
+          "0.401529, 0.406434, 0.41097, 0.419995, 0.428302, 0.44465, 0.459817, 0.520717, 0.647947, 0.921806, 1.50872", \
+          "0.466332, 0.471834, 0.476857, 0.486762, 0.4957, 0.512901, 0.52862, 0.590162, 0.717139, 0.990468, 1.57835" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0379752, 0.0421013, 0.0461874, 0.054865, 0.0635486, 0.101317, 0.18453, 0.366111, 0.755762, 1.58964", \
-          "0.0379984, 0.0420965, 0.0461416, 0.054842, 0.0635544, 0.101314, 0.184527, 0.366112, 0.755767, 1.58968", \
-          "0.0379624, 0.0420935, 0.0461871, 0.0548712, 0.0635328, 0.101324, 0.184527, 0.366114, 0.755743, 1.58968", \
-          "0.0380122, 0.0420913, 0.0461881, 0.0548654, 0.0635637, 0.101312, 0.184528, 0.366108, 0.755768, 1.58969", \
-          "0.0380804, 0.0422131, 0.0462684, 0.0549947, 0.0636557, 0.101398, 0.184566, 0.366106, 0.755743, 1.58967", \
-          "0.0402004, 0.044295, 0.0483073, 0.0568964, 0.0654804, 0.102548, 0.184933, 0.366097, 0.755763, 1.58968", \
-          "0.0453033, 0.0492322, 0.0531, 0.0613279, 0.0695865, 0.105974, 0.18782, 0.367843, 0.756343, 1.58966", \
-          "0.051939, 0.055683, 0.059316, 0.067105, 0.074883, 0.109515, 0.189315, 0.368945, 0.757881, 1.59026", \
-          "0.05886, 0.062409, 0.065919, 0.073442, 0.08077, 0.113813, 0.191389, 0.369217, 0.758787, 1.59135" \
+          "0.0359141, 0.0397177, 0.0435662, 0.0516994, 0.0598725, 0.0776371, 0.0956161, 0.175175, 0.350406, 0.730527, 1.55087", \
+          "0.0358757, 0.0397483, 0.0435319, 0.0517216, 0.0598961, 0.0776319, 0.0955896, 0.175172, 0.350423, 0.73053, 1.5509", \
+          "0.0359117, 0.0397553, 0.0435372, 0.051747, 0.0599107, 0.0776138, 0.0956134, 0.175173, 0.350423, 0.730542, 1.5509", \
+          "0.0359161, 0.0397641, 0.0435732, 0.0517632, 0.0598925, 0.0776492, 0.0956392, 0.175181, 0.350428, 0.730547, 1.55088", \
+          "0.0360302, 0.0398597, 0.0436996, 0.0518922, 0.0600393, 0.0777545, 0.0956962, 0.175215, 0.350406, 0.730523, 1.55092", \
+          "0.0383045, 0.0421016, 0.0458761, 0.0539248, 0.0620141, 0.0793973, 0.0970196, 0.175662, 0.350394, 0.730515, 1.55086", \
+          "0.0440584, 0.0475824, 0.0512052, 0.0587939, 0.06654, 0.0834105, 0.100595, 0.178583, 0.35216, 0.731206, 1.55088", \
+          "0.051414, 0.054719, 0.058136, 0.065219, 0.072536, 0.088384, 0.104809, 0.180251, 0.353278, 0.732677, 1.55151", \
+          "0.058804, 0.062108, 0.065392, 0.072287, 0.07901, 0.094009, 0.109847, 0.182823, 0.353677, 0.733522, 1.55262" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.389776, 0.394012, 0.397925, 0.405475, 0.412209, 0.435719, 0.473105, 0.533086, 0.634563, 0.822996", \
-          "0.391193, 0.395426, 0.399342, 0.406906, 0.413647, 0.437171, 0.474577, 0.534568, 0.636062, 0.82449", \
-          "0.394653, 0.398902, 0.402807, 0.410365, 0.417104, 0.440636, 0.478035, 0.538062, 0.63954, 0.827993", \
-          "0.405466, 0.409687, 0.413589, 0.42114, 0.427872, 0.45139, 0.488823, 0.548868, 0.650358, 0.838822", \
-          "0.437362, 0.441582, 0.445488, 0.453012, 0.45973, 0.483197, 0.520536, 0.580464, 0.681991, 0.870409", \
-          "0.51949, 0.523721, 0.527612, 0.535153, 0.541866, 0.565324, 0.602649, 0.662577, 0.763925, 0.952255", \
-          "0.713556, 0.71778, 0.721679, 0.729179, 0.735899, 0.759292, 0.796593, 0.856566, 0.958141, 1.14621", \
-          "0.935, 0.939249, 0.943148, 0.950732, 0.957409, 0.980887, 1.01827, 1.07832, 1.17999, 1.36814", \
-          "1.1448, 1.14947, 1.15381, 1.16201, 1.16931, 1.19452, 1.23362, 1.29508, 1.39749, 1.58587" \
+          "0.401612, 0.405989, 0.410016, 0.417864, 0.424845, 0.437972, 0.449355, 0.488646, 0.55222, 0.661382, 0.86778", \
+          "0.403012, 0.407375, 0.411407, 0.419269, 0.426256, 0.439387, 0.450789, 0.490086, 0.553674, 0.662855, 0.869228", \
+          "0.406423, 0.410789, 0.41482, 0.422655, 0.42966, 0.442803, 0.454186, 0.493505, 0.557115, 0.66628, 0.872669", \
+          "0.417189, 0.421546, 0.425576, 0.433398, 0.44039, 0.453516, 0.464917, 0.504249, 0.567874, 0.677073, 0.883474", \
+          "0.449174, 0.453538, 0.457557, 0.465367, 0.472346, 0.485443, 0.496812, 0.536053, 0.599575, 0.708782, 0.915176", \
+          "0.531747, 0.536097, 0.54011, 0.547947, 0.554907, 0.568002, 0.579369, 0.618615, 0.682121, 0.791139, 0.997407", \
+          "0.726927, 0.731262, 0.735258, 0.743065, 0.750031, 0.7631, 0.774446, 0.813647, 0.877207, 0.986448, 1.19245", \
+          "0.949839, 0.954197, 0.958214, 0.966029, 0.973005, 0.986091, 0.997471, 1.03666, 1.10029, 1.20964, 1.41573", \
+          "1.16362, 1.16843, 1.17273, 1.18121, 1.18871, 1.20256, 1.21461, 1.25526, 1.31986, 1.42968, 1.63594" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0522883, 0.0544714, 0.0565711, 0.0607225, 0.0646, 0.0811323, 0.113603, 0.169682, 0.269647, 0.480599", \
-          "0.0522755, 0.0544913, 0.0565579, 0.0607284, 0.0645861, 0.081146, 0.113587, 0.169665, 0.269664, 0.480555", \
-          "0.0522809, 0.0544947, 0.0565606, 0.0607201, 0.0646064, 0.0811531, 0.113611, 0.169673, 0.26967, 0.480593", \
-          "0.0523046, 0.0545008, 0.0565825, 0.0607306, 0.064617, 0.0811537, 0.113622, 0.16969, 0.269601, 0.480659", \
-          "0.0523185, 0.0545075, 0.0565811, 0.0607246, 0.0646441, 0.0811808, 0.113629, 0.169694, 0.269696, 0.480667", \
-          "0.0523504, 0.0545513, 0.0566526, 0.0607998, 0.0647155, 0.0812489, 0.113734, 0.169759, 0.269698, 0.48075", \
-          "0.052479, 0.054648, 0.05678, 0.060947, 0.065, 0.08162, 0.114038, 0.169993, 0.269885, 0.480819", \
-          "0.056351, 0.058492, 0.060613, 0.064785, 0.068714, 0.084358, 0.115789, 0.171362, 0.270753, 0.481174", \
-          "0.065406, 0.067731, 0.069856, 0.074167, 0.078216, 0.094019, 0.124924, 0.179365, 0.276399, 0.483646" \
+          "0.053271, 0.0555181, 0.0576817, 0.0620056, 0.0662299, 0.0752113, 0.0838226, 0.118426, 0.177946, 0.286466, 0.520996", \
+          "0.0532668, 0.0555464, 0.0576847, 0.0620177, 0.0662544, 0.0752128, 0.0838149, 0.118425, 0.177931, 0.286424, 0.521059", \
+          "0.0532832, 0.0555385, 0.057687, 0.0620281, 0.0662584, 0.0752107, 0.0838344, 0.118447, 0.177941, 0.286439, 0.521058", \
+          "0.0532911, 0.0555477, 0.0576992, 0.062023, 0.0662509, 0.0752279, 0.0838412, 0.118455, 0.177954, 0.286488, 0.520974", \
+          "0.0532965, 0.055551, 0.0576966, 0.0620471, 0.0662826, 0.0752555, 0.0838546, 0.118448, 0.177971, 0.286479, 0.521128", \
+          "0.0533653, 0.0555953, 0.0577723, 0.0620977, 0.0663526, 0.0753339, 0.0839336, 0.118579, 0.17806, 0.286551, 0.521111", \
+          "0.053423, 0.055737, 0.057839, 0.062207, 0.066613, 0.075552, 0.084278, 0.118807, 0.178271, 0.286673, 0.521195", \
+          "0.056378, 0.05863, 0.060691, 0.065176, 0.069341, 0.077952, 0.086149, 0.120158, 0.179222, 0.287256, 0.521437", \
+          "0.065424, 0.067737, 0.06987, 0.074313, 0.078598, 0.087167, 0.095259, 0.128451, 0.186148, 0.291892, 0.523329" \
           );
         }
       }
@@ -225,62 +225,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.117937, 0.121769, 0.125474, 0.133112, 0.140494, 0.170719, 0.233222, 0.364887, 0.644671, 1.24206", \
-          "0.120713, 0.124545, 0.128251, 0.135893, 0.143267, 0.173496, 0.23601, 0.367698, 0.647481, 1.24486", \
-          "0.126679, 0.130513, 0.134215, 0.141856, 0.149235, 0.179459, 0.241985, 0.373696, 0.6535, 1.25087", \
-          "0.139257, 0.143087, 0.146796, 0.154431, 0.161808, 0.192012, 0.254499, 0.386242, 0.666099, 1.26349", \
-          "0.166998, 0.170817, 0.174508, 0.182122, 0.189473, 0.21958, 0.281964, 0.413726, 0.693748, 1.29127", \
-          "0.224398, 0.228326, 0.232112, 0.239885, 0.247349, 0.277637, 0.339916, 0.471594, 0.751751, 1.34952", \
-          "0.324292, 0.328445, 0.332425, 0.340514, 0.348197, 0.378962, 0.441678, 0.573985, 0.85411, 1.45203", \
-          "0.412217, 0.416647, 0.420847, 0.429301, 0.437265, 0.468636, 0.531395, 0.663362, 0.944377, 1.54225", \
-          "0.485723, 0.490437, 0.494896, 0.503768, 0.512024, 0.544067, 0.607072, 0.7388, 1.01956, 1.61809" \
+          "0.114016, 0.117667, 0.121182, 0.128467, 0.135486, 0.150084, 0.164296, 0.224154, 0.351074, 0.623515, 1.21025", \
+          "0.11679, 0.120434, 0.123952, 0.131236, 0.138261, 0.152857, 0.167071, 0.226937, 0.353877, 0.626318, 1.21304", \
+          "0.122746, 0.126397, 0.12991, 0.137195, 0.144208, 0.158813, 0.17303, 0.232906, 0.359872, 0.632325, 1.21905", \
+          "0.135312, 0.138962, 0.142474, 0.14976, 0.156779, 0.171364, 0.185563, 0.245411, 0.37241, 0.644916, 1.23165", \
+          "0.163034, 0.166663, 0.170173, 0.177427, 0.184427, 0.198962, 0.213119, 0.272881, 0.399911, 0.672568, 1.25943", \
+          "0.220028, 0.223777, 0.227379, 0.234813, 0.241932, 0.256657, 0.270883, 0.330571, 0.457542, 0.730346, 1.31742", \
+          "0.318858, 0.322869, 0.326681, 0.334473, 0.341833, 0.356876, 0.37132, 0.431448, 0.55903, 0.831887, 1.41907", \
+          "0.405504, 0.409816, 0.413883, 0.42208, 0.429765, 0.445265, 0.459927, 0.520205, 0.647452, 0.921137, 1.50834", \
+          "0.477688, 0.482318, 0.486667, 0.495349, 0.503366, 0.519366, 0.53438, 0.594927, 0.721983, 0.995363, 1.58323" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0360158, 0.0401192, 0.0442553, 0.0530713, 0.0618957, 0.100296, 0.184332, 0.36611, 0.755764, 1.58968", \
-          "0.0360196, 0.0401458, 0.0442405, 0.0530325, 0.0618844, 0.10029, 0.184332, 0.366107, 0.755768, 1.58969", \
-          "0.0360038, 0.0401374, 0.0442673, 0.0530646, 0.0618962, 0.100284, 0.184317, 0.366113, 0.755745, 1.58967", \
-          "0.0359933, 0.0401598, 0.0442708, 0.0530855, 0.0618845, 0.100306, 0.184335, 0.366097, 0.755762, 1.58969", \
-          "0.0360027, 0.0401694, 0.0442906, 0.0530989, 0.0619052, 0.100296, 0.184322, 0.366099, 0.755774, 1.58968", \
-          "0.0375206, 0.0416216, 0.0457686, 0.0544758, 0.0632331, 0.10117, 0.184604, 0.366147, 0.755789, 1.58968", \
-          "0.0406618, 0.044699, 0.0487403, 0.0573161, 0.0659124, 0.103385, 0.186509, 0.367469, 0.756227, 1.58973", \
-          "0.044487, 0.048423, 0.052245, 0.060652, 0.069017, 0.105595, 0.187444, 0.368357, 0.757344, 1.59016", \
-          "0.048566, 0.052403, 0.056216, 0.064302, 0.072406, 0.10802, 0.188669, 0.368548, 0.758089, 1.59094" \
+          "0.0338407, 0.0377212, 0.0415477, 0.049843, 0.0581082, 0.0761582, 0.0944689, 0.17488, 0.350419, 0.730533, 1.55091", \
+          "0.033848, 0.0376708, 0.0415246, 0.0497967, 0.0581376, 0.0761606, 0.0944496, 0.17489, 0.350415, 0.730545, 1.5509", \
+          "0.0338287, 0.0377093, 0.0415663, 0.0498507, 0.0581066, 0.0761873, 0.0944659, 0.174877, 0.350415, 0.73053, 1.55091", \
+          "0.0338379, 0.0376906, 0.0415332, 0.0498469, 0.0581445, 0.0762042, 0.094473, 0.174892, 0.350423, 0.730548, 1.5509", \
+          "0.0338686, 0.0377527, 0.0415667, 0.0498574, 0.0582097, 0.0762302, 0.0945044, 0.174898, 0.350424, 0.730556, 1.55091", \
+          "0.0353732, 0.0392341, 0.0431079, 0.0513431, 0.0595929, 0.0774008, 0.0954517, 0.175206, 0.350469, 0.730553, 1.55092", \
+          "0.0387759, 0.0425318, 0.0462621, 0.0543249, 0.0623954, 0.0799723, 0.0977899, 0.177099, 0.3518, 0.731093, 1.55097", \
+          "0.042926, 0.046561, 0.050172, 0.057994, 0.065808, 0.082811, 0.100193, 0.178188, 0.352599, 0.73213, 1.55142", \
+          "0.047344, 0.050913, 0.054391, 0.061975, 0.069488, 0.086029, 0.10295, 0.179552, 0.352767, 0.732845, 1.55223" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.412818, 0.417031, 0.420935, 0.42847, 0.435187, 0.458656, 0.496011, 0.555963, 0.657408, 0.845689", \
-          "0.413936, 0.418157, 0.422065, 0.4296, 0.436338, 0.459826, 0.497181, 0.557162, 0.658616, 0.846903", \
-          "0.418337, 0.422547, 0.426482, 0.434031, 0.440768, 0.464272, 0.501643, 0.561641, 0.663094, 0.851402", \
-          "0.431541, 0.435769, 0.439666, 0.447208, 0.453936, 0.477429, 0.514874, 0.574898, 0.676358, 0.86466", \
-          "0.465857, 0.470071, 0.473971, 0.481495, 0.488214, 0.51166, 0.548976, 0.608955, 0.710496, 0.898818", \
-          "0.54571, 0.549922, 0.553824, 0.561345, 0.568069, 0.59151, 0.628838, 0.688764, 0.790235, 0.978533", \
-          "0.728104, 0.732329, 0.736196, 0.743707, 0.750417, 0.773826, 0.811128, 0.871102, 0.972669, 1.16084", \
-          "0.933374, 0.937625, 0.941554, 0.949163, 0.955875, 0.979406, 1.01685, 1.07694, 1.17858, 1.36678", \
-          "1.12733, 1.13185, 1.13601, 1.14405, 1.15124, 1.17596, 1.21485, 1.27655, 1.37916, 1.56774" \
+          "0.425899, 0.430258, 0.434278, 0.442123, 0.449106, 0.462224, 0.473609, 0.512906, 0.576507, 0.685693, 0.891974", \
+          "0.42698, 0.431342, 0.435374, 0.443212, 0.450206, 0.463337, 0.474742, 0.514043, 0.57766, 0.68686, 0.893101", \
+          "0.43132, 0.435691, 0.439723, 0.447583, 0.454562, 0.467711, 0.479113, 0.518451, 0.582076, 0.691277, 0.897528", \
+          "0.444458, 0.44882, 0.452852, 0.46069, 0.467683, 0.480815, 0.492225, 0.531602, 0.595267, 0.704462, 0.910747", \
+          "0.478777, 0.483133, 0.48715, 0.494971, 0.501965, 0.515064, 0.526437, 0.565709, 0.62932, 0.738628, 0.944886", \
+          "0.558749, 0.563099, 0.567112, 0.574938, 0.581923, 0.595025, 0.606418, 0.645693, 0.709241, 0.818446, 1.02474", \
+          "0.74138, 0.745708, 0.749726, 0.757543, 0.764513, 0.77761, 0.788955, 0.828207, 0.891812, 1.0011, 1.20725", \
+          "0.947292, 0.951632, 0.955713, 0.963517, 0.970561, 0.983654, 0.99505, 1.03434, 1.09808, 1.20747, 1.41361", \
+          "1.14296, 1.14761, 1.15189, 1.16019, 1.16756, 1.18133, 1.19323, 1.23401, 1.29899, 1.40913, 1.6156" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0522032, 0.0543966, 0.0564916, 0.0606469, 0.0644918, 0.0790092, 0.105241, 0.154438, 0.253328, 0.469642", \
-          "0.0522097, 0.0544136, 0.0564909, 0.0606486, 0.0644882, 0.0789847, 0.105235, 0.154444, 0.25333, 0.469647", \
-          "0.0522239, 0.0544174, 0.0564913, 0.0606553, 0.0645171, 0.079009, 0.105256, 0.154442, 0.253391, 0.469547", \
-          "0.0522228, 0.0544318, 0.0565039, 0.0606528, 0.0644997, 0.0790105, 0.105261, 0.154462, 0.253396, 0.469652", \
-          "0.0522478, 0.0544367, 0.056519, 0.0606572, 0.0645151, 0.0790223, 0.105285, 0.154455, 0.253392, 0.469601", \
-          "0.0522639, 0.0544727, 0.0565431, 0.0607293, 0.0645836, 0.0790704, 0.105355, 0.154564, 0.25347, 0.469621", \
-          "0.052394, 0.054577, 0.056645, 0.060822, 0.064699, 0.079283, 0.105546, 0.154787, 0.253635, 0.469708", \
-          "0.053598, 0.055749, 0.057788, 0.061836, 0.065735, 0.080026, 0.106191, 0.15516, 0.253917, 0.469919", \
-          "0.058247, 0.060467, 0.062549, 0.066728, 0.070528, 0.08502, 0.110864, 0.159258, 0.256187, 0.471043" \
+          "0.0533314, 0.0556048, 0.0577325, 0.0620622, 0.0660932, 0.0740306, 0.0813272, 0.109202, 0.162097, 0.270414, 0.51094", \
+          "0.0533313, 0.0555974, 0.0577493, 0.0620776, 0.0660981, 0.0740251, 0.0813114, 0.109187, 0.162094, 0.270421, 0.51099", \
+          "0.0533368, 0.0555968, 0.0577297, 0.0620747, 0.0660855, 0.0740381, 0.0813203, 0.109186, 0.162102, 0.270445, 0.510942", \
+          "0.0533305, 0.0555973, 0.0577605, 0.0620664, 0.0660806, 0.0740251, 0.081329, 0.109204, 0.162089, 0.27044, 0.510982", \
+          "0.0533627, 0.0556367, 0.0577748, 0.0621075, 0.0661037, 0.0740543, 0.0813657, 0.109218, 0.162114, 0.270463, 0.51097", \
+          "0.0534231, 0.0556644, 0.0578347, 0.0621329, 0.0661593, 0.0740865, 0.081415, 0.109301, 0.162218, 0.270488, 0.510989", \
+          "0.053494, 0.055774, 0.057943, 0.062212, 0.066321, 0.074296, 0.081612, 0.109503, 0.162388, 0.270649, 0.511049", \
+          "0.054263, 0.056567, 0.058599, 0.062975, 0.066874, 0.074886, 0.082143, 0.109993, 0.162725, 0.270815, 0.511152", \
+          "0.058926, 0.061194, 0.063337, 0.067641, 0.071642, 0.079636, 0.086929, 0.114327, 0.166114, 0.27282, 0.512013" \
           );
         }
       }
@@ -292,62 +292,62 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v62") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.224076, 0.227915, 0.231628, 0.239264, 0.24664, 0.276792, 0.339134, 0.470709, 0.75054, 1.34813", \
-          "0.225802, 0.22963, 0.233346, 0.240996, 0.248362, 0.278518, 0.340867, 0.472422, 0.752271, 1.34984", \
-          "0.231771, 0.235619, 0.239322, 0.246965, 0.254351, 0.284499, 0.346841, 0.478417, 0.758254, 1.35583", \
-          "0.248528, 0.252367, 0.256084, 0.263726, 0.271088, 0.301256, 0.363624, 0.495218, 0.775038, 1.3726", \
-          "0.289445, 0.293286, 0.296999, 0.304634, 0.312016, 0.342149, 0.404485, 0.536084, 0.815948, 1.41348", \
-          "0.383068, 0.38691, 0.390627, 0.398269, 0.405647, 0.435791, 0.498142, 0.629722, 0.909563, 1.50708", \
-          "0.578217, 0.582079, 0.585813, 0.593472, 0.600853, 0.630987, 0.693309, 0.824914, 1.10478, 1.70225", \
-          "0.767216, 0.771072, 0.774792, 0.782465, 0.789824, 0.819882, 0.88205, 1.01356, 1.29348, 1.89093", \
-          "0.937966, 0.941836, 0.945576, 0.953272, 0.960643, 0.990787, 1.05297, 1.18433, 1.46413, 2.06157" \
+          "0.214036, 0.217695, 0.221213, 0.228504, 0.235518, 0.250081, 0.264257, 0.323974, 0.450814, 0.723324, 1.31025", \
+          "0.215871, 0.219519, 0.223045, 0.230332, 0.237354, 0.25192, 0.266096, 0.325814, 0.452636, 0.725147, 1.31207", \
+          "0.221901, 0.225557, 0.22908, 0.23636, 0.243379, 0.257951, 0.272129, 0.331839, 0.458683, 0.73119, 1.31811", \
+          "0.238534, 0.242189, 0.245714, 0.253002, 0.260016, 0.27459, 0.288752, 0.3485, 0.47536, 0.747845, 1.33476", \
+          "0.27898, 0.282636, 0.286157, 0.293447, 0.300461, 0.31502, 0.329186, 0.388899, 0.515767, 0.788282, 1.37515", \
+          "0.371343, 0.375007, 0.378523, 0.385831, 0.392831, 0.407411, 0.421581, 0.481298, 0.608149, 0.880646, 1.46751", \
+          "0.559397, 0.563057, 0.566599, 0.573889, 0.580941, 0.595505, 0.609659, 0.669361, 0.79627, 1.06878, 1.65559", \
+          "0.739558, 0.743241, 0.746779, 0.754098, 0.76112, 0.775657, 0.789822, 0.849353, 0.976083, 1.24865, 1.83539", \
+          "0.901317, 0.905011, 0.908574, 0.915915, 0.922956, 0.937539, 0.951709, 1.01127, 1.13797, 1.41034, 1.99713" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0362779, 0.0403908, 0.0445009, 0.0532947, 0.0620803, 0.100419, 0.184363, 0.36608, 0.755718, 1.58964", \
-          "0.0362823, 0.0403767, 0.0445234, 0.053298, 0.0621101, 0.100416, 0.184351, 0.366078, 0.755722, 1.58961", \
-          "0.0362833, 0.0404071, 0.0445236, 0.0533147, 0.0621118, 0.100428, 0.184365, 0.366091, 0.75572, 1.58964", \
-          "0.0362762, 0.0403821, 0.0444963, 0.0532888, 0.0621139, 0.100425, 0.184347, 0.366092, 0.755708, 1.58962", \
-          "0.0362938, 0.0404057, 0.044488, 0.053342, 0.0621308, 0.100431, 0.184359, 0.366097, 0.75574, 1.58964", \
-          "0.0362884, 0.0404341, 0.0445465, 0.0533032, 0.06219, 0.100474, 0.184372, 0.366103, 0.755752, 1.58963", \
-          "0.036426, 0.040552, 0.044653, 0.053478, 0.062307, 0.100593, 0.184459, 0.366149, 0.755779, 1.58967", \
-          "0.036575, 0.0407, 0.044815, 0.053517, 0.062343, 0.100572, 0.184275, 0.366022, 0.75579, 1.58961", \
-          "0.036866, 0.040976, 0.045064, 0.053808, 0.062616, 0.100803, 0.184447, 0.365729, 0.755553, 1.58969" \
+          "0.034092, 0.0379353, 0.0417709, 0.0500064, 0.0582955, 0.0763448, 0.0945954, 0.174906, 0.350393, 0.730487, 1.55086", \
+          "0.034094, 0.0379615, 0.0417932, 0.0500011, 0.0583299, 0.0763477, 0.0945912, 0.174915, 0.350383, 0.730507, 1.55085", \
+          "0.0340924, 0.0379185, 0.0417754, 0.0500431, 0.0583086, 0.0763463, 0.0945679, 0.174915, 0.350378, 0.730486, 1.55088", \
+          "0.0340795, 0.0379517, 0.0418004, 0.0500531, 0.0583507, 0.0763394, 0.0945871, 0.174917, 0.350387, 0.73048, 1.55083", \
+          "0.0340887, 0.0379554, 0.0417854, 0.050081, 0.0583778, 0.0763651, 0.0945684, 0.174927, 0.350406, 0.730522, 1.55084", \
+          "0.034081, 0.0379401, 0.0418327, 0.0500766, 0.0583637, 0.0763595, 0.0946259, 0.174945, 0.350417, 0.730521, 1.55087", \
+          "0.034156, 0.037987, 0.041852, 0.05018, 0.058448, 0.0766, 0.094799, 0.175029, 0.350466, 0.730559, 1.5509", \
+          "0.034453, 0.038259, 0.042084, 0.050354, 0.058629, 0.076651, 0.094783, 0.174808, 0.35021, 0.730537, 1.55091", \
+          "0.034747, 0.038594, 0.042397, 0.050623, 0.058848, 0.076826, 0.095032, 0.17509, 0.349995, 0.730286, 1.55092" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.391034, 0.395238, 0.399119, 0.406614, 0.413323, 0.436689, 0.473935, 0.533831, 0.63528, 0.823736", \
-          "0.395511, 0.399734, 0.40363, 0.411148, 0.417848, 0.441248, 0.478512, 0.538412, 0.639864, 0.828289", \
-          "0.403637, 0.407863, 0.411766, 0.419313, 0.426029, 0.44947, 0.486771, 0.5467, 0.64816, 0.836591", \
-          "0.417851, 0.422079, 0.425988, 0.433526, 0.44026, 0.463737, 0.501091, 0.561043, 0.662533, 0.850967", \
-          "0.443696, 0.447926, 0.451829, 0.459353, 0.466076, 0.489568, 0.526927, 0.586909, 0.688427, 0.876858", \
-          "0.484797, 0.489026, 0.49292, 0.500457, 0.507189, 0.530666, 0.568022, 0.627975, 0.729518, 0.917914", \
-          "0.551038, 0.555196, 0.559015, 0.566426, 0.573059, 0.596367, 0.633628, 0.693505, 0.794969, 0.983255", \
-          "0.61083, 0.615, 0.618888, 0.626282, 0.632979, 0.65618, 0.693189, 0.752615, 0.853251, 1.04028", \
-          "0.657081, 0.661273, 0.665166, 0.672619, 0.679287, 0.702651, 0.739709, 0.799382, 0.900289, 1.08711" \
+          "0.403168, 0.407522, 0.411523, 0.419303, 0.426256, 0.439304, 0.450635, 0.489795, 0.553285, 0.662426, 0.868822", \
+          "0.407693, 0.412055, 0.416062, 0.423873, 0.43083, 0.443896, 0.455237, 0.494408, 0.557886, 0.667037, 0.873423", \
+          "0.415902, 0.42026, 0.424279, 0.432109, 0.43909, 0.452185, 0.463548, 0.502742, 0.566268, 0.675412, 0.881802", \
+          "0.43025, 0.434611, 0.438635, 0.446468, 0.453453, 0.466555, 0.477948, 0.517191, 0.580746, 0.68992, 0.8963", \
+          "0.456819, 0.461174, 0.465195, 0.473022, 0.479989, 0.49311, 0.504486, 0.54375, 0.607324, 0.716518, 0.922912", \
+          "0.499747, 0.50409, 0.5081, 0.515922, 0.522898, 0.536008, 0.547387, 0.586646, 0.650215, 0.759427, 0.965773", \
+          "0.569574, 0.573898, 0.577896, 0.585701, 0.592626, 0.60569, 0.617034, 0.656224, 0.719754, 0.828962, 1.03526", \
+          "0.634242, 0.638517, 0.6425, 0.650211, 0.657114, 0.670099, 0.681331, 0.720235, 0.783193, 0.891436, 1.09668", \
+          "0.685254, 0.689548, 0.693536, 0.701293, 0.708215, 0.721204, 0.732531, 0.77156, 0.834742, 0.943262, 1.14787" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.0007895, 0.001079, 0.001704, 0.00233, 0.003679, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0522742, 0.0544788, 0.056571, 0.0607291, 0.0645816, 0.0790709, 0.105351, 0.154501, 0.253378, 0.469536", \
-          "0.0522851, 0.0544825, 0.0565687, 0.0607285, 0.0645696, 0.0790779, 0.10535, 0.154507, 0.253401, 0.469645", \
-          "0.0522834, 0.0544949, 0.0565703, 0.060735, 0.064566, 0.0790902, 0.105346, 0.154528, 0.253421, 0.469604", \
-          "0.0522801, 0.0544904, 0.0565762, 0.0607417, 0.0646026, 0.0790997, 0.10537, 0.154562, 0.253423, 0.469546", \
-          "0.0523059, 0.0545034, 0.0566009, 0.0607452, 0.0646253, 0.0791354, 0.105361, 0.154552, 0.253394, 0.469674", \
-          "0.0523394, 0.0545652, 0.0566432, 0.0607856, 0.0646734, 0.07917, 0.105371, 0.154623, 0.253484, 0.46966", \
-          "0.051189, 0.053399, 0.055571, 0.059754, 0.06374, 0.078449, 0.105069, 0.15441, 0.253452, 0.469707", \
-          "0.051623, 0.053811, 0.055836, 0.060066, 0.063871, 0.078285, 0.104446, 0.153252, 0.25138, 0.467827", \
-          "0.051871, 0.054053, 0.056121, 0.060299, 0.064164, 0.078606, 0.104853, 0.153859, 0.251969, 0.466589" \
+          "0.0532696, 0.0555318, 0.0576901, 0.0620138, 0.0660356, 0.0739507, 0.0812758, 0.10915, 0.16202, 0.270352, 0.510862", \
+          "0.0532756, 0.0555192, 0.0576913, 0.0620185, 0.0660379, 0.0739623, 0.0812616, 0.10914, 0.162043, 0.270337, 0.510837", \
+          "0.0532796, 0.0555388, 0.057701, 0.0620154, 0.0660337, 0.0739561, 0.0812643, 0.109152, 0.162039, 0.270359, 0.510765", \
+          "0.053284, 0.0555543, 0.0576871, 0.0620117, 0.0660227, 0.0739655, 0.0812675, 0.109181, 0.162067, 0.270334, 0.510838", \
+          "0.053289, 0.0555837, 0.0577273, 0.0620394, 0.0660731, 0.0740148, 0.0812876, 0.109194, 0.162087, 0.270349, 0.510923", \
+          "0.053364, 0.0556155, 0.0577712, 0.0620682, 0.0660921, 0.0740208, 0.0813389, 0.109232, 0.162102, 0.270415, 0.510883", \
+          "0.052474, 0.054793, 0.056987, 0.061412, 0.065514, 0.073593, 0.08106, 0.109117, 0.162092, 0.27039, 0.510953", \
+          "0.052523, 0.054836, 0.05696, 0.061308, 0.065331, 0.073232, 0.080432, 0.108192, 0.160535, 0.268318, 0.50957", \
+          "0.052781, 0.055101, 0.05726, 0.061572, 0.065583, 0.073541, 0.080824, 0.108663, 0.161112, 0.2687, 0.508023" \
           );
         }
       }

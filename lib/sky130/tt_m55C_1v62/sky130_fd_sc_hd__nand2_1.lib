@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v62") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -56,17 +56,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v62") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00235127;
-      rise_capacitance : 0.00235132;
-      fall_capacitance : 0.00235122;
+      capacitance : 0.00236882;
+      rise_capacitance : 0.00236943;
+      fall_capacitance : 0.00236822;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00226615;
-      rise_capacitance : 0.00227918;
-      fall_capacitance : 0.00225312;
+      capacitance : 0.00228131;
+      rise_capacitance : 0.002294;
+      fall_capacitance : 0.00226861;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -83,58 +83,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v62") {
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0386179, 0.0453177, 0.059208, 0.0882177, 0.149535, 0.280132, 0.559182, 1.15613", \
-          "0.0410768, 0.0478998, 0.0620335, 0.0913567, 0.152948, 0.283734, 0.562889, 1.15989", \
-          "0.0478437, 0.0546313, 0.0688356, 0.0984372, 0.160434, 0.291552, 0.57091, 1.16803", \
-          "0.0651942, 0.0717993, 0.0857998, 0.115357, 0.177606, 0.309169, 0.588909, 1.18624", \
-          "0.106347, 0.112925, 0.126563, 0.155695, 0.217745, 0.349534, 0.629753, 1.22748", \
-          "0.186487, 0.1974, 0.216964, 0.249451, 0.310795, 0.44215, 0.722494, 1.32066", \
-          "0.336519, 0.3549, 0.38747, 0.440673, 0.522016, 0.654355, 0.933911, 1.53199", \
-          "0.620497, 0.652344, 0.708154, 0.797882, 0.932242, 1.12514, 1.41514, 2.01175" \
+          "0.0341168, 0.0400848, 0.0526413, 0.0792393, 0.136329, 0.259622, 0.526899, 1.10679", \
+          "0.0366547, 0.0427401, 0.0555092, 0.0823759, 0.139693, 0.263132, 0.53049, 1.11042", \
+          "0.0433837, 0.049446, 0.0623006, 0.0894146, 0.147075, 0.270777, 0.538301, 1.11831", \
+          "0.0603173, 0.0662159, 0.0788997, 0.106014, 0.163912, 0.288011, 0.555825, 1.13599", \
+          "0.0991707, 0.10594, 0.118497, 0.145223, 0.202992, 0.327308, 0.595531, 1.17601", \
+          "0.171031, 0.182145, 0.202176, 0.235519, 0.293216, 0.417185, 0.685551, 1.26639", \
+          "0.302031, 0.320878, 0.35449, 0.409464, 0.493439, 0.622754, 0.890421, 1.47121", \
+          "0.542547, 0.575278, 0.63315, 0.726405, 0.866083, 1.06612, 1.35643, 1.93584" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0341021, 0.0427821, 0.0613633, 0.101126, 0.18625, 0.368398, 0.758103, 1.59204", \
-          "0.0341022, 0.0427814, 0.0613645, 0.101129, 0.186249, 0.3684, 0.75811, 1.59203", \
-          "0.0341054, 0.042782, 0.0613628, 0.101132, 0.18625, 0.368398, 0.758115, 1.59202", \
-          "0.034107, 0.042785, 0.0613682, 0.101127, 0.186254, 0.36839, 0.758112, 1.59204", \
-          "0.040198, 0.0470274, 0.0630867, 0.101135, 0.186255, 0.368399, 0.758111, 1.59205", \
-          "0.0656799, 0.0722357, 0.0842195, 0.11309, 0.18822, 0.368415, 0.758136, 1.59206", \
-          "0.114504, 0.124205, 0.141878, 0.17208, 0.227326, 0.378448, 0.758173, 1.59208", \
-          "0.208299, 0.222876, 0.249391, 0.294176, 0.365754, 0.482254, 0.790907, 1.59208" \
+          "0.0299016, 0.0376806, 0.0545683, 0.091198, 0.17074, 0.343214, 0.717579, 1.52993", \
+          "0.0298986, 0.0376821, 0.0545715, 0.0911988, 0.17074, 0.343218, 0.717571, 1.52995", \
+          "0.0298987, 0.0376817, 0.0545729, 0.0911996, 0.170742, 0.343226, 0.717581, 1.52994", \
+          "0.0300396, 0.0376806, 0.0545726, 0.0911992, 0.17074, 0.343218, 0.717586, 1.52994", \
+          "0.0388505, 0.0443771, 0.0580281, 0.091569, 0.170746, 0.343231, 0.717593, 1.52996", \
+          "0.0653592, 0.0718507, 0.0840109, 0.108406, 0.175179, 0.343247, 0.717609, 1.52994", \
+          "0.114765, 0.124484, 0.142284, 0.172797, 0.224359, 0.359964, 0.717621, 1.52996", \
+          "0.209231, 0.224095, 0.251164, 0.29695, 0.37002, 0.484841, 0.765932, 1.53004" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.020817, 0.0239732, 0.0306458, 0.044801, 0.0749635, 0.139406, 0.277233, 0.572139", \
-          "0.0231202, 0.0263244, 0.0330579, 0.0472691, 0.0774721, 0.141938, 0.279778, 0.574684", \
-          "0.0286226, 0.0318784, 0.0386894, 0.052991, 0.0832793, 0.147792, 0.285653, 0.580568", \
-          "0.0408223, 0.0446864, 0.0517816, 0.0661375, 0.0964802, 0.16108, 0.29899, 0.593925", \
-          "0.0598069, 0.0657906, 0.0767273, 0.0954033, 0.126736, 0.191252, 0.329189, 0.624159", \
-          "0.0873743, 0.0968432, 0.114015, 0.142981, 0.189004, 0.260187, 0.397696, 0.69249", \
-          "0.123788, 0.139353, 0.167213, 0.213363, 0.285246, 0.393291, 0.554208, 0.847773", \
-          "0.159516, 0.186373, 0.233602, 0.309991, 0.425862, 0.595516, 0.841596, 1.20117" \
+          "0.022017, 0.025445, 0.0327806, 0.0485268, 0.0825577, 0.156232, 0.316064, 0.662888", \
+          "0.0243165, 0.0278052, 0.035217, 0.0510356, 0.0851204, 0.158822, 0.318672, 0.665505", \
+          "0.0298723, 0.0334223, 0.0409317, 0.0568685, 0.0910596, 0.164823, 0.3247, 0.671552", \
+          "0.0426193, 0.0466494, 0.054263, 0.0702865, 0.104564, 0.178446, 0.338389, 0.685255", \
+          "0.0634404, 0.0696427, 0.0811103, 0.100848, 0.135519, 0.209364, 0.369372, 0.716293", \
+          "0.095168, 0.104958, 0.12289, 0.153364, 0.202172, 0.279947, 0.439617, 0.786431", \
+          "0.140923, 0.156983, 0.186004, 0.234404, 0.310328, 0.425247, 0.59989, 0.945647", \
+          "0.197773, 0.225393, 0.274443, 0.35433, 0.476247, 0.655918, 0.918842, 1.30862" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0165497, 0.0205722, 0.0291658, 0.0475493, 0.0868732, 0.171001, 0.350987, 0.73616", \
-          "0.0165562, 0.0205747, 0.0291676, 0.0475487, 0.0868765, 0.171006, 0.350956, 0.736071", \
-          "0.0165329, 0.0205647, 0.0291702, 0.0475526, 0.0868718, 0.170996, 0.351004, 0.73609", \
-          "0.0209109, 0.0239339, 0.0310609, 0.0479116, 0.086876, 0.171012, 0.350999, 0.736127", \
-          "0.032424, 0.0364347, 0.0440534, 0.0577985, 0.0904806, 0.171023, 0.351022, 0.736164", \
-          "0.0538783, 0.0595736, 0.070083, 0.0884435, 0.11968, 0.184416, 0.351434, 0.736141", \
-          "0.0945085, 0.102843, 0.11804, 0.144194, 0.187064, 0.25653, 0.389787, 0.739086", \
-          "0.174627, 0.186929, 0.209124, 0.246905, 0.308246, 0.405216, 0.558547, 0.837845" \
+          "0.0173438, 0.0216789, 0.0310928, 0.0514871, 0.0957526, 0.191721, 0.399996, 0.851953", \
+          "0.0173454, 0.0216806, 0.0310911, 0.0514872, 0.09575, 0.191724, 0.399959, 0.851978", \
+          "0.0173214, 0.0216728, 0.0310969, 0.0514873, 0.0957533, 0.191718, 0.399995, 0.851978", \
+          "0.0210907, 0.0244617, 0.0324715, 0.0515952, 0.09576, 0.191722, 0.399963, 0.851996", \
+          "0.0327539, 0.0369354, 0.0449262, 0.0600132, 0.0980501, 0.19174, 0.400006, 0.85195", \
+          "0.0543515, 0.060249, 0.0712408, 0.0906502, 0.12397, 0.201075, 0.400005, 0.852004", \
+          "0.0952226, 0.103813, 0.119673, 0.147187, 0.19274, 0.26759, 0.427713, 0.85227", \
+          "0.175506, 0.188242, 0.211424, 0.251105, 0.31621, 0.419922, 0.586195, 0.925221" \
           );
         }
       }
@@ -146,58 +146,58 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v62") {
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0506806, 0.0571391, 0.0707881, 0.0996772, 0.161036, 0.291796, 0.57107, 1.16825", \
-          "0.0535506, 0.0600785, 0.0738211, 0.102819, 0.164271, 0.295098, 0.57441, 1.1716", \
-          "0.0607887, 0.0673503, 0.0811852, 0.110343, 0.171973, 0.302946, 0.582349, 1.17959", \
-          "0.0783361, 0.0848834, 0.0987304, 0.127953, 0.189747, 0.320951, 0.600518, 1.19787", \
-          "0.119558, 0.126029, 0.139762, 0.168872, 0.23065, 0.361984, 0.64179, 1.23931", \
-          "0.20812, 0.216806, 0.233201, 0.262817, 0.324266, 0.455401, 0.735253, 1.33297", \
-          "0.373997, 0.388301, 0.415139, 0.461795, 0.537115, 0.668137, 0.947486, 1.54506", \
-          "0.686689, 0.710985, 0.756226, 0.834107, 0.957661, 1.14222, 1.42918, 2.02561" \
+          "0.044211, 0.0499924, 0.0623728, 0.0889094, 0.146078, 0.26955, 0.537063, 1.11718", \
+          "0.0470919, 0.0529311, 0.0653931, 0.0920139, 0.14926, 0.272783, 0.540321, 1.12046", \
+          "0.0542229, 0.0600941, 0.0726361, 0.0993954, 0.156793, 0.280428, 0.548039, 1.1282", \
+          "0.0713169, 0.077179, 0.0897379, 0.116569, 0.17411, 0.297936, 0.56568, 1.14593", \
+          "0.111346, 0.117118, 0.129561, 0.156288, 0.213825, 0.33777, 0.605701, 1.1861", \
+          "0.192032, 0.200871, 0.217686, 0.247338, 0.304556, 0.428324, 0.696293, 1.27682", \
+          "0.338706, 0.353415, 0.381198, 0.429583, 0.507556, 0.634383, 0.901867, 1.48225", \
+          "0.607565, 0.632721, 0.679859, 0.761152, 0.890087, 1.08201, 1.36833, 1.94752" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0432394, 0.0519922, 0.0706866, 0.110618, 0.195959, 0.378371, 0.768375, 1.60257", \
-          "0.0432398, 0.0519936, 0.0706862, 0.110615, 0.195956, 0.378365, 0.768382, 1.6026", \
-          "0.0432386, 0.0519939, 0.0706846, 0.110615, 0.195959, 0.378371, 0.76838, 1.6026", \
-          "0.0432467, 0.0519971, 0.0706887, 0.110623, 0.195963, 0.378374, 0.768382, 1.60257", \
-          "0.045515, 0.0534308, 0.0710386, 0.110622, 0.195958, 0.378371, 0.768374, 1.60258", \
-          "0.0667819, 0.0732531, 0.0865307, 0.118752, 0.196944, 0.378392, 0.768394, 1.60261", \
-          "0.113891, 0.123711, 0.141669, 0.172388, 0.23114, 0.386522, 0.768415, 1.60264", \
-          "0.202879, 0.218305, 0.246102, 0.292383, 0.365424, 0.484837, 0.798625, 1.60266" \
+          "0.0375116, 0.0453447, 0.0623199, 0.0990818, 0.178806, 0.351519, 0.726113, 1.53874", \
+          "0.0375104, 0.0453443, 0.0623239, 0.0990819, 0.178806, 0.351515, 0.726119, 1.53874", \
+          "0.0375161, 0.0453491, 0.0623257, 0.0990789, 0.178809, 0.351515, 0.726126, 1.53874", \
+          "0.0375214, 0.0453487, 0.0623292, 0.0990856, 0.178806, 0.351518, 0.726124, 1.53876", \
+          "0.0418084, 0.0484959, 0.0637396, 0.099086, 0.17881, 0.351512, 0.726121, 1.53875", \
+          "0.0656986, 0.0722527, 0.084409, 0.111912, 0.181791, 0.351538, 0.726133, 1.53877", \
+          "0.112992, 0.122961, 0.141219, 0.172398, 0.226144, 0.36603, 0.726129, 1.53879", \
+          "0.202171, 0.218008, 0.246633, 0.294188, 0.36898, 0.485515, 0.771785, 1.53887" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0240882, 0.0272116, 0.0338469, 0.0479673, 0.0781073, 0.142539, 0.280359, 0.575257", \
-          "0.0267971, 0.0299531, 0.0366294, 0.0507862, 0.0809561, 0.145402, 0.28323, 0.578136", \
-          "0.0325606, 0.0357556, 0.0424885, 0.0567142, 0.0869367, 0.151412, 0.289257, 0.584167", \
-          "0.0444244, 0.0479533, 0.054865, 0.0692028, 0.0995454, 0.164101, 0.301983, 0.596913", \
-          "0.0651888, 0.0700323, 0.0792258, 0.0961005, 0.127439, 0.192288, 0.330376, 0.625384", \
-          "0.0983245, 0.10593, 0.120029, 0.144465, 0.185104, 0.255083, 0.393823, 0.689313", \
-          "0.14729, 0.159983, 0.183143, 0.222297, 0.284263, 0.379769, 0.53528, 0.832534", \
-          "0.21001, 0.232416, 0.272568, 0.338738, 0.440061, 0.589061, 0.807419, 1.15025" \
+          "0.0253972, 0.0287859, 0.0360737, 0.0517824, 0.0857875, 0.159449, 0.319275, 0.666101", \
+          "0.0281333, 0.0315633, 0.0389029, 0.0546634, 0.0887042, 0.162385, 0.322222, 0.669044", \
+          "0.0340557, 0.0375336, 0.0449475, 0.0607874, 0.0949019, 0.168623, 0.328478, 0.675324", \
+          "0.0465068, 0.0502105, 0.0577434, 0.0737138, 0.107962, 0.181775, 0.341681, 0.688548", \
+          "0.0690474, 0.0740932, 0.0838259, 0.102018, 0.136891, 0.210996, 0.371125, 0.718067", \
+          "0.106503, 0.114367, 0.129095, 0.154887, 0.198591, 0.276249, 0.436967, 0.784378", \
+          "0.165221, 0.178308, 0.202434, 0.243482, 0.309042, 0.411573, 0.584367, 0.9331", \
+          "0.249863, 0.272953, 0.314684, 0.383837, 0.490427, 0.648216, 0.883157, 1.26582" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001085, 0.002355, 0.005109, 0.01109, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.016553, 0.0205712, 0.0291665, 0.0475431, 0.0868746, 0.171004, 0.35098, 0.736094", \
-          "0.0165586, 0.0205756, 0.0291676, 0.0475471, 0.0868731, 0.171005, 0.35099, 0.73616", \
-          "0.0165783, 0.0205866, 0.0291686, 0.0475546, 0.0868779, 0.171005, 0.351, 0.73616", \
-          "0.0185607, 0.0221378, 0.0300655, 0.0476994, 0.0868847, 0.170985, 0.350997, 0.736163", \
-          "0.0264603, 0.03017, 0.0377199, 0.0532022, 0.0889394, 0.171032, 0.351017, 0.736086", \
-          "0.0431654, 0.0478861, 0.0569257, 0.073857, 0.106677, 0.17896, 0.351403, 0.736202", \
-          "0.0753312, 0.0820765, 0.094723, 0.116922, 0.155151, 0.225178, 0.374805, 0.738506", \
-          "0.139166, 0.149037, 0.167249, 0.198786, 0.250707, 0.33575, 0.486198, 0.799749" \
+          "0.0173455, 0.021681, 0.0310937, 0.0514822, 0.0957471, 0.191708, 0.399955, 0.851969", \
+          "0.0173469, 0.0216816, 0.0310939, 0.0514852, 0.0957512, 0.191724, 0.399998, 0.851944", \
+          "0.017352, 0.0216876, 0.031094, 0.0514821, 0.0957433, 0.191716, 0.399989, 0.851921", \
+          "0.0189964, 0.0229112, 0.0317122, 0.0515245, 0.0957584, 0.191717, 0.399977, 0.851948", \
+          "0.0266422, 0.0305898, 0.0387822, 0.0561097, 0.0970622, 0.191735, 0.39999, 0.851902", \
+          "0.0430923, 0.048062, 0.0576771, 0.0760424, 0.112513, 0.197291, 0.400037, 0.852007", \
+          "0.0750255, 0.0820857, 0.0953958, 0.119037, 0.160518, 0.239071, 0.416976, 0.852383", \
+          "0.138359, 0.148654, 0.167844, 0.201293, 0.256737, 0.349102, 0.519095, 0.897283" \
           );
         }
       }

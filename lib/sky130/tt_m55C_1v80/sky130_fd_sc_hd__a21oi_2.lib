@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+    index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
   }
   cell ("sky130_fd_sc_hd__a21oi_2") {
     area : 8.758400000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v80") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00451286;
-      rise_capacitance : 0.00449482;
-      fall_capacitance : 0.00453091;
+      capacitance : 0.00451122;
+      rise_capacitance : 0.00449314;
+      fall_capacitance : 0.0045293;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00486001;
-      rise_capacitance : 0.00484991;
-      fall_capacitance : 0.00487012;
+      capacitance : 0.00486775;
+      rise_capacitance : 0.00485733;
+      fall_capacitance : 0.00487816;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00468508;
-      rise_capacitance : 0.00468514;
-      fall_capacitance : 0.00468502;
+      capacitance : 0.00469042;
+      rise_capacitance : 0.00469027;
+      fall_capacitance : 0.00469058;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,66 +91,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v80") {
         sdf_cond : "A2&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.068828, 0.0718928, 0.0749194, 0.0816668, 0.0882871, 0.103015, 0.117521, 0.149972, 0.182174, 0.254748, 0.327033, 0.49062, 0.654006, 1.02359, 1.39364", \
-          "0.0701274, 0.0732224, 0.0762852, 0.0831335, 0.0898661, 0.104847, 0.119568, 0.152374, 0.184808, 0.257688, 0.330146, 0.493928, 0.657416, 1.0271, 1.3972", \
-          "0.0755853, 0.0786134, 0.0816245, 0.0883949, 0.0950949, 0.110101, 0.12492, 0.158019, 0.190722, 0.264044, 0.33678, 0.500915, 0.664588, 1.03448, 1.40468", \
-          "0.0912292, 0.0941613, 0.0970807, 0.103663, 0.1102, 0.124932, 0.139583, 0.172567, 0.205332, 0.278959, 0.351995, 0.516625, 0.680592, 1.05087, 1.42125", \
-          "0.127057, 0.129957, 0.132834, 0.139306, 0.145729, 0.16021, 0.174634, 0.207186, 0.239664, 0.312998, 0.386045, 0.550975, 0.715266, 1.08606, 1.45678", \
-          "0.196933, 0.200588, 0.204158, 0.211985, 0.219503, 0.235727, 0.251023, 0.283606, 0.31588, 0.388815, 0.461548, 0.626133, 0.790434, 1.16156, 1.53258", \
-          "0.264503, 0.269038, 0.273436, 0.282974, 0.292013, 0.311166, 0.328993, 0.36624, 0.400763, 0.474002, 0.54669, 0.711123, 0.875313, 1.24638, 1.61753", \
-          "0.325231, 0.33065, 0.335897, 0.347206, 0.357845, 0.380085, 0.400472, 0.442259, 0.480264, 0.55864, 0.631602, 0.79611, 0.960249, 1.33135, 1.70257", \
-          "0.447357, 0.454667, 0.461694, 0.476804, 0.490901, 0.520045, 0.5463, 0.598658, 0.644787, 0.736653, 0.818713, 0.987739, 1.15218, 1.52334, 1.89467", \
-          "0.556587, 0.565605, 0.574303, 0.592909, 0.61021, 0.645792, 0.67763, 0.740348, 0.794701, 0.900289, 0.99222, 1.17635, 1.34368, 1.71545, 2.08688" \
+          "0.0684421, 0.0714714, 0.0744606, 0.0811264, 0.0876757, 0.102233, 0.116565, 0.148627, 0.180425, 0.25213, 0.323641, 0.485278, 0.646888, 1.01266, 1.3783", \
+          "0.0697779, 0.0728363, 0.0758654, 0.0826331, 0.0892933, 0.104101, 0.118644, 0.151058, 0.183083, 0.25509, 0.326768, 0.488599, 0.650306, 1.01618, 1.38188", \
+          "0.0752694, 0.0782639, 0.0812446, 0.0879308, 0.0945622, 0.109402, 0.124048, 0.15675, 0.18904, 0.26149, 0.333437, 0.495606, 0.6575, 1.02358, 1.38935", \
+          "0.0909558, 0.0938546, 0.0967391, 0.103245, 0.109719, 0.124286, 0.138764, 0.171362, 0.203718, 0.276465, 0.348715, 0.511375, 0.673562, 1.04002, 1.40598", \
+          "0.12693, 0.129795, 0.132642, 0.13904, 0.145397, 0.159718, 0.173973, 0.206141, 0.238219, 0.310682, 0.38295, 0.545905, 0.708413, 1.07539, 1.44166", \
+          "0.197234, 0.200859, 0.204398, 0.212154, 0.21961, 0.235676, 0.250807, 0.283021, 0.314898, 0.38697, 0.458922, 0.621559, 0.78407, 1.15137, 1.51798", \
+          "0.265212, 0.269727, 0.274103, 0.283592, 0.292588, 0.311615, 0.329289, 0.366185, 0.400324, 0.472716, 0.544628, 0.707109, 0.869513, 1.2368, 1.60349", \
+          "0.32631, 0.331719, 0.336937, 0.348207, 0.358815, 0.380961, 0.401224, 0.442697, 0.480345, 0.557918, 0.630117, 0.792682, 0.95504, 1.32233, 1.68911", \
+          "0.449221, 0.456523, 0.463539, 0.478601, 0.492683, 0.521764, 0.547918, 0.600064, 0.645906, 0.737074, 0.818458, 0.985614, 1.14827, 1.51563, 1.88253", \
+          "0.559212, 0.568239, 0.576933, 0.595482, 0.61277, 0.6483, 0.680021, 0.74258, 0.796709, 0.901717, 0.99308, 1.17546, 1.34109, 1.70905, 2.07606" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0430433, 0.046746, 0.0504531, 0.0588635, 0.0672456, 0.0862338, 0.105196, 0.148088, 0.190942, 0.287899, 0.384684, 0.603938, 0.823005, 1.3188, 1.81522", \
-          "0.0430928, 0.0467892, 0.0504949, 0.058882, 0.0672679, 0.0862446, 0.105201, 0.148097, 0.190935, 0.287892, 0.384673, 0.603945, 0.823055, 1.31881, 1.81522", \
-          "0.0431625, 0.0468519, 0.0505483, 0.0589256, 0.0672941, 0.0862527, 0.105212, 0.148091, 0.190942, 0.2879, 0.384664, 0.603928, 0.823052, 1.3188, 1.81514", \
-          "0.0432259, 0.0469223, 0.0505988, 0.0589582, 0.0673174, 0.0862778, 0.105226, 0.148102, 0.190935, 0.287907, 0.38469, 0.603952, 0.823056, 1.31879, 1.81518", \
-          "0.044294, 0.0477983, 0.05137, 0.0594982, 0.0677002, 0.0864459, 0.10531, 0.148111, 0.190938, 0.28791, 0.384675, 0.603957, 0.823047, 1.31881, 1.81518", \
-          "0.0566318, 0.0601272, 0.0635874, 0.0711845, 0.0784027, 0.09506, 0.11214, 0.151985, 0.19284, 0.287986, 0.384706, 0.603964, 0.823065, 1.31875, 1.81515", \
-          "0.0707841, 0.0745689, 0.0782905, 0.0865333, 0.0945228, 0.112026, 0.12895, 0.165598, 0.203704, 0.293729, 0.386786, 0.603977, 0.82309, 1.31884, 1.81525", \
-          "0.0851271, 0.0892319, 0.0932524, 0.102059, 0.110589, 0.128956, 0.146436, 0.184317, 0.220387, 0.305465, 0.394811, 0.605747, 0.823064, 1.31884, 1.81518", \
-          "0.116518, 0.121369, 0.12611, 0.136423, 0.146128, 0.166757, 0.185977, 0.22631, 0.264302, 0.346194, 0.427371, 0.624545, 0.831775, 1.31887, 1.81534", \
-          "0.14628, 0.151809, 0.157313, 0.169027, 0.18005, 0.203089, 0.224159, 0.267501, 0.307471, 0.391859, 0.472501, 0.657004, 0.854405, 1.3258, 1.81533" \
+          "0.0428068, 0.0464679, 0.0501336, 0.0584438, 0.0667525, 0.0855333, 0.104282, 0.14667, 0.18901, 0.284841, 0.380615, 0.597327, 0.814135, 1.30492, 1.79559", \
+          "0.042859, 0.0465117, 0.0501763, 0.0584723, 0.0667603, 0.0855423, 0.104288, 0.146674, 0.188999, 0.284826, 0.380605, 0.597317, 0.814132, 1.30486, 1.79553", \
+          "0.042931, 0.0465766, 0.0502302, 0.0585101, 0.0667946, 0.0855544, 0.104288, 0.146681, 0.189011, 0.284846, 0.380624, 0.597327, 0.814109, 1.30487, 1.7956", \
+          "0.0430017, 0.0466453, 0.0502791, 0.0585558, 0.0668254, 0.0855633, 0.104304, 0.146681, 0.189, 0.284849, 0.380627, 0.597342, 0.81414, 1.30492, 1.79553", \
+          "0.0440603, 0.0475202, 0.0510334, 0.0590752, 0.0672072, 0.085754, 0.104376, 0.146696, 0.189023, 0.284853, 0.380607, 0.597344, 0.814116, 1.30488, 1.79558", \
+          "0.0564754, 0.059929, 0.0633354, 0.0708192, 0.0779495, 0.094373, 0.111233, 0.150586, 0.190942, 0.284959, 0.380635, 0.597364, 0.814166, 1.30491, 1.79563", \
+          "0.0708139, 0.0745427, 0.0782378, 0.0863739, 0.0942572, 0.111552, 0.128206, 0.164306, 0.20184, 0.29071, 0.38274, 0.597342, 0.814185, 1.30495, 1.79556", \
+          "0.0853491, 0.0894371, 0.0934006, 0.102093, 0.110506, 0.128621, 0.145895, 0.18319, 0.218706, 0.302608, 0.390903, 0.599143, 0.814211, 1.30497, 1.79556", \
+          "0.117034, 0.12185, 0.12656, 0.13671, 0.146372, 0.166789, 0.185759, 0.22558, 0.263036, 0.343725, 0.423767, 0.618156, 0.822999, 1.30506, 1.79568", \
+          "0.147017, 0.152566, 0.157935, 0.169613, 0.180551, 0.203353, 0.224193, 0.267084, 0.306544, 0.38975, 0.469331, 0.650977, 0.845897, 1.31201, 1.7958" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0188407, 0.0197834, 0.0207104, 0.0227466, 0.0247206, 0.029027, 0.033179, 0.0422445, 0.0510473, 0.0705253, 0.0896806, 0.132672, 0.175408, 0.271826, 0.368228", \
-          "0.0210544, 0.0219887, 0.022906, 0.0249327, 0.0268956, 0.0311893, 0.0353338, 0.0443887, 0.0531874, 0.0726651, 0.0918206, 0.134817, 0.177554, 0.273971, 0.37038", \
-          "0.0264564, 0.0273462, 0.0282263, 0.0301896, 0.0321077, 0.036342, 0.0404547, 0.0494831, 0.0582747, 0.0777502, 0.0969115, 0.139911, 0.182655, 0.279081, 0.375476", \
-          "0.0382402, 0.0392681, 0.0402763, 0.042427, 0.0444413, 0.0486469, 0.0525707, 0.0614116, 0.0701391, 0.0895808, 0.108736, 0.151743, 0.194489, 0.290912, 0.387318", \
-          "0.0548483, 0.0563705, 0.0578448, 0.0610234, 0.0639941, 0.0702033, 0.0758559, 0.0871893, 0.0971701, 0.116918, 0.135944, 0.178893, 0.221621, 0.318022, 0.414409", \
-          "0.0752377, 0.0775131, 0.0797357, 0.0845222, 0.0890216, 0.0984496, 0.107019, 0.124199, 0.139253, 0.168485, 0.193424, 0.240977, 0.283453, 0.37967, 0.47595", \
-          "0.0872765, 0.0902316, 0.0931002, 0.0993055, 0.105167, 0.117371, 0.12848, 0.150762, 0.170264, 0.207988, 0.240026, 0.300705, 0.351571, 0.449857, 0.545894", \
-          "0.0934626, 0.0970118, 0.100462, 0.107891, 0.114892, 0.129533, 0.142814, 0.169448, 0.192725, 0.237675, 0.275743, 0.347571, 0.40749, 0.51958, 0.616198", \
-          "0.0954225, 0.100109, 0.104691, 0.114529, 0.12379, 0.143148, 0.1607, 0.195793, 0.226359, 0.285175, 0.334759, 0.427818, 0.505038, 0.648398, 0.767078", \
-          "0.087197, 0.092916, 0.098481, 0.110448, 0.12171, 0.145215, 0.16652, 0.208994, 0.245912, 0.316692, 0.376153, 0.487385, 0.579292, 0.749152, 0.889158" \
+          "0.0191533, 0.0201036, 0.0210381, 0.0230892, 0.0250836, 0.0294257, 0.0336127, 0.0427537, 0.0516261, 0.0712807, 0.0906355, 0.134027, 0.177211, 0.274684, 0.371986", \
+          "0.021366, 0.0223076, 0.0232335, 0.0252757, 0.0272607, 0.0315897, 0.0357698, 0.0449019, 0.0537735, 0.0734271, 0.0927829, 0.136178, 0.179363, 0.276838, 0.374142", \
+          "0.0267589, 0.027659, 0.0285486, 0.030532, 0.0324728, 0.0367499, 0.0409002, 0.0500093, 0.0588741, 0.0785282, 0.0978893, 0.141289, 0.184477, 0.281955, 0.379262", \
+          "0.0386477, 0.0396813, 0.04069, 0.042832, 0.0448579, 0.0490636, 0.0530309, 0.0619614, 0.070769, 0.0903959, 0.109753, 0.15316, 0.196349, 0.293831, 0.391133", \
+          "0.0555963, 0.0571163, 0.0585872, 0.0617535, 0.0647367, 0.0709531, 0.0766084, 0.0879606, 0.0979568, 0.117799, 0.137032, 0.180385, 0.223554, 0.321014, 0.41831", \
+          "0.0766614, 0.0789559, 0.0811526, 0.0859332, 0.0904459, 0.0998773, 0.108429, 0.125621, 0.140701, 0.169977, 0.194986, 0.242671, 0.285571, 0.382855, 0.480042", \
+          "0.089442, 0.0924063, 0.0952664, 0.101459, 0.107318, 0.119538, 0.130623, 0.152927, 0.17243, 0.210207, 0.24232, 0.303133, 0.354164, 0.453238, 0.550207", \
+          "0.0963454, 0.0998809, 0.103317, 0.110756, 0.117743, 0.132376, 0.145662, 0.172301, 0.195587, 0.240578, 0.278732, 0.350701, 0.410816, 0.523381, 0.620684", \
+          "0.0998265, 0.10454, 0.109086, 0.118922, 0.12819, 0.14756, 0.165094, 0.200162, 0.230741, 0.289596, 0.339291, 0.432539, 0.509937, 0.653775, 0.772806", \
+          "0.093113, 0.098854, 0.104365, 0.11635, 0.127606, 0.151119, 0.1724, 0.214886, 0.251783, 0.32261, 0.382206, 0.493632, 0.585726, 0.756168, 0.896556" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0171592, 0.0181461, 0.0191173, 0.0213082, 0.0234698, 0.0283045, 0.0330981, 0.0438915, 0.0546241, 0.0790308, 0.10354, 0.159139, 0.214813, 0.340892, 0.467277", \
-          "0.0168821, 0.017886, 0.0188826, 0.021093, 0.0232669, 0.0281528, 0.03298, 0.0437969, 0.0545963, 0.0790121, 0.103454, 0.159151, 0.214815, 0.340915, 0.46718", \
-          "0.0164092, 0.017392, 0.0183487, 0.0205436, 0.0227135, 0.0277489, 0.032679, 0.0436199, 0.0544955, 0.0789934, 0.103506, 0.159098, 0.214833, 0.340991, 0.467273", \
-          "0.020593, 0.021383, 0.0221258, 0.0238218, 0.025577, 0.0296977, 0.033965, 0.0440359, 0.0544537, 0.0788759, 0.103383, 0.159107, 0.214821, 0.340917, 0.467281", \
-          "0.0300512, 0.031226, 0.0323492, 0.0347939, 0.0370956, 0.0419095, 0.0463028, 0.0552006, 0.0635626, 0.0840644, 0.106029, 0.159225, 0.214808, 0.340894, 0.467258", \
-          "0.0476632, 0.049409, 0.0510958, 0.0546658, 0.0580042, 0.0648771, 0.0710578, 0.0834006, 0.0942352, 0.115633, 0.134346, 0.177502, 0.225135, 0.342478, 0.467248", \
-          "0.0643134, 0.0666178, 0.0687828, 0.0734357, 0.0777279, 0.0865346, 0.0943738, 0.109883, 0.123357, 0.149389, 0.1718, 0.215555, 0.256568, 0.360581, 0.474985", \
-          "0.0793097, 0.0820365, 0.0846435, 0.0902151, 0.0953353, 0.105808, 0.115148, 0.133398, 0.14908, 0.17923, 0.204915, 0.254349, 0.297108, 0.390911, 0.496288", \
-          "0.10995, 0.113546, 0.117018, 0.124368, 0.131145, 0.14486, 0.15696, 0.18046, 0.200458, 0.238448, 0.270448, 0.331033, 0.382242, 0.481623, 0.57218", \
-          "0.137906, 0.142389, 0.146553, 0.15549, 0.163686, 0.180282, 0.194712, 0.222734, 0.2464, 0.291125, 0.328431, 0.398428, 0.457367, 0.569607, 0.666422" \
+          "0.0174025, 0.018388, 0.0193619, 0.0215685, 0.0237483, 0.0286293, 0.0334622, 0.0443523, 0.0552181, 0.0798684, 0.104581, 0.160667, 0.216804, 0.344357, 0.47177", \
+          "0.0171394, 0.0181388, 0.0191255, 0.0213677, 0.0235589, 0.0284834, 0.0333321, 0.0442622, 0.0551644, 0.0798402, 0.104573, 0.160694, 0.216863, 0.344352, 0.471742", \
+          "0.0166311, 0.0176252, 0.0186026, 0.0208056, 0.0230217, 0.0281141, 0.0330692, 0.0441191, 0.0550638, 0.0798019, 0.104522, 0.160571, 0.216881, 0.344358, 0.47172", \
+          "0.0207346, 0.0214871, 0.0222294, 0.0239482, 0.0257467, 0.0299509, 0.0342915, 0.0444675, 0.0549792, 0.0796584, 0.104454, 0.160651, 0.216885, 0.344398, 0.471787", \
+          "0.0302277, 0.0314116, 0.0325487, 0.0349928, 0.0372936, 0.0421205, 0.0465146, 0.0554638, 0.0639075, 0.0846133, 0.107016, 0.160676, 0.216784, 0.344349, 0.471833", \
+          "0.0479162, 0.0496794, 0.0513459, 0.0549388, 0.0582755, 0.0651616, 0.0713306, 0.0837266, 0.0945908, 0.116035, 0.13489, 0.178646, 0.226852, 0.345717, 0.471814", \
+          "0.0646946, 0.0669657, 0.0691541, 0.0737944, 0.0780714, 0.0869065, 0.0947579, 0.110267, 0.123722, 0.149857, 0.172353, 0.216373, 0.257665, 0.363408, 0.479021", \
+          "0.0797852, 0.0825289, 0.0851226, 0.0906553, 0.0957918, 0.106252, 0.115576, 0.133852, 0.149542, 0.17976, 0.205467, 0.255113, 0.298104, 0.393189, 0.49991", \
+          "0.110593, 0.114242, 0.117663, 0.12504, 0.131776, 0.145493, 0.157572, 0.181045, 0.201091, 0.23913, 0.271196, 0.331849, 0.383365, 0.483241, 0.574749", \
+          "0.138844, 0.143236, 0.147473, 0.156397, 0.164577, 0.181014, 0.195548, 0.223515, 0.24719, 0.291909, 0.329204, 0.399488, 0.458516, 0.571234, 0.668489" \
           );
         }
       }
@@ -162,66 +162,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v80") {
         sdf_cond : "A1&!B1";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0922764, 0.095141, 0.0980062, 0.10445, 0.11084, 0.12524, 0.13955, 0.171776, 0.203886, 0.276392, 0.348682, 0.512308, 0.675736, 1.0454, 1.41549", \
-          "0.0943063, 0.0972139, 0.100105, 0.106612, 0.113071, 0.127573, 0.141968, 0.174328, 0.206524, 0.279142, 0.351487, 0.515187, 0.678647, 1.04834, 1.41845", \
-          "0.100367, 0.103287, 0.1062, 0.11275, 0.119242, 0.13384, 0.148325, 0.180856, 0.213175, 0.28599, 0.358455, 0.522302, 0.685841, 1.05562, 1.42577", \
-          "0.116274, 0.119169, 0.122064, 0.128578, 0.135038, 0.149606, 0.164077, 0.196662, 0.229066, 0.302065, 0.374674, 0.538749, 0.702423, 1.07237, 1.44259", \
-          "0.152395, 0.155266, 0.158132, 0.164605, 0.171037, 0.185514, 0.199928, 0.232378, 0.264702, 0.337674, 0.410352, 0.574615, 0.738447, 1.10861, 1.47901", \
-          "0.227531, 0.230743, 0.233918, 0.240967, 0.247843, 0.262593, 0.277015, 0.309417, 0.341687, 0.414527, 0.487098, 0.651306, 0.815196, 1.18556, 1.5561", \
-          "0.301803, 0.30558, 0.309285, 0.31749, 0.325412, 0.342637, 0.35907, 0.394219, 0.427147, 0.500095, 0.572714, 0.736925, 0.900873, 1.27133, 1.64194", \
-          "0.369478, 0.373843, 0.378119, 0.387506, 0.396547, 0.416022, 0.434399, 0.473197, 0.509327, 0.58511, 0.65788, 0.82223, 0.986202, 1.35684, 1.72754", \
-          "0.506598, 0.512264, 0.517836, 0.529958, 0.541552, 0.56624, 0.58916, 0.636449, 0.679407, 0.767203, 0.847072, 1.01427, 1.17857, 1.54947, 1.92046", \
-          "0.629691, 0.636602, 0.643354, 0.658075, 0.672091, 0.701798, 0.729174, 0.785056, 0.834968, 0.9348, 1.02365, 1.20418, 1.37034, 1.74185, 2.11307" \
+          "0.0900135, 0.0928099, 0.0955965, 0.101877, 0.10812, 0.122157, 0.136106, 0.167507, 0.198775, 0.269428, 0.33994, 0.499368, 0.658769, 1.01951, 1.3801", \
+          "0.092074, 0.0949051, 0.0977233, 0.104064, 0.110369, 0.12451, 0.138533, 0.170061, 0.201412, 0.272165, 0.34274, 0.502234, 0.661668, 1.02245, 1.38305", \
+          "0.0981267, 0.100978, 0.103811, 0.110193, 0.116531, 0.130767, 0.144875, 0.176572, 0.208045, 0.27899, 0.349675, 0.50931, 0.668817, 1.02969, 1.39031", \
+          "0.113916, 0.116745, 0.119559, 0.125914, 0.132226, 0.146427, 0.160533, 0.192283, 0.223835, 0.294957, 0.365788, 0.525639, 0.685273, 1.0463, 1.40702", \
+          "0.149571, 0.152376, 0.155172, 0.161481, 0.167754, 0.181872, 0.195917, 0.227539, 0.25902, 0.330119, 0.40101, 0.561048, 0.72083, 1.08208, 1.44294", \
+          "0.223168, 0.226333, 0.229464, 0.236397, 0.243175, 0.257814, 0.271903, 0.303483, 0.334917, 0.405905, 0.476701, 0.636703, 0.796539, 1.15798, 1.51898", \
+          "0.295466, 0.299185, 0.302867, 0.310965, 0.318819, 0.33585, 0.352072, 0.386703, 0.419153, 0.490271, 0.561125, 0.721136, 0.881045, 1.24261, 1.60367", \
+          "0.36104, 0.365374, 0.369609, 0.37895, 0.387937, 0.407244, 0.42544, 0.463765, 0.499402, 0.574062, 0.645093, 0.80526, 0.965204, 1.32694, 1.68816", \
+          "0.493237, 0.49889, 0.504424, 0.516527, 0.528095, 0.552687, 0.575502, 0.62246, 0.665008, 0.751803, 0.830649, 0.994588, 1.15489, 1.5169, 1.87839", \
+          "0.611286, 0.618188, 0.624917, 0.639632, 0.653669, 0.683326, 0.710633, 0.766274, 0.815884, 0.914873, 1.00285, 1.18089, 1.34393, 1.70661, 2.06836" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0591831, 0.0629468, 0.0667127, 0.0752149, 0.0836875, 0.102827, 0.121907, 0.164977, 0.207959, 0.305151, 0.402098, 0.621608, 0.840874, 1.33681, 1.83346", \
-          "0.0591891, 0.0629568, 0.0667146, 0.0752202, 0.0836963, 0.10283, 0.121901, 0.164977, 0.207969, 0.305145, 0.4021, 0.6216, 0.840864, 1.33687, 1.83347", \
-          "0.0592096, 0.0629756, 0.066733, 0.0752331, 0.0837014, 0.102833, 0.121904, 0.164986, 0.20797, 0.305153, 0.40209, 0.62162, 0.840875, 1.33684, 1.83344", \
-          "0.0592286, 0.0629913, 0.0667464, 0.0752405, 0.0837049, 0.102839, 0.121913, 0.164985, 0.207977, 0.30516, 0.402087, 0.621592, 0.840881, 1.33687, 1.83347", \
-          "0.059425, 0.0631698, 0.0669031, 0.0753495, 0.0837975, 0.102876, 0.121938, 0.164992, 0.20798, 0.305171, 0.402095, 0.621631, 0.840872, 1.3369, 1.83348", \
-          "0.0684631, 0.0718275, 0.0752043, 0.0828788, 0.0905654, 0.10822, 0.126052, 0.167069, 0.208753, 0.305205, 0.402134, 0.621606, 0.840921, 1.33685, 1.83344", \
-          "0.0823563, 0.0860695, 0.0897187, 0.0978226, 0.105772, 0.123235, 0.139931, 0.178166, 0.217504, 0.309245, 0.403282, 0.62167, 0.840922, 1.33693, 1.83353", \
-          "0.0964584, 0.100444, 0.104313, 0.112905, 0.121213, 0.13939, 0.156905, 0.194901, 0.231945, 0.319406, 0.410131, 0.62277, 0.840954, 1.3369, 1.83351", \
-          "0.128076, 0.132641, 0.137108, 0.146865, 0.15616, 0.176295, 0.195221, 0.235582, 0.273863, 0.356489, 0.439781, 0.639612, 0.848285, 1.337, 1.83355", \
-          "0.158334, 0.163536, 0.168559, 0.179522, 0.190002, 0.212118, 0.232725, 0.275816, 0.31597, 0.401148, 0.482394, 0.670102, 0.869408, 1.34287, 1.83365" \
+          "0.0578008, 0.0614774, 0.065146, 0.0734465, 0.0817249, 0.100397, 0.119019, 0.161053, 0.202973, 0.2978, 0.392518, 0.606713, 0.820888, 1.30564, 1.79027", \
+          "0.0578128, 0.0614861, 0.0651573, 0.0734468, 0.0817238, 0.100409, 0.11902, 0.161058, 0.202971, 0.297815, 0.392503, 0.60672, 0.820908, 1.3057, 1.79028", \
+          "0.0578221, 0.0614922, 0.0651691, 0.0734608, 0.0817289, 0.100412, 0.119027, 0.161059, 0.202975, 0.297804, 0.392514, 0.606731, 0.82091, 1.30572, 1.79023", \
+          "0.0578363, 0.0615116, 0.0651768, 0.0734746, 0.0817455, 0.100412, 0.119028, 0.161049, 0.202972, 0.297821, 0.39251, 0.606735, 0.820905, 1.30568, 1.79029", \
+          "0.058092, 0.0617139, 0.0653711, 0.0736114, 0.0818483, 0.100472, 0.119055, 0.161065, 0.202992, 0.29783, 0.392533, 0.606739, 0.820937, 1.3057, 1.79028", \
+          "0.0678063, 0.0710808, 0.0743566, 0.0817978, 0.0892965, 0.106396, 0.123734, 0.163597, 0.204086, 0.297847, 0.392561, 0.606754, 0.820908, 1.30571, 1.7903", \
+          "0.0818659, 0.0855025, 0.0890823, 0.0970337, 0.104832, 0.121979, 0.138394, 0.175422, 0.213537, 0.302663, 0.394194, 0.60673, 0.820975, 1.30573, 1.79027", \
+          "0.0962048, 0.100138, 0.103891, 0.11238, 0.120588, 0.138422, 0.155618, 0.192854, 0.228784, 0.313605, 0.401759, 0.608383, 0.82098, 1.30577, 1.79035", \
+          "0.128293, 0.1328, 0.137196, 0.146822, 0.156063, 0.175832, 0.194485, 0.234095, 0.271586, 0.352516, 0.433217, 0.626932, 0.829776, 1.30586, 1.7904", \
+          "0.159001, 0.164098, 0.169102, 0.179936, 0.190209, 0.212168, 0.232458, 0.274871, 0.314234, 0.397803, 0.477462, 0.659313, 0.852685, 1.31347, 1.79062" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0226956, 0.023634, 0.0245539, 0.0265873, 0.0285548, 0.0328504, 0.0369962, 0.0460509, 0.0548524, 0.0743248, 0.0934802, 0.136472, 0.179208, 0.275629, 0.372033", \
-          "0.0250921, 0.0260276, 0.0269467, 0.0289753, 0.0309374, 0.0352319, 0.0393726, 0.0484244, 0.0572192, 0.0766924, 0.0958462, 0.138841, 0.181579, 0.277996, 0.374401", \
-          "0.0301404, 0.031059, 0.0319614, 0.0339627, 0.0359097, 0.0401815, 0.0443105, 0.0533528, 0.0621494, 0.0816218, 0.10078, 0.143775, 0.186516, 0.28294, 0.379345", \
-          "0.0406385, 0.0416192, 0.0425743, 0.0446712, 0.0466832, 0.0509812, 0.0550682, 0.0640807, 0.0728731, 0.0923748, 0.111546, 0.154564, 0.197319, 0.293747, 0.390153", \
-          "0.057934, 0.0592296, 0.0604923, 0.0632265, 0.0657978, 0.0712411, 0.0762642, 0.0866715, 0.0962604, 0.116372, 0.135688, 0.17888, 0.221689, 0.318209, 0.414641", \
-          "0.0818174, 0.0837521, 0.085624, 0.0896987, 0.0935407, 0.101578, 0.108922, 0.123766, 0.136889, 0.162867, 0.185785, 0.232526, 0.276038, 0.373072, 0.46974", \
-          "0.0980856, 0.100602, 0.103047, 0.10834, 0.11333, 0.123799, 0.133343, 0.152582, 0.169512, 0.202445, 0.230716, 0.285678, 0.334135, 0.434148, 0.531395", \
-          "0.108509, 0.111536, 0.114481, 0.120852, 0.126858, 0.13946, 0.150925, 0.174015, 0.194258, 0.233505, 0.266904, 0.330636, 0.385078, 0.493164, 0.592239", \
-          "0.119796, 0.123851, 0.127783, 0.136301, 0.144345, 0.161169, 0.176483, 0.207191, 0.234004, 0.28567, 0.329307, 0.411408, 0.479866, 0.609255, 0.721294", \
-          "0.120553, 0.125529, 0.130358, 0.140814, 0.150682, 0.171309, 0.190049, 0.227539, 0.260161, 0.322775, 0.375409, 0.473836, 0.555199, 0.706435, 0.833352" \
+          "0.0231011, 0.0240486, 0.024975, 0.027023, 0.0290082, 0.0333429, 0.0375229, 0.0466569, 0.0555284, 0.0751779, 0.0945318, 0.137924, 0.181107, 0.278583, 0.375888", \
+          "0.0255184, 0.0264619, 0.0273869, 0.029431, 0.0314139, 0.0357468, 0.039922, 0.0490504, 0.0579195, 0.0775692, 0.0969235, 0.140317, 0.183501, 0.280975, 0.378279", \
+          "0.0306292, 0.0315559, 0.0324687, 0.034488, 0.0364583, 0.0407687, 0.0449361, 0.054058, 0.062928, 0.0825776, 0.101936, 0.145333, 0.18852, 0.286001, 0.383303", \
+          "0.0413767, 0.0423553, 0.0433145, 0.0454186, 0.0474428, 0.0517531, 0.0558754, 0.0649717, 0.0738451, 0.0935138, 0.11289, 0.156312, 0.199511, 0.296999, 0.394315", \
+          "0.0592983, 0.0605995, 0.0618679, 0.0645928, 0.0671808, 0.0726393, 0.0776733, 0.0881201, 0.0977527, 0.117968, 0.137487, 0.181069, 0.224341, 0.3219, 0.419242", \
+          "0.0846405, 0.0865813, 0.0884472, 0.0925104, 0.0963707, 0.104419, 0.111761, 0.12662, 0.139778, 0.165835, 0.188863, 0.235822, 0.279702, 0.37779, 0.47535", \
+          "0.102518, 0.105037, 0.107473, 0.112766, 0.117764, 0.128253, 0.137792, 0.157046, 0.173977, 0.206995, 0.235384, 0.29051, 0.339247, 0.440041, 0.538175", \
+          "0.114538, 0.11757, 0.120513, 0.126866, 0.132887, 0.145484, 0.156981, 0.180066, 0.200327, 0.239646, 0.273149, 0.337031, 0.391719, 0.500477, 0.600162", \
+          "0.129408, 0.133455, 0.137383, 0.145893, 0.153939, 0.170771, 0.186092, 0.216813, 0.243637, 0.295384, 0.339123, 0.421388, 0.490101, 0.620086, 0.732576", \
+          "0.133737, 0.138696, 0.143525, 0.153973, 0.163832, 0.184462, 0.203205, 0.240694, 0.27331, 0.33602, 0.388763, 0.487346, 0.568951, 0.720846, 0.848165" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0170325, 0.0180154, 0.0190024, 0.0211947, 0.0233614, 0.028224, 0.0330237, 0.0438334, 0.0546268, 0.0790608, 0.103494, 0.159098, 0.214815, 0.340847, 0.467043", \
-          "0.0169202, 0.0179131, 0.0188951, 0.021098, 0.0232717, 0.028134, 0.0329583, 0.0437846, 0.0545872, 0.0790132, 0.103508, 0.159069, 0.214806, 0.340921, 0.46729", \
-          "0.0166381, 0.0176335, 0.0186271, 0.0208413, 0.0230488, 0.0279698, 0.0328283, 0.0436964, 0.0545247, 0.0790214, 0.10345, 0.159121, 0.214816, 0.340959, 0.467255", \
-          "0.0187492, 0.0195951, 0.0204204, 0.0223736, 0.0243401, 0.0288566, 0.0334435, 0.0439146, 0.0544983, 0.0789652, 0.103495, 0.159122, 0.214806, 0.340918, 0.467258", \
-          "0.0261903, 0.02713, 0.0280345, 0.0300853, 0.0320823, 0.0364616, 0.0407466, 0.0501793, 0.0595359, 0.0818879, 0.105013, 0.159333, 0.214832, 0.340942, 0.467259", \
-          "0.0413706, 0.0426425, 0.043904, 0.0466093, 0.049188, 0.054681, 0.0598149, 0.0704965, 0.0804248, 0.101662, 0.122214, 0.170029, 0.22094, 0.342268, 0.467379", \
-          "0.0559869, 0.0576021, 0.0591788, 0.0626027, 0.0658566, 0.0726958, 0.0789473, 0.091758, 0.103252, 0.126588, 0.148115, 0.194465, 0.240159, 0.352791, 0.472244", \
-          "0.0691869, 0.0711082, 0.0729712, 0.077026, 0.0808292, 0.0888811, 0.0962074, 0.11097, 0.124058, 0.150024, 0.173171, 0.221112, 0.26686, 0.37138, 0.48488", \
-          "0.096364, 0.0988688, 0.101288, 0.106505, 0.111467, 0.121742, 0.131149, 0.149829, 0.166141, 0.19787, 0.225162, 0.279201, 0.327885, 0.431211, 0.53297", \
-          "0.121596, 0.124585, 0.127474, 0.133789, 0.139695, 0.151965, 0.162944, 0.185005, 0.204073, 0.240863, 0.272251, 0.33276, 0.385418, 0.493326, 0.595525" \
+          "0.0172741, 0.0182612, 0.0192593, 0.0214714, 0.0236552, 0.028552, 0.0333898, 0.0443098, 0.0551798, 0.0798558, 0.104536, 0.160662, 0.216858, 0.344339, 0.471598", \
+          "0.0171662, 0.0181654, 0.0191636, 0.0213741, 0.0235711, 0.0284729, 0.0333222, 0.0442503, 0.0551287, 0.0798377, 0.104531, 0.160652, 0.216874, 0.34436, 0.471762", \
+          "0.0168719, 0.0178778, 0.0188789, 0.0211329, 0.0233433, 0.0283087, 0.0331926, 0.0441823, 0.0551107, 0.0798019, 0.104531, 0.160638, 0.216884, 0.344183, 0.471605", \
+          "0.0188647, 0.0197117, 0.020561, 0.0225559, 0.0245465, 0.0291365, 0.0337446, 0.0443583, 0.0550363, 0.0797579, 0.104489, 0.160679, 0.216852, 0.344388, 0.471892", \
+          "0.0263049, 0.027261, 0.028166, 0.0302373, 0.0322541, 0.0366862, 0.0409703, 0.0504422, 0.0598912, 0.0825324, 0.10602, 0.160853, 0.216815, 0.344349, 0.47179", \
+          "0.0415708, 0.0428278, 0.0440989, 0.0468013, 0.0494061, 0.0549246, 0.0600596, 0.0708258, 0.0807876, 0.102131, 0.122795, 0.171248, 0.222791, 0.345515, 0.471856", \
+          "0.056254, 0.0578736, 0.0594588, 0.0628578, 0.0661159, 0.0729922, 0.0792868, 0.0921035, 0.103617, 0.127112, 0.148698, 0.195317, 0.241602, 0.355557, 0.476346", \
+          "0.0695177, 0.071424, 0.0733166, 0.0773608, 0.081215, 0.0892041, 0.0965451, 0.111344, 0.124469, 0.150484, 0.173818, 0.22195, 0.268074, 0.373966, 0.488733", \
+          "0.0968256, 0.0993311, 0.101737, 0.106976, 0.111968, 0.122236, 0.131589, 0.150376, 0.166649, 0.198505, 0.225918, 0.280101, 0.329046, 0.432895, 0.535868", \
+          "0.122178, 0.125095, 0.128036, 0.134353, 0.140211, 0.152576, 0.163644, 0.185611, 0.204738, 0.241529, 0.272999, 0.333827, 0.386914, 0.495254, 0.598091" \
           );
         }
       }
@@ -233,66 +233,66 @@ library ("grazespan_sky130_fd_sc_hd__a21oi_2_tt_m55C_1v80") {
         sdf_cond : "(!A1&!A2) | (!A1&A2) | (A1&!A2)";
         cell_rise ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0684942, 0.0714718, 0.0744341, 0.0810911, 0.0876631, 0.102386, 0.116942, 0.149543, 0.181886, 0.25469, 0.327136, 0.490944, 0.65446, 1.02421, 1.39434", \
-          "0.069498, 0.0724877, 0.0754632, 0.0821542, 0.088768, 0.103601, 0.118273, 0.151093, 0.183609, 0.256685, 0.329299, 0.493316, 0.656939, 1.02681, 1.397", \
-          "0.0741415, 0.0771117, 0.0800726, 0.0867363, 0.0933347, 0.108166, 0.122857, 0.15581, 0.188477, 0.261864, 0.334713, 0.499069, 0.662886, 1.03299, 1.40331", \
-          "0.0880778, 0.0910071, 0.0939144, 0.100487, 0.107016, 0.121711, 0.136305, 0.169136, 0.201775, 0.27525, 0.348257, 0.512973, 0.67706, 1.04754, 1.41807", \
-          "0.122709, 0.125567, 0.128422, 0.134893, 0.141328, 0.15586, 0.17032, 0.202895, 0.235342, 0.308558, 0.381467, 0.546207, 0.710445, 1.0813, 1.4521", \
-          "0.19759, 0.201285, 0.204894, 0.212736, 0.220168, 0.235869, 0.250217, 0.282295, 0.314498, 0.387307, 0.459922, 0.624264, 0.788334, 1.15915, 1.53011", \
-          "0.267026, 0.271828, 0.276504, 0.286653, 0.296266, 0.31646, 0.334954, 0.372371, 0.405409, 0.477717, 0.550072, 0.71403, 0.877848, 1.24837, 1.61923", \
-          "0.328194, 0.333928, 0.339515, 0.351649, 0.363121, 0.38721, 0.40922, 0.453517, 0.492518, 0.568734, 0.640788, 0.804368, 0.967963, 1.33816, 1.70884", \
-          "0.449647, 0.457217, 0.46461, 0.480575, 0.495654, 0.527209, 0.555987, 0.613645, 0.664108, 0.761701, 0.844719, 1.00962, 1.17265, 1.54212, 1.91238", \
-          "0.557603, 0.566779, 0.57562, 0.594869, 0.61302, 0.651025, 0.685589, 0.754751, 0.815072, 0.931265, 1.02953, 1.2154, 1.37836, 1.74701, 2.1168" \
+          "0.0667361, 0.0696462, 0.0725268, 0.0790075, 0.0854264, 0.099781, 0.113961, 0.145723, 0.177214, 0.24815, 0.318819, 0.478417, 0.6379, 0.998734, 1.35935", \
+          "0.0677927, 0.0707076, 0.0736101, 0.0801246, 0.0865856, 0.101046, 0.115335, 0.147313, 0.178974, 0.250168, 0.320997, 0.480795, 0.640383, 1.00133, 1.36202", \
+          "0.0724672, 0.0753636, 0.0782482, 0.0847408, 0.0911793, 0.105638, 0.119957, 0.152064, 0.183875, 0.255371, 0.326428, 0.486553, 0.64633, 1.00751, 1.3683", \
+          "0.0863508, 0.0892063, 0.0920447, 0.0984451, 0.104817, 0.11915, 0.133372, 0.165367, 0.197149, 0.268741, 0.339957, 0.500424, 0.660457, 1.022, 1.383", \
+          "0.120801, 0.123578, 0.126362, 0.13265, 0.138932, 0.153097, 0.167189, 0.198934, 0.230534, 0.301874, 0.372994, 0.533496, 0.693688, 1.05559, 1.41686", \
+          "0.194343, 0.198031, 0.201607, 0.209404, 0.216806, 0.232399, 0.24669, 0.277846, 0.309193, 0.380131, 0.450962, 0.611079, 0.771101, 1.13298, 1.49439", \
+          "0.26207, 0.266852, 0.271504, 0.281612, 0.29119, 0.311287, 0.329658, 0.366803, 0.399626, 0.469963, 0.540538, 0.700269, 0.860044, 1.22163, 1.58294", \
+          "0.321511, 0.327259, 0.332828, 0.344899, 0.356336, 0.380324, 0.402212, 0.446252, 0.48494, 0.560448, 0.630673, 0.790027, 0.949575, 1.31084, 1.67198", \
+          "0.439169, 0.446731, 0.454065, 0.469986, 0.485041, 0.51651, 0.545164, 0.602522, 0.652688, 0.74969, 0.832209, 0.993959, 1.15293, 1.51347, 1.87418", \
+          "0.543335, 0.552426, 0.561293, 0.580478, 0.598628, 0.636525, 0.670957, 0.739824, 0.79984, 0.915392, 1.01315, 1.19761, 1.35734, 1.71703, 2.07727" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0590797, 0.0628605, 0.06664, 0.0751634, 0.0836547, 0.102807, 0.121892, 0.164976, 0.207973, 0.305144, 0.402085, 0.621621, 0.840889, 1.33686, 1.83347", \
-          "0.0590535, 0.0628416, 0.0666212, 0.0751521, 0.0836412, 0.102796, 0.121895, 0.164981, 0.207971, 0.305152, 0.402083, 0.621609, 0.840863, 1.33682, 1.83349", \
-          "0.0589771, 0.0627787, 0.0665607, 0.0751125, 0.0836152, 0.102783, 0.121889, 0.164977, 0.207969, 0.305161, 0.402088, 0.621621, 0.840857, 1.33687, 1.83347", \
-          "0.0586925, 0.0625313, 0.0663501, 0.0749564, 0.0835032, 0.102737, 0.12186, 0.164974, 0.207961, 0.305165, 0.402111, 0.621596, 0.840898, 1.33684, 1.83349", \
-          "0.0602848, 0.0637746, 0.0672979, 0.0753284, 0.0834458, 0.102171, 0.12139, 0.164892, 0.207953, 0.305169, 0.402097, 0.621625, 0.840867, 1.3369, 1.8334", \
-          "0.0824421, 0.0858429, 0.0892009, 0.0957302, 0.10206, 0.117131, 0.132927, 0.170661, 0.21035, 0.304894, 0.40211, 0.621646, 0.84092, 1.33685, 1.83342", \
-          "0.106374, 0.110317, 0.114134, 0.122438, 0.13029, 0.146832, 0.161882, 0.193804, 0.228501, 0.313589, 0.404455, 0.621634, 0.840946, 1.33693, 1.83351", \
-          "0.128583, 0.133157, 0.137521, 0.146918, 0.155719, 0.174171, 0.190988, 0.225431, 0.256307, 0.333234, 0.417366, 0.623312, 0.840904, 1.33692, 1.83352", \
-          "0.173625, 0.179346, 0.18492, 0.196763, 0.207725, 0.230381, 0.25075, 0.291518, 0.32759, 0.399283, 0.470676, 0.653005, 0.852459, 1.33701, 1.83354", \
-          "0.213605, 0.220521, 0.227089, 0.241134, 0.25412, 0.280779, 0.304492, 0.351344, 0.392248, 0.472596, 0.542968, 0.705652, 0.888771, 1.34494, 1.83362" \
+          "0.0576994, 0.0613921, 0.0650746, 0.0733931, 0.0816842, 0.100381, 0.119008, 0.161054, 0.20298, 0.297812, 0.392526, 0.606701, 0.820904, 1.30568, 1.79559", \
+          "0.0576621, 0.0613666, 0.0650499, 0.0733745, 0.0816693, 0.100384, 0.119012, 0.161052, 0.202977, 0.297813, 0.392528, 0.606698, 0.820914, 1.30567, 1.79559", \
+          "0.0575959, 0.0612989, 0.0649908, 0.0733392, 0.0816477, 0.100363, 0.119003, 0.161054, 0.202967, 0.297807, 0.392511, 0.606728, 0.820898, 1.3057, 1.79559", \
+          "0.0572934, 0.0610263, 0.0647665, 0.0731591, 0.0815212, 0.100303, 0.118986, 0.161041, 0.202983, 0.297797, 0.392533, 0.606698, 0.82093, 1.30572, 1.79556", \
+          "0.0592511, 0.0626244, 0.0660263, 0.0737963, 0.0816771, 0.0998525, 0.11842, 0.160932, 0.202971, 0.297822, 0.392533, 0.606698, 0.820937, 1.30571, 1.79556", \
+          "0.0818003, 0.0851668, 0.0884511, 0.0952229, 0.1013, 0.115834, 0.131049, 0.167513, 0.20592, 0.297621, 0.392539, 0.606748, 0.820935, 1.3057, 1.79562", \
+          "0.105741, 0.10967, 0.113443, 0.121678, 0.129463, 0.145826, 0.16094, 0.19182, 0.225183, 0.30746, 0.395565, 0.606752, 0.82097, 1.30568, 1.79561", \
+          "0.127973, 0.132437, 0.136832, 0.146157, 0.154923, 0.173165, 0.189845, 0.223879, 0.254057, 0.32823, 0.409635, 0.609109, 0.820975, 1.30578, 1.7956", \
+          "0.172938, 0.178663, 0.184184, 0.195934, 0.206892, 0.229402, 0.249623, 0.289949, 0.325726, 0.396625, 0.46544, 0.641389, 0.834755, 1.3058, 1.79567", \
+          "0.212801, 0.219641, 0.226291, 0.240268, 0.25328, 0.279748, 0.303319, 0.349854, 0.390377, 0.469945, 0.539726, 0.696521, 0.873494, 1.31628, 1.7957" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.0101252, 0.0106128, 0.0110941, 0.0121687, 0.0132252, 0.0155856, 0.0179221, 0.0231756, 0.0284053, 0.0402244, 0.0520098, 0.0787086, 0.105382, 0.165729, 0.226154", \
-          "0.0124673, 0.012968, 0.0134616, 0.0145601, 0.0156398, 0.0180337, 0.0203944, 0.0256773, 0.0309262, 0.0427655, 0.054562, 0.0812679, 0.107949, 0.168298, 0.228727", \
-          "0.0173509, 0.0180118, 0.0186403, 0.0199646, 0.0211777, 0.0236058, 0.0259899, 0.0313037, 0.036573, 0.0484395, 0.0602546, 0.0869773, 0.113664, 0.174024, 0.234459", \
-          "0.0238986, 0.0249404, 0.025932, 0.0280239, 0.0299359, 0.0337963, 0.037184, 0.0437555, 0.0493467, 0.0612101, 0.0730223, 0.0997457, 0.126438, 0.186806, 0.247243", \
-          "0.0316416, 0.033288, 0.0348539, 0.0381634, 0.0411927, 0.0472974, 0.0526462, 0.0629584, 0.0716816, 0.0881064, 0.101773, 0.128701, 0.155328, 0.215624, 0.276034", \
-          "0.0380225, 0.0406658, 0.0431819, 0.0484793, 0.0533152, 0.0630366, 0.0715368, 0.0878808, 0.101643, 0.127327, 0.14848, 0.187577, 0.219705, 0.281141, 0.341327", \
-          "0.037822, 0.0414078, 0.0448184, 0.0519504, 0.0584472, 0.0714437, 0.0827621, 0.104426, 0.122602, 0.156406, 0.184139, 0.235069, 0.276627, 0.352872, 0.415676", \
-          "0.0335262, 0.0379533, 0.0421587, 0.0509489, 0.0589243, 0.0748377, 0.088627, 0.114922, 0.136903, 0.177642, 0.21096, 0.271959, 0.321547, 0.412122, 0.486059", \
-          "0.0150909, 0.0212424, 0.0270529, 0.0392096, 0.0501877, 0.0719692, 0.0907335, 0.126243, 0.155708, 0.209921, 0.253985, 0.33422, 0.399112, 0.516955, 0.612657", \
-          "-0.010836, -0.003125, 0.004155, 0.019324, 0.033024, 0.060095, 0.083338, 0.127099, 0.163206, 0.229254, 0.282661, 0.379425, 0.457349, 0.598403, 0.71252" \
+          "0.010244, 0.0107387, 0.0112262, 0.0123155, 0.0133875, 0.0157795, 0.0181457, 0.023464, 0.0287562, 0.0407198, 0.05267, 0.0796922, 0.106722, 0.16791, 0.229078", \
+          "0.0125988, 0.0131065, 0.013607, 0.0147222, 0.0158169, 0.0182445, 0.0206355, 0.0259852, 0.0312976, 0.043283, 0.055239, 0.0822752, 0.109313, 0.170504, 0.231673", \
+          "0.0175621, 0.0182256, 0.018856, 0.0201845, 0.0213951, 0.0238507, 0.0262651, 0.0316498, 0.0369842, 0.0490004, 0.0609752, 0.0880278, 0.115071, 0.176274, 0.23745", \
+          "0.0243227, 0.025368, 0.0263628, 0.0284591, 0.0303801, 0.0342508, 0.03765, 0.0442406, 0.0498432, 0.0618505, 0.0738321, 0.10089, 0.127942, 0.189152, 0.25033", \
+          "0.0325451, 0.0341961, 0.0357673, 0.0390822, 0.0421219, 0.0482463, 0.0536059, 0.0639465, 0.0726839, 0.0891444, 0.102864, 0.130051, 0.157041, 0.218183, 0.279343", \
+          "0.0400186, 0.0426725, 0.0451915, 0.0504962, 0.055346, 0.0650906, 0.0736024, 0.0899773, 0.10376, 0.129505, 0.150731, 0.189904, 0.222121, 0.284161, 0.345113", \
+          "0.0410673, 0.0446562, 0.0480681, 0.0552151, 0.061724, 0.0747457, 0.0860755, 0.107776, 0.125977, 0.159844, 0.187662, 0.238701, 0.280391, 0.356871, 0.419997", \
+          "0.0380061, 0.0424498, 0.0466573, 0.055453, 0.06345, 0.0793927, 0.0931908, 0.119526, 0.141524, 0.182334, 0.215748, 0.276862, 0.326611, 0.417448, 0.491609", \
+          "0.0223847, 0.0285529, 0.0343834, 0.0465345, 0.0575304, 0.0793375, 0.0981165, 0.133667, 0.163155, 0.217435, 0.261619, 0.341987, 0.407051, 0.525315, 0.621176", \
+          "-0.000663, 0.007046, 0.014344, 0.029486, 0.043201, 0.0703, 0.09354, 0.137339, 0.173467, 0.239595, 0.293134, 0.390037, 0.468189, 0.609664, 0.723931" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__a21oi_2_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002563, 0.004183, 0.005803, 0.009471, 0.01314, 0.02145, 0.02975, 0.04856, 0.06736, 0.1099, 0.1525");
+          index_2 ("0.0005, 0.000816, 0.001132, 0.001848, 0.002564, 0.004185, 0.005805, 0.009473, 0.01314, 0.02145, 0.02976, 0.04857, 0.06739, 0.11, 0.1526");
           values ( \
-          "0.00827381, 0.00894431, 0.00962114, 0.0111379, 0.0126424, 0.0159603, 0.0191616, 0.0261663, 0.033028, 0.0484086, 0.063718, 0.0983659, 0.133049, 0.211409, 0.289971", \
-          "0.00827812, 0.00895104, 0.00962444, 0.0111444, 0.0126476, 0.0159657, 0.0191645, 0.0261704, 0.0330279, 0.0484106, 0.0637139, 0.0983783, 0.133048, 0.211458, 0.289963", \
-          "0.0106288, 0.0110817, 0.0115549, 0.0127132, 0.0139337, 0.0167756, 0.0196574, 0.0262542, 0.0330316, 0.0484115, 0.0637243, 0.0984064, 0.133048, 0.211443, 0.289973", \
-          "0.0186714, 0.0191108, 0.0195511, 0.0205313, 0.0215263, 0.023662, 0.0256138, 0.0305989, 0.0360768, 0.0495762, 0.0640098, 0.0983794, 0.132995, 0.211417, 0.289963", \
-          "0.032054, 0.0326261, 0.0331973, 0.0344873, 0.0357759, 0.0385855, 0.0412876, 0.0469082, 0.0520306, 0.0624249, 0.0736567, 0.102728, 0.134441, 0.211447, 0.289975", \
-          "0.0560473, 0.0567876, 0.0575242, 0.0592506, 0.0609893, 0.0648618, 0.0685724, 0.0764498, 0.0836356, 0.0980917, 0.110611, 0.13487, 0.15929, 0.223024, 0.294273", \
-          "0.0794882, 0.0803327, 0.0811868, 0.0831984, 0.0852744, 0.089914, 0.0944616, 0.104137, 0.113053, 0.130866, 0.146525, 0.176742, 0.202588, 0.256089, 0.317973", \
-          "0.101065, 0.101967, 0.102916, 0.105106, 0.107399, 0.112643, 0.117834, 0.128964, 0.139207, 0.159893, 0.177971, 0.212911, 0.242766, 0.299496, 0.35319", \
-          "0.14601, 0.146961, 0.148087, 0.150611, 0.153314, 0.159582, 0.165812, 0.17943, 0.192104, 0.217839, 0.240351, 0.284254, 0.321392, 0.392176, 0.451688", \
-          "0.187629, 0.188693, 0.189831, 0.192761, 0.195779, 0.202809, 0.209972, 0.225494, 0.240135, 0.269801, 0.296087, 0.347049, 0.390348, 0.472601, 0.54166" \
+          "0.00836205, 0.00904065, 0.00972347, 0.0112579, 0.0127835, 0.0161424, 0.0193825, 0.026472, 0.0334114, 0.0489837, 0.0644899, 0.0995938, 0.134668, 0.214181, 0.293562", \
+          "0.00836291, 0.0090416, 0.0097268, 0.011262, 0.0127882, 0.0161478, 0.0193851, 0.0264768, 0.0334152, 0.0489846, 0.0644896, 0.0996156, 0.134713, 0.214191, 0.293677", \
+          "0.0106296, 0.0110893, 0.0115762, 0.0127605, 0.0140067, 0.0168889, 0.0198099, 0.0265217, 0.0334213, 0.0489837, 0.0645062, 0.0996187, 0.134709, 0.214147, 0.293692", \
+          "0.0186742, 0.0191132, 0.0195411, 0.0205522, 0.0215344, 0.0236553, 0.025626, 0.0307451, 0.0363474, 0.0500686, 0.0647204, 0.0996158, 0.134719, 0.214193, 0.293692", \
+          "0.0320831, 0.0326548, 0.0332249, 0.0345247, 0.0358044, 0.0386381, 0.0413423, 0.047004, 0.0521371, 0.0625442, 0.0740987, 0.103681, 0.136054, 0.214202, 0.293546", \
+          "0.0560647, 0.0568198, 0.0575795, 0.0593113, 0.0610582, 0.0649199, 0.0686523, 0.0765268, 0.0837675, 0.0981986, 0.110874, 0.135237, 0.160085, 0.225127, 0.297748", \
+          "0.079495, 0.0803599, 0.08123, 0.0832436, 0.0853353, 0.0900213, 0.0945573, 0.104258, 0.113179, 0.131127, 0.146773, 0.177154, 0.202955, 0.257464, 0.320443", \
+          "0.101076, 0.101987, 0.102932, 0.105129, 0.107475, 0.112721, 0.117953, 0.1291, 0.139348, 0.160068, 0.17822, 0.213331, 0.243288, 0.300099, 0.354945", \
+          "0.145947, 0.146938, 0.148038, 0.150576, 0.153315, 0.159639, 0.165917, 0.179589, 0.192291, 0.218085, 0.24079, 0.284723, 0.322018, 0.392848, 0.452592", \
+          "0.187459, 0.188563, 0.189711, 0.192676, 0.195696, 0.202829, 0.210053, 0.225667, 0.240315, 0.27011, 0.296464, 0.347559, 0.390973, 0.473508, 0.542614" \
           );
         }
       }

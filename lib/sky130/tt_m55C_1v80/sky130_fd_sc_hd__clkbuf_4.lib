@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+    index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
   }
   cell ("sky130_fd_sc_hd__clkbuf_4") {
     area : 7.5072000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00224492;
-      rise_capacitance : 0.00224515;
-      fall_capacitance : 0.00224469;
+      capacitance : 0.00225712;
+      rise_capacitance : 0.00225716;
+      fall_capacitance : 0.00225708;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -73,58 +73,58 @@ library ("grazespan_sky130_fd_sc_hd__clkbuf_4_tt_m55C_1v80") {
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0818381, 0.0845853, 0.0909402, 0.105052, 0.137143, 0.216035, 0.419209, 0.94764", \
-          "0.0842251, 0.086972, 0.0933269, 0.107438, 0.139539, 0.218434, 0.421609, 0.950033", \
-          "0.0896637, 0.0924091, 0.0987662, 0.112872, 0.144974, 0.223882, 0.427064, 0.955476", \
-          "0.102162, 0.104904, 0.111255, 0.125335, 0.157366, 0.236283, 0.439535, 0.967967", \
-          "0.130969, 0.133699, 0.140017, 0.154022, 0.18593, 0.264801, 0.468215, 0.996786", \
-          "0.183559, 0.186651, 0.193593, 0.208359, 0.240765, 0.319545, 0.522931, 1.05163", \
-          "0.256828, 0.260821, 0.269486, 0.286662, 0.320865, 0.399911, 0.603219, 1.13176", \
-          "0.347608, 0.35303, 0.36477, 0.387235, 0.427272, 0.50795, 0.710245, 1.23871" \
+          "0.0827939, 0.0855354, 0.0918748, 0.105929, 0.137819, 0.216218, 0.418379, 0.94582", \
+          "0.0851932, 0.0879363, 0.0942736, 0.108331, 0.140229, 0.218632, 0.420797, 0.948229", \
+          "0.0906703, 0.0934115, 0.0997508, 0.113805, 0.145699, 0.224121, 0.426292, 0.953722", \
+          "0.103278, 0.106018, 0.112355, 0.126378, 0.158209, 0.23663, 0.438862, 0.966324", \
+          "0.132414, 0.135143, 0.141442, 0.155398, 0.187105, 0.265489, 0.467874, 0.995437", \
+          "0.186675, 0.189773, 0.196694, 0.211409, 0.243617, 0.321903, 0.524261, 1.05196", \
+          "0.263815, 0.267817, 0.276508, 0.293719, 0.327801, 0.406391, 0.608667, 1.13621", \
+          "0.363371, 0.368832, 0.380628, 0.403228, 0.443319, 0.523687, 0.724921, 1.25237" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0200457, 0.0223202, 0.0280912, 0.0429391, 0.0826941, 0.190325, 0.474776, 1.21705", \
-          "0.020037, 0.02232, 0.0280923, 0.0429451, 0.0826889, 0.19033, 0.474784, 1.21704", \
-          "0.020051, 0.0223088, 0.0281037, 0.0429423, 0.0826886, 0.190324, 0.474771, 1.21701", \
-          "0.0200618, 0.0223261, 0.0281215, 0.0429642, 0.0827068, 0.190336, 0.474767, 1.21705", \
-          "0.0202143, 0.0224653, 0.0282592, 0.0431067, 0.0827715, 0.190345, 0.47476, 1.21706", \
-          "0.0250386, 0.0270942, 0.0323498, 0.0462381, 0.0844011, 0.190696, 0.47478, 1.21704", \
-          "0.0353428, 0.0373911, 0.0423799, 0.0548459, 0.0898355, 0.192834, 0.475525, 1.2171", \
-          "0.05327, 0.055726, 0.061413, 0.074009, 0.104422, 0.198722, 0.477163, 1.21821" \
+          "0.0200568, 0.0223021, 0.0280028, 0.0426802, 0.0820071, 0.188934, 0.472136, 1.21345", \
+          "0.0200573, 0.0223083, 0.0279941, 0.0426644, 0.0820008, 0.188932, 0.47211, 1.21347", \
+          "0.0200704, 0.0223095, 0.0280061, 0.0426852, 0.0819948, 0.188938, 0.472123, 1.21349", \
+          "0.0200799, 0.0223022, 0.0280159, 0.0427017, 0.0820141, 0.188944, 0.472133, 1.21345", \
+          "0.0202239, 0.0224575, 0.0281602, 0.0428295, 0.0820791, 0.188955, 0.472116, 1.21344", \
+          "0.0250644, 0.027088, 0.0322742, 0.045923, 0.083699, 0.189298, 0.472156, 1.21348", \
+          "0.0354422, 0.0374618, 0.0424975, 0.0547677, 0.0892506, 0.19146, 0.472852, 1.21349", \
+          "0.05338, 0.055912, 0.061587, 0.074159, 0.104044, 0.197495, 0.474509, 1.21463" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.116683, 0.119367, 0.125398, 0.137739, 0.161699, 0.210503, 0.324221, 0.61533", \
-          "0.119596, 0.122282, 0.128316, 0.140663, 0.164636, 0.213447, 0.327169, 0.618273", \
-          "0.126391, 0.129077, 0.135108, 0.147459, 0.171441, 0.220263, 0.333983, 0.62509", \
-          "0.142354, 0.145034, 0.151056, 0.163376, 0.187311, 0.236131, 0.349853, 0.640975", \
-          "0.179541, 0.182219, 0.188225, 0.200516, 0.224425, 0.273221, 0.386936, 0.678071", \
-          "0.264825, 0.267501, 0.273487, 0.285744, 0.30965, 0.358586, 0.472346, 0.763533", \
-          "0.433238, 0.436566, 0.443927, 0.458509, 0.485186, 0.53627, 0.650519, 0.941346", \
-          "0.729853, 0.734377, 0.744224, 0.763347, 0.797261, 0.855929, 0.973562, 1.26434" \
+          "0.109852, 0.112459, 0.118329, 0.130426, 0.154155, 0.203144, 0.318661, 0.616178", \
+          "0.112737, 0.115342, 0.121214, 0.133318, 0.157058, 0.206054, 0.321568, 0.619082", \
+          "0.119434, 0.122039, 0.127914, 0.140017, 0.16377, 0.212774, 0.328292, 0.6258", \
+          "0.135126, 0.137729, 0.143587, 0.155663, 0.179366, 0.228371, 0.343899, 0.641432", \
+          "0.171593, 0.174189, 0.180034, 0.192067, 0.215745, 0.264754, 0.380282, 0.67784", \
+          "0.254773, 0.257382, 0.263241, 0.275293, 0.299004, 0.348163, 0.463717, 0.761331", \
+          "0.412684, 0.416017, 0.423366, 0.437949, 0.464718, 0.516262, 0.632502, 0.929692", \
+          "0.685057, 0.689605, 0.699462, 0.718695, 0.752643, 0.811767, 0.931174, 1.22836" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__clkbuf_4_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.001305, 0.003405, 0.008884, 0.02318, 0.06049, 0.1579, 0.4119");
+          index_2 ("0.0005, 0.001308, 0.003419, 0.008942, 0.02338, 0.06115, 0.1599, 0.4182");
           values ( \
-          "0.0226311, 0.0242148, 0.027956, 0.0365214, 0.0566613, 0.107871, 0.247773, 0.624732", \
-          "0.0226343, 0.0242187, 0.0279548, 0.0365216, 0.0566657, 0.10786, 0.247761, 0.624737", \
-          "0.0226371, 0.0242168, 0.0279567, 0.0365297, 0.0566827, 0.10787, 0.247733, 0.624733", \
-          "0.0226386, 0.0242294, 0.027971, 0.0365388, 0.0566974, 0.107892, 0.247745, 0.624677", \
-          "0.0226518, 0.0242502, 0.0280016, 0.0365878, 0.0567743, 0.107916, 0.247793, 0.624716", \
-          "0.0230292, 0.0246284, 0.0283537, 0.0369522, 0.0570817, 0.10806, 0.247827, 0.624748", \
-          "0.0327775, 0.0343922, 0.0381761, 0.046455, 0.064953, 0.11293, 0.249191, 0.624887", \
-          "0.051075, 0.053011, 0.05736, 0.066712, 0.086162, 0.129813, 0.257174, 0.626808" \
+          "0.0214433, 0.0230097, 0.0267206, 0.035339, 0.0558011, 0.108163, 0.25138, 0.63697", \
+          "0.0214502, 0.0230124, 0.0267174, 0.0353319, 0.0558036, 0.108184, 0.251382, 0.636924", \
+          "0.0214465, 0.0230104, 0.0267247, 0.0353416, 0.0558086, 0.108172, 0.251369, 0.636926", \
+          "0.0214548, 0.0230175, 0.026728, 0.0353473, 0.0558339, 0.108166, 0.251351, 0.636995", \
+          "0.0214721, 0.0230388, 0.026759, 0.0354255, 0.0559139, 0.108238, 0.251401, 0.637006", \
+          "0.0223835, 0.023875, 0.0274935, 0.0360352, 0.0563327, 0.1084, 0.25141, 0.636962", \
+          "0.0324712, 0.0340834, 0.0378818, 0.0461932, 0.06491, 0.113809, 0.253083, 0.637166", \
+          "0.050837, 0.052773, 0.057138, 0.066571, 0.085953, 0.130499, 0.260754, 0.639308" \
           );
         }
       }

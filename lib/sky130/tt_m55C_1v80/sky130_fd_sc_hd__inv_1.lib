@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__inv_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536000000;
@@ -56,9 +56,9 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00235541;
-      rise_capacitance : 0.00235558;
-      fall_capacitance : 0.00235523;
+      capacitance : 0.00238192;
+      rise_capacitance : 0.00238223;
+      fall_capacitance : 0.00238162;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -72,67 +72,63 @@ library ("grazespan_sky130_fd_sc_hd__inv_1_tt_m55C_1v80") {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0255836, 0.0282031, 0.0307786, 0.0361834, 0.0414986, 0.0527047, 0.0637841, 0.0873279, 0.110748, 0.160804, 0.210784, 0.317657, 0.42457, 0.882069", \
-          "0.0279141, 0.0305206, 0.0330981, 0.0385382, 0.0439022, 0.0552181, 0.0663948, 0.0900887, 0.113604, 0.163781, 0.213826, 0.320778, 0.427727, 0.885281", \
-          "0.0346136, 0.0371526, 0.0396751, 0.0450365, 0.0503598, 0.0616611, 0.0728681, 0.0966725, 0.120298, 0.170638, 0.220791, 0.327873, 0.434897, 0.892576", \
-          "0.0510789, 0.0535371, 0.0559916, 0.0612339, 0.0664635, 0.0776173, 0.0887339, 0.112462, 0.136093, 0.18653, 0.236789, 0.344044, 0.451187, 0.909073", \
-          "0.083829, 0.0875747, 0.0910518, 0.0978106, 0.103874, 0.115238, 0.12621, 0.149722, 0.17322, 0.223523, 0.27376, 0.381082, 0.488325, 0.946481", \
-          "0.141669, 0.147744, 0.15336, 0.164192, 0.173816, 0.191687, 0.207065, 0.23492, 0.258738, 0.308714, 0.35875, 0.465854, 0.573015, 1.03129", \
-          "0.196351, 0.204586, 0.212175, 0.226771, 0.239687, 0.263549, 0.28394, 0.320544, 0.351216, 0.405811, 0.455632, 0.56246, 0.669463, 1.1275", \
-          "0.245285, 0.255409, 0.264719, 0.282605, 0.298408, 0.327524, 0.352314, 0.396604, 0.433504, 0.498695, 0.552833, 0.659404, 0.766226, 1.22394", \
-          "0.344128, 0.357923, 0.370627, 0.394966, 0.416431, 0.455849, 0.489281, 0.548727, 0.597896, 0.683985, 0.754698, 0.878486, 0.985536, 1.44244", \
-          "0.433418, 0.450381, 0.465996, 0.495946, 0.522351, 0.570771, 0.611744, 0.684424, 0.744345, 0.848774, 0.934071, 1.08226, 1.20401, 1.66152" \
+          "0.0218204, 0.0240792, 0.0262974, 0.0310666, 0.0357477, 0.0458483, 0.0558356, 0.0775393, 0.0991525, 0.146378, 0.193549, 0.296757, 0.399863, 0.851299", \
+          "0.0241708, 0.0264224, 0.028646, 0.0334517, 0.038179, 0.0483816, 0.0584513, 0.0802764, 0.101965, 0.149283, 0.196501, 0.299758, 0.402886, 0.854364", \
+          "0.0306304, 0.0328265, 0.0350079, 0.0397502, 0.0444495, 0.0546529, 0.0647614, 0.0866907, 0.108471, 0.155925, 0.203229, 0.30658, 0.409762, 0.861324", \
+          "0.0461219, 0.0484875, 0.0506008, 0.0552272, 0.0598366, 0.069914, 0.0799499, 0.101837, 0.123639, 0.171193, 0.218589, 0.322085, 0.425347, 0.877068", \
+          "0.0735001, 0.0772886, 0.0807894, 0.0877025, 0.0938394, 0.105531, 0.115628, 0.137311, 0.158999, 0.206461, 0.253854, 0.35743, 0.460785, 0.912728", \
+          "0.119488, 0.125718, 0.131445, 0.142686, 0.152581, 0.171188, 0.187, 0.215907, 0.240111, 0.287437, 0.334651, 0.438055, 0.541363, 0.993399", \
+          "0.196291, 0.206682, 0.216242, 0.234926, 0.251311, 0.28193, 0.307726, 0.354303, 0.392651, 0.460998, 0.51708, 0.621899, 0.724909, 1.17646", \
+          "0.265294, 0.279371, 0.292318, 0.317686, 0.339945, 0.381468, 0.416402, 0.479207, 0.530641, 0.62156, 0.695335, 0.825797, 0.93315, 1.38398", \
+          "0.325373, 0.342504, 0.358307, 0.389303, 0.416549, 0.467472, 0.510307, 0.587256, 0.650114, 0.760818, 0.850198, 1.0071, 1.13436, 1.59199" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.0219746, 0.0253141, 0.0286542, 0.0357964, 0.0429408, 0.0582299, 0.0735252, 0.106269, 0.139001, 0.209135, 0.279276, 0.429358, 0.579568, 1.22242", \
-          "0.0219793, 0.0253159, 0.0286496, 0.035794, 0.0429422, 0.0582282, 0.0735258, 0.10627, 0.138999, 0.209139, 0.279275, 0.429361, 0.579556, 1.22243", \
-          "0.021974, 0.0253151, 0.0286566, 0.0357964, 0.0429433, 0.0582362, 0.0735245, 0.106273, 0.138995, 0.209136, 0.279272, 0.42936, 0.579575, 1.22243", \
-          "0.0240268, 0.026846, 0.0297557, 0.0362596, 0.0430152, 0.0582395, 0.0735315, 0.106272, 0.139006, 0.209142, 0.279262, 0.429365, 0.579563, 1.22242", \
-          "0.0363983, 0.0389481, 0.0412095, 0.0458719, 0.0510396, 0.0632462, 0.0764723, 0.106839, 0.139014, 0.209148, 0.279285, 0.429364, 0.579578, 1.22243", \
-          "0.0604248, 0.0639794, 0.0673027, 0.0738374, 0.0797774, 0.0912446, 0.101354, 0.124545, 0.150825, 0.213033, 0.279874, 0.429359, 0.579571, 1.22241", \
-          "0.0837005, 0.0882491, 0.092477, 0.100691, 0.108107, 0.122099, 0.134512, 0.157871, 0.179294, 0.232376, 0.292008, 0.431339, 0.579616, 1.22247", \
-          "0.104629, 0.110053, 0.115122, 0.124852, 0.133578, 0.149943, 0.164256, 0.190843, 0.214106, 0.260845, 0.314125, 0.442826, 0.58304, 1.22243", \
-          "0.14686, 0.154125, 0.160791, 0.173592, 0.184961, 0.206078, 0.224301, 0.257519, 0.286076, 0.338562, 0.384488, 0.492577, 0.616266, 1.22254", \
-          "0.184598, 0.193531, 0.201675, 0.217264, 0.231022, 0.256378, 0.278063, 0.317351, 0.350622, 0.411077, 0.462937, 0.561808, 0.671279, 1.23503" \
+          "0.0185602, 0.0214656, 0.0243693, 0.0307415, 0.037102, 0.0510343, 0.0649558, 0.0954165, 0.125876, 0.192588, 0.259294, 0.40532, 0.55124, 1.19027", \
+          "0.0185609, 0.0214628, 0.024372, 0.0307374, 0.0371032, 0.0510344, 0.0649566, 0.0954179, 0.125878, 0.192588, 0.259289, 0.405328, 0.551264, 1.19028", \
+          "0.0185633, 0.0214681, 0.0243746, 0.0307441, 0.0371012, 0.0510375, 0.0649549, 0.0954191, 0.125876, 0.192585, 0.259292, 0.405318, 0.551251, 1.19033", \
+          "0.0222869, 0.0245008, 0.02683, 0.0322427, 0.0379341, 0.0510888, 0.0649582, 0.0954152, 0.125882, 0.192585, 0.259289, 0.405329, 0.551262, 1.19032", \
+          "0.0355849, 0.0380618, 0.0403878, 0.0450869, 0.0491312, 0.0592251, 0.0704611, 0.0973837, 0.126259, 0.192593, 0.259297, 0.405337, 0.551274, 1.1903", \
+          "0.0598926, 0.0634363, 0.0667333, 0.0732878, 0.0791955, 0.0906784, 0.100885, 0.121207, 0.143914, 0.200216, 0.261699, 0.405343, 0.551254, 1.19031", \
+          "0.103838, 0.109492, 0.114669, 0.124781, 0.133721, 0.150613, 0.165117, 0.192266, 0.215705, 0.260521, 0.307791, 0.427335, 0.559465, 1.19038", \
+          "0.144718, 0.152445, 0.159477, 0.173179, 0.185134, 0.207373, 0.226227, 0.260725, 0.289847, 0.343784, 0.390423, 0.4897, 0.604286, 1.19196", \
+          "0.180479, 0.190051, 0.198822, 0.215733, 0.230471, 0.257722, 0.280529, 0.321811, 0.356216, 0.418826, 0.471892, 0.571572, 0.671704, 1.21342" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.010677, 0.0115352, 0.0123852, 0.0141758, 0.0159475, 0.0197047, 0.0234426, 0.0314234, 0.0393836, 0.0564224, 0.0734487, 0.109877, 0.146323, 0.302326", \
-          "0.0129637, 0.013842, 0.0147043, 0.0165241, 0.0183169, 0.0221018, 0.0258569, 0.0338534, 0.0418277, 0.0588746, 0.0759151, 0.112351, 0.148796, 0.304816", \
-          "0.01792, 0.0190175, 0.0200365, 0.021983, 0.0237883, 0.0276002, 0.0313719, 0.0393988, 0.0473792, 0.0644533, 0.0815002, 0.117948, 0.154404, 0.310424", \
-          "0.0248041, 0.0265213, 0.0281196, 0.0312242, 0.0340072, 0.0392168, 0.0437431, 0.0520712, 0.0600475, 0.0771111, 0.0941517, 0.130614, 0.167082, 0.323105", \
-          "0.0332973, 0.0360045, 0.0385143, 0.0433918, 0.0477604, 0.0559201, 0.0629733, 0.0757832, 0.0866248, 0.106031, 0.123058, 0.159403, 0.195836, 0.351822", \
-          "0.041085, 0.0454454, 0.0494771, 0.0572669, 0.0642067, 0.0771047, 0.0882015, 0.108257, 0.125125, 0.155123, 0.180086, 0.224218, 0.261411, 0.416832", \
-          "0.0421556, 0.0480676, 0.0535208, 0.0639939, 0.0732865, 0.0904602, 0.105156, 0.131578, 0.153708, 0.192893, 0.225393, 0.282548, 0.329866, 0.490907", \
-          "0.0389616, 0.046266, 0.052986, 0.065855, 0.0772247, 0.098174, 0.116019, 0.147944, 0.174591, 0.221597, 0.260463, 0.328583, 0.384848, 0.565487", \
-          "0.0226706, 0.0328275, 0.0421018, 0.0598248, 0.0753897, 0.103879, 0.127961, 0.170758, 0.206203, 0.26834, 0.319375, 0.408422, 0.481604, 0.714749", \
-          "-0.001328, 0.011325, 0.022965, 0.045047, 0.06441, 0.099651, 0.129308, 0.181741, 0.224912, 0.300193, 0.361757, 0.468701, 0.556254, 0.833979" \
+          "0.011388, 0.0123474, 0.0132935, 0.0153358, 0.0173462, 0.0217126, 0.0260471, 0.0354965, 0.044924, 0.0655508, 0.086161, 0.131271, 0.176352, 0.373722", \
+          "0.0137032, 0.0146861, 0.0156513, 0.0177314, 0.0197724, 0.0241777, 0.0285348, 0.0380079, 0.0474528, 0.0681007, 0.0887226, 0.133844, 0.178918, 0.376319", \
+          "0.0190046, 0.0201626, 0.0212374, 0.0233321, 0.0253887, 0.0298307, 0.0342172, 0.0437365, 0.0531974, 0.073874, 0.0945142, 0.139655, 0.184743, 0.382133", \
+          "0.0269909, 0.0287957, 0.0304718, 0.0337993, 0.0367647, 0.042417, 0.0472868, 0.0568329, 0.0662993, 0.0869796, 0.107624, 0.152794, 0.197891, 0.395319", \
+          "0.0380176, 0.0408455, 0.0434688, 0.0486667, 0.0532953, 0.0621043, 0.069678, 0.0836408, 0.0953871, 0.116991, 0.137565, 0.182629, 0.227702, 0.425111", \
+          "0.0515672, 0.0561037, 0.0602977, 0.0685619, 0.075885, 0.0897452, 0.1016, 0.123363, 0.141576, 0.174487, 0.201754, 0.250807, 0.295642, 0.49261", \
+          "0.0627504, 0.0702815, 0.0771897, 0.0907421, 0.102657, 0.125017, 0.143962, 0.178455, 0.20707, 0.258421, 0.300668, 0.376041, 0.437895, 0.64652", \
+          "0.0620869, 0.0723848, 0.0818635, 0.100325, 0.116499, 0.146696, 0.172145, 0.218144, 0.256055, 0.323678, 0.378995, 0.477231, 0.557484, 0.817472", \
+          "0.054235, 0.067014, 0.078688, 0.101507, 0.121472, 0.158573, 0.18975, 0.245836, 0.291863, 0.37357, 0.440093, 0.557796, 0.653643, 0.9627" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__inv_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.0007855, 0.001071, 0.001682, 0.002293, 0.003601, 0.004909, 0.00771, 0.01051, 0.01651, 0.02251, 0.03535, 0.0482, 0.1032");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.000797, 0.001094, 0.001745, 0.002395, 0.003819, 0.005242, 0.008356, 0.01147, 0.01829, 0.02511, 0.04004, 0.05496, 0.1203");
           values ( \
-          "0.00697973, 0.00802835, 0.00907664, 0.0113286, 0.0135821, 0.018399, 0.0232168, 0.0335246, 0.0438451, 0.0659639, 0.088037, 0.135355, 0.182718, 0.385192", \
-          "0.00697926, 0.00802719, 0.0090775, 0.0113257, 0.0135789, 0.0183902, 0.0232094, 0.0335377, 0.0438458, 0.0659438, 0.0880723, 0.135358, 0.182711, 0.385353", \
-          "0.00913568, 0.00987797, 0.0106714, 0.0124763, 0.0143917, 0.018742, 0.0232985, 0.0335387, 0.0438533, 0.0659665, 0.0880703, 0.135343, 0.182711, 0.385229", \
-          "0.0147509, 0.0158532, 0.0168837, 0.0189144, 0.0207616, 0.0242461, 0.0277389, 0.0360866, 0.0451951, 0.0660687, 0.088063, 0.135385, 0.182644, 0.385368", \
-          "0.0246803, 0.0263067, 0.027824, 0.0307909, 0.0334757, 0.0385678, 0.0430418, 0.0513519, 0.0584977, 0.0748847, 0.0933056, 0.136515, 0.182753, 0.385313", \
-          "0.0427814, 0.0452113, 0.0474842, 0.0518884, 0.0558762, 0.0633697, 0.0699069, 0.0819922, 0.0923199, 0.111198, 0.127217, 0.16023, 0.198171, 0.38589", \
-          "0.0606305, 0.0637408, 0.0666191, 0.0722151, 0.0772605, 0.0867468, 0.0950217, 0.110244, 0.123249, 0.146892, 0.166924, 0.203035, 0.23474, 0.39946", \
-          "0.077152, 0.080841, 0.0842294, 0.0908266, 0.0967326, 0.107828, 0.117487, 0.135268, 0.150491, 0.178045, 0.201382, 0.243372, 0.27885, 0.42657", \
-          "0.111743, 0.116558, 0.120961, 0.129477, 0.13703, 0.151068, 0.163323, 0.185747, 0.204952, 0.23965, 0.269043, 0.321831, 0.366299, 0.513929", \
-          "0.143933, 0.149765, 0.155142, 0.165357, 0.174328, 0.190971, 0.205332, 0.231558, 0.253938, 0.294479, 0.328775, 0.390319, 0.442276, 0.613156" \
+          "0.00741431, 0.00857673, 0.00973581, 0.0122866, 0.0148404, 0.0204262, 0.0259977, 0.0382144, 0.0504335, 0.0771824, 0.103933, 0.162474, 0.220997, 0.477258", \
+          "0.00741457, 0.00857794, 0.00973603, 0.0122926, 0.0148409, 0.0204255, 0.0260091, 0.0382086, 0.0504354, 0.0771795, 0.103916, 0.162492, 0.220978, 0.477244", \
+          "0.00919524, 0.0100511, 0.0109682, 0.0131011, 0.0153468, 0.0205523, 0.0260135, 0.0382162, 0.0504296, 0.077186, 0.10393, 0.16246, 0.221005, 0.477261", \
+          "0.0148979, 0.0160541, 0.0171294, 0.0193059, 0.021263, 0.0251571, 0.0294492, 0.0398205, 0.0510483, 0.0771865, 0.103931, 0.16248, 0.220971, 0.477297", \
+          "0.0249147, 0.026615, 0.0282098, 0.0313797, 0.034225, 0.0397293, 0.0445423, 0.0535992, 0.0619897, 0.0832386, 0.106744, 0.162624, 0.221003, 0.47719", \
+          "0.0430482, 0.0456088, 0.0479871, 0.0527171, 0.0569483, 0.0650497, 0.0720996, 0.0852611, 0.0964978, 0.117286, 0.135248, 0.179618, 0.229821, 0.477352", \
+          "0.0769628, 0.0809011, 0.0845197, 0.0916481, 0.0979772, 0.110053, 0.120506, 0.139962, 0.156499, 0.18688, 0.212511, 0.259403, 0.298889, 0.500729", \
+          "0.11047, 0.115678, 0.120439, 0.129753, 0.137922, 0.153385, 0.1667, 0.191346, 0.212244, 0.250673, 0.282939, 0.341845, 0.391184, 0.57055", \
+          "0.141143, 0.147525, 0.153312, 0.164588, 0.174426, 0.192929, 0.208657, 0.237654, 0.262153, 0.307036, 0.344826, 0.413523, 0.471099, 0.663658" \
           );
         }
       }

@@ -33,7 +33,7 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-    index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+    index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
   }
   cell ("sky130_fd_sc_hd__mux2_1") {
     area : 11.260800000;
@@ -56,25 +56,25 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
     }
     pin ("A0") {
       direction : input;
-      capacitance : 0.00177409;
-      rise_capacitance : 0.00177411;
-      fall_capacitance : 0.00177407;
+      capacitance : 0.00177307;
+      rise_capacitance : 0.00177297;
+      fall_capacitance : 0.00177317;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00215999;
-      rise_capacitance : 0.00216016;
-      fall_capacitance : 0.00215983;
+      capacitance : 0.00215931;
+      rise_capacitance : 0.00215933;
+      fall_capacitance : 0.00215928;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : input;
-      capacitance : 0.00405027;
-      rise_capacitance : 0.00405183;
-      fall_capacitance : 0.00404872;
+      capacitance : 0.00405217;
+      rise_capacitance : 0.00405364;
+      fall_capacitance : 0.00405069;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -91,58 +91,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
         sdf_cond : "!S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.088224, 0.0945653, 0.106879, 0.130821, 0.178945, 0.279428, 0.492858, 0.94862", \
-          "0.0906254, 0.0969687, 0.10928, 0.133218, 0.181361, 0.281851, 0.495284, 0.951036", \
-          "0.096026, 0.102363, 0.114668, 0.138607, 0.186735, 0.287245, 0.5007, 0.956454", \
-          "0.108164, 0.114495, 0.126764, 0.15063, 0.198682, 0.299225, 0.512772, 0.968583", \
-          "0.13525, 0.141561, 0.153791, 0.177558, 0.22551, 0.326068, 0.539799, 0.995789", \
-          "0.180599, 0.18726, 0.199989, 0.224298, 0.272667, 0.373139, 0.586893, 1.04307", \
-          "0.242378, 0.249939, 0.263819, 0.289119, 0.337778, 0.43856, 0.652857, 1.10901", \
-          "0.311752, 0.321221, 0.338521, 0.367457, 0.418027, 0.518506, 0.732138, 1.18914" \
+          "0.0853144, 0.0914446, 0.103368, 0.126572, 0.17335, 0.271559, 0.482282, 0.93616", \
+          "0.0877053, 0.0938338, 0.105754, 0.128964, 0.175745, 0.273972, 0.484695, 0.938552", \
+          "0.0930795, 0.099205, 0.111126, 0.134316, 0.181094, 0.279345, 0.490084, 0.943947", \
+          "0.105168, 0.111274, 0.123169, 0.146287, 0.193002, 0.291283, 0.502114, 0.956024", \
+          "0.132031, 0.138132, 0.14999, 0.173035, 0.219663, 0.317978, 0.528997, 0.983071", \
+          "0.176351, 0.182843, 0.195253, 0.218875, 0.265991, 0.364231, 0.575287, 1.02954", \
+          "0.235957, 0.243225, 0.256968, 0.281754, 0.329253, 0.427804, 0.639394, 1.09363", \
+          "0.300671, 0.309357, 0.326666, 0.355561, 0.405423, 0.503782, 0.714681, 1.16971" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0302504, 0.0365672, 0.0498293, 0.0785109, 0.141876, 0.280711, 0.579763, 1.21977", \
-          "0.0302424, 0.0365463, 0.0498532, 0.0785263, 0.14188, 0.280726, 0.579747, 1.21979", \
-          "0.0302474, 0.0365474, 0.0498177, 0.0785266, 0.141863, 0.280699, 0.579775, 1.21981", \
-          "0.030286, 0.0365348, 0.0498855, 0.0785664, 0.141888, 0.280707, 0.579774, 1.21976", \
-          "0.0305521, 0.0368216, 0.0500805, 0.0787071, 0.141952, 0.280718, 0.579782, 1.2198", \
-          "0.0335909, 0.0396373, 0.0525821, 0.0808435, 0.143181, 0.280985, 0.579782, 1.2198", \
-          "0.0409192, 0.0464668, 0.0583872, 0.0847896, 0.145436, 0.282715, 0.580792, 1.21989", \
-          "0.056902, 0.062491, 0.073458, 0.09673, 0.15198, 0.284178, 0.581744, 1.22159" \
+          "0.0289469, 0.0349017, 0.047631, 0.0751968, 0.136704, 0.272686, 0.568733, 1.20776", \
+          "0.028939, 0.0349142, 0.0476355, 0.0751819, 0.136686, 0.2727, 0.568728, 1.20776", \
+          "0.0289422, 0.0349093, 0.0476295, 0.0752099, 0.136704, 0.272684, 0.568766, 1.20769", \
+          "0.0289433, 0.0349284, 0.0476285, 0.0752256, 0.136718, 0.272684, 0.568756, 1.20775", \
+          "0.029288, 0.0352382, 0.0479486, 0.0754334, 0.136783, 0.272697, 0.568766, 1.20773", \
+          "0.0325494, 0.0382885, 0.0506426, 0.0776607, 0.138099, 0.273009, 0.568758, 1.20777", \
+          "0.0406241, 0.0457529, 0.0570513, 0.0820863, 0.140503, 0.274731, 0.569791, 1.20788", \
+          "0.057145, 0.062527, 0.073176, 0.095226, 0.147808, 0.276604, 0.570619, 1.20948" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.27241, 0.279175, 0.291063, 0.310719, 0.34222, 0.393254, 0.480461, 0.643629", \
-          "0.273972, 0.280733, 0.292629, 0.312294, 0.343811, 0.394854, 0.482063, 0.645248", \
-          "0.277811, 0.284575, 0.296466, 0.316146, 0.347659, 0.398707, 0.48592, 0.649099", \
-          "0.289049, 0.295796, 0.30768, 0.327342, 0.358882, 0.40992, 0.497137, 0.660313", \
-          "0.320167, 0.326889, 0.338756, 0.35838, 0.389846, 0.440837, 0.528099, 0.691294", \
-          "0.397311, 0.404075, 0.415907, 0.435515, 0.466967, 0.517957, 0.605037, 0.768294", \
-          "0.576457, 0.583252, 0.595124, 0.614787, 0.646271, 0.697351, 0.78456, 0.947619", \
-          "0.918768, 0.927533, 0.942733, 0.966787, 1.00347, 1.05946, 1.15053, 1.31608" \
+          "0.280403, 0.28736, 0.299697, 0.320193, 0.353263, 0.407277, 0.500881, 0.679025", \
+          "0.281938, 0.288906, 0.301254, 0.321748, 0.354836, 0.408863, 0.502473, 0.680629", \
+          "0.285758, 0.292716, 0.305064, 0.325561, 0.358664, 0.412682, 0.506284, 0.684458", \
+          "0.297021, 0.303965, 0.316299, 0.336782, 0.369891, 0.423914, 0.517542, 0.695668", \
+          "0.328269, 0.335213, 0.347512, 0.367974, 0.401012, 0.454987, 0.548665, 0.726802", \
+          "0.405915, 0.41288, 0.425155, 0.445605, 0.478635, 0.53259, 0.626068, 0.804309", \
+          "0.586439, 0.593379, 0.605721, 0.626154, 0.65918, 0.7132, 0.806824, 0.984828", \
+          "0.937092, 0.945953, 0.961376, 0.986142, 1.02409, 1.08259, 1.17979, 1.35986" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0418771, 0.0454521, 0.0522049, 0.0665035, 0.0937036, 0.140183, 0.226642, 0.412024", \
-          "0.0418903, 0.045452, 0.0522036, 0.0665023, 0.093745, 0.140193, 0.226628, 0.411956", \
-          "0.0418871, 0.0454799, 0.0522027, 0.0665067, 0.093721, 0.140194, 0.22663, 0.411942", \
-          "0.0418961, 0.0454809, 0.0521924, 0.0665011, 0.0937342, 0.140202, 0.226604, 0.411921", \
-          "0.0419248, 0.0455126, 0.0522039, 0.0665402, 0.0937604, 0.140205, 0.226663, 0.411981", \
-          "0.0419393, 0.0455323, 0.0522795, 0.0666686, 0.0939119, 0.14036, 0.226751, 0.41208", \
-          "0.044318, 0.047969, 0.055065, 0.068953, 0.095434, 0.141479, 0.227441, 0.412381", \
-          "0.063749, 0.06787, 0.075595, 0.090094, 0.117176, 0.162477, 0.244056, 0.422007" \
+          "0.0426176, 0.0463296, 0.0533589, 0.0687728, 0.0974803, 0.146708, 0.240505, 0.44541", \
+          "0.0426128, 0.0463373, 0.0533564, 0.0687741, 0.0974732, 0.146728, 0.240514, 0.445349", \
+          "0.0426232, 0.046316, 0.0533505, 0.0687665, 0.0974835, 0.146721, 0.240521, 0.445519", \
+          "0.0426235, 0.0463428, 0.0533537, 0.0687698, 0.0974816, 0.146739, 0.240534, 0.445512", \
+          "0.0426609, 0.0463683, 0.0534018, 0.0687814, 0.0975106, 0.146751, 0.240473, 0.445433", \
+          "0.0426623, 0.046407, 0.0534585, 0.0688754, 0.0976684, 0.146891, 0.240576, 0.445539", \
+          "0.044528, 0.048276, 0.055727, 0.070535, 0.098855, 0.147737, 0.241159, 0.445657", \
+          "0.063759, 0.068034, 0.076054, 0.091277, 0.119889, 0.167549, 0.256182, 0.454057" \
           );
         }
       }
@@ -154,58 +154,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
         sdf_cond : "S";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0906165, 0.0969586, 0.109274, 0.133221, 0.181362, 0.281862, 0.495291, 0.951035", \
-          "0.0929607, 0.0992954, 0.111612, 0.135562, 0.183721, 0.284231, 0.497665, 0.953409", \
-          "0.0982391, 0.104584, 0.116897, 0.140833, 0.188988, 0.289519, 0.502971, 0.958715", \
-          "0.110219, 0.116553, 0.128832, 0.152704, 0.20077, 0.301331, 0.514889, 0.970673", \
-          "0.137196, 0.143504, 0.155742, 0.179524, 0.227484, 0.328051, 0.541788, 0.997775", \
-          "0.182598, 0.189276, 0.202033, 0.226401, 0.274873, 0.375348, 0.589123, 1.04532", \
-          "0.244491, 0.252076, 0.265924, 0.291244, 0.340005, 0.440948, 0.655379, 1.11156", \
-          "0.314793, 0.323707, 0.340997, 0.369887, 0.4205, 0.521085, 0.734876, 1.1921" \
+          "0.0877707, 0.0939021, 0.105835, 0.129049, 0.175844, 0.27407, 0.484801, 0.938659", \
+          "0.0901046, 0.09623, 0.108169, 0.131374, 0.178192, 0.276427, 0.487159, 0.941008", \
+          "0.0953649, 0.101495, 0.113422, 0.136624, 0.183429, 0.281703, 0.492441, 0.946294", \
+          "0.107293, 0.113413, 0.125308, 0.148441, 0.195171, 0.293484, 0.50432, 0.95822", \
+          "0.134077, 0.14018, 0.152049, 0.175098, 0.221743, 0.320072, 0.531097, 0.985155", \
+          "0.178587, 0.185032, 0.197457, 0.221145, 0.268362, 0.366634, 0.577699, 1.03196", \
+          "0.238757, 0.245715, 0.259409, 0.284233, 0.331801, 0.430519, 0.64228, 1.09653", \
+          "0.304409, 0.313063, 0.329833, 0.358776, 0.408648, 0.507124, 0.718164, 1.17342" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0302894, 0.0365957, 0.0498666, 0.0785159, 0.141867, 0.280722, 0.579783, 1.21982", \
-          "0.0302904, 0.0365982, 0.0498725, 0.0785279, 0.141876, 0.280718, 0.579798, 1.21983", \
-          "0.0302825, 0.0366004, 0.0498727, 0.0785449, 0.141864, 0.280743, 0.579789, 1.21982", \
-          "0.0302873, 0.0365941, 0.0498966, 0.0785703, 0.141893, 0.28072, 0.57978, 1.21984", \
-          "0.0305692, 0.0368632, 0.0500992, 0.0787323, 0.141926, 0.280722, 0.579808, 1.21984", \
-          "0.0336222, 0.0397294, 0.0527919, 0.0809799, 0.143289, 0.281002, 0.579792, 1.21979", \
-          "0.0409602, 0.0464896, 0.0583603, 0.0847936, 0.145606, 0.283041, 0.581072, 1.21988", \
-          "0.056774, 0.062481, 0.073485, 0.096727, 0.151905, 0.284491, 0.582078, 1.222" \
+          "0.0290001, 0.0349602, 0.0476632, 0.0752038, 0.136706, 0.2727, 0.56877, 1.20773", \
+          "0.0289892, 0.03496, 0.0476699, 0.0751949, 0.136698, 0.272696, 0.568774, 1.20773", \
+          "0.0289915, 0.0349433, 0.0476626, 0.0752232, 0.136707, 0.27272, 0.568789, 1.20779", \
+          "0.0289964, 0.034949, 0.0476629, 0.0752481, 0.136717, 0.272723, 0.568785, 1.20778", \
+          "0.0293117, 0.0352931, 0.0479715, 0.0754479, 0.136779, 0.272719, 0.568783, 1.20774", \
+          "0.0326284, 0.0383746, 0.0507309, 0.0778316, 0.138238, 0.273053, 0.568787, 1.20778", \
+          "0.0406431, 0.0458279, 0.0569208, 0.0820518, 0.140689, 0.274998, 0.570074, 1.20789", \
+          "0.057188, 0.062594, 0.073068, 0.095251, 0.147857, 0.276812, 0.570964, 1.2099" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.282896, 0.289665, 0.301588, 0.32126, 0.352795, 0.403857, 0.491091, 0.654336", \
-          "0.284003, 0.290777, 0.302699, 0.32239, 0.353938, 0.405015, 0.492265, 0.655499", \
-          "0.28711, 0.293885, 0.305806, 0.325496, 0.357056, 0.408119, 0.495382, 0.658617", \
-          "0.297395, 0.304148, 0.316052, 0.335732, 0.367276, 0.418361, 0.505624, 0.668857", \
-          "0.327553, 0.334304, 0.346183, 0.365823, 0.397309, 0.448342, 0.535641, 0.698869", \
-          "0.404043, 0.4108, 0.422676, 0.442283, 0.473765, 0.52476, 0.611925, 0.775217", \
-          "0.582871, 0.58966, 0.601549, 0.621188, 0.652679, 0.70378, 0.791105, 0.954168", \
-          "0.925739, 0.934507, 0.949559, 0.973681, 1.01037, 1.06639, 1.15775, 1.32349" \
+          "0.290361, 0.297322, 0.309662, 0.330149, 0.363237, 0.417231, 0.510848, 0.689035", \
+          "0.291443, 0.298403, 0.310757, 0.331256, 0.364362, 0.41837, 0.511982, 0.690172", \
+          "0.294514, 0.301472, 0.313825, 0.334326, 0.36743, 0.421444, 0.515074, 0.693243", \
+          "0.304798, 0.311759, 0.324059, 0.344554, 0.377656, 0.431672, 0.525304, 0.703482", \
+          "0.335072, 0.342016, 0.354318, 0.374774, 0.4078, 0.46178, 0.555452, 0.733621", \
+          "0.411964, 0.418934, 0.431219, 0.451644, 0.484668, 0.538612, 0.632133, 0.810365", \
+          "0.591948, 0.598909, 0.611186, 0.631655, 0.66466, 0.718687, 0.812354, 0.990337", \
+          "0.942136, 0.951075, 0.966486, 0.991213, 1.02914, 1.08774, 1.18516, 1.36536" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0419349, 0.0455344, 0.0522619, 0.0664733, 0.0940354, 0.141083, 0.22768, 0.412679", \
-          "0.0419444, 0.0455088, 0.052267, 0.0664727, 0.0940319, 0.141079, 0.227673, 0.412693", \
-          "0.0419512, 0.0455072, 0.052264, 0.0664664, 0.0940305, 0.141091, 0.227647, 0.41265", \
-          "0.041946, 0.0455178, 0.0522754, 0.066499, 0.094067, 0.14109, 0.227686, 0.412737", \
-          "0.0419437, 0.0455687, 0.0522893, 0.0665062, 0.0941143, 0.141133, 0.227704, 0.412845", \
-          "0.0420143, 0.045569, 0.052357, 0.0666525, 0.0942391, 0.141206, 0.227773, 0.412811", \
-          "0.044292, 0.04788, 0.055006, 0.06884, 0.095718, 0.142315, 0.228474, 0.413165", \
-          "0.063592, 0.067737, 0.075554, 0.08991, 0.11735, 0.16355, 0.245802, 0.423349" \
+          "0.042602, 0.0462888, 0.0533326, 0.0686189, 0.0977277, 0.147557, 0.241455, 0.446016", \
+          "0.0425869, 0.0462907, 0.0533356, 0.0686172, 0.0977367, 0.147539, 0.241422, 0.446061", \
+          "0.042605, 0.046285, 0.0533232, 0.0686092, 0.0977341, 0.147559, 0.241448, 0.446023", \
+          "0.0426109, 0.0463257, 0.0533501, 0.0686296, 0.0977461, 0.14757, 0.241398, 0.445972", \
+          "0.0426031, 0.0463443, 0.05336, 0.0686454, 0.0977903, 0.147592, 0.241478, 0.446121", \
+          "0.0426484, 0.0463645, 0.0534226, 0.0687425, 0.0979041, 0.147721, 0.241578, 0.446142", \
+          "0.044369, 0.048154, 0.055596, 0.070355, 0.099093, 0.148564, 0.242152, 0.446415", \
+          "0.063567, 0.067847, 0.076029, 0.091135, 0.120092, 0.168775, 0.257858, 0.455167" \
           );
         }
       }
@@ -217,58 +217,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
         sdf_cond : "!A0&A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0946617, 0.100651, 0.112442, 0.135827, 0.183713, 0.284281, 0.497851, 0.953718", \
-          "0.097079, 0.103079, 0.114864, 0.138244, 0.18614, 0.286722, 0.500293, 0.956151", \
-          "0.102104, 0.108092, 0.119879, 0.143274, 0.19116, 0.291765, 0.505344, 0.9612", \
-          "0.112759, 0.118747, 0.130533, 0.153888, 0.201726, 0.302333, 0.515981, 0.971859", \
-          "0.136017, 0.142003, 0.15375, 0.177032, 0.224779, 0.325386, 0.539157, 0.995164", \
-          "0.178436, 0.184676, 0.196807, 0.220484, 0.268574, 0.369128, 0.582973, 1.03917", \
-          "0.24208, 0.248857, 0.261694, 0.285979, 0.334148, 0.435014, 0.649374, 1.10567", \
-          "0.321721, 0.329959, 0.344817, 0.371061, 0.420132, 0.520666, 0.734674, 1.19182" \
+          "0.0920335, 0.0978, 0.109188, 0.131798, 0.178305, 0.276603, 0.487452, 0.941426", \
+          "0.0944522, 0.100218, 0.111603, 0.134214, 0.180728, 0.279044, 0.489896, 0.943862", \
+          "0.0994657, 0.10523, 0.116623, 0.139233, 0.185743, 0.284073, 0.494936, 0.948899", \
+          "0.110105, 0.115878, 0.127259, 0.149835, 0.196303, 0.294644, 0.505563, 0.959545", \
+          "0.133319, 0.139074, 0.150427, 0.172944, 0.219327, 0.31768, 0.528731, 0.982831", \
+          "0.175305, 0.181339, 0.193101, 0.216045, 0.262802, 0.361136, 0.572263, 1.02655", \
+          "0.237877, 0.244507, 0.257054, 0.280705, 0.327587, 0.426199, 0.637889, 1.09224", \
+          "0.314869, 0.323083, 0.337889, 0.363754, 0.411804, 0.510142, 0.721429, 1.17659" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0285019, 0.0347716, 0.048225, 0.0773667, 0.141444, 0.280727, 0.57978, 1.21982", \
-          "0.0284962, 0.0347902, 0.0482273, 0.0773729, 0.141425, 0.280715, 0.579797, 1.21982", \
-          "0.0285008, 0.034809, 0.0482165, 0.0773418, 0.141422, 0.28074, 0.579781, 1.2198", \
-          "0.0284934, 0.0348206, 0.0482044, 0.0773707, 0.141448, 0.280716, 0.5798, 1.2198", \
-          "0.0286343, 0.0348903, 0.0483455, 0.0774586, 0.141447, 0.280747, 0.579812, 1.21979", \
-          "0.030528, 0.0367933, 0.0500906, 0.0790115, 0.142376, 0.28101, 0.57982, 1.21982", \
-          "0.0347488, 0.0406994, 0.0535259, 0.0813278, 0.143743, 0.28238, 0.580772, 1.21992", \
-          "0.045079, 0.050801, 0.06259, 0.088114, 0.147411, 0.283156, 0.581595, 1.2215" \
+          "0.0271506, 0.0331352, 0.0459384, 0.0739452, 0.136219, 0.272699, 0.568768, 1.20777", \
+          "0.0271224, 0.0331199, 0.0459865, 0.0739466, 0.136201, 0.272709, 0.568768, 1.20775", \
+          "0.027151, 0.0331539, 0.0459806, 0.0739864, 0.136217, 0.272721, 0.56879, 1.20775", \
+          "0.0271541, 0.0331336, 0.045981, 0.0739547, 0.136221, 0.27271, 0.568773, 1.20777", \
+          "0.0273024, 0.0332791, 0.0460751, 0.0740636, 0.136253, 0.272728, 0.568761, 1.20775", \
+          "0.0292923, 0.0352494, 0.0479342, 0.0756792, 0.137243, 0.273047, 0.568818, 1.20773", \
+          "0.033808, 0.0394407, 0.0515492, 0.0782224, 0.138712, 0.274346, 0.569736, 1.20793", \
+          "0.044634, 0.050087, 0.061216, 0.085712, 0.142647, 0.275192, 0.570517, 1.2094" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.299982, 0.30674, 0.318628, 0.338274, 0.369787, 0.420816, 0.507996, 0.671134", \
-          "0.301033, 0.307812, 0.319705, 0.339361, 0.370895, 0.42193, 0.509122, 0.672285", \
-          "0.305153, 0.311929, 0.323832, 0.343501, 0.375037, 0.426088, 0.51329, 0.67645", \
-          "0.317234, 0.323972, 0.335857, 0.355524, 0.387072, 0.438132, 0.525335, 0.688477", \
-          "0.347144, 0.353881, 0.365749, 0.385375, 0.416852, 0.467924, 0.555165, 0.718314", \
-          "0.417184, 0.423931, 0.435786, 0.455389, 0.486874, 0.537866, 0.625071, 0.788294", \
-          "0.576319, 0.583109, 0.595069, 0.614779, 0.646356, 0.697492, 0.784752, 0.94797", \
-          "0.888385, 0.896307, 0.910058, 0.932394, 0.96741, 1.02244, 1.11368, 1.27983" \
+          "0.308178, 0.315123, 0.32745, 0.347935, 0.381024, 0.435034, 0.528607, 0.706752", \
+          "0.309191, 0.316158, 0.328493, 0.349001, 0.382081, 0.436119, 0.529719, 0.707823", \
+          "0.313279, 0.320229, 0.332577, 0.353079, 0.386196, 0.440226, 0.533818, 0.711966", \
+          "0.325309, 0.332269, 0.344583, 0.365082, 0.398185, 0.452235, 0.545834, 0.723952", \
+          "0.35523, 0.362179, 0.374501, 0.394945, 0.428, 0.48205, 0.575682, 0.753824", \
+          "0.425337, 0.432289, 0.444576, 0.465038, 0.49809, 0.552075, 0.64566, 0.823847", \
+          "0.584923, 0.591928, 0.604303, 0.624802, 0.657904, 0.711981, 0.805637, 0.983831", \
+          "0.900093, 0.908125, 0.922262, 0.945364, 0.981847, 1.03976, 1.1372, 1.31805" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0418585, 0.0454646, 0.0522038, 0.0644662, 0.0869678, 0.12962, 0.215861, 0.404603", \
-          "0.0418661, 0.0454606, 0.0521875, 0.0644819, 0.0869809, 0.129664, 0.215894, 0.404482", \
-          "0.0418899, 0.0454501, 0.0522044, 0.0644884, 0.0869981, 0.129669, 0.21595, 0.404491", \
-          "0.041869, 0.0454813, 0.0522045, 0.0644783, 0.0869947, 0.129668, 0.215894, 0.404684", \
-          "0.0419015, 0.04551, 0.0522234, 0.064491, 0.0870351, 0.129682, 0.216011, 0.404633", \
-          "0.0419416, 0.0455305, 0.0522948, 0.0645758, 0.0871368, 0.129755, 0.215942, 0.404639", \
-          "0.043203, 0.04663, 0.053259, 0.065392, 0.087729, 0.13021, 0.216245, 0.404796", \
-          "0.053053, 0.05673, 0.063595, 0.075963, 0.098699, 0.140705, 0.225407, 0.410734" \
+          "0.0426169, 0.04633, 0.053337, 0.0662435, 0.0900959, 0.135785, 0.229872, 0.438499", \
+          "0.042613, 0.0463305, 0.0533559, 0.0662386, 0.0900982, 0.135805, 0.229764, 0.438472", \
+          "0.0426094, 0.0463107, 0.0533327, 0.0662522, 0.0901042, 0.135777, 0.229849, 0.438546", \
+          "0.0426275, 0.0463472, 0.0533786, 0.0662548, 0.0901206, 0.135816, 0.229835, 0.438594", \
+          "0.0426519, 0.0463684, 0.0533932, 0.0662953, 0.0901357, 0.135831, 0.22992, 0.438423", \
+          "0.0426583, 0.0463838, 0.0533788, 0.0663313, 0.090204, 0.135948, 0.22999, 0.438612", \
+          "0.043603, 0.047226, 0.05406, 0.066945, 0.090632, 0.1362, 0.230204, 0.438658", \
+          "0.05317, 0.05708, 0.064256, 0.077266, 0.101347, 0.146367, 0.238781, 0.443914" \
           );
         }
       }
@@ -280,58 +280,58 @@ library ("grazespan_sky130_fd_sc_hd__mux2_1_tt_m55C_1v80") {
         sdf_cond : "A0&!A1";
         cell_rise ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.172603, 0.178609, 0.19041, 0.213756, 0.261532, 0.362012, 0.57562, 1.03164", \
-          "0.174152, 0.180151, 0.191958, 0.215307, 0.263073, 0.363567, 0.57717, 1.03318", \
-          "0.179786, 0.185804, 0.197609, 0.22095, 0.26873, 0.369213, 0.582821, 1.03883", \
-          "0.195486, 0.2015, 0.213309, 0.236652, 0.284426, 0.384934, 0.598539, 1.05453", \
-          "0.233233, 0.239251, 0.251046, 0.274395, 0.32216, 0.42269, 0.636313, 1.09228", \
-          "0.316402, 0.322423, 0.334236, 0.35758, 0.405319, 0.505832, 0.719483, 1.17545", \
-          "0.468114, 0.474142, 0.485945, 0.509248, 0.556837, 0.657322, 0.870974, 1.32697", \
-          "0.732604, 0.73872, 0.750647, 0.774052, 0.821768, 0.922134, 1.13556, 1.59138" \
+          "0.166094, 0.171879, 0.183272, 0.205856, 0.252243, 0.350469, 0.561381, 1.0155", \
+          "0.167709, 0.173491, 0.184893, 0.207476, 0.253867, 0.352094, 0.563003, 1.01712", \
+          "0.173379, 0.179172, 0.190556, 0.213144, 0.259546, 0.357756, 0.568682, 1.02278", \
+          "0.188933, 0.194715, 0.206131, 0.228697, 0.27511, 0.373344, 0.584249, 1.03834", \
+          "0.226246, 0.232027, 0.243439, 0.266008, 0.312408, 0.410664, 0.621596, 1.07565", \
+          "0.307336, 0.313126, 0.324537, 0.347102, 0.393502, 0.491733, 0.702679, 1.15675", \
+          "0.45221, 0.458005, 0.469429, 0.491962, 0.538235, 0.636393, 0.847337, 1.30143", \
+          "0.70106, 0.706957, 0.718509, 0.74117, 0.787566, 0.885687, 1.09643, 1.55026" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0286966, 0.0349884, 0.0484431, 0.0774984, 0.141482, 0.28071, 0.579774, 1.21979", \
-          "0.0287041, 0.0349951, 0.0484315, 0.0774922, 0.14149, 0.280738, 0.579778, 1.2198", \
-          "0.0287321, 0.0350023, 0.0484391, 0.0774909, 0.14148, 0.280713, 0.579756, 1.2198", \
-          "0.0287293, 0.0350394, 0.0484346, 0.077486, 0.141483, 0.280736, 0.579771, 1.21981", \
-          "0.0287379, 0.0350183, 0.0484124, 0.0775346, 0.141509, 0.280748, 0.579774, 1.21981", \
-          "0.0287612, 0.0350566, 0.0484913, 0.0775603, 0.141548, 0.280763, 0.579801, 1.21981", \
-          "0.028941, 0.035211, 0.048596, 0.077605, 0.141467, 0.280664, 0.579799, 1.21984", \
-          "0.029636, 0.035886, 0.049215, 0.078194, 0.141978, 0.280734, 0.579455, 1.21965" \
+          "0.0273613, 0.0333425, 0.0461743, 0.0741114, 0.136244, 0.27271, 0.568753, 1.20773", \
+          "0.0273638, 0.0333645, 0.0461723, 0.0741091, 0.136259, 0.272686, 0.568745, 1.20772", \
+          "0.0273429, 0.0333491, 0.0461467, 0.0740734, 0.136269, 0.272695, 0.568751, 1.20773", \
+          "0.0273391, 0.0333492, 0.0461669, 0.0741004, 0.136264, 0.272715, 0.56877, 1.20771", \
+          "0.0273696, 0.0333544, 0.0461956, 0.0741056, 0.136247, 0.272722, 0.568771, 1.20776", \
+          "0.0273623, 0.033366, 0.0462101, 0.0741707, 0.136324, 0.27273, 0.568756, 1.20777", \
+          "0.027573, 0.033577, 0.046328, 0.074261, 0.136206, 0.272659, 0.568825, 1.20776", \
+          "0.028361, 0.034293, 0.046994, 0.074829, 0.13682, 0.272629, 0.568388, 1.20755" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.287551, 0.294284, 0.306128, 0.32572, 0.357155, 0.408138, 0.495367, 0.658598", \
-          "0.291029, 0.297774, 0.309646, 0.329246, 0.360693, 0.411683, 0.498914, 0.662148", \
-          "0.297413, 0.304171, 0.316058, 0.335709, 0.367176, 0.418186, 0.505423, 0.668669", \
-          "0.309095, 0.315852, 0.327743, 0.34741, 0.378924, 0.429949, 0.517207, 0.680444", \
-          "0.327346, 0.334084, 0.345971, 0.365627, 0.397137, 0.448195, 0.535474, 0.698697", \
-          "0.352518, 0.35926, 0.371151, 0.390787, 0.422307, 0.473351, 0.560643, 0.723855", \
-          "0.38762, 0.394283, 0.406024, 0.425444, 0.456587, 0.507049, 0.59342, 0.756125", \
-          "0.416051, 0.42277, 0.434576, 0.454123, 0.485516, 0.536362, 0.623185, 0.78543" \
+          "0.295264, 0.302192, 0.314463, 0.334873, 0.36786, 0.421788, 0.51538, 0.693569", \
+          "0.298772, 0.305716, 0.31801, 0.338428, 0.371428, 0.425367, 0.518968, 0.697149", \
+          "0.305235, 0.312185, 0.324505, 0.344956, 0.377991, 0.431932, 0.525538, 0.703731", \
+          "0.317098, 0.32405, 0.336363, 0.356834, 0.389898, 0.443873, 0.537495, 0.715672", \
+          "0.336058, 0.343009, 0.355314, 0.375794, 0.408844, 0.46284, 0.556485, 0.734656", \
+          "0.362913, 0.369842, 0.382146, 0.402617, 0.435686, 0.489667, 0.583327, 0.761463", \
+          "0.401581, 0.4084, 0.42058, 0.440784, 0.473444, 0.526794, 0.619605, 0.797412", \
+          "0.438783, 0.445701, 0.457909, 0.478264, 0.511193, 0.564962, 0.658115, 0.835211" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__mux2_1_delay") {
           index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.5");
-          index_2 ("0.0005, 0.00107, 0.00229, 0.004901, 0.01049, 0.02245, 0.04804, 0.1028");
+          index_2 ("0.0005, 0.001079, 0.00233, 0.005029, 0.01086, 0.02343, 0.05059, 0.1092");
           values ( \
-          "0.0419515, 0.0455028, 0.0522534, 0.064536, 0.0870391, 0.1297, 0.215938, 0.404653", \
-          "0.0419491, 0.0455087, 0.0522688, 0.0645434, 0.0870627, 0.12969, 0.215894, 0.404456", \
-          "0.0419471, 0.0455322, 0.0522581, 0.0645564, 0.0870761, 0.129728, 0.215929, 0.404682", \
-          "0.0419589, 0.0455176, 0.0522654, 0.0645583, 0.0870713, 0.129709, 0.215909, 0.404539", \
-          "0.0419804, 0.0455709, 0.0522974, 0.0645576, 0.0870758, 0.129733, 0.215864, 0.40458", \
-          "0.0420071, 0.0455835, 0.0523193, 0.0645672, 0.0871248, 0.12975, 0.215926, 0.40474", \
-          "0.0412653, 0.0448465, 0.0515337, 0.0637613, 0.0860638, 0.128198, 0.214517, 0.403945", \
-          "0.041708, 0.045292, 0.052031, 0.06435, 0.086822, 0.129239, 0.215164, 0.402831" \
+          "0.0425925, 0.0462905, 0.0533012, 0.066219, 0.0900558, 0.135752, 0.229774, 0.438514", \
+          "0.0425939, 0.0463132, 0.0533366, 0.0662123, 0.0900833, 0.135759, 0.229797, 0.438495", \
+          "0.0426041, 0.0463135, 0.053325, 0.0662287, 0.0900644, 0.135738, 0.229803, 0.438461", \
+          "0.0426036, 0.0463221, 0.0533113, 0.0662281, 0.0900908, 0.135715, 0.229752, 0.438439", \
+          "0.0426285, 0.0463441, 0.0533302, 0.0662488, 0.0901167, 0.135811, 0.229816, 0.438561", \
+          "0.0426589, 0.0463828, 0.0533493, 0.0662258, 0.0901258, 0.135812, 0.2298, 0.438464", \
+          "0.0418587, 0.0455968, 0.0525432, 0.0653969, 0.0890234, 0.134293, 0.228485, 0.438097", \
+          "0.042336, 0.04603, 0.05309, 0.065993, 0.089845, 0.135402, 0.228979, 0.436601" \
           );
         }
       }

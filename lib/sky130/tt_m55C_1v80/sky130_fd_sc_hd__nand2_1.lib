@@ -32,8 +32,8 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v80") {
   lu_table_template ("sky130_fd_sc_hd__nand2_1_delay") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-    index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+    index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+    index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     area : 3.7536000000;
@@ -56,17 +56,17 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00241596;
-      rise_capacitance : 0.00241594;
-      fall_capacitance : 0.00241598;
+      capacitance : 0.00243133;
+      rise_capacitance : 0.00243122;
+      fall_capacitance : 0.00243143;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00233579;
-      rise_capacitance : 0.00234692;
-      fall_capacitance : 0.00232466;
+      capacitance : 0.00234959;
+      rise_capacitance : 0.00236119;
+      fall_capacitance : 0.00233798;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -82,67 +82,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v80") {
         when : "B";
         sdf_cond : "B";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0299288, 0.0325576, 0.0351395, 0.0405515, 0.0458642, 0.0570621, 0.0681211, 0.0916212, 0.114998, 0.164888, 0.214705, 0.321247, 0.427668, 0.883166", \
-          "0.0321199, 0.0347824, 0.0374034, 0.0429131, 0.0483198, 0.0596824, 0.0708658, 0.0945367, 0.118015, 0.168033, 0.217913, 0.324532, 0.43099, 0.886543", \
-          "0.0383919, 0.0409998, 0.0435873, 0.0490688, 0.0544917, 0.0659417, 0.0772308, 0.101103, 0.124734, 0.174953, 0.224954, 0.331712, 0.438241, 0.893906", \
-          "0.0544456, 0.0569494, 0.0594467, 0.0647799, 0.0700947, 0.0814156, 0.0926604, 0.116576, 0.140306, 0.190745, 0.240909, 0.347892, 0.45455, 0.910449", \
-          "0.0886142, 0.0920635, 0.0952982, 0.101671, 0.107456, 0.118579, 0.129634, 0.1533, 0.176916, 0.227334, 0.277584, 0.384772, 0.491608, 0.947875", \
-          "0.149141, 0.154687, 0.159866, 0.16999, 0.179101, 0.196228, 0.211115, 0.238344, 0.261968, 0.311981, 0.36203, 0.4691, 0.575964, 1.03256", \
-          "0.20633, 0.213812, 0.220798, 0.234397, 0.246593, 0.269398, 0.289095, 0.324794, 0.354933, 0.408844, 0.458628, 0.565369, 0.672087, 1.1286", \
-          "0.257454, 0.266639, 0.275196, 0.291841, 0.306732, 0.334527, 0.358444, 0.4016, 0.437818, 0.50209, 0.555692, 0.662107, 0.76863, 1.22486", \
-          "0.360568, 0.37308, 0.384729, 0.407347, 0.427554, 0.465147, 0.497374, 0.555208, 0.603424, 0.688231, 0.758196, 0.881086, 0.987648, 1.44304", \
-          "0.453536, 0.468914, 0.483239, 0.511076, 0.535903, 0.582048, 0.621547, 0.692231, 0.750945, 0.853784, 0.93814, 1.08521, 1.20611, 1.66191" \
+          "0.0269933, 0.0293882, 0.0317387, 0.036738, 0.0416481, 0.0521288, 0.0624966, 0.0848448, 0.1071, 0.155268, 0.203297, 0.411775, 0.864011", \
+          "0.0292359, 0.0316639, 0.0340537, 0.0391438, 0.0441378, 0.0547697, 0.065247, 0.0877381, 0.110082, 0.158355, 0.206437, 0.415001, 0.867291", \
+          "0.035427, 0.0378076, 0.0401709, 0.0452445, 0.0502561, 0.0609757, 0.0715534, 0.0942288, 0.116702, 0.165146, 0.21333, 0.422066, 0.874453", \
+          "0.0510725, 0.0533533, 0.0556301, 0.0605649, 0.0654845, 0.0760965, 0.0866457, 0.109377, 0.131945, 0.180593, 0.228917, 0.437946, 0.890499", \
+          "0.0821027, 0.0855696, 0.0888153, 0.0952687, 0.1011, 0.112184, 0.122554, 0.145066, 0.167551, 0.216199, 0.264615, 0.473988, 0.926854", \
+          "0.13532, 0.140943, 0.146186, 0.156538, 0.165815, 0.183361, 0.198521, 0.226407, 0.250007, 0.298291, 0.346538, 0.555871, 1.00903", \
+          "0.227018, 0.236375, 0.245071, 0.262185, 0.277446, 0.306119, 0.330665, 0.375226, 0.412382, 0.478667, 0.533451, 0.742577, 1.19547", \
+          "0.311506, 0.324244, 0.336059, 0.359332, 0.380044, 0.4189, 0.452057, 0.512, 0.561651, 0.6495, 0.721321, 0.954739, 1.40683", \
+          "0.38609, 0.401682, 0.4162, 0.444746, 0.470183, 0.517867, 0.558527, 0.631893, 0.692497, 0.799264, 0.886108, 1.16308, 1.61883" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0261202, 0.029454, 0.0327838, 0.0399164, 0.0470444, 0.062315, 0.0775694, 0.110242, 0.142902, 0.212801, 0.282703, 0.432332, 0.581842, 1.22188", \
-          "0.0261219, 0.0294543, 0.0327862, 0.0399144, 0.0470462, 0.0623157, 0.0775636, 0.110244, 0.142903, 0.212798, 0.282709, 0.432333, 0.581844, 1.22191", \
-          "0.026125, 0.0294496, 0.0327824, 0.0399155, 0.0470463, 0.0623172, 0.077568, 0.110239, 0.142898, 0.212802, 0.28271, 0.432323, 0.581814, 1.2219", \
-          "0.0274029, 0.0303443, 0.0333515, 0.0400291, 0.0470545, 0.062319, 0.0775706, 0.110241, 0.14291, 0.212809, 0.282713, 0.432334, 0.581841, 1.22189", \
-          "0.0394623, 0.0415465, 0.0436711, 0.048611, 0.0539826, 0.0665118, 0.0799349, 0.11059, 0.142905, 0.212805, 0.282716, 0.432321, 0.581834, 1.22191", \
-          "0.0647515, 0.0680023, 0.0710882, 0.0772207, 0.0828785, 0.0939252, 0.103784, 0.127388, 0.153905, 0.216274, 0.283127, 0.432354, 0.581825, 1.22194", \
-          "0.0893273, 0.0934597, 0.097332, 0.104991, 0.111997, 0.125435, 0.137464, 0.160301, 0.181776, 0.235146, 0.294827, 0.434095, 0.581862, 1.22196", \
-          "0.111432, 0.116355, 0.120936, 0.130006, 0.138213, 0.153838, 0.167702, 0.193645, 0.21653, 0.263231, 0.316647, 0.445371, 0.5851, 1.22193", \
-          "0.156058, 0.162544, 0.168587, 0.18045, 0.191102, 0.21119, 0.228714, 0.261094, 0.289109, 0.340938, 0.386533, 0.494589, 0.618017, 1.222", \
-          "0.196025, 0.203907, 0.211301, 0.22564, 0.23849, 0.262561, 0.283445, 0.321628, 0.354251, 0.413772, 0.465139, 0.563645, 0.672825, 1.23434" \
+          "0.0234577, 0.0265181, 0.0295743, 0.0362084, 0.0428401, 0.0572318, 0.0716124, 0.102857, 0.134106, 0.201903, 0.269609, 0.563671, 1.20188", \
+          "0.023463, 0.0265185, 0.0295748, 0.0362069, 0.0428441, 0.0572326, 0.0716141, 0.102856, 0.134106, 0.201899, 0.269603, 0.563701, 1.20189", \
+          "0.0234654, 0.0265183, 0.0295732, 0.0362106, 0.0428463, 0.0572313, 0.0716167, 0.102859, 0.134108, 0.201912, 0.269609, 0.56369, 1.20188", \
+          "0.0256183, 0.0281708, 0.0308074, 0.0367938, 0.0430216, 0.0572387, 0.071624, 0.102864, 0.134113, 0.201915, 0.269602, 0.563698, 1.20184", \
+          "0.0387483, 0.0410571, 0.043209, 0.0474086, 0.0520465, 0.0632282, 0.0753827, 0.103867, 0.134118, 0.201917, 0.269618, 0.563706, 1.20188", \
+          "0.0642305, 0.0674635, 0.0705261, 0.0766433, 0.0822741, 0.0933145, 0.103247, 0.124483, 0.148746, 0.20749, 0.270977, 0.563714, 1.2019", \
+          "0.110913, 0.115914, 0.120541, 0.12977, 0.13808, 0.153987, 0.167922, 0.194233, 0.217267, 0.262187, 0.311691, 0.56962, 1.20196", \
+          "0.154992, 0.161706, 0.167936, 0.180177, 0.191104, 0.211769, 0.229637, 0.26278, 0.291139, 0.343857, 0.389796, 0.609622, 1.20277", \
+          "0.193965, 0.20227, 0.209893, 0.224929, 0.238252, 0.263321, 0.284758, 0.324075, 0.357395, 0.41824, 0.470347, 0.672132, 1.22052" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.017747, 0.0190902, 0.0204226, 0.0232481, 0.0260514, 0.0320169, 0.037951, 0.0506229, 0.0632666, 0.0903042, 0.117328, 0.175154, 0.232922, 0.480258", \
-          "0.0197353, 0.021109, 0.0224643, 0.0253328, 0.028168, 0.0341756, 0.0401381, 0.0528445, 0.0655102, 0.0925689, 0.119601, 0.177439, 0.235214, 0.482555", \
-          "0.0245989, 0.0259871, 0.0273614, 0.0302663, 0.0331344, 0.0392041, 0.0452094, 0.0579805, 0.0706814, 0.0977804, 0.124833, 0.182694, 0.240484, 0.487843", \
-          "0.0338613, 0.035813, 0.0376528, 0.0412902, 0.0446102, 0.0509331, 0.0569504, 0.0697449, 0.0824725, 0.109635, 0.136725, 0.19462, 0.252425, 0.499812", \
-          "0.0457571, 0.0487583, 0.0515829, 0.057162, 0.0622368, 0.0719059, 0.0804013, 0.0961308, 0.109672, 0.13675, 0.163798, 0.221693, 0.279522, 0.526927", \
-          "0.0584859, 0.063198, 0.0676214, 0.0763301, 0.0842176, 0.099159, 0.11223, 0.136255, 0.156757, 0.193748, 0.225024, 0.283505, 0.341131, 0.588325", \
-          "0.0635541, 0.0698258, 0.0756982, 0.0872198, 0.0976278, 0.11725, 0.134337, 0.165594, 0.192157, 0.239814, 0.279865, 0.351322, 0.411516, 0.657982", \
-          "0.063583, 0.0712344, 0.0783864, 0.0923804, 0.104968, 0.128655, 0.149222, 0.186667, 0.218381, 0.275083, 0.32256, 0.406879, 0.477332, 0.728096", \
-          "0.0532295, 0.0636247, 0.0733095, 0.0921835, 0.109131, 0.140788, 0.168134, 0.217642, 0.259292, 0.333309, 0.394918, 0.503708, 0.594004, 0.887426", \
-          "0.034119, 0.046934, 0.058857, 0.082064, 0.102856, 0.141552, 0.174862, 0.234852, 0.28515, 0.37408, 0.447802, 0.577377, 0.684515, 1.03014" \
+          "0.0185969, 0.0200439, 0.0214776, 0.0245597, 0.0276156, 0.0341946, 0.0407421, 0.0549127, 0.0690628, 0.099733, 0.130338, 0.263254, 0.551656", \
+          "0.0205799, 0.0220634, 0.0235256, 0.0266592, 0.0297513, 0.036386, 0.0429655, 0.0571806, 0.0713541, 0.10205, 0.132669, 0.265602, 0.554026", \
+          "0.0255024, 0.0270013, 0.0284851, 0.0316623, 0.0347956, 0.0414975, 0.0481321, 0.0624247, 0.076644, 0.10739, 0.138033, 0.271004, 0.559447", \
+          "0.0354409, 0.0374669, 0.0393746, 0.0431963, 0.0466813, 0.0534652, 0.0601215, 0.0744569, 0.0887091, 0.119532, 0.150219, 0.283269, 0.571737", \
+          "0.0490266, 0.0521275, 0.0550422, 0.0608756, 0.0661765, 0.0763634, 0.0853046, 0.102031, 0.11654, 0.147305, 0.177974, 0.311068, 0.599593", \
+          "0.0655865, 0.0704425, 0.0750002, 0.0840699, 0.0922733, 0.107973, 0.121673, 0.14711, 0.168775, 0.208261, 0.241544, 0.374238, 0.662557", \
+          "0.0794292, 0.0872725, 0.0946121, 0.109122, 0.122181, 0.146974, 0.168437, 0.207952, 0.241333, 0.301627, 0.351891, 0.517719, 0.805932", \
+          "0.0791785, 0.0897925, 0.0996595, 0.119185, 0.136657, 0.169703, 0.198158, 0.250254, 0.294004, 0.372515, 0.43761, 0.650279, 0.969258", \
+          "0.070457, 0.083463, 0.095568, 0.119449, 0.140805, 0.181053, 0.215619, 0.278638, 0.331339, 0.425507, 0.503244, 0.75572, 1.12804" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0139739, 0.0156679, 0.0173628, 0.0209851, 0.024601, 0.0323488, 0.0400903, 0.0566487, 0.0731954, 0.108626, 0.144084, 0.219886, 0.295705, 0.620114", \
-          "0.013974, 0.0156691, 0.0173612, 0.0209828, 0.0246047, 0.0323537, 0.0400901, 0.0566555, 0.0732047, 0.108642, 0.144073, 0.219919, 0.295709, 0.620114", \
-          "0.0144776, 0.0160159, 0.0175775, 0.021018, 0.0245982, 0.0323526, 0.0400819, 0.0566579, 0.0732107, 0.10864, 0.14407, 0.219878, 0.29565, 0.620163", \
-          "0.0203019, 0.0217961, 0.0231428, 0.0257284, 0.028499, 0.0348525, 0.0416366, 0.0570513, 0.0732041, 0.108664, 0.144063, 0.219926, 0.295654, 0.620087", \
-          "0.0315614, 0.0335255, 0.0353727, 0.0390902, 0.0425433, 0.0493097, 0.0555038, 0.0675715, 0.0807401, 0.111707, 0.144967, 0.219932, 0.295736, 0.620169", \
-          "0.0524265, 0.0552445, 0.0579093, 0.0631759, 0.0679834, 0.077253, 0.0855404, 0.101168, 0.115029, 0.141288, 0.167519, 0.230872, 0.299869, 0.620216", \
-          "0.0725173, 0.0761033, 0.0794399, 0.0860738, 0.0921112, 0.103663, 0.113875, 0.133016, 0.149744, 0.180895, 0.208326, 0.26293, 0.323345, 0.621587", \
-          "0.0908187, 0.0950048, 0.0989607, 0.106697, 0.11375, 0.127214, 0.139072, 0.161187, 0.180415, 0.215913, 0.246714, 0.304496, 0.358571, 0.634105", \
-          "0.128472, 0.133895, 0.138958, 0.148873, 0.157829, 0.174834, 0.189788, 0.217485, 0.241419, 0.285182, 0.322806, 0.39194, 0.452091, 0.69328", \
-          "0.162984, 0.169509, 0.175565, 0.187344, 0.197968, 0.217992, 0.235513, 0.267862, 0.295698, 0.346458, 0.389896, 0.469058, 0.537145, 0.777681" \
+          "0.0145083, 0.0163294, 0.0181366, 0.0220656, 0.0259998, 0.0345154, 0.0430233, 0.061506, 0.0799901, 0.120086, 0.160116, 0.333991, 0.71143", \
+          "0.0145115, 0.0163271, 0.018138, 0.0220638, 0.0259977, 0.034516, 0.0430246, 0.0615099, 0.0799913, 0.120077, 0.160097, 0.333978, 0.711414", \
+          "0.0148662, 0.0165283, 0.0182418, 0.0220545, 0.0259927, 0.0345203, 0.0430333, 0.061512, 0.0799853, 0.12008, 0.160105, 0.334013, 0.71144", \
+          "0.020528, 0.0220758, 0.0233343, 0.0262112, 0.029302, 0.0364736, 0.0440968, 0.0616339, 0.0799968, 0.120083, 0.160133, 0.334028, 0.711407", \
+          "0.0318464, 0.0338718, 0.0357947, 0.0397064, 0.043311, 0.0504889, 0.0568997, 0.0706363, 0.0858795, 0.121946, 0.160345, 0.334057, 0.711426", \
+          "0.0527726, 0.0557039, 0.0584489, 0.0639644, 0.0689934, 0.0787751, 0.0875017, 0.104182, 0.118993, 0.147899, 0.178925, 0.335792, 0.711451", \
+          "0.091034, 0.0954115, 0.0995174, 0.107664, 0.115038, 0.129234, 0.141746, 0.165258, 0.185667, 0.223735, 0.256793, 0.384585, 0.71801", \
+          "0.128211, 0.133896, 0.139193, 0.14967, 0.159079, 0.177086, 0.192888, 0.222344, 0.247744, 0.294627, 0.334856, 0.474994, 0.764772", \
+          "0.161971, 0.168845, 0.175208, 0.187701, 0.198924, 0.220263, 0.238802, 0.273238, 0.302803, 0.357242, 0.403545, 0.562499, 0.838063" \
           );
         }
       }
@@ -153,67 +149,63 @@ library ("grazespan_sky130_fd_sc_hd__nand2_1_tt_m55C_1v80") {
         when : "A";
         sdf_cond : "A";
         cell_rise ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0397725, 0.0422569, 0.0447238, 0.049963, 0.0551683, 0.0662358, 0.0772346, 0.100684, 0.124051, 0.17396, 0.223801, 0.330393, 0.436848, 0.892442", \
-          "0.0423664, 0.0448873, 0.0473834, 0.0526694, 0.0579139, 0.0690501, 0.0800927, 0.10361, 0.127016, 0.176968, 0.226836, 0.333456, 0.439924, 0.895539", \
-          "0.0489684, 0.0514922, 0.0540009, 0.0593296, 0.0646106, 0.0758203, 0.0869272, 0.110545, 0.134019, 0.184065, 0.233983, 0.340666, 0.447165, 0.902839", \
-          "0.0650633, 0.0675687, 0.0700593, 0.0753622, 0.0806335, 0.0918334, 0.102955, 0.126629, 0.150171, 0.200333, 0.250328, 0.357113, 0.463677, 0.919453", \
-          "0.102323, 0.105073, 0.107698, 0.112966, 0.118169, 0.12927, 0.140324, 0.163913, 0.187424, 0.237602, 0.287646, 0.394535, 0.501181, 0.957124", \
-          "0.1719, 0.176199, 0.180312, 0.188575, 0.196251, 0.211134, 0.224454, 0.249494, 0.272843, 0.322804, 0.37275, 0.479568, 0.586213, 1.0423", \
-          "0.237473, 0.243208, 0.248688, 0.259698, 0.269852, 0.289518, 0.307028, 0.339694, 0.367923, 0.419833, 0.469597, 0.576207, 0.682753, 1.13874", \
-          "0.295968, 0.302958, 0.309649, 0.323022, 0.335374, 0.359247, 0.380412, 0.419762, 0.453602, 0.514806, 0.56676, 0.673123, 0.779531, 1.23529", \
-          "0.413565, 0.423009, 0.432036, 0.450103, 0.46678, 0.49887, 0.527277, 0.579821, 0.624689, 0.70524, 0.77273, 0.892594, 0.998792, 1.45387", \
-          "0.519122, 0.530736, 0.541807, 0.563952, 0.584381, 0.62367, 0.65842, 0.722481, 0.777026, 0.874544, 0.955822, 1.09911, 1.21791, 1.67295" \
+          "0.0354943, 0.0377682, 0.0400256, 0.0448864, 0.0497115, 0.0601011, 0.0704314, 0.0927595, 0.115024, 0.16323, 0.211298, 0.419883, 0.872249", \
+          "0.0380809, 0.0403869, 0.0426706, 0.0475744, 0.0524364, 0.062885, 0.0732545, 0.0956337, 0.11793, 0.166174, 0.214262, 0.422884, 0.875257", \
+          "0.0445632, 0.0468739, 0.0491685, 0.0541077, 0.0590035, 0.0695193, 0.0799462, 0.102417, 0.124774, 0.173094, 0.221226, 0.429916, 0.882339", \
+          "0.0602199, 0.0625131, 0.0647962, 0.0697149, 0.0746028, 0.0851163, 0.0955577, 0.118085, 0.1405, 0.188924, 0.237121, 0.445947, 0.898459", \
+          "0.0952885, 0.0980427, 0.100679, 0.106067, 0.111029, 0.121444, 0.131822, 0.154275, 0.176666, 0.22511, 0.273352, 0.482339, 0.934988", \
+          "0.157463, 0.161819, 0.165993, 0.174448, 0.182275, 0.197554, 0.211147, 0.236867, 0.259465, 0.307703, 0.355857, 0.564788, 1.01754", \
+          "0.264701, 0.271858, 0.27865, 0.292458, 0.305173, 0.329867, 0.351684, 0.392437, 0.427241, 0.490508, 0.543572, 0.752082, 1.20453", \
+          "0.363364, 0.373045, 0.382277, 0.400936, 0.418126, 0.451433, 0.480786, 0.535423, 0.581804, 0.665445, 0.734849, 0.964486, 1.41627", \
+          "0.450112, 0.46199, 0.473317, 0.496215, 0.517271, 0.558067, 0.594001, 0.66077, 0.717265, 0.8188, 0.902628, 1.17393, 1.62847" \
           );
         }
         rise_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0340694, 0.0374257, 0.0407731, 0.0479415, 0.0551089, 0.0704332, 0.0857359, 0.118489, 0.151211, 0.221214, 0.291206, 0.440947, 0.590527, 1.23081", \
-          "0.034068, 0.0374226, 0.0407781, 0.0479441, 0.0551088, 0.0704331, 0.0857305, 0.118488, 0.151218, 0.221218, 0.291203, 0.440949, 0.590526, 1.2308", \
-          "0.0340748, 0.0374295, 0.040781, 0.0479455, 0.0551069, 0.0704356, 0.0857385, 0.118492, 0.151218, 0.221225, 0.291203, 0.440935, 0.590537, 1.23084", \
-          "0.0341202, 0.0374248, 0.040782, 0.0479515, 0.0551122, 0.0704394, 0.0857405, 0.118496, 0.151217, 0.221224, 0.291205, 0.440936, 0.590516, 1.23082", \
-          "0.041826, 0.0444338, 0.0470891, 0.0529793, 0.0590739, 0.0726932, 0.0868637, 0.118513, 0.15123, 0.221231, 0.291216, 0.440951, 0.590524, 1.23082", \
-          "0.0669115, 0.070098, 0.0731395, 0.079244, 0.0848913, 0.0958276, 0.106665, 0.132154, 0.159865, 0.223712, 0.291395, 0.440971, 0.590533, 1.23083", \
-          "0.0911908, 0.0952151, 0.0990704, 0.106688, 0.113685, 0.127154, 0.139255, 0.162124, 0.185155, 0.240646, 0.301586, 0.442216, 0.59058, 1.23087", \
-          "0.113043, 0.117856, 0.122428, 0.131443, 0.139652, 0.155341, 0.169235, 0.195372, 0.218413, 0.267061, 0.321998, 0.452503, 0.59321, 1.2309", \
-          "0.157302, 0.163643, 0.169657, 0.181408, 0.192024, 0.21221, 0.229854, 0.262472, 0.290655, 0.342681, 0.389015, 0.499667, 0.624467, 1.23092", \
-          "0.196997, 0.204756, 0.212011, 0.226229, 0.239103, 0.263231, 0.284251, 0.322698, 0.355565, 0.415409, 0.466985, 0.566809, 0.677795, 1.24253" \
+          "0.0303048, 0.0333742, 0.0364491, 0.0431093, 0.0497694, 0.0641972, 0.078621, 0.109935, 0.14123, 0.209129, 0.2769, 0.571165, 1.20956", \
+          "0.0303065, 0.0333786, 0.0364499, 0.0431107, 0.0497685, 0.0641974, 0.0786269, 0.109936, 0.141232, 0.209125, 0.276903, 0.571171, 1.20957", \
+          "0.030308, 0.0333762, 0.0364497, 0.0431143, 0.0497733, 0.0642004, 0.0786262, 0.109936, 0.141235, 0.209126, 0.276903, 0.571169, 1.20956", \
+          "0.0307835, 0.0336779, 0.0366165, 0.0431148, 0.0497735, 0.0642051, 0.0786277, 0.109938, 0.141242, 0.209132, 0.276897, 0.571147, 1.20955", \
+          "0.0405855, 0.0428056, 0.0450973, 0.0502614, 0.0556471, 0.0679313, 0.0808618, 0.110367, 0.141249, 0.20913, 0.276911, 0.571169, 1.20956", \
+          "0.0657272, 0.0689009, 0.0719402, 0.0780657, 0.0837063, 0.0948222, 0.104783, 0.127872, 0.153343, 0.213554, 0.277805, 0.571182, 1.20957", \
+          "0.111758, 0.116639, 0.121261, 0.13046, 0.138761, 0.154781, 0.168839, 0.195385, 0.218608, 0.26474, 0.315733, 0.576377, 1.20961", \
+          "0.155573, 0.162114, 0.168206, 0.180354, 0.191295, 0.212086, 0.230076, 0.263489, 0.292081, 0.345134, 0.391214, 0.61481, 1.21024", \
+          "0.194524, 0.202543, 0.210093, 0.224906, 0.238176, 0.263246, 0.284862, 0.324491, 0.358009, 0.419316, 0.47168, 0.675859, 1.22725" \
           );
         }
         cell_fall ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0207193, 0.0220428, 0.0233582, 0.0261562, 0.028944, 0.0348858, 0.0408063, 0.0534623, 0.0660998, 0.0931271, 0.120145, 0.177966, 0.235737, 0.48306", \
-          "0.0230323, 0.0243781, 0.0257122, 0.0285415, 0.03135, 0.037321, 0.0432616, 0.0559444, 0.0685954, 0.0956369, 0.122663, 0.180492, 0.238269, 0.485599", \
-          "0.0278367, 0.0292007, 0.0305545, 0.0334194, 0.0362591, 0.0422832, 0.048259, 0.0609827, 0.073658, 0.100728, 0.127768, 0.185609, 0.243396, 0.490742", \
-          "0.0369362, 0.0385951, 0.0401953, 0.0434652, 0.0465803, 0.0528252, 0.0588622, 0.071688, 0.0844348, 0.111576, 0.138652, 0.196544, 0.254355, 0.501727", \
-          "0.0507002, 0.0531243, 0.0554248, 0.0600261, 0.06428, 0.0725612, 0.0800685, 0.094685, 0.108194, 0.135625, 0.162863, 0.220938, 0.278814, 0.526307", \
-          "0.0680215, 0.0718621, 0.0754921, 0.0826967, 0.089287, 0.101905, 0.113059, 0.133807, 0.151816, 0.18543, 0.21556, 0.275116, 0.333359, 0.581467", \
-          "0.0780072, 0.0831774, 0.0880598, 0.0977025, 0.106484, 0.12319, 0.137861, 0.164851, 0.187965, 0.229875, 0.26582, 0.33308, 0.394095, 0.643355", \
-          "0.0827114, 0.0890883, 0.0950917, 0.106922, 0.117653, 0.137975, 0.155731, 0.188253, 0.215919, 0.265626, 0.30758, 0.383744, 0.450394, 0.704593", \
-          "0.0821575, 0.0910045, 0.0993005, 0.11557, 0.130245, 0.157856, 0.181787, 0.225282, 0.261939, 0.327174, 0.381516, 0.477896, 0.558868, 0.840764", \
-          "0.071944, 0.083061, 0.093462, 0.113789, 0.132055, 0.166256, 0.195732, 0.248977, 0.293623, 0.37252, 0.437822, 0.552651, 0.647794, 0.96464" \
+          "0.0216581, 0.0230821, 0.0244955, 0.027547, 0.0305827, 0.0371347, 0.0436667, 0.0578211, 0.0719604, 0.102621, 0.133222, 0.266131, 0.554534", \
+          "0.0240044, 0.0254551, 0.026892, 0.0299797, 0.0330442, 0.039633, 0.0461855, 0.0603739, 0.0745314, 0.105209, 0.13582, 0.268743, 0.557157", \
+          "0.0289556, 0.030428, 0.031886, 0.0350172, 0.0381135, 0.0447651, 0.0513603, 0.0656001, 0.0797873, 0.110499, 0.141126, 0.274077, 0.562502", \
+          "0.0386869, 0.0404316, 0.0421137, 0.0456067, 0.0489279, 0.0557008, 0.0623632, 0.0767065, 0.090967, 0.121771, 0.152438, 0.285467, 0.573928", \
+          "0.0541417, 0.056651, 0.0590353, 0.0638666, 0.0683298, 0.0771332, 0.0851417, 0.101028, 0.11574, 0.14678, 0.177607, 0.310897, 0.599481", \
+          "0.0753689, 0.0793338, 0.0830833, 0.0906124, 0.0974821, 0.110767, 0.122484, 0.144548, 0.163741, 0.20028, 0.233288, 0.367696, 0.656864", \
+          "0.0988322, 0.105417, 0.111598, 0.123928, 0.135088, 0.156424, 0.175007, 0.209377, 0.238544, 0.291523, 0.33619, 0.492525, 0.785156", \
+          "0.108235, 0.117345, 0.125877, 0.142805, 0.158048, 0.18696, 0.211958, 0.257808, 0.296359, 0.365626, 0.423107, 0.613909, 0.928342", \
+          "0.108092, 0.119517, 0.13019, 0.151295, 0.170219, 0.205963, 0.236696, 0.292775, 0.339596, 0.423196, 0.492121, 0.716633, 1.0649" \
           );
         }
         fall_transition ("sky130_fd_sc_hd__nand2_1_delay") {
-          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.4791, 0.6641, 1.082, 1.5");
-          index_2 ("0.0005, 0.000785, 0.00107, 0.00168, 0.00229, 0.003596, 0.004901, 0.007696, 0.01049, 0.01647, 0.02245, 0.03525, 0.04804, 0.1028");
+          index_1 ("0.005, 0.01129, 0.02551, 0.05762, 0.1302, 0.294, 0.6641, 1.082, 1.5");
+          index_2 ("0.0005, 0.0007925, 0.001085, 0.00172, 0.002355, 0.003732, 0.005109, 0.008099, 0.01109, 0.01758, 0.02406, 0.05221, 0.1133");
           values ( \
-          "0.0139758, 0.0156634, 0.017363, 0.0209852, 0.0245992, 0.032352, 0.0400899, 0.0566472, 0.0732095, 0.108649, 0.144073, 0.219907, 0.295642, 0.620071", \
-          "0.0139713, 0.0156633, 0.0173621, 0.0209815, 0.0246067, 0.0323494, 0.0400817, 0.0566589, 0.0732168, 0.108653, 0.14407, 0.219926, 0.295697, 0.620065", \
-          "0.0141288, 0.0157586, 0.0174187, 0.021015, 0.0246124, 0.0323587, 0.0400929, 0.0566609, 0.073204, 0.108656, 0.144087, 0.219928, 0.295665, 0.620144", \
-          "0.017485, 0.0189514, 0.020347, 0.0234187, 0.0266044, 0.03367, 0.0409245, 0.056892, 0.073232, 0.108646, 0.144087, 0.219935, 0.295666, 0.620058", \
-          "0.0263112, 0.0279487, 0.0295327, 0.0328338, 0.0360143, 0.0426542, 0.049126, 0.0629168, 0.0775594, 0.11049, 0.144731, 0.219909, 0.295722, 0.620169", \
-          "0.04363, 0.0458656, 0.0479992, 0.0522926, 0.0562993, 0.0642372, 0.07157, 0.0860872, 0.099915, 0.128731, 0.158285, 0.226574, 0.298526, 0.62018", \
-          "0.0605153, 0.0632846, 0.0659128, 0.0712025, 0.0761218, 0.0856719, 0.0943529, 0.111016, 0.126106, 0.156158, 0.184913, 0.246408, 0.312498, 0.621409", \
-          "0.0760218, 0.0792084, 0.0822557, 0.0883636, 0.0940291, 0.105006, 0.114914, 0.133715, 0.150469, 0.182655, 0.212481, 0.273706, 0.334814, 0.629104", \
-          "0.108483, 0.112447, 0.116259, 0.123841, 0.130873, 0.144462, 0.15664, 0.179683, 0.19983, 0.237702, 0.271221, 0.336393, 0.39791, 0.665585", \
-          "0.139071, 0.143656, 0.147994, 0.156776, 0.164837, 0.180639, 0.1947, 0.221195, 0.244349, 0.287347, 0.324853, 0.395844, 0.460247, 0.720305" \
+          "0.0145183, 0.0163281, 0.0181387, 0.0220631, 0.0259961, 0.0345146, 0.043029, 0.0615033, 0.079988, 0.120068, 0.160125, 0.334012, 0.711443", \
+          "0.0145171, 0.0163324, 0.0181422, 0.0220725, 0.0259937, 0.0345147, 0.0430277, 0.0615066, 0.0799891, 0.120089, 0.160118, 0.334025, 0.711433", \
+          "0.0146077, 0.0163891, 0.0181824, 0.0220904, 0.0260104, 0.0345143, 0.0430213, 0.0615014, 0.0799917, 0.120078, 0.160104, 0.334003, 0.711367", \
+          "0.0177239, 0.0192274, 0.0207277, 0.0241461, 0.0276546, 0.035528, 0.0436038, 0.0615655, 0.0800024, 0.1201, 0.160131, 0.33402, 0.711449", \
+          "0.0263653, 0.0280819, 0.0297628, 0.0332994, 0.0367164, 0.0439524, 0.0510229, 0.0667079, 0.0833559, 0.121237, 0.160367, 0.33406, 0.711366", \
+          "0.0435652, 0.045891, 0.048124, 0.0526554, 0.0568981, 0.0653685, 0.073216, 0.089111, 0.104363, 0.136917, 0.171379, 0.335366, 0.711448", \
+          "0.0757786, 0.0791118, 0.0822762, 0.0887312, 0.0946637, 0.106354, 0.116799, 0.136938, 0.154938, 0.190143, 0.223186, 0.365209, 0.716155", \
+          "0.107993, 0.112139, 0.116072, 0.124099, 0.131482, 0.145913, 0.158844, 0.1834, 0.204912, 0.245817, 0.282168, 0.42454, 0.744314", \
+          "0.138198, 0.143004, 0.147569, 0.156847, 0.165352, 0.182071, 0.196975, 0.225289, 0.249969, 0.29619, 0.336625, 0.486618, 0.790548" \
           );
         }
       }

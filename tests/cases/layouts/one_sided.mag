@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+<< scnmos >>
+rect 40 0 50 50
+<< ndiff >>
+rect 0 0 40 50
+<< end >>

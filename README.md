@@ -1,6 +1,6 @@
 # graze-span
 
-graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 45 and writes NLDM Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the netlist and device models that `signoff` simulates: the Magic extraction from `signoff extract` with libs.tech/combined for sky130, and the kit's plain SPICE with the PSP OSDI models for SG13G2. It also fits the switching-resistance model of Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4, to the delay, and the same single-pole form to the output edge (Redge and Cpar, for buffer spacing).
+graze-span characterises standard-cell drivers of sky130 and SG13G2 in ngspice 45 and writes NLDM Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the netlist and device models that `signoff` simulates: the Magic extraction from `signoff extract`, with the diffusion lengths of every transistor from the cell's layout, and libs.tech/combined for sky130, and the kit's plain SPICE with the PSP OSDI models for SG13G2. It also fits the switching-resistance model of Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4, to the delay, and the same single-pole form to the output edge (Redge and Cpar, for buffer spacing).
 
 ## Set-up
 
@@ -84,19 +84,25 @@ A table is installed only when 20 off-grid points per arc, edge and corner, draw
 | kit | corner | cells installed |
 |---|---|---|
 | sky130 | tt_025C_1v80 and the ten mission corners | clkbuf_4, a21oi_2, mux2_1, inv_1, nand2_1 |
-| sky130 | ss_100C_1v60 | mux2_1, nand2_1 |
+| sky130 | ss_100C_1v60 | clkbuf_4, mux2_1, inv_1, nand2_1 |
 | sky130 | ff_n40C_1v95 | clkbuf_4 |
 | sg13g2 | all 13 corners | inv_4, buf_8, nand3_1, nand2_1 |
 
-Every cell is characterised at every corner of its kit, and every table passed the unseen-point check. At sky130 ss_100C_1v60 and ff_n40C_1v95 the kit median of the specification (10% for extracted netlists) fails with every cell installed (13.1% and 17.3%). The cell furthest from the kit is left out first until the corner passes. The measured cause, on inv_1 against the kit's tables (signoff's reference entries, 2026-12-22):
+Every cell is characterised at every corner of its kit, and every table passed the unseen-point check. The kit median of the specification (10% for extracted netlists) is met at every sky130 kit corner only with cells left out at ss_100C_1v60 and ff_n40C_1v95. The cell furthest from the kit is left out first until the corner passes. With every cell installed (`signoff run signoff/sky130.toml --only reference`, 2026-12-23):
 
-| corner | cell_rise (pull-up) against the kit | cell_fall (pull-down) against the kit | inv_1 median error | with sa = sb = ad/w |
-|---|---|---|---|---|
-| tt_025C_1v80 | +17% to +60%, median +26% | -171% to +1%, median -4% | 9.5% | 7.0% |
-| ss_100C_1v60 | +11% to +71%, median +18% | -61% to -15%, median -21% | 18.3% | 5.0% |
-| ff_n40C_1v95 | +18% to +55%, median +29% | median +10% | 24.8% | 16.4% |
+| corner | every cell | cells installed | left out, with their own medians |
+|---|---|---|---|
+| tt_025C_1v80 | 7.1% | all five | none |
+| ss_100C_1v60 | 12.1% | four, 8.4% | a21oi_2 (14.0%) |
+| ff_n40C_1v95 | 17.1% | clkbuf_4, 7.0% | mux2_1 (21.9%), nand2_1 (19.6%), inv_1 (16.4%), a21oi_2 (11.0%) |
 
-The Magic extraction that the project characterises gives each transistor its diffusion areas and perimeters but no diffusion lengths (sa, sb, sd), so the BSIM4 stress terms of the sky130 models stay at their reference values. The last column is one run of inv_1 with sa = sb = ad/w added to both transistors and nothing else changed. At ff the pull-up stays slow: models_fet.spice of libs.tech/combined comments out the mobility and saturation-velocity multipliers of pfet_01v8_hvt (`mulu0` and `mulvsat`), so the +7% and +20% that the ff parameter file sets for them (and the -7% and -20% of ss) never reach the model. signoff/pending gives each left-out cell's measured error, and lists the two libraries that then cannot map the comparator. Everything else that is not built yet stands there too.
+reports/sky130.md gives every cell's median at each kit corner with and without the diffusion lengths. At ss the left-out a21oi_2 reads fast against the kit in every table (median -10% to -15%). At ff the left-out cells read slow in every table, the pull-down included (cell_fall median +14% to +22%). models_fet.spice of libs.tech/combined comments out the mobility and saturation-velocity multipliers of pfet_01v8_hvt (`mulu0` and `mulvsat`), so the +7% and +20% that the ff parameter file sets for them (and the -7% and -20% of ss) never reach the model, which slows the ff pull-up. The cause of the slow ff pull-down was not measured. signoff/pending gives each left-out cell's measured error, and lists the library that then cannot map the comparator. Everything else that is not built yet stands there too.
+
+A corner at which every cell is left out has no installed file. signoff fails on an empty library glob, so you must drop that corner's `lib` from signoff/KIT.toml (its `[[corner]]` may keep just its name) and replace the rows of its cells in signoff/pending with one row above the left-out block, `KIT:liberty:CORNER/present  left out, no cell installed; best kit median error N%`, where N is the smallest measured kit median of the corner. `graze misses` (run by `make lib` and `make install-lib`) and `graze gates` (run by CI) fail until lib/, the configuration and signoff/pending agree, and they print the row to add. Nothing rewrites signoff/KIT.toml for you, so a corner leaves signoff only when you drop it. Mapping, the SPEF reads, and later the paths and lmax, print such a corner as not run.
+
+## Diffusion lengths
+
+The Magic extraction from `signoff extract` gives each transistor its diffusion areas and perimeters but no diffusion lengths (sa, sb, sd), so the BSIM4 stress terms of the sky130 models would stay at their reference values. The netlist that graze-span characterises, build/netlists/sky130/CELL.sp, is therefore the extraction with sa, sb and sd added to every transistor from the cell's own layout in the kit (libs.ref/sky130_fd_sc_hd/mag, kits/sky130.toml `layout`). signoff/sky130.toml gives signoff the same file with its `netlist` key, so signoff simulates exactly that netlist. grazespan/diffusion.py extracts the layout in Magic for the position of each gate, and then follows BSIM4's rule for fingers that share a diffusion: sa and sb run from the gate's edges to the outer edges of the diffusion on each side, through any other gates, on the line through the gate's centre, and sd is the spacing to the nearest neighbouring finger. Each layout gate is matched to its device of the extraction by model, width, length, gate net and drain and source areas, with every internal net of the one extraction standing for one internal net of the other. A gate without a device, a device without a gate, a missing or garbled layout, or a gate with diffusion on one side only fails the cell, naming the cell and the device, and no device gets a default. inv_1's two single fingers get sa = sb = 0.26 um, which is ad/w of the extraction. The stamp covers the layouts and the Magic tech files.
 
 ## Mission corners
 
@@ -153,7 +159,7 @@ As a second opinion, ngspice's own `rusage time` (the transient analyses alone) 
 
 ## Mapping
 
-`make mapping` maps a 4-bit comparator (yosys/comparator4.v) to each merged library and proves the mapped netlist equivalent to its source in Yosys. Yosys synthesises the design (`synth -noabc`) and writes it as BLIF. ABC then runs as its own process on a script file (`yosys-abc -s -F abc.script`), in the two stages that Yosys's `synth` and `abc -liberty` run with their default scripts: first to Yosys's internal gates, then to the library. Yosys reads the mapped BLIF back for the proof. ABC never runs as Yosys's coprocess, because that pipe deadlocked here with TERM unset and TMPDIR in the run folder (yosys in a pipe read and yosys-abc in a select, both at 0% CPU); tests/test_mapping.py maps in exactly that environment. The cells used are the same as with `abc -liberty` on every library of lib/ (sky130: 3 a21oi_2, 16 inv_1 and 17 nand2_1; SG13G2: 16 inv_4, 12 nand2_1 and 7 nand3_1). It runs on every released library (build/lib/KIT/CORNER.lib, merged from lib/) and every candidate (build/lib/candidate/KIT/CORNER.lib, the installed cells with this run's rebuilt ones in their place). A library must hold an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, because ABC 1.01 in Yosys 0.69 stops on a library without them (two cell classes are refused, and a library without a buffer crashes ABC's mapper). Such a library is refused before Yosys runs. Any "Cannot find", assertion or ERROR line in a Yosys log, an error line in the ABC log (ABC exits with status 0 after a failed command), a missing mapped netlist, an internal gate left in the netlist, or an equivalence that is not proven fails the check.
+`make mapping` maps a 4-bit comparator (yosys/comparator4.v) to each merged library and proves the mapped netlist equivalent to its source in Yosys. Yosys synthesises the design (`synth -noabc`) and writes it as BLIF. ABC then runs as its own process on a script file (`yosys-abc -s -F abc.script`), in the two stages that Yosys's `synth` and `abc -liberty` run with their default scripts: first to Yosys's internal gates, then to the library. Yosys reads the mapped BLIF back for the proof. ABC never runs as Yosys's coprocess, because that pipe deadlocked here with TERM unset and TMPDIR in the run folder (yosys in a pipe read and yosys-abc in a select, both at 0% CPU); tests/test_mapping.py maps in exactly that environment. The cells used are the same as with `abc -liberty` on every library of lib/ (sky130: 3 a21oi_2, 16 inv_1 and 17 nand2_1; SG13G2: 16 inv_4, 12 nand2_1 and 7 nand3_1). It runs on every released library (build/lib/KIT/CORNER.lib, merged from lib/) and every candidate (build/lib/candidate/KIT/CORNER.lib, the installed cells with this run's rebuilt ones in their place). A library must hold an inverter, a buffer and a two-input AND, NAND, OR or NOR gate, because ABC 1.01 in Yosys 0.69 stops on a library without them (two cell classes are refused, and a library without a buffer crashes ABC's mapper). Such a library is refused before Yosys runs. `make mapping` passes the released and candidate library of every corner to `graze map`: a corner with no installed cell is printed as not run with its pending row, and a missing library at a corner with installed cells fails. Any "Cannot find", assertion or ERROR line in a Yosys log, an error line in the ABC log (ABC exits with status 0 after a failed command), a missing mapped netlist, an internal gate left in the netlist, or an equivalence that is not proven fails the check.
 
 ## Planted faults
 

@@ -2,46 +2,50 @@
 
 The 50% delay of every installed arc, edge and corner was simulated at its reference slew (the cell's own output slew at fanout 4) over the table's loads, and fitted with lmfit as tau = Rsw (Cout + FO Cin), Microelectronic Test Structures for CMOS Technology, Section 2.4.2, Eq. 2.4. Cin is the measured pin capacitance, and FO Cin is the load capacitor. Rsw W uses the width of the output stage's pull-up (rise) or pull-down (fall) devices that conduct in the arc's side state, in the characterised netlist: parallel devices add, a series stack counts as 1/(sum of 1/W), and where an arc has several side states the weakest is taken. The two-point Rsw is a second simulation: the delay difference between loads of FO 4 and FO 16, over their capacitance difference.
 
-The fits were made by `graze fit` (part of `make lib`) on 2026-12-22 (graze-span 0.1.0, ngspice-45). The fit is not a gate. The table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit gives Redge and Cpar from the output transition at the same reference slew and loads, fitted as k Redge (Cpar + C), where k is the time-constant share between the library's slew thresholds over its derate (ln 4 for 20% to 80%). The two-point Redge is its second simulation at FO 4 and FO 16.
+The fits were made by `graze fit` (part of `make lib`) on 2026-12-23 (graze-span 0.1.0, ngspice-45). The fit is not a gate. The table gives the kit corners. The histogram below covers every corner, mission corners too. The edge fit gives Redge and Cpar from the output transition at the same reference slew and loads, fitted as k Redge (Cpar + C), where k is the time-constant share between the library's slew thresholds over its derate (ln 4 for 20% to 80%). The two-point Redge is its second simulation at FO 4 and FO 16.
 
 | kit | corner | cell | arc | sense | edge | reference slew (ps) | Cin (fF) | Rsw (ohm) | Cout (fF) | Rsw W (ohm um) | two-point Rsw (ohm) | worst Eq. 2.4 error | Redge (ohm) | Cpar (fF) | two-point Redge (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 231.5 | 4.666 | 7651 | 19.36 | 7651 | 7627 | +3.7% | 7432 | 4.34 | 7486 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 89.8 | 4.666 | 2729 | 19.59 | 1774 | 2711 | +6.7% | 2546 | 7.38 | 2576 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 263.4 | 5.044 | 7619 | 24.20 | 7619 | 7598 | +2.0% | 7445 | 5.80 | 7495 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 94.4 | 5.044 | 2734 | 20.52 | 1777 | 2710 | +5.9% | 2560 | 6.81 | 2576 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 255.3 | 4.821 | 7635 | 20.41 | 7635 | 7606 | +3.9% | 7382 | 6.70 | 7486 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 52.6 | 4.821 | 1637 | 16.31 | 2128 | 1612 | +14.1% | 1491 | 7.59 | 1517 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 43.4 | 2.310 | 1866 | 55.96 | 7463 | 2005 | +6.1% | 1879 | 7.16 | 1784 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 39.0 | 2.310 | 1336 | 99.13 | 2244 | 1658 | +8.2% | 1198 | 13.10 | 1126 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 117.9 | 2.423 | 7427 | 9.26 | 7427 | 7406 | +8.5% | 7471 | 2.29 | 7552 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 47.8 | 2.423 | 3239 | 7.81 | 2105 | 3219 | +12.5% | 3011 | 2.29 | 3041 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 97.7 | 1.801 | 7469 | 16.98 | 7469 | 7487 | +3.5% | 7497 | 2.37 | 7421 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 87.0 | 1.801 | 4041 | 73.60 | 2627 | 4699 | -6.6% | 2967 | 12.24 | 3048 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 113.1 | 2.187 | 7468 | 18.01 | 7468 | 7450 | +3.2% | 7496 | 2.38 | 7465 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 95.7 | 2.187 | 4042 | 76.18 | 2627 | 4415 | -6.4% | 2973 | 12.28 | 2960 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 191.3 | 4.114 | 7458 | 20.76 | 7458 | 7394 | +2.7% | 7509 | 2.24 | 7554 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 119.6 | 4.114 | 4041 | 83.15 | 2626 | 3738 | -6.0% | 2912 | 11.79 | 2806 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 191.0 | 4.114 | 7452 | 34.50 | 7452 | 7389 | +1.5% | 7516 | 2.17 | 7555 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 119.6 | 4.114 | 4042 | 80.85 | 2627 | 3738 | -6.1% | 2912 | 11.81 | 2805 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 123.8 | 2.483 | 7438 | 10.09 | 7438 | 7423 | +7.2% | 7466 | 2.65 | 7555 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 87.6 | 2.483 | 5410 | 8.15 | 1758 | 5370 | +12.5% | 5082 | 2.95 | 5132 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 128.5 | 2.412 | 7400 | 11.88 | 7400 | 7399 | +2.8% | 7498 | 3.18 | 7565 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 84.3 | 2.412 | 5393 | 8.34 | 1753 | 5375 | +6.8% | 5120 | 2.45 | 5144 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 138.3 | 1.754 | 10381 | 21.47 | 10381 | 10467 | +5.0% | 10208 | 2.85 | 10002 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 137.4 | 1.754 | 6128 | 86.44 | 3983 | 7340 | +6.8% | 4539 | 13.50 | 4754 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 159.0 | 2.140 | 10380 | 22.68 | 10380 | 10374 | +4.6% | 10208 | 2.85 | 10087 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 151.1 | 2.140 | 6128 | 89.51 | 3983 | 6872 | +6.6% | 4550 | 13.56 | 4601 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 260.0 | 4.019 | 10344 | 26.62 | 10344 | 10241 | +3.2% | 10250 | 2.52 | 10300 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 184.8 | 4.019 | 6129 | 97.69 | 3984 | 5775 | +6.0% | 4472 | 12.51 | 4320 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 260.0 | 4.019 | 10341 | 41.53 | 10341 | 10233 | +2.1% | 10248 | 2.53 | 10298 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 184.9 | 4.019 | 6129 | 96.54 | 3984 | 5775 | +6.1% | 4472 | 12.52 | 4319 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 169.0 | 2.432 | 10265 | 10.80 | 10265 | 10263 | +5.1% | 10236 | 2.61 | 10333 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 141.6 | 2.432 | 8934 | 8.82 | 2904 | 8899 | +8.5% | 8467 | 2.85 | 8538 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 175.0 | 2.360 | 10233 | 12.51 | 10233 | 10242 | +1.9% | 10279 | 3.07 | 10347 |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 137.1 | 2.360 | 8915 | 9.06 | 2897 | 8902 | +4.6% | 8515 | 2.42 | 8545 |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 35.8 | 2.341 | 1667 | 43.01 | 6668 | 1739 | +5.4% | 1689 | 5.86 | 1619 |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 31.7 | 2.341 | 931 | 113.78 | 1564 | 1224 | +9.5% | 817 | 16.91 | 757 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 229.6 | 4.664 | 7577 | 19.51 | 7577 | 7553 | +3.7% | 7368 | 4.36 | 7421 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 90.7 | 4.664 | 2754 | 19.68 | 1790 | 2736 | +6.6% | 2569 | 7.39 | 2599 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 259.1 | 5.052 | 7468 | 24.07 | 7468 | 7445 | +2.1% | 7307 | 5.84 | 7356 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 95.4 | 5.052 | 2759 | 20.81 | 1793 | 2735 | +5.7% | 2583 | 6.82 | 2598 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 251.0 | 4.826 | 7484 | 20.33 | 7484 | 7453 | +4.0% | 7245 | 6.74 | 7347 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 53.1 | 4.826 | 1657 | 16.41 | 2154 | 1632 | +13.9% | 1509 | 7.54 | 1538 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 43.4 | 2.323 | 1839 | 57.50 | 7354 | 1981 | +6.1% | 1853 | 7.31 | 1756 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 38.1 | 2.323 | 1338 | 94.53 | 2249 | 1641 | +8.2% | 1206 | 12.45 | 1135 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 105.0 | 2.451 | 6396 | 9.09 | 6396 | 6375 | +11.1% | 6500 | 2.43 | 6561 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 51.0 | 2.451 | 3444 | 8.10 | 2239 | 3429 | +11.7% | 3207 | 2.21 | 3235 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 93.3 | 1.800 | 7049 | 17.44 | 7049 | 7076 | +3.7% | 7102 | 2.44 | 7014 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 88.9 | 1.800 | 4083 | 74.87 | 2654 | 4796 | -6.6% | 3038 | 12.17 | 3110 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 107.8 | 2.186 | 7048 | 18.50 | 7048 | 7038 | +3.4% | 7101 | 2.45 | 7060 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 97.5 | 2.186 | 4083 | 77.32 | 2654 | 4507 | -6.4% | 3043 | 12.19 | 3024 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 181.7 | 4.116 | 7038 | 21.36 | 7038 | 6979 | +2.8% | 7114 | 2.29 | 7155 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 122.0 | 4.116 | 4083 | 84.36 | 2654 | 3825 | -6.0% | 2992 | 11.62 | 2882 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 181.4 | 4.116 | 7033 | 35.06 | 7033 | 6974 | +1.6% | 7120 | 2.23 | 7155 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 121.9 | 4.116 | 4083 | 82.21 | 2654 | 3824 | -6.1% | 2991 | 11.62 | 2881 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 115.0 | 2.500 | 6770 | 10.00 | 6770 | 6756 | +8.5% | 6843 | 2.74 | 6916 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 91.4 | 2.500 | 5647 | 8.35 | 1835 | 5616 | +11.8% | 5305 | 2.88 | 5351 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 118.8 | 2.427 | 6739 | 11.73 | 6739 | 6737 | +3.6% | 6870 | 3.23 | 6925 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 88.0 | 2.427 | 5633 | 8.56 | 1831 | 5620 | +6.5% | 5340 | 2.40 | 5361 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 64.3 | 2.282 | 2552 | 69.94 | 10209 | 2845 | +6.6% | 2523 | 8.74 | 2381 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 58.6 | 2.282 | 2210 | 86.76 | 3713 | 2609 | +7.2% | 2041 | 10.73 | 1927 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 139.6 | 2.403 | 8678 | 9.67 | 8678 | 8666 | +8.2% | 8795 | 2.40 | 8868 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 79.3 | 2.403 | 5295 | 9.03 | 3442 | 5280 | +7.8% | 5014 | 2.16 | 5050 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 131.8 | 1.754 | 9730 | 22.16 | 9730 | 9840 | +5.2% | 9618 | 2.95 | 9394 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 141.0 | 1.754 | 6221 | 87.84 | 4044 | 7521 | +6.9% | 4669 | 13.43 | 4860 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 151.3 | 2.140 | 9730 | 23.42 | 9730 | 9743 | +4.9% | 9617 | 2.96 | 9476 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 154.7 | 2.140 | 6219 | 90.73 | 4042 | 7041 | +6.7% | 4679 | 13.46 | 4712 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 245.9 | 4.021 | 9696 | 27.47 | 9696 | 9600 | +3.4% | 9658 | 2.60 | 9700 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 189.3 | 4.021 | 6222 | 99.00 | 4044 | 5936 | +6.1% | 4618 | 12.29 | 4460 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 245.9 | 4.021 | 9693 | 42.36 | 9693 | 9592 | +2.2% | 9656 | 2.60 | 9698 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 189.2 | 4.021 | 6220 | 97.98 | 4043 | 5933 | +6.1% | 4618 | 12.29 | 4460 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 155.1 | 2.451 | 9240 | 10.68 | 9240 | 9234 | +6.2% | 9301 | 2.70 | 9384 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 150.2 | 2.451 | 9422 | 9.05 | 3062 | 9400 | +8.1% | 8912 | 2.80 | 8978 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 160.1 | 2.377 | 9213 | 12.35 | 9213 | 9221 | +2.5% | 9336 | 3.13 | 9399 |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 145.1 | 2.377 | 9405 | 9.30 | 3057 | 9400 | +4.5% | 8957 | 2.38 | 8985 |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 35.6 | 2.353 | 1644 | 44.06 | 6578 | 1717 | +5.5% | 1666 | 5.96 | 1593 |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 30.8 | 2.353 | 931 | 108.83 | 1564 | 1205 | +9.4% | 822 | 16.00 | 762 |
 | sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 28.7 | 9.688 | 347 | 147.58 | 3106 | 358 | +6.0% | 359 | 19.70 | 352 |
 | sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | fall | 26.6 | 9.688 | 279 | 212.20 | 1651 | 304 | +8.5% | 266 | 32.15 | 255 |
 | sg13g2 | typ_1p20V_25C | sg13g2_inv_4 | A-Y | negative_unate | rise | 56.6 | 12.658 | 695 | 41.11 | 3114 | 692 | +30.2% | 714 | 10.15 | 718 |
@@ -91,19 +95,19 @@ The chapter says the simplified RC model estimates delays within about 10% of th
 
 | kit | corner | model extrapolation | 0% to 2% | 2% to 5% | 5% to 10% | 10% to 20% | 20% to 50% | 50% and up | within 10% |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt_025C_1v80 | no | 162 | 75 | 31 | 4 | 0 | 0 | 268 of 272 |
-| sky130 | ss_100C_1v60 | no | 52 | 33 | 11 | 0 | 0 | 0 | 96 of 96 |
+| sky130 | tt_025C_1v80 | no | 158 | 79 | 28 | 5 | 0 | 0 | 265 of 270 |
+| sky130 | ss_100C_1v60 | no | 68 | 41 | 19 | 0 | 0 | 0 | 128 of 128 |
 | sky130 | ff_n40C_1v95 | no | 7 | 4 | 5 | 0 | 0 | 0 | 16 of 16 |
-| sky130 | tt_m55C_1v80 | yes | 176 | 56 | 20 | 2 | 0 | 0 | 252 of 254 |
-| sky130 | tt_m40C_1v80 | no | 174 | 58 | 20 | 4 | 0 | 0 | 252 of 256 |
-| sky130 | tt_027C_1v80 | no | 160 | 77 | 31 | 4 | 0 | 0 | 268 of 272 |
-| sky130 | tt_125C_1v80 | no | 113 | 77 | 37 | 9 | 0 | 0 | 227 of 236 |
-| sky130 | tt_150C_1v80 | yes | 99 | 84 | 38 | 9 | 0 | 0 | 221 of 230 |
-| sky130 | tt_m55C_1v62 | yes | 163 | 50 | 11 | 0 | 0 | 0 | 224 of 224 |
-| sky130 | tt_m40C_1v62 | no | 158 | 46 | 14 | 0 | 0 | 0 | 218 of 218 |
-| sky130 | tt_027C_1v62 | no | 167 | 61 | 19 | 1 | 0 | 0 | 247 of 248 |
-| sky130 | tt_125C_1v62 | no | 126 | 80 | 27 | 5 | 0 | 0 | 233 of 238 |
-| sky130 | tt_150C_1v62 | yes | 118 | 80 | 28 | 6 | 0 | 0 | 226 of 232 |
+| sky130 | tt_m55C_1v80 | yes | 175 | 53 | 21 | 1 | 0 | 0 | 249 of 250 |
+| sky130 | tt_m40C_1v80 | no | 167 | 56 | 25 | 2 | 0 | 0 | 248 of 250 |
+| sky130 | tt_027C_1v80 | no | 157 | 80 | 28 | 5 | 0 | 0 | 265 of 270 |
+| sky130 | tt_125C_1v80 | no | 105 | 73 | 35 | 7 | 0 | 0 | 213 of 220 |
+| sky130 | tt_150C_1v80 | yes | 100 | 74 | 38 | 8 | 0 | 0 | 212 of 220 |
+| sky130 | tt_m55C_1v62 | yes | 150 | 52 | 10 | 0 | 0 | 0 | 212 of 212 |
+| sky130 | tt_m40C_1v62 | no | 149 | 45 | 12 | 0 | 0 | 0 | 206 of 206 |
+| sky130 | tt_027C_1v62 | no | 146 | 52 | 19 | 1 | 0 | 0 | 217 of 218 |
+| sky130 | tt_125C_1v62 | no | 125 | 74 | 27 | 6 | 0 | 0 | 226 of 232 |
+| sky130 | tt_150C_1v62 | yes | 127 | 63 | 27 | 7 | 0 | 0 | 217 of 224 |
 | sg13g2 | typ_1p20V_25C | no | 84 | 30 | 16 | 5 | 3 | 0 | 130 of 138 |
 | sg13g2 | slow_1p08V_125C | no | 100 | 28 | 10 | 5 | 1 | 0 | 138 of 144 |
 | sg13g2 | fast_1p32V_m40C | no | 101 | 48 | 23 | 8 | 4 | 0 | 172 of 184 |
@@ -120,120 +124,132 @@ The chapter says the simplified RC model estimates delays within about 10% of th
 
 ## Played-back driver model
 
-Every fitted arc and edge of the kit corners is played back in ngspice at fanout 1, 4 and 16 of its own Cin. The driver is a 1 ps step through a resistor of Rsw/ln 2 into the load, and the step is centred Rsw Cout after the input's 50% crossing. The played-back delay must lie within 1% of Rsw (Cout + C). At fanout 4 and 16 it is also compared with the transistor-level delay of the fit, and it must lie within 20% of it, which catches a swapped edge or a factor of 2. Over the 156 transistor comparisons the worst error is -6.3% and the median magnitude is 1.3%.
+Every fitted arc and edge of the kit corners is played back in ngspice at fanout 1, 4 and 16 of its own Cin. The driver is a 1 ps step through a resistor of Rsw/ln 2 into the load, and the step is centred Rsw Cout after the input's 50% crossing. The played-back delay must lie within 1% of Rsw (Cout + C). At fanout 4 and 16 it is also compared with the transistor-level delay of the fit, and it must lie within 20% of it, which catches a swapped edge or a factor of 2. Over the 164 transistor comparisons the worst error is -6.3% and the median magnitude is 1.3%.
 
-The playbacks were run by `graze playback` on 2026-12-22 (graze-span 0.1.0, ngspice-45).
+The playbacks were run by `graze playback` on 2026-12-23 (graze-span 0.1.0, ngspice-45).
 
 | kit | corner | cell | arc | sense | edge | fanout | load (fF) | Eq. 2.4 (ps) | played back (ps) | playback error | transistor (ps) | model error | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 1 | 4.67 | 183.86 | 183.86 | +0.000% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 4 | 18.66 | 290.96 | 290.96 | +0.000% | 294.15 | -1.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 16 | 74.66 | 719.35 | 719.35 | -0.000% | 721.20 | -0.3% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 1 | 4.67 | 66.19 | 66.19 | +0.003% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 4 | 18.66 | 104.38 | 104.38 | +0.001% | 106.64 | -2.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 16 | 74.66 | 257.16 | 257.16 | +0.000% | 258.42 | -0.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 1 | 5.04 | 222.78 | 222.78 | +0.000% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 4 | 20.18 | 338.08 | 338.08 | +0.000% | 340.40 | -0.7% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 16 | 80.71 | 799.26 | 799.26 | -0.000% | 800.28 | -0.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 1 | 5.04 | 69.89 | 69.89 | +0.003% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 4 | 20.18 | 111.26 | 111.26 | +0.000% | 113.84 | -2.3% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 16 | 80.71 | 276.73 | 276.73 | +0.000% | 277.87 | -0.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 1 | 4.82 | 192.64 | 192.64 | +0.000% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 4 | 19.28 | 303.05 | 303.05 | +0.000% | 305.99 | -1.0% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 16 | 77.13 | 744.72 | 744.72 | +0.000% | 745.94 | -0.2% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 1 | 4.82 | 34.59 | 34.59 | +0.011% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 4 | 19.28 | 58.26 | 58.26 | +0.002% | 60.36 | -3.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 16 | 77.13 | 152.96 | 152.96 | +0.000% | 153.59 | -0.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 1 | 2.31 | 108.70 | 108.71 | +0.006% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 4 | 9.24 | 121.63 | 121.63 | +0.001% | 123.21 | -1.3% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 16 | 36.96 | 173.34 | 173.35 | +0.000% | 178.80 | -3.0% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 1 | 2.31 | 135.52 | 135.53 | +0.007% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 4 | 9.24 | 144.77 | 144.78 | +0.002% | 146.14 | -0.9% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 16 | 36.96 | 181.80 | 181.80 | +0.000% | 192.08 | -5.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 1 | 2.42 | 86.78 | 86.78 | +0.002% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 4 | 9.69 | 140.76 | 140.76 | +0.000% | 142.89 | -1.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 16 | 38.77 | 356.69 | 356.69 | +0.000% | 358.23 | -0.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 1 | 2.42 | 33.14 | 33.14 | +0.011% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 4 | 9.69 | 56.68 | 56.69 | +0.002% | 57.97 | -2.2% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 16 | 38.77 | 150.86 | 150.86 | +0.000% | 151.57 | -0.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 1 | 1.80 | 140.27 | 140.28 | +0.002% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 4 | 7.20 | 180.63 | 180.63 | +0.000% | 184.67 | -2.2% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 16 | 28.82 | 342.06 | 342.06 | +0.000% | 346.49 | -1.3% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 1 | 1.80 | 304.70 | 304.71 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 4 | 7.20 | 326.54 | 326.54 | +0.000% | 339.71 | -3.9% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 16 | 28.82 | 413.87 | 413.87 | +0.000% | 441.26 | -6.2% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 1 | 2.19 | 150.80 | 150.80 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 4 | 8.75 | 199.79 | 199.79 | +0.000% | 204.14 | -2.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 16 | 34.99 | 395.74 | 395.74 | +0.000% | 399.62 | -1.0% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 1 | 2.19 | 316.71 | 316.71 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 4 | 8.75 | 343.22 | 343.22 | +0.000% | 359.55 | -4.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 16 | 34.99 | 449.27 | 449.27 | +0.000% | 475.39 | -5.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 1 | 4.11 | 185.48 | 185.48 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 4 | 16.45 | 277.52 | 277.52 | +0.000% | 281.59 | -1.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 16 | 65.82 | 645.68 | 645.68 | +0.000% | 646.61 | -0.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 1 | 4.11 | 352.61 | 352.61 | +0.000% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 4 | 16.45 | 402.47 | 402.47 | +0.000% | 427.39 | -5.8% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 16 | 65.82 | 601.95 | 601.95 | +0.000% | 611.94 | -1.6% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 1 | 4.11 | 287.75 | 287.75 | +0.000% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 4 | 16.45 | 379.72 | 379.72 | +0.000% | 383.71 | -1.0% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 16 | 65.82 | 747.61 | 747.61 | -0.000% | 748.48 | -0.1% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 1 | 4.11 | 343.44 | 343.44 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 4 | 16.45 | 393.32 | 393.32 | +0.000% | 418.29 | -6.0% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 16 | 65.82 | 592.85 | 592.85 | +0.000% | 602.83 | -1.7% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 1 | 2.48 | 93.53 | 93.53 | +0.002% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 4 | 9.93 | 148.95 | 148.95 | +0.000% | 151.02 | -1.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 16 | 39.74 | 370.60 | 370.60 | +0.000% | 372.25 | -0.4% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 1 | 2.48 | 57.54 | 57.54 | +0.004% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 4 | 9.93 | 97.84 | 97.85 | +0.001% | 100.34 | -2.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 16 | 39.74 | 259.06 | 259.06 | +0.000% | 260.38 | -0.5% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 1 | 2.41 | 105.80 | 105.80 | +0.001% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 4 | 9.65 | 159.35 | 159.35 | +0.000% | 160.30 | -0.6% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 16 | 38.59 | 373.55 | 373.55 | -0.000% | 374.46 | -0.2% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 1 | 2.41 | 58.01 | 58.01 | +0.004% | | | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 4 | 9.65 | 97.03 | 97.04 | +0.001% | 98.60 | -1.6% | pass |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 16 | 38.59 | 253.14 | 253.14 | +0.000% | 254.17 | -0.4% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 1 | 1.75 | 241.10 | 241.10 | +0.001% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 4 | 7.02 | 295.74 | 295.74 | +0.000% | 302.22 | -2.1% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 16 | 28.07 | 514.29 | 514.29 | +0.000% | 522.58 | -1.6% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 1 | 1.75 | 540.47 | 540.48 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 4 | 7.02 | 572.73 | 572.73 | +0.000% | 586.73 | -2.4% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 16 | 28.07 | 701.75 | 701.75 | +0.000% | 741.27 | -5.3% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 1 | 2.14 | 257.59 | 257.59 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 4 | 8.56 | 324.23 | 324.23 | +0.000% | 331.70 | -2.3% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 16 | 34.24 | 590.82 | 590.82 | +0.000% | 598.15 | -1.2% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 1 | 2.14 | 561.65 | 561.65 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 4 | 8.56 | 601.00 | 601.00 | +0.000% | 620.30 | -3.1% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 16 | 34.24 | 758.39 | 758.39 | +0.000% | 796.79 | -4.8% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 1 | 4.02 | 316.91 | 316.91 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 4 | 16.08 | 441.63 | 441.63 | +0.000% | 448.31 | -1.5% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 16 | 64.30 | 940.50 | 940.50 | -0.000% | 942.24 | -0.2% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 1 | 4.02 | 623.35 | 623.36 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 4 | 16.08 | 697.25 | 697.25 | +0.000% | 731.22 | -4.6% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 16 | 64.30 | 992.84 | 992.84 | -0.000% | 1009.74 | -1.7% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 1 | 4.02 | 470.98 | 470.98 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 4 | 16.08 | 595.66 | 595.66 | +0.000% | 602.49 | -1.1% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 16 | 64.30 | 1094.39 | 1094.39 | +0.000% | 1096.03 | -0.1% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 1 | 4.02 | 616.38 | 616.38 | +0.000% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 4 | 16.08 | 690.28 | 690.28 | +0.000% | 724.27 | -4.7% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 16 | 64.30 | 985.89 | 985.89 | -0.000% | 1002.79 | -1.7% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 1 | 2.43 | 135.81 | 135.82 | +0.001% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 4 | 9.73 | 210.72 | 210.72 | +0.000% | 213.22 | -1.2% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 16 | 38.92 | 510.32 | 510.32 | +0.000% | 512.76 | -0.5% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 1 | 2.43 | 100.49 | 100.49 | +0.001% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 4 | 9.73 | 165.68 | 165.68 | +0.000% | 169.08 | -2.0% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 16 | 38.92 | 426.45 | 426.45 | +0.000% | 428.82 | -0.6% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 1 | 2.36 | 152.20 | 152.20 | +0.001% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 4 | 9.44 | 224.66 | 224.66 | +0.000% | 225.87 | -0.5% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 16 | 37.76 | 514.48 | 514.48 | +0.000% | 515.95 | -0.3% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 1 | 2.36 | 101.84 | 101.84 | +0.001% | | | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 4 | 9.44 | 164.96 | 164.96 | +0.000% | 167.10 | -1.3% | pass |
-| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 16 | 37.76 | 417.46 | 417.46 | +0.000% | 419.23 | -0.4% | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 1 | 2.34 | 75.60 | 75.60 | +0.010% | | | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 4 | 9.36 | 87.30 | 87.31 | +0.002% | 88.42 | -1.3% | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 16 | 37.45 | 134.13 | 134.13 | +0.000% | 137.27 | -2.3% | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 1 | 2.34 | 108.12 | 108.13 | +0.012% | | | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 4 | 9.36 | 114.65 | 114.66 | +0.003% | 115.83 | -1.0% | pass |
-| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 16 | 37.45 | 140.81 | 140.81 | +0.001% | 150.20 | -6.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 1 | 4.66 | 183.12 | 183.12 | +0.000% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 4 | 18.65 | 289.13 | 289.13 | +0.000% | 292.26 | -1.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | rise | 16 | 74.62 | 713.15 | 713.15 | +0.000% | 714.98 | -0.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 1 | 4.66 | 67.05 | 67.05 | +0.004% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 4 | 18.65 | 105.58 | 105.58 | +0.001% | 107.82 | -2.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A1-Y | negative_unate | fall | 16 | 74.62 | 259.69 | 259.69 | +0.000% | 260.95 | -0.5% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 1 | 5.05 | 217.44 | 217.44 | +0.000% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 4 | 20.21 | 330.61 | 330.62 | +0.000% | 333.01 | -0.7% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | rise | 16 | 80.83 | 783.31 | 783.31 | -0.000% | 784.34 | -0.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 1 | 5.05 | 71.34 | 71.35 | +0.003% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 4 | 20.21 | 113.16 | 113.16 | +0.000% | 115.73 | -2.2% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | A2-Y | negative_unate | fall | 16 | 80.83 | 280.41 | 280.41 | +0.000% | 281.54 | -0.4% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 1 | 4.83 | 188.29 | 188.29 | +0.000% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 4 | 19.30 | 296.64 | 296.64 | +0.000% | 299.67 | -1.0% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | rise | 16 | 77.21 | 730.04 | 730.04 | -0.000% | 731.29 | -0.2% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 1 | 4.83 | 35.18 | 35.19 | +0.010% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 4 | 19.30 | 59.17 | 59.17 | +0.002% | 61.26 | -3.4% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | B1-Y | negative_unate | fall | 16 | 77.21 | 155.12 | 155.12 | +0.000% | 155.75 | -0.4% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 1 | 2.32 | 109.99 | 110.00 | +0.006% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 4 | 9.29 | 122.81 | 122.81 | +0.001% | 124.42 | -1.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 16 | 37.17 | 174.07 | 174.07 | +0.000% | 179.66 | -3.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 1 | 2.32 | 129.62 | 129.63 | +0.007% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 4 | 9.29 | 138.95 | 138.95 | +0.002% | 140.31 | -1.0% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 16 | 37.17 | 176.26 | 176.26 | +0.000% | 186.06 | -5.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 1 | 2.45 | 73.85 | 73.85 | +0.002% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 4 | 9.80 | 120.88 | 120.88 | +0.000% | 123.31 | -2.0% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 16 | 39.22 | 309.01 | 309.01 | +0.000% | 310.81 | -0.6% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 1 | 2.45 | 36.34 | 36.34 | +0.010% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 4 | 9.80 | 61.67 | 61.67 | +0.001% | 62.95 | -2.0% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 16 | 39.22 | 162.98 | 162.98 | +0.000% | 163.81 | -0.5% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 1 | 1.80 | 135.65 | 135.66 | +0.002% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 4 | 7.20 | 173.73 | 173.73 | +0.000% | 177.76 | -2.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 16 | 28.81 | 326.02 | 326.02 | +0.000% | 330.63 | -1.4% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 1 | 1.80 | 313.08 | 313.08 | +0.001% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 4 | 7.20 | 335.13 | 335.13 | +0.000% | 348.24 | -3.8% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 16 | 28.81 | 423.35 | 423.35 | +0.000% | 451.85 | -6.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 1 | 2.19 | 145.83 | 145.83 | +0.001% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 4 | 8.74 | 192.05 | 192.05 | +0.000% | 196.44 | -2.2% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 16 | 34.98 | 376.93 | 376.93 | +0.000% | 381.05 | -1.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 1 | 2.19 | 324.62 | 324.63 | +0.001% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 4 | 8.74 | 351.40 | 351.40 | +0.000% | 367.74 | -4.4% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 16 | 34.98 | 458.49 | 458.49 | +0.000% | 485.96 | -5.7% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 1 | 4.12 | 179.27 | 179.28 | +0.001% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 4 | 16.46 | 266.17 | 266.17 | +0.000% | 270.36 | -1.5% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 16 | 65.85 | 613.76 | 613.76 | -0.000% | 615.02 | -0.2% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 1 | 4.12 | 361.27 | 361.27 | +0.000% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 4 | 16.46 | 411.68 | 411.68 | +0.000% | 437.09 | -5.8% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 16 | 65.85 | 613.34 | 613.34 | +0.000% | 626.00 | -2.0% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 1 | 4.12 | 275.56 | 275.56 | +0.000% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 4 | 16.46 | 362.40 | 362.40 | +0.000% | 366.52 | -1.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 16 | 65.85 | 709.77 | 709.77 | -0.000% | 710.96 | -0.2% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 1 | 4.12 | 352.47 | 352.47 | +0.001% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 4 | 16.46 | 402.88 | 402.89 | +0.000% | 428.32 | -5.9% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 16 | 65.85 | 604.54 | 604.54 | +0.000% | 617.20 | -2.1% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 1 | 2.50 | 84.61 | 84.61 | +0.002% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 4 | 10.00 | 135.39 | 135.39 | +0.000% | 137.65 | -1.6% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 16 | 40.00 | 338.51 | 338.51 | +0.000% | 340.34 | -0.5% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 1 | 2.50 | 61.30 | 61.30 | +0.003% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 4 | 10.00 | 103.65 | 103.65 | +0.000% | 106.11 | -2.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 16 | 40.00 | 273.06 | 273.06 | +0.000% | 274.59 | -0.6% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 1 | 2.43 | 95.43 | 95.43 | +0.002% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 4 | 9.71 | 144.49 | 144.49 | +0.000% | 145.58 | -0.7% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 16 | 38.83 | 340.74 | 340.74 | +0.000% | 341.77 | -0.3% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 1 | 2.43 | 61.87 | 61.87 | +0.003% | | | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 4 | 9.71 | 102.88 | 102.88 | +0.001% | 104.45 | -1.5% | pass |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 16 | 38.83 | 266.92 | 266.92 | +0.000% | 268.12 | -0.4% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 1 | 2.28 | 184.33 | 184.34 | +0.003% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 4 | 9.13 | 201.81 | 201.81 | +0.001% | 204.29 | -1.2% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 16 | 36.52 | 271.71 | 271.71 | +0.000% | 282.20 | -3.7% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 1 | 2.28 | 196.77 | 196.78 | +0.003% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 4 | 9.13 | 211.91 | 211.91 | +0.001% | 213.90 | -0.9% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 16 | 36.52 | 272.43 | 272.43 | +0.000% | 285.36 | -4.5% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 1 | 2.40 | 104.74 | 104.74 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 4 | 9.61 | 167.31 | 167.31 | +0.000% | 170.23 | -1.7% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | rise | 16 | 38.45 | 417.58 | 417.58 | +0.000% | 420.14 | -0.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 1 | 2.40 | 60.53 | 60.53 | +0.004% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 4 | 9.61 | 98.71 | 98.71 | +0.001% | 100.43 | -1.7% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A-Y | negative_unate | fall | 16 | 38.45 | 251.40 | 251.40 | +0.000% | 252.69 | -0.5% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 1 | 1.75 | 232.70 | 232.70 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 4 | 7.01 | 283.89 | 283.89 | +0.000% | 290.24 | -2.2% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | rise | 16 | 28.06 | 488.65 | 488.65 | +0.000% | 497.30 | -1.7% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 1 | 1.75 | 557.39 | 557.40 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 4 | 7.01 | 590.12 | 590.12 | +0.000% | 603.78 | -2.3% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A0-X | positive_unate | fall | 16 | 28.06 | 721.04 | 721.04 | +0.000% | 762.05 | -5.4% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 1 | 2.14 | 248.70 | 248.70 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 4 | 8.56 | 311.15 | 311.15 | +0.000% | 318.59 | -2.3% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | rise | 16 | 34.23 | 560.97 | 560.97 | +0.000% | 568.74 | -1.4% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 1 | 2.14 | 577.55 | 577.56 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 4 | 8.56 | 617.47 | 617.47 | +0.000% | 636.59 | -3.0% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | A1-X | positive_unate | fall | 16 | 34.23 | 777.14 | 777.14 | +0.000% | 817.38 | -4.9% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 1 | 4.02 | 305.37 | 305.37 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 4 | 16.09 | 422.35 | 422.35 | +0.000% | 429.26 | -1.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | rise | 16 | 64.34 | 890.25 | 890.25 | -0.000% | 892.53 | -0.3% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 1 | 4.02 | 640.97 | 640.97 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 4 | 16.09 | 716.03 | 716.03 | +0.000% | 750.59 | -4.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | positive_unate | fall | 16 | 64.34 | 1016.27 | 1016.27 | +0.000% | 1037.03 | -2.0% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 1 | 4.02 | 449.55 | 449.55 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 4 | 16.09 | 566.49 | 566.49 | +0.000% | 573.54 | -1.2% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | rise | 16 | 64.34 | 1034.25 | 1034.25 | -0.000% | 1036.44 | -0.2% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 1 | 4.02 | 634.46 | 634.46 | +0.000% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 4 | 16.09 | 709.50 | 709.50 | +0.000% | 744.02 | -4.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__mux2_1 | S-X | negative_unate | fall | 16 | 64.34 | 1009.65 | 1009.65 | -0.000% | 1030.34 | -2.0% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 1 | 2.45 | 121.36 | 121.36 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 4 | 9.80 | 189.30 | 189.30 | +0.000% | 192.05 | -1.4% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | rise | 16 | 39.22 | 461.05 | 461.04 | -0.000% | 463.64 | -0.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 1 | 2.45 | 108.34 | 108.34 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 4 | 9.80 | 177.62 | 177.62 | +0.000% | 181.03 | -1.9% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A-Y | negative_unate | fall | 16 | 39.22 | 454.74 | 454.74 | +0.000% | 457.50 | -0.6% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 1 | 2.38 | 135.64 | 135.65 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 4 | 9.51 | 201.35 | 201.35 | +0.000% | 202.69 | -0.7% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | rise | 16 | 38.03 | 464.16 | 464.16 | -0.000% | 465.73 | -0.3% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 1 | 2.38 | 109.79 | 109.79 | +0.001% | | | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 4 | 9.51 | 176.86 | 176.86 | +0.000% | 179.03 | -1.2% | pass |
+| sky130 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B-Y | negative_unate | fall | 16 | 38.03 | 445.14 | 445.14 | -0.000% | 447.18 | -0.5% | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 1 | 2.35 | 76.33 | 76.34 | +0.010% | | | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 4 | 9.41 | 87.94 | 87.94 | +0.002% | 89.08 | -1.3% | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | rise | 16 | 37.64 | 134.36 | 134.36 | +0.000% | 137.56 | -2.3% | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 1 | 2.35 | 103.50 | 103.52 | +0.013% | | | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 4 | 9.41 | 110.07 | 110.07 | +0.003% | 111.25 | -1.1% | pass |
+| sky130 | ff_n40C_1v95 | sky130_fd_sc_hd__clkbuf_4 | A-X | positive_unate | fall | 16 | 37.64 | 136.35 | 136.35 | +0.001% | 145.27 | -6.1% | pass |
 | sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 1 | 9.69 | 54.53 | 54.53 | +0.016% | | | pass |
 | sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 4 | 38.75 | 64.60 | 64.61 | +0.003% | 66.35 | -2.6% | pass |
 | sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A-X | positive_unate | rise | 16 | 155.01 | 104.91 | 104.91 | +0.000% | 107.91 | -2.8% | pass |

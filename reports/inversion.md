@@ -20,37 +20,37 @@ The device models are not qualified at -55 C and 150 C, so every figure at those
 
 The grid runs from 1.800 V down to 0.600 V, and a lowest supply of 0.600 V means the output switched over the whole grid. It continues above nominal up to 1.950 V for sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_1 and sky130_fd_sc_hd__nand2_1, because an arc of each has a negative TC at 1.800 V.
 
-The sky130 results were made on 2026-12-22 (graze-span 0.1.0, ngspice-45).
+The sky130 results were made on 2026-12-23 (graze-span 0.1.0, ngspice-45).
 
 | cell | arc | edge | inversion supply | bracket | bisected supply | difference (mV) | gate | inversion supply, reference slew fixed | shift (mV) | most repeats | -55 C (extrapolated) | -40 C | 27 C | 125 C | 150 C (extrapolated) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | fall | 1.671 V | 1.700 V (+0.0244 ps/K) to 1.650 V (-0.0183 ps/K) | 1.671 V | +0.6 | pass | 1.037 V | +634.0 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | fall | 1.667 V | 1.700 V (+0.0248 ps/K) to 1.650 V (-0.0129 ps/K) | 1.667 V | +0.6 | pass | 1.043 V | +624.1 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | fall | 1.705 V | 1.750 V (+0.02 ps/K) to 1.700 V (-0.00226 ps/K) | 1.705 V | +0.3 | pass | 1.036 V | +669.0 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | fall | 1.695 V | 1.700 V (+0.0038 ps/K) to 1.650 V (-0.0377 ps/K) | 1.695 V | +0.2 | pass | 1.042 V | +653.3 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | fall | 1.828 V | 1.850 V (+0.00806 ps/K) to 1.800 V (-0.0104 ps/K) | 1.827 V | +0.7 | pass | 1.088 V | +740.2 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | fall | 1.823 V | 1.850 V (+0.00986 ps/K) to 1.800 V (-0.00809 ps/K) | 1.822 V | +1.0 | pass | 1.093 V | +729.6 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate, slowest) | mean of rise and fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | rise | 1.666 V | 1.700 V (+0.0113 ps/K) to 1.650 V (-0.00524 ps/K) | 1.665 V | +1.1 | pass | 1.640 V | +26.0 | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | rise | 1.656 V | 1.700 V (+0.0152 ps/K) to 1.650 V (-0.00198 ps/K) | 1.655 V | +0.6 | pass | 1.630 V | +26.2 | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate, slowest) | mean of rise and fall | 1.907 V | 1.950 V (+0.00646 ps/K) to 1.900 V (-0.00112 ps/K) | 1.907 V | +0.5 | pass | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate, slowest) | mean of rise and fall | 1.841 V | 1.850 V (+0.00183 ps/K) to 1.800 V (-0.00841 ps/K) | 1.840 V | +0.7 | pass | 1.906 V | -65.4 | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | fall | 1.771 V | 1.800 V (+0.00599 ps/K) to 1.750 V (-0.00451 ps/K) | 1.771 V | +0.9 | pass | 1.091 V | +680.4 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | fall | 1.680 V | 1.700 V (+0.00619 ps/K) to 1.650 V (-0.00922 ps/K) | 1.679 V | +0.5 | pass | 1.128 V | +551.7 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__inv_1 | A-Y (negative_unate, slowest) | mean of rise and fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | fall | 1.935 V | 1.950 V (+0.00787 ps/K) to 1.900 V (-0.0189 ps/K) | 1.934 V | +1.0 | pass | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | fall | 1.946 V | 1.950 V (+0.00209 ps/K) to 1.900 V (-0.0256 ps/K) | 1.946 V | +0.4 | pass | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | fall | 1.943 V | 1.950 V (+0.00413 ps/K) to 1.900 V (-0.0235 ps/K) | 1.942 V | +0.6 | pass | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 1 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | fall | 1.937 V | 1.950 V (+0.0082 ps/K) to 1.900 V (-0.0233 ps/K) | 1.936 V | +1.0 | pass | 1.894 V | +43.0 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate, slowest) | mean of rise and fall | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | fall | 1.937 V | 1.950 V (+0.00797 ps/K) to 1.900 V (-0.0231 ps/K) | 1.936 V | +1.0 | pass | 1.902 V | +35.0 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate, slowest) | mean of rise and fall | 1.945 V | 1.950 V (+0.00225 ps/K) to 1.900 V (-0.0223 ps/K) | 1.945 V | +0.6 | pass | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | fall | 1.600 V | 1.650 V (+0.0225 ps/K) to 1.600 V (-8.91e-05 ps/K) | 1.600 V | +0.1 | pass | 1.096 V | +504.6 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | fall | 1.524 V | 1.550 V (+0.0171 ps/K) to 1.500 V (-0.0163 ps/K) | 1.524 V | +0.5 | pass | 1.122 V | +402.4 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 | sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | rise | inverted at every supply of the grid, TC is negative from 1.950 V to 0.600 V, so the inversion supply lies above 1.950 V (the kit's highest supply) |  |  |  | no bracket to bisect | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | fall | 1.597 V | 1.600 V (+0.0022 ps/K) to 1.550 V (-0.0302 ps/K) | 1.596 V | +0.2 | pass | 1.089 V | +507.3 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
-| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate, slowest) | mean of rise and fall | 1.902 V | 1.950 V (+0.0068 ps/K) to 1.900 V (-0.000218 ps/K) | 1.901 V | +0.1 | pass | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | fall | 1.523 V | 1.550 V (+0.0186 ps/K) to 1.500 V (-0.0156 ps/K) | 1.522 V | +0.6 | pass | 1.112 V | +410.3 | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
+| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate, slowest) | mean of rise and fall | 1.766 V | 1.800 V (+0.00807 ps/K) to 1.750 V (-0.00368 ps/K) | 1.765 V | +0.9 | pass | inverted over the grid |  | 2 | 0.600 V | 0.600 V | 0.600 V | 0.600 V | 0.600 V |
 
 ### Delay change from 25 C to 100 C against the kit
 
@@ -58,30 +58,30 @@ The kit ships typical tables at 25 C and 100 C at 1.80 V. Each row sets the dela
 
 | cell | arc | edge | input slew (ps) | load (fF) | ngspice 25 C (ps) | ngspice 100 C (ps) | ngspice change (%/100 K) | kit 25 C (ps) | kit 100 C (ps) | kit change (%/100 K) | difference (%/100 K) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | rise | 231.5 | 20.18 | 305.75 | 272.81 | -14.36 | 323.73 | 290.92 | -13.51 | -0.85 |
-| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | fall | 89.8 | 20.18 | 110.81 | 122.06 | +13.53 | 101.96 | 112.42 | +13.68 | -0.15 |
-| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | rise | 263.4 | 20.18 | 340.40 | 302.99 | -14.65 | 342.44 | 306.96 | -13.82 | -0.84 |
-| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | fall | 94.4 | 20.18 | 113.84 | 125.09 | +13.18 | 106.81 | 117.09 | +12.83 | +0.35 |
-| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | rise | 255.3 | 20.18 | 312.80 | 280.84 | -13.62 | 312.99 | 283.56 | -12.54 | -1.08 |
-| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | fall | 52.6 | 20.18 | 61.81 | 66.02 | +9.09 | 61.23 | 65.53 | +9.35 | -0.26 |
-| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | rise | 43.4 | 9.24 | 123.21 | 125.41 | +2.38 | 129.45 | 131.86 | +2.48 | -0.11 |
-| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | fall | 39.0 | 9.24 | 146.14 | 140.29 | -5.33 | 137.82 | 133.41 | -4.27 | -1.07 |
-| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise | 117.9 | 9.69 | 142.89 | 130.40 | -11.65 | 120.04 | 111.00 | -10.04 | -1.61 |
-| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | fall | 47.8 | 9.69 | 57.97 | 61.86 | +8.94 | 60.14 | 64.69 | +10.10 | -1.16 |
-| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | rise | 97.7 | 16.45 | 254.77 | 249.77 | -2.61 | 220.35 | 218.73 | -0.98 | -1.63 |
-| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | fall | 87.0 | 16.45 | 388.86 | 379.31 | -3.28 | 369.71 | 364.05 | -2.04 | -1.23 |
-| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | rise | 113.1 | 16.45 | 262.28 | 257.13 | -2.62 | 227.70 | 226.26 | -0.85 | -1.77 |
-| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | fall | 95.7 | 16.45 | 399.30 | 388.92 | -3.47 | 383.77 | 377.31 | -2.24 | -1.22 |
-| sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | rise | 191.3 | 16.45 | 281.59 | 274.55 | -3.33 | 248.36 | 245.12 | -1.74 | -1.60 |
-| sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | fall | 119.6 | 16.45 | 427.39 | 414.35 | -4.07 | 408.72 | 399.59 | -2.98 | -1.09 |
-| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | rise | 191.0 | 16.45 | 383.71 | 368.04 | -5.45 | 340.10 | 329.20 | -4.27 | -1.17 |
-| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | fall | 119.6 | 16.45 | 418.29 | 412.72 | -1.77 | 407.68 | 406.21 | -0.48 | -1.30 |
-| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | rise | 123.8 | 9.93 | 151.02 | 137.93 | -11.56 | 133.54 | 123.12 | -10.40 | -1.16 |
-| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | fall | 87.6 | 9.93 | 100.34 | 108.81 | +11.25 | 95.83 | 104.83 | +12.52 | -1.27 |
-| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | rise | 128.5 | 9.93 | 162.43 | 148.17 | -11.70 | 143.07 | 131.73 | -10.57 | -1.14 |
-| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | fall | 84.3 | 9.93 | 100.15 | 108.77 | +11.48 | 97.11 | 105.94 | +12.12 | -0.64 |
+| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | rise | 229.6 | 20.21 | 304.05 | 271.60 | -14.23 | 323.25 | 290.58 | -13.48 | -0.75 |
+| sky130_fd_sc_hd__a21oi_2 | A1-Y (negative_unate) | fall | 90.7 | 20.21 | 112.15 | 123.50 | +13.49 | 102.32 | 112.77 | +13.62 | -0.13 |
+| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | rise | 259.1 | 20.21 | 333.01 | 297.11 | -14.37 | 341.01 | 305.83 | -13.76 | -0.62 |
+| sky130_fd_sc_hd__a21oi_2 | A2-Y (negative_unate) | fall | 95.4 | 20.21 | 115.73 | 127.08 | +13.08 | 107.21 | 117.47 | +12.76 | +0.32 |
+| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | rise | 251.0 | 20.21 | 306.42 | 275.74 | -13.35 | 311.41 | 282.18 | -12.52 | -0.83 |
+| sky130_fd_sc_hd__a21oi_2 | B1-Y (negative_unate) | fall | 53.1 | 20.21 | 62.74 | 67.01 | +9.07 | 61.49 | 65.79 | +9.31 | -0.24 |
+| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | rise | 43.4 | 9.29 | 124.42 | 126.77 | +2.52 | 129.57 | 131.98 | +2.48 | +0.04 |
+| sky130_fd_sc_hd__clkbuf_4 | A-X (positive_unate) | fall | 38.1 | 9.29 | 140.31 | 135.80 | -4.29 | 137.57 | 133.21 | -4.22 | -0.07 |
+| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | rise | 105.0 | 9.80 | 123.31 | 114.24 | -9.81 | 114.96 | 106.53 | -9.79 | -0.02 |
+| sky130_fd_sc_hd__inv_1 | A-Y (negative_unate) | fall | 51.0 | 9.80 | 62.95 | 67.11 | +8.79 | 61.72 | 66.28 | +9.86 | -1.06 |
+| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | rise | 93.3 | 16.46 | 244.18 | 241.02 | -1.72 | 218.88 | 217.36 | -0.93 | -0.80 |
+| sky130_fd_sc_hd__mux2_1 | A0-X (positive_unate) | fall | 88.9 | 16.46 | 398.39 | 388.09 | -3.45 | 370.46 | 364.72 | -2.06 | -1.38 |
+| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | rise | 107.8 | 16.46 | 251.52 | 248.23 | -1.74 | 225.96 | 224.60 | -0.80 | -0.94 |
+| sky130_fd_sc_hd__mux2_1 | A1-X (positive_unate) | fall | 97.5 | 16.46 | 408.31 | 397.28 | -3.60 | 384.47 | 377.94 | -2.26 | -1.34 |
+| sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | rise | 181.7 | 16.46 | 270.36 | 265.33 | -2.48 | 246.03 | 243.08 | -1.60 | -0.88 |
+| sky130_fd_sc_hd__mux2_1 | S-X (positive_unate) | fall | 122.0 | 16.46 | 437.09 | 423.22 | -4.23 | 409.64 | 400.36 | -3.02 | -1.21 |
+| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | rise | 181.4 | 16.46 | 366.52 | 353.61 | -4.70 | 336.14 | 325.88 | -4.07 | -0.63 |
+| sky130_fd_sc_hd__mux2_1 | S-X (negative_unate) | fall | 121.9 | 16.46 | 428.32 | 422.22 | -1.90 | 408.33 | 406.82 | -0.50 | -1.40 |
+| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | rise | 115.0 | 10.00 | 137.65 | 126.91 | -10.40 | 130.04 | 120.03 | -10.27 | -0.13 |
+| sky130_fd_sc_hd__nand2_1 | A-Y (negative_unate) | fall | 91.4 | 10.00 | 106.11 | 114.98 | +11.16 | 97.50 | 106.49 | +12.30 | -1.14 |
+| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | rise | 118.8 | 10.00 | 147.57 | 135.94 | -10.51 | 139.18 | 128.36 | -10.37 | -0.14 |
+| sky130_fd_sc_hd__nand2_1 | B-Y (negative_unate) | fall | 88.0 | 10.00 | 106.11 | 115.15 | +11.36 | 98.62 | 107.40 | +11.86 | -0.50 |
 
-ngspice and the kit agree in the sign of the change on 22 of 22 rows, and their changes differ by at most 1.77% per 100 K (sky130_fd_sc_hd__mux2_1 A1-X (positive_unate) rise).
+ngspice and the kit agree in the sign of the change on 22 of 22 rows, and their changes differ by at most 1.40% per 100 K (sky130_fd_sc_hd__mux2_1 S-X (negative_unate) fall).
 
 ## sg13g2
 
@@ -122,10 +122,10 @@ Each study runs in one ngspice process. The table gives the ngspice CPU time of 
 | sg13g2_inv_4 | 572 | 0.1 | 4.7 | 2.4 | none | 1.5 | 2.7 | 11.4 |
 | sg13g2_nand2_1 | 1232 | 0.1 | 18.3 | 7.8 | none | 4.1 | 3.9 | 34.2 |
 | sg13g2_nand3_1 | 1938 | 0.1 | 48.3 | 17.8 | none | 7.9 | 5.2 | 79.4 |
-| sky130_fd_sc_hd__a21oi_2 | 4862 | 0.2 | 113.5 | 47.1 | 0.7 | 5.8 | 10.7 | 178.1 |
-| sky130_fd_sc_hd__clkbuf_4 | 842 | 0.2 | 13.6 | 7.4 | 0.1 | 1.6 | 3.6 | 26.5 |
-| sky130_fd_sc_hd__inv_1 | 950 | 0.2 | 6.5 | 2.9 | 0.0 | 0.4 | 3.2 | 13.1 |
-| sky130_fd_sc_hd__mux2_1 | 4851 | 0.2 | 109.2 | 60.3 | 0.9 | 6.5 | 11.1 | 188.2 |
-| sky130_fd_sc_hd__nand2_1 | 1845 | 0.2 | 17.2 | 8.8 | 0.1 | 1.6 | 5.0 | 33.0 |
+| sky130_fd_sc_hd__a21oi_2 | 4855 | 0.2 | 99.4 | 47.9 | 0.7 | 5.9 | 8.4 | 162.5 |
+| sky130_fd_sc_hd__clkbuf_4 | 837 | 0.2 | 11.3 | 7.0 | 0.1 | 1.8 | 2.4 | 22.7 |
+| sky130_fd_sc_hd__inv_1 | 910 | 0.2 | 6.0 | 2.9 | 0.0 | 0.4 | 4.0 | 13.4 |
+| sky130_fd_sc_hd__mux2_1 | 4792 | 0.2 | 95.0 | 60.2 | 0.9 | 4.9 | 8.6 | 169.7 |
+| sky130_fd_sc_hd__nand2_1 | 1820 | 0.2 | 16.3 | 9.5 | 0.1 | 1.5 | 3.8 | 31.4 |
 
-The studies of sg13g2 and sky130 took 9.7 CPU minutes in all, within the design's budget of 10 CPU minutes for the scaling grids of both kits.
+The studies of sg13g2 and sky130 took 9.0 CPU minutes in all, within the design's budget of 10 CPU minutes for the scaling grids of both kits.

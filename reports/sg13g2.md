@@ -1,6 +1,6 @@
 # sg13g2 driver tables
 
-Each cell was swept in ngspice at every corner below and written as NLDM Liberty. The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates 20 off-grid points per arc, edge and corner and compares them with the written table, against the specification's bound of 5% or 2 ps, whichever is larger. The kit median error is the `reference` figure of `signoff run signoff/sg13g2.toml`. The unseen-point runs were made on 2026-12-22 (graze-span 0.1.0, ngspice-45). The signoff run used signoff 1.6c and gave the verdict PASS, and its report.json is dated 2026-12-22 (UTC).
+Each cell was swept in ngspice at every corner below and written as NLDM Liberty. The worst unseen-point error comes from `graze unseen` (part of `make lib`), which simulates 20 off-grid points per arc, edge and corner and compares them with the written table, against the specification's bound of 5% or 2 ps, whichever is larger. The kit median error is the `reference` figure of `signoff run signoff/sg13g2.toml`. The unseen-point runs were made on 2026-12-23 (graze-span 0.1.0, ngspice-45). The signoff run used signoff 1.6c and gave the verdict PASS, and its report.json is dated 2026-12-23 (UTC).
 
 The kit ships Liberty only at its own corners, so signoff's `reference` check cannot judge the mission corners, and their kit median column says so. The device models are qualified from -40 C to 125 C, so a corner outside that range is a model extrapolation, and its Liberty header says so.
 

@@ -4,7 +4,7 @@ Each test net is one straight wire between two ports. sky130 wires are drawn by 
 
 ## sky130
 
-Made by `graze wires-perunit sky130` on 2026-12-22 (graze-span 0.1.0, ngspice-45). Files read: build/runs/wires/sky130/extract/wires.ext, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc, magic/wires.tcl.
+Made by `graze wires-perunit sky130` on 2026-12-23 (graze-span 0.1.0, ngspice-45). Files read: build/runs/wires/sky130/extract/wires.ext, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc, magic/wires.tcl.
 
 R at a corner uses tc1 and tc2 of the metal's resistor model (sky130_fd_pr__res_generic_mN in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice), referred to that model's own tref (30 C), because that is the temperature at which the model's sheet resistance holds. Magic's sheet resistances state no temperature, so the extracted R is taken to hold at tref.
 
@@ -21,7 +21,7 @@ R at a corner uses tc1 and tc2 of the metal's resistor model (sky130_fd_pr__res_
 
 ## sg13g2
 
-Made by `graze wires-perunit sg13g2` on 2026-12-22 (graze-span 0.1.0, ngspice-45). Files read: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf.
+Made by `graze wires-perunit sg13g2` on 2026-12-23 (graze-span 0.1.0, ngspice-45). Files read: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf.
 
 R at a corner uses the first-order temperature coefficient of each metal's sheet resistance from SG13G2 Process Specification Rev. 1.2 ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf), Section 2.13 Resistances, Line Width Deltas, Temperature Coefficients, pages 14 and 15, referred to the 27 C at which the document's figures are measured (SG13G2 Process Specification Rev. 1.2, Section 1.2 Process Control, page 6: measured at T0 = 27 C; the LEF states no temperature, so its RPERSQ is taken to hold at T0). The document gives no second-order coefficient for the metals, so tc2 is 0. kits/sg13g2.toml records each figure with its page, and tests/test_wire_temperature.py holds them to the installed document. The sheet resistance of the kit's ITF file is shown beside the LEF's, and the LEF's is used.
 
