@@ -48,6 +48,17 @@ WIRE_SAMPLE_sky130 := $(call wire_nets,met1 met2 met4)
 WIRE_SAMPLE_sg13g2 := $(call wire_nets,Metal1 Metal2 Metal4)
 WIRE_KITS ?= sky130 sg13g2
 
+# the reduction gate that `make test` runs: one net a layer that no fit used, with the ideal source and the
+# strongest driver, at the kit's hottest corner. SG13G2 runs at 1.20 V, where buf_8's Rsw is the lower.
+REDUCE_CORNER_sky130 := tt_150C_1v62
+REDUCE_CORNER_sg13g2 := typ_1p20V_150C
+REDUCE_CELLS_sky130 := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1
+REDUCE_CELLS_sg13g2 := sg13g2_buf_8 sg13g2_inv_4
+REDUCE_SAMPLE_sky130 := $(foreach layer,met1 met2 met3 met4,$(layer)_w1_750um)
+REDUCE_SAMPLE_sg13g2 := $(foreach layer,Metal1 Metal2 Metal3 Metal4,$(layer)_w1_750um)
+REDUCE_FITS = $(foreach kit,$(WIRE_KITS),$(foreach cell,$(REDUCE_CELLS_$(kit)),build/fit/$(kit)/$(REDUCE_CORNER_$(kit))/$(cell).json))
+reduce_sample = $(1) $(REDUCE_CORNER_$(1)) --nets $(REDUCE_SAMPLE_$(1)) --sources ideal strongest
+
 # one cell a kit whose fitted driver `make test` plays back
 PLAYBACK_SAMPLE := sky130/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_4 sg13g2/typ_1p20V_25C/sg13g2_inv_4
 
@@ -76,7 +87,7 @@ shaping = kits/$(1).toml signoff/$(1).limits.toml spec/accuracy.toml $(DECKS) bu
 
 
 .PHONY: lib install-lib merge mapping playback playback-sample scaling scaling-sample inversion wires wires-sample \
-  wires-build-sample wires-check-sample \
+  wires-build-sample wires-check-sample wires-reduce-sample \
   reports signoff sample test unit bench fault-cell clean env FORCE
 .DELETE_ON_ERROR:
 
@@ -125,11 +136,13 @@ scaling-sample: env
 WIRES_LEFT_OUT = $(if $(filter-out $(WIRE_KITS),$(KITS)),make: reports/wires.md is left as it is \
   because WIRE_KITS leaves out $(filter-out $(WIRE_KITS),$(KITS)))
 
-# test wires of each kit in WIRE_KITS: per-unit R and C, SPEF of every net at every corner and the wire check;
+# test wires of each kit in WIRE_KITS: per-unit R and C, SPEF of every net at every corner, the wire check, and
+# every net against its own ladder at the reduction corners (read from the fits of `make lib`);
 # reports/wires.md covers every kit, so only a run of every kit rewrites it
 wires: merge
 	$(foreach kit,$(WIRE_KITS),$(GRAZE) wires-perunit $(kit) && $(GRAZE) spef $(kit) &&) true
-	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) wires-check $(kit) || status=1;) \
+	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) wires-check $(kit) || status=1; \
+	  $(GRAZE) reduce $(kit) || status=1; $(GRAZE) reduce-check $(kit) || status=1;) \
 	$(if $(WIRES_LEFT_OUT),echo "$(WIRES_LEFT_OUT)";,$(GRAZE) wires-report $(KITS) || status=1;) exit $$status
 
 # the sample nets alone: build them, then check them (a fault's build and command run these apart)
@@ -141,6 +154,12 @@ wires-build-sample: merge
 
 wires-check-sample: env
 	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) wires-check $(kit) $(WIRE_SAMPLE_$(kit)) || status=1;) exit $$status
+
+# the reduction gate on the sample, after the fits that it reads
+wires-reduce-sample: wires-build-sample $(REDUCE_FITS)
+	$(foreach kit,$(WIRE_KITS),$(GRAZE) spef $(kit) $(REDUCE_SAMPLE_$(kit)) && \
+	  $(GRAZE) reduce $(call reduce_sample,$(kit)) &&) true
+	status=0; $(foreach kit,$(WIRE_KITS),$(GRAZE) reduce-check $(call reduce_sample,$(kit)) || status=1;) exit $$status
 
 signoff:
 	signoff run signoff/sky130.toml
@@ -162,7 +181,7 @@ sample: env
 unit: env
 	$(PYTHON) -m pytest -v tests
 
-test: sample mapping playback-sample scaling-sample wires-sample unit
+test: sample mapping playback-sample scaling-sample wires-sample wires-reduce-sample unit
 
 # CPU benchmark of the sample's cells against their budgets; not part of `make test`
 bench: env $(foreach job,$(SAMPLE),build/sweeps/$(call kit,$(job))/probe/$(call cell,$(job)).json)

@@ -296,6 +296,24 @@ def command_wires_perunit(args):
     write_perunit(args.kit)
 
 
+def command_reduce(args):
+    from .reduction import reduce_kit
+    failed = reduce_kit(args.kit, args.corners, args.nets, args.sources)
+    if failed:
+        print(f"graze: reduce {args.kit.name}: FAILED at {', '.join(failed)}; build/failed/checks/wires holds the "
+              "records", flush=True)
+    return 1 if failed else 0
+
+
+def command_reduce_check(args):
+    from .checks.wires import reduction_problems
+    problems = reduction_problems(args.kit, args.corners, args.nets, args.sources)
+    for line in problems:
+        print(f"graze: FAILED {line}", flush=True)
+    print(f"graze: reduction check of {args.kit.name}: {len(problems)} problems", flush=True)
+    return 1 if problems else 0
+
+
 def command_wires_report(args):
     from .report import write_wires
     print(f"graze: wrote {write_wires(args.kits).relative_to(root())}", flush=True)
@@ -340,6 +358,10 @@ def main(argv=None):
     add("net", command_net, "kit", "layer", "width", "length")
     add("wires-check", command_wires_check, "kit", nets={"nargs": "*"})
     add("wires-report", command_wires_report, kits={"nargs": "+"})
+    reduction = {"--nets": {"nargs": "+", "metavar": "NET"},
+                 "--sources": {"nargs": "+", "choices": ("ideal", "strongest", "weakest")}}
+    add("reduce", command_reduce, "kit", corners={"nargs": "*"}, **reduction)
+    add("reduce-check", command_reduce_check, "kit", corners={"nargs": "*"}, **reduction)
 
     args = parser.parse_args(argv)
     held = None

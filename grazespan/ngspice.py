@@ -215,7 +215,8 @@ LOG_ERRORS = ("Timestep too small", "simulation(s) aborted", "Error: ", "ERROR",
               "Unknown model type", "no such vector", "Fatal", "singular matrix")
 ARC_MEASURES = ("t_in", "t_mid", "t_first", "t_second", "v_end")
 PINCAP_MEASURES = ("q_in", "v_in_end", "v_end")
-_MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
+# a measure line, with the interval of an integral or the two crossings of a trig and targ measure after it
+_MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)(?:\s+(?:from=\s*\S+\s+to|targ=\s*\S+\s+trig)=\s*\S+)?\s*$")
 _FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$")
 
 

@@ -367,6 +367,147 @@ def write_wires(kits):
                 row += f" {layer['hand']['c0_arithmetic']} | {layer['rpersq_ohm']:g} / {layer.get('itf_rpsq_ohm')} |"
             lines.append(row)
         lines.append("")
+    lines += reduction_lines(kits)
     path = root() / "reports" / "wires.md"
     path.write_text("\n".join(lines))
+    return path
+
+
+def percent_and_ps(percent, seconds):
+    return f"{percent:+.2f}% ({seconds * 1e12:+.3f} ps)"
+
+
+def reduction_lines(kits):
+    """The reduction section of reports/wires.md, worst point first, and one plot a kit beside it."""
+    from .checks.wires import least_margin, net_bound, reduction_rows, worst
+    from .reduction import SOURCES, reduction_corners, result_path as reduction_path
+
+    percent, ps = net_bound()
+    rows, summary, converged, runs = [], [], [], []
+    for kit in kits:
+        found, lines, faults = reduction_rows(kit)
+        if faults:
+            raise ReportError(f"the reduction of {kit.name} cannot be reported: {faults[0]}")
+        for corner in reduction_corners(kit):
+            record = read_json(reduction_path(kit, corner))
+            runs.append(recorded_run(reduction_path(kit, corner), record))
+        rows += found
+        converged += [f"{kit.name} {line}" for line in lines]
+
+        # the worst figures of each kit
+        gated = worst([row for row in found if row["gated"]])
+        ideal = max((row for row in found if row["source"] == "ideal"), key=lambda row: abs(row["pi_slew_error_pct"]))
+        tight = least_margin(found)
+        past = sorted((row for row in found if row["source"] == "ideal" and not row["within"]),
+                      key=lambda row: (row["length_um"], -row["share"]))
+        beyond = f"{len(past)}, the shortest {past[0]['net']} at {past[0]['corner']}" if past else "none"
+        summary.append(
+            f"| {kit.name} | {len(found)} | {sum(row['gated'] for row in found)} "
+            f"| {sum(1 for row in found if row['gated'] and not row['within'])} "
+            f"| {gated['net']}, {gated['source']}, {gated['corner']}: delay "
+            f"{percent_and_ps(gated['pi_delay_error_pct'], gated['pi_delay_error_s'])}, slew "
+            f"{percent_and_ps(gated['pi_slew_error_pct'], gated['pi_slew_error_s'])} "
+            f"| {ideal['net']}, {ideal['corner']}: {percent_and_ps(ideal['pi_slew_error_pct'], ideal['pi_slew_error_s'])} "
+            f"| {beyond} | {sum(1 for row in found if not row['elmore_holds'])} "
+            f"| {tight['net']}, {tight['source']}, {tight['corner']}: {tight['elmore_margin_pct']:+.5f}% |")
+        write_reduction_plot(kit, found)
+
+    # the worst corner of every net and source, worst share of its bound first
+    picked = {}
+    for row in rows:
+        key = (row["kit"], row["net"], row["source"])
+        if key not in picked or row["share"] > picked[key]["share"]:
+            picked[key] = row
+    table = []
+    for row in sorted(picked.values(), key=lambda row: -row["share"]):
+        result = ("pass" if row["within"] else "miss") if row["gated"] else "not gated"
+        if not row["elmore_holds"]:
+            result += ", Elmore below the ladder"
+        table.append(
+            f"| {row['kit']} | {row['corner']} | {row['net']} | {'fitted' if row['fitted'] else 'unseen'} "
+            f"| {row['source']} | {row['rdrv_ohm']:.0f} | {row['ladder_delay_s'] * 1e12:.3f} "
+            f"| {percent_and_ps(row['pi_delay_error_pct'], row['pi_delay_error_s'])} "
+            f"| {row['ladder_slew_s'] * 1e12:.3f} | {percent_and_ps(row['pi_slew_error_pct'], row['pi_slew_error_s'])} "
+            f"| {row['ln2_elmore_error_pct']:+.2f}% | {row['elmore_margin_pct']:+.3f}% | {row['share']:.2f} "
+            f"| {result} |")
+    corners = "; ".join(f"{kit.name} {', '.join(reduction_corners(kit))}" for kit in kits)
+    return [
+        "## Reduced nets against their own ladders", "",
+        "Every net is reduced two ways: to the pi form of Microelectronic Test Structures for CMOS Technology, "
+        "Fig. 2.31b (C/4 at the driver, R/2, C/2, R/2, C/4 at the receiver, with C0/2 at each end), as the "
+        "corner's pi SPEF holds it, and to the Elmore sum Rdrv (Cw + Cload) + Rw (Cw/2 + Cload), with ln 2 times "
+        "it as the 50% delay estimate. Both are compared with the net's own 50-section ladder in ngspice. The "
+        "ladder is built from the net's nominal record (the sky130 extraction, the SG13G2 LEF figures) and the "
+        "kit's temperature coefficients at the corner, never from the per-unit figures that the pi form is "
+        "written from, so a wrong per-unit table shows as a difference between the two.", "",
+        "A 1 V step rising in 1 ps drives each form through a source resistance into the receiver's input "
+        "capacitance (inv_1 or inv_4, the largest Cin of its fit at the corner). There are three sources: "
+        f"{', '.join(SOURCES[:-1])} and {SOURCES[-1]}. The ideal source has 0 ohm. The strongest is the kit's buffer "
+        "(clkbuf_4, buf_8) with the least Rsw over its arcs and edges, and the weakest is the other path driver "
+        "(a21oi_2, nand3_1) with the greatest pull-up Rsw over its arcs, both from the fits at the corner. The "
+        "delay runs from the step's 50% crossing to the receiver's, and the slew is the receiver's 20% to 80% "
+        "time, at the thresholds of the kit's Liberty header. The corners are the typical kit corner and both "
+        f"supplies at the hottest and the coldest temperature ({corners}). Wire R does not depend on the supply, "
+        "but the driver's Rsw and the receiver's Cin do.", "",
+        f"The gate holds the pi form's delay and slew to the ladder's within {percent:g}% or {ps:g} ps, whichever "
+        "is larger, on the 35, 350 and 750 um nets, which no fit used, driven by the two fitted drivers. The "
+        "ideal source is a stress case that no driver meets, and it and the fitted nets are reported with the "
+        "same columns but not gated. The Elmore sum must never lie below the ladder's 50% delay, on any net "
+        "with any source, because it bounds the delay of an RC tree from above. Where the net is much faster "
+        "than the 1 ps step, the ladder follows the step delayed by exactly its Elmore sum, so the two agree to "
+        "the seventh figure that ngspice prints, and a delay past the sum by at most one unit in that figure "
+        "counts as equal. `graze reduce-check` fails on a gated miss, on an Elmore sum below the ladder and on "
+        "any missing or stale record. `make test` runs the same gate on one 750 um net a layer at each kit's "
+        "hottest corner, with the ideal source and the strongest driver.", "",
+        f"The reductions were run by `graze reduce` {provenance(runs)}.", "",
+        "| kit | points | gated | gated misses | worst gated point (largest share of its bound) | ideal source, "
+        "worst slew error | ideal-source points past the bound | Elmore below the ladder | least Elmore margin |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *summary, "",
+        "One point of each kit is run again with 400 sections and with a fourfold finer time step, and each "
+        "must agree with the run within a tenth of the gate's bound:", "",
+        *[f"- {line}" for line in converged], "",
+        *[f"![{kit.name}: pi form and ln 2 Elmore error against length]({kit.name}_wires.png)" for kit in kits], "",
+        "The table gives each net and source at its worst corner, the worst share of its bound first; the "
+        "summary above and `graze reduce-check` cover every point, and build/checks/wires/KIT/CORNER.json holds "
+        "them all. Errors are the reduced form's figure less the ladder's. The Elmore margin is the Elmore "
+        "sum's excess over the ladder's 50% delay.", "",
+        "| kit | corner | net | net kind | source | Rdrv (ohm) | ladder delay (ps) | pi delay error "
+        "| ladder slew (ps) | pi slew error | ln 2 Elmore error | Elmore margin | share of bound | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        *table, ""]
+
+
+def write_reduction_plot(kit, rows):
+    """reports/KIT_wires.png: the pi form's and the ln 2 Elmore sum's errors against length, one row a source."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    sources = list(dict.fromkeys(row["source"] for row in rows))
+    figure, axes = pyplot.subplots(len(sources), 2, figsize=(9, 2.6 * len(sources)), squeeze=False)
+    for index, source in enumerate(sources):
+        chosen = [row for row in rows if row["source"] == source]
+        lengths = [row["length_um"] for row in chosen]
+
+        # draw the pi form's errors with the gate, then the Elmore estimate's
+        left, right = axes[index]
+        left.scatter(lengths, [row["pi_delay_error_pct"] for row in chosen], s=10, marker="o", label="pi delay")
+        left.scatter(lengths, [row["pi_slew_error_pct"] for row in chosen], s=10, marker="s", label="pi slew")
+        left.set_title(f"{kit.name} {source} source: pi form against the ladder", fontsize=8)
+        right.scatter(lengths, [row["ln2_elmore_error_pct"] for row in chosen], s=10, marker="^", color="tab:green",
+                      label="ln 2 Elmore delay")
+        right.set_title(f"{kit.name} {source} source: ln 2 Elmore against the ladder", fontsize=8)
+        for axis in (left, right):
+            axis.set_xscale("log")
+            axis.axhline(0, color="grey", linewidth=0.5)
+            axis.set_xlabel("length (um)", fontsize=8)
+            axis.set_ylabel("error (%)", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.legend(fontsize=7)
+    figure.suptitle(f"{kit.name}: every net, layer, width and reduction corner", fontsize=9)
+    figure.tight_layout()
+    path = root() / "reports" / f"{kit.name}_wires.png"
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)
     return path

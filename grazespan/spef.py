@@ -267,7 +267,8 @@ def _unit(words, where):
 
 
 def read_spef(path):
-    """Read the nets of a SPEF: series R from driver to receiver, total C and Elmore delay, in SI units.
+    """Read the nets of a SPEF: series R from driver to receiver, total C, Elmore delay, and the chain's
+    resistors and node capacitors from the driver on, in SI units.
 
     Fails on a missing header unit or section, a broken or branched resistor chain, a node without
     capacitance, a total that disagrees with its own sections, or any unreadable line.
@@ -373,7 +374,8 @@ def _finish(net, path):
     downstream = [net["caps"][node] for node in chain]
     elmore = sum(value * sum(downstream[index + 1:]) for index, value in enumerate(steps))
     return {"name": net["name"], "driver": drivers[0], "receiver": receivers[0], "r_ohm": sum(steps),
-            "c_f": total_c, "elmore_s": elmore, "sections": len(steps)}
+            "c_f": total_c, "elmore_s": elmore, "sections": len(steps), "resistors": steps,
+            "capacitors": downstream}
 
 
 # total check

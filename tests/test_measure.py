@@ -68,3 +68,20 @@ def test_failed_measure_reruns():
     measures = parse_measures(text, NAMES)["a0"]
     with pytest.raises(Rerun):
         arc_values(measures, point(), THRESHOLDS, 1.2)
+
+
+@pytest.mark.parametrize("line, value", [
+    ("delay               =  2.531000e-14 targ=  1.051012e-11 trig=  1.050000e-11", 2.531e-14),
+    ("charge              =  3.200000e-15 from=  0.000000e+00 to=  1.000000e-09", 3.2e-15),
+])
+def test_interval_measures_read_their_value(line, value):
+    name = line.split()[0]
+    assert parse_measures(f"@@ point a0\n{line}\n", {name})["a0"][name] == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("line", ["delay = 2.531000e-14 targ= 1.051012e-11",
+                                  "delay = 2.531000e-14 trig= 1.050000e-11 targ= 1.051012e-11",
+                                  "delay = 2.53x000e-14 targ= 1.051012e-11 trig= 1.050000e-11"])
+def test_garbled_interval_measure_fails(line):
+    with pytest.raises(NgspiceError, match="unparsed"):
+        parse_measures(f"@@ point a0\n{line}\n", {"delay"})

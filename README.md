@@ -37,11 +37,11 @@ Run the jobs in this order. Set `JOBS` to the number of cells run at once (defau
 | `make signoff` | lib/ and the CI sample in build/lib | build/signoff/KIT/report.json |
 | `make scaling` | build/fit at the typical kit corner | build/scaling/KIT/CELL.json, one study a cell with its inversion gates |
 | `make inversion` | build/scaling | reports/inversion.md, reports/sky130_inversion.png, reports/sg13g2_inversion.png |
-| `make wires` | the kits' tech files and lib/ | build/wires, build/spef and reports/wires.md (set `WIRE_KITS=sky130` for one kit; the report is then left as it is) |
+| `make wires` | the kits' tech files, lib/ and build/fit (run `make lib` first) | build/wires, build/spef, build/checks/wires, reports/wires.md and reports/KIT_wires.png (set `WIRE_KITS=sky130` for one kit; the report is then left as it is) |
 | `make playback` | lib/ and build/fit | build/checks/playback/KIT/CORNER/CELL.json for every installed cell at the kit corners |
 | `make reports` | lib/, build/checks, build/fit and build/signoff | reports/sky130.md, reports/sg13g2.md, their trend plots reports/KIT_trend.png, and reports/drivers.md |
 | `make mapping` | lib/ and the rebuilt cells in build/lib | build/lib/KIT/CORNER.lib, build/lib/candidate/KIT/CORNER.lib, and the Yosys and ABC runs of each in build/runs/mapping |
-| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, the sample wires, then the unit tests |
+| `make test` | kits/, decks/, lib/ | the CI sample in build/ (sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80 and tt_150C_1v62, sky130_fd_sc_hd__mux2_1 at tt_025C_1v80, sg13g2_inv_4 at typ_1p20V_25C and typ_1p08V_m55C, sg13g2_buf_8 at typ_1p20V_25C), `make mapping`, the playback of clkbuf_4 and inv_4 at their typical kit corner, their scaling study with its inversion gate, the sample wires and their reduction gate (after characterising inv_1 at tt_150C_1v62 and buf_8 and inv_4 at typ_1p20V_150C), then the unit tests |
 | `make bench` | the load probes of the sample's cells | reports/bench.md |
 | `make clean` | | removes the results in build/ |
 
@@ -138,10 +138,14 @@ The inversion gate bisects every bracket in ngspice for 8 steps, settling the sl
 | `graze wires-perunit KIT` | build/wires/KIT/perunit.json (per-unit R and C, the nets' totals, the hand figures and the files read) |
 | `graze spef KIT [NET...]` | build/spef/KIT/CORNER/NET.spef (50 sections) and NET.pi.spef at every corner |
 | `graze net KIT LAYER WIDTH LENGTH` | both SPEF forms of one straight net of your own at every corner, from build/wires/KIT/perunit.json, named as the fixed net (LAYER_wN_Lum) at the layer's minimum width or twice it, else LAYER_wWIDTHum_LENGTHum with p for the decimal point (Metal2_w0p3um_150um) |
+| `graze reduce KIT [CORNER...] [--nets NET...] [--sources ideal strongest weakest]` | build/checks/wires/KIT/CORNER.json: every net's ladder, pi form and Elmore sum against each source |
+| `graze reduce-check KIT` | nothing; it fails on a gated miss, an Elmore sum below the ladder, a convergence point outside a tenth of the gate, or a missing or stale record |
 | `graze wires-check KIT [NET...]` | nothing; it fails on any problem |
 | `graze wires-report KIT...` | reports/wires.md |
 
 The wire check compares every layer and width's per-unit R and C with a hand figure from the kit's tech file (sky130 Magic tech file within 0.5%, SG13G2 LEF within 0.1%), holds each SPEF's total R and C to the extraction (sky130) or the LEF figures (SG13G2), both temperature-corrected, within 1% at every corner of the kit, and has OpenSTA read every SPEF on a driver, net and receiver netlist with no error or warning. A read links to the corner's merged library where it holds clkbuf_4 and inv_1 (sky130) or buf_8 and inv_4 (SG13G2), and to the typical kit corner's library elsewhere. `make test` builds and checks the metal 1, 2 and 4 nets of 100 and 1000 um of each kit. The metal 2 fault ([[fault]] in both signoff configurations) reads metal 2 C in fF as pF and must fail this check on the metal 2 figure.
+
+Each net is also reduced to the pi form of Microelectronic Test Structures for CMOS Technology, Fig. 2.31b, as its corner's pi SPEF holds it, and to the Elmore sum Rdrv (Cw + Cload) + Rw (Cw/2 + Cload). Both are compared in ngspice with the net's own 50-section ladder, which is built from the net's own record (the sky130 extraction or the SG13G2 LEF figures) and the kit's temperature coefficients, never from the per-unit figures, so that a wrong per-unit table shows as a difference. A 1 V step rising in 1 ps drives each net through an ideal source, the buffer's least Rsw and the other path driver's largest pull-up Rsw, into the receiver's Cin from its fit, at the typical kit corner and at both supplies of the hottest and coldest corners. On the 35, 350 and 750 um nets driven by the two drivers, the pi form's delay and slew must lie within 5% or 2 ps of the ladder's, and on every net the Elmore sum must never lie below the ladder's 50% delay. A miss fails `make wires` and CI. The ideal source is reported beside them and not gated, and its slew on long nets shows where the two-section pi form stops holding (6.7% on a 1000 um sky130 net, run of 2026-12-23). One point of each kit is run again with 400 sections and must agree within a tenth of the gate. `make test` runs the gate on one 750 um net a layer at sky130 tt_150C_1v62 and SG13G2 typ_1p20V_150C, with the ideal source and the buffer, after characterising the cells it needs there.
 
 Each SPEF names in a header comment the per-unit file it was written from and that file's SHA-256, and the check refuses a SPEF whose hash differs from the current build/wires/KIT/perunit.json, so run `graze spef KIT` again after every `graze wires-perunit KIT` (`make wires` does both). A hash is used rather than a time stamp, because a copied or restored SPEF takes a new time stamp. `graze spef`, `graze net` and `graze wires-check` refuse a perunit.json with a missing, non-numeric or non-finite figure, or with one out of range (widths, lengths, totals, per-unit R and C and tc1 above zero, the end terms not below zero beyond the fit's round-off, the reference temperature between -100 C and 200 C), and the error names the file, the net or layer, the key and the value.
 
@@ -178,7 +182,7 @@ signoff/sg13g2.toml holds two [[fault]] entries. Each build runs `make fault-cel
 | reports/sky130_trend.png, reports/sg13g2_trend.png | the FO 4 delay at the reference slew of each cell's first arc against temperature, one line a supply, hollow where the models extrapolate |
 | reports/drivers.md | Rsw, Cin, Cout and Rsw W per arc and edge at the kit corners, the Eq. 2.4 error histogram of every corner, and the playback table |
 | reports/inversion.md, reports/KIT_inversion.png | the inversion supply of every arc, edge and cell with its bracket and bisection, beside the one with the reference slew fixed, the lowest supply that switches at each temperature, the sky130 comparison with the kit's 25 C and 100 C tables, and the CPU of each study |
-| reports/wires.md | per-unit R and C of every layer and width at each layer's reference temperature (sky130 30 C, SG13G2 27 C) and at the coldest and hottest corner, with each layer's tc1 and the files read |
+| reports/wires.md, reports/KIT_wires.png | every net against its own ladder at its worst corner, worst first, and the pi and ln 2 Elmore errors against length; per-unit R and C of every layer and width at each layer's reference temperature (sky130 30 C, SG13G2 27 C) and at the coldest and hottest corner, with each layer's tc1 and the files read |
 | reports/bench.md | the CPU benchmark |
 
 Each report names the runs that made it, with their dates and tool versions. Run `make reports` after `make install-lib`, `make playback` and `make signoff`. It first checks that every file it reads is there, and where one is missing (as after `make test`) it names the target to run first. `make inversion` and `make wires` write their own reports.
