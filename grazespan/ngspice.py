@@ -314,11 +314,9 @@ def run(bench, points, folder, title, max_step=None):
                                bench.frame([bench.block(point, max_step) for point in pending], title))
 
         # run ngspice and read its measures
-        process = run_ngspice(deck, log)
-        check_log(process, deck, log)
         expected = {"arc": ARC_MEASURES, "pincap": PINCAP_MEASURES}
         kinds = {point.kind for point in pending}
-        measures = parse_measures(process.stdout, set().union(*(expected[kind] for kind in kinds)))
+        measures = measured_run(deck, log, set().union(*(expected[kind] for kind in kinds)))
 
         # convert each point, or queue it again with a doubled window
         retry = []
@@ -345,6 +343,16 @@ def run(bench, points, folder, title, max_step=None):
     if not os.environ.get("GRAZE_KEEP_RUNS"):
         shutil.rmtree(folder)
     return results
+
+
+def measured_run(deck, log, names):
+    """Run one deck and read the named measures of each point; an error line or a garbled measure fails."""
+    process = run_ngspice(deck, log)
+    check_log(process, deck, log)
+    try:
+        return parse_measures(process.stdout, set(names))
+    except NgspiceError as error:
+        raise NgspiceError(error.message, deck, log) from None
 
 
 def run_ngspice(deck, log):

@@ -9,8 +9,7 @@ from pathlib import Path
 
 from .fit import TWO_POINT_FANOUTS, fit_path
 from .kit import KitError, root
-from .ngspice import (END_SHARE, NgspiceError, check_log, parse_measures, prepare_run, pwl, run_ngspice, run_record,
-                      spice_number, template)
+from .ngspice import (END_SHARE, NgspiceError, measured_run, prepare_run, pwl, run_record, spice_number, template)
 from .records import ReportError, provenance, read_json, recorded_run, write_json
 from .sweep import run_folder
 from .units import is_number
@@ -164,12 +163,7 @@ def simulate(points, folder, title):
     deck, log = prepare_run(folder, SPICEINIT, template("playback.sp").substitute(title=title, points=blocks))
 
     # run ngspice with its time-out
-    process = run_ngspice(deck, log)
-    check_log(process, deck, log)
-    try:
-        measures = parse_measures(process.stdout, set(MEASURES))
-    except NgspiceError as error:
-        raise NgspiceError(error.message, deck, log) from None
+    measures = measured_run(deck, log, MEASURES)
 
     # read each delay, refusing a failed measure, a misplaced step or an unsettled output
     delays = {}

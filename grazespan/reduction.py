@@ -9,8 +9,7 @@ from pathlib import Path
 from .checks.pending import cell_key, corner_key, parse, pending_path
 from .fit import fit_path
 from .kit import KitError, root
-from .ngspice import (END_SHARE, SETTLE_SHARE, NgspiceError, check_log, parse_measures, prepare_run, run_ngspice, run_record,
-                      spice_number, template)
+from .ngspice import (END_SHARE, NgspiceError, SETTLE_SHARE, measured_run, prepare_run, run_record, spice_number, template)
 from .records import ReportError, read_json, write_json
 from .spef import SECTIONS, SpefError, checked_perunit, layer_of, pick_nets, read_spef, sections, source_problems, \
     spef_paths
@@ -321,12 +320,7 @@ def simulate(points, folder, title, thresholds, count=SECTIONS):
                                                                           for point in pending]))
 
         # run ngspice and read its measures
-        process = run_ngspice(deck, log)
-        check_log(process, deck, log)
-        try:
-            measures = parse_measures(process.stdout, set(MEASURES))
-        except NgspiceError as error:
-            raise NgspiceError(error.message, deck, log) from None
+        measures = measured_run(deck, log, MEASURES)
 
         # keep each settled point, and queue the others with a doubled window
         retry = []

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from grazespan import reduction, spef
+from grazespan import ngspice, reduction, spef
 from grazespan.checks import wires
 from grazespan.checks.pending import parse
 from grazespan.cli import main
@@ -244,7 +244,7 @@ def fake_ngspice(monkeypatch, text):
     def run(deck, log):
         Path(log).write_text(text)
         return subprocess.CompletedProcess(["ngspice"], 0, text, "")
-    monkeypatch.setattr(reduction, "run_ngspice", run)
+    monkeypatch.setattr(ngspice, "run_ngspice", run)
 
 
 def a_point():

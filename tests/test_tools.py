@@ -5,6 +5,7 @@ import os
 import shutil
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -164,13 +165,16 @@ class StubBench:
         return f"* {title}\n" + "\n".join(blocks) + "\n.end\n"
 
     def block(self, point, max_step=None):
-        return f"* point {point}"
+        return f"* point {point.ident}"
+
+
+STUB_POINT = SimpleNamespace(ident="p0", kind="arc")
 
 
 def test_ngspice_time_out_fails_the_deck(tmp_path, monkeypatch):
     sleeper(tmp_path, monkeypatch, "ngspice")
     with pytest.raises(NgspiceError, match="ngspice ran past its time-out") as error:
-        ngspice.run(StubBench(), ["p0"], tmp_path / "run", "time-out")
+        ngspice.run(StubBench(), [STUB_POINT], tmp_path / "run", "time-out")
     print(f"refused: {error.value}")
     assert error.value.deck.endswith("deck.sp") and error.value.log.endswith("deck.log")
     log = (tmp_path / "run" / "deck.log").read_text()
@@ -181,7 +185,7 @@ def test_ngspice_time_out_fails_the_deck(tmp_path, monkeypatch):
 def test_missing_ngspice_fails_the_deck(tmp_path, monkeypatch):
     empty_path(tmp_path, monkeypatch)
     with pytest.raises(NgspiceError, match="ngspice is not on the path") as error:
-        ngspice.run(StubBench(), ["p0"], tmp_path / "run", "no ngspice")
+        ngspice.run(StubBench(), [STUB_POINT], tmp_path / "run", "no ngspice")
     print(f"refused: {error.value}")
     assert (tmp_path / "run" / "deck.sp").exists() and (tmp_path / "run" / "deck.log").exists()
 
