@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M6) and the findings of the review after they landed that apply here (U1, U3 and U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), the findings of a read of the package's structure (O1 to O6), and the faults found here while building (H1 to H8), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
+The table below holds each finding of the design review, each case of the second review that held for the plan, each finding of the review of the amended plan (T1 to T5), the plan changes from measurements (M1 to M6) and the findings of the review after they landed that apply here (U1, U3 and U4), the repairs of the same work order that no finding names (R1 and R2), the wrong outcomes of a run from a fresh clone with bad inputs (E1 to E11), the findings of a read of the package's structure (O1 to O6), and the faults found here while building (H1 to H9), with the fix and the test or run that covers it. A part that is not built yet says so, and its row in signoff/pending carries the rule.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,8 @@ The table below holds each finding of the design review, each case of the second
      - high
      - Every ladder of the wire reduction gate is built from the net's own record (the sky130 extraction, the SG13G2 LEF figures) and the kit's TC, never from the per-unit figures that the pi SPEF is written from. Swapping the Metal1 and Metal4 records in the pi SPEF of typ_1p20V_150C moves Metal1_w1_750um by -6.1% (buf_8 delay) and +18.1% (nand3_1 delay) and fails the gate. The [[fault]] entry comes with the path part (graze:fault:m1_m4_swap).
      - tests/test_reduction.py (test_swapped_table_at_one_corner_fails_on_a_value); `make wires` (`graze reduce-check`)
+   * - H9
+     - The README did not say that each edge starts from DC, though a21oi_2 rises faster soon after an opposite edge.
+     - low
+     - The Method section says so, and that the tables are no hold delay.
+     - README, Method

@@ -69,7 +69,7 @@ Errors in kits/KIT.toml and signoff/KIT.limits.toml name the file, the key and t
 
 ## Method
 
-Thresholds are read from the header of the kit's Liberty for the nearest shipped corner, once, at the sweep. They are recorded with the sweep's results, and the Liberty writer, the unseen-point check and the fit use that record. The input is a straight ramp whose 20% to 80% time is the slew index. Delay runs from the input's 50% crossing to the output's 50% crossing, and slew is the output's 20% to 80% time over the derate. The load is a capacitor. Pin capacitance is the charge drawn from the input source over the swing, on both edges, with the table's smallest load.
+Thresholds are read from the header of the kit's Liberty for the nearest shipped corner, once, at the sweep. They are recorded with the sweep's results, and the Liberty writer, the unseen-point check and the fit use that record. The input is a straight ramp whose 20% to 80% time is the slew index. Delay runs from the input's 50% crossing to the output's 50% crossing, and slew is the output's 20% to 80% time over the derate. The load is a capacitor. Each transient starts from the DC operating point of the arc's side state, with the switching input at its level before the edge, so every internal node has settled when the edge begins. An edge that follows soon after the opposite one can be faster than the table, because an internal node of a series stack still holds part of the charge that the earlier edge left on it (the rising Y of a21oi_2 from A1 and from A2). The tables are therefore not a minimum delay, and you should not use them as one for hold checks. Pin capacitance is the charge drawn from the input source over the swing, on both edges, with the table's smallest load.
 
 Every arc comes from the output's `function` in the kit's Liberty. For each input, every state of the other inputs that lets it switch the output is simulated. At each table point the delay table keeps the largest delay of those states and the transition table the largest transition, each on its own, because two states can switch within a picosecond of each other and still differ in output slew by 10%. The arc's `when` names exactly those states. An input that the function sees both ways (the select pin of mux2_1) gets a positive-unate and a negative-unate arc, each with its own `when`. The cells that drive the timed test paths (kits/KIT.toml, `path_drivers`) have their load index extended to the largest test net (`path_net_farads`, 150 fF) plus the receiver's input capacitance, which the probe measures on the receiver cell at the slow corner.
 
