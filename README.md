@@ -49,6 +49,8 @@ Only `make install-lib` writes lib/, which is committed, and a cell enters it on
 
 `make signoff` runs `signoff run` on signoff/sky130.toml and signoff/sg13g2.toml. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending with its reason, so the library is usable but not signed off.
 
+signoff/asap7.limits.toml (the ASAP7 kit) and the `[coupled_nets]` and `[inductance]` sections of spec/accuracy.toml come from the specification for the next release. Nothing in graze-span reads them yet, and signoff/pending lists ASAP7, crosstalk and the inductance screen as parts not built.
+
 ## Rebuilding
 
 Every step depends on kits/KIT.toml, the characterisation decks (decks/cell.sp, arc_point.sp and pincap_point.sp), spec/accuracy.toml, signoff/KIT.limits.toml and a stamp per kit, build/stamps/KIT.stamp. The stamp holds the hash of every kit file that is read (the shipped Liberty files, the device model files and the files they include, the one-section copies of the sky130 model library in build/models, the OSDI models, the cell netlists and their copies in build/netlists) and the resolved `PDK_ROOT`. It is checked on every run and rewritten only when one of them changes, so a changed kit rebuilds and an unchanged one does not. Because the stamp is checked at run time, `make -n` lists every step.
